@@ -1,0 +1,31 @@
+PYTHON := .venv/bin/python
+CONFIG := signoff/pll.toml
+
+.PHONY: setup test unit signoff lock startup plots clean
+
+setup: .venv/ready
+
+.venv/ready: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+# the closed transistor loop at the typical corner, and its plot
+lock: setup
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m benches.plot_lock build/signoff/pll.sim.loop/spec/loop/tt/phase_error.csv doc/lock_tt.png
+
+# preset settling of bias and filter at the slow corner
+startup:
+	signoff sim $(CONFIG) startup --corner ss
+
+clean:
+	rm -rf build .venv

@@ -1,0 +1,15 @@
+* startup of the bias and the loop filter preset, vctrl from 0 V
+Vdd vdd 0 {vdd}
+Iref vdd iref {10u/rscale}
+Ven en_bias 0 PWL(0 0 20p {vdd})
+Vpreset preset 0 PWL(0 0 20p {vdd})
+Xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
+Xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
+
+Berror error 0 V={1000*(v(vctrl)-v(vmid))}
+.ic v(vctrl)=0 v(xfilter.vc1)=0
+
+.tran 1p 250n 0 1p
+.meas tran vctrl_error_mv FIND v(error) AT=240n
+.meas tran vmid_v FIND v(vmid) AT=240n
+.end

@@ -1,0 +1,82 @@
+"""ngspice runs for the project's own benches."""
+
+import os
+import re
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ["spice/cml_div4.sp", "spice/tspc_div4.sp", "spice/pll_core.sp"]
+
+# lines of an ngspice log that make a run worthless
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|unable to open|could not find|singular matrix")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The conditions that the sign-off tool hands to a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.rscale = float(environ["SIGNOFF_RSCALE"])
+            self.cscale = float(environ["SIGNOFF_CSCALE"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+        except (KeyError, ValueError) as error:
+            raise SimulationError(f"the bench needs the sign-off tool's conditions ({error})") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.parents = [ROOT / name for name in environ.get("PAMRING_PARENTS", " ".join(PARENTS)).split()]
+
+    def deck(self, title, body):
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{parent}"' for parent in self.parents]
+        return "\n".join(lines + [body, ".end", ""])
+
+
+class Run:
+    """One ngspice batch run in the corner's folder. Its waves are read back from wrdata files."""
+
+    def __init__(self, folder, name, text, stop, minutes=40):
+        self.folder, self.name, self.stop = Path(folder), name, stop
+        self.deck = self.folder / f"{name}.sp"
+        self.log = self.folder / f"{name}.log"
+        self.deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        try:
+            done = subprocess.run(["ngspice", "-b", self.deck.name], cwd=self.folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name} ran past {minutes} minutes") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        self.wall_seconds = time.monotonic() - start
+        text = done.stdout + done.stderr
+        self.log.write_text(text)
+        if done.returncode != 0 or (bad := FATAL.search(text)):
+            reason = bad.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+            raise SimulationError(f"{name}: ngspice failed ({reason}); see {self.log}")
+
+    def waves(self, file, names):
+        path = self.folder / file
+        if not path.is_file():
+            raise SimulationError(f"{self.name} wrote no {file}; see {self.log}")
+        waves = measure.read_wrdata(path, names)
+        # ngspice can stop early and still exit 0
+        if waves["time"][-1] < self.stop * (1 - 1e-6):
+            raise SimulationError(f"{self.name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {self.stop * 1e9:.3f} ns")
+        return waves
