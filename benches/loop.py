@@ -13,15 +13,33 @@ F_OUT = F_REF * RATIO
 PHASE_STEP = 100e-12
 WINDOW = (0.35, 0.50)
 TOLERANCE = 0.5e-3
-FREE_STOP = 12e-9
-FREE_FROM = 4e-9
-CLOSED_STOP = 200e-9
+FREE_STOP = 9e-9
+FREE_FROM = 3e-9
+CLOSED_STOP = 160e-9
 SEARCH_RUNS = 10
 LAST_CYCLES = 8
 SPUR_CYCLES = 16
 
 PRESET = {"band": 8, "trim_n": 8, "trim_p": 8, "icp": 1}
-PROBES = ["v(clk_out)", "v(div_clk)", "v(ref_in)", "v(xcore.ref)", "v(vctrl)", "v(xcore.vring)", "i(vdd)"]
+
+# the free runs hold the oscillator and the dividers alone, named as inside pll_core
+OSCILLATOR = """xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
+xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
+xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
+xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo
+xring vdd 0 vring band0 band1 band2 band3 tap pll_ring
+xsplitter vdd 0 tap clk_out clkb_out pll_splitter
+xdiv vdd 0 clk_out clkb_out vb_n vb_p i ib q qb cml_div4
+xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos
+xtspc vdd 0 div4 div_clk tspc_div4
+xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R
+cdivload div_clk 0 1f"""
+CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
++ icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
+
+
+def probes(inside):
+    return ["v(clk_out)", "v(div_clk)", "v(ref_in)", f"v({inside}ref)", "v(vctrl)", f"v({inside}vring)", "i(vdd)"]
 
 
 def sources(band, en_cp, ref_delay):
@@ -38,17 +56,25 @@ def sources(band, en_cp, ref_delay):
     # the phy's first stage on each output
     lines += ["xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R",
               "cloadp clk_out 0 20f", "cloadn clkb_out 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f"]
-    lines += ["xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3",
-              "+ icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core", "cdivload div_clk 0 1f"]
     return lines
 
 
-def transient(name, stop, start_vctrl, start_vring):
-    # the ring gets a kick and the detector starts idle; the filter starts at the preset voltage
-    initial = (f".ic v(vctrl)={start_vctrl:.6f} v(xcore.xfilter.vc1)={start_vctrl:.6f} v(xcore.vring)={start_vring:.6f}"
-               " v(xcore.tap)=0 v(xcore.up)=0 v(xcore.dn)=0")
-    return [initial, ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {' '.join(PROBES)}",
-            f"tran 1p {stop:.6e} 0 1p", f"wrdata {name}.txt {' '.join(PROBES)}", ".endc"]
+def transient(name, stop, inside, vctrl, vring, vdd):
+    low = vdd - 0.35
+    # the filter starts at the preset voltage and the detector idle. The ring is kicked on its inner nodes
+    # while tap sits near its running mean, so the splitter's coupling capacitor starts charged. The divider
+    # starts in one of its four states, because its symmetric state leaves the CML-to-CMOS stage at
+    # mid-rail, where the operating point fails.
+    values = {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl, f"{inside}vring": vring, f"{inside}tap": 0.48 * vring,
+              f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring,
+              f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
+              f"{inside}q": low, f"{inside}qb": vdd, f"{inside}xdiv.mid4": low, f"{inside}xdiv.mid4b": vdd}
+    if inside:
+        values |= {f"{inside}up": 0, f"{inside}dn": 0}
+    initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
+    saved = " ".join(probes(inside))
+    return [initial, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            f"save {saved}", f"tran 1p {stop:.6e} 0 1p", f"wrdata {name}.txt {saved}", ".endc"]
 
 
 class Bench:
@@ -57,12 +83,12 @@ class Bench:
         self.half = corner.vdd / 2
         self.runs = []
 
-    def free_run(self, band, vctrl, vring=None):
+    def free_run(self, band, vctrl):
         name = f"free_{len(self.runs):02d}"
-        body = sources(band, 0, 1e-9) + transient(name, FREE_STOP, vctrl, vctrl if vring is None else vring)
+        body = sources(band, 0, 1e-9) + [OSCILLATOR] + transient(name, FREE_STOP, "", vctrl, vctrl, self.corner.vdd)
         run = Run(self.corner.folder, name, self.corner.deck(f"loop free run, band {band}, vctrl {vctrl:.4f}", "\n".join(body)), FREE_STOP)
         self.runs.append(run)
-        waves = run.waves(f"{name}.txt", PROBES)
+        waves = run.waves(f"{name}.txt", probes(""))
         time = waves["time"]
         clk = measure.edge_times(time, waves["v(clk_out)"], self.half)
         div = measure.edge_times(time, waves["v(div_clk)"], self.half)
@@ -70,13 +96,14 @@ class Bench:
         if len(clk) < 20:
             raise SimulationError(f"{name}: the output toggled {len(clk)} times after {FREE_FROM * 1e9:g} ns")
         frequency = measure.frequency(clk)
-        late = div[div > FREE_FROM]
-        if len(late) < 3 or abs(measure.frequency(late) * RATIO / frequency - 1) > 0.01:
+        # the first div_clk edge may come from the divider's start, so it is left out
+        late = div[1:]
+        if len(late) < 2 or abs(measure.frequency(late) * RATIO / frequency - 1) > 0.01:
             raise SimulationError(f"{name}: div_clk does not run at a sixteenth of the output")
         window = time > FREE_FROM
-        ring = float(np.mean(waves["v(xcore.vring)"][window]))
+        ring = float(np.mean(waves["v(vring)"][window]))
         ref_in = measure.edge_times(time, waves["v(ref_in)"], self.half)
-        ref = measure.edge_times(time, waves["v(xcore.ref)"], self.half)
+        ref = measure.edge_times(time, waves["v(ref)"], self.half)
         delay = float(np.median(ref[:len(ref_in)] - ref_in[:len(ref)]))
         return {"f": frequency, "vring": ring, "div_first": float(div[0]), "buffer_delay": delay, "vctrl": vctrl}
 
@@ -118,10 +145,11 @@ class Bench:
         ref_delay = point["div_first"] + PHASE_STEP - point["buffer_delay"] - 10e-12
         while ref_delay < 0:
             ref_delay += 1 / F_REF
-        body = sources(band, 1, ref_delay) + transient(name, CLOSED_STOP, point["vctrl"], point["vring"])
+        body = sources(band, 1, ref_delay) + [CORE, "cdivload div_clk 0 1f"]
+        body += transient(name, CLOSED_STOP, "xcore.", point["vctrl"], point["vring"], self.corner.vdd)
         run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), CLOSED_STOP)
         self.runs.append(run)
-        return run, run.waves(f"{name}.txt", PROBES)
+        return run, run.waves(f"{name}.txt", probes("xcore."))
 
 
 def figures(bench, band, point, run, waves):

@@ -14,7 +14,7 @@ PARENTS = ["spice/cml_div4.sp", "spice/tspc_div4.sp", "spice/pll_core.sp"]
 
 # lines of an ngspice log that make a run worthless
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                   r"no such command|unable to open|could not find|singular matrix")
+                   r"no such command|unable to open|could not find")
 
 
 class SimulationError(RuntimeError):

@@ -1,0 +1,145 @@
+Design failures
+===============
+
+Each entry gives the failure as it was seen in simulation, its cause and the fix. Figures are from the block
+testbenches at the typical corner unless a corner is named.
+
+Ring oscillator
+---------------
+
+Kvco too high
+   A bare three-inverter ring on vring measured 26 to 29 GHz/V, against 12 to 20 GHz/V. The inverters work
+   close to threshold, so their delay follows vring steeply. Each stage now drives its node through
+   175 ohm, so part of the delay does not follow vring, and band 8 gives 16.1 GHz/V at 0.42 V.
+
+Slow symmetric start
+   From an all-zero state the ring took 2 to 4 ns to start. Benches that measure frequency kick one inner
+   node with an initial condition, and start-up from a supply ramp is checked on its own.
+
+Regulator
+---------
+
+Phase margin 33 degrees
+   With a 50 uA amplifier tail, a 300-fin pass device and 50 pF on vring, the pole at the pass gate sat near
+   the crossover. The tail is now about 190 uA and the output capacitor 150 pF.
+
+No headroom at ss
+   At 0.665 V, 105 C, vctrl 0.50 V and 3 mA the output stopped at 0.418 V, because the amplifier output cannot
+   fall below about vctrl less the input threshold. The pass device was widened to 800 fins.
+
+Offset at light load
+   vring stood 6.2 mV above vctrl at 0.35 V because the mirror node did not match the pass gate voltage.
+   The mirror loads went from 20 to 30 fins.
+
+Splitter
+--------
+
+Pass node at half swing
+   The pass-gate node swung only 0.22 to 0.48 V because gate and source were exchanged on the pass-gate
+   devices. The terminal order was corrected.
+
+Delay of 35 to 48 ps
+   lvt devices with 24-fin drivers were too weak for about 31 fF of load, and the first stage barely switched
+   on its small input swing. Every device is now slvt, with larger drivers and first stage.
+
+Coupling corner at 1.8 GHz
+   The first stage's gain of about 13 multiplies the coupling capacitance seen through its feedback
+   resistor, so 200 kohm gave a 1.8 GHz high-pass corner. The resistor is now 1 Mohm (0.52 GHz).
+
+Initial condition did not skip settling
+   Setting only the first stage's input left the charge on its gate-drain capacitance wrong. The closed-loop
+   bench sets tap near its running mean and lets the operating point settle both sides of the stage.
+
+Bias and loop filter
+--------------------
+
+Preset source resistance 730 ohm
+   The first preset buffer had too little input gm, and its mirror node sat 44 mV off the output. The tail
+   went to 40 units, the input pair to 80 fins at twice minimum length, and the load to 84 fins.
+
+Leakage into the filter with preset low
+   18.5 nA leaked into vc1 at ss because the idle buffer output floated to vdd and left the transmission
+   gate's PMOS with no reverse drive. The idle output is parked at vmid, and leakage is now at most 0.11 nA.
+
+Slow bias start at ss
+   vmid took 90 ns to settle to 1 mV with 0.5 pF of decoupling, slewed by 10 uA. The decoupling is now
+   0.25 pF on nbias and pbias and 0.1 pF on vmid.
+
+Divider back end
+----------------
+
+CML-to-CMOS stopped at high common mode
+   At 0.65 V common mode the first cut stopped toggling. Its minimum-length tail current moved from 23 to
+   78 uA with the common mode, and 2-fin loads pushed the input pair into triode. The tail is now at twice
+   minimum length with 4-fin loads, and a wider PMOS in the first inverter centres the duty.
+
+First divider
+-------------
+
+Stuck in the all-equal state
+   The perfectly symmetric four-latch loop never left its all-equal state in simulation. An extra 0.2 fF on
+   one output (mid4b) turns the common-mode clock kicks into a differential start. A 100 kohm pull-down
+   tried first made the held outputs droop and broke division.
+
+Common-mode lock-up
+   One pair of latches sat at vdd and the other near 0.2 V, because 2-fin loads or a high vb_p could not
+   carry the tail current. The loads are now 3 fins and vb_n sits near 0.33 V.
+
+Loads not off in hold mode
+   1 fF coupling capacitors, followed by a capacitive divider, left too little clock swing on the load gates.
+   The coupling is now 2 fF with no divider.
+
+Trim code 8 dead at ss
+   The working vb_p window moves up at ss, and the first DAC put code 8 outside it. The load DAC's base
+   current was cut from 40 to 30 uA, which put code 8 near the low end of the window at tt and inside it
+   at ss.
+
+Dead state under the splitter's clocks
+   Clocked by the splitter inside the loop, the divider settled with i and ib near 0.63 V and latches 2
+   and 4 near 0.43 V, with no division. In hold mode the input pair shares the output charge with the tail
+   node, and with a high common-mode input it pulls both outputs to the tail node, so the next latch sees
+   too little common mode to regain its difference. Clean clocks from kit inverters had hidden this. A
+   2 fF hold capacitor on each latch output slows the charge loss, and the divider now divides at 5.2, 6.4
+   and 6.8 GHz from the splitter from either common-mode split, with trim_p codes 1 to 15 working at
+   6.4 GHz (code 8 at the centre). Wider loads, a wider pair, smaller coupling capacitors, rvt devices,
+   twice minimum length and vb_n at 0.25 or 0.40 V were tried first and did not help.
+
+Phase detector and charge pump
+------------------------------
+
+Reset pulse of 130 ps
+   The kit flip-flop takes about 75 ps from RESETN to QN. The delayed reset now also masks up and dn through
+   NAND gates, so the overlap (29 ps at tt, 42 ps at ss) is set by a NAND and two inverters.
+
+Weak output pulses
+   NOR2xp33 output gates gave pulses that reached only 0.36 V. They were replaced by NAND2x1 and INVx2.
+
+phase_bad stuck high
+   The HB delay chain swallowed the 30 ps busy pulse. The window is now clocked from the earlier of ref and
+   div.
+
+Pump current drift and mismatch
+   Bare minimum-length sources drifted 12% (PMOS) and 5% (NMOS) over the control window, and unequal switch
+   drops between replica and main path left 2 to 4% mismatch. A replica loop now sets the up sources, the
+   switches were enlarged, and the replica runs at the main path's current density at code 1. A 22-fin
+   reference corrects the 10% excess current from the steps' output conductance.
+
+Slow transients with kit cells
+   With the default abstol the kit cells' parasitic nodes took about 30 Newton iterations a step. Every
+   simulation of the project now sets abstol to 1e-10.
+
+Closed loop
+-----------
+
+Operating point of the whole core failed
+   The symmetric divider state leaves the CML-to-CMOS output at mid-rail, and the kit cells of the PFD did
+   not converge behind a kit buffer, so every stepping method ended in NaN. The loop bench now sets the
+   divider outputs to one state with initial conditions, and every simulation carries a 1e10 ohm shunt on
+   every node (45 pA at vctrl, far below the 0.3 uA that would raise the reference spur to -35 dBc).
+
+Behavioural stand-ins
+---------------------
+
+Behavioural ring never oscillated
+   The quadrature integrators had a frequency scaled down by 1e9, and the rest point at zero is exact in
+   ngspice. The scaling was corrected and a 20 ps kick starts the oscillation.
