@@ -31,7 +31,8 @@ xring vdd 0 vring band0 band1 band2 band3 tap pll_ring
 xsplitter vdd 0 tap clk_out clkb_out pll_splitter
 xdiv vdd 0 clk_out clkb_out vb_n vb_p i ib q qb cml_div4
 xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos
-xtspc vdd 0 div4 div_clk tspc_div4
+xtspc vdd 0 div4 div_tspc tspc_div4
+xdivbuf 0 vdd div_tspc div_clk BUFx2_ASAP7_75t_R
 xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R
 cdivload div_clk 0 1f"""
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3

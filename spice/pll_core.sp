@@ -21,5 +21,10 @@ Xsplitter vdd vss tap clk_out clkb_out pll_splitter
 * feedback divider
 Xdiv vdd vss clk_out clkb_out vb_n vb_p i ib q qb cml_div4
 Xconvert vdd vss i ib q qb nbias pbias div4 cml2cmos
-Xtspc vdd vss div4 div_clk tspc_div4
+Xtspc vdd vss div4 div_tspc tspc_div4
+
+* the feedback clock reaches the PFD through the same kit buffer as the reference, so both flops see
+* like edges. A slow feedback edge would otherwise appear as a static phase offset.
+Xdivbuf vss vdd div_tspc div_clk BUFx2_ASAP7_75t_R
+Cw_div_clk div_clk vss {cwire}
 .ends pll_core
