@@ -18,7 +18,7 @@ def main(source, target):
     axis.axhspan(-10, 10, color="0.9", zorder=0)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("phase error at the PFD (ps)")
-    axis.set_title("closed transistor loop, 100 ps reference step, typical corner", fontsize=9)
+    axis.set_title("closed transistor loop after a reference phase step, typical corner", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

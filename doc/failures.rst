@@ -128,8 +128,23 @@ Slow transients with kit cells
    With the default abstol the kit cells' parasitic nodes took about 30 Newton iterations a step. Every
    simulation of the project now sets abstol to 1e-10.
 
+Lighter PFD not found
+   The PFD holds 174 of the core's 379 transistors and nearly all of its parasitic resistors, because each
+   of its 18 kit cells carries the kit's parasitic network. A version with only the two kit flip-flops and
+   own gates (108 transistors) took as long to simulate, with more Newton iterations, and its phase_bad
+   window either tripped at 5 to 10 ps at tt or closed before the reset cleared at ss. The window has to
+   open after the reset and close before the slow kit flip-flop clears, and a capacitor delay moves faster
+   with the corner than that reset path. The 18-cell PFD was kept.
+
 Closed loop
 -----------
+
+Static phase offset from the feedback edge
+   In the first closed-loop run at tt the phase error at the PFD reached zero at 45 ns and then crept to
+   -7 ps at 160 ns, heading for about -10 ps. The reference reached its flop through a kit buffer, while
+   div_clk came from the TSPC stage's one-fin output inverter, so the feedback flop switched later than
+   its mid-rail crossing. div_clk now passes through the same kit buffer as the reference, and the same
+   run ends at 2.8 ps.
 
 Operating point of the whole core failed
    The symmetric divider state leaves the CML-to-CMOS output at mid-rail, and the kit cells of the PFD did
