@@ -42,9 +42,9 @@ band 8 and vctrl 0.35 V (the ring runs near 4.6 GHz there), and at ff one operat
 fails to converge. The blocks have been brought up at the typical corner only, so the rows at those corners
 stand in the pending list.
 
-A few first-cut budgets of the plan are missed by the blocks' own benches: the regulator's dropout is
-132 mV at tt against 115 mV, and the splitter's delay is 25.4 ps at vring 0.35 V and 5.2 GHz against
-25 ps. Neither is a row of the specification.
+Two first-cut budgets of the plan were missed in the block testbenches used during design, which are not
+kept in the project: the regulator's dropout is 132 mV at tt against 115 mV, and the splitter's delay is
+25.4 ps at vring 0.35 V and 5.2 GHz against 25 ps. Neither is a row of the specification.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
 prints that list. The control logic, the loop model, the remaining benches (vco, div, divmc, model, ripple)
@@ -54,7 +54,7 @@ and the corner runs are later work.
 
 | Block | File | Function |
 |---|---|---|
-| pll_bias | spice/pll_bias.sp | iref mirror into nbias and pbias, and vmid (iref times a resistor, 0.424 V at tt) |
+| pll_bias | spice/pll_bias.sp | iref mirror into nbias and pbias, and vmid (a mirrored iref times a resistor) |
 | pll_pfd | spice/pll_pfd.sp | two kit resettable flip-flops with a delayed NAND reset, and the phase_bad bit |
 | pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, replica-servoed up sources, 2-bit current code |
 | pll_filter | spice/pll_filter.sp | R 3.3 kΩ, C1 26 pF, C2 0.54 pF, and the preset buffer on vmid through a transmission gate |
