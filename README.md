@@ -101,11 +101,14 @@ reference buffer's delay. It then starts the whole transistor core from that sta
 
 The measurements are in `pamring/measure.py`, with tests in `tests/test_measure.py`.
 
-At tt the closed run of 160 ns took 1551 s of CPU, 24.2 s per simulated reference cycle, and the whole
-bench with its six free runs took 1719 s (28.7 minutes) on one thread. The settling run on the whole
-transistor deck therefore fits within 30 minutes at the typical corner, with little to spare, so the
-corners are run the same way. The 18 kit cells of the PFD carry the kit's parasitic networks and hold
-174 of the core's 379 transistors, which sets most of this time.
+At tt the closed run of 160 ns took 1551 s of CPU in one run and 1831 s in the clean-clone CI run of the
+same deck (24.2 and 28.6 s per simulated reference cycle). The whole bench, with its six free runs, took
+1719 s and 1989 s (28.7 and 33.2 minutes) on one thread. The settling run on the whole transistor deck
+therefore sits at the 30-minute limit at the typical corner and does not fit it reliably. The corners will
+take the fallback pair of the plan (a settling run with a behavioural oscillator and dividers fitted at the
+corner, and ten reference cycles on transistors alone), which is not built yet and stands in the pending
+list. The 18 kit cells of the PFD carry the kit's parasitic networks and hold 174 of the core's 379
+transistors, which sets most of this time.
 
 ## Tools
 
