@@ -28,8 +28,8 @@ First review
      - A two-point line per band misses the lock voltage of a curved tuning law by about 7 mV, so a
        200 ns transistor run ends 13 to 50 ps off.
      - serious (lock rows, model agreement)
-     - The loop bench finds the lock voltage at the preset band by free-running bisection to 0.5 mV and
-       starts the closed loop from that state.
+     - The loop bench finds the lock voltage at the preset band by regula falsi on free runs, to 0.5 mV,
+       and starts the closed loop from that state.
      - Loop bench: start_error_mhz beside settled_error_ps.
    * - R3
      - A ripple run started from a preset drifts 5 to 6 ps peak-to-peak from a 0.5 mV preset error alone.

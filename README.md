@@ -18,17 +18,18 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
 
 ## Results
 
-Figures come from the runs named beside them. "Transistors" means the schematic netlists of the blocks
-with the kit's models, estimated wire loads (0.15 fF on every net) and ideal resistors and capacitors. No
-layout is drawn on this kit, so nothing here is extracted.
+Figures come from the runs named beside them. Every figure here is from the schematic: the blocks'
+transistor netlists with the kit's models, estimated wire loads (0.15 fF on every net) and ideal resistors
+and capacitors. No layout is drawn on this kit, so nothing here is extracted, and no figure comes from the
+model yet.
 
 | Row | Limit (specification) | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Phase error over the last 8 reference cycles, closed loop | ≤ 10 ps | 2.80 ps | tt | transistors | loop bench |
-| Supply power of the core in lock | ≤ 20 mW | 1.57 mW | tt | transistors | loop bench |
-| Reference spur at the output in lock | ≤ −35 dBc | −61.0 dBc | tt | transistors | loop bench |
-| Frequency error of the preset state (project row) | ≤ 10 MHz | 0.067 MHz | tt | transistors | loop bench |
-| vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | −0.42 mV | ss | transistors | startup bench (`make startup`) |
+| Phase error over the last 8 reference cycles, closed loop | ≤ 10 ps | 2.80 ps | tt | schematic | loop bench |
+| Supply power of the core in lock | ≤ 20 mW | 1.57 mW | tt | schematic | loop bench |
+| Reference spur at the output in lock | ≤ −35 dBc | −61.0 dBc | tt | schematic | loop bench |
+| Frequency error of the preset state (project row) | ≤ 10 MHz | 0.067 MHz | tt | schematic | loop bench |
+| vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | −0.42 mV | ss | schematic | startup bench (`make startup`) |
 
 ![Phase error at the PFD after the reference step, closed transistor loop at tt](doc/lock_tt.png)
 
