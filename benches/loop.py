@@ -1,5 +1,3 @@
-"""Closed-loop transistor bench: preset search, phase step, lock."""
-
 import sys
 
 import numpy as np

@@ -158,3 +158,17 @@ Behavioural stand-ins
 Behavioural ring never oscillated
    The quadrature integrators had a frequency scaled down by 1e9, and the rest point at zero is exact in
    ngspice. The scaling was corrected and a 20 ps kick starts the oscillation.
+
+Open at the corners
+-------------------
+
+These were seen in the clean-clone CI run and are not mended. The blocks have been brought up at the
+typical corner only, and the rows concerned stand in the pending list.
+
+No division at ss
+   At ss the loop bench's first free run (band 8, vctrl 0.35 V, the ring near 4.6 GHz) gave a div_clk that
+   does not run at a sixteenth of the output. Which stage of the divider chain stops has not been found.
+
+Operating point at ff
+   At ff the fourth free run of the search (vctrl 0.3646 V) failed its operating point with "timestep too
+   small", after the first three had converged. The cause has not been found.

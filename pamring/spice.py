@@ -39,11 +39,10 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
-        self.parents = [ROOT / name for name in environ.get("PAMRING_PARENTS", " ".join(PARENTS)).split()]
 
     def deck(self, title, body):
         lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{parent}"' for parent in self.parents]
+        lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
         return "\n".join(lines + [body, ".end", ""])
 
 
