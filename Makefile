@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: setup test unit signoff lock startup plots clean
+.PHONY: setup test unit signoff lock startup tuning plots clean
 
 setup: .venv/ready
 
@@ -22,6 +22,13 @@ test: unit signoff
 lock: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m benches.plot_lock build/signoff/pll.sim.loop/spec/loop/tt/phase_error.csv doc/lock_tt.png
+
+# every band over the control window at the three corners, and its plot
+tuning: setup
+	signoff sim $(CONFIG) vco --corner tt
+	signoff sim $(CONFIG) vco --corner ss
+	signoff sim $(CONFIG) vco --corner ff
+	$(PYTHON) -m benches.plot_tuning build/signoff/pll.sim.vco/spec/vco doc/tuning.png
 
 # preset settling of bias and filter at the slow corner
 startup:

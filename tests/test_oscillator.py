@@ -1,0 +1,172 @@
+import numpy as np
+import pytest
+
+from pamring import oscillator
+
+STEP = 0.1e-12
+
+
+def clocks(period, high, skew_rise=0.0, skew_fall=0.0, cycles=12, edge=10e-12):
+    """clk with the given high time, and clkb whose edges trail clk's opposite edges by the skews."""
+    time = np.arange(0, cycles * period, STEP)
+
+    def wave(rise_at, fall_at):
+        phase = np.mod(time - rise_at, period)
+        fall = np.mod(fall_at - rise_at, period)
+        up = np.clip(phase / edge, 0, 1)
+        down = np.clip((phase - fall) / edge, 0, 1)
+        return 0.7 * np.where(phase < fall, up, 1 - down)
+
+    clk = wave(20e-12, 20e-12 + high)
+    clkb = wave(20e-12 + high + skew_fall, 20e-12 + period + skew_rise)
+    return time, clk, clkb
+
+
+# clock figures
+
+def test_clock_figures_known_clock():
+    time, clk, clkb = clocks(156.25e-12, 0.45 * 156.25e-12)
+    frequency, duty, skew = oscillator.clock_figures(time, clk, clkb, 0.35, 0.2e-9)
+    assert frequency == pytest.approx(6.4e9, rel=1e-4)
+    assert duty == pytest.approx(45.0, abs=0.1)
+    assert skew == pytest.approx(0.0, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(3e-12, -1e-12, 3e-12), (-1e-12, 3e-12, 3e-12),
+                                                  (-4e-12, 2e-12, -4e-12), (2e-12, -4e-12, -4e-12)])
+def test_clock_figures_skew_sign_and_worst(rise, fall, expected):
+    time, clk, clkb = clocks(200e-12, 100e-12, skew_rise=rise, skew_fall=fall)
+    _, duty, skew = oscillator.clock_figures(time, clk, clkb, 0.35, 0.2e-9)
+    assert duty == pytest.approx(50.0, abs=0.1)
+    assert skew == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_clock_figures_swapped_outputs_fail():
+    time, clk, clkb = clocks(200e-12, 100e-12)
+    with pytest.raises(ValueError, match="quarter period"):
+        oscillator.clock_figures(time, clk, np.roll(clkb, int(100e-12 / STEP)), 0.35, 0.2e-9)
+
+
+def test_clock_figures_too_few_periods():
+    time, clk, clkb = clocks(200e-12, 100e-12, cycles=5)
+    with pytest.raises(ValueError, match="whole periods"):
+        oscillator.clock_figures(time, clk, clkb, 0.35, 0.2e-9)
+
+
+def test_clock_figures_dead_clkb():
+    time, clk, _ = clocks(200e-12, 100e-12)
+    with pytest.raises(ValueError, match="never crosses"):
+        oscillator.clock_figures(time, clk, np.zeros_like(clk), 0.35, 0.2e-9)
+
+
+def test_clock_figures_garbled_wave():
+    time, clk, clkb = clocks(200e-12, 100e-12)
+    clk[500] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        oscillator.clock_figures(time, clk, clkb, 0.35, 0.2e-9)
+
+
+# band overlap
+
+def test_band_overlap_share_of_wider_span():
+    # bands 5.0-6.0, 5.5-6.5 and 6.4-7.4 GHz: 0.5 of 1.0 and 0.1 of 1.0
+    ranges = [(5.0e9, 6.0e9), (5.5e9, 6.5e9), (6.4e9, 7.4e9)]
+    assert oscillator.band_overlap(ranges) == (pytest.approx(10.0), 1)
+    # a narrower upper band does not raise the share
+    ranges = [(5.0e9, 6.0e9), (5.8e9, 6.3e9), (6.2e9, 7.2e9)]
+    assert oscillator.band_overlap(ranges) == (pytest.approx(10.0), 1)
+
+
+def test_band_overlap_both_orders():
+    small_first = [(5.0e9, 5.6e9), (5.5e9, 6.1e9), (5.8e9, 6.4e9), (6.2e9, 6.9e9)]
+    small_last = [(5.0e9, 5.7e9), (5.4e9, 6.0e9), (5.8e9, 6.4e9), (6.3e9, 7.0e9)]
+    assert oscillator.band_overlap(small_first) == (pytest.approx(100 / 6), 0)
+    assert oscillator.band_overlap(small_last) == (pytest.approx(100 / 7), 2)
+
+
+def test_band_overlap_gap_is_negative():
+    ranges = [(5.0e9, 6.0e9), (6.1e9, 7.1e9)]
+    assert oscillator.band_overlap(ranges) == (pytest.approx(-10.0), 0)
+
+
+def test_band_overlap_ignores_junctions_outside_range():
+    # the junction of the first pair lies below 5.2 GHz and that of the last above 6.8 GHz
+    ranges = [(4.0e9, 4.6e9), (4.59e9, 5.9e9), (5.5e9, 6.9e9), (6.85e9, 7.5e9)]
+    assert oscillator.band_overlap(ranges) == (pytest.approx(100 * 0.4 / 1.4), 1)
+
+
+@pytest.mark.parametrize("ranges", [[], [(5e9, 6e9)], [(5e9, 6e9), (6e9, 5.5e9)], [(5e9, np.nan), (5e9, 6e9)],
+                                    [(1e9, 2e9), (2e9, 3e9)], "garbled"])
+def test_band_overlap_rejects(ranges):
+    with pytest.raises(ValueError):
+        oscillator.band_overlap(ranges)
+
+
+# tuning gain
+
+def test_tuning_gain_parabola():
+    vctrl = np.array([0.35, 0.3875, 0.425, 0.4625, 0.50])
+    frequency = 6.4e9 + 16e9 * (vctrl - 0.42) - 40e9 * (vctrl - 0.42) ** 2
+    crossing, gain = oscillator.tuning_gain(vctrl, frequency, 6.4e9)
+    assert crossing == pytest.approx(0.42, abs=1e-6)
+    assert gain == pytest.approx(16e9, rel=1e-3)
+
+
+def test_tuning_gain_unsorted_points():
+    vctrl = np.array([0.5, 0.35, 0.45, 0.40])
+    crossing, gain = oscillator.tuning_gain(vctrl, 5e9 + 20e9 * (vctrl - 0.35), 6.4e9)
+    assert crossing == pytest.approx(0.42)
+    assert gain == pytest.approx(20e9)
+
+
+@pytest.mark.parametrize("vctrl, frequency", [([0.35, 0.4, 0.5], [5e9, 6e9, 6.3e9]), ([0.35, 0.4, 0.5], [7e9, 6e9, 5e9]),
+                                              ([0.35, 0.5], [5e9, 7e9]), ([0.35, 0.4, 0.5], [5e9, np.nan, 7e9])])
+def test_tuning_gain_rejects(vctrl, frequency):
+    with pytest.raises(ValueError):
+        oscillator.tuning_gain(vctrl, frequency, 6.4e9)
+
+
+# count and band search
+
+def test_count_floor():
+    assert oscillator.count(6.4e9) == 32
+    assert oscillator.count(6.599e9) == 32
+    assert oscillator.count(6.399e9) == 31
+    assert oscillator.count(3.2e9) == 16
+    with pytest.raises(ValueError):
+        oscillator.count(float("nan"))
+
+
+def search_on(frequencies):
+    return oscillator.band_search(lambda band: oscillator.count(frequencies[band]))
+
+
+def test_band_search_finds_band():
+    # 5.0 GHz at code 0, 0.2 GHz a code
+    frequencies = [5.0e9 + 0.2e9 * band for band in range(16)]
+    assert search_on(frequencies) == (7, 32, [8, 4, 6, 7, 7])
+
+
+def test_band_search_end_bands():
+    assert search_on([7.0e9 + 0.1e9 * band for band in range(16)])[:2] == (0, 35)
+    assert search_on([4.0e9 + 0.1e9 * band for band in range(16)])[:2] == (15, 27)
+
+
+def test_stop_time_holds_periods():
+    assert oscillator.stop_time(4e9, 4, 1e-9) == pytest.approx(2.25e-9)
+    with pytest.raises(ValueError):
+        oscillator.stop_time(0, 4)
+
+
+def test_band_codes():
+    assert oscillator.band_codes(9) == [1, 0, 0, 1]
+    for bad in (16, -1, 2.0, True):
+        with pytest.raises(ValueError):
+            oscillator.band_codes(bad)
+
+
+def test_max_step_gives_steps_a_cycle():
+    assert oscillator.max_step(10e9) == pytest.approx(2e-12)
+    assert oscillator.max_step(8.1e9) == pytest.approx(2.46e-12)
+    with pytest.raises(ValueError):
+        oscillator.max_step(-1)
