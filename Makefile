@@ -25,9 +25,7 @@ lock: setup
 
 # every band over the control window at the three corners, and its plot
 tuning: setup
-	signoff sim $(CONFIG) vco --corner tt
-	signoff sim $(CONFIG) vco --corner ss
-	signoff sim $(CONFIG) vco --corner ff
+	signoff sim $(CONFIG) vco --corner tt,ss,ff -j 1
 	$(PYTHON) -m benches.plot_tuning build/signoff/pll.sim.vco/spec/vco doc/tuning.png
 
 # preset settling of bias and filter at the slow corner

@@ -116,7 +116,8 @@ def clock_figures(time, clk, clkb, level, start, periods=PERIODS):
     fall_b = measure.edge_times(time, clkb, level, rising=False)
     falls = fall[(fall > rise[0]) & (fall < stop)]
     means = []
-    for own, other in ((rise, fall_b), (falls, rise_b)):
+    # the last rising edge is left out, because its clkb edge may fall after the run's end
+    for own, other in ((rise[:-1], fall_b), (falls, rise_b)):
         if other.size == 0:
             raise ValueError("clkb never crosses opposite to clk")
         nearest = other[np.argmin(np.abs(other[None, :] - own[:, None]), axis=1)]

@@ -41,6 +41,13 @@ def test_clock_figures_skew_sign_and_worst(rise, fall, expected):
     assert skew == pytest.approx(expected, abs=0.05e-12)
 
 
+def test_clock_figures_run_ends_before_clkb():
+    time, clk, clkb = clocks(200e-12, 100e-12, skew_rise=3e-12, skew_fall=2e-12)
+    end = time < 2.02e-9 + 5e-12 + 1e-12
+    _, _, skew = oscillator.clock_figures(time[end], clk[end], clkb[end], 0.35, 0.2e-9)
+    assert skew == pytest.approx(3e-12, abs=0.05e-12)
+
+
 def test_clock_figures_swapped_outputs_fail():
     time, clk, clkb = clocks(200e-12, 100e-12)
     with pytest.raises(ValueError, match="quarter period"):
