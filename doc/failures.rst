@@ -152,6 +152,24 @@ Operating point of the whole core failed
    divider outputs to one state with initial conditions, and every simulation carries a 1e10 ohm shunt on
    every node (45 pA at vctrl, far below the 0.3 uA that would raise the reference spur to -35 dBc).
 
+Oscillator bench
+----------------
+
+Band 0 ran short of periods
+   The first cut sized every free run for four periods of a 3 GHz clock after settling. Band 0 at vctrl
+   0.35 V runs at 3.58 GHz at tt, and its first edge after settling came late enough that only three whole
+   periods remained. A run now holds one period more than it measures, each band's deck is sized from the
+   band below it, and a deck whose clock falls outside that range runs once more, sized from what it measured.
+
+Too few steps a cycle at band 14
+   A fixed 2 ps step gave 49.6 steps a cycle at band 14 and vctrl 0.50 V, where the ring runs at 10.1 GHz at
+   tt. The step is now set from the fastest clock that the deck expects.
+
+Last clk edge without its clkb edge
+   At ss the run of band 5 at vctrl 0.4625 V ended 2 ps after a rising clk edge and before the falling clkb
+   edge that answers it, so the skew measure paired that edge with one a period earlier. The last rising
+   edge of a run is no longer paired.
+
 Behavioural stand-ins
 ---------------------
 
