@@ -1,0 +1,87 @@
+"""The calibration rules of pll_ctrl, applied to measured frequencies by the benches.
+
+rtl/pll_ctrl.sv makes the same decisions from its own counters, and the logic bench holds the two together.
+"""
+
+import math
+
+F_REF = 400e6
+RATIO = 16
+
+# band search
+BAND_BITS = 4
+BAND_CYCLES = 32
+BAND_TARGET = 32
+BAND_TOLERANCE = 2
+
+# divider trim, at band 8 with vctrl held at vmid
+TRIM_BAND = 8
+TRIM_CODES = 16
+TRIM_CYCLES = 10
+
+# band 8 at vmid gives 8 to 13 counts over the corners, widened by two counts each side
+PLAUSIBLE = (6, 15)
+
+
+def count(f_out, cycles, f_ref=F_REF, ratio=RATIO):
+    """div_clk rising edges in `cycles` reference periods, for a divider that divides by `ratio`.
+
+    A window of whole reference periods holds the whole number of divided periods that fit in it, so a
+    count that is exact at 6.4 GHz stays exact, and a count between two integers is taken at the lower.
+    """
+    if not (math.isfinite(f_out) and f_out >= 0):
+        raise ValueError(f"f_out must be a finite frequency, got {f_out!r}")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    return math.floor(cycles * f_out / ratio / f_ref + 1e-9)
+
+
+def band_search(count_of, target=BAND_TARGET, tolerance=BAND_TOLERANCE, bits=BAND_BITS):
+    """Binary search of the band code on counts, then one more count at the final code.
+
+    count_of(band) returns the count of the divided clock over BAND_CYCLES reference cycles at vmid. A higher
+    code runs faster, so a bit is kept while its count does not exceed the target. The final count judges the
+    limit: an end band still more than `tolerance` counts off the target fails.
+    Returns (band, final_count, failed, visited), visited being the (band, count) pairs in order.
+    """
+    band, visited = 0, []
+    for bit in reversed(range(bits)):
+        trial = band | 1 << bit
+        trial_count = count_of(trial)
+        visited.append((trial, trial_count))
+        if trial_count <= target:
+            band = trial
+    final = count_of(band)
+    visited.append((band, final))
+    top = (1 << bits) - 1
+    failed = (band == top and final < target - tolerance) or (band == 0 and final > target + tolerance)
+    return band, final, failed, visited
+
+
+def trim_code(counts, plausible=PLAUSIBLE):
+    """The trim_p code at the centre of the longest run of accepted codes, or None.
+
+    counts[code] is the divided clock's count over TRIM_CYCLES reference cycles at that code. A count is
+    plausible inside the range (inclusive). The most common plausible count is the true one, the lower on a
+    tie, and a code is accepted if its count lies within one of it. A dead code counts 0, is never plausible
+    and is never accepted. The longest run of accepted codes is the working window, the lower on a tie, and
+    its centre is taken at the upper middle.
+    Returns (code, window), window being (first, last) of the run, or (None, None) when no code is accepted.
+    """
+    counts = [int(value) for value in counts]
+    low, high = plausible
+    usable = [value for value in counts if low <= value <= high]
+    if not usable:
+        return None, None
+    mode = min(set(usable), key=lambda value: (-usable.count(value), value))
+    accepted = [low <= value <= high and abs(value - mode) <= 1 for value in counts]
+
+    best, start = None, None
+    for code, good in enumerate(accepted + [False]):
+        if good and start is None:
+            start = code
+        elif not good and start is not None:
+            if best is None or code - start > best[1] - best[0] + 1:
+                best = (start, code - 1)
+            start = None
+    return (best[0] + best[1] + 1) // 2, best

@@ -1,0 +1,95 @@
+import pytest
+
+from pamring import rules
+
+
+def tuning(step=150e6, band8=6.45e9):
+    return lambda band: rules.count(band8 + (band - 8) * step, rules.BAND_CYCLES)
+
+
+# counts
+
+def test_count_exact_at_lock():
+    assert rules.count(6.4e9, 32) == 32
+    assert rules.count(6.4e9, 10) == 10
+
+
+def test_count_takes_the_lower_integer():
+    assert rules.count(6.59e9, 32) == 32
+    assert rules.count(6.61e9, 32) == 33
+    assert rules.count(7.7e9, 10) == 12
+    assert rules.count(0.0, 10) == 0
+
+
+@pytest.mark.parametrize("f_out, cycles", [(float("nan"), 10), (-1.0, 10), (6.4e9, 0), (6.4e9, 2.5), (6.4e9, True)])
+def test_count_rejects_garbage(f_out, cycles):
+    with pytest.raises(ValueError):
+        rules.count(f_out, cycles)
+
+
+# band search
+
+def test_band_search_picks_the_fastest_band_not_above_target():
+    # band 8 at 6.45 GHz counts 32, band 9 at 6.6 GHz counts 33
+    band, final, failed, visited = rules.band_search(tuning())
+    assert (band, final, failed) == (8, 32, False)
+    assert [code for code, _ in visited] == [8, 12, 10, 9, 8]
+
+
+def test_band_search_reaches_both_end_bands():
+    assert rules.band_search(tuning(band8=7.9e9))[:3] == (0, 33, False)
+    assert rules.band_search(tuning(band8=5.3e9))[:3] == (15, 31, False)
+
+
+def test_band_search_counts_the_final_band_and_fails_out_of_reach():
+    band, final, failed, visited = rules.band_search(tuning(band8=8.5e9))
+    assert (band, failed) == (0, True)
+    assert visited[-1] == (0, final) and final > 34
+    band, final, failed, _ = rules.band_search(tuning(band8=4.0e9))
+    assert (band, failed) == (15, True) and final < 30
+
+
+# trim
+
+def test_trim_centre_of_the_working_window():
+    counts = [0] * 3 + [10] * 13
+    assert rules.trim_code(counts) == (9, (3, 15))
+
+
+def test_trim_dead_run_is_never_the_window():
+    # ten dead codes form the longest run of equal counts, but a zero count is not plausible
+    counts = [0] * 10 + [12, 13, 12, 12, 13, 12]
+    assert rules.trim_code(counts) == (13, (10, 15))
+
+
+def test_trim_all_dead_fails():
+    assert rules.trim_code([0] * 16) == (None, None)
+
+
+def test_trim_good_counts_at_each_edge_of_the_range():
+    low, high = rules.PLAUSIBLE
+    assert rules.trim_code([low] * 16) == (8, (0, 15))
+    assert rules.trim_code([high] * 16) == (8, (0, 15))
+    assert rules.trim_code([low - 1] * 16) == (None, None)
+    assert rules.trim_code([high + 1] * 16) == (None, None)
+
+
+def test_trim_phase_split_counts_are_one_window():
+    counts = [0, 0] + [12, 13] * 7
+    assert rules.trim_code(counts) == (9, (2, 15))
+
+
+def test_trim_stray_code_breaks_the_run():
+    # code 7 divides by a wrong ratio; the longer run wins in either order
+    assert rules.trim_code([10] * 7 + [6] + [10] * 8) == (12, (8, 15))
+    assert rules.trim_code([10] * 8 + [6] + [10] * 7) == (4, (0, 7))
+
+
+def test_trim_mode_tie_takes_the_lower_count():
+    counts = [8] * 8 + [11] * 8
+    assert rules.trim_code(counts) == (4, (0, 7))
+
+
+def test_trim_rejects_garbage():
+    with pytest.raises(ValueError):
+        rules.trim_code(["x"] * 16)
