@@ -2,23 +2,26 @@ import sys
 
 import numpy as np
 
-from pamring import measure
+from pamring import measure, rules, start
 from pamring.spice import Corner, Run, SimulationError
 
-F_REF = 400e6
-RATIO = 16
+F_REF = rules.F_REF
+RATIO = rules.RATIO
 F_OUT = F_REF * RATIO
 PHASE_STEP = 100e-12
 WINDOW = (0.35, 0.50)
 TOLERANCE = 0.5e-3
-FREE_STOP = 9e-9
-FREE_FROM = 3e-9
+SETTLE = 1.5e-9
+EDGE_FROM = 0.2e-9
+OUTPUT_PERIODS = 20
+DIVIDED_PERIODS = 4
+SLOWEST_OUTPUT = 4.0e9
 CLOSED_STOP = 160e-9
 SEARCH_RUNS = 10
 LAST_CYCLES = 8
 SPUR_CYCLES = 16
 
-PRESET = {"band": 8, "trim_n": 8, "trim_p": 8, "icp": 1}
+PRESET = {"trim_n": 8, "trim_p": 8, "icp": 1}
 
 # the free runs hold the oscillator and the dividers alone, named as inside pll_core
 OSCILLATOR = """xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
@@ -26,8 +29,8 @@ xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_
 xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
 xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo
 xring vdd 0 vring band0 band1 band2 band3 tap pll_ring
-xsplitter vdd 0 tap clk_out clkb_out pll_splitter
-xdiv vdd 0 clk_out clkb_out vb_n vb_p i ib q qb cml_div4
+xsplitter vdd 0 tap clk_out clkb_out pll_splitter"""
+DIVIDERS = """xdiv vdd 0 clk_out clkb_out vb_n vb_p i ib q qb cml_div4
 xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos
 xtspc vdd 0 div4 div_tspc tspc_div4
 xdivbuf 0 vdd div_tspc div_clk BUFx2_ASAP7_75t_R
@@ -37,15 +40,16 @@ CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n
 + icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
 
 
-def probes(inside):
-    return ["v(clk_out)", "v(div_clk)", "v(ref_in)", f"v({inside}ref)", "v(vctrl)", f"v({inside}vring)", "i(vdd)"]
+def probes(inside, dividers=True):
+    names = ["v(clk_out)", "v(vctrl)", f"v({inside}vring)", "i(vdd)"]
+    return names + (["v(div_clk)", "v(ref_in)", f"v({inside}ref)"] if dividers else [])
 
 
-def sources(band, en_cp, ref_delay):
+def sources(band, trim_p, en_cp, ref_delay):
     codes = {"en_bias": 1, "en_ldo": 1, "en_cp": en_cp, "preset": 0}
+    values = PRESET | {"band": band, "trim_p": trim_p}
     for name, width in (("band", 4), ("trim_n", 4), ("trim_p", 4), ("icp", 2)):
-        value = band if name == "band" else PRESET[name]
-        codes |= {f"{name}{bit}": value >> bit & 1 for bit in range(width)}
+        codes |= {f"{name}{bit}": values[name] >> bit & 1 for bit in range(width)}
     lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "iref vdd iref {10u/rscale}"]
     lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes.items()]
 
@@ -58,22 +62,25 @@ def sources(band, en_cp, ref_delay):
     return lines
 
 
-def transient(name, stop, inside, vctrl, vring, vdd):
+def transient(name, stop, inside, vctrl, static, vdd, present):
     low = vdd - 0.35
-    # the filter starts at the preset voltage and the detector idle. The ring is kicked on its inner nodes
-    # while tap sits near its running mean, so the splitter's coupling capacitor starts charged. The divider
-    # starts in one of its four states, because its symmetric state leaves the CML-to-CMOS stage at
-    # mid-rail, where the operating point fails.
-    values = {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl, f"{inside}vring": vring, f"{inside}tap": 0.48 * vring,
-              f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring,
-              f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
-              f"{inside}q": low, f"{inside}qb": vdd, f"{inside}xdiv.mid4": low, f"{inside}xdiv.mid4b": vdd}
+    # every run starts with uic from stored voltages: the static blocks at their operating point, the filter
+    # at vctrl, the ring kicked on its inner nodes with tap near its running mean, and the divider in one of
+    # its four states. An operating point of the whole running core converged only by source stepping, or
+    # not at all at ff.
+    vring = static["vring"]
+    values = {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl, f"{inside}tap": 0.48 * vring,
+              f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring}
+    if "xdiv" in present:
+        values |= {f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
+                   f"{inside}q": low, f"{inside}qb": vdd, f"{inside}xdiv.mid4": low, f"{inside}xdiv.mid4b": vdd}
     if inside:
-        values |= {f"{inside}up": 0, f"{inside}dn": 0}
-    initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
-    saved = " ".join(probes(inside))
+        values |= {f"{inside}up": 0, f"{inside}dn": 0, f"{inside}upb": vdd, f"{inside}dnb": vdd}
+    stored = start.initial_conditions(static, inside, present)
+    initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored
+    saved = " ".join(probes(inside, "xdiv" in present))
     return [initial, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"save {saved}", f"tran 1p {stop:.6e} 0 1p", f"wrdata {name}.txt {saved}", ".endc"]
+            f"save {saved}", f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {name}.txt {saved}", ".endc"]
 
 
 class Bench:
@@ -81,43 +88,100 @@ class Bench:
         self.corner = corner
         self.half = corner.vdd / 2
         self.runs = []
+        self.points = {}
+        self.statics = {}
 
-    def free_run(self, band, vctrl):
+    def static(self, vctrl):
+        """Net voltages of the static blocks with vctrl held, from an .op."""
+        key = round(vctrl, 6)
+        if key not in self.statics:
+            name = f"static_{len(self.runs):02d}"
+            body = sources(8, PRESET["trim_p"], 1, 1e-9) + start.static_deck(vctrl, 0.48 * vctrl)
+            run = Run(self.corner.folder, name, self.corner.deck(f"static point, vctrl {vctrl:.4f}", "\n".join(body)), 0)
+            self.runs.append(run)
+            path = self.corner.folder / "static.txt"
+            if not path.is_file():
+                raise SimulationError(f"{name} wrote no operating point; see {run.log}")
+            self.statics[key] = start.read_print_all(path.read_text())
+            path.unlink()
+        return self.statics[key]
+
+    def oscillator(self, band, vctrl):
+        """Output frequency and regulated supply of the oscillator alone, at one band and control voltage."""
+        key = (band, round(vctrl, 6))
+        if key in self.points:
+            return self.points[key]
+        name = f"osc_{len(self.runs):02d}"
+        stop = SETTLE + OUTPUT_PERIODS / SLOWEST_OUTPUT
+        present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter"}
+        body = sources(band, PRESET["trim_p"], 0, 1e-9) + [OSCILLATOR]
+        body += transient(name, stop, "", vctrl, self.static(vctrl), self.corner.vdd, present)
+        run = Run(self.corner.folder, name, self.corner.deck(f"oscillator, band {band}, vctrl {vctrl:.4f}", "\n".join(body)), stop)
+        self.runs.append(run)
+        waves = run.waves(f"{name}.txt", probes("", False))
+        time = waves["time"]
+        clk = measure.edge_times(time, waves["v(clk_out)"], self.half)
+        clk = clk[clk > SETTLE]
+        if len(clk) < OUTPUT_PERIODS // 2:
+            raise SimulationError(f"{name}: the output toggled {len(clk)} times after {SETTLE * 1e9:g} ns")
+        window = time > SETTLE
+        point = {"f": measure.frequency(clk), "vring": float(np.mean(waves["v(vring)"][window])), "vctrl": vctrl}
+        self.points[key] = point
+        return point
+
+    def divided(self, band, trim_p, point):
+        """The oscillator with its dividers at the lock point: division, the first div_clk edge, buffer delay."""
         name = f"free_{len(self.runs):02d}"
-        body = sources(band, 0, 1e-9) + [OSCILLATOR] + transient(name, FREE_STOP, "", vctrl, vctrl, self.corner.vdd)
-        run = Run(self.corner.folder, name, self.corner.deck(f"loop free run, band {band}, vctrl {vctrl:.4f}", "\n".join(body)), FREE_STOP)
+        divided_period = RATIO / point["f"]
+        # the first div_clk edge may come from the divider's start, so it is dropped
+        stop = SETTLE + (DIVIDED_PERIODS + 1.5) * divided_period
+        present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv"}
+        body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS]
+        body += transient(name, stop, "", point["vctrl"], self.static(point["vctrl"]), self.corner.vdd, present)
+        run = Run(self.corner.folder, name, self.corner.deck(f"free run, band {band}, vctrl {point['vctrl']:.4f}", "\n".join(body)), stop)
         self.runs.append(run)
         waves = run.waves(f"{name}.txt", probes(""))
         time = waves["time"]
         clk = measure.edge_times(time, waves["v(clk_out)"], self.half)
+        clk = clk[clk > SETTLE]
+        # logic outputs that start at 0 V under uic make one edge in the first ps
         div = measure.edge_times(time, waves["v(div_clk)"], self.half)
-        clk = clk[clk > FREE_FROM]
-        if len(clk) < 20:
-            raise SimulationError(f"{name}: the output toggled {len(clk)} times after {FREE_FROM * 1e9:g} ns")
-        frequency = measure.frequency(clk)
-        # the first div_clk edge may come from the divider's start, so it is left out
+        div = div[div > EDGE_FROM]
         late = div[1:]
-        if len(late) < 2 or abs(measure.frequency(late) * RATIO / frequency - 1) > 0.01:
+        if len(late) < DIVIDED_PERIODS:
+            raise SimulationError(f"{name}: {len(late)} div_clk edges after the first, {DIVIDED_PERIODS} needed")
+        if abs(measure.frequency(late) * RATIO / measure.frequency(clk) - 1) > 0.01:
             raise SimulationError(f"{name}: div_clk does not run at a sixteenth of the output")
-        window = time > FREE_FROM
-        ring = float(np.mean(waves["v(vring)"][window]))
         ref_in = measure.edge_times(time, waves["v(ref_in)"], self.half)
         ref = measure.edge_times(time, waves["v(ref)"], self.half)
+        ref = ref[ref > ref_in[0]]
         delay = float(np.median(ref[:len(ref_in)] - ref_in[:len(ref)]))
-        return {"f": frequency, "vring": ring, "div_first": float(div[0]), "buffer_delay": delay, "vctrl": vctrl}
+        return point | {"f_divided": measure.frequency(clk), "div_first": float(div[0]), "buffer_delay": delay}
 
-    def lock_voltage(self, band):
+    def band_search(self):
+        """The band that the logic's search picks with vctrl held at vmid."""
+        vmid = self.static(0.42)["vmid"]
+        band, final, failed, visited = rules.band_search(
+            lambda code: rules.count(self.oscillator(code, vmid)["f"], rules.BAND_CYCLES))
+        if failed:
+            raise SimulationError(f"band search fails at vmid {vmid:.4f} V: visited {visited}")
+        return band, vmid, visited
+
+    def lock_voltage(self, band, vmid):
         """Illinois regula falsi on the control voltage, inside the control window, to TOLERANCE."""
-        low, high = (self.free_run(band, vctrl) for vctrl in WINDOW)
+        middle = self.oscillator(band, vmid)
+        end = self.oscillator(band, WINDOW[1] if middle["f"] < F_OUT else WINDOW[0])
+        low, high = sorted((middle, end), key=lambda point: point["vctrl"])
         if not low["f"] < F_OUT < high["f"]:
-            return None, (1 if high["f"] < F_OUT else -1)
+            raise SimulationError(f"band {band} does not reach {F_OUT / 1e9:g} GHz between "
+                                  f"{low['vctrl']:.4f} and {high['vctrl']:.4f} V")
         residual_low, residual_high, kept = low["f"] - F_OUT, high["f"] - F_OUT, None
         for _ in range(SEARCH_RUNS):
             vctrl = low["vctrl"] - residual_low * (high["vctrl"] - low["vctrl"]) / (residual_high - residual_low)
-            point = self.free_run(band, vctrl)
+            point = self.oscillator(band, vctrl)
             slope = (high["f"] - low["f"]) / (high["vctrl"] - low["vctrl"])
             if abs(point["f"] - F_OUT) / slope < TOLERANCE or high["vctrl"] - low["vctrl"] < TOLERANCE:
-                return point, 0
+                return point, slope
             if point["f"] < F_OUT:
                 low, residual_low = point, point["f"] - F_OUT
                 residual_high /= 2 if kept == "low" else 1
@@ -128,33 +192,24 @@ class Bench:
                 kept = "high"
         raise SimulationError(f"no lock voltage within {TOLERANCE * 1e3:g} mV after {SEARCH_RUNS} runs at band {band}")
 
-    def preset(self):
-        band = PRESET["band"]
-        for _ in range(4):
-            point, direction = self.lock_voltage(band)
-            if point:
-                return band, point
-            band += direction
-            if not 0 <= band <= 15:
-                break
-        raise SimulationError(f"no band near {PRESET['band']} reaches {F_OUT / 1e9:g} GHz inside the control window")
-
-    def closed_run(self, band, point):
+    def closed_run(self, band, trim_p, point):
         name = "closed"
         ref_delay = point["div_first"] + PHASE_STEP - point["buffer_delay"] - 10e-12
         while ref_delay < 0:
             ref_delay += 1 / F_REF
-        body = sources(band, 1, ref_delay) + [CORE, "cdivload div_clk 0 1f"]
-        body += transient(name, CLOSED_STOP, "xcore.", point["vctrl"], point["vring"], self.corner.vdd)
+        body = sources(band, trim_p, 1, ref_delay) + [CORE, "cdivload div_clk 0 1f"]
+        present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
+        body += transient(name, CLOSED_STOP, "xcore.", point["vctrl"], self.static(point["vctrl"]), self.corner.vdd, present)
         run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), CLOSED_STOP)
         self.runs.append(run)
         return run, run.waves(f"{name}.txt", probes("xcore."))
 
 
-def figures(bench, band, point, run, waves):
+def figures(bench, band, trim_p, point, run, waves):
     time = waves["time"]
     ref = measure.edge_times(time, waves["v(xcore.ref)"], bench.half)
     div = measure.edge_times(time, waves["v(div_clk)"], bench.half)
+    ref, div = ref[ref > EDGE_FROM], div[div > EDGE_FROM]
     used, errors = measure.phase_errors(ref, div)
     settled = measure.settled_error(errors, LAST_CYCLES)
     start, stop = used[-LAST_CYCLES - 1], used[-1]
@@ -166,8 +221,10 @@ def figures(bench, band, point, run, waves):
     cycles = CLOSED_STOP * F_REF
     return {
         "band": band,
+        "trim_p": trim_p,
         "lock_vctrl_v": point["vctrl"],
-        "start_error_mhz": abs(point["f"] - F_OUT) / 1e6,
+        "gain_ghz_per_v": point["gain"] / 1e9,
+        "start_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6,
         "initial_error_ps": errors[0] * 1e12,
         "settled_error_ps": settled * 1e12,
         "final_vctrl_v": float(np.mean(waves["v(vctrl)"][time > start])),
@@ -184,9 +241,12 @@ def main():
     try:
         corner = Corner()
         bench = Bench(corner)
-        band, point = bench.preset()
-        run, waves = bench.closed_run(band, point)
-        values = figures(bench, band, point, run, waves)
+        band, vmid, _ = bench.band_search()
+        trim_p = PRESET["trim_p"]
+        lock, gain = bench.lock_voltage(band, vmid)
+        point = bench.divided(band, trim_p, lock) | {"gain": gain}
+        run, waves = bench.closed_run(band, trim_p, point)
+        values = figures(bench, band, trim_p, point, run, waves)
     except (SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
