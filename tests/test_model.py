@@ -284,6 +284,17 @@ def test_pump_sign():
         assert math.copysign(1, edges.vctrl - vctrl) == direction
 
 
+@pytest.mark.parametrize("up, down", [(21e-6, 22.05e-6), (22.05e-6, 21e-6)])
+def test_static_offset_from_pump_mismatch(up, down):
+    # in lock the charge per cycle is zero: up*(e + overlap) = down*overlap for a lag, and
+    # up*overlap = down*(overlap - e) for a lead, so a 5% stronger down pump leaves the feedback 1.5 ps late
+    p = design(icp_up=up, icp_dn=down, pfd_overlap_s=30e-12)
+    errors = model.step_response(p, 8, 0.42, 0.0, 600)
+    expected = 30e-12 * (down / up - 1) if down > up else 30e-12 * (1 - up / down)
+    assert errors[-1] == pytest.approx(expected, abs=0.01e-12)
+    assert math.copysign(1, errors[-1]) == math.copysign(1, down - up)
+
+
 def test_divider_outside_trim_window():
     p = loop()
     edges = EdgeModel(p, 3, 0.4)

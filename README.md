@@ -48,7 +48,7 @@ kept in the project: the regulator's dropout is 132 mV at tt against 115 mV, and
 25.4 ps at vring 0.35 V and 5.2 GHz against 25 ps. Neither is a row of the specification.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. The control logic, the loop model, the remaining benches (vco, div, divmc, model, ripple)
+prints that list. The control logic, the remaining benches (vco, div, divmc, model, ripple)
 and the corner runs are later work.
 
 ## Blocks
@@ -110,6 +110,39 @@ take the fallback pair of the plan (a settling run with a behavioural oscillator
 corner, and ten reference cycles on transistors alone), which is not built yet and stands in the pending
 list. The 18 kit cells of the PFD carry the kit's parasitic networks and hold 174 of the core's 379
 transistors, which sets most of this time.
+
+## Loop model
+
+`pamring/model.py` is the loop's edge-by-edge model, written with numpy alone. Its state is vctrl (on
+C2), the C1 voltage, vring and the oscillator phase. Between reference edges, feedback edges and the ends
+of pump pulses the filter and regulator are linear, so the model advances them exactly by the matrix
+exponential of their state equations. The ring runs at f(band, vring), piecewise linear in vring for each
+band, and its phase is the integral of that frequency. A div_clk edge reaches the PFD the divider delay
+after every 16th output cycle, and only while trim_p lies inside the divider's working window. Phase
+error is the feedback edge time less the reference edge time, positive when the feedback lags. Phase
+noise is the single-sided density of output phase S(f) in rad²/Hz, and L(f) = 10·log10(S(f)/2) dBc/Hz.
+
+| Name | Meaning |
+|---|---|
+| `Tuning(points)` | f_out(band, vring) from (band, vring, f_hz) points; `frequency(band, vring)`, `gain(band, vring)` in Hz/V |
+| `NoiseSources(...)` | ring_white, ring_flicker, cp_white, cp_corner_hz, temp_k, ldo_white, ldo_corner_hz, kvdd, divider_jitter_s, ref_floor_dbc |
+| `Parameters(...)` | the loop at one corner, keyword arguments; `to_json(path)` and `Parameters.from_json(path)` |
+| `EdgeModel(parameters, band, vctrl, vc1=None, phase_s=0.0)` | the loop's state, with the first div_clk edge phase_s after the first reference edge |
+| `EdgeModel.reference_cycle(band, trim_p, en_cp, preset, reference_shift_s=0.0)` | one reference period: div_clk edges, phase error, phase_bad, vctrl, vring, frequency |
+| `bandwidth_hz(p, band, vctrl, step_s=1e-12, cycles=1024)` | −3 dB point of the edge model's own reference-to-output phase transfer |
+| `phase_margin_deg(p, band, vctrl)` | from the open-loop gain with the Tref/2 delay, the regulator pole and the divider delay |
+| `jitter_by_source(p, band, vctrl)` | output phase noise by source, and rms jitter over 10 kHz to 100 MHz |
+| `step_response(p, band, vctrl, step_s, cycles)` | phase error per reference cycle after the reference moves step_s later |
+| `step_mismatch_pct(model_errors, transistor_errors)` | largest difference per cycle over the transistors' first error, in percent |
+
+The bandwidth is measured on the sampled loop, and it lies below the continuous loop gain's estimate
+with a Tref/2 delay. At the planned values of the filter, 21 µA, a 200 MHz regulator pole and 200 ps of
+divider delay, the edge model gives 11.5, 15.4 and 19.8 MHz at 12, 16 and 20 GHz/V, where the
+continuous form gives 12.5, 17.4 and 23.2 MHz. The sampled loop's closed form in the tests agrees with
+the edge model to 0.01%. These figures come from planned values, not from block simulations.
+
+`benches/plot_noise.py` plots phase noise by source from a parameter file, for example
+`python -m benches.plot_noise PARAMETERS.json 8 0.42 noise.png`.
 
 ## Tools
 
