@@ -6,6 +6,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 from pamring import model
 
@@ -24,7 +25,7 @@ def main(source, band, vctrl, target):
             label = f"{name.replace('_', ' ')} ({jitter.rms_s[name] * 1e12:.2f} ps)"
             axis.semilogx(jitter.offsets_hz, jitter.dbc_per_hz(name), linewidth=1, label=label)
     total = sum(jitter.spectra.values())
-    axis.semilogx(jitter.offsets_hz, model.np.log10(total / 2) * 10, color="k", linewidth=1.5,
+    axis.semilogx(jitter.offsets_hz, 10 * np.log10(total / 2), color="k", linewidth=1.5,
                   label=f"total ({jitter.total_s * 1e12:.2f} ps rms)")
     axis.set_xlim(*model.JITTER_BAND_HZ)
     axis.set_xlabel("offset from 6.4 GHz (Hz)")

@@ -154,6 +154,9 @@ class Tuning:
     def __eq__(self, other):
         return isinstance(other, Tuning) and self.points() == other.points()
 
+    def __hash__(self):
+        return hash(tuple(map(tuple, self.points())))
+
     def __repr__(self):
         return f"Tuning({self.points()!r})"
 
