@@ -1,17 +1,13 @@
 import csv
 import sys
 
-from pamring import oscillator
+from pamring import oscillator, rules
 from pamring.oscillator import Oscillator
 from pamring.spice import Corner, SimulationError
 
-F_OUT = 6.4e9
+F_OUT = rules.F_REF * rules.RATIO
 OUT_RANGE = (5.2e9, 6.8e9)
 COLUMNS = ["band", "vctrl", "vring", "f_hz", "duty", "skew", "core_power_w"]
-
-
-def search(count_at):
-    return oscillator.band_search(count_at)
 
 
 def main():
@@ -44,9 +40,9 @@ def main():
             if band not in at_vmid:
                 expected = (0.95 * ranges[band][0], 1.05 * ranges[band][1])
                 at_vmid[band] = bench.sweep(band, (vmid,), expected, tag="_vmid")[0]
-            return oscillator.count(at_vmid[band]["f_hz"])
+            return rules.count(at_vmid[band]["f_hz"], rules.BAND_CYCLES)
 
-        band, final_count, visited = search(count_at)
+        band, final_count, failed, visited = rules.band_search(count_at)
         own = sorted((p for p in records if p["band"] == band), key=lambda p: p["vctrl"])
         points = own + [at_vmid[band]]
         lock, gain = oscillator.tuning_gain([p["vctrl"] for p in points], [p["f_hz"] for p in points], F_OUT)
@@ -62,6 +58,7 @@ def main():
         "vmid_v": vmid,
         "search_band": band,
         "search_count": final_count,
+        "search_failed": int(failed),
         "search_runs": len(at_vmid),
         "lock_vctrl_v": lock,
         "gain_ghz_per_v": gain / 1e9,
@@ -74,7 +71,7 @@ def main():
     }
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print("visited bands: " + " ".join(str(code) for code in visited), file=sys.stderr)
+    print("band search: " + ", ".join(f"band {code} count {value}" for code, value in visited), file=sys.stderr)
     return 0
 
 

@@ -4,9 +4,11 @@ The runs hold the bias, the regulator, the ring and the splitter as in pll_core.
 through the filter's resistor, with the filter's shunt capacitor on vctrl. Each splitter output drives the
 PHY's first stage (a kit inverter and 20 fF) and a capacitor equal to the first divider's clock input.
 
-Every run starts from an operating point solved with the ring, tap and vring held by .ic (no uic), so the
-ring is already swinging when the transient starts and the splitter's coupling capacitor starts charged to
-the tap's running mean. Nothing is ramped and no tolerance is loosened.
+Every run starts from an operating point solved with the ring's nodes, tap and vring held by .ic, and then
+released (no uic). The ring is already part way through a cycle when the transient starts, and the
+splitter's coupling capacitor starts charged to the tap's running mean. uic is not used, because the
+internal nodes of the kit's devices, which .ic cannot reach, would start at 0 V and the first step would
+move tap by about 0.1 V. Nothing is ramped, and no tolerance or shunt goes beyond the project's own.
 """
 
 import math
@@ -16,9 +18,6 @@ import numpy as np
 from . import measure
 from .spice import Run, SimulationError
 
-F_REF = 400e6
-RATIO = 16
-COUNT_CYCLES = 32
 POINTS = (0.35, 0.3875, 0.425, 0.4625, 0.50)
 PERIODS = 4
 SETTLE = 1.0e-9
@@ -62,33 +61,8 @@ def band_codes(band):
     return [band >> bit & 1 for bit in range(4)]
 
 
-def count(frequency):
-    """The logic's 32-cycle count of div_clk against the reference for an output frequency."""
-    frequency = float(frequency)
-    if not math.isfinite(frequency) or frequency < 0:
-        raise ValueError(f"no count for an output frequency of {frequency!r} Hz")
-    return math.floor(COUNT_CYCLES * frequency / RATIO / F_REF + 1e-9)
-
-
-def band_search(count_at, bits=4, target=32):
-    """Binary search of the band code on counts, as the logic runs it.
-
-    From the top bit down, a bit is set and kept while the count at the trial code is at most the target,
-    because a higher code runs faster. One more count is taken at the final code. Returns the final code,
-    its count and the codes visited, in order.
-    """
-    code, visited = 0, []
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        visited.append(trial)
-        if count_at(trial) <= target:
-            code = trial
-    visited.append(code)
-    return code, count_at(code), visited
-
-
-def clock_figures(time, clk, clkb, level, start, periods=PERIODS):
-    """Frequency, duty of clk and skew of clkb against clk over the whole clk periods after start.
+def clock_figures(time, clk, clkb, level, after, periods=PERIODS):
+    """Frequency, duty of clk and skew of clkb against clk over the whole clk periods after `after`.
 
     Duty is the high time of clk over its period, in percent. Skew pairs each clk edge with the nearest
     opposite clkb edge and takes the mean of t(clkb) less t(clk) for the rising and for the falling clk
@@ -97,9 +71,9 @@ def clock_figures(time, clk, clkb, level, start, periods=PERIODS):
     time = np.asarray(time, dtype=float)
     rise = measure.edge_times(time, clk, level)
     fall = measure.edge_times(time, clk, level, rising=False)
-    rise = rise[rise >= start]
+    rise = rise[rise >= after]
     if rise.size < periods + 1:
-        raise ValueError(f"clk has {max(rise.size - 1, 0)} whole periods after {start:g} s, {periods} needed")
+        raise ValueError(f"clk has {max(rise.size - 1, 0)} whole periods after {after:g} s, {periods} needed")
     frequency = measure.frequency(rise)
 
     # one falling edge inside every period

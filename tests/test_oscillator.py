@@ -133,31 +133,7 @@ def test_tuning_gain_rejects(vctrl, frequency):
         oscillator.tuning_gain(vctrl, frequency, 6.4e9)
 
 
-# count and band search
-
-def test_count_floor():
-    assert oscillator.count(6.4e9) == 32
-    assert oscillator.count(6.599e9) == 32
-    assert oscillator.count(6.399e9) == 31
-    assert oscillator.count(3.2e9) == 16
-    with pytest.raises(ValueError):
-        oscillator.count(float("nan"))
-
-
-def search_on(frequencies):
-    return oscillator.band_search(lambda band: oscillator.count(frequencies[band]))
-
-
-def test_band_search_finds_band():
-    # 5.0 GHz at code 0, 0.2 GHz a code
-    frequencies = [5.0e9 + 0.2e9 * band for band in range(16)]
-    assert search_on(frequencies) == (7, 32, [8, 4, 6, 7, 7])
-
-
-def test_band_search_end_bands():
-    assert search_on([7.0e9 + 0.1e9 * band for band in range(16)])[:2] == (0, 35)
-    assert search_on([4.0e9 + 0.1e9 * band for band in range(16)])[:2] == (15, 27)
-
+# run sizing
 
 def test_stop_time_holds_periods():
     assert oscillator.stop_time(4e9, 4, 1e-9) == pytest.approx(2.25e-9)
