@@ -26,7 +26,7 @@ def read(path):
 
 
 def main(folder, target):
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(7.5, 2.8), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(7.5, 2.9), dpi=80, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         points = read(Path(folder) / corner / "tuning.csv")
         for band in sorted({point[0] for point in points}):
@@ -39,6 +39,7 @@ def main(folder, target):
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("output (GHz)", fontsize=8)
+    figure.suptitle("every band over the control window, band 0 dark to band 15 light", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

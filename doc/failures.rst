@@ -170,6 +170,14 @@ Last clk edge without its clkb edge
    edge that answers it, so the skew measure paired that edge with one a period earlier. The last rising
    edge of a run is no longer paired.
 
+Splitter duty at 34% after a uic start
+   A free run started with uic, every net of the static blocks set from their operating point and the ring
+   set part way through a cycle, moved tap from 0.21 to 0.31 V on its first step. The internal nodes of the
+   kit's devices, which .ic cannot reach, start at 0 V there. The splitter's coupling capacitor was left
+   about 40 mV off its running charge, and the duty rose from 34% to only 46% in 2 ns. The bench starts from
+   an operating point with the ring's nodes, tap and vring held by .ic. At band 8 and tt that start gives
+   49.7% on the first cycle and 50.5% after 10 ns.
+
 Behavioural stand-ins
 ---------------------
 

@@ -30,6 +30,9 @@ model yet.
 | Reference spur at the output in lock | ≤ −35 dBc | −61.0 dBc | tt | schematic | loop bench |
 | Frequency error of the preset state (project row) | ≤ 10 MHz | 0.067 MHz | tt | schematic | loop bench |
 | vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | −0.42 mV | ss | schematic | startup bench (`make startup`) |
+| Lowest output over the bands and the control window | ≤ 5.2 GHz | 3.58, 3.13, 4.32 GHz | tt, ss, ff | schematic | vco bench |
+| Highest output over the bands and the control window | ≥ 6.8 GHz | 10.63, 9.49, 11.88 GHz | tt, ss, ff | schematic | vco bench |
+| Smallest overlap of adjacent bands within 5.2–6.8 GHz | ≥ 20% | 80.5, 74.0, 87.6% | tt, ss, ff | schematic | vco bench |
 
 ![Phase error at the PFD after the reference step, closed transistor loop at tt](doc/lock_tt.png)
 
@@ -48,8 +51,8 @@ kept in the project: the regulator's dropout is 132 mV at tt against 115 mV, and
 25.4 ps at vring 0.35 V and 5.2 GHz against 25 ps. Neither is a row of the specification.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. The control logic, the remaining benches (vco, div, divmc, model, ripple)
-and the corner runs are later work.
+prints that list. The control logic, the remaining benches (div, divmc, model, ripple)
+and the corner runs of the loop are later work.
 
 ## Blocks
 
@@ -111,6 +114,45 @@ corner, and ten reference cycles on transistors alone), which is not built yet a
 list. The 18 kit cells of the PFD carry the kit's parasitic networks and hold 174 of the core's 379
 transistors, which sets most of this time.
 
+## Oscillator bench
+
+The vco bench (`benches/vco.py`, a command bench of `signoff/pll.toml`) runs the bias, the regulator, the
+ring and the splitter open loop at every corner, with its free runs in `pamring/oscillator.py`. vctrl comes
+from a source through the filter's 3.3 kΩ, with C2 on vctrl. The splitter is driven by the ring's own tap,
+and each of its outputs drives a kit inverter, 20 fF and 1.25 fF for the divider's clock input (the charge
+that cml_div4 at trim 8/8 draws on one clock edge at tt). Every band runs at vctrl 0.35, 0.3875, 0.425,
+0.4625 and 0.50 V. Each run starts from an operating point with the ring's nodes, tap and vring held by .ic
+and then released, so the ring is already running and the splitter's coupling capacitor is charged. It is
+measured over the four whole periods that follow 1 ns of settling. The step is at most a fiftieth of the
+fastest period that the run expects, and a run whose clock falls outside the range it was sized for is run
+again once. The band search of the logic (`pamring/rules.py`) then runs at vmid, which comes from an .op
+of pll_bias, with one free run for each band that it visits.
+
+| Figure | Meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | lowest and highest output frequency over the bands and the control window |
+| overlap_min_pct | smallest overlap of adjacent bands whose junction lies within 5.2–6.8 GHz, as a share of the wider of the two bands' spans |
+| search_band, search_count | band that the band search picks at vmid, and the final 32-cycle count there |
+| lock_vctrl_v, gain_ghz_per_v | control voltage for 6.4 GHz at that band, and the tuning gain there |
+| duty_low_pct, duty_high_pct | duty of clk at that band, at vctrl 0.35 and 0.50 V |
+| skew_low_ps, skew_high_ps | clkb crossing less clk crossing at that band, at vctrl 0.35 and 0.50 V |
+| core_power_mw | power of ring and regulator from vdd at that band and vmid |
+
+Every point goes into `tuning.csv` (band, vctrl, vring, f_hz, duty, skew, core_power_w) in the run folder.
+`make tuning` runs the bench at the three corners and plots their curves into `doc/tuning.png`.
+
+| Corner | vmid | Band | vctrl at 6.4 GHz | Gain | Duty | Skew | Ring and regulator | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.424 V | 8 | 0.413 V | 16.1 GHz/V | 49.9, 50.3% | 1.27, 1.19 ps | 0.91 mW | 194 s |
+| ss | 0.414 V | 10 | 0.413 V | 13.1 GHz/V | 49.4, 50.7% | 1.79, 1.67 ps | 0.88 mW | 176 s |
+| ff | 0.430 V | 3 | 0.425 V | 17.8 GHz/V | 50.2, 50.1% | 0.98, 0.97 ps | 1.12 mW | 228 s |
+
+Duty and skew are given at vctrl 0.35 and 0.50 V. CPU is the bench's ngspice time on one thread, from one
+run of the three corners with the commands of `make tuning`. A run of band 3 at vctrl 0.425 V and ff for 10 ns gave 6.3983 GHz over its last 2 ns,
+against 6.3984 GHz from the bench's window.
+
+![Tuning curves of every band at tt, ss and ff](doc/tuning.png)
+
 ## Loop model
 
 `pamring/model.py` is the loop's edge-by-edge model, written with numpy alone. Its state is vctrl (on
@@ -160,6 +202,7 @@ Each command sets up `.venv` first.
 
 ```
 make lock     # the closed transistor loop at the typical corner, and doc/lock_tt.png
+make tuning   # the vco bench at tt, ss and ff, and doc/tuning.png
 make test     # the unit tests, then signoff run signoff/pll.toml
 ```
 
