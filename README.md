@@ -148,8 +148,9 @@ Every point goes into `tuning.csv` (band, vctrl, vring, f_hz, duty, skew, core_p
 | ff | 0.430 V | 3 | 0.425 V | 17.8 GHz/V | 50.2, 50.1% | 0.98, 0.97 ps | 1.12 mW | 228 s |
 
 Duty and skew are given at vctrl 0.35 and 0.50 V. CPU is the bench's ngspice time on one thread, from one
-run of the three corners with the commands of `make tuning`. A run of band 3 at vctrl 0.425 V and ff for 10 ns gave 6.3983 GHz over its last 2 ns,
-against 6.3984 GHz from the bench's window.
+run of the three corners with the commands of `make tuning`. Runs of 10 ns show how far the short window reads from the settled
+oscillator. At band 8, vctrl 0.425 V and tt the bench reads 6.5847 GHz and 50.13% duty, against 6.5795 GHz
+and 50.54% after 8 ns. At band 3, vctrl 0.425 V and ff it reads 6.3984 GHz against 6.3983 GHz.
 
 ![Tuning curves of every band at tt, ss and ff](doc/tuning.png)
 
