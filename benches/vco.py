@@ -29,8 +29,10 @@ def main():
             writer.writerows(records)
 
         frequencies = [point["f_hz"] for point in records]
-        ranges = [(min(p["f_hz"] for p in records if p["band"] == band), max(p["f_hz"] for p in records if p["band"] == band))
-                  for band in range(16)]
+        ranges = []
+        for band in range(16):
+            own = [point["f_hz"] for point in records if point["band"] == band]
+            ranges.append((min(own), max(own)))
         overlap, pair = oscillator.band_overlap(ranges, *OUT_RANGE)
 
         # the logic's band search at vmid, one free run a visited code

@@ -133,7 +133,8 @@ def band_overlap(ranges, low=5.2e9, high=6.8e9):
 def tuning_gain(vctrl, frequency, target):
     """Control voltage at which one band reaches target, and the gain there in Hz/V.
 
-    The gain is the slope of a parabola through the three points nearest the crossing.
+    The gain is the slope of a parabola fitted to the four points nearest the crossing (three where only
+    three are given), so two points close together do not set it alone.
     """
     vctrl = np.asarray(vctrl, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
@@ -146,7 +147,7 @@ def tuning_gain(vctrl, frequency, target):
     if not frequency[0] <= target <= frequency[-1]:
         raise ValueError(f"the band does not reach {target:g} Hz ({frequency[0]:g} to {frequency[-1]:g} Hz)")
     crossing = float(np.interp(target, frequency, vctrl))
-    nearest = np.sort(np.argsort(np.abs(vctrl - crossing))[:3])
+    nearest = np.sort(np.argsort(np.abs(vctrl - crossing))[:4])
     curve, slope, value = np.polyfit(vctrl[nearest] - crossing, frequency[nearest], 2)
 
     # newton on the parabola from the straight-line crossing
@@ -184,7 +185,7 @@ class Oscillator:
                 return value
         raise SimulationError(f"{name}: no vmid in {run.log}")
 
-    def deck(self, band, points, stop, step):
+    def deck(self, band, points, stop, step, tag=""):
         codes = band_codes(band)
         lines = [".param vstart=0.42", "vdd vdd 0 {vdd}", "vcore core 0 {vdd}", "vphy vphy 0 {vdd}",
                  "iref vdd iref {10u/rscale}", "ven_bias en_bias 0 {vdd}", "ven_ldo en_ldo 0 {vdd}"]
@@ -211,7 +212,7 @@ class Oscillator:
         saved = " ".join(PROBES)
         names = []
         for index, vctrl in enumerate(points):
-            name = f"band{band:02d}_{index}"
+            name = f"band{band:02d}{tag}_{index}"
             names.append(name)
             lines += [f"alterparam vstart={vctrl:.6f}", "reset", f"save {saved}",
                       f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {name}.txt {saved}", "destroy all"]
@@ -227,7 +228,7 @@ class Oscillator:
         slowest, fastest = expected
         for attempt in range(2):
             stop, step = stop_time(slowest), max_step(fastest)
-            text, names = self.deck(band, points, stop, step)
+            text, names = self.deck(band, points, stop, step, tag)
             title = f"vco bench, band {band}, vctrl {', '.join(f'{v:.4f}' for v in points)}"
             name = f"band{band:02d}{tag}" + ("_again" if attempt else "")
             run = Run(self.corner.folder, name, self.corner.deck(title, text), stop)

@@ -119,6 +119,15 @@ def test_tuning_gain_parabola():
     assert gain == pytest.approx(16e9, rel=1e-3)
 
 
+def test_tuning_gain_close_points():
+    # a point 1 mV from another, 2 MHz off the curve, moves the gain by less than 2%
+    vctrl = np.array([0.35, 0.3875, 0.424, 0.425, 0.4625, 0.50])
+    frequency = 6.4e9 + 16e9 * (vctrl - 0.42) - 40e9 * (vctrl - 0.42) ** 2
+    frequency[2] -= 2e6
+    _, gain = oscillator.tuning_gain(vctrl, frequency, 6.4e9)
+    assert gain == pytest.approx(16e9, rel=0.02)
+
+
 def test_tuning_gain_unsorted_points():
     vctrl = np.array([0.5, 0.35, 0.45, 0.40])
     crossing, gain = oscillator.tuning_gain(vctrl, 5e9 + 20e9 * (vctrl - 0.35), 6.4e9)
@@ -126,8 +135,10 @@ def test_tuning_gain_unsorted_points():
     assert gain == pytest.approx(20e9)
 
 
-@pytest.mark.parametrize("vctrl, frequency", [([0.35, 0.4, 0.5], [5e9, 6e9, 6.3e9]), ([0.35, 0.4, 0.5], [7e9, 6e9, 5e9]),
-                                              ([0.35, 0.5], [5e9, 7e9]), ([0.35, 0.4, 0.5], [5e9, np.nan, 7e9])])
+@pytest.mark.parametrize("vctrl, frequency", [([0.35, 0.4, 0.5], [5e9, 6e9, 6.3e9]),
+                                              ([0.35, 0.4, 0.5], [7e9, 6e9, 5e9]),
+                                              ([0.35, 0.5], [5e9, 7e9]),
+                                              ([0.35, 0.4, 0.5], [5e9, np.nan, 7e9])])
 def test_tuning_gain_rejects(vctrl, frequency):
     with pytest.raises(ValueError):
         oscillator.tuning_gain(vctrl, frequency, 6.4e9)
