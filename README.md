@@ -143,12 +143,13 @@ Every point goes into `tuning.csv` (band, vctrl, vring, f_hz, duty, skew, core_p
 
 | Corner | vmid | Band | vctrl at 6.4 GHz | Gain | Duty | Skew | Ring and regulator | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.424 V | 8 | 0.413 V | 16.1 GHz/V | 49.9, 50.3% | 1.27, 1.19 ps | 0.91 mW | 194 s |
-| ss | 0.414 V | 10 | 0.413 V | 13.1 GHz/V | 49.4, 50.7% | 1.79, 1.67 ps | 0.88 mW | 176 s |
-| ff | 0.430 V | 3 | 0.425 V | 17.8 GHz/V | 50.2, 50.1% | 0.98, 0.97 ps | 1.12 mW | 228 s |
+| tt | 0.424 V | 8 | 0.413 V | 16.1 GHz/V | 49.9, 50.3% | 1.27, 1.19 ps | 0.91 mW | 156 s |
+| ss | 0.414 V | 10 | 0.413 V | 13.1 GHz/V | 49.4, 50.7% | 1.79, 1.67 ps | 0.88 mW | 138 s |
+| ff | 0.430 V | 3 | 0.425 V | 18.1 GHz/V | 50.2, 50.1% | 0.98, 0.97 ps | 1.12 mW | 170 s |
 
 Duty and skew are given at vctrl 0.35 and 0.50 V. CPU is the bench's ngspice time on one thread, from one
-run of the three corners with the commands of `make tuning`. Runs of 10 ns show how far the short window reads from the settled
+run of the three corners with the commands of `make tuning`. An earlier run of the same decks on a busier
+machine took 194, 176 and 228 s. Runs of 10 ns show how far the short window reads from the settled
 oscillator. At band 8, vctrl 0.425 V and tt the bench reads 6.5847 GHz and 50.13% duty, against 6.5795 GHz
 and 50.54% after 8 ns. At band 3, vctrl 0.425 V and ff it reads 6.3984 GHz against 6.3983 GHz.
 
