@@ -1,0 +1,525 @@
+module pll_ctrl (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       div_clk,
+    input  logic       phase_bad,
+    input  logic       enable,
+
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       we,
+    output logic [7:0] rdata,
+
+    output logic [3:0] band,
+    output logic [3:0] trim_n,
+    output logic [3:0] trim_p,
+    output logic [1:0] icp,
+    output logic       en_bias,
+    output logic       en_ldo,
+    output logic       en_cp,
+    output logic       preset,
+    output logic       locked,
+    output logic       lost,
+    output logic       cal_fail
+);
+
+    // step lengths in reference cycles
+    localparam int START_CYCLES   = 96;
+    localparam int CLOSE_CYCLES   = 120;
+    localparam int TRIM_SETTLE    = 3;
+    localparam int TRIM_CYCLES    = 10;
+    localparam int BAND_SETTLE    = 4;
+    localparam int BAND_CYCLES    = 32;
+    localparam int BAND_TARGET    = 32;
+    localparam int BAND_TOLERANCE = 2;
+    localparam logic [3:0] TRIM_BAND = 4'd8;
+
+    typedef enum logic [3:0] {
+        IDLE   = 4'd0,
+        START  = 4'd1,
+        TRIM   = 4'd2,
+        MODE   = 4'd3,
+        WINDOW = 4'd4,
+        SEARCH = 4'd5,
+        CLOSE  = 4'd6,
+        LOCK   = 4'd7,
+        FAIL   = 4'd8
+    } state_t;
+
+    // register addresses
+    localparam logic [3:0] A_CONTROL   = 4'h0;
+    localparam logic [3:0] A_BAND      = 4'h1;
+    localparam logic [3:0] A_TRIM      = 4'h2;
+    localparam logic [3:0] A_PUMP      = 4'h3;
+    localparam logic [3:0] A_LOCK      = 4'h4;
+    localparam logic [3:0] A_LOSS      = 4'h5;
+    localparam logic [3:0] A_LOW       = 4'h6;
+    localparam logic [3:0] A_HIGH      = 4'h7;
+    localparam logic [3:0] A_STATUS    = 4'h8;
+    localparam logic [3:0] A_CODES     = 4'h9;
+    localparam logic [3:0] A_TRIM_OUT  = 4'hA;
+    localparam logic [3:0] A_COUNT     = 4'hB;
+    localparam logic [3:0] A_WORKING   = 4'hC;
+    localparam logic [3:0] A_MOST      = 4'hD;
+
+    logic [2:0] reset_sync;
+    logic       ref_rst_n;
+    logic [1:0] enable_sync;
+    logic [1:0] phase_sync;
+    logic       running;
+    logic       flagged;
+
+    // reset: asserted at once, released on ref_clk
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[1:0], 1'b1};
+
+    assign ref_rst_n = reset_sync[2];
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            enable_sync <= '0;
+            phase_sync  <= '0;
+        end else begin
+            enable_sync <= {enable_sync[0], enable};
+            phase_sync  <= {phase_sync[0], phase_bad};
+        end
+
+    assign running = enable_sync[1];
+    assign flagged = phase_sync[1];
+
+    // registers
+    logic [7:0] control;
+    logic [3:0] band_reg;
+    logic [3:0] trim_n_reg;
+    logic [3:0] trim_p_reg;
+    logic [1:0] icp_reg;
+    logic [7:0] lock_cycles;
+    logic [7:0] loss_cycles;
+    logic [7:0] plausible_low;
+    logic [7:0] plausible_high;
+
+    wire bias_enable   = control[0];
+    wire ldo_enable    = control[1];
+    wire pump_enable   = control[2];
+    wire band_override = control[4];
+    wire trim_override = control[5];
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            control        <= 8'h07;
+            band_reg       <= 4'd8;
+            trim_n_reg     <= 4'd8;
+            trim_p_reg     <= 4'd8;
+            icp_reg        <= 2'd1;
+            lock_cycles    <= 8'd64;
+            loss_cycles    <= 8'd4;
+            plausible_low  <= 8'd6;
+            plausible_high <= 8'd15;
+        end else if (we) begin
+            case (addr)
+                A_CONTROL: control <= wdata & 8'h37;
+                A_BAND:    band_reg <= wdata[3:0];
+                A_TRIM:    {trim_p_reg, trim_n_reg} <= wdata;
+                A_PUMP:    icp_reg <= wdata[1:0];
+                A_LOCK:    lock_cycles <= wdata;
+                A_LOSS:    loss_cycles <= wdata;
+                A_LOW:     plausible_low <= wdata;
+                A_HIGH:    plausible_high <= wdata;
+                default: ;
+            endcase
+        end
+
+    // divided clock count
+    logic [7:0] count_now;
+
+    div_count #(.WIDTH(8)) counter (
+        .ref_clk  (ref_clk),
+        .ref_rst_n(ref_rst_n),
+        .rst_n    (rst_n),
+        .div_clk  (div_clk),
+        .count    (count_now)
+    );
+
+    // sequencer state
+    state_t     state, state_next;
+    logic [7:0] timer, timer_next;
+    logic [4:0] scan, scan_next;
+    logic [1:0] bit_index, bit_index_next;
+    logic       final_count, final_count_next;
+    logic [3:0] search_band, search_band_next;
+    logic [7:0] snapshot, snapshot_next;
+    logic [7:0] last_count, last_count_next;
+    logic [7:0] most, most_next;
+    logic [4:0] most_matches, most_matches_next;
+    logic       run_open, run_open_next;
+    logic [3:0] run_first, run_first_next;
+    logic [4:0] best_length, best_length_next;
+    logic [3:0] best_first, best_first_next;
+    logic [3:0] best_last, best_last_next;
+    logic [3:0] trim_choice, trim_choice_next;
+    logic [7:0] clean_run, clean_run_next;
+    logic [7:0] flagged_run, flagged_run_next;
+    logic       locked_next, lost_next, cal_fail_next;
+    logic [7:0] counts [16];
+
+    logic [7:0] window_count;
+    logic       store_count;
+    logic [3:0] trial_band;
+
+    logic trim_done;
+    logic search_done;
+
+    assign window_count = count_now - snapshot;
+    assign trim_done    = state == TRIM && timer == TRIM_SETTLE + TRIM_CYCLES - 1;
+    assign search_done  = state == SEARCH && timer == BAND_SETTLE + BAND_CYCLES - 1;
+    assign trial_band   = search_band | (final_count ? 4'd0 : 4'd1 << bit_index);
+
+    // trim rule on the stored counts
+    logic [7:0] candidate;
+    logic [4:0] equal_codes;
+    logic       candidate_plausible;
+    logic [15:0] accepted;
+    logic       scan_good;
+    logic [4:0] run_length;
+
+    logic [3:0] scan_code;
+    logic [3:0] next_code;
+
+    assign scan_code = scan[3:0];
+    assign next_code = scan_next[3:0];
+    assign candidate = counts[scan_code];
+    assign candidate_plausible = candidate >= plausible_low && candidate <= plausible_high;
+
+    always_comb begin
+        equal_codes = '0;
+        for (int j = 0; j < 16; j++)
+            equal_codes = equal_codes + {4'd0, counts[j] == candidate};
+    end
+
+    always_comb
+        for (int j = 0; j < 16; j++)
+            accepted[j] = counts[j] >= plausible_low && counts[j] <= plausible_high &&
+                          ({1'b0, counts[j]} + 9'd1 >= {1'b0, most} && {1'b0, counts[j]} <= {1'b0, most} + 9'd1);
+
+    assign scan_good  = !scan[4] && accepted[scan_code];
+    assign run_length = scan - {1'b0, run_first};
+
+    always_comb begin
+        state_next        = state;
+        timer_next        = timer + 8'd1;
+        scan_next         = scan;
+        bit_index_next    = bit_index;
+        final_count_next  = final_count;
+        search_band_next  = search_band;
+        snapshot_next     = snapshot;
+        last_count_next   = last_count;
+        most_next         = most;
+        most_matches_next = most_matches;
+        run_open_next     = run_open;
+        run_first_next    = run_first;
+        best_length_next  = best_length;
+        best_first_next   = best_first;
+        best_last_next    = best_last;
+        trim_choice_next  = trim_choice;
+        clean_run_next    = clean_run;
+        flagged_run_next  = flagged_run;
+        locked_next       = locked;
+        lost_next         = lost;
+        cal_fail_next     = cal_fail;
+        store_count       = 1'b0;
+
+        case (state)
+            IDLE: begin
+                timer_next = '0;
+                if (running) begin
+                    state_next       = START;
+                    trim_choice_next = trim_p_reg;
+                    search_band_next = band_reg;
+                    locked_next      = 1'b0;
+                    lost_next        = 1'b0;
+                    cal_fail_next    = 1'b0;
+                end
+            end
+
+            START:
+                if (timer == START_CYCLES - 1) begin
+                    timer_next = '0;
+                    scan_next  = '0;
+                    if (!trim_override) begin
+                        state_next = TRIM;
+                    end else if (!band_override) begin
+                        state_next       = SEARCH;
+                        search_band_next = '0;
+                        bit_index_next   = 2'd3;
+                        final_count_next = 1'b0;
+                    end else begin
+                        state_next = CLOSE;
+                    end
+                end
+
+            // one count of each trim_p code at band 8
+            TRIM: begin
+                if (timer == TRIM_SETTLE - 1)
+                    snapshot_next = count_now;
+                if (trim_done) begin
+                    store_count     = 1'b1;
+                    last_count_next = window_count;
+                    timer_next      = '0;
+                    scan_next       = scan + 5'd1;
+                    if (scan == 5'd15) begin
+                        state_next        = MODE;
+                        scan_next         = '0;
+                        most_next         = '0;
+                        most_matches_next = '0;
+                    end
+                end
+            end
+
+            // most common plausible count, the lower on a tie
+            MODE: begin
+                if (candidate_plausible && (equal_codes > most_matches ||
+                                            (equal_codes == most_matches && candidate < most))) begin
+                    most_next         = candidate;
+                    most_matches_next = equal_codes;
+                end
+                scan_next = scan + 5'd1;
+                if (scan == 5'd15) begin
+                    scan_next        = '0;
+                    run_open_next    = 1'b0;
+                    best_length_next = '0;
+                    if (most_matches_next == '0)
+                        state_next = FAIL;
+                    else
+                        state_next = WINDOW;
+                end
+            end
+
+            // longest run of accepted codes, the lower on a tie
+            WINDOW: begin
+                scan_next = scan + 5'd1;
+                if (scan_good && !run_open) begin
+                    run_open_next  = 1'b1;
+                    run_first_next = scan_code;
+                end else if (!scan_good && run_open) begin
+                    run_open_next = 1'b0;
+                    if (run_length > best_length) begin
+                        best_length_next = run_length;
+                        best_first_next  = run_first;
+                        best_last_next   = scan_code - 4'd1;
+                    end
+                end
+                if (scan == 5'd16) begin
+                    timer_next = '0;
+                    if (best_length_next == '0) begin
+                        state_next = FAIL;
+                    end else begin
+                        trim_choice_next = 4'((5'(best_first_next) + 5'(best_last_next) + 5'd1) >> 1);
+                        if (band_override) begin
+                            state_next = CLOSE;
+                        end else begin
+                            state_next       = SEARCH;
+                            search_band_next = '0;
+                            bit_index_next   = 2'd3;
+                            final_count_next = 1'b0;
+                        end
+                    end
+                end
+            end
+
+            // binary search on the band, then a count at the final code
+            SEARCH: begin
+                if (timer == BAND_SETTLE - 1)
+                    snapshot_next = count_now;
+                if (search_done) begin
+                    last_count_next = window_count;
+                    timer_next      = '0;
+                    if (!final_count) begin
+                        if (window_count <= BAND_TARGET)
+                            search_band_next = trial_band;
+                        if (bit_index == 2'd0)
+                            final_count_next = 1'b1;
+                        else
+                            bit_index_next = bit_index - 2'd1;
+                    end else if ((search_band == 4'd15 && window_count < BAND_TARGET - BAND_TOLERANCE) ||
+                                 (search_band == 4'd0 && window_count > BAND_TARGET + BAND_TOLERANCE)) begin
+                        state_next = FAIL;
+                    end else begin
+                        state_next = CLOSE;
+                    end
+                end
+            end
+
+            CLOSE:
+                if (timer == CLOSE_CYCLES - 1) begin
+                    state_next       = LOCK;
+                    clean_run_next   = '0;
+                    flagged_run_next = '0;
+                end
+
+            // lock on clean cycles, loss on a run of flagged ones
+            LOCK: begin
+                timer_next = timer;
+                if (flagged) begin
+                    clean_run_next = '0;
+                    if (flagged_run != 8'hff)
+                        flagged_run_next = flagged_run + 8'd1;
+                    if (locked && flagged_run_next >= loss_cycles) begin
+                        locked_next = 1'b0;
+                        lost_next   = 1'b1;
+                    end
+                end else begin
+                    flagged_run_next = '0;
+                    if (clean_run != 8'hff)
+                        clean_run_next = clean_run + 8'd1;
+                    if (clean_run_next >= lock_cycles)
+                        locked_next = 1'b1;
+                end
+            end
+
+            FAIL: begin
+                timer_next    = timer;
+                cal_fail_next = 1'b1;
+            end
+
+            default:
+                state_next = IDLE;
+        endcase
+
+        if (!running) begin
+            state_next    = IDLE;
+            timer_next    = '0;
+            locked_next   = 1'b0;
+            lost_next     = 1'b0;
+            cal_fail_next = 1'b0;
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            state        <= IDLE;
+            timer        <= '0;
+            scan         <= '0;
+            bit_index    <= '0;
+            final_count  <= 1'b0;
+            search_band  <= 4'd8;
+            snapshot     <= '0;
+            last_count   <= '0;
+            most         <= '0;
+            most_matches <= '0;
+            run_open     <= 1'b0;
+            run_first    <= '0;
+            best_length  <= '0;
+            best_first   <= '0;
+            best_last    <= '0;
+            trim_choice  <= 4'd8;
+            clean_run    <= '0;
+            flagged_run  <= '0;
+            locked       <= 1'b0;
+            lost         <= 1'b0;
+            cal_fail     <= 1'b0;
+        end else begin
+            state        <= state_next;
+            timer        <= timer_next;
+            scan         <= scan_next;
+            bit_index    <= bit_index_next;
+            final_count  <= final_count_next;
+            search_band  <= search_band_next;
+            snapshot     <= snapshot_next;
+            last_count   <= last_count_next;
+            most         <= most_next;
+            most_matches <= most_matches_next;
+            run_open     <= run_open_next;
+            run_first    <= run_first_next;
+            best_length  <= best_length_next;
+            best_first   <= best_first_next;
+            best_last    <= best_last_next;
+            trim_choice  <= trim_choice_next;
+            clean_run    <= clean_run_next;
+            flagged_run  <= flagged_run_next;
+            locked       <= locked_next;
+            lost         <= lost_next;
+            cal_fail     <= cal_fail_next;
+        end
+
+    // trim counts, one a code
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            for (int j = 0; j < 16; j++)
+                counts[j] <= '0;
+        end else if (store_count) begin
+            counts[scan_code] <= window_count;
+        end
+
+    // codes and enables, registered from the next state so they move with it
+    logic [3:0] band_next, trim_p_next;
+    logic       active_next, preset_next, pump_next;
+    logic [3:0] trial_next;
+
+    assign trial_next = search_band_next | (final_count_next ? 4'd0 : 4'd1 << bit_index_next);
+
+    always_comb begin
+        active_next = state_next != IDLE;
+        preset_next = state_next != IDLE && state_next != CLOSE && state_next != LOCK;
+        pump_next   = (state_next == CLOSE || state_next == LOCK) && pump_enable;
+
+        case (state_next)
+            TRIM, MODE, WINDOW: band_next = TRIM_BAND;
+            SEARCH:             band_next = trial_next;
+            CLOSE, LOCK, FAIL:  band_next = search_band_next;
+            default:            band_next = band_reg;
+        endcase
+        if (band_override)
+            band_next = band_reg;
+
+        case (state_next)
+            TRIM:    trim_p_next = next_code;
+            IDLE:    trim_p_next = trim_p_reg;
+            default: trim_p_next = trim_choice_next;
+        endcase
+        if (trim_override)
+            trim_p_next = trim_p_reg;
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            band    <= 4'd8;
+            trim_n  <= 4'd8;
+            trim_p  <= 4'd8;
+            icp     <= 2'd1;
+            en_bias <= 1'b0;
+            en_ldo  <= 1'b0;
+            en_cp   <= 1'b0;
+            preset  <= 1'b0;
+        end else begin
+            band    <= band_next;
+            trim_n  <= trim_n_reg;
+            trim_p  <= trim_p_next;
+            icp     <= icp_reg;
+            en_bias <= active_next && bias_enable;
+            en_ldo  <= active_next && ldo_enable;
+            en_cp   <= pump_next;
+            preset  <= preset_next;
+        end
+
+    // read back
+    always_comb
+        case (addr)
+            A_CONTROL:  rdata = control;
+            A_BAND:     rdata = {4'd0, band_reg};
+            A_TRIM:     rdata = {trim_p_reg, trim_n_reg};
+            A_PUMP:     rdata = {6'd0, icp_reg};
+            A_LOCK:     rdata = lock_cycles;
+            A_LOSS:     rdata = loss_cycles;
+            A_LOW:      rdata = plausible_low;
+            A_HIGH:     rdata = plausible_high;
+            A_STATUS:   rdata = {1'b0, cal_fail, lost, locked, state};
+            A_CODES:    rdata = {2'd0, icp, band};
+            A_TRIM_OUT: rdata = {trim_p, trim_n};
+            A_COUNT:    rdata = last_count;
+            A_WORKING:  rdata = {best_last, best_first};
+            A_MOST:     rdata = most;
+            default:    rdata = '0;
+        endcase
+
+endmodule
