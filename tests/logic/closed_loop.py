@@ -1,0 +1,219 @@
+import dataclasses
+import json
+import os
+from pathlib import Path
+
+from cocotb.triggers import Timer
+
+from pamring import rules
+
+try:
+    from pamring import model as plant
+except ImportError:
+    import plant
+
+PERIOD_PS = round(1e12 / rules.F_REF)
+DIV_HIGH_PS = 500
+BAD_AT_PS = 2000
+ERROR_LIMIT = 10e-12
+SEARCH_STATE, CLOSE_STATE, LOCK_STATE, FAIL_STATE = 5, 6, 7, 8
+
+CONTROL, BAND, TRIM, PUMP, LOCK_CYCLES, LOSS_CYCLES, LOW, HIGH = range(8)
+STATUS, CODES, TRIM_OUT, COUNT, WORKING, MOST = range(8, 14)
+
+
+def load(path):
+    return plant.Parameters.from_json(path)
+
+
+def shifted(parameters, band8_at_vmid=None, step=None, **changes):
+    """The same loop with its tuning moved so band 8 gives band8_at_vmid at vmid, and `step` between bands."""
+    if band8_at_vmid is not None or step is not None:
+        tuning = parameters.tuning
+        vmid = parameters.ldo_gain * parameters.vmid + parameters.ldo_offset
+        base = tuning.frequency(8, vmid)
+        shift = 0.0 if band8_at_vmid is None else band8_at_vmid - base
+        points = []
+        for band, vring, f_hz in tuning.points:
+            spread = 0.0 if step is None else (band - 8) * step - (tuning.frequency(band, vmid) - base)
+            points.append((band, vring, f_hz + shift + spread))
+        changes["tuning"] = plant.Tuning(points)
+    return dataclasses.replace(parameters, **changes)
+
+
+class Checks:
+    """Named checks of one case, written to the file that the logic bench sums."""
+
+    def __init__(self, dut, case):
+        self.dut, self.case, self.failed = dut, case, []
+        self.path = os.environ.get("PLL_LOGIC_CHECKS")
+
+    def __call__(self, name, good, detail=""):
+        good = bool(good)
+        if not good:
+            self.failed.append(f"{name}: {detail}")
+            self.dut._log.error("check failed: %s %s", name, detail)
+        if self.path:
+            with open(self.path, "a") as handle:
+                handle.write(json.dumps({"case": self.case, "check": name, "passed": good, "detail": str(detail)}) + "\n")
+        return good
+
+    def finish(self):
+        assert not self.failed, "; ".join(self.failed)
+
+
+class ClosedLoop:
+    """pll_ctrl in Icarus with the loop model on its codes, one reference period at a time."""
+
+    def __init__(self, dut, parameters, vctrl=0.0, phase_s=0.9e-9):
+        self.dut = dut
+        self.p = parameters
+        self.model = plant.EdgeModel(parameters, 8, vctrl, phase_s=phase_s)
+        self.cycle = 0
+        self.falls = []
+        self.history = []
+        self.trim_counts = {}
+        self.visited = []
+        self.enable_cycle = None
+
+    @property
+    def vring_mid(self):
+        return self.p.ldo_gain * self.p.vmid + self.p.ldo_offset
+
+    async def start(self):
+        dut = self.dut
+        for name in ("ref_clk", "div_clk", "phase_bad", "enable", "we"):
+            getattr(dut, name).value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.rst_n.value = 0
+        await Timer(PERIOD_PS, "ps")
+        dut.rst_n.value = 1
+        await self.run(4)
+
+    def outputs(self):
+        names = ("band", "trim_n", "trim_p", "icp", "en_bias", "en_ldo", "en_cp", "preset", "locked", "lost", "cal_fail")
+        return {name: int(getattr(self.dut, name).value) for name in names}
+
+    def _watch_counts(self, out):
+        dut = self.dut
+        if int(dut.trim_done.value):
+            self.trim_counts[out["trim_p"]] = int(dut.window_count.value)
+        if int(dut.search_done.value):
+            self.visited.append((out["band"], int(dut.window_count.value)))
+
+    async def step(self):
+        dut = self.dut
+        out = self.outputs()
+        self._watch_counts(out)
+
+        dut.ref_clk.value = 1
+        record = self.model.reference_cycle(out["band"], out["trim_p"], bool(out["en_cp"]), bool(out["preset"]))
+        edges, error, bad = record.div_edges, record.phase_error_s, record.phase_bad
+        self.history.append({"cycle": self.cycle, "state": int(dut.state.value), "error": error, "bad": bool(bad),
+                             "edges": len(edges), **out})
+
+        events = [(PERIOD_PS // 2, "ref_clk", 0), (BAD_AT_PS, "phase_bad", int(bad))]
+        events += [(time, "div_clk", 0) for time in self.falls]
+        self.falls = []
+        for edge in edges:
+            rise = min(max(round(edge * 1e12), 0), PERIOD_PS - 1)
+            events.append((rise, "div_clk", 1))
+            fall = rise + DIV_HIGH_PS
+            if fall < PERIOD_PS:
+                events.append((fall, "div_clk", 0))
+            else:
+                self.falls.append(fall - PERIOD_PS)
+
+        now = 0
+        for time, name, value in sorted(events, key=lambda event: event[0]):
+            if time > now:
+                await Timer(time - now, "ps")
+                now = time
+            getattr(dut, name).value = value
+        await Timer(PERIOD_PS - now, "ps")
+        self.cycle += 1
+
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self.history[-1]):
+                return True
+        return False
+
+    async def write(self, address, value):
+        dut = self.dut
+        dut.addr.value = address
+        dut.wdata.value = value
+        dut.we.value = 1
+        await self.step()
+        dut.we.value = 0
+
+    async def read(self, address):
+        self.dut.addr.value = address
+        await Timer(1, "ps")
+        value = int(self.dut.rdata.value)
+        await self.run(1)
+        return value
+
+    async def enable(self):
+        self.dut.enable.value = 1
+        self.enable_cycle = self.cycle
+
+    def lock_time_ns(self):
+        """Enable to the later of locked and the phase error staying under 10 ps, or None."""
+        locked_at = next((row["cycle"] for row in self.history if row["locked"] and row["cycle"] > self.enable_cycle), None)
+        if locked_at is None:
+            return None
+        settled_at = None
+        for row in self.history:
+            if row["cycle"] <= self.enable_cycle:
+                continue
+            if row["error"] is None or abs(row["error"]) >= ERROR_LIMIT:
+                settled_at = None
+            elif settled_at is None:
+                settled_at = row["cycle"]
+        if settled_at is None:
+            return None
+        return (max(locked_at, settled_at) - self.enable_cycle) * PERIOD_PS / 1e3
+
+    def check_calibration(self, check, expect_fail=False):
+        """The RTL's counts against the rules' count of the model's frequency, and its choices against the rules."""
+        low, high = self.p.trim_window
+        vring = self.vring_mid
+        if len(self.trim_counts) == rules.TRIM_CODES:
+            expected = rules.count(self.p.tuning.frequency(rules.TRIM_BAND, vring), rules.TRIM_CYCLES)
+            for code, value in sorted(self.trim_counts.items()):
+                allowed = (expected, expected + 1) if low <= code <= high else (0,)
+                check(f"trim count {code}", value in allowed, f"count {value}, expected {allowed}")
+            plausible = (int(self.dut.plausible_low.value), int(self.dut.plausible_high.value))
+            code, window = rules.trim_code([self.trim_counts[code] for code in range(rules.TRIM_CODES)], plausible)
+            if code is None:
+                check("trim rule fails", self.history[-1]["cal_fail"], "rules find no code, cal_fail is low")
+                return code, None
+            chosen = next((row["trim_p"] for row in self.history if row["state"] >= SEARCH_STATE), None)
+            check("trim code as the rules", chosen == code, f"rtl {chosen}, rules {code} of window {window}")
+        else:
+            check("trim sweep complete", False, f"{len(self.trim_counts)} codes counted")
+            return None, None
+
+        if len(self.visited) < rules.BAND_BITS + 1:
+            check("band search complete", False, f"visited {self.visited}")
+            return code, None
+        for band, value in self.visited:
+            expected = rules.count(max(self.p.tuning.frequency(band, vring), 0.0), rules.BAND_CYCLES)
+            check(f"band count {band}", value in (expected, expected + 1), f"count {value}, expected {expected}")
+        order = iter(self.visited)
+        band, final, failed, visited = rules.band_search(lambda trial: next(order)[1])
+        check("band visits as the rules", visited == self.visited, f"rtl {self.visited}, rules {visited}")
+        last = self.history[-1]
+        check("cal_fail as the rules", bool(last["cal_fail"]) == failed, f"rtl {last['cal_fail']}, rules {failed}")
+        if not failed:
+            check("band as the rules", last["band"] == band, f"rtl {last['band']}, rules {band}")
+        check("cal_fail as the case", failed == expect_fail, f"rules {failed}, case expects {expect_fail}")
+        return code, band
+
+
+def parameter_files():
+    folder = Path(__file__).resolve().parents[1] / "cases"
+    return sorted(folder.glob("params_*.json"))
