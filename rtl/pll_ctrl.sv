@@ -377,14 +377,15 @@ module pll_ctrl (
                 end
             end
 
-            FAIL: begin
-                timer_next    = timer;
-                cal_fail_next = 1'b1;
-            end
+            FAIL:
+                timer_next = timer;
 
             default:
                 state_next = IDLE;
         endcase
+
+        if (state_next == FAIL)
+            cal_fail_next = 1'b1;
 
         if (!running) begin
             state_next    = IDLE;

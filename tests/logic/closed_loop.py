@@ -1,29 +1,25 @@
 import dataclasses
 import json
+import math
 import os
 from pathlib import Path
 
 from cocotb.triggers import Timer
 
-from pamring import rules
-
-try:
-    from pamring import model as plant
-except ImportError:
-    import plant
+from pamring import model, rules
 
 PERIOD_PS = round(1e12 / rules.F_REF)
+HALF_PS = PERIOD_PS // 2
 DIV_HIGH_PS = 500
-BAD_AT_PS = 2000
 ERROR_LIMIT = 10e-12
-SEARCH_STATE, CLOSE_STATE, LOCK_STATE, FAIL_STATE = 5, 6, 7, 8
+TRIM_STATE, SEARCH_STATE, CLOSE_STATE, LOCK_STATE, FAIL_STATE = 2, 5, 6, 7, 8
 
 CONTROL, BAND, TRIM, PUMP, LOCK_CYCLES, LOSS_CYCLES, LOW, HIGH = range(8)
 STATUS, CODES, TRIM_OUT, COUNT, WORKING, MOST = range(8, 14)
 
 
 def load(path):
-    return plant.Parameters.from_json(path)
+    return model.Parameters.from_json(path)
 
 
 def shifted(parameters, band8_at_vmid=None, step=None, **changes):
@@ -34,10 +30,11 @@ def shifted(parameters, band8_at_vmid=None, step=None, **changes):
         base = tuning.frequency(8, vmid)
         shift = 0.0 if band8_at_vmid is None else band8_at_vmid - base
         points = []
-        for band, vring, f_hz in tuning.points:
+        for band, vring, f_hz in tuning.points():
             spread = 0.0 if step is None else (band - 8) * step - (tuning.frequency(band, vmid) - base)
-            points.append((band, vring, f_hz + shift + spread))
-        changes["tuning"] = plant.Tuning(points)
+            # the model refuses a ring that stops, so points far below vmid are held at 100 MHz
+            points.append((band, vring, max(f_hz + shift + spread, 100e6)))
+        changes["tuning"] = model.Tuning(points)
     return dataclasses.replace(parameters, **changes)
 
 
@@ -65,10 +62,10 @@ class Checks:
 class ClosedLoop:
     """pll_ctrl in Icarus with the loop model on its codes, one reference period at a time."""
 
-    def __init__(self, dut, parameters, vctrl=0.0, phase_s=0.9e-9):
+    def __init__(self, dut, parameters, vctrl=0.35, phase_s=0.9e-9, plant=None):
         self.dut = dut
         self.p = parameters
-        self.model = plant.EdgeModel(parameters, 8, vctrl, phase_s=phase_s)
+        self.model = plant or model.EdgeModel(parameters, 8, vctrl, phase_s=phase_s)
         self.cycle = 0
         self.falls = []
         self.history = []
@@ -87,7 +84,7 @@ class ClosedLoop:
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.rst_n.value = 0
-        await Timer(PERIOD_PS, "ps")
+        await Timer(HALF_PS, "ps")
         dut.rst_n.value = 1
         await self.run(4)
 
@@ -103,29 +100,36 @@ class ClosedLoop:
             self.visited.append((out["band"], int(dut.window_count.value)))
 
     async def step(self):
+        """One reference period of the model, from the falling ref_clk edge before its reference edge.
+
+        The model's period is centred on its reference edge, so it is called half a period early with the
+        codes of the cycle before, and the codes that the reference edge sets reach it half a period late.
+        """
         dut = self.dut
+        dut.ref_clk.value = 0
+        await Timer(1, "ps")
         out = self.outputs()
         self._watch_counts(out)
-
-        dut.ref_clk.value = 1
         record = self.model.reference_cycle(out["band"], out["trim_p"], bool(out["en_cp"]), bool(out["preset"]))
         edges, error, bad = record.div_edges, record.phase_error_s, record.phase_bad
+        error = None if error is None or math.isnan(error) else error
         self.history.append({"cycle": self.cycle, "state": int(dut.state.value), "error": error, "bad": bool(bad),
                              "edges": len(edges), **out})
 
-        events = [(PERIOD_PS // 2, "ref_clk", 0), (BAD_AT_PS, "phase_bad", int(bad))]
-        events += [(time, "div_clk", 0) for time in self.falls]
+        # the flag of this reference edge is sampled on the next one
+        events = [(HALF_PS, "ref_clk", 1), (HALF_PS + PERIOD_PS // 4, "phase_bad", int(bad))]
+        events += [(max(time, 2), "div_clk", 0) for time in self.falls]
         self.falls = []
-        for edge in edges:
-            rise = min(max(round(edge * 1e12), 0), PERIOD_PS - 1)
+        rises = sorted(min(max(HALF_PS + round(edge * 1e12), 2), PERIOD_PS - 1) for edge in edges)
+        for rise, following in zip(rises, rises[1:] + [None]):
             events.append((rise, "div_clk", 1))
-            fall = rise + DIV_HIGH_PS
+            fall = rise + (DIV_HIGH_PS if following is None else min(DIV_HIGH_PS, (following - rise) // 2))
             if fall < PERIOD_PS:
                 events.append((fall, "div_clk", 0))
             else:
                 self.falls.append(fall - PERIOD_PS)
 
-        now = 0
+        now = 1
         for time, name, value in sorted(events, key=lambda event: event[0]):
             if time > now:
                 await Timer(time - now, "ps")
@@ -180,11 +184,12 @@ class ClosedLoop:
     def check_calibration(self, check, expect_fail=False):
         """The RTL's counts against the rules' count of the model's frequency, and its choices against the rules."""
         low, high = self.p.trim_window
+        live = getattr(self.model, "live_codes", range(low, high + 1))
         vring = self.vring_mid
         if len(self.trim_counts) == rules.TRIM_CODES:
             expected = rules.count(self.p.tuning.frequency(rules.TRIM_BAND, vring), rules.TRIM_CYCLES)
             for code, value in sorted(self.trim_counts.items()):
-                allowed = (expected, expected + 1) if low <= code <= high else (0,)
+                allowed = (expected, expected + 1) if code in live else (0,)
                 check(f"trim count {code}", value in allowed, f"count {value}, expected {allowed}")
             plausible = (int(self.dut.plausible_low.value), int(self.dut.plausible_high.value))
             code, window = rules.trim_code([self.trim_counts[code] for code in range(rules.TRIM_CODES)], plausible)
@@ -212,6 +217,45 @@ class ClosedLoop:
             check("band as the rules", last["band"] == band, f"rtl {last['band']}, rules {band}")
         check("cal_fail as the case", failed == expect_fail, f"rules {failed}, case expects {expect_fail}")
         return code, band
+
+
+class Record:
+    def __init__(self, div_edges):
+        self.div_edges, self.phase_error_s, self.phase_bad = div_edges, 0.0, False
+
+
+class NeverDivides:
+    """The model with every trim code dead. Its trim window cannot be empty, so each code is replaced by one
+    outside a window of code 15 alone."""
+
+    live_codes = ()
+
+    def __init__(self, parameters, vctrl=0.35, phase_s=0.9e-9):
+        self.model = model.EdgeModel(dataclasses.replace(parameters, trim_window=(15, 15)), 8, vctrl, phase_s=phase_s)
+
+    def reference_cycle(self, band, trim_p, en_cp, preset):
+        return self.model.reference_cycle(band, 0, en_cp, preset)
+
+
+class CountingPlant:
+    """Divided-clock edges spread evenly, so each count window of the trim and the search holds exactly the
+    count given for its code or band."""
+
+    def __init__(self, dut, trim_counts, band_counts):
+        self.dut, self.trim_counts, self.band_counts = dut, trim_counts, band_counts
+        self.total, self.emitted = 0.0, 0
+
+    def reference_cycle(self, band, trim_p, en_cp, preset):
+        if int(self.dut.state.value) == TRIM_STATE:
+            rate = self.trim_counts[trim_p] / rules.TRIM_CYCLES
+        else:
+            rate = self.band_counts[band] / rules.BAND_CYCLES
+        self.total += rate
+        edges = int(self.total + 1e-9) - self.emitted
+        self.emitted += edges
+        # inside the half period before the reference edge, while the codes are those read
+        period = 1 / rules.F_REF
+        return Record(tuple(period * (-0.45 + 0.4 * i / edges) for i in range(edges)))
 
 
 def parameter_files():

@@ -7,7 +7,7 @@ from cocotb.triggers import Timer
 from pamring import rules
 
 from closed_loop import (BAND, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOSS_CYCLES, LOW, MOST,
-                         PERIOD_PS, PUMP, STATUS, TRIM, TRIM_OUT, WORKING, Checks, ClosedLoop, load,
+                         NeverDivides, PERIOD_PS, PUMP, STATUS, TRIM, TRIM_OUT, WORKING, Checks, ClosedLoop, CountingPlant, load,
                          parameter_files, shifted)
 
 SEQUENCE = 900
@@ -25,8 +25,8 @@ def ended(row):
     return row["locked"] or row["cal_fail"]
 
 
-async def calibrate_and_lock(dut, check, parameters, expect_fail=False, **start):
-    loop = ClosedLoop(dut, parameters, **start)
+async def calibrate_and_lock(dut, check, parameters, expect_fail=False, plant=None):
+    loop = ClosedLoop(dut, parameters, plant=plant)
     await loop.start()
     await loop.enable()
     await loop.run(SEQUENCE, until=ended)
@@ -94,13 +94,18 @@ async def band_search(dut, case, band0_at_vmid, fails):
 # divider trim
 
 @cocotb.test()
-@cocotb.parametrize((("case", "window", "fails"),
-                     [("dead codes 0 to 9", (10, 15), False), ("all codes dead", (16, 16), True)]))
-async def dead_codes(dut, case, window, fails):
-    check = Checks(dut, case)
-    loop = await calibrate_and_lock(dut, check, shifted(load(TYPICAL), trim_window=window), expect_fail=fails)
-    if not fails:
-        check("window centre", loop.history[-1]["trim_p"] == 13, f"trim_p {loop.history[-1]['trim_p']}")
+async def dead_codes(dut):
+    check = Checks(dut, "dead codes 0 to 9")
+    loop = await calibrate_and_lock(dut, check, shifted(load(TYPICAL), trim_window=(10, 15)))
+    check("window centre", loop.history[-1]["trim_p"] == 13, f"trim_p {loop.history[-1]['trim_p']}")
+    check.finish()
+
+
+@cocotb.test()
+async def all_codes_dead(dut):
+    check = Checks(dut, "all codes dead")
+    parameters = load(TYPICAL)
+    await calibrate_and_lock(dut, check, parameters, expect_fail=True, plant=NeverDivides(parameters))
     check.finish()
 
 
@@ -243,4 +248,55 @@ async def reset_during_calibration(dut):
     await loop.run(SEQUENCE, until=ended)
     loop.check_calibration(check)
     check("locked after reset", loop.history[-1]["locked"])
+    check.finish()
+
+
+# the trim and search rules on exact counts, against the rules' own cases
+
+def tuning_counts(band8, step=150e6):
+    return [rules.count(max(band8 + (band - 8) * step, 0.0), rules.BAND_CYCLES) for band in range(16)]
+
+
+RULE_CASES = [
+    ("dead start", [0] * 3 + [10] * 13, 6.45e9),
+    ("dead run", [0] * 10 + [12, 13, 12, 12, 13, 12], 6.45e9),
+    ("phase split", [0, 0] + [12, 13] * 7, 6.45e9),
+    ("stray code late", [10] * 7 + [6] + [10] * 8, 6.45e9),
+    ("stray code early", [10] * 8 + [6] + [10] * 7, 6.45e9),
+    ("mode tie", [8] * 8 + [11] * 8, 6.45e9),
+    ("low edge", [rules.PLAUSIBLE[0]] * 16, 6.45e9),
+    ("high edge", [rules.PLAUSIBLE[1]] * 16, 6.45e9),
+    ("below range", [rules.PLAUSIBLE[0] - 1] * 16, 6.45e9),
+    ("band 0", [10] * 16, 7.9e9),
+    ("band 15", [10] * 16, 5.3e9),
+    ("fast out of reach", [10] * 16, 8.5e9),
+    ("slow out of reach", [10] * 16, 4.0e9),
+]
+
+
+@cocotb.test()
+@cocotb.parametrize((("case", "trim_counts", "band8"), RULE_CASES))
+async def rules_on_exact_counts(dut, case, trim_counts, band8):
+    check = Checks(dut, f"rules, {case}")
+    band_counts = tuning_counts(band8)
+    loop = ClosedLoop(dut, load(TYPICAL), plant=CountingPlant(dut, trim_counts, band_counts))
+    await loop.start()
+    await loop.enable()
+    await loop.run(SEQUENCE, until=lambda row: row["state"] >= 6)
+    last = loop.history[-1]
+
+    got = [loop.trim_counts.get(code) for code in range(16)]
+    check("trim counts exact", got == trim_counts or last["cal_fail"] and got[:len(loop.trim_counts)] == trim_counts[:len(loop.trim_counts)],
+          f"rtl {got}")
+    code, window = rules.trim_code(trim_counts)
+    if code is None:
+        check("trim failure", last["cal_fail"] and not loop.visited, f"state {last['state']}")
+        check.finish()
+        return
+    chosen = next((row["trim_p"] for row in loop.history if row["state"] >= 5), None)
+    check("trim code", chosen == code, f"rtl {chosen}, rules {code}")
+    band, final, failed, visited = rules.band_search(lambda trial: band_counts[trial])
+    check("search visits", loop.visited == visited, f"rtl {loop.visited}, rules {visited}")
+    check("search result", (last["band"], bool(last["cal_fail"])) == (band, failed),
+          f"rtl band {last['band']} cal_fail {last['cal_fail']}, rules band {band} failed {failed}")
     check.finish()
