@@ -152,6 +152,19 @@ Operating point of the whole core failed
    divider outputs to one state with initial conditions, and every simulation carries a 1e10 ohm shunt on
    every node (45 pA at vctrl, far below the 0.3 uA that would raise the reference spur to -35 dBc).
 
+Control logic
+-------------
+
+First count short after a stopped divider
+   With trim codes 0 to 9 dead, the first live code counted 8 edges in 10 cycles against 10. The Gray
+   counter's reset was released through two div_clk flip-flops, and div_clk had not run since reset, so
+   its first two edges only released the counter. The reset is now released directly, which is safe
+   because the first step from zero moves a single bit.
+
+cal_fail one cycle late
+   On the rules' cases the bench read cal_fail low on the first cycle in the fail state. The flag was set
+   by the fail state itself. It is now set on the edge that enters that state.
+
 Behavioural stand-ins
 ---------------------
 

@@ -48,7 +48,7 @@ kept in the project: the regulator's dropout is 132 mV at tt against 115 mV, and
 25.4 ps at vring 0.35 V and 5.2 GHz against 25 ps. Neither is a row of the specification.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. The control logic, the remaining benches (vco, div, divmc, model, ripple)
+prints that list. The remaining benches (vco, div, divmc, model, ripple), the logic's OpenROAD flow
 and the corner runs are later work.
 
 ## Blocks
@@ -144,6 +144,90 @@ the edge model to 0.01%. These figures come from planned values, not from block 
 `benches/plot_noise.py` plots phase noise by source from a parameter file, for example
 `python -m benches.plot_noise PARAMETERS.json 8 0.42 noise.png`.
 
+## Control logic
+
+`pll_ctrl` (`rtl/pll_ctrl.sv`) runs on ref_clk and calibrates the loop before it closes it. Every
+frequency decision is a count of div_clk edges against a window of reference cycles. div_clk drives an
+8-bit Gray-coded counter in its own domain (`rtl/div_count.sv`), which two flip-flops bring into ref_clk,
+and a count is the difference of two samples. The decisions are those of `pamring/rules.py`, which the
+analog benches apply to measured frequencies. Lock is judged by phase, from phase_bad.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref_clk, rst_n | in | 400 MHz reference; reset asserted at once, released on ref_clk |
+| div_clk, phase_bad | in | divided clock and the PFD's window bit, each synchronised |
+| enable | in | starts calibration, and returns everything to idle when low |
+| addr[3:0], wdata[7:0], we, rdata[7:0] | in, out | register port, written on ref_clk, read combinationally |
+| band[3:0], trim_n[3:0], trim_p[3:0], icp[1:0] | out | codes to pll_core |
+| en_bias, en_ldo, en_cp, preset | out | enables to pll_core |
+| locked, lost, cal_fail | out | lock, a loss of lock since enable, and a failed calibration |
+
+| Step | Action | Cycles |
+|---|---|---|
+| start | en_bias, en_ldo and preset on, codes at their register values | 96 |
+| trim | band 8 with vctrl held at vmid, each trim_p from 0 to 15 at the register's trim_n, 3 cycles of settling and a 10-cycle count | 16 × 13 |
+| trim rule | the most common plausible count, then the longest run of codes within one count of it, and its centre | 33 |
+| band search | binary search from the top bit, keeping a bit while the 32-cycle count does not exceed 32, then one more count at the final band | 5 × 36 |
+| close | preset off, en_cp on | 120 |
+| lock | locked after the set number of cycles with phase_bad clear, lost after the set number flagged in a row | 64 |
+
+A count is plausible inside the register range (6 to 15 by default). No plausible count, or a final band
+count below 30 at band 15 or above 34 at band 0, sets cal_fail and stops with preset on and the pump off.
+Every code and enable is a flip-flop output and moves on the same ref_clk edge as the sequence. Note that
+a count of a frequency between two integers reads the lower or the upper integer, depending on the
+phase of div_clk against the window, where `rules.count` gives the lower. The decisions on a given set of
+counts are exactly the rules'.
+
+| Address | Register | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x0 | control | rw | 0x07 | 0 en_bias allowed, 1 en_ldo allowed, 2 en_cp allowed, 4 band override, 5 trim_p override |
+| 0x1 | band | rw | 0x08 | 3:0 band override and start value |
+| 0x2 | trim | rw | 0x88 | 3:0 trim_n, 7:4 trim_p override and start value |
+| 0x3 | pump | rw | 0x01 | 1:0 icp |
+| 0x4 | lock cycles | rw | 64 | clean cycles that set locked |
+| 0x5 | loss cycles | rw | 4 | flagged cycles in a row that set lost |
+| 0x6 | plausible low | rw | 6 | lowest plausible 10-cycle trim count |
+| 0x7 | plausible high | rw | 15 | highest plausible 10-cycle trim count |
+| 0x8 | status | ro | 0 | 3:0 state, 4 locked, 5 lost, 6 cal_fail |
+| 0x9 | codes | ro | 0x18 | 3:0 band, 5:4 icp |
+| 0xA | trim codes | ro | 0x88 | 3:0 trim_n, 7:4 trim_p |
+| 0xB | count | ro | 0 | last count of the trim or the search |
+| 0xC | working window | ro | 0 | 3:0 first and 7:4 last code of the working run |
+| 0xD | most common count | ro | 0 | the trim's most common plausible count |
+
+The states are idle 0, start 1, trim 2, trim rule 3 and 4, band search 5, close 6, lock 7 and fail 8. A
+band override applies in every state, so the trim then runs at that band, and with it set the search is
+skipped. A trim_p override skips the trim. Writes to the read-only addresses are ignored.
+
+The logic bench (`benches/logic.py`, the `logic` bench of `signoff/pll.toml`) runs the cocotb cases in
+`tests/logic/` on Icarus Verilog, with the loop model driving div_clk and phase_bad one reference period
+at a time from the codes and enables. Each case counts its failed checks, and a case that stops early
+counts as failed. It then runs the reset test, which samples every output bit on every falling ref_clk
+edge through a reset from power-up, a calibration, a reset in the trim with phase_bad high, and a
+calibration with div_clk stopped, and counts the bits that are X or Z. The bench prints `failures` and
+`reset_unknowns`, and exits non-zero when the simulator is missing, a compile fails or no case runs.
+
+| Case | Checks |
+|---|---|
+| lock at each `tests/cases/params_*.json` | counts, trim code and band against the rules, locked, held for 200 cycles, phase error under 10 ps, lock time |
+| right band at 0 and at 15 | the end band is chosen, with no cal_fail, and the loop locks |
+| band out of reach, fast and slow | cal_fail, the pump never on, never locked (design review R7) |
+| dead trim codes 0 to 9 | window 10 to 15, code 13, lock |
+| every trim code dead | cal_fail with the loop open |
+| trim counts of 6 and 15, and of 5 and 16 | accepted at each edge of the plausible range, refused outside it (design review C1) |
+| pump held off, oscillator 3.2% fast and 1.4% slow | never locked (design review R5 and C2) |
+| band override two bands faster while locked | lost set, locked cleared |
+| registers | reset values, write masks, read-only addresses, overrides skip the trim and the search, read-back |
+| reset in the trim | outputs at reset values at once, registers reset, a full calibration and lock after release |
+| rules on exact counts | 13 count patterns of the rules' tests, on which the RTL must choose exactly the rules' code, band and cal_fail |
+
+`tests/cases/params_tt_handwritten.json` is hand-written from the typical-corner figures above, with an
+assumed band step of 150 MHz and a trim window of every code, until the model bench writes measured
+parameters at each corner. The model bench runs the lock sequence with `python -m benches.lock_run
+PARAMETERS.json`, which prints `lock_time_ns`, from enable to the later of locked and the model's
+phase error staying under 10 ps. With the hand-written file it locks in band 7 at trim_p 8 in 1760 ns
+(model), against the specification's 2 µs, and the locked flag sets that time.
+
 ## Tools
 
 The project needs:
@@ -152,7 +236,8 @@ The project needs:
   the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list.
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (models, BSIM-CMG OSDI and cell netlists).
-- Python 3 with numpy, pytest and matplotlib, installed into `.venv` from `requirements.txt`.
+- Python 3 with numpy, pytest, matplotlib and cocotb, installed into `.venv` from `requirements.txt`.
+- Icarus Verilog 13 for the logic bench, and Yosys with its built-in slang front end for the synthesis check.
 
 ## Commands
 
@@ -165,3 +250,6 @@ make test     # the unit tests, then signoff run signoff/pll.toml
 
 `make startup` runs the preset settling of bias and filter at the slow corner, and `.ci/run` installs what
 CI needs and calls `make test`.
+
+The logic bench runs alone with `signoff sim signoff/pll.toml logic`. The RTL must synthesise with
+`yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` and infer no latch.
