@@ -164,22 +164,23 @@ class ClosedLoop:
         self.dut.enable.value = 1
         self.enable_cycle = self.cycle
 
-    def lock_time_ns(self):
-        """Enable to the later of locked and the phase error staying under 10 ps, or None."""
-        locked_at = next((row["cycle"] for row in self.history if row["locked"] and row["cycle"] > self.enable_cycle), None)
-        if locked_at is None:
-            return None
+    def lock_events_ns(self):
+        """Enable to locked, and enable to the start of the phase error's last stay under 10 ps (None if never)."""
+        after = [row for row in self.history if row["cycle"] > self.enable_cycle]
+        locked_at = next((row["cycle"] for row in after if row["locked"]), None)
         settled_at = None
-        for row in self.history:
-            if row["cycle"] <= self.enable_cycle:
-                continue
+        for row in after:
             if row["error"] is None or abs(row["error"]) >= ERROR_LIMIT:
                 settled_at = None
             elif settled_at is None:
                 settled_at = row["cycle"]
-        if settled_at is None:
-            return None
-        return (max(locked_at, settled_at) - self.enable_cycle) * PERIOD_PS / 1e3
+        return tuple(None if cycle is None else (cycle - self.enable_cycle) * PERIOD_PS / 1e3
+                     for cycle in (locked_at, settled_at))
+
+    def lock_time_ns(self):
+        """Enable to the later of locked and the phase error staying under 10 ps, or None."""
+        locked, settled = self.lock_events_ns()
+        return None if locked is None or settled is None else max(locked, settled)
 
     def check_calibration(self, check, expect_fail=False):
         """The RTL's counts against the rules' count of the model's frequency, and its choices against the rules."""

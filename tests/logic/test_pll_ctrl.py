@@ -69,8 +69,9 @@ async def lock(dut, path):
     check = Checks(dut, f"lock {Path(path).stem}")
     loop = await calibrate_and_lock(dut, check, load(path))
     lock_time = loop.lock_time_ns()
-    dut._log.info("lock time %s ns, band %d, trim_p %d", lock_time, loop.history[-1]["band"],
-                  loop.history[-1]["trim_p"])
+    locked, settled = loop.lock_events_ns()
+    dut._log.info("lock time %s ns (locked %s ns, phase error settled %s ns), band %d, trim_p %d", lock_time, locked,
+                  settled, loop.history[-1]["band"], loop.history[-1]["trim_p"])
     if os.environ.get("PLL_LOCK_TIME_FILE") and lock_time is not None:
         Path(os.environ["PLL_LOCK_TIME_FILE"]).write_text(f"{lock_time:.3f}\n")
     check.finish()
