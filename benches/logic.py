@@ -75,8 +75,11 @@ def reset_test(folder):
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_test.log").write_text(run.stdout + run.stderr)
     found = re.search(r"^reset_unknowns = (\d+)$", run.stdout, re.MULTILINE)
+    samples = re.search(r"^reset_samples = (\d+)$", run.stdout, re.MULTILINE)
     if run.returncode != 0 or "reset test complete" not in run.stdout or not found:
         raise BenchError(f"reset test did not finish (exit {run.returncode})")
+    if not samples or int(samples.group(1)) == 0:
+        raise BenchError("reset test sampled no outputs")
     return int(found.group(1))
 
 

@@ -89,7 +89,8 @@ Nothing was simulated for these cases. Each held on a reading of the plan.
      - serious (calibration)
      - A code is accepted only if its count lies within the range that band 8 gives at any corner. The
        window is the longest run of accepted codes, and no accepted code sets cal_fail.
-     - Pending (trim-dead-codes) until the logic exists, with a bench case for each.
+     - The logic bench's cases with trim codes 0 to 9 dead, with every code dead, and with counts at
+       each edge of the plausible range.
    * - S2
      - Band and trim are kept after calibration. Enabled at 105 C and cooled to -40 C, the ring drift can
        take vctrl out of the 0.35 to 0.50 V window, and lock is lost, while every bench chooses its codes

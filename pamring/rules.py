@@ -28,6 +28,8 @@ def count(f_out, cycles, f_ref=F_REF, ratio=RATIO):
 
     A window of whole reference periods holds the whole number of divided periods that fit in it, so a
     count that is exact at 6.4 GHz stays exact, and a count between two integers is taken at the lower.
+    The logic's own count of such a frequency reads the lower or the upper integer, by the phase of
+    div_clk against its window, so a prediction from this count can differ from it by one.
     """
     if not (math.isfinite(f_out) and f_out >= 0):
         raise ValueError(f"f_out must be a finite frequency, got {f_out!r}")

@@ -19,6 +19,8 @@ if os.environ.get("PLL_MODEL_PARAMS"):
 else:
     CORNERS = parameter_files()
 TYPICAL = next((path for path in parameter_files() if "tt" in path.name), None)
+if not CORNERS or TYPICAL is None:
+    raise FileNotFoundError("no parameter file for the lock cases")
 
 
 def ended(row):

@@ -212,8 +212,8 @@ calibration with div_clk stopped, and counts the bits that are X or Z. The bench
 | lock at each `tests/cases/params_*.json` | counts, trim code and band against the rules, locked, held for 200 cycles, phase error under 10 ps, lock time |
 | right band at 0 and at 15 | the end band is chosen, with no cal_fail, and the loop locks |
 | band out of reach, fast and slow | cal_fail, the pump never on, never locked (design review R7) |
-| dead trim codes 0 to 9 | window 10 to 15, code 13, lock |
-| every trim code dead | cal_fail with the loop open |
+| dead trim codes 0 to 9 | window 10 to 15, code 13, lock (design review S1) |
+| every trim code dead | cal_fail with the loop open (design review S1) |
 | trim counts of 6 and 15, and of 5 and 16 | accepted at each edge of the plausible range, refused outside it (design review C1) |
 | pump held off, oscillator 3.2% fast and 1.4% slow | never locked (design review R5 and C2) |
 | band override two bands faster while locked | lost set, locked cleared |
