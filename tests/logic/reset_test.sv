@@ -1,6 +1,5 @@
 `timescale 1ps / 1ps
 
-// every output bit is sampled on each falling ref_clk edge from reset on, and an X or Z is counted
 module reset_test;
 
     logic       ref_clk = 1'b0;
@@ -20,6 +19,9 @@ module reset_test;
     pll_ctrl dut (.*);
 
     always #1250 ref_clk = !ref_clk;
+
+    // every read address in turn, so each register is seen in every state
+    always @(posedge ref_clk) addr <= addr + 4'd1;
     always #1237 if (div_running) div_clk = !div_clk;
 
     logic [46:0] outputs;
@@ -29,6 +31,7 @@ module reset_test;
     int samples = 0;
     logic checking = 1'b0;
 
+    // unknown output bits on each falling ref_clk edge
     always @(negedge ref_clk)
         if (checking) begin
             samples++;
@@ -50,12 +53,7 @@ module reset_test;
         #300 rst_n = 1'b1;
         cycles(8);
 
-        // every read address, then a calibration with the divided clock running
-        for (int a = 0; a < 16; a++) begin
-            addr = a[3:0];
-            cycles(1);
-        end
-        addr = 4'h8;
+        // a calibration with the divided clock running
         enable = 1'b1;
         cycles(300);
 
