@@ -12,6 +12,10 @@ PERIOD_PS = round(1e12 / rules.F_REF)
 HALF_PS = PERIOD_PS // 2
 DIV_HIGH_PS = 500
 ERROR_LIMIT = 10e-12
+
+# the loop starts at the bottom of the control window
+START_VCTRL = 0.35
+START_PHASE = 0.9e-9
 TRIM_STATE, SEARCH_STATE, CLOSE_STATE, LOCK_STATE, FAIL_STATE = 2, 5, 6, 7, 8
 
 CONTROL, BAND, TRIM, PUMP, LOCK_CYCLES, LOSS_CYCLES, LOW, HIGH = range(8)
@@ -62,7 +66,7 @@ class Checks:
 class ClosedLoop:
     """pll_ctrl in Icarus with the loop model on its codes, one reference period at a time."""
 
-    def __init__(self, dut, parameters, vctrl=0.35, phase_s=0.9e-9, plant=None):
+    def __init__(self, dut, parameters, vctrl=START_VCTRL, phase_s=START_PHASE, plant=None):
         self.dut = dut
         self.p = parameters
         self.model = plant or model.EdgeModel(parameters, 8, vctrl, phase_s=phase_s)
@@ -231,7 +235,7 @@ class NeverDivides:
 
     live_codes = ()
 
-    def __init__(self, parameters, vctrl=0.35, phase_s=0.9e-9):
+    def __init__(self, parameters, vctrl=START_VCTRL, phase_s=START_PHASE):
         self.model = model.EdgeModel(dataclasses.replace(parameters, trim_window=(15, 15)), 8, vctrl, phase_s=phase_s)
 
     def reference_cycle(self, band, trim_p, en_cp, preset):

@@ -4,20 +4,21 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from pamring import rules
+from pamring import model, rules
 
-from closed_loop import (BAND, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOSS_CYCLES, LOW, MOST,
-                         NeverDivides, PERIOD_PS, PUMP, STATUS, TRIM, TRIM_OUT, WORKING, Checks, ClosedLoop, CountingPlant, load,
-                         parameter_files, shifted)
+from closed_loop import (BAND, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOSS_CYCLES, LOW, MOST, PERIOD_PS,
+                         PUMP, START_PHASE, START_VCTRL, STATUS, TRIM, TRIM_OUT, WORKING, Checks, ClosedLoop,
+                         CountingPlant, NeverDivides, load, parameter_files, shifted)
 
 SEQUENCE = 900
 SETTLED = 200
 STEP = 150e6
 
+# a second start phase makes band 7's count read 33, not the rules' 32, so the search takes band 6
 if os.environ.get("PLL_MODEL_PARAMS"):
-    CORNERS = [Path(os.environ["PLL_MODEL_PARAMS"])]
+    CORNERS, PHASES = [Path(os.environ["PLL_MODEL_PARAMS"])], [START_PHASE]
 else:
-    CORNERS = parameter_files()
+    CORNERS, PHASES = parameter_files(), [START_PHASE, -0.3e-9]
 TYPICAL = next((path for path in parameter_files() if "tt" in path.name), None)
 if not CORNERS or TYPICAL is None:
     raise FileNotFoundError("no parameter file for the lock cases")
@@ -66,10 +67,12 @@ def check_held(loop, check):
 # lock at every corner's parameters
 
 @cocotb.test()
-@cocotb.parametrize(path=CORNERS)
-async def lock(dut, path):
-    check = Checks(dut, f"lock {Path(path).stem}")
-    loop = await calibrate_and_lock(dut, check, load(path))
+@cocotb.parametrize(path=CORNERS, phase_s=PHASES)
+async def lock(dut, path, phase_s):
+    check = Checks(dut, f"lock {Path(path).stem} from {phase_s * 1e12:.0f} ps")
+    parameters = load(path)
+    loop = await calibrate_and_lock(dut, check, parameters,
+                                    plant=model.EdgeModel(parameters, 8, START_VCTRL, phase_s=phase_s))
     lock_time = loop.lock_time_ns()
     locked, settled = loop.lock_events_ns()
     dut._log.info("lock time %s ns (locked %s ns, phase error settled %s ns), band %d, trim_p %d", lock_time, locked,

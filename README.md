@@ -209,7 +209,7 @@ calibration with div_clk stopped, and counts the bits that are X or Z. The bench
 
 | Case | Checks |
 |---|---|
-| lock at each `tests/cases/params_*.json` | counts, trim code and band against the rules, locked, held for 200 cycles, phase error under 10 ps, lock time |
+| lock at each `tests/cases/params_*.json`, from two start phases | counts, trim code and band against the rules, locked, held for 200 cycles, phase error under 10 ps, lock time |
 | right band at 0 and at 15 | the end band is chosen, with no cal_fail, and the loop locks |
 | band out of reach, fast and slow | cal_fail, the pump never on, never locked (design review R7) |
 | dead trim codes 0 to 9 | window 10 to 15, code 13, lock (design review S1) |
@@ -226,7 +226,9 @@ assumed band step of 150 MHz and a trim window of every code, until the model be
 parameters at each corner. The model bench runs the lock sequence with `python -m benches.lock_run
 PARAMETERS.json`, which prints `lock_time_ns`, from enable to the later of locked and the model's
 phase error staying under 10 ps. With the hand-written file it locks in band 7 at trim_p 8 in 1760 ns
-(model), against the specification's 2 µs, and the locked flag sets that time.
+(model), against the specification's 2 µs, and the locked flag sets that time (the phase error settles
+at 1500 ns). From the second start phase of the bench, band 7 (32.3 periods in the window) counts 33,
+the search takes band 6, and the loop locks there at the same time.
 
 ## Tools
 
