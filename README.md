@@ -18,10 +18,11 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
 
 ## Results
 
-Figures come from the runs named beside them. Every figure here is from the schematic: the blocks'
+Figures come from the runs named beside them. The analog figures are from the schematic: the blocks'
 transistor netlists with the kit's models, estimated wire loads (0.15 fF on every net) and ideal resistors
-and capacitors. No layout is drawn on this kit, so nothing here is extracted, and no figure comes from the
-model yet.
+and capacitors. No layout is drawn on this kit, so nothing here is extracted. The logic's figures come
+from its RTL in Icarus, closed around the loop model with hand-written typical-corner parameters, and no
+row of the specification is taken from the model yet.
 
 | Row | Limit (specification) | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -30,6 +31,8 @@ model yet.
 | Reference spur at the output in lock | ≤ −35 dBc | −61.0 dBc | tt | schematic | loop bench |
 | Frequency error of the preset state (project row) | ≤ 10 MHz | 0.067 MHz | tt | schematic | loop bench |
 | vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | −0.42 mV | ss | schematic | startup bench (`make startup`) |
+| Failed checks of the logic bench | 0 | 0 of 494 | tt | RTL and model | logic bench |
+| Output bits unknown after reset | 0 | 0 | tt | RTL | logic bench (reset test) |
 
 ![Phase error at the PFD after the reference step, closed transistor loop at tt](doc/lock_tt.png)
 
