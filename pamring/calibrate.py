@@ -185,3 +185,43 @@ class Calibration:
                 residual_low /= 2 if kept == "high" else 1
                 kept = "high"
         raise SimulationError(f"no lock voltage within {TOLERANCE * 1e3:g} mV after {SEARCH_RUNS} runs at band {band}")
+
+
+def tuning_surface(points, band, vmid_vring, span=0.06):
+    """Tuning points (band, vring, f_hz) for every band, from free runs at vmid and around the lock.
+
+    points holds (band, vring, f_hz) from the free runs. The locking band's own points are kept as they
+    are. A stage delay grows with the switched capacitance, which rises by one unit for each code below 15,
+    so the output period at vmid is fitted as a straight line in the band code over the bands that were
+    run there. Each band then gets a line through its fitted vmid frequency, with the locking band's
+    relative gain (gain over frequency), from vmid_vring - span to vmid_vring + span.
+    """
+    rows = [(int(code), float(volts), float(hertz)) for code, volts, hertz in points]
+    own = sorted((volts, hertz) for code, volts, hertz in rows if code == band)
+    if len(own) < 2:
+        raise ValueError(f"band {band}: {len(own)} free runs, at least 2 needed for its gain")
+    at_vmid = {}
+    for code, volts, hertz in rows:
+        if abs(volts - vmid_vring) < 0.01:
+            at_vmid.setdefault(code, hertz)
+    if len(at_vmid) < 2:
+        raise ValueError(f"{len(at_vmid)} bands were run at vmid, at least 2 needed for the surface")
+    codes = np.array(sorted(at_vmid), dtype=float)
+    periods = np.array([1.0 / at_vmid[int(code)] for code in codes])
+    slope, intercept = np.polyfit(codes, periods, 1)
+    if slope >= 0:
+        raise ValueError("the output period at vmid does not fall as the band code rises")
+
+    volts = np.array([volts for volts, _ in own])
+    hertz = np.array([hertz for _, hertz in own])
+    centre = np.interp(vmid_vring, volts, hertz)
+    relative = float(np.polyfit(volts, hertz, 1)[0] / centre)
+
+    surface = [(band, volts, hertz) for volts, hertz in own]
+    for code in range(16):
+        if code == band:
+            continue
+        frequency = 1.0 / (intercept + slope * code)
+        for offset in (-span, span):
+            surface.append((code, vmid_vring + offset, frequency * (1 + relative * offset)))
+    return surface

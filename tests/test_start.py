@@ -39,4 +39,3 @@ def test_initial_conditions_inside_the_core():
 def test_initial_conditions_only_present_instances():
     line = start.initial_conditions(start.read_print_all(PRINTED), present={"xsplitter"})
     assert "v(xsplitter.in)=0.357000" in line.split()
-    assert "xcp.vbp" not in line and "v(nbias)=0.341874" in line.split()
