@@ -178,6 +178,19 @@ Splitter duty at 34% after a uic start
    an operating point with the ring's nodes, tap and vring held by .ic. At band 8 and tt that start gives
    49.7% on the first cycle and 50.5% after 10 ns.
 
+Control logic
+-------------
+
+First count short after a stopped divider
+   With trim codes 0 to 9 dead, the first live code counted 8 edges in 10 cycles against 10. The Gray
+   counter's reset was released through two div_clk flip-flops, and div_clk had not run since reset, so
+   its first two edges only released the counter. The reset is now released directly, which is safe
+   because the first step from zero moves a single bit.
+
+cal_fail one cycle late
+   On the rules' cases the bench read cal_fail low on the first cycle in the fail state. The flag was set
+   by the fail state itself. It is now set on the edge that enters that state.
+
 Behavioural stand-ins
 ---------------------
 
