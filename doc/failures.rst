@@ -198,16 +198,30 @@ Behavioural ring never oscillated
    The quadrature integrators had a frequency scaled down by 1e9, and the rest point at zero is exact in
    ngspice. The scaling was corrected and a 20 ps kick starts the oscillation.
 
-Open at the corners
--------------------
+Loop bench at the corners
+-------------------------
 
-These were seen in the clean-clone CI run and are not mended. The blocks have been brought up at the
-typical corner only, and the rows concerned stand in the pending list.
+No division reported at ss
+   At ss the first free run (band 8, vctrl 0.35 V) gave clk_out at 4.79 GHz and div_clk edges at 3.09 and
+   6.44 ns, a period of 3.343 ns, which is exactly 16 output periods. The divider chain divided. The 9 ns run
+   held only two div_clk edges, and the check, which drops the first edge and needs two more, reported no
+   division. Every free run is now sized from the slowest clock that it checks: the oscillator runs hold 20
+   periods of a 4 GHz output after 1.5 ns of settling, and the run with the dividers holds at least four
+   div_clk periods after the first edge.
 
-No division at ss
-   At ss the loop bench's first free run (band 8, vctrl 0.35 V, the ring near 4.6 GHz) gave a div_clk that
-   does not run at a sixteenth of the output. Which stage of the divider chain stops has not been found.
+Operating point of the free runs at ff
+   At ff the fourth free run (vctrl 0.3646 V) stopped with "timestep too small, trouble with node iref", and
+   at tt and ff the first runs reached their operating point only by source stepping after gmin stepping had
+   failed on the divider's load devices. An operating point of the running core has no good solution,
+   because the ring and the divider have no stable state. Every run now starts with uic from stored
+   voltages: an .op of the static blocks alone (bias, trim DACs, filter, regulator on a resistive load, pump
+   idle, splitter on a held tap), which converges with dynamic gmin stepping at every corner, gives the
+   initial condition of every net of those blocks, and the ring, divider and phase detector start from
+   fixed states. The same run at ff then reached 6.40 GHz with no convergence failure.
 
-Operating point at ff
-   At ff the fourth free run of the search (vctrl 0.3646 V) failed its operating point with "timestep too
-   small", after the first three had converged. The cause has not been found.
+Slow drift of the free-running frequency
+   With the uic start the output frequency at tt and ss settles within 2 ns to about 1 MHz, then falls by
+   about 10 MHz over the next 10 ns while vring stays within 0.1 mV (ss, band 10, 16 ns run). In the same
+   run the splitter's input node, self-biased through 1 Mohm, still moved by several mV after 10 ns, but
+   the drift has not been traced to one node. The lock voltage is found from 5 ns runs, and the start error is taken from the longer run with
+   the dividers, which gave 2.1 MHz at ff, 4.2 MHz at ss and 5.2 MHz at tt. Not mended.
