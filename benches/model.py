@@ -1,0 +1,134 @@
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from pamring import blocks, calibrate, divider, model, rules
+from pamring.spice import Corner, SimulationError
+
+ICP_CODE = 1
+DIVIDER_TRIM_N = 8
+LOCK_RUN = [sys.executable, "-m", "benches.lock_run"]
+
+
+@dataclass
+class Fit:
+    calibration: calibrate.Calibration
+    parameters: model.Parameters
+    band: int
+    trim_p: int
+    window: tuple
+    lock: dict
+    figures: dict
+
+
+def pump_at(table, vctrl):
+    """A pump current, interpolated in vctrl between the block bench's points."""
+    volts = sorted(table)
+    return float(np.interp(vctrl, volts, [table[point] for point in volts]))
+
+
+def fit(corner, calibration=None, noise=True):
+    """Measure the loop model's parameters at the corner, and choose the band and trim code.
+
+    With noise False the noise sources are left out, which the loop's step response does not need.
+    """
+    calibration = calibration or calibrate.Calibration(corner)
+    band, vmid, visited = calibration.band_search()
+
+    # trim at band 8's vmid frequency, by the logic's rule
+    band8 = calibration.oscillator(rules.TRIM_BAND, vmid)
+    chain = divider.Chain(corner, band8["tap"], trim_n=DIVIDER_TRIM_N)
+    results, trim_p, window = chain.trim(band8["f"])
+    counts = [result["count"] for result in results]
+    if trim_p is None:
+        raise SimulationError(f"no trim_p code accepted at {band8['f'] / 1e9:.4f} GHz, counts {counts}")
+
+    lock, _ = calibration.lock_voltage(band, vmid)
+    points = [(code, point["vring"], point["f"]) for (code, _), point in calibration.points.items()]
+    at_vmid = calibration.oscillator(band, vmid)["vring"]
+    tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid))
+
+    pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)
+    regulator = blocks.regulator(corner, band, vctrl=lock["vctrl"])
+    delay = blocks.divider_delay(corner, trim_n=DIVIDER_TRIM_N, trim_p=trim_p, vring=lock["vring"],
+                                 f_out=calibrate.F_OUT)
+    detector = blocks.phase_detector(corner)
+
+    sources = None
+    if noise:
+        ring = blocks.ring_phase_noise(corner, band, lock["vring"])
+        # the pump's noise flows only while up and dn overlap in lock
+        duty = detector["overlap"] * calibrate.F_REF
+        sources = model.NoiseSources(
+            ring_white=ring["ring_white"], ring_flicker=ring["ring_flicker"],
+            cp_white=pump["noise_white"] * duty, cp_corner_hz=pump["noise_corner"],
+            temp_k=corner.temp + 273.15,
+            ldo_white=regulator["noise_white"], ldo_corner_hz=regulator["noise_corner"])
+    parameters = model.Parameters(
+        tuning=tuning, vmid=vmid,
+        icp_up=pump_at(pump["icp_up"][ICP_CODE], lock["vctrl"]),
+        icp_dn=pump_at(pump["icp_dn"][ICP_CODE], lock["vctrl"]),
+        r=3.3e3 * corner.rscale, c1=26e-12 * corner.cscale, c2=0.54e-12 * corner.cscale,
+        ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
+        divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["window"],
+        trim_window=tuple(window), noise=sources)
+
+    figures = {
+        "band": band, "trim_p": trim_p, "trim_window_low": window[0], "trim_window_high": window[1],
+        "vmid_v": vmid, "band8_vmid_ghz": band8["f"] / 1e9, "lock_vctrl_v": lock["vctrl"],
+        "gain_ghz_per_v": tuning.gain(band, lock["vring"]) / 1e9,
+        "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
+        "ldo_pole_mhz": regulator["pole"] / 1e6, "divider_delay_ps": delay["delay"] * 1e12,
+        "pfd_overlap_ps": detector["overlap"] * 1e12, "pfd_window_ps": detector["window"] * 1e12,
+    }
+    print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
+    print("trim counts by trim_p code: " + " ".join(map(str, counts)))
+    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, figures)
+
+
+def loop_figures(result, folder):
+    """The model's rows at the chosen band and lock voltage, and the lock run of pll_ctrl against it."""
+    p, band, vctrl = result.parameters, result.band, result.lock["vctrl"]
+    jitter = model.jitter_by_source(p, band, vctrl)
+    figures = {
+        "bandwidth_mhz": model.bandwidth_hz(p, band, vctrl) / 1e6,
+        "phase_margin_deg": model.phase_margin_deg(p, band, vctrl),
+        "jitter_rms_ps": jitter.total_s * 1e12,
+    }
+    figures |= {f"jitter_{source}_ps": value * 1e12 for source, value in jitter.rms_s.items()}
+    columns = [jitter.offsets_hz] + [jitter.dbc_per_hz(source) for source in model.SOURCES]
+    np.savetxt(folder / "phase_noise.csv", np.column_stack(columns), delimiter=",",
+               header="offset_hz," + ",".join(f"{source}_dbc_hz" for source in model.SOURCES), comments="")
+
+    path = folder / "parameters.json"
+    p.to_json(path)
+    done = subprocess.run(LOCK_RUN + [str(path)], capture_output=True, text=True)
+    (folder / "lock_run.log").write_text(done.stdout + done.stderr)
+    found = re.search(r"(?m)^lock_time_ns = (\S+)$", done.stdout)
+    if done.returncode != 0 or not found:
+        raise SimulationError(f"the lock run of pll_ctrl failed (exit {done.returncode}); see {folder / 'lock_run.log'}")
+    figures["lock_time_ns"] = float(found.group(1))
+    return figures
+
+
+def main():
+    try:
+        corner = Corner()
+        result = fit(corner)
+        values = result.figures | loop_figures(result, corner.folder)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        values["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
+    except (SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
