@@ -1,0 +1,246 @@
+"""The divider chain behind the splitter, driven at tap level, and its trim sweep and frequency edges.
+
+The div bench runs it at each corner, and the model and loop benches can call the same sweep.
+"""
+
+import math
+
+import numpy as np
+
+from . import measure, rules
+from .spice import Run, SimulationError
+
+STEPS_PER_CYCLE = 50
+MAX_STEP = 3e-12
+SETTLE_PERIODS = 0.5
+TRIM_PERIODS = 2
+EDGE_PERIODS = 3
+CML_TOLERANCE = 0.03
+DIV_TOLERANCE = 0.02
+
+# the chain as inside pll_core, with the phy's first stage on each splitter output
+CHAIN = """xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
+xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
+xsplitter vdd 0 tap clk_out clkb_out pll_splitter
+xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R
+xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R
+cloadp clk_out 0 20f
+cloadn clkb_out 0 20f
+cnextp loadp 0 2f
+cnextn loadn 0 2f
+xdiv vdd 0 clk_out clkb_out vb_n vb_p i ib q qb cml_div4
+xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos
+xtspc vdd 0 div4 div_tspc tspc_div4
+xdivbuf 0 vdd div_tspc div_clk BUFx2_ASAP7_75t_R
+cdivload div_clk 0 1f"""
+CHAIN_PROBES = ["v(tap)", "v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(div_clk)"]
+
+
+class Tap:
+    """Swing and edges of the ring's tap, read off a free run."""
+
+    def __init__(self, low, high, rise, fall):
+        self.low, self.high, self.rise, self.fall = low, high, rise, fall
+
+    def __repr__(self):
+        return (f"Tap(low={self.low:.4f}, high={self.high:.4f}, rise={self.rise * 1e12:.2f}p, "
+                f"fall={self.fall * 1e12:.2f}p)")
+
+
+def tap_shape(time, wave, start):
+    """Low and high levels (medians of the cycle minima and maxima) and 10-90% edge times after start."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    keep = time >= start
+    time, wave = time[keep], wave[keep]
+    middle = 0.5 * (wave.max() + wave.min())
+    rising = measure.edge_times(time, wave, middle, True)
+    falling = measure.edge_times(time, wave, middle, False)
+    if len(rising) < 3 or len(falling) < 3:
+        raise ValueError(f"the tap crossed its middle {len(rising)} and {len(falling)} times, 3 of each needed")
+
+    # extremes between successive rising edges
+    lows, highs = [], []
+    for first, second in zip(rising[:-1], rising[1:]):
+        cycle = (time >= first) & (time < second)
+        lows.append(wave[cycle].min())
+        highs.append(wave[cycle].max())
+    low, high = float(np.median(lows)), float(np.median(highs))
+    if not high - low > 0.05:
+        raise ValueError(f"the tap swings only {1e3 * (high - low):.1f} mV")
+
+    edges = {}
+    for name, direction in (("rise", True), ("fall", False)):
+        ten = measure.edge_times(time, wave, low + 0.1 * (high - low), direction)
+        ninety = measure.edge_times(time, wave, low + 0.9 * (high - low), direction)
+        first, second = (ten, ninety) if direction else (ninety, ten)
+        spans = [second[second > edge][0] - edge for edge in first[:-1] if np.any(second > edge)]
+        if len(spans) < 2:
+            raise ValueError(f"fewer than two complete {name} edges on the tap")
+        edges[name] = float(np.median(spans))
+    return Tap(low, high, edges["rise"], edges["fall"])
+
+
+def tap_source(frequency, tap, resistance="{175*rscale}"):
+    """A periodic trapezoid at tap level behind a resistor like the ring's stage, started at its mean.
+
+    The source starts at mid-swing on a rising edge, so the operating point leaves the splitter's coupling
+    capacitor charged to its running mean and no settling of the 0.5 GHz coupling corner is needed.
+    """
+    period = 1.0 / frequency
+    # 10-90% times to full ramps, each held inside half a period
+    rise = min(tap.rise / 0.8, 0.45 * period)
+    fall = min(tap.fall / 0.8, 0.45 * period)
+    middle = 0.5 * (tap.low + tap.high)
+    points = [(0, middle), (rise / 2, tap.high), (period / 2 - fall / 2, tap.high), (period / 2 + fall / 2, tap.low),
+              (period - rise / 2, tap.low), (period, middle)]
+    text = " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points)
+    return [f"vtap tapsource 0 pwl({text}) r=0", f"rtap tapsource tap {resistance}"]
+
+
+def codes(trim_n, trim_p, high="{vdd}"):
+    lines = []
+    for name, value in (("trim_n", trim_n), ("trim_p", trim_p)):
+        if not 0 <= value < rules.TRIM_CODES:
+            raise ValueError(f"{name} code {value} outside 0 to {rules.TRIM_CODES - 1}")
+        lines += [f"v{name}{bit} {name}{bit} 0 {high if value >> bit & 1 else 0}" for bit in range(4)]
+    return lines
+
+
+def run_length(frequency, periods):
+    """Settling and `periods` periods of div_clk, in whole input cycles. Returns (stop, settled)."""
+    cycles = math.ceil((SETTLE_PERIODS + periods + 0.25) * rules.RATIO)
+    return cycles / frequency, SETTLE_PERIODS * rules.RATIO / frequency
+
+
+def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop):
+    """Deck body of one chain run, the divider started in one of its four states."""
+    low = vdd - 0.35
+    lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "ven en_bias 0 {vdd}", "iref vdd iref {10u/rscale}"]
+    lines += codes(trim_n, trim_p) + tap_source(frequency, tap) + [CHAIN]
+    initial = {"i": vdd, "ib": low, "xdiv.mid2": vdd, "xdiv.mid2b": low, "q": low, "qb": vdd, "xdiv.mid4": low,
+               "xdiv.mid4b": vdd}
+    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+    return lines + transient(name, stop, frequency)
+
+
+def transient(name, stop, frequency):
+    # the back end's edges take about 5 ps, and steps much longer than that stop trap at a low input
+    # frequency with a time step too small
+    step = min(1.0 / frequency / STEPS_PER_CYCLE, MAX_STEP)
+    saved = " ".join(CHAIN_PROBES)
+    return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "set numdgt=12", f"save {saved}", f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+            f"wrdata {name}.txt {saved}", ".endc"]
+
+
+def div_count(edges, start, stop, cycles=rules.TRIM_CYCLES):
+    """The count that the logic reads over `cycles` reference periods, from div_clk rising edges.
+
+    A div_clk that runs to the end of the window counts at its mean rate, whatever its ratio. One that has
+    stopped (no edge in the last two of its own periods, or fewer than two edges) counts 0.
+    """
+    edges = np.asarray(edges, dtype=float)
+    start, stop = float(start), float(stop)
+    if not stop > start:
+        raise ValueError(f"empty window: start {start!r}, stop {stop!r}")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        return 0
+    periods = np.diff(edges)
+    if stop - edges[-1] > 2 * np.median(periods):
+        return 0
+    rate = (len(edges) - 1) / (edges[-1] - edges[0])
+    return rules.count(rate * rules.RATIO, cycles)
+
+
+def divides(frequency, cml_edges, div_edges, start, stop, periods=EDGE_PERIODS):
+    """True when every CML output period is 4 input periods and every div_clk period is 16, through the window.
+
+    The CML output must show at least 4 * periods periods and div_clk at least periods - 1, and the last
+    edge of each must lie within one of its periods of the window's end.
+    """
+    if not frequency > 0:
+        raise ValueError(f"input frequency must be positive, got {frequency!r}")
+    for edges, ratio, tolerance, least in ((cml_edges, 4, CML_TOLERANCE, 4 * periods),
+                                           (div_edges, rules.RATIO, DIV_TOLERANCE, periods - 1)):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        nominal = ratio / frequency
+        if len(edges) < least + 1 or stop - edges[-1] > nominal * (1 + tolerance):
+            return False
+        if np.any(np.abs(np.diff(edges) / nominal - 1) > tolerance):
+            return False
+    return True
+
+
+def startup_cycles(frequency, edges, stop, ratio=4, tolerance=CML_TOLERANCE, least=4 * EDGE_PERIODS):
+    """Input cycles from time zero to the edge from which the output divides by `ratio` to the end.
+
+    The output must keep dividing for at least `least` periods and its last edge must lie within one period
+    of stop. Returns None when it never does.
+    """
+    edges = np.asarray(edges, dtype=float)
+    nominal = ratio / frequency
+    if len(edges) < least + 1 or stop - edges[-1] > nominal * (1 + tolerance):
+        return None
+    good = np.abs(np.diff(edges) / nominal - 1) <= tolerance
+    bad = np.flatnonzero(~good)
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(edges) - 1 - first < least:
+        return None
+    return math.ceil(edges[first] * frequency)
+
+
+class Chain:
+    """Runs of the divider chain at one corner, driven at tap level."""
+
+    def __init__(self, corner, tap, trim_n=8, prefix="chain"):
+        self.corner, self.tap, self.trim_n, self.prefix = corner, tap, trim_n, prefix
+        self.half = corner.vdd / 2
+        self.runs = []
+
+    def run(self, frequency, trim_p, periods=EDGE_PERIODS):
+        name = f"{self.prefix}_{len(self.runs):02d}"
+        stop, settle = run_length(frequency, periods)
+        body = chain_body(name, frequency, self.tap, self.trim_n, trim_p, self.corner.vdd, stop)
+        title = f"divider chain, {frequency / 1e9:.4f} GHz, trim_n {self.trim_n}, trim_p {trim_p}"
+        run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
+        self.runs.append(run)
+        waves = run.waves(f"{name}.txt", CHAIN_PROBES)
+        time = waves["time"]
+        cml = measure.edge_times(time, waves["v(i)"] - waves["v(ib)"], 0.0)
+        div = measure.edge_times(time, waves["v(div_clk)"], self.half)
+        return {"frequency": frequency, "trim_p": trim_p, "count": div_count(div, settle, stop),
+                "divides": divides(frequency, cml, div, settle, stop, periods), "cml_edges": cml, "div_edges": div}
+
+    def trim(self, frequency):
+        """The logic's trim sweep at one input frequency: counts, the chosen code and its window."""
+        results = [self.run(frequency, code, TRIM_PERIODS) for code in range(rules.TRIM_CODES)]
+        code, window = rules.trim_code([result["count"] for result in results])
+        return results, code, window
+
+    def cpu_seconds(self):
+        return sum(run.cpu_seconds for run in self.runs)
+
+
+def edge_search(divides_at, inside, outside, runs):
+    """Bisection of a frequency edge between `inside`, which divides, and `outside`, in at most `runs` runs.
+
+    `outside` is tried first, and is returned if it divides. Otherwise the bracket is halved, and the
+    frequency returned is the one nearest the edge that was seen to divide, so the result never lies beyond
+    the true edge by more than the bracket's last width. Returns (frequency, runs used).
+    """
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
+        raise ValueError(f"runs must be a positive integer, got {runs!r}")
+    if divides_at(outside):
+        return outside, 1
+    used = 1
+    while used < runs:
+        middle = 0.5 * (inside + outside)
+        used += 1
+        if divides_at(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside, used

@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from pamring import divider, rules
+
+F_IN = 6.4e9
+T_IN = 1 / F_IN
+
+
+def edges(ratio, count, start=0.0, frequency=F_IN):
+    return start + np.arange(count) * ratio / frequency
+
+
+def trapezoid(low, high, rise, fall, period, cycles, step=0.5e-12):
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    return time, low + (high - low) * (up - down)
+
+
+# tap shape
+
+def test_tap_shape_reads_levels_and_edges():
+    time, wave = trapezoid(0.04, 0.38, 40e-12, 60e-12, 150e-12, 10)
+    tap = divider.tap_shape(time, wave, 0.2e-9)
+    assert tap.low == pytest.approx(0.04, abs=1e-3)
+    assert tap.high == pytest.approx(0.38, abs=1e-3)
+    assert tap.rise == pytest.approx(32e-12, rel=0.02)
+    assert tap.fall == pytest.approx(48e-12, rel=0.02)
+
+
+def test_tap_shape_fails_on_a_flat_tap():
+    time = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        divider.tap_shape(time, 0.2 + 0.01 * np.sin(2 * np.pi * 6e9 * time), 0.2e-9)
+    with pytest.raises(ValueError):
+        divider.tap_shape(time, np.full_like(time, 0.2), 0.2e-9)
+
+
+def test_tap_source_starts_at_mid_swing():
+    tap = divider.Tap(0.04, 0.38, 40e-12, 40e-12)
+    source, resistor = divider.tap_source(F_IN, tap)
+    assert source.startswith("vtap tapsource 0 pwl(0.000000e+00 0.210000 ") and source.endswith(" r=0")
+    assert resistor == "rtap tapsource tap {175*rscale}"
+
+
+# count
+
+def test_count_of_a_dividing_clock():
+    # 6.4 GHz in, 400 MHz out, 10 counts in 10 reference cycles
+    div = edges(16, 6, start=1e-9)
+    assert divider.div_count(div, 0.5e-9, div[-1] + 1e-12) == 10
+    # 7.7 GHz counts 12
+    div = edges(16, 6, start=1e-9, frequency=7.7e9)
+    assert divider.div_count(div, 0.5e-9, div[-1] + 1e-12) == 12
+
+
+def test_count_of_a_wrong_ratio():
+    # a divide-by-8 reads twice the count, a divide-by-32 half of it
+    assert divider.div_count(edges(8, 10), 0, 9 * 8 * T_IN) == 20
+    assert divider.div_count(edges(32, 4), 0, 3 * 32 * T_IN) == 5
+
+
+def test_count_of_a_stopped_clock_is_zero():
+    div = edges(16, 3)
+    assert divider.div_count(div, 0, div[-1] + 3 * 16 * T_IN) == 0
+    assert divider.div_count(div[:1], 0, 16 * T_IN) == 0
+    assert divider.div_count([], 0, 16 * T_IN) == 0
+
+
+def test_count_rejects_an_empty_window():
+    with pytest.raises(ValueError):
+        divider.div_count(edges(16, 4), 1e-9, 1e-9)
+
+
+# division
+
+def test_divides_when_both_outputs_run_at_their_ratio():
+    stop = 56 * T_IN
+    assert divider.divides(F_IN, edges(4, 15), edges(16, 4), 0, stop)
+
+
+def test_divides_rejects_a_missed_cycle_in_either_output():
+    stop = 56 * T_IN
+    cml = edges(4, 15)
+    cml[8:] += T_IN
+    assert not divider.divides(F_IN, cml, edges(16, 4), 0, stop)
+    div = edges(16, 4)
+    div[2:] += T_IN
+    assert not divider.divides(F_IN, edges(4, 15), div, 0, stop)
+
+
+def test_divides_rejects_a_swapped_ratio_and_a_stop():
+    stop = 56 * T_IN
+    # divide by 2 in the CML stage, and div_clk at f_in/8
+    assert not divider.divides(F_IN, edges(2, 28), edges(16, 4), 0, stop)
+    assert not divider.divides(F_IN, edges(4, 15), edges(8, 7), 0, stop)
+    # stopped halfway
+    assert not divider.divides(F_IN, edges(4, 8), edges(16, 4), 0, stop)
+
+
+def test_divides_rejects_a_bad_frequency():
+    with pytest.raises(ValueError):
+        divider.divides(0.0, edges(4, 15), edges(16, 4), 0, 1e-9)
+
+
+# start-up
+
+def test_startup_cycles_counts_to_the_lasting_division():
+    # 30 cycles of wrong periods, then division by 4 to the end
+    wrong = 3 * np.arange(10) * T_IN
+    good = 30 * T_IN + edges(4, 20)
+    stop = good[-1] + T_IN
+    assert divider.startup_cycles(F_IN, np.concatenate([wrong, good]), stop) == 30
+
+
+def test_startup_cycles_none_without_lasting_division():
+    good = edges(4, 20)
+    assert divider.startup_cycles(F_IN, good, good[-1] + 20 * T_IN) is None
+    lapse = good.copy()
+    lapse[-3:] += 2 * T_IN
+    assert divider.startup_cycles(F_IN, lapse, lapse[-1] + T_IN) is None
+    assert divider.startup_cycles(F_IN, [], 1e-9) is None
+
+
+# trim sweep and edge search
+
+class FakeChain(divider.Chain):
+    def __init__(self, working):
+        self.working = working
+
+    def run(self, frequency, trim_p, periods=divider.EDGE_PERIODS):
+        count = rules.count(frequency, rules.TRIM_CYCLES) if trim_p in self.working else 0
+        return {"count": count, "divides": trim_p in self.working}
+
+
+def test_trim_sweep_takes_the_logic_rule():
+    results, code, window = FakeChain(range(3, 16)).trim(6.5e9)
+    assert [result["count"] for result in results] == [0] * 3 + [10] * 13
+    assert (code, window) == (9, (3, 15))
+    assert FakeChain([]).trim(6.5e9)[1:] == (None, None)
+
+
+def test_edge_search_moves_toward_the_edge_both_ways():
+    # an edge at 4.2 GHz below and at 9.1 GHz above
+    low, runs = divider.edge_search(lambda f: f >= 4.2e9, 6.4e9, 3.0e9, 5)
+    assert runs == 5 and 4.2e9 <= low < 4.2e9 + 3.4e9 / 16
+    high, runs = divider.edge_search(lambda f: f <= 9.1e9, 6.4e9, 11.0e9, 5)
+    assert runs == 5 and 9.1e9 - 4.6e9 / 16 < high <= 9.1e9
+
+
+def test_edge_search_stops_at_a_dividing_far_end():
+    assert divider.edge_search(lambda f: True, 6.4e9, 3.0e9, 5) == (3.0e9, 1)
+
+
+def test_edge_search_rejects_a_bad_run_count():
+    with pytest.raises(ValueError):
+        divider.edge_search(lambda f: True, 6.4e9, 3.0e9, 0)
