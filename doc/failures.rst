@@ -104,6 +104,22 @@ Dead state under the splitter's clocks
    6.4 GHz (code 8 at the centre). Wider loads, a wider pair, smaller coupling capacitors, rvt devices,
    twice minimum length and vb_n at 0.25 or 0.40 V were tried first and did not help.
 
+Divider bench
+-------------
+
+Time step too small at a low input frequency
+   The first run of the f_min search, at 3 GHz with 50 steps a cycle (6.7 ps), stopped at 2.9 ns with
+   "timestep too small" on node iref. In the waves, div4 undershot below ground and the first TSPC stage's
+   nodes moved 0.35 V within one step, because the back end's edges take about 5 ps. Steps are now never
+   longer than 3 ps, and the same run reaches its end.
+
+Both ends of the search divided
+   With the bisection bracketed at 3.5 and 11 GHz at ss, and at 2.5 and 16 GHz at tt and ff, the far end
+   divided at the chosen code in every case, so no edge was found. A run at tt divided at 1.5 GHz and failed
+   at 24 GHz, where div_clk counted 36 instead of 60. The upper end is now 24 GHz. The lower end stays at
+   2.5 GHz because each run below it takes about a minute of CPU at the 3 ps step, so f_min is reported as
+   that end, which lies on the safe side of the specification's 4.5 GHz.
+
 Phase detector and charge pump
 ------------------------------
 
@@ -168,6 +184,10 @@ typical corner only, and the rows concerned stand in the pending list.
 No division at ss
    At ss the loop bench's first free run (band 8, vctrl 0.35 V, the ring near 4.6 GHz) gave a div_clk that
    does not run at a sixteenth of the output. Which stage of the divider chain stops has not been found.
+   Driven at tap level in the div bench, the same chain divides at ss at every trim_p code at 5.68 GHz,
+   and at code 8 over the whole bisection from 2.5 GHz up. A 9 ns free run at 4.6 GHz holds only two or
+   three div_clk edges, so the loop bench's check may have failed on the length of its run. The loop bench
+   has not been rerun with a longer free run.
 
 Operating point at ff
    At ff the fourth free run of the search (vctrl 0.3646 V) failed its operating point with "timestep too

@@ -30,6 +30,11 @@ model yet.
 | Reference spur at the output in lock | ≤ −35 dBc | −61.0 dBc | tt | schematic | loop bench |
 | Frequency error of the preset state (project row) | ≤ 10 MHz | 0.067 MHz | tt | schematic | loop bench |
 | vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | −0.42 mV | ss | schematic | startup bench (`make startup`) |
+| Lowest input frequency divided after trim | ≤ 4.5 GHz | 2.5 GHz, the lower end of the search, which divides | tt, ss, ff | schematic | div bench |
+| Highest input frequency divided after trim | ≥ 8.0 GHz | 22.91 GHz | tt | schematic | div bench |
+| | | 14.27 GHz | ss | schematic | div bench |
+| | | 24 GHz, the upper end of the search, which divides | ff | schematic | div bench |
+| Input cycles from a supply ramp until div4 divides (project row) | ≤ 1200 | 49, 81, 40 | tt, ss, ff | schematic | div bench |
 
 ![Phase error at the PFD after the reference step, closed transistor loop at tt](doc/lock_tt.png)
 
@@ -40,7 +45,9 @@ holds no PFD on div_clk. The loop overshoots to 12 ps at 40 ns and ends at 2.8 p
 
 At ss and ff the loop bench stops in its free-running search. At ss the divider chain does not divide at
 band 8 and vctrl 0.35 V (the ring runs near 4.6 GHz there), and at ff one operating point of the search
-fails to converge. The blocks have been brought up at the typical corner only, so the rows at those corners
+fails to converge. Driven at tap level in the div bench, the same divider chain divides at ss from 2.5 to
+14.27 GHz, so the loop bench's 9 ns free run, which holds two or three div_clk edges at 4.6 GHz, is the
+first suspect there. The blocks have been brought up at the typical corner only, so the rows at those corners
 stand in the pending list.
 
 Two first-cut budgets of the plan were missed in the block testbenches used during design, which are not
@@ -48,8 +55,8 @@ kept in the project: the regulator's dropout is 132 mV at tt against 115 mV, and
 25.4 ps at vring 0.35 V and 5.2 GHz against 25 ps. Neither is a row of the specification.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. The control logic, the loop model, the remaining benches (vco, div, divmc, model, ripple)
-and the corner runs are later work.
+prints that list. The control logic, the loop model, the remaining benches (vco, divmc, model, ripple)
+and the loop's corner runs are later work.
 
 ## Blocks
 
@@ -110,6 +117,56 @@ take the fallback pair of the plan (a settling run with a behavioural oscillator
 corner, and ten reference cycles on transistors alone), which is not built yet and stands in the pending
 list. The 18 kit cells of the PFD carry the kit's parasitic networks and hold 174 of the core's 379
 transistors, which sets most of this time.
+
+## Divider bench
+
+The div bench (`benches/div.py`, a command bench of `signoff/pll.toml`) runs at every corner. It takes
+vmid from an operating point of pll_bias, then runs bias, regulator, ring (band 8) and splitter with vctrl
+held at vmid for 3.2 ns. Band 8's output frequency is taken from the edges after 2 ns, and the tap's swing
+and 10-90% edge times from the same window.
+
+Every later run holds the divider chain alone, as it is placed in pll_core: the splitter, its outputs
+loaded by a kit inverter and 20 fF each, cml_div4 with div_bias, cml2cmos, tspc_div4 and the kit buffer
+on div_clk. The splitter's input is a trapezoid with the tap's levels and edges, through 175 Ω/rscale like a
+ring stage, and it starts at mid-swing so that the coupling capacitor starts at its running mean. The
+divider starts from one of its four states set by initial conditions. Steps are 50 a cycle, and never
+longer than 3 ps.
+
+| Step | Runs | What is measured |
+|---|---|---|
+| trim | 16, one per trim_p code at trim_n 8, at band 8's vmid frequency | the count of div_clk over 10 reference cycles from the div_clk edges (0 when div_clk stops), and the code and window that the logic's rule in `pamring/rules.py` picks |
+| f_min, f_max | 6 for each edge at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz or 24 GHz. A frequency divides when every CML output period is 4 input periods and every div_clk period 16, within 3% and 2%. The far end is run first, and the figure is the frequency nearest the edge that divided. When the far end divides, the figure is that end and the bench says so. |
+| start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 160 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
+
+A corner where no trim code is accepted, where the chosen code does not divide, or where div4 does not
+start within the run fails the bench. The chain runs and the trim sweep are in `pamring/divider.py`, with
+tests in `tests/test_divider.py`, so that the model and loop benches can call the same sweep.
+
+The start-up limit comes from the logic's start step. It holds preset for 96 reference cycles (240 ns)
+before the trim counts div_clk, and band 8 runs at 5.12 GHz or more at vmid at every corner, so the step
+holds at least 1228 input cycles. One div_clk period (16 cycles) is left for the TSPC stages, and the
+project row holds startup_cycles to 1200. The start-up run holds only 160 input cycles after the ramp, so
+a divider that starts later than that fails the bench even where the row would allow it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vmid (V) | 0.4238 | 0.4141 | 0.4304 |
+| band 8 at vmid (GHz) | 6.565 | 5.684 | 7.891 |
+| tap low, high (V) | 0.042, 0.380 | 0.057, 0.355 | 0.034, 0.396 |
+| tap rise, fall, 10-90% (ps) | 49.5, 47.3 | 57.7, 54.5 | 40.5, 39.1 |
+| count at every trim_p code | 10 | 8 | 12 |
+| trim_code, window | 8, 0-15 | 8, 0-15 | 8, 0-15 |
+| f_min_ghz | 2.5 (end divides) | 2.5 (end divides) | 2.5 (end divides) |
+| f_max_ghz | 22.91 | 14.27 | 24 (end divides) |
+| startup_cycles | 49 | 81 | 40 |
+| CPU of the trim runs, edge runs, start-up run (s) | 178, 120, 39 | 227, 136, 37 | 166, 38, 34 |
+| CPU of the bench (s) | 341 | 404 | 241 |
+
+The bench misses its budget of 4 CPU-minutes at tt and ss. Each chain run takes 10 to 14 s for about
+3000 steps, nearly all of it in the BSIM-CMG device loads, and the 16 trim runs alone take about 3 minutes.
+The same 16 trim runs at ff took 228 s in an earlier run on the same machine, so these times move by
+up to 40% with the machine's load. The divider starts from the supply ramp at every corner with the 0.2 fF
+start capacitor of cml_div4 as it is.
 
 ## Tools
 
