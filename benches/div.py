@@ -10,7 +10,7 @@ from pamring.spice import Corner, Run, SimulationError
 # runs of each bisection, including its first run at the far end
 EDGE_RUNS = 6
 F_SEARCH_LOW = 2.5e9
-F_SEARCH_HIGH = 16.0e9
+F_SEARCH_HIGH = 24.0e9
 
 FREE_SETTLE = 2e-9
 FREE_STOP = 3.2e-9
