@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import measure, rules, start
+from . import divider, measure, rules, start
 from .spice import Run, SimulationError
 
 F_REF = rules.F_REF
@@ -35,7 +35,7 @@ cdivload div_clk 0 1f"""
 
 
 def probes(inside, dividers=True):
-    names = ["v(clk_out)", "v(vctrl)", f"v({inside}vring)", "i(vdd)"]
+    names = ["v(clk_out)", "v(vctrl)", f"v({inside}vring)", f"v({inside}tap)", "i(vdd)"]
     return names + (["v(div_clk)", "v(ref_in)", f"v({inside}ref)"] if dividers else [])
 
 
@@ -119,7 +119,8 @@ class Calibration:
         if len(clk) < OUTPUT_PERIODS // 2:
             raise SimulationError(f"{name}: the output toggled {len(clk)} times after {SETTLE * 1e9:g} ns")
         window = time > SETTLE
-        point = {"f": measure.frequency(clk), "vring": float(np.mean(waves["v(vring)"][window])), "vctrl": vctrl}
+        point = {"f": measure.frequency(clk), "vring": float(np.mean(waves["v(vring)"][window])), "vctrl": vctrl,
+                 "tap": divider.tap_shape(time, waves["v(tap)"], SETTLE)}
         self.points[key] = point
         return point
 
