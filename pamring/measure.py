@@ -49,11 +49,12 @@ def _line_fit(edges):
     return np.dot(index, offset - offset.mean()) / np.dot(index, index)
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays holding "time" and every requested vector, keyed
-    by the names as given. Vector names are matched without regard to case,
+    Returns a dict of arrays holding the scale ("time", or "frequency" for an
+    ac or noise analysis) and every requested vector, keyed by the names as
+    given. Vector names are matched without regard to case,
     because ngspice lowercases them.
 
     The deck should set numdgt=12 before wrdata. With the default eight
@@ -81,10 +82,10 @@ def read_wrdata(path, names):
 
     # header checks
     columns = [column.lower() for column in header]
-    if columns[0] != "time":
-        raise ValueError(f"{path}: first column is {header[0]!r}, expected 'time'")
-    if columns.count("time") > 1:
-        raise ValueError(f"{path}: several time columns, wr_singlescale was not set")
+    if columns[0] != scale:
+        raise ValueError(f"{path}: first column is {header[0]!r}, expected {scale!r}")
+    if columns.count(scale) > 1:
+        raise ValueError(f"{path}: several {scale} columns, wr_singlescale was not set")
     if table.shape[0] < 2:
         raise ValueError(f"{path}: {table.shape[0]} data rows, at least 2 needed")
     if table.shape[1] != len(header):
@@ -93,7 +94,7 @@ def read_wrdata(path, names):
         )
 
     # requested columns
-    wanted = {"time": 0}
+    wanted = {scale: 0}
     for name in names:
         count = columns.count(str(name).lower())
         if count == 0:
@@ -105,7 +106,7 @@ def read_wrdata(path, names):
     result = {}
     for name, column in wanted.items():
         result[name] = _series(f"{path}: {name}", table[:, column], 2)
-    _increasing(f"{path}: time", result["time"])
+    _increasing(f"{path}: {scale}", result[scale])
     return result
 
 

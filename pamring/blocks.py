@@ -1,0 +1,484 @@
+"""Short transistor testbenches that give the loop model its parameters at one corner.
+
+Every function takes the sign-off tool's Corner, runs its own decks in the corner's folder and returns
+plain numbers in SI units. Noise decks never set KLU, because it breaks .noise.
+"""
+
+import math
+import re
+
+import numpy as np
+
+from . import extract, measure
+from .spice import Run, SimulationError
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+WINDOW = (0.35, 0.42, 0.50)
+NOISE_BAND = (10e3, 100e6)
+FILTER_R = 3.3e3
+
+RESULT = re.compile(r"^@result (\S+) (\S+)\s*$", re.M)
+
+
+def _codes(corner, **codes):
+    """Logic inputs as ideal levels, expanded to bits where a code is wider than one."""
+    widths = {"band": 4, "trim_n": 4, "trim_p": 4, "icp": 2}
+    lines = []
+    for name, value in codes.items():
+        if name in widths:
+            lines += [f"v{name}{bit} {name}{bit} 0 {corner.vdd * (value >> bit & 1):.6g}" for bit in range(widths[name])]
+        else:
+            lines.append(f"v{name} {name} 0 {corner.vdd * value:.6g}")
+    return lines
+
+
+def _supplies(corner):
+    return ["vdd vdd 0 {vdd}", "iref vdd iref {10u/rscale}", "xbias vdd 0 iref en_bias nbias pbias vmid pll_bias"]
+
+
+def _control(lines):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"] + lines + [".endc"]
+
+
+def _run(corner, name, title, body, stop=0.0):
+    run = Run(corner.folder, name, corner.deck(title, "\n".join(body)), stop)
+    return run
+
+
+def _results(run, names):
+    """The values a deck echoed as '@result NAME VALUE', each one required and finite."""
+    found = {}
+    for key, text in RESULT.findall(run.log.read_text()):
+        try:
+            found[key] = float(text)
+        except ValueError:
+            raise SimulationError(f"{run.name}: unreadable result {key} = {text!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{run.name}: no result for {', '.join(missing)}; see {run.log}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise SimulationError(f"{run.name}: non-finite result for {', '.join(bad)}")
+    return {name: found[name] for name in names}
+
+
+def _spectrum(run, file, name):
+    data = measure.read_wrdata(run.folder / file, [name], scale="frequency")
+    return data["frequency"], data[name]
+
+
+def _echo(key, expression):
+    return [f"let result = {expression}", f'echo "@result {key} $&result"']
+
+
+# charge pump
+
+PUMP_STATES = {"up": (1, 0), "dn": (0, 1), "off": (0, 0), "both": (1, 1)}
+
+
+def pump(corner, vctrl_noise=0.42, noise_code=1):
+    """Pump currents for every code at the control window's ends and middle, and the output noise.
+
+    The output is held by a source, so the currents are the pump's own. Returns a dict with
+    icp_up[code][vctrl], icp_dn[code][vctrl] and leak[code][vctrl] (A, out of the pump), and the current
+    noise with up and dn both on at noise_code (white level in A^2/Hz, flicker corner in Hz).
+    """
+    body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, icp=noise_code)
+    body += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", f"vhold vctrl 0 dc {vctrl_noise} ac 1",
+             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
+             "hsense sense 0 vhold 1"]
+
+    # operating points
+    steps, names = [], []
+    for code in range(4):
+        steps += [f"alter vicp0 dc = {corner.vdd * (code & 1):.6g}", f"alter vicp1 dc = {corner.vdd * (code >> 1):.6g}"]
+        for vctrl in WINDOW:
+            steps.append(f"alter vhold dc = {vctrl}")
+            for state, (up, dn) in PUMP_STATES.items():
+                steps += [f"alter vup dc = {corner.vdd * up:.6g}", f"alter vupb dc = {corner.vdd * (1 - up):.6g}",
+                          f"alter vdn dc = {corner.vdd * dn:.6g}", f"alter vdnb dc = {corner.vdd * (1 - dn):.6g}", "op"]
+                key = f"{state}_{code}_{vctrl:.2f}"
+                # current out of the pump enters the holding source at its positive node
+                steps += _echo(key, "i(vhold)")
+                names.append(key)
+
+    # noise with both sources on
+    steps += [f"alter vicp0 dc = {corner.vdd * (noise_code & 1):.6g}",
+              f"alter vicp1 dc = {corner.vdd * (noise_code >> 1):.6g}", f"alter vhold dc = {vctrl_noise}", "alter vhold ac = 1",
+              f"alter vup dc = {corner.vdd:.6g}", "alter vupb dc = 0", f"alter vdn dc = {corner.vdd:.6g}",
+              "alter vdnb dc = 0", "noise v(sense) vhold dec 10 1e3 1e9", "setplot previous",
+              "let density = onoise_spectrum^2", "wrdata pump_noise.txt density"]
+    run = _run(corner, "pump", "charge pump currents and noise", body + _control(steps))
+    values = _results(run, names)
+
+    def table(state, sign):
+        return {code: {vctrl: sign * values[f"{state}_{code}_{vctrl:.2f}"] for vctrl in WINDOW} for code in range(4)}
+
+    frequency, density = _spectrum(run, "pump_noise.txt", "density")
+    white, corner_hz = extract.white_flicker(frequency, density, *NOISE_BAND)
+    return {"icp_up": table("up", 1), "icp_dn": table("dn", -1), "leak": table("off", 1),
+            "both": table("both", 1), "noise_white": white, "noise_corner": corner_hz, "run": run}
+
+
+# oscillator
+
+RING_NODES = ("tap", "xring.ring2", "xring.ring3")
+RING_STEP = 0.5e-12
+
+
+def _ring(corner, band, vring):
+    lines = [f"vring vring 0 {vring:.6g}"] + _codes(corner, band=band)
+    lines += ["xring vdd 0 vring band0 band1 band2 band3 tap pll_ring",
+              "xsplitter vdd 0 tap clk_out clkb_out pll_splitter",
+              "cload_clk clk_out 0 20f", "cload_clkb clkb_out 0 20f"]
+    # inner nodes kicked apart, tap near its running mean so the splitter's coupling starts charged
+    lines.append(f".ic v(tap)={0.48 * vring:.6f} v(xring.ring2)=0 v(xring.ring3)={vring:.6f}")
+    return ["vdd vdd 0 {vdd}"] + lines
+
+
+def ring_free_run(corner, band, vring, stop, name, kicks=None, kick_width=2e-12):
+    """Free run of the ring and splitter on an ideal vring. Kicks are (time, charge) pairs injected
+    into ring2 as triangles of kick_width. Returns the run and its waves."""
+    body = _ring(corner, band, vring)
+    if kicks:
+        points = ["0 0"]
+        for time, charge in kicks:
+            points += [f"{time:.6e} 0", f"{time + kick_width / 2:.6e} {2 * charge / kick_width:.6e}",
+                       f"{time + kick_width:.6e} 0"]
+        body.append(f"ikick 0 xring.ring2 pwl({' '.join(points)})")
+    probes = ["v(tap)", "v(xring.ring2)", "v(xring.ring3)", "i(vring)"]
+    body += _control([f"tran {RING_STEP:.3e} {stop:.6e} 0 {RING_STEP:.3e}", f"wrdata {name}.txt {' '.join(probes)}"])
+    run = _run(corner, name, f"ring free run, band {band}, vring {vring:.4f}", body, stop)
+    return run, run.waves(f"{name}.txt", probes)
+
+
+def ring_current(corner, band, vring, stop=3e-9, settle=1e-9):
+    """Mean current drawn from vring (A) and the frequency (Hz) of a short free run."""
+    run, waves = ring_free_run(corner, band, vring, stop, f"ring_{band}_{vring * 1e3:.0f}mv")
+    time = waves["time"]
+    edges = measure.edge_times(time, waves["v(xring.ring2)"], vring / 2)
+    edges = edges[edges > settle]
+    if edges.size < 5:
+        raise SimulationError(f"{run.name}: ring2 crossed mid-supply {edges.size} times after {settle * 1e9:g} ns")
+    cycles = edges[-1] - edges[0]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    current = -np.trapezoid(waves["i(vring)"][inside], time[inside]) / cycles
+    return float(current), float(measure.frequency(edges)), run
+
+
+def ring_isf(corner, band, vring, kicks=24, spacing=3, charge_share=0.01, settle=1e-9):
+    """Impulse sensitivity of ring2 from small charge kicks, one every `spacing` cycles.
+
+    A reference run and a kicked run of the same deck are compared edge by edge, so the slow drift of
+    the free-running frequency cancels. The charge swing qmax of one node is taken as the charge that
+    the ring draws from vring in one cycle, shared by its three nodes. Returns a dict with the kick
+    phases (cycles from a rising mid-supply crossing of ring2), the phase shift per unit charge (rad/C,
+    positive for an advance), Gamma, its rms and dc values, qmax, the frequency and the reference waves.
+    """
+    current, frequency, short = ring_current(corner, band, vring)
+    period = 1 / frequency
+    qmax = current / (3 * frequency)
+    charge = charge_share * qmax
+    stop = settle + (kicks * spacing + 3) * period
+    reference, waves = ring_free_run(corner, band, vring, stop, f"isf_reference_{band}")
+    time, node = waves["time"], waves["v(xring.ring2)"]
+    start = measure.edge_times(time, node, vring / 2)
+    start = start[start > settle]
+    if start.size < 2:
+        raise SimulationError(f"{reference.name}: ring2 does not oscillate")
+    if start.size < kicks * spacing + 2:
+        raise SimulationError(f"{reference.name}: {start.size} cycles, {kicks * spacing + 2} needed")
+    first = start[0]
+    width = 2e-12
+
+    # each kick is placed by the reference run's own edges, because the free-running period still drifts
+    cycle = np.arange(kicks) * spacing
+    centres = start[cycle] + (np.arange(kicks) + 0.5) / kicks * (start[cycle + 1] - start[cycle])
+    kicked, kicked_waves = ring_free_run(corner, band, vring, stop, f"isf_kicked_{band}",
+                                         [(centre - width / 2, charge) for centre in centres], width)
+
+    def edges(data):
+        both = [measure.edge_times(data["time"], data["v(xring.ring2)"], vring / 2, rising) for rising in (True, False)]
+        return np.sort(np.concatenate(both))
+
+    delays = extract.kick_shifts(edges(waves), edges(kicked_waves), centres, 1.2 * period)
+    rising = measure.edge_times(kicked_waves["time"], kicked_waves["v(xring.ring2)"], vring / 2)
+    phases = extract.kick_phases(rising, centres, period)
+    per_charge = -2 * np.pi * delays / period / charge
+    gamma = per_charge * qmax
+    rms, dc = extract.periodic_rms_dc(phases, gamma)
+    return {"phases": phases, "per_charge": per_charge, "gamma": gamma, "gamma_rms": rms, "gamma_dc": dc,
+            "qmax": qmax, "charge": charge, "frequency": frequency, "current": current, "first": first,
+            "period": period, "waves": waves, "runs": [short, reference, kicked]}
+
+
+def ring_node_noise(corner, band, vring, waves, first, period, points=12):
+    """Current noise into ring2 at `points` bias points of one cycle of a free run.
+
+    Each point holds tap, ring2 and ring3 at the voltages that the free run shows at that phase, and
+    .noise gives the short-circuit current into ring2 (stage one and ring2's band switches). Returns
+    the phases and, per phase, the white level (A^2/Hz) and the flicker corner (Hz).
+    """
+    phases = np.arange(points) / points
+    instants = first + phases * period
+    held = {node: np.interp(instants, waves["time"], waves[f"v({node})"]) for node in RING_NODES}
+    body = ["vdd vdd 0 {vdd}", f"vring vring 0 {vring:.6g}"] + _codes(corner, band=band)
+    body += ["xring vdd 0 vring band0 band1 band2 band3 tap pll_ring",
+             f"vhold_tap tap 0 {held['tap'][0]:.6f}", f"vhold_ring2 xring.ring2 0 dc {held['xring.ring2'][0]:.6f} ac 1",
+             f"vhold_ring3 xring.ring3 0 {held['xring.ring3'][0]:.6f}", "hsense sense 0 vhold_ring2 1"]
+    steps = []
+    for index in range(points):
+        steps += [f"alter vhold_tap dc = {held['tap'][index]:.6f}",
+                  f"alter vhold_ring2 dc = {held['xring.ring2'][index]:.6f}", "alter vhold_ring2 ac = 1",
+                  f"alter vhold_ring3 dc = {held['xring.ring3'][index]:.6f}",
+                  "noise v(sense) vhold_ring2 dec 10 1e3 1e9", "setplot previous",
+                  "let density = onoise_spectrum^2", f"wrdata ring_noise_{index:02d}.txt density"]
+    run = _run(corner, f"ring_noise_{band}", "ring node noise at bias points of one cycle", body + _control(steps))
+    white, corners = [], []
+    for index in range(points):
+        frequency, density = _spectrum(run, f"ring_noise_{index:02d}.txt", "density")
+        level, corner_hz = extract.white_flicker(frequency, density, *NOISE_BAND)
+        white.append(level)
+        corners.append(corner_hz)
+    return phases, np.array(white), np.array(corners), run
+
+
+def ring_phase_noise(corner, band, vring):
+    """Ring phase noise coefficients from the impulse sensitivity and the node noise at its bias points.
+
+    This is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise
+    analysis and its devices are silent in transient. See extract.ring_phase_noise for the relations
+    and the convention.
+    """
+    isf = ring_isf(corner, band, vring)
+    phases, white, corners, run = ring_node_noise(corner, band, vring, isf["waves"], isf["first"], isf["period"])
+    ring_white, ring_flicker = extract.ring_phase_noise(isf["phases"], isf["per_charge"], phases, white,
+                                                         white * corners, nodes=3)
+    return {"ring_white": ring_white, "ring_flicker": ring_flicker, "isf": isf, "noise_phases": phases,
+            "node_white": white, "node_corner": corners, "vring": vring, "runs": isf["runs"] + [run]}
+
+
+# regulator
+
+LOAD_POINTS = (0.33, 0.42, 0.52)
+SWEEP = np.linspace(0.35, 0.50, 7)
+
+
+def regulator(corner, band, vctrl=0.42):
+    """DC transfer, pole, supply rejection and output noise of the regulator with the ring's load.
+
+    The ring is represented by the mean current that it draws in short free runs at three supplies,
+    interpolated in vring, so the small-signal load is its measured conductance. Returns the gain
+    vring/vctrl and the offset over the control window, the -3 dB frequency of vctrl to vring (Hz) and
+    the peak of that transfer over its DC value (dB), the supply rejection at 100 MHz (dB, vring over
+    vdd) and the output noise at vring (V^2/Hz white level and flicker corner), all at `vctrl`.
+    """
+    free = [ring_current(corner, band, vring) for vring in LOAD_POINTS]
+    load = [current for current, _, _ in free]
+    table = ", ".join(f"{vring}, {current:.6e}" for vring, current in zip(LOAD_POINTS, load))
+    body = _supplies(corner) + _codes(corner, en_bias=1, en_ldo=1)
+    body += [f"vctrl vctrl 0 dc {vctrl} ac 1", "xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo",
+             f"bring vring 0 i = pwl(v(vring), {table})"]
+
+    steps, names = [], []
+    for index, value in enumerate(SWEEP):
+        steps += [f"alter vctrl dc = {value:.6f}", "op"] + _echo(f"vring_{index}", "v(vring)")
+        names.append(f"vring_{index}")
+    steps += [f"alter vctrl dc = {vctrl}", "alter vctrl ac = 1", "ac dec 20 1e5 1e10",
+              "let magnitude = mag(v(vring))", "wrdata regulator_ac.txt magnitude",
+              "alter vctrl ac = 0", "alter vdd ac = 1", "ac lin 1 100e6 100e6"]
+    steps += _echo("supply_gain", "mag(v(vring))")
+    steps += ["alter vdd ac = 0", "alter vctrl ac = 1", "noise v(vring) vctrl dec 10 1e3 1e9", "setplot previous",
+              "let density = onoise_spectrum^2", "wrdata regulator_noise.txt density"]
+    run = _run(corner, "regulator", f"regulator with the ring's load, band {band}", body + _control(steps))
+    values = _results(run, names + ["supply_gain"])
+
+    gain, offset = extract.line(SWEEP, [values[name] for name in names])
+    frequency, magnitude = _spectrum(run, "regulator_ac.txt", "magnitude")
+    pole = extract.corner_frequency(frequency, magnitude)
+    peaking = 20 * math.log10(np.max(magnitude) / magnitude[0])
+    noise_frequency, density = _spectrum(run, "regulator_noise.txt", "density")
+    white, corner_hz = extract.white_flicker(noise_frequency, density, *NOISE_BAND)
+    return {"gain": gain, "offset": offset, "pole": pole, "peaking_db": peaking,
+            "psrr_db": 20 * math.log10(values["supply_gain"]), "noise_white": white, "noise_corner": corner_hz,
+            "load": dict(zip(LOAD_POINTS, load)), "vring": [values[name] for name in names],
+            "cpu": run.cpu_seconds + sum(one.cpu_seconds for _, _, one in free), "run": run}
+
+
+# divider
+
+DIVIDER_STOP = 11e-9
+DIVIDER_FROM = 4e-9
+
+
+def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
+    """Delay from a clk_out rising edge to the div_clk edge at the PFD's input, through the CML
+    divide-by-4, the CML-to-CMOS stage, the TSPC divide-by-4 and the kit buffer.
+
+    The splitter is driven at tap level through the ring's stage resistance by a fundamental and a
+    third harmonic, which start at their mean, so the splitter's coupling is charged from the start.
+    div_clk carries 1 fF for the PFD's input, as in the loop bench's free runs, because the PFD's kit
+    cells would cost several times the rest of the deck. Returns the mean chain delay (s), the mean delay of each
+    step from div_clk back to clk_out, and the run.
+    """
+    # tap-level drive, 0.09 to 0.91 of vring like the ring's own nodes
+    shape = np.linspace(0, 2 * np.pi, 4001)
+    peak = np.max(np.sin(shape) + np.sin(3 * shape) / 3)
+    amplitude = 0.41 * vring / peak
+    body = _supplies(corner) + _codes(corner, en_bias=1, trim_n=trim_n, trim_p=trim_p)
+    body += [f"vfund drive_a 0 sin({vring / 2:.6f} {amplitude:.6f} {f_out:.6e})",
+             f"vthird drive drive_a sin(0 {amplitude / 3:.6f} {3 * f_out:.6e})", "rtap drive tap {175*rscale}",
+             "xsplitter vdd 0 tap clk_out clkb_out pll_splitter",
+             "xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias",
+             "xdiv vdd 0 clk_out clkb_out vb_n vb_p i ib q qb cml_div4",
+             "xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos",
+             "xtspc vdd 0 div4 div_tspc tspc_div4",
+             "xdivbuf 0 vdd div_tspc div_clk BUFx2_ASAP7_75t_R",
+             "cdivload div_clk 0 1f",
+             "vphy vphy 0 {vdd}",
+             "xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R",
+             "cloadp clk_out 0 20f", "cloadn clkb_out 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f"]
+    # the divider starts in one of its four states, because its symmetric state leaves the
+    # CML-to-CMOS stage at mid-rail
+    low = corner.vdd - 0.35
+    start = {"i": corner.vdd, "ib": low, "xdiv.mid2": corner.vdd, "xdiv.mid2b": low, "q": low, "qb": corner.vdd,
+             "xdiv.mid4": low, "xdiv.mid4b": corner.vdd}
+    body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
+    probes = ["v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(xtspc.half)", "v(div_tspc)", "v(div_clk)"]
+    body += _control(["tran 1p {:.6e} 0 1p".format(DIVIDER_STOP), f"wrdata divider.txt {' '.join(probes)}"])
+    run = _run(corner, "divider", f"divider delay, trim {trim_n}/{trim_p}", body, DIVIDER_STOP)
+    waves = run.waves("divider.txt", probes)
+
+    time, half = waves["time"], corner.vdd / 2
+
+    def both(wave, level):
+        return np.sort(np.concatenate([measure.edge_times(time, wave, level, rising) for rising in (True, False)]))
+
+    output = measure.edge_times(time, waves["v(div_clk)"], half)
+    output = output[output > DIVIDER_FROM]
+    clock = measure.edge_times(time, waves["v(clk_out)"], half)
+    if output.size < 2:
+        raise SimulationError(f"divider: {output.size} div_clk edges after {DIVIDER_FROM * 1e9:g} ns")
+    ratio = measure.frequency(clock[clock > DIVIDER_FROM]) / measure.frequency(output)
+    if abs(ratio / 16 - 1) > 0.01:
+        raise SimulationError(f"divider: div_clk runs at 1/{ratio:.3g} of clk_out, not 1/16")
+    stages = [both(waves["v(div_tspc)"], half), both(waves["v(xtspc.half)"], half), both(waves["v(div4)"], half),
+              both(waves["v(i)"] - waves["v(ib)"], 0.0), clock]
+    steps = extract.chain_delay(output, stages)
+    return {"delay": float(np.mean(steps.sum(axis=1))), "steps": steps.mean(axis=0), "spread": float(np.ptp(steps.sum(axis=1))),
+            "run": run}
+
+
+# phase detector
+
+PFD_GAP = 450e-12
+PFD_HIGH = 200e-12
+PFD_FIRST = (20e-12, 60e-12, 180e-12)
+PFD_SEARCH_RUNS = 1
+PFD_SPLIT = 4
+
+
+def _pfd_run(corner, name, offsets, vctrl=0.42):
+    """The PFD through the kit buffers of pll_core, loaded by the pump, with the feedback edge of cycle
+    k late by offsets[k] (early when negative). The next cycle's earlier edge follows the later edge by
+    PFD_GAP. Returns the run, its waves and the time at which each cycle starts."""
+    edge = 20e-12
+    begins, ref, div = [], [], []
+    time = 0.2e-9
+    for offset in offsets:
+        begins.append(time - 50e-12)
+        ref.append(time + max(0.0, -offset))
+        div.append(time + max(0.0, offset))
+        time += abs(offset) + PFD_GAP
+    begins.append(time - 50e-12)
+
+    def pulses(rises):
+        points = ["0 0"]
+        for rise in rises:
+            points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {corner.vdd:.6g}",
+                       f"{rise + PFD_HIGH:.6e} {corner.vdd:.6g}", f"{rise + PFD_HIGH + edge:.6e} 0"]
+        return " ".join(points)
+
+    stop = time
+    body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, icp=1)
+    body += [f"vref refsource 0 pwl({pulses(ref)})", "rref refsource ref_in 100",
+             f"vdiv divsource 0 pwl({pulses(div)})", "rdiv divsource div_in 100",
+             "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R", "xdivbuf 0 vdd div_in div BUFx2_ASAP7_75t_R",
+             "xpfd vdd 0 ref div up upb dn dnb phase_bad pll_pfd",
+             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
+             f"vhold vctrl 0 {vctrl}", "cbad phase_bad 0 1f"]
+    probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)"]
+    body += _control([f"tran 1p {stop:.6e} 0 1p", f"wrdata {name}.txt {' '.join(probes)}"])
+    run = _run(corner, name, "phase detector window", body, stop)
+    return run, run.waves(f"{name}.txt", probes), np.array(begins)
+
+
+def _pfd_cycles(corner, waves, begins):
+    """Per cycle: the offset at the PFD's inputs, how long the later of up and dn stays high after the
+    earlier input edge, and phase_bad just before the next cycle."""
+    time, half = waves["time"], corner.vdd / 2
+    ref = measure.edge_times(time, waves["v(ref)"], half)
+    div = measure.edge_times(time, waves["v(div)"], half)
+    falls = np.sort(np.concatenate([measure.edge_times(time, waves[name], half, False) for name in ("v(up)", "v(dn)")]))
+    offsets, durations, flags = [], [], []
+    for index, (begin, end) in enumerate(zip(begins[:-1], begins[1:])):
+        pick = [edges[(edges > begin) & (edges < end)] for edges in (ref, div)]
+        if any(edges.size != 1 for edges in pick):
+            raise SimulationError(f"phase detector: cycle {index} does not hold one ref and one div edge")
+        earlier = min(pick[0][0], pick[1][0])
+        ends = falls[(falls > earlier) & (falls < end)]
+        if ends.size == 0:
+            raise SimulationError(f"phase detector: up and dn did not fall in cycle {index}")
+        offsets.append(pick[1][0] - pick[0][0])
+        durations.append(ends.max() - earlier)
+        flags.append(np.interp(end - 10e-12, time, waves["v(phase_bad)"]) > half)
+    return np.array(offsets), np.array(durations), np.array(flags)
+
+
+def phase_detector(corner):
+    """Overlap of up and dn in lock, and the phase_bad window, from the PFD's ports alone.
+
+    Every run starts with one cycle of coincident edges, which gives the overlap, and then tests one
+    offset between the edges at the PFD's inputs in each further cycle, for both signs. The first run
+    brackets the offset that sets phase_bad, and each later run splits the bracket in PFD_SPLIT. The window
+    is how long the later of up and dn stays high after the earlier edge at that offset, as the model
+    compares it. A cycle lasts its offset and PFD_GAP rather than a reference period, because the kit
+    cells of the PFD cost about 20 s of CPU for each simulated ns. Returns the overlap (s), the window
+    for each sign and their mean (s), the offsets that set phase_bad (s), the width of the last
+    brackets (s) and the runs.
+    """
+    tested = {1: [], -1: []}
+    overlaps, runs = [], []
+    probes = {sign: list(PFD_FIRST) for sign in (1, -1)}
+    brackets = {}
+    for search in range(PFD_SEARCH_RUNS + 1):
+        offsets = [0.0] + [sign * value for sign in (1, -1) for value in probes[sign]]
+        run, waves, begins = _pfd_run(corner, f"pfd_{search}", offsets)
+        runs.append(run)
+        measured, durations, flags = _pfd_cycles(corner, waves, begins)
+        if flags[0]:
+            raise SimulationError(f"{run.name}: phase_bad set with the edges together")
+        widths = extract.overlaps(waves["time"], waves["v(up)"], waves["v(dn)"], corner.vdd / 2)
+        if widths.size == 0 or widths[0] > PFD_GAP:
+            raise SimulationError(f"{run.name}: up and dn did not overlap in the cycle of coincident edges")
+        overlaps.append(float(widths[0]))
+        for sign in (1, -1):
+            tested[sign].append((abs(measured[0]), durations[0], False))
+        for index, value in enumerate(offsets[1:], start=1):
+            sign = 1 if value > 0 else -1
+            tested[sign].append((sign * measured[index], durations[index], bool(flags[index])))
+        for sign in (1, -1):
+            values = np.array(tested[sign])
+            brackets[sign] = extract.threshold(values[:, 0], values[:, 2])
+            low, high = brackets[sign]
+            probes[sign] = [low + (high - low) * step / PFD_SPLIT for step in range(1, PFD_SPLIT)]
+
+    windows, thresholds = {}, {}
+    for sign in (1, -1):
+        values = np.array(sorted(tested[sign]))
+        thresholds[sign] = 0.5 * sum(brackets[sign])
+        windows[sign] = float(np.interp(thresholds[sign], values[:, 0], values[:, 1]))
+    return {"overlap": float(np.mean(overlaps)), "window_late": windows[1], "window_early": windows[-1],
+            "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
+            "resolution": max(high - low for low, high in brackets.values()), "runs": runs}

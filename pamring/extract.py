@@ -1,0 +1,247 @@
+"""Extraction of the loop model's parameters from block simulations."""
+
+import math
+
+import numpy as np
+
+from .measure import _increasing, _scalar, _series
+
+MISFIT = 0.25
+
+
+def white_flicker(frequency, density, low, high):
+    """White level and flicker corner of a noise density S(f) = white * (1 + corner / f).
+
+    The fit runs over [low, high] and weighs every point by its own level, so each decade counts
+    alike. Returns (white, corner_hz) in the density's unit and Hz. A corner that the fit puts below
+    the band is reported as 0. A density that strays from the fit by more than MISFIT anywhere in
+    the band, or needs a negative flicker part, is rejected.
+    """
+    frequency = _increasing("frequency", _series("frequency", frequency, 2))
+    density = _series("density", density, 2)
+    if density.size != frequency.size:
+        raise ValueError(f"density has {density.size} points but frequency has {frequency.size}")
+    low, high = _scalar("low", low), _scalar("high", high)
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 4:
+        raise ValueError(f"only {np.count_nonzero(inside)} points between {low:g} and {high:g} Hz, at least 4 needed")
+    f, s = frequency[inside], density[inside]
+    if np.any(s <= 0):
+        raise ValueError("density must be positive inside the band")
+
+    rows = np.column_stack([1 / s, 1 / (f * s)])
+    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(s), rcond=None)
+    if white <= 0:
+        raise ValueError(f"no white floor in the band (fitted level {white:.3g})")
+    corner = flicker / white
+    misfit = np.max(np.abs((white + flicker / f) / s - 1))
+    if misfit > MISFIT:
+        raise ValueError(f"the density is no white floor with a 1/f part (a point is {misfit:.0%} off the fit)")
+    if corner < 0:
+        if -corner > low:
+            raise ValueError(f"the density rises with frequency (fitted corner {corner:.3g} Hz)")
+        corner = 0.0
+    return float(white), float(corner)
+
+
+def line(x, y):
+    """Least-squares gain and offset of y = gain * x + offset."""
+    x = _series("x", x, 2)
+    y = _series("y", y, 2)
+    if x.size != y.size:
+        raise ValueError(f"y has {y.size} points but x has {x.size}")
+    if np.ptp(x) == 0:
+        raise ValueError("x does not vary")
+    gain, offset = np.polyfit(x, y, 1)
+    return float(gain), float(offset)
+
+
+def corner_frequency(frequency, magnitude, drop=1 / math.sqrt(2)):
+    """First frequency where magnitude falls below `drop` times its value at the lowest frequency,
+    interpolated in log frequency and log magnitude. Fails if it never falls that far."""
+    frequency = _increasing("frequency", _series("frequency", frequency, 2))
+    magnitude = _series("magnitude", magnitude, 2)
+    if magnitude.size != frequency.size:
+        raise ValueError(f"magnitude has {magnitude.size} points but frequency has {frequency.size}")
+    if np.any(magnitude <= 0) or np.any(frequency <= 0):
+        raise ValueError("frequency and magnitude must be positive")
+    level = magnitude[0] * _scalar("drop", drop)
+    below = np.flatnonzero(magnitude < level)
+    if below.size == 0:
+        raise ValueError(f"the magnitude never falls to {drop:.3g} of its low-frequency value")
+    index = below[0]
+    if index == 0:
+        raise ValueError("the magnitude starts below its own reference")
+    x = np.log(frequency[index - 1:index + 1])
+    y = np.log(magnitude[index - 1:index + 1])
+    return float(np.exp(x[0] + (math.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def chain_delay(output_edges, stages):
+    """Delay of every output edge back to the edge that started it, through a chain of stages.
+
+    stages lists the edge times of each stage's input, from the output back to the first input
+    (for example the buffer input, then the divider outputs, then the clock's rising edges). Walking
+    back, each step takes the latest edge of the next stage before the current one, so every stage's
+    delay must stay below the spacing of its input's edges. Returns an array of (edges, stages)
+    step delays; their row sums are the chain delays.
+    """
+    output_edges = _increasing("output_edges", _series("output_edges", output_edges, 1))
+    if not stages:
+        raise ValueError("no stages given")
+    stages = [_increasing(f"stage {index}", _series(f"stage {index}", edges, 1)) for index, edges in enumerate(stages)]
+    steps = np.zeros((output_edges.size, len(stages)))
+    for row, edge in enumerate(output_edges):
+        current = edge
+        for column, edges in enumerate(stages):
+            index = np.searchsorted(edges, current) - 1
+            if index < 0:
+                raise ValueError(f"stage {column} has no edge before {current!r}")
+            steps[row, column] = current - edges[index]
+            current = edges[index]
+    return steps
+
+
+def overlaps(time, first, second, level):
+    """Widths of the intervals where both waves are above level, one per interval."""
+    time = _increasing("time", _series("time", time, 2))
+    first = _series("first", first, 2)
+    second = _series("second", second, 2)
+    if not first.size == second.size == time.size:
+        raise ValueError("time and both waves must have the same length")
+    level = _scalar("level", level)
+    lower = np.minimum(first, second)
+    starts = _crossings(time, lower, level, True)
+    ends = _crossings(time, lower, level, False)
+    widths = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            widths.append(later[0] - start)
+    return np.array(widths)
+
+
+def _crossings(time, wave, level, rising):
+    above = wave > level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def threshold(offsets, flags):
+    """Offset at which a flag turns on, from tests at several offsets of one sign.
+
+    Returns (last_clear, first_set): the largest offset that left the flag clear and the smallest that
+    set it. Every smaller offset must be clear and every larger one set, or the result is refused.
+    """
+    offsets = _series("offsets", offsets, 2)
+    flags = np.asarray(flags, dtype=bool)
+    if flags.shape != offsets.shape:
+        raise ValueError("offsets and flags must have the same length")
+    order = np.argsort(offsets)
+    offsets, flags = offsets[order], flags[order]
+    if not flags.any():
+        raise ValueError(f"the flag never set up to an offset of {offsets[-1]:.4g}")
+    if flags.all():
+        raise ValueError(f"the flag was already set at an offset of {offsets[0]:.4g}")
+    first = int(np.argmax(flags))
+    if not flags[first:].all():
+        raise ValueError("the flag is not monotonic in the offset")
+    return float(offsets[first - 1]), float(offsets[first])
+
+
+def kick_shifts(reference_edges, kicked_edges, kick_times, settle):
+    """Edge delay added by each kick (s, positive when the kicked run's edges come later).
+
+    The kicked edges are paired with the nearest reference edges. The displacement is averaged over
+    the edges between two kicks, leaving out those within `settle` after a kick, and each kick's shift
+    is the step of that average across it.
+    """
+    reference_edges = _increasing("reference_edges", _series("reference_edges", reference_edges, 2))
+    kicked_edges = _increasing("kicked_edges", _series("kicked_edges", kicked_edges, 2))
+    kick_times = _increasing("kick_times", _series("kick_times", kick_times, 1))
+    settle = _scalar("settle", settle)
+    spacing = np.median(np.diff(reference_edges))
+
+    nearest = np.clip(np.searchsorted(reference_edges, kicked_edges), 1, reference_edges.size - 1)
+    left, right = reference_edges[nearest - 1], reference_edges[nearest]
+    paired = np.where(kicked_edges - left < right - kicked_edges, left, right)
+    displacement = kicked_edges - paired
+    if np.any(np.abs(displacement) > spacing / 2):
+        raise ValueError("kicked edges moved by more than half an edge spacing, so they do not pair")
+
+    bounds = np.concatenate(([-np.inf], kick_times, [np.inf]))
+    means = []
+    for index in range(bounds.size - 1):
+        begin = bounds[index] + settle if index else -np.inf
+        inside = (kicked_edges > begin) & (kicked_edges < bounds[index + 1])
+        if not inside.any():
+            raise ValueError(f"no settled edge between kicks {index - 1} and {index}")
+        means.append(displacement[inside].mean())
+    return np.diff(means)
+
+
+def kick_phases(rising_edges, kick_times, period):
+    """Phase of each kick in cycles (0 to 1) after the latest rising edge before it."""
+    rising_edges = _increasing("rising_edges", _series("rising_edges", rising_edges, 1))
+    kick_times = _series("kick_times", kick_times, 1)
+    period = _scalar("period", period)
+    index = np.searchsorted(rising_edges, kick_times) - 1
+    if np.any(index < 0):
+        raise ValueError("a kick comes before the first rising edge")
+    return np.mod((kick_times - rising_edges[index]) / period, 1.0)
+
+
+def periodic_rms_dc(phases, values, largest_gap=0.2):
+    """rms and mean of a periodic function of phase (cycles) sampled at uneven points, by trapezoids
+    around the circle. The samples must leave no gap wider than largest_gap cycles."""
+    phases = _series("phases", phases, 3)
+    values = _series("values", values, 3)
+    if phases.size != values.size:
+        raise ValueError(f"values has {values.size} points but phases has {phases.size}")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise ValueError("phases must lie in [0, 1)")
+    order = np.argsort(phases)
+    x = np.concatenate((phases[order], [phases[order][0] + 1]))
+    y = np.concatenate((values[order], [values[order][0]]))
+    if np.max(np.diff(x)) > largest_gap:
+        raise ValueError(f"the samples leave a gap of {np.max(np.diff(x)):.3g} cycles")
+    mean = np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x))
+    square = np.sum(0.5 * (y[1:] ** 2 + y[:-1] ** 2) * np.diff(x))
+    return float(math.sqrt(square)), float(mean)
+
+
+def ring_phase_noise(isf_phases, per_charge, noise_phases, white, flicker, nodes=3):
+    """Phase noise coefficients of a ring from its impulse sensitivity and cyclostationary node noise.
+
+    per_charge is the phase shift per unit charge injected into one node, Gamma(phase) / qmax in the
+    terms of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), in rad/C. The node's short-circuit current noise is white(phase) + flicker(phase) / f (A^2/Hz
+    and A^2), single-sided. Noise modulated by the cycle is carried as the paper's effective sensitivity
+    Gamma * alpha. With every node alike and independent, the phase's own noise density
+    is
+
+        S_phi(f) = ring_white / f^2 + ring_flicker / f^3    (rad^2/Hz, single-sided)
+
+        ring_white   = nodes * mean(per_charge^2 * white) / (2 pi)^2
+        ring_flicker = nodes * mean(per_charge * sqrt(flicker))^2 / (2 pi)^2
+
+    and the single-sideband phase noise is L(f) = S_phi(f) / 2, 10 log10 of that in dBc/Hz. This
+    matches the paper's L = Gamma_rms^2 / qmax^2 * (i_n^2/df) / (2 dw^2) and, for flicker, its c0 term.
+    """
+    isf_phases = _series("isf_phases", isf_phases, 3)
+    per_charge = _series("per_charge", per_charge, 3)
+    noise_phases = _series("noise_phases", noise_phases, 2)
+    white = _series("white", white, 2)
+    flicker = _series("flicker", flicker, 2)
+    if not white.size == flicker.size == noise_phases.size:
+        raise ValueError("noise_phases, white and flicker must have the same length")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise ValueError("noise levels must not be negative")
+    if isinstance(nodes, bool) or not isinstance(nodes, (int, np.integer)) or nodes < 1:
+        raise ValueError(f"nodes must be a positive integer, got {nodes!r}")
+    white_here = np.interp(isf_phases, noise_phases, white, period=1.0)
+    flicker_here = np.interp(isf_phases, noise_phases, flicker, period=1.0)
+    white_rms, _ = periodic_rms_dc(isf_phases, per_charge * np.sqrt(white_here))
+    _, flicker_dc = periodic_rms_dc(isf_phases, per_charge * np.sqrt(flicker_here))
+    scale = nodes / (2 * math.pi) ** 2
+    return float(scale * white_rms ** 2), float(scale * flicker_dc ** 2)

@@ -1,0 +1,253 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pamring import extract, measure
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+def decades(low, high, per_decade=10):
+    count = round(math.log10(high / low) * per_decade) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+# noise density fit
+
+def test_white_flicker_known_spectrum():
+    frequency = decades(1e3, 1e9)
+    density = 5e-23 * (1 + 2e5 / frequency)
+    white, corner = extract.white_flicker(frequency, density, 10e3, 100e6)
+    assert white == pytest.approx(5e-23, rel=1e-6)
+    assert corner == pytest.approx(2e5, rel=1e-6)
+
+
+def test_white_flicker_white_only_has_no_corner():
+    frequency = decades(1e3, 1e9)
+    white, corner = extract.white_flicker(frequency, np.full(frequency.size, 3e-17), 10e3, 100e6)
+    assert white == pytest.approx(3e-17, rel=1e-9)
+    assert corner < 1e-3
+
+
+def test_white_flicker_ignores_points_outside_the_band():
+    frequency = decades(1e3, 1e9)
+    density = 5e-23 * (1 + 2e5 / frequency)
+    density[frequency > 2e8] *= 100
+    white, corner = extract.white_flicker(frequency, density, 10e3, 100e6)
+    assert white == pytest.approx(5e-23, rel=1e-6)
+
+
+def test_white_flicker_rejects_a_rising_density():
+    frequency = decades(1e3, 1e9)
+    with pytest.raises(ValueError, match="no white floor"):
+        extract.white_flicker(frequency, 1e-20 * frequency / 1e6, 10e3, 100e6)
+    with pytest.raises(ValueError, match="no white floor"):
+        extract.white_flicker(frequency, 1e-20 * (1 + (1e6 / frequency) ** 2), 10e3, 100e6)
+
+
+def test_white_flicker_rejects_bad_input():
+    frequency = decades(1e3, 1e9)
+    density = np.full(frequency.size, 1e-22)
+    with pytest.raises(ValueError, match="points between"):
+        extract.white_flicker(frequency, density, 2e9, 3e9)
+    density[30] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        extract.white_flicker(frequency, density, 10e3, 100e6)
+    with pytest.raises(ValueError, match="positive"):
+        extract.white_flicker(frequency, -np.ones(frequency.size), 10e3, 100e6)
+
+
+def test_noise_of_a_resistor_from_ngspice():
+    data = measure.read_wrdata(CASES / "rc_noise.txt", ["onoise_spectrum"], scale="frequency")
+    density = data["onoise_spectrum"] ** 2
+    white, corner = extract.white_flicker(data["frequency"], density, 1e3, 1e6)
+    # ngspice's default 27 C and 1 kohm
+    assert white == pytest.approx(4 * BOLTZMANN * 300.15 * 1e3, rel=1e-3)
+    assert corner < 1.0
+    pole = extract.corner_frequency(data["frequency"], data["onoise_spectrum"])
+    assert pole == pytest.approx(1 / (2 * math.pi * 1e3 * 1e-12), rel=0.02)
+
+
+def test_noise_file_needs_its_scale():
+    with pytest.raises(ValueError, match="expected 'time'"):
+        measure.read_wrdata(CASES / "rc_noise.txt", ["onoise_spectrum"])
+
+
+# transfer
+
+def test_line_gain_and_offset():
+    x = np.linspace(0.35, 0.5, 7)
+    gain, offset = extract.line(x, 0.98 * x + 0.012)
+    assert gain == pytest.approx(0.98, rel=1e-9)
+    assert offset == pytest.approx(0.012, rel=1e-6)
+    with pytest.raises(ValueError):
+        extract.line(x, x[:-1])
+    with pytest.raises(ValueError, match="does not vary"):
+        extract.line(np.ones(3), np.arange(3.0))
+
+
+def test_corner_frequency_of_one_pole():
+    frequency = decades(1e5, 1e10, 20)
+    magnitude = 0.98 / np.sqrt(1 + (frequency / 250e6) ** 2)
+    assert extract.corner_frequency(frequency, magnitude) == pytest.approx(250e6, rel=0.01)
+
+
+def test_corner_frequency_fails_without_a_roll_off():
+    frequency = decades(1e5, 1e10, 20)
+    with pytest.raises(ValueError, match="never falls"):
+        extract.corner_frequency(frequency, np.ones(frequency.size))
+    with pytest.raises(ValueError, match="positive"):
+        extract.corner_frequency(frequency, np.zeros(frequency.size))
+
+
+# divider chain
+
+def test_chain_delay_walks_back_to_the_starting_edge():
+    period = 156.25e-12
+    clock = np.arange(200) * period
+    first = clock[::2] + 10e-12           # toggles on every second rising edge
+    second = first[::2] + 17e-12          # toggles on every second edge of the first stage
+    output = second[1::2] + 21e-12        # rises on every second edge
+    steps = extract.chain_delay(output, [second, first, clock])
+    assert steps.shape == (output.size, 3)
+    assert np.allclose(steps[:, 0], 21e-12)
+    assert np.allclose(steps[:, 1], 17e-12)
+    assert np.allclose(steps[:, 2], 10e-12)
+    assert np.allclose(steps.sum(axis=1), 48e-12)
+
+
+def test_chain_delay_takes_the_latest_earlier_edge():
+    steps = extract.chain_delay([100e-12], [[10e-12, 80e-12, 120e-12]])
+    assert steps[0, 0] == pytest.approx(20e-12)
+    steps = extract.chain_delay([100e-12], [[80e-12, 95e-12]])
+    assert steps[0, 0] == pytest.approx(5e-12)
+
+
+def test_chain_delay_needs_an_earlier_edge():
+    with pytest.raises(ValueError, match="no edge before"):
+        extract.chain_delay([10e-12], [[20e-12, 30e-12]])
+    with pytest.raises(ValueError, match="no stages"):
+        extract.chain_delay([10e-12], [])
+
+
+# phase detector
+
+def pulse(time, start, stop):
+    return np.where((time >= start) & (time < stop), 0.7, 0.0)
+
+
+def test_overlap_of_two_pulses_either_order():
+    time = np.arange(0, 4e-9, 1e-12)
+    up = pulse(time, 1e-9, 2e-9)
+    dn = pulse(time, 1.5e-9, 3e-9)
+    for first, second in ((up, dn), (dn, up)):
+        widths = extract.overlaps(time, first, second, 0.35)
+        assert widths == pytest.approx([0.5e-9], abs=2e-12)
+
+
+def test_overlap_is_empty_when_the_pulses_miss():
+    time = np.arange(0, 4e-9, 1e-12)
+    assert extract.overlaps(time, pulse(time, 1e-9, 2e-9), pulse(time, 2.5e-9, 3e-9), 0.35).size == 0
+    with pytest.raises(ValueError, match="same length"):
+        extract.overlaps(time, time[:-1], time, 0.35)
+
+
+def test_threshold_in_any_order():
+    offsets = [50e-12, 100e-12, 150e-12, 200e-12]
+    flags = [False, False, True, True]
+    assert extract.threshold(offsets, flags) == (100e-12, 150e-12)
+    assert extract.threshold(offsets[::-1], flags[::-1]) == (100e-12, 150e-12)
+
+
+def test_threshold_refuses_what_it_cannot_bracket():
+    with pytest.raises(ValueError, match="never set"):
+        extract.threshold([1.0, 2.0], [False, False])
+    with pytest.raises(ValueError, match="already set"):
+        extract.threshold([1.0, 2.0], [True, True])
+    with pytest.raises(ValueError, match="monotonic"):
+        extract.threshold([1.0, 2.0, 3.0], [True, False, True])
+
+
+# impulse sensitivity
+
+def test_kick_shifts_recover_each_step():
+    period = 150e-12
+    reference = np.arange(600) * period / 2
+    kicks = np.array([10.01e-9, 20.01e-9, 30.01e-9])
+    shifts = np.array([0.6e-12, -1.1e-12, 0.3e-12])
+    kicked = reference + np.array([shifts[kicks < edge].sum() for edge in reference])
+    # the edge right after a kick is only part way
+    after = np.searchsorted(reference, kicks)
+    kicked[after] -= 0.5 * shifts
+    assert extract.kick_shifts(reference, kicked, kicks, 1.2 * period) == pytest.approx(shifts, abs=1e-16)
+
+
+def test_kick_shifts_refuse_unpaired_edges():
+    reference = np.arange(100) * 75e-12
+    with pytest.raises(ValueError, match="do not pair"):
+        extract.kick_shifts(reference, reference + 50e-12, [3e-9], 200e-12)
+    with pytest.raises(ValueError, match="no settled edge"):
+        extract.kick_shifts(reference, reference, [3e-9, 3.05e-9], 200e-12)
+
+
+def test_kick_phases():
+    period = 150e-12
+    rising = np.arange(20) * period
+    phases = extract.kick_phases(rising, rising[[2, 5]] + [0.25 * period, 0.9 * period], period)
+    assert phases == pytest.approx([0.25, 0.9])
+    with pytest.raises(ValueError, match="before the first"):
+        extract.kick_phases(rising, [-1e-12], period)
+
+
+def test_periodic_rms_and_dc():
+    phases = (np.arange(24) + 0.5) / 24
+    rms, dc = extract.periodic_rms_dc(phases, np.sin(2 * np.pi * phases))
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert dc == pytest.approx(0, abs=1e-12)
+    rms, dc = extract.periodic_rms_dc(phases[::-1], 0.5 + np.cos(2 * np.pi * phases[::-1]))
+    assert dc == pytest.approx(0.5, rel=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.25 + 0.5), rel=0.01)
+
+
+def test_periodic_rms_refuses_a_gap():
+    with pytest.raises(ValueError, match="gap"):
+        extract.periodic_rms_dc([0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError, match="phases"):
+        extract.periodic_rms_dc([0.1, 0.5, 1.2], [1.0, 2.0, 3.0])
+
+
+def test_ring_phase_noise_of_a_stationary_source():
+    phases = (np.arange(24) + 0.5) / 24
+    sensitivity = 0.2e14 + 3e14 * np.cos(2 * np.pi * phases)
+    noise_phases = np.arange(8) / 8
+    white, flicker = extract.ring_phase_noise(phases, sensitivity, noise_phases, np.full(8, 1e-22),
+                                              np.full(8, 1e-22 * 1e6), nodes=3)
+    expected_white = 3 * (0.2e14 ** 2 + 0.5 * 3e14 ** 2) * 1e-22 / (2 * math.pi) ** 2
+    expected_flicker = 3 * 0.2e14 ** 2 * 1e-16 / (2 * math.pi) ** 2
+    assert white == pytest.approx(expected_white, rel=0.01)
+    assert flicker == pytest.approx(expected_flicker, rel=0.01)
+
+
+def test_ring_phase_noise_weighs_the_noise_by_phase():
+    phases = (np.arange(24) + 0.5) / 24
+    sensitivity = np.where(phases < 0.5, 1e14, -1e14)
+    noise_phases = (np.arange(8) + 0.5) / 8
+    quiet_second_half = np.where(noise_phases < 0.5, 4e-22, 0.0)
+    white, flicker = extract.ring_phase_noise(phases, sensitivity, noise_phases, quiet_second_half,
+                                              quiet_second_half * 1e6, nodes=1)
+    # the stationary case would cancel its flicker part exactly
+    assert flicker > 0.1 * 1e28 * 4e-16 / (2 * math.pi) ** 2
+    assert white < 0.75 * 1e28 * 4e-22 / (2 * math.pi) ** 2
+
+
+def test_ring_phase_noise_refuses_bad_input():
+    phases = (np.arange(24) + 0.5) / 24
+    with pytest.raises(ValueError, match="same length"):
+        extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, 1.0], [1.0, 1.0, 1.0], nodes=3)
+    with pytest.raises(ValueError, match="negative"):
+        extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, -1.0], [1.0, 1.0], nodes=3)
+    with pytest.raises(ValueError, match="nodes"):
+        extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, 1.0], [1.0, 1.0], nodes=0)
