@@ -159,6 +159,34 @@ Behavioural ring never oscillated
    The quadrature integrators had a frequency scaled down by 1e9, and the rest point at zero is exact in
    ngspice. The scaling was corrected and a 20 ps kick starts the oscillation.
 
+Model parameter benches
+-----------------------
+
+Noise analysis stopped without converging
+   The pump's .noise run ended with "Too many iterations without convergence" although the operating
+   point of the same deck converged. The real cause was a noise input source with no AC value, which
+   ngspice reports this way. The holding source now carries ac 1, set again after every alter of its
+   DC value.
+
+Charge kicks away from their phases
+   The 30 kicks of the first ISF run landed at phases from 0.02 to 0.90 of a cycle rather than evenly
+   spaced. They were placed with the period of a 3 ns free run, and the free-running period still moves
+   by about 0.07% while the splitter's bias settles. Each kick is now placed from the reference run's
+   own rising edges.
+
+Phase shifts off at a 1 ps step
+   With a 1 ps step the phase shift of a 1 fC kick differed from a 0.5 ps run by up to 5%, and the
+   settled edges scattered by 5 fs. The ISF runs use 0.5 ps, where the settled edges agree to 1 to 2 fs.
+
+PFD as the divider's load
+   The divider delay deck with the PFD on div_clk took 272 s of CPU, of which the PFD's kit cells took
+   about 236 s. div_clk now carries 1 fF, as in the loop bench's free runs.
+
+PFD cycles too short
+   With 0.5 ns cycles, up and dn were still high at the end of a cycle with 150 ps of offset, because the
+   kit flip-flop takes about 90 ps from its clock to up and the reset another 30 ps. A cycle now lasts
+   its offset and 450 ps.
+
 Open at the corners
 -------------------
 

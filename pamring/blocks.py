@@ -42,8 +42,7 @@ def _control(lines):
 
 
 def _run(corner, name, title, body, stop=0.0):
-    run = Run(corner.folder, name, corner.deck(title, "\n".join(body)), stop)
-    return run
+    return Run(corner.folder, name, corner.deck(title, "\n".join(body)), stop)
 
 
 def _results(run, names):
@@ -167,7 +166,7 @@ def ring_current(corner, band, vring, stop=3e-9, settle=1e-9):
     return float(current), float(measure.frequency(edges)), run
 
 
-def ring_isf(corner, band, vring, kicks=24, spacing=3, charge_share=0.01, settle=1e-9):
+def ring_isf(corner, band, vring, kicks=20, spacing=3, charge_share=0.01, settle=1e-9):
     """Impulse sensitivity of ring2 from small charge kicks, one every `spacing` cycles.
 
     A reference run and a kicked run of the same deck are compared edge by edge, so the slow drift of
@@ -272,7 +271,8 @@ def regulator(corner, band, vctrl=0.42):
     interpolated in vring, so the small-signal load is its measured conductance. Returns the gain
     vring/vctrl and the offset over the control window, the -3 dB frequency of vctrl to vring (Hz) and
     the peak of that transfer over its DC value (dB), the supply rejection at 100 MHz (dB, vring over
-    vdd) and the output noise at vring (V^2/Hz white level and flicker corner), all at `vctrl`.
+    vdd) and the output noise at vring (V^2/Hz white level and flicker corner, fitted up to a quarter
+    of the -3 dB frequency), all at `vctrl`.
     """
     free = [ring_current(corner, band, vring) for vring in LOAD_POINTS]
     load = [current for current, _, _ in free]
@@ -298,8 +298,9 @@ def regulator(corner, band, vctrl=0.42):
     frequency, magnitude = _spectrum(run, "regulator_ac.txt", "magnitude")
     pole = extract.corner_frequency(frequency, magnitude)
     peaking = 20 * math.log10(np.max(magnitude) / magnitude[0])
+    # the fit stops well below the regulator's own roll-off, which reaches into the band at ss
     noise_frequency, density = _spectrum(run, "regulator_noise.txt", "density")
-    white, corner_hz = extract.white_flicker(noise_frequency, density, *NOISE_BAND)
+    white, corner_hz = extract.white_flicker(noise_frequency, density, NOISE_BAND[0], min(NOISE_BAND[1], pole / 4))
     return {"gain": gain, "offset": offset, "pole": pole, "peaking_db": peaking,
             "psrr_db": 20 * math.log10(values["supply_gain"]), "noise_white": white, "noise_corner": corner_hz,
             "load": dict(zip(LOAD_POINTS, load)), "vring": [values[name] for name in names],
@@ -308,7 +309,7 @@ def regulator(corner, band, vctrl=0.42):
 
 # divider
 
-DIVIDER_STOP = 11e-9
+DIVIDER_STOP = 9.5e-9
 DIVIDER_FROM = 4e-9
 
 
@@ -376,7 +377,7 @@ PFD_GAP = 450e-12
 PFD_HIGH = 200e-12
 PFD_FIRST = (20e-12, 60e-12, 180e-12)
 PFD_SEARCH_RUNS = 1
-PFD_SPLIT = 4
+PFD_SPLIT = 3
 
 
 def _pfd_run(corner, name, offsets, vctrl=0.42):

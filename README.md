@@ -111,6 +111,79 @@ corner, and ten reference cycles on transistors alone), which is not built yet a
 list. The 18 kit cells of the PFD carry the kit's parasitic networks and hold 174 of the core's 379
 transistors, which sets most of this time.
 
+## Model parameter bench
+
+The blocks bench (`benches/blocks.py`, a command bench of `signoff/pll.toml`) measures the parameters of
+the loop model on the schematic at one corner, with the functions of `pamring/blocks.py`. Each function
+takes the corner (and the band, control voltage or codes it needs) and returns numbers in SI units, so the
+model bench can call the same functions at its own operating point. The extraction arithmetic is in
+`pamring/extract.py`, with tests in `tests/test_extract.py`. The bench runs at band 8, vctrl 0.42 V, Icp
+code 1 and trim 8/8, and prints its figures as `signoff sim signoff/pll.toml blocks --corner tt`.
+
+| Block | Testbench |
+|---|---|
+| pll_cp | pll_bias and the pump, output held by a source at 0.35, 0.42 and 0.50 V, with up, dn, neither or both held on, at every current code (operating points) |
+| pll_cp noise | .noise of the current into the holding source with up and dn both on, at code 1 and 0.42 V |
+| pll_ldo | pll_bias and the regulator, loaded by the ring's mean current from three 3 ns free runs at vring 0.33, 0.42 and 0.52 V, interpolated in vring; DC sweep, AC from vctrl and from vdd, .noise at vring |
+| divider chain | splitter driven at tap level (6.4 GHz, 0.09 to 0.91 of vring) through 175 Ω, CML divide-by-4, CML-to-CMOS, TSPC divide-by-4 and the kit buffer into 1 fF; the delay is walked back stage by stage from each div_clk edge to a clk_out rising edge |
+| pll_pfd | both inputs through kit buffers, the pump as load, one offset between the edges per cycle; the overlap from coincident edges, and the phase_bad threshold from a coarse run and a run that splits its bracket in three |
+| pll_ring | 20 charge kicks of 1% of qmax on ring2, one every third cycle, compared with an unkicked run edge by edge; .noise of the short-circuit current into ring2 with tap, ring2 and ring3 held at 12 bias points of one cycle |
+
+Only the PFD's ports are used, so the bench serves any pll_pfd with the same ports. The window is the time
+after the earlier input edge at which a still-high up or dn sets phase_bad, as the model uses it. The
+regulator's noise is fitted up to a quarter of its −3 dB frequency, because its roll-off reaches into the
+band at ss.
+
+The ring's phase noise is an estimate from simulated sensitivities and device noise. ngspice has no
+periodic noise analysis and its devices are silent in transient. The phase shift per unit charge gives
+Γ(φ) with qmax taken as the charge that the ring draws from vring in one cycle, shared by its three nodes,
+and the relations of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee) with the
+cyclostationary node noise as an effective Γ·α give
+
+S_φ(f) = ring_white / f² + ring_flicker / f³ (rad²/Hz, single-sided), L(f) = S_φ(f) / 2 (10 log10 in dBc/Hz).
+
+The three nodes are taken as alike and independent. At tt a run at 0.25 ps changed ring_white by 0.35%,
+Γrms by 0.2%, Γdc by 4% and ring_flicker by 8% against the 0.5 ps of the bench.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| icp_up_ua, icp_dn_ua (code 1, 0.42 V) | 21.59, 21.59 | 17.94, 17.89 | 27.50, 27.51 |
+| icp_mismatch_pct_worst, code 1 over 0.35-0.50 V | -0.035 | 0.326 | -0.050 |
+| icp_mismatch_pct_worst, codes 0, 2, 3 | 0.72, -0.66, -1.28 | 2.28, -1.49, -3.45 | 0.92, -0.87, -1.63 |
+| icp_up_ua at codes 0, 2, 3 | 10.91, 32.04, 42.29 | 9.16, 26.50, 34.83 | 13.92, 40.78, 53.77 |
+| cp_leak_na (both off) | -0.403 | -0.176 | -0.403 |
+| cp_noise_white_a2hz | 5.12e-23 | 4.79e-23 | 6.08e-23 |
+| cp_noise_corner_hz | 5.08e+04 | 4.58e+04 | 5.07e+04 |
+| ldo_gain | 0.9815 | 0.9587 | 0.9873 |
+| ldo_offset_mv | 11.57 | 22.37 | 8.29 |
+| ldo_pole_mhz | 376 | 140 | 754 |
+| ldo_peaking_db | 0.00 | 0.00 | 0.84 |
+| ldo_psrr_100mhz_db | -46.9 | -45.7 | -49.7 |
+| ldo_noise_white_v2hz | 2.72e-17 | 4.5e-17 | 1.65e-17 |
+| ldo_noise_corner_hz | 6.88e+05 | 6.76e+05 | 6.33e+05 |
+| ring_current_ma_420mv (ring load) | 1.064 | 1.109 | 1.190 |
+| divider_delay_ps | 77.0 | 105.7 | 56.8 |
+| pfd_overlap_ps | 28.6 | 40.1 | 20.5 |
+| pfd_window_ps | 149.6 | 213.5 | 114.3 |
+| pfd_bad_offset_late_ps, pfd_bad_offset_early_ps | 26.4, 26.8 | 39.6, 40.2 | 26.3, 26.7 |
+| pfd_resolution_ps | 13.4 | 13.3 | 13.4 |
+| ring_vring_v, ring_freq_ghz | 0.4238, 6.508 | 0.4250, 5.753 | 0.4230, 7.693 |
+| ring_gamma_rms, ring_gamma_dc | 1.759, 0.0450 | 2.692, 0.1316 | 1.421, -0.0048 |
+| ring_qmax_fc | 55.8 | 66.3 | 52.5 |
+| ring_white_rad2hz | 7330 | 1.248e+04 | 5514 |
+| ring_flicker_rad2hz2 | 9.88e+05 | 6.22e+04 | 2.64e+06 |
+| ring_l_1mhz_dbc | -84.4 | -82.0 | -85.6 |
+| filter_r_ohm, filter_noise_v2hz | 3300, 5.43e-17 | 3960, 8.27e-17 | 2640, 3.4e-17 |
+| CPU of pump, regulator, divider, PFD, ring (s) | 4, 20, 32, 123, 46 | 5, 19, 28, 112, 38 | 6, 21, 32, 115, 36 |
+| blocks_cpu_s (whole bench) | 226 | 202 | 210 |
+
+All figures are from the schematic. The currents are into vctrl for up and out of it for dn, and the
+mismatch is their difference over their mean. The leakage is the current into vctrl with both sources
+off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The ring figures are at the
+regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
+band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
+printed for reference, and the model computes its own.
+
 ## Tools
 
 The project needs:
