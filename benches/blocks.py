@@ -11,6 +11,10 @@ BAND = 8
 VCTRL = 0.42
 CODE = 1
 
+# unit suffixes for the model's field names that carry none
+UNITS = {"icp_up": "_a", "icp_dn": "_a", "ldo_offset": "_v", "ring_white": "_rad2hz", "ring_flicker": "_rad2hz2",
+         "cp_white": "_a2hz", "ldo_white": "_v2hz"}
+
 
 def cpu(runs):
     return sum(run.cpu_seconds for run in runs)
@@ -85,15 +89,15 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         corner = Corner()
+        results = blocks.measure_all(corner, BAND, VCTRL, CODE)
         values = {"band": BAND, "vctrl_v": VCTRL, "icp_code": CODE}
-        values |= pump_figures(blocks.pump(corner, VCTRL, CODE))
-        regulator = blocks.regulator(corner, BAND, VCTRL)
-        values |= regulator_figures(regulator)
-        values |= divider_figures(blocks.divider_delay(corner))
-        values |= detector_figures(blocks.phase_detector(corner))
-        # the ring runs on the supply that the regulator gives at the same control voltage
-        vring = regulator["gain"] * VCTRL + regulator["offset"]
-        values |= ring_figures(blocks.ring_phase_noise(corner, BAND, vring), corner.folder)
+        values |= pump_figures(results["pump"])
+        values |= regulator_figures(results["regulator"])
+        values |= divider_figures(results["divider"])
+        values |= detector_figures(results["detector"])
+        values |= ring_figures(results["ring"], corner.folder)
+        fields = blocks.model_fields(corner, results, CODE)
+        values |= {f"model_{name}{UNITS.get(name, '')}": value for name, value in fields.items()}
     except (SimulationError, ValueError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         return 1

@@ -77,12 +77,14 @@ PUMP_STATES = {"up": (1, 0), "dn": (0, 1), "off": (0, 0), "both": (1, 1)}
 
 
 def pump(corner, vctrl_noise=0.42, noise_code=1):
-    """Pump currents for every code at the control window's ends and middle, and the output noise.
+    """Pump currents for every code at the control window's ends and middle and at vctrl_noise, and the
+    output noise there.
 
     The output is held by a source, so the currents are the pump's own. Returns a dict with
     icp_up[code][vctrl], icp_dn[code][vctrl] and leak[code][vctrl] (A, out of the pump), and the current
     noise with up and dn both on at noise_code (white level in A^2/Hz, flicker corner in Hz).
     """
+    points = sorted(set(WINDOW) | {round(vctrl_noise, 4)})
     body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, icp=noise_code)
     body += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", f"vhold vctrl 0 dc {vctrl_noise} ac 1",
              "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
@@ -92,12 +94,12 @@ def pump(corner, vctrl_noise=0.42, noise_code=1):
     steps, names = [], []
     for code in range(4):
         steps += [f"alter vicp0 dc = {corner.vdd * (code & 1):.6g}", f"alter vicp1 dc = {corner.vdd * (code >> 1):.6g}"]
-        for vctrl in WINDOW:
+        for vctrl in points:
             steps.append(f"alter vhold dc = {vctrl}")
             for state, (up, dn) in PUMP_STATES.items():
                 steps += [f"alter vup dc = {corner.vdd * up:.6g}", f"alter vupb dc = {corner.vdd * (1 - up):.6g}",
                           f"alter vdn dc = {corner.vdd * dn:.6g}", f"alter vdnb dc = {corner.vdd * (1 - dn):.6g}", "op"]
-                key = f"{state}_{code}_{vctrl:.2f}"
+                key = f"{state}_{code}_{vctrl:.4f}"
                 # current out of the pump enters the holding source at its positive node
                 steps += _echo(key, "i(vhold)")
                 names.append(key)
@@ -112,11 +114,11 @@ def pump(corner, vctrl_noise=0.42, noise_code=1):
     values = _results(run, names)
 
     def table(state, sign):
-        return {code: {vctrl: sign * values[f"{state}_{code}_{vctrl:.2f}"] for vctrl in WINDOW} for code in range(4)}
+        return {code: {vctrl: sign * values[f"{state}_{code}_{vctrl:.4f}"] for vctrl in points} for code in range(4)}
 
     frequency, density = _spectrum(run, "pump_noise.txt", "density")
     white, corner_hz = extract.white_flicker(frequency, density, *NOISE_BAND)
-    return {"icp_up": table("up", 1), "icp_dn": table("dn", -1), "leak": table("off", 1),
+    return {"icp_up": table("up", 1), "icp_dn": table("dn", -1), "leak": table("off", 1), "vctrl": round(vctrl_noise, 4),
             "both": table("both", 1), "noise_white": white, "noise_corner": corner_hz, "run": run}
 
 
@@ -160,9 +162,9 @@ def ring_current(corner, band, vring, stop=3e-9, settle=1e-9):
     edges = edges[edges > settle]
     if edges.size < 5:
         raise SimulationError(f"{run.name}: ring2 crossed mid-supply {edges.size} times after {settle * 1e9:g} ns")
-    cycles = edges[-1] - edges[0]
+    span = edges[-1] - edges[0]
     inside = (time >= edges[0]) & (time <= edges[-1])
-    current = -np.trapezoid(waves["i(vring)"][inside], time[inside]) / cycles
+    current = -np.trapezoid(waves["i(vring)"][inside], time[inside]) / span
     return float(current), float(measure.frequency(edges)), run
 
 
@@ -184,8 +186,6 @@ def ring_isf(corner, band, vring, kicks=20, spacing=3, charge_share=0.01, settle
     time, node = waves["time"], waves["v(xring.ring2)"]
     start = measure.edge_times(time, node, vring / 2)
     start = start[start > settle]
-    if start.size < 2:
-        raise SimulationError(f"{reference.name}: ring2 does not oscillate")
     if start.size < kicks * spacing + 2:
         raise SimulationError(f"{reference.name}: {start.size} cycles, {kicks * spacing + 2} needed")
     first = start[0]
@@ -483,3 +483,29 @@ def phase_detector(corner):
     return {"overlap": float(np.mean(overlaps)), "window_late": windows[1], "window_early": windows[-1],
             "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
             "resolution": max(high - low for low, high in brackets.values()), "runs": runs}
+
+
+# the model's parameters
+
+def measure_all(corner, band=8, vctrl=0.42, code=1, trim_n=8, trim_p=8):
+    """Every block measurement at one operating point. The ring runs on the supply that the regulator
+    gives at vctrl."""
+    results = {"pump": pump(corner, vctrl, code), "regulator": regulator(corner, band, vctrl),
+               "divider": divider_delay(corner, trim_n, trim_p), "detector": phase_detector(corner)}
+    vring = results["regulator"]["gain"] * vctrl + results["regulator"]["offset"]
+    results["ring"] = ring_phase_noise(corner, band, vring)
+    return results
+
+
+def model_fields(corner, results, code=1):
+    """The measured fields of the model's Parameters and NoiseSources, by their names there (SI units)."""
+    pump_result, regulator_result = results["pump"], results["regulator"]
+    vctrl = pump_result["vctrl"]
+    return {"icp_up": pump_result["icp_up"][code][vctrl], "icp_dn": pump_result["icp_dn"][code][vctrl],
+            "ldo_gain": regulator_result["gain"], "ldo_offset": regulator_result["offset"],
+            "ldo_pole_hz": regulator_result["pole"], "divider_delay_s": results["divider"]["delay"],
+            "pfd_overlap_s": results["detector"]["overlap"], "window_s": results["detector"]["window"],
+            "ring_white": results["ring"]["ring_white"], "ring_flicker": results["ring"]["ring_flicker"],
+            "cp_white": pump_result["noise_white"], "cp_corner_hz": pump_result["noise_corner"],
+            "temp_k": corner.temp + KELVIN, "ldo_white": regulator_result["noise_white"],
+            "ldo_corner_hz": regulator_result["noise_corner"]}
