@@ -1,59 +1,164 @@
 * pll_pfd
 .subckt pll_pfd vdd vss ref div up upb dn dnb phase_bad
 
-* edge flops
-Xref vss vdd ref vdd rstn vdd qn_up DFFASRHQNx1_ASAP7_75t_R
-Xdiv vss vdd div vdd rstn vdd qn_dn DFFASRHQNx1_ASAP7_75t_R
-Xqup vss vdd qn_up q_up INVx2_ASAP7_75t_R
-Xqdn vss vdd qn_dn q_dn INVx2_ASAP7_75t_R
+* ref flop, d tied high
+* x precharges while ref is low and is cleared by rst, y falls on the ref edge while x is high
+N1 ref_s rst vdd vdd pmos_lvt l=20n nfin=2
+N2 ref_x ref ref_s vdd pmos_lvt l=20n nfin=2
+N3 ref_x rst vss vss nmos_lvt l=20n nfin=2
+N4 ref_y ref_x vdd vdd pmos_lvt l=20n nfin=2
+N5 ref_y ref ref_m vss nmos_lvt l=20n nfin=2
+N6 ref_m ref_x vss vss nmos_lvt l=20n nfin=2
+N7 ref_y q_up vdd vdd pmos_lvt l=40n nfin=1 $ weak keeper holds the idle state, so the operating point is defined
+N8 q_up ref_y vdd vdd pmos_lvt l=20n nfin=2
+N9 q_up ref_y vss vss nmos_lvt l=20n nfin=2
+
+* div flop
+N10 div_s rst vdd vdd pmos_lvt l=20n nfin=2
+N11 div_x div div_s vdd pmos_lvt l=20n nfin=2
+N12 div_x rst vss vss nmos_lvt l=20n nfin=2
+N13 div_y div_x vdd vdd pmos_lvt l=20n nfin=2
+N14 div_y div div_m vss nmos_lvt l=20n nfin=2
+N15 div_m div_x vss vss nmos_lvt l=20n nfin=2
+N16 div_y q_dn vdd vdd pmos_lvt l=40n nfin=1
+N17 q_dn div_y vdd vdd pmos_lvt l=20n nfin=2
+N18 q_dn div_y vss vss nmos_lvt l=20n nfin=2
 
 * reset through a delay
-* the flop takes about 75 ps from RESETN to QN, so the delayed reset also masks the outputs
-* and sets the overlap of up and dn on its own
-Xboth vss vdd q_up q_dn both_n NAND2x1_ASAP7_75t_R
-Xdelay1 vss vdd both_n both INVx2_ASAP7_75t_R
-Xdelay2 vss vdd both rstn INVx2_ASAP7_75t_R
+N19 both_n q_up vdd vdd pmos_lvt l=20n nfin=2
+N20 both_n q_dn vdd vdd pmos_lvt l=20n nfin=2
+N21 both_n q_up both_s vss nmos_lvt l=20n nfin=2
+N22 both_s q_dn vss vss nmos_lvt l=20n nfin=2
+N23 delay1 both_n vdd vdd pmos_lvt l=20n nfin=1
+N24 delay1 both_n vss vss nmos_lvt l=20n nfin=1
+N25 delay2 delay1 vdd vdd pmos_lvt l=20n nfin=1
+N26 delay2 delay1 vss vss nmos_lvt l=20n nfin=1
+N27 delay3 delay2 vdd vdd pmos_lvt l=20n nfin=1
+N28 delay3 delay2 vss vss nmos_lvt l=20n nfin=1
+N29 delay4 delay3 vdd vdd pmos_lvt l=20n nfin=1
+N30 delay4 delay3 vss vss nmos_lvt l=20n nfin=1
+N31 delay5 delay4 vdd vdd pmos_lvt l=20n nfin=1
+N32 delay5 delay4 vss vss nmos_lvt l=20n nfin=1
+N33 rstn delay5 vdd vdd pmos_lvt l=20n nfin=2
+N34 rstn delay5 vss vss nmos_lvt l=20n nfin=2
+N35 rst rstn vdd vdd pmos_lvt l=20n nfin=2
+N36 rst rstn vss vss nmos_lvt l=20n nfin=2
 
 * masked outputs
-* each always-on pass gate matches its inverter, so every switch pair crosses at one instant
-Xupn vss vdd q_up rstn up_n NAND2x1_ASAP7_75t_R
-Xup vss vdd up_n up INVx2_ASAP7_75t_R
-Nupb_n up_n vdd upb vss nmos_lvt l=20n nfin=1
-Nupb_p up_n vss upb vdd pmos_lvt l=20n nfin=1
-Xdnn vss vdd q_dn rstn dn_n NAND2x1_ASAP7_75t_R
-Xdn vss vdd dn_n dn INVx2_ASAP7_75t_R
-Ndnb_n dn_n vdd dnb vss nmos_lvt l=20n nfin=1
-Ndnb_p dn_n vss dnb vdd pmos_lvt l=20n nfin=1
+* rstn masks up and dn before rst clears the flops, which gives clean pulses. The always-on pass gates match the output inverters, so every switch pair crosses at one instant
+N37 up_n q_up vdd vdd pmos_lvt l=20n nfin=2
+N38 up_n rstn vdd vdd pmos_lvt l=20n nfin=2
+N39 up_n q_up up_s vss nmos_lvt l=20n nfin=2
+N40 up_s rstn vss vss nmos_lvt l=20n nfin=2
+N41 up up_n vdd vdd pmos_lvt l=20n nfin=4
+N42 up up_n vss vss nmos_lvt l=20n nfin=4
+N43 up_n vdd upb vss nmos_lvt l=20n nfin=1
+N44 up_n vss upb vdd pmos_lvt l=20n nfin=1
+N45 dn_n q_dn vdd vdd pmos_lvt l=20n nfin=2
+N46 dn_n rstn vdd vdd pmos_lvt l=20n nfin=2
+N47 dn_n q_dn dn_s vss nmos_lvt l=20n nfin=2
+N48 dn_s rstn vss vss nmos_lvt l=20n nfin=2
+N49 dn dn_n vdd vdd pmos_lvt l=20n nfin=4
+N50 dn dn_n vss vss nmos_lvt l=20n nfin=4
+N51 dn_n vdd dnb vss nmos_lvt l=20n nfin=1
+N52 dn_n vss dnb vdd pmos_lvt l=20n nfin=1
 
-* phase window
-* the window starts at the earlier of ref and div rather than at up or dn, because the delay
-* cells would swallow a 30 ps busy pulse and phase_bad would then hold a stale value
-Xidle vss vdd up dn idle NOR2xp33_ASAP7_75t_R
-Xfirst vss vdd ref div first_n NOR2xp33_ASAP7_75t_R
-Xfirstb vss vdd first_n first INVx1_ASAP7_75t_R
-Xwin1 vss vdd first win1 HB4xp67_ASAP7_75t_R
-Xwin2 vss vdd win1 win2 HB4xp67_ASAP7_75t_R
-Xwin3 vss vdd win2 window HB3xp67_ASAP7_75t_R
-Xbad vss vdd window idle phase_bad DFFHQNx1_ASAP7_75t_R
+* phase window from the earlier of ref and div
+* the window is a chain of gates rather than a capacitor delay, so it follows the reset path
+* over the corners. Long channels keep the chain short.
+N53 first_s ref vdd vdd pmos_lvt l=20n nfin=2
+N54 first_n div first_s vdd pmos_lvt l=20n nfin=2
+N55 first_n ref vss vss nmos_lvt l=20n nfin=1
+N56 first_n div vss vss nmos_lvt l=20n nfin=1
+N57 win1 first_n vdd vdd pmos_lvt l=60n nfin=1
+N58 win1 first_n vss vss nmos_lvt l=60n nfin=1
+N59 win2 win1 vdd vdd pmos_lvt l=60n nfin=1
+N60 win2 win1 vss vss nmos_lvt l=60n nfin=1
+N61 win3 win2 vdd vdd pmos_lvt l=60n nfin=1
+N62 win3 win2 vss vss nmos_lvt l=60n nfin=1
+N63 win4 win3 vdd vdd pmos_lvt l=60n nfin=1
+N64 win4 win3 vss vss nmos_lvt l=60n nfin=1
+N65 win5 win4 vdd vdd pmos_lvt l=60n nfin=1
+N66 win5 win4 vss vss nmos_lvt l=60n nfin=1
+N67 win6 win5 vdd vdd pmos_lvt l=60n nfin=1
+N68 win6 win5 vss vss nmos_lvt l=60n nfin=1
+N69 win7 win6 vdd vdd pmos_lvt l=60n nfin=1
+N70 win7 win6 vss vss nmos_lvt l=60n nfin=1
+N71 win8 win7 vdd vdd pmos_lvt l=60n nfin=1
+N72 win8 win7 vss vss nmos_lvt l=60n nfin=1
+N73 win9 win8 vdd vdd pmos_lvt l=20n nfin=1
+N74 win9 win8 vss vss nmos_lvt l=20n nfin=1
+N75 win10 win9 vdd vdd pmos_lvt l=20n nfin=1
+N76 win10 win9 vss vss nmos_lvt l=20n nfin=1
+N77 window win10 vdd vdd pmos_lvt l=20n nfin=1
+N78 window win10 vss vss nmos_lvt l=20n nfin=1
 
-Cw_qn_up qn_up vss {cwire}
-Cw_qn_dn qn_dn vss {cwire}
+* busy while up or dn is high
+N79 busy up_n vdd vdd pmos_lvt l=20n nfin=1
+N80 busy dn_n vdd vdd pmos_lvt l=20n nfin=1
+N81 busy up_n busy_s vss nmos_lvt l=20n nfin=1
+N82 busy_s dn_n vss vss nmos_lvt l=20n nfin=1
+
+* phase_bad flop, true single phase
+N83 bad_p busy vdd vdd pmos_lvt l=20n nfin=2
+N84 bad_a window bad_p vdd pmos_lvt l=20n nfin=2
+N85 bad_a busy vss vss nmos_lvt l=20n nfin=1
+N86 bad_b window vdd vdd pmos_lvt l=20n nfin=1
+N87 bad_b bad_a bad_m vss nmos_lvt l=20n nfin=2
+N88 bad_m window vss vss nmos_lvt l=20n nfin=2
+N89 bad_qb bad_b vdd vdd pmos_lvt l=20n nfin=1
+N90 bad_qb window bad_n vss nmos_lvt l=20n nfin=2
+N91 bad_n bad_b vss vss nmos_lvt l=20n nfin=2
+N92 phase_bad bad_qb vdd vdd pmos_lvt l=20n nfin=1
+N93 phase_bad bad_qb vss vss nmos_lvt l=20n nfin=1
+
+Cw_ref_s ref_s vss {cwire}
+Cw_ref_x ref_x vss {cwire}
+Cw_ref_y ref_y vss {cwire}
+Cw_ref_m ref_m vss {cwire}
+Cw_div_s div_s vss {cwire}
+Cw_div_x div_x vss {cwire}
+Cw_div_y div_y vss {cwire}
+Cw_div_m div_m vss {cwire}
 Cw_q_up q_up vss {cwire}
 Cw_q_dn q_dn vss {cwire}
 Cw_both_n both_n vss {cwire}
-Cw_both both vss {cwire}
+Cw_both_s both_s vss {cwire}
+Cw_delay1 delay1 vss {cwire}
+Cw_delay2 delay2 vss {cwire}
+Cw_delay3 delay3 vss {cwire}
+Cw_delay4 delay4 vss {cwire}
+Cw_delay5 delay5 vss {cwire}
 Cw_rstn rstn vss {cwire}
+Cw_rst rst vss {cwire}
 Cw_up_n up_n vss {cwire}
+Cw_up_s up_s vss {cwire}
 Cw_dn_n dn_n vss {cwire}
+Cw_dn_s dn_s vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dnb dnb vss {cwire}
-Cw_idle idle vss {cwire}
+Cw_first_s first_s vss {cwire}
 Cw_first_n first_n vss {cwire}
-Cw_first first vss {cwire}
 Cw_win1 win1 vss {cwire}
 Cw_win2 win2 vss {cwire}
+Cw_win3 win3 vss {cwire}
+Cw_win4 win4 vss {cwire}
+Cw_win5 win5 vss {cwire}
+Cw_win6 win6 vss {cwire}
+Cw_win7 win7 vss {cwire}
+Cw_win8 win8 vss {cwire}
+Cw_win9 win9 vss {cwire}
+Cw_win10 win10 vss {cwire}
 Cw_window window vss {cwire}
+Cw_busy busy vss {cwire}
+Cw_busy_s busy_s vss {cwire}
+Cw_bad_p bad_p vss {cwire}
+Cw_bad_a bad_a vss {cwire}
+Cw_bad_b bad_b vss {cwire}
+Cw_bad_m bad_m vss {cwire}
+Cw_bad_qb bad_qb vss {cwire}
+Cw_bad_n bad_n vss {cwire}
 Cw_phase_bad phase_bad vss {cwire}
 .ends pll_pfd
