@@ -136,6 +136,36 @@ Lighter PFD not found
    open after the reset and close before the slow kit flip-flop clears, and a capacitor delay moves faster
    with the corner than that reset path. The 18-cell PFD was kept.
 
+Phase detector in transistors
+-----------------------------
+
+The kit-cell detector was replaced by hand-written transistors (two precharged flip-flops, a NAND reset
+through six inverters, masked outputs and a gate-chain window). Figures are from a block testbench with
+the charge pump as load.
+
+Output pulses of 4 ps
+   The first cut, with two inverters in the reset path and 2-fin output inverters, gave up pulses of 3.8 ps
+   at zero phase error that reached only 0.38 V, because the output inverter could not charge the pump's
+   16-fin switch gates before the mask fell. The output inverters now have 4 fins and the reset path six
+   inverters after its NAND, which gives an overlap of 32 ps at tt, 44 ps at ss and 24 ps at ff.
+
+Charge sharing on the precharge node
+   After each reset the precharge node rose to 0.18 V while ref was still high, because the ref device sat
+   at vdd and the reset device between it and the node shared its source charge with the node. The two
+   series devices were exchanged, so the reset device is now at vdd.
+
+Window with capacitors did not follow the corners
+   Inverters loaded by 1.2 fF capacitors gave a window of 100 ps at tt, 162 ps at ss and 60 ps at ff,
+   against an end of the reset of about 55 ps at ff, so phase_bad was set at zero phase error at ff. The
+   window is now a chain of inverters, eight of them at three times minimum length, which moves with the
+   corner like the reset path.
+
+Operating point of the block testbench at ff
+   Two intermediate netlists of the block testbench at ff (detector, pump and bias) ended their operating
+   point with every node at NaN, and a small change elsewhere in the detector made it converge again. The
+   cause has not been found. The final netlist converges at every corner in the block testbench and at tt
+   in the loop bench.
+
 Closed loop
 -----------
 
@@ -145,6 +175,11 @@ Static phase offset from the feedback edge
    div_clk came from the TSPC stage's one-fin output inverter, so the feedback flop switched later than
    its mid-rail crossing. div_clk now passes through the same kit buffer as the reference, and the same
    run ends at 2.8 ps.
+
+Longer time step changed the figures
+   With the transistor PFD at tt, a 2 ps maximum step in the closed run cut its CPU time from 1679 s to
+   898 s, but the settled error went from 3.99 to 5.22 ps and the spur from −60.3 to −58.6 dBc. Figures
+   within 0.5 ps and 1 dB would have counted as unchanged. The closed run keeps steps of 1 ps.
 
 Operating point of the whole core failed
    The symmetric divider state leaves the CML-to-CMOS output at mid-rail, and the kit cells of the PFD did

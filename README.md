@@ -25,9 +25,9 @@ model yet.
 
 | Row | Limit (specification) | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Phase error over the last 8 reference cycles, closed loop | ≤ 10 ps | 2.80 ps | tt | schematic | loop bench |
-| Supply power of the core in lock | ≤ 20 mW | 1.57 mW | tt | schematic | loop bench |
-| Reference spur at the output in lock | ≤ −35 dBc | −61.0 dBc | tt | schematic | loop bench |
+| Phase error over the last 8 reference cycles, closed loop | ≤ 10 ps | 3.99 ps | tt | schematic | loop bench |
+| Supply power of the core in lock | ≤ 20 mW | 1.56 mW | tt | schematic | loop bench |
+| Reference spur at the output in lock | ≤ −35 dBc | −60.3 dBc | tt | schematic | loop bench |
 | Frequency error of the preset state (project row) | ≤ 10 MHz | 0.067 MHz | tt | schematic | loop bench |
 | vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | −0.42 mV | ss | schematic | startup bench (`make startup`) |
 
@@ -37,6 +37,8 @@ The plot is made by `make lock` (`benches/plot_lock.py`) from the loop bench's `
 same run. The reference is set 100 ps late against the free run's first div_clk edge, and the first edge
 pair compared in the closed run is 91 ps apart rather than 100 ps. The free run that predicts that edge
 holds no PFD on div_clk. The loop overshoots to 12 ps at 40 ns and ends at 2.8 ps. Band 8 locks at vctrl 0.413 V.
+The plot and these figures of its course are from the earlier run with the kit-cell PFD, and the plot has not
+been redrawn for the transistor PFD, whose run gave the figures in the table.
 
 At ss and ff the loop bench stops in its free-running search. At ss the divider chain does not divide at
 band 8 and vctrl 0.35 V (the ring runs near 4.6 GHz there), and at ff one operating point of the search
@@ -56,7 +58,7 @@ and the corner runs are later work.
 | Block | File | Function |
 |---|---|---|
 | pll_bias | spice/pll_bias.sp | iref mirror into nbias and pbias, and vmid (a mirrored iref times a resistor) |
-| pll_pfd | spice/pll_pfd.sp | two kit resettable flip-flops with a delayed NAND reset, and the phase_bad bit |
+| pll_pfd | spice/pll_pfd.sp | two precharged flip-flops with a delayed NAND reset, masked outputs, and the phase_bad bit from a gate-chain window |
 | pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, replica-servoed up sources, 2-bit current code |
 | pll_filter | spice/pll_filter.sp | R 3.3 kΩ, C1 26 pF, C2 0.54 pF, and the preset buffer on vmid through a transmission gate |
 | pll_ldo | spice/pll_ldo.sp | PMOS pass device with a single-stage error amplifier, unity gain from vctrl to vring |
@@ -102,14 +104,16 @@ reference buffer's delay. It then starts the whole transistor core from that sta
 
 The measurements are in `pamring/measure.py`, with tests in `tests/test_measure.py`.
 
-At tt the closed run of 160 ns took 1551 s of CPU in one run and 1831 s in the clean-clone CI run of the
-same deck (24.2 and 28.6 s per simulated reference cycle). The whole bench, with its six free runs, took
-1719 s and 1989 s (28.7 and 33.2 minutes) on one thread. The settling run on the whole transistor deck
-therefore sits at the 30-minute limit at the typical corner and does not fit it reliably. The corners will
-take the fallback pair of the plan (a settling run with a behavioural oscillator and dividers fitted at the
-corner, and ten reference cycles on transistors alone), which is not built yet and stands in the pending
-list. The 18 kit cells of the PFD carry the kit's parasitic networks and hold 174 of the core's 379
-transistors, which sets most of this time.
+At tt the closed run of 160 ns took 1679 s of CPU (26.2 s per simulated reference cycle), and the whole bench,
+with its six free runs, 1967 s (32.8 minutes) on one thread. With the kit-cell PFD the same closed run had
+taken 1551 and 1831 s on a less loaded machine. On the first 4 ns of the closed deck, run two at a time during
+the new run, the kit-cell PFD took 75.9 s (49.6 s earlier), the transistor PFD 32.2 s and the PFD replaced by
+ties 20.6 s, each with about 12,200 Newton iterations. A 2 ps maximum step halves the
+closed run (898 s) but moves the settled error from 3.99 to 5.22 ps and the spur from −60.3 to −58.6 dBc, so
+the step stays at 1 ps. The settling run on the whole transistor deck therefore still does not fit 30 minutes
+reliably at the typical corner. The corners will take the fallback pair of the plan (a settling run with a
+behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone),
+which is not built yet and stands in the pending list.
 
 ## Tools
 
