@@ -158,7 +158,8 @@ Window with capacitors did not follow the corners
    Inverters loaded by 1.2 fF capacitors gave a window of 100 ps at tt, 162 ps at ss and 60 ps at ff,
    against an end of the reset of about 55 ps at ff, so phase_bad was set at zero phase error at ff. The
    window is now a chain of inverters, eight of them at three times minimum length, which moves with the
-   corner like the reset path.
+   corner like the reset path. A lead or lag of 45 ps at tt, 60 ps at ss and 30 ps at ff now sets phase_bad,
+   and one of 30, 30 and 10 ps leaves it clear.
 
 Operating point of the block testbench at ff
    Two intermediate netlists of the block testbench at ff (detector, pump and bias) ended their operating
