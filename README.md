@@ -120,6 +120,20 @@ model bench can call the same functions at its own operating point. The extracti
 `pamring/extract.py`, with tests in `tests/test_extract.py`. The bench runs at band 8, vctrl 0.42 V, Icp
 code 1 and trim 8/8, and prints its figures as `signoff sim signoff/pll.toml blocks --corner tt`.
 
+| Function | Returns |
+|---|---|
+| `pump(corner, vctrl_noise=0.42, noise_code=1)` | up, dn and leakage currents for codes 0 to 3 at 0.35, 0.42, 0.50 V and vctrl_noise; output current noise with both sources on (white A²/Hz, corner Hz) |
+| `regulator(corner, band, vctrl=0.42)` | gain, offset, −3 dB frequency and peaking of vctrl to vring, supply rejection at 100 MHz, output noise (white V²/Hz, corner Hz), the ring's load currents |
+| `divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9)` | clk_out rising edge to div_clk at the PFD (s), with the delay of each stage |
+| `phase_detector(corner)` | overlap of up and dn in lock, phase_bad window for each sign and their mean, the offsets that set phase_bad (s) |
+| `ring_phase_noise(corner, band, vring)` | ring_white, ring_flicker, the ISF (phases, shift per charge, Γ, Γrms, Γdc, qmax) and the node noise at each bias point |
+| `ring_current(corner, band, vring)` | mean current from vring (A) and frequency (Hz) of a 3 ns free run |
+| `measure_all(corner, band=8, vctrl=0.42, code=1, trim_n=8, trim_p=8)` | every result above at one operating point, the ring on the regulator's output at vctrl |
+| `model_fields(corner, results, code=1)` | the measured fields under the names of the model's Parameters and NoiseSources |
+
+The bench prints the fields of `model_fields` as model_NAME, with a unit suffix where the name carries
+none (model_icp_up_a, model_window_s, model_ring_white_rad2hz).
+
 | Block | Testbench |
 |---|---|
 | pll_cp | pll_bias and the pump, output held by a source at 0.35, 0.42 and 0.50 V, with up, dn, neither or both held on, at every current code (operating points) |
@@ -174,10 +188,11 @@ The three nodes are taken as alike and independent. At tt a run at 0.25 ps chang
 | ring_flicker_rad2hz2 | 9.88e+05 | 6.22e+04 | 2.64e+06 |
 | ring_l_1mhz_dbc | -84.4 | -82.0 | -85.6 |
 | filter_r_ohm, filter_noise_v2hz | 3300, 5.43e-17 | 3960, 8.27e-17 | 2640, 3.4e-17 |
-| CPU of pump, regulator, divider, PFD, ring (s) | 4, 20, 32, 123, 46 | 5, 19, 28, 112, 38 | 6, 21, 32, 115, 36 |
-| blocks_cpu_s (whole bench) | 226 | 202 | 210 |
+| CPU of pump, regulator, divider, PFD, ring (s), last run | 6, 24, 39, 181, 59 | 5, 22, 34, 131, 45 | 5, 13, 22, 98, 33 |
+| blocks_cpu_s, two runs of the same decks | 226 and 309 | 202 and 239 | 210 and 172 |
 
-All figures are from the schematic. The currents are into vctrl for up and out of it for dn, and the
+All figures are from the schematic. Two runs at each corner gave the same figures, and their CPU times
+differ by up to 37% with the load of the machine. The currents are into vctrl for up and out of it for dn, and the
 mismatch is their difference over their mean. The leakage is the current into vctrl with both sources
 off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The ring figures are at the
 regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
