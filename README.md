@@ -157,7 +157,10 @@ cyclostationary node noise as an effective Γ·α give
 S_φ(f) = ring_white / f² + ring_flicker / f³ (rad²/Hz, single-sided), L(f) = S_φ(f) / 2 (10 log10 in dBc/Hz).
 
 The three nodes are taken as alike and independent. At tt a run at 0.25 ps changed ring_white by 0.35%,
-Γrms by 0.2%, Γdc by 4% and ring_flicker by 8% against the 0.5 ps of the bench.
+Γrms by 0.2%, Γdc by 4% and ring_flicker by 8% against the 0.5 ps of the bench, and kicks of 2% of qmax
+rather than 1% changed ring_white by 0.1% and ring_flicker by 12%. The flicker part rests on the small
+mean of an ISF whose halves nearly cancel, so it is known only to about 20%. It stays far below the white
+part (a phase noise corner of 5 to 480 Hz).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
