@@ -1,7 +1,6 @@
 """Short transistor testbenches that give the loop model its parameters at one corner.
 
-Every function takes the sign-off tool's Corner, runs its own decks in the corner's folder and returns
-plain numbers in SI units. Noise decks never set KLU, because it breaks .noise.
+Noise decks never set KLU, because it breaks .noise.
 """
 
 import math
@@ -106,7 +105,8 @@ def pump(corner, vctrl_noise=0.42, noise_code=1):
 
     # noise with both sources on
     steps += [f"alter vicp0 dc = {corner.vdd * (noise_code & 1):.6g}",
-              f"alter vicp1 dc = {corner.vdd * (noise_code >> 1):.6g}", f"alter vhold dc = {vctrl_noise}", "alter vhold ac = 1",
+              f"alter vicp1 dc = {corner.vdd * (noise_code >> 1):.6g}", f"alter vhold dc = {vctrl_noise}",
+              "alter vhold ac = 1",
               f"alter vup dc = {corner.vdd:.6g}", "alter vupb dc = 0", f"alter vdn dc = {corner.vdd:.6g}",
               "alter vdnb dc = 0", "noise v(sense) vhold dec 10 1e3 1e9", "setplot previous",
               "let density = onoise_spectrum^2", "wrdata pump_noise.txt density"]
@@ -331,7 +331,8 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
     body += [f"vfund drive_a 0 sin({vring / 2:.6f} {amplitude:.6f} {f_out:.6e})",
              f"vthird drive drive_a sin(0 {amplitude / 3:.6f} {3 * f_out:.6e})", "rtap drive tap {175*rscale}",
              "xsplitter vdd 0 tap clk_out clkb_out pll_splitter",
-             "xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias",
+             "xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3"
+             " vb_n vb_p div_bias",
              "xdiv vdd 0 clk_out clkb_out vb_n vb_p i ib q qb cml_div4",
              "xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos",
              "xtspc vdd 0 div4 div_tspc tspc_div4",
@@ -367,8 +368,8 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
     stages = [both(waves["v(div_tspc)"], half), both(waves["v(xtspc.half)"], half), both(waves["v(div4)"], half),
               both(waves["v(i)"] - waves["v(ib)"], 0.0), clock]
     steps = extract.chain_delay(output, stages)
-    return {"delay": float(np.mean(steps.sum(axis=1))), "steps": steps.mean(axis=0), "spread": float(np.ptp(steps.sum(axis=1))),
-            "run": run}
+    totals = steps.sum(axis=1)
+    return {"delay": float(np.mean(totals)), "steps": steps.mean(axis=0), "spread": float(np.ptp(totals)), "run": run}
 
 
 # phase detector

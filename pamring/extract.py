@@ -215,10 +215,10 @@ def ring_phase_noise(isf_phases, per_charge, noise_phases, white, flicker, nodes
     """Phase noise coefficients of a ring from its impulse sensitivity and cyclostationary node noise.
 
     per_charge is the phase shift per unit charge injected into one node, Gamma(phase) / qmax in the
-    terms of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), in rad/C. The node's short-circuit current noise is white(phase) + flicker(phase) / f (A^2/Hz
-    and A^2), single-sided. Noise modulated by the cycle is carried as the paper's effective sensitivity
-    Gamma * alpha. With every node alike and independent, the phase's own noise density
-    is
+    terms of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), in rad/C.
+    The node's short-circuit current noise is white(phase) + flicker(phase) / f (A^2/Hz and A^2),
+    single-sided. Noise modulated by the cycle is carried as the paper's effective sensitivity
+    Gamma * alpha. With every node alike and independent, the phase's own noise density is
 
         S_phi(f) = ring_white / f^2 + ring_flicker / f^3    (rad^2/Hz, single-sided)
 
