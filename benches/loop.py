@@ -1,10 +1,13 @@
+import math
+import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from benches import model as model_bench
-from pamring import measure, model
+from pamring import measure, model, start
 from pamring.calibrate import EDGE_FROM, F_OUT, F_REF, Calibration, probes, sources, transient
 from pamring.spice import Corner, Run, SimulationError
 
@@ -12,12 +15,35 @@ PHASE_STEP = 100e-12
 LAST_CYCLES = 8
 SPUR_CYCLES = 16
 
-# the closed run lasts until the model's error has stayed below SETTLED for LAST_CYCLES, and a margin,
+# the settling run lasts until the model's error has stayed below SETTLED for LAST_CYCLES, and a margin,
 # within a fixed range of reference cycles
 SETTLED = 2e-12
 MARGIN_CYCLES = 12
-CLOSED_CYCLES = (64, 120)
+CLOSED_CYCLES = (64, 160)
 MODEL_CYCLES = 200
+
+# the fallback pair: settling with the behavioural oscillator and dividers, then ten reference cycles of
+# the whole transistor core from the same state
+TEN_CYCLES = 10
+SETTLING_STEP = 2e-12
+FIRST_EDGE = 1.2e-9
+TUNING_POINTS = 5
+
+# the whole transistor deck took 26 CPU-seconds a reference cycle at tt with steps of 1 ps, so 64 cycles
+# and the model's own benches pass the 30 minutes a corner that a loop run may take. CI runs the fallback
+# pair at every corner, and the whole deck runs on request (make lock).
+BEHAVIOURAL = Path(__file__).resolve().parent.parent / "spice/behavioural/pll_oscdiv.sp"
+WHOLE_DECK = os.environ.get("PLL_LOOP_WHOLE_DECK") == "1"
+
+SETTLING = """xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R
+xpfd vdd 0 ref div_clk up upb dn dnb phase_bad pll_pfd
+xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp
+xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
+xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
+xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo
+xosc vdd 0 vring div_clk pll_oscdiv
+cref ref 0 {cwire}
+cdivload div_clk 0 1f"""
 
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
 + icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
@@ -36,6 +62,37 @@ class Bench(Calibration):
         self.runs.append(run)
         return run, run.waves(f"{name}.txt", probes("xcore."))
 
+    def settling_run(self, result, point, stop):
+        """The loop with the oscillator, splitter and dividers replaced by pll_oscdiv, fitted at the corner."""
+        name = "settling"
+        p, band, lock = result.parameters, result.band, result.lock
+        f_div = F_OUT / 16
+        delay = -2 * math.pi * f_div * p.divider_delay_s
+        angle = 1.5 * math.pi - delay - 2 * math.pi * f_div * FIRST_EDGE
+        ref_delay = FIRST_EDGE + PHASE_STEP - point["buffer_delay"] - 10e-12
+        volts = np.linspace(min(v for _, v, _ in p.tuning.points() if _ == band),
+                            max(v for code, v, _ in p.tuning.points() if code == band), TUNING_POINTS)
+        fitted = [f"osc_v{index}={vring:.6f} osc_f{index}={p.tuning.frequency(band, vring):.6e}"
+                  for index, vring in enumerate(volts)]
+        fitted += [f"load_v{index}={vring:.4f} load_i{index}={current:.6e}"
+                   for index, (vring, current) in enumerate(sorted(result.ring_load.items()))]
+        body = [".param " + " ".join(fitted) + f" osc_delay={delay:.6f}"]
+        body += sources(band, result.trim_p, 1, ref_delay, loads=False) + [f'.include "{BEHAVIOURAL}"', SETTLING]
+        static = self.static(lock["vctrl"])
+        values = {"vctrl": lock["vctrl"], "xfilter.vc1": lock["vctrl"], "vring": static["vring"],
+                  "xosc.x": math.cos(angle), "xosc.y": math.sin(angle),
+                  "up": 0, "dn": 0, "upb": self.corner.vdd, "dnb": self.corner.vdd}
+        stored = start.initial_conditions(static, "", {"xbias", "xfilter", "xldo", "xcp"})
+        saved = "v(div_clk) v(ref) v(vctrl) v(vring)"
+        body += [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored,
+                 ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                 f"save {saved}", f"tran {SETTLING_STEP:.1e} {stop:.6e} 0 {SETTLING_STEP:.1e} uic",
+                 f"wrdata {name}.txt {saved}", ".endc"]
+        run = Run(self.corner.folder, name, self.corner.deck(f"loop settling, behavioural oscillator, band {band}",
+                                                             "\n".join(body)), stop)
+        self.runs.append(run)
+        return run, run.waves(f"{name}.txt", ["v(div_clk)", "v(ref)", "v(vctrl)", "v(vring)"])
+
 
 def closed_cycles(parameters, band, vctrl):
     """Reference cycles of the closed run, from the model's settling after the same phase step."""
@@ -45,30 +102,76 @@ def closed_cycles(parameters, band, vctrl):
     return int(np.clip(settled + LAST_CYCLES + MARGIN_CYCLES, *CLOSED_CYCLES)), settled
 
 
-def figures(bench, point, run, waves, stop):
-    time = waves["time"]
-    ref = measure.edge_times(time, waves["v(xcore.ref)"], bench.half)
-    div = measure.edge_times(time, waves["v(div_clk)"], bench.half)
+def phase_series(time, ref_wave, div_wave, half):
+    ref = measure.edge_times(time, ref_wave, half)
+    div = measure.edge_times(time, div_wave, half)
     ref, div = ref[ref > EDGE_FROM], div[div > EDGE_FROM]
     used, errors = measure.phase_errors(ref, div)
-    settled = measure.settled_error(errors, LAST_CYCLES)
-    start, end = used[-LAST_CYCLES - 1], used[-1]
+    return used, errors, div
+
+
+def transistor_figures(bench, run, waves, stop):
+    """Power and spur over the last reference cycles of a run of the whole transistor core."""
+    time = waves["time"]
+    used, errors, _ = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half)
+    cycles = min(LAST_CYCLES, used.size - 1)
+    start, end = used[-cycles - 1], used[-1]
     power = measure.average_power(time, -waves["i(vdd)"], bench.corner.vdd, start, end)
     clk = measure.edge_times(time, waves["v(clk_out)"], bench.half)
-    spur = measure.spur_dbc(clk[clk > used[-SPUR_CYCLES - 1]], F_REF)
-    np.savetxt(bench.corner.folder / "phase_error.csv", np.column_stack([used, errors]), delimiter=",",
-               header="ref_edge_s,phase_error_s", comments="")
+    spur = measure.spur_dbc(clk[clk > used[-min(SPUR_CYCLES, used.size - 1) - 1]], F_REF)
     values = {
-        "start_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6,
-        "initial_error_ps": errors[0] * 1e12,
-        "settled_error_ps": settled * 1e12,
-        "final_vctrl_v": float(np.mean(waves["v(vctrl)"][time > start])),
         "power_mw": power * 1e3,
         "spur_dbc": spur,
-        "closed_cpu_s": run.cpu_seconds,
+        "final_vctrl_v": float(np.mean(waves["v(vctrl)"][time > start])),
+        "transistor_cpu_s": run.cpu_seconds,
         "cpu_s_per_ref_cycle": run.cpu_seconds / (stop * F_REF),
     }
-    return values, errors
+    return values, used, errors
+
+
+def whole_deck(bench, result, point, cycles):
+    """The whole transistor loop from the lock state after the phase step, until settled."""
+    p, lock = result.parameters, result.lock
+    stop = cycles / F_REF
+    run, waves = bench.closed_run(result.band, result.trim_p, point, stop)
+    values, used, errors = transistor_figures(bench, run, waves, stop)
+    predicted = model.step_response(p, result.band, lock["vctrl"], -errors[0], errors.size)
+    values |= {"settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
+               "initial_error_ps": errors[0] * 1e12,
+               "step_mismatch_pct": model.step_mismatch_pct(predicted, errors)}
+    return values, used, errors, predicted
+
+
+def fallback_pair(bench, result, point, cycles):
+    """Settling with the behavioural oscillator and dividers, and ten cycles of the transistor core."""
+    p, lock = result.parameters, result.lock
+    run, waves = bench.settling_run(result, point, cycles / F_REF)
+    used, errors, _ = phase_series(waves["time"], waves["v(ref)"], waves["v(div_clk)"], bench.half)
+    settling = model.step_response(p, result.band, lock["vctrl"], -errors[0], errors.size)
+    values = {"settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
+              "initial_error_ps": errors[0] * 1e12,
+              "settling_mismatch_pct": model.step_mismatch_pct(settling, errors),
+              "settling_cpu_s": run.cpu_seconds}
+
+    # ten cycles of the whole core from the same state and the same step
+    period = 1 / F_REF
+    first = point["div_first"] + PHASE_STEP - point["buffer_delay"] - 10e-12
+    while first < 0:
+        first += period
+    stop = first + (TEN_CYCLES - 0.5) * period
+    ten, ten_waves = bench.closed_run(result.band, result.trim_p, point, stop)
+    ten_values, ten_used, ten_errors = transistor_figures(bench, ten, ten_waves, stop)
+    _, _, div = phase_series(ten_waves["time"], ten_waves["v(xcore.ref)"], ten_waves["v(div_clk)"], bench.half)
+    inside = (div > ten_used[0] - period / 2) & (div < ten_used[0] + (TEN_CYCLES - 0.5) * period)
+    predicted = model.step_response(p, result.band, lock["vctrl"], -ten_errors[0], ten_errors.size)
+    values |= ten_values | {
+        "ten_count": int(np.count_nonzero(inside)),
+        "ten_first_error_ps": ten_errors[0] * 1e12,
+        "ten_last_error_ps": ten_errors[-1] * 1e12,
+        "ten_residual_pct": 100 * ten_errors[-1] / ten_errors[0],
+        "step_mismatch_pct": model.step_mismatch_pct(predicted, ten_errors),
+    }
+    return values, used, errors, settling
 
 
 def main():
@@ -76,19 +179,15 @@ def main():
         corner = Corner()
         bench = Bench(corner)
         result = model_bench.fit(corner, bench, noise=False)
-        p, band, trim_p, lock = result.parameters, result.band, result.trim_p, result.lock
-        point = bench.divided(band, trim_p, lock)
+        p, band, lock = result.parameters, result.band, result.lock
+        point = bench.divided(band, result.trim_p, lock)
         cycles, model_settled = closed_cycles(p, band, lock["vctrl"])
-        stop = cycles / F_REF
-        run, waves = bench.closed_run(band, trim_p, point, stop)
-        values, errors = figures(bench, point, run, waves, stop)
-
-        # the model takes the step that the transistors saw at their first compared edge
-        predicted = model.step_response(p, band, lock["vctrl"], -errors[0], errors.size)
-        np.savetxt(corner.folder / "model_error.csv", predicted, delimiter=",", header="phase_error_s", comments="")
-        values["step_mismatch_pct"] = model.step_mismatch_pct(predicted, errors)
-        values["model_settled_cycles"] = model_settled
-        values["closed_cycles"] = cycles
+        run = whole_deck if WHOLE_DECK else fallback_pair
+        values, used, errors, predicted = run(bench, result, point, cycles)
+        np.savetxt(corner.folder / "phase_error.csv", np.column_stack([used, errors, predicted]), delimiter=",",
+                   header="ref_edge_s,phase_error_s,model_error_s", comments="")
+        values |= {"start_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6, "closed_cycles": cycles,
+                   "model_settled_cycles": model_settled, "whole_deck": int(WHOLE_DECK)}
     except (SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

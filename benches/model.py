@@ -22,6 +22,7 @@ class Fit:
     trim_p: int
     window: tuple
     lock: dict
+    ring_load: dict
     figures: dict
 
 
@@ -87,7 +88,7 @@ def fit(corner, calibration=None, noise=True):
     }
     print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
     print("trim counts by trim_p code: " + " ".join(map(str, counts)))
-    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, figures)
+    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures)
 
 
 def loop_figures(result, folder):

@@ -23,7 +23,9 @@ First review
        the closed-loop bandwidth reaches 30.8 to 32 MHz at Kvco 20 GHz/V.
      - serious (bandwidth row)
      - Icp times R set to 70 mV (3.3 kOhm, 21 uA, 26 pF, 0.54 pF), and a 2-bit charge pump current code.
-     - The model bench, not built yet, prints bandwidth and phase margin at every corner.
+     - The model bench prints bandwidth and phase margin at every corner, from the parameters that its
+       block benches measure there. A model test holds the edge model's bandwidth and phase margin to a
+       closed form for a known loop.
    * - R2
      - A two-point line per band misses the lock voltage of a curved tuning law by about 7 mV, so a
        200 ns transistor run ends 13 to 50 ps off.
@@ -46,7 +48,9 @@ First review
      - Lock judged by count accepts any error below 6.25%, so locked rises with the charge pump off.
      - serious (lock time)
      - The PFD makes phase_bad, sampled on the reference clock. Lock needs 64 clean cycles.
-     - pll_pfd makes phase_bad. The logic bench cases come with the logic.
+     - The logic bench: the pump held off with the oscillator fast and slow never locks, and a band
+       override while locked sets lost. The model bench's lock time is the later of locked and the
+       model's phase error staying under 10 ps.
    * - R6
      - vmid from an iref-scale mirror settles in 0.17 to 1 us, so trim starts 200 mV low at ss.
      - serious (wrong trim window and band at ss)
@@ -56,17 +60,17 @@ First review
      - The binary band search never counts the band it lands on, so the limit check judges the wrong band.
      - serious (no lock at an end band)
      - One more count at the final code.
-     - Logic bench cases with the band at 0, at 15 and out of reach, with the logic.
+     - The logic bench's cases with the band at 0, at 15 and out of reach (cal_fail).
    * - R8
      - Eight mismatch seeds at 4 min each and repeated sweeps in the loop bench overrun 30 minutes of CI.
      - moderate (CI time)
      - The mismatch seeds run in parallel workers, and the loop bench measures only what it needs.
-     - CPU time of the loop bench is recorded in the README.
+     - CPU time of every bench at every corner, recorded in the README.
    * - R9
      - The filter resistor alone gives 1.1 to 1.8 ps rms against 0.6 ps budgeted for three sources.
      - moderate (jitter margin)
      - Budget carried at 1.6 ps for 3.3 kOhm. Halving R with doubled Icp, C1 and C2 is the lever.
-     - Jitter by source from the model, not built yet.
+     - Jitter by source from the model bench at every corner.
 
 Second review
 -------------
@@ -105,4 +109,96 @@ Nothing was simulated for these cases. Each held on a reading of the plan.
      - serious (divider rows)
      - The div and divmc benches choose the code by the logic's rule (register trim_n, the corner's band 8
        frequency at vmid, the centre of the working trim_p run) and measure both edges at that code.
-     - Pending (div-trim-rule) until those benches exist.
+     - The div bench picks trim_p by the rule and finds both edges at that code at every corner. The
+       divmc bench is not built yet (pending row div-trim-rule).
+
+Review of the changed plan
+--------------------------
+
+The plan changed in its trim acceptance, its bench table and its handling of the measured oscillator gain,
+and was read again with the landed netlists and the free runs at ss and ff. Each case below was worked
+with numbers from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff band 8 runs 7.7 to 8.2 GHz at vmid (12.0 to 12.8 counts in 10 cycles), the top of a range that
+       admits only band 8's own corner counts, so a good code reads 12 or 13 by phase and is rejected at
+       random, and wire loads or a crossing move every code outside the range.
+     - serious (divider rows after trim, lock)
+     - A count is plausible inside the corner range widened by two counts (6 to 15), and a code is
+       accepted within one count of the most common plausible count.
+     - The logic bench's cases with the good counts at each edge of the range and with a dead run. The
+       div, model and loop benches pick their code by the same rule.
+   * - C2
+     - Read as a delay after the reference edge, phase_bad never flags a leading feedback edge, so with the
+       pump off and the oscillator 3% fast locked rises.
+     - serious (lock and loss detection)
+     - The PFD opens its window at the earlier of the two edges, so both signs are flagged.
+     - The logic bench's cases with the pump off and the oscillator fast and slow, and a band override to
+       a faster band while locked.
+   * - C3
+     - The typical settling run took 26 to 29 CPU-minutes, the model script adds up to 8, and at ss the
+       slower pole stretches settling, so the loop bench passes 30 minutes and the table passes 240
+       core-minutes.
+     - serious (CI time)
+     - The PFD is built from hand-written transistors, which cut its share of each step from 64% to about
+       36%. The whole deck still took 28 CPU-minutes at tt, so the loop bench runs the fallback pair at
+       every corner, and the whole deck runs at tt on request (make lock).
+     - CPU time of every bench at every corner, and the wall time of the CI run, in the README.
+   * - C4
+     - The lock run and the loop bench need each visited band's frequency at vmid and the divider's trim
+       window, but the model bench measured only the locking band, so the corner lock times rested on
+       values that no simulation at that corner made.
+     - serious (lock time, loop start state)
+     - The model bench runs the band search at vmid and the trim sweep at band 8's vmid frequency, applies
+       the logic's rules, fits a tuning surface over every band, and hands band and code to the model,
+       the lock run and the loop run.
+     - The model and loop benches print the chosen band and code at each corner.
+   * - C5
+     - At ff passives the bandwidth reaches 30 MHz near 24.5 GHz/V, and band 8 at ff near 0.36 V measured
+       27 GHz/V.
+     - serious (bandwidth row)
+     - The band chosen at vmid keeps lock near the middle of the control window, where the gain is lower.
+     - The model bench at every corner. The drift bench is not built yet (pending row temp-drift).
+
+Repairs after the typical-corner loop
+-------------------------------------
+
+These were found by running the loop bench again at each corner from a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Repair
+     - Covered by
+   * - The met lock row was not reproducible, because its closed run passed 40 minutes.
+     - The PFD is hand-written in transistors. The loop bench runs the fallback pair, which fits the
+       30 minutes at every corner.
+     - Loop bench CPU time at each corner, in the README.
+   * - "No division at ss" was a run too short to hold the divided clock.
+     - Every free run is sized from the slowest clock that it checks.
+     - The loop bench's free run with the dividers holds four div_clk periods after the first edge.
+   * - The operating point of the free runs was fragile at tt and ff.
+     - Every loop run starts with uic from an .op of the static blocks and fixed states of the ring, the
+       divider and the PFD.
+     - The loop bench at ss and ff.
+   * - The corner runs started at band 8 and trim 8, a state the product never reaches.
+     - The loop and model benches take the band of the logic's search at vmid and the trim code of its
+       rule at that corner.
+     - The band and code that the loop and model benches print.
+   * - The divider's start-up was never simulated.
+     - The div bench starts the divider from a supply ramp with no initial condition.
+     - The div bench's startup_cycles (project row div_startup).
+   * - No device carried junction areas.
+     - With this kit's cards the areas move a 10-fin drain only from 0.113 to 0.115 fF.
+     - Stated in the README.

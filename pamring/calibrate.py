@@ -39,7 +39,7 @@ def probes(inside, dividers=True):
     return names + (["v(div_clk)", "v(ref_in)", f"v({inside}ref)"] if dividers else [])
 
 
-def sources(band, trim_p, en_cp, ref_delay):
+def sources(band, trim_p, en_cp, ref_delay, loads=True):
     codes = {"en_bias": 1, "en_ldo": 1, "en_cp": en_cp, "preset": 0}
     values = PRESET | {"band": band, "trim_p": trim_p}
     for name, width in (("band", 4), ("trim_n", 4), ("trim_p", 4), ("icp", 2)):
@@ -51,8 +51,9 @@ def sources(band, trim_p, en_cp, ref_delay):
     lines += [f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p 1.23n 2.5n)", "rref refsource ref_in 100"]
 
     # the phy's first stage on each output
-    lines += ["xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R",
-              "cloadp clk_out 0 20f", "cloadn clkb_out 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f"]
+    if loads:
+        lines += ["xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R",
+                  "cloadp clk_out 0 20f", "cloadn clkb_out 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f"]
     return lines
 
 
