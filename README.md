@@ -135,7 +135,7 @@ longer than 3 ps.
 | Step | Runs | What is measured |
 |---|---|---|
 | trim | 16, one per trim_p code at trim_n 8, at band 8's vmid frequency | the count of div_clk over 10 reference cycles from the div_clk edges (0 when div_clk stops), and the code and window that the logic's rule in `pamring/rules.py` picks |
-| f_min, f_max | 6 for each edge at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz or 24 GHz. A frequency divides when every CML output period is 4 input periods and every div_clk period 16, within 3% and 2%. The far end is run first, and the figure is the frequency nearest the edge that divided. When the far end divides, the figure is that end and the bench says so. |
+| f_min, f_max | 6 for each edge at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz or 24 GHz. A frequency divides when every CML output period is 4 input periods and every div_clk period 16, within 3% and 2%. The far end is run first, and the figure is the frequency nearest the edge that divided. When the far end divides, the figure is that end and the bench says so. The bisection assumes a single edge on each side, and no frequency between the ends is run unless the bisection picks it. |
 | start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 160 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
 
 A corner where no trim code is accepted, where the chosen code does not divide, or where div4 does not
@@ -166,7 +166,15 @@ The bench misses its budget of 4 CPU-minutes at tt and ss. Each chain run takes 
 3000 steps, nearly all of it in the BSIM-CMG device loads, and the 16 trim runs alone take about 3 minutes.
 The same 16 trim runs at ff took 228 s in an earlier run on the same machine, so these times move by
 up to 40% with the machine's load. The divider starts from the supply ramp at every corner with the 0.2 fF
-start capacitor of cml_div4 as it is.
+start capacitor of cml_div4 as it is. With a 20 ns ramp at ss, run once outside the bench, div4 divided
+for good from input cycle 105, before the ramp had ended (114 cycles).
+
+Junction areas were tried once at tt, in a copy of the netlists that is not kept. The output devices of
+the latch (N2a, N2b, N3a, N3b) and of the splitter (the four output drivers) took adeo and aseo of 27 nm by
+27 nm per fin and pdeo and pseo of 54 nm per fin. The upper edge at trim_p 8, bisected to 17 MHz from the
+bench's last bracket, lay between 23.353 and 23.370 GHz with and without them, and both divided at the
+bench's lower end of 2.5 GHz. Neither figure moved by 1%, because the kit's default junction capacitance
+is very small.
 
 ## Tools
 
