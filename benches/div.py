@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 
@@ -90,11 +89,10 @@ class Bench:
         """A supply ramp with no initial condition, clocked at tap level from time zero."""
         name = "startup"
         stop = RAMP + START_CYCLES / frequency
-        step = 1.0 / frequency / divider.STEPS_PER_CYCLE
         ramp = f"pwl(0 0 {RAMP:.3e} {{vdd}})"
         body = [f"vdd vdd 0 {ramp}", f"vphy vphy 0 {ramp}", f"ven en_bias 0 {ramp}",
                 f"iref vdd iref pwl(0 0 {RAMP:.3e} {{10u/rscale}})"]
-        body += divider.codes(8, trim_p, ramp) + divider.tap_source(frequency, tap) + [divider.CHAIN]
+        body += divider.codes(divider.TRIM_N, trim_p, ramp) + divider.tap_source(frequency, tap) + [divider.CHAIN]
         body += divider.transient(name, stop, frequency)
         run = self.simulate(name, f"div bench start-up, trim_p {trim_p}", body, stop)
         waves = run.waves(f"{name}.txt", divider.CHAIN_PROBES)

@@ -8,8 +8,9 @@ import math
 import numpy as np
 
 from . import measure, rules
-from .spice import Run, SimulationError
+from .spice import Run
 
+TRIM_N = 8
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12
 SETTLE_PERIODS = 0.5
@@ -195,7 +196,7 @@ def startup_cycles(frequency, edges, stop, ratio=4, tolerance=CML_TOLERANCE, lea
 class Chain:
     """Runs of the divider chain at one corner, driven at tap level."""
 
-    def __init__(self, corner, tap, trim_n=8, prefix="chain"):
+    def __init__(self, corner, tap, trim_n=TRIM_N, prefix="chain"):
         self.corner, self.tap, self.trim_n, self.prefix = corner, tap, trim_n, prefix
         self.half = corner.vdd / 2
         self.runs = []
