@@ -127,7 +127,7 @@ and 10-90% edge times from the same window.
 
 Every later run holds the divider chain alone, as it is placed in pll_core: the splitter, its outputs
 loaded by a kit inverter and 20 fF each, cml_div4 with div_bias, cml2cmos, tspc_div4 and the kit buffer
-on div_clk. The splitter's input is a trapezoid with the tap's levels and edges, through 175 Ω/rscale like a
+on div_clk, with pll_bias for their bias. The splitter's input is a trapezoid with the tap's levels and edges, through 175 Ω/rscale like a
 ring stage, and it starts at mid-swing so that the coupling capacitor starts at its running mean. The
 divider starts from one of its four states set by initial conditions. Steps are 50 a cycle, and never
 longer than 3 ps.
@@ -159,13 +159,15 @@ a divider that starts later than that fails the bench even where the row would a
 | f_min_ghz | 2.5 (end divides) | 2.5 (end divides) | 2.5 (end divides) |
 | f_max_ghz | 22.91 | 14.27 | 24 (end divides) |
 | startup_cycles | 49 | 81 | 40 |
-| CPU of the trim runs, edge runs, start-up run (s) | 178, 120, 39 | 227, 136, 37 | 166, 38, 34 |
-| CPU of the bench (s) | 341 | 404 | 241 |
+| CPU of the trim runs, edge runs, start-up run (s), first run | 178, 120, 39 | 227, 136, 37 | 166, 38, 34 |
+| CPU of the bench (s), first run | 341 | 404 | 241 |
+| CPU of the trim runs, edge runs, start-up run (s), second run | 192, 96, 35 | 295, 121, 30 | 137, 35, 42 |
+| CPU of the bench (s), second run | 328 | 450 | 218 |
 
-The bench misses its budget of 4 CPU-minutes at tt and ss. Each chain run takes 10 to 14 s for about
-3000 steps, nearly all of it in the BSIM-CMG device loads, and the 16 trim runs alone take about 3 minutes.
-The same 16 trim runs at ff took 228 s in an earlier run on the same machine, so these times move by
-up to 40% with the machine's load. The divider starts from the supply ramp at every corner with the 0.2 fF
+Both runs are `signoff sim` of the same bench on one thread, with equal figures. The bench misses its
+budget of 4 CPU-minutes at tt and ss. Each chain run takes 9 to 18 s for about 3000 steps, nearly all of
+it in the BSIM-CMG device loads, and the 16 trim runs alone take 2.3 to 4.9 minutes. The times move by
+up to 30% between runs of the same deck with the load of the shared machine. The divider starts from the supply ramp at every corner with the 0.2 fF
 start capacitor of cml_div4 as it is. With a 20 ns ramp at ss, run once outside the bench, div4 divided
 for good from input cycle 105, before the ramp had ended (114 cycles).
 
@@ -173,8 +175,8 @@ Junction areas were tried once at tt, in a copy of the netlists that is not kept
 the latch (N2a, N2b, N3a, N3b) and of the splitter (the four output drivers) took adeo and aseo of 27 nm by
 27 nm per fin and pdeo and pseo of 54 nm per fin. The upper edge at trim_p 8, bisected to 17 MHz from the
 bench's last bracket, lay between 23.353 and 23.370 GHz with and without them, and both divided at the
-bench's lower end of 2.5 GHz. Neither figure moved by 1%, because the kit's default junction capacitance
-is very small.
+bench's lower end of 2.5 GHz. Neither figure moved by 1%. The kit's model cards carry no junction
+parameters, so these areas meet BSIM-CMG's small default junction capacitance.
 
 ## Tools
 
