@@ -164,7 +164,9 @@ a divider that starts later than that fails the bench even where the row would a
 | CPU of the trim runs, edge runs, start-up run (s), second run | 192, 96, 35 | 295, 121, 30 | 137, 35, 42 |
 | CPU of the bench (s), second run | 328 | 450 | 218 |
 
-Both runs are `signoff sim` of the same bench on one thread, with equal figures. The bench misses its
+Single runs outside the bench at trim_p 8 divided at 1.5 GHz at tt and ss, so the lower edge lies well
+below the search's lower end. Both runs in the table are `signoff sim` of the same bench on one thread,
+with equal figures. The bench misses its
 budget of 4 CPU-minutes at tt and ss. Each chain run takes 9 to 18 s for about 3000 steps, nearly all of
 it in the BSIM-CMG device loads, and the 16 trim runs alone take 2.3 to 4.9 minutes. The times move by
 up to 30% between runs of the same deck with the load of the shared machine. The divider starts from the supply ramp at every corner with the 0.2 fF
