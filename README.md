@@ -298,7 +298,7 @@ and 10-90% edge times from the same window.
 
 Every later run holds the divider chain alone, as it is placed in pll_core: the splitter, its outputs
 loaded by a kit inverter and 20 fF each, cml_div4 with div_bias, cml2cmos, tspc_div4 and the kit buffer
-on div_clk. The splitter's input is a trapezoid with the tap's levels and edges, through 175 Ω/rscale like a
+on div_clk, with pll_bias for their bias. The splitter's input is a trapezoid with the tap's levels and edges, through 175 Ω/rscale like a
 ring stage, and it starts at mid-swing so that the coupling capacitor starts at its running mean. The
 divider starts from one of its four states set by initial conditions. Steps are 50 a cycle, and never
 longer than 3 ps.
@@ -306,7 +306,7 @@ longer than 3 ps.
 | Step | Runs | What is measured |
 |---|---|---|
 | trim | 16, one per trim_p code at trim_n 8, at band 8's vmid frequency | the count of div_clk over 10 reference cycles from the div_clk edges (0 when div_clk stops), and the code and window that the logic's rule in `pamring/rules.py` picks |
-| f_min, f_max | 6 for each edge at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz or 24 GHz. A frequency divides when every CML output period is 4 input periods and every div_clk period 16, within 3% and 2%. The far end is run first, and the figure is the frequency nearest the edge that divided. When the far end divides, the figure is that end and the bench says so. |
+| f_min, f_max | 6 for each edge at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz or 24 GHz. A frequency divides when every CML output period is 4 input periods and every div_clk period 16, within 3% and 2%. The far end is run first, and the figure is the frequency nearest the edge that divided. When the far end divides, the figure is that end and the bench says so. The bisection assumes a single edge on each side, and no frequency between the ends is run unless the bisection picks it. |
 | start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 160 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
 
 A corner where no trim code is accepted, where the chosen code does not divide, or where div4 does not
@@ -330,8 +330,10 @@ a divider that starts later than that fails the bench even where the row would a
 | f_min_ghz | 2.5 (end divides) | 2.5 (end divides) | 2.5 (end divides) |
 | f_max_ghz | 22.91 | 14.27 | 24 (end divides) |
 | startup_cycles | 49 | 81 | 40 |
-| CPU of the trim runs, edge runs, start-up run (s) | 178, 120, 39 | 227, 136, 37 | 166, 38, 34 |
-| CPU of the bench (s) | 341 | 404 | 241 |
+| CPU of the trim runs, edge runs, start-up run (s), first run | 178, 120, 39 | 227, 136, 37 | 166, 38, 34 |
+| CPU of the bench (s), first run | 341 | 404 | 241 |
+| CPU of the trim runs, edge runs, start-up run (s), second run | 192, 96, 35 | 295, 121, 30 | 137, 35, 42 |
+| CPU of the bench (s), second run | 328 | 450 | 218 |
 
 The bench misses its budget of 4 CPU-minutes at tt and ss. Each chain run takes 10 to 14 s for about
 3000 steps, nearly all of it in the BSIM-CMG device loads, and the 16 trim runs alone take about 3 minutes.
@@ -428,6 +430,21 @@ off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The r
 regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
 band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
 printed for reference, and the model computes its own.
+Single runs outside the bench at trim_p 8 divided at 1.5 GHz at tt and ss, so the lower edge lies well
+below the search's lower end. Both runs in the table are `signoff sim` of the same bench on one thread,
+with equal figures. The bench misses its
+budget of 4 CPU-minutes at tt and ss. Each chain run takes 9 to 18 s for about 3000 steps, nearly all of
+it in the BSIM-CMG device loads, and the 16 trim runs alone take 2.3 to 4.9 minutes. The times move by
+up to 30% between runs of the same deck with the load of the shared machine. The divider starts from the supply ramp at every corner with the 0.2 fF
+start capacitor of cml_div4 as it is. With a 20 ns ramp at ss, run once outside the bench, div4 divided
+for good from input cycle 105, before the ramp had ended (114 cycles).
+
+Junction areas were tried once at tt, in a copy of the netlists that is not kept. The output devices of
+the latch (N2a, N2b, N3a, N3b) and of the splitter (the four output drivers) took adeo and aseo of 27 nm by
+27 nm per fin and pdeo and pseo of 54 nm per fin. The upper edge at trim_p 8, bisected to 17 MHz from the
+bench's last bracket, lay between 23.353 and 23.370 GHz with and without them, and both divided at the
+bench's lower end of 2.5 GHz. Neither figure moved by 1%. The kit's model cards carry no junction
+parameters, so these areas meet BSIM-CMG's small default junction capacitance.
 
 ## Tools
 
