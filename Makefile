@@ -18,10 +18,10 @@ signoff: setup
 
 test: unit signoff
 
-# the closed transistor loop at the typical corner, and its plot
+# the whole transistor loop at the typical corner, which CI replaces by the fallback pair, and its plot
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m benches.plot_lock build/signoff/pll.sim.loop/spec/loop/tt/phase_error.csv doc/lock_tt.png
+	PLL_LOOP_WHOLE_DECK=1 signoff sim $(CONFIG) loop --corner tt --out build/signoff/lock
+	$(PYTHON) -m benches.plot_lock build/signoff/lock/spec/loop/tt/phase_error.csv doc/lock_tt.png
 
 # every band over the control window at the three corners, and its plot
 tuning: setup

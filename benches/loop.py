@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import model as model_bench
 from pamring import measure, model, start
-from pamring.calibrate import EDGE_FROM, F_OUT, F_REF, Calibration, probes, sources, transient
+from pamring.calibrate import EDGE_FROM, F_OUT, F_REF, Calibration, driven, probes, sources, transient
 from pamring.spice import Corner, Run, SimulationError
 
 PHASE_STEP = 100e-12
@@ -57,7 +57,8 @@ class Bench(Calibration):
             ref_delay += 1 / F_REF
         body = sources(band, trim_p, 1, ref_delay) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
-        body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), self.corner.vdd, present)
+        held = driven(band, trim_p, 1, self.corner.vdd)
+        body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present)
         run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), stop)
         self.runs.append(run)
         return run, run.waves(f"{name}.txt", probes("xcore."))
@@ -70,8 +71,8 @@ class Bench(Calibration):
         delay = -2 * math.pi * f_div * p.divider_delay_s
         angle = 1.5 * math.pi - delay - 2 * math.pi * f_div * FIRST_EDGE
         ref_delay = FIRST_EDGE + PHASE_STEP - point["buffer_delay"] - 10e-12
-        volts = np.linspace(min(v for _, v, _ in p.tuning.points() if _ == band),
-                            max(v for code, v, _ in p.tuning.points() if code == band), TUNING_POINTS)
+        own = [vring for code, vring, _ in p.tuning.points() if code == band]
+        volts = np.linspace(min(own), max(own), TUNING_POINTS)
         fitted = [f"osc_v{index}={vring:.6f} osc_f{index}={p.tuning.frequency(band, vring):.6e}"
                   for index, vring in enumerate(volts)]
         fitted += [f"load_v{index}={vring:.4f} load_i{index}={current:.6e}"
@@ -79,9 +80,9 @@ class Bench(Calibration):
         body = [".param " + " ".join(fitted) + f" osc_delay={delay:.6f}"]
         body += sources(band, result.trim_p, 1, ref_delay, loads=False) + [f'.include "{BEHAVIOURAL}"', SETTLING]
         static = self.static(lock["vctrl"])
-        values = {"vctrl": lock["vctrl"], "xfilter.vc1": lock["vctrl"], "vring": static["vring"],
-                  "xosc.x": math.cos(angle), "xosc.y": math.sin(angle),
-                  "up": 0, "dn": 0, "upb": self.corner.vdd, "dnb": self.corner.vdd}
+        values = driven(band, result.trim_p, 1, self.corner.vdd) | {
+            "vctrl": lock["vctrl"], "xfilter.vc1": lock["vctrl"], "xosc.x": math.cos(angle), "xosc.y": math.sin(angle),
+            "up": 0, "dn": 0, "upb": self.corner.vdd, "dnb": self.corner.vdd}
         stored = start.initial_conditions(static, "", {"xbias", "xfilter", "xldo", "xcp"})
         saved = "v(div_clk) v(ref) v(vctrl) v(vring)"
         body += [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored,

@@ -39,13 +39,24 @@ def probes(inside, dividers=True):
     return names + (["v(div_clk)", "v(ref_in)", f"v({inside}ref)"] if dividers else [])
 
 
-def sources(band, trim_p, en_cp, ref_delay, loads=True):
-    codes = {"en_bias": 1, "en_ldo": 1, "en_cp": en_cp, "preset": 0}
+def codes(band, trim_p, en_cp):
+    """Levels of the enables and code bits, 0 or 1."""
+    levels = {"en_bias": 1, "en_ldo": 1, "en_cp": en_cp, "preset": 0}
     values = PRESET | {"band": band, "trim_p": trim_p}
     for name, width in (("band", 4), ("trim_n", 4), ("trim_p", 4), ("icp", 2)):
-        codes |= {f"{name}{bit}": values[name] >> bit & 1 for bit in range(width)}
+        levels |= {f"{name}{bit}": values[name] >> bit & 1 for bit in range(width)}
+    return levels
+
+
+def driven(band, trim_p, en_cp, vdd):
+    """Voltages of the nets that sources hold, which every uic start must state as well, because a
+    capacitor to vdd would otherwise start charged to the supply less its initial condition."""
+    return {"vdd": vdd, "vphy": vdd} | {name: vdd * level for name, level in codes(band, trim_p, en_cp).items()}
+
+
+def sources(band, trim_p, en_cp, ref_delay, loads=True):
     lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "iref vdd iref {10u/rscale}"]
-    lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes.items()]
+    lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes(band, trim_p, en_cp).items()]
 
     # reference with real edges through a source resistance
     lines += [f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p 1.23n 2.5n)", "rref refsource ref_in 100"]
@@ -57,14 +68,15 @@ def sources(band, trim_p, en_cp, ref_delay, loads=True):
     return lines
 
 
-def transient(name, stop, inside, vctrl, static, vdd, present):
+def transient(name, stop, inside, vctrl, static, held, present):
+    vdd = held["vdd"]
     low = vdd - 0.35
     # every run starts with uic from stored voltages: the static blocks at their operating point, the filter
     # at vctrl, the ring kicked on its inner nodes with tap near its running mean, and the divider in one of
     # its four states. An operating point of the whole running core converged only by source stepping, or
     # not at all at ff.
     vring = static["vring"]
-    values = {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl, f"{inside}tap": 0.48 * vring,
+    values = held | {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl, f"{inside}tap": 0.48 * vring,
               f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring}
     if "xdiv" in present:
         values |= {f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
@@ -110,7 +122,8 @@ class Calibration:
         stop = SETTLE + OUTPUT_PERIODS / SLOWEST_OUTPUT
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter"}
         body = sources(band, PRESET["trim_p"], 0, 1e-9) + [OSCILLATOR]
-        body += transient(name, stop, "", vctrl, self.static(vctrl), self.corner.vdd, present)
+        held = driven(band, PRESET["trim_p"], 0, self.corner.vdd)
+        body += transient(name, stop, "", vctrl, self.static(vctrl), held, present)
         run = Run(self.corner.folder, name, self.corner.deck(f"oscillator, band {band}, vctrl {vctrl:.4f}", "\n".join(body)), stop)
         self.runs.append(run)
         waves = run.waves(f"{name}.txt", probes("", False))
@@ -133,7 +146,8 @@ class Calibration:
         stop = SETTLE + (DIVIDED_PERIODS + 1.5) * divided_period
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv"}
         body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS]
-        body += transient(name, stop, "", point["vctrl"], self.static(point["vctrl"]), self.corner.vdd, present)
+        held = driven(band, trim_p, 0, self.corner.vdd)
+        body += transient(name, stop, "", point["vctrl"], self.static(point["vctrl"]), held, present)
         run = Run(self.corner.folder, name, self.corner.deck(f"free run, band {band}, vctrl {point['vctrl']:.4f}", "\n".join(body)), stop)
         self.runs.append(run)
         waves = run.waves(f"{name}.txt", probes(""))
