@@ -11,11 +11,8 @@ import numpy as np
 from . import extract, measure
 from .spice import Run, SimulationError
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 WINDOW = (0.35, 0.42, 0.50)
 NOISE_BAND = (10e3, 100e6)
-FILTER_R = 3.3e3
 
 RESULT = re.compile(r"^@result (\S+) (\S+)\s*$", re.M)
 
@@ -484,29 +481,3 @@ def phase_detector(corner):
     return {"overlap": float(np.mean(overlaps)), "window_late": windows[1], "window_early": windows[-1],
             "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
             "resolution": max(high - low for low, high in brackets.values()), "runs": runs}
-
-
-# the model's parameters
-
-def measure_all(corner, band=8, vctrl=0.42, code=1, trim_n=8, trim_p=8):
-    """Every block measurement at one operating point. The ring runs on the supply that the regulator
-    gives at vctrl."""
-    results = {"pump": pump(corner, vctrl, code), "regulator": regulator(corner, band, vctrl),
-               "divider": divider_delay(corner, trim_n, trim_p), "detector": phase_detector(corner)}
-    vring = results["regulator"]["gain"] * vctrl + results["regulator"]["offset"]
-    results["ring"] = ring_phase_noise(corner, band, vring)
-    return results
-
-
-def model_fields(corner, results, code=1):
-    """The measured fields of the model's Parameters and NoiseSources, by their names there (SI units)."""
-    pump_result, regulator_result = results["pump"], results["regulator"]
-    vctrl = pump_result["vctrl"]
-    return {"icp_up": pump_result["icp_up"][code][vctrl], "icp_dn": pump_result["icp_dn"][code][vctrl],
-            "ldo_gain": regulator_result["gain"], "ldo_offset": regulator_result["offset"],
-            "ldo_pole_hz": regulator_result["pole"], "divider_delay_s": results["divider"]["delay"],
-            "pfd_overlap_s": results["detector"]["overlap"], "window_s": results["detector"]["window"],
-            "ring_white": results["ring"]["ring_white"], "ring_flicker": results["ring"]["ring_flicker"],
-            "cp_white": pump_result["noise_white"], "cp_corner_hz": pump_result["noise_corner"],
-            "temp_k": corner.temp + KELVIN, "ldo_white": regulator_result["noise_white"],
-            "ldo_corner_hz": regulator_result["noise_corner"]}
