@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import extract, measure
+from . import extract, measure, start
 from .spice import Run, SimulationError
 
 WINDOW = (0.35, 0.42, 0.50)
@@ -378,6 +378,20 @@ PFD_SEARCH_RUNS = 1
 PFD_SPLIT = 3
 
 
+def _static_point(corner, vctrl):
+    """Net voltages of the static blocks with vctrl held, from their .op."""
+    body = ["vdd vdd 0 {vdd}", "iref vdd iref {10u/rscale}"]
+    body += _codes(corner, en_bias=1, en_ldo=1, en_cp=1, preset=0, icp=1, band=8, trim_n=8, trim_p=8)
+    body += start.static_deck(vctrl, 0.48 * vctrl)
+    run = _run(corner, "pfd_static", "static blocks for the phase detector's start", body)
+    path = run.folder / "static.txt"
+    if not path.is_file():
+        raise SimulationError(f"pfd_static wrote no operating point; see {run.log}")
+    voltages = start.read_print_all(path.read_text())
+    path.unlink()
+    return voltages
+
+
 def _pfd_run(corner, name, offsets, vctrl=0.42):
     """The PFD through the kit buffers of pll_core, loaded by the pump, with the feedback edge of cycle
     k late by offsets[k] (early when negative). The next cycle's earlier edge follows the later edge by
@@ -400,6 +414,9 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
         return " ".join(points)
 
     stop = time
+    held = {"vdd": corner.vdd, "en_bias": corner.vdd, "en_cp": corner.vdd, "icp0": corner.vdd, "icp1": 0.0,
+            "up": 0.0, "dn": 0.0, "upb": corner.vdd, "dnb": corner.vdd}
+    stored = start.initial_conditions(_static_point(corner, vctrl), "", {"xbias", "xcp"})
     body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, icp=1)
     body += [f"vref refsource 0 pwl({pulses(ref)})", "rref refsource ref_in 100",
              f"vdiv divsource 0 pwl({pulses(div)})", "rdiv divsource div_in 100",
@@ -407,8 +424,11 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
              "xpfd vdd 0 ref div up upb dn dnb phase_bad pll_pfd",
              "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
              f"vhold vctrl 0 {vctrl}", "cbad phase_bad 0 1f"]
+    # the .op of this deck found no solution at ff, so it starts with uic from the static blocks' point
+    # and the PFD at rest, which it reaches well before the first edge
+    body.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items()) + " " + stored)
     probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)"]
-    body += _control([f"tran 1p {stop:.6e} 0 1p", f"wrdata {name}.txt {' '.join(probes)}"])
+    body += _control([f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {name}.txt {' '.join(probes)}"])
     run = _run(corner, name, "phase detector window", body, stop)
     return run, run.waves(f"{name}.txt", probes), np.array(begins)
 
