@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: setup test unit signoff lock startup tuning plots clean
+.PHONY: setup test unit signoff lock noise startup tuning clean
 
 setup: .venv/ready
 
@@ -27,6 +27,13 @@ lock: setup
 tuning: setup
 	signoff sim $(CONFIG) vco --corner tt,ss,ff -j 1
 	$(PYTHON) -m benches.plot_tuning build/signoff/pll.sim.vco/spec/vco doc/tuning.png
+
+# phase noise by source from the model bench at the slow corner, which has the most jitter
+NOISE_RUN := build/signoff/noise/spec/model/ss
+noise: setup
+	signoff sim $(CONFIG) model --corner ss --out build/signoff/noise
+	$(PYTHON) -m benches.plot_noise $(NOISE_RUN)/parameters.json $$(sed -n 's/^band = //p' $(NOISE_RUN)/command.log) \
+	    $$(sed -n 's/^lock_vctrl_v = //p' $(NOISE_RUN)/command.log) doc/noise_ss.png
 
 # preset settling of bias and filter at the slow corner
 startup:

@@ -250,8 +250,6 @@ Behavioural ring never oscillated
    The quadrature integrators had a frequency scaled down by 1e9, and the rest point at zero is exact in
    ngspice. The scaling was corrected and a 20 ps kick starts the oscillation.
 
-Loop bench at the corners
--------------------------
 Model parameter benches
 -----------------------
 
@@ -280,8 +278,8 @@ PFD cycles too short
    kit flip-flop takes about 90 ps from its clock to up and the reset another 30 ps. A cycle now lasts
    its offset and 450 ps.
 
-Open at the corners
--------------------
+Loop bench at the corners
+-------------------------
 
 No division reported at ss
    At ss the first free run (band 8, vctrl 0.35 V) gave clk_out at 4.79 GHz and div_clk edges at 3.09 and
@@ -294,23 +292,24 @@ No division reported at ss
 Operating point of the free runs at ff
    At ff the fourth free run (vctrl 0.3646 V) stopped with "timestep too small, trouble with node iref", and
    at tt and ff the first runs reached their operating point only by source stepping after gmin stepping had
-   failed on the divider's load devices. An operating point of the running core has no good solution,
-   because the ring and the divider have no stable state. Every run now starts with uic from stored
+   failed on the divider's load devices. An operating point of the running core has to sit at the ring's
+   unstable equilibrium and the divider's symmetric state, which the stepping methods did not reach. Every run now starts with uic from stored
    voltages: an .op of the static blocks alone (bias, trim DACs, filter, regulator on a resistive load, pump
    idle, splitter on a held tap), which converges with dynamic gmin stepping at every corner, gives the
    initial condition of every net of those blocks, and the ring, divider and phase detector start from
    fixed states. The same run at ff then reached 6.40 GHz with no convergence failure.
-No division at ss
-   At ss the loop bench's first free run (band 8, vctrl 0.35 V, the ring near 4.6 GHz) gave a div_clk that
-   does not run at a sixteenth of the output. Which stage of the divider chain stops has not been found.
-   Driven at tap level in the div bench, the same chain divides at ss at every trim_p code at 5.68 GHz,
-   and at code 8 over the whole bisection from 2.5 GHz up. A 9 ns free run at 4.6 GHz holds only two or
-   three div_clk edges, so the loop bench's check may have failed on the length of its run. The loop bench
-   has not been rerun with a longer free run.
 
-Slow drift of the free-running frequency
-   With the uic start the output frequency at tt and ss settles within 2 ns to about 1 MHz, then falls by
-   about 10 MHz over the next 10 ns while vring stays within 0.1 mV (ss, band 10, 16 ns run). In the same
-   run the splitter's input node, self-biased through 1 Mohm, still moved by several mV after 10 ns, but
-   the drift has not been traced to one node. The lock voltage is found from 5 ns runs, and the start error is taken from the longer run with
-   the dividers, which gave 2.1 MHz at ff, 4.2 MHz at ss and 5.2 MHz at tt. Not mended.
+Bias nodes started above the supply
+   In the first uic runs the pump barely corrected a 100 ps step, and pbias started at 0.98 V with vdd at
+   0.665 V (ss). Only the nets of the static blocks carried initial conditions, so vdd started at 0 V
+   under uic, and the decoupling capacitor from pbias to vdd kept its 0.32 V when the supply stepped up.
+   The free runs had started the same way, so their bias was disturbed for the first ns as well, and the
+   drift of about 10 MHz in their output frequency over the first 12 ns may have had this cause. It has not
+   been measured again. Every uic start now also states the supplies and the levels of every enable and code.
+
+Phase detector bench at ff
+   With the transistor PFD, the .op of the PFD's block bench (bias, pump, kit buffers, PFD) failed at ff
+   after gmin and source stepping ("trouble with node iref"), while it converged at tt and ss. Holding the
+   bias and pump nets at their static point did not help, so the cause lies in the PFD's own nodes, and it
+   was not isolated further. The bench now starts with uic like the loop runs, with the PFD at rest, which
+   it reaches before the first edge at 0.2 ns.

@@ -18,55 +18,32 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
 
 ## Results
 
-Figures come from the runs named beside them. The analog figures are from the schematic: the blocks'
+Figures come from the runs named beside them. Transistor figures are from the schematic: the blocks'
 transistor netlists with the kit's models, estimated wire loads (0.15 fF on every net) and ideal resistors
-and capacitors. No layout is drawn on this kit, so nothing here is extracted. The logic's figures come
-from its RTL in Icarus, closed around the loop model with hand-written typical-corner parameters, and no
-row of the specification is taken from the model yet.
+and capacitors. No layout is drawn on this kit, so nothing here is extracted. Model figures come from the
+loop model with parameters that block benches measured at the same corner in the same run. The logic's
+figures come from its RTL in Icarus. Every figure below is from CI_RUN.
 
-| Row | Limit (specification) | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| Phase error over the last 8 reference cycles, closed loop | ≤ 10 ps | 3.99 ps | tt | schematic | loop bench |
-| Supply power of the core in lock | ≤ 20 mW | 1.56 mW | tt | schematic | loop bench |
-| Reference spur at the output in lock | ≤ −35 dBc | −60.3 dBc | tt | schematic | loop bench |
-| Frequency error of the preset state (project row) | ≤ 10 MHz | 0.067 MHz | tt | schematic | loop bench |
-| vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | −0.42 mV | ss | schematic | startup bench (`make startup`) |
-| Lowest output over the bands and the control window | ≤ 5.2 GHz | 3.58, 3.13, 4.32 GHz | tt, ss, ff | schematic | vco bench |
-| Highest output over the bands and the control window | ≥ 6.8 GHz | 10.63, 9.49, 11.88 GHz | tt, ss, ff | schematic | vco bench |
-| Smallest overlap of adjacent bands within 5.2–6.8 GHz | ≥ 20% | 80.5, 74.0, 87.6% | tt, ss, ff | schematic | vco bench |
-| Failed checks of the logic bench | 0 | 0 of 494 | tt | RTL and model | logic bench |
-| Output bits unknown after reset | 0 | 0 | tt | RTL | logic bench (reset test) |
-| Lowest input frequency divided after trim | ≤ 4.5 GHz | 2.5 GHz, the lower end of the search, which divides | tt, ss, ff | schematic | div bench |
-| Highest input frequency divided after trim | ≥ 8.0 GHz | 22.91 GHz | tt | schematic | div bench |
-| | | 14.27 GHz | ss | schematic | div bench |
-| | | 24 GHz, the upper end of the search, which divides | ff | schematic | div bench |
-| Input cycles from a supply ramp until div4 divides (project row) | ≤ 1200 | 49, 81, 40 | tt, ss, ff | schematic | div bench |
-
-![Phase error at the PFD after the reference step, closed transistor loop at tt](doc/lock_tt.png)
-
-The plot is made by `make lock` (`benches/plot_lock.py`) from the loop bench's `phase_error.csv` of the
-same run. The reference is set 100 ps late against the free run's first div_clk edge, and the first edge
-pair compared in the closed run is 91 ps apart rather than 100 ps. The free run that predicts that edge
-holds no PFD on div_clk. The loop overshoots to 12 ps at 40 ns and ends at 2.8 ps. Band 8 locks at vctrl 0.413 V.
-The plot and these figures of its course are from the earlier run with the kit-cell PFD, and the plot has not
-been redrawn for the transistor PFD, whose run gave the figures in the table.
-
-At ss and ff the loop bench stops in its free-running search. At ss the divider chain does not divide at
-band 8 and vctrl 0.35 V (the ring runs near 4.6 GHz there), and at ff one operating point of the search
-fails to converge. Driven at tap level in the div bench, the same divider chain divides at ss from 2.5 to
-14.27 GHz, so the loop bench's 9 ns free run, which holds two or three div_clk edges at 4.6 GHz, is the
-first suspect there. The blocks have been brought up at the typical corner only, so the rows at those corners
-stand in the pending list.
-
-Two first-cut budgets of the plan were missed in the block testbenches used during design, which are not
-kept in the project: the regulator's dropout is 132 mV at tt against 115 mV, and the splitter's delay is
-25.4 ps at vring 0.35 V and 5.2 GHz against 25 ps. Neither is a row of the specification.
+RESULTS_TABLE
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. The remaining benches (div, divmc, model, ripple), the logic's OpenROAD flow
-and the corner runs of the loop are later work.
-prints that list. The control logic, the loop model, the remaining benches (vco, divmc, model, ripple)
-and the loop's corner runs are later work.
+prints that list. The divmc, ripple and drift benches, the doubled wire load, the crossings, the logic's
+OpenROAD flow and the four planted faults are later work. The model carries no jitter of the divider chain,
+the PFD and the reference buffer (0.3 ps rms in the plan), because no bench estimates it yet.
+
+![Phase error at the PFD after the reference step, whole transistor loop at tt](doc/lock_tt.png)
+
+LOCK_PLOT_TEXT
+
+![Output phase noise by source at ss, the corner with the most jitter (model)](doc/noise_ss.png)
+
+NOISE_PLOT_TEXT
+
+![Tuning curves of every band at tt, ss and ff (vco bench)](doc/tuning.png)
+
+## CPU time
+
+CPU_TEXT
 
 ## Blocks
 
@@ -87,8 +64,11 @@ and the loop's corner runs are later work.
 | pll_core | spice/pll_core.sp | the whole analog core, with a kit buffer on ref_in |
 
 Leaf blocks are the sign-off cells. The parents (cml_div4, tspc_div4, pll_core) are included by the
-benches. `spice/behavioural/` holds behavioural stand-ins with the same ports, kept for a settling run with a
-behavioural oscillator and dividers.
+benches. `spice/behavioural/pll_oscdiv.sp` stands in for the ring, splitter and dividers of one band in the
+loop's settling run, and the other files there are the behavioural stand-ins with the ports of the blocks
+that the first loop was closed with. No device carries junction areas: with this kit's model cards the
+areas (adeo, aseo, pdeo, pseo) move a 10-fin drain only from 0.113 to 0.115 fF, and in one div bench run
+at tt they moved neither edge of the divider by 1%.
 
 | pll_core port | Direction | Meaning |
 |---|---|---|
@@ -101,75 +81,54 @@ behavioural oscillator and dividers.
 | en_bias, en_ldo, en_cp, preset | in | enables from the logic |
 | vctrl | out | control voltage, for observation |
 
-## Closed-loop bench
+## Benches
 
-The loop bench (`benches/loop.py`, a command bench of `signoff/pll.toml`) runs at every corner. It finds
-the control voltage at which the free-running oscillator and dividers give 6.4 GHz at the preset band
-(band 8, trim 8/8, Icp code 1) by regula falsi to 0.5 mV, and records the first div_clk edge and the
-reference buffer's delay. It then starts the whole transistor core from that state with the reference
-100 ps late at the PFD, and runs 160 ns with steps of 1 ps or less. The reference enters through a
-100 Ω source with 20 ps edges and a kit buffer, and each output drives a kit inverter and 20 fF.
+| Bench | Corners | What it runs | Rows |
+|---|---|---|---|
+| vco | tt, ss, ff | every band at five control voltages, the splitter's duty and skew, the band search at vmid | out_low, out_high, band_overlap |
+| div | tt, ss, ff | the trim sweep and rule at band 8's vmid frequency, both edges at the chosen code, start-up from a supply ramp | div_low, div_high, div_startup |
+| model | tt, ss, ff | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time |
+| loop | tt, ss, ff | the calibration and block benches, then the fallback pair | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction |
+| logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
+| startup | tt, ss, ff | bias and filter from 0 V with preset on (design review R6) | none, printed |
 
-| Figure | Meaning |
-|---|---|
-| start_error_mhz | output frequency error of the state the closed run starts from |
-| settled_error_ps | largest phase error at the PFD (div_clk less ref) over the last 8 reference cycles |
-| power_mw | mean supply power of the core over those 8 cycles |
-| spur_dbc | reference spur from the 400 MHz component of the output edge times over the last 16 cycles |
+The vco and div benches and the block benches of the model are described with their figures in
+`doc/benches.md`. The measurements that the benches write are in `pamring/` (measure, oscillator,
+divider, extract, start, calibrate), each with tests in `tests/`.
 
-The measurements are in `pamring/measure.py`, with tests in `tests/test_measure.py`.
+The model and loop benches begin with the same calibration (`pamring/calibrate.py`, `benches/model.py`).
+An .op of the static blocks alone (bias, trim DACs, filter, regulator on a resistive load, pump idle,
+splitter on a held tap) gives the initial condition of every one of their nets, and every transient then
+starts with uic from those voltages, the supplies and code levels, the filter at its control voltage, the
+ring kicked on its inner nodes and the divider in one of its four states. An .op of the running core has
+no good solution, and it converged only by source stepping at tt and not at all at one point at ff.
 
-At tt the closed run of 160 ns took 1679 s of CPU (26.2 s per simulated reference cycle), and the whole bench,
-with its six free runs, 1967 s (32.8 minutes) on one thread. With the kit-cell PFD the same closed run had
-taken 1551 and 1831 s on a less loaded machine. On the first 4 ns of the closed deck, run two at a time during
-the new run, the kit-cell PFD took 75.9 s (49.6 s earlier), the transistor PFD 32.2 s and the PFD replaced by
-ties 20.6 s, each with about 12,200 Newton iterations. A 2 ps maximum step halves the
-closed run (898 s) but moves the settled error from 3.99 to 5.22 ps and the spur from −60.3 to −58.6 dBc, so
-the step stays at 1 ps. The settling run on the whole transistor deck therefore still does not fit 30 minutes
-reliably at the typical corner. The corners will take the fallback pair of the plan (a settling run with a
-behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone),
-which is not built yet and stands in the pending list.
+| Step | Runs | Result |
+|---|---|---|
+| band search | one free run of bias, regulator, ring and splitter at vmid for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output | the band, by `rules.band_search` on the counts that the measured frequencies give |
+| trim | 16 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges | trim_p and its working window, by `rules.trim_code` |
+| lock voltage | regula falsi on free runs at the chosen band, from vmid and one end of the control window, to 0.5 mV | lock vctrl, and the points of the band's tuning |
+| tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code, with the locking band's relative gain |
+| block benches | pump, regulator with the ring's load, divider delay, PFD overlap and window, and (model bench only) the noise sources and the ring's impulse sensitivity | the model's parameters |
 
-## Oscillator bench
+The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
+lock sequence of `pll_ctrl` in Icarus against the model with that corner's parameters
+(`benches/lock_run.py`). It writes `parameters.json` and `phase_noise.csv` into its run folder.
 
-The vco bench (`benches/vco.py`, a command bench of `signoff/pll.toml`) runs the bias, the regulator, the
-ring and the splitter open loop at every corner, with its free runs in `pamring/oscillator.py`. vctrl comes
-from a source through the filter's 3.3 kΩ, with C2 on vctrl. The splitter is driven by the ring's own tap,
-and each of its outputs drives a kit inverter, 20 fF and 1.25 fF for the divider's clock input (the charge
-that cml_div4 at trim 8/8 draws on one clock edge at tt). Every band runs at vctrl 0.35, 0.3875, 0.425,
-0.4625 and 0.50 V. Each run starts from an operating point with the ring's nodes, tap and vring held by .ic
-and then released, so the ring is already running and the splitter's coupling capacitor is charged. It is
-measured over the four whole periods that follow 1 ns of settling. The step is at most a fiftieth of the
-fastest period that the run expects, and a run whose clock falls outside the range it was sized for is run
-again once. The band search of the logic (`pamring/rules.py`) then runs at vmid, which comes from an .op
-of pll_bias, with one free run for each band that it visits.
+The loop bench goes on from the same calibration. A free run of the oscillator and the dividers at the lock
+voltage, four div_clk periods after the first, gives the start error, the first div_clk edge and the
+reference buffer's delay. The settling on the whole transistor deck took 28 CPU-minutes at tt with steps of
+1 ps (26 CPU-seconds a reference cycle), and a 2 ps step moved the settled error by 1.2 ps and the spur by
+1.7 dB in the one run that tried it, so with the calibration the whole deck passes the 30 minutes that a
+loop run may take at a corner. The loop bench therefore runs the fallback pair at every corner:
 
-| Figure | Meaning |
-|---|---|
-| f_low_ghz, f_high_ghz | lowest and highest output frequency over the bands and the control window |
-| overlap_min_pct | smallest overlap of adjacent bands whose junction lies within 5.2–6.8 GHz, as a share of the wider of the two bands' spans |
-| search_band, search_count | band that the band search picks at vmid, and the final 32-cycle count there |
-| lock_vctrl_v, gain_ghz_per_v | control voltage for 6.4 GHz at that band, and the tuning gain there |
-| duty_low_pct, duty_high_pct | duty of clk at that band, at vctrl 0.35 and 0.50 V |
-| skew_low_ps, skew_high_ps | clkb crossing less clk crossing at that band, at vctrl 0.35 and 0.50 V |
-| core_power_mw | power of ring and regulator from vdd at that band and vmid |
+| Run | Deck | Figures |
+|---|---|---|
+| settling | PFD, pump, filter, bias and regulator in transistors, with `pll_oscdiv` for the ring, splitter and dividers: a quadrature oscillator at the divided rate that follows vring through the band's measured tuning, draws the ring's measured current and is rotated by the divider's measured delay. The reference is 100 ps late, and the run lasts until the model's error has stayed under 2 ps for 8 cycles, plus 12 cycles, within 64 to 160 cycles, with steps of 2 ps or less | settled_error_ps (last 8 cycles), initial_error_ps, settling_mismatch_pct |
+| ten cycles | the whole transistor core from the same lock state and the same 100 ps step, for ten reference cycles, with steps of 1 ps or less | ten_count (div_clk edges in the ten cycles), ten_residual_pct (last error over the first), power_mw and spur_dbc over the last 8 cycles, step_mismatch_pct against the model's ten cycles |
 
-Every point goes into `tuning.csv` (band, vctrl, vring, f_hz, duty, skew, core_power_w) in the run folder.
-`make tuning` runs the bench at the three corners and plots their curves into `doc/tuning.png`.
-
-| Corner | vmid | Band | vctrl at 6.4 GHz | Gain | Duty | Skew | Ring and regulator | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.424 V | 8 | 0.413 V | 16.1 GHz/V | 49.9, 50.3% | 1.27, 1.19 ps | 0.91 mW | 156 s |
-| ss | 0.414 V | 10 | 0.413 V | 13.1 GHz/V | 49.4, 50.7% | 1.79, 1.67 ps | 0.88 mW | 138 s |
-| ff | 0.430 V | 3 | 0.425 V | 18.1 GHz/V | 50.2, 50.1% | 0.98, 0.97 ps | 1.12 mW | 170 s |
-
-Duty and skew are given at vctrl 0.35 and 0.50 V. CPU is the bench's ngspice time on one thread, from one
-run of the three corners with the commands of `make tuning`. An earlier run of the same decks on a busier
-machine took 194, 176 and 228 s. Runs of 10 ns show how far the short window reads from the settled
-oscillator. At band 8, vctrl 0.425 V and tt the bench reads 6.5847 GHz and 50.13% duty, against 6.5795 GHz
-and 50.54% after 8 ns. At band 3, vctrl 0.425 V and ff it reads 6.3984 GHz against 6.3983 GHz.
-
-![Tuning curves of every band at tt, ss and ff](doc/tuning.png)
+`make lock` runs the loop bench at tt with the whole transistor deck in place of the pair
+(`PLL_LOOP_WHOLE_DECK=1`), until settled, and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
 ## Loop model
 
@@ -289,162 +248,6 @@ phase error staying under 10 ps. With the hand-written file it locks in band 7 a
 (model), against the specification's 2 µs, and the locked flag sets that time (the phase error settles
 at 1500 ns). From the second start phase of the bench, band 7 (32.3 periods in the window) counts 33,
 the search takes band 6, and the loop locks there at the same time.
-## Divider bench
-
-The div bench (`benches/div.py`, a command bench of `signoff/pll.toml`) runs at every corner. It takes
-vmid from an operating point of pll_bias, then runs bias, regulator, ring (band 8) and splitter with vctrl
-held at vmid for 3.2 ns. Band 8's output frequency is taken from the edges after 2 ns, and the tap's swing
-and 10-90% edge times from the same window.
-
-Every later run holds the divider chain alone, as it is placed in pll_core: the splitter, its outputs
-loaded by a kit inverter and 20 fF each, cml_div4 with div_bias, cml2cmos, tspc_div4 and the kit buffer
-on div_clk, with pll_bias for their bias. The splitter's input is a trapezoid with the tap's levels and edges, through 175 Ω/rscale like a
-ring stage, and it starts at mid-swing so that the coupling capacitor starts at its running mean. The
-divider starts from one of its four states set by initial conditions. Steps are 50 a cycle, and never
-longer than 3 ps.
-
-| Step | Runs | What is measured |
-|---|---|---|
-| trim | 16, one per trim_p code at trim_n 8, at band 8's vmid frequency | the count of div_clk over 10 reference cycles from the div_clk edges (0 when div_clk stops), and the code and window that the logic's rule in `pamring/rules.py` picks |
-| f_min, f_max | 6 for each edge at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz or 24 GHz. A frequency divides when every CML output period is 4 input periods and every div_clk period 16, within 3% and 2%. The far end is run first, and the figure is the frequency nearest the edge that divided. When the far end divides, the figure is that end and the bench says so. The bisection assumes a single edge on each side, and no frequency between the ends is run unless the bisection picks it. |
-| start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 160 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
-
-A corner where no trim code is accepted, where the chosen code does not divide, or where div4 does not
-start within the run fails the bench. The chain runs and the trim sweep are in `pamring/divider.py`, with
-tests in `tests/test_divider.py`, so that the model and loop benches can call the same sweep.
-
-The start-up limit comes from the logic's start step. It holds preset for 96 reference cycles (240 ns)
-before the trim counts div_clk, and band 8 runs at 5.12 GHz or more at vmid at every corner, so the step
-holds at least 1228 input cycles. One div_clk period (16 cycles) is left for the TSPC stages, and the
-project row holds startup_cycles to 1200. The start-up run holds only 160 input cycles after the ramp, so
-a divider that starts later than that fails the bench even where the row would allow it.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| vmid (V) | 0.4238 | 0.4141 | 0.4304 |
-| band 8 at vmid (GHz) | 6.565 | 5.684 | 7.891 |
-| tap low, high (V) | 0.042, 0.380 | 0.057, 0.355 | 0.034, 0.396 |
-| tap rise, fall, 10-90% (ps) | 49.5, 47.3 | 57.7, 54.5 | 40.5, 39.1 |
-| count at every trim_p code | 10 | 8 | 12 |
-| trim_code, window | 8, 0-15 | 8, 0-15 | 8, 0-15 |
-| f_min_ghz | 2.5 (end divides) | 2.5 (end divides) | 2.5 (end divides) |
-| f_max_ghz | 22.91 | 14.27 | 24 (end divides) |
-| startup_cycles | 49 | 81 | 40 |
-| CPU of the trim runs, edge runs, start-up run (s), first run | 178, 120, 39 | 227, 136, 37 | 166, 38, 34 |
-| CPU of the bench (s), first run | 341 | 404 | 241 |
-| CPU of the trim runs, edge runs, start-up run (s), second run | 192, 96, 35 | 295, 121, 30 | 137, 35, 42 |
-| CPU of the bench (s), second run | 328 | 450 | 218 |
-
-The bench misses its budget of 4 CPU-minutes at tt and ss. Each chain run takes 10 to 14 s for about
-3000 steps, nearly all of it in the BSIM-CMG device loads, and the 16 trim runs alone take about 3 minutes.
-The same 16 trim runs at ff took 228 s in an earlier run on the same machine, so these times move by
-up to 40% with the machine's load. The divider starts from the supply ramp at every corner with the 0.2 fF
-start capacitor of cml_div4 as it is.
-## Model parameter bench
-
-The blocks bench (`benches/blocks.py`, a command bench of `signoff/pll.toml`) measures the parameters of
-the loop model on the schematic at one corner, with the functions of `pamring/blocks.py`. Each function
-takes the corner (and the band, control voltage or codes it needs) and returns numbers in SI units, so the
-model bench can call the same functions at its own operating point. The extraction arithmetic is in
-`pamring/extract.py`, with tests in `tests/test_extract.py`. The bench runs at band 8, vctrl 0.42 V, Icp
-code 1 and trim 8/8, and prints its figures as `signoff sim signoff/pll.toml blocks --corner tt`.
-
-| Function | Returns |
-|---|---|
-| `pump(corner, vctrl_noise=0.42, noise_code=1)` | up, dn and leakage currents for codes 0 to 3 at 0.35, 0.42, 0.50 V and vctrl_noise; output current noise with both sources on (white A²/Hz, corner Hz) |
-| `regulator(corner, band, vctrl=0.42)` | gain, offset, −3 dB frequency and peaking of vctrl to vring, supply rejection at 100 MHz, output noise (white V²/Hz, corner Hz), the ring's load currents |
-| `divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9)` | clk_out rising edge to div_clk at the PFD (s), with the delay of each stage |
-| `phase_detector(corner)` | overlap of up and dn in lock, phase_bad window for each sign and their mean, the offsets that set phase_bad (s) |
-| `ring_phase_noise(corner, band, vring)` | ring_white, ring_flicker, the ISF (phases, shift per charge, Γ, Γrms, Γdc, qmax) and the node noise at each bias point |
-| `ring_current(corner, band, vring)` | mean current from vring (A) and frequency (Hz) of a 3 ns free run |
-| `measure_all(corner, band=8, vctrl=0.42, code=1, trim_n=8, trim_p=8)` | every result above at one operating point, the ring on the regulator's output at vctrl |
-| `model_fields(corner, results, code=1)` | the measured fields under the names of the model's Parameters and NoiseSources |
-
-The bench prints the fields of `model_fields` as model_NAME, with a unit suffix where the name carries
-none (model_icp_up_a, model_window_s, model_ring_white_rad2hz).
-
-| Block | Testbench |
-|---|---|
-| pll_cp | pll_bias and the pump, output held by a source at 0.35, 0.42 and 0.50 V, with up, dn, neither or both held on, at every current code (operating points) |
-| pll_cp noise | .noise of the current into the holding source with up and dn both on, at code 1 and 0.42 V |
-| pll_ldo | pll_bias and the regulator, loaded by the ring's mean current from three 3 ns free runs at vring 0.33, 0.42 and 0.52 V, interpolated in vring; DC sweep, AC from vctrl and from vdd, .noise at vring |
-| divider chain | splitter driven at tap level (6.4 GHz, 0.09 to 0.91 of vring) through 175 Ω, CML divide-by-4, CML-to-CMOS, TSPC divide-by-4 and the kit buffer into 1 fF; the delay is walked back stage by stage from each div_clk edge to a clk_out rising edge |
-| pll_pfd | both inputs through kit buffers, the pump as load, one offset between the edges per cycle; the overlap from coincident edges, and the phase_bad threshold from a coarse run and a run that splits its bracket in three |
-| pll_ring | 20 charge kicks of 1% of qmax on ring2, one every third cycle, compared with an unkicked run edge by edge; .noise of the short-circuit current into ring2 with tap, ring2 and ring3 held at 12 bias points of one cycle |
-
-Only the PFD's ports are used, so the bench serves any pll_pfd with the same ports. The window is the time
-after the earlier input edge at which a still-high up or dn sets phase_bad, as the model uses it. The
-regulator's noise is fitted up to a quarter of its −3 dB frequency, because its roll-off reaches into the
-band at ss.
-
-The ring's phase noise is an estimate from simulated sensitivities and device noise. ngspice has no
-periodic noise analysis and its devices are silent in transient. The phase shift per unit charge gives
-Γ(φ) with qmax taken as the charge that the ring draws from vring in one cycle, shared by its three nodes,
-and the relations of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee) with the
-cyclostationary node noise as an effective Γ·α give
-
-S_φ(f) = ring_white / f² + ring_flicker / f³ (rad²/Hz, single-sided), L(f) = S_φ(f) / 2 (10 log10 in dBc/Hz).
-
-The three nodes are taken as alike and independent. At tt a run at 0.25 ps changed ring_white by 0.35%,
-Γrms by 0.2%, Γdc by 4% and ring_flicker by 8% against the 0.5 ps of the bench, and kicks of 2% of qmax
-rather than 1% changed ring_white by 0.1% and ring_flicker by 12%. The flicker part rests on the small
-mean of an ISF whose halves nearly cancel, so it is known only to about 20%. It stays far below the white
-part (a phase noise corner of 5 to 480 Hz).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| icp_up_ua, icp_dn_ua (code 1, 0.42 V) | 21.59, 21.59 | 17.94, 17.89 | 27.50, 27.51 |
-| icp_mismatch_pct_worst, code 1 over 0.35-0.50 V | -0.035 | 0.326 | -0.050 |
-| icp_mismatch_pct_worst, codes 0, 2, 3 | 0.72, -0.66, -1.28 | 2.28, -1.49, -3.45 | 0.92, -0.87, -1.63 |
-| icp_up_ua at codes 0, 2, 3 | 10.91, 32.04, 42.29 | 9.16, 26.50, 34.83 | 13.92, 40.78, 53.77 |
-| cp_leak_na (both off) | -0.403 | -0.176 | -0.403 |
-| cp_noise_white_a2hz | 5.12e-23 | 4.79e-23 | 6.08e-23 |
-| cp_noise_corner_hz | 5.08e+04 | 4.58e+04 | 5.07e+04 |
-| ldo_gain | 0.9815 | 0.9587 | 0.9873 |
-| ldo_offset_mv | 11.57 | 22.37 | 8.29 |
-| ldo_pole_mhz | 376 | 140 | 754 |
-| ldo_peaking_db | 0.00 | 0.00 | 0.84 |
-| ldo_psrr_100mhz_db | -46.9 | -45.7 | -49.7 |
-| ldo_noise_white_v2hz | 2.72e-17 | 4.5e-17 | 1.65e-17 |
-| ldo_noise_corner_hz | 6.88e+05 | 6.76e+05 | 6.33e+05 |
-| ring_current_ma_420mv (ring load) | 1.064 | 1.109 | 1.190 |
-| divider_delay_ps | 77.0 | 105.7 | 56.8 |
-| pfd_overlap_ps | 28.6 | 40.1 | 20.5 |
-| pfd_window_ps | 149.6 | 213.5 | 114.3 |
-| pfd_bad_offset_late_ps, pfd_bad_offset_early_ps | 26.4, 26.8 | 39.6, 40.2 | 26.3, 26.7 |
-| pfd_resolution_ps | 13.4 | 13.3 | 13.4 |
-| ring_vring_v, ring_freq_ghz | 0.4238, 6.508 | 0.4250, 5.753 | 0.4230, 7.693 |
-| ring_gamma_rms, ring_gamma_dc | 1.759, 0.0450 | 2.692, 0.1316 | 1.421, -0.0048 |
-| ring_qmax_fc | 55.8 | 66.3 | 52.5 |
-| ring_white_rad2hz | 7330 | 1.248e+04 | 5514 |
-| ring_flicker_rad2hz2 | 9.88e+05 | 6.22e+04 | 2.64e+06 |
-| ring_l_1mhz_dbc | -84.4 | -82.0 | -85.6 |
-| filter_r_ohm, filter_noise_v2hz | 3300, 5.43e-17 | 3960, 8.27e-17 | 2640, 3.4e-17 |
-| CPU of pump, regulator, divider, PFD, ring (s), last run | 6, 24, 39, 181, 59 | 5, 22, 34, 131, 45 | 5, 13, 22, 98, 33 |
-| blocks_cpu_s, two runs of the same decks | 226 and 309 | 202 and 239 | 210 and 172 |
-
-All figures are from the schematic. Two runs at each corner gave the same figures, and their CPU times
-differ by up to 37% with the load of the machine. The currents are into vctrl for up and out of it for dn, and the
-mismatch is their difference over their mean. The leakage is the current into vctrl with both sources
-off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The ring figures are at the
-regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
-band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
-printed for reference, and the model computes its own.
-Single runs outside the bench at trim_p 8 divided at 1.5 GHz at tt and ss, so the lower edge lies well
-below the search's lower end. Both runs in the table are `signoff sim` of the same bench on one thread,
-with equal figures. The bench misses its
-budget of 4 CPU-minutes at tt and ss. Each chain run takes 9 to 18 s for about 3000 steps, nearly all of
-it in the BSIM-CMG device loads, and the 16 trim runs alone take 2.3 to 4.9 minutes. The times move by
-up to 30% between runs of the same deck with the load of the shared machine. The divider starts from the supply ramp at every corner with the 0.2 fF
-start capacitor of cml_div4 as it is. With a 20 ns ramp at ss, run once outside the bench, div4 divided
-for good from input cycle 105, before the ramp had ended (114 cycles).
-
-Junction areas were tried once at tt, in a copy of the netlists that is not kept. The output devices of
-the latch (N2a, N2b, N3a, N3b) and of the splitter (the four output drivers) took adeo and aseo of 27 nm by
-27 nm per fin and pdeo and pseo of 54 nm per fin. The upper edge at trim_p 8, bisected to 17 MHz from the
-bench's last bracket, lay between 23.353 and 23.370 GHz with and without them, and both divided at the
-bench's lower end of 2.5 GHz. Neither figure moved by 1%. The kit's model cards carry no junction
-parameters, so these areas meet BSIM-CMG's small default junction capacitance.
 
 ## Tools
 
