@@ -10,7 +10,6 @@ from pamring import blocks, calibrate, divider, model, rules
 from pamring.spice import Corner, SimulationError
 
 ICP_CODE = 1
-DIVIDER_TRIM_N = 8
 LOCK_RUN = [sys.executable, "-m", "benches.lock_run"]
 
 
@@ -42,7 +41,7 @@ def fit(corner, calibration=None, noise=True):
 
     # trim at band 8's vmid frequency, by the logic's rule
     band8 = calibration.oscillator(rules.TRIM_BAND, vmid)
-    chain = divider.Chain(corner, band8["tap"], trim_n=DIVIDER_TRIM_N)
+    chain = divider.Chain(corner, band8["tap"], trim_n=divider.TRIM_N)
     results, trim_p, window = chain.trim(band8["f"])
     counts = [result["count"] for result in results]
     if trim_p is None:
@@ -55,7 +54,7 @@ def fit(corner, calibration=None, noise=True):
 
     pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)
     regulator = blocks.regulator(corner, band, vctrl=lock["vctrl"])
-    delay = blocks.divider_delay(corner, trim_n=DIVIDER_TRIM_N, trim_p=trim_p, vring=lock["vring"],
+    delay = blocks.divider_delay(corner, trim_n=divider.TRIM_N, trim_p=trim_p, vring=lock["vring"],
                                  f_out=calibrate.F_OUT)
     detector = blocks.phase_detector(corner)
 
