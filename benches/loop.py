@@ -52,16 +52,15 @@ CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n
 class Bench(Calibration):
     def closed_run(self, band, trim_p, point, stop):
         name = "closed"
-        ref_delay = point["div_first"] + PHASE_STEP - point["buffer_delay"] - 10e-12
-        while ref_delay < 0:
-            ref_delay += 1 / F_REF
-        body = sources(band, trim_p, 1, ref_delay) + [CORE, "cdivload div_clk 0 1f"]
+        ref_delay = first_reference(point)
+        pump_on = ref_delay + 0.5 / F_REF
+        body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
-        held = driven(band, trim_p, 1, self.corner.vdd)
+        held = driven(band, trim_p, 0, self.corner.vdd)
         body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present)
         run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), stop)
         self.runs.append(run)
-        return run, run.waves(f"{name}.txt", probes("xcore."))
+        return run, run.waves(f"{name}.txt", probes("xcore.")), pump_on
 
     def settling_run(self, result, point, stop):
         """The loop with the oscillator, splitter and dividers replaced by pll_oscdiv, fitted at the corner."""
@@ -71,6 +70,7 @@ class Bench(Calibration):
         delay = -2 * math.pi * f_div * p.divider_delay_s
         angle = 1.5 * math.pi - delay - 2 * math.pi * f_div * FIRST_EDGE
         ref_delay = FIRST_EDGE + PHASE_STEP - point["buffer_delay"] - 10e-12
+        pump_on = ref_delay + 0.5 / F_REF
         own = [vring for code, vring, _ in p.tuning.points() if code == band]
         volts = np.linspace(min(own), max(own), TUNING_POINTS)
         fitted = [f"osc_v{index}={vring:.6f} osc_f{index}={p.tuning.frequency(band, vring):.6e}"
@@ -78,9 +78,10 @@ class Bench(Calibration):
         fitted += [f"load_v{index}={vring:.4f} load_i{index}={current:.6e}"
                    for index, (vring, current) in enumerate(sorted(result.ring_load.items()))]
         body = [".param " + " ".join(fitted) + f" osc_delay={delay:.6f}"]
-        body += sources(band, result.trim_p, 1, ref_delay, loads=False) + [f'.include "{BEHAVIOURAL}"', SETTLING]
+        body += sources(band, result.trim_p, 1, ref_delay, loads=False, pump_on=pump_on)
+        body += [f'.include "{BEHAVIOURAL}"', SETTLING]
         static = self.static(lock["vctrl"])
-        values = driven(band, result.trim_p, 1, self.corner.vdd) | {
+        values = driven(band, result.trim_p, 0, self.corner.vdd) | {
             "vctrl": lock["vctrl"], "xfilter.vc1": lock["vctrl"], "xosc.x": math.cos(angle), "xosc.y": math.sin(angle),
             "up": 0, "dn": 0, "upb": self.corner.vdd, "dnb": self.corner.vdd}
         stored = start.initial_conditions(static, "", {"xbias", "xfilter", "xldo", "xcp"})
@@ -92,7 +93,7 @@ class Bench(Calibration):
         run = Run(self.corner.folder, name, self.corner.deck(f"loop settling, behavioural oscillator, band {band}",
                                                              "\n".join(body)), stop)
         self.runs.append(run)
-        return run, run.waves(f"{name}.txt", ["v(div_clk)", "v(ref)", "v(vctrl)", "v(vring)"])
+        return run, run.waves(f"{name}.txt", ["v(div_clk)", "v(ref)", "v(vctrl)", "v(vring)"]), pump_on
 
 
 def closed_cycles(parameters, band, vctrl):
@@ -103,18 +104,27 @@ def closed_cycles(parameters, band, vctrl):
     return int(np.clip(settled + LAST_CYCLES + MARGIN_CYCLES, *CLOSED_CYCLES)), settled
 
 
-def phase_series(time, ref_wave, div_wave, half):
+def first_reference(point):
+    """Time of the reference source's first edge: 100 ps after the first div_clk edge of the free run."""
+    ref_delay = point["div_first"] + PHASE_STEP - point["buffer_delay"] - 10e-12
+    while ref_delay < 0:
+        ref_delay += 1 / F_REF
+    return ref_delay
+
+
+def phase_series(time, ref_wave, div_wave, half, after):
+    """Phase errors of the reference edges after `after`, and every div_clk edge after the uic start."""
     ref = measure.edge_times(time, ref_wave, half)
     div = measure.edge_times(time, div_wave, half)
-    ref, div = ref[ref > EDGE_FROM], div[div > EDGE_FROM]
+    ref, div = ref[ref > after], div[div > EDGE_FROM]
     used, errors = measure.phase_errors(ref, div)
     return used, errors, div
 
 
-def transistor_figures(bench, run, waves, stop):
+def transistor_figures(bench, run, waves, stop, pump_on):
     """Power and spur over the last reference cycles of a run of the whole transistor core."""
     time = waves["time"]
-    used, errors, _ = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half)
+    used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
     cycles = min(LAST_CYCLES, used.size - 1)
     start, end = used[-cycles - 1], used[-1]
     power = measure.average_power(time, -waves["i(vdd)"], bench.corner.vdd, start, end)
@@ -127,15 +137,15 @@ def transistor_figures(bench, run, waves, stop):
         "transistor_cpu_s": run.cpu_seconds,
         "cpu_s_per_ref_cycle": run.cpu_seconds / (stop * F_REF),
     }
-    return values, used, errors
+    return values, used, errors, div
 
 
 def whole_deck(bench, result, point, cycles):
     """The whole transistor loop from the lock state after the phase step, until settled."""
     p, lock = result.parameters, result.lock
-    stop = cycles / F_REF
-    run, waves = bench.closed_run(result.band, result.trim_p, point, stop)
-    values, used, errors = transistor_figures(bench, run, waves, stop)
+    stop = first_reference(point) + (cycles + 0.5) / F_REF
+    run, waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop)
+    values, used, errors, _ = transistor_figures(bench, run, waves, stop, pump_on)
     predicted = model.step_response(p, result.band, lock["vctrl"], -errors[0], errors.size)
     values |= {"settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
                "initial_error_ps": errors[0] * 1e12,
@@ -146,8 +156,10 @@ def whole_deck(bench, result, point, cycles):
 def fallback_pair(bench, result, point, cycles):
     """Settling with the behavioural oscillator and dividers, and ten cycles of the transistor core."""
     p, lock = result.parameters, result.lock
-    run, waves = bench.settling_run(result, point, cycles / F_REF)
-    used, errors, _ = phase_series(waves["time"], waves["v(ref)"], waves["v(div_clk)"], bench.half)
+    period = 1 / F_REF
+    stop = FIRST_EDGE + PHASE_STEP + (cycles + 0.5) * period
+    run, waves, pump_on = bench.settling_run(result, point, stop)
+    used, errors, _ = phase_series(waves["time"], waves["v(ref)"], waves["v(div_clk)"], bench.half, pump_on)
     settling = model.step_response(p, result.band, lock["vctrl"], -errors[0], errors.size)
     values = {"settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
               "initial_error_ps": errors[0] * 1e12,
@@ -155,21 +167,16 @@ def fallback_pair(bench, result, point, cycles):
               "settling_cpu_s": run.cpu_seconds}
 
     # ten cycles of the whole core from the same state and the same step
-    period = 1 / F_REF
-    first = point["div_first"] + PHASE_STEP - point["buffer_delay"] - 10e-12
-    while first < 0:
-        first += period
-    stop = first + (TEN_CYCLES - 0.5) * period
-    ten, ten_waves = bench.closed_run(result.band, result.trim_p, point, stop)
-    ten_values, ten_used, ten_errors = transistor_figures(bench, ten, ten_waves, stop)
-    _, _, div = phase_series(ten_waves["time"], ten_waves["v(xcore.ref)"], ten_waves["v(div_clk)"], bench.half)
+    stop = first_reference(point) + (TEN_CYCLES + 0.5) * period
+    ten, ten_waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop)
+    ten_values, ten_used, ten_errors, div = transistor_figures(bench, ten, ten_waves, stop, pump_on)
     inside = (div > ten_used[0] - period / 2) & (div < ten_used[0] + (TEN_CYCLES - 0.5) * period)
     predicted = model.step_response(p, result.band, lock["vctrl"], -ten_errors[0], ten_errors.size)
     values |= ten_values | {
         "ten_count": int(np.count_nonzero(inside)),
         "ten_first_error_ps": ten_errors[0] * 1e12,
         "ten_last_error_ps": ten_errors[-1] * 1e12,
-        "ten_residual_pct": 100 * ten_errors[-1] / ten_errors[0],
+        "ten_correction_pct": 100 * (ten_errors[0] - ten_errors[-1]) / ten_errors[0],
         "step_mismatch_pct": model.step_mismatch_pct(predicted, ten_errors),
     }
     return values, used, errors, settling

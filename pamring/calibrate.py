@@ -54,9 +54,14 @@ def driven(band, trim_p, en_cp, vdd):
     return {"vdd": vdd, "vphy": vdd} | {name: vdd * level for name, level in codes(band, trim_p, en_cp).items()}
 
 
-def sources(band, trim_p, en_cp, ref_delay, loads=True):
+def sources(band, trim_p, en_cp, ref_delay, loads=True, pump_on=None):
+    """Supplies, codes, the reference and the output loads. With pump_on, en_cp rises at that time."""
     lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "iref vdd iref {10u/rscale}"]
-    lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes(band, trim_p, en_cp).items()]
+    levels = codes(band, trim_p, en_cp)
+    if pump_on is not None:
+        del levels["en_cp"]
+        lines.append(f"ven_cp en_cp 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 20e-12:.6e} {{vdd}})")
+    lines += [f"v{name} {name} 0 {{vdd*{level}}}" for name, level in levels.items()]
 
     # reference with real edges through a source resistance
     lines += [f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p 1.23n 2.5n)", "rref refsource ref_in 100"]
