@@ -188,6 +188,7 @@ def main():
         bench = Bench(corner)
         result = model_bench.fit(corner, bench, noise=False)
         p, band, lock = result.parameters, result.band, result.lock
+        p.to_json(corner.folder / "parameters.json")
         point = bench.divided(band, result.trim_p, lock)
         cycles, model_settled = closed_cycles(p, band, lock["vctrl"])
         run = whole_deck if WHOLE_DECK else fallback_pair
