@@ -318,7 +318,8 @@ Ten transistor cycles ran away
    In the first ten-cycle runs the phase error went from -35 to +97 ps at tt and from -76 to +89 ps at ss,
    the spur read -21 and -25 dBc, and vctrl ended 1.6 mV above the lock voltage at tt. Under uic the kit
    buffers and the PFD start with every internal node at 0 V, so the reference buffer's output rises at
-   t = 0 (0.10 V at the first point in the settling run at ss), which can set the PFD before the first real edge,
-   and the pump then charges the filter until the next div_clk edge. The PFD was not probed in those runs. en_cp now stays low until half a cycle
-   after the first reference edge, which clears the PFD with the pump idle, and the phase errors are taken
-   from the reference edges after that. The same ten cycles at tt then went from -101.5 to +5.5 ps.
+   t = 0 (0.10 V at the first point in the settling run at ss), which can set the PFD before the first
+   real edge, and the pump then charges the filter until the next div_clk edge. The PFD itself was not
+   probed in those runs. en_cp now stays low until half a cycle after the first reference edge, which
+   clears the PFD with the pump idle, and the phase errors are taken from the reference edges after that.
+   The same ten cycles at tt then went from -101.5 to +5.5 ps.
