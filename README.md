@@ -258,20 +258,27 @@ The project needs:
   pending list.
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (models, BSIM-CMG OSDI and cell netlists).
 - Python 3 with numpy, pytest, matplotlib and cocotb, installed into `.venv` from `requirements.txt`.
-- Icarus Verilog 13 for the logic bench, and Yosys with its built-in slang front end for the synthesis check.
+- Icarus Verilog for the logic bench (13 on this machine; `.ci/run` installs Debian's where it is missing),
+  and Yosys with its built-in slang front end for the synthesis check.
 
 ## Commands
 
-Each command sets up `.venv` first.
+On a fresh machine of this kind, two commands do all the set-up and the checks:
 
 ```
-make lock     # the closed transistor loop at the typical corner, and doc/lock_tt.png
-make tuning   # the vco bench at tt, ss and ff, and doc/tuning.png
-make test     # the unit tests, then signoff run signoff/pll.toml
+bash .ci/run   # system packages, then make test
+make test      # .venv, the unit tests, then signoff run signoff/pll.toml
 ```
 
-`make startup` runs the preset settling of bias and filter at the slow corner, and `.ci/run` installs what
-CI needs and calls `make test`.
+The last line of `signoff run` is the verdict. Other targets, each of which sets up `.venv` first:
 
-The logic bench runs alone with `signoff sim signoff/pll.toml logic`. The RTL must synthesise with
+| Target | Runs |
+|---|---|
+| `make signoff` | signoff run signoff/pll.toml alone |
+| `make lock` | the loop bench at tt with the whole transistor deck in place of the fallback pair, and doc/lock_tt.png |
+| `make noise` | the model bench at ss, and doc/noise_ss.png |
+| `make tuning` | the vco bench at tt, ss and ff, and doc/tuning.png |
+| `make startup` | the preset settling of bias and filter at ss |
+
+One bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt`. The RTL must synthesise with
 `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` and infer no latch.
