@@ -22,9 +22,11 @@ MARGIN_CYCLES = 12
 CLOSED_CYCLES = (64, 160)
 MODEL_CYCLES = 200
 
-# the fallback pair: settling with the behavioural oscillator and dividers, then ten reference cycles of
-# the whole transistor core from the same state
+# the fallback pair: settling with the behavioural oscillator and dividers, then the whole transistor core
+# from the same state. Its first ten reference cycles give the count and the correction, and the spur and
+# power come from its last eight, where the step is mostly corrected.
 TEN_CYCLES = 10
+TRANSISTOR_CYCLES = 16
 SETTLING_STEP = 2e-12
 FIRST_EDGE = 1.2e-9
 TUNING_POINTS = 5
@@ -121,7 +123,7 @@ def phase_series(time, ref_wave, div_wave, half, after):
     return used, errors, div
 
 
-def transistor_figures(bench, run, waves, stop, pump_on):
+def transistor_figures(bench, run, waves, stop, pump_on, spur_cycles=SPUR_CYCLES):
     """Power and spur over the last reference cycles of a run of the whole transistor core."""
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
@@ -129,7 +131,7 @@ def transistor_figures(bench, run, waves, stop, pump_on):
     start, end = used[-cycles - 1], used[-1]
     power = measure.average_power(time, -waves["i(vdd)"], bench.corner.vdd, start, end)
     clk = measure.edge_times(time, waves["v(clk_out)"], bench.half)
-    spur = measure.spur_dbc(clk[clk > used[-min(SPUR_CYCLES, used.size - 1) - 1]], F_REF)
+    spur = measure.spur_dbc(clk[clk > used[-min(spur_cycles, used.size - 1) - 1]], F_REF)
     values = {
         "power_mw": power * 1e3,
         "spur_dbc": spur,
@@ -166,10 +168,11 @@ def fallback_pair(bench, result, point, cycles):
               "settling_mismatch_pct": model.step_mismatch_pct(settling, errors),
               "settling_cpu_s": run.cpu_seconds}
 
-    # ten cycles of the whole core from the same state and the same step
-    stop = first_reference(point) + (TEN_CYCLES + 0.5) * period
+    # the whole core from the same state and the same step
+    stop = first_reference(point) + (TRANSISTOR_CYCLES + 0.5) * period
     ten, ten_waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop)
-    ten_values, ten_used, ten_errors, div = transistor_figures(bench, ten, ten_waves, stop, pump_on)
+    ten_values, ten_used, all_errors, div = transistor_figures(bench, ten, ten_waves, stop, pump_on, LAST_CYCLES)
+    ten_errors = all_errors[:TEN_CYCLES]
     inside = (div > ten_used[0] - period / 2) & (div < ten_used[0] + (TEN_CYCLES - 0.5) * period)
     predicted = model.step_response(p, result.band, lock["vctrl"], -ten_errors[0], ten_errors.size)
     values |= ten_values | {
@@ -178,6 +181,7 @@ def fallback_pair(bench, result, point, cycles):
         "ten_last_error_ps": ten_errors[-1] * 1e12,
         "ten_correction_pct": 100 * (ten_errors[0] - ten_errors[-1]) / ten_errors[0],
         "step_mismatch_pct": model.step_mismatch_pct(predicted, ten_errors),
+        "lock_error_pp_ps": float(np.ptp(all_errors[-LAST_CYCLES:])) * 1e12,
     }
     return values, used, errors, settling
 

@@ -37,7 +37,12 @@ LOCK_PLOT_TEXT
 
 ![Output phase noise by source at ss, the corner with the most jitter (model)](doc/noise_ss.png)
 
-NOISE_PLOT_TEXT
+The phase noise plot is made by `make noise` from the model bench at ss (band 10, vctrl 0.413 V), the
+corner with the most jitter. Its 2.40 ps rms over 10 kHz to 100 MHz come from the filter resistor (1.41 ps),
+the ring (1.36 ps), the regulator (1.25 ps), the pump (0.60 ps) and the reference floor of −150 dBc/Hz
+(0.08 ps), each an estimate of the model from .noise and the ring's impulse sensitivity at that corner, not
+a transient jitter. The ring's impulse sensitivity comes from 20 charge kicks in one transient, and the
+devices are silent in every transient. The divider chain, the PFD and the reference buffer are not included.
 
 ![Tuning curves of every band at tt, ss and ff (vco bench)](doc/tuning.png)
 
@@ -240,14 +245,15 @@ calibration with div_clk stopped, and counts the bits that are X or Z. The bench
 | reset in the trim | outputs at reset values at once, registers reset, a full calibration and lock after release |
 | rules on exact counts | 13 count patterns of the rules' tests, on which the RTL must choose exactly the rules' code, band and cal_fail |
 
-`tests/cases/params_tt_handwritten.json` is hand-written from the typical-corner figures above, with an
-assumed band step of 150 MHz and a trim window of every code, until the model bench writes measured
-parameters at each corner. The model bench runs the lock sequence with `python -m benches.lock_run
-PARAMETERS.json`, which prints `lock_time_ns`, from enable to the later of locked and the model's
-phase error staying under 10 ps. With the hand-written file it locks in band 7 at trim_p 8 in 1760 ns
-(model), against the specification's 2 µs, and the locked flag sets that time (the phase error settles
-at 1500 ns). From the second start phase of the bench, band 7 (32.3 periods in the window) counts 33,
-the search takes band 6, and the loop locks there at the same time.
+`tests/cases/params_tt.json`, `params_ss.json` and `params_ff.json` were written by the loop bench at each
+corner from its calibration and block benches, and copied unchanged but for a note that names the run.
+`tests/cases/params_tt_handwritten.json` is hand-written from the typical-corner figures of the first loop,
+with an assumed band step of 150 MHz and a trim window of every code. The model bench runs the lock
+sequence with `python -m benches.lock_run PARAMETERS.json`, which prints `lock_time_ns`, from enable to the
+later of locked and the model's phase error staying under 10 ps. With every parameter file the locked flag
+sets the lock time, 1760 ns, and the phase error settles under 10 ps between 1400 and 1730 ns. Because a
+count of a frequency between two integers depends on the phase of div_clk, the search picks band 2 or 3
+at ff and band 9 or 10 at ss from the two start phases, and the loop locks in either.
 
 ## Tools
 
