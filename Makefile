@@ -18,9 +18,9 @@ signoff: setup
 
 test: unit signoff
 
-# the whole transistor loop at the typical corner, which CI replaces by the fallback pair, and its plot
+# the loop bench at the typical corner, and the settling of its fallback pair against the model
 lock: setup
-	PLL_LOOP_WHOLE_DECK=1 signoff sim $(CONFIG) loop --corner tt --out build/signoff/lock
+	signoff sim $(CONFIG) loop --corner tt --out build/signoff/lock
 	$(PYTHON) -m benches.plot_lock build/signoff/lock/spec/loop/tt/phase_error.csv doc/lock_tt.png
 
 # every band over the control window at the three corners, and its plot

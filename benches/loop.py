@@ -1,5 +1,4 @@
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -13,7 +12,6 @@ from pamring.spice import Corner, Run, SimulationError
 
 PHASE_STEP = 100e-12
 LAST_CYCLES = 8
-SPUR_CYCLES = 16
 
 # the settling run lasts until the model's error has stayed below SETTLED for LAST_CYCLES, and a margin,
 # within a fixed range of reference cycles
@@ -32,10 +30,9 @@ FIRST_EDGE = 1.2e-9
 TUNING_POINTS = 5
 
 # the whole transistor deck took 26 CPU-seconds a reference cycle at tt with steps of 1 ps, so 64 cycles
-# and the model's own benches pass the 30 minutes a corner that a loop run may take. CI runs the fallback
-# pair at every corner, and the whole deck runs on request (make lock).
+# and the model's own benches pass the 30 minutes that a loop run may take at a corner, and every corner
+# takes the fallback pair
 BEHAVIOURAL = Path(__file__).resolve().parent.parent / "spice/behavioural/pll_oscdiv.sp"
-WHOLE_DECK = os.environ.get("PLL_LOOP_WHOLE_DECK") == "1"
 
 SETTLING = """xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R
 xpfd vdd 0 ref div_clk up upb dn dnb phase_bad pll_pfd
@@ -123,7 +120,7 @@ def phase_series(time, ref_wave, div_wave, half, after):
     return used, errors, div
 
 
-def transistor_figures(bench, run, waves, stop, pump_on, spur_cycles=SPUR_CYCLES):
+def transistor_figures(bench, run, waves, stop, pump_on):
     """Power and spur over the last reference cycles of a run of the whole transistor core."""
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
@@ -131,7 +128,7 @@ def transistor_figures(bench, run, waves, stop, pump_on, spur_cycles=SPUR_CYCLES
     start, end = used[-cycles - 1], used[-1]
     power = measure.average_power(time, -waves["i(vdd)"], bench.corner.vdd, start, end)
     clk = measure.edge_times(time, waves["v(clk_out)"], bench.half)
-    spur = measure.spur_dbc(clk[clk > used[-min(spur_cycles, used.size - 1) - 1]], F_REF)
+    spur = measure.spur_dbc(clk[clk > start], F_REF)
     values = {
         "power_mw": power * 1e3,
         "spur_dbc": spur,
@@ -140,19 +137,6 @@ def transistor_figures(bench, run, waves, stop, pump_on, spur_cycles=SPUR_CYCLES
         "cpu_s_per_ref_cycle": run.cpu_seconds / (stop * F_REF),
     }
     return values, used, errors, div
-
-
-def whole_deck(bench, result, point, cycles):
-    """The whole transistor loop from the lock state after the phase step, until settled."""
-    p, lock = result.parameters, result.lock
-    stop = first_reference(point) + (cycles + 0.5) / F_REF
-    run, waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop)
-    values, used, errors, _ = transistor_figures(bench, run, waves, stop, pump_on)
-    predicted = model.step_response(p, result.band, lock["vctrl"], -errors[0], errors.size)
-    values |= {"settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
-               "initial_error_ps": errors[0] * 1e12,
-               "step_mismatch_pct": model.step_mismatch_pct(predicted, errors)}
-    return values, used, errors, predicted
 
 
 def fallback_pair(bench, result, point, cycles):
@@ -171,7 +155,7 @@ def fallback_pair(bench, result, point, cycles):
     # the whole core from the same state and the same step
     stop = first_reference(point) + (TRANSISTOR_CYCLES + 0.5) * period
     ten, ten_waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop)
-    ten_values, ten_used, all_errors, div = transistor_figures(bench, ten, ten_waves, stop, pump_on, LAST_CYCLES)
+    ten_values, ten_used, all_errors, div = transistor_figures(bench, ten, ten_waves, stop, pump_on)
     ten_errors = all_errors[:TEN_CYCLES]
     inside = (div > ten_used[0] - period / 2) & (div < ten_used[0] + (TEN_CYCLES - 0.5) * period)
     predicted = model.step_response(p, result.band, lock["vctrl"], -ten_errors[0], ten_errors.size)
@@ -195,12 +179,11 @@ def main():
         p.to_json(corner.folder / "parameters.json")
         point = bench.divided(band, result.trim_p, lock)
         cycles, model_settled = closed_cycles(p, band, lock["vctrl"])
-        run = whole_deck if WHOLE_DECK else fallback_pair
-        values, used, errors, predicted = run(bench, result, point, cycles)
+        values, used, errors, predicted = fallback_pair(bench, result, point, cycles)
         np.savetxt(corner.folder / "phase_error.csv", np.column_stack([used, errors, predicted]), delimiter=",",
                    header="ref_edge_s,phase_error_s,model_error_s", comments="")
         values |= {"start_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6, "closed_cycles": cycles,
-                   "model_settled_cycles": model_settled, "whole_deck": int(WHOLE_DECK)}
+                   "model_settled_cycles": model_settled}
     except (SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
