@@ -151,7 +151,7 @@ with numbers from those runs.
      - serious (CI time)
      - The PFD is built from hand-written transistors, which cut its share of each step from 64% to about
        36%. The whole deck still took 28 CPU-minutes at tt, so the loop bench runs the fallback pair at
-       every corner, and the whole deck runs at tt on request (make lock).
+       every corner.
      - CPU time of every bench at every corner, and the wall time of the CI run, in the README.
    * - C4
      - The lock run and the loop bench need each visited band's frequency at vmid and the divider's trim

@@ -22,9 +22,36 @@ Figures come from the runs named beside them. Transistor figures are from the sc
 transistor netlists with the kit's models, estimated wire loads (0.15 fF on every net) and ideal resistors
 and capacitors. No layout is drawn on this kit, so nothing here is extracted. Model figures come from the
 loop model with parameters that block benches measured at the same corner in the same run. The logic's
-figures come from its RTL in Icarus. Every figure below is from CI_RUN.
+figures come from its RTL in Icarus. Every figure in the table is from the clean-clone run of `bash .ci/run`
+at commit c8b4b77, which ended SIGNOFF OPEN with every failed item on the pending list (the CI run below).
+The R6 row is from `make startup`, because signoff runs no bench that no row reads. The later commits
+change no bench's figures.
 
-RESULTS_TABLE
+| Row | Limit (specification) | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| Lowest output over the bands and the control window | ≤ 5.2 GHz | 3.58 | 3.13 | 4.32 | schematic | vco |
+| Highest output over the bands and the control window | ≥ 6.8 GHz | 10.63 | 9.49 | 11.88 | schematic | vco |
+| Smallest overlap of adjacent bands within 5.2–6.8 GHz | ≥ 20% | 80.5 | 74.0 | 87.6 | schematic | vco |
+| Lowest input divided after trim | ≤ 4.5 GHz | 2.5 (search end) | 2.5 (search end) | 2.5 (search end) | schematic | div |
+| Highest input divided after trim | ≥ 8.0 GHz | 22.91 | 14.35 | 24.0 (search end) | schematic | div |
+| Integrated jitter, 10 kHz–100 MHz | ≤ 4 ps rms | 1.90 | 2.40 | 1.50 | model | model |
+| Stretch: integrated jitter | ≤ 3 ps rms | 1.90 | 2.40 | 1.50 | model | model |
+| Closed-loop bandwidth | 12–30 MHz | 17.9 | 14.9 | 21.1 | model | model |
+| Phase margin | ≥ 55° | 65.6 | 64.3 | 64.8 | model | model |
+| Lock time from enable, with band search and trim | ≤ 2000 ns | 1760 | 1760 | 1760 | RTL and model | model |
+| Reference spur at the output | ≤ −35 dBc | −59.6 | −53.1 | −50.2 | schematic | loop, transistor cycles 9 to 16 |
+| Supply power of the core | ≤ 20 mW | 1.56 | | | schematic | loop, transistor cycles 9 to 16 |
+| Phase error over the last 8 cycles, typical corner | ≤ 10 ps | 0.49 | | | schematic, behavioural oscillator and dividers | loop, settling run |
+| Phase error over the last 8 cycles | ≤ 10 ps | 0.49 | 1.09 | 1.89 | schematic, behavioural oscillator and dividers | loop, settling run |
+| Model against transistors after the phase step | ≤ 20% | 6.0 | 6.3 | 10.7 | schematic and model | loop, transistor cycles 1 to 10 |
+| Failed checks of the logic bench | 0 | 0 of 680 | | | RTL and model | logic |
+| Output bits unknown after reset | 0 | 0 | | | RTL | logic |
+| Divider edges under mismatch, ripple jitter, the logic's flow rows | | not built yet | | | | pending list |
+| Frequency error of the start state (project row) | ≤ 10 MHz | 4.55 | 3.82 | 1.82 | schematic | loop |
+| div_clk edges in ten transistor cycles (project row) | 10 | 10 | 10 | 10 | schematic | loop |
+| Correction over ten transistor cycles (project row) | ≥ 0% | 105.4 | 92.3 | 104.6 | schematic | loop |
+| Input cycles from a supply ramp until div4 divides (project row) | ≤ 1200 | 49 | 83 | 40 | schematic | div |
+| vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | | −0.42 mV | | schematic | startup (`make startup`) |
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
 prints that list. The divmc, ripple and drift benches, the doubled wire load, the crossings, the logic's
@@ -33,7 +60,14 @@ the PFD and the reference buffer (0.3 ps rms in the plan), because no bench esti
 
 ![Phase error at the PFD after the reference step, whole transistor loop at tt](doc/lock_tt.png)
 
-LOCK_PLOT_TEXT
+The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
+bench at tt, here from the CI run. It is the settling run of the fallback pair (transistor PFD, pump,
+filter, bias and regulator, with the behavioural oscillator and dividers fitted at tt) against the model's
+response to the same first error of −85.5 ps. The two differ by at most 8.7% of that error, and the run
+overshoots to 24 ps at 45 ns where the model reaches 17 ps. In the sixteen transistor cycles from the same
+state and step the error went from −101.5 ps to +5.5 ps in ten cycles and agreed with the model to 6.0%.
+The whole transistor deck settled the same step at tt to 3.99 ps in an earlier version of the bench,
+which started from an operating point, in 1679 CPU-seconds (see the pending row whole-deck-loop).
 
 ![Output phase noise by source at ss, the corner with the most jitter (model)](doc/noise_ss.png)
 
@@ -48,7 +82,26 @@ devices are silent in every transient. The divider chain, the PFD and the refere
 
 ## CPU time
 
-CPU_TEXT
+The CI run took 33 minutes 37 seconds of wall time on this machine's 8 cores and 8262 CPU-seconds (138
+CPU-minutes, with the set-up and the unit tests), against the 200 CPU-minutes that leave room for a machine
+with 2 cores, where CI stops at 120 minutes. `signoff run` runs the benches of every corner side by side,
+one core each, so the wall time is set by the longest loop run. Each figure below is the bench's own
+ngspice CPU time in seconds from the CI run, with 16 bench runs sharing 8 cores, and times move by up to
+40% with the load of the machine.
+
+| Bench | tt | ss | ff | Budget in the plan |
+|---|---|---|---|---|
+| vco | 196 | 178 | 219 | 240 |
+| div | 401 | 523 | 315 | 240 |
+| model (with the lock run of pll_ctrl) | 536 | 595 | 521 | 600 |
+| loop | 1502 | 1665 | 1381 | 1800 |
+| of which the settling run | 519 | 574 | 369 | |
+| of which the 16 transistor cycles | 437 | 478 | 463 | |
+| logic (no corners, one run of `signoff sim`, wall) | 89 | | | 120 |
+
+The div bench misses its budget at tt and ss (pending row div-cpu). The loop bench at ss took 27.8
+CPU-minutes of its 30, which leaves little room for a slower machine. Its calibration repeats the trim
+sweep and the block benches of the model bench, because benches share no results.
 
 ## Blocks
 
@@ -130,10 +183,13 @@ loop run may take at a corner. The loop bench therefore runs the fallback pair a
 | Run | Deck | Figures |
 |---|---|---|
 | settling | PFD, pump, filter, bias and regulator in transistors, with `pll_oscdiv` for the ring, splitter and dividers: a quadrature oscillator at the divided rate that follows vring through the band's measured tuning, draws the ring's measured current and is rotated by the divider's measured delay. The reference is 100 ps late, and the run lasts until the model's error has stayed under 2 ps for 8 cycles, plus 12 cycles, within 64 to 160 cycles, with steps of 2 ps or less | settled_error_ps (last 8 cycles), initial_error_ps, settling_mismatch_pct |
-| ten cycles | the whole transistor core from the same lock state and the same 100 ps step, for ten reference cycles, with steps of 1 ps or less | ten_count (div_clk edges in the ten cycles), ten_residual_pct (last error over the first), power_mw and spur_dbc over the last 8 cycles, step_mismatch_pct against the model's ten cycles |
+| transistor cycles | the whole transistor core from the same lock state and the same 100 ps step, for sixteen reference cycles, with steps of 1 ps or less | over the first ten cycles: ten_count (div_clk edges), ten_correction_pct (how far the error moved toward zero, over the first error) and step_mismatch_pct (against the model's ten cycles from the same first error); over the last eight: power_mw and spur_dbc, while the rest of the step is still corrected, which overstates the spur in lock |
 
-`make lock` runs the loop bench at tt with the whole transistor deck in place of the pair
-(`PLL_LOOP_WHOLE_DECK=1`), until settled, and draws `doc/lock_tt.png` from its `phase_error.csv`.
+In both runs en_cp stays low until half a reference cycle after the first reference edge. The uic start
+leaves the kit buffers and the PFD in no defined state, and the first pair of edges clears the PFD with
+the pump idle, so the phase step is the error of the second pair.
+
+`make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
 ## Loop model
 
@@ -281,7 +337,7 @@ The last line of `signoff run` is the verdict. Other targets, each of which sets
 | Target | Runs |
 |---|---|
 | `make signoff` | signoff run signoff/pll.toml alone |
-| `make lock` | the loop bench at tt with the whole transistor deck in place of the fallback pair, and doc/lock_tt.png |
+| `make lock` | the loop bench at tt, and doc/lock_tt.png |
 | `make noise` | the model bench at ss, and doc/noise_ss.png |
 | `make tuning` | the vco bench at tt, ss and ff, and doc/tuning.png |
 | `make startup` | the preset settling of bias and filter at ss |
