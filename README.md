@@ -58,7 +58,7 @@ prints that list. The divmc, ripple and drift benches, the doubled wire load, th
 OpenROAD flow and the four planted faults are later work. The model carries no jitter of the divider chain,
 the PFD and the reference buffer (0.3 ps rms in the plan), because no bench estimates it yet.
 
-![Phase error at the PFD after the reference step, whole transistor loop at tt](doc/lock_tt.png)
+![Phase error at the PFD after the reference step, settling run of the loop bench at tt, with the model](doc/lock_tt.png)
 
 The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
 bench at tt, here from the CI run. It is the settling run of the fallback pair (transistor PFD, pump,
@@ -86,7 +86,7 @@ The CI run took 33 minutes 37 seconds of wall time on this machine's 8 cores and
 CPU-minutes, with the set-up and the unit tests), against the 200 CPU-minutes that leave room for a machine
 with 2 cores, where CI stops at 120 minutes. `signoff run` runs the benches of every corner side by side,
 one core each, so the wall time is set by the longest loop run. Each figure below is the bench's own
-ngspice CPU time in seconds from the CI run, with 16 bench runs sharing 8 cores, and times move by up to
+CPU time of its simulations in seconds from the CI run, with 16 bench runs sharing 8 cores, and times move by up to
 40% with the load of the machine.
 
 | Bench | tt | ss | ff | Budget in the plan |
