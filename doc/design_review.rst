@@ -182,8 +182,8 @@ These were found by running the loop bench again at each corner from a clean clo
      - Repair
      - Covered by
    * - The met lock row was not reproducible, because its closed run passed 40 minutes.
-     - The PFD is hand-written in transistors. The loop bench runs the fallback pair, which fits the
-       30 minutes at every corner.
+     - The PFD is hand-written in transistors. The loop bench runs the fallback pair, which took 23 to
+       28 CPU-minutes at the three corners in the CI run.
      - Loop bench CPU time at each corner, in the README.
    * - "No division at ss" was a run too short to hold the divided clock.
      - Every free run is sized from the slowest clock that it checks.
