@@ -310,8 +310,8 @@ Bias nodes started above the supply
 Phase detector bench at ff
    With the transistor PFD, the .op of the PFD's block bench (bias, pump, kit buffers, PFD) failed at ff
    after gmin and source stepping ("trouble with node iref"), while it converged at tt and ss. Holding the
-   bias and pump nets at their static point did not help, so the cause lies in the PFD's own nodes, and it
-   was not isolated further. The bench now starts with uic like the loop runs, with the PFD at rest, which
+   bias and pump nets at their static point did not help, so those nets are not the cause. The failing
+   node was not found, because the waves of a failed operating point hold nothing to read. The bench now starts with uic like the loop runs, with the PFD at rest, which
    it reaches before the first edge at 0.2 ns.
 
 Ten transistor cycles ran away

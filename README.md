@@ -99,7 +99,8 @@ CPU time of its simulations in seconds from the CI run, with 16 bench runs shari
 | of which the 16 transistor cycles | 437 | 478 | 463 | |
 | logic (no corners, one run of `signoff sim`, wall) | 89 | | | 120 |
 
-The div bench misses its budget at every corner (pending row div-cpu). The loop bench at ss took 27.8
+The startup bench is not run by `signoff run`, because no row reads it, and took about 80 CPU-seconds
+alone at tt. The div bench misses its budget at every corner (pending row div-cpu). The loop bench at ss took 27.8
 CPU-minutes of its 30, which leaves little room for a slower machine. Its calibration repeats the trim
 sweep and the block benches of the model bench, because benches share no results.
 
