@@ -311,8 +311,9 @@ Phase detector bench at ff
    With the transistor PFD, the .op of the PFD's block bench (bias, pump, kit buffers, PFD) failed at ff
    after gmin and source stepping ("trouble with node iref"), while it converged at tt and ss. Holding the
    bias and pump nets at their static point did not help, so those nets are not the cause. The failing
-   node was not found, because the waves of a failed operating point hold nothing to read. The bench now starts with uic like the loop runs, with the PFD at rest, which
-   it reaches before the first edge at 0.2 ns.
+   node was not found, because the waves of a failed operating point hold nothing to read. The bench now
+   starts with uic like the loop runs, with the PFD at rest, which it reaches before the first edge at
+   0.2 ns.
 
 Ten transistor cycles ran away
    In the first ten-cycle runs the phase error went from -35 to +97 ps at tt and from -76 to +89 ps at ss,
