@@ -85,7 +85,9 @@ devices are silent in every transient. The divider chain, the PFD and the refere
 The CI run took 33 minutes 37 seconds of wall time on this machine's 8 cores and 8262 CPU-seconds (138
 CPU-minutes, with the set-up and the unit tests), against the 200 CPU-minutes that leave room for a machine
 with 2 cores, where CI stops at 120 minutes. `signoff run` runs the benches of every corner side by side,
-one core each, so the wall time is set by the longest loop run. Each figure below is the bench's own
+one core each, so the wall time is set by the longest loop run. A second clean-clone run at commit e7ab9e2
+gave the same figures in every row in 29 minutes 36 seconds and 7633 CPU-seconds, with the loop bench at
+1426, 1526 and 1326 CPU-seconds. Each figure below is the bench's own
 CPU time of its simulations in seconds from the CI run, with 16 bench runs sharing 8 cores, and times move by up to
 40% with the load of the machine.
 
