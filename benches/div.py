@@ -60,6 +60,13 @@ def main():
         if code is None:
             raise SimulationError(f"no trim_p code accepted at {frequency / 1e9:.4f} GHz, counts {counts}")
         values |= {"trim_code": code, "window_low": window[0], "window_high": window[1]}
+
+        # the other benches search the window from its centre; on these counts it must choose the same
+        searched, _, seen = rules.trim_search(lambda trial: counts[trial])
+        values |= {"search_code": searched if searched is not None else -1, "search_runs": len(seen),
+                   "search_agrees": int(searched == code)}
+        if searched != code:
+            print(f"the centre search chose trim_p {searched}, the whole sweep {code}")
         if not results[code]["divides"]:
             raise SimulationError(f"trim_p {code} does not divide at {frequency / 1e9:.4f} GHz")
 

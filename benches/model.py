@@ -39,11 +39,11 @@ def fit(corner, calibration=None, noise=True):
     calibration = calibration or calibrate.Calibration(corner)
     band, vmid, visited = calibration.band_search()
 
-    # trim at band 8's vmid frequency, by the logic's rule
+    # trim at band 8's vmid frequency, by the logic's rule, searched from the centre code
     band8 = calibration.oscillator(rules.TRIM_BAND, vmid)
     chain = divider.Chain(corner, band8["tap"], trim_n=divider.TRIM_N)
-    results, trim_p, window = chain.trim(band8["f"])
-    counts = [result["count"] for result in results]
+    results, trim_p, window = chain.trim_search(band8["f"])
+    counts = [f"{code}:{results[code]['count']}" for code in sorted(results)]
     if trim_p is None:
         raise SimulationError(f"no trim_p code accepted at {band8['f'] / 1e9:.4f} GHz, counts {counts}")
 
@@ -86,7 +86,7 @@ def fit(corner, calibration=None, noise=True):
         "pfd_overlap_ps": detector["overlap"] * 1e12, "pfd_window_ps": detector["window"] * 1e12,
     }
     print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
-    print("trim counts by trim_p code: " + " ".join(map(str, counts)))
+    print("trim counts at the codes searched: " + " ".join(counts))
     return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures)
 
 

@@ -221,6 +221,17 @@ class Chain:
         code, window = rules.trim_code([result["count"] for result in results])
         return results, code, window
 
+    def trim_search(self, frequency):
+        """The same choice from the centre outward, in 3 to 9 runs where the accepted codes form one run."""
+        results = {}
+
+        def count_of(code):
+            results[code] = self.run(frequency, code, TRIM_PERIODS)
+            return results[code]["count"]
+
+        code, window, _ = rules.trim_search(count_of)
+        return results, code, window
+
     def cpu_seconds(self):
         return sum(run.cpu_seconds for run in self.runs)
 

@@ -87,3 +87,41 @@ def trim_code(counts, plausible=PLAUSIBLE):
                 best = (start, code - 1)
             start = None
     return (best[0] + best[1] + 1) // 2, best
+
+
+def trim_search(count_of, plausible=PLAUSIBLE, codes=TRIM_CODES):
+    """The trim window found outward from the centre code, for benches that cannot afford the whole sweep.
+
+    It assumes that the accepted codes form one run around the centre, which holds while trim_p only
+    strengthens the divider's load, and it takes the centre's count in place of the most common one. Where the
+    centre is not plausible it counts every code and applies trim_code.
+    Returns (code, window, counts), counts holding the codes visited.
+    """
+    counts = {}
+
+    def counted(code):
+        if code not in counts:
+            counts[code] = int(count_of(code))
+        return counts[code]
+
+    low, high = plausible
+    centre = codes // 2
+    middle = counted(centre)
+    if not low <= middle <= high:
+        code, window = trim_code([counted(code) for code in range(codes)], plausible)
+        return code, window, counts
+    accepted = lambda code: low <= counted(code) <= high and abs(counts[code] - middle) <= 1
+
+    # each end by bisection between the centre and the end code
+    ends = []
+    for end in (0, codes - 1):
+        good, bad = centre, end
+        if accepted(end):
+            good = end
+        else:
+            while abs(good - bad) > 1:
+                trial = (good + bad) // 2
+                good, bad = (trial, bad) if accepted(trial) else (good, trial)
+        ends.append(good)
+    window = tuple(ends)
+    return (window[0] + window[1] + 1) // 2, window, counts

@@ -142,6 +142,13 @@ def test_trim_sweep_takes_the_logic_rule():
     assert FakeChain([]).trim(6.5e9)[1:] == (None, None)
 
 
+def test_trim_search_runs_only_the_codes_it_needs():
+    results, code, window = FakeChain(range(3, 16)).trim_search(6.5e9)
+    assert (code, window) == (9, (3, 15))
+    assert sorted(results) == [0, 2, 3, 4, 8, 15]
+    assert FakeChain(range(0, 7)).trim_search(6.5e9)[1:] == (3, (0, 6))
+
+
 def test_edge_search_moves_toward_the_edge_both_ways():
     # an edge at 4.2 GHz below and at 9.1 GHz above
     low, runs = divider.edge_search(lambda f: f >= 4.2e9, 6.4e9, 3.0e9, 5)

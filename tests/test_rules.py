@@ -93,3 +93,45 @@ def test_trim_mode_tie_takes_the_lower_count():
 def test_trim_rejects_garbage():
     with pytest.raises(ValueError):
         rules.trim_code(["x"] * 16)
+
+
+# trim search from the centre
+
+def searched(counts):
+    visits = []
+
+    def count_of(code):
+        visits.append(code)
+        return counts[code]
+
+    code, window, seen = rules.trim_search(count_of)
+    assert len(visits) == len(set(visits))
+    assert all(seen[code] == counts[code] for code in seen)
+    return code, window, len(visits)
+
+
+def test_trim_search_full_window_takes_three_runs():
+    assert searched([10] * 16) == (8, (0, 15), 3)
+
+
+def test_trim_search_agrees_with_the_rule_on_one_run():
+    for counts in ([0] * 3 + [10] * 13, [10] * 13 + [0] * 3, [0] * 5 + [11] * 6 + [0] * 5, [0, 0] + [12, 13] * 7):
+        code, window, runs = searched(counts)
+        assert (code, window) == rules.trim_code(counts)
+        assert runs <= 9
+
+
+def test_trim_search_ends_in_either_order():
+    assert searched([0] * 6 + [10] * 10)[:2] == (11, (6, 15))
+    assert searched([10] * 11 + [0] * 5)[:2] == (5, (0, 10))
+
+
+def test_trim_search_dead_centre_counts_every_code():
+    counts = [10] * 6 + [0] * 10
+    assert searched(counts) == (3, (0, 5), 16)
+    assert searched([0] * 16) == (None, None, 16)
+
+
+def test_trim_search_rejects_garbage():
+    with pytest.raises(ValueError):
+        rules.trim_search(lambda code: "x")
