@@ -106,6 +106,54 @@ bench's last bracket, lay between 23.353 and 23.370 GHz with and without them, a
 bench's lower end of 2.5 GHz. Neither figure moved by 1%. The kit's model cards carry no junction
 parameters, so these areas meet BSIM-CMG's small default junction capacitance.
 
+## divmc bench
+
+The divmc bench (`benches/divmc.py`, a command bench of `signoff/pll.toml`) repeats the div bench's trim
+and edge search at tt on eight parts with threshold mismatch, for the rows div_mismatch_low and
+div_mismatch_high. The calibration has no mismatch. vmid comes from an operating point of pll_bias, and band
+8's frequency and tap shape from a free run at vmid, as in the div bench. Every part then runs the divider
+chain of the div bench with mismatch on every device of the splitter, div_bias, the four latches of
+cml_div4, cml2cmos, both tspc_div2 stages and the kit buffer on div_clk (100 devices). pll_bias and the
+phy's load inverters carry none.
+
+Mismatch comes from `pamring/mismatch.py`. Each device takes delvtrand with a sigma of 12 mV / sqrt(nfin),
+drawn from the seed and the device's instance path (for example xdiv.x3.n2a), so the four latches draw
+independently and every run of one seed holds the same part. The subcircuits above each such device are
+copied once for every instance, because a value written inside a .subckt would repeat in each instance.
+The seeds are 1 to 8 (`mismatch.SEEDS`). A positive delvtrand lowers the threshold of both polarities on
+this kit: at a 0.45 V gate, 20 mV raised the current of a 10-fin nmos_lvt by 13.3% and of a 10-fin
+pmos_lvt by 15.1% in one operating point at tt.
+
+| Step | Runs for each seed | What is measured |
+|---|---|---|
+| trim | 3 to 9, or 16 where the centre code's count is not plausible | the centre search of `pamring/rules.py` at band 8's vmid frequency, trim_n 8 |
+| division at the chosen code | 0 or 1 | the trim run of that code, or one edge run where the search did not visit it |
+| f_min | up to 6 | bisection toward 2.5 GHz, as in the div bench |
+| f_max | up to 3 | bisection toward 24 GHz, which cuts the div bench's 6 runs to hold the bench's CPU budget. The figure is the highest input seen to divide, so it is a coarser lower bound of the edge. |
+
+The seeds run in four worker processes, each of which runs its ngspice runs one at a time on one thread,
+in a folder of its own (seed_1 to seed_8). A seed where no code is accepted, where the chosen code does
+not divide, or where a run fails is printed as a miss. It counts as 24 GHz for f_min and 2.5 GHz for f_max,
+so it fails both rows, and a failed run also makes the bench exit non-zero. The worst edges over the seeds
+are the figures, with the first seed that gives each. bench_cpu_s is the CPU time of the bench's own
+process, its workers and every ngspice run, from the resource usage of the waited-for children.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| counts at codes 0, 8, 15 | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| trim_p, window | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 |
+| f_min (GHz) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
+| f_max (GHz) | 10.94 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 |
+| CPU (s) | 114 | 123 | 114 | 113 | 104 | 105 | 116 | 96 |
+
+The table is from one `signoff sim` of the bench at tt. vmid was 0.4246 V and band 8 ran at 6.588 GHz.
+Every seed divided at the lower end of 2.5 GHz, so f_min_ghz is 2.5 (end divides), and f_max_ghz is
+10.94 GHz (seed 1). Seed 1 failed at 15.29 GHz, and in a design-time run with the div bench's 6 runs of
+the upper edge it divided at 14.21 GHz and failed at 14.75 GHz, against 22.91 GHz for the part without
+mismatch. The bench took 910 CPU-seconds (22 s of calibration and 886 s for the seeds) and 6.2 minutes of
+wall time on a shared machine with a load near 10. The same design-time run took about 200 CPU-seconds a
+seed with 6 runs of the upper edge, which would put the bench at about 27 CPU-minutes.
+
 ## Block benches of the loop model
 
 The functions of `pamring/blocks.py` measure the parameters of the loop model on the schematic at one
