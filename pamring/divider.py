@@ -14,6 +14,9 @@ TRIM_N = 8
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12
 SETTLE_PERIODS = 0.5
+# two CML periods past the periods judged, because the window would otherwise hold exactly the CML edges
+# that divides() asks for, and a phase drift while the divider settles pushes the last of them past the end
+SPARE_PERIODS = 0.5
 TRIM_PERIODS = 2
 EDGE_PERIODS = 3
 CML_TOLERANCE = 0.03
@@ -110,7 +113,7 @@ def codes(trim_n, trim_p, high="{vdd}"):
 
 def run_length(frequency, periods):
     """Settling and `periods` periods of div_clk, in whole input cycles. Returns (stop, settled)."""
-    cycles = math.ceil((SETTLE_PERIODS + periods + 0.25) * rules.RATIO)
+    cycles = math.ceil((SETTLE_PERIODS + periods + SPARE_PERIODS) * rules.RATIO)
     return cycles / frequency, SETTLE_PERIODS * rules.RATIO / frequency
 
 

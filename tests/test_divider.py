@@ -100,6 +100,22 @@ def test_divides_rejects_a_swapped_ratio_and_a_stop():
     assert not divider.divides(F_IN, edges(4, 8), edges(16, 4), 0, stop)
 
 
+def test_divides_after_a_slow_settling_in_a_whole_run():
+    # the CML output of a mismatch part at 15.29 GHz: its first periods run long, and the phase drift of
+    # 0.13 cycles moved the edge before the settled window out of it
+    frequency = 15.2942e9
+    stop, settle = divider.run_length(frequency, divider.EDGE_PERIODS)
+    assert (stop - settle) * frequency >= 4 * (4 * divider.EDGE_PERIODS + 2)
+    cycles = 3.87 + np.cumsum([0, 4.07, 4.05, 4.01] + [4.0] * 20)
+    cml = cycles[cycles < stop * frequency] / frequency
+    div = (13.01 + 16 * np.arange(5)) / frequency
+    div = div[div < stop]
+    assert divider.divides(frequency, cml, div, settle, stop)
+    # the same edges in a run that ends at the old length of 60 cycles missed one CML edge
+    old = 60 / frequency
+    assert not divider.divides(frequency, cml[cml < old], div[div < old], settle, old)
+
+
 def test_divides_rejects_a_bad_frequency():
     with pytest.raises(ValueError):
         divider.divides(0.0, edges(4, 15), edges(16, 4), 0, 1e-9)
