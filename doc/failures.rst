@@ -120,6 +120,17 @@ Both ends of the search divided
    2.5 GHz because each run below it takes about a minute of CPU at the 3 ps step, so f_min is reported as
    that end, which lies on the safe side of the specification's 4.5 GHz.
 
+Divider mismatch bench
+----------------------
+
+Upper edge lost to the end of the run
+   In the first divmc run at tt, seed 1 failed at 15.29 GHz, so its f_max read 10.94 GHz against 19.65 GHz
+   for the other seeds. Its waves divided by 4 and by 16 throughout, but the first CML periods ran 1-2% long
+   while the divider settled, and that drift moved one CML edge just before the judged window. The run ended
+   exactly 13 CML periods after settling, so the window held 12 of the 13 edges that the check asks for, with
+   no margin. Every chain run now holds one CML period more (64 input cycles rather than 60 at three div_clk
+   periods), and seed 1 divides at 19.65 GHz.
+
 Phase detector and charge pump
 ------------------------------
 

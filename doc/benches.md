@@ -143,16 +143,21 @@ process, its workers and every ngspice run, from the resource usage of the waite
 | counts at codes 0, 8, 15 | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
 | trim_p, window | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 | 8, 0-15 |
 | f_min (GHz) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| f_max (GHz) | 10.94 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 |
-| CPU (s) | 114 | 123 | 114 | 113 | 104 | 105 | 116 | 96 |
+| f_max (GHz) | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 | 19.65 |
+| CPU (s) | 143 | 126 | 119 | 132 | 125 | 121 | 111 | 108 |
 
-The table is from one `signoff sim` of the bench at tt. vmid was 0.4246 V and band 8 ran at 6.588 GHz.
-Every seed divided at the lower end of 2.5 GHz, so f_min_ghz is 2.5 (end divides), and f_max_ghz is
-10.94 GHz (seed 1). Seed 1 failed at 15.29 GHz, and in a design-time run with the div bench's 6 runs of
-the upper edge it divided at 14.21 GHz and failed at 14.75 GHz, against 22.91 GHz for the part without
-mismatch. The bench took 910 CPU-seconds (22 s of calibration and 886 s for the seeds) and 6.2 minutes of
-wall time on a shared machine with a load near 10. The same design-time run took about 200 CPU-seconds a
-seed with 6 runs of the upper edge, which would put the bench at about 27 CPU-minutes.
+The table is from one `signoff sim` of the bench at tt, with two workers in place of four. vmid was
+0.4246 V and band 8 ran at 6.588 GHz. Every seed divided at the lower end of 2.5 GHz, so f_min_ghz is 2.5
+(end divides). Every seed failed at 24 GHz and divided at 15.29 and 19.65 GHz, so f_max_ghz is 19.65 GHz,
+a lower bound of each seed's edge, against 22.91 GHz for the part without mismatch in the div bench. The
+bench took 1009 CPU-seconds (23 s of calibration and 983 s for the seeds), and 9 minutes of wall time with
+two workers.
+
+The first run, with four workers and runs 4 input cycles shorter, took 910 CPU-seconds and 6.2 minutes
+of wall time on a shared machine with a load near 10. Its seed 1 read f_max 10.94 GHz through an end-of-run
+artefact of the division check, which the failure notes describe. A design-time run of seeds 1 and 2 with
+the div bench's 6 runs of the upper edge took about 200 CPU-seconds a seed, which would put the bench near
+27 CPU-minutes.
 
 ## Block benches of the loop model
 
