@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from benches.model import ICP_CODE, pump_at
-from pamring import blocks, calibrate, divider, measure, model, rules
+from pamring import blocks, calibrate, divider, extract, measure, model, rules
 from pamring.spice import Corner, Run, SimulationError
 from pamring.temperature import Held, check_logs, worst
 
@@ -79,10 +79,12 @@ class Drift(calibrate.Calibration):
         check = chain.run(calibrate.F_OUT, trim_p)
         divided = cpu()
 
-        # model parameters at this temperature, as the model bench measures them
+        # model parameters at this temperature as the model bench measures them, except that the band's
+        # tuning is a quadratic through its runs, so the gain at the lock point is not that of a chord
         corner = self.corner
         own = sorted((point["vring"], point["f"]) for (code, _), point in self.points.items() if code == band)
-        tuning = model.Tuning([(band, vring, hertz) for vring, hertz in own])
+        grid, fitted = extract.smooth_tuning([vring for vring, _ in own], [hertz for _, hertz in own])
+        tuning = model.Tuning([(band, vring, hertz) for vring, hertz in zip(grid, fitted)])
         pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)
         regulator = blocks.regulator(corner, band, vctrl=lock["vctrl"])
         delay = blocks.divider_delay(corner, trim_n=divider.TRIM_N, trim_p=trim_p, vring=lock["vring"],
@@ -96,6 +98,7 @@ class Drift(calibrate.Calibration):
             ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
             divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["window"],
             trim_window=(trim_p, trim_p))
+        parameters.to_json(corner.folder / "parameters.json")
         return {
             "vctrl_v": lock["vctrl"], "divides": int(check["divides"]),
             "gain_ghz_per_v": tuning.gain(band, lock["vring"]) / 1e9,
@@ -134,7 +137,8 @@ def main():
             drifted = side.drifted(chosen[source])
             directions.append(drifted)
             steps.append((f"{source} codes at {target}", cpu() - before))
-            values |= {f"{source}_band": chosen[source]["band"], f"{source}_trim_p": chosen[source]["trim_p"]}
+            values |= {f"{source}_band": chosen[source]["band"], f"{source}_trim_p": chosen[source]["trim_p"],
+                       f"{source}_vmid_v": chosen[source]["vmid"]}
             values |= {f"{source}_to_{target}_{key}": value for key, value in drifted.items()}
 
         # a run that kept the corner's temperature voids the bench

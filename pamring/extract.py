@@ -245,3 +245,26 @@ def ring_phase_noise(isf_phases, per_charge, noise_phases, white, flicker, nodes
     _, flicker_dc = periodic_rms_dc(isf_phases, per_charge * np.sqrt(flicker_here))
     scale = nodes / (2 * math.pi) ** 2
     return float(scale * white_rms ** 2), float(scale * flicker_dc ** 2)
+
+
+def smooth_tuning(vring, frequency, samples=41):
+    """One band's tuning as the least-squares quadratic through its free runs (a line through two), sampled
+    at `samples` evenly spaced points over their span.
+
+    The regula falsi of the lock search leaves runs a few mV apart around the lock point, so a curve through
+    the runs themselves takes its local gain from a chord to the next run. Returns (vring, frequency) arrays.
+    """
+    vring = _increasing("vring", _series("vring", vring, 2))
+    frequency = _series("frequency", frequency, 2)
+    if frequency.size != vring.size:
+        raise ValueError(f"frequency has {frequency.size} points but vring has {vring.size}")
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise ValueError(f"samples must be an integer of at least 2, got {samples!r}")
+    order = 2 if vring.size > 2 else 1
+    scale = vring[-1] - vring[0]
+    coefficients = np.polyfit((vring - vring[0]) / scale, frequency, order)
+    grid = np.linspace(vring[0], vring[-1], samples)
+    fitted = np.polyval(coefficients, (grid - vring[0]) / scale)
+    if np.any(np.diff(fitted) <= 0):
+        raise ValueError("the fitted frequency does not rise with vring over the runs")
+    return grid, fitted

@@ -251,3 +251,35 @@ def test_ring_phase_noise_refuses_bad_input():
         extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, -1.0], [1.0, 1.0], nodes=3)
     with pytest.raises(ValueError, match="nodes"):
         extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, 1.0], [1.0, 1.0], nodes=0)
+
+
+def test_smooth_tuning_follows_a_quadratic_and_its_slope():
+    def ring(volts):
+        return 6.4e9 + 15e9 * (volts - 0.45) - 40e9 * (volts - 0.45) ** 2
+
+    runs = np.array([0.35, 0.4231, 0.4262, 0.50])
+    grid, fitted = extract.smooth_tuning(runs, ring(runs), samples=31)
+    assert grid[0] == pytest.approx(0.35) and grid[-1] == pytest.approx(0.50) and grid.size == 31
+    assert fitted == pytest.approx(ring(grid), rel=1e-9)
+    # the slope near 0.425 is the curve's, 17 GHz/V, not a chord's
+    slope = np.gradient(fitted, grid)[np.argmin(abs(grid - 0.425))]
+    assert slope == pytest.approx(17e9, rel=0.01)
+
+
+def test_smooth_tuning_of_two_runs_is_a_line():
+    grid, fitted = extract.smooth_tuning([0.40, 0.48], [6.0e9, 7.2e9], samples=5)
+    assert fitted == pytest.approx([6.0e9, 6.3e9, 6.6e9, 6.9e9, 7.2e9])
+
+
+@pytest.mark.parametrize("vring, frequency, samples", [
+    ([0.42], [6.4e9], 41),
+    ([0.40, 0.40, 0.45], [6.0e9, 6.1e9, 6.5e9], 41),
+    ([0.45, 0.40, 0.50], [6.5e9, 6.0e9, 7.0e9], 41),
+    ([0.40, 0.45, 0.50], [6.0e9, float("nan"), 7.0e9], 41),
+    ([0.40, 0.45, 0.50], [6.0e9, 6.5e9], 41),
+    ([0.40, 0.45, 0.50], [7.0e9, 6.5e9, 6.0e9], 41),
+    ([0.40, 0.45, 0.50], [6.0e9, 6.5e9, 7.0e9], 1),
+])
+def test_smooth_tuning_refuses_bad_runs(vring, frequency, samples):
+    with pytest.raises(ValueError):
+        extract.smooth_tuning(vring, frequency, samples)
