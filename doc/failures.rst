@@ -324,3 +324,19 @@ Ten transistor cycles ran away
    probed in those runs. en_cp now stays low until half a cycle after the first reference edge, which
    clears the PFD with the pump idle, and the phase errors are taken from the reference edges after that.
    The same ten cycles at tt then went from -101.5 to +5.5 ps.
+
+Drift bench
+-----------
+
+Over its CPU budget
+   The first run at tt took 700 CPU-seconds against 480. Its 16 free runs of the oscillator took about 400 s,
+   each 20 output periods of a 4 GHz clock with steps of 1 ps. The bench's free runs now hold 14 periods
+   with steps of 2 ps, which moved the frequency of three runs at tt by 0.02% or less and both drifted
+   control voltages by 0.03 mV, and the same run took 456 CPU-seconds.
+
+Oscillator gain from a chord
+   At ff, with the codes of 105 C at -40 C, the tuning gave 15.8 GHz/V below the lock run and 14.2 GHz/V
+   above it, and the model's bandwidth read 15.8 MHz against 14.6 MHz on a quadratic through the same runs.
+   The tuning passed through the free runs themselves, which the lock search leaves 3 to 30 mV apart, so
+   the gain at the lock point was a chord's and moved with the side of the lock run on which the model's
+   vring fell. The band's tuning is now a quadratic through its runs.

@@ -193,3 +193,89 @@ off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The r
 regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
 band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
 printed for reference, and the model computes its own.
+
+## drift bench
+
+The logic calibrates only at enable, so a part calibrated hot and then cooled keeps its band and trim
+codes, and so does a part calibrated cold and then heated. The drift bench (`benches/drift.py`, a command
+bench of `signoff/pll.toml`) chooses the codes at one end of the temperature range and runs the part at
+the other, in both directions. It runs at every corner's process, supply and passives, with 105 °C and
+−40 °C in place of the corner's own temperature.
+
+| Step | At | Runs |
+|---|---|---|
+| band | each end | the logic's band search at that end's vmid (`Calibration.band_search`), one free run for each band that it visits |
+| trim_p | each end | the centre trim search (`Chain.trim_search`) at band 8's vmid frequency, driven by band 8's own tap, 3 chain runs where every code works |
+| control voltage | the other end, held band | `Calibration.lock_voltage` from that end's vmid and one end of the control window to 0.5 mV, 3 to 5 free runs |
+| division | the other end, held trim_p | one chain run at 6.4 GHz, driven with the tap's levels and edges from the drifted lock run, judged by the div bench's rule |
+| model | the other end | pump, regulator with the ring's load, divider delay at the held trim_p and PFD (`pamring/blocks.py`) at the drifted lock point, then the model's bandwidth and phase margin at pump code 1 |
+
+The band's tuning in the model is a least-squares quadratic through its free runs at the drifted
+temperature (`extract.smooth_tuning`), because the lock search leaves runs a few mV apart around the lock
+point and a curve through the runs themselves takes its local gain from a chord (see the failure notes).
+The model bench keeps the runs as they are. Every run folder holds `hot/` and `cold/`, each with its decks
+and the `parameters.json` of the model at that temperature.
+
+| Figure | Meaning |
+|---|---|
+| hot_band, hot_trim_p, cold_band, cold_trim_p | codes chosen at 105 °C and at −40 °C |
+| hot_to_cold_*, cold_to_hot_* | the codes of the first end at the second: vctrl_v, divides, gain_ghz_per_v, bandwidth_mhz, phase_margin_deg, icp_ua, ldo_pole_mhz, divider_delay_ps, and the CPU of each step |
+| vctrl_low_v, vctrl_high_v | lowest and highest drifted control voltage over both directions (rows drift_vctrl_low and drift_vctrl_high) |
+| divides | 1 when the chain divides in both directions (row drift_divides) |
+| gain_ghz_per_v | highest oscillator gain at the drifted control voltage |
+| bandwidth_low_mhz, bandwidth_high_mhz, phase_margin_deg | the model's figures at the drifted points, held to the specification's 12 to 30 MHz and 55° (rows drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin) |
+| band8_shift_pct | band 8 at vmid at 105 °C against −40 °C |
+
+### Temperature
+
+The header that signoff hands a command bench sets the corner's temperature with a `.temp` line. The
+bench's corner (`pamring/temperature.py`) writes a second `.temp` line after the header and the netlists,
+and ngspice takes the later line. `.options temp=` does not override it. One free run of band 8 at ff,
+vctrl 0.4566 V, with the header at −40 °C, gave 8.381 GHz with a later `.temp 105`, and its log reported
+105 °C. With `.options temp=105`, and with neither line, it gave 8.350 GHz and its log reported −40 °C. The ring runs
+faster hot at this supply, and vmid rises with temperature as well (0.419 V at −40 °C and 0.443 V at
+105 °C at tt). The bench reads the analysis temperature that every ngspice log reports and fails if a run
+reports none or another temperature. It also fails if band 8 at vmid moves by less than 0.5% from one end
+to the other.
+
+### Free runs
+
+The bench's free runs hold 14 output periods of a 4 GHz clock after 1.5 ns of settling, with steps of
+2 ps, where the calibration holds 20 periods with steps of 1 ps. Three runs at tt (band 9 at vmid and
+−40 °C, band 6 at vmid and 105 °C, band 9 at 0.35 V and 105 °C) read +0.009%, +0.019% and −0.013% from
+the calibration's runs, in 40 to 50% of their CPU time (5.0 to 7.4 s against 12.7 to 14.7 s, alone on the machine). Each change alone moved them by −0.053% to +0.072%. At tt
+the whole bench with the calibration's runs and with the shorter runs gave drifted control voltages within
+0.03 mV of each other, and took 700 and 456 CPU-seconds.
+
+### Results
+
+All figures are from the schematic, but for the bandwidth and phase margin, which come from the model with
+parameters measured by the bench at the drifted temperature. They are from one `signoff sim` run at each
+corner, one corner at a time.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vmid at 105 °C, −40 °C (V) | 0.4428, 0.4187 | 0.4260, 0.4061 | 0.4566, 0.4304 |
+| band 8 at vmid, 105 °C against −40 °C | +14.1% | +24.1% | +6.1% |
+| band, trim_p chosen at 105 °C | 6, 8 | 10, 8 | 0, 8 |
+| band, trim_p chosen at −40 °C | 9, 8 | 12, 8 | 3, 8 |
+| trim counts at 105 °C, −40 °C (codes 0, 8, 15) | 10, 9 | 9, 7 | 13, 12 |
+| 105 °C codes at −40 °C: vctrl (V) | 0.4705 | 0.4543 | 0.4635 |
+| gain (GHz/V), bandwidth (MHz), phase margin | 15.2, 13.9, 67.4° | 19.0, 16.7, 65.9° | 14.3, 14.6, 64.7° |
+| pump (µA), regulator pole (MHz), divider delay (ps) | 21.0, 583, 71.9 | 16.3, 396, 93.3 | 27.9, 831, 56.8 |
+| −40 °C codes at 105 °C: vctrl (V) | 0.3636 | 0.3559 | 0.3805 |
+| gain (GHz/V), bandwidth (MHz), phase margin | 15.0, 15.0, 64.4° | 17.4, 17.7, 61.1° | 12.3, 13.1, 62.7° |
+| pump (µA), regulator pole (MHz), divider delay (ps) | 22.5, 151, 81.0 | 17.6, 92, 105.7 | 29.7, 282, 63.5 |
+| divides in both directions | 1 | 1 | 1 |
+| CPU of the bench (s) | 404 | 467 | 383 |
+
+Every row is met at every corner. The nearest to its limit is the control voltage at ss with the codes of
+−40 °C at 105 °C, 6 mV above the bottom of the window, and the bandwidth at ff with the same drift,
+13.1 MHz against 12 MHz. At ff and 105 °C the band search ends at band 0, the slowest band, with a count
+of 32, so a part that ran faster still at that end would fail the search's limit check.
+
+The bench's budget is 8 CPU-minutes a corner. Earlier runs of the same steps took 456 s at tt, 447 and
+467 s at ss, and 506 and 428 s at ff, so a loaded machine can take it past 480 s. Of each corner the band
+searches and trims take 130 to 160 s, the two lock searches 60 to 75 s, the two division runs 25 to 45 s,
+and the block benches 140 to 200 s, of which the divider delay and the PFD take about two thirds. The bench
+starts no workers of its own, so it runs one ngspice at a time.
