@@ -236,7 +236,10 @@ vctrl 0.4566 V, with the header at −40 °C, gave 8.381 GHz with a later `.temp
 faster hot at this supply, and vmid rises with temperature as well (0.419 V at −40 °C and 0.443 V at
 105 °C at tt). The bench reads the analysis temperature that every ngspice log reports and fails if a run
 reports none or another temperature. It also fails if band 8 at vmid moves by less than 0.5% from one end
-to the other.
+to the other. In one run at tt with the override written as `.options temp=` in place of `.temp`, the two
+band searches chose the same band at both ends, the bench failed on band 8's shift of 0.000% after 97
+CPU-seconds, and the log check, applied afterwards to the same folder, read 25 °C in the first free run at
+105 °C.
 
 ### Free runs
 
