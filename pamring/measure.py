@@ -287,3 +287,55 @@ def edge_difference(edges_a, edges_b):
     _increasing("edges_b", edges_b)
     difference = edges_a - edges_b
     return float(np.max(difference) - np.min(difference))
+
+
+def tone_amplitude(time, wave, frequency, start, cycles, points=256):
+    """Amplitude of the component of wave at frequency over `cycles` whole periods from start.
+
+    The window is resampled onto a uniform grid of `points` a period, and a straight line fitted over it is
+    taken off first, because a wave that drifts over the window would otherwise leak into every bin.
+    """
+    time = _increasing("time", _series("time", time, 2))
+    wave = _series("wave", wave, 2)
+    if wave.size != time.size:
+        raise ValueError(f"wave has {wave.size} samples but time has {time.size}")
+    frequency = _scalar("frequency", frequency)
+    start = _scalar("start", start)
+    if frequency <= 0:
+        raise ValueError(f"frequency must be positive, got {frequency!r}")
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise ValueError(f"window [{start!r}, {stop!r}] lies outside the data [{time[0]!r}, {time[-1]!r}]")
+
+    count = cycles * points
+    grid = start + np.arange(count) / (points * frequency)
+    samples = np.interp(grid, time, wave)
+    index = np.arange(count, dtype=float)
+    samples = samples - np.polyval(np.polyfit(index, samples, 1), index)
+    component = np.dot(samples, np.exp(-2j * math.pi * cycles * index / count))
+    return float(2.0 * abs(component) / count)
+
+
+def fm_spur_dbc(amplitude, gain, frequency):
+    """Sideband in dBc of an oscillator whose control carries a tone of the given amplitude (V) at
+    frequency (Hz), with gain in Hz/V: narrow-band FM, 20*log10(gain*amplitude/(2*frequency)), floored
+    at -200 dBc."""
+    amplitude = _scalar("amplitude", amplitude)
+    gain = _scalar("gain", gain)
+    frequency = _scalar("frequency", frequency)
+    if amplitude < 0:
+        raise ValueError(f"amplitude must not be negative, got {amplitude!r}")
+    if gain <= 0 or frequency <= 0:
+        raise ValueError(f"gain and frequency must be positive, got {gain!r} and {frequency!r}")
+    beta = gain * amplitude / frequency
+    if beta <= 0:
+        return SPUR_FLOOR_DBC
+    return max(20.0 * math.log10(beta / 2.0), SPUR_FLOOR_DBC)
+
+
+def control_spur_dbc(time, wave, gain, f_ref, start, cycles):
+    """Reference spur at the output from the f_ref tone of the oscillator's control wave (V) over `cycles`
+    reference periods from start, with the oscillator's gain in Hz/V."""
+    return fm_spur_dbc(tone_amplitude(time, wave, f_ref, start, cycles), gain, f_ref)

@@ -406,3 +406,50 @@ def test_edge_difference_sinusoid():
 def test_edge_difference_rejects(edges_a, edges_b):
     with pytest.raises(ValueError):
         measure.edge_difference(edges_a, edges_b)
+
+
+# spur from the control's ripple
+
+def ripple(amplitude, phase=0.3, step=3e-12, cycles=12, drift=2e-3):
+    time = np.arange(0.0, cycles * T_REF, step)
+    # uneven steps, as a transient writes them
+    time = np.sort(np.concatenate([time, time[1:-1:7] + 0.4 * step]))
+    wave = 0.41 + drift * time / time[-1] + amplitude * np.cos(2 * np.pi * F_REF * time + phase)
+    wave += 3 * amplitude * np.cos(2 * np.pi * 2 * F_REF * time)
+    return time, wave
+
+
+def test_tone_amplitude_of_a_known_sinusoid():
+    time, wave = ripple(50e-6)
+    assert measure.tone_amplitude(time, wave, F_REF, T_REF, 10) == pytest.approx(50e-6, rel=0.01)
+
+
+def test_control_spur_of_a_known_sinusoid():
+    time, wave = ripple(50e-6)
+    # 17.6 GHz/V, 50 uV: beta = 2.2e-3, one sideband at -59.2 dBc
+    expected = 20 * math.log10(17.6e9 * 50e-6 / (2 * F_REF))
+    assert measure.control_spur_dbc(time, wave, 17.6e9, F_REF, T_REF, 10) == pytest.approx(expected, abs=0.1)
+    assert expected == pytest.approx(-59.17, abs=0.01)
+
+
+def test_control_spur_moves_6_db_with_twice_the_amplitude():
+    low = measure.control_spur_dbc(*ripple(25e-6), 17.6e9, F_REF, T_REF, 10)
+    high = measure.control_spur_dbc(*ripple(50e-6, phase=1.9), 17.6e9, F_REF, T_REF, 10)
+    assert high - low == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert measure.control_spur_dbc(*ripple(50e-6), 2 * 17.6e9, F_REF, T_REF, 10) == pytest.approx(high + 6.02, abs=0.1)
+
+
+def test_control_spur_floor_without_ripple():
+    time, wave = ripple(0.0)
+    assert measure.control_spur_dbc(time, wave, 17.6e9, F_REF, T_REF, 10) < -150
+
+
+@pytest.mark.parametrize("change", [
+    {"time": np.array([])}, {"wave": np.array([0.4, np.nan])}, {"start": 5 * T_REF}, {"cycles": 0},
+    {"gain": 0.0}, {"f_ref": -F_REF}, {"wave": "garbled"},
+])
+def test_control_spur_rejects(change):
+    time, wave = ripple(50e-6)
+    arguments = {"time": time, "wave": wave, "gain": 17.6e9, "f_ref": F_REF, "start": T_REF, "cycles": 10} | change
+    with pytest.raises(ValueError):
+        measure.control_spur_dbc(**arguments)
