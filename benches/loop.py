@@ -25,7 +25,11 @@ MODEL_CYCLES = 200
 # power come from its last eight, where the step is mostly corrected.
 TEN_CYCLES = 10
 TRANSISTOR_CYCLES = 16
+TRANSISTOR_STEP = 1.5e-12
 SETTLING_STEP = 2e-12
+
+# trap rings on the PFD's inner nodes above this step: 5 ps stopped with "timestep too small" at ff
+SETTLING_MAX_STEP = 3e-12
 FIRST_EDGE = 1.2e-9
 TUNING_POINTS = 5
 
@@ -49,14 +53,14 @@ CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n
 
 
 class Bench(Calibration):
-    def closed_run(self, band, trim_p, point, stop):
+    def closed_run(self, band, trim_p, point, stop, step=1e-12):
         name = "closed"
         ref_delay = first_reference(point)
         pump_on = ref_delay + 0.5 / F_REF
         body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
         held = driven(band, trim_p, 0, self.corner.vdd)
-        body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present)
+        body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present, step)
         run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), stop)
         self.runs.append(run)
         return run, run.waves(f"{name}.txt", probes("xcore.")), pump_on
@@ -87,7 +91,7 @@ class Bench(Calibration):
         saved = "v(div_clk) v(ref) v(vctrl) v(vring)"
         body += [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored,
                  ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                 f"save {saved}", f"tran {SETTLING_STEP:.1e} {stop:.6e} 0 {SETTLING_STEP:.1e} uic",
+                 f"save {saved}", f"tran {SETTLING_STEP:.1e} {stop:.6e} 0 {SETTLING_MAX_STEP:.1e} uic",
                  f"wrdata {name}.txt {saved}", ".endc"]
         run = Run(self.corner.folder, name, self.corner.deck(f"loop settling, behavioural oscillator, band {band}",
                                                              "\n".join(body)), stop)
@@ -154,7 +158,7 @@ def fallback_pair(bench, result, point, cycles):
 
     # the whole core from the same state and the same step
     stop = first_reference(point) + (TRANSISTOR_CYCLES + 0.5) * period
-    ten, ten_waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop)
+    ten, ten_waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop, TRANSISTOR_STEP)
     ten_values, ten_used, all_errors, div = transistor_figures(bench, ten, ten_waves, stop, pump_on)
     ten_errors = all_errors[:TEN_CYCLES]
     inside = (div > ten_used[0] - period / 2) & (div < ten_used[0] + (TEN_CYCLES - 0.5) * period)
