@@ -50,3 +50,30 @@ def test_closed_cycles_follow_the_model_within_their_range():
     errors = np.abs(model.step_response(p, band, 0.42, loop.PHASE_STEP, loop.MODEL_CYCLES))
     assert np.all(errors[settled:] < loop.SETTLED) and errors[settled - 1] >= loop.SETTLED
     assert cycles == min(max(settled + loop.LAST_CYCLES + loop.MARGIN_CYCLES, 64), 160)
+
+
+def test_settling_reference_is_late_by_the_phase_step():
+    point = {"buffer_delay": 16e-12}
+    assert loop.settling_reference(point) == pytest.approx(loop.FIRST_EDGE + 100e-12 - 16e-12 - 10e-12)
+    assert loop.settling_reference(point, 14e-12) - loop.settling_reference(point, 0.0) == pytest.approx(14e-12)
+
+
+def test_worst_spur_in_either_order():
+    assert loop.worst_spur({1: -61.0, 2: -48.5, 3: -55.0}) == (2, -48.5)
+    assert loop.worst_spur({3: -55.0, 2: -48.5, 1: -61.0}) == (2, -48.5)
+    with pytest.raises(ValueError):
+        loop.worst_spur({})
+
+
+def test_row_corners(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "loop.a"\nmax = 1\ncorners = ["tt"]\nreason = "r"\n\n'
+                      '[[spec]]\nname = "b"\nfigure = "loop.b"\nmax = 1\n')
+    assert loop.row_corners("loop.a", config) == ["tt"]
+    assert loop.row_corners("loop.b", config) is None
+    with pytest.raises(ValueError):
+        loop.row_corners("loop.c", config)
+
+
+def test_mismatch_spur_row_is_typical_only():
+    assert loop.row_corners("loop.mismatch_spur_dbc") == ["tt"]
