@@ -193,3 +193,60 @@ off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The r
 regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
 band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
 printed for reference, and the model computes its own.
+
+## Loop bench
+
+The loop bench starts from the calibration and block benches of the model bench, without the noise
+sources, and then runs the fallback pair: the settling run (transistor PFD, pump, filter, bias and
+regulator with `pll_oscdiv`) and sixteen reference cycles of the whole transistor core from the same state
+and step. Every run uses trap. The settling run lets trap choose its step up to 3 ps, and the whole-core run
+takes fixed steps of 1.5 ps. `Bench.closed_run` keeps 1 ps unless a caller asks for another step.
+
+| Run | Step | tt, before (CI run, s) | tt, after (s) |
+|---|---|---|---|
+| calibration and block benches | 1 ps | about 500 (16 trim runs) | 329 (3 trim runs) |
+| settling run, 107 reference cycles | 2 ps, then up to 3 ps | 530 | 410 |
+| whole core, 16 reference cycles | 1 ps, then 1.5 ps | 390 | 330 |
+| mismatch seeds (tt only) | up to 3 ps | | 353 |
+| whole bench | | 1426 | 1421 (1069 without the seeds) |
+
+The CPU times are from single runs on a shared machine and move with its load (the whole-core run at
+1.5 ps took 300 s alone and 330 s in the bench). Twenty ns of the settling deck, run one after another,
+took 46.5 s at 2 ps, 27.8 s at 3 ps, 23.4 s at 4 ps and 15.8 s at 5 ps.
+
+At tt the settling run at 3 ps gave a settled error of 0.25 ps against 0.49 ps at 2 ps, a first error of
+−85.57 against −85.49 ps and a settling mismatch of 8.80 against 8.74%. The whole-core run at 1.5 ps moved
+its clk_out and div_clk edges by up to 2.6 ps against 1 ps, and at 2 ps by up to 6.1 ps, which grows as the
+square of the step as the ring's phase error under trap does. The spur read −57.6 dBc at 1.5 ps
+(−59.6 at 1 ps, −54.8 at 2 ps), the model mismatch 4.4% (6.0, 4.8), the ten-cycle correction 108% (105,
+111) and the power 1.564 mW (1.563, 1.566), so 1.5 ps was kept and 2 ps was not.
+
+The only results of the calibration that the loop bench computes and never uses are the second run of the
+PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
+were kept, because the loop bench writes the window into its `parameters.json`.
+
+### Mismatch spur
+
+The pump and PFD mismatch spur is run at the corners of its row in `signoff/pll.toml` (tt), which the bench
+reads before it starts the seeds. Each seed of `pamring/mismatch.py` puts a delvtrand of 12 mV/√nfin on
+every device of pll_pfd and pll_cp in the settling deck. The deck starts from the lock state at the end of
+the settling run (the mean of vctrl, the C1 node, vring and the regulator's inner nets over its last
+reference period), with the reference placed so that the first counted edge carries the settled error. A
+run of two cycles places it, because that edge comes before any pump current and its error falls one for
+one as the reference is delayed.
+
+The settling deck's div_clk is sampled at the reference rate, where a 400 MHz spur aliases to DC, so the
+spur is taken from the 400 MHz tone of vring over ten reference cycles from the pump's start (after a
+straight line is fitted and taken off) and the locking band's measured gain, as narrow-band FM:
+spur = 20 log10(Kvco·V1 / (2 f_ref)). The function is `measure.control_spur_dbc`.
+
+| Deck at tt | V1 (µV) | Spur (dBc) | Phase error over the ten cycles (ps) |
+|---|---|---|---|
+| nominal | 10.4 | −72.8 | −0.1 to −2.6 |
+| seeds 1 to 8 | | −72.6, −70.4, −56.6, −71.0, −65.7, −73.2, −67.7, −64.3 | |
+| worst (seed 3) | 67.0 | −56.6 | −0.2 to −18.3 |
+
+The seeds' figures include the drift of each seed toward its own static phase offset, which the ten cycles
+do not reach, and the pump current of that drift is likely to raise the tone above that of a settled part. This spur covers only the ripple of
+the control that the regulator passes to the ring. The whole-core run's spur (−57.6 dBc at tt), taken from
+the output edges, also holds every other path to the ring.
