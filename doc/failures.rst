@@ -324,3 +324,18 @@ Ten transistor cycles ran away
    probed in those runs. en_cp now stays low until half a cycle after the first reference edge, which
    clears the PFD with the pump idle, and the phase errors are taken from the reference edges after that.
    The same ten cycles at tt then went from -101.5 to +5.5 ps.
+
+Settling run stopped at longer steps
+   With a maximum step of 10 ps the settling run at tt stopped at 0.10 ns with "timestep too small, trouble
+   with node iref", at 8 ps it stopped at 1.4 ns, and at 5 ps it ran through at tt but stopped at 21 ns at
+   ff. At the stop the PFD's inner nodes (the phase_bad gate chain, ref_x, delay4, dn) swung between the
+   rails on alternate steps: trap rings on nodes whose time constant is far below the step, and its step
+   control did not catch it. trtol=1 stopped the ff run sooner (10 ns). The settling run now takes at most
+   3 ps, which ran 60 ns at ff and the whole run at tt and ss.
+
+Locked run from the calibrated voltage drifted
+   The first ten-cycle run of the settling deck from the calibration's lock voltage went from 0 to 17 ps of
+   phase error, and its vring tone read -50.9 dBc, most of it from that correction. In the behavioural deck
+   vring settles 0.65 mV below the value that gives 6.4 GHz at that vctrl, so the deck was not locked. The
+   locked runs now start from the mean voltages of the filter and regulator nets over the last reference
+   period of the settling run, and the nominal run then stays within 2.6 ps (-72.8 dBc).
