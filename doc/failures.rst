@@ -331,7 +331,7 @@ Settling run stopped at longer steps
    ff. At the stop the PFD's inner nodes (the phase_bad gate chain, ref_x, delay4, dn) swung between the
    rails on alternate steps: trap rings on nodes whose time constant is far below the step, and its step
    control did not catch it. trtol=1 stopped the ff run sooner (10 ns). The settling run now takes at most
-   3 ps, which ran 60 ns at ff and the whole run at tt and ss.
+   3 ps, which ran the whole run at tt, ss and ff.
 
 Locked run from the calibrated voltage drifted
    The first ten-cycle run of the settling deck from the calibration's lock voltage went from 0 to 17 ps of

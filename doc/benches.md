@@ -219,7 +219,12 @@ At tt the settling run at 3 ps gave a settled error of 0.25 ps against 0.49 ps a
 its clk_out and div_clk edges by up to 2.6 ps against 1 ps, and at 2 ps by up to 6.1 ps, which grows as the
 square of the step as the ring's phase error under trap does. The spur read −57.6 dBc at 1.5 ps
 (−59.6 at 1 ps, −54.8 at 2 ps), the model mismatch 4.4% (6.0, 4.8), the ten-cycle correction 108% (105,
-111) and the power 1.564 mW (1.563, 1.566), so 1.5 ps was kept and 2 ps was not.
+111) and the power 1.564 mW (1.563, 1.566), so 1.5 ps was kept and 2 ps was not. At ss the bench with
+both steps took 1013 CPU-s (1665 in the CI run) and gave a settled error of 1.12 ps (1.09), a model
+mismatch of 8.4% (6.3), a spur of −52.8 dBc (−53.1) and a correction of 94% (92). The CI run's two decks
+at ff, run again with the new steps outside the bench, gave a settled error of 2.02 ps (1.89), a settling
+mismatch of 7.3% (7.6), a spur of −47.7 dBc (−50.2), a model mismatch of 9.0% (10.7) and a correction of
+107% (105), in 205 and 256 CPU-s (381 and 384).
 
 The only results of the calibration that the loop bench computes and never uses are the second run of the
 PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
