@@ -27,12 +27,12 @@ MODEL_CYCLES = 200
 TEN_CYCLES = 10
 TRANSISTOR_CYCLES = 16
 TRANSISTOR_STEP = 1.5e-12
-SETTLING_STEP = 2e-12
-
-# trap rings on the PFD's inner nodes above this step: 5 ps stopped with "timestep too small" at ff
-SETTLING_MAX_STEP = 3e-12
 FIRST_EDGE = 1.2e-9
 TUNING_POINTS = 5
+
+# trap rings on the PFD's inner nodes above this step: 5 ps stopped with "timestep too small" at ff
+SETTLING_STEP = 2e-12
+SETTLING_MAX_STEP = 3e-12
 
 # the pump and PFD mismatch spur: ten reference cycles of the settling deck from its lock state, with
 # delvtrand on every device of MISMATCHED, once for each of the mismatch module's seeds and once without
