@@ -202,17 +202,18 @@ regulator with `pll_oscdiv`) and sixteen reference cycles of the whole transisto
 and step. Every run uses trap. The settling run lets trap choose its step up to 3 ps, and the whole-core run
 takes fixed steps of 1.5 ps. `Bench.closed_run` keeps 1 ps unless a caller asks for another step.
 
-| Run | Step | tt, before (CI run, s) | tt, after (s) |
+| Run | Step | tt, before (CI run, s) | tt, after (two runs, s) |
 |---|---|---|---|
-| calibration and block benches | 1 ps | about 500 (16 trim runs) | 329 (3 trim runs) |
-| settling run, 107 reference cycles | 2 ps, then up to 3 ps | 530 | 410 |
-| whole core, 16 reference cycles | 1 ps, then 1.5 ps | 390 | 330 |
-| mismatch seeds (tt only) | up to 3 ps | | 353 |
-| whole bench | | 1426 | 1421 (1069 without the seeds) |
+| calibration and block benches | 1 ps | about 500 (16 trim runs) | 329, 346 (3 trim runs) |
+| settling run, 107 reference cycles | 2 ps, then up to 3 ps | 530 | 410, 266 |
+| whole core, 16 reference cycles | 1 ps, then 1.5 ps | 390 | 330, 204 |
+| mismatch seeds (tt only) | up to 3 ps | | 353, 276 |
+| whole bench | | 1426 | 1421, 1092 |
+| whole bench without the seeds | | 1426 | 1069, 816 |
 
-The CPU times are from single runs on a shared machine and move with its load (the whole-core run at
-1.5 ps took 300 s alone and 330 s in the bench). Twenty ns of the settling deck, run one after another,
-took 46.5 s at 2 ps, 27.8 s at 3 ps, 23.4 s at 4 ps and 15.8 s at 5 ps.
+The CPU times are from runs on a shared machine and move with its load, as the two runs of the same
+bench with the same figures show. Twenty ns of the settling deck, run one after another, took 46.5 s at
+2 ps, 27.8 s at 3 ps, 23.4 s at 4 ps and 15.8 s at 5 ps.
 
 At tt the settling run at 3 ps gave a settled error of 0.25 ps against 0.49 ps at 2 ps, a first error of
 −85.57 against −85.49 ps and a settling mismatch of 8.80 against 8.74%. The whole-core run at 1.5 ps moved
