@@ -220,7 +220,10 @@ At tt the settling run at 3 ps gave a settled error of 0.25 ps against 0.49 ps a
 its clk_out and div_clk edges by up to 2.6 ps against 1 ps, and at 2 ps by up to 6.1 ps, which grows as the
 square of the step as the ring's phase error under trap does. The spur read −57.6 dBc at 1.5 ps
 (−59.6 at 1 ps, −54.8 at 2 ps), the model mismatch 4.4% (6.0, 4.8), the ten-cycle correction 108% (105,
-111) and the power 1.564 mW (1.563, 1.566), so 1.5 ps was kept and 2 ps was not. At ss the bench with
+111) and the power 1.564 mW (1.563, 1.566). The spur moved by 2.0 dB, more than the 1 dB that the earlier
+trial on the whole deck took as unchanged. 1.5 ps was kept because every row keeps its margin and, by the
+same square law, the edges of the 1 ps run lie about 2 ps from those of a vanishing step. 2 ps was not kept.
+At ss the bench with
 both steps took 1013 CPU-s (1665 in the CI run) and gave a settled error of 1.12 ps (1.09), a model
 mismatch of 8.4% (6.3), a spur of −52.8 dBc (−53.1) and a correction of 94% (92). The CI run's two decks
 at ff, run again with the new steps outside the bench, gave a settled error of 2.02 ps (1.89), a settling
@@ -253,6 +256,7 @@ spur = 20 log10(Kvco·V1 / (2 f_ref)). The function is `measure.control_spur_dbc
 | worst (seed 3) | 67.0 | −56.6 | −0.2 to −18.3 |
 
 The seeds' figures include the drift of each seed toward its own static phase offset, which the ten cycles
-do not reach, and the pump current of that drift is likely to raise the tone above that of a settled part. This spur covers only the ripple of
-the control that the regulator passes to the ring. The whole-core run's spur (−57.6 dBc at tt), taken from
-the output edges, also holds every other path to the ring.
+do not reach, and the pump current of that drift is likely to raise the tone above that of a settled
+part. This spur covers only the ripple of the control that the regulator passes to the ring. The
+whole-core run's spur (−57.6 dBc at tt), taken from the output edges, also holds every other path to the
+ring.
