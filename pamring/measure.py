@@ -277,13 +277,39 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def edge_difference(edges_a, edges_b):
-    """Peak-to-peak of a_k - b_k over paired edges of two runs."""
-    edges_a = _series("edges_a", edges_a, 2)
-    edges_b = _series("edges_b", edges_b, 2)
-    if edges_a.size != edges_b.size:
-        raise ValueError(f"edges_a has {edges_a.size} edges but edges_b has {edges_b.size}")
-    _increasing("edges_a", edges_a)
-    _increasing("edges_b", edges_b)
-    difference = edges_a - edges_b
-    return float(np.max(difference) - np.min(difference))
+def edge_difference(quiet, rippled, start, stop):
+    """Edge times of a disturbed run less those of a quiet run from the same state, edge by edge.
+
+    Each quiet edge within [start, stop] is paired with the nearest rippled edge, which must lie within a
+    quarter of the quiet train's mean period, and the rippled train must hold exactly as many edges as are
+    paired, from half a period before the first to half a period after the last. A dropped, added or
+    swapped edge therefore fails rather than shifting the pairs. Returns (quiet times, rippled - quiet).
+    """
+    quiet = _increasing("quiet", _series("quiet", quiet, 2))
+    rippled = _increasing("rippled", _series("rippled", rippled, 2))
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not stop > start:
+        raise ValueError(f"empty window: start {start!r}, stop {stop!r}")
+    period = _line_fit(quiet)
+
+    times = quiet[(quiet >= start) & (quiet <= stop)]
+    if times.size < 2:
+        raise ValueError(f"quiet: {times.size} edges within [{start!r}, {stop!r}], at least 2 needed")
+    if times[0] - period / 2 < rippled[0] or times[-1] + period / 2 > rippled[-1]:
+        raise ValueError("rippled: the train does not cover the window by half a period on each side")
+
+    # nearest rippled edge
+    after = np.clip(np.searchsorted(rippled, times), 0, rippled.size - 1)
+    before = np.clip(after - 1, 0, rippled.size - 1)
+    nearest = np.where(np.abs(rippled[before] - times) < np.abs(rippled[after] - times), before, after)
+    difference = rippled[nearest] - times
+
+    far = np.flatnonzero(np.abs(difference) >= period / 4)
+    if far.size:
+        index = int(far[0])
+        raise ValueError(f"rippled: no edge within a quarter period of the quiet edge at {times[index]!r}")
+    inside = np.count_nonzero((rippled > times[0] - period / 2) & (rippled < times[-1] + period / 2))
+    if inside != times.size or np.any(np.diff(nearest) != 1):
+        raise ValueError(f"rippled: {inside} edges against {times.size} quiet edges in the window")
+    return times, difference

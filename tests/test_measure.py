@@ -385,24 +385,75 @@ def test_worst_rejects(values):
 
 # supply ripple jitter
 
+F_RIPPLE = 100e6
+
+
+def ripple_trains(amplitude, count=400):
+    index = np.arange(count)
+    quiet = 1e-9 + index * T_OUT
+    rippled = quiet + 0.4e-12 + amplitude * np.sin(2 * np.pi * F_RIPPLE * quiet)
+    return quiet, rippled
+
+
 def test_edge_difference_sinusoid():
-    amplitude = 3e-12
-    index = np.arange(64)
-    quiet = 5e-9 + index * T_OUT
-    ripple = quiet + 1e-12 + amplitude * np.sin(2 * np.pi * index / 16)
-    assert measure.edge_difference(ripple, quiet) == pytest.approx(2 * amplitude, abs=1e-18)
-    assert measure.edge_difference(quiet, ripple) == pytest.approx(2 * amplitude, abs=1e-18)
+    amplitude = 1.5e-12
+    quiet, rippled = ripple_trains(amplitude)
+    times, difference = measure.edge_difference(quiet, rippled, 20e-9, 50e-9)
+    expected = 0.4e-12 + amplitude * np.sin(2 * np.pi * F_RIPPLE * times)
+    assert times[0] >= 20e-9 and times[-1] <= 50e-9
+    assert times.size == np.count_nonzero((quiet >= 20e-9) & (quiet <= 50e-9))
+    assert np.allclose(difference, expected, rtol=0, atol=1e-18)
+    assert np.ptp(difference) == pytest.approx(2 * amplitude, rel=0.01)
+
+
+def test_edge_difference_order():
+    quiet, rippled = ripple_trains(1.5e-12)
+    _, forward = measure.edge_difference(quiet, rippled, 20e-9, 50e-9)
+    _, backward = measure.edge_difference(rippled, quiet, 20e-9, 50e-9)
+    assert np.mean(forward) == pytest.approx(0.4e-12, abs=0.05e-12)
+    assert np.mean(backward) == pytest.approx(-0.4e-12, abs=0.05e-12)
+
+
+def test_edge_difference_equal_runs():
+    quiet, _ = ripple_trains(0.0)
+    _, difference = measure.edge_difference(quiet, quiet.copy(), 20e-9, 50e-9)
+    assert np.ptp(difference) == 0.0
+
+
+def test_edge_difference_dropped_edge():
+    quiet, rippled = ripple_trains(1.5e-12)
+    with pytest.raises(ValueError):
+        measure.edge_difference(quiet, np.delete(rippled, 250), 20e-9, 50e-9)
+    with pytest.raises(ValueError):
+        measure.edge_difference(np.delete(quiet, 250), rippled, 20e-9, 50e-9)
+
+
+def test_edge_difference_unequal_counts():
+    quiet, rippled = ripple_trains(1.5e-12)
+    with pytest.raises(ValueError):
+        measure.edge_difference(quiet, rippled[:300], 20e-9, 50e-9)
+    extra = np.sort(np.append(rippled, rippled[250] + T_OUT / 2))
+    with pytest.raises(ValueError):
+        measure.edge_difference(quiet, extra, 20e-9, 50e-9)
+
+
+def test_edge_difference_slipped_train():
+    quiet, rippled = ripple_trains(1.5e-12)
+    with pytest.raises(ValueError):
+        measure.edge_difference(quiet, rippled + T_OUT / 2, 20e-9, 50e-9)
 
 
 @pytest.mark.parametrize(
-    "edges_a, edges_b",
+    "quiet, rippled, start, stop",
     [
-        (np.arange(10) * T_OUT, np.arange(9) * T_OUT),
-        ([1e-9], [1e-9]),
-        ([0.0, math.nan], [0.0, T_OUT]),
-        ([T_OUT, 0.0], [0.0, T_OUT]),
+        (np.arange(400) * T_OUT, np.arange(400) * T_OUT, 50e-9, 20e-9),
+        (np.arange(400) * T_OUT, np.arange(400) * T_OUT, 80e-9, 90e-9),
+        ([1e-9], [1e-9], 0.0, 1.0),
+        ([0.0, math.nan], [0.0, T_OUT], 0.0, 1.0),
+        ([T_OUT, 0.0], [0.0, T_OUT], 0.0, 1.0),
+        (np.arange(400) * T_OUT, np.arange(400) * T_OUT, math.nan, 50e-9),
     ],
 )
-def test_edge_difference_rejects(edges_a, edges_b):
+def test_edge_difference_rejects(quiet, rippled, start, stop):
     with pytest.raises(ValueError):
-        measure.edge_difference(edges_a, edges_b)
+        measure.edge_difference(quiet, rippled, start, stop)
