@@ -324,3 +324,16 @@ Ten transistor cycles ran away
    probed in those runs. en_cp now stays low until half a cycle after the first reference edge, which
    clears the PFD with the pump idle, and the phase errors are taken from the reference edges after that.
    The same ten cycles at tt then went from -101.5 to +5.5 ps.
+
+Ripple bench
+------------
+
+Runs parted at ss from the divider's start
+   At ss the first div_clk edge of the quiet run came 1.2 ns after the reference's first edge, so the loop
+   pulled in over the whole window (6.13 to 6.36 GHz) and the rippled run's edges slipped 670 ps from the
+   quiet ones. The two runs' first div_clk edges lay four output periods apart. The divider chain settles
+   into one of its states from the uic start, in which vdd dipped to 0.28 V at tt behind the package
+   inductor, so its state differed from the free run's, and between the two runs, which differed by about a
+   millivolt of ripple. The reference phase now comes from a short start run of the same deck, and the
+   ripple starts at the first reference edge, so the pair is one run until then. The same corner then gave
+   2.15 ps.

@@ -193,3 +193,78 @@ off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The r
 regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
 band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
 printed for reference, and the model computes its own.
+
+## ripple bench
+
+The ripple bench (`benches/ripple.py`, a command bench of `signoff/pll.toml`) measures the output jitter
+that 5 mVpp of supply ripple at 100 MHz causes, at every corner. It takes the band from the logic's band
+search at vmid, trim_p from the trim search at band 8's vmid frequency and the lock voltage to 0.5 mV, as
+the loop bench does. Two runs of the whole transistor core (pll_core, as in the loop bench's transistor
+cycles) then start from one state: the lock voltage on the filter, the blocks at their operating point,
+the pump off until half a reference cycle after the reference's first edge, and that edge on a div_clk
+edge, with no phase step. The runs differ only in the ripple on the supply source, which starts at the
+reference's first edge, so both runs are the same run until then.
+
+vdd reaches the core from an ideal source through 0.1 Ω and 100 pH in series, which stand for the bumps
+and the package path of the supply. The board's decoupling is taken as part of the ideal source, and the
+core keeps the capacitance that its own devices give it on vdd, with no decoupling added. The inductor
+starts at 2 mA, near the core's mean current. The ripple is a sine of 2.5 mV amplitude with phase 0 at its
+start, and the bench reads its 100 MHz amplitude back at the core's vdd pin. vphy, the supply of the PHY's
+loads, carries no ripple.
+
+The reference phase comes from a start run of the same deck, 4.8 ns long, with the reference held low
+until 4.5 ns. Its first div_clk edge after 0.2 ns sets the reference's first edge (less the buffer delay,
+which the same run measures on its one reference edge). The divided free run of the loop bench is not
+used, because the divider chain on the package supply starts in another of its states (see the design
+failures).
+
+Each run of the pair lasts 50.2 ns. The rising edges of clk_out of the quiet run between 20 ns and 50 ns
+(three ripple periods) are paired with the nearest edges of the rippled run by `measure.edge_difference`,
+which fails when an edge is missing or added in either run, and the figure is the peak-to-peak of the
+rippled edge times less the quiet ones. The loop's own settling from the start state and the core's
+supply bounce appear in both runs and cancel. The bench fails when div_clk of the quiet run does not run
+at a sixteenth of clk_out over the window, or when its phase error at the PFD exceeds 50 ps there.
+
+| Figure | Meaning |
+|---|---|
+| jitter_pp_ps | peak-to-peak of the edge time differences over 20-50 ns (row ripple_jitter) |
+| jitter_tone_pp_ps | peak-to-peak of their 100 MHz component, from a least-squares fit |
+| mean_difference_ps, edges | mean of the differences and the number of paired edges |
+| ref_delay_ns, buffer_delay_ps | first edge of the reference source, and the delay of the reference buffer in the start run |
+| vdd_ripple_mvpp, vring_ripple_mvpp, vctrl_ripple_mvpp | 100 MHz component of the difference between the runs at the vdd pin, vring and vctrl |
+| vdd_bounce_mvpp | peak-to-peak of vdd at the pin in the quiet run over 20-50 ns |
+| quiet_phase_error_ps, quiet_phase_error_pp_ps | mean and spread of the quiet run's phase error at the PFD over 20-50 ns |
+| start_cpu_s, quiet_cpu_s, rippled_cpu_s, bench_cpu_s | ngspice CPU time of each run and of the whole bench |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim_p, lock vctrl | 8, 8, 0.4128 V | 10, 8, 0.4133 V | 3, 8, 0.4247 V |
+| jitter_pp_ps | 1.09 | 2.15 | 0.72 |
+| jitter_tone_pp_ps | 1.06 | 2.02 | 0.58 |
+| mean_difference_ps | 0.001 | 0.023 | −0.016 |
+| vdd_ripple_mvpp | 5.00 | 5.00 | 5.00 |
+| vring_ripple_mvpp | 0.037 | 0.040 | 0.021 |
+| vctrl_ripple_mvpp | 0.021 | 0.030 | 0.019 |
+| vdd_bounce_mvpp | 92 | 51 | 133 |
+| quiet_phase_error_ps (mean, spread) | 14.6, 1.5 | 22.0, 5.0 | 3.4, 1.9 |
+| CPU of the start run, quiet run, rippled run (s) | 22, 209, 196 | 23, 257, 257 | 23, 248, 255 |
+| bench_cpu_s | 626 | 726 | 702 |
+
+Every figure is from the schematic, from one `signoff sim` of the bench at each corner with steps of 2 ps,
+while other simulations shared the machine. The tt run also ran the pair at 1 ps (`--compare 1e-12`),
+which gave 1.105 ps against 1.091 ps, with a 100 MHz part of 1.069 against 1.059 ps. The 2 ps step is
+kept, because the figure moved by 0.014 ps, far less than the 0.2 ps allowed. At 1 ps the start run, the
+quiet run and the rippled run took 36, 382 and 340 CPU-seconds, so the bench would take about 16 minutes
+at tt. The tt figure of the whole bench (626 s) is its total less the comparison's runs.
+
+Most of the jitter is the 100 MHz tone, and little of the ripple reaches the ring. The regulator passes
+0.02 to 0.04 mVpp to vring (−42 to −48 dB), which at the ring's gain of 13 to 18 GHz/V would move the
+edges by less than 0.2 ps peak-to-peak, an estimate from the figures above. The rest must come from the
+blocks that run on vdd itself (the splitter, the dividers and the reference buffer), which the bench does
+not separate. The quiet runs show how far
+the core's own switching currents bounce vdd behind the package's 100 pH with no decoupling on the die
+(51 to 133 mVpp at the 6.4 GHz rate). That bounce is the same in both runs of a pair and cancels in the
+figure, but no row of the specification covers it.
+
+`--compare STEP` runs the start run and the pair once more at a second step and prints their figures
+with the prefix `compare_`. signoff does not use it.
