@@ -369,3 +369,16 @@ Locked run from the calibrated voltage drifted
    vring settles 0.65 mV below the value that gives 6.4 GHz at that vctrl, so the deck was not locked. The
    locked runs now start from the mean voltages of the filter and regulator nets over the last reference
    period of the settling run, and the nominal run then stays within 2.6 ps (-72.8 dBc).
+
+Ripple bench
+------------
+
+Runs parted at ss from the divider's start
+   At ss the first div_clk edge of the quiet run came 1.2 ns after the reference's first edge, so the loop
+   pulled in over the whole window (6.13 to 6.36 GHz) and the rippled run's edges slipped 670 ps from the
+   quiet ones. The two runs' first div_clk edges lay four output periods apart. The divider chain settles
+   into one of its states from the uic start, in which vdd dipped to 0.28 V at tt behind the package
+   inductor, so its state differed from the free run's, and between the two runs, which differed by about a
+   millivolt of ripple. The reference phase now comes from a short start run of the same deck, and the
+   ripple starts at the first reference edge, so the pair is one run until then. The same corner then gave
+   2.15 ps.
