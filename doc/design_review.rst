@@ -37,7 +37,9 @@ First review
      - A ripple run started from a preset drifts 5 to 6 ps peak-to-peak from a 0.5 mV preset error alone.
      - serious (ripple row)
      - Two runs from one locked state, with and without the ripple, and the difference of their edge times.
-     - Ripple bench, not built yet. The difference measurement (edge_difference) and its test exist.
+     - The ripple bench at every corner: two runs of the whole transistor core from one locked state, on
+       vdd behind the package's series R and L, and the edge differences of clk_out from 20 to 50 ns. The
+       difference measurement (edge_difference) has its test with a known sinusoidal modulation.
    * - R4
      - The ring swings 0 to vring while the splitter runs on vdd and trips near vdd/2, so at ff and
        0.35 V it never toggles and at tt the duty is about 27%.
@@ -65,7 +67,10 @@ First review
      - Eight mismatch seeds at 4 min each and repeated sweeps in the loop bench overrun 30 minutes of CI.
      - moderate (CI time)
      - The mismatch seeds run in parallel workers, and the loop bench measures only what it needs.
-     - CPU time of every bench at every corner, recorded in the README.
+     - The divmc bench runs its eight seeds in four workers, each with the trim window searched outward
+       from the centre code and bisections of both edges. The model, loop, ripple, drift and divmc
+       benches search the trim window from its centre, and the div bench holds that search to the
+       whole sweep (row div_trim_search). CPU time of every bench at every corner is in the README.
    * - R9
      - The filter resistor alone gives 1.1 to 1.8 ps rms against 0.6 ps budgeted for three sources.
      - moderate (jitter margin)
@@ -102,7 +107,9 @@ Nothing was simulated for these cases. Each held on a reading of the plan.
      - serious (lock over temperature)
      - A row that keeps the codes chosen at each temperature extreme and requires, at the other, the
        6.4 GHz control voltage inside the window and correct division.
-     - Pending (temp-drift) until the vco and div benches exist.
+     - The drift bench at every corner's process, supply and passives chooses band and trim_p at 105 C
+       and runs the part at -40 C, and the reverse. Its rows hold the drifted control voltage inside
+       0.35 to 0.50 V, division at the held code, and the model's bandwidth and phase margin there.
    * - S3
      - The div benches may search both trim codes and find one that covers 4.5 to 8 GHz, which the logic
        would never set, so the delivered part misses the range after trim.
@@ -110,7 +117,7 @@ Nothing was simulated for these cases. Each held on a reading of the plan.
      - The div and divmc benches choose the code by the logic's rule (register trim_n, the corner's band 8
        frequency at vmid, the centre of the working trim_p run) and measure both edges at that code.
      - The div bench picks trim_p by the rule and finds both edges at that code at every corner. The
-       divmc bench is not built yet (pending row div-trim-rule).
+       divmc bench does the same for each of its eight mismatch seeds at tt.
 
 Review of the changed plan
 --------------------------
@@ -167,7 +174,8 @@ with numbers from those runs.
        27 GHz/V.
      - serious (bandwidth row)
      - The band chosen at vmid keeps lock near the middle of the control window, where the gain is lower.
-     - The model bench at every corner. The drift bench is not built yet (pending row temp-drift).
+     - The model bench at every corner, and the drift bench, which prints the gain, bandwidth and phase
+       margin at the drifted control voltage in both directions.
 
 Repairs after the typical-corner loop
 -------------------------------------
