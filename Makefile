@@ -1,7 +1,21 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: setup test unit signoff lock noise startup tuning clean
+.PHONY: help setup test unit signoff lock noise startup tuning wires crossings clean
+
+help:
+	@echo "make setup       the virtual environment"
+	@echo "make unit        the unit tests"
+	@echo "make signoff     signoff run $(CONFIG), with a record of its commit and dates"
+	@echo "make test        unit, then signoff"
+	@echo "make lock        the loop bench at tt, and doc/lock_tt.png"
+	@echo "make noise       the model bench at ss, and doc/noise_ss.png"
+	@echo "make tuning      the vco bench at tt, ss and ff, and doc/tuning.png"
+	@echo "make startup     the preset settling of bias and filter at ss"
+	@echo "make wires       every bench with corners at cwire = $(WIRE_LOAD), and doc/wire_study.rst"
+	@echo "                 (against WIRE_BASE = $(WIRE_BASE), $(STUDY_JOBS) runs at once)"
+	@echo "make crossings   the shortest benches at the crossings of the ranges, and doc/crossings.rst"
+	@echo "make clean       remove build and .venv"
 
 setup: .venv/ready
 
@@ -13,8 +27,11 @@ setup: .venv/ready
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# the record of the run's commit and dates is read by the wire study
 signoff: setup
-	signoff run $(CONFIG)
+	@start=$$(date -u +%FT%TZ); signoff run $(CONFIG); code=$$?; \
+	echo "rc=$$code commit=$$(git describe --always --dirty) start=$$start end=$$(date -u +%FT%TZ)" > build/signoff/pll.record; \
+	exit $$code
 
 test: unit signoff
 
@@ -38,6 +55,35 @@ noise: setup
 # preset settling of bias and filter at the slow corner
 startup:
 	signoff sim $(CONFIG) startup --corner ss
+
+# runs that the study and the crossings take again when a circuit, bench or the logic changes
+STUDY_SOURCES := $(filter-out benches/wire_study.py benches/crossings.py, \
+    $(wildcard spice/*.sp spice/behavioural/*.sp benches/*.py benches/*.sp pamring/*.py rtl/*.sv)) $(CONFIG)
+STUDY_JOBS := 3
+
+# every bench with corners again at the doubled wire load, against a finished sign-off run
+WIRE_LOAD := 0.3f
+WIRE_FOLDER := build/wires
+WIRE_BASE := build/signoff/pll/spec/values.csv
+WIRE_BASE_RECORD := build/signoff/pll.record
+wires: setup
+	$(MAKE) -j$(STUDY_JOBS) $(patsubst %,$(WIRE_FOLDER)/%.stamp,$(shell $(PYTHON) -m benches.wire_study --config $(CONFIG) runs))
+	$(PYTHON) -m benches.wire_study --config $(CONFIG) document --base $(WIRE_BASE) --base-record $(WIRE_BASE_RECORD) \
+	    --folder $(WIRE_FOLDER) --out doc/wire_study.rst
+
+$(WIRE_FOLDER)/%.stamp: $(STUDY_SOURCES)
+	$(PYTHON) -m benches.wire_study --config $(CONFIG) sim $* --folder $(WIRE_FOLDER) --load $(WIRE_LOAD)
+
+# each block's shortest bench once at the crossings of the specification's ranges
+CROSSING_BENCHES := vco div startup model
+CROSSING_FOLDER := build/crossings
+crossings: setup
+	$(MAKE) -j$(STUDY_JOBS) $(patsubst %,$(CROSSING_FOLDER)/%.stamp,$(shell $(PYTHON) -m benches.crossings runs $(CROSSING_BENCHES)))
+	$(PYTHON) -m benches.crossings --config $(CONFIG) document --folder $(CROSSING_FOLDER) --out doc/crossings.rst \
+	    $(CROSSING_BENCHES)
+
+$(CROSSING_FOLDER)/%.stamp: $(STUDY_SOURCES)
+	$(PYTHON) -m benches.crossings --config $(CONFIG) sim $* --folder $(CROSSING_FOLDER)
 
 clean:
 	rm -rf build .venv

@@ -1,8 +1,15 @@
 * startup of the bias and the loop filter preset, vctrl from 0 V
 Vdd vdd 0 {vdd}
 Iref vdd iref {10u/rscale}
-Ven en_bias 0 PWL(0 0 20p {vdd})
-Vpreset preset 0 PWL(0 0 20p {vdd})
+Ven en_src 0 PWL(0 0 20p {vdd})
+Vpreset preset_src 0 PWL(0 0 20p {vdd})
+
+* enables from kit buffers as from the logic, with their wires
+Xbuf_en 0 vdd en_src en_bias BUFx2_ASAP7_75t_R
+Xbuf_preset 0 vdd preset_src preset BUFx2_ASAP7_75t_R
+Cw_en en_bias 0 {cwire}
+Cw_preset preset 0 {cwire}
+
 Xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
 Xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
 
