@@ -64,11 +64,11 @@ STUDY_JOBS := 3
 # every bench with corners again at the doubled wire load, against a finished sign-off run
 WIRE_LOAD := 0.3f
 WIRE_FOLDER := build/wires
-WIRE_BASE := build/signoff/pll/spec/values.csv
-WIRE_BASE_RECORD := build/signoff/pll.record
+# values.csv and run record of each run at 0.15 fF, the first that holds a row giving its figure
+WIRE_BASE := build/signoff/pll/spec/values.csv build/signoff/pll.record
 wires: setup
 	$(MAKE) -j$(STUDY_JOBS) $(patsubst %,$(WIRE_FOLDER)/%.stamp,$(shell $(PYTHON) -m benches.wire_study --config $(CONFIG) runs))
-	$(PYTHON) -m benches.wire_study --config $(CONFIG) document --base $(WIRE_BASE) --base-record $(WIRE_BASE_RECORD) \
+	$(PYTHON) -m benches.wire_study --config $(CONFIG) document --base $(WIRE_BASE) \
 	    --folder $(WIRE_FOLDER) --out doc/wire_study.rst
 
 $(WIRE_FOLDER)/%.stamp: $(STUDY_SOURCES)

@@ -219,7 +219,19 @@ def show(value):
     return f"{value:.4g}"
 
 
-def study(config, base_values, base_record, folder):
+def read_bases(paths):
+    """Runs at 0.15 fF, given as values.csv and run record in turn; a figure is taken from the first that holds it."""
+    if not paths or len(paths) % 2:
+        raise StudyError("each run at 0.15 fF needs its values.csv and its run record")
+    bases = []
+    for index in range(0, len(paths), 2):
+        label = f"0.15 fF ({index // 2 + 1})"
+        bases.append(dict(read_record(paths[index + 1]), name=label, path=str(paths[index]),
+                          values=read_values(paths[index]), cpu=None))
+    return bases
+
+
+def study(config, bases, folder):
     """Rows of the study, each a dict, and the runs that they rest on."""
     folder = Path(folder)
     rows, runs = [], {}
@@ -236,13 +248,17 @@ def study(config, base_values, base_record, folder):
     for row, corner in needed(config):
         bench = bench_of(row)
         run = wire_run(bench, corner)
-        base = figure_at(base_values, row, corner, "the run at 0.15 fF")
+        holding = [base for base in bases if (row["name"], corner) in base["values"]]
+        if not holding:
+            raise StudyError(f"no run at 0.15 fF holds row {row['name']} at {corner}")
+        base = figure_at(holding[0]["values"], row, corner, holding[0]["path"])
         wire = figure_at(run["values"], row, corner, f"run {run['name']}")
         low, high = row.get("min"), row.get("max")
         before, after = margin(base, low, high), margin(wire, low, high)
         rows.append({"row": row["name"], "bench": bench, "corner": corner, "source": source_of(row["figure"]),
                      "limit": limit_text(row), "base": base, "wire": wire, "base_margin": before,
-                     "wire_margin": after, "flags": flags(before, after), "run": run["name"], "stretch": row.get("stretch", False)})
+                     "wire_margin": after, "flags": flags(before, after), "base_run": holding[0]["name"],
+                     "run": run["name"], "stretch": row.get("stretch", False)})
 
     for bench in rowless(config):
         for corner in bench_corners(config)[bench]:
@@ -263,8 +279,10 @@ def study(config, base_values, base_record, folder):
                 rows.append({"row": limit["about"], "bench": bench, "corner": corner, "source": "schematic",
                              "limit": f"{limit['min']:g} to {limit['max']:g} {limit['unit']}", "base": printed[key],
                              "wire": run["printed"][key], "base_margin": before, "wire_margin": after,
-                             "flags": flags(before, after), "run": run["name"], "stretch": False})
-    runs["base"] = dict(base_record, name="base", cpu=None)
+                             "flags": flags(before, after), "base_run": "base/" + name, "run": run["name"],
+                             "stretch": False})
+    for base in bases:
+        runs[base["name"]] = base
     return rows, runs
 
 
@@ -278,7 +296,7 @@ def table(header, lines):
     return out
 
 
-def write_document(path, rows, runs, config, command, base_path):
+def write_document(path, rows, runs, config, command):
     marked = [row for row in rows if row["flags"]]
     text = [
         "Doubled wire load",
@@ -289,8 +307,9 @@ def write_document(path, rows, runs, config, command, base_path):
         "Nothing analog is drawn on this kit, so the doubled wire load stands in for layout. Every local net",
         "of every cell carries {cwire}, which is 0.15 fF at the specification's corners. Each bench that has",
         "corners was run again with ``--at cwire=0.3f`` at every corner that its rows need. The figures at",
-        f"0.15 fF are those of the sign-off run in ``{base_path}``. The margin is the distance inside the",
-        "nearer limit of the specification, negative where the limit is missed. A row is marked where it fails",
+        "0.15 fF are those of a finished sign-off run, and of further runs where a row is newer than that run.",
+        "The margin is the distance inside the nearer limit of the specification, negative where the limit is",
+        "missed. A row is marked where it fails",
         "at 0.3 fF or keeps less than half of its margin at 0.15 fF. A row whose two limits are equal has no",
         "margin to lose.",
         "",
@@ -311,14 +330,14 @@ def write_document(path, rows, runs, config, command, base_path):
         note = "; ".join(row["flags"]) + " (stretch)" * (row["stretch"] and bool(row["flags"]))
         lines.append([row["row"], row["bench"], row["corner"], row["source"], row["limit"], show(row["base"]),
                       show(row["base_margin"]), show(row["wire"]), show(row["wire_margin"]), f"{change:+.3g}",
-                      note or "", row["run"]])
+                      note or "", row["base_run"], row["run"]])
     text += table(["Row", "Bench", "Corner", "Source", "Limit", "0.15 fF", "Margin", "0.3 fF", "Margin",
-                   "Change", "Mark", "Run"], lines)
+                   "Change", "Mark", "Run at 0.15 fF", "Run at 0.3 fF"], lines)
     text += ["", "Runs", "----", "",
              "CPU is the bench's own simulation time in seconds (bench_cpu_s, or ngspice's total for a plain deck).", ""]
-    lines = [[run["name"], run["commit"], run["end"], "" if run.get("cpu") is None else f"{run['cpu']:.0f}"]
-             for run in runs.values()]
-    text += table(["Run", "Commit", "Finished", "CPU (s)"], lines)
+    lines = [[run["name"], run.get("path", ""), run["commit"], run["end"],
+              "" if run.get("cpu") is None else f"{run['cpu']:.0f}"] for run in runs.values()]
+    text += table(["Run", "Figures", "Commit", "Finished", "CPU (s)"], lines)
     Path(path).write_text("\n".join(text) + "\n")
 
 
@@ -352,8 +371,7 @@ def main(argv=None):
     run.add_argument("--folder", default="build/wires")
     run.add_argument("--load", default="0.3f")
     document = commands.add_parser("document")
-    document.add_argument("--base", required=True)
-    document.add_argument("--base-record", required=True)
+    document.add_argument("--base", nargs="+", required=True, metavar="VALUES RECORD")
     document.add_argument("--folder", default="build/wires")
     document.add_argument("--out", default="doc/wire_study.rst")
     document.add_argument("--command", default="make wires")
@@ -370,8 +388,8 @@ def main(argv=None):
             corner = args.name.rsplit("_", 1)[-1]
             settings = [] if args.name.startswith("base/") else [f"cwire={args.load}"]
             return simulate(args.name, args.config, args.folder, corner, settings)
-        rows, runs = study(config, read_values(args.base), read_record(args.base_record), args.folder)
-        write_document(args.out, rows, runs, config, args.command, args.base)
+        rows, runs = study(config, read_bases(args.base), args.folder)
+        write_document(args.out, rows, runs, config, args.command)
         for row in rows:
             if row["flags"]:
                 print(f"{row['row']} at {row['corner']}: {'; '.join(row['flags'])}")
