@@ -20,6 +20,13 @@ CASES = {
     "passives-low": "passives at −20% on slow devices",
 }
 
+# signoff refuses a setting that the deck's own text never names, and the startup deck's capacitors are all
+# inside pll_bias and pll_filter
+SKIPPED = {
+    ("startup", "passives-high"): "signoff refuses cscale for the startup deck, whose capacitors are all inside the cells",
+    ("startup", "passives-low"): "signoff refuses cscale for the startup deck, whose capacitors are all inside the cells",
+}
+
 BLOCKS = {
     "vco": "ring, regulator and splitter",
     "div": "divider chain",
@@ -29,7 +36,7 @@ BLOCKS = {
 
 
 def names(benches):
-    return [f"{bench}-{case}" for bench in benches for case in CROSSINGS]
+    return [f"{bench}-{case}" for bench in benches for case in CROSSINGS if (bench, case) not in SKIPPED]
 
 
 def split(name):
@@ -95,6 +102,10 @@ def write_document(path, found, command):
                              [[case, settings_text(case)] for case in CROSSINGS])
     text += ["", "", "Blocks and their benches:", ""]
     text += wire_study.table(["Bench", "Blocks"], [[bench, BLOCKS[bench]] for bench in dict.fromkeys(b for _, b, _, _, _, _ in found)])
+    skipped = [(bench, case, reason) for (bench, case), reason in SKIPPED.items() if bench in {b for _, b, _, _, _, _ in found}]
+    if skipped:
+        text += ["", "Not run:", ""]
+        text += wire_study.table(["Bench", "Crossing", "Reason"], [list(item) for item in skipped])
     text += ["", "Results", "-------", ""]
     if missed:
         text += [f"{len(missed)} figures miss their limit: " + ", ".join(f"{line[0]} in {name}" for name, line in missed) + ".", ""]
