@@ -193,3 +193,46 @@ off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The r
 regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
 band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
 printed for reference, and the model computes its own.
+
+## Doubled wire load
+
+No analog layout is drawn on this kit, so the doubled wire load stands in for it. Every cell writes {cwire}
+on each of its local nets, 0.15 fF at the specification's corners, and `make wires` runs every bench that
+has corners again with `--at cwire=0.3f`. The benches and the corners come from `signoff/pll.toml`: each bench
+runs at every corner that one of its rows needs, and a bench that no row reads (startup) runs at every corner
+at both loads. `STUDY_JOBS` runs go at once (3 by default), each one `signoff sim` on one thread into
+`build/wires/BENCH_CORNER`, with a record of the commit and dates beside it. A run is taken again when a
+circuit, a bench, the logic or the configuration changes.
+
+`benches/wire_study.py` then writes `doc/wire_study.rst`. The figures at 0.15 fF come from a finished
+sign-off run (`WIRE_BASE`, its `values.csv` and the run record that `make signoff` writes), and further pairs
+of files may follow for rows that are newer than that run. For each row and corner the page gives both figures,
+the margin to the specification's limit at each and the change, with the bench, the corner, the source of the
+figure and the runs. A row is marked where it fails at 0.3 fF or keeps less than half of its margin. The
+generator fails on a missing or garbled file or figure and guesses none. Its parsing and margins are tested in
+`tests/test_wire_study.py`. The logic bench has no corners and no wire load, so it is not part of the study.
+
+## Crossings
+
+The specification's corners pair slow devices with low supply, high temperature and passives at +20%. `make
+crossings` runs each block's shortest bench once, outside CI, where the ranges cross:
+
+| Crossing | Devices | Settings |
+|---|---|---|
+| slow-cold | ss | temp = −40 °C |
+| fast-hot-low | ff | temp = 105 °C, vdd = 0.665 V |
+| passives-high | ff | rscale = cscale = 1.2 |
+| passives-low | ss | rscale = cscale = 0.8 |
+
+| Bench | Blocks |
+|---|---|
+| vco | ring, regulator and splitter |
+| div | divider chain |
+| startup | bias and filter start-up |
+| model | PFD, pump and regulator |
+
+`CROSSING_BENCHES` names the benches (all four by default, the model bench taking about 8 CPU-minutes a
+run). Runs go into `build/crossings/BENCH-CROSSING`, and `benches/crossings.py` writes `doc/crossings.rst` with
+every figure that a row or the design review reads, its limit and margin, and the run. signoff refuses
+`--at cscale` for the startup deck, because the deck's own text writes no capacitor (they are all inside
+pll_bias and pll_filter), so the startup bench is not run at the two passive crossings.
