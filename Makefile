@@ -69,7 +69,7 @@ WIRE_BASE := build/signoff/pll/spec/values.csv build/signoff/pll.record
 wires: setup
 	$(MAKE) -j$(STUDY_JOBS) $(patsubst %,$(WIRE_FOLDER)/%.stamp,$(shell $(PYTHON) -m benches.wire_study --config $(CONFIG) runs))
 	$(PYTHON) -m benches.wire_study --config $(CONFIG) document --base $(WIRE_BASE) \
-	    --folder $(WIRE_FOLDER) --out doc/wire_study.rst
+	    --folder $(WIRE_FOLDER) --out doc/wire_study.rst --command "make wires WIRE_BASE='$(WIRE_BASE)'"
 
 $(WIRE_FOLDER)/%.stamp: $(STUDY_SOURCES)
 	$(PYTHON) -m benches.wire_study --config $(CONFIG) sim $* --folder $(WIRE_FOLDER) --load $(WIRE_LOAD)

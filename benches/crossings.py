@@ -76,7 +76,7 @@ def results(config, folder, benches):
             key = figure.partition(".")[2]
             if key not in printed:
                 raise StudyError(f"run {name} printed no {key}")
-            lines.append(("design review R6", key, printed[key], f"{limit['min']:g} to {limit['max']:g} {limit['unit']}",
+            lines.append((limit["row"], key, printed[key], f"{limit['min']:g} to {limit['max']:g} {limit['unit']}",
                           wire_study.margin(printed[key], limit["min"], limit["max"])))
         if not lines:
             raise StudyError(f"run {name} holds no figure that a row or the design review judges")
@@ -114,10 +114,10 @@ def write_document(path, found, command):
     lines = []
     for name, bench, case, figures, record, _ in found:
         for row, key, value, limit, margin in figures:
-            lines.append([bench, case, row, key, f"{value:.4g}", limit, f"{margin:.4g}", "missed" * (margin < 0)])
+            lines.append([bench, case, row, key, f"{value:.4g}", limit, f"{margin:.4g}", "missed" if margin < 0 else "met"])
     text += wire_study.table(["Bench", "Crossing", "Row", "Figure", "Value", "Limit", "Margin", "Mark"], lines)
-    text += ["", "Runs", "----", "", "CPU is the bench's own simulation time in seconds (bench_cpu_s, or ngspice's total for a plain deck).", ""]
-    lines = [[name, record["commit"], record["end"], "" if cpu is None else f"{cpu:.0f}"]
+    text += ["", "Runs", "----", "", "CPU is the bench's own simulation time in seconds (bench_cpu_s, or ngspice's analysis time for a plain deck).", ""]
+    lines = [[name, record["commit"], record["end"], "not read" if cpu is None else f"{cpu:.0f}"]
              for name, _, _, _, record, cpu in found]
     text += wire_study.table(["Run", "Commit", "Finished", "CPU (s)"], lines)
     Path(path).write_text("\n".join(text) + "\n")

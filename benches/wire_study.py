@@ -21,7 +21,7 @@ FIGURE_SOURCES = {
 # printed figures that no row reads but the design review holds
 REVIEW_FIGURES = {
     "startup.vctrl_error_mv": {"min": -2.0, "max": 2.0, "unit": "mV",
-                               "about": "vctrl less vmid 240 ns after preset (design review R6)"},
+                               "row": "R6 (vctrl less vmid)"},
 }
 
 RECORD_KEYS = ("rc", "commit", "start", "end")
@@ -153,12 +153,12 @@ def read_printed(folder, bench):
 
 
 def cpu_of(folder, bench, printed):
-    """The bench's own CPU seconds, or ngspice's total for a plain deck, or None."""
+    """The bench's own CPU seconds, or ngspice's analysis time for a plain deck, or None."""
     if "bench_cpu_s" in printed:
         return printed["bench_cpu_s"]
     total = 0.0
     for log in Path(folder).glob(f"spec/{bench}/*/*.log"):
-        found = re.findall(r"Total CPU time \(seconds\) = ([\d.]+)", log.read_text(errors="replace"))
+        found = re.findall(r"Total analysis time \(seconds\) = ([\d.]+)", log.read_text(errors="replace"))
         total += sum(map(float, found))
     return total or None
 
@@ -276,7 +276,7 @@ def study(config, bases, folder):
                         raise StudyError(f"bench {bench} at {corner} printed no {key} at {where}")
                 before = margin(printed[key], limit["min"], limit["max"])
                 after = margin(run["printed"][key], limit["min"], limit["max"])
-                rows.append({"row": limit["about"], "bench": bench, "corner": corner, "source": "schematic",
+                rows.append({"row": limit["row"], "bench": bench, "corner": corner, "source": "schematic",
                              "limit": f"{limit['min']:g} to {limit['max']:g} {limit['unit']}", "base": printed[key],
                              "wire": run["printed"][key], "base_margin": before, "wire_margin": after,
                              "flags": flags(before, after), "base_run": "base/" + name, "run": run["name"],
@@ -289,14 +289,17 @@ def study(config, bases, folder):
 # document
 
 def table(header, lines):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header] + lines:
-        out.append("   * - " + str(line[0]))
-        out += [f"     - {cell}" for cell in line[1:]]
-    return out
+    """An RST simple table."""
+    rows = [[str(cell) for cell in line] for line in [header] + lines]
+    if any(not cell for row in rows for cell in row):
+        raise StudyError("a table cell is empty")
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return [rule, text[0], rule] + text[1:] + [rule]
 
 
-def write_document(path, rows, runs, config, command):
+def write_document(path, rows, runs, config, command, folder="build/wires"):
     marked = [row for row in rows if row["flags"]]
     text = [
         "Doubled wire load",
@@ -309,19 +312,18 @@ def write_document(path, rows, runs, config, command):
         "corners was run again with ``--at cwire=0.3f`` at every corner that its rows need. The figures at",
         "0.15 fF are those of a finished sign-off run, and of further runs where a row is newer than that run.",
         "The margin is the distance inside the nearer limit of the specification, negative where the limit is",
-        "missed. A row is marked where it fails",
-        "at 0.3 fF or keeps less than half of its margin at 0.15 fF. A row whose two limits are equal has no",
-        "margin to lose.",
+        "missed. A row is marked where it fails at 0.3 fF or keeps less than half of its margin at 0.15 fF. A",
+        "row whose two limits are equal has no margin to lose.",
         "",
         "The logic bench has no corners and no wire load, because it runs the RTL in Icarus against the loop",
         "model, so it is not part of this study.",
     ]
     if rowless(config):
         text += ["", f"No row reads the {', '.join(rowless(config))} bench, so it was run at both loads here, and the",
-                 "design review's limit is given for its figure."]
+                 "design review's limit is given for its figure (R6)."]
     text += ["", "Results", "-------", ""]
     if marked:
-        text += [f"{len(marked)} of {len(rows)} rows are marked.", ""]
+        text += [f"{len(marked)} of {len(rows)} rows {'is' if len(marked) == 1 else 'are'} marked.", ""]
     else:
         text += [f"None of the {len(rows)} rows is marked.", ""]
     lines = []
@@ -330,13 +332,13 @@ def write_document(path, rows, runs, config, command):
         note = "; ".join(row["flags"]) + " (stretch)" * (row["stretch"] and bool(row["flags"]))
         lines.append([row["row"], row["bench"], row["corner"], row["source"], row["limit"], show(row["base"]),
                       show(row["base_margin"]), show(row["wire"]), show(row["wire_margin"]), f"{change:+.3g}",
-                      note or "", row["base_run"], row["run"]])
+                      note or "kept", row["base_run"], row["run"]])
     text += table(["Row", "Bench", "Corner", "Source", "Limit", "0.15 fF", "Margin", "0.3 fF", "Margin",
                    "Change", "Mark", "Run at 0.15 fF", "Run at 0.3 fF"], lines)
     text += ["", "Runs", "----", "",
-             "CPU is the bench's own simulation time in seconds (bench_cpu_s, or ngspice's total for a plain deck).", ""]
-    lines = [[run["name"], run.get("path", ""), run["commit"], run["end"],
-              "" if run.get("cpu") is None else f"{run['cpu']:.0f}"] for run in runs.values()]
+             "CPU is the bench's own simulation time in seconds (bench_cpu_s, or ngspice's analysis time for a plain deck).", ""]
+    lines = [[run["name"], run.get("path", str(Path(folder) / run["name"])), run["commit"], run["end"],
+              "not read" if run.get("cpu") is None else f"{run['cpu']:.0f}"] for run in runs.values()]
     text += table(["Run", "Figures", "Commit", "Finished", "CPU (s)"], lines)
     Path(path).write_text("\n".join(text) + "\n")
 
@@ -389,7 +391,7 @@ def main(argv=None):
             settings = [] if args.name.startswith("base/") else [f"cwire={args.load}"]
             return simulate(args.name, args.config, args.folder, corner, settings)
         rows, runs = study(config, read_bases(args.base), args.folder)
-        write_document(args.out, rows, runs, config, args.command)
+        write_document(args.out, rows, runs, config, args.command, args.folder)
         for row in rows:
             if row["flags"]:
                 print(f"{row['row']} at {row['corner']}: {'; '.join(row['flags'])}")

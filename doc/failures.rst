@@ -324,3 +324,21 @@ Ten transistor cycles ran away
    probed in those runs. en_cp now stays low until half a cycle after the first reference edge, which
    clears the PFD with the pump idle, and the phase errors are taken from the reference edges after that.
    The same ten cycles at tt then went from -101.5 to +5.5 ps.
+
+Doubled wire load
+-----------------
+
+Model agreement at ss kept a third of its margin
+   With 0.3 fF on every local net the ten transistor cycles at ss differed from the model by 15.3% of their
+   first error, against 6.3% at 0.15 fF, and the settling run by 10.7% against 6.2%. In both runs the
+   transistor loop overshoots more than the model, and at 0.3 fF the difference reaches 13.9 ps by the tenth
+   cycle of a 91 ps first error. The settling deck at 0.15 fF, run again outside the bench with only the PFD's
+   wires doubled, gave 6.6%, with only the pump's 6.4%, and with every cell's wires doubled but the 0.15 fF
+   oscillator fit and model 7.3%, so the cells carry about one point of the rise and the rest comes with the
+   ring, divider and PFD figures that the model and the behavioural oscillator take at 0.3 fF (divider delay
+   106 to 130 ps, PFD overlap 44 to 67 ps). No circuit has been changed for it, and the row stays met at 0.3 fF.
+
+Ten cycles at tt started one output period late
+   At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
+   0.15 fF and a 100 ps step, so div_clk came about one output period (156 ps) later than the free run had
+   placed it. The loop corrected 96.6% of it in ten cycles. The divider's start in that run was not probed.
