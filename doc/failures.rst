@@ -334,9 +334,10 @@ Model agreement at ss kept a third of its margin
    transistor loop overshoots more than the model, and at 0.3 fF the difference reaches 13.9 ps by the tenth
    cycle of a 91 ps first error. The settling deck at 0.15 fF, run again outside the bench with only the PFD's
    wires doubled, gave 6.6%, with only the pump's 6.4%, and with every cell's wires doubled but the 0.15 fF
-   oscillator fit and model 7.3%, so the cells carry about one point of the rise and the rest comes with the
-   ring, divider and PFD figures that the model and the behavioural oscillator take at 0.3 fF (divider delay
-   106 to 130 ps, PFD overlap 44 to 67 ps). No circuit has been changed for it, and the row stays met at 0.3 fF.
+   oscillator fit and model 7.3%, so the cells carry about one point of the rise. Putting the 0.15 fF divider
+   delay, PFD overlap or pump currents back into the 0.3 fF model moved its figure by at most 0.1 point, so the
+   rest comes with the behavioural oscillator's fit and start state at 0.3 fF, which were not separated further.
+   No circuit has been changed for it, and the row stays met at 0.3 fF.
 
 Ten cycles at tt started one output period late
    At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
