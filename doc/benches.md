@@ -211,6 +211,8 @@ the margin to the specification's limit at each and the change, with the bench, 
 figure and the runs. A row is marked where it fails at 0.3 fF or keeps less than half of its margin. The
 generator fails on a missing or garbled file or figure and guesses none. Its parsing and margins are tested in
 `tests/test_wire_study.py`. The logic bench has no corners and no wire load, so it is not part of the study.
+The figures are on the generated page "Doubled wire load", and what was found is under "Doubled wire load" in
+the design failures.
 
 ## Crossings
 
@@ -235,4 +237,5 @@ crossings` runs each block's shortest bench once, outside CI, where the ranges c
 run). Runs go into `build/crossings/BENCH-CROSSING`, and `benches/crossings.py` writes `doc/crossings.rst` with
 every figure that a row or the design review reads, its limit and margin, and the run. signoff refuses
 `--at cscale` for the startup deck, because the deck's own text writes no capacitor (they are all inside
-pll_bias and pll_filter), so the startup bench is not run at the two passive crossings.
+pll_bias and pll_filter), so the startup bench is not run at the two passive crossings. The figures are on
+the generated page "Crossings of the specification's ranges".
