@@ -54,7 +54,8 @@ def settings_text(case):
 def results(config, folder, benches):
     """Rows of every run: (run, bench, case, figure lines, record, cpu)."""
     folder = Path(folder)
-    rows = [row for row in config.get("spec", []) if not row.get("stretch")]
+    # a row with its own conditions is not moved by a crossing
+    rows = [row for row in config.get("spec", []) if not row.get("stretch") and not row.get("at")]
     found = []
     for name in names(benches):
         bench, case = split(name)
@@ -80,7 +81,7 @@ def results(config, folder, benches):
                           wire_study.margin(printed[key], limit["min"], limit["max"])))
         if not lines:
             raise StudyError(f"run {name} holds no figure that a row or the design review judges")
-        found.append((name, bench, case, lines, record, wire_study.cpu_of(folder / name, bench, printed)))
+        found.append((name, bench, case, lines, record, wire_study.cpu_of(folder / name, bench)))
     return found
 
 
@@ -108,7 +109,7 @@ def write_document(path, found, command):
         text += wire_study.table(["Bench", "Crossing", "Reason"], [list(item) for item in skipped])
     text += ["", "Results", "-------", ""]
     if missed:
-        text += [f"{len(missed)} figures miss their limit: " + ", ".join(f"{line[0]} in {name}" for name, line in missed) + ".", ""]
+        text += [f"{len(missed)} {'figure misses its' if len(missed) == 1 else 'figures miss their'} limit: " + ", ".join(f"{line[0]} in {name}" for name, line in missed) + ".", ""]
     else:
         text += ["Every figure is inside its limit.", ""]
     lines = []

@@ -152,15 +152,19 @@ def read_printed(folder, bench):
     return printed
 
 
-def cpu_of(folder, bench, printed):
-    """The bench's own CPU seconds, or ngspice's analysis time for a plain deck, or None."""
-    if "bench_cpu_s" in printed:
-        return printed["bench_cpu_s"]
-    total = 0.0
-    for log in Path(folder).glob(f"spec/{bench}/*/*.log"):
-        found = re.findall(r"Total analysis time \(seconds\) = ([\d.]+)", log.read_text(errors="replace"))
-        total += sum(map(float, found))
-    return total or None
+def cpu_of(folder, bench):
+    """The bench's own CPU seconds over its runs in folder (ngspice's analysis time for a plain deck), or None."""
+    total, found = 0.0, False
+    for run in Path(folder).glob(f"spec/{bench}/*/"):
+        log = run / "command.log"
+        if log.is_file():
+            times = re.findall(r"(?m)^bench_cpu_s = (\S+)$", log.read_text(errors="replace"))
+        else:
+            times = [time for name in run.glob("*.log")
+                     for time in re.findall(r"Total analysis time \(seconds\) = ([\d.]+)", name.read_text(errors="replace"))]
+        total += sum(number(time, f"{run}: CPU time") for time in times)
+        found = found or bool(times)
+    return total if found else None
 
 
 def read_record(path):
@@ -240,8 +244,7 @@ def study(config, bases, folder):
         name = f"{bench}_{corner}"
         if name not in runs:
             record = read_record(folder / f"{name}.stamp")
-            printed = read_printed(folder / name, bench)
-            runs[name] = dict(record, name=name, cpu=cpu_of(folder / name, bench, printed), printed=printed,
+            runs[name] = dict(record, name=name, cpu=cpu_of(folder / name, bench),
                               values=read_values(folder / name / "spec/values.csv"))
         return runs[name]
 
@@ -263,10 +266,11 @@ def study(config, bases, folder):
     for bench in rowless(config):
         for corner in bench_corners(config)[bench]:
             run = wire_run(bench, corner)
+            run["printed"] = read_printed(folder / run["name"], bench)
             name = f"{bench}_{corner}"
             record = read_record(folder / "base" / f"{name}.stamp")
             printed = read_printed(folder / "base" / name, bench)
-            runs["base/" + name] = dict(record, name="base/" + name, cpu=cpu_of(folder / "base" / name, bench, printed))
+            runs["base/" + name] = dict(record, name="base/" + name, cpu=cpu_of(folder / "base" / name, bench))
             for figure, limit in REVIEW_FIGURES.items():
                 if figure.partition(".")[0] != bench:
                     continue

@@ -118,6 +118,15 @@ def test_printed_figures_need_one_run(tmp_path):
         wire_study.read_printed(tmp_path, "vco")
 
 
+def test_cpu_adds_the_runs_of_a_bench(tmp_path):
+    run(tmp_path, "vco_ff", "vco", "ff_cwire_0.3f", {"bench_cpu_s": 200})
+    own = tmp_path / "vco_ff" / "spec" / "vco" / "ff_temp_105"
+    own.mkdir(parents=True)
+    (own / "command.log").write_text("f_low_ghz = 4.9\nbench_cpu_s = 150.5\n")
+    assert wire_study.cpu_of(tmp_path / "vco_ff", "vco") == pytest.approx(350.5)
+    assert wire_study.cpu_of(tmp_path / "vco_ff", "div") is None
+
+
 # margins
 
 def test_margin_of_each_kind_of_limit():
