@@ -16,6 +16,13 @@ Slow symmetric start
    From an all-zero state the ring took 2 to 4 ns to start. Benches that measure frequency kick one inner
    node with an initial condition, and start-up from a supply ramp is checked on its own.
 
+Band 0 above 5.2 GHz when fast and hot
+   At the crossing of ff devices with 105 C and 0.665 V (passives at -20%) band 0 ran at 5.447 GHz at vctrl
+   0.35 V, so the output range missed its low end. This close to threshold the ring runs faster hot at the low
+   supply than cold at the high one (4.32 GHz at the ff corner), and the band capacitors of 8 to 64 fF could
+   not slow it enough. They are now 10, 20,
+   40 and 80 fF, which gives 4.955 GHz at that crossing and leaves band 15, which has no capacitor in, as it was.
+
 Regulator
 ---------
 

@@ -28,32 +28,33 @@ Nstage3_p drive3 ring3 vring vring pmos_slvt l=40n nfin=512
 Rstage3 drive3 tap {175*rscale}
 
 * capacitor bands
-* a capacitor is in while its bit is low, so a higher code runs faster
-Ctap_b0 tap tap_b0 {8f*cscale}
+* a capacitor is in while its bit is low, so a higher code runs faster. 10 fF steps take band 0 below
+* 5.2 GHz with fast devices at 105 C and 0.665 V, where the ring runs fastest at low vctrl
+Ctap_b0 tap tap_b0 {10f*cscale}
 Ntap_b0 tap_b0 nband0 vss vss nmos_lvt l=20n nfin=8
-Ctap_b1 tap tap_b1 {16f*cscale}
+Ctap_b1 tap tap_b1 {20f*cscale}
 Ntap_b1 tap_b1 nband1 vss vss nmos_lvt l=20n nfin=16
-Ctap_b2 tap tap_b2 {32f*cscale}
+Ctap_b2 tap tap_b2 {40f*cscale}
 Ntap_b2 tap_b2 nband2 vss vss nmos_lvt l=20n nfin=32
-Ctap_b3 tap tap_b3 {64f*cscale}
+Ctap_b3 tap tap_b3 {80f*cscale}
 Ntap_b3 tap_b3 nband3 vss vss nmos_lvt l=20n nfin=64
 
-Cring2_b0 ring2 ring2_b0 {8f*cscale}
+Cring2_b0 ring2 ring2_b0 {10f*cscale}
 Nring2_b0 ring2_b0 nband0 vss vss nmos_lvt l=20n nfin=8
-Cring2_b1 ring2 ring2_b1 {16f*cscale}
+Cring2_b1 ring2 ring2_b1 {20f*cscale}
 Nring2_b1 ring2_b1 nband1 vss vss nmos_lvt l=20n nfin=16
-Cring2_b2 ring2 ring2_b2 {32f*cscale}
+Cring2_b2 ring2 ring2_b2 {40f*cscale}
 Nring2_b2 ring2_b2 nband2 vss vss nmos_lvt l=20n nfin=32
-Cring2_b3 ring2 ring2_b3 {64f*cscale}
+Cring2_b3 ring2 ring2_b3 {80f*cscale}
 Nring2_b3 ring2_b3 nband3 vss vss nmos_lvt l=20n nfin=64
 
-Cring3_b0 ring3 ring3_b0 {8f*cscale}
+Cring3_b0 ring3 ring3_b0 {10f*cscale}
 Nring3_b0 ring3_b0 nband0 vss vss nmos_lvt l=20n nfin=8
-Cring3_b1 ring3 ring3_b1 {16f*cscale}
+Cring3_b1 ring3 ring3_b1 {20f*cscale}
 Nring3_b1 ring3_b1 nband1 vss vss nmos_lvt l=20n nfin=16
-Cring3_b2 ring3 ring3_b2 {32f*cscale}
+Cring3_b2 ring3 ring3_b2 {40f*cscale}
 Nring3_b2 ring3_b2 nband2 vss vss nmos_lvt l=20n nfin=32
-Cring3_b3 ring3 ring3_b3 {64f*cscale}
+Cring3_b3 ring3 ring3_b3 {80f*cscale}
 Nring3_b3 ring3_b3 nband3 vss vss nmos_lvt l=20n nfin=64
 
 * splitter input dummies
