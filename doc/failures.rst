@@ -16,6 +16,13 @@ Slow symmetric start
    From an all-zero state the ring took 2 to 4 ns to start. Benches that measure frequency kick one inner
    node with an initial condition, and start-up from a supply ramp is checked on its own.
 
+Band 0 above 5.2 GHz when fast and hot
+   At the crossing of ff devices with 105 C and 0.665 V (passives at -20%) band 0 ran at 5.447 GHz at vctrl
+   0.35 V, so the output range missed its low end. This close to threshold the ring runs faster hot at the low
+   supply than cold at the high one (4.32 GHz at the ff corner), and the band capacitors of 8 to 64 fF could
+   not slow it enough. They are now 10, 20,
+   40 and 80 fF, which gives 4.955 GHz at that crossing and leaves band 15, which has no capacitor in, as it was.
+
 Regulator
 ---------
 
@@ -382,3 +389,22 @@ Runs parted at ss from the divider's start
    millivolt of ripple. The reference phase now comes from a short start run of the same deck, and the
    ripple starts at the first reference edge, so the pair is one run until then. The same corner then gave
    2.15 ps.
+
+Doubled wire load
+-----------------
+
+Model agreement at ss kept a third of its margin
+   With 0.3 fF on every local net the ten transistor cycles at ss differed from the model by 15.3% of their
+   first error, against 6.3% at 0.15 fF, and the settling run by 10.7% against 6.2%. In both runs the
+   transistor loop overshoots more than the model, and at 0.3 fF the difference reaches 13.9 ps by the tenth
+   cycle of a 91 ps first error. The settling deck at 0.15 fF, run again outside the bench with only the PFD's
+   wires doubled, gave 6.6%, with only the pump's 6.4%, and with every cell's wires doubled but the 0.15 fF
+   oscillator fit and model 7.3%, so the cells carry about one point of the rise. Putting the 0.15 fF divider
+   delay, PFD overlap or pump currents back into the 0.3 fF model moved its figure by at most 0.1 point, so the
+   rest comes with the behavioural oscillator's fit and start state at 0.3 fF, which were not separated further.
+   No circuit has been changed for it, and the row stays met at 0.3 fF.
+
+Ten cycles at tt started one output period late
+   At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
+   0.15 fF and a 100 ps step, so div_clk came about one output period (156 ps) later than the free run had
+   placed it. The loop corrected 96.6% of it in ten cycles. The divider's start in that run was not probed.
