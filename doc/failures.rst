@@ -390,6 +390,15 @@ Runs parted at ss from the divider's start
    ripple starts at the first reference edge, so the pair is one run until then. The same corner then gave
    2.15 ps.
 
+Band switches on the raw supply
+   After the band capacitors grew from 8-64 fF to 10-80 fF, the clean-clone run at commit 2589a79 gave
+   3.27 ps at ss against the 3 ps row (1.65 ps at tt, 0.66 ps at ff), and 3.11 ps of it was the 100 MHz
+   tone. vring carried only 0.05 mVpp of ripple, worth about 0.25 ps. The band bit inverters ran on vdd,
+   so the switches' gate drive, and with it their on-resistance in series with the band capacitors, moved
+   with the ripple. The same ss pair with those inverters on a clean supply gave 0.70 ps. They now run from
+   vdd through 20 kOhm and 2 pF (a 4 MHz low-pass), which gave 0.85 ps in the same pair. Every transient
+   that starts with uic now sets the filtered node to vdd.
+
 Doubled wire load
 -----------------
 

@@ -131,7 +131,8 @@ def _ring(corner, band, vring):
               "xsplitter vdd 0 tap clk_out clkb_out pll_splitter",
               "cload_clk clk_out 0 20f", "cload_clkb clkb_out 0 20f"]
     # inner nodes kicked apart, tap near its running mean so the splitter's coupling starts charged
-    lines.append(f".ic v(tap)={0.48 * vring:.6f} v(xring.ring2)=0 v(xring.ring3)={vring:.6f}")
+    lines.append(f".ic v(tap)={0.48 * vring:.6f} v(xring.ring2)=0 v(xring.ring3)={vring:.6f} "
+                 f"v(xring.vband)={corner.vdd:.6f}")
     return ["vdd vdd 0 {vdd}"] + lines
 
 

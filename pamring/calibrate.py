@@ -82,7 +82,7 @@ def transient(name, stop, inside, vctrl, static, held, present, step=1e-12):
     # not at all at ff.
     vring = static["vring"]
     values = held | {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl, f"{inside}tap": 0.48 * vring,
-              f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring}
+              f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring, f"{inside}xring.vband": vdd}
     if "xdiv" in present:
         values |= {f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
                    f"{inside}q": low, f"{inside}qb": vdd, f"{inside}xdiv.mid4": low, f"{inside}xdiv.mid4b": vdd}

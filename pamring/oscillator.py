@@ -207,7 +207,7 @@ class Oscillator:
                   f"cdivp clk 0 {{{DIVIDER_LOAD}*cscale}}", f"cdivn clkb 0 {{{DIVIDER_LOAD}*cscale}}"]
 
         lines += [f".ic v(vctrl)={{vstart}} v(vring)={{vstart+{LDO_OFFSET}}} v(tap)={{{TAP_MEAN}*vstart}} "
-                  "v(xring.ring2)=0 v(xring.ring3)={vstart}", ".options klu",
+                  "v(xring.ring2)=0 v(xring.ring3)={vstart} v(xring.vband)={vdd}", ".options klu",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
         saved = " ".join(PROBES)
         names = []

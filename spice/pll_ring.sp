@@ -2,14 +2,19 @@
 .subckt pll_ring vdd vss vring band0 band1 band2 band3 tap
 
 * band bit inverters
+* they run from vdd through a 4 MHz low-pass. the switches' gate drive sets their on-resistance, which
+* sets the bands' share of the load at 6.4 GHz, so supply ripple on the gates moved the output by 3.3 ps
+* peak-to-peak for 5 mVpp at 100 MHz at ss. the inverters draw only leakage, so the resistor drops nothing.
+Rband vdd vband {20k*rscale}
+Cband vband vss {2p*cscale}
 Nbit0_n nband0 band0 vss vss nmos_lvt l=20n nfin=2
-Nbit0_p nband0 band0 vdd vdd pmos_lvt l=20n nfin=2
+Nbit0_p nband0 band0 vband vband pmos_lvt l=20n nfin=2
 Nbit1_n nband1 band1 vss vss nmos_lvt l=20n nfin=2
-Nbit1_p nband1 band1 vdd vdd pmos_lvt l=20n nfin=2
+Nbit1_p nband1 band1 vband vband pmos_lvt l=20n nfin=2
 Nbit2_n nband2 band2 vss vss nmos_lvt l=20n nfin=2
-Nbit2_p nband2 band2 vdd vdd pmos_lvt l=20n nfin=2
+Nbit2_p nband2 band2 vband vband pmos_lvt l=20n nfin=2
 Nbit3_n nband3 band3 vss vss nmos_lvt l=20n nfin=2
-Nbit3_p nband3 band3 vdd vdd pmos_lvt l=20n nfin=2
+Nbit3_p nband3 band3 vband vband pmos_lvt l=20n nfin=2
 
 * ring stages
 * each stage drives its node through a resistor so that part of the delay does not follow vring.
@@ -61,6 +66,7 @@ Nring3_b3 ring3_b3 nband3 vss vss nmos_lvt l=20n nfin=64
 Cdummy_ring2 ring2 vss {3f*cscale}
 Cdummy_ring3 ring3 vss {3f*cscale}
 
+Cw_vband vband vss {cwire}
 Cw_nband0 nband0 vss {cwire}
 Cw_nband1 nband1 vss {cwire}
 Cw_nband2 nband2 vss {cwire}
