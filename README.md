@@ -151,6 +151,9 @@ at tt they moved neither edge of the divider by 1%.
 | model | tt, ss, ff | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time |
 | loop | tt, ss, ff | the calibration and block benches, then the fallback pair | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction |
 | logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
+| divmc | tt | div's trim and edge search on eight fixed mismatch seeds, in four workers | div_mismatch_low, div_mismatch_high |
+| ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter |
+| drift | tt, ss, ff | band and trim_p chosen at 105 °C and the part at −40 °C, and the reverse (design review S2 and C5) | drift_vctrl_low, drift_vctrl_high, drift_divides, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin |
 | startup | tt, ss, ff | bias and filter from 0 V with preset on (design review R6) | none, printed |
 
 The vco and div benches and the block benches of the model are described with their figures in
@@ -167,7 +170,7 @@ no good solution, and it converged only by source stepping at tt and not at all 
 | Step | Runs | Result |
 |---|---|---|
 | band search | one free run of bias, regulator, ring and splitter at vmid for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output | the band, by `rules.band_search` on the counts that the measured frequencies give |
-| trim | 16 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges | trim_p and its working window, by `rules.trim_code` |
+| trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
 | lock voltage | regula falsi on free runs at the chosen band, from vmid and one end of the control window, to 0.5 mV | lock vctrl, and the points of the band's tuning |
 | tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code, with the locking band's relative gain |
 | block benches | pump, regulator with the ring's load, divider delay, PFD overlap and window, and (model bench only) the noise sources and the ring's impulse sensitivity | the model's parameters |
@@ -185,12 +188,18 @@ loop run may take at a corner. The loop bench therefore runs the fallback pair a
 
 | Run | Deck | Figures |
 |---|---|---|
-| settling | PFD, pump, filter, bias and regulator in transistors, with `pll_oscdiv` for the ring, splitter and dividers: a quadrature oscillator at the divided rate that follows vring through the band's measured tuning, draws the ring's measured current and is rotated by the divider's measured delay. The reference is 100 ps late, and the run lasts until the model's error has stayed under 2 ps for 8 cycles, plus 12 cycles, within 64 to 160 cycles, with steps of 2 ps or less | settled_error_ps (last 8 cycles), initial_error_ps, settling_mismatch_pct |
-| transistor cycles | the whole transistor core from the same lock state and the same 100 ps step, for sixteen reference cycles, with steps of 1 ps or less | over the first ten cycles: ten_count (div_clk edges), ten_correction_pct (how far the error moved toward zero, over the first error) and step_mismatch_pct (against the model's ten cycles from the same first error); over the last eight: power_mw and spur_dbc, while the rest of the step is still corrected, which overstates the spur in lock |
+| settling | PFD, pump, filter, bias and regulator in transistors, with `pll_oscdiv` for the ring, splitter and dividers: a quadrature oscillator at the divided rate that follows vring through the band's measured tuning, draws the ring's measured current and is rotated by the divider's measured delay. The reference is 100 ps late, and the run lasts until the model's error has stayed under 2 ps for 8 cycles, plus 12 cycles, within 64 to 160 cycles, with trap's own steps of at most 3 ps | settled_error_ps (last 8 cycles), initial_error_ps, settling_mismatch_pct |
+| transistor cycles | the whole transistor core from the same lock state and the same 100 ps step, for sixteen reference cycles, with steps of 1.5 ps | over the first ten cycles: ten_count (div_clk edges), ten_correction_pct (how far the error moved toward zero, over the first error) and step_mismatch_pct (against the model's ten cycles from the same first error); over the last eight: power_mw and spur_dbc, while the rest of the step is still corrected, which overstates the spur in lock |
 
 In both runs en_cp stays low until half a reference cycle after the first reference edge. The uic start
 leaves the kit buffers and the PFD in no defined state, and the first pair of edges clears the PFD with
 the pump idle, so the phase step is the error of the second pair.
+
+At tt the loop bench goes on to the pump and PFD under mismatch (row mismatch_spur). Each of eight fixed
+seeds puts delvtrand on every device of pll_pfd and pll_cp (12 mV/√nfin) and runs ten reference cycles of
+the settling deck from the locked state at the end of the settling run. The spur is taken from the
+400 MHz tone on vring and the oscillator's measured gain, as narrow-band FM, because the deck's div_clk is
+sampled at the reference rate, where the spur would alias to DC.
 
 `make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
@@ -344,6 +353,8 @@ The last line of `signoff run` is the verdict. Other targets, each of which sets
 | `make noise` | the model bench at ss, and doc/noise_ss.png |
 | `make tuning` | the vco bench at tt, ss and ff, and doc/tuning.png |
 | `make startup` | the preset settling of bias and filter at ss |
+| `make wires` | every bench with corners again at 0.3 fF of wire load, and doc/wire_study.rst against the last `make signoff` |
+| `make crossings` | the vco, div, startup and model benches at the crossings of the specification's ranges, and doc/crossings.rst |
 
 One bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt`. The RTL must synthesise with
 `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` and infer no latch.
