@@ -60,7 +60,7 @@ def results(config, folder, benches):
     for name in names(benches):
         bench, case = split(name)
         record = wire_study.read_record(folder / f"{name}.stamp")
-        printed = wire_study.read_printed(folder / name, bench)
+        printed = wire_study.read_printed(folder / name, bench, plain=True)
         lines = []
         for row in rows:
             if wire_study.bench_of(row) != bench:

@@ -134,9 +134,16 @@ def read_values(path):
     return values
 
 
-def read_printed(folder, bench):
-    """Every 'name = number' line that the bench printed in its one run under folder."""
+def read_printed(folder, bench, plain=False):
+    """Every 'name = number' line that the bench printed in its one run under folder.
+
+    With plain, a folder may also hold the runs of rows with conditions of their own, which signoff sim adds
+    to the case's settings, and the run with the fewest settings (the shortest name) is read.
+    """
     runs = sorted(Path(folder).glob(f"spec/{bench}/*/"))
+    if plain and len(runs) > 1:
+        shortest = min(len(run.name) for run in runs)
+        runs = [run for run in runs if len(run.name) == shortest]
     if len(runs) != 1:
         raise StudyError(f"{folder} holds {len(runs)} runs of bench {bench}, not one")
     logs = [runs[0] / name for name in ("command.log", "run.log") if (runs[0] / name).is_file()]

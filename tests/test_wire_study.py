@@ -236,3 +236,15 @@ def test_crossing_results_give_the_margin(tmp_path):
     (tmp_path / "vco-passives-low" / "spec" / "vco" / "x" / "command.log").write_text("band = 3\n")
     with pytest.raises(StudyError):
         crossings.results(config(), tmp_path, ["vco"])
+
+
+def test_printed_figures_of_a_crossing_take_its_own_run(tmp_path):
+    for where, text in (("ss_temp_-40.0", "f_low_ghz = 3.1\n"), ("ss_temp_-40.0_vdd_0.665", "f_low_ghz = 9.9\n")):
+        (tmp_path / "spec" / "vco" / where).mkdir(parents=True)
+        (tmp_path / "spec" / "vco" / where / "command.log").write_text(text)
+    assert wire_study.read_printed(tmp_path, "vco", plain=True) == {"f_low_ghz": 3.1}
+    with pytest.raises(StudyError):
+        wire_study.read_printed(tmp_path, "vco")
+    (tmp_path / "spec" / "vco" / "ss_temp_-41.0").mkdir(parents=True)
+    with pytest.raises(StudyError):
+        wire_study.read_printed(tmp_path, "vco", plain=True)
