@@ -411,7 +411,10 @@ Model agreement at ss kept a third of its margin
    oscillator fit and model 7.3%, so the cells carry about one point of the rise. Putting the 0.15 fF divider
    delay, PFD overlap or pump currents back into the 0.3 fF model moved its figure by at most 0.1 point, so the
    rest comes with the behavioural oscillator's fit and start state at 0.3 fF, which were not separated further.
-   No circuit has been changed for it, and the row stays met at 0.3 fF.
+   No circuit has been changed for it, and the row stays met at 0.3 fF. After the band capacitors grew to
+   10-80 fF the same row at ss gave 12.3% at 0.15 fF in the clean-clone run at commit 2589a79 and 3.0% at
+   0.3 fF in the wire run at that commit, so the doubled wire load no longer costs it margin there. The
+   cause of the earlier rise was not found.
 
 Ten cycles at tt started one output period late
    At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at

@@ -20,91 +20,111 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
 
 Figures come from the runs named beside them. Transistor figures are from the schematic: the blocks'
 transistor netlists with the kit's models, estimated wire loads (0.15 fF on every net) and ideal resistors
-and capacitors. No layout is drawn on this kit, so nothing here is extracted. Model figures come from the
-loop model with parameters that block benches measured at the same corner in the same run. The logic's
-figures come from its RTL in Icarus. Every figure in the table is from the clean-clone run of `bash .ci/run`
-at commit c8b4b77, which ended SIGNOFF OPEN with every failed item on the pending list (the CI run below).
-The R6 row is from `make startup`, because signoff runs no bench that no row reads. The later commits
-change no bench's figures.
+and capacitors. No layout is drawn on this kit, so nothing here is extracted, and the doubled wire load
+(0.3 fF on every net) stands in for it. Model figures come from the loop model with parameters that block
+benches measured at the same corner in the same run. The logic's figures come from its RTL in Icarus.
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 7e5dfb5 (the CI run
+below). The 0.3 fF column gives the worst corner of the rows' corners from `make wires`, whose runs were
+made at commits 2589a79 and 87d269c (doc/wire_study.rst names each). Those commits differ from 7e5dfb5
+only in the filter on the ring's band lines, which moved the ripple row alone. The crossings of the
+specification's ranges are in doc/crossings.rst.
 
-| Row | Limit (specification) | tt | ss | ff | Source | Bench |
-|---|---|---|---|---|---|---|
-| Lowest output over the bands and the control window | ≤ 5.2 GHz | 3.58 | 3.13 | 4.32 | schematic | vco |
-| Highest output over the bands and the control window | ≥ 6.8 GHz | 10.63 | 9.49 | 11.88 | schematic | vco |
-| Smallest overlap of adjacent bands within 5.2–6.8 GHz | ≥ 20% | 80.5 | 74.0 | 87.6 | schematic | vco |
-| Lowest input divided after trim | ≤ 4.5 GHz | 2.5 (search end) | 2.5 (search end) | 2.5 (search end) | schematic | div |
-| Highest input divided after trim | ≥ 8.0 GHz | 22.91 | 14.35 | 24.0 (search end) | schematic | div |
-| Integrated jitter, 10 kHz–100 MHz | ≤ 4 ps rms | 1.90 | 2.40 | 1.50 | model | model |
-| Stretch: integrated jitter | ≤ 3 ps rms | 1.90 | 2.40 | 1.50 | model | model |
-| Closed-loop bandwidth | 12–30 MHz | 17.9 | 14.9 | 21.1 | model | model |
-| Phase margin | ≥ 55° | 65.6 | 64.3 | 64.8 | model | model |
-| Lock time from enable, with band search and trim | ≤ 2000 ns | 1760 | 1760 | 1760 | RTL and model | model |
-| Reference spur at the output | ≤ −35 dBc | −59.6 | −53.1 | −50.2 | schematic | loop, transistor cycles 9 to 16 |
-| Supply power of the core | ≤ 20 mW | 1.56 | | | schematic | loop, transistor cycles 9 to 16 |
-| Phase error over the last 8 cycles, typical corner | ≤ 10 ps | 0.49 | | | schematic, behavioural oscillator and dividers | loop, settling run |
-| Phase error over the last 8 cycles | ≤ 10 ps | 0.49 | 1.09 | 1.89 | schematic, behavioural oscillator and dividers | loop, settling run |
-| Model against transistors after the phase step | ≤ 20% | 6.0 | 6.3 | 10.7 | schematic and model | loop, transistor cycles 1 to 10 |
-| Failed checks of the logic bench | 0 | 0 of 680 | | | RTL and model | logic |
-| Output bits unknown after reset | 0 | 0 | | | RTL | logic |
-| Divider edges under mismatch, ripple jitter, the logic's flow rows | | not built yet | | | | pending list |
-| Frequency error of the start state (project row) | ≤ 10 MHz | 4.55 | 3.82 | 1.82 | schematic | loop |
-| div_clk edges in ten transistor cycles (project row) | 10 | 10 | 10 | 10 | schematic | loop |
-| Correction over ten transistor cycles (project row) | ≥ 0% | 105.4 | 92.3 | 104.6 | schematic | loop |
-| Input cycles from a supply ramp until div4 divides (project row) | ≤ 1200 | 49 | 83 | 40 | schematic | div |
-| vctrl less vmid 240 ns after preset (design review R6) | within 2 mV | | −0.42 mV | | schematic | startup (`make startup`) |
+| Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Lowest output over the bands and the control window | ≤ 5.2 GHz | 3.15 | 2.77 | 3.82 | 3.82 (ff) | schematic | vco |
+| Highest output over the bands and the control window | ≥ 6.8 GHz | 10.63 | 9.50 | 11.88 | 9.41 (ss) | schematic | vco |
+| Smallest overlap of adjacent bands within 5.2–6.8 GHz | ≥ 20% | 79.6 | 73.8 | 85.8 | 74.5 (ss) | schematic | vco |
+| Lowest input divided after trim | ≤ 4.5 GHz | 2.50 | 2.50 | 2.50 | 2.50 (ss) | schematic | div |
+| Highest input divided after trim | ≥ 8.0 GHz | 22.89 | 14.25 | 24.00 | 13.09 (ss) | schematic | div |
+| Lowest input divided after trim, worst of eight mismatch seeds | ≤ 4.5 GHz | 2.50 |  |  | 2.50 (tt) | schematic | divmc |
+| Highest input divided after trim, worst of eight mismatch seeds | ≥ 8.0 GHz | 15.11 |  |  | 19.55 (tt) | schematic | divmc |
+| Integrated jitter, 10 kHz–100 MHz | ≤ 4 ps rms | 1.81 | 2.54 | 1.52 | 2.56 (ss) | model | model |
+| Stretch: integrated jitter | ≤ 3 ps rms | 1.81 | 2.54 | 1.52 | 2.56 (ss) | model | model |
+| Reference spur at the output | ≤ −35 dBc | −52.3 | −54.0 | −59.3 | −50.6 (tt) | schematic | loop, transistor cycles 9 to 16 |
+| Output jitter for 5 mVpp at 100 MHz on vdd | ≤ 3 ps pp | 0.73 | 0.81 | 0.44 | 0.88 (ss) | schematic | ripple |
+| Closed-loop bandwidth | 12–30 MHz | 15.1 | 16.3 | 21.7 | 16.1 (ss) | model | model |
+| Phase margin | ≥ 55° | 66.7 | 63.8 | 64.8 | 64.0 (ss) | model | model |
+| Lock time from enable, with band search and trim | ≤ 2000 ns | 1760 | 1802 | 1760 | 1760 (ff) | RTL and model | model |
+| Supply power of the core | ≤ 20 mW | 1.68 |  |  | 1.58 (tt) | schematic | loop, transistor cycles 9 to 16 |
+| Phase error over the last 8 cycles, typical corner | ≤ 10 ps | 0.23 |  |  | 1.04 (tt) | schematic, behavioural oscillator and dividers | loop, settling run |
+| Phase error over the last 8 cycles | ≤ 10 ps | 0.23 | 0.91 | 2.02 | 1.26 (ff) | schematic, behavioural oscillator and dividers | loop, settling run |
+| Model against transistors after the phase step | ≤ 20% | 9.3 | 13.0 | 8.9 | 8.3 (ff) | schematic and model | loop, transistor cycles 1 to 10 |
+| Failed checks of the logic bench | 0 | 0 |  |  | no wire load | RTL and model | logic |
+| Output bits unknown after reset | 0 | 0 |  |  | no wire load | RTL | logic |
+| Frequency error of the start state (project row) | ≤ 10 MHz | 7.57 | 0.79 | 6.17 | 6.18 (tt) | schematic | loop |
+| div_clk edges in ten transistor cycles (project row) | 10 | 10 | 10 | 10 | 10 (tt) | schematic | loop |
+| Correction over ten transistor cycles (project row) | ≥ 0% | 113.7 | 98.0 | 96.9 | 94.8 (ss) | schematic | loop |
+| Reference spur, worst of eight pump and PFD mismatch seeds (project row) | ≤ −35 dBc | −55.9 |  |  | −54.0 (tt) | schematic, behavioural oscillator and dividers | loop, ten locked cycles of the settling deck |
+| Input cycles from a supply ramp until div4 divides (project row) | ≤ 1200 | 42 | 81 | 38 | 84 (ss) | schematic | div |
+| Centre search of the trim window agrees with the whole sweep (project row) | 1 | 1 | 1 | 1 | 1 (ss) | schematic | div |
+| Lowest 6.4 GHz control voltage after the temperature drift (project row) | ≥ 0.35 V | 0.358 | 0.362 | 0.379 | 0.360 (tt) | schematic | drift |
+| Highest 6.4 GHz control voltage after the temperature drift (project row) | ≤ 0.50 V | 0.477 | 0.467 | 0.473 | 0.480 (tt) | schematic | drift |
+| Division at the held trim code after the drift (project row) | 1 | 1 | 1 | 1 | 1 (tt) | schematic | drift |
+| Lowest bandwidth after the drift (project row) | ≥ 12 MHz | 14.5 | 17.9 | 13.9 | 13.7 (ff) | model | drift |
+| Highest bandwidth after the drift (project row) | ≤ 30 MHz | 16.6 | 18.7 | 14.3 | 18.4 (ss) | model | drift |
+| Lowest phase margin after the drift (project row) | ≥ 55° | 63.7 | 60.7 | 63.0 | 60.9 (ss) | model | drift |
+| Lowest output, fast devices at 105 °C and 0.665 V (project row) | ≤ 5.2 GHz |  |  | 4.96 | 4.95 (ff) | schematic | vco |
+| vctrl less vmid 240 ns after preset, at ss (design review R6) | within 2 mV | | −0.42 mV | | −0.42 mV (ss) | schematic | startup, run by `make wires` |
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. The divmc, ripple and drift benches, the doubled wire load, the crossings, the logic's
-OpenROAD flow and the four planted faults are later work. The model carries no jitter of the divider chain,
-the PFD and the reference buffer (0.3 ps rms in the plan), because no bench estimates it yet.
+prints that list. Every row of the specification that a transistor, model or RTL bench judges is met at
+each of its corners. The five rows of the logic's OpenROAD flow and the four planted faults are not built
+yet. The project's own open items there are the start-up at the two passive crossings, which signoff
+will not run, the trim's plausible range at the slow-cold crossing, where band 8 counts exactly its lowest
+plausible count, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the
+whole transistor deck, and the jitter of the divider chain, the PFD and the reference buffer, which the
+model does not carry (0.3 ps rms in the plan).
 
 ![Phase error at the PFD after the reference step, settling run of the loop bench at tt, with the model](doc/lock_tt.png)
 
 The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
-bench at tt, here from the CI run. It is the settling run of the fallback pair (transistor PFD, pump,
-filter, bias and regulator, with the behavioural oscillator and dividers fitted at tt) against the model's
-response to the same first error of −85.5 ps. The two differ by at most 8.7% of that error, and the run
-overshoots to 24 ps at 45 ns where the model reaches 17 ps. In the sixteen transistor cycles from the same
-state and step the error went from −101.5 ps to +5.5 ps in ten cycles and agreed with the model to 6.0%.
-The whole transistor deck settled the same step at tt to 3.99 ps in an earlier version of the bench,
-which started from an operating point, in 1679 CPU-seconds (see the pending row whole-deck-loop).
+bench at tt, here from the CI run at commit 7e5dfb5. It is the settling run of the fallback pair (transistor
+PFD, pump, filter, bias and regulator, with the behavioural oscillator and dividers fitted at tt) against
+the model's response to the same first error of −85.8 ps. The two differ by at most
+12.4% of that error. In the sixteen transistor cycles from the same state and step the error
+went from −99.2 ps to +13.6 ps in ten cycles and agreed with the model to
+9.3%. The whole transistor deck settled the same step at tt to 3.99 ps in an earlier version
+of the bench, which started from an operating point, in 1679 CPU-seconds (see the pending row
+whole-deck-loop).
 
 ![Output phase noise by source at ss, the corner with the most jitter (model)](doc/noise_ss.png)
 
-The phase noise plot is made by `make noise` from the model bench at ss (band 10, vctrl 0.413 V), the
-corner with the most jitter. Its 2.40 ps rms over 10 kHz to 100 MHz come from the filter resistor (1.41 ps),
-the ring (1.36 ps), the regulator (1.25 ps), the pump (0.60 ps) and the reference floor of −150 dBc/Hz
-(0.08 ps), each an estimate of the model from .noise and the ring's impulse sensitivity at that corner, not
-a transient jitter. The ring's impulse sensitivity comes from 20 charge kicks in one transient, and the
-devices are silent in every transient. The divider chain, the PFD and the reference buffer are not included.
+The phase noise plot is made by `make noise` from the model bench at ss (band 10, vctrl
+0.422 V), the corner with the most jitter, here drawn from the CI run at commit 7e5dfb5. Its
+2.54 ps rms over 10 kHz to 100 MHz come from the ring (1.49 ps), the filter resistor (1.47 ps), the regulator (1.29 ps), the pump (0.63 ps), the reference floor of −150 dBc/Hz (0.09 ps), each an estimate of the model from .noise
+and the ring's impulse sensitivity at that corner, not a transient jitter. The ring's impulse sensitivity
+comes from 20 charge kicks in one transient, and the devices are silent in every transient. The divider
+chain, the PFD and the reference buffer are not included.
 
-![Tuning curves of every band at tt, ss and ff (vco bench)](doc/tuning.png)
+![Tuning curves of every band at tt, ss and ff, from the vco bench of the same CI run](doc/tuning.png)
 
 ## CPU time
 
-The CI run took 33 minutes 37 seconds of wall time on this machine's 8 cores and 8262 CPU-seconds (138
-CPU-minutes, with the set-up and the unit tests), against the 200 CPU-minutes that leave room for a machine
-with 2 cores, where CI stops at 120 minutes. `signoff run` runs the benches of every corner side by side,
-one core each, so the wall time is set by the longest loop run. A second clean-clone run at commit e7ab9e2
-gave the same figures in every row in 29 minutes 36 seconds and 7633 CPU-seconds, with the loop bench at
-1426, 1526 and 1326 CPU-seconds. Each figure below is the bench's own
-CPU time of its simulations in seconds from the CI run, with 16 bench runs sharing 8 cores, and times move by up to
-40% with the load of the machine.
+The CI run at commit 7e5dfb5 took 28 minutes 8 seconds of wall time on this machine's 8 cores and 10368
+CPU-seconds (173 CPU-minutes, with the set-up and the unit tests), against the 200 CPU-minutes
+that leave room for a machine with 2 cores, where CI stops at 120 minutes. `signoff run` runs the benches
+of every corner side by side, one core each, and divmc adds three workers of its own. Two more `make`
+jobs of the doubled wire load study ran beside it for its first 17 minutes, so its times are high. The
+run at commit 2589a79, before the filter on the band lines, took 30 minutes 20 seconds and 9309
+CPU-seconds (155 CPU-minutes) beside two such jobs, and failed the ripple row at ss (3.27 ps). The run at
+commit 7e5dfb5 ended SIGNOFF OPEN with exit 0, every failed item being on the pending list. Each
+figure below is the bench's own CPU time of its simulations in seconds from the CI run, and times move by
+up to 40% with the load of the machine.
 
-| Bench | tt | ss | ff | Budget in the plan |
-|---|---|---|---|---|
-| vco | 196 | 178 | 219 | 240 |
-| div | 401 | 523 | 315 | 240 |
-| model (with the lock run of pll_ctrl) | 536 | 595 | 521 | 600 |
-| loop | 1502 | 1665 | 1381 | 1800 |
-| of which the settling run | 519 | 574 | 369 | |
-| of which the 16 transistor cycles | 437 | 478 | 463 | |
-| logic (no corners, one run of `signoff sim`, wall) | 89 | | | 120 |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 202 | 192 | 229 |
+| div | 447 | 541 | 352 |
+| divmc (four workers) | 1120 |  |  |
+| model (with the lock run of pll_ctrl) | 379 | 331 | 332 |
+| loop (with the mismatch seeds at tt) | 1204 | 774 | 788 |
+| ripple | 649 | 641 | 668 |
+| drift | 366 | 390 | 362 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 153 |
 
-The startup bench is not run by `signoff run`, because no row reads it, and took about 80 CPU-seconds
-alone at tt. The div bench misses its budget at every corner (pending row div-cpu). The loop bench at ss took 27.8
-CPU-minutes of its 30, which leaves little room for a slower machine. Its calibration repeats the trim
-sweep and the block benches of the model bench, because benches share no results.
+The startup bench is not run by `signoff run`, because no row reads it. The div bench runs the whole
+sweep of 16 trim codes and stays above the 240 CPU-seconds that the plan gave it (pending row div-cpu).
+The other benches search the trim window from its centre in 3 runs where every code works.
 
 ## Blocks
 
