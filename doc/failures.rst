@@ -352,6 +352,12 @@ Over its CPU budget
    with steps of 2 ps, which moved the frequency of three runs at tt by 0.02% or less and both drifted
    control voltages by 0.03 mV, and the same run took 456 CPU-seconds.
 
+Time-out at ss on a loaded machine
+   In the clean-clone run at commit 87d269c the drift bench at ss had not finished after its 15 minutes
+   of wall time, while the crossings and the wire study ran six more jobs beside CI (a load near 17 on 8
+   cores), so its six rows had no value. The bench takes about 6 CPU-minutes there. Its time-out is now 25
+   minutes, as for the ripple bench, and the next clean-clone run passed every drift row.
+
 Oscillator gain from a chord
    At ff, with the codes of 105 C at -40 C, the tuning gave 15.8 GHz/V below the lock run and 14.2 GHz/V
    above it, and the model's bandwidth read 15.8 MHz against 14.6 MHz on a quadratic through the same runs.

@@ -121,6 +121,7 @@ up to 40% with the load of the machine.
 | ripple | 649 | 641 | 668 |
 | drift | 366 | 390 | 362 |
 | vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 153 |
+| logic (no corners, Icarus; wall time from the times of its log files) | 73 | | |
 
 The startup bench is not run by `signoff run`, because no row reads it. The div bench runs the whole
 sweep of 16 trim codes and stays above the 240 CPU-seconds that the plan gave it (pending row div-cpu).
