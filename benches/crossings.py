@@ -1,4 +1,7 @@
 import argparse
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,8 +24,9 @@ CASES = {
 }
 
 # signoff refuses a setting that the deck's own text never names, and the startup deck's capacitors are all
-# inside pll_bias and pll_filter
-SKIPPED = {
+# inside pll_bias and pll_filter. These runs take signoff's deck of the crossing's corner and rerun it here
+# with both scales set.
+RERUN = {
     ("startup", "passives-high"): "signoff refuses cscale for the startup deck, whose capacitors are all inside the cells",
     ("startup", "passives-low"): "signoff refuses cscale for the startup deck, whose capacitors are all inside the cells",
 }
@@ -36,7 +40,40 @@ BLOCKS = {
 
 
 def names(benches):
-    return [f"{bench}-{case}" for bench in benches for case in CROSSINGS if (bench, case) not in SKIPPED]
+    return [f"{bench}-{case}" for bench in benches for case in CROSSINGS]
+
+
+def set_parameters(deck, settings):
+    """The deck's text with every '.param NAME=' line of each setting given the new value."""
+    for key, value in settings.items():
+        pattern = re.compile(rf"^\.param {re.escape(key)}=\S+$", re.MULTILINE)
+        deck, count = pattern.subn(f".param {key}={value}", deck)
+        if count == 0:
+            raise StudyError(f"the deck sets no .param {key}")
+    return deck
+
+
+def rerun(folder, bench, corner, settings):
+    """Reruns the plain deck that signoff wrote for bench at corner under folder, with settings applied.
+
+    signoff's own run is kept as corner.sp and corner.log, and the rerun takes run.sp and run.log.
+    """
+    run = Path(folder) / "spec" / bench / corner
+    deck, log = run / "run.sp", run / "run.log"
+    if not deck.is_file() or not log.is_file():
+        raise StudyError(f"{run} holds no plain deck and log of signoff's own")
+    init = Path(folder) / "spice" / ".spiceinit"
+    if not init.is_file():
+        raise StudyError(f"{init} is missing")
+    text = set_parameters(deck.read_text(), settings)
+    deck.rename(run / "corner.sp")
+    log.rename(run / "corner.log")
+    shutil.copy(init, run / ".spiceinit")
+    deck.write_text(text)
+    with open(log, "w") as output:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=output, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise StudyError(f"ngspice stopped with {code} in {run}")
 
 
 def split(name):
@@ -103,10 +140,11 @@ def write_document(path, found, command):
                              [[case, settings_text(case)] for case in CROSSINGS])
     text += ["", "", "Blocks and their benches:", ""]
     text += wire_study.table(["Bench", "Blocks"], [[bench, BLOCKS[bench]] for bench in dict.fromkeys(b for _, b, _, _, _, _ in found)])
-    skipped = [(bench, case, reason) for (bench, case), reason in SKIPPED.items() if bench in {b for _, b, _, _, _, _ in found}]
-    if skipped:
-        text += ["", "Not run:", ""]
-        text += wire_study.table(["Bench", "Crossing", "Reason"], [list(item) for item in skipped])
+    reruns = [(bench, case, reason) for (bench, case), reason in RERUN.items() if bench in {b for _, b, _, _, _, _ in found}]
+    if reruns:
+        text += ["", "Run outside signoff, from the deck that signoff wrote at the crossing's corner with the",
+                 "scales set by this script:", ""]
+        text += wire_study.table(["Bench", "Crossing", "Reason"], [list(item) for item in reruns])
     text += ["", "Results", "-------", ""]
     if missed:
         text += [f"{len(missed)} {'figure misses its' if len(missed) == 1 else 'figures miss their'} limit: " + ", ".join(f"{line[0]} in {name}" for name, line in missed) + ".", ""]
@@ -149,6 +187,15 @@ def main(argv=None):
         if args.command == "sim":
             bench, case = split(args.name)
             corner, settings = CROSSINGS[case]
+            if (bench, case) in RERUN:
+                code = wire_study.simulate(args.name, args.config, args.folder, corner, [], bench)
+                if code == 0:
+                    try:
+                        rerun(Path(args.folder) / args.name, bench, corner, settings)
+                    except StudyError:
+                        (Path(args.folder) / f"{args.name}.stamp").unlink()
+                        raise
+                return code
             return wire_study.simulate(args.name, args.config, args.folder, corner,
                                        [f"{key}={value}" for key, value in settings.items()], bench)
         found = results(wire_study.read_config(args.config), args.folder, args.benches)

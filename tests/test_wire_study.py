@@ -248,3 +248,18 @@ def test_printed_figures_of_a_crossing_take_its_own_run(tmp_path):
     (tmp_path / "spec" / "vco" / "ss_temp_-41.0").mkdir(parents=True)
     with pytest.raises(StudyError):
         wire_study.read_printed(tmp_path, "vco", plain=True)
+
+
+def test_crossing_rerun_sets_both_scales():
+    deck = "* run\n.param rscale=1.2\n.param cscale=1.2\nR1 a b {1k*rscale}\n.param rscale=1.2\n.param cscale=1.2\n.end\n"
+    text = crossings.set_parameters(deck, {"rscale": "0.8", "cscale": "0.8"})
+    assert text.count(".param rscale=0.8") == 2 and text.count(".param cscale=0.8") == 2
+    assert "1.2" not in text
+    assert "{1k*rscale}" in text
+    with pytest.raises(StudyError):
+        crossings.set_parameters("* run\n.param rscale=1\n.end\n", {"cscale": "0.8"})
+
+
+def test_crossing_rerun_needs_signoffs_deck(tmp_path):
+    with pytest.raises(StudyError):
+        crossings.rerun(tmp_path, "startup", "ss", {"cscale": "0.8"})
