@@ -19,8 +19,9 @@ TRIM_BAND = 8
 TRIM_CODES = 16
 TRIM_CYCLES = 10
 
-# band 8 at vmid gives 8 to 13 counts over the corners, widened by two counts each side
-PLAUSIBLE = (6, 15)
+# band 8 at vmid reads 6 to 13 counts over the corners and crossings (4.32 GHz slow-cold, 8.06 GHz ff hot),
+# widened by two counts each side
+PLAUSIBLE = (4, 15)
 
 
 def count(f_out, cycles, f_ref=F_REF, ratio=RATIO):

@@ -114,7 +114,7 @@ module pll_ctrl (
             icp_reg        <= 2'd1;
             lock_cycles    <= 8'd64;
             loss_cycles    <= 8'd4;
-            plausible_low  <= 8'd6;
+            plausible_low  <= 8'd4;
             plausible_high <= 8'd15;
         end else if (we) begin
             case (addr)

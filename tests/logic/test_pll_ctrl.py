@@ -174,7 +174,7 @@ async def registers(dut):
     loop = ClosedLoop(dut, load(TYPICAL))
     await loop.start()
 
-    defaults = {CONTROL: 0x07, BAND: 8, TRIM: 0x88, PUMP: 1, LOCK_CYCLES: 64, LOSS_CYCLES: 4, LOW: 6, HIGH: 15}
+    defaults = {CONTROL: 0x07, BAND: 8, TRIM: 0x88, PUMP: 1, LOCK_CYCLES: 64, LOSS_CYCLES: 4, LOW: 4, HIGH: 15}
     for address, value in defaults.items():
         got = await loop.read(address)
         check(f"default {address}", got == value, f"{got:#x}, expected {value:#x}")
