@@ -140,8 +140,9 @@ with numbers from those runs.
        admits only band 8's own corner counts, so a good code reads 12 or 13 by phase and is rejected at
        random, and wire loads or a crossing move every code outside the range.
      - serious (divider rows after trim, lock)
-     - A count is plausible inside the corner range widened by two counts (6 to 15), and a code is
-       accepted within one count of the most common plausible count.
+     - A count is plausible inside the corner and crossing range widened by two counts (6 to 15 from the
+       corners, 4 to 15 once the crossings were run), and a code is accepted within one count of the most
+       common plausible count.
      - The logic bench's cases with the good counts at each edge of the range and with a dead run. The
        div, model and loop benches pick their code by the same rule.
    * - C2

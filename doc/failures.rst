@@ -261,6 +261,12 @@ cal_fail one cycle late
    On the rules' cases the bench read cal_fail low on the first cycle in the fail state. The flag was set
    by the fail state itself. It is now set on the edge that enters that state.
 
+Trim at the lowest plausible count
+   In the slow-cold crossing band 8 ran at 4.32 GHz at vmid, and every trim_p code counted 6, the lowest
+   count that the range of 6 to 15 admitted, so a slightly slower part would have failed its trim. That
+   range came from the three corners alone. It now spans band 8's counts over the corners and the
+   crossings, 6 to 13, widened by two counts to 4 to 15.
+
 Behavioural stand-ins
 ---------------------
 

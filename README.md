@@ -68,10 +68,9 @@ specification's ranges are in doc/crossings.rst.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
 prints that list. Every row of the specification that a transistor, model or RTL bench judges is met at
-each of its corners. The five rows of the logic's OpenROAD flow and the four planted faults are not built
-yet. The project's own open items there are the start-up at the two passive crossings, which signoff
-will not run, the trim's plausible range at the slow-cold crossing, where band 8 counts exactly its lowest
-plausible count, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the
+each of its corners. The five rows of the logic's OpenROAD flow and three of the four planted faults are
+not built yet. The project's own open items there are the start-up at the two passive crossings, which signoff
+will not run, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the
 whole transistor deck, and the jitter of the divider chain, the PFD and the reference buffer, which the
 model does not carry (0.3 ps rms in the plan).
 
@@ -284,7 +283,7 @@ analog benches apply to measured frequencies. Lock is judged by phase, from phas
 | close | preset off, en_cp on | 120 |
 | lock | locked after the set number of cycles with phase_bad clear, lost after the set number flagged in a row | 64 |
 
-A count is plausible inside the register range (6 to 15 by default). No plausible count, or a final band
+A count is plausible inside the register range (4 to 15 by default). No plausible count, or a final band
 count below 30 at band 15 or above 34 at band 0, sets cal_fail and stops with preset on and the pump off.
 Every code and enable is a flip-flop output and moves on the same ref_clk edge as the sequence. Note that
 a count of a frequency between two integers reads the lower or the upper integer, depending on the
@@ -299,7 +298,7 @@ counts are exactly the rules'.
 | 0x3 | pump | rw | 0x01 | 1:0 icp |
 | 0x4 | lock cycles | rw | 64 | clean cycles that set locked |
 | 0x5 | loss cycles | rw | 4 | flagged cycles in a row that set lost |
-| 0x6 | plausible low | rw | 6 | lowest plausible 10-cycle trim count |
+| 0x6 | plausible low | rw | 4 | lowest plausible 10-cycle trim count |
 | 0x7 | plausible high | rw | 15 | highest plausible 10-cycle trim count |
 | 0x8 | status | ro | 0 | 3:0 state, 4 locked, 5 lost, 6 cal_fail |
 | 0x9 | codes | ro | 0x18 | 3:0 band, 5:4 icp |
@@ -311,6 +310,28 @@ counts are exactly the rules'.
 The states are idle 0, start 1, trim 2, trim rule 3 and 4, band search 5, close 6, lock 7 and fail 8. A
 band override applies in every state, so the trim then runs at that band, and with it set the search is
 skipped. A trim_p override skips the trim. Writes to the read-only addresses are ignored.
+
+The plausible range is the span of counts that band 8 gives at vmid over every corner and crossing,
+widened by two counts at each end. A count is band 8's frequency times 25 ns over 16, and it reads the
+integer below or above by phase, so the counts in the table read 6 to 13 and the range is 4 to 15.
+
+| Corner or crossing | Band 8 at vmid | Count in 10 cycles | Run |
+|---|---|---|---|
+| slow-cold | 4.316 GHz | 6.74 | div bench, crossings run at 87d269c |
+| passives-high | 5.161 GHz | 8.06 | div bench, crossings run at 87d269c |
+| ss | 5.648 GHz | 8.82 | div bench, CI run at 7e5dfb5 |
+| tt | 6.224 GHz | 9.73 | div bench, CI run at 7e5dfb5 |
+| passives-low | 7.336 GHz | 11.46 | div bench, crossings run at 87d269c |
+| ff | 7.453 GHz | 11.65 | div bench, CI run at 7e5dfb5 |
+| fast-hot-low | 7.876 GHz | 12.31 | div bench, crossings run at 87d269c |
+| ff at 105 °C | 8.063 GHz | 12.60 | drift bench, CI run at 7e5dfb5 (ff's figure and band8_shift_pct of 8.19%) |
+
+At 0.3 fF band 8 ran 0.3 to 0.5% slower at tt, ss and ff, which changes no integer that a count reads. The
+range was 6 to 15 before the crossings, and slow-cold then read exactly 6, so a part slower still there
+would have failed its trim. A dead code counts 0, below the new range as well. The only other wrong counts
+seen lie above the true count (13 and 15 at trim_p 13 and 14 at passives-low, against 11), where the
+one-count rule refuses them, not the range. In the CI run at 7e5dfb5 every trim_p code counted 9, 8 and 11
+at tt, ss and ff.
 
 The logic bench (`benches/logic.py`, the `logic` bench of `signoff/pll.toml`) runs the cocotb cases in
 `tests/logic/` on Icarus Verilog, with the loop model driving div_clk and phase_bad one reference period
@@ -327,7 +348,7 @@ calibration with div_clk stopped, and counts the bits that are X or Z. The bench
 | band out of reach, fast and slow | cal_fail, the pump never on, never locked (design review R7) |
 | dead trim codes 0 to 9 | window 10 to 15, code 13, lock (design review S1) |
 | every trim code dead | cal_fail with the loop open (design review S1) |
-| trim counts of 6 and 15, and of 5 and 16 | accepted at each edge of the plausible range, refused outside it (design review C1) |
+| trim counts of 4 and 15, and of 3 and 16 | accepted at each edge of the plausible range, refused outside it (design review C1) |
 | pump held off, oscillator 3.2% fast and 1.4% slow | never locked (design review R5 and C2) |
 | band override two bands faster while locked | lost set, locked cleared |
 | registers | reset values, write masks, read-only addresses, overrides skip the trim and the search, read-back |
