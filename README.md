@@ -365,6 +365,12 @@ sets the lock time, 1760 ns, and the phase error settles under 10 ps between 140
 count of a frequency between two integers depends on the phase of div_clk, the search picks band 2 or 3
 at ff and band 9 or 10 at ss from the two start phases, and the loop locks in either.
 
+The logic's planted fault, `tests/faults/band_search_no_final_count.patch`, drops the count at the final
+band, so the search judges the end-band limits on the last trial band's count and closes 36 cycles early
+(design review R7). `signoff run` applies it to a copy of the project and requires the row logic_bench to
+fail there. Run by hand in such a copy, the logic bench failed 29 of its 546 checks in 29 of its 36
+cases, each where the RTL counted four bands against the rules' five. That run took 84 CPU-seconds.
+
 ## Tools
 
 The project needs:
