@@ -47,10 +47,16 @@ def main():
         band, final_count, failed, visited = rules.band_search(count_at)
         own = sorted((p for p in records if p["band"] == band), key=lambda p: p["vctrl"])
         points = own + [at_vmid[band]]
-        lock, gain = oscillator.tuning_gain([p["vctrl"] for p in points], [p["f_hz"] for p in points], F_OUT)
     except (SimulationError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
+
+    # a band that misses 6.4 GHz is a finding of the range rows, so the tuning figures are still printed
+    try:
+        lock, gain = oscillator.tuning_gain([p["vctrl"] for p in points], [p["f_hz"] for p in points], F_OUT)
+    except ValueError as error:
+        print(f"no lock point in band {band}: {error}", file=sys.stderr)
+        lock = gain = None
 
     values = {
         "f_low_ghz": min(frequencies) / 1e9,
@@ -62,8 +68,7 @@ def main():
         "search_count": final_count,
         "search_failed": int(failed),
         "search_runs": len(at_vmid),
-        "lock_vctrl_v": lock,
-        "gain_ghz_per_v": gain / 1e9,
+        "lock_found": int(lock is not None),
         "duty_low_pct": own[0]["duty"],
         "duty_high_pct": own[-1]["duty"],
         "skew_low_ps": own[0]["skew"] * 1e12,
@@ -71,6 +76,8 @@ def main():
         "core_power_mw": at_vmid[band]["core_power_w"] * 1e3,
         "bench_cpu_s": bench.cpu_seconds,
     }
+    if lock is not None:
+        values.update(lock_vctrl_v=lock, gain_ghz_per_v=gain / 1e9)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print("band search: " + ", ".join(f"band {code} count {value}" for code, value in visited), file=sys.stderr)
