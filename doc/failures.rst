@@ -432,3 +432,21 @@ Ten cycles at tt started one output period late
    At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
    0.15 fF and a 100 ps step, so div_clk came about one output period (156 ps) later than the free run had
    placed it. The loop corrected 96.6% of it in ten cycles. The divider's start in that run was not probed.
+
+Planted faults
+--------------
+
+Two circuit slips passed the vco bench's rows
+   A slip for the vco bench was tried at tt in a scratch copy before one was kept. With the largest band
+   capacitor at the tap switched by band bit 2, the smallest band overlap fell from 79.6% to 39.1%, still
+   above 20%. With the regulator's error amplifier inputs exchanged, the ring still tuned (17.2 GHz/V fell to
+   5.5 GHz/V, the core drew 8.4 mW against 0.9 mW) and the output range held at 4.99 to 10.83 GHz. The
+   range rows have wide margins and judge neither the gain nor the power, so neither slip was kept. The model
+   bench's bandwidth row sees the gain, but a fault there reruns that bench at every corner, which the CPU
+   budget does not allow twice. The kept slip writes the second ring stage's resistor as 1.75k.
+
+The vco bench stopped on a band that misses 6.4 GHz
+   With the ring resistor slip, the band search ended at band 15, which tops out at 5.87 GHz, and the bench
+   exited on the missing lock point before it printed the range, so signoff saw no value rather than a
+   missed row. The lock point and gain are now left out, with lock_found = 0, and the range figures are
+   printed as before.
