@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock noise startup tuning wires crossings clean
+.PHONY: help setup test unit signoff lock noise startup tuning wires crossings datasheet clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -15,6 +15,7 @@ help:
 	@echo "make wires       every bench with corners at cwire = $(WIRE_LOAD), and doc/wire_study.rst"
 	@echo "                 (against WIRE_BASE = $(WIRE_BASE), $(STUDY_JOBS) runs at once)"
 	@echo "make crossings   the shortest benches at the crossings of the ranges, and doc/crossings.rst"
+	@echo "make datasheet   the tables of doc/datasheet.rst from the last make signoff and make wires"
 	@echo "make clean       remove build and .venv"
 
 setup: .venv/ready
@@ -87,3 +88,8 @@ $(CROSSING_FOLDER)/%.stamp: $(STUDY_SOURCES)
 
 clean:
 	rm -rf build .venv
+
+# the datasheet's tables, from the values and record of the last sign-off run and the doubled wire load runs
+datasheet: setup
+	$(PYTHON) -m benches.datasheet --config $(CONFIG) --values build/signoff/pll/spec/values.csv \
+	    --record build/signoff/pll.record --wires $(WIRE_FOLDER) --out doc/datasheet.rst

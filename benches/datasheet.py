@@ -1,0 +1,161 @@
+import argparse
+import sys
+from pathlib import Path
+
+from benches import wire_study
+from benches.wire_study import StudyError
+
+BEGIN = ".. the tables below are written by ``make datasheet``, and edits to them are lost"
+END = ".. end of the generated tables"
+
+# rows whose mismatch run at tt is a row of its own
+MISMATCH = {"div_low": "div_mismatch_low", "div_high": "div_mismatch_high", "ref_spur": "mismatch_spur"}
+
+SOURCES = {
+    "logic": "RTL and model",
+    "flow": "routed layout of the RTL",
+    "drift.bandwidth_low_mhz": "model",
+    "drift.bandwidth_high_mhz": "model",
+    "drift.phase_margin_deg": "model",
+}
+
+
+def source(row):
+    return SOURCES.get(row["figure"]) or SOURCES.get(wire_study.bench_of(row)) or wire_study.source_of(row["figure"])
+
+
+def corners_of(row, config):
+    return row.get("corners", wire_study.corners_of(config))
+
+
+def wire_figure(folder, row, corners):
+    """Worst 0.3 fF figure of a row over its corners, as (value, corner, run), or None where no run holds it."""
+    folder = Path(folder)
+    found = []
+    for corner in corners:
+        name = f"{wire_study.bench_of(row)}_{corner}"
+        path = folder / name / "spec" / "values.csv"
+        if not path.is_file():
+            continue
+        values = wire_study.read_values(path)
+        if (row["name"], corner) not in values:
+            continue
+        value = wire_study.figure_at(values, row, corner, str(path))
+        record = wire_study.read_record(folder / f"{name}.stamp")
+        found.append((wire_study.margin(value, row.get("min"), row.get("max")), value, corner, record["commit"]))
+    if not found:
+        return None
+    _, value, corner, commit = min(found)
+    return value, corner, commit
+
+
+def row_lines(config, values, wires):
+    """One line a row: its figures at each corner, the worst margin and where it comes from."""
+    every = wire_study.corners_of(config)
+    lines = []
+    for row in config.get("spec", []):
+        corners = corners_of(row, config)
+        figures = {}
+        for corner in corners:
+            if (row["name"], corner) in values:
+                figures[corner] = wire_study.figure_at(values, row, corner, "the sign-off run")
+        margins = {corner: wire_study.margin(value, row.get("min"), row.get("max")) for corner, value in figures.items()}
+        missing = [corner for corner in corners if corner not in figures]
+        if missing:
+            status = "no figure at " + ", ".join(missing)
+        elif min(margins.values()) < 0:
+            status = "stretch, not met" if row.get("stretch") else "not met"
+        else:
+            status = "met"
+        worst = min(margins, key=margins.get) if margins else None
+        wire = wire_figure(wires, row, corners) if wires else None
+        twin = MISMATCH.get(row["name"])
+        mismatch = None
+        if twin:
+            twin_row = next(item for item in config["spec"] if item["name"] == twin)
+            twin_corner = corners_of(twin_row, config)[0]
+            if (twin, twin_corner) in values:
+                mismatch = wire_study.figure_at(values, twin_row, twin_corner, "the sign-off run")
+        lines.append({
+            "row": row["name"], "about": " ".join(row.get("about", "").split()), "at": row.get("at"), "limit": wire_study.limit_text(row),
+            "figures": [figures.get(corner) if corner in corners else "" for corner in every],
+            "worst": worst, "margin": margins.get(worst), "status": status, "wire": wire, "mismatch": mismatch,
+            "source": source(row), "bench": wire_study.bench_of(row), "stretch": row.get("stretch", False),
+        })
+    return lines
+
+
+def cell(value):
+    if value == "":
+        return "..."
+    return "none" if value is None else wire_study.show(value)
+
+
+def tables(config, values, record, wires, locked):
+    lines = row_lines(config, values, wires)
+    every = wire_study.corners_of(config)
+    header = ["Row", "Limit"] + every + ["Margin", "Status", "0.3 fF", "Mismatch", "Shown by", "Bench"]
+    text = [BEGIN, "", f"Figures at 0.15 fF are from the sign-off run at commit {record['commit']}, which ended "
+            f"{record['end']} with exit code {record['rc']}.", ""]
+
+    def block(title, chosen):
+        body = []
+        for line in chosen:
+            wire = "..." if line["wire"] is None else f"{wire_study.show(line['wire'][0])} ({line['wire'][1]})"
+            margin = "none" if line["margin"] is None else f"{wire_study.show(line['margin'])} ({line['worst']})"
+            body.append([line["row"], line["limit"]] + [cell(value) for value in line["figures"]]
+                        + [margin, line["status"], wire, cell(line["mismatch"]) if line["mismatch"] is not None else "...",
+                           line["source"], line["bench"]])
+        return [title, "~" * len(title), ""] + wire_study.table(header, body) + [""]
+
+    text += block("Rows of the specification", [line for line in lines if line["row"] in locked])
+    text += block("Rows of the project", [line for line in lines if line["row"] not in locked])
+    meaning = []
+    for line in lines:
+        about = line["about"].split(". ")[0].rstrip(".") or "no description"
+        if line["at"]:
+            about += " (" + ", ".join(f"{key} {value}" for key, value in line["at"].items()) + ")"
+        meaning.append([line["row"], about])
+    text += ["What each row holds", "~~~~~~~~~~~~~~~~~~~", ""] + wire_study.table(["Row", "Figure"], meaning) + [""]
+    commits = sorted({line["wire"][2] for line in lines if line["wire"]})
+    if commits:
+        text += [f"The 0.3 fF column is the worst corner of ``make wires``, from runs at commit "
+                 f"{', '.join(commits)}. Three dots mark a corner that a row does not name, or a row with no such run.", ""]
+    text += [END]
+    return text
+
+
+def replace_tables(document, generated):
+    text = Path(document).read_text().splitlines()
+    try:
+        start, end = text.index(BEGIN), text.index(END)
+    except ValueError:
+        raise StudyError(f"{document} lacks the markers of the generated tables") from None
+    if end < start:
+        raise StudyError(f"{document} has its markers out of order")
+    Path(document).write_text("\n".join(text[:start] + generated + text[end + 1:]) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches.datasheet")
+    parser.add_argument("--config", default="signoff/pll.toml")
+    parser.add_argument("--limits", default="signoff/pll.limits.toml")
+    parser.add_argument("--values", default="build/signoff/pll/spec/values.csv")
+    parser.add_argument("--record", default="build/signoff/pll.record")
+    parser.add_argument("--wires", default="build/wires")
+    parser.add_argument("--out", default="doc/datasheet.rst")
+    args = parser.parse_args(argv)
+    try:
+        config = wire_study.read_config(args.config)
+        locked = {row["name"] for row in wire_study.read_config(args.limits).get("spec", [])}
+        generated = tables(config, wire_study.read_values(args.values), wire_study.read_record(args.record),
+                           args.wires if Path(args.wires).is_dir() else None, locked)
+        replace_tables(args.out, generated)
+    except StudyError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
