@@ -91,7 +91,7 @@ def cell(value):
     return "none" if value is None else wire_study.show(value)
 
 
-def tables(config, values, record, wires, locked):
+def tables(config, values, record, wires, locked, run=None):
     lines = row_lines(config, values, wires)
     every = wire_study.corners_of(config)
     header = ["Row", "Limit"] + every + ["Margin", "Status", "0.3 fF", "Mismatch", "Shown by", "Bench"]
@@ -121,8 +121,65 @@ def tables(config, values, record, wires, locked):
     if commits:
         text += [f"The 0.3 fF column is the worst corner of ``make wires``, from runs at commit "
                  f"{', '.join(commits)}. Three dots mark a corner that a row does not name, or a row with no such run.", ""]
+    if run:
+        corners = wire_study.corners_of(config)
+        text += ["Jitter by source", "~~~~~~~~~~~~~~~~", "",
+                 "Integrated over 10 kHz to 100 MHz by the model, from .noise and slew estimates of each block at the",
+                 "corner in the same run.", ""] + jitter_table(run, corners) + [""]
+        text += ["Power by block", "~~~~~~~~~~~~~~", ""] + power_table(run) + [""]
     text += [END]
     return text
+
+
+JITTER = [("jitter_ring_ps", "ring"), ("jitter_resistor_ps", "filter resistor"), ("jitter_charge_pump_ps", "charge pump"),
+          ("jitter_regulator_ps", "regulator"), ("jitter_divider_ps", "divider chain, PFD and reference buffer"),
+          ("jitter_reference_ps", "reference"), ("jitter_rms_ps", "total, root sum of squares")]
+
+
+def printed(run, bench, corner):
+    """Every 'name = number' line that a bench printed at one corner of a sign-off run folder."""
+    log = Path(run) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        raise StudyError(f"{log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip().isidentifier() and wire_study.NUMBER.fullmatch(value.strip()):
+            found[name.strip()] = wire_study.number(value, f"{log}: {name.strip()}")
+    if not found:
+        raise StudyError(f"{log} holds no figure")
+    return found
+
+
+def jitter_table(run, corners):
+    figures = {corner: printed(run, "model", corner) for corner in corners}
+    lines = []
+    for key, name in JITTER:
+        missing = [corner for corner in corners if key not in figures[corner]]
+        if missing:
+            raise StudyError(f"the model bench printed no {key} at {', '.join(missing)}")
+        lines.append([name] + [f"{figures[corner][key]:.2f}" for corner in corners])
+    return wire_study.table(["Source (ps rms)"] + corners, lines)
+
+
+def power_table(run, corner="tt"):
+    """Power at tt by block, from the vco bench, the loop bench's transistor cycles and the flow."""
+    core = printed(run, "loop", corner)["power_mw"]
+    oscillator = printed(run, "vco", corner)["core_power_mw"]
+    if not 0 < oscillator < core:
+        raise StudyError(f"the oscillator's {oscillator} mW does not lie inside the core's {core} mW")
+    lines = [["bias, regulator, ring and splitter at the search band and vmid", f"{oscillator:.2f}", "vco"],
+             ["the rest of the core (PFD, pump, filter, divider chain), by difference", f"{core - oscillator:.2f}",
+              "loop less vco"],
+             ["analog core in lock", f"{core:.2f}", "loop, transistor cycles"]]
+    flow = Path(run) / "spec" / "flow"
+    if flow.is_dir():
+        logic = printed(run, "flow", next(path.name for path in sorted(flow.iterdir()) if path.is_dir()))
+        if "power_mw" not in logic:
+            raise StudyError("the flow bench printed no power_mw")
+        lines.append(["pll_ctrl at 400 MHz (the flow's power report)", f"{logic['power_mw']:.3f}", "flow"])
+        lines.append(["total", f"{core + logic['power_mw']:.2f}", ""])
+    return wire_study.table(["Block", "mW", "Bench"], [[cell or "..." for cell in line] for line in lines])
 
 
 def replace_tables(document, generated):
@@ -142,6 +199,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/pll.limits.toml")
     parser.add_argument("--values", default="build/signoff/pll/spec/values.csv")
     parser.add_argument("--record", default="build/signoff/pll.record")
+    parser.add_argument("--run", default="build/signoff/pll", help="the sign-off run's folder")
     parser.add_argument("--wires", default="build/wires")
     parser.add_argument("--out", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
@@ -149,7 +207,7 @@ def main(argv=None):
         config = wire_study.read_config(args.config)
         locked = {row["name"] for row in wire_study.read_config(args.limits).get("spec", [])}
         generated = tables(config, wire_study.read_values(args.values), wire_study.read_record(args.record),
-                           args.wires if Path(args.wires).is_dir() else None, locked)
+                           args.wires if Path(args.wires).is_dir() else None, locked, args.run)
         replace_tables(args.out, generated)
     except StudyError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -55,3 +55,43 @@ def test_a_document_without_markers_fails(tmp_path):
     document.write_text("Title\n")
     with pytest.raises(StudyError):
         datasheet.replace_tables(document, ["x"])
+
+
+def logs(root, bench, corner, text):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_power_by_block_takes_the_rest_by_difference(tmp_path):
+    logs(tmp_path, "loop", "tt", "power_mw = 1.7\nband search: band 8\n")
+    logs(tmp_path, "vco", "tt", "core_power_mw = 0.9\n")
+    text = "\n".join(datasheet.power_table(tmp_path))
+    assert "0.90" in text and "0.80" in text and "1.70" in text
+    logs(tmp_path, "flow", "tt", "power_mw = 0.05\n")
+    assert "1.75" in "\n".join(datasheet.power_table(tmp_path))
+
+
+def test_power_by_block_refuses_a_swapped_pair(tmp_path):
+    logs(tmp_path, "loop", "tt", "power_mw = 0.9\n")
+    logs(tmp_path, "vco", "tt", "core_power_mw = 1.7\n")
+    with pytest.raises(StudyError):
+        datasheet.power_table(tmp_path)
+
+
+def test_printed_figures_need_a_log_with_figures(tmp_path):
+    with pytest.raises(StudyError):
+        datasheet.printed(tmp_path, "model", "tt")
+    logs(tmp_path, "model", "tt", "no figures here\n")
+    with pytest.raises(StudyError):
+        datasheet.printed(tmp_path, "model", "tt")
+
+
+def test_jitter_table_needs_every_source(tmp_path):
+    figures = "".join(f"{key} = {index + 0.5}\n" for index, (key, _) in enumerate(datasheet.JITTER))
+    logs(tmp_path, "model", "tt", figures)
+    text = "\n".join(datasheet.jitter_table(tmp_path, ["tt"]))
+    assert "0.50" in text and "6.50" in text
+    logs(tmp_path, "model", "ss", figures.replace("jitter_divider_ps", "other"))
+    with pytest.raises(StudyError):
+        datasheet.jitter_table(tmp_path, ["tt", "ss"])
