@@ -32,8 +32,8 @@ class Bench:
         ramp = f"pwl(0 0 {RAMP:.3e} {{vdd}})"
         body = [f"vdd vdd 0 {ramp}", f"vphy vphy 0 {ramp}", f"ven en_bias 0 {ramp}",
                 f"iref vdd iref pwl(0 0 {RAMP:.3e} {{10u/rscale}})"]
-        body += divider.codes(divider.TRIM_N, trim_p, ramp) + divider.tap_source(frequency, tap) + [divider.CHAIN]
-        body += divider.transient(name, stop, frequency)
+        body += divider.codes(divider.TRIM_N, trim_p, ramp) + divider.tap_source(frequency, tap, breakpoints=False)
+        body += [divider.CHAIN] + divider.transient(name, stop, frequency, divider.SMOOTH_MAX_STEP)
         run = self.simulate(name, f"div bench start-up, trim_p {trim_p}", body, stop)
         waves = run.waves(f"{name}.txt", divider.CHAIN_PROBES)
         time = waves["time"]
@@ -53,8 +53,8 @@ def main():
         values |= {"vmid_v": vmid, "band8_ghz": frequency / 1e9, "vring_v": vring, "tap_low_v": tap.low,
                    "tap_high_v": tap.high, "tap_rise_ps": tap.rise * 1e12, "tap_fall_ps": tap.fall * 1e12}
 
-        chain = divider.Chain(corner, tap)
-        results, code, window = chain.trim(frequency)
+        chain = divider.Chain(corner, tap, breakpoints=False)
+        results, code, window = chain.sweep(frequency)
         counts = [result["count"] for result in results]
         print("counts by trim_p code: " + " ".join(str(count) for count in counts))
         if code is None:
@@ -70,7 +70,7 @@ def main():
         if not results[code]["divides"]:
             raise SimulationError(f"trim_p {code} does not divide at {frequency / 1e9:.4f} GHz")
 
-        edges = divider.Chain(corner, tap, prefix="edge")
+        edges = divider.Chain(corner, tap, prefix="edge", breakpoints=False)
         divides_at = lambda f_in: edges.run(f_in, code)["divides"]
         f_min, low_runs = divider.edge_search(divides_at, frequency, F_SEARCH_LOW, EDGE_RUNS)
         f_max, high_runs = divider.edge_search(divides_at, frequency, F_SEARCH_HIGH, EDGE_RUNS)

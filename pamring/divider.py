@@ -13,11 +13,19 @@ from .spice import Run
 TRIM_N = 8
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12
+# the tap written as a function of time sets no breakpoints, and then steps up to 4 ps converge at 2.5 GHz
+SMOOTH_MAX_STEP = 4e-12
 SETTLE_PERIODS = 0.5
 # two CML periods past the periods judged, because the window would otherwise hold exactly the CML edges
 # that divides() asks for, and a phase drift while the divider settles pushes the last of them past the end
 SPARE_PERIODS = 0.5
 TRIM_PERIODS = 2
+# the sweep's window per code holds nine CML periods, so divides() always sees the nine edges it asks for
+SWEEP_WINDOW = TRIM_PERIODS + 0.25
+# one CML period after each code step, against half a div_clk period from the initial conditions, because
+# vb_p settles to 1 mV within half an input cycle of a step
+SWEEP_SWITCH = 0.25
+CODE_EDGE = 20e-12
 EDGE_PERIODS = 3
 CML_TOLERANCE = 0.03
 DIV_TOLERANCE = 0.02
@@ -85,11 +93,13 @@ def tap_shape(time, wave, start):
     return Tap(low, high, edges["rise"], edges["fall"])
 
 
-def tap_source(frequency, tap, resistance="{175*rscale}"):
+def tap_source(frequency, tap, resistance="{175*rscale}", breakpoints=True):
     """A periodic trapezoid at tap level behind a resistor like the ring's stage, started at its mean.
 
     The source starts at mid-swing on a rising edge, so the operating point leaves the splitter's coupling
     capacitor charged to its running mean and no settling of the 0.5 GHz coupling corner is needed.
+    Without breakpoints the same trapezoid is a function of time in a B source. A repeated PWL source
+    sets five breakpoints a cycle, and the short steps after each of them cost a fifth of a chain run.
     """
     period = 1.0 / frequency
     # 10-90% times to full ramps, each held inside half a period
@@ -98,8 +108,13 @@ def tap_source(frequency, tap, resistance="{175*rscale}"):
     middle = 0.5 * (tap.low + tap.high)
     points = [(0, middle), (rise / 2, tap.high), (period / 2 - fall / 2, tap.high), (period / 2 + fall / 2, tap.low),
               (period - rise / 2, tap.low), (period, middle)]
-    text = " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points)
-    return [f"vtap tapsource 0 pwl({text}) r=0", f"rtap tapsource tap {resistance}"]
+    if breakpoints:
+        text = " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points)
+        source = f"vtap tapsource 0 pwl({text}) r=0"
+    else:
+        text = ", ".join(f"{moment:.6e}, {level:.6f}" for moment, level in points)
+        source = f"btap tapsource 0 v = pwl(time - {period:.6e}*floor(time/{period:.6e}), {text})"
+    return [source, f"rtap tapsource tap {resistance}"]
 
 
 def codes(trim_n, trim_p, high="{vdd}"):
@@ -111,27 +126,82 @@ def codes(trim_n, trim_p, high="{vdd}"):
     return lines
 
 
+def code_steps(name, steps, high="{vdd}"):
+    """Sources of a 4-bit code that takes each (time, code) of steps in turn, the first from time zero."""
+    if not steps or steps[0][0] != 0:
+        raise ValueError(f"the steps of {name} must start at time zero")
+    for _, value in steps:
+        if not 0 <= value < rules.TRIM_CODES:
+            raise ValueError(f"{name} code {value} outside 0 to {rules.TRIM_CODES - 1}")
+    lines = []
+    for bit in range(4):
+        level = lambda value: high if value >> bit & 1 else 0
+        points = [f"0 {level(steps[0][1])}"]
+        for (_, before), (moment, value) in zip(steps[:-1], steps[1:]):
+            points += [f"{moment:.6e} {level(before)}", f"{moment + CODE_EDGE:.6e} {level(value)}"]
+        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def sweep_windows(frequency, codes):
+    """Schedule of a trim sweep in one run: (code, step time, window start, window end) for each code.
+
+    The first code runs from the initial conditions and the others follow at the end of the previous
+    window. Every window ends where the next code is stepped in.
+    """
+    if not frequency > 0:
+        raise ValueError(f"input frequency must be positive, got {frequency!r}")
+    cycles = lambda periods: periods * rules.RATIO / frequency
+    schedule, moment = [], 0.0
+    for index, code in enumerate(codes):
+        start = moment + cycles(SETTLE_PERIODS if index == 0 else SWEEP_SWITCH)
+        stop = start + cycles(SWEEP_WINDOW)
+        schedule.append((code, moment, start, stop))
+        moment = stop
+    return schedule
+
+
+def sweep_results(frequency, schedule, cml_edges, div_edges, periods=TRIM_PERIODS):
+    """Count and division of each code of a sweep, each judged on its own window alone."""
+    results = []
+    cml_edges, div_edges = np.asarray(cml_edges, dtype=float), np.asarray(div_edges, dtype=float)
+    for code, _, start, stop in schedule:
+        cml = cml_edges[(cml_edges >= start) & (cml_edges <= stop)]
+        div = div_edges[(div_edges >= start) & (div_edges <= stop)]
+        results.append({"frequency": frequency, "trim_p": code, "count": div_count(div, start, stop),
+                        "divides": divides(frequency, cml, div, start, stop, periods), "cml_edges": cml,
+                        "div_edges": div})
+    return results
+
+
 def run_length(frequency, periods):
     """Settling and `periods` periods of div_clk, in whole input cycles. Returns (stop, settled)."""
     cycles = math.ceil((SETTLE_PERIODS + periods + SPARE_PERIODS) * rules.RATIO)
     return cycles / frequency, SETTLE_PERIODS * rules.RATIO / frequency
 
 
-def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop):
-    """Deck body of one chain run, the divider started in one of its four states."""
+def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop, breakpoints=True, max_step=MAX_STEP):
+    """Deck body of one chain run, the divider started in one of its four states.
+
+    trim_p is a code, or a list of (time, code) steps for a sweep in one run.
+    """
     low = vdd - 0.35
     lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "ven en_bias 0 {vdd}", "iref vdd iref {10u/rscale}"]
-    lines += codes(trim_n, trim_p) + tap_source(frequency, tap) + [CHAIN]
+    if isinstance(trim_p, int):
+        lines += codes(trim_n, trim_p)
+    else:
+        lines += codes(trim_n, 0)[:4] + code_steps("trim_p", trim_p)
+    lines += tap_source(frequency, tap, breakpoints=breakpoints) + [CHAIN]
     initial = {"i": vdd, "ib": low, "xdiv.mid2": vdd, "xdiv.mid2b": low, "q": low, "qb": vdd, "xdiv.mid4": low,
                "xdiv.mid4b": vdd}
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
-    return lines + transient(name, stop, frequency)
+    return lines + transient(name, stop, frequency, max_step)
 
 
-def transient(name, stop, frequency):
+def transient(name, stop, frequency, max_step=MAX_STEP):
     # the back end's edges take about 5 ps, and steps much longer than that stop trap at a low input
     # frequency with a time step too small
-    step = min(1.0 / frequency / STEPS_PER_CYCLE, MAX_STEP)
+    step = min(1.0 / frequency / STEPS_PER_CYCLE, max_step)
     saved = " ".join(CHAIN_PROBES)
     return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "set numdgt=12", f"save {saved}", f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
@@ -199,24 +269,42 @@ def startup_cycles(frequency, edges, stop, ratio=4, tolerance=CML_TOLERANCE, lea
 class Chain:
     """Runs of the divider chain at one corner, driven at tap level."""
 
-    def __init__(self, corner, tap, trim_n=TRIM_N, prefix="chain"):
+    def __init__(self, corner, tap, trim_n=TRIM_N, prefix="chain", breakpoints=True):
         self.corner, self.tap, self.trim_n, self.prefix = corner, tap, trim_n, prefix
+        self.breakpoints = breakpoints
+        self.max_step = MAX_STEP if breakpoints else SMOOTH_MAX_STEP
         self.half = corner.vdd / 2
         self.runs = []
 
-    def run(self, frequency, trim_p, periods=EDGE_PERIODS):
+    def simulate(self, frequency, trim_p, stop, title):
         name = f"{self.prefix}_{len(self.runs):02d}"
-        stop, settle = run_length(frequency, periods)
-        body = chain_body(name, frequency, self.tap, self.trim_n, trim_p, self.corner.vdd, stop)
-        title = f"divider chain, {frequency / 1e9:.4f} GHz, trim_n {self.trim_n}, trim_p {trim_p}"
+        body = chain_body(name, frequency, self.tap, self.trim_n, trim_p, self.corner.vdd, stop, self.breakpoints,
+                          self.max_step)
         run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
         self.runs.append(run)
         waves = run.waves(f"{name}.txt", CHAIN_PROBES)
         time = waves["time"]
         cml = measure.edge_times(time, waves["v(i)"] - waves["v(ib)"], 0.0)
         div = measure.edge_times(time, waves["v(div_clk)"], self.half)
+        return cml, div
+
+    def run(self, frequency, trim_p, periods=EDGE_PERIODS):
+        stop, settle = run_length(frequency, periods)
+        title = f"divider chain, {frequency / 1e9:.4f} GHz, trim_n {self.trim_n}, trim_p {trim_p}"
+        cml, div = self.simulate(frequency, trim_p, stop, title)
         return {"frequency": frequency, "trim_p": trim_p, "count": div_count(div, settle, stop),
                 "divides": divides(frequency, cml, div, settle, stop, periods), "cml_edges": cml, "div_edges": div}
+
+    def sweep(self, frequency):
+        """The logic's trim sweep in one run, trim_p stepped from 0 to 15 while the divider runs."""
+        schedule = sweep_windows(frequency, range(rules.TRIM_CODES))
+        stop = schedule[-1][3]
+        steps = [(moment, code) for code, moment, _, _ in schedule]
+        title = f"divider chain, {frequency / 1e9:.4f} GHz, trim_n {self.trim_n}, trim_p swept"
+        cml, div = self.simulate(frequency, steps, stop, title)
+        results = sweep_results(frequency, schedule, cml, div)
+        code, window = rules.trim_code([result["count"] for result in results])
+        return results, code, window
 
     def trim(self, frequency):
         """The logic's trim sweep at one input frequency: counts, the chosen code and its window."""

@@ -45,6 +45,35 @@ def test_tap_source_starts_at_mid_swing():
     assert resistor == "rtap tapsource tap {175*rscale}"
 
 
+def test_tap_source_without_breakpoints_is_the_same_trapezoid():
+    tap = divider.Tap(0.04, 0.38, 40e-12, 40e-12)
+    source, resistor = divider.tap_source(F_IN, tap)
+    expression, same = divider.tap_source(F_IN, tap, breakpoints=False)
+    assert same == resistor
+    points = source.split("pwl(")[1].split(")")[0].split()
+    period = f"{T_IN:.6e}"
+    assert expression.startswith(f"btap tapsource 0 v = pwl(time - {period}*floor(time/{period}), ")
+    assert expression.split("), ", 1)[1].rstrip(")").split(", ") == points
+
+
+# trim codes
+
+def test_code_steps_move_each_bit_at_its_step():
+    lines = divider.code_steps("trim_p", [(0, 3), (1e-9, 12)])
+    assert lines[0] == "vtrim_p0 trim_p0 0 pwl(0 {vdd} 1.000000e-09 {vdd} 1.020000e-09 0)"
+    assert lines[2] == "vtrim_p2 trim_p2 0 pwl(0 0 1.000000e-09 0 1.020000e-09 {vdd})"
+    assert len(lines) == 4
+
+
+def test_code_steps_reject_a_late_start_and_a_wide_code():
+    with pytest.raises(ValueError):
+        divider.code_steps("trim_p", [(1e-9, 3)])
+    with pytest.raises(ValueError):
+        divider.code_steps("trim_p", [(0, 3), (1e-9, 16)])
+    with pytest.raises(ValueError):
+        divider.code_steps("trim_p", [])
+
+
 # count
 
 def test_count_of_a_dividing_clock():
@@ -141,6 +170,51 @@ def test_startup_cycles_none_without_lasting_division():
 
 
 # trim sweep and edge search
+
+def test_sweep_windows_follow_each_other():
+    schedule = divider.sweep_windows(F_IN, range(16))
+    cycles = np.array([[moment, start, stop] for _, moment, start, stop in schedule]) * F_IN
+    assert [code for code, *_ in schedule] == list(range(16))
+    assert cycles[0] == pytest.approx([0, 8, 44])
+    assert cycles[1] == pytest.approx([44, 48, 84])
+    assert cycles[-1][2] == pytest.approx(644)
+    assert np.allclose(cycles[1:, 0], cycles[:-1, 2])
+    with pytest.raises(ValueError):
+        divider.sweep_windows(0.0, range(16))
+
+
+def sweep_edges(schedule, stopped=(), wrong=()):
+    """CML and div_clk edges of a chain that divides through a sweep, less the codes it fails at."""
+    stop = schedule[-1][3]
+    cml = np.arange(3.77, stop * F_IN, 4) / F_IN
+    div = np.arange(12.18, stop * F_IN, 16) / F_IN
+    for code, _, start, end in schedule:
+        inside = (div >= start) & (div <= end)
+        if code in stopped:
+            cml = cml[(cml < start) | (cml > end)]
+            div = div[~inside]
+        if code in wrong:
+            div = np.sort(np.concatenate([div, div[inside] + 8 / F_IN]))
+    return cml, div
+
+
+def test_sweep_results_judge_each_code_alone():
+    schedule = divider.sweep_windows(F_IN, range(16))
+    results = divider.sweep_results(F_IN, schedule, *sweep_edges(schedule))
+    assert [result["count"] for result in results] == [10] * 16
+    assert all(result["divides"] for result in results)
+
+    # div_clk stopped at code 5, and at twice the rate at code 9
+    results = divider.sweep_results(F_IN, schedule, *sweep_edges(schedule, stopped=(5,), wrong=(9,)))
+    assert [result["count"] for result in results] == [10] * 5 + [0] + [10] * 3 + [20] + [10] * 6
+    assert [result["divides"] for result in results] == [True] * 5 + [False] + [True] * 3 + [False] + [True] * 6
+
+
+def test_sweep_results_of_no_edges_fail_every_code():
+    schedule = divider.sweep_windows(F_IN, range(16))
+    results = divider.sweep_results(F_IN, schedule, [], [])
+    assert all(result["count"] == 0 and not result["divides"] for result in results)
+
 
 class FakeChain(divider.Chain):
     def __init__(self, working):
