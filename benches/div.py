@@ -4,7 +4,8 @@ from pamring import divider, measure, rules
 from pamring.calibrate import Calibration
 from pamring.spice import Corner, Run, SimulationError
 
-# runs of each bisection, including its first run at the far end
+# runs of each bisection, including its first run at the far end; 2.5 GHz divides at every corner, so only
+# the upper search runs its first middle ahead of the far end
 EDGE_RUNS = 6
 F_SEARCH_LOW = 2.5e9
 F_SEARCH_HIGH = 24.0e9
@@ -73,7 +74,7 @@ def main():
         edges = divider.Chain(corner, tap, prefix="edge", breakpoints=False)
         divides_at = lambda f_in: edges.run(f_in, code)["divides"]
         f_min, low_runs = divider.edge_search(divides_at, frequency, F_SEARCH_LOW, EDGE_RUNS)
-        f_max, high_runs = divider.edge_search(divides_at, frequency, F_SEARCH_HIGH, EDGE_RUNS)
+        f_max, high_runs = divider.edge_search(divides_at, frequency, F_SEARCH_HIGH, EDGE_RUNS, middle_first=True)
         values |= {"f_min_ghz": f_min / 1e9, "f_max_ghz": f_max / 1e9, "edge_runs": low_runs + high_runs}
         for name, edge, end in (("f_min_ghz", f_min, F_SEARCH_LOW), ("f_max_ghz", f_max, F_SEARCH_HIGH)):
             if edge == end:

@@ -22,9 +22,9 @@ SPARE_PERIODS = 0.5
 TRIM_PERIODS = 2
 # the sweep's window per code holds nine CML periods, so divides() always sees the nine edges it asks for
 SWEEP_WINDOW = TRIM_PERIODS + 0.25
-# one CML period after each code step, against half a div_clk period from the initial conditions, because
+# two input cycles after each code step, against half a div_clk period from the initial conditions, because
 # vb_p settles to 1 mV within half an input cycle of a step
-SWEEP_SWITCH = 0.25
+SWEEP_SWITCH = 0.125
 CODE_EDGE = 20e-12
 EDGE_PERIODS = 3
 CML_TOLERANCE = 0.03
@@ -327,19 +327,32 @@ class Chain:
         return sum(run.cpu_seconds for run in self.runs)
 
 
-def edge_search(divides_at, inside, outside, runs):
+def edge_search(divides_at, inside, outside, runs, middle_first=False):
     """Bisection of a frequency edge between `inside`, which divides, and `outside`, in at most `runs` runs.
 
     `outside` is tried first, and is returned if it divides. Otherwise the bracket is halved, and the
     frequency returned is the one nearest the edge that was seen to divide, so the result never lies beyond
-    the true edge by more than the bracket's last width. Returns (frequency, runs used).
+    the true edge by more than the bracket's last width. With middle_first the first middle is run before
+    `outside`, and where it fails `outside` is not run, which saves a run when the edge lies in the inner half.
+    The middles and the result are those of the plain search wherever the far end fails or the first middle
+    divides, and never lie further out otherwise. Returns (frequency, runs used).
     """
     if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
         raise ValueError(f"runs must be a positive integer, got {runs!r}")
-    if divides_at(outside):
-        return outside, 1
-    used = 1
-    while used < runs:
+    halvings, used, far_end = runs - 1, 0, True
+    if middle_first and halvings:
+        middle = 0.5 * (inside + outside)
+        used, halvings = 1, halvings - 1
+        if divides_at(middle):
+            inside = middle
+        else:
+            # a single edge lies inside the middle, so the far end fails as well
+            outside, far_end = middle, False
+    if far_end:
+        used += 1
+        if divides_at(outside):
+            return outside, used
+    for _ in range(halvings):
         middle = 0.5 * (inside + outside)
         used += 1
         if divides_at(middle):

@@ -176,8 +176,8 @@ def test_sweep_windows_follow_each_other():
     cycles = np.array([[moment, start, stop] for _, moment, start, stop in schedule]) * F_IN
     assert [code for code, *_ in schedule] == list(range(16))
     assert cycles[0] == pytest.approx([0, 8, 44])
-    assert cycles[1] == pytest.approx([44, 48, 84])
-    assert cycles[-1][2] == pytest.approx(644)
+    assert cycles[1] == pytest.approx([44, 46, 82])
+    assert cycles[-1][2] == pytest.approx(614)
     assert np.allclose(cycles[1:, 0], cycles[:-1, 2])
     with pytest.raises(ValueError):
         divider.sweep_windows(0.0, range(16))
@@ -194,7 +194,8 @@ def sweep_edges(schedule, stopped=(), wrong=()):
             cml = cml[(cml < start) | (cml > end)]
             div = div[~inside]
         if code in wrong:
-            div = np.sort(np.concatenate([div, div[inside] + 8 / F_IN]))
+            extra = div[inside] + 8 / F_IN
+            div = np.sort(np.concatenate([div, extra[extra <= end]]))
     return cml, div
 
 
@@ -249,6 +250,29 @@ def test_edge_search_moves_toward_the_edge_both_ways():
 
 def test_edge_search_stops_at_a_dividing_far_end():
     assert divider.edge_search(lambda f: True, 6.4e9, 3.0e9, 5) == (3.0e9, 1)
+
+
+def test_edge_search_from_the_middle_gives_the_plain_result():
+    for edge in (7.3e9, 9.1e9, 10.9e9):
+        plain, seen = [], []
+        divides = lambda f, log: log.append(f) or f <= edge
+        high, runs = divider.edge_search(lambda f: divides(f, plain), 6.4e9, 11.0e9, 6)
+        same, fewer = divider.edge_search(lambda f: divides(f, seen), 6.4e9, 11.0e9, 6, middle_first=True)
+        assert same == high and runs == 6
+        assert seen[0] == pytest.approx(8.7e9)
+        # the far end is run only where the first middle divides
+        assert (11.0e9 in seen) == (edge > 8.7e9)
+        assert fewer == (6 if edge > 8.7e9 else 5)
+        assert sorted(seen) == sorted(set(plain) - ({11.0e9} if edge < 8.7e9 else set()))
+
+
+def test_edge_search_from_the_middle_stops_at_a_dividing_far_end():
+    seen = []
+    assert divider.edge_search(lambda f: seen.append(f) or True, 6.4e9, 11.0e9, 6, middle_first=True) == (11.0e9, 2)
+    assert seen == [8.7e9, 11.0e9]
+    # and toward a lower edge in the inner half
+    low, runs = divider.edge_search(lambda f: f >= 5.5e9, 6.4e9, 3.0e9, 5, middle_first=True)
+    assert runs == 4 and 5.5e9 <= low < 5.5e9 + 3.4e9 / 16
 
 
 def test_edge_search_rejects_a_bad_run_count():
