@@ -127,6 +127,14 @@ Both ends of the search divided
    2.5 GHz because each run below it takes about a minute of CPU at the 3 ps step, so f_min is reported as
    that end, which lies on the safe side of the specification's 4.5 GHz.
 
+Time step too small on iref at longer steps
+   A chain run at tt with the repeated PWL tap source stopped at 0.31 ns with "timestep too small" on node
+   iref at 6 ps. With the tap as a B source of time, which sets no breakpoints, the same run reached its end
+   at 6 ps, but the 2.5 GHz edge run stopped on iref at 8 ps at tt and at 5 ps under the ff models, at the
+   first CML edge (0.64 ns), where div4 fell from 0.74 V to -0.05 V within two steps and the supply current
+   alternated from step to step. The div bench's chains now take at most 4 ps, and the 2.5 GHz run reaches
+   its end at tt, ss and ff.
+
 Divider mismatch bench
 ----------------------
 

@@ -114,7 +114,7 @@ up to 40% with the load of the machine.
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | vco | 202 | 192 | 229 |
-| div | 447 | 541 | 352 |
+| div (`signoff sim` at commit 8a3bbe4, see below) | 293 | 277 | 219 |
 | divmc (four workers) | 1120 |  |  |
 | model (with the lock run of pll_ctrl) | 379 | 331 | 332 |
 | loop (with the mismatch seeds at tt) | 1204 | 774 | 788 |
@@ -123,9 +123,13 @@ up to 40% with the load of the machine.
 | vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 153 |
 | logic (no corners, Icarus; wall time from the times of its log files) | 73 | | |
 
-The startup bench is not run by `signoff run`, because no row reads it. The div bench runs the whole
-sweep of 16 trim codes and stays above the 240 CPU-seconds that the plan gave it (pending row div-cpu).
-The other benches search the trim window from its centre in 3 runs where every code works.
+The startup bench is not run by `signoff run`, because no row reads it. The div row comes from
+`signoff sim` runs after the div bench moved its 16 trim codes into one run, with the tap source written
+without breakpoints. Run side by side with the same load, the bench before that change took 476, 584 and
+322 CPU-seconds, and the CI run at commit 7e5dfb5 took 447, 541 and 352. Every figure that the bench prints
+is unchanged except its count of edge runs (doc/benches.md). It stays above the 240 CPU-seconds that the
+plan gave it at tt and ss (pending row div-cpu). The other benches search the trim window from its centre
+in 3 runs where every code works.
 
 ## Blocks
 

@@ -48,25 +48,36 @@ and 50.54% after 8 ns. At band 3, vctrl 0.425 V and ff it reads 6.3984 GHz again
 
 The div bench (`benches/div.py`, a command bench of `signoff/pll.toml`) runs at every corner. It takes
 vmid from an operating point of pll_bias, then runs bias, regulator, ring (band 8) and splitter with vctrl
-held at vmid for 3.2 ns. Band 8's output frequency is taken from the edges after 2 ns, and the tap's swing
+held at vmid for 6.5 ns. Band 8's output frequency is taken from the edges after 1.5 ns, and the tap's swing
 and 10-90% edge times from the same window.
 
 Every later run holds the divider chain alone, as it is placed in pll_core: the splitter, its outputs
 loaded by a kit inverter and 20 fF each, cml_div4 with div_bias, cml2cmos, tspc_div4 and the kit buffer
-on div_clk, with pll_bias for their bias. The splitter's input is a trapezoid with the tap's levels and edges, through 175 Ω/rscale like a
-ring stage, and it starts at mid-swing so that the coupling capacitor starts at its running mean. The
-divider starts from one of its four states set by initial conditions. Steps are 50 a cycle, and never
-longer than 3 ps.
+on div_clk, with pll_bias for their bias. The splitter's input is a trapezoid with the tap's levels and
+edges, through 175 Ω/rscale like a ring stage, and it starts at mid-swing so that the coupling capacitor
+starts at its running mean. The trapezoid is a B source of time, `pwl(time - T*floor(time/T), ...)`, which
+sets no breakpoints. The divider starts from one of its four states set by initial conditions. Steps are
+50 a cycle, and never longer than 4 ps.
 
 | Step | Runs | What is measured |
 |---|---|---|
-| trim | 16, one per trim_p code at trim_n 8, at band 8's vmid frequency | the count of div_clk over 10 reference cycles from the div_clk edges (0 when div_clk stops), and the code and window that the logic's rule in `pamring/rules.py` picks |
-| f_min, f_max | 6 for each edge at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz or 24 GHz. A frequency divides when every CML output period is 4 input periods and every div_clk period 16, within 3% and 2%. The far end is run first, and the figure is the frequency nearest the edge that divided. When the far end divides, the figure is that end and the bench says so. The bisection assumes a single edge on each side, and no frequency between the ends is run unless the bisection picks it. |
+| trim | 1 | trim_p steps from 0 to 15 at trim_n 8, at band 8's vmid frequency, with 20 ps edges. Each code has its own window of 36 input cycles, which starts 8 cycles after time zero for code 0 and 2 cycles after the step for the others, and ends where the next code is stepped in. The div_clk edges in the window give the count over 10 reference cycles (0 when div_clk stops), and the counts give the code and window that the logic's rule in `pamring/rules.py` picks. |
+| f_min | 1 to 6 at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz. The far end is run first. When it divides, the figure is that end and the bench says so. Otherwise the figure is the frequency nearest the edge that divided. |
+| f_max | 2 to 6 at the chosen code | bisection between band 8's vmid frequency and 24 GHz, as for f_min, except that the first middle is run ahead of the far end, and the far end only where the middle divides |
 | start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 160 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
+
+A frequency or a code divides when every CML output period in its window is 4 input periods and every
+div_clk period 16, within 3% and 2%. The window must hold at least 8 CML periods and one div_clk period in
+the trim, and 12 and two in an edge run. An edge run holds 64 input cycles and is judged from cycle 8. Both bisections assume a single edge on each side, and no
+frequency between the ends is run unless the bisection picks it. With a single edge, a first middle that
+fails means that the far end fails too, so f_max is the figure that the search from the far end would give.
+Where the far end divides while the middle fails, f_max is the lower of the two. The lower search runs its
+far end first because 2.5 GHz divides at every corner, which ends it in one run.
 
 A corner where no trim code is accepted, where the chosen code does not divide, or where div4 does not
 start within the run fails the bench. The chain runs and the trim sweep are in `pamring/divider.py`, with
-tests in `tests/test_divider.py`, so that the model and loop benches can call the same sweep.
+tests in `tests/test_divider.py`, so that the model and loop benches can call the same sweep. Those benches
+keep the repeated PWL source and steps of at most 3 ps.
 
 The start-up limit comes from the logic's start step. It holds preset for 96 reference cycles (240 ns)
 before the trim counts div_clk, and band 8 runs at 5.12 GHz or more at vmid at every corner, so the step
@@ -74,30 +85,61 @@ holds at least 1228 input cycles. One div_clk period (16 cycles) is left for the
 project row holds startup_cycles to 1200. The start-up run holds only 160 input cycles after the ramp, so
 a divider that starts later than that fails the bench even where the row would allow it.
 
+### Trim sweep in one run
+
+The logic steps trim_p while the divider runs, and waits 3 reference cycles after each step before it
+counts, so the bench steps the codes in one run as well. This saves fifteen operating points and the
+settling from the initial conditions. After a step from code 0 to 15 at tt, vb_p settled to 1 mV within
+half an input cycle and the CML periods stayed within 0.5% of 4 input cycles, so 2 input cycles of
+settling are kept after each step. Every one of the 16 codes is run, and each count and division comes from
+that code's own window of two div_clk periods and nine CML periods. Note that a code which stops the divider
+hands a stopped divider to the next code, as it would in the logic. The runs for each code that the bench
+made before started every code from the same initial state.
+
+### Source and steps
+
+Every printed figure was compared at each corner between the bench as it was (commit 64e7a4f: a run for
+each code, the repeated PWL source, steps of at most 3 ps) and the bench as it is (commit 8a3bbe4). vmid,
+band 8's frequency, the tap's levels and edges, the sixteen counts, trim_code, the window, the search's code
+and runs, search_agrees, f_min_ghz, f_max_ghz and startup_cycles are equal at tt, ss and ff, and only
+edge_runs moves (see the table). In single runs of the trim_p 0 chain at tt and 3 ps, the B source moved
+the CML and div_clk edges by less than 0.01 input cycle against the PWL source and took 2579 steps against
+3269. At 2.5 GHz, a run at 4 ps moved them by less than 0.01 cycle against the run at 3 ps. Steps of 5 ps
+at ff and 8 ps at tt stopped the 2.5 GHz run (see the design failures), so 4 ps is the limit. It leaves 50
+steps a cycle at band 8's vmid frequency at every corner (3.21, 3.54 and 2.68 ps).
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vmid (V) | 0.4238 | 0.4141 | 0.4304 |
-| band 8 at vmid (GHz) | 6.565 | 5.684 | 7.891 |
-| tap low, high (V) | 0.042, 0.380 | 0.057, 0.355 | 0.034, 0.396 |
-| tap rise, fall, 10-90% (ps) | 49.5, 47.3 | 57.7, 54.5 | 40.5, 39.1 |
-| count at every trim_p code | 10 | 8 | 12 |
+| vmid (V) | 0.4246 | 0.4260 | 0.4305 |
+| band 8 at vmid (GHz) | 6.224 | 5.648 | 7.453 |
+| tap low, high (V) | 0.048, 0.375 | 0.070, 0.352 | 0.036, 0.393 |
+| tap rise, fall, 10-90% (ps) | 52.4, 50.2 | 58.3, 55.5 | 43.0, 41.5 |
+| count at every trim_p code | 9 | 8 | 11 |
 | trim_code, window | 8, 0-15 | 8, 0-15 | 8, 0-15 |
+| search code, runs, agrees | 8, 3, 1 | 8, 3, 1 | 8, 3, 1 |
 | f_min_ghz | 2.5 (end divides) | 2.5 (end divides) | 2.5 (end divides) |
-| f_max_ghz | 22.91 | 14.27 | 24 (end divides) |
-| startup_cycles | 49 | 81 | 40 |
-| CPU of the trim runs, edge runs, start-up run (s), first run | 178, 120, 39 | 227, 136, 37 | 166, 38, 34 |
-| CPU of the bench (s), first run | 341 | 404 | 241 |
-| CPU of the trim runs, edge runs, start-up run (s), second run | 192, 96, 35 | 295, 121, 30 | 137, 35, 42 |
-| CPU of the bench (s), second run | 328 | 450 | 218 |
+| f_max_ghz | 22.889 | 14.251 | 24 (end divides) |
+| startup_cycles | 42 | 81 | 38 |
+| edge runs, before and after | 7, 7 | 7, 6 | 2, 3 |
+| CPU of the trim, edge and start-up runs (s), before | 234.8, 164.1, 51.0 | 317.5, 194.2, 48.5 | 206.5, 51.2, 43.0 |
+| CPU of the bench (s), before | 476.1 | 583.8 | 322.0 |
+| CPU of the trim, edge and start-up runs (s), after | 133.3, 104.7, 34.8 | 127.4, 98.5, 31.4 | 119.0, 51.5, 29.5 |
+| CPU of the bench (s), after | 293.1 | 276.7 | 219.5 |
 
+The runs in the table are `signoff sim` of one corner each, two side by side on the shared machine of 8
+cores at a load average of 5 to 9, and each pair ran under the same load: before and after at ff together,
+before at tt and ss together, and after at tt and ss together. Times move by up to 40% with the load. On a
+lighter load, the bench took 387.7 s at tt before (212.7 s in the trim runs), and 251.6 s at commit 2d4d682,
+which still settled 4 input cycles after each step and ran the far end of the upper search first. The bench
+stays above its 4 CPU-minutes at tt and ss (pending row div-cpu). Nearly all that is left is BSIM-CMG device
+loads at 50 steps a cycle: the sweep's 614 input cycles, of which 576 lie in the counted windows, up to
+seven edge runs of 64 input cycles, of which the one at 2.5 GHz takes 100 steps a cycle, and the start-up
+run's 160 cycles after the ramp.
 
 Single runs outside the bench at trim_p 8 divided at 1.5 GHz at tt and ss, so the lower edge lies well
-below the search's lower end. Both runs in the table are `signoff sim` of the same bench on one thread,
-with equal figures. The bench misses its budget of 4 CPU-minutes at tt and ss. Each chain run takes 9 to 18 s for about 3000 steps, nearly all of
-it in the BSIM-CMG device loads, and the 16 trim runs alone take 2.3 to 4.9 minutes. The times move by
-up to 30% between runs of the same deck with the load of the shared machine. The divider starts from the
-supply ramp at every corner with the 0.2 fF start capacitor of cml_div4 as it is. With a 20 ns ramp at ss, run once outside the bench, div4 divided
-for good from input cycle 105, before the ramp had ended (114 cycles).
+below the search's lower end. The divider starts from the supply ramp at every corner with the 0.2 fF start
+capacitor of cml_div4 as it is. With a 20 ns ramp at ss, run once outside the bench, div4 divided for good
+from input cycle 105, before the ramp had ended (114 cycles).
 
 Junction areas were tried once at tt, in a copy of the netlists that is not kept. The output devices of
 the latch (N2a, N2b, N3a, N3b) and of the splitter (the four output drivers) took adeo and aseo of 27 nm by
