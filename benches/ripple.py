@@ -151,7 +151,7 @@ def locked_pair(bench, band, trim_p, lock, step):
         "vdd_ripple_mvpp": path["v(vdd)"] * 1e3,
         "vring_ripple_mvpp": path["v(xcore.vring)"] * 1e3,
         "vctrl_ripple_mvpp": path["v(vctrl)"] * 1e3,
-        "vdd_bounce_mvpp": float(np.ptp(quiet["v(vdd)"][(grid >= SKIP) & (grid <= end)])) * 1e3,
+        "vdd_bounce_mvpp": measure.peak_to_peak(grid, quiet["v(vdd)"], SKIP, end) * 1e3,
         "quiet_phase_error_ps": float(np.mean(errors)) * 1e12,
         "quiet_phase_error_pp_ps": float(np.ptp(errors)) * 1e12,
         "start_cpu_s": start_cpu,

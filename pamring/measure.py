@@ -271,6 +271,25 @@ def average_power(time, current, volts, start, stop):
     return float(energy / (stop - start))
 
 
+def peak_to_peak(time, wave, start, stop):
+    """Highest less lowest value of wave over [start, stop], with the window's ends interpolated linearly."""
+    time = _increasing("time", _series("time", time, 2))
+    wave = _series("wave", wave, 2)
+    if wave.size != time.size:
+        raise ValueError(f"wave has {wave.size} samples but time has {time.size}")
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not stop > start:
+        raise ValueError(f"empty window: start {start!r}, stop {stop!r}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start!r}, {stop!r}] lies outside the data [{time[0]!r}, {time[-1]!r}]")
+
+    inside = wave[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, wave)
+    window = np.concatenate((ends, inside))
+    return float(np.max(window) - np.min(window))
+
+
 def worst(values):
     """The element with the largest magnitude, sign kept. The first one wins a tie."""
     values = _series("values", values, 1)

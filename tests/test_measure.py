@@ -359,6 +359,41 @@ def test_average_power_rejects(current, volts, start, stop):
         measure.average_power(time, current, volts, start, stop)
 
 
+# supply bounce
+
+def bounce(amplitude, step=1.7e-12, stop=51e-9):
+    time = np.arange(0.0, stop, step)
+    time = np.sort(np.concatenate([time, time[1:-1:5] + 0.3 * step]))
+    wave = 0.7 + amplitude * np.sin(2 * np.pi * 6.4e9 * time + 0.4)
+    # start-up dip before the window
+    wave[time < 5e-9] -= 0.3
+    return time, wave
+
+
+def test_peak_to_peak_of_a_known_sinusoid():
+    time, wave = bounce(20e-3)
+    assert measure.peak_to_peak(time, wave, 20e-9, 50e-9) == pytest.approx(40e-3, rel=0.01)
+    assert measure.peak_to_peak(time, wave, 2e-9, 50e-9) == pytest.approx(0.34, rel=0.01)
+
+
+def test_peak_to_peak_interpolates_the_window_ends():
+    time = np.array([0.0, 1e-9, 2e-9])
+    wave = np.array([0.0, 1.0, 0.0])
+    assert measure.peak_to_peak(time, wave, 0.25e-9, 0.75e-9) == pytest.approx(0.5)
+    assert measure.peak_to_peak(time, wave, 0.5e-9, 1.75e-9) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("change", [
+    {"wave": np.array([])}, {"wave": np.append(np.ones(10), math.nan)}, {"wave": np.ones(10)},
+    {"wave": "garbled"}, {"time": np.linspace(1e-9, 0.0, 11)}, {"start": 0.8e-9, "stop": 0.5e-9},
+    {"start": -0.1e-9}, {"stop": 1.1e-9}, {"start": None},
+])
+def test_peak_to_peak_rejects(change):
+    arguments = {"time": np.linspace(0.0, 1e-9, 11), "wave": np.ones(11), "start": 0.2e-9, "stop": 0.8e-9} | change
+    with pytest.raises(ValueError):
+        measure.peak_to_peak(**arguments)
+
+
 # worst of several
 
 @pytest.mark.parametrize(
