@@ -27,8 +27,8 @@ START_CURRENT = 2e-3
 STEP = 2e-12
 
 # vdd reaches the core through the series resistance and inductance of its bumps and package path, from an
-# ideal source that stands for the board and its decoupling. The core keeps only its own capacitance on
-# vdd, and no decoupling is added. The inductor starts at about the core's mean current.
+# ideal source that stands for the board and its decoupling. On the die side vdd holds the core with its
+# own decoupling bank (pll_decap) and nothing else. The inductor starts at about the core's mean current.
 PACKAGE_R = 0.1
 PACKAGE_L = 100e-12
 

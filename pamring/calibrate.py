@@ -87,7 +87,8 @@ def transient(name, stop, inside, vctrl, static, held, present, step=1e-12):
         values |= {f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
                    f"{inside}q": low, f"{inside}qb": vdd, f"{inside}xdiv.mid4": low, f"{inside}xdiv.mid4b": vdd}
     if inside:
-        values |= {f"{inside}up": 0, f"{inside}dn": 0, f"{inside}upb": vdd, f"{inside}dnb": vdd}
+        values |= {f"{inside}up": 0, f"{inside}dn": 0, f"{inside}upb": vdd, f"{inside}dnb": vdd,
+                   f"{inside}xdecap.bank": vdd}
     stored = start.initial_conditions(static, inside, present)
     initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored
     saved = " ".join(probes(inside, "xdiv" in present))

@@ -9,6 +9,9 @@ Xpfd vdd vss ref div_clk up upb dn dnb phase_bad pll_pfd
 Xcp vdd vss up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset nbias pbias pll_filter
 
+* supply decoupling
+Xdecap vdd vss pll_decap
+
 * bias
 Xbias vdd vss iref en_bias nbias pbias vmid pll_bias
 Xdivbias vdd vss en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
