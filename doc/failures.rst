@@ -426,3 +426,14 @@ Ten cycles at tt started one output period late
    At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
    0.15 fF and a 100 ps step, so div_clk came about one output period (156 ps) later than the free run had
    placed it. The loop corrected 96.6% of it in ten cycles. The divider's start in that run was not probed.
+
+Supply decoupling
+-----------------
+
+vdd bounced by 91 mVpp behind the package
+   With no decoupling in the core, the ripple bench's quiet run at tt (commit 64e7a4f) moved the die-side
+   vdd by 90.6 mVpp between 20 and 50 ns, almost all of it at 12.8 GHz and its harmonics. The core's
+   current from an ideal supply carries 0.70 mA at 12.8 GHz and 0.39 mA at 25.6 GHz, and the bounce's
+   lines at those frequencies fit the package's 100 pH against only about 0.13 pF of the core's own
+   capacitance on vdd, so the pin was all but undecoupled. A 250 pF bank with 0.6 ohm in series
+   (pll_decap) is now placed in the core, and the same bench gave 1.97 mVpp at tt.

@@ -415,9 +415,9 @@ edge, with no phase step. The runs differ only in the ripple on the supply sourc
 reference's first edge, so both runs are the same run until then.
 
 vdd reaches the core from an ideal source through 0.1 Ω and 100 pH in series, which stand for the bumps
-and the package path of the supply. The board's decoupling is taken as part of the ideal source, and the
-core keeps the capacitance that its own devices give it on vdd, with no decoupling added. The inductor
-starts at 2 mA, near the core's mean current. The ripple is a sine of 2.5 mV amplitude with phase 0 at its
+and the package path of the supply. The board's decoupling is taken as part of the ideal source, and on
+the die side vdd holds the core with its own decoupling bank (pll_decap, 250 pF with 0.6 Ω in series),
+which starts charged to vdd. The inductor starts at 2 mA, near the core's mean current. The ripple is a sine of 2.5 mV amplitude with phase 0 at its
 start, and the bench reads its 100 MHz amplitude back at the core's vdd pin. vphy, the supply of the PHY's
 loads, carries no ripple.
 
@@ -441,39 +441,42 @@ at a sixteenth of clk_out over the window, or when its phase error at the PFD ex
 | mean_difference_ps, edges | mean of the differences and the number of paired edges |
 | ref_delay_ns, buffer_delay_ps | first edge of the reference source, and the delay of the reference buffer in the start run |
 | vdd_ripple_mvpp, vring_ripple_mvpp, vctrl_ripple_mvpp | 100 MHz component of the difference between the runs at the vdd pin, vring and vctrl |
-| vdd_bounce_mvpp | peak-to-peak of vdd at the pin in the quiet run over 20-50 ns |
+| vdd_bounce_mvpp | peak-to-peak of vdd at the pin in the quiet run over 20-50 ns, by `measure.peak_to_peak` (row vdd_bounce) |
 | quiet_phase_error_ps, quiet_phase_error_pp_ps | mean and spread of the quiet run's phase error at the PFD over 20-50 ns |
 | start_cpu_s, quiet_cpu_s, rippled_cpu_s, bench_cpu_s | ngspice CPU time of each run and of the whole bench |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim_p, lock vctrl | 8, 8, 0.4128 V | 10, 8, 0.4133 V | 3, 8, 0.4247 V |
-| jitter_pp_ps | 1.09 | 2.15 | 0.72 |
-| jitter_tone_pp_ps | 1.06 | 2.02 | 0.58 |
-| mean_difference_ps | 0.001 | 0.023 | −0.016 |
-| vdd_ripple_mvpp | 5.00 | 5.00 | 5.00 |
-| vring_ripple_mvpp | 0.037 | 0.040 | 0.021 |
-| vctrl_ripple_mvpp | 0.021 | 0.030 | 0.019 |
-| vdd_bounce_mvpp | 92 | 51 | 133 |
-| quiet_phase_error_ps (mean, spread) | 14.6, 1.5 | 22.0, 5.0 | 3.4, 1.9 |
-| CPU of the start run, quiet run, rippled run (s) | 22, 209, 196 | 23, 257, 257 | 23, 248, 255 |
-| bench_cpu_s | 626 | 726 | 702 |
+| band, trim_p, lock vctrl | 8, 8, 0.4358 V | 10, 8, 0.4221 V | 5, 8, 0.4267 V |
+| jitter_pp_ps | 0.665 | 0.808 | 0.463 |
+| jitter_tone_pp_ps | 0.628 | 0.752 | 0.414 |
+| mean_difference_ps | 0.099 | 0.206 | 0.025 |
+| vdd_ripple_mvpp | 5.04 | 5.04 | 5.03 |
+| vring_ripple_mvpp | 0.039 | 0.042 | 0.021 |
+| vctrl_ripple_mvpp | 0.016 | 0.020 | 0.006 |
+| vdd_bounce_mvpp | 1.97 | 1.54 | 2.30 |
+| quiet_phase_error_ps (mean, spread) | 25.3, 3.5 | 18.8, 12.6 | −1.3, 2.0 |
+| CPU of the start run, quiet run, rippled run (s) | 26, 272, 297 | 25, 268, 294 | 33, 345, 350 |
+| bench_cpu_s | 772 | 756 | 900 |
 
-Every figure is from the schematic, from one `signoff sim` of the bench at each corner with steps of 2 ps,
-while other simulations shared the machine. The tt run also ran the pair at 1 ps (`--compare 1e-12`),
-which gave 1.105 ps against 1.091 ps, with a 100 MHz part of 1.069 against 1.059 ps. The 2 ps step is
-kept, because the figure moved by 0.014 ps, far less than the 0.2 ps allowed. At 1 ps the start run, the
-quiet run and the rippled run took 36, 382 and 340 CPU-seconds, so the bench would take about 16 minutes
-at tt. The tt figure of the whole bench (626 s) is its total less the comparison's runs.
+Every figure is from the schematic, from one `signoff sim` of the bench at each corner at commit 7d18a9a
+with steps of 2 ps, while other simulations shared the machine. An earlier version of the bench, before
+the band lines' filter and the decoupling bank, also ran the pair at tt at 1 ps (`--compare 1e-12`), which
+gave 1.105 ps against 1.091 ps, with a 100 MHz part of 1.069 against 1.059 ps. The 2 ps step is kept,
+because the figure moved by 0.014 ps, far less than the 0.2 ps allowed. At 1 ps the start run, the quiet
+run and the rippled run took 36, 382 and 340 CPU-seconds.
 
 Most of the jitter is the 100 MHz tone, and little of the ripple reaches the ring. The regulator passes
 0.02 to 0.04 mVpp to vring (−42 to −48 dB), which at the ring's gain of 13 to 18 GHz/V would move the
 edges by less than 0.2 ps peak-to-peak, an estimate from the figures above. The rest must come from the
 blocks that run on vdd itself (the splitter, the dividers and the reference buffer), which the bench does
-not separate. The quiet runs show how far
-the core's own switching currents bounce vdd behind the package's 100 pH with no decoupling on the die
-(51 to 133 mVpp at the 6.4 GHz rate). That bounce is the same in both runs of a pair and cancels in the
-figure, but no row of the specification covers it.
+not separate.
+
+The quiet run also gives the core's own supply bounce. Without the decoupling bank it reached 51 to
+133 mVpp over the corners, at 12.8 GHz and its harmonics, and 90.6 mVpp in a run at tt at commit 64e7a4f
+(see the design failures). The bank holds it to 1.5 to 2.3 mVpp. The bounce is the same in both runs of
+a pair and cancels in the jitter figure. With the bank the jitter at tt fell from 0.73 to 0.66 ps, and the
+100 MHz ripple at the pin rose from 5.00 to 5.04 mVpp, as expected below a resonance at 1 GHz.
 
 `--compare STEP` runs the start run and the pair once more at a second step and prints their figures
 with the prefix `compare_`. signoff does not use it.
