@@ -26,8 +26,10 @@ benches measured at the same corner in the same run. The logic's figures come fr
 Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 7e5dfb5 (the CI run
 below). The 0.3 fF column gives the worst corner of the rows' corners from `make wires`, whose runs were
 made at commits 2589a79 and 87d269c (doc/wire_study.rst names each). Those commits differ from 7e5dfb5
-only in the filter on the ring's band lines, which moved the ripple row alone. The crossings of the
-specification's ranges are in doc/crossings.rst.
+only in the filter on the ring's band lines, which moved the ripple row alone. The two rows of the ripple
+bench are the exception. They come from `signoff sim` runs at commit 7d18a9a, which added the core's
+decoupling bank, and their 0.3 fF column is from before the bank (see Supply decoupling). The crossings of
+the specification's ranges are in doc/crossings.rst.
 
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +43,8 @@ specification's ranges are in doc/crossings.rst.
 | Integrated jitter, 10 kHz–100 MHz | ≤ 4 ps rms | 1.81 | 2.54 | 1.52 | 2.56 (ss) | model | model |
 | Stretch: integrated jitter | ≤ 3 ps rms | 1.81 | 2.54 | 1.52 | 2.56 (ss) | model | model |
 | Reference spur at the output | ≤ −35 dBc | −52.3 | −54.0 | −59.3 | −50.6 (tt) | schematic | loop, transistor cycles 9 to 16 |
-| Output jitter for 5 mVpp at 100 MHz on vdd | ≤ 3 ps pp | 0.73 | 0.81 | 0.44 | 0.88 (ss) | schematic | ripple |
+| Output jitter for 5 mVpp at 100 MHz on vdd | ≤ 3 ps pp | 0.66 | 0.81 | 0.46 | 0.88 (ss), no bank | schematic | ripple |
+| Die-side vdd bounce from the core's own switching, behind the package (project row) | ≤ 35 mVpp | 1.97 | 1.54 | 2.30 | not run | schematic | ripple |
 | Closed-loop bandwidth | 12–30 MHz | 15.1 | 16.3 | 21.7 | 16.1 (ss) | model | model |
 | Phase margin | ≥ 55° | 66.7 | 63.8 | 64.8 | 64.0 (ss) | model | model |
 | Lock time from enable, with band search and trim | ≤ 2000 ns | 1760 | 1802 | 1760 | 1760 (ff) | RTL and model | model |
@@ -71,8 +74,8 @@ prints that list. Every row of the specification that a transistor, model or RTL
 each of its corners. The five rows of the logic's OpenROAD flow and the four planted faults are not built
 yet. The project's own open items there are the start-up at the two passive crossings, which signoff
 will not run, the trim's plausible range at the slow-cold crossing, where band 8 counts exactly its lowest
-plausible count, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the
-whole transistor deck, and the jitter of the divider chain, the PFD and the reference buffer, which the
+plausible count, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the whole
+transistor deck, and the jitter of the divider chain, the PFD and the reference buffer, which the
 model does not carry (0.3 ps rms in the plan).
 
 ![Phase error at the PFD after the reference step, settling run of the loop bench at tt, with the model](doc/lock_tt.png)
@@ -143,6 +146,7 @@ The other benches search the trim window from its centre in 3 runs where every c
 | cml_div4 | spice/cml_div4.sp | four latches in one cross-connected loop, clocks coupled onto the bias nets |
 | cml2cmos | spice/cml2cmos.sp | differential amplifier and inverters from the I outputs, matched dummy on Q |
 | tspc_div2, tspc_div4 | spice/tspc_div2.sp, spice/tspc_div4.sp | TSPC divide-by-2, two in cascade |
+| pll_decap | spice/pll_decap.sp | 250 pF from vdd to vss with 0.6 Ω in series, the core's supply decoupling |
 | pll_core | spice/pll_core.sp | the whole analog core, with a kit buffer on ref_in |
 
 Leaf blocks are the sign-off cells. The parents (cml_div4, tspc_div4, pll_core) are included by the
@@ -163,6 +167,57 @@ at tt they moved neither edge of the divider by 1%.
 | en_bias, en_ldo, en_cp, preset | in | enables from the logic |
 | vctrl | out | control voltage, for observation |
 
+### Supply decoupling
+
+pll_core carries its own decoupling bank on vdd (pll_decap), a 250 pF capacitor with 0.6 Ω in series.
+Without it the core's devices give vdd only about 0.13 pF, and behind the package's 0.1 Ω and 100 pH in
+the ripple bench the core's own switching moved the pin by 51 to 133 mVpp, mostly at 12.8 GHz and its
+harmonics.
+
+The bank is sized from the charge that the core draws. From an ideal supply at tt the core draws 2.41 mA
+on average and 0.67 pC above that mean in each reference cycle, which moves 250 pF by 2.7 mV. With the
+package's 100 pH the bank resonates at 1.0 GHz (0.92 to 1.13 GHz over the passive spread), between the
+second and third harmonics of the reference. The series resistance lies near sqrt(L/C) = 0.63 Ω, so the
+resonance is damped. It stands for the channel and strap resistance of the bank, and layout must keep it
+near that value, because a bank of short-channel cells alone has far less. Above the resonance the die
+sees this resistance, and what is left of the bounce is mostly the core's current peaks across it. A
+linear estimate, the core's current from an ideal supply at tt through this network, gave 1.96 mVpp.
+
+| Item | Value |
+|---|---|
+| capacitance, series resistance | 250 pF and 0.6 Ω, times cscale and rscale |
+| area as MOS decap | about 0.015 mm² at 16.7 fF/µm² |
+| gate leakage as MOS decap | about 1.2 µA at tt |
+
+The density and leakage are those of the kit's DECAPx10 cell at tt (5.36 fF in 1.188 × 0.27 µm, and 25 pA
+at 0.7 V), from one AC run and one operating point of the cell's netlist. The capacitor is ideal in every
+bench, so the power row carries no leakage of the bank.
+
+| Ripple bench | tt, no bank | tt | ss | ff |
+|---|---|---|---|---|
+| vdd_bounce_mvpp (row vdd_bounce) | 90.6 | 1.97 | 1.54 | 2.30 |
+| jitter_pp_ps (row ripple_jitter) | 0.73 | 0.66 | 0.81 | 0.46 |
+| jitter_tone_pp_ps | 0.60 | 0.63 | 0.75 | 0.41 |
+| vdd_ripple_mvpp | 5.00 | 5.04 | 5.04 | 5.03 |
+| vring_ripple_mvpp | 0.032 | 0.039 | 0.042 | 0.021 |
+| bench_cpu_s | 695 | 772 | 756 | 900 |
+
+The column without the bank is one `signoff sim` of the ripple bench at commit 64e7a4f, and the others are
+`signoff sim` runs at commit 7d18a9a (tt and ss side by side, ff beside the loop bench). The bounce without
+the bank at ss and ff (51 and 133 mVpp) is from the earlier runs in doc/benches.md.
+
+The loop bench feeds the core from an ideal source, where the bank carries no current. One
+`signoff sim` of the loop bench at tt at commit 7d18a9a gave the CI run's figures of every row to the
+digits shown in the results table: spur −52.3 dBc, power 1.68 mW, ten_count 10, correction 113.7%, model
+agreement 9.3%, start error 7.57 MHz and the mismatch spur −55.9 dBc. It took 1576 CPU-seconds, of which the
+whole-core run took 331 and the settling run, which holds no bank, 458 against 266 to 530 in the runs
+recorded in doc/benches.md, so the machine was loaded. The bank adds no Newton iterations. In 15 ns of the
+ripple bench's quiet deck at tt on an ideal supply, ngspice took 25161 iterations over 7581 time points
+with and without it. Behind the package it cut the iterations from 25789 to 25165 at tt and from 27215 to
+26943 at ff, and the ff pair run once more in the other order took 103.8 CPU-seconds with the bank and
+102.9 without. Equal decks moved by up to 15% in CPU time with the load of the machine, so the bench times
+above do not compare the bank.
+
 ## Benches
 
 | Bench | Corners | What it runs | Rows |
@@ -173,7 +228,7 @@ at tt they moved neither edge of the divider by 1%.
 | loop | tt, ss, ff | the calibration and block benches, then the fallback pair | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction |
 | logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
 | divmc | tt | div's trim and edge search on eight fixed mismatch seeds, in four workers | div_mismatch_low, div_mismatch_high |
-| ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter |
+| ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter, vdd_bounce |
 | drift | tt, ss, ff | band and trim_p chosen at 105 °C and the part at −40 °C, and the reverse (design review S2 and C5) | drift_vctrl_low, drift_vctrl_high, drift_divides, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin |
 | startup | tt, ss, ff | bias and filter from 0 V with preset on (design review R6) | none, printed |
 
