@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pamring.calibrate import tuning_surface
+from pamring.calibrate import driven, transient, tuning_surface
 
 
 def ring(code, vring, period0=200e-12, unit=-6e-12, relative=2.5):
@@ -49,3 +49,21 @@ def test_surface_keeps_the_locking_band_and_scales_its_gain():
 def test_surface_refuses_what_it_cannot_fit(points):
     with pytest.raises(ValueError):
         tuning_surface(points, 8, 0.42)
+
+
+# uic start of the whole core
+
+def initial(inside, vdd=0.665):
+    static = {"vring": 0.41, "nbias": 0.3, "xldo.gate": 0.2}
+    lines = transient("closed", 10e-9, inside, 0.42, static, driven(8, 8, 0, vdd), {"xbias", "xldo"})
+    return next(line for line in lines if line.startswith(".ic ")).split()
+
+
+def test_core_start_charges_the_decoupling_bank_to_the_supply():
+    terms = initial("xcore.")
+    assert "v(xcore.xdecap.bank)=0.665000" in terms
+    assert "v(vdd)=0.665000" in terms
+
+
+def test_runs_without_the_core_leave_the_bank_out():
+    assert not any("xdecap" in term for term in initial(""))
