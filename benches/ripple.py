@@ -27,8 +27,8 @@ START_CURRENT = 2e-3
 STEP = 2e-12
 
 # vdd reaches the core through the series resistance and inductance of its bumps and package path, from an
-# ideal source that stands for the board and its decoupling. The core keeps only its own capacitance on
-# vdd, and no decoupling is added. The inductor starts at about the core's mean current.
+# ideal source that stands for the board and its decoupling. On the die side vdd holds the core with its
+# own decoupling bank (pll_decap) and nothing else. The inductor starts at about the core's mean current.
 PACKAGE_R = 0.1
 PACKAGE_L = 100e-12
 
@@ -151,7 +151,7 @@ def locked_pair(bench, band, trim_p, lock, step):
         "vdd_ripple_mvpp": path["v(vdd)"] * 1e3,
         "vring_ripple_mvpp": path["v(xcore.vring)"] * 1e3,
         "vctrl_ripple_mvpp": path["v(vctrl)"] * 1e3,
-        "vdd_bounce_mvpp": float(np.ptp(quiet["v(vdd)"][(grid >= SKIP) & (grid <= end)])) * 1e3,
+        "vdd_bounce_mvpp": measure.peak_to_peak(grid, quiet["v(vdd)"], SKIP, end) * 1e3,
         "quiet_phase_error_ps": float(np.mean(errors)) * 1e12,
         "quiet_phase_error_pp_ps": float(np.ptp(errors)) * 1e12,
         "start_cpu_s": start_cpu,

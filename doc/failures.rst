@@ -458,3 +458,14 @@ The vco bench stopped on a band that misses 6.4 GHz
    exited on the missing lock point before it printed the range, so signoff saw no value rather than a
    missed row. The lock point and gain are now left out, with lock_found = 0, and the range figures are
    printed as before.
+
+Supply decoupling
+-----------------
+
+vdd bounced by 91 mVpp behind the package
+   With no decoupling in the core, the ripple bench's quiet run at tt (commit 64e7a4f) moved the die-side
+   vdd by 90.6 mVpp between 20 and 50 ns, almost all of it at 12.8 GHz and its harmonics. The core's
+   current from an ideal supply carries 0.70 mA at 12.8 GHz and 0.39 mA at 25.6 GHz, and the bounce's
+   lines at those frequencies fit the package's 100 pH against only about 0.13 pF of the core's own
+   capacitance on vdd, so the pin was all but undecoupled. A 250 pF bank with 0.6 ohm in series
+   (pll_decap) is now placed in the core, and the same bench gave 1.97 mVpp at tt.
