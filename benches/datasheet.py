@@ -182,15 +182,35 @@ def power_table(run, corner="tt"):
     return wire_study.table(["Block", "mW", "Bench"], [[cell or "..." for cell in line] for line in lines])
 
 
-def replace_tables(document, generated):
+README_BEGIN = "<!-- the results table is written by make datasheet, and edits to it are lost -->"
+README_END = "<!-- end of the results table -->"
+
+
+def results_table(config, values, wires, locked):
+    """The README's results table in Markdown: the specification's rows, then the project's."""
+    every = wire_study.corners_of(config)
+    lines = row_lines(config, values, wires)
+    lines.sort(key=lambda line: line["row"] not in locked)
+    text = ["| Row | Limit | " + " | ".join(every) + " | 0.3 fF, worst corner | Status | Shown by | Bench |",
+            "|---" * (len(every) + 6) + "|"]
+    for line in lines:
+        name = line["row"] if line["row"] in locked else f"{line['row']} (project)"
+        wire = "" if line["wire"] is None else f"{wire_study.show(line['wire'][0])} ({line['wire'][1]})"
+        figures = ["" if value == "" else cell(value) for value in line["figures"]]
+        text.append("| " + " | ".join([name, line["limit"]] + figures + [wire, line["status"], line["source"],
+                                                                          line["bench"]]) + " |")
+    return text
+
+
+def replace_tables(document, generated, begin=BEGIN, end=END):
     text = Path(document).read_text().splitlines()
     try:
-        start, end = text.index(BEGIN), text.index(END)
+        first, last = text.index(begin), text.index(end)
     except ValueError:
         raise StudyError(f"{document} lacks the markers of the generated tables") from None
-    if end < start:
+    if last < first:
         raise StudyError(f"{document} has its markers out of order")
-    Path(document).write_text("\n".join(text[:start] + generated + text[end + 1:]) + "\n")
+    Path(document).write_text("\n".join(text[:first] + generated + text[last + 1:]) + "\n")
 
 
 def main(argv=None):
@@ -202,13 +222,17 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/pll", help="the sign-off run's folder")
     parser.add_argument("--wires", default="build/wires")
     parser.add_argument("--out", default="doc/datasheet.rst")
+    parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
     try:
         config = wire_study.read_config(args.config)
         locked = {row["name"] for row in wire_study.read_config(args.limits).get("spec", [])}
-        generated = tables(config, wire_study.read_values(args.values), wire_study.read_record(args.record),
-                           args.wires if Path(args.wires).is_dir() else None, locked, args.run)
+        values = wire_study.read_values(args.values)
+        wires = args.wires if Path(args.wires).is_dir() else None
+        generated = tables(config, values, wire_study.read_record(args.record), wires, locked, args.run)
         replace_tables(args.out, generated)
+        results = [README_BEGIN] + results_table(config, values, wires, locked) + [README_END]
+        replace_tables(args.readme, results, README_BEGIN, README_END)
     except StudyError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -95,3 +95,16 @@ def test_jitter_table_needs_every_source(tmp_path):
     logs(tmp_path, "model", "ss", figures.replace("jitter_divider_ps", "other"))
     with pytest.raises(StudyError):
         datasheet.jitter_table(tmp_path, ["tt", "ss"])
+
+
+def test_results_table_puts_the_specifications_rows_first(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{datasheet.README_BEGIN}\n| stale |\n{datasheet.README_END}\n\nend\n")
+    table = datasheet.results_table(CONFIG, values(10.6, 9.5, 11.9), None, {"out_high", "setup_slow"})
+    datasheet.replace_tables(readme, [datasheet.README_BEGIN] + table + [datasheet.README_END],
+                             datasheet.README_BEGIN, datasheet.README_END)
+    text = readme.read_text()
+    assert "stale" not in text and text.endswith("end\n")
+    rows = [line.split(" | ")[0] for line in table[2:]]
+    assert rows == ["| out_high", "| setup_slow", "| power (project)"]
+    assert "| no figure at tt |" in text
