@@ -169,8 +169,9 @@ class NoiseSources:
     S(f) = ring_white/f^2 + ring_flicker/f^3 (rad^2/Hz). cp_white is the pump's noise current into
     vctrl averaged over the reference cycle (A^2/Hz), ldo_white the regulator's output noise at vring
     (V^2/Hz), each with a flicker corner. kvdd converts vring noise to output frequency (Hz/V) and is the
-    tuning gain when left as None. divider_jitter_s is the white rms jitter of the divider chain and
-    reference buffer at the PFD, and ref_floor_dbc the reference's flat floor at 400 MHz.
+    tuning gain when left as None. divider_jitter_s is the white rms jitter of the two edges that the PFD
+    compares, from the reference buffer, the divider chain and the PFD's own gates, and ref_floor_dbc the
+    reference's flat floor at 400 MHz.
     """
 
     ring_white: float = 0.0
@@ -693,6 +694,9 @@ def jitter_by_source(p, band, vctrl, points_per_decade=200):
     resistor_to_vctrl = p.c1 / (p.c1 + p.c2 + s * p.r * p.c1 * p.c2)
 
     # sources where they enter
+    # White edge jitter sigma_e at the PFD is phase 2*pi*f_ref*sigma_e (rad of the reference) sampled at
+    # f_ref, so its one-sided density is S_in = 2*(2*pi*f_ref*sigma_e)^2/f_ref = (2*pi*f_out*sigma_e/N)^2 * 2/f_ref,
+    # and the output sees S_out = |N*H|^2 * S_in. With H = 1 up to f_ref/2 the output jitter is sigma_e.
     input_white = (2.0 * math.pi * p.f_ref * noise.divider_jitter_s) ** 2 * 2.0 / p.f_ref
     reference = 2.0 * 10.0 ** (noise.ref_floor_dbc / 10.0)
     spectra = {

@@ -410,6 +410,13 @@ def test_in_band_noise_multiplied_by_ratio():
     assert at_10k["charge_pump"] == pytest.approx(10 * math.log10(pump / 2), abs=0.01)
 
 
+def test_edge_jitter_known_floor():
+    # 1 ps rms on every compared edge at 400 MHz is a -138.0 dBc/Hz floor at the PFD, 24.1 dB higher at the output
+    result = model.jitter_by_source(design(noise=NoiseSources(divider_jitter_s=1e-12)), 8, 0.42)
+    assert result.dbc_per_hz("divider")[0] == pytest.approx(-138.0 + 24.08, abs=0.05)
+    assert 0.1e-12 < result.rms_s["divider"] < 1e-12
+
+
 def test_jitter_needs_noise_sources():
     with pytest.raises(ValueError, match="noise"):
         model.jitter_by_source(loop(), 3, 0.4)
