@@ -10,9 +10,6 @@ import numpy as np
 
 from .measure import _increasing, _scalar, _series, edge_times
 
-# the density at the top of the analysis must lie this far below its peak
-TAIL = 1e-3
-
 
 def slew(time, wave, level, rising=True):
     """Mean |dV/dt| (V/s) where wave crosses level in the given direction, from the samples on either side."""
@@ -26,35 +23,6 @@ def slew(time, wave, level, rising=True):
     index = np.searchsorted(time, crossings) - 1
     slopes = (wave[index + 1] - wave[index]) / (time[index + 1] - time[index])
     return float(np.mean(np.abs(slopes)))
-
-
-def integrated_noise(frequency, density, low=10e3):
-    """rms voltage (V) of a one-sided density (V^2/Hz) from low to the top of the analysis.
-
-    The top must lie well beyond the stage's output pole, so a density whose last point is not
-    TAIL below its peak is rejected.
-    """
-    frequency = _increasing("frequency", _series("frequency", frequency, 4))
-    density = _series("density", density, 4)
-    if density.size != frequency.size:
-        raise ValueError(f"density has {density.size} points but frequency has {frequency.size}")
-    if np.any(density < 0):
-        raise ValueError("the density is negative")
-    low = _scalar("low", low)
-    inside = frequency >= low * (1 - 1e-9)
-    if np.count_nonzero(inside) < 4:
-        raise ValueError(f"fewer than 4 points above {low:g} Hz")
-    f, s = frequency[inside], density[inside]
-    if not np.max(s) > 0:
-        raise ValueError("the density is zero")
-    if s[-1] > TAIL * np.max(s):
-        raise ValueError(f"the density at {f[-1]:.3g} Hz is {s[-1] / np.max(s):.2g} of its peak, so the "
-                         "analysis stops inside the stage's bandwidth")
-
-    # trapezoid in log frequency
-    density_per_log = s * f
-    steps = np.diff(np.log(f))
-    return math.sqrt(float(np.sum(0.5 * (density_per_log[1:] + density_per_log[:-1]) * steps)))
 
 
 def band_level(frequency, density, low=1e9, high=1e10):
@@ -71,20 +39,12 @@ def band_level(frequency, density, low=1e9, high=1e10):
     return float(np.mean(density[inside]))
 
 
-def static_jitter(frequency, density, slew_v_per_s):
-    """rms edge jitter (s) of a stage held at its threshold: output noise over the slew there."""
-    slew_v_per_s = _scalar("slew", slew_v_per_s)
-    if slew_v_per_s <= 0:
-        raise ValueError(f"slew must be positive, got {slew_v_per_s!r}")
-    return integrated_noise(frequency, density) / slew_v_per_s
-
-
 def discharge_jitter(current_noise, current, slew_v_per_s, swing):
-    """rms edge jitter (s) of a precharged node discharged to its threshold.
+    """rms edge jitter (s) of a node that a current I carries across its swing to the threshold.
 
-    Such a node has no static threshold. Its white current noise S_i (A^2/Hz, one-sided) is integrated
-    on the node for the discharge time T = swing / slew, which gives sigma_v = sqrt(S_i T / 2) / C, and
-    with C = I / slew the jitter is sqrt(S_i T / 2) / I.
+    The white current noise S_i (A^2/Hz, one-sided) is integrated on the node for the time
+    T = swing / slew, which gives sigma_v = sqrt(S_i T / 2) / C, and with C = I / slew the jitter is
+    sqrt(S_i T / 2) / I.
     """
     values = {"current_noise": current_noise, "current": current, "slew": slew_v_per_s, "swing": swing}
     values = {name: _scalar(name, value) for name, value in values.items()}

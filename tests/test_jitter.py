@@ -5,14 +5,6 @@ import pytest
 
 from pamring import jitter
 
-BOLTZMANN = 1.380649e-23
-
-
-def rc_density(resistance, capacitance, temperature=300.0, points_per_decade=40, top=1e15):
-    frequency = np.geomspace(1e4, top, int(11 * points_per_decade) + 1)
-    pole = 1 / (2 * math.pi * resistance * capacitance)
-    return frequency, 4 * BOLTZMANN * temperature * resistance / (1 + (frequency / pole) ** 2)
-
 
 # slew
 
@@ -40,41 +32,6 @@ def test_slew_without_a_crossing_fails():
         jitter.slew(time, np.full(10, 0.2), 0.35)
     with pytest.raises(ValueError):
         jitter.slew(time, [0.0] * 5 + [math.nan] + [0.7] * 5, 0.35)
-
-
-# integrated noise
-
-def test_rc_noise_integrates_to_kt_over_c():
-    frequency, density = rc_density(10e3, 1e-15)
-    assert jitter.integrated_noise(frequency, density) == pytest.approx(math.sqrt(BOLTZMANN * 300 / 1e-15), rel=0.01)
-
-
-def test_static_jitter_is_noise_over_slew():
-    frequency, density = rc_density(10e3, 2e-15)
-    expected = math.sqrt(BOLTZMANN * 300 / 2e-15) / 50e9
-    assert jitter.static_jitter(frequency, density, 50e9) == pytest.approx(expected, rel=0.01)
-
-
-def test_analysis_inside_the_bandwidth_fails():
-    frequency, density = rc_density(10e3, 1e-15, top=1e11)
-    with pytest.raises(ValueError, match="bandwidth"):
-        jitter.integrated_noise(frequency, density)
-
-
-def test_garbled_noise_fails():
-    frequency, density = rc_density(10e3, 1e-15)
-    with pytest.raises(ValueError):
-        jitter.integrated_noise(frequency[::-1], density)
-    with pytest.raises(ValueError):
-        jitter.integrated_noise(frequency, density[:-1])
-    with pytest.raises(ValueError):
-        jitter.integrated_noise(frequency, -density)
-    with pytest.raises(ValueError):
-        jitter.integrated_noise(frequency, np.zeros_like(density))
-    with pytest.raises(ValueError):
-        jitter.static_jitter(frequency, density, 0.0)
-    with pytest.raises(ValueError):
-        jitter.static_jitter(frequency, density, "fast")
 
 
 # precharged node
