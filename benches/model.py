@@ -58,8 +58,9 @@ def fit(corner, calibration=None, noise=True):
                                  f_out=calibrate.F_OUT)
     detector = blocks.phase_detector(corner)
 
-    sources = None
+    sources, edges = None, None
     if noise:
+        edges = blocks.edge_jitter(corner, delay, detector, trim_n=divider.TRIM_N, trim_p=trim_p)
         ring = blocks.ring_phase_noise(corner, band, lock["vring"])
         # the pump's noise flows only while up and dn overlap in lock
         duty = detector["overlap"] * calibrate.F_REF
@@ -67,7 +68,8 @@ def fit(corner, calibration=None, noise=True):
             ring_white=ring["ring_white"], ring_flicker=ring["ring_flicker"],
             cp_white=pump["noise_white"] * duty, cp_corner_hz=pump["noise_corner"],
             temp_k=corner.temp + 273.15,
-            ldo_white=regulator["noise_white"], ldo_corner_hz=regulator["noise_corner"])
+            ldo_white=regulator["noise_white"], ldo_corner_hz=regulator["noise_corner"],
+            divider_jitter_s=edges["total"])
     parameters = model.Parameters(
         tuning=tuning, vmid=vmid,
         icp_up=pump_at(pump["icp_up"][ICP_CODE], lock["vctrl"]),
@@ -85,6 +87,10 @@ def fit(corner, calibration=None, noise=True):
         "ldo_pole_mhz": regulator["pole"] / 1e6, "divider_delay_ps": delay["delay"] * 1e12,
         "pfd_overlap_ps": detector["overlap"] * 1e12, "pfd_window_ps": detector["window"] * 1e12,
     }
+    if edges:
+        figures["edge_jitter_fs"] = edges["total"] * 1e15
+        figures["edge_cpu_s"] = sum(run.cpu_seconds for run in edges["runs"])
+        figures |= {f"edge_{name}_fs": value * 1e15 for name, value in edges["stages"].items()}
     print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
     print("trim counts at the codes searched: " + " ".join(counts))
     return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures)

@@ -426,3 +426,26 @@ Ten cycles at tt started one output period late
    At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
    0.15 fF and a 100 ps step, so div_clk came about one output period (156 ps) later than the free run had
    placed it. The loop corrected 96.6% of it in ten cycles. The divider's start in that run was not probed.
+
+Edge jitter of the divider path and the PFD
+-------------------------------------------
+
+Whole cells held at their threshold
+   The first estimate swept each cell's input until its output sat at mid-supply and integrated the .noise
+   output over the cell's bandwidth. The splitter, with three gain stages held in their linear region at once,
+   gave 0.35 V rms at clk at tt, which is a rail-to-rail figure and no edge. Each switching node is now held
+   at its threshold in the state that charges it there, and the current noise into it is integrated over the
+   time that its slew in the divider and PFD runs needs to reach the threshold.
+
+PFD without an operating point
+   With its inputs held, a PFD instance had no .op solution, and the DC sweep through the buffer's threshold
+   failed at its first point. The reset loop and the keepers of the flops form latches, and with rst held by
+   an ideal source the kit's model reported a singular matrix at the device whose drain and source both sat
+   on sources. The bench holds rst, bad_qb and the unused path's flop output through 10 ohm, which converges
+   by dynamic gmin stepping.
+
+PFD noise decks took 24 to 60 CPU-seconds
+   One deck with every held node took 24 to 62 CPU-seconds at tt, because each .noise solves the operating
+   point again and a PFD with the pump as its load needed 7 s for it. Loads do not change the current into a
+   held node, so the pump was removed, and each PFD instance has a deck of its own, which brought the three
+   decks to 6.4 CPU-seconds.

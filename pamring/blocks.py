@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import extract, measure, start
+from . import extract, jitter, measure, start
 from .spice import Run, SimulationError
 
 WINDOW = (0.35, 0.42, 0.50)
@@ -319,7 +319,7 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
     third harmonic, which start at their mean, so the splitter's coupling is charged from the start.
     div_clk carries 1 fF for the PFD's input, as in the loop bench's free runs, because the PFD's kit
     cells would cost several times the rest of the deck. Returns the mean chain delay (s), the mean delay of each
-    step from div_clk back to clk_out, and the run.
+    step from div_clk back to clk_out, the run and its waves.
     """
     # tap-level drive, 0.09 to 0.91 of vring like the ring's own nodes
     shape = np.linspace(0, 2 * np.pi, 4001)
@@ -345,7 +345,8 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
     start = {"i": corner.vdd, "ib": low, "xdiv.mid2": corner.vdd, "xdiv.mid2b": low, "q": low, "qb": corner.vdd,
              "xdiv.mid4": low, "xdiv.mid4b": corner.vdd}
     body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
-    probes = ["v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(xtspc.half)", "v(div_tspc)", "v(div_clk)"]
+    probes = ["v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(xtspc.half)", "v(div_tspc)", "v(div_clk)",
+              "v(xtspc.xfirst.qb)", "v(xtspc.xsecond.qb)"]
     body += _control(["tran 1p {:.6e} 0 1p".format(DIVIDER_STOP), f"wrdata divider.txt {' '.join(probes)}"])
     run = _run(corner, "divider", f"divider delay, trim {trim_n}/{trim_p}", body, DIVIDER_STOP)
     waves = run.waves("divider.txt", probes)
@@ -367,7 +368,8 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
               both(waves["v(i)"] - waves["v(ib)"], 0.0), clock]
     steps = extract.chain_delay(output, stages)
     totals = steps.sum(axis=1)
-    return {"delay": float(np.mean(totals)), "steps": steps.mean(axis=0), "spread": float(np.ptp(totals)), "run": run}
+    return {"delay": float(np.mean(totals)), "steps": steps.mean(axis=0), "spread": float(np.ptp(totals)), "run": run,
+            "waves": waves}
 
 
 # phase detector
@@ -428,7 +430,7 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
     # the .op of this deck found no solution at ff, so it starts with uic from the static blocks' point
     # and the PFD at rest, which it reaches well before the first edge
     body.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items()) + " " + stored)
-    probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)"]
+    probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)", "v(xpfd.ref_y)", "v(xpfd.q_up)", "v(xpfd.up_n)"]
     body += _control([f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {name}.txt {' '.join(probes)}"])
     run = _run(corner, name, "phase detector window", body, stop)
     return run, run.waves(f"{name}.txt", probes), np.array(begins)
@@ -466,16 +468,17 @@ def phase_detector(corner):
     compares it. A cycle lasts its offset and PFD_GAP rather than a reference period, because the kit
     cells of the PFD cost about 20 s of CPU for each simulated ns. Returns the overlap (s), the window
     for each sign and their mean (s), the offsets that set phase_bad (s), the width of the last
-    brackets (s) and the runs.
+    brackets (s), the runs and the first run's waves.
     """
     tested = {1: [], -1: []}
-    overlaps, runs = [], []
+    overlaps, runs, first = [], [], None
     probes = {sign: list(PFD_FIRST) for sign in (1, -1)}
     brackets = {}
     for search in range(PFD_SEARCH_RUNS + 1):
         offsets = [0.0] + [sign * value for sign in (1, -1) for value in probes[sign]]
         run, waves, begins = _pfd_run(corner, f"pfd_{search}", offsets)
         runs.append(run)
+        first = first or waves
         measured, durations, flags = _pfd_cycles(corner, waves, begins)
         if flags[0]:
             raise SimulationError(f"{run.name}: phase_bad set with the edges together")
@@ -501,4 +504,142 @@ def phase_detector(corner):
         windows[sign] = float(np.interp(thresholds[sign], values[:, 0], values[:, 1]))
     return {"overlap": float(np.mean(overlaps)), "window_late": windows[1], "window_early": windows[-1],
             "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
-            "resolution": max(high - low for low, high in brackets.values()), "runs": runs}
+            "resolution": max(high - low for low, high in brackets.values()), "runs": runs, "waves": first}
+
+
+# edge jitter
+
+# an edge of 10 to 100 ps sees the noise well above the flicker corners of a few MHz
+EDGE_NOISE = "dec 5 1e9 1e10"
+
+
+def _hold(name, node, value):
+    # through 10 ohm, because a device with both ends on ideal sources makes the kit's model singular
+    return [f"v{name} {name}_held 0 {value}", f"r{name} {name}_held {node} 10"]
+
+
+def _edge_nodes(corner, common_mode, drive):
+    """Per switching node: the lines that set the state in which it is charged or discharged toward its
+    threshold, the node and the level it is held at."""
+    half = corner.vdd / 2
+
+    def quiet(instance):
+        # reset held off, and the nodes that float in a static PFD held, so that its .op converges
+        lines = _hold(f"{instance}_rst", f"{instance}.rst", 0) + _hold(f"{instance}_bad", f"{instance}.bad_qb", "{vdd}")
+        return lines if instance == "xpa" else lines + _hold(f"{instance}_qd", f"{instance}.q_dn", 0)
+
+    return {
+        # output driver with its input low
+        "splitter": (["xsplit vdd 0 cm sclk sclkb pll_splitter"] + _hold("split", "xsplit.pass", 0), "sclk", half),
+        # latch in track with its clocks at their bias and its inputs apart
+        "latch": ([f"vld ld 0 {common_mode + drive:.6f}", f"vldb ldb 0 {common_mode - drive:.6f}",
+                   "xlatch vdd 0 ld ldb vb_n vb_p lq lqb cml_latch"], "lq", common_mode),
+        "converter": (["xconv vdd 0 cm cm cm cm nbias pbias cout cml2cmos"] + _hold("conv", "xconv.z", 0), "cout", half),
+        # tspc stage: output inverter with its precharged node low, and that node with clock and b high
+        "tspc_output": (["xto vdd 0 vdd tout tspc_div2"] + _hold("to", "xto.qb", 0), "tout", half),
+        "tspc_node": (["xtn vdd 0 vdd tnout tspc_div2"] + _hold("tn", "xtn.b", "{vdd}"), "xtn.qb", half),
+        "buffer": (["xbuf 0 vdd vdd bufout BUFx2_ASAP7_75t_R"], "bufout", half),
+        # up path's flop against its keeper with the dn path's inverter, then the mask gate with the dn driver
+        "pfd_flop": (["xpa vdd 0 vdd low paup paupb padn padnb pabad pll_pfd"] + quiet("xpa")
+                     + _hold("pa_x", "xpa.ref_x", "{vdd}") + _hold("pa_q", "xpa.q_up", 0)
+                     + _hold("pa_y", "xpa.div_y", 0), "xpa.ref_y", half),
+        "pfd_inverter": ([], "xpa.q_dn", half),
+        "pfd_mask": (["xpb vdd 0 low low pbup pbupb pbdn pbdnb pbbad pll_pfd"] + quiet("xpb")
+                     + _hold("pb_q", "xpb.q_up", "{vdd}") + _hold("pb_n", "xpb.dn_n", 0), "xpb.up_n", half),
+        "pfd_output": ([], "pbdn", half),
+    }
+
+
+def edge_noise(corner, trim_n=8, trim_p=8, common_mode=0.5, drive=0.15):
+    """Current into each switching node of the divider path, the PFD and the buffers, and its white
+    noise, with the node held at its threshold in the state that charges it there.
+
+    The CML latch's inputs are common_mode +- drive. Returns per node the current (A) and the white
+    current noise (A^2/Hz, one-sided), and the runs.
+    """
+    body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, icp=1, trim_n=trim_n, trim_p=trim_p)
+    body += ["vnoise noise 0 dc 0 ac 1", "rnoise noise 0 1k", "vlow low 0 0", f"vcm cm 0 {common_mode:.6f}",
+             "xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3"
+             " vb_n vb_p div_bias"]
+    nodes = _edge_nodes(corner, common_mode, drive)
+    result, runs = {}, []
+
+    # the PFDs' operating points cost most, so each PFD instance has a deck of its own
+    for deck, names in EDGE_DECKS.items():
+        lines, steps = list(body), ["op"]
+        for name in names:
+            extra, node, level = nodes[name]
+            lines += extra + [f"vhold_{name} {node} 0 dc {level:.6f}", f"hsense_{name} sense_{name} 0 vhold_{name} 1"]
+            steps += _echo(f"{name}_current", f"i(vhold_{name})")
+        for name in names:
+            steps += [f"noise v(sense_{name}) vnoise {EDGE_NOISE}", "setplot previous",
+                      "let density = onoise_spectrum^2", f"wrdata edge_{name}.txt density"]
+        run = _run(corner, f"edge_{deck}", f"switching nodes at their thresholds: {deck}", lines + _control(steps))
+        runs.append(run)
+        values = _results(run, [f"{name}_current" for name in names])
+        for name in names:
+            frequency, density = _spectrum(run, f"edge_{name}.txt", "density")
+            result[name] = {"current": values[f"{name}_current"], "noise": jitter.band_level(frequency, density)}
+    return {"nodes": result, "runs": runs}
+
+
+EDGE_DECKS = {"divider": ("splitter", "latch", "converter", "tspc_output", "tspc_node", "buffer"),
+              "pfd_flop": ("pfd_flop", "pfd_inverter"), "pfd_mask": ("pfd_mask", "pfd_output")}
+
+# each switching node on the path of a rising div_clk edge, and how many of the two compared edges it times
+EDGE_COUNTS = {"splitter": 1, "latch": 1, "converter": 1, "tspc_first_node": 1, "tspc_first": 1,
+               "tspc_second_node": 1, "tspc_second": 1, "buffer": 2, "pfd_flop": 2, "pfd_inverter": 2,
+               "pfd_mask": 2, "pfd_output": 2}
+
+
+def edge_jitter(corner, delay, detector, trim_n=8, trim_p=8):
+    """rms jitter of the reference and div_clk edges as the PFD compares them.
+
+    Each switching node is charged toward its threshold by a current with white noise, which .noise
+    gives with the node held there, over the time that its slew in the divider and PFD runs takes to
+    cover the swing. The buffers and the PFD's up and dn paths are matched, so the reference path's
+    nodes are measured on their twins and counted twice. Returns the jitter per node (s), the slews,
+    the total at the PFD (s) and the run.
+    """
+    half = corner.vdd / 2
+    divider, pfd = delay["waves"], detector["waves"]
+    time = divider["time"]
+    late = time > DIVIDER_FROM
+    i, ib = divider["v(i)"], divider["v(ib)"]
+    differential = i - ib
+    crossings = np.concatenate([measure.edge_times(time, differential, 0.0, rising) for rising in (True, False)])
+    if crossings.size == 0:
+        raise SimulationError("edge jitter: i and ib never cross in the divider run")
+    common_mode = float(np.mean(np.interp(crossings, time, 0.5 * (i + ib))))
+    drive = 0.5 * float(np.max(differential[late]) - np.min(differential[late])) / 2
+
+    def rising(wave):
+        return jitter.slew(time, wave, half)
+
+    def falling(wave):
+        return jitter.slew(time, wave, half, rising=False)
+
+    # the latch's node moves at half the differential slew
+    latch = 0.25 * (jitter.slew(time, differential, 0.0) + jitter.slew(time, differential, 0.0, rising=False))
+    edges = {
+        "splitter": ("splitter", rising(divider["v(clk_out)"]), half),
+        "latch": ("latch", latch, float(np.max(i[late])) - common_mode),
+        "converter": ("converter", rising(divider["v(div4)"]), half),
+        "tspc_first_node": ("tspc_node", falling(divider["v(xtspc.xfirst.qb)"]), corner.vdd - half),
+        "tspc_first": ("tspc_output", rising(divider["v(xtspc.half)"]), half),
+        "tspc_second_node": ("tspc_node", falling(divider["v(xtspc.xsecond.qb)"]), corner.vdd - half),
+        "tspc_second": ("tspc_output", rising(divider["v(div_tspc)"]), half),
+        "buffer": ("buffer", jitter.slew(pfd["time"], pfd["v(ref)"], half), half),
+        "pfd_flop": ("pfd_flop", jitter.slew(pfd["time"], pfd["v(xpfd.ref_y)"], half, rising=False), half),
+        "pfd_inverter": ("pfd_inverter", jitter.slew(pfd["time"], pfd["v(xpfd.q_up)"], half), half),
+        "pfd_mask": ("pfd_mask", jitter.slew(pfd["time"], pfd["v(xpfd.up_n)"], half, rising=False), half),
+        "pfd_output": ("pfd_output", jitter.slew(pfd["time"], pfd["v(up)"], half), half),
+    }
+    noise = edge_noise(corner, trim_n, trim_p, common_mode, drive)
+    stages = {}
+    for name, (node, slope, swing) in edges.items():
+        measured = noise["nodes"][node]
+        stages[name] = jitter.discharge_jitter(measured["noise"], measured["current"], slope, swing)
+    total = jitter.path_jitter({name: (stages[name], count) for name, count in EDGE_COUNTS.items()})
+    return {"stages": stages, "slews": {name: value[1] for name, value in edges.items()}, "total": total,
+            "common_mode": common_mode, "runs": noise["runs"]}
