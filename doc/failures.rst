@@ -444,7 +444,7 @@ PFD without an operating point
    on sources. The bench holds rst, bad_qb and the unused path's flop output through 10 ohm, which converges
    by dynamic gmin stepping.
 
-PFD noise decks took 24 to 60 CPU-seconds
+PFD noise decks took 24 to 62 CPU-seconds
    One deck with every held node took 24 to 62 CPU-seconds at tt, because each .noise solves the operating
    point again and a PFD with the pump as its load needed 7 s for it. Loads do not change the current into a
    held node, so the pump was removed, and each PFD instance has a deck of its own, which brought the three
