@@ -10,6 +10,8 @@ import numpy as np
 
 from pamring import model
 
+LABELS = {"divider": "divider, PFD and buffers"}
+
 
 def main(source, band, vctrl, target):
     parameters = model.Parameters.from_json(source)
@@ -22,7 +24,7 @@ def main(source, band, vctrl, target):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name in model.SOURCES:
         if jitter.rms_s[name] > 0:
-            label = f"{name.replace('_', ' ')} ({jitter.rms_s[name] * 1e12:.2f} ps)"
+            label = f"{LABELS.get(name, name.replace('_', ' '))} ({jitter.rms_s[name] * 1e12:.2f} ps)"
             axis.semilogx(jitter.offsets_hz, jitter.dbc_per_hz(name), linewidth=1, label=label)
     total = sum(jitter.spectra.values())
     axis.semilogx(jitter.offsets_hz, 10 * np.log10(total / 2), color="k", linewidth=1.5,
