@@ -550,6 +550,11 @@ def _edge_nodes(corner, common_mode, drive):
     }
 
 
+# the PFDs' operating points cost most, so each PFD instance has a deck of its own
+EDGE_DECKS = {"divider": ("splitter", "latch", "converter", "tspc_output", "tspc_node", "buffer"),
+              "pfd_flop": ("pfd_flop", "pfd_inverter"), "pfd_mask": ("pfd_mask", "pfd_output")}
+
+
 def edge_noise(corner, trim_n=8, trim_p=8, common_mode=0.5, drive=0.15):
     """Current into each switching node of the divider path, the PFD and the buffers, and its white
     noise, with the node held at its threshold in the state that charges it there.
@@ -563,8 +568,6 @@ def edge_noise(corner, trim_n=8, trim_p=8, common_mode=0.5, drive=0.15):
              " vb_n vb_p div_bias"]
     nodes = _edge_nodes(corner, common_mode, drive)
     result, runs = {}, []
-
-    # the PFDs' operating points cost most, so each PFD instance has a deck of its own
     for deck, names in EDGE_DECKS.items():
         lines, steps = list(body), ["op"]
         for name in names:
@@ -583,9 +586,6 @@ def edge_noise(corner, trim_n=8, trim_p=8, common_mode=0.5, drive=0.15):
     return {"nodes": result, "runs": runs}
 
 
-EDGE_DECKS = {"divider": ("splitter", "latch", "converter", "tspc_output", "tspc_node", "buffer"),
-              "pfd_flop": ("pfd_flop", "pfd_inverter"), "pfd_mask": ("pfd_mask", "pfd_output")}
-
 # each switching node on the path of a rising div_clk edge, and how many of the two compared edges it times
 EDGE_COUNTS = {"splitter": 1, "latch": 1, "converter": 1, "tspc_first_node": 1, "tspc_first": 1,
                "tspc_second_node": 1, "tspc_second": 1, "buffer": 2, "pfd_flop": 2, "pfd_inverter": 2,
@@ -599,7 +599,7 @@ def edge_jitter(corner, delay, detector, trim_n=8, trim_p=8):
     gives with the node held there, over the time that its slew in the divider and PFD runs takes to
     cover the swing. The buffers and the PFD's up and dn paths are matched, so the reference path's
     nodes are measured on their twins and counted twice. Returns the jitter per node (s), the slews,
-    the total at the PFD (s) and the run.
+    the total at the PFD (s) and the runs.
     """
     half = corner.vdd / 2
     divider, pfd = delay["waves"], detector["waves"]
@@ -611,7 +611,7 @@ def edge_jitter(corner, delay, detector, trim_n=8, trim_p=8):
     if crossings.size == 0:
         raise SimulationError("edge jitter: i and ib never cross in the divider run")
     common_mode = float(np.mean(np.interp(crossings, time, 0.5 * (i + ib))))
-    drive = 0.5 * float(np.max(differential[late]) - np.min(differential[late])) / 2
+    drive = 0.25 * float(np.ptp(differential[late]))
 
     def rising(wave):
         return jitter.slew(time, wave, half)
