@@ -27,7 +27,9 @@ Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 
 below). The 0.3 fF column gives the worst corner of the rows' corners from `make wires`, whose runs were
 made at commits 2589a79 and 87d269c (doc/wire_study.rst names each). Those commits differ from 7e5dfb5
 only in the filter on the ring's band lines, which moved the ripple row alone. The crossings of the
-specification's ranges are in doc/crossings.rst.
+specification's ranges are in doc/crossings.rst. The two jitter rows at 0.15 fF are the exception. They
+come from one run of the model bench at each corner at commit 2e44df0, which added the edge jitter of the
+divider path, the PFD and the buffers, and the 0.3 fF column of those rows is without it.
 
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -38,8 +40,8 @@ specification's ranges are in doc/crossings.rst.
 | Highest input divided after trim | ≥ 8.0 GHz | 22.89 | 14.25 | 24.00 | 13.09 (ss) | schematic | div |
 | Lowest input divided after trim, worst of eight mismatch seeds | ≤ 4.5 GHz | 2.50 |  |  | 2.50 (tt) | schematic | divmc |
 | Highest input divided after trim, worst of eight mismatch seeds | ≥ 8.0 GHz | 15.11 |  |  | 19.55 (tt) | schematic | divmc |
-| Integrated jitter, 10 kHz–100 MHz | ≤ 4 ps rms | 1.81 | 2.54 | 1.52 | 2.56 (ss) | model | model |
-| Stretch: integrated jitter | ≤ 3 ps rms | 1.81 | 2.54 | 1.52 | 2.56 (ss) | model | model |
+| Integrated jitter, 10 kHz–100 MHz | ≤ 4 ps rms | 1.82 | 2.55 | 1.53 | 2.56 (ss) | model | model |
+| Stretch: integrated jitter | ≤ 3 ps rms | 1.82 | 2.55 | 1.53 | 2.56 (ss) | model | model |
 | Reference spur at the output | ≤ −35 dBc | −52.3 | −54.0 | −59.3 | −50.6 (tt) | schematic | loop, transistor cycles 9 to 16 |
 | Output jitter for 5 mVpp at 100 MHz on vdd | ≤ 3 ps pp | 0.73 | 0.81 | 0.44 | 0.88 (ss) | schematic | ripple |
 | Closed-loop bandwidth | 12–30 MHz | 15.1 | 16.3 | 21.7 | 16.1 (ss) | model | model |
@@ -71,9 +73,8 @@ prints that list. Every row of the specification that a transistor, model or RTL
 each of its corners. The five rows of the logic's OpenROAD flow and the four planted faults are not built
 yet. The project's own open items there are the start-up at the two passive crossings, which signoff
 will not run, the trim's plausible range at the slow-cold crossing, where band 8 counts exactly its lowest
-plausible count, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the
-whole transistor deck, and the jitter of the divider chain, the PFD and the reference buffer, which the
-model does not carry (0.3 ps rms in the plan).
+plausible count, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time and the settling of the
+whole transistor deck.
 
 ![Phase error at the PFD after the reference step, settling run of the loop bench at tt, with the model](doc/lock_tt.png)
 
@@ -89,12 +90,15 @@ whole-deck-loop).
 
 ![Output phase noise by source at ss, the corner with the most jitter (model)](doc/noise_ss.png)
 
-The phase noise plot is made by `make noise` from the model bench at ss (band 10, vctrl
-0.422 V), the corner with the most jitter, here drawn from the CI run at commit 7e5dfb5. Its
-2.54 ps rms over 10 kHz to 100 MHz come from the ring (1.49 ps), the filter resistor (1.47 ps), the regulator (1.29 ps), the pump (0.63 ps), the reference floor of −150 dBc/Hz (0.09 ps), each an estimate of the model from .noise
-and the ring's impulse sensitivity at that corner, not a transient jitter. The ring's impulse sensitivity
-comes from 20 charge kicks in one transient, and the devices are silent in every transient. The divider
-chain, the PFD and the reference buffer are not included.
+The phase noise plot is made by `make noise` from the model bench at ss, the corner with the most
+jitter. The one here was drawn by `benches/plot_noise.py` from the `parameters.json` of the model bench
+run at ss at commit 2e44df0 (band 10, vctrl 0.422 V) rather than by `make noise`, which would run the same
+bench again. Its 2.55 ps rms over 10 kHz to 100 MHz come from the ring (1.49 ps), the filter resistor
+(1.47 ps), the regulator (1.29 ps), the pump (0.63 ps), the divider path, PFD and buffers (0.23 ps) and
+the reference floor of −150 dBc/Hz (0.09 ps). Each is an estimate of the model from .noise, the ring's
+impulse sensitivity and the slews of the divider and PFD runs at that corner, not a transient jitter.
+The ring's impulse sensitivity comes from 20 charge kicks in one transient, and the devices are silent in
+every transient.
 
 ![Tuning curves of every band at tt, ss and ff, from the vco bench of the same CI run](doc/tuning.png)
 
@@ -126,6 +130,11 @@ up to 40% with the load of the machine.
 The startup bench is not run by `signoff run`, because no row reads it. The div bench runs the whole
 sweep of 16 trim codes and stays above the 240 CPU-seconds that the plan gave it (pending row div-cpu).
 The other benches search the trim window from its centre in 3 runs where every code works.
+
+The model bench's edge jitter decks came after that run. They took 8.8 and 6.3 CPU-seconds at ss and ff
+in the bench's runs at commit 2e44df0, whose whole runs took 373, 401 and 394 CPU-seconds at tt, ss and ff
+on a loaded machine. The same decks took 6.4 CPU-seconds at tt in a run outside the bench. A run of the
+model bench at tt just before the change took 305 CPU-seconds.
 
 ## Blocks
 
@@ -194,7 +203,7 @@ no good solution, and it converged only by source stepping at tt and not at all 
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
 | lock voltage | regula falsi on free runs at the chosen band, from vmid and one end of the control window, to 0.5 mV | lock vctrl, and the points of the band's tuning |
 | tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code, with the locking band's relative gain |
-| block benches | pump, regulator with the ring's load, divider delay, PFD overlap and window, and (model bench only) the noise sources and the ring's impulse sensitivity | the model's parameters |
+| block benches | pump, regulator with the ring's load, divider delay, PFD overlap and window, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
 The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
 lock sequence of `pll_ctrl` in Icarus against the model with that corner's parameters
@@ -256,6 +265,61 @@ the edge model to 0.01%. These figures come from planned values, not from block 
 
 `benches/plot_noise.py` plots phase noise by source from a parameter file, for example
 `python -m benches.plot_noise PARAMETERS.json 8 0.42 noise.png`.
+
+### Edge jitter of the divider path and the PFD
+
+The PFD compares a reference edge, which has passed the kit buffer on ref_in and the PFD's up path, with
+a div_clk edge, which has passed the splitter's clk driver, the last latch of the CML divide-by-4, the
+CML-to-CMOS stage, both TSPC stages, the kit buffer and the PFD's dn path. Every switching node on these
+paths adds white jitter of its own. ngspice has no periodic noise analysis and its devices are silent in
+transient, so this jitter is an estimate from .noise and the slews of noiseless runs on the schematic,
+not a transient jitter.
+
+A node is carried to its threshold by the current I of the device that switches it, with a white
+current noise S_i (A²/Hz, one-sided). Over the time T = swing / slew that the edge needs to reach the
+threshold the noise moves the node by sqrt(S_i·T/2) / C, with C = I / slew, so the edge moves by
+
+σ = sqrt(S_i·T/2) / I.
+
+`blocks.edge_jitter` holds each node at its threshold with a source and sets the inputs that drive it
+there, for example the TSPC stage's precharged node with the clock and the stage's second node high.
+I is read from the operating point, and S_i is the mean .noise density of the current into the source
+from 1 to 10 GHz, above the flicker corners of a few MHz. The slew at the threshold comes from the
+divider run and the first PFD run of the same corner. The swing is half the supply, and for the CML
+latch it is the step from its high level to the common mode of i and ib. The buffers and the PFD's two
+paths are matched, so the reference path's nodes are measured on their twins. The edges are independent,
+so the jitter of the compared pair is
+
+σ_e² = Σ count·σ²,
+
+where a node on both paths counts twice. The CML latch counts once, because each later stage retimes its
+edge and adds only its own jitter. The model carries σ_e as `divider_jitter_s`. At the PFD it is white
+phase noise sampled at 400 MHz, with the one-sided density S_in = 2·(2π·f_ref·σ_e)² / f_ref, and it
+reaches the output as |N·H(f)|²·S_in, where H is the closed-loop transfer and N = 16.
+
+| Node | Count | tt (fs) | ss (fs) | ff (fs) |
+|---|---|---|---|---|
+| Splitter, clk driver | 1 | 7 | 12 | 5 |
+| CML latch, one output | 1 | 331 | 452 | 231 |
+| CML-to-CMOS, output inverter | 1 | 44 | 72 | 27 |
+| First TSPC stage, precharged node | 1 | 53 | 83 | 35 |
+| First TSPC stage, output | 1 | 92 | 153 | 56 |
+| Second TSPC stage, precharged node | 1 | 59 | 93 | 37 |
+| Second TSPC stage, output | 1 | 88 | 145 | 53 |
+| Kit buffer, output | 2 | 36 | 60 | 21 |
+| PFD flop node against its keeper | 2 | 168 | 224 | 149 |
+| PFD inverter after the flop | 2 | 51 | 83 | 33 |
+| PFD mask gate | 2 | 89 | 144 | 59 |
+| PFD output driver | 2 | 33 | 58 | 19 |
+| σ_e, the compared pair at the PFD | | 465 | 662 | 343 |
+| Output jitter from σ_e, 10 kHz–100 MHz (model, ps) | | 0.158 | 0.226 | 0.140 |
+| Integrated jitter of every source (model, ps) | | 1.818 | 2.548 | 1.525 |
+
+The figures come from one run of the model bench at each corner (`signoff sim signoff/pll.toml model
+--corner C`) at commit 2e44df0. Some nodes are left out: the splitter's stages before its clk driver,
+the CML-to-CMOS amplifier and first inverter, and the first inverter inside each kit buffer. The CML latch
+is taken at one output with that output's slew, and its clocks are held at their bias. The estimate is
+therefore approximate in both directions. It is below the 0.3 ps that the plan gave these blocks.
 
 ## Control logic
 
