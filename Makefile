@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock noise startup tuning wires crossings clean
+.PHONY: help setup test unit signoff lock noise startup tuning flow layout wires crossings clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -12,6 +12,8 @@ help:
 	@echo "make noise       the model bench at ss, and doc/noise_ss.png"
 	@echo "make tuning      the vco bench at tt, ss and ff, and doc/tuning.png"
 	@echo "make startup     the preset settling of bias and filter at ss"
+	@echo "make flow        the OpenROAD flow on pll_ctrl and its figures"
+	@echo "make layout      the flow again, and doc/pll_ctrl_layout.png"
 	@echo "make wires       every bench with corners at cwire = $(WIRE_LOAD), and doc/wire_study.rst"
 	@echo "                 (against WIRE_BASE = $(WIRE_BASE), $(STUDY_JOBS) runs at once)"
 	@echo "make crossings   the shortest benches at the crossings of the ranges, and doc/crossings.rst"
@@ -55,6 +57,19 @@ noise: setup
 # preset settling of bias and filter at the slow corner
 startup:
 	signoff sim $(CONFIG) startup --corner ss
+
+# the stock OpenROAD flow on pll_ctrl for asap7, timed at each library alone
+FLOW_RUN := build/flow/run
+flow: setup
+	$(PYTHON) -m benches.flow --folder $(FLOW_RUN)
+
+# the routed layout, streamed by the flow's own GDS step and drawn by klayout
+LAYOUT_RUN := build/flow/layout
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout: setup
+	$(PYTHON) -m benches.flow --folder $(LAYOUT_RUN)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(LAYOUT_RUN)/orfs gds
+	$(LAYOUT_PYTHON) flow/layout.py $(LAYOUT_RUN)/orfs/results/asap7/pll_ctrl/base/6_final.gds doc/pll_ctrl_layout.png
 
 # runs that the study and the crossings take again when a circuit, bench or the logic changes
 STUDY_SOURCES := $(filter-out benches/wire_study.py benches/crossings.py, \
