@@ -68,7 +68,7 @@ LAYOUT_RUN := build/flow/layout
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout: setup
 	$(PYTHON) -m benches.flow --folder $(LAYOUT_RUN)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(LAYOUT_RUN)/orfs gds
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(LAYOUT_RUN)/orfs do-gds
 	$(LAYOUT_PYTHON) flow/layout.py $(LAYOUT_RUN)/orfs/results/asap7/pll_ctrl/base/6_final.gds doc/pll_ctrl_layout.png
 
 # runs that the study and the crossings take again when a circuit, bench or the logic changes

@@ -6,6 +6,11 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+# gds layer and datatype of M2 to M7 drawing, and their colours
+METALS = {(20, 0): 0xd03030, (30, 0): 0x30a040, (40, 0): 0xe09020,
+          (50, 0): 0x8040c0, (60, 0): 0x20a0a0, (70, 0): 0x806040}
+BOUNDARY = (100, 0)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="a PNG of a routed GDS")
@@ -27,10 +32,18 @@ def main(argv=None):
     view.max_hier()
     view.zoom_fit()
 
-    # fill patterns alias badly when a 40 um block is drawn this small, so the picture keeps their outlines
-    for layer in view.each_layer():
-        layer.dither_pattern = 1
-    view.save_image_with_options(str(args.png), args.size, args.size, 0, 0, 0, db.DBox(), True)
+    # the wells and the cells' own M1 cover the whole block at this size, so only the routing is drawn
+    entry = view.begin_layers()
+    while not entry.at_end():
+        layer = entry.current().dup()
+        source = layer.source_layer, layer.source_datatype
+        layer.visible = source in METALS or source == BOUNDARY
+        if source in METALS:
+            layer.fill_color = layer.frame_color = 0xff000000 | METALS[source]
+            layer.dither_pattern = 0
+        view.set_layer_properties(entry, layer)
+        entry.next()
+    view.save_image_with_options(str(args.png), args.size, args.size, 0, 0, 0, db.DBox(), False)
     return 0
 
 
