@@ -426,3 +426,31 @@ Ten cycles at tt started one output period late
    At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
    0.15 fF and a 100 ps step, so div_clk came about one output period (156 ps) later than the free run had
    placed it. The loop corrected 96.6% of it in ten cycles. The divider's start in that run was not probed.
+
+Logic flow
+----------
+
+Area mapping grew the netlist
+   With ABC_AREA = 1 synthesis gave 4122 cells (489 um2) against 3605 cells (452 um2) with the flow's
+   default speed script. The setting was dropped.
+
+No delay target for synthesis
+   The flow takes the synthesis period from a `set clk_period` line or the first -period of the SDC, and
+   with the period in a variable of another name it wrote an empty clock_period.txt and gave ABC no
+   target. The SDC now names the variable clk_period, and ABC runs with -D 2500.
+
+Flow far over its CPU time
+   The first runs spent 126 CPU-seconds on pin access in global routing and the same again at the start of
+   detailed routing, and about 8 CPU-minutes in the router's first iteration, which left over 1000
+   violations on 4041 nets. The router now takes global routing's access points and placement is neither
+   timing- nor routability-driven, but detailed routing still takes 1846 CPU-seconds in three full passes
+   and the whole flow about 2300, against 4 CPU-minutes planned. It is left open (pending row flow-cpu).
+
+Bench stopped at its time-out
+   The first bench run of the flow was stopped by its 40 minutes in the fill step, after 40 minutes of
+   routing and placement on one thread. The time-out is now 75 minutes.
+
+report_units cannot be redirected
+   The timing script stopped at `report_units >> file` (STA-0564) in a check on a placed database, before
+   any bench run reached it. The units and the design area are now written through the timer's own
+   redirect.

@@ -51,6 +51,11 @@ specification's ranges are in doc/crossings.rst.
 | Model against transistors after the phase step | ≤ 20% | 9.3 | 13.0 | 8.9 | 8.3 (ff) | schematic and model | loop, transistor cycles 1 to 10 |
 | Failed checks of the logic bench | 0 | 0 |  |  | no wire load | RTL and model | logic |
 | Output bits unknown after reset | 0 | 0 |  |  | no wire load | RTL | logic |
+| Detailed-route violations of the logic's layout | 0 | 0 |  |  | flow's extraction | routed layout | flow |
+| Setup slack at the slow library with 5% derate | ≥ 0 ns | 0.137 |  |  | flow's extraction | routed layout | flow |
+| Hold slack at the slow library with 5% derate | ≥ 0 ns | 0.054 |  |  | flow's extraction | routed layout | flow |
+| Setup slack at the fast library with 5% derate | ≥ 0 ns | 0.947 |  |  | flow's extraction | routed layout | flow |
+| Hold slack at the fast library with 5% derate | ≥ 0 ns | 0.019 |  |  | flow's extraction | routed layout | flow |
 | Frequency error of the start state (project row) | ≤ 10 MHz | 7.57 | 0.79 | 6.17 | 6.18 (tt) | schematic | loop |
 | div_clk edges in ten transistor cycles (project row) | 10 | 10 | 10 | 10 | 10 (tt) | schematic | loop |
 | Correction over ten transistor cycles (project row) | ≥ 0% | 113.7 | 98.0 | 96.9 | 94.8 (ss) | schematic | loop |
@@ -68,10 +73,10 @@ specification's ranges are in doc/crossings.rst.
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
 prints that list. Every row of the specification that a transistor, model or RTL bench judges is met at
-each of its corners. The five rows of the logic's OpenROAD flow and the four planted faults are not built
-yet. The project's own open items there are the start-up at the two passive crossings, which signoff
+each of its corners. The five rows of the logic's OpenROAD flow are met in the flow run described under
+Logic flow, and three of the four planted faults are not built yet. The project's own open items there are the start-up at the two passive crossings, which signoff
 will not run, the trim's plausible range at the slow-cold crossing, where band 8 counts exactly its lowest
-plausible count, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the
+plausible count, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the CPU time of the div and flow benches, the settling of the
 whole transistor deck, and the jitter of the divider chain, the PFD and the reference buffer, which the
 model does not carry (0.3 ps rms in the plan).
 
@@ -122,6 +127,7 @@ up to 40% with the load of the machine.
 | drift | 366 | 390 | 362 |
 | vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 153 |
 | logic (no corners, Icarus; wall time from the times of its log files) | 73 | | |
+| flow (no corners, one thread; from its step logs, not in the CI run above) | 2300 | | |
 
 The startup bench is not run by `signoff run`, because no row reads it. The div bench runs the whole
 sweep of 16 trim codes and stays above the 240 CPU-seconds that the plan gave it (pending row div-cpu).
@@ -344,6 +350,59 @@ sets the lock time, 1760 ns, and the phase error settles under 10 ps between 140
 count of a frequency between two integers depends on the phase of div_clk, the search picks band 2 or 3
 at ff and band 9 or 10 at ss from the two start phases, and the loop locks in either.
 
+## Logic flow
+
+`pll_ctrl` is placed and routed by the stock OpenROAD flow scripts for asap7 (`$FLOW_HOME`), driven by
+`flow/config.mk` and the constraints `flow/pll_ctrl.sdc`. Yosys reads the SystemVerilog through the flow's
+slang front end and maps to the slow library (CORNER = WC). Repair and the flow's own timing see both the
+slow and the fast library (CORNERS = slow fast), with a setup and a hold margin of 20 ps. The core is at 30%
+utilization and 40% placement density, routed on M2 to M7, and every step runs on one thread.
+The detailed router takes the access points that global routing stored and stops after 20 iterations.
+
+| Constraint | Value |
+|---|---|
+| ref_clk | 2500 ps |
+| div_clk | 1250 ps, because the band search runs the ring up to 11.9 GHz at ff (743 MHz divided) |
+| uncertainty | 50 ps setup, 10 ps hold |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+| ports | 500 ps into and out of ref_clk, BUFx2 drive, 2 fF load |
+| rst_n | false path, because it is released into ref_clk through reset_sync and into the div_clk counter unsynchronised on purpose |
+| Gray count into ref_clk | at most 1250 ps without clock latency, no hold check |
+
+The flow bench (`benches/flow.py`) runs the flow into `orfs/` of its run folder up to the final report,
+whose RCX extraction writes the SPEF. It then loads the routed block into OpenROAD once with the slow
+library alone and once with the fast one (`flow/sta.tcl`), reads the written constraints and the SPEF,
+sets the 5% derate and reports the worst path of every path group for setup and for hold, the total power
+and the core area. `pamring/flow.py` reads those reports and the router's violations from its metrics.
+The bench exits non-zero when the flow stops or a report is missing or unreadable. Power uses OpenSTA's
+default activity (0.1 on inputs, 1 on clocks), and `power_mw` is the higher of the two libraries.
+
+| Figure | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) |
+|---|---|---|
+| setup slack, worst path group | 0.137 ns (ref_clk) | 0.947 ns (div_clk) |
+| hold slack, worst path group | 0.054 ns (ref_clk) | 0.019 ns (ref_clk) |
+| total power | 0.401 mW | 0.655 mW |
+
+The routed block has 3605 cells after synthesis (452 µm²), a core of 1495 µm² in a 42.8 µm square die and
+no detailed-route violations. The router reached 0 violations in its fourth iteration (1029, 130, 79, 0).
+These figures come from the flow of `signoff sim signoff/pll.toml flow` at commit 18ab461, which its
+40-minute time-out stopped in the fill step. The fill, the final report and the timing of both libraries
+were then run by hand on that run folder with the flow's own targets and the bench's functions, with
+`flow/sta.tcl` of commit bae51a2. The bench's time-out is now 75 minutes.
+
+The flow took about 2300 CPU-seconds (38 CPU-minutes) and 42 minutes of wall time on one thread, summed
+from its step logs. Detailed routing took 1846 of them and global routing 179, of which the pin access took
+136. Synthesis and the steps before routing took about 220, most of which is the loading of both libraries
+into every step. The planned 4 CPU-minutes are not met (pending row flow-cpu).
+
+![Routed M2 to M7 of pll_ctrl from the flow's GDS](doc/pll_ctrl_layout.png)
+
+The picture is drawn by `make layout` (`flow/layout.py`, KLayout in batch) from the GDS that the flow's
+own stream step writes, here from the run above.
+
+The layout fault `tests/faults/flow_div_period.patch` writes the div_clk period as 125 ps. The flow still
+runs to the end and the bench reports negative setup slack, so it fails row setup_slow.
+
 ## Tools
 
 The project needs:
@@ -355,6 +414,8 @@ The project needs:
 - Python 3 with numpy, pytest, matplotlib and cocotb, installed into `.venv` from `requirements.txt`.
 - Icarus Verilog for the logic bench (13 on this machine; `.ci/run` installs Debian's where it is missing),
   and Yosys with its built-in slang front end for the synthesis check.
+- OpenROAD (26Q2 here) and the OpenROAD flow scripts under `$FLOW_HOME` for the flow bench, and KLayout's
+  Python module (in `$PYTHON_EXE` here) for `make layout`.
 
 ## Commands
 
@@ -374,6 +435,8 @@ The last line of `signoff run` is the verdict. Other targets, each of which sets
 | `make noise` | the model bench at ss, and doc/noise_ss.png |
 | `make tuning` | the vco bench at tt, ss and ff, and doc/tuning.png |
 | `make startup` | the preset settling of bias and filter at ss |
+| `make flow` | the flow bench's run and figures, in build/flow/run |
+| `make layout` | the flow again in build/flow/layout, its GDS, and doc/pll_ctrl_layout.png |
 | `make wires` | every bench with corners again at 0.3 fF of wire load, and doc/wire_study.rst against the last `make signoff` |
 | `make crossings` | the vco, div, startup and model benches at the crossings of the specification's ranges, and doc/crossings.rst |
 
