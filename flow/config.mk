@@ -29,12 +29,12 @@ export PLACE_DENSITY     = 0.40
 export MIN_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER = M7
 
-# fixed effort, so every run takes the same steps
-export NUM_CORES                    = 1
-# the router takes the pin access that global routing stored, which halves its start
+# one thread, and a fixed seed and iteration cap for the router
+# the router takes the access points that global routing stored, instead of finding them again
+export NUM_CORES           = 1
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 20 -or_seed 42 -verbose 1
-export SKIP_LAST_GASP               = 1
+export SKIP_LAST_GASP      = 1
 
-# no drop analysis, which the flow's asap7 grid cannot give below M6
+# no IR drop analysis, which no row reads
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =

@@ -375,7 +375,7 @@ library alone and once with the fast one (`flow/sta.tcl`), reads the written con
 sets the 5% derate and reports the worst path of every path group for setup and for hold, the total power
 and the core area. `pamring/flow.py` reads those reports and the router's violations from its metrics.
 The bench exits non-zero when the flow stops or a report is missing or unreadable. Power uses OpenSTA's
-default activity (0.1 on inputs, 1 on clocks), and `power_mw` is the higher of the two libraries.
+default switching activity, and `power_mw` is the higher of the two libraries.
 
 | Figure | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) |
 |---|---|---|
@@ -392,8 +392,8 @@ were then run by hand on that run folder with the flow's own targets and the ben
 
 The flow took about 2300 CPU-seconds (38 CPU-minutes) and 42 minutes of wall time on one thread, summed
 from its step logs. Detailed routing took 1846 of them and global routing 179, of which the pin access took
-136. Synthesis and the steps before routing took about 220, most of which is the loading of both libraries
-into every step. The planned 4 CPU-minutes are not met (pending row flow-cpu).
+136. Synthesis and the steps before routing took about 220, about half of which is the loading of both
+libraries into every step. The planned 4 CPU-minutes are not met (pending row flow-cpu).
 
 ![Routed M2 to M7 of pll_ctrl from the flow's GDS](doc/pll_ctrl_layout.png)
 
