@@ -400,8 +400,11 @@ libraries into every step. The planned 4 CPU-minutes are not met (pending row fl
 The picture is drawn by `make layout` (`flow/layout.py`, KLayout in batch) from the GDS that the flow's
 own stream step writes, here from the run above.
 
-The layout fault `tests/faults/flow_div_period.patch` writes the div_clk period as 125 ps. The flow still
-runs to the end and the bench reports negative setup slack, so it fails row setup_slow.
+The layout fault `tests/faults/flow_div_period.patch` writes the div_clk period as 125 ps. In a copy of
+commit bae51a2 with the patch applied, the bench ran to its end without a stop and printed
+setup_slack_slow_ns = −0.437 (div_clk) and setup_slack_fast_ns = −0.168, with no route violations and hold
+met, so the fault fails row setup_slow. That whole bench run took 2368 CPU-seconds and 41 minutes of wall
+time beside another run of the flow. It was run by hand, not by signoff's fault check.
 
 ## Tools
 
