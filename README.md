@@ -182,6 +182,7 @@ at tt they moved neither edge of the divider by 1%.
 | ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter |
 | drift | tt, ss, ff | band and trim_p chosen at 105 °C and the part at −40 °C, and the reverse (design review S2 and C5) | drift_vctrl_low, drift_vctrl_high, drift_divides, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin |
 | startup | tt, ss, ff | bias and filter from 0 V with preset on (design review R6) | none, printed |
+| flow | none | the stock OpenROAD flow on pll_ctrl, then timing at the slow and the fast library alone | route_violations, setup_slow, hold_slow, setup_fast, hold_fast |
 
 The vco and div benches and the block benches of the model are described with their figures in
 `doc/benches.md`. The measurements that the benches write are in `pamring/` (measure, oscillator,
@@ -401,7 +402,7 @@ The picture is drawn by `make layout` (`flow/layout.py`, KLayout in batch) from 
 own stream step writes, here from the run above.
 
 The layout fault `tests/faults/flow_div_period.patch` writes the div_clk period as 125 ps. In a copy of
-commit bae51a2 with the patch applied, the bench ran to its end without a stop and printed
+commit 18ab461 with the patch and `flow/sta.tcl` of commit bae51a2, the bench ran to its end without a stop and printed
 setup_slack_slow_ns = −0.437 (div_clk) and setup_slack_fast_ns = −0.168, with no route violations and hold
 met, so the fault fails row setup_slow. That whole bench run took 2368 CPU-seconds and 41 minutes of wall
 time beside another run of the flow. It was run by hand, not by signoff's fault check.
