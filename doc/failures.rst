@@ -492,3 +492,31 @@ PFD noise decks took 24 to 62 CPU-seconds
    point again and a PFD with the pump as its load needed 7 s for it. Loads do not change the current into a
    held node, so the pump was removed, and each PFD instance has a deck of its own, which brought the three
    decks to 6.4 CPU-seconds.
+
+Logic flow
+----------
+
+Area mapping grew the netlist
+   With ABC_AREA = 1 synthesis gave 4122 cells (489 um2) against 3605 cells (452 um2) with the flow's
+   default speed script. The setting was dropped.
+
+No delay target for synthesis
+   The flow takes the synthesis period from a `set clk_period` line or the first -period of the SDC, and
+   with the period in a variable of another name it wrote an empty clock_period.txt and gave ABC no
+   target. The SDC now names the variable clk_period, and ABC runs with -D 2500.
+
+Flow far over its CPU time
+   The first runs spent 126 CPU-seconds on pin access in global routing and the same again at the start of
+   detailed routing, and about 8 CPU-minutes in the router's first iteration, which left over 1000
+   violations on 4041 nets. The router now takes global routing's access points and placement is neither
+   timing- nor routability-driven, but detailed routing still takes 1846 CPU-seconds in three full passes
+   and the whole flow about 2300, against 4 CPU-minutes planned. It is left open (pending row flow-cpu).
+
+Bench stopped at its time-out
+   The first bench run of the flow was stopped by its 40 minutes in the fill step, after 40 minutes of
+   routing and placement on one thread. The time-out is now 75 minutes.
+
+report_units cannot be redirected
+   The timing script stopped at `report_units >> file` (STA-0564) in a check on a placed database, before
+   any bench run reached it. The units and the design area are now written through the timer's own
+   redirect.
