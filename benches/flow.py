@@ -46,17 +46,24 @@ def settings(work):
     return found
 
 
-def run_flow(work, log):
-    """Runs the stock flow on pll_ctrl up to its final report, and returns its settings."""
+def floorplan(work, log):
+    """Runs the stock flow on pll_ctrl up to its floorplan, and returns its settings and utilization."""
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     found = settings(work)
+    run = make(work, [str(Path(found["RESULTS_DIR"]) / "2_1_floorplan.odb")], log)
+    if run.returncode != 0:
+        raise BenchError(f"the floorplan stopped (exit {run.returncode}), see {log}")
+    return found, flow.utilization_pct((Path(found["LOG_DIR"]) / "2_1_floorplan.log").read_text())
+
+
+def finish(work, found, log):
+    """Runs the rest of the stock flow up to its final report."""
     results, logs = Path(found["RESULTS_DIR"]), Path(found["LOG_DIR"])
     run = make(work, [str(logs / "6_report.log"), str(results / "6_final.sdc")], log)
     if run.returncode != 0:
         raise BenchError(f"the flow stopped (exit {run.returncode}), see {log}")
-    return found
 
 
 def library_timing(found, corner, folder):
@@ -82,11 +89,16 @@ def library_timing(found, corner, folder):
 
 def measure(folder):
     work = folder / "orfs"
-    found = run_flow(work, folder / "flow.log")
+    found, utilization = floorplan(work, folder / "floorplan.log")
+    figures = {"core_utilization_pct": utilization}
+    # placement refuses a core that cannot hold its cells, so the bench stops with that figure alone
+    if utilization > 100:
+        return figures
+    finish(work, found, folder / "flow.log")
     route_metrics = Path(found["LOG_DIR"]) / "5_2_route.json"
     if not route_metrics.exists():
         raise BenchError("the router wrote no metrics")
-    figures = {"route_violations": flow.route_violations(route_metrics.read_text())}
+    figures["route_violations"] = flow.route_violations(route_metrics.read_text())
     for corner in LIBRARIES:
         timing = library_timing(found, corner, folder)
         figures[f"setup_slack_{corner}_ns"] = timing["setup_slack_ns"]

@@ -110,3 +110,14 @@ def route_violations(text):
     if not isinstance(count, int) or isinstance(count, bool) or count < 0:
         raise ValueError(f"{key} is {count!r}")
     return count
+
+
+def utilization_pct(text):
+    """Standard-cell utilization of the core, from the floorplan step's last design area line."""
+    found = re.findall(rf"^Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.\s*$", text, re.MULTILINE)
+    if not found:
+        raise ValueError("the floorplan log gives no design area")
+    area, share = (float(value) for value in found[-1])
+    if area <= 0 or share <= 0:
+        raise ValueError(f"design area {area} um^2 at {share}% is no layout")
+    return share

@@ -101,3 +101,17 @@ def test_route_violations_known():
 def test_garbled_route_metrics_fail(text):
     with pytest.raises(ValueError):
         flow.route_violations(text)
+
+
+def test_utilization_is_the_last_design_area_line():
+    log = ("Design area 452 um^2 12% utilization.\n[INFO IFP-0107] Defining die area\n"
+           "Design area 466 um^2 31% utilization.\n")
+    assert flow.utilization_pct(log) == pytest.approx(31)
+    assert flow.utilization_pct(log.replace("31%", "322%")) == pytest.approx(322)
+
+
+def test_utilization_needs_its_line():
+    with pytest.raises(ValueError):
+        flow.utilization_pct("[INFO IFP-0107] Defining die area using utilization: 30.00%\n")
+    with pytest.raises(ValueError):
+        flow.utilization_pct("Design area 0 um^2 0% utilization.\n")
