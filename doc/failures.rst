@@ -451,7 +451,10 @@ Two circuit slips passed the vco bench's rows
    5.5 GHz/V, the core drew 8.4 mW against 0.9 mW) and the output range held at 4.99 to 10.83 GHz. The
    range rows have wide margins and judge neither the gain nor the power, so neither slip was kept. The model
    bench's bandwidth row sees the gain, but a fault there reruns that bench at every corner, which the CPU
-   budget does not allow twice. The kept slip writes the second ring stage's resistor as 1.75k.
+   budget does not allow twice. A slip that writes the second ring stage's resistor as 1.75k was caught by
+   out_high (5.87 GHz at tt), but that row reruns the vco bench at all three corners. The kept slip writes
+   the largest band capacitor at the tap as 8f, which the row out_low_fast_hot catches at its one crossing
+   (band 0 at 5.47 GHz against 5.2 GHz, fast devices at 105 °C and 0.665 V).
 
 The vco bench stopped on a band that misses 6.4 GHz
    With the ring resistor slip, the band search ended at band 15, which tops out at 5.87 GHz, and the bench
@@ -520,3 +523,9 @@ report_units cannot be redirected
    The timing script stopped at `report_units >> file` (STA-0564) in a check on a placed database, before
    any bench run reached it. The units and the design area are now written through the timer's own
    redirect.
+
+Layout fault reran the whole flow
+   The first layout fault wrote the div_clk period as 125 ps, and the flow bench caught it with −0.437 ns of
+   setup slack, but only after the whole flow had run again (2368 CPU-seconds, 41 minutes). The fault is
+   now a die drawn for 300% utilization. The bench reads the floorplan's utilization before it places
+   anything and stops there above 100%, so the fault costs about one CPU-minute.
