@@ -39,7 +39,8 @@ First review
      - Two runs from one locked state, with and without the ripple, and the difference of their edge times.
      - The ripple bench at every corner: two runs of the whole transistor core from one locked state, on
        vdd behind the package's series R and L, and the edge differences of clk_out from 20 to 50 ns. The
-       difference measurement (edge_difference) has its test with a known sinusoidal modulation.
+       difference measurement (edge_difference) has its test with a known sinusoidal modulation. The
+       same runs print the die-side vdd bounce, held by the project row vdd_bounce.
    * - R4
      - The ring swings 0 to vring while the splitter runs on vdd and trips near vdd/2, so at ff and
        0.35 V it never toggles and at tt the duty is about 27%.
@@ -57,7 +58,9 @@ First review
      - vmid from an iref-scale mirror settles in 0.17 to 1 us, so trim starts 200 mV low at ss.
      - serious (wrong trim window and band at ss)
      - A unity-gain buffer on vmid drives the C1 node through a transmission gate during preset only.
-     - Start-up run of bias, filter and preset at ss (make startup), recorded in the README.
+     - Start-up run of bias, filter and preset at ss (make startup), recorded in the README, and at the
+       four crossings of the specification's ranges by make crossings (the two passive crossings from
+       signoff's deck with both scales set by the script, because signoff refuses them).
    * - R7
      - The binary band search never counts the band it lands on, so the limit check judges the wrong band.
      - serious (no lock at an end band)
@@ -211,3 +214,48 @@ These were found by running the loop bench again at each corner from a clean clo
    * - No device carried junction areas.
      - With this kit's cards the areas move a 10-fin drain only from 0.113 to 0.115 fF.
      - Stated in the README.
+
+Review of the finished plan
+---------------------------
+
+The last changes added a block (the decoupling bank), the logic's flow and the planted faults, and moved
+the trim's plausible range. They were read against the budgets with the numbers of their own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Behind the package's 0.1 ohm and 100 pH the core's own switching moved the die-side vdd by 51 to
+       133 mVpp, mostly at 12.8 GHz, because the core gives vdd only about 0.13 pF.
+     - serious (supply inside the specification's 5%)
+     - A 250 pF bank with 0.6 ohm in series (pll_decap), damped against the package at 1.0 GHz.
+     - The ripple bench's vdd_bounce_mvpp at every corner (project row vdd_bounce, 35 mVpp).
+   * - F2
+     - At the slow-cold crossing band 8 counts 6.74 in 10 cycles, exactly the lowest plausible count of
+       the range 6 to 15 that the corners alone gave, so a slower part fails its trim.
+     - serious (calibration at a crossing)
+     - The range is taken over corners and crossings and widened by two counts: 4 to 15.
+     - The logic bench's cases at each edge of the range, which read it from the rules.
+   * - F3
+     - The plan gave the flow 6 CPU-minutes, but the router needs about 30 for pll_ctrl's 4232 nets on
+       this library, and a layout fault that reruns the flow doubles it, so the whole sign-off passes its
+       200 CPU-minutes.
+     - serious (CI time on 2 cores)
+     - The layout fault stops at the floorplan, the flow runs on four threads for its wall time, and the
+       logic was made smaller. The sign-off's CPU stays above 200 minutes (pending row cpu-budget).
+     - The CPU of every bench and fault, and the wall time of the CI run, in the README.
+   * - F4
+     - The closed runs start from a free run with the divider chain, which runs 5 to 7 MHz below the
+       oscillator deck that the lock voltage search uses, so the start error can reach its 10 MHz by
+       the sign of the search's residual.
+     - moderate (start state of the fallback pair)
+     - None yet. A correction run at the divided deck costs about 110 CPU-seconds a corner, which the
+       CPU budget does not hold.
+     - Loop bench start_error_mhz at every corner (project row loop_start_error), pending row
+       wire-start-error.
