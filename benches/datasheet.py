@@ -91,7 +91,20 @@ def cell(value):
     return "none" if value is None else wire_study.show(value)
 
 
-def tables(config, values, record, wires, locked, run=None):
+def pending_rows(path):
+    """(key, reason) of every open item of a pending list; comments and blank lines are skipped."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise StudyError(f"{path}:{number}: {key} gives no reason")
+        rows.append((key, reason.strip()))
+    return rows
+
+
+def tables(config, values, record, wires, locked, run=None, pending=None):
     lines = row_lines(config, values, wires)
     every = wire_study.corners_of(config)
     header = ["Row", "Limit"] + every + ["Margin", "Status", "0.3 fF", "Mismatch", "Shown by", "Bench"]
@@ -127,6 +140,11 @@ def tables(config, values, record, wires, locked, run=None):
                  "Integrated over 10 kHz to 100 MHz by the model, from .noise and slew estimates of each block at the",
                  "corner in the same run.", ""] + jitter_table(run, corners) + [""]
         text += ["Power by block", "~~~~~~~~~~~~~~", ""] + power_table(run) + [""]
+    if pending:
+        items = pending_rows(pending)
+        text += ["Open items", "~~~~~~~~~~", ""]
+        text += (wire_study.table(["Item", "Reason"], [list(item) for item in items]) if items
+                 else ["No item is open."]) + [""]
     text += [END]
     return text
 
@@ -223,13 +241,15 @@ def main(argv=None):
     parser.add_argument("--wires", default="build/wires")
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     try:
         config = wire_study.read_config(args.config)
         locked = {row["name"] for row in wire_study.read_config(args.limits).get("spec", [])}
         values = wire_study.read_values(args.values)
         wires = args.wires if Path(args.wires).is_dir() else None
-        generated = tables(config, values, wire_study.read_record(args.record), wires, locked, args.run)
+        generated = tables(config, values, wire_study.read_record(args.record), wires, locked, args.run,
+                           args.pending)
         replace_tables(args.out, generated)
         results = [README_BEGIN] + results_table(config, values, wires, locked) + [README_END]
         replace_tables(args.readme, results, README_BEGIN, README_END)

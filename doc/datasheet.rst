@@ -123,8 +123,38 @@ the loop model fitted to block benches at the same corner in the same run, and t
 from its RTL. Jitter is an estimate from .noise, device slews and the ring's impulse sensitivity, never
 from a transient, because the kit's devices are silent in transient.
 
+The open items at the end of the tables are those of ``signoff/pending`` at the same commit, which CI
+prints.
+
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 .. end of the generated tables
+
+Control logic layout
+--------------------
+
+``pll_ctrl`` is synthesised at the slow library and placed and routed by the kit's stock OpenROAD flow
+scripts, with repair and timing at the slow and the fast library and a 5% derate (0.95 early, 1.05 late).
+ref_clk is constrained at 2500 ps and div_clk at 1250 ps, because the band search runs the ring up to about
+11.9 GHz at ff. The routed block is timed once with each library alone on the flow's extracted parasitics.
+Its route violations, slacks and power are rows of the tables above (view "routed layout of the RTL"). The
+flow's own LVS step fails as installed on this machine, so no LVS of the logic was run.
+
+Planted faults
+--------------
+
+Each fault is a patch that the sign-off applies to a copy of the project, and it must turn a met row into a
+missed one.
+
+==============================  ======================================================  ===================
+Fault                           Slip                                                    Row that catches it
+==============================  ======================================================  ===================
+pump_reference_doubled          the pump's reference device has 44 fins for 22, so      bandwidth (model)
+                                every pump current halves
+band_capacitor_digit            the largest band capacitor at the tap is 8 fF for 80    out_low_fast_hot
+band_search_no_final_count      the band search skips its count at the final band       logic_bench
+                                (design review R7)
+flow_die_too_small              the floorplan is drawn for 300% utilization for 30%     flow_utilization
+==============================  ======================================================  ===================
 
 Plots
 -----
@@ -141,8 +171,3 @@ Plots
 .. image:: pll_ctrl_layout.png
    :alt: Routed layout of pll_ctrl (stock OpenROAD flow, asap7)
 
-Open items
-----------
-
-The rows and parts that are not met or not built are listed in ``signoff/pending`` with their reasons,
-and CI prints that list.

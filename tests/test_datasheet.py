@@ -108,3 +108,12 @@ def test_results_table_puts_the_specifications_rows_first(tmp_path):
     rows = [line.split(" | ")[0] for line in table[2:]]
     assert rows == ["| out_high", "| setup_slow", "| power (project)"]
     assert "| no figure at tt |" in text
+
+
+def test_pending_rows_keep_every_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n\npll:spec:route_violations   not built\nflow-cpu    38 CPU-minutes\n")
+    assert datasheet.pending_rows(path) == [("pll:spec:route_violations", "not built"), ("flow-cpu", "38 CPU-minutes")]
+    path.write_text("flow-cpu\n")
+    with pytest.raises(StudyError):
+        datasheet.pending_rows(path)
