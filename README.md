@@ -506,7 +506,8 @@ cases, each where the RTL counted four bands against the rules' five. That run t
 `flow/config.mk` and the constraints `flow/pll_ctrl.sdc`. Yosys reads the SystemVerilog through the flow's
 slang front end and maps to the slow library (CORNER = WC). Repair and the flow's own timing see both the
 slow and the fast library (CORNERS = slow fast), with a setup and a hold margin of 20 ps. The core is at 30%
-utilization and 40% placement density, routed on M2 to M7, and every step runs on one thread.
+utilization and 40% placement density, routed on M2 to M7, and every step runs on four threads, which
+signoff does not count, to keep the router's wall time near a quarter of its CPU time.
 The detailed router takes the access points that global routing stored and stops after 20 iterations.
 
 | Constraint | Value |
@@ -519,7 +520,9 @@ The detailed router takes the access points that global routing stored and stops
 | rst_n | false path, because it is released into ref_clk through reset_sync and into the div_clk counter unsynchronised on purpose |
 | Gray count into ref_clk | at most 1250 ps without clock latency, no hold check |
 
-The flow bench (`benches/flow.py`) runs the flow into `orfs/` of its run folder up to the final report,
+The flow bench (`benches/flow.py`) runs the flow into `orfs/` of its run folder up to the floorplan, and
+prints the floorplan's utilization (row flow_utilization). Above 100% placement would refuse the core, so
+the bench stops there with that figure alone. Otherwise it runs on to the final report,
 whose RCX extraction writes the SPEF. It then loads the routed block into OpenROAD once with the slow
 library alone and once with the fast one (`flow/sta.tcl`), reads the written constraints and the SPEF,
 sets the 5% derate and reports the worst path of every path group for setup and for hold, the total power
@@ -550,11 +553,11 @@ libraries into every step. The planned 4 CPU-minutes are not met (pending row fl
 The picture is drawn by `make layout` (`flow/layout.py`, KLayout in batch) from the GDS that the flow's
 own stream step writes, here from the run above.
 
-The layout fault `tests/faults/flow_div_period.patch` writes the div_clk period as 125 ps. In a copy of
-commit 18ab461 with the patch and `flow/sta.tcl` of commit bae51a2, the bench ran to its end without a stop and printed
-setup_slack_slow_ns = −0.437 (div_clk) and setup_slack_fast_ns = −0.168, with no route violations and hold
-met, so the fault fails row setup_slow. That whole bench run took 2368 CPU-seconds and 41 minutes of wall
-time beside another run of the flow. It was run by hand, not by signoff's fault check.
+The layout fault `tests/faults/flow_die_too_small.patch` draws the floorplan for 300% utilization. In a
+copy of commit fd6cb27 with the patch, `signoff sim` of the flow bench printed core_utilization_pct = 322
+and missed the row flow_utilization, in about a minute. An earlier fault that wrote the div_clk period as
+125 ps was caught by setup_slow (−0.437 ns), but only after the whole flow had run again (2368
+CPU-seconds), so it was replaced.
 
 ## Tools
 
