@@ -143,7 +143,7 @@ module pll_ctrl (
 
     // sequencer state
     state_t     state, state_next;
-    logic [7:0] timer, timer_next;
+    logic [6:0] timer, timer_next;
     logic [4:0] scan, scan_next;
     logic [1:0] bit_index, bit_index_next;
     logic       final_count, final_count_next;
@@ -179,7 +179,7 @@ module pll_ctrl (
     logic [7:0] candidate;
     logic [4:0] equal_codes;
     logic       candidate_plausible;
-    logic [15:0] accepted;
+    logic       candidate_near;
     logic       scan_good;
     logic [4:0] run_length;
 
@@ -188,7 +188,7 @@ module pll_ctrl (
 
     assign scan_code = scan[3:0];
     assign next_code = scan_next[3:0];
-    assign candidate = counts[scan_code];
+    assign candidate = counts[0];
     assign candidate_plausible = candidate >= plausible_low && candidate <= plausible_high;
 
     always_comb begin
@@ -197,17 +197,13 @@ module pll_ctrl (
             equal_codes = equal_codes + {4'd0, counts[j] == candidate};
     end
 
-    always_comb
-        for (int j = 0; j < 16; j++)
-            accepted[j] = counts[j] >= plausible_low && counts[j] <= plausible_high &&
-                          ({1'b0, counts[j]} + 9'd1 >= {1'b0, most} && {1'b0, counts[j]} <= {1'b0, most} + 9'd1);
-
-    assign scan_good  = !scan[4] && accepted[scan_code];
+    assign candidate_near = {1'b0, candidate} + 9'd1 >= {1'b0, most} && {1'b0, candidate} <= {1'b0, most} + 9'd1;
+    assign scan_good      = !scan[4] && candidate_plausible && candidate_near;
     assign run_length = scan - {1'b0, run_first};
 
     always_comb begin
         state_next        = state;
-        timer_next        = timer + 8'd1;
+        timer_next        = timer + 7'd1;
         scan_next         = scan;
         bit_index_next    = bit_index;
         final_count_next  = final_count;
@@ -399,57 +395,56 @@ module pll_ctrl (
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             state        <= IDLE;
-            timer        <= '0;
             scan         <= '0;
-            bit_index    <= '0;
-            final_count  <= 1'b0;
             search_band  <= 4'd8;
-            snapshot     <= '0;
             last_count   <= '0;
             most         <= '0;
-            most_matches <= '0;
-            run_open     <= 1'b0;
-            run_first    <= '0;
-            best_length  <= '0;
             best_first   <= '0;
             best_last    <= '0;
             trim_choice  <= 4'd8;
-            clean_run    <= '0;
-            flagged_run  <= '0;
             locked       <= 1'b0;
             lost         <= 1'b0;
             cal_fail     <= 1'b0;
         end else begin
             state        <= state_next;
-            timer        <= timer_next;
             scan         <= scan_next;
-            bit_index    <= bit_index_next;
-            final_count  <= final_count_next;
             search_band  <= search_band_next;
-            snapshot     <= snapshot_next;
             last_count   <= last_count_next;
             most         <= most_next;
-            most_matches <= most_matches_next;
-            run_open     <= run_open_next;
-            run_first    <= run_first_next;
-            best_length  <= best_length_next;
             best_first   <= best_first_next;
             best_last    <= best_last_next;
             trim_choice  <= trim_choice_next;
-            clean_run    <= clean_run_next;
-            flagged_run  <= flagged_run_next;
             locked       <= locked_next;
             lost         <= lost_next;
             cal_fail     <= cal_fail_next;
         end
 
-    // trim counts, one a code
-    always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            for (int j = 0; j < 16; j++)
-                counts[j] <= '0;
-        end else if (store_count) begin
-            counts[scan_code] <= window_count;
+    // working registers that every step sets before it reads them, so they need no reset
+    always_ff @(posedge ref_clk) begin
+        timer        <= timer_next;
+        bit_index    <= bit_index_next;
+        final_count  <= final_count_next;
+        snapshot     <= snapshot_next;
+        most_matches <= most_matches_next;
+        run_open     <= run_open_next;
+        run_first    <= run_first_next;
+        best_length  <= best_length_next;
+        clean_run    <= clean_run_next;
+        flagged_run  <= flagged_run_next;
+    end
+
+    // trim counts, a ring with the scanned code at its head
+    // TRIM shifts each count in at the tail, and MODE and WINDOW turn the ring once each, so counts[0] holds
+    // the code under scan without a read mux. No reset, because TRIM fills all sixteen before MODE reads any.
+    logic counts_shift;
+
+    assign counts_shift = store_count || ((state == MODE || state == WINDOW) && !scan[4]);
+
+    always_ff @(posedge ref_clk)
+        if (counts_shift) begin
+            for (int j = 0; j < 15; j++)
+                counts[j] <= counts[j + 1];
+            counts[15] <= store_count ? window_count : counts[0];
         end
 
     // codes and enables, registered from the next state so they move with it
