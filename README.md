@@ -506,7 +506,7 @@ cases, each where the RTL counted four bands against the rules' five. That run t
 `flow/config.mk` and the constraints `flow/pll_ctrl.sdc`. Yosys reads the SystemVerilog through the flow's
 slang front end and maps to the slow library (CORNER = WC). Repair and the flow's own timing see both the
 slow and the fast library (CORNERS = slow fast), with a setup and a hold margin of 20 ps. The core is at 30%
-utilization and 40% placement density, routed on M2 to M7, and every step runs on one thread.
+utilization and 40% placement density, routed on M2 to M7, and every step runs on four threads.
 The detailed router takes the access points that global routing stored and stops after 20 iterations.
 
 | Constraint | Value |
@@ -529,26 +529,30 @@ default switching activity, and `power_mw` is the higher of the two libraries.
 
 | Figure | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) |
 |---|---|---|
-| setup slack, worst path group | 0.137 ns (ref_clk) | 0.947 ns (div_clk) |
-| hold slack, worst path group | 0.054 ns (ref_clk) | 0.019 ns (ref_clk) |
-| total power | 0.401 mW | 0.655 mW |
+| setup slack, worst path group | 0.682 ns (div_clk) | 0.950 ns (div_clk) |
+| hold slack, worst path group | 0.063 ns (ref_clk) | 0.024 ns (ref_clk) |
+| total power | 0.325 mW | 0.530 mW |
 
-The routed block has 3605 cells after synthesis (452 µm²), a core of 1495 µm² in a 42.8 µm square die and
-no detailed-route violations. The router reached 0 violations in its fourth iteration (1029, 130, 79, 0).
-These figures come from the flow of `signoff sim signoff/pll.toml flow` at commit 18ab461, which its
-40-minute time-out stopped in the fill step. The fill, the final report and the timing of both libraries
-were then run by hand on that run folder with the flow's own targets and the bench's functions, with
-`flow/sta.tcl` of commit bae51a2. The bench's time-out is now 75 minutes.
+The routed block has 2069 cells after synthesis (290 µm²), 2404 nets, a core of 954 µm² in a 35.1 µm
+square die and no detailed-route violations. The router reached 0 violations in its sixth iteration
+(451, 51, 6, 4, 4, 0). These figures come from `signoff sim signoff/pll.toml flow` at commit 47869f9 on
+four threads.
 
-The flow took about 2300 CPU-seconds (38 CPU-minutes) and 42 minutes of wall time on one thread, summed
-from its step logs. Detailed routing took 1846 of them and global routing 179, of which the pin access took
-136. Synthesis and the steps before routing took about 220, about half of which is the loading of both
-libraries into every step. The planned 4 CPU-minutes are not met (pending row flow-cpu).
+The trim counts are kept as a ring of 16 registers with the scanned code at its head, so the accept test
+and the read of the scanned count are built once. The counts and the sequencer's working registers
+(timer, snapshot, search bit, run and match counters) carry no reset, because every step writes them
+before it reads them and none is read back. That took synthesis from 3605 cells to 2069, and the logic
+bench still passes with no unknown output after reset.
+
+The flow took 1524 CPU-seconds (25 CPU-minutes) and about 10 minutes of wall time, summed from its step
+logs. Detailed routing took 1081 of them and global routing 158. The 3605-cell netlist took about 2300
+CPU-seconds on one thread, 1846 of them in detailed routing of 4232 nets. The planned 4 CPU-minutes are not met
+(pending row flow-cpu).
 
 ![Routed M2 to M7 of pll_ctrl from the flow's GDS](doc/pll_ctrl_layout.png)
 
 The picture is drawn by `make layout` (`flow/layout.py`, KLayout in batch) from the GDS that the flow's
-own stream step writes, here from the run above.
+own stream step writes, here from the run of commit 18ab461 before the logic was made smaller.
 
 The layout fault `tests/faults/flow_div_period.patch` writes the div_clk period as 125 ps. In a copy of
 commit 18ab461 with the patch and `flow/sta.tcl` of commit bae51a2, the bench ran to its end without a stop and printed
