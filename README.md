@@ -18,69 +18,63 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
 
 ## Results
 
-Figures come from the runs named beside them. Transistor figures are from the schematic: the blocks'
-transistor netlists with the kit's models, estimated wire loads (0.15 fF on every net) and ideal resistors
-and capacitors. No layout is drawn on this kit, so nothing here is extracted, and the doubled wire load
-(0.3 fF on every net) stands in for it. Model figures come from the loop model with parameters that block
-benches measured at the same corner in the same run. The logic's figures come from its RTL in Icarus.
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 7e5dfb5 (the CI run
-below). The 0.3 fF column gives the worst corner of the rows' corners from `make wires`, whose runs were
-made at commits 2589a79 and 87d269c (doc/wire_study.rst names each). Those commits differ from 7e5dfb5
-only in the filter on the ring's band lines, which moved the ripple row alone. The two rows of the ripple
-bench are the exception. They come from `signoff sim` runs at commit 7d18a9a, which added the core's
-decoupling bank, and their 0.3 fF column is from before the bank (see Supply decoupling). The crossings of
-the specification's ranges are in doc/crossings.rst.
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 9364c49 (the CI run below).
+Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
+wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
+so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. Model
+figures come from the loop model with parameters that block benches measured at the same corner in the same
+run. The logic's figures come from its RTL in Icarus, and the flow's from the routed layout of that RTL. The
+0.3 fF column gives the worst corner from `make wires` (doc/wire_study.rst names each run and its commit).
+The datasheet (doc/datasheet.rst) gives every row with its margin and mismatch figure, the jitter by source
+and the power by block, and the crossings of the specification's ranges are in doc/crossings.rst.
 
-| Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Source | Bench |
-|---|---|---|---|---|---|---|---|
-| Lowest output over the bands and the control window | ≤ 5.2 GHz | 3.15 | 2.77 | 3.82 | 3.82 (ff) | schematic | vco |
-| Highest output over the bands and the control window | ≥ 6.8 GHz | 10.63 | 9.50 | 11.88 | 9.41 (ss) | schematic | vco |
-| Smallest overlap of adjacent bands within 5.2–6.8 GHz | ≥ 20% | 79.6 | 73.8 | 85.8 | 74.5 (ss) | schematic | vco |
-| Lowest input divided after trim | ≤ 4.5 GHz | 2.50 | 2.50 | 2.50 | 2.50 (ss) | schematic | div |
-| Highest input divided after trim | ≥ 8.0 GHz | 22.89 | 14.25 | 24.00 | 13.09 (ss) | schematic | div |
-| Lowest input divided after trim, worst of eight mismatch seeds | ≤ 4.5 GHz | 2.50 |  |  | 2.50 (tt) | schematic | divmc |
-| Highest input divided after trim, worst of eight mismatch seeds | ≥ 8.0 GHz | 15.11 |  |  | 19.55 (tt) | schematic | divmc |
-| Integrated jitter, 10 kHz–100 MHz | ≤ 4 ps rms | 1.82 | 2.55 | 1.53 | 2.56 (ss) | model | model |
-| Stretch: integrated jitter | ≤ 3 ps rms | 1.82 | 2.55 | 1.53 | 2.56 (ss) | model | model |
-| Reference spur at the output | ≤ −35 dBc | −52.3 | −54.0 | −59.3 | −50.6 (tt) | schematic | loop, transistor cycles 9 to 16 |
-| Output jitter for 5 mVpp at 100 MHz on vdd | ≤ 3 ps pp | 0.66 | 0.81 | 0.46 | 0.88 (ss), no bank | schematic | ripple |
-| Die-side vdd bounce from the core's own switching, behind the package (project row) | ≤ 35 mVpp | 1.97 | 1.54 | 2.30 | not run | schematic | ripple |
-| Closed-loop bandwidth | 12–30 MHz | 15.1 | 16.3 | 21.7 | 16.1 (ss) | model | model |
-| Phase margin | ≥ 55° | 66.7 | 63.8 | 64.8 | 64.0 (ss) | model | model |
-| Lock time from enable, with band search and trim | ≤ 2000 ns | 1760 | 1802 | 1760 | 1760 (ff) | RTL and model | model |
-| Supply power of the core | ≤ 20 mW | 1.68 |  |  | 1.58 (tt) | schematic | loop, transistor cycles 9 to 16 |
-| Phase error over the last 8 cycles, typical corner | ≤ 10 ps | 0.23 |  |  | 1.04 (tt) | schematic, behavioural oscillator and dividers | loop, settling run |
-| Phase error over the last 8 cycles | ≤ 10 ps | 0.23 | 0.91 | 2.02 | 1.26 (ff) | schematic, behavioural oscillator and dividers | loop, settling run |
-| Model against transistors after the phase step | ≤ 20% | 9.3 | 13.0 | 8.9 | 8.3 (ff) | schematic and model | loop, transistor cycles 1 to 10 |
-| Failed checks of the logic bench | 0 | 0 |  |  | no wire load | RTL and model | logic |
-| Output bits unknown after reset | 0 | 0 |  |  | no wire load | RTL | logic |
-| Detailed-route violations of the logic's layout | 0 | 0 |  |  | flow's extraction | routed layout | flow |
-| Setup slack at the slow library with 5% derate | ≥ 0 ns | 0.137 |  |  | flow's extraction | routed layout | flow |
-| Hold slack at the slow library with 5% derate | ≥ 0 ns | 0.054 |  |  | flow's extraction | routed layout | flow |
-| Setup slack at the fast library with 5% derate | ≥ 0 ns | 0.947 |  |  | flow's extraction | routed layout | flow |
-| Hold slack at the fast library with 5% derate | ≥ 0 ns | 0.019 |  |  | flow's extraction | routed layout | flow |
-| Frequency error of the start state (project row) | ≤ 10 MHz | 7.57 | 0.79 | 6.17 | 6.18 (tt) | schematic | loop |
-| div_clk edges in ten transistor cycles (project row) | 10 | 10 | 10 | 10 | 10 (tt) | schematic | loop |
-| Correction over ten transistor cycles (project row) | ≥ 0% | 113.7 | 98.0 | 96.9 | 94.8 (ss) | schematic | loop |
-| Reference spur, worst of eight pump and PFD mismatch seeds (project row) | ≤ −35 dBc | −55.9 |  |  | −54.0 (tt) | schematic, behavioural oscillator and dividers | loop, ten locked cycles of the settling deck |
-| Input cycles from a supply ramp until div4 divides (project row) | ≤ 1200 | 42 | 81 | 38 | 84 (ss) | schematic | div |
-| Centre search of the trim window agrees with the whole sweep (project row) | 1 | 1 | 1 | 1 | 1 (ss) | schematic | div |
-| Lowest 6.4 GHz control voltage after the temperature drift (project row) | ≥ 0.35 V | 0.358 | 0.362 | 0.379 | 0.360 (tt) | schematic | drift |
-| Highest 6.4 GHz control voltage after the temperature drift (project row) | ≤ 0.50 V | 0.477 | 0.467 | 0.473 | 0.480 (tt) | schematic | drift |
-| Division at the held trim code after the drift (project row) | 1 | 1 | 1 | 1 | 1 (tt) | schematic | drift |
-| Lowest bandwidth after the drift (project row) | ≥ 12 MHz | 14.5 | 17.9 | 13.9 | 13.7 (ff) | model | drift |
-| Highest bandwidth after the drift (project row) | ≤ 30 MHz | 16.6 | 18.7 | 14.3 | 18.4 (ss) | model | drift |
-| Lowest phase margin after the drift (project row) | ≥ 55° | 63.7 | 60.7 | 63.0 | 60.9 (ss) | model | drift |
-| Lowest output, fast devices at 105 °C and 0.665 V (project row) | ≤ 5.2 GHz |  |  | 4.96 | 4.95 (ff) | schematic | vco |
-| vctrl less vmid 240 ns after preset, at ss (design review R6) | within 2 mV | | −0.42 mV | | −0.42 mV (ss) | schematic | startup, run by `make wires` |
+<!-- the results table is written by make datasheet, and edits to it are lost -->
+| Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Status | Shown by | Bench |
+|---|---|---|---|---|---|---|---|---|
+| out_low | ≤ 5.2 GHz | 3.152 | 2.767 | 3.822 | 3.816 (ff) | met | schematic | vco |
+| out_high | ≥ 6.8 GHz | 10.63 | 9.5 | 11.88 | 9.411 (ss) | met | schematic | vco |
+| band_overlap | ≥ 20 % | 79.59 | 73.84 | 85.84 | 74.52 (ss) | met | schematic | vco |
+| div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 | 2.5 (ff) | met | schematic | div |
+| div_high | ≥ 8 GHz | 22.89 | 14.25 | 24 | 13.09 (ss) | met | schematic | div |
+| div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  | 2.5 (tt) | met | schematic | divmc |
+| div_mismatch_high | ≥ 8 GHz | 15.11 |  |  | 19.55 (tt) | met | schematic | divmc |
+| jitter | ≤ 4 ps | 1.818 | 2.548 | 1.525 | 2.563 (ss) | met | model | model |
+| jitter_stretch | ≤ 3 ps | 1.818 | 2.548 | 1.525 | 2.563 (ss) | met | model | model |
+| ref_spur | ≤ -35 dBc | -52.31 | -53.98 | -59.32 | -50.57 (tt) | met | schematic | loop |
+| ripple_jitter | ≤ 3 ps | 0.665 | 0.8084 | 0.4625 | 0.877 (ss) | met | schematic | ripple |
+| bandwidth | 12 to 30 MHz | 15.11 | 16.3 | 21.67 | 16.07 (ss) | met | model | model |
+| phase_margin | ≥ 55 deg | 66.75 | 63.84 | 64.75 | 63.96 (ss) | met | model | model |
+| lock_time | ≤ 2000 ns | 1760 | 1802 | 1760 | 1760 (ff) | met | RTL and model | model |
+| power | ≤ 20 mW | 1.685 |  |  | 1.584 (tt) | met | schematic | loop |
+| lock_typical | ≤ 10 ps | 0.2344 |  |  | 1.038 (tt) | met | schematic, behavioural oscillator and dividers | loop |
+| lock_corners | ≤ 10 ps | 0.2344 | 0.9113 | 2.024 | 1.259 (ff) | met | schematic, behavioural oscillator and dividers | loop |
+| model_agreement | ≤ 20 % | 9.336 | 13.01 | 8.889 | 8.322 (ff) | met | schematic and model | loop |
+| logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
+| logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
+| route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
+| setup_slow | ≥ 0 ns | 0.6823 |  |  |  | met | routed layout of the RTL | flow |
+| hold_slow | ≥ 0 ns | 0.06333 |  |  |  | met | routed layout of the RTL | flow |
+| setup_fast | ≥ 0 ns | 0.9496 |  |  |  | met | routed layout of the RTL | flow |
+| hold_fast | ≥ 0 ns | 0.02371 |  |  |  | met | routed layout of the RTL | flow |
+| loop_start_error (project) | ≤ 10 MHz | 7.569 | 0.787 | 6.172 | 6.178 (tt) | met | schematic | loop |
+| loop_ten_count (project) | 10 edges | 10 | 10 | 10 | 10 (ff) | met | schematic | loop |
+| loop_ten_correction (project) | ≥ 0 % | 113.7 | 97.99 | 96.94 | 94.78 (ss) | met | schematic | loop |
+| div_startup (project) | ≤ 1200 cycles | 42 | 81 | 38 | 84 (ss) | met | schematic | div |
+| div_trim_search (project) | 1 | 1 | 1 | 1 | 1 (ff) | met | schematic | div |
+| vdd_bounce (project) | ≤ 35 mV | 1.971 | 1.535 | 2.298 | 2.315 (ff) | met | schematic | ripple |
+| drift_vctrl_low (project) | ≥ 0.35 V | 0.3578 | 0.3624 | 0.3791 | 0.3598 (tt) | met | schematic | drift |
+| drift_vctrl_high (project) | ≤ 0.5 V | 0.4775 | 0.4669 | 0.4732 | 0.4796 (tt) | met | schematic | drift |
+| drift_divides (project) | ≥ 1 | 1 | 1 | 1 | 1 (ff) | met | schematic | drift |
+| drift_bandwidth_low (project) | ≥ 12 MHz | 14.47 | 17.92 | 13.86 | 13.65 (ff) | met | model | drift |
+| drift_bandwidth_high (project) | ≤ 30 MHz | 16.6 | 18.71 | 14.3 | 18.41 (ss) | met | model | drift |
+| drift_phase_margin (project) | ≥ 55 deg | 63.71 | 60.68 | 63.04 | 60.89 (ss) | met | model | drift |
+| mismatch_spur (project) | ≤ -35 dBc | -55.87 |  |  | -54.01 (tt) | met | schematic | loop |
+| out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.955 | 4.947 (ff) | met | schematic | vco |
+| flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
+<!-- end of the results table -->
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification that a transistor, model or RTL bench judges is met at
-each of its corners. The five rows of the logic's OpenROAD flow and three of the four planted faults are
-not built yet. The project's own open items there are the start-up at the two passive crossings, which signoff
-will not run, the absence of on-die decoupling on vdd, the start error at ss at 0.3 fF, the div bench's CPU time, the settling of the
-whole transistor deck, and the jitter of the divider chain, the PFD and the reference buffer, which the
-model does not carry (0.3 ps rms in the plan).
+prints that list. Every row of the specification and every project row is met at each of its corners, and signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), the div bench's CPU time (div-cpu), the start error's cause (wire-start-error), the settling of the whole transistor deck (whole-deck-loop), and the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its place).
 
 ![Phase error at the PFD after the reference step, settling run of the loop bench at tt, with the model](doc/lock_tt.png)
 
@@ -110,42 +104,41 @@ every transient.
 
 ## CPU time
 
-The CI run at commit 7e5dfb5 took 28 minutes 8 seconds of wall time on this machine's 8 cores and 10368
-CPU-seconds (173 CPU-minutes, with the set-up and the unit tests), against the 200 CPU-minutes
-that leave room for a machine with 2 cores, where CI stops at 120 minutes. `signoff run` runs the benches
-of every corner side by side, one core each, and divmc adds three workers of its own. Two more `make`
-jobs of the doubled wire load study ran beside it for its first 17 minutes, so its times are high. The
-run at commit 2589a79, before the filter on the band lines, took 30 minutes 20 seconds and 9309
-CPU-seconds (155 CPU-minutes) beside two such jobs, and failed the ripple row at ss (3.27 ps). The run at
-commit 7e5dfb5 ended SIGNOFF OPEN with exit 0, every failed item being on the pending list. Each
-figure below is the bench's own CPU time of its simulations in seconds from the CI run, and times move by
-up to 40% with the load of the machine.
+The CI run at commit 9364c49 took 44 minutes 37 seconds of wall time on this machine's 8 cores and 14689
+CPU-seconds (245 CPU-minutes, with the set-up and the unit tests). That passes the 200 CPU-minutes that
+leave room for a machine with 2 cores, where CI stops at 120 minutes (pending row cpu-budget). `signoff run`
+runs the benches of every corner side by side, one core each, divmc adds three workers of its own and the
+flow runs on four threads, so the machine carried about 11 jobs on 8 cores, and every bench took up to 30%
+more CPU time than it did alone (the loop bench at ff took 971 CPU-seconds here against 788 in the quieter
+run at commit 7e5dfb5). The spec check took 1956 s of wall time and the faults 676 s. The run ended SIGNOFF
+PASS with exit 0. Each figure below is the bench's own CPU time in seconds from that run (bench_cpu_s, or
+flow_cpu_s for the flow).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 202 | 192 | 229 |
-| div (`signoff sim` at commit 8a3bbe4, see below) | 293 | 277 | 219 |
-| divmc (four workers) | 1120 |  |  |
-| model (with the lock run of pll_ctrl) | 379 | 331 | 332 |
-| loop (with the mismatch seeds at tt) | 1204 | 774 | 788 |
-| ripple | 649 | 641 | 668 |
-| drift | 366 | 390 | 362 |
-| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 153 |
-| logic (no corners, Icarus; wall time from the times of its log files) | 73 | | |
-| flow (no corners, one thread; from its step logs, not in the CI run above) | 2300 | | |
+| vco | 210 | 197 | 241 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 187 |
+| div | 335 | 327 | 285 |
+| divmc (four workers) | 1198 | | |
+| model (with the lock run of pll_ctrl) | 399 | 380 | 365 |
+| loop (with the mismatch seeds at tt, 299) | 1452 | 986 | 971 |
+| ripple | 840 | 811 | 874 |
+| drift | 500 | 442 | 450 |
+| logic (no corners, Icarus; wall time from the times of its log files) | 92 | | |
+| flow (no corners, four threads) | 1591 | | |
 
-The startup bench is not run by `signoff run`, because no row reads it. The div row comes from
-`signoff sim` runs after the div bench moved its 16 trim codes into one run, with the tap source written
-without breakpoints. Run side by side with the same load, the bench before that change took 476, 584 and
-322 CPU-seconds, and the CI run at commit 7e5dfb5 took 447, 541 and 352. Every figure that the bench prints
-is unchanged except its count of edge runs (doc/benches.md). It stays above the 240 CPU-seconds that the
-plan gave it at tt and ss (pending row div-cpu). The other benches search the trim window from its centre
-in 3 runs where every code works.
+| Fault | Bench and corners that signoff ran again | CPU (s) |
+|---|---|---|
+| pump_reference_doubled | model at tt, ss and ff | 343, 337, 306 |
+| band_capacitor_digit | vco at ff, 105 °C and 0.665 V | 183 |
+| band_search_no_final_count | logic | about 90 |
+| flow_die_too_small | flow, up to the floorplan | 37 |
 
-The model bench's edge jitter decks came after that run. They took 8.8 and 6.3 CPU-seconds at ss and ff
-in the bench's runs at commit 2e44df0, whose whole runs took 373, 401 and 394 CPU-seconds at tt, ss and ff
-on a loaded machine. The same decks took 6.4 CPU-seconds at tt in a run outside the bench. A run of the
-model bench at tt just before the change took 305 CPU-seconds.
+The startup bench is not run by `signoff run`, because no row reads it. The div bench runs its 16 trim
+codes in one run, with the tap source written without breakpoints, and stays above the 240 CPU-seconds that
+the plan gave it (pending row div-cpu). The other benches search the trim window from its centre in 3 runs
+where every code works. The flow takes far more than the 6 CPU-minutes of the plan, because this library's
+detailed router needs about 1000 CPU-seconds for pll_ctrl's 2404 nets (pending row flow-cpu).
 
 ## Blocks
 
@@ -549,19 +542,36 @@ bench still passes with no unknown output after reset.
 
 The flow took 1524 CPU-seconds (25 CPU-minutes) and about 10 minutes of wall time, summed from its step
 logs. Detailed routing took 1081 of them and global routing 158. The 3605-cell netlist took about 2300
-CPU-seconds on one thread, 1846 of them in detailed routing of 4232 nets. The planned 4 CPU-minutes are not met
-(pending row flow-cpu).
+CPU-seconds on one thread, 1846 of them in detailed routing of 4232 nets. In the CI run at commit 9364c49
+the flow bench took 1591 CPU-seconds with the same figures. The plan's 6 CPU-minutes are not met (pending
+row flow-cpu).
 
 ![Routed M2 to M7 of pll_ctrl from the flow's GDS](doc/pll_ctrl_layout.png)
 
 The picture is drawn by `make layout` (`flow/layout.py`, KLayout in batch) from the GDS that the flow's
-own stream step writes, here from the run of commit 18ab461 before the logic was made smaller.
+own stream step writes. The one here was drawn by `flow/layout.py` from the flow bench's run in the CI run at
+commit 9364c49, after the flow's own `do-gds` step had streamed that run's routed block.
 
 The layout fault `tests/faults/flow_die_too_small.patch` draws the floorplan for 300% utilization. In a
 copy of commit fd6cb27 with the patch, `signoff sim` of the flow bench printed core_utilization_pct = 322
 and missed the row flow_utilization, in about a minute. An earlier fault that wrote the div_clk period as
 125 ps was caught by setup_slow (−0.437 ns), but only after the whole flow had run again (2368
 CPU-seconds), so it was replaced.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/`, whose first lines say that it is a deliberate test bug.
+`signoff run` applies each to a copy of the project, runs the row that it names at every corner of that
+row, and requires the row to fail. In the CI run at commit 9364c49 all four were caught.
+
+| Fault | Slip | Row | Figure in the faulted copy |
+|---|---|---|---|
+| pump_reference_doubled | the pump's reference device has 44 fins for 22, so every pump current halves | bandwidth (model) | 8.15, 8.13 and 11.72 MHz at tt, ss and ff, against 12 |
+| band_capacitor_digit | the largest band capacitor at the ring's tap is 8 fF for 80 fF | out_low_fast_hot | 5.47 GHz against 5.2 |
+| band_search_no_final_count | the band search skips its count at the final band (design review R7) | logic_bench | 29 failed checks |
+| flow_die_too_small | the logic's floorplan is drawn for 300% utilization for 30% | flow_utilization | 321% against 100% |
+
+Two slips aimed at the vco bench were tried before one was kept, and passed its rows (doc/failures.rst).
 
 ## Tools
 
@@ -599,6 +609,7 @@ The last line of `signoff run` is the verdict. Other targets, each of which sets
 | `make layout` | the flow again in build/flow/layout, its GDS, and doc/pll_ctrl_layout.png |
 | `make wires` | every bench with corners again at 0.3 fF of wire load, and doc/wire_study.rst against the last `make signoff` |
 | `make crossings` | the vco, div, startup and model benches at the crossings of the specification's ranges, and doc/crossings.rst |
+| `make datasheet` | the tables of doc/datasheet.rst and the results table above, from the last `make signoff` and `make wires` |
 
 One bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt`. The RTL must synthesise with
 `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` and infer no latch.
