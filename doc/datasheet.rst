@@ -270,16 +270,16 @@ total                                                                   2.21   .
 Open items
 ~~~~~~~~~~
 
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                        Reason
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 crossings-startup-passives  tool: signoff refuses --at cscale for the startup deck, whose capacitors are all inside pll_bias and pll_filter ("never uses"), so signoff does not run the start-up of bias and filter at the two passive crossings; `make crossings` stands in by running signoff's own deck of the crossing's corner again with both scales set, which gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff) against 2 mV
 wire-start-error            at 0.3 fF the loop bench's start error at ss was 6.14 MHz against 0.79 MHz at 0.15 fF (limit 10 MHz). Attempt 1 read the last run of the lock voltage search off its clk_out wave: it ended 0.7 MHz above 6.4 GHz at 0.3 fF, about 6 MHz above at ss and 3 MHz below at tt at 0.15 fF. Taking the bench's start errors as below 6.4 GHz, the free run with the divider chain, which the closed runs start from, runs about 5 to 7 MHz below the oscillator deck at the same vctrl at both loads, and that offset plus the search's residual (up to 0.5 mV times the gain, about 8 MHz) can reach the limit by the residual's sign; no bench or circuit was changed for it yet; attempt 2 (analysis): one more free run with the divider chain at the corrected control voltage would cost about 110 CPU-seconds a corner in the loop bench, which the CPU budget does not hold (row cpu-budget)
 div-cpu                     the div bench took 335, 327 and 285 CPU-seconds at tt, ss and ff in the CI run at commit 9364c49 (447, 541 and 352 at commit 7e5dfb5) against the 240 that the plan gave it. Attempt 1 ran the 16 trim codes in one run, wrote the tap source without breakpoints, let the step reach 4 ps at 2.5 GHz and started the upper edge search at its middle (293, 277 and 219 in signoff sim runs on a loaded machine); the rest is the sweep's 16 counted windows, up to seven edge runs and the start-up run, at 50 steps a cycle
 whole-deck-loop             the settling run on the whole transistor deck took 28 CPU-minutes at tt (1 ps steps), so with the calibration it passes the 30 minutes of a corner, and the loop bench runs the fallback pair at every corner as the specification allows. Attempt 1 was that run; attempt 2 made the PFD of hand-written transistors, which cut its share of each step from 64% to about 36% and still left 28 CPU-minutes; attempt 3 (analysis): three corners of it would add about 84 CPU-minutes to a sign-off that is already over its 200 (row cpu-budget), so no bench settles the whole deck. Best figure: settled to 3.99 ps at tt in 1679 CPU-seconds
 flow-cpu                    the flow bench took 1591 CPU-seconds in the CI run at commit 9364c49 (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
-cpu-budget                  the clean-clone CI run at commit 9364c49, with its four faults, took 14689 CPU-seconds (245 CPU-minutes) and 44 minutes 37 seconds on 8 cores, against the 200 CPU-minutes that keep CI inside 120 minutes on 2 cores; the flow took 1591 of them, the model fault 986 and the loop bench 3409, and the load of about 11 jobs on 8 cores added up to 30% to each bench. Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan (37 CPU-seconds instead of a second flow of about 1500) and aimed the second circuit fault at a row of one crossing (183 CPU-seconds instead of about 750 for three corners); attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds. Best figure: 245 CPU-minutes
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+cpu-budget                  the clean-clone CI run at commit 9364c49, with its four faults, took 14689 CPU-seconds (245 CPU-minutes) and 44 minutes 37 seconds on 8 cores, against the 200 CPU-minutes that keep CI inside 120 minutes on 2 cores; the flow took 1591 of them, the model fault 986 and the loop bench 3409, and the load of about 11 jobs on 8 cores added up to 30% to each bench. Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan (37 CPU-seconds instead of a second flow of about 1500) and aimed the second circuit fault at a row of one crossing (183 CPU-seconds instead of about 750 for three corners); attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds. A second run at commit 49ec3dd, which changed only documents, took 16240 CPU-seconds (271 CPU-minutes). Best figure: 245 CPU-minutes
+==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end of the generated tables
 

@@ -111,7 +111,9 @@ runs the benches of every corner side by side, one core each, divmc adds three w
 flow runs on four threads, so the machine carried about 11 jobs on 8 cores, and every bench took up to 30%
 more CPU time than it did alone (the loop bench at ff took 971 CPU-seconds here against 788 in the quieter
 run at commit 7e5dfb5). The spec check took 1956 s of wall time and the faults 676 s. The run ended SIGNOFF
-PASS with exit 0. Each figure below is the bench's own CPU time in seconds from that run (bench_cpu_s, or
+PASS with exit 0. A second clean-clone run at commit 49ec3dd, which changed only documents, the pending list
+and the layout picture, also ended SIGNOFF PASS, in 51 minutes 30 seconds and 16240 CPU-seconds (271
+CPU-minutes), so the CPU time of the same run moves by about 10% on this machine. Each figure below is the bench's own CPU time in seconds from that run (bench_cpu_s, or
 flow_cpu_s for the flow).
 
 | Bench | tt | ss | ff |
