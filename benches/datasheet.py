@@ -139,7 +139,9 @@ def tables(config, values, record, wires, locked, run=None, pending=None):
         text += ["Jitter by source", "~~~~~~~~~~~~~~~~", "",
                  "Integrated over 10 kHz to 100 MHz by the model, from .noise and slew estimates of each block at the",
                  "corner in the same run.", ""] + jitter_table(run, corners) + [""]
-        text += ["Power by block", "~~~~~~~~~~~~~~", ""] + power_table(run) + [""]
+        text += ["Power by block", "~~~~~~~~~~~~~~", "",
+                 "Schematic figures of the vco and loop benches at tt in the same run, and the flow's power report",
+                 "of the routed layout of the RTL at OpenSTA's default switching activity.", ""] + power_table(run) + [""]
     if pending:
         items = pending_rows(pending)
         text += ["Open items", "~~~~~~~~~~", ""]

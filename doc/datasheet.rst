@@ -110,7 +110,8 @@ plausible count. A binary search of the band on 32-cycle counts follows, with on
 band for the range check. The loop is then closed (preset off, pump on), and ``locked`` is set after 64
 reference cycles with phase_bad clear. A calibration that finds no working trim code, or an end band whose
 count is still out of reach, sets ``cal_fail`` and leaves the loop open. The whole sequence takes 1760 ns
-in the model at tt and ff and 1802 ns at ss, against the specification's 2 µs.
+at tt and ff and 1802 ns at ss, against the specification's 2 µs, in the RTL run against the model in the
+CI run at commit 9364c49.
 
 Electrical characteristics
 --------------------------
@@ -256,6 +257,9 @@ total, root sum of squares               1.82  2.55  1.53
 
 Power by block
 ~~~~~~~~~~~~~~
+
+Schematic figures of the vco and loop benches at tt in the same run, and the flow's power report
+of the routed layout of the RTL at OpenSTA's default switching activity.
 
 ======================================================================  =====  =======================
 Block                                                                   mW     Bench
