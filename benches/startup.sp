@@ -16,7 +16,9 @@ Xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
 Berror error 0 V={1000*(v(vctrl)-v(vmid))}
 .ic v(vctrl)=0 v(xfilter.vc1)=0
 
-.tran 1p 250n 0 1p
+* 10 ps steps gave the 1 ps figure to five digits at ss
+.tran 1p 250n 0 10p
 .meas tran vctrl_error_mv FIND v(error) AT=240n
 .meas tran vmid_v FIND v(vmid) AT=240n
+.meas tran vctrl_error_abs_mv param='abs(vctrl_error_mv)'
 .end
