@@ -23,12 +23,12 @@ CASES = {
     "passives-low": "passives at −20% on slow devices",
 }
 
-# signoff refuses a setting that the deck's own text never names, and the startup deck's capacitors are all
-# inside pll_bias and pll_filter. These runs take signoff's deck of the crossing's corner and rerun it here
-# with both scales set.
+# signoff refuses a setting that the deck's own text never names. The startup deck's own capacitors are wire
+# loads on cwire, and the scaled ones are inside pll_bias and pll_filter, so these runs take signoff's deck of
+# the crossing's corner and rerun it here with both scales set.
 RERUN = {
-    ("startup", "passives-high"): "signoff refuses cscale for the startup deck, whose capacitors are all inside the cells",
-    ("startup", "passives-low"): "signoff refuses cscale for the startup deck, whose capacitors are all inside the cells",
+    ("startup", "passives-high"): "signoff refuses cscale for the startup deck, whose scaled capacitors are all inside the cells",
+    ("startup", "passives-low"): "signoff refuses cscale for the startup deck, whose scaled capacitors are all inside the cells",
 }
 
 BLOCKS = {
