@@ -86,6 +86,7 @@ def fit(corner, calibration=None, noise=True):
         "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
         "ldo_pole_mhz": regulator["pole"] / 1e6, "divider_delay_ps": delay["delay"] * 1e12,
         "pfd_overlap_ps": detector["overlap"] * 1e12, "pfd_window_ps": detector["window"] * 1e12,
+        "pfd_bad_level_v": detector["bad_level"],
     }
     if edges:
         figures["edge_jitter_fs"] = edges["total"] * 1e15

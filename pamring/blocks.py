@@ -379,6 +379,8 @@ PFD_HIGH = 200e-12
 PFD_FIRST = (20e-12, 60e-12, 180e-12)
 PFD_SEARCH_RUNS = 1
 PFD_SPLIT = 3
+# near-coincident edges at the start of the first run, each after a clean cycle, where phase_bad must stay low
+PFD_CLEAN = (0.0, 5e-12, -5e-12, 10e-12, -10e-12)
 
 
 def _static_point(corner, vctrl):
@@ -426,7 +428,8 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
              "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R", "xdivbuf 0 vdd div_in div BUFx2_ASAP7_75t_R",
              "xpfd vdd 0 ref div up upb dn dnb phase_bad pll_pfd",
              "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
-             f"vhold vctrl 0 {vctrl}", "cbad phase_bad 0 1f"]
+             f"vhold vctrl 0 {vctrl}"]
+    # phase_bad carries only its own wire, as in the whole core, because a heavier load hides a short pulse
     # the .op of this deck found no solution at ff, so it starts with uic from the static blocks' point
     # and the PFD at rest, which it reaches well before the first edge
     body.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items()) + " " + stored)
@@ -466,22 +469,28 @@ def phase_detector(corner):
     brackets the offset that sets phase_bad, and each later run splits the bracket in PFD_SPLIT. The window
     is how long the later of up and dn stays high after the earlier edge at that offset, as the model
     compares it. A cycle lasts its offset and PFD_GAP rather than a reference period, because the kit
-    cells of the PFD cost about 20 s of CPU for each simulated ns. Returns the overlap (s), the window
-    for each sign and their mean (s), the offsets that set phase_bad (s), the width of the last
-    brackets (s), the runs and the first run's waves.
+    cells of the PFD cost about 20 s of CPU for each simulated ns. The first run also holds the cycles
+    of PFD_CLEAN, over which the highest level of phase_bad is taken, because a short pulse there can
+    still meet the logic's sampling edge. Returns the overlap (s), the window for each sign and their
+    mean (s), the offsets that set phase_bad (s), the width of the last brackets (s), the level of
+    phase_bad in the clean cycles (V), the runs and the first run's waves.
     """
     tested = {1: [], -1: []}
     overlaps, runs, first = [], [], None
     probes = {sign: list(PFD_FIRST) for sign in (1, -1)}
-    brackets = {}
+    brackets, bad_level = {}, None
     for search in range(PFD_SEARCH_RUNS + 1):
-        offsets = [0.0] + [sign * value for sign in (1, -1) for value in probes[sign]]
+        clean = list(PFD_CLEAN) if search == 0 else []
+        offsets = [0.0] + clean + [sign * value for sign in (1, -1) for value in probes[sign]]
         run, waves, begins = _pfd_run(corner, f"pfd_{search}", offsets)
         runs.append(run)
         first = first or waves
         measured, durations, flags = _pfd_cycles(corner, waves, begins)
         if flags[0]:
             raise SimulationError(f"{run.name}: phase_bad set with the edges together")
+        if clean:
+            spans = list(zip(begins[1:len(clean) + 1], begins[2:len(clean) + 2]))
+            bad_level = extract.peak_level(waves["time"], waves["v(phase_bad)"], spans)
         widths = extract.overlaps(waves["time"], waves["v(up)"], waves["v(dn)"], corner.vdd / 2)
         if widths.size == 0 or widths[0] > PFD_GAP:
             raise SimulationError(f"{run.name}: up and dn did not overlap in the cycle of coincident edges")
@@ -489,6 +498,8 @@ def phase_detector(corner):
         for sign in (1, -1):
             tested[sign].append((abs(measured[0]), durations[0], False))
         for index, value in enumerate(offsets[1:], start=1):
+            if value == 0.0:
+                continue
             sign = 1 if value > 0 else -1
             tested[sign].append((sign * measured[index], durations[index], bool(flags[index])))
         for sign in (1, -1):
@@ -504,7 +515,8 @@ def phase_detector(corner):
         windows[sign] = float(np.interp(thresholds[sign], values[:, 0], values[:, 1]))
     return {"overlap": float(np.mean(overlaps)), "window_late": windows[1], "window_early": windows[-1],
             "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
-            "resolution": max(high - low for low, high in brackets.values()), "runs": runs, "waves": first}
+            "resolution": max(high - low for low, high in brackets.values()), "bad_level": bad_level, "runs": runs,
+            "waves": first}
 
 
 # edge jitter
@@ -524,8 +536,10 @@ def _edge_nodes(corner, common_mode, drive):
     half = corner.vdd / 2
 
     def quiet(instance):
-        # reset held off, and the nodes that float in a static PFD held, so that its .op converges
-        lines = _hold(f"{instance}_rst", f"{instance}.rst", 0) + _hold(f"{instance}_bad", f"{instance}.bad_qb", "{vdd}")
+        # reset held off, the phase_bad flop's two latches held clear, and the nodes that float in a static
+        # PFD held, so that its .op converges
+        lines = _hold(f"{instance}_rst", f"{instance}.rst", 0) + _hold(f"{instance}_bad", f"{instance}.bad_sn", "{vdd}")
+        lines += _hold(f"{instance}_bm", f"{instance}.bad_m", 0)
         return lines if instance == "xpa" else lines + _hold(f"{instance}_qd", f"{instance}.q_dn", 0)
 
     return {

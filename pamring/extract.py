@@ -121,6 +121,27 @@ def overlaps(time, first, second, level):
     return np.array(widths)
 
 
+def peak_level(time, wave, spans):
+    """Highest value of a wave inside any of the (start, stop) spans, each of which must lie within the
+    wave and hold at least two samples."""
+    time = _increasing("time", _series("time", time, 2))
+    wave = _series("wave", wave, 2)
+    if wave.size != time.size:
+        raise ValueError(f"wave has {wave.size} points but time has {time.size}")
+    if len(spans) == 0:
+        raise ValueError("no spans to search")
+    peaks = []
+    for start, stop in spans:
+        start, stop = _scalar("start", start), _scalar("stop", stop)
+        if not time[0] <= start < stop <= time[-1]:
+            raise ValueError(f"span {start:.4g} to {stop:.4g} s is empty or outside the wave")
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"span {start:.4g} to {stop:.4g} s holds fewer than two samples")
+        peaks.append(np.max(wave[inside]))
+    return float(max(peaks))
+
+
 def _crossings(time, wave, level, rising):
     above = wave > level
     index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])

@@ -99,18 +99,38 @@ N80 busy dn_n vdd vdd pmos_lvt l=20n nfin=1
 N81 busy up_n busy_s vss nmos_lvt l=20n nfin=1
 N82 busy_s dn_n vss vss nmos_lvt l=20n nfin=1
 
-* phase_bad flop, true single phase
-N83 bad_p busy vdd vdd pmos_lvt l=20n nfin=2
-N84 bad_a window bad_p vdd pmos_lvt l=20n nfin=2
-N85 bad_a busy vss vss nmos_lvt l=20n nfin=1
-N86 bad_b window vdd vdd pmos_lvt l=20n nfin=1
-N87 bad_b bad_a bad_m vss nmos_lvt l=20n nfin=2
-N88 bad_m window vss vss nmos_lvt l=20n nfin=2
-N89 bad_qb bad_b vdd vdd pmos_lvt l=20n nfin=1
-N90 bad_qb window bad_n vss nmos_lvt l=20n nfin=2
-N91 bad_n bad_b vss vss nmos_lvt l=20n nfin=2
-N92 phase_bad bad_qb vdd vdd pmos_lvt l=20n nfin=1
-N93 phase_bad bad_qb vss vss nmos_lvt l=20n nfin=1
+* phase_bad flop, static master-slave
+* clocked inverters with clocked feedback in place of a true single-phase flop, so no node is precharged
+* and an output that keeps its state is never pulled toward the other one on the sampling edge.
+* The flop samples two gates after window to make up for the master's setup through two gates.
+N83 bad_clk_n window vdd vdd pmos_lvt l=20n nfin=1
+N84 bad_clk_n window vss vss nmos_lvt l=20n nfin=1
+N85 bad_clk bad_clk_n vdd vdd pmos_lvt l=20n nfin=1
+N86 bad_clk bad_clk_n vss vss nmos_lvt l=20n nfin=1
+
+* master, open while bad_clk is low
+N87 bad_mp busy vdd vdd pmos_lvt l=20n nfin=2 $ two fins, because busy falls shortly before the sample in lock
+N88 bad_mn bad_clk bad_mp vdd pmos_lvt l=20n nfin=2
+N89 bad_mn bad_clk_n bad_ms vss nmos_lvt l=20n nfin=1
+N90 bad_ms busy vss vss nmos_lvt l=20n nfin=1
+N91 bad_m bad_mn vdd vdd pmos_lvt l=20n nfin=1
+N92 bad_m bad_mn vss vss nmos_lvt l=20n nfin=1
+N93 bad_mfp bad_m vdd vdd pmos_lvt l=40n nfin=1 $ long feedback devices, weak against the forward path while the clocks overlap
+N94 bad_mn bad_clk_n bad_mfp vdd pmos_lvt l=20n nfin=1
+N95 bad_mn bad_clk bad_mfs vss nmos_lvt l=20n nfin=1
+N96 bad_mfs bad_m vss vss nmos_lvt l=40n nfin=1
+
+* slave, open while bad_clk is high
+N97 bad_sp bad_m vdd vdd pmos_lvt l=20n nfin=1
+N98 bad_sn bad_clk_n bad_sp vdd pmos_lvt l=20n nfin=1
+N99 bad_sn bad_clk bad_ss vss nmos_lvt l=20n nfin=1
+N100 bad_ss bad_m vss vss nmos_lvt l=20n nfin=1
+N101 phase_bad bad_sn vdd vdd pmos_lvt l=20n nfin=1
+N102 phase_bad bad_sn vss vss nmos_lvt l=20n nfin=1
+N103 bad_sfp phase_bad vdd vdd pmos_lvt l=40n nfin=1
+N104 bad_sn bad_clk bad_sfp vdd pmos_lvt l=20n nfin=1
+N105 bad_sn bad_clk_n bad_sfs vss nmos_lvt l=20n nfin=1
+N106 bad_sfs phase_bad vss vss nmos_lvt l=40n nfin=1
 
 Cw_ref_s ref_s vss {cwire}
 Cw_ref_x ref_x vss {cwire}
@@ -154,11 +174,18 @@ Cw_win10 win10 vss {cwire}
 Cw_window window vss {cwire}
 Cw_busy busy vss {cwire}
 Cw_busy_s busy_s vss {cwire}
-Cw_bad_p bad_p vss {cwire}
-Cw_bad_a bad_a vss {cwire}
-Cw_bad_b bad_b vss {cwire}
+Cw_bad_clk_n bad_clk_n vss {cwire}
+Cw_bad_clk bad_clk vss {cwire}
+Cw_bad_mp bad_mp vss {cwire}
+Cw_bad_mn bad_mn vss {cwire}
+Cw_bad_ms bad_ms vss {cwire}
 Cw_bad_m bad_m vss {cwire}
-Cw_bad_qb bad_qb vss {cwire}
-Cw_bad_n bad_n vss {cwire}
+Cw_bad_mfp bad_mfp vss {cwire}
+Cw_bad_mfs bad_mfs vss {cwire}
+Cw_bad_sp bad_sp vss {cwire}
+Cw_bad_sn bad_sn vss {cwire}
+Cw_bad_ss bad_ss vss {cwire}
+Cw_bad_sfp bad_sfp vss {cwire}
+Cw_bad_sfs bad_sfs vss {cwire}
 Cw_phase_bad phase_bad vss {cwire}
 .ends pll_pfd

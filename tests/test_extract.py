@@ -171,6 +171,34 @@ def test_threshold_refuses_what_it_cannot_bracket():
         extract.threshold([1.0, 2.0, 3.0], [True, False, True])
 
 
+def test_peak_level_of_a_glitch_inside_the_spans():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = 0.45 * pulse(time, 1.200e-9, 1.206e-9) / 0.7 + 0.2 * pulse(time, 2.5e-9, 2.504e-9) / 0.7
+    # a flag outside the spans is not counted
+    wave += pulse(time, 3.5e-9, 3.9e-9)
+    spans = [(1e-9, 2e-9), (2e-9, 3e-9)]
+    assert extract.peak_level(time, wave, spans) == pytest.approx(0.45)
+    assert extract.peak_level(time, wave, spans[::-1]) == pytest.approx(0.45)
+    assert extract.peak_level(time, wave, [(2e-9, 3e-9)]) == pytest.approx(0.2)
+
+
+def test_peak_level_refuses_bad_spans_and_waves():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = pulse(time, 1e-9, 2e-9)
+    with pytest.raises(ValueError, match="no spans"):
+        extract.peak_level(time, wave, [])
+    with pytest.raises(ValueError, match="outside"):
+        extract.peak_level(time, wave, [(3e-9, 5e-9)])
+    with pytest.raises(ValueError, match="outside"):
+        extract.peak_level(time, wave, [(2e-9, 1e-9)])
+    with pytest.raises(ValueError, match="fewer than two"):
+        extract.peak_level(time, wave, [(1.0001e-9, 1.0005e-9)])
+    with pytest.raises(ValueError, match="points"):
+        extract.peak_level(time, wave[:-1], [(1e-9, 2e-9)])
+    with pytest.raises(ValueError, match="non-finite"):
+        extract.peak_level(time, np.where(time > 1.5e-9, np.nan, wave), [(1e-9, 2e-9)])
+
+
 # impulse sensitivity
 
 def test_kick_shifts_recover_each_step():
