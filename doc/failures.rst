@@ -209,6 +209,38 @@ Operating point of the block testbench at ff
    cause has not been found. The final netlist converges at every corner in the block testbench and at tt
    in the loop bench.
 
+phase_bad pulses in lock
+   In 90-cycle runs of the whole transistor core in lock, phase_bad pulsed to 0.62 to 0.68 of vdd for 3 to
+   9 ps in every reference cycle, 90 to 170 ps after the reference edge, at tt, ss and ff. The block
+   testbench showed the same pulse with the edges together or 5 and 10 ps apart. At tt busy had fallen by
+   90 ps after the edges at the PFD's inputs, and window crossed mid-supply at 108 ps. The last stage of the
+   true single-phase flop then evaluated while its precharged node bad_b was still at 0.71 V, so bad_qb fell
+   from 0.72 V to 0.19 V at 115 ps until bad_b reached 0.05 V at 120 ps, and phase_bad rose to 0.39 V at
+   120 ps. At ss bad_qb fell to 0.18 V at 160 ps, and at ff to 0.23 V at 84 ps. The testbench had loaded
+   phase_bad with 1 fF, which held the pulse to 0.07 V at tt, while the whole core loads it with its wire
+   only. The flop is now a static master-slave of clocked inverters with clocked feedback, which has no
+   precharged node. It samples two gates after window, because its master needs busy settled through two
+   gates. The testbench now leaves phase_bad unloaded, and the model bench prints phase_bad's highest level
+   over five cycles of 0, ±5 and ±10 ps (pfd_bad_level_v). The window grew by 5 to 13 ps and still moves
+   with the reset over the corners. A run of the same testbench with cwire at 0.3 fF, which is not kept as a
+   bench, left phase_bad below 0.01 V at tt and ff for edges up to 20 ps apart.
+
+   ======  ==============  ==============  ==============  ==============  =============  =============
+   Corner  level before    level after     window before   window after    sets before    sets after
+   ======  ==============  ==============  ==============  ==============  =============  =============
+   tt      0.402 V         0.002 V         92.3 ps         105.8 ps        26.3, 26.7 ps  39.4, 40.1 ps
+   ss      0.387 V         0.004 V         134.1 ps        140.8 ps        52.9, 40.1 ps  52.9, 53.4 ps
+   ff      0.451 V         0.003 V         72.7 ps         77.8 ps         26.3, 18.4 ps  26.3, 26.7 ps
+   ======  ==============  ==============  ==============  ==============  =============  =============
+
+   The level is pfd_bad_level_v, the window pfd_window_ps, and the last two columns give the lag and the
+   lead of the feedback edge that set phase_bad, each the middle of a bracket of about 13 ps. All figures
+   are from the schematic. Those after the fix come from ``signoff sim signoff/pll.toml model --corner C``
+   at commit 5428cf3, and the windows before it from the same command at commit 849f8ad. The levels and
+   offsets before the fix come from ``blocks.phase_detector`` of commit 5428cf3 run on the PFD of commit
+   849f8ad, which gave windows of 92.3, 134.1 and 73.6 ps. The overlap, bandwidth, phase margin, jitter
+   and lock time came out the same before and after, and the edge jitter within 0.3 fs.
+
 Closed loop
 -----------
 

@@ -147,7 +147,7 @@ detailed router needs about 1000 CPU-seconds for pll_ctrl's 2404 nets (pending r
 | Block | File | Function |
 |---|---|---|
 | pll_bias | spice/pll_bias.sp | iref mirror into nbias and pbias, and vmid (a mirrored iref times a resistor) |
-| pll_pfd | spice/pll_pfd.sp | two precharged flip-flops with a delayed NAND reset, masked outputs, and the phase_bad bit from a gate-chain window |
+| pll_pfd | spice/pll_pfd.sp | two precharged flip-flops with a delayed NAND reset, masked outputs, and the phase_bad bit from a gate-chain window, sampled by a static master-slave flop |
 | pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, replica-servoed up sources, 2-bit current code |
 | pll_filter | spice/pll_filter.sp | R 3.3 kΩ, C1 26 pF, C2 0.54 pF, and the preset buffer on vmid through a transmission gate |
 | pll_ldo | spice/pll_ldo.sp | PMOS pass device with a single-stage error amplifier, unity gain from vctrl to vring |
@@ -262,7 +262,7 @@ no good solution, and it converged only by source stepping at tt and not at all 
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
 | lock voltage | regula falsi on free runs at the chosen band, from vmid and one end of the control window, to 0.5 mV | lock vctrl, and the points of the band's tuning |
 | tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code, with the locking band's relative gain |
-| block benches | pump, regulator with the ring's load, divider delay, PFD overlap and window, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
+| block benches | pump, regulator with the ring's load, divider delay, PFD overlap, window and phase_bad level, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
 The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
 lock sequence of `pll_ctrl` in Icarus against the model with that corner's parameters

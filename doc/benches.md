@@ -213,7 +213,7 @@ arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py`.
 | `pump(corner, vctrl_noise=0.42, noise_code=1)` | up, dn and leakage currents for codes 0 to 3 at 0.35, 0.42, 0.50 V and vctrl_noise; output current noise with both sources on (white A²/Hz, corner Hz) |
 | `regulator(corner, band, vctrl=0.42)` | gain, offset, −3 dB frequency and peaking of vctrl to vring, supply rejection at 100 MHz, output noise (white V²/Hz, corner Hz), the ring's load currents |
 | `divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9)` | clk_out rising edge to div_clk at the PFD (s), with the delay of each stage |
-| `phase_detector(corner)` | overlap of up and dn in lock, phase_bad window for each sign and their mean, the offsets that set phase_bad (s) |
+| `phase_detector(corner)` | overlap of up and dn in lock, phase_bad window for each sign and their mean, the offsets that set phase_bad (s), the highest level of phase_bad in the cycles of near-coincident edges (V) |
 | `ring_phase_noise(corner, band, vring)` | ring_white, ring_flicker, the ISF (phases, shift per charge, Γ, Γrms, Γdc, qmax) and the node noise at each bias point |
 | `ring_current(corner, band, vring)` | mean current from vring (A) and frequency (Hz) of a 3 ns free run |
 | `edge_jitter(corner, delay, detector, trim_n=8, trim_p=8)` | rms jitter of each switching node on the paths of the reference and div_clk edges, and their total at the PFD (s) |
@@ -224,7 +224,7 @@ arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py`.
 | pll_cp noise | .noise of the current into the holding source with up and dn both on, at code 1 and 0.42 V |
 | pll_ldo | pll_bias and the regulator, loaded by the ring's mean current from three 3 ns free runs at vring 0.33, 0.42 and 0.52 V, interpolated in vring; DC sweep, AC from vctrl and from vdd, .noise at vring |
 | divider chain | splitter driven at tap level (6.4 GHz, 0.09 to 0.91 of vring) through 175 Ω, CML divide-by-4, CML-to-CMOS, TSPC divide-by-4 and the kit buffer into 1 fF; the delay is walked back stage by stage from each div_clk edge to a clk_out rising edge |
-| pll_pfd | both inputs through kit buffers, the pump as load, one offset between the edges per cycle; the overlap from coincident edges, and the phase_bad threshold from a coarse run and a run that splits its bracket in three |
+| pll_pfd | both inputs through kit buffers, the pump as load and phase_bad unloaded as in pll_core, one offset between the edges per cycle; the overlap from coincident edges, phase_bad's highest level over five cycles of 0, ±5 and ±10 ps that each follow a clean cycle, and the phase_bad threshold from a coarse run and a run that splits its bracket in three |
 | edge jitter | three decks of .noise of the current into each switching node of the splitter's clk driver, a CML latch, the CML-to-CMOS output, the TSPC stage's output and precharged node, the kit buffer and the PFD's up path, each node held at its threshold with the inputs that drive it there; the slews come from the divider and PFD runs |
 | pll_ring | 20 charge kicks of 1% of qmax on ring2, one every third cycle, compared with an unkicked run edge by edge; .noise of the short-circuit current into ring2 with tap, ring2 and ring3 held at 12 bias points of one cycle |
 
