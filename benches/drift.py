@@ -87,6 +87,7 @@ class Drift(calibrate.Calibration):
         tuning = model.Tuning([(band, vring, hertz) for vring, hertz in zip(grid, fitted)])
         pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)
         regulator = blocks.regulator(corner, band, vctrl=lock["vctrl"])
+        network = blocks.loop_filter(corner, lock["vctrl"], regulator["load"], code=ICP_CODE)
         delay = blocks.divider_delay(corner, trim_n=divider.TRIM_N, trim_p=trim_p, vring=lock["vring"],
                                      f_out=calibrate.F_OUT)
         detector = blocks.phase_detector(corner)
@@ -94,7 +95,7 @@ class Drift(calibrate.Calibration):
             tuning=tuning, vmid=vmid,
             icp_up=pump_at(pump["icp_up"][ICP_CODE], lock["vctrl"]),
             icp_dn=pump_at(pump["icp_dn"][ICP_CODE], lock["vctrl"]),
-            r=3.3e3 * corner.rscale, c1=26e-12 * corner.cscale, c2=0.54e-12 * corner.cscale,
+            r=network["r"], c1=network["c1"], c2=network["c2"],
             ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
             divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["window"],
             trim_window=(trim_p, trim_p))

@@ -258,6 +258,12 @@ def ring_phase_noise(corner, band, vring):
 
 # regulator
 
+def _ring_load(load):
+    """The ring as the current it draws from vring, interpolated between the supplies of `load`."""
+    table = ", ".join(f"{vring}, {current:.6e}" for vring, current in sorted(load.items()))
+    return f"bring vring 0 i = pwl(v(vring), {table})"
+
+
 LOAD_POINTS = (0.33, 0.42, 0.52)
 SWEEP = np.linspace(0.35, 0.50, 7)
 
@@ -274,10 +280,9 @@ def regulator(corner, band, vctrl=0.42):
     """
     free = [ring_current(corner, band, vring) for vring in LOAD_POINTS]
     load = [current for current, _, _ in free]
-    table = ", ".join(f"{vring}, {current:.6e}" for vring, current in zip(LOAD_POINTS, load))
     body = _supplies(corner) + _codes(corner, en_bias=1, en_ldo=1)
     body += [f"vctrl vctrl 0 dc {vctrl} ac 1", "xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo",
-             f"bring vring 0 i = pwl(v(vring), {table})"]
+             _ring_load(dict(zip(LOAD_POINTS, load)))]
 
     steps, names = [], []
     for index, value in enumerate(SWEEP):
@@ -303,6 +308,45 @@ def regulator(corner, band, vctrl=0.42):
             "psrr_db": 20 * math.log10(values["supply_gain"]), "noise_white": white, "noise_corner": corner_hz,
             "load": dict(zip(LOAD_POINTS, load)), "vring": [values[name] for name in names],
             "cpu": run.cpu_seconds + sum(one.cpu_seconds for _, _, one in free), "run": run}
+
+
+# loop filter
+
+FILTER_SWEEP = "dec 20 1e3 1e10"
+HOLD_HENRY = 1e9
+
+
+def loop_filter(corner, vctrl, load, code=1):
+    """Impedance at vctrl in lock, and the R, C1 and C2 of the model's filter fitted to it.
+
+    The filter has its preset buffer off, the pump is enabled at `code` with up and dn idle, and the
+    regulator drives the ring's load as blocks.regulator draws it (load maps vring to current). vctrl
+    sits at its DC level through HOLD_HENRY, and an AC current into vctrl gives the impedance. Returns
+    the frequency (Hz), the impedance (ohm), r, c1 and c2 (ohm, F), the fit's largest relative error
+    and the run.
+    """
+    body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, en_ldo=1, preset=0, icp=code)
+    body += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter",
+             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
+             "xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo", _ring_load(load),
+             f"vhold held 0 {vctrl:.6f}", f"lhold held vctrl {HOLD_HENRY:g}", "iprobe 0 vctrl dc 0 ac 1"]
+    steps = ["op"] + _echo("vctrl", "v(vctrl)") + _echo("vring", "v(vring)")
+    steps += [f"ac {FILTER_SWEEP}", "let resistance = real(v(vctrl))", "let reactance = imag(v(vctrl))",
+              "wrdata filter_ac.txt resistance reactance"]
+    run = _run(corner, "filter", "loop filter impedance at vctrl in lock", body + _control(steps))
+    values = _results(run, ["vctrl", "vring"])
+    if abs(values["vctrl"] - vctrl) > 1e-3:
+        raise SimulationError(f"{run.name}: vctrl sat at {values['vctrl']:.4f} V, not {vctrl:.4f} V")
+
+    data = measure.read_wrdata(run.folder / "filter_ac.txt", ["resistance", "reactance"], scale="frequency")
+    frequency = data["frequency"]
+    measured = data["resistance"] + 1j * data["reactance"]
+    # the holding inductor is in parallel with the network, so its admittance is taken out exactly
+    impedance = 1 / (1 / measured - 1 / (2j * math.pi * frequency * HOLD_HENRY))
+    r, c1, c2, misfit = extract.filter_network(frequency, impedance)
+    return {"frequency": frequency, "impedance": impedance, "r": r, "c1": c1, "c2": c2, "misfit": misfit,
+            "vring": values["vring"], "run": run}
 
 
 # divider

@@ -268,3 +268,66 @@ def smooth_tuning(vring, frequency, samples=41):
     if np.any(np.diff(fitted) <= 0):
         raise ValueError("the fitted frequency does not rise with vring over the runs")
     return grid, fitted
+
+
+FILTER_POINTS = 8
+FILTER_PASSES = 50
+FILTER_MISFIT = 0.05
+
+# phase of the impedance at the lowest frequency, against the -90 degrees of a capacitor
+CAPACITIVE_DEG = 30
+
+
+def filter_network(frequency, impedance):
+    """R, C1 and C2 of R in series with C1, shunted by C2, fitted to a measured impedance Z(f).
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2 + s R C1 C2)), so with tau = R C1 the admittance obeys
+    Y (1 + s tau) = s (C1 + C2) + s^2 tau C2, which is linear in tau, C1 + C2 and tau C2. Each pass
+    weighs these equations by 1 / |Y (1 + s tau)| with the previous pass's tau (Sanathanan and Koerner),
+    so the fit settles on the relative error of Y and every decade counts alike. Returns (r, c1, c2) in
+    ohm and farad and the largest relative error of the fitted impedance. The lowest frequency must see
+    a capacitor, and a misfit above FILTER_MISFIT anywhere is refused.
+    """
+    frequency = _increasing("frequency", _series("frequency", frequency, FILTER_POINTS))
+    if frequency[0] <= 0:
+        raise ValueError("frequency must be positive")
+    try:
+        impedance = np.asarray(impedance, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"impedance: not a numeric array ({error})") from error
+    if impedance.shape != frequency.shape:
+        raise ValueError(f"impedance has shape {impedance.shape} but frequency has {frequency.size} points")
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise ValueError("impedance must be finite and nonzero")
+    phase = math.degrees(np.angle(impedance[0]))
+    if abs(phase + 90) > CAPACITIVE_DEG:
+        raise ValueError(f"the impedance at {frequency[0]:.3g} Hz is not capacitive (phase {phase:.1f} degrees)")
+
+    s = 2j * math.pi * frequency
+    admittance = 1 / impedance
+    columns = np.column_stack([s * admittance, -s, -s ** 2])
+    tau = 0.0
+    for _ in range(FILTER_PASSES):
+        weight = 1 / np.abs(admittance * (1 + s * tau))
+        rows = columns * weight[:, None]
+        rows = np.vstack([rows.real, rows.imag])
+        right = -admittance * weight
+        right = np.concatenate([right.real, right.imag])
+        scale = np.linalg.norm(rows, axis=0)
+        solution, *_ = np.linalg.lstsq(rows / scale, right, rcond=None)
+        previous, (tau, total, product) = tau, solution / scale
+        if abs(tau - previous) <= 1e-12 * abs(tau):
+            break
+
+    if tau <= 0 or product <= 0:
+        raise ValueError(f"the fit gives no positive time constant (tau {tau:.3g} s, tau C2 {product:.3g} s F)")
+    c2 = product / tau
+    c1 = total - c2
+    if c1 <= 0:
+        raise ValueError(f"the fit gives no positive C1 (C1 + C2 {total:.3g} F, C2 {c2:.3g} F)")
+    r = tau / c1
+    fitted = (1 + s * r * c1) / (s * (c1 + c2 + s * r * c1 * c2))
+    misfit = float(np.max(np.abs(fitted / impedance - 1)))
+    if misfit > FILTER_MISFIT:
+        raise ValueError(f"the impedance is no R and C1 shunted by C2 (a point is {misfit:.1%} off the fit)")
+    return float(r), float(c1), float(c2), misfit
