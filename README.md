@@ -262,11 +262,19 @@ no good solution, and it converged only by source stepping at tt and not at all 
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
 | lock voltage | regula falsi on free runs at the chosen band, from vmid and one end of the control window, to 0.5 mV | lock vctrl, and the points of the band's tuning |
 | tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code, with the locking band's relative gain |
-| block benches | pump, regulator with the ring's load, divider delay, PFD overlap and window, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
+| block benches | pump, regulator with the ring's load, loop filter impedance at vctrl, divider delay, PFD overlap and window, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
 The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
 lock sequence of `pll_ctrl` in Icarus against the model with that corner's parameters
 (`benches/lock_run.py`). It writes `parameters.json` and `phase_noise.csv` into its run folder.
+
+The model's R, C1 and C2 are fitted to the impedance at vctrl of an .ac run of `pll_filter` at the lock
+voltage, with the pump enabled and idle, the regulator on the ring's load and the wire load, so they
+follow the netlist (`blocks.loop_filter`, `extract.filter_network`). In the model bench runs at commit
+5b65161 the fitted C2 came out 4.5, 3.9 and 5.2 fF above the netlist's capacitor at tt, ss and ff, and the
+bandwidth, phase margin and jitter moved by at most 0.03 MHz, 0.07° and 0.001 ps against the CI run at
+9364c49. With R1 halved in a copy of the tree, the model bench at tt gave a bandwidth of 9.19 MHz and a
+phase margin of 53.7° from the model, against 15.13 MHz and 66.7°. The figures are in Benches (Block benches of the loop model, Loop filter).
 
 The loop bench goes on from the same calibration. A free run of the oscillator and the dividers at the lock
 voltage, four div_clk periods after the first, gives the start error, the first div_clk edge and the

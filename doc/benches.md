@@ -206,12 +206,14 @@ the div bench's 6 runs of the upper edge took about 200 CPU-seconds a seed, whic
 The functions of `pamring/blocks.py` measure the parameters of the loop model on the schematic at one
 corner. Each takes the corner (and the band, control voltage or codes it needs) and returns numbers in SI
 units, and the model and loop benches call them at the band and lock voltage of their corner. The extraction
-arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py`.
+arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py` and, for the filter fit,
+`tests/test_filter_network.py`.
 
 | Function | Returns |
 |---|---|
 | `pump(corner, vctrl_noise=0.42, noise_code=1)` | up, dn and leakage currents for codes 0 to 3 at 0.35, 0.42, 0.50 V and vctrl_noise; output current noise with both sources on (white A²/Hz, corner Hz) |
 | `regulator(corner, band, vctrl=0.42)` | gain, offset, −3 dB frequency and peaking of vctrl to vring, supply rejection at 100 MHz, output noise (white V²/Hz, corner Hz), the ring's load currents |
+| `loop_filter(corner, vctrl, load, code=1)` | impedance at vctrl from 1 kHz to 10 GHz (Ω), and R, C1 and C2 of the model's filter fitted to it, with the fit's largest relative error |
 | `divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9)` | clk_out rising edge to div_clk at the PFD (s), with the delay of each stage |
 | `phase_detector(corner)` | overlap of up and dn in lock, phase_bad window for each sign and their mean, the offsets that set phase_bad (s) |
 | `ring_phase_noise(corner, band, vring)` | ring_white, ring_flicker, the ISF (phases, shift per charge, Γ, Γrms, Γdc, qmax) and the node noise at each bias point |
@@ -223,6 +225,7 @@ arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py`.
 | pll_cp | pll_bias and the pump, output held by a source at 0.35, 0.42 and 0.50 V, with up, dn, neither or both held on, at every current code (operating points) |
 | pll_cp noise | .noise of the current into the holding source with up and dn both on, at code 1 and 0.42 V |
 | pll_ldo | pll_bias and the regulator, loaded by the ring's mean current from three 3 ns free runs at vring 0.33, 0.42 and 0.52 V, interpolated in vring; DC sweep, AC from vctrl and from vdd, .noise at vring |
+| pll_filter | pll_bias, the filter with preset low, the pump enabled at code 1 with up and dn idle, and the regulator on the ring's load as in the pll_ldo bench; vctrl held at the lock voltage through 1 GH for the .op, and .ac of a current into vctrl from 1 kHz to 10 GHz at 20 points a decade |
 | divider chain | splitter driven at tap level (6.4 GHz, 0.09 to 0.91 of vring) through 175 Ω, CML divide-by-4, CML-to-CMOS, TSPC divide-by-4 and the kit buffer into 1 fF; the delay is walked back stage by stage from each div_clk edge to a clk_out rising edge |
 | pll_pfd | both inputs through kit buffers, the pump as load, one offset between the edges per cycle; the overlap from coincident edges, and the phase_bad threshold from a coarse run and a run that splits its bracket in three |
 | edge jitter | three decks of .noise of the current into each switching node of the splitter's clk driver, a CML latch, the CML-to-CMOS output, the TSPC stage's output and precharged node, the kit buffer and the PFD's up path, each node held at its threshold with the inputs that drive it there; the slews come from the divider and PFD runs |
@@ -290,6 +293,41 @@ off, and 42 pA of it flows into the 1e10 Ω shunt that every node carries. The r
 regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point, so the functions take the
 band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
 printed for reference, and the model computes its own.
+
+### Loop filter
+
+The model takes R, C1 and C2 from the impedance at vctrl rather than from the values typed in `pll_filter`,
+so a change to the filter or to anything on vctrl reaches the model. `loop_filter` runs .ac on the filter,
+pump and regulator at the corner's lock voltage. The inductor that holds vctrl for the .op is in parallel
+with the port, and its admittance is taken out of the measured impedance exactly. `extract.filter_network`
+fits R in series with C1, shunted by C2, by solving Y(1 + sRC1) = s(C1 + C2) + s²RC1C2 for RC1, C1 + C2
+and RC1C2 in weighted least squares. Each pass weighs the equations by the previous pass's denominator, so
+the fit settles on the relative error of the impedance and every decade counts alike. A port that is more
+than 30° from a capacitor at 1 kHz, a fit with an element that is not positive, and a point more than 5%
+off the fit are refused.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| filter_r_kohm | 3.302 | 3.961 | 2.642 |
+| filter_c1_pf | 26.00 | 31.20 | 20.80 |
+| filter_c2_pf | 0.5445 | 0.6519 | 0.4372 |
+| C2 of pll_filter at the corner's cscale (pF) | 0.540 | 0.648 | 0.432 |
+| conductance across vctrl at 1 kHz (nS) | 1.5 | −4.0 | 1.5 |
+| largest error of the fit, at 1 kHz | 0.8% | 2.1% | 1.1% |
+| bandwidth_mhz (CI run at 9364c49) | 15.13 (15.11) | 16.32 (16.3) | 21.70 (21.67) |
+| phase_margin_deg (CI run) | 66.69 (66.75) | 63.79 (63.84) | 64.68 (64.75) |
+| jitter_rms_ps (CI run) | 1.819 (1.818) | 2.549 (2.548) | 1.526 (1.525) |
+| bench_cpu_s | 370 | 346 | 342 |
+
+The figures are from one `signoff sim signoff/pll.toml model --corner CORNER` run at each corner at commit
+5b65161, one corner at a time. The bandwidth, phase margin and jitter come from the model, and the rest
+from the schematic. The fitted C2 holds the pump's output, the regulator's input and the wire load on
+vctrl, 4.5, 3.9 and 5.2 fF above the netlist's capacitor at tt, ss and ff, and the loop's figures moved by
+at most 0.03 MHz, 0.07° and 0.001 ps against the CI run. The conductance across vctrl, which the model's
+network does not hold, sets the fit's largest error at 1 kHz, and above 10 kHz the fit holds to 0.7%.
+A copy of the tree with R1 halved (1.65 kΩ), which was not kept, gave at tt filter_r_kohm 1.651, a
+bandwidth of 9.19 MHz, a phase margin of 53.7° and a jitter of 2.152 ps in 315 CPU-seconds, so the
+bandwidth and phase_margin rows failed there. Its lock_time stayed at 1760 ns.
 
 ## drift bench
 
