@@ -329,6 +329,17 @@ A copy of the tree with R1 halved (1.65 kΩ), which was not kept, gave at tt fil
 bandwidth of 9.19 MHz, a phase margin of 53.7° and a jitter of 2.152 ps in 315 CPU-seconds, so the
 bandwidth and phase_margin rows failed there. Its lock_time stayed at 1760 ns.
 
+The drift bench takes the filter from the same function at each end of the temperature range. Its runs
+at commit 5b65161 (`signoff sim signoff/pll.toml drift --corner CORNER`, one corner at a time) gave the
+figures below, with the CI run at 9364c49 in parentheses. The control voltages did not move.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| drift_bandwidth_low (MHz) | 14.49 (14.47) | 17.95 (17.92) | 13.87 (13.86) |
+| drift_bandwidth_high (MHz) | 16.63 (16.6) | 18.74 (18.71) | 14.31 (14.3) |
+| drift_phase_margin (deg) | 63.65 (63.71) | 60.62 (60.68) | 63.01 (63.04) |
+| bench_cpu_s | 455 | 463 | 477 |
+
 ## drift bench
 
 The logic calibrates only at enable, so a part calibrated hot and then cooled keeps its band and trim
