@@ -225,7 +225,7 @@ arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py` and
 | pll_cp | pll_bias and the pump, output held by a source at 0.35, 0.42 and 0.50 V, with up, dn, neither or both held on, at every current code (operating points) |
 | pll_cp noise | .noise of the current into the holding source with up and dn both on, at code 1 and 0.42 V |
 | pll_ldo | pll_bias and the regulator, loaded by the ring's mean current from three 3 ns free runs at vring 0.33, 0.42 and 0.52 V, interpolated in vring; DC sweep, AC from vctrl and from vdd, .noise at vring |
-| pll_filter | pll_bias, the filter with preset low, the pump enabled at code 1 with up and dn idle, and the regulator on the ring's load as in the pll_ldo bench; vctrl held at the lock voltage through 1 GH for the .op, and .ac of a current into vctrl from 1 kHz to 10 GHz at 20 points a decade |
+| pll_filter | pll_bias, the filter with preset low, the pump enabled at code 1 with up and dn idle, and the regulator on the ring's load as in the pll_ldo bench, with vctrl held at the lock voltage through 1 GH for the .op, and .ac of a current into vctrl from 1 kHz to 10 GHz at 20 points a decade |
 | divider chain | splitter driven at tap level (6.4 GHz, 0.09 to 0.91 of vring) through 175 Ω, CML divide-by-4, CML-to-CMOS, TSPC divide-by-4 and the kit buffer into 1 fF; the delay is walked back stage by stage from each div_clk edge to a clk_out rising edge |
 | pll_pfd | both inputs through kit buffers, the pump as load, one offset between the edges per cycle; the overlap from coincident edges, and the phase_bad threshold from a coarse run and a run that splits its bracket in three |
 | edge jitter | three decks of .noise of the current into each switching node of the splitter's clk driver, a CML latch, the CML-to-CMOS output, the TSPC stage's output and precharged node, the kit buffer and the PFD's up path, each node held at its threshold with the inputs that drive it there; the slews come from the divider and PFD runs |
