@@ -1,11 +1,9 @@
 import resource
 import sys
 
-import numpy as np
-
 from benches.model import ICP_CODE, pump_at
-from pamring import blocks, calibrate, divider, extract, measure, model, rules
-from pamring.spice import Corner, Run, SimulationError
+from pamring import blocks, calibrate, divider, extract, model, rules
+from pamring.spice import Corner, SimulationError
 from pamring.temperature import Held, check_logs, worst
 
 HOT = 105.0
@@ -22,47 +20,21 @@ STEP = 2e-12
 
 class Drift(calibrate.Calibration):
     """Calibration and drifted lock point at one temperature. One instance serves both directions,
-    so the free runs of the band search are reused by the lock search at the same temperature."""
+    so the free runs of the band search are reused by the lock search at the same temperature and trim_p."""
 
-    def oscillator(self, band, vctrl):
-        key = (band, round(vctrl, 6))
-        if key in self.points:
-            return self.points[key]
-        name = f"osc_{len(self.runs):02d}"
-        stop = calibrate.SETTLE + PERIODS / calibrate.SLOWEST_OUTPUT
-        present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter"}
-        trim_p = calibrate.PRESET["trim_p"]
-        body = calibrate.sources(band, trim_p, 0, 1e-9) + [calibrate.OSCILLATOR]
-        held = calibrate.driven(band, trim_p, 0, self.corner.vdd)
-        lines = calibrate.transient(name, stop, "", vctrl, self.static(vctrl), held, present)
-        tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-        if len(tran) != 1:
-            raise SimulationError(f"{name}: the calibration's transient holds {len(tran)} tran lines, not one")
-        lines[tran[0]] = f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g} uic"
-        title = f"oscillator, band {band}, vctrl {vctrl:.4f}"
-        run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body + lines)), stop)
-        self.runs.append(run)
-        waves = run.waves(f"{name}.txt", calibrate.probes("", False))
-        time = waves["time"]
-        clk = measure.edge_times(time, waves["v(clk_out)"], self.half)
-        clk = clk[clk > calibrate.SETTLE]
-        if len(clk) < PERIODS // 2:
-            raise SimulationError(f"{name}: the output toggled {len(clk)} times after {calibrate.SETTLE * 1e9:g} ns")
-        window = time > calibrate.SETTLE
-        point = {"f": measure.frequency(clk), "vring": float(np.mean(waves["v(vring)"][window])), "vctrl": vctrl,
-                 "tap": divider.tap_shape(time, waves["v(tap)"], calibrate.SETTLE)}
-        self.points[key] = point
-        return point
+    output_periods = PERIODS
+    step = STEP
 
     def codes(self):
         """Band and trim_p as the logic chooses them at this temperature."""
-        band, vmid, visited = self.band_search()
+        vmid = self.static(0.42)["vmid"]
         band8 = self.oscillator(rules.TRIM_BAND, vmid)
         chain = divider.Chain(self.corner, band8["tap"], trim_n=divider.TRIM_N, prefix="trim")
         results, trim_p, window = chain.trim_search(band8["f"])
         counts = " ".join(f"{code}:{results[code]['count']}" for code in sorted(results))
         if trim_p is None:
             raise SimulationError(f"no trim_p accepted at {self.corner.temp:g} C, counts {counts}")
+        band, vmid, visited = self.band_search(trim_p)
         print(f"{self.corner.temp:g} C: band search " + ", ".join(f"{code}:{count}" for code, count in visited)
               + f"; trim counts {counts}")
         return {"band": band, "trim_p": trim_p, "window": tuple(window), "vmid": vmid, "band8_hz": band8["f"]}
@@ -72,7 +44,7 @@ class Drift(calibrate.Calibration):
         band, trim_p = held["band"], held["trim_p"]
         vmid = self.static(0.42)["vmid"]
         begin = cpu()
-        lock, _ = self.lock_voltage(band, vmid)
+        lock, _ = self.lock_voltage(band, vmid, trim_p)
         searched = cpu()
 
         chain = divider.Chain(self.corner, lock["tap"], trim_n=divider.TRIM_N, prefix="held")
@@ -82,7 +54,8 @@ class Drift(calibrate.Calibration):
         # model parameters at this temperature as the model bench measures them, except that the band's
         # tuning is a quadratic through its runs, so the gain at the lock point is not that of a chord
         corner = self.corner
-        own = sorted((point["vring"], point["f"]) for (code, _), point in self.points.items() if code == band)
+        own = sorted((point["vring"], point["f"]) for (code, code_trim, _), point in self.points.items()
+                     if code == band and code_trim == trim_p)
         grid, fitted = extract.smooth_tuning([vring for vring, _ in own], [hertz for _, hertz in own])
         tuning = model.Tuning([(band, vring, hertz) for vring, hertz in zip(grid, fitted)])
         pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)

@@ -37,9 +37,9 @@ def fit(corner, calibration=None, noise=True):
     With noise False the noise sources are left out, which the loop's step response does not need.
     """
     calibration = calibration or calibrate.Calibration(corner)
-    band, vmid, visited = calibration.band_search()
+    vmid = calibration.static(0.42)["vmid"]
 
-    # trim at band 8's vmid frequency, by the logic's rule, searched from the centre code
+    # trim at band 8's vmid frequency with the preset trim_p, by the logic's rule, searched from the centre code
     band8 = calibration.oscillator(rules.TRIM_BAND, vmid)
     chain = divider.Chain(corner, band8["tap"], trim_n=divider.TRIM_N)
     results, trim_p, window = chain.trim_search(band8["f"])
@@ -47,9 +47,12 @@ def fit(corner, calibration=None, noise=True):
     if trim_p is None:
         raise SimulationError(f"no trim_p code accepted at {band8['f'] / 1e9:.4f} GHz, counts {counts}")
 
-    lock, _ = calibration.lock_voltage(band, vmid)
-    points = [(code, point["vring"], point["f"]) for (code, _), point in calibration.points.items()]
-    at_vmid = calibration.oscillator(band, vmid)["vring"]
+    # band search and lock voltage at the trimmed code, the lock point showing division
+    band, vmid, visited = calibration.band_search(trim_p)
+    lock, _ = calibration.lock_voltage(band, vmid, trim_p, divided=True)
+    points = [(code, point["vring"], point["f"]) for (code, code_trim, _), point in calibration.points.items()
+              if code_trim == trim_p]
+    at_vmid = calibration.oscillator(band, vmid, trim_p)["vring"]
     tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid))
 
     pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)

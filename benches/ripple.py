@@ -168,15 +168,16 @@ def main(arguments=None):
         corner = Corner()
         bench = Bench(corner)
 
-        # the logic's band and trim choice, then the lock voltage
-        band, vmid, visited = bench.band_search()
+        # the logic's trim and band choice, then the lock voltage
+        vmid = bench.static(0.42)["vmid"]
         band8 = bench.oscillator(rules.TRIM_BAND, vmid)
         chain = divider.Chain(corner, band8["tap"], trim_n=divider.TRIM_N)
         results, trim_p, _ = chain.trim_search(band8["f"])
         if trim_p is None:
             counts = " ".join(f"{code}:{results[code]['count']}" for code in sorted(results))
             raise SimulationError(f"no trim_p code accepted at {band8['f'] / 1e9:.4f} GHz, counts {counts}")
-        lock, _ = bench.lock_voltage(band, vmid)
+        band, vmid, visited = bench.band_search(trim_p)
+        lock, _ = bench.lock_voltage(band, vmid, trim_p)
         values = {"band": band, "trim_p": trim_p, "lock_vctrl_v": lock["vctrl"], "step_ps": STEP * 1e12}
         values |= locked_pair(bench, band, trim_p, lock, STEP)
         if options.compare:

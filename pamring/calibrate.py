@@ -15,11 +15,14 @@ EDGE_FROM = 0.2e-9
 OUTPUT_PERIODS = 20
 DIVIDED_PERIODS = 4
 SLOWEST_OUTPUT = 4.0e9
+# a run that shows division is sized for an output this far below 6.4 GHz, which every lock step reaches
+SLOWEST_LOCK = 0.95 * F_OUT
+DIVIDED_TOLERANCE = 0.01
 SEARCH_RUNS = 10
 
 PRESET = {"trim_n": 8, "trim_p": 8, "icp": 1}
 
-# the free runs hold the oscillator and the dividers alone, named as inside pll_core
+# the free runs hold the oscillator, the dividers and the reference buffer, named as inside pll_core
 OSCILLATOR = """xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
 xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
 xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
@@ -31,7 +34,10 @@ xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos
 xtspc vdd 0 div4 div_tspc tspc_div4
 xdivbuf 0 vdd div_tspc div_clk BUFx2_ASAP7_75t_R
 xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R
+cw_ref ref 0 {cwire}
+cw_div_clk div_clk 0 {cwire}
 cdivload div_clk 0 1f"""
+FREE_RUN = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv"}
 
 
 def probes(inside, dividers=True):
@@ -96,7 +102,52 @@ def transient(name, stop, inside, vctrl, static, held, present, step=1e-12):
             f"save {saved}", f"tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", f"wrdata {name}.txt {saved}", ".endc"]
 
 
+def division(time, waves, half, f_out, periods=DIVIDED_PERIODS):
+    """The first div_clk edge, the reference buffer's delay, and whether div_clk runs at f_out over RATIO.
+
+    The first div_clk edge after EDGE_FROM may come from the divider's start, so division is judged on the
+    edges after it, and only where the run holds `periods` of them (divides is None otherwise). A run whose
+    div_clk never rises gives div_first None and divides False.
+    """
+    ref_in = measure.edge_times(time, waves["v(ref_in)"], half)
+    ref = measure.edge_times(time, waves["v(ref)"], half)
+    if ref_in.size == 0:
+        raise ValueError("ref_in never rises")
+    ref = ref[ref > ref_in[0]]
+    if ref.size == 0:
+        raise ValueError("the reference buffer's output never rises after ref_in")
+    pairs = min(ref.size, ref_in.size)
+    delay = float(np.median(ref[:pairs] - ref_in[:pairs]))
+
+    div = measure.edge_times(time, waves["v(div_clk)"], half)
+    div = div[div > EDGE_FROM]
+    if div.size == 0:
+        return {"div_first": None, "buffer_delay": delay, "divides": False}
+    late = div[1:]
+    divides = None
+    if late.size >= periods:
+        divides = bool(abs(measure.frequency(late) * RATIO / f_out - 1) <= DIVIDED_TOLERANCE)
+    return {"div_first": float(div[0]), "buffer_delay": delay, "divides": divides}
+
+
+def free_run_point(waves, half, periods=OUTPUT_PERIODS):
+    """Output frequency from clk_out after SETTLE, vring, the tap's shape, and division (see division)."""
+    time = waves["time"]
+    clk = measure.edge_times(time, waves["v(clk_out)"], half)
+    clk = clk[clk > SETTLE]
+    if len(clk) < periods // 2:
+        raise ValueError(f"the output toggled {len(clk)} times after {SETTLE * 1e9:g} ns")
+    f_out = measure.frequency(clk)
+    window = time > SETTLE
+    point = {"f": f_out, "vring": float(np.mean(waves["v(vring)"][window])),
+             "tap": divider.tap_shape(time, waves["v(tap)"], SETTLE)}
+    return point | division(time, waves, half, f_out)
+
+
 class Calibration:
+    output_periods = OUTPUT_PERIODS
+    step = 1e-12
+
     def __init__(self, corner):
         self.corner = corner
         self.half = corner.vdd / 2
@@ -119,74 +170,62 @@ class Calibration:
             path.unlink()
         return self.statics[key]
 
-    def oscillator(self, band, vctrl):
-        """Output frequency and regulated supply of the oscillator alone, at one band and control voltage."""
-        key = (band, round(vctrl, 6))
-        if key in self.points:
-            return self.points[key]
-        name = f"osc_{len(self.runs):02d}"
-        stop = SETTLE + OUTPUT_PERIODS / SLOWEST_OUTPUT
-        present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter"}
-        body = sources(band, PRESET["trim_p"], 0, 1e-9) + [OSCILLATOR]
-        held = driven(band, PRESET["trim_p"], 0, self.corner.vdd)
-        body += transient(name, stop, "", vctrl, self.static(vctrl), held, present)
-        run = Run(self.corner.folder, name, self.corner.deck(f"oscillator, band {band}, vctrl {vctrl:.4f}", "\n".join(body)), stop)
-        self.runs.append(run)
-        waves = run.waves(f"{name}.txt", probes("", False))
-        time = waves["time"]
-        clk = measure.edge_times(time, waves["v(clk_out)"], self.half)
-        clk = clk[clk > SETTLE]
-        if len(clk) < OUTPUT_PERIODS // 2:
-            raise SimulationError(f"{name}: the output toggled {len(clk)} times after {SETTLE * 1e9:g} ns")
-        window = time > SETTLE
-        point = {"f": measure.frequency(clk), "vring": float(np.mean(waves["v(vring)"][window])), "vctrl": vctrl,
-                 "tap": divider.tap_shape(time, waves["v(tap)"], SETTLE)}
-        self.points[key] = point
+    def oscillator(self, band, vctrl, trim_p=PRESET["trim_p"], divided=False):
+        """Output frequency, regulated supply and tap of the oscillator with its dividers at one band, trim_p and
+        control voltage. With divided the run is long enough to show division near 6.4 GHz."""
+        key = (band, trim_p, round(vctrl, 6))
+        point = self.points.get(key)
+        if point is None or (divided and point["divides"] is None):
+            point = self.free_run(band, trim_p, vctrl, divided)
+            self.points[key] = point
         return point
 
-    def divided(self, band, trim_p, point):
-        """The oscillator with its dividers at the lock point: division, the first div_clk edge, buffer delay."""
-        name = f"free_{len(self.runs):02d}"
-        divided_period = RATIO / point["f"]
-        # the first div_clk edge may come from the divider's start, so it is dropped
-        stop = SETTLE + (DIVIDED_PERIODS + 1.5) * divided_period
-        present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv"}
+    def free_run(self, band, trim_p, vctrl, divided):
+        name = f"osc_{len(self.runs):02d}"
+        stop = SETTLE + self.output_periods / SLOWEST_OUTPUT
+        if divided:
+            # the first edge is dropped and may come up to one period after EDGE_FROM
+            stop = max(stop, EDGE_FROM + (DIVIDED_PERIODS + 1.2) * RATIO / SLOWEST_LOCK)
         body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS]
         held = driven(band, trim_p, 0, self.corner.vdd)
-        body += transient(name, stop, "", point["vctrl"], self.static(point["vctrl"]), held, present)
-        run = Run(self.corner.folder, name, self.corner.deck(f"free run, band {band}, vctrl {point['vctrl']:.4f}", "\n".join(body)), stop)
+        body += transient(name, stop, "", vctrl, self.static(vctrl), held, FREE_RUN, self.step)
+        title = f"oscillator and dividers, band {band}, trim_p {trim_p}, vctrl {vctrl:.4f}"
+        run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
         self.runs.append(run)
-        waves = run.waves(f"{name}.txt", probes(""))
-        time = waves["time"]
-        clk = measure.edge_times(time, waves["v(clk_out)"], self.half)
-        clk = clk[clk > SETTLE]
-        # logic outputs that start at 0 V under uic make one edge in the first ps
-        div = measure.edge_times(time, waves["v(div_clk)"], self.half)
-        div = div[div > EDGE_FROM]
-        late = div[1:]
-        if len(late) < DIVIDED_PERIODS:
-            raise SimulationError(f"{name}: {len(late)} div_clk edges after the first, {DIVIDED_PERIODS} needed")
-        if abs(measure.frequency(late) * RATIO / measure.frequency(clk) - 1) > 0.01:
-            raise SimulationError(f"{name}: div_clk does not run at a sixteenth of the output")
-        ref_in = measure.edge_times(time, waves["v(ref_in)"], self.half)
-        ref = measure.edge_times(time, waves["v(ref)"], self.half)
-        ref = ref[ref > ref_in[0]]
-        delay = float(np.median(ref[:len(ref_in)] - ref_in[:len(ref)]))
-        return point | {"f_divided": measure.frequency(clk), "div_first": float(div[0]), "buffer_delay": delay}
+        try:
+            point = free_run_point(run.waves(f"{name}.txt", probes("")), self.half, self.output_periods)
+        except ValueError as error:
+            raise SimulationError(f"{name}: {error}") from None
+        return point | {"vctrl": vctrl, "trim_p": trim_p, "run": name}
 
-    def band_search(self):
+    def divided(self, band, trim_p, point):
+        """The lock point with its dividers: division, the first div_clk edge and the buffer delay.
+
+        A lock search whose steps showed division gives the point from its own run, with no new run.
+        """
+        own = self.oscillator(band, point["vctrl"], trim_p, divided=True)
+        if own["div_first"] is None:
+            raise SimulationError(f"{own['run']}: div_clk never rises after {EDGE_FROM * 1e9:g} ns")
+        if not own["divides"]:
+            raise SimulationError(f"{own['run']}: div_clk does not run at a sixteenth of the output")
+        return point | {"f_divided": own["f"], "div_first": own["div_first"], "buffer_delay": own["buffer_delay"]}
+
+    def band_search(self, trim_p=PRESET["trim_p"]):
         """The band that the logic's search picks with vctrl held at vmid."""
         vmid = self.static(0.42)["vmid"]
         band, final, failed, visited = rules.band_search(
-            lambda code: rules.count(self.oscillator(code, vmid)["f"], rules.BAND_CYCLES))
+            lambda code: rules.count(self.oscillator(code, vmid, trim_p)["f"], rules.BAND_CYCLES))
         if failed:
             raise SimulationError(f"band search fails at vmid {vmid:.4f} V: visited {visited}")
         return band, vmid, visited
 
-    def lock_voltage(self, band, vmid):
-        """Illinois regula falsi on the control voltage, inside the control window, to TOLERANCE."""
-        middle = self.oscillator(band, vmid)
-        end = self.oscillator(band, WINDOW[1] if middle["f"] < F_OUT else WINDOW[0])
+    def lock_voltage(self, band, vmid, trim_p=PRESET["trim_p"], divided=False):
+        """Illinois regula falsi on the control voltage, inside the control window, to TOLERANCE.
+
+        With divided every step of the search shows division, so the lock point holds it.
+        """
+        middle = self.oscillator(band, vmid, trim_p)
+        end = self.oscillator(band, WINDOW[1] if middle["f"] < F_OUT else WINDOW[0], trim_p)
         low, high = sorted((middle, end), key=lambda point: point["vctrl"])
         if not low["f"] < F_OUT < high["f"]:
             raise SimulationError(f"band {band} does not reach {F_OUT / 1e9:g} GHz between "
@@ -194,7 +233,7 @@ class Calibration:
         residual_low, residual_high, kept = low["f"] - F_OUT, high["f"] - F_OUT, None
         for _ in range(SEARCH_RUNS):
             vctrl = low["vctrl"] - residual_low * (high["vctrl"] - low["vctrl"]) / (residual_high - residual_low)
-            point = self.oscillator(band, vctrl)
+            point = self.oscillator(band, vctrl, trim_p, divided)
             slope = (high["f"] - low["f"]) / (high["vctrl"] - low["vctrl"])
             if abs(point["f"] - F_OUT) / slope < TOLERANCE or high["vctrl"] - low["vctrl"] < TOLERANCE:
                 return point, slope

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pamring.calibrate import driven, transient, tuning_surface
+from pamring.calibrate import Calibration, division, driven, free_run_point, transient, tuning_surface
+from pamring.spice import SimulationError
 
 
 def ring(code, vring, period0=200e-12, unit=-6e-12, relative=2.5):
@@ -67,3 +68,91 @@ def test_core_start_charges_the_decoupling_bank_to_the_supply():
 
 def test_runs_without_the_core_leave_the_bank_out():
     assert not any("xdecap" in term for term in initial(""))
+
+
+# division and the cached lock point
+
+def square(time, period, start, vdd=0.7):
+    return np.where(((time - start) % period) < period / 2, vdd, 0.0) * (time >= start)
+
+
+def waves(f_out=6.4e9, ratio=16, div_start=0.1e-9, stop=15e-9, delay=20e-12, div=True):
+    time = np.arange(0, stop, 1e-12)
+    ref_in = square(time, 2.5e-9, 1e-9)
+    return {"time": time, "v(clk_out)": square(time, 1 / f_out, 0.0),
+            "v(div_clk)": square(time, ratio / f_out, div_start) if div else np.zeros_like(time),
+            "v(ref_in)": ref_in, "v(ref)": square(time, 2.5e-9, 1e-9 + delay),
+            "v(vring)": np.full_like(time, 0.42), "v(tap)": 0.3 + 0.1 * np.sin(2 * np.pi * f_out * time)}
+
+
+def test_division_reads_the_first_edge_the_buffer_delay_and_a_sixteenth():
+    wave = waves()
+    result = division(wave["time"], wave, 0.35, 6.4e9)
+    assert result["divides"] is True
+    assert result["div_first"] == pytest.approx(0.1e-9 + 2.5e-9, abs=2e-12)
+    assert result["buffer_delay"] == pytest.approx(20e-12, abs=2e-12)
+
+
+def test_division_refuses_an_eighth_and_a_swapped_ratio():
+    for ratio, f_out in ((8, 6.4e9), (32, 6.4e9), (16, 3.2e9)):
+        wave = waves(ratio=ratio, stop=30e-9)
+        assert division(wave["time"], wave, 0.35, f_out)["divides"] is False
+
+
+def test_division_is_not_judged_on_too_few_periods():
+    wave = waves(stop=6.5e-9)
+    result = division(wave["time"], wave, 0.35, 6.4e9)
+    assert result["divides"] is None
+    assert result["div_first"] == pytest.approx(2.6e-9, abs=2e-12)
+
+
+def test_a_run_without_div_clk_still_gives_the_output_frequency():
+    point = free_run_point(waves(div=False, stop=6.5e-9), 0.35)
+    assert point["f"] == pytest.approx(6.4e9, rel=1e-4)
+    assert point["div_first"] is None and point["divides"] is False
+
+
+def test_division_fails_without_a_reference_edge():
+    wave = waves()
+    wave["v(ref)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        division(wave["time"], wave, 0.35, 6.4e9)
+
+
+class Corner:
+    vdd = 0.7
+
+
+def calibration(cached):
+    bench = Calibration(Corner())
+    bench.points[(9, 7, 0.4125)] = {"f": 6.401e9, "vctrl": 0.4125, "vring": 0.42, "trim_p": 7, "run": "osc_05",
+                                    "div_first": 2.6e-9, "buffer_delay": 20e-12} | cached
+    return bench
+
+
+def test_divided_takes_the_lock_point_from_its_own_run():
+    bench = calibration({"divides": True})
+    point = bench.divided(9, 7, {"vctrl": 0.4125, "f": 6.401e9})
+    assert point["f_divided"] == 6.401e9 and point["div_first"] == 2.6e-9 and point["buffer_delay"] == 20e-12
+    assert bench.runs == []
+
+
+def test_divided_runs_again_where_the_lock_run_was_too_short(monkeypatch):
+    bench = calibration({"divides": None})
+    calls = []
+
+    def free_run(band, trim_p, vctrl, divided):
+        calls.append((band, trim_p, vctrl, divided))
+        return {"f": 6.402e9, "vctrl": vctrl, "div_first": 2.5e-9, "buffer_delay": 21e-12, "divides": True,
+                "run": "osc_09"}
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    point = bench.divided(9, 7, {"vctrl": 0.4125, "f": 6.401e9})
+    assert calls == [(9, 7, 0.4125, True)]
+    assert point["f_divided"] == 6.402e9 and point["div_first"] == 2.5e-9
+
+
+@pytest.mark.parametrize("cached", [{"divides": False}, {"divides": False, "div_first": None}])
+def test_divided_refuses_a_lock_run_that_does_not_divide(cached):
+    with pytest.raises(SimulationError):
+        calibration(cached).divided(9, 7, {"vctrl": 0.4125, "f": 6.401e9})
