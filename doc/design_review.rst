@@ -199,7 +199,8 @@ These were found by running the loop bench again at each corner from a clean clo
      - Loop bench CPU time at each corner, in the README.
    * - "No division at ss" was a run too short to hold the divided clock.
      - Every free run is sized from the slowest clock that it checks.
-     - The loop bench's free run with the dividers holds four div_clk periods after the first edge.
+     - The lock search's steps, whose last gives the loop bench's lock point, hold four div_clk periods
+       after the first edge.
    * - The operating point of the free runs was fragile at tt and ff.
      - Every loop run starts with uic from an .op of the static blocks and fixed states of the ring, the
        divider and the PFD.
@@ -255,7 +256,9 @@ the trim's plausible range. They were read against the budgets with the numbers 
        oscillator deck that the lock voltage search uses, so the start error can reach its 10 MHz by
        the sign of the search's residual.
      - moderate (start state of the fallback pair)
-     - None yet. A correction run at the divided deck costs about 110 CPU-seconds a corner, which the
-       CPU budget does not hold.
+     - The offset was the free run's settling after its uic start, not the divider: a 6.5 ns run reads
+       about 9 MHz above a 16 ns run, and the divider moves the output by less than 0.1 MHz. Every free
+       run holds the divider, and the lock search's steps hold four div_clk periods after the first edge,
+       so the lock point's own run gives the start error with no run added.
      - Loop bench start_error_mhz at every corner (project row loop_start_error), pending row
        wire-start-error.

@@ -357,6 +357,18 @@ Ten transistor cycles ran away
    clears the PFD with the pump idle, and the phase errors are taken from the reference edges after that.
    The same ten cycles at tt then went from -101.5 to +5.5 ps.
 
+Start error from the free run's settling
+   In the clean-clone run at commit 9364c49 the loop bench's start error read 7.57, 0.79 and 6.17 MHz at
+   tt, ss and ff against 10 MHz. The lock search had ended on free runs of 6.5 ns without the divider, and
+   the start error came from a 15 ns run with the divider at the same control voltage. At tt the divider
+   moved the output by only +0.02 to +0.06 MHz. The output of a free run falls while vctrl and vring
+   settle from the uic start: at band 8 and 0.413 V it ran at 6.0715 GHz in its second ns and 6.0222 GHz
+   in its sixteenth, with vctrl 0.4 mV lower, so the 6.5 ns window read 9.3 MHz above the 16 ns one. This
+   is the drift of about 10 MHz that the entry on bias nodes above the supply left open, and stating every
+   net did not remove it. Every free run now holds the divider, the lock search's steps hold four div_clk
+   periods after the first edge, and the lock point's own run gives the start error, so it is the
+   search's own residual.
+
 Drift bench
 -----------
 

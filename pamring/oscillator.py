@@ -1,8 +1,9 @@
 """Free runs of the regulated ring and its splitter, open loop, and the figures read from them.
 
-The runs hold the bias, the regulator, the ring and the splitter as in pll_core. vctrl comes from a source
-through the filter's resistor, with the filter's shunt capacitor on vctrl. Each splitter output drives the
-PHY's first stage (a kit inverter and 20 fF) and a capacitor equal to the first divider's clock input.
+The runs hold the bias, the regulator, the ring, the splitter and the feedback divider as in pll_core. vctrl
+comes from a source through the filter's resistor, with the filter's shunt capacitor on vctrl. Each splitter
+output drives the PHY's first stage (a kit inverter and 20 fF) and one clock input of cml_div4, which runs
+at the preset trim codes.
 
 Every run starts from an operating point solved with the ring's nodes, tap and vring held by .ic, and then
 released (no uic). The ring is already part way through a cycle when the transient starts, and the
@@ -26,8 +27,12 @@ STEPS_PER_CYCLE = 50
 FIRST_RANGE = (2.5e9, 8.0e9)
 BAND_STEP = 1.15
 
-# divider input, from the charge that cml_div4 at trim 8/8 draws on one clock edge at tt
-DIVIDER_LOAD = "1.25f"
+# the feedback divider at the preset trim codes with its bias, as in pll_core. Its back end (cml2cmos,
+# tspc_div4 and the div_clk buffer) is left out: at tt it moved no point by more than 0.55 MHz and cost
+# 155 of the bench's 427 CPU-seconds.
+TRIM = {"trim_n": 8, "trim_p": 8}
+DIVIDER = """xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
+xdiv vdd 0 clk clkb vb_n vb_p i ib q qb cml_div4"""
 FILTER_R = "3.3k"
 FILTER_C2 = "0.54p"
 
@@ -190,6 +195,8 @@ class Oscillator:
         lines = [".param vstart=0.42", "vdd vdd 0 {vdd}", "vcore core 0 {vdd}", "vphy vphy 0 {vdd}",
                  "iref vdd iref {10u/rscale}", "ven_bias en_bias 0 {vdd}", "ven_ldo en_ldo 0 {vdd}"]
         lines += [f"vband{bit} band{bit} 0 {{vdd*{value}}}" for bit, value in enumerate(codes)]
+        lines += [f"v{name}{bit} {name}{bit} 0 {{vdd*{code >> bit & 1}}}"
+                  for name, code in TRIM.items() for bit in range(4)]
 
         # control voltage through the filter's resistor
         lines += ["vsource source 0 {vstart}", f"rsource source vctrl {{{FILTER_R}*rscale}}",
@@ -201,13 +208,15 @@ class Oscillator:
                   "xring core 0 vring band0 band1 band2 band3 tap pll_ring",
                   "xsplitter vdd 0 tap clk clkb pll_splitter"]
 
-        # the phy's first stage and the divider on each output
+        # the phy's first stage on each output, and the divider
         lines += ["xloadp 0 vphy clk loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb loadn INVx2_ASAP7_75t_R",
-                  "cloadp clk 0 20f", "cloadn clkb 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f",
-                  f"cdivp clk 0 {{{DIVIDER_LOAD}*cscale}}", f"cdivn clkb 0 {{{DIVIDER_LOAD}*cscale}}"]
+                  "cloadp clk 0 20f", "cloadn clkb 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f", DIVIDER]
 
+        # the divider is held in one of its four states, because its symmetric state is an operating point too
         lines += [f".ic v(vctrl)={{vstart}} v(vring)={{vstart+{LDO_OFFSET}}} v(tap)={{{TAP_MEAN}*vstart}} "
-                  "v(xring.ring2)=0 v(xring.ring3)={vstart} v(xring.vband)={vdd}", ".options klu",
+                  "v(xring.ring2)=0 v(xring.ring3)={vstart} v(xring.vband)={vdd} v(i)={vdd} v(ib)={vdd-0.35} "
+                  "v(xdiv.mid2)={vdd} v(xdiv.mid2b)={vdd-0.35} v(q)={vdd-0.35} v(qb)={vdd} v(xdiv.mid4)={vdd-0.35} "
+                  "v(xdiv.mid4b)={vdd}", ".options klu",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
         saved = " ".join(PROBES)
         names = []

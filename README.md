@@ -256,22 +256,29 @@ starts with uic from those voltages, the supplies and code levels, the filter at
 ring kicked on its inner nodes and the divider in one of its four states. An .op of the running core has
 no good solution, and it converged only by source stepping at tt and not at all at one point at ff.
 
+Every free run holds bias, trim DACs, filter, regulator, ring and splitter, and on the splitter's outputs
+the PHY's first stage and the feedback divider as pll_core places it (cml_div4 at the run's trim codes,
+cml2cmos, tspc_div4 and the kit buffer on div_clk), with the reference buffer. The steps follow the
+logic's order, so band 8 runs at the preset trim_p for the trim, and the band search and lock voltage at
+the chosen trim_p.
+
 | Step | Runs | Result |
 |---|---|---|
-| band search | one free run of bias, regulator, ring and splitter at vmid for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output | the band, by `rules.band_search` on the counts that the measured frequencies give |
+| band 8 | one free run at vmid with the preset trim_p 8 | band 8's vmid frequency and the tap's swing and edges |
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
-| lock voltage | regula falsi on free runs at the chosen band, from vmid and one end of the control window, to 0.5 mV | lock vctrl, and the points of the band's tuning |
-| tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code, with the locking band's relative gain |
+| band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output | the band, by `rules.band_search` on the counts that the measured frequencies give |
+| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, to 0.5 mV, each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
+| tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
 | block benches | pump, regulator with the ring's load, divider delay, PFD overlap and window, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
 The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
 lock sequence of `pll_ctrl` in Icarus against the model with that corner's parameters
 (`benches/lock_run.py`). It writes `parameters.json` and `phase_noise.csv` into its run folder.
 
-The loop bench goes on from the same calibration. A free run of the oscillator and the dividers at the lock
-voltage, four div_clk periods after the first, gives the start error, the first div_clk edge and the
-reference buffer's delay. The settling on the whole transistor deck took 28 CPU-minutes at tt with steps of
-1 ps (26 CPU-seconds a reference cycle), and a 2 ps step moved the settled error by 1.2 ps and the spur by
+The loop bench goes on from the same calibration. The lock point's own free run gives the start error,
+the first div_clk edge and the reference buffer's delay, so no run is added at the lock voltage. The
+settling on the whole transistor deck took 28 CPU-minutes at tt with steps of 1 ps (26 CPU-seconds a
+reference cycle), and a 2 ps step moved the settled error by 1.2 ps and the spur by
 1.7 dB in the one run that tried it, so with the calibration the whole deck passes the 30 minutes that a
 loop run may take at a corner. The loop bench therefore runs the fallback pair at every corner:
 

@@ -8,8 +8,9 @@ is from the schematic, and names its bench and corner.
 The vco bench (`benches/vco.py`, a command bench of `signoff/pll.toml`) runs the bias, the regulator, the
 ring and the splitter open loop at every corner, with its free runs in `pamring/oscillator.py`. vctrl comes
 from a source through the filter's 3.3 kΩ, with C2 on vctrl. The splitter is driven by the ring's own tap,
-and each of its outputs drives a kit inverter, 20 fF and 1.25 fF for the divider's clock input (the charge
-that cml_div4 at trim 8/8 draws on one clock edge at tt). Every band runs at vctrl 0.35, 0.3875, 0.425,
+and each of its outputs drives a kit inverter, 20 fF and one clock input of cml_div4, biased by div_bias
+at the preset trim codes (trim_n 8, trim_p 8) as in pll_core. The divider starts from one of its four
+states, and its division is not judged here. Every band runs at vctrl 0.35, 0.3875, 0.425,
 0.4625 and 0.50 V. Each run starts from an operating point with the ring's nodes, tap and vring held by .ic
 and then released, so the ring is already running and the splitter's coupling capacitor is charged. It is
 measured over the four whole periods that follow 1 ns of settling. The step is at most a fiftieth of the
@@ -41,6 +42,22 @@ run of the three corners with the commands of `make tuning`. An earlier run of t
 machine took 194, 176 and 228 s. Runs of 10 ns show how far the short window reads from the settled
 oscillator. At band 8, vctrl 0.425 V and tt the bench reads 6.5847 GHz and 50.13% duty, against 6.5795 GHz
 and 50.54% after 8 ns. At band 3, vctrl 0.425 V and ff it reads 6.3984 GHz against 6.3983 GHz.
+
+The divider's back end (cml2cmos, tspc_div4 and the div_clk buffer) is left out of the bench. Three runs
+of the whole bench at tt, with the cells and header of signoff's tt deck on a machine with a load near 8,
+held each splitter output's divider load as 1.25 fF (the earlier bench, from the charge that cml_div4 at
+trim 8/8 draws on one clock edge at tt), as cml_div4 with div_bias, and as cml_div4 with its back end:
+
+| Divider load | f_low_ghz | f_high_ghz | overlap_min_pct | lock_vctrl_v | gain_ghz_per_v | CPU |
+|---|---|---|---|---|---|---|
+| 1.25 fF | 3.1522 | 10.632 | 79.59 | 0.41310 | 17.240 | 176 s |
+| cml_div4 | 3.1522 | 10.632 | 79.59 | 0.41310 | 17.240 | 273 s |
+| cml_div4 and back end | 3.1522 | 10.632 | 79.58 | 0.41310 | 17.241 | 427 s |
+
+Over the 80 points of `tuning.csv` cml_div4 alone read −0.55 to +0.05 MHz from the whole chain, and the
+1.25 fF −0.24 to +0.44 MHz. The back end cost 155 CPU-seconds for no shift above 0.6 MHz, so the bench
+holds cml_div4 alone. The first run
+is `signoff sim` at commit 849f8ad, the other two are `benches/vco.py` run with the same conditions.
 
 ![Tuning curves of every band at tt, ss and ff](tuning.png)
 
@@ -201,6 +218,47 @@ artefact of the division check, which the failure notes describe. A design-time 
 the div bench's 6 runs of the upper edge took about 200 CPU-seconds a seed, which would put the bench near
 27 CPU-minutes.
 
+## Calibration free runs
+
+The free runs of the calibration (`pamring/calibrate.py`), which the model, loop, drift and ripple benches
+share, hold pll_bias, div_bias, the filter, the regulator, the ring and the splitter, and on the splitter's
+outputs the PHY's first stage and the feedback divider as pll_core places it: cml_div4, cml2cmos,
+tspc_div4, the kit buffer on div_clk with 1 fF for the PFD's input, and the reference buffer, with
+pll_core's wire load on ref and div_clk. Band 8 at vmid runs at the preset trim_p 8, and the band search
+and the lock voltage at the trim_p that the trim search chose, as the logic orders them. A run is kept
+for its band, trim_p and control voltage.
+
+The output frequency is read from clk_out after 1.5 ns whether or not the divider divides, because the
+band search can visit bands outside the divider's range of about 2.5 to 14 GHz. Each run also gives the
+first div_clk edge after 0.2 ns and the reference buffer's delay. Division is judged on the div_clk edges
+after the first, which may come from the divider's start, and only in a run that holds four of them. The
+band search's runs (20 periods of a 4 GHz output) hold two or three, so division is not judged there. The
+lock search's steps last 13.9 ns, four div_clk periods after the first edge at 0.95 of 6.4 GHz, so the
+lock point's own run gives the loop bench its division, start error, first div_clk edge and buffer delay,
+and no run is added at the lock point. The drift bench keeps its shorter runs for the lock search,
+because its division comes from a chain run.
+
+The divider's load moves the oscillator very little. Single free runs at tt, run with and without
+`DIVIDERS` by the calibration's own code outside signoff, with the cells and header of signoff's tt
+deck, on a shared machine with a load near 8:
+
+| Band, vctrl, length | Without the divider | With the divider | Shift |
+|---|---|---|---|
+| 8, vmid 0.4246 V, 6.5 ns | 6.224430 GHz, 21.2 CPU-s | 6.224486 GHz, 34.6 CPU-s | +0.056 MHz |
+| 8, 0.413 V, 6.5 ns | 6.034394 GHz, 21.4 CPU-s | 6.034425 GHz, 37.2 CPU-s | +0.031 MHz |
+| 9, 0.413 V, 6.5 ns | 6.406837 GHz, 18.4 CPU-s | 6.406860 GHz, 30.6 CPU-s | +0.023 MHz |
+| 8, 0.413 V, 16 ns | | 6.025171 GHz, 97.5 CPU-s | |
+
+A free run with the divider costs 63 to 74% more CPU at the same length. Band 8 is the band that the
+calibration's search chose at tt, and band 9 the one that the vco bench's search chose there.
+
+The frequency of a free run falls while the filter and the regulator settle from the uic start. In the
+16 ns run above, vctrl, released at 0.4130 V, averaged 0.41346 V over the first ns and 0.41308 V from
+8 ns on, vring fell from 0.4176 to 0.4172 V, and the frequency over each ns went from 6.0715 GHz (1 to
+2 ns) to 6.0222 GHz (15 to 16 ns). The 6.5 ns run reads 6.0344 GHz, 9.3 MHz above the 16 ns run from the
+same start. That window, not the divider's load, set the earlier start error, because the lock search
+ended on 6.5 ns runs while the run that measured the start error lasted 15 ns.
+
 ## Block benches of the loop model
 
 The functions of `pamring/blocks.py` measure the parameters of the loop model on the schematic at one
@@ -301,9 +359,9 @@ the other, in both directions. It runs at every corner's process, supply and pas
 
 | Step | At | Runs |
 |---|---|---|
-| band | each end | the logic's band search at that end's vmid (`Calibration.band_search`), one free run for each band that it visits |
-| trim_p | each end | the centre trim search (`Chain.trim_search`) at band 8's vmid frequency, driven by band 8's own tap, 3 chain runs where every code works |
-| control voltage | the other end, held band | `Calibration.lock_voltage` from that end's vmid and one end of the control window to 0.5 mV, 3 to 5 free runs |
+| trim_p | each end | the centre trim search (`Chain.trim_search`) at band 8's vmid frequency with the preset trim_p, driven by band 8's own tap, 3 chain runs where every code works |
+| band | each end | the logic's band search at that end's vmid and chosen trim_p (`Calibration.band_search`), one free run for each band that it visits |
+| control voltage | the other end, held band and trim_p | `Calibration.lock_voltage` from that end's vmid and one end of the control window to 0.5 mV, 3 to 5 free runs |
 | division | the other end, held trim_p | one chain run at 6.4 GHz, driven with the tap's levels and edges from the drifted lock run, judged by the div bench's rule |
 | model | the other end | pump, regulator with the ring's load, divider delay at the held trim_p and PFD (`pamring/blocks.py`) at the drifted lock point, then the model's bandwidth and phase margin at pump code 1 |
 
@@ -340,8 +398,10 @@ CPU-seconds, and the log check, applied afterwards to the same folder, read 25 �
 
 ### Free runs
 
-The bench's free runs hold 14 output periods of a 4 GHz clock after 1.5 ns of settling, with steps of
-2 ps, where the calibration holds 20 periods with steps of 1 ps. Three runs at tt (band 9 at vmid and
+The bench's free runs hold the same blocks as the calibration's, the feedback divider included, and 14
+output periods of a 4 GHz clock after 1.5 ns of settling, with steps of 2 ps, where the calibration holds
+20 periods with steps of 1 ps. Division is judged by the chain run, so the lock search's steps keep this
+length. Three runs at tt without the divider (band 9 at vmid and
 −40 °C, band 6 at vmid and 105 °C, band 9 at 0.35 V and 105 °C) read +0.009%, +0.019% and −0.013% from
 the calibration's runs, in 40 to 50% of their CPU time (5.0 to 7.4 s against 12.7 to 14.7 s, alone on the machine). Each change alone moved them by −0.053% to +0.072%. At tt
 the whole bench with the calibration's runs and with the shorter runs gave drifted control voltages within
