@@ -56,8 +56,9 @@ trim 8/8 draws on one clock edge at tt), as cml_div4 with div_bias, and as cml_d
 
 Over the 80 points of `tuning.csv` cml_div4 alone read −0.55 to +0.05 MHz from the whole chain, and the
 1.25 fF −0.24 to +0.44 MHz. The back end cost 155 CPU-seconds for no shift above 0.6 MHz, so the bench
-holds cml_div4 alone. The first run
-is `signoff sim` at commit 849f8ad, the other two are `benches/vco.py` run with the same conditions.
+holds cml_div4 alone. The first run is `signoff sim` at commit 849f8ad. The other two ran
+`benches/vco.py` outside signoff with the same header and cells, at commit 2ed7758 and with the back end
+added to `DIVIDER` there.
 
 ![Tuning curves of every band at tt, ss and ff](tuning.png)
 
@@ -258,6 +259,14 @@ The frequency of a free run falls while the filter and the regulator settle from
 2 ns) to 6.0222 GHz (15 to 16 ns). The 6.5 ns run reads 6.0344 GHz, 9.3 MHz above the 16 ns run from the
 same start. That window, not the divider's load, set the earlier start error, because the lock search
 ended on 6.5 ns runs while the run that measured the start error lasted 15 ns.
+
+With the divider in every run and the lock point taken from the lock search's own run, `signoff sim
+signoff/pll.toml loop --corner tt` at commit ac91ec9 chose band 8 and trim_p 8 (band 8 read 6.2245 GHz
+at vmid). The lock search ran two steps of 13.9 ns, 0.4379 V at 6.4240 GHz and 0.4363 V at 6.3998 GHz,
+so the start error is 0.245 MHz, the search's residual of 0.016 mV at the model's 15.46 GHz/V. Its free
+runs (four for the band search, the window's end and the two steps) took about 320 s by their files'
+times, and the calibration and block benches about 430 s, against 329 and 346 CPU-seconds in the two
+earlier runs in the loop bench's table. The whole bench took 1452 CPU-seconds.
 
 ## Block benches of the loop model
 
