@@ -164,3 +164,18 @@ def test_max_step_gives_steps_a_cycle():
     assert oscillator.max_step(8.1e9) == pytest.approx(2.46e-12)
     with pytest.raises(ValueError):
         oscillator.max_step(-1)
+
+
+def test_deck_loads_both_outputs_with_the_divider_at_the_preset_trim():
+    bench = oscillator.Oscillator.__new__(oscillator.Oscillator)
+    text, names = bench.deck(8, (0.35, 0.5), 5e-9, 1e-12)
+    lines = text.splitlines()
+    assert "xdiv vdd 0 clk clkb vb_n vb_p i ib q qb cml_div4" in lines
+    assert any(line.startswith("xdivbias ") and line.endswith(" vb_n vb_p div_bias") for line in lines)
+    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("vtrim_")}
+    assert levels == {"vtrim_n0": "{vdd*0}", "vtrim_n1": "{vdd*0}", "vtrim_n2": "{vdd*0}", "vtrim_n3": "{vdd*1}",
+                      "vtrim_p0": "{vdd*0}", "vtrim_p1": "{vdd*0}", "vtrim_p2": "{vdd*0}", "vtrim_p3": "{vdd*1}"}
+    assert not any(line.startswith(("cdivp", "cdivn")) for line in lines)
+    initial = next(line for line in lines if line.startswith(".ic "))
+    assert "v(i)={vdd}" in initial and "v(ib)={vdd-0.35}" in initial and "v(xdiv.mid4b)={vdd}" in initial
+    assert names == ["band08_0", "band08_1"]
