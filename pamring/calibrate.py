@@ -119,6 +119,7 @@ def division(time, waves, half, f_out, periods=DIVIDED_PERIODS):
     pairs = min(ref.size, ref_in.size)
     delay = float(np.median(ref[:pairs] - ref_in[:pairs]))
 
+    # logic outputs that start at 0 V under uic make one edge in the first ps
     div = measure.edge_times(time, waves["v(div_clk)"], half)
     div = div[div > EDGE_FROM]
     if div.size == 0:
@@ -206,6 +207,8 @@ class Calibration:
         own = self.oscillator(band, point["vctrl"], trim_p, divided=True)
         if own["div_first"] is None:
             raise SimulationError(f"{own['run']}: div_clk never rises after {EDGE_FROM * 1e9:g} ns")
+        if own["divides"] is None:
+            raise SimulationError(f"{own['run']}: fewer than {DIVIDED_PERIODS} div_clk edges after the first")
         if not own["divides"]:
             raise SimulationError(f"{own['run']}: div_clk does not run at a sixteenth of the output")
         return point | {"f_divided": own["f"], "div_first": own["div_first"], "buffer_delay": own["buffer_delay"]}

@@ -156,3 +156,11 @@ def test_divided_runs_again_where_the_lock_run_was_too_short(monkeypatch):
 def test_divided_refuses_a_lock_run_that_does_not_divide(cached):
     with pytest.raises(SimulationError):
         calibration(cached).divided(9, 7, {"vctrl": 0.4125, "f": 6.401e9})
+
+
+def test_divided_refuses_a_lock_run_too_short_to_judge(monkeypatch):
+    bench = calibration({"divides": None})
+    monkeypatch.setattr(bench, "free_run", lambda band, trim_p, vctrl, divided: {
+        "f": 6.402e9, "vctrl": vctrl, "div_first": 2.5e-9, "buffer_delay": 21e-12, "divides": None, "run": "osc_09"})
+    with pytest.raises(SimulationError, match="fewer than"):
+        bench.divided(9, 7, {"vctrl": 0.4125, "f": 6.401e9})
