@@ -233,8 +233,8 @@ The output frequency is read from clk_out after 1.5 ns whether or not the divide
 band search can visit bands outside the divider's range of about 2.5 to 14 GHz. Each run also gives the
 first div_clk edge after 0.2 ns and the reference buffer's delay. Division is judged on the div_clk edges
 after the first, which may come from the divider's start, and only in a run that holds four of them. The
-band search's runs (20 periods of a 4 GHz output) hold two or three, so division is not judged there. The
-lock search's steps last 13.9 ns, four div_clk periods after the first edge at 0.95 of 6.4 GHz, so the
+band search's runs (20 periods of a 4 GHz output) hold fewer below about 12 GHz, and a run that does not
+divide is recorded there, never refused. The lock search's steps last 13.9 ns, four div_clk periods after the first edge at 0.95 of 6.4 GHz, so the
 lock point's own run gives the loop bench its division, start error, first div_clk edge and buffer delay,
 and no run is added at the lock point. The drift bench keeps its shorter runs for the lock search,
 because its division comes from a chain run.
