@@ -268,6 +268,18 @@ runs (four for the band search, the window's end and the two steps) took about 3
 times, and the calibration and block benches about 430 s, against 329 and 346 CPU-seconds in the two
 earlier runs in the loop bench's table. The whole bench took 1452 CPU-seconds.
 
+The same command at ss and ff, at commit b4622c9 and side by side, gave:
+
+| Corner | Band, trim_p | Lock steps | Lock vctrl | Gain | Start error | Free runs | Calibration and blocks | Bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8, 8 | 2 | 0.4363 V | 15.46 GHz/V | 0.245 MHz | about 320 s | about 430 s | 1452 CPU-s |
+| ss | 10, 8 | 1 | 0.4221 V | 17.06 GHz/V | 0.070 MHz | about 250 s | about 400 s | 1149 CPU-s |
+| ff | 5, 8 | 1 | 0.4267 V | 20.83 GHz/V | 6.407 MHz | about 245 s | about 400 s | 897 CPU-s |
+
+The start error is the residual at which the search stops, below 0.5 mV times the gain. At ff the one
+step ended 0.31 mV from 6.4 GHz, and at that corner's gain the search's tolerance allows up to 10.4 MHz,
+just above the 10 MHz of row loop_start_error.
+
 ## Block benches of the loop model
 
 The functions of `pamring/blocks.py` measure the parameters of the loop model on the schematic at one
