@@ -268,7 +268,7 @@ runs (four for the band search, the window's end and the two steps) took about 3
 times, and the calibration and block benches about 430 s, against 329 and 346 CPU-seconds in the two
 earlier runs in the loop bench's table. The whole bench took 1452 CPU-seconds.
 
-The same command at ss and ff, at commit b4622c9 and side by side, gave:
+The same command at ss and ff, at commit 2ed7758 (the same calibration code) and side by side, gave:
 
 | Corner | Band, trim_p | Lock steps | Lock vctrl | Gain | Start error | Free runs | Calibration and blocks | Bench |
 |---|---|---|---|---|---|---|---|---|
