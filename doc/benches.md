@@ -428,6 +428,12 @@ the calibration's runs, in 40 to 50% of their CPU time (5.0 to 7.4 s against 12.
 the whole bench with the calibration's runs and with the shorter runs gave drifted control voltages within
 0.03 mV of each other, and took 700 and 456 CPU-seconds.
 
+With the divider in the free runs, `signoff sim signoff/pll.toml drift --corner tt` at commit 27edb7d took
+388 CPU-seconds: 63 and 67 s for the codes at 105 °C and −40 °C, 43 and 51 s for the two lock searches,
+12 and 13 s for the division runs. It chose band 7 and trim_p 8 at 105 °C and band 10 and trim_p 8 at
+−40 °C, and gave drifted control voltages of 0.4774 V (105 °C codes at −40 °C) and 0.3578 V (−40 °C codes
+at 105 °C), and bandwidths of 14.5 and 16.6 MHz. Every drift row was met.
+
 ### Results
 
 All figures are from the schematic, but for the bandwidth and phase margin, which come from the model with
