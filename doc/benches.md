@@ -268,17 +268,24 @@ runs (four for the band search, the window's end and the two steps) took about 3
 times, and the calibration and block benches about 430 s, against 329 and 346 CPU-seconds in the two
 earlier runs in the loop bench's table. The whole bench took 1452 CPU-seconds.
 
-The same command at ss and ff, at commit 2ed7758 (the same calibration code) and side by side, gave:
+The same command at ss and ff, at commit 2ed7758 (the same calibration code) and side by side, and at ss
+with `--at cwire=0.3f` at commit 27edb7d, gave:
 
 | Corner | Band, trim_p | Lock steps | Lock vctrl | Gain | Start error | Free runs | Calibration and blocks | Bench |
 |---|---|---|---|---|---|---|---|---|
 | tt | 8, 8 | 2 | 0.4363 V | 15.46 GHz/V | 0.245 MHz | about 320 s | about 430 s | 1452 CPU-s |
 | ss | 10, 8 | 1 | 0.4221 V | 17.06 GHz/V | 0.070 MHz | about 250 s | about 400 s | 1149 CPU-s |
 | ff | 5, 8 | 1 | 0.4267 V | 20.83 GHz/V | 6.407 MHz | about 245 s | about 400 s | 897 CPU-s |
+| ss, 0.3 fF | 10, 8 | 1 | 0.4246 V | 19.76 GHz/V | 5.142 MHz | about 160 s | about 290 s | 965 CPU-s |
 
 The start error is the residual at which the search stops, below 0.5 mV times the gain. At ff the one
 step ended 0.31 mV from 6.4 GHz, and at that corner's gain the search's tolerance allows up to 10.4 MHz,
 just above the 10 MHz of row loop_start_error.
+
+The model bench takes the same calibration. `signoff sim signoff/pll.toml model --corner tt` at commit
+a8536f4 found the lock at 0.4363 V as the loop bench did, and gave a bandwidth of 14.57 MHz, a phase
+margin of 66.9°, 1.800 ps of jitter and a lock time of 1760 ns, against 15.11 MHz, 66.75°, 1.818 ps and
+1760 ns in the clean-clone run at commit 9364c49, in 432 CPU-seconds.
 
 ## Block benches of the loop model
 
