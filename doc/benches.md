@@ -59,6 +59,11 @@ Over the 80 points of `tuning.csv` cml_div4 alone read −0.55 to +0.05 MHz from
 holds cml_div4 alone. The first run is `signoff sim` at commit 849f8ad. The other two ran
 `benches/vco.py` outside signoff with the same header and cells, at commit 2ed7758 and with the back end
 added to `DIVIDER` there.
+`signoff sim signoff/pll.toml vco --corner tt`, which runs tt and its crossing at 105 °C and 0.665 V side
+by side, took 176 and 152 CPU-seconds at commit 849f8ad with 1.25 fF, and 339 and 309 at commit a8536f4
+with cml_div4. Skew moved by 0.010 to 0.013 ps and duty by up to 0.006 points, and no other figure by
+more than one in the last digit printed. The bench's time-out is 15 minutes of wall time, to leave room
+for a loaded machine.
 
 ![Tuning curves of every band at tt, ss and ff](tuning.png)
 
