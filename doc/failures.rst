@@ -288,6 +288,14 @@ Splitter duty at 34% after a uic start
    an operating point with the ring's nodes, tap and vring held by .ic. At band 8 and tt that start gives
    49.7% on the first cycle and 50.5% after 10 ns.
 
+Operating point with the divider at ff
+   Once cml_div4 loaded the splitter in the vco bench, the run of band 8 at vmid (0.4304 V) at ff stopped
+   before its transient, on a singular matrix at an internal node of the first latch and "timestep too
+   small" at the operating point. The same deck passed at 0.35 to 0.50 V, at 0.4310 V, and at 0.4304 V with
+   the default sparse solver in place of klu, which took 4.9 CPU-seconds against 4.5. The bench's decks now
+   use the default solver. The runs were ``signoff sim signoff/pll.toml vco --corner ff`` at commit acef386
+   and that run's deck by hand.
+
 Control logic
 -------------
 

@@ -212,11 +212,13 @@ class Oscillator:
         lines += ["xloadp 0 vphy clk loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb loadn INVx2_ASAP7_75t_R",
                   "cloadp clk 0 20f", "cloadn clkb 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f", DIVIDER]
 
-        # the divider is held in one of its four states, because its symmetric state is an operating point too
+        # the divider is held in one of its four states, because its symmetric state is an operating point too.
+        # The default sparse solver is kept: with klu the operating point at band 8 and vmid at ff stopped on a
+        # singular matrix inside a latch, and passed at 0.6 mV above it.
         lines += [f".ic v(vctrl)={{vstart}} v(vring)={{vstart+{LDO_OFFSET}}} v(tap)={{{TAP_MEAN}*vstart}} "
                   "v(xring.ring2)=0 v(xring.ring3)={vstart} v(xring.vband)={vdd} v(i)={vdd} v(ib)={vdd-0.35} "
                   "v(xdiv.mid2)={vdd} v(xdiv.mid2b)={vdd-0.35} v(q)={vdd-0.35} v(qb)={vdd} v(xdiv.mid4)={vdd-0.35} "
-                  "v(xdiv.mid4b)={vdd}", ".options klu",
+                  "v(xdiv.mid4b)={vdd}",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
         saved = " ".join(PROBES)
         names = []
