@@ -1,132 +1,47 @@
-import math
+import argparse
 import resource
 import sys
-import tomllib
-from pathlib import Path
 
 import numpy as np
 
 from benches import model as model_bench
-from pamring import measure, mismatch, model, start
+from pamring import measure, model
 from pamring.calibrate import EDGE_FROM, F_OUT, F_REF, Calibration, driven, probes, sources, transient
 from pamring.spice import Corner, Run, SimulationError
 
 PHASE_STEP = 100e-12
 LAST_CYCLES = 8
-
-# the settling run lasts until the model's error has stayed below SETTLED for LAST_CYCLES, and a margin,
-# within a fixed range of reference cycles
-SETTLED = 2e-12
-MARGIN_CYCLES = 12
-CLOSED_CYCLES = (64, 160)
-MODEL_CYCLES = 200
-
-# the fallback pair: settling with the behavioural oscillator and dividers, then the whole transistor core
-# from the same state. Its first ten reference cycles give the count and the correction, and the spur and
-# power come from its last eight, where the step is mostly corrected.
 TEN_CYCLES = 10
-TRANSISTOR_CYCLES = 16
-TRANSISTOR_STEP = 1.5e-12
-FIRST_EDGE = 1.2e-9
-TUNING_POINTS = 5
 
-# trap rings on the PFD's inner nodes above this step: 5 ps stopped with "timestep too small" at ff
-SETTLING_STEP = 2e-12
-SETTLING_MAX_STEP = 3e-12
+# reference cycles of the whole settling
+SETTLING_CYCLES = 120
 
-# the pump and PFD mismatch spur: ten reference cycles of the settling deck from its lock state, with
-# delvtrand on every device of MISMATCHED, once for each of the mismatch module's seeds and once without
-MISMATCHED = ("pll_pfd", "pll_cp")
-LOCKED_CYCLES = 10
-CONFIG = Path(__file__).resolve().parent.parent / "signoff/pll.toml"
+# the spur, the power and the level of phase_bad are taken over the last cycles, well after the error settles
+SETTLED_CYCLES = 32
 
-# the whole transistor deck took 26 CPU-seconds a reference cycle at tt with steps of 1 ps, so 64 cycles
-# and the model's own benches pass the 30 minutes that a loop run may take at a corner, and every corner
-# takes the fallback pair
-BEHAVIOURAL = Path(__file__).resolve().parent.parent / "spice/behavioural/pll_oscdiv.sp"
+# an error that stays below SETTLED from some cycle on has settled there
+SETTLED = 2e-12
 
-SETTLING = """xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R
-xpfd vdd 0 ref div_clk up upb dn dnb phase_bad pll_pfd
-xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp
-xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
-xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
-xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo
-xosc vdd 0 vring div_clk pll_oscdiv
-cref ref 0 {cwire}
-cdivload div_clk 0 1f"""
-
-# the loop's slow nets, whose voltages at the end of the settling run are its lock state
-STATE_NETS = ["vctrl", "xfilter.vc1", "vring", "xldo.gate", "xldo.mirror", "xldo.tail", "xldo.sink"]
-SETTLING_PROBES = ["v(div_clk)", "v(ref)"] + [f"v({net})" for net in STATE_NETS]
+STEP = 1.5e-12
 
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
 + icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
+PHASE_BAD = "v(phase_bad)"
 
 
 class Bench(Calibration):
-    def closed_run(self, band, trim_p, point, stop, step=1e-12):
+    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=()):
         name = "closed"
         ref_delay = first_reference(point)
         pump_on = ref_delay + 0.5 / F_REF
         body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
         held = driven(band, trim_p, 0, self.corner.vdd)
-        body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present, step)
+        body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present, step,
+                          extra)
         run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), stop)
         self.runs.append(run)
-        return run, run.waves(f"{name}.txt", probes("xcore.")), pump_on
-
-    def settling_run(self, result, point, stop, phase_step=PHASE_STEP, corner=None, name="settling", state=None):
-        """The loop with the oscillator, splitter and dividers replaced by pll_oscdiv, fitted at the corner.
-
-        The reference comes phase_step late. state holds net voltages that replace the start at the lock
-        voltage, and a corner of mismatch.Corner puts the run on its own deck and folder.
-        """
-        corner = corner or self.corner
-        p, band, lock = result.parameters, result.band, result.lock
-        f_div = F_OUT / 16
-        delay = -2 * math.pi * f_div * p.divider_delay_s
-        angle = 1.5 * math.pi - delay - 2 * math.pi * f_div * FIRST_EDGE
-        ref_delay = settling_reference(point, phase_step)
-        pump_on = ref_delay + 0.5 / F_REF
-        own = [vring for code, vring, _ in p.tuning.points() if code == band]
-        volts = np.linspace(min(own), max(own), TUNING_POINTS)
-        fitted = [f"osc_v{index}={vring:.6f} osc_f{index}={p.tuning.frequency(band, vring):.6e}"
-                  for index, vring in enumerate(volts)]
-        fitted += [f"load_v{index}={vring:.4f} load_i{index}={current:.6e}"
-                   for index, (vring, current) in enumerate(sorted(result.ring_load.items()))]
-        body = [".param " + " ".join(fitted) + f" osc_delay={delay:.6f}"]
-        body += sources(band, result.trim_p, 1, ref_delay, loads=False, pump_on=pump_on)
-        body += [f'.include "{BEHAVIOURAL}"', SETTLING]
-        state = state or {}
-        static = self.static(lock["vctrl"]) | state
-        values = driven(band, result.trim_p, 0, self.corner.vdd) | {
-            "vctrl": lock["vctrl"], "xfilter.vc1": lock["vctrl"], "xosc.x": math.cos(angle), "xosc.y": math.sin(angle),
-            "up": 0, "dn": 0, "upb": self.corner.vdd, "dnb": self.corner.vdd}
-        values |= {node: volts for node, volts in state.items() if node in values}
-        stored = start.initial_conditions(static, "", {"xbias", "xfilter", "xldo", "xcp"})
-        saved = " ".join(SETTLING_PROBES)
-        body += [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored,
-                 ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                 f"save {saved}", f"tran {SETTLING_STEP:.1e} {stop:.6e} 0 {SETTLING_MAX_STEP:.1e} uic",
-                 f"wrdata {name}.txt {saved}", ".endc"]
-        run = Run(corner.folder, name, corner.deck(f"loop settling, behavioural oscillator, band {band}",
-                                                   "\n".join(body)), stop)
-        self.runs.append(run)
-        return run, run.waves(f"{name}.txt", SETTLING_PROBES), pump_on
-
-
-def closed_cycles(parameters, band, vctrl):
-    """Reference cycles of the closed run, from the model's settling after the same phase step."""
-    errors = np.abs(model.step_response(parameters, band, vctrl, PHASE_STEP, MODEL_CYCLES))
-    late = np.flatnonzero(errors >= SETTLED)
-    settled = int(late[-1]) + 1 if late.size else 0
-    return int(np.clip(settled + LAST_CYCLES + MARGIN_CYCLES, *CLOSED_CYCLES)), settled
-
-
-def settling_reference(point, phase_step=PHASE_STEP):
-    """Time of the reference source's first edge in the settling deck, whose first div_clk edge is at FIRST_EDGE."""
-    return FIRST_EDGE + phase_step - point["buffer_delay"] - 10e-12
+        return run, run.waves(f"{name}.txt", probes("xcore.") + list(extra)), pump_on
 
 
 def first_reference(point):
@@ -146,137 +61,136 @@ def phase_series(time, ref_wave, div_wave, half, after):
     return used, errors, div
 
 
-def row_corners(figure, config=CONFIG):
-    """The corners at which a row of the configuration holds the figure, None for every corner."""
-    rows = [row for row in tomllib.loads(Path(config).read_text()).get("spec", []) if row.get("figure") == figure]
-    if not rows:
-        raise ValueError(f"no row of {config} holds {figure}")
-    corners = [row.get("corners") for row in rows]
-    return None if None in corners else sorted({name for names in corners for name in names})
+def settled_window(used, cycles=SETTLED_CYCLES):
+    """Start and end of the last `cycles` reference cycles, from the reference edges of the phase series."""
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    used = np.asarray(used, dtype=float)
+    if used.ndim != 1 or not np.all(np.isfinite(used)) or np.any(np.diff(used) <= 0):
+        raise ValueError("reference edges must be a finite, increasing series")
+    if used.size < cycles + 1:
+        raise ValueError(f"{used.size} reference edges hold fewer than the {cycles} cycles asked")
+    return float(used[-cycles - 1]), float(used[-1])
 
 
-def worst_spur(spurs):
-    """(seed, dBc) of the highest spur."""
-    if not spurs:
-        raise ValueError("no spur to compare")
-    seed = max(spurs, key=lambda key: spurs[key])
-    return seed, spurs[seed]
+def settled_cycle(errors, bound=SETTLED):
+    """The cycle (counted from 1) after which |error| stays below bound, or None if the last is not below."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite, non-empty series")
+    late = np.flatnonzero(np.abs(errors) >= bound)
+    if late.size and late[-1] == errors.size - 1:
+        return None
+    return int(late[-1]) + 1 if late.size else 0
 
 
-def lock_state(waves):
-    """Mean voltage of each of STATE_NETS over the last reference period of a settling run."""
-    time = waves["time"]
-    end = time[-1]
-    # a time average, which average_power gives with one volt
-    return {net: measure.average_power(time, waves[f"v({net})"], 1.0, end - 1 / F_REF, end) for net in STATE_NETS}
+def level_max(time, wave, start, stop):
+    """Highest sample of wave within [start, stop]."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or wave.shape != time.shape or not np.all(np.isfinite(wave)):
+        raise ValueError("wave must be a finite series with one sample for each time")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample within [{start!r}, {stop!r}]")
+    return float(np.max(wave[inside]))
 
 
-def locked_spur(bench, result, point, state, phase_step, corner=None, cycles=LOCKED_CYCLES, name="locked"):
-    """Reference spur from the f_ref tone of vring over `cycles` from the lock state of the settling deck,
-    that tone's amplitude (V), the phase errors and the run."""
+def flagged_cycles(time, phase_bad, ref_edges, used, half):
+    """Cycles (counted from 1 over `used`) whose phase_bad is high at the next reference edge, where the logic
+    samples it. The last cycle of a run has no next edge and is not judged."""
+    time, phase_bad = np.asarray(time, dtype=float), np.asarray(phase_bad, dtype=float)
+    if time.ndim != 1 or phase_bad.shape != time.shape or not np.all(np.isfinite(phase_bad)):
+        raise ValueError("phase_bad must be a finite series with one sample for each time")
+    ref_edges, used = np.asarray(ref_edges, dtype=float), np.asarray(used, dtype=float)
+    if used.size == 0 or ref_edges.size == 0:
+        raise ValueError("no reference edges")
+    flagged = []
+    for index, edge in enumerate(used):
+        later = ref_edges[ref_edges > edge + 1e-12]
+        if later.size == 0:
+            break
+        if np.interp(later[0], time, phase_bad) > half:
+            flagged.append(index + 1)
+    return flagged
+
+
+def model_flags(parameters, band, vctrl, step_s, cycles):
+    """Cycles (counted from 1) that the edge model flags with phase_bad, started as model.step_response is."""
+    edges = model.EdgeModel(parameters, band, vctrl)
+    trim = (parameters.trim_window[0] + parameters.trim_window[1]) // 2
+    flagged = []
+    for index in range(cycles):
+        shift = step_s if index == 0 else 0.0
+        if edges.reference_cycle(band, trim, True, False, reference_shift_s=shift).phase_bad:
+            flagged.append(index + 1)
+    return flagged
+
+
+def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
+    """The phase step on the whole transistor core from the preset state, and its figures."""
+    p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
-    pump_on = settling_reference(point, phase_step) + 0.5 * period
-    stop = pump_on + cycles * period + 10e-12
-    run, waves, pump_on = bench.settling_run(result, point, stop, phase_step, corner, name, state)
-    _, errors, _ = phase_series(waves["time"], waves["v(ref)"], waves["v(div_clk)"], bench.half, pump_on)
-    gain = result.parameters.tuning.gain(result.band, result.lock["vring"])
-    amplitude = measure.tone_amplitude(waves["time"], waves["v(vring)"], F_REF, pump_on, cycles)
-    return measure.fm_spur_dbc(amplitude, gain, F_REF), amplitude, errors, run
-
-
-def mismatch_spurs(bench, result, point, state, phase_step, settled):
-    """The locked spur without mismatch and for every seed of the pump and PFD mismatch.
-
-    The reference edge that a locked run first counts comes before any pump current, so its error falls one
-    for one as the reference is delayed. A run of two cycles from phase_step sets the delay at which that
-    error is the settled error of the settling run.
-    """
-    _, _, errors, first = locked_spur(bench, result, point, state, phase_step, cycles=2, name="locked_phase")
-    phase_step += errors[0] - settled
-    spur, amplitude, errors, run = locked_spur(bench, result, point, state, phase_step)
-    values = {"locked_spur_dbc": spur, "locked_ripple_uv": amplitude * 1e6, "locked_first_error_ps": errors[0] * 1e12,
-              "locked_last_error_ps": errors[-1] * 1e12}
-    spurs, amplitudes, seconds = {}, {}, first.cpu_seconds + run.cpu_seconds
-    for seed in mismatch.SEEDS:
-        corner = mismatch.Corner(bench.corner, MISMATCHED, seed)
-        spurs[seed], amplitudes[seed], _, run = locked_spur(bench, result, point, state, phase_step, corner)
-        seconds += run.cpu_seconds
-    print("mismatch spur by seed: " + ", ".join(f"seed {seed} {spurs[seed]:.2f} dBc" for seed in spurs))
-    seed, worst = worst_spur(spurs)
-    return values | {"mismatch_spur_dbc": worst, "mismatch_worst_seed": seed,
-                     "mismatch_ripple_uv": amplitudes[seed] * 1e6, "mismatch_cpu_s": seconds}
-
-
-def transistor_figures(bench, run, waves, stop, pump_on):
-    """Power and spur over the last reference cycles of a run of the whole transistor core."""
+    stop = first_reference(point) + (cycles + 0.5) * period
+    run, waves, pump_on = bench.closed_run(band, result.trim_p, point, stop, step, [PHASE_BAD])
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
-    cycles = min(LAST_CYCLES, used.size - 1)
-    start, end = used[-cycles - 1], used[-1]
-    power = measure.average_power(time, -waves["i(vdd)"], bench.corner.vdd, start, end)
+    if errors.size < cycles:
+        raise ValueError(f"{errors.size} reference cycles with a div_clk edge near them, {cycles} run")
+
+    # count and correction over the first ten cycles
+    inside = (div > used[0] - period / 2) & (div < used[0] + (TEN_CYCLES - 0.5) * period)
+    ten = errors[:TEN_CYCLES]
+
+    # spur, power and phase_bad once settled
+    start, end = settled_window(used)
     clk = measure.edge_times(time, waves["v(clk_out)"], bench.half)
-    spur = measure.spur_dbc(clk[clk > start], F_REF)
+    ref = measure.edge_times(time, waves["v(xcore.ref)"], bench.half)
+    flagged = flagged_cycles(time, waves[PHASE_BAD], ref, used, bench.half)
+    model_flagged = model_flags(p, band, lock["vctrl"], -errors[0], errors.size)
+    predicted = model.step_response(p, band, lock["vctrl"], -errors[0], errors.size)
+    settled = settled_cycle(errors)
     values = {
-        "power_mw": power * 1e3,
-        "spur_dbc": spur,
+        "settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
+        "lock_error_pp_ps": float(np.ptp(errors[-LAST_CYCLES:])) * 1e12,
+        "initial_error_ps": errors[0] * 1e12,
+        "peak_error_ps": float(errors[np.argmax(np.abs(errors[1:])) + 1]) * 1e12,
+        "settled_cycle": errors.size if settled is None else settled,
+        "closed_cycles": errors.size,
+        "ten_count": int(np.count_nonzero(inside)),
+        "ten_first_error_ps": ten[0] * 1e12,
+        "ten_last_error_ps": ten[-1] * 1e12,
+        "ten_correction_pct": 100 * (ten[0] - ten[-1]) / ten[0],
+        "step_mismatch_pct": model.step_mismatch_pct(predicted, errors, PHASE_STEP),
+        "spur_dbc": measure.spur_dbc(clk[(clk > start) & (clk <= end)], F_REF),
+        "power_mw": measure.average_power(time, -waves["i(vdd)"], bench.corner.vdd, start, end) * 1e3,
         "final_vctrl_v": float(np.mean(waves["v(vctrl)"][time > start])),
+        "phase_bad_max_v": level_max(time, waves[PHASE_BAD], start, end),
+        "flagged_cycles": len(flagged),
+        "flagged_last_cycle": flagged[-1] if flagged else 0,
+        "model_flagged_cycles": len(model_flagged),
+        "model_flagged_last_cycle": model_flagged[-1] if model_flagged else 0,
         "transistor_cpu_s": run.cpu_seconds,
         "cpu_s_per_ref_cycle": run.cpu_seconds / (stop * F_REF),
     }
-    return values, used, errors, div
+    print("cycles flagged by the transistors: " + (", ".join(map(str, flagged)) or "none"))
+    print("cycles flagged by the model: " + (", ".join(map(str, model_flagged)) or "none"))
+    return values, np.column_stack([used, errors, predicted])
 
 
-def fallback_pair(bench, result, point, cycles):
-    """Settling with the behavioural oscillator and dividers, and ten cycles of the transistor core."""
-    p, lock = result.parameters, result.lock
-    period = 1 / F_REF
-    stop = FIRST_EDGE + PHASE_STEP + (cycles + 0.5) * period
-    run, waves, pump_on = bench.settling_run(result, point, stop)
-    used, errors, _ = phase_series(waves["time"], waves["v(ref)"], waves["v(div_clk)"], bench.half, pump_on)
-    settling = model.step_response(p, result.band, lock["vctrl"], -errors[0], errors.size)
-    values = {"settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
-              "initial_error_ps": errors[0] * 1e12,
-              "settling_mismatch_pct": model.step_mismatch_pct(settling, errors),
-              "settling_cpu_s": run.cpu_seconds}
-
-    # the whole core from the same state and the same step
-    stop = first_reference(point) + (TRANSISTOR_CYCLES + 0.5) * period
-    ten, ten_waves, pump_on = bench.closed_run(result.band, result.trim_p, point, stop, TRANSISTOR_STEP)
-    ten_values, ten_used, all_errors, div = transistor_figures(bench, ten, ten_waves, stop, pump_on)
-    ten_errors = all_errors[:TEN_CYCLES]
-    inside = (div > ten_used[0] - period / 2) & (div < ten_used[0] + (TEN_CYCLES - 0.5) * period)
-    predicted = model.step_response(p, result.band, lock["vctrl"], -ten_errors[0], ten_errors.size)
-    values |= ten_values | {
-        "ten_count": int(np.count_nonzero(inside)),
-        "ten_first_error_ps": ten_errors[0] * 1e12,
-        "ten_last_error_ps": ten_errors[-1] * 1e12,
-        "ten_correction_pct": 100 * (ten_errors[0] - ten_errors[-1]) / ten_errors[0],
-        "step_mismatch_pct": model.step_mismatch_pct(predicted, ten_errors),
-        "lock_error_pp_ps": float(np.ptp(all_errors[-LAST_CYCLES:])) * 1e12,
-    }
-    return values, used, errors, settling, lock_state(waves)
-
-
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="benches.loop")
+    parser.add_argument("--step", type=float, default=STEP, help="time step of the whole settling (s)")
+    step = parser.parse_args(arguments).step
     try:
         corner = Corner()
         bench = Bench(corner)
         result = model_bench.fit(corner, bench, noise=False)
-        p, band, lock = result.parameters, result.band, result.lock
-        p.to_json(corner.folder / "parameters.json")
-        point = bench.divided(band, result.trim_p, lock)
-        cycles, model_settled = closed_cycles(p, band, lock["vctrl"])
-        values, used, errors, predicted, state = fallback_pair(bench, result, point, cycles)
-        np.savetxt(corner.folder / "phase_error.csv", np.column_stack([used, errors, predicted]), delimiter=",",
+        result.parameters.to_json(corner.folder / "parameters.json")
+        point = bench.divided(result.band, result.trim_p, result.lock)
+        values, series = whole_settling(bench, result, point, step=step)
+        np.savetxt(corner.folder / "phase_error.csv", series, delimiter=",",
                    header="ref_edge_s,phase_error_s,model_error_s", comments="")
-        values |= {"start_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6, "closed_cycles": cycles,
-                   "model_settled_cycles": model_settled}
-
-        # mismatch only where its row holds, because the seeds cost several CPU-minutes
-        corners = row_corners("loop.mismatch_spur_dbc")
-        if corners is None or corner.name in corners:
-            settled = float(np.mean(errors[-LAST_CYCLES:]))
-            values |= mismatch_spurs(bench, result, point, state, PHASE_STEP + errors[0], settled)
+        values |= {"start_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6, "step_ps": step * 1e12}
     except (SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

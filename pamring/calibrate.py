@@ -73,7 +73,7 @@ def sources(band, trim_p, en_cp, ref_delay, loads=True, pump_on=None):
     return lines
 
 
-def transient(name, stop, inside, vctrl, static, held, present, step=1e-12):
+def transient(name, stop, inside, vctrl, static, held, present, step=1e-12, extra=()):
     vdd = held["vdd"]
     low = vdd - 0.35
     # every run starts with uic from stored voltages: the static blocks at their operating point, the filter
@@ -91,7 +91,7 @@ def transient(name, stop, inside, vctrl, static, held, present, step=1e-12):
                    f"{inside}xdecap.bank": vdd}
     stored = start.initial_conditions(static, inside, present)
     initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored
-    saved = " ".join(probes(inside, "xdiv" in present))
+    saved = " ".join(probes(inside, "xdiv" in present) + list(extra))
     return [initial, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             f"save {saved}", f"tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", f"wrdata {name}.txt {saved}", ".endc"]
 

@@ -637,8 +637,8 @@ def step_response(p, band, vctrl, step_s, cycles):
     return np.array(errors)
 
 
-def step_mismatch_pct(model_errors, transistor_errors):
-    """Largest difference per reference cycle of the two error series, over the transistors' first error."""
+def step_mismatch_pct(model_errors, transistor_errors, step_s):
+    """Largest difference per reference cycle of the two error series, as a share of the phase step."""
     series = []
     for name, values in (("model_errors", model_errors), ("transistor_errors", transistor_errors)):
         try:
@@ -653,9 +653,10 @@ def step_mismatch_pct(model_errors, transistor_errors):
     model, transistor = series
     if model.size != transistor.size:
         raise ValueError(f"{model.size} model cycles against {transistor.size} transistor cycles")
-    if transistor[0] == 0:
-        raise ValueError("the transistors' first error is zero")
-    return float(100.0 * np.max(np.abs(model - transistor)) / abs(transistor[0]))
+    step_s = _number("step_s", step_s)
+    if step_s == 0:
+        raise ValueError("the phase step is zero")
+    return float(100.0 * np.max(np.abs(model - transistor)) / abs(step_s))
 
 
 @dataclass(frozen=True)

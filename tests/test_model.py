@@ -222,26 +222,39 @@ def test_design_step_corrects_towards_zero():
 
 def test_step_mismatch_known_answer():
     transistor = [-100e-12, -60e-12, -20e-12, 5e-12]
-    assert model.step_mismatch_pct([-100e-12, -55e-12, -20e-12, 5e-12], transistor) == pytest.approx(5.0)
-    assert model.step_mismatch_pct([-100e-12, -60e-12, -20e-12, -7e-12], transistor) == pytest.approx(12.0)
-    assert model.step_mismatch_pct([-112e-12, -57e-12, -20e-12, 5e-12], transistor) == pytest.approx(12.0)
-    assert model.step_mismatch_pct([100e-12, 55e-12], [100e-12, 50e-12]) == pytest.approx(5.0)
+    assert model.step_mismatch_pct([-100e-12, -55e-12, -20e-12, 5e-12], transistor, 100e-12) == pytest.approx(5.0)
+    assert model.step_mismatch_pct([-100e-12, -60e-12, -20e-12, -7e-12], transistor, 100e-12) == pytest.approx(12.0)
+    assert model.step_mismatch_pct([-112e-12, -57e-12, -20e-12, 5e-12], transistor, 100e-12) == pytest.approx(12.0)
+    assert model.step_mismatch_pct([100e-12, 55e-12], [100e-12, 50e-12], 100e-12) == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("model_errors, transistor_errors", [
-    ([1.0, 2.0], [1.0, 2.0, 3.0]),
-    ([1.0, 2.0, 3.0], [1.0, 2.0]),
-    ([], []),
-    (["a", 2.0], [1.0, 2.0]),
-    ([1.0, math.nan], [1.0, 2.0]),
-    ([1.0, 2.0], [1.0, math.inf]),
-    ([1.0, 2.0], [0.0, 2.0]),
-    ([[1.0, 2.0]], [[1.0, 2.0]]),
-    (None, [1.0]),
+def test_step_mismatch_divides_by_the_step_not_the_first_error():
+    # first error 80 ps against a 100 ps step: 8 ps apart is 8% of the step, not 10% of the first error
+    transistor = [-80e-12, -40e-12, -10e-12]
+    assert model.step_mismatch_pct([-80e-12, -32e-12, -10e-12], transistor, 100e-12) == pytest.approx(8.0)
+    assert model.step_mismatch_pct([-80e-12, -32e-12, -10e-12], transistor, 50e-12) == pytest.approx(16.0)
+    assert model.step_mismatch_pct([-80e-12, -32e-12, -10e-12], transistor, -100e-12) == pytest.approx(8.0)
+    # a first error of zero is a valid series
+    assert model.step_mismatch_pct([0.0, 3e-12], [0.0, 1e-12], 100e-12) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("model_errors, transistor_errors, step_s", [
+    ([1.0, 2.0], [1.0, 2.0, 3.0], 1.0),
+    ([1.0, 2.0, 3.0], [1.0, 2.0], 1.0),
+    ([], [], 1.0),
+    (["a", 2.0], [1.0, 2.0], 1.0),
+    ([1.0, math.nan], [1.0, 2.0], 1.0),
+    ([1.0, 2.0], [1.0, math.inf], 1.0),
+    ([1.0, 2.0], [0.0, 2.0], 0.0),
+    ([1.0, 2.0], [1.0, 2.0], math.nan),
+    ([1.0, 2.0], [1.0, 2.0], None),
+    ([1.0, 2.0], [1.0, 2.0], True),
+    ([[1.0, 2.0]], [[1.0, 2.0]], 1.0),
+    (None, [1.0], 1.0),
 ])
-def test_step_mismatch_refuses_bad_series(model_errors, transistor_errors):
+def test_step_mismatch_refuses_bad_series(model_errors, transistor_errors, step_s):
     with pytest.raises(ValueError):
-        model.step_mismatch_pct(model_errors, transistor_errors)
+        model.step_mismatch_pct(model_errors, transistor_errors, step_s)
 
 
 # edge model
