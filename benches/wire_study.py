@@ -13,7 +13,7 @@ BASE_LOAD = "0.15 fF"
 # figures whose source is not the bench's plain schematic
 BENCH_SOURCES = {"model": "model"}
 FIGURE_SOURCES = {
-    "loop.settled_error_ps": "schematic, behavioural oscillator and dividers",
+    "spurmc.mismatch_spur_dbc": "schematic, behavioural oscillator and dividers",
     "loop.step_mismatch_pct": "schematic and model",
     "model.lock_time_ns": "RTL and model",
 }

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -43,37 +44,115 @@ def test_first_reference_is_the_step_after_the_first_divided_edge():
     assert loop.first_reference(early) == pytest.approx(0.05e-9 + 100e-12 - 200e-12 - 10e-12 + T_REF)
 
 
-def test_closed_cycles_follow_the_model_within_their_range():
+def window_clock(stop=30e-9, step=1e-12):
+    return np.arange(0.0, stop, step)
+
+
+def test_settled_window_is_the_last_cycles():
+    used = 1e-9 + T_REF * np.arange(40)
+    assert loop.settled_window(used, 32) == pytest.approx((used[7], used[39]))
+    assert loop.settled_window(used, 1) == pytest.approx((used[38], used[39]))
+    assert loop.settled_window(used) == pytest.approx((used[-loop.SETTLED_CYCLES - 1], used[-1]))
+
+
+@pytest.mark.parametrize("used, cycles", [
+    (T_REF * np.arange(32), 32),
+    (T_REF * np.arange(40), 0),
+    (T_REF * np.arange(40), True),
+    (T_REF * np.arange(40), 2.0),
+    (T_REF * np.arange(40)[::-1], 8),
+    (np.append(T_REF * np.arange(40), np.nan), 8),
+    ([], 1),
+])
+def test_settled_window_refuses_bad_input(used, cycles):
+    with pytest.raises(ValueError):
+        loop.settled_window(used, cycles)
+
+
+def test_settled_cycle_known_answers():
+    errors = np.array([-100, 32, 20, -5, 1.5, 0.5, -2.5, 1.0, 0.2, -0.1]) * 1e-12
+    # the last |error| of 2 ps or more is cycle 7, so the error stays settled after it
+    assert loop.settled_cycle(errors) == 7
+    assert loop.settled_cycle(-errors) == 7
+    assert loop.settled_cycle(errors, 6e-12) == 3
+    assert loop.settled_cycle(errors, 200e-12) == 0
+    assert loop.settled_cycle(np.append(errors, 3e-12)) is None
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12, np.nan], [[1e-12, 2e-12]], ["a"]])
+def test_settled_cycle_refuses_bad_input(errors):
+    with pytest.raises(ValueError):
+        loop.settled_cycle(errors)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.2), (0.2, 0.05)])
+def test_level_max_picks_the_highest_pulse_in_the_window(first, second):
+    time = window_clock()
+    wave = np.zeros_like(time)
+    wave[(time > 5e-9) & (time < 5.1e-9)] = first
+    wave[(time > 15e-9) & (time < 15.1e-9)] = second
+    assert loop.level_max(time, wave, 1e-9, 29e-9) == pytest.approx(0.2)
+    assert loop.level_max(time, wave, 10e-9, 29e-9) == pytest.approx(second)
+    assert loop.level_max(time, wave, 1e-9, 10e-9) == pytest.approx(first)
+
+
+def test_level_max_refuses_bad_input():
+    time = window_clock()
+    wave = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        loop.level_max(time, wave[:-1], 1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        loop.level_max(time, np.where(time > 5e-9, np.nan, 0.0), 1e-9, 29e-9)
+    with pytest.raises(ValueError):
+        loop.level_max(time, wave, 40e-9, 50e-9)
+
+
+def flag_waves(highs, stop=30e-9):
+    """phase_bad high over each (start, end) of highs, with reference edges every T_REF from 1 ns."""
+    time = window_clock(stop)
+    wave = np.zeros_like(time)
+    for start, end in highs:
+        wave[(time >= start) & (time < end)] = 0.7
+    ref = 1e-9 + T_REF * np.arange(11)
+    return time, wave, ref
+
+
+def test_flagged_cycles_sample_at_the_next_reference_edge():
+    # high across ref[3] flags the cycle that starts at ref[2], the second of used = ref[1:]
+    time, wave, ref = flag_waves([(ref_edge - 0.3e-9, ref_edge + 0.3e-9) for ref_edge in (1e-9 + 3 * T_REF,)])
+    assert loop.flagged_cycles(time, wave, ref, ref[1:], 0.35) == [2]
+
+    # two flagged cycles in either order of their length, and a pulse that ends before the edge is not seen
+    highs = [(1e-9 + 4 * T_REF - 1e-9, 1e-9 + 4 * T_REF + 0.1e-9), (1e-9 + 7 * T_REF - 0.1e-9, 1e-9 + 7 * T_REF + 1e-9),
+             (1e-9 + 9 * T_REF - 0.5e-9, 1e-9 + 9 * T_REF - 0.1e-9)]
+    time, wave, ref = flag_waves(highs)
+    assert loop.flagged_cycles(time, wave, ref, ref[1:], 0.35) == [3, 6]
+    assert loop.flagged_cycles(time, wave, ref, ref[2:], 0.35) == [2, 5]
+
+
+def test_flagged_cycles_leave_the_last_cycle_unjudged():
+    time, wave, ref = flag_waves([(0.0, 30e-9)])
+    assert loop.flagged_cycles(time, wave, ref, ref[1:], 0.35) == list(range(1, 10))
+
+
+def test_flagged_cycles_refuse_bad_input():
+    time, wave, ref = flag_waves([])
+    with pytest.raises(ValueError):
+        loop.flagged_cycles(time, wave[:-1], ref, ref[1:], 0.35)
+    with pytest.raises(ValueError):
+        loop.flagged_cycles(time, np.full_like(time, np.nan), ref, ref[1:], 0.35)
+    with pytest.raises(ValueError):
+        loop.flagged_cycles(time, wave, [], [], 0.35)
+
+
+def test_model_flags_follow_the_pfd_window():
+    # band 8 of the case runs at 6.4 GHz at 0.4174 V, so the step settles from a locked start
     p = model.Parameters.from_json(CASES / "model_params.json")
-    band = p.tuning.bands[len(p.tuning.bands) // 2]
-    cycles, settled = loop.closed_cycles(p, band, 0.42)
-    errors = np.abs(model.step_response(p, band, 0.42, loop.PHASE_STEP, loop.MODEL_CYCLES))
-    assert np.all(errors[settled:] < loop.SETTLED) and errors[settled - 1] >= loop.SETTLED
-    assert cycles == min(max(settled + loop.LAST_CYCLES + loop.MARGIN_CYCLES, 64), 160)
-
-
-def test_settling_reference_is_late_by_the_phase_step():
-    point = {"buffer_delay": 16e-12}
-    assert loop.settling_reference(point) == pytest.approx(loop.FIRST_EDGE + 100e-12 - 16e-12 - 10e-12)
-    assert loop.settling_reference(point, 14e-12) - loop.settling_reference(point, 0.0) == pytest.approx(14e-12)
-
-
-def test_worst_spur_in_either_order():
-    assert loop.worst_spur({1: -61.0, 2: -48.5, 3: -55.0}) == (2, -48.5)
-    assert loop.worst_spur({3: -55.0, 2: -48.5, 1: -61.0}) == (2, -48.5)
+    errors = model.step_response(p, 8, 0.4174, loop.PHASE_STEP, 40)
+    flagged = loop.model_flags(p, 8, 0.4174, loop.PHASE_STEP, 40)
+    # dn is still high a window after the early div_clk edge while |error| exceeds window less overlap (28 ps)
+    assert flagged == [1, 2, 3, 4, 5, 6, 7]
+    assert abs(errors[6]) > p.window_s - p.pfd_overlap_s > abs(errors[7])
+    assert loop.model_flags(p, 8, 0.4174, 10e-12, 40) == []
     with pytest.raises(ValueError):
-        loop.worst_spur({})
-
-
-def test_row_corners(tmp_path):
-    config = tmp_path / "rows.toml"
-    config.write_text('[[spec]]\nname = "a"\nfigure = "loop.a"\nmax = 1\ncorners = ["tt"]\nreason = "r"\n\n'
-                      '[[spec]]\nname = "b"\nfigure = "loop.b"\nmax = 1\n')
-    assert loop.row_corners("loop.a", config) == ["tt"]
-    assert loop.row_corners("loop.b", config) is None
-    with pytest.raises(ValueError):
-        loop.row_corners("loop.c", config)
-
-
-def test_mismatch_spur_row_is_typical_only():
-    assert loop.row_corners("loop.mismatch_spur_dbc") == ["tt"]
+        loop.model_flags(p, 8, 0.4174, math.nan, 40)
