@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock noise startup tuning flow layout wires crossings datasheet clean
+.PHONY: help setup test unit signoff lock lock-fine noise startup tuning flow layout wires crossings datasheet clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -9,6 +9,7 @@ help:
 	@echo "make signoff     signoff run $(CONFIG), with a record of its commit and dates"
 	@echo "make test        unit, then signoff"
 	@echo "make lock        the loop bench at tt, and doc/lock_tt.png"
+	@echo "make lock-fine   the loop bench at tt with 1 ps steps, on the cells of the last make lock"
 	@echo "make noise       the model bench at ss, and doc/noise_ss.png"
 	@echo "make tuning      the vco bench at tt, ss and ff, and doc/tuning.png"
 	@echo "make startup     the preset settling of bias and filter at ss"
@@ -38,10 +39,22 @@ signoff: setup
 
 test: unit signoff
 
-# the loop bench at the typical corner, and the settling of its fallback pair against the model
+# the loop bench at the typical corner, and its whole settling against the model
+LOCK_RUN := build/signoff/lock
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt --out build/signoff/lock
-	$(PYTHON) -m benches.plot_lock build/signoff/lock/spec/loop/tt/phase_error.csv doc/lock_tt.png
+	signoff sim $(CONFIG) loop --corner tt --out $(LOCK_RUN)
+	$(PYTHON) -m benches.plot_lock $(LOCK_RUN)/spec/loop/tt/phase_error.csv doc/lock_tt.png
+
+# the same bench with 1 ps steps, to check its own 1.5 ps. signoff never passes --step, so this runs the
+# bench by hand on the header and cells that make lock wrote, with the conditions of the tt corner.
+FINE_RUN := build/signoff/lock-fine
+lock-fine: setup
+	test -f $(LOCK_RUN)/spec/loop/tt/header.spice
+	rm -rf $(FINE_RUN) && mkdir -p $(FINE_RUN)
+	SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=0.7 SIGNOFF_TEMP=25 SIGNOFF_RSCALE=1.0 SIGNOFF_CSCALE=1.0 \
+	SIGNOFF_CWIRE=0.15f SIGNOFF_HEADER=$(CURDIR)/$(LOCK_RUN)/spec/loop/tt/header.spice \
+	SIGNOFF_NETLIST=$(CURDIR)/$(LOCK_RUN)/spec/loop/tt/cells.spice SIGNOFF_DIR=$(CURDIR)/$(FINE_RUN) \
+	SPICE_USERINIT_DIR=$(CURDIR)/$(LOCK_RUN)/spice $(PYTHON) -m benches.loop --step 1e-12 > $(FINE_RUN)/command.log
 
 # every band over the control window at the three corners, and its plot
 tuning: setup
