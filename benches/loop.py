@@ -24,13 +24,17 @@ SETTLED = 2e-12
 
 STEP = 1.5e-12
 
+# the whole settling alone can pass the 40 minutes that a Run allows by default, so its own time-out is
+# set above the bench's 60 minutes
+SETTLING_MINUTES = 90
+
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
 + icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
 PHASE_BAD = "v(phase_bad)"
 
 
 class Bench(Calibration):
-    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=()):
+    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40):
         name = "closed"
         ref_delay = first_reference(point)
         pump_on = ref_delay + 0.5 / F_REF
@@ -39,7 +43,8 @@ class Bench(Calibration):
         held = driven(band, trim_p, 0, self.corner.vdd)
         body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present, step,
                           extra)
-        run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), stop)
+        run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), stop,
+                  minutes)
         self.runs.append(run)
         return run, run.waves(f"{name}.txt", probes("xcore.") + list(extra)), pump_on
 
@@ -131,7 +136,7 @@ def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
     p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
     stop = first_reference(point) + (cycles + 0.5) * period
-    run, waves, pump_on = bench.closed_run(band, result.trim_p, point, stop, step, [PHASE_BAD])
+    run, waves, pump_on = bench.closed_run(band, result.trim_p, point, stop, step, [PHASE_BAD], SETTLING_MINUTES)
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
     if errors.size < cycles:
