@@ -238,6 +238,43 @@ def test_step_mismatch_divides_by_the_step_not_the_first_error():
     assert model.step_mismatch_pct([0.0, 3e-12], [0.0, 1e-12], 100e-12) == pytest.approx(2.0)
 
 
+def recorded_settling():
+    """The whole transistor core's settling at tt and the parameters fitted in the same run (see the files)."""
+    p = model.Parameters.from_json(CASES / "loop_tt_parameters.json")
+    errors = np.loadtxt(CASES / "loop_tt_settling.csv", delimiter=",", skiprows=2)[:, 1]
+    return p, errors
+
+
+def recorded_mismatch(p, errors):
+    predicted = model.step_response(p, 8, 0.435829, -errors[0], errors.size)
+    return model.step_mismatch_pct(predicted, errors, 100e-12)
+
+
+def test_step_mismatch_of_the_recorded_settling():
+    p, errors = recorded_settling()
+    assert errors.size == 120 and errors[0] == pytest.approx(-99.19e-12, abs=0.01e-12)
+    assert recorded_mismatch(p, errors) == pytest.approx(10.2484, abs=1e-3)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_step_mismatch_of_the_recorded_settling_catches_a_pump_off_by_two(factor):
+    p, errors = recorded_settling()
+    wrong = replace(p, icp_up=p.icp_up * factor, icp_dn=p.icp_dn * factor)
+    assert recorded_mismatch(wrong, errors) > 20
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_step_mismatch_of_the_recorded_settling_catches_a_gain_off_by_two(factor):
+    # the locking band's gain scaled about its frequency at the lock voltage, the other bands left alone
+    p, errors = recorded_settling()
+    centre = p.tuning.frequency(8, p.ldo_gain * 0.435829 + p.ldo_offset)
+    points = [(band, vring, centre + factor * (hertz - centre)) if band == 8 else (band, vring, hertz)
+              for band, vring, hertz in p.tuning.points()]
+    wrong = replace(p, tuning=model.Tuning(points))
+    assert wrong.tuning.gain(8, 0.44) == pytest.approx(factor * p.tuning.gain(8, 0.44))
+    assert recorded_mismatch(wrong, errors) > 20
+
+
 @pytest.mark.parametrize("model_errors, transistor_errors, step_s", [
     ([1.0, 2.0], [1.0, 2.0, 3.0], 1.0),
     ([1.0, 2.0, 3.0], [1.0, 2.0], 1.0),
