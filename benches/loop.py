@@ -13,7 +13,8 @@ PHASE_STEP = 100e-12
 LAST_CYCLES = 8
 TEN_CYCLES = 10
 
-# reference cycles of the whole settling
+# reference cycles of the whole settling, from the loop bench's runs at commit 79b7166: the error stayed under
+# 10 ps after cycle 59 at tt, 72 at ss and 22 at ff, and its largest over the last 8 was 1.26, 2.89 and 0.03 ps
 SETTLING_CYCLES = 120
 
 # the spur, the power and the level of phase_bad are taken over the last cycles, well after the error settles

@@ -230,6 +230,30 @@ Operating point of the whole core failed
    divider outputs to one state with initial conditions, and every simulation carries a 1e10 ohm shunt on
    every node (45 pA at vctrl, far below the 0.3 uA that would raise the reference spur to -35 dBc).
 
+Slow tail after the phase step
+   In the whole settling of the loop bench at commit 79b7166 the error overshot the 100 ps step by 32.6 ps
+   at tt (cycle 20) and 28.9 ps at ss, and then fell by about 3% a cycle, to 0.96 and 2.24 ps at cycle 120.
+   The model from the same state overshot by 22.6 and 4.7 ps, so row model_agreement failed at ss (24.6%).
+   vctrl ended 1.08 mV above the calibration's lock voltage at tt and 0.86 mV at ss (0.01 mV at ff), and
+   the filter's integrator takes up that offset through C1. The calibration's free runs hold no divider
+   on the splitter, while its free run with the dividers started 7.57 MHz off at tt and 0.79 MHz at ss, so
+   at ss most of the offset has another cause, which was not found. The free runs are to carry the
+   divider's load, and the settling's 120 cycles are to be sized again after that.
+
+phase_bad pulse in lock
+   In the same runs phase_bad rose to 0.44 V at tt, 0.45 V at ss and 0.46 V at ff in every locked cycle,
+   a pulse of about 9 ps above 0.1 V some 120 ps after the reference edge, and was at 0 V at the next
+   reference edge, where pll_ctrl samples it. The pulse comes about when the window edge clocks the
+   phase_bad flop with busy low. The flop's inner nodes were not probed. Row phase_bad_level (0.07 V)
+   fails at every corner until the PFD is mended.
+
+Transistors flag more cycles than the model
+   With the PFD's window from its block bench (92.3 ps at tt) less the reset overlap (32.2 ps), the model
+   flags a cycle whose error exceeds about 60 ps, and in the same runs it flagged cycles 1 to 3 at every
+   corner. The transistors flagged cycles 1 to 5 and 17 to 25 at tt, down to an error of 31 ps, 1 to 6 at
+   ss and 1 to 7 at ff. The cause has not been found, and until it is the model's lock time is optimistic
+   against the transistors.
+
 Oscillator bench
 ----------------
 

@@ -383,69 +383,59 @@ starts no workers of its own, so it runs one ngspice at a time.
 ## Loop bench
 
 The loop bench starts from the calibration and block benches of the model bench, without the noise
-sources, and then runs the fallback pair: the settling run (transistor PFD, pump, filter, bias and
-regulator with `pll_oscdiv`) and sixteen reference cycles of the whole transistor core from the same state
-and step. Every run uses trap. The settling run lets trap choose its step up to 3 ps, and the whole-core run
-takes fixed steps of 1.5 ps. `Bench.closed_run` keeps 1 ps unless a caller asks for another step.
+sources, and then settles a 100 ps phase step on the whole transistor core from the preset state for 120
+reference cycles (`SETTLING_CYCLES`), with fixed trap steps of 1.5 ps. `Bench.closed_run` keeps 1 ps unless
+a caller asks for another step, and the ripple bench calls it with its own.
 
-| Run | Step | tt, before (CI run, s) | tt, after (two runs, s) |
+The count comes from the runs at commit 79b7166. There the error stayed under 10 ps after cycle 59 at tt,
+72 at ss and 22 at ff, and under 5 ps after cycles 77, 96 and 36, so 120 cycles leave the last 32 (spur,
+power and phase_bad) after the error has settled and the largest error over the last 8 at 1.26, 2.89 and
+0.03 ps. The slow tail at tt and ss is the frequency offset at the calibration's lock voltage (Design
+failures, Closed loop), and the count is to be sized again once the calibration's free runs carry the
+divider's load.
+
+| Part of the bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| calibration and block benches | 1 ps | about 500 (16 trim runs) | 329, 346 (3 trim runs) |
-| settling run, 107 reference cycles | 2 ps, then up to 3 ps | 530 | 410, 266 |
-| whole core, 16 reference cycles | 1 ps, then 1.5 ps | 390 | 330, 204 |
-| mismatch seeds (tt only) | up to 3 ps | | 353, 276 |
-| whole bench | | 1426 | 1421, 1092 |
-| whole bench without the seeds | | 1426 | 1069, 816 |
+| calibration, block benches and the free run with the dividers | 373 | 375 | 367 |
+| whole settling, 120 reference cycles at 1.5 ps | 2116 | 1955 | 2077 |
+| whole bench (bench_cpu_s) | 2489 | 2330 | 2444 |
 
-The CPU times are from runs on a shared machine and move with its load, as the two runs of the same
-bench with the same figures show. Twenty ns of the settling deck, run one after another, took 46.5 s at
-2 ps, 27.8 s at 3 ps, 23.4 s at 4 ps and 15.8 s at 5 ps.
+These are the runs of the README's loop bench table, three side by side on a machine that carried about
+seven such runs on its eight cores. They took 16 to 17 CPU-seconds a reference cycle, against 9 to 10 in
+the clean-clone run at commit 849f8ad, so the settling alone passed 30 minutes at every corner here. The
+bench's time-out is 60 minutes, because the tt run took 41 minutes of wall time on that machine, and the
+whole settling's own ngspice time-out is 90 minutes.
 
-At tt the settling run at 3 ps gave a settled error of 0.25 ps against 0.49 ps at 2 ps, a first error of
-−85.57 against −85.49 ps and a settling mismatch of 8.80 against 8.74%. The whole-core run at 1.5 ps moved
-its clk_out and div_clk edges by up to 2.6 ps against 1 ps, and at 2 ps by up to 6.1 ps, which grows as the
-square of the step as the ring's phase error under trap does. The spur read −57.6 dBc at 1.5 ps
-(−59.6 at 1 ps, −54.8 at 2 ps), the model mismatch 4.4% (6.0, 4.8), the ten-cycle correction 108% (105,
-111) and the power 1.564 mW (1.563, 1.566). The spur moved by 2.0 dB, more than the 1 dB that the earlier
-trial on the whole deck took as unchanged. 1.5 ps was kept because every row keeps its margin and, by the
-same square law, the edges of the 1 ps run lie about 2 ps from those of a vanishing step. 2 ps was not kept.
-At ss the bench with
-both steps took 1013 CPU-s (1665 in the CI run) and gave a settled error of 1.12 ps (1.09), a model
-mismatch of 8.4% (6.3), a spur of −52.8 dBc (−53.1) and a correction of 94% (92). The CI run's two decks
-at ff, run again with the new steps outside the bench, gave a settled error of 2.02 ps (1.89), a settling
-mismatch of 7.3% (7.6), a spur of −47.7 dBc (−50.2), a model mismatch of 9.0% (10.7) and a correction of
-107% (105), in 205 and 256 CPU-s (381 and 384).
+STEP_CHECK
 
 The only results of the calibration that the loop bench computes and never uses are the second run of the
 PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
 were kept, because the loop bench writes the window into its `parameters.json`.
 
-### Mismatch spur
+## spurmc bench
 
-The pump and PFD mismatch spur is run at the corners of its row in `signoff/pll.toml` (tt), which the bench
-reads before it starts the seeds. Each seed of `pamring/mismatch.py` puts a delvtrand of 12 mV/√nfin on
-every device of pll_pfd and pll_cp in the settling deck. The deck starts from the lock state at the end of
-the settling run (the mean of vctrl, the C1 node, vring and the regulator's inner nets over its last
-reference period), with the reference placed so that the first counted edge carries the settled error. A
-run of two cycles places it, because that edge comes before any pump current and its error falls one for
-one as the reference is delayed.
+The spurmc bench (`benches/spurmc.py`) measures the reference spur of the pump and PFD under mismatch at
+tt, the only corner of its row mismatch_spur. It runs the same calibration as the loop bench and then ten
+reference cycles of a deck with the behavioural oscillator and dividers (`pll_oscdiv`, fitted at the
+corner) and the transistor PFD, pump, filter, bias and regulator, once without mismatch and once for each
+seed of `pamring/mismatch.py`, which puts a delvtrand of 12 mV/√nfin on every device of pll_pfd and pll_cp.
 
-The settling deck's div_clk is sampled at the reference rate, where a 400 MHz spur aliases to DC, so the
-spur is taken from the 400 MHz tone of vring over ten reference cycles from the pump's start (after a
-straight line is fitted and taken off) and the locking band's measured gain, as narrow-band FM:
-spur = 20 log10(Kvco·V1 / (2 f_ref)). The function is `measure.control_spur_dbc`.
+Every run starts from the calibration's lock voltage, with the reference aligned to div_clk. A first run
+of two cycles places the reference, because the first counted edge comes before any pump current and its
+error falls one for one as the reference is delayed. The deck's oscillator follows the band's measured
+tuning, so at the lock voltage it runs at 6.4 GHz and the nominal run needs no settling.
 
-| Deck at tt | V1 (µV) | Spur (dBc) | Phase error over the ten cycles (ps) |
-|---|---|---|---|
-| nominal | 10.4 | −72.8 | −0.1 to −2.6 |
-| seeds 1 to 8 | | −72.6, −70.4, −56.6, −71.0, −65.7, −73.2, −67.7, −64.3 | |
-| worst (seed 3) | 67.0 | −56.6 | −0.2 to −18.3 |
+The deck's div_clk is sampled at the reference rate, where a 400 MHz spur aliases to DC, so the spur is
+taken from the 400 MHz tone of vring over ten reference cycles from the pump's start (after a straight
+line is fitted and taken off) and the locking band's measured gain, as narrow-band FM:
+spur = 20 log10(Kvco·V1 / (2 f_ref)).
+
+SPURMC_TABLE
 
 The seeds' figures include the drift of each seed toward its own static phase offset, which the ten cycles
 do not reach, and the pump current of that drift is likely to raise the tone above that of a settled
-part. This spur covers only the ripple of the control that the regulator passes to the ring. The
-whole-core run's spur (−57.6 dBc at tt), taken from the output edges, also holds every other path to the
-ring.
+part. This spur covers only the ripple of the control that the regulator passes to the ring. The loop
+bench's spur, taken from the output edges of the whole core, also holds every other path to the ring.
 
 ## ripple bench
 
