@@ -183,7 +183,7 @@ def jitter_table(run, corners):
 
 
 def power_table(run, corner="tt"):
-    """Power at tt by block, from the vco bench, the loop bench's transistor cycles and the flow."""
+    """Power at tt by block, from the vco bench, the loop bench's whole settling and the flow."""
     core = printed(run, "loop", corner)["power_mw"]
     oscillator = printed(run, "vco", corner)["core_power_mw"]
     if not 0 < oscillator < core:
@@ -191,7 +191,7 @@ def power_table(run, corner="tt"):
     lines = [["bias, regulator, ring and splitter at the search band and vmid", f"{oscillator:.2f}", "vco"],
              ["the rest of the core (PFD, pump, filter, divider chain), by difference", f"{core - oscillator:.2f}",
               "loop less vco"],
-             ["analog core in lock", f"{core:.2f}", "loop, transistor cycles"]]
+             ["analog core in lock", f"{core:.2f}", "loop, whole settling"]]
     flow = Path(run) / "spec" / "flow"
     if flow.is_dir():
         logic = printed(run, "flow", next(path.name for path in sorted(flow.iterdir()) if path.is_dir()))

@@ -161,8 +161,9 @@ with numbers from those runs.
        core-minutes.
      - serious (CI time)
      - The PFD is built from hand-written transistors, which cut its share of each step from 64% to about
-       36%. The whole deck still took 28 CPU-minutes at tt, so the loop bench runs the fallback pair at
-       every corner.
+       36%. The loop bench settles the whole transistor core for 120 reference cycles at every corner, at 9
+       to 10 CPU-seconds a cycle in the clean-clone run at commit 849f8ad and 16 to 17 on a loaded machine
+       at commit 79b7166, so its time-out is 60 minutes. The mismatch seeds run in the spurmc bench.
      - CPU time of every bench at every corner, and the wall time of the CI run, in the README.
    * - C4
      - The lock run and the loop bench need each visited band's frequency at vmid and the divider's trim
@@ -194,8 +195,8 @@ These were found by running the loop bench again at each corner from a clean clo
      - Repair
      - Covered by
    * - The met lock row was not reproducible, because its closed run passed 40 minutes.
-     - The PFD is hand-written in transistors. The loop bench runs the fallback pair, which took 23 to
-       28 CPU-minutes at the three corners in the CI run.
+     - The PFD is hand-written in transistors. The loop bench then ran the fallback pair, which took 23 to
+       28 CPU-minutes at the three corners in the CI run, and now settles the whole transistor core.
      - Loop bench CPU time at each corner, in the README.
    * - "No division at ss" was a run too short to hold the divided clock.
      - Every free run is sized from the slowest clock that it checks.
@@ -254,7 +255,7 @@ the trim's plausible range. They were read against the budgets with the numbers 
      - The closed runs start from a free run with the divider chain, which runs 5 to 7 MHz below the
        oscillator deck that the lock voltage search uses, so the start error can reach its 10 MHz by
        the sign of the search's residual.
-     - moderate (start state of the fallback pair)
+     - moderate (start state of the closed runs)
      - None yet. A correction run at the divided deck costs about 110 CPU-seconds a corner, which the
        CPU budget does not hold.
      - Loop bench start_error_mhz at every corner (project row loop_start_error), pending row
