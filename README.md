@@ -222,8 +222,8 @@ The loop bench feeds the core from an ideal source, where the bank carries no cu
 `signoff sim` of the loop bench at tt at commit 7d18a9a gave the CI run's figures of every row to the
 digits shown in the results table: spur −52.3 dBc, power 1.68 mW, ten_count 10, correction 113.7%, model
 agreement 9.3%, start error 7.57 MHz and the mismatch spur −55.9 dBc. It took 1576 CPU-seconds, of which the
-whole-core run took 331 and the settling run, which holds no bank, 458 against 266 to 530 in the runs
-recorded in doc/benches.md, so the machine was loaded. The bank adds no Newton iterations. In 15 ns of the
+whole-core run took 331 and the behavioural settling run that the bench then held, with no bank, 458 against
+266 to 530 in earlier runs of the same deck, so the machine was loaded. The bank adds no Newton iterations. In 15 ns of the
 ripple bench's quiet deck at tt on an ideal supply, ngspice took 25161 iterations over 7581 time points
 with and without it. Behind the package it cut the iterations from 25789 to 25165 at tt and from 27215 to
 26943 at ff, and the ff pair run once more in the other order took 103.8 CPU-seconds with the bank and
