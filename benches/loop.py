@@ -90,6 +90,16 @@ def settled_cycle(errors, bound=SETTLED):
     return int(late[-1]) + 1 if late.size else 0
 
 
+def overshoot(errors):
+    """Largest error of the sign opposite to the first, and its cycle (counted from 1); (0, 0) if none."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)) or errors[0] == 0:
+        raise ValueError("errors must be a finite, non-empty series with a first error")
+    beyond = -np.sign(errors[0]) * errors
+    index = int(np.argmax(beyond))
+    return (float(beyond[index]), index + 1) if beyond[index] > 0 else (0.0, 0)
+
+
 def level_max(time, wave, start, stop):
     """Highest sample of wave within [start, stop]."""
     time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
@@ -155,11 +165,13 @@ def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
     model_flagged = model_flags(p, band, lock["vctrl"], -errors[0], errors.size)
     predicted = model.step_response(p, band, lock["vctrl"], -errors[0], errors.size)
     settled = settled_cycle(errors)
+    beyond, beyond_cycle = overshoot(errors)
     values = {
         "settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
         "lock_error_pp_ps": float(np.ptp(errors[-LAST_CYCLES:])) * 1e12,
         "initial_error_ps": errors[0] * 1e12,
-        "peak_error_ps": float(errors[np.argmax(np.abs(errors[1:])) + 1]) * 1e12,
+        "overshoot_ps": beyond * 1e12,
+        "overshoot_cycle": beyond_cycle,
         "settled_cycle": errors.size if settled is None else settled,
         "closed_cycles": errors.size,
         "ten_count": int(np.count_nonzero(inside)),

@@ -85,6 +85,20 @@ def test_settled_cycle_refuses_bad_input(errors):
         loop.settled_cycle(errors)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_overshoot_is_the_largest_error_past_zero(sign):
+    errors = sign * np.array([-100, -40, 12, 31, 26, -3, 1]) * 1e-12
+    assert loop.overshoot(errors) == (pytest.approx(31e-12), 4)
+    assert loop.overshoot(errors[::-1][:4]) == (pytest.approx(3e-12), 2)
+    assert loop.overshoot(sign * np.array([-100, -40, -2]) * 1e-12) == (0.0, 0)
+
+
+@pytest.mark.parametrize("errors", [[], [0.0, 1e-12], [-1e-12, np.nan], [[1e-12]]])
+def test_overshoot_refuses_bad_input(errors):
+    with pytest.raises(ValueError):
+        loop.overshoot(errors)
+
+
 @pytest.mark.parametrize("first, second", [(0.05, 0.2), (0.2, 0.05)])
 def test_level_max_picks_the_highest_pulse_in_the_window(first, second):
     time = window_clock()
