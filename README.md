@@ -296,7 +296,7 @@ cycle to the next.
 | band, trim_p | 8, 8 | 10, 8 | 5, 8 |
 | start_error_mhz | 7.57 | 0.79 | 6.17 |
 | initial_error_ps | −99.19 | −122.42 | −103.50 |
-| overshoot (ps, cycle) | +32.6, 20 | +28.9, 23 | +10.4, 19 |
+| overshoot_ps, overshoot_cycle (from the run's phase_error.csv) | 32.6, 20 | 28.9, 23 | 10.4, 19 |
 | settled_error_ps | 1.26 | 2.89 | 0.03 |
 | settled_cycle | 101 | 120 | 50 |
 | ten_count, ten_correction_pct | 10, 113.7 | 10, 98.0 | 10, 96.9 |
