@@ -17,9 +17,9 @@ MISMATCHED = ("pll_pfd", "pll_cp")
 LOCKED_CYCLES = 10
 ALIGN_CYCLES = 2
 
-# the deck's regulator, on the ring's measured load, sets vring some mV away from the free runs at the
-# calibration's lock voltage, so the deck's own lock voltage is searched with the pump held off: free runs
-# of FREE_CYCLES after SKIP_CYCLES of start, by the secant method, to FREQUENCY_TOLERANCE within LOCK_RUNS
+# at the calibration's lock voltage the deck ran 14 MHz slow at tt, from its five-point tuning table and its
+# regulator on the ring's measured load, so its own lock voltage is searched with the pump held off: free
+# runs of FREE_CYCLES after SKIP_CYCLES of start, by the secant method, to FREQUENCY_TOLERANCE within LOCK_RUNS
 FREE_CYCLES = 6
 SKIP_CYCLES = 2
 FREQUENCY_TOLERANCE = 0.5e6
