@@ -320,6 +320,16 @@ transistors, and its lock time is optimistic against them.
 
 `make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
+The spurmc bench (row mismatch_spur, tt) runs the same calibration and then the pump and PFD under
+mismatch: eight fixed seeds of delvtrand on every device of pll_pfd and pll_cp (12 mV/√nfin), each for ten
+reference cycles from the lock state. Its deck holds the behavioural oscillator and dividers
+(`pll_oscdiv`) with the transistor PFD, pump, filter, bias and regulator, so the figure is not from the
+whole transistor core. The spur is taken from the 400 MHz tone on vring and the oscillator's measured
+gain, as narrow-band FM, because the deck's div_clk is sampled at the reference rate, where the spur would
+alias to DC. At tt at commit d061bb6 the worst seed (3) gave −55.1 dBc and the nominal deck −67.9 dBc, with
+its error within 0.71 ps over the ten cycles (`signoff sim signoff/pll.toml spurmc --corner tt --out
+build/spurmc-tt`, 642 CPU-seconds).
+
 ## Loop model
 
 `pamring/model.py` is the loop's edge-by-edge model, written with numpy alone. Its state is vctrl (on

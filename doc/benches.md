@@ -420,17 +420,29 @@ reference cycles of a deck with the behavioural oscillator and dividers (`pll_os
 corner) and the transistor PFD, pump, filter, bias and regulator, once without mismatch and once for each
 seed of `pamring/mismatch.py`, which puts a delvtrand of 12 mV/√nfin on every device of pll_pfd and pll_cp.
 
-Every run starts from the calibration's lock voltage, with the reference aligned to div_clk. A first run
-of two cycles places the reference, because the first counted edge comes before any pump current and its
-error falls one for one as the reference is delayed. The deck's oscillator follows the band's measured
-tuning, so at the lock voltage it runs at 6.4 GHz and the nominal run needs no settling.
+Every run starts at the deck's own lock voltage with the reference aligned to div_clk. At the
+calibration's lock voltage the deck ran 14 MHz slow at tt, because its oscillator follows a five-point
+table of the band's tuning and its regulator sees the ring's measured load rather than the ring. In the
+first version of the bench, which started there, the nominal run's error went from −0.02 to +23.8 ps over
+its ten cycles, which is no lock state. The bench therefore first runs the deck with the pump held off for
+eight reference cycles and moves vctrl by the secant method until the output is within 0.5 MHz of 6.4 GHz,
+in at most four runs. A run of two cycles then places the reference, because the first counted edge comes
+before any pump current and its error falls one for one as the reference is delayed.
 
 The deck's div_clk is sampled at the reference rate, where a 400 MHz spur aliases to DC, so the spur is
 taken from the 400 MHz tone of vring over ten reference cycles from the pump's start (after a straight
 line is fitted and taken off) and the locking band's measured gain, as narrow-band FM:
 spur = 20 log10(Kvco·V1 / (2 f_ref)).
 
-SPURMC_TABLE
+| Deck at tt | V1 (µV) | Spur (dBc) | Phase error over the ten cycles (ps) |
+|---|---|---|---|
+| nominal | 20.5 | −67.9 | −0.02 to −0.71 |
+| seeds 1 to 8 | | −70.2, −73.1, −55.1, −73.2, −62.0, −70.8, −71.0, −61.3 | |
+| worst (seed 3) | 89.2 | −55.1 | |
+
+The figures are from `signoff sim signoff/pll.toml spurmc --corner tt --out build/spurmc-tt` at commit
+d061bb6, on the schematic. The deck's lock voltage was 0.43677 V, 0.94 mV above the calibration's, after
+three free runs (6.38614, 6.39933 and 6.39999 GHz). The seeds took 395 CPU-seconds and the whole bench 642.
 
 The seeds' figures include the drift of each seed toward its own static phase offset, which the ten cycles
 do not reach, and the pump current of that drift is likely to raise the tone above that of a settled
