@@ -454,8 +454,8 @@ bench's spur, taken from the output edges of the whole core, also holds every ot
 The ripple bench (`benches/ripple.py`, a command bench of `signoff/pll.toml`) measures the output jitter
 that 5 mVpp of supply ripple at 100 MHz causes, at every corner. It takes the band from the logic's band
 search at vmid, trim_p from the trim search at band 8's vmid frequency and the lock voltage to 0.5 mV, as
-the loop bench does. Two runs of the whole transistor core (pll_core, as in the loop bench's transistor
-cycles) then start from one state: the lock voltage on the filter, the blocks at their operating point,
+the loop bench does. Two runs of the whole transistor core (pll_core, as in the loop bench's whole
+settling) then start from one state: the lock voltage on the filter, the blocks at their operating point,
 the pump off until half a reference cycle after the reference's first edge, and that edge on a div_clk
 edge, with no phase step. The runs differ only in the ripple on the supply source, which starts at the
 reference's first edge, so both runs are the same run until then.
