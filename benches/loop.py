@@ -23,6 +23,7 @@ SETTLED_CYCLES = 32
 # an error that stays below SETTLED from some cycle on has settled there
 SETTLED = 2e-12
 
+# 1 ps moved the settled error by 0.09 ps and the spur by 0.3 dB at tt (make lock-fine at commit 2e6f8c0)
 STEP = 1.5e-12
 
 # the whole settling alone can pass the 40 minutes that a Run allows by default, so its own time-out is

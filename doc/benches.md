@@ -406,7 +406,29 @@ the clean-clone run at commit 849f8ad, so the settling alone passed 30 minutes a
 bench's time-out is 60 minutes, because the tt run took 41 minutes of wall time on that machine, and the
 whole settling's own ngspice time-out is 90 minutes.
 
-STEP_CHECK
+The step was checked once at tt with `make lock-fine LOCK_RUN=build/loop-tt` at commit 2e6f8c0, which
+runs the same bench with `--step 1e-12` on the header and cells of the tt run above (`signoff sim` never
+passes that argument). The step counts as unchanged if the settled error moves by less than 1 ps and the
+spur by less than 2 dB.
+
+| Whole settling at tt | 1.5 ps | 1 ps |
+|---|---|---|
+| settled_error_ps | 1.259 | 1.168 |
+| spur_dbc | −66.51 | −66.81 |
+| initial_error_ps | −99.19 | −100.40 |
+| overshoot (ps, cycle) | 32.6, 20 | 30.3, 21 |
+| step_mismatch_pct | 10.25 | 7.66 |
+| ten_correction_pct | 113.7 | 111.0 |
+| power_mw | 1.6846 | 1.6836 |
+| phase_bad_max_v | 0.444 | 0.450 |
+| flagged cycles | 1 to 5, 17 to 25 | 1 to 5 |
+| transistor_cpu_s, cpu_s_per_ref_cycle | 2116, 17.4 | 2979, 24.5 |
+| bench_cpu_s | 2489 | 3343 |
+
+The settled error moved by 0.09 ps and the spur by 0.3 dB, so 1.5 ps is kept. The errors of the two runs
+differ by up to 2.8 ps (cycle 9), and by 0.08 ps at cycle 120. At 1.5 ps the overshoot passes the 31 ps at
+which the PFD flags a cycle, and at 1 ps it stays under it, so the flagged cycles after the first five
+depend on the step.
 
 The only results of the calibration that the loop bench computes and never uses are the second run of the
 PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
