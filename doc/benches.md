@@ -428,7 +428,8 @@ spur by less than 2 dB.
 The settled error moved by 0.09 ps and the spur by 0.3 dB, so 1.5 ps is kept. The errors of the two runs
 differ by up to 2.8 ps (cycle 9), and by 0.08 ps at cycle 120. At 1.5 ps the overshoot passes the 31 ps at
 which the PFD flags a cycle, and at 1 ps it stays under it, so the flagged cycles after the first five
-depend on the step.
+depend on the step. Both runs shared the machine with about seven others, so their CPU times compare only
+roughly.
 
 The only results of the calibration that the loop bench computes and never uses are the second run of the
 PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
