@@ -79,8 +79,9 @@ prints that list. Every row of the specification and every project row is met at
 ![Phase error at the PFD after the 100 ps reference step, whole transistor core at tt, with the model](doc/lock_tt.png)
 
 The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
-bench at tt. The one here is from `signoff sim signoff/pll.toml loop --corner tt --out build/loop-tt` at
-commit 79b7166, drawn by `benches/plot_lock.py` from that run's file. It is the whole transistor core
+bench at tt. The one here is from `signoff sim signoff/pll.toml loop --corner tt --out build/loop-tt-final`
+at commit e9d91f7, drawn by `benches/plot_lock.py` from that run's file, whose series is the same to the
+last digit as that of the run at commit 79b7166 in the table below. It is the whole transistor core
 (pll_core, every block in transistors) settling a 100 ps step of the reference from the preset state,
 against the model's response from the same state to the same first error of −99.2 ps. The transistors
 overshoot to +32.6 ps at cycle 20 and reach 0.96 ps at cycle 120. The model stays up to 10.2 ps below
