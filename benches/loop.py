@@ -27,7 +27,7 @@ SETTLED = 2e-12
 STEP = 1.5e-12
 
 # the whole settling alone can pass the 40 minutes that a Run allows by default, so its own time-out is
-# set above the bench's 60 minutes
+# set above the bench's 75 minutes
 SETTLING_MINUTES = 90
 
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
