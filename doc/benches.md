@@ -402,11 +402,11 @@ divider's load.
 
 These are the runs of the README's loop bench table, three side by side on a machine that carried about
 seven such runs on its eight cores. They took 16 to 17 CPU-seconds a reference cycle, against 9 to 10 in
-the clean-clone run at commit 849f8ad, so the settling alone passed 30 minutes at every corner here. The
-bench's time-out is 75 minutes, because the tt runs took 41 and 50 minutes of wall time on that machine, and the
-whole settling's own ngspice time-out is 90 minutes. A second tt run at commit e9d91f7 (`--out
-build/loop-tt-final`), beside the 1 ps run below and other work, gave the same figures in 2738 CPU-seconds
-(2338 for the settling, 19.2 a cycle).
+the clean-clone run at commit 849f8ad, so the settling alone passed 30 minutes at every corner here. A
+second tt run at commit e9d91f7 (`--out build/loop-tt-final`), beside the 1 ps run below and other work,
+gave the same figures in 2738 CPU-seconds (2338 for the settling, 19.2 a cycle). The two tt runs took 41
+and 50 minutes of wall time, so the bench's time-out is 75 minutes, and the whole settling's own ngspice
+time-out is 90 minutes.
 
 The step was checked once at tt with `make lock-fine LOCK_RUN=build/loop-tt` at commit 2e6f8c0, which
 runs the same bench with `--step 1e-12` on the header and cells of the tt run above (`signoff sim` never
