@@ -70,7 +70,7 @@ class Drift(calibrate.Calibration):
             icp_dn=pump_at(pump["icp_dn"][ICP_CODE], lock["vctrl"]),
             r=network["r"], c1=network["c1"], c2=network["c2"],
             ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
-            divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["window"],
+            divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["flag_window"],
             trim_window=(trim_p, trim_p))
         parameters.to_json(corner.folder / "parameters.json")
         return {

@@ -80,7 +80,7 @@ def fit(corner, calibration=None, noise=True):
         icp_dn=pump_at(pump["icp_dn"][ICP_CODE], lock["vctrl"]),
         r=network["r"], c1=network["c1"], c2=network["c2"],
         ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
-        divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["window"],
+        divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["flag_window"],
         trim_window=tuple(window), noise=sources)
 
     figures = {
@@ -90,6 +90,8 @@ def fit(corner, calibration=None, noise=True):
         "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
         "ldo_pole_mhz": regulator["pole"] / 1e6, "divider_delay_ps": delay["delay"] * 1e12,
         "pfd_overlap_ps": detector["overlap"] * 1e12, "pfd_window_ps": detector["window"] * 1e12,
+        "pfd_flag_offset_ps": 0.5 * (detector["offset_late"] + detector["offset_early"]) * 1e12,
+        "model_window_ps": detector["flag_window"] * 1e12,
         "pfd_bad_level_v": detector["bad_level"],
     }
     if edges:

@@ -505,6 +505,18 @@ def _pfd_cycles(corner, waves, begins):
     return np.array(offsets), np.array(durations), np.array(flags)
 
 
+def flag_window(overlap, offset_late, offset_early):
+    """The window that the edge model compares, from the offsets that set phase_bad on the transistors.
+
+    The model clears up and dn one overlap after the later edge and flags the cycle when that comes a window
+    after the earlier edge, so its window is the mean offset that sets phase_bad plus the overlap.
+    """
+    values = [float(value) for value in (overlap, offset_late, offset_early)]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"overlap and offsets must be positive and finite, got {values}")
+    return values[0] + 0.5 * (values[1] + values[2])
+
+
 def phase_detector(corner):
     """Overlap of up and dn in lock, and the phase_bad window, from the PFD's ports alone.
 
@@ -557,8 +569,10 @@ def phase_detector(corner):
         values = np.array(sorted(tested[sign]))
         thresholds[sign] = 0.5 * sum(brackets[sign])
         windows[sign] = float(np.interp(thresholds[sign], values[:, 0], values[:, 1]))
-    return {"overlap": float(np.mean(overlaps)), "window_late": windows[1], "window_early": windows[-1],
+    overlap = float(np.mean(overlaps))
+    return {"overlap": overlap, "window_late": windows[1], "window_early": windows[-1],
             "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
+            "flag_window": flag_window(overlap, thresholds[1], thresholds[-1]),
             "resolution": max(high - low for low, high in brackets.values()), "bad_level": bad_level, "runs": runs,
             "waves": first}
 
