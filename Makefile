@@ -31,9 +31,12 @@ setup: .venv/ready
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# the record of the run's commit and dates is read by the wire study
+# the record of the run's commit and dates is read by the wire study.
+# divmc's workers and the flow's threads take cores that signoff does not count, so above four cores two are
+# left to them, which keeps the benches' CPU time from growing with the load
+SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : n )))
 signoff: setup
-	@start=$$(date -u +%FT%TZ); signoff run $(CONFIG); code=$$?; \
+	@start=$$(date -u +%FT%TZ); signoff run -j $(SIGNOFF_JOBS) $(CONFIG); code=$$?; \
 	echo "rc=$$code commit=$$(git describe --always --dirty) start=$$start end=$$(date -u +%FT%TZ)" > build/signoff/pll.record; \
 	exit $$code
 
