@@ -13,8 +13,8 @@ PHASE_STEP = 100e-12
 LAST_CYCLES = 8
 TEN_CYCLES = 10
 
-# reference cycles of the whole settling, from the loop bench's runs at commit 79b7166: the error stayed under
-# 10 ps after cycle 59 at tt, 72 at ss and 22 at ff, and its largest over the last 8 was 1.26, 2.89 and 0.03 ps
+# reference cycles of the whole settling, from the loop bench's runs at commit 053a939: the error stayed under
+# 2 ps after cycle 93 at tt and 50 at ff, and at ss it fell from 7.7 ps at cycle 90 to 2.9 ps at cycle 120
 SETTLING_CYCLES = 120
 
 # the spur, the power and the level of phase_bad are taken over the last cycles, well after the error settles
@@ -27,7 +27,7 @@ SETTLED = 2e-12
 STEP = 1.5e-12
 
 # the whole settling alone can pass the 40 minutes that a Run allows by default, so its own time-out is
-# set above the bench's 75 minutes
+# the bench's 90 minutes
 SETTLING_MINUTES = 90
 
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3

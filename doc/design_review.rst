@@ -261,5 +261,6 @@ the trim's plausible range. They were read against the budgets with the numbers 
        about 9 MHz above a 16 ns run, and the divider moves the output by less than 0.1 MHz. Every free
        run holds the divider, and the lock search's steps hold four div_clk periods after the first edge,
        so the lock point's own run gives the start error with no run added.
-     - Loop bench start_error_mhz at every corner (project row loop_start_error), pending row
-       wire-start-error.
+     - Loop bench start_error_mhz at every corner (project row loop_start_error). At 0.3 fF the loop bench
+       at ss read 5.14 MHz, the lock search's own residual (``signoff sim signoff/pll.toml loop --corner ss
+       --at cwire=0.3f`` at commit 27edb7d).
