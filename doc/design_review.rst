@@ -264,3 +264,102 @@ the trim's plausible range. They were read against the budgets with the numbers 
      - Loop bench start_error_mhz at every corner (project row loop_start_error). At 0.3 fF the loop bench
        at ss read 5.14 MHz, the lock search's own residual (``signoff sim signoff/pll.toml loop --corner ss
        --at cwire=0.3f`` at commit 27edb7d).
+
+Review of the built design
+--------------------------
+
+The finished design was read bench by bench against the evidence that each figure rests on, with runs of
+the sign-off's own decks at every corner. Each case below was repaired, and the figures of the repair come
+from the schematic in ``signoff sim signoff/pll.toml BENCH --corner C`` runs at the commit named, unless
+the CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The lock rows came from the fallback pair (behavioural oscillator and dividers, then sixteen
+       transistor cycles), although the whole core ran 9 to 10 CPU-seconds a reference cycle, so its
+       settling fits the 30 minutes that the specification gives a corner. The spur came from cycles that
+       were still correcting the step.
+     - serious (lock rows, spur, power)
+     - The loop bench settles the 100 ps step on the whole transistor core for 120 reference cycles at
+       every corner, from the calibration's band, trim and lock voltage, with 1.5 ps steps. The settled
+       error comes from the last 8 cycles, and the spur, power and phase_bad level from the last 32. At
+       commit 053a939 the settled error was 0.91, 2.89 and 0.03 ps and the spur −68.7, −70.9 and −79.5 dBc
+       at tt, ss and ff. At tt 1 ps steps moved the settled error by 0.09 ps and the spur by 0.3 dB
+       (``make lock-fine`` at commit 2e6f8c0). The pump and PFD mismatch spur moved to the spurmc bench.
+     - Loop bench rows lock_typical, lock_corners, ref_spur, power, loop_ten_count and
+       loop_ten_correction at every corner they name. spurmc row mismatch_spur (−55.2 dBc at commit
+       053a939).
+   * - V2
+     - model_agreement compared 10 of 16 cycles and divided by the transistors' first error, and a factor
+       of 2 in the pump current or the gain moved a ten-cycle series by only about 25%.
+     - serious (model_agreement)
+     - Every cycle of the whole settling is compared with the model started from the same state and first
+       error, and the largest difference is divided by the 100 ps step: 3.0, 10.1 and 12.8% at tt, ss
+       and ff at commit 053a939.
+     - Loop bench row model_agreement. A unit test on the recorded tt series in tests/cases, in which the
+       pump current or the gain off by 2 or by one half gives more than 20%.
+   * - V3
+     - The oscillator was fitted on free runs with no divider on the splitter, and the core with its
+       dividers ran 7.6 MHz off at tt.
+     - serious (start state, model)
+     - Every free run of the calibration and the drift bench holds cml_div4 and its back end, and the vco
+       bench holds cml_div4 with its bias (the back end moved no tuning point by more than 0.6 MHz and cost
+       155 CPU-seconds). The divider moved the output by less than 0.1 MHz. The offset came from the free
+       run's settling after its uic start, which the lock search's 6.5 ns runs did not wait out. The lock
+       search's steps now hold four div_clk periods after the first edge, and the start error is the
+       search's own residual: 0.25, 0.07 and 6.41 MHz at tt, ss and ff, and 5.14 MHz at ss with 0.3 fF.
+       The slow tail after the overshoot stayed. The model started from the same state shows it too (2.52
+       ps against the transistors' 2.25 ps at ss at cycle 120), so it is the loop's own zero, not an
+       offset.
+     - Loop bench row loop_start_error at every corner. Unit tests of the cached lock point and of the
+       division check.
+   * - V4
+     - R, C1 and C2 were typed into the model, so halving R in the netlist moved no model figure.
+     - serious (bandwidth, phase margin, jitter)
+     - An .ac run of pll_filter at the lock voltage, with the pump enabled and idle, the regulator on the
+       ring's load and the wire load, fitted for R, C1 and C2. With R1 halved in a copy of the tree the
+       model bench at tt gave 9.19 MHz and 53.7° against 15.13 MHz and 66.7° (commit 5b65161).
+     - The model and drift benches at every corner. Unit tests of the fit on known networks, a factor of 2
+       in R or C1, and garbled input.
+   * - V5
+     - No row read the startup bench, so the preset settling of bias and filter was checked at no corner
+       in CI, and the tool row's reason was inexact.
+     - moderate
+     - Project row startup_vctrl on the distance of vctrl from vmid at 240 ns, at every corner: 0.17,
+       0.42 and 0.20 mV at commit 2d92ef2, with 10 ps steps that gave the 1 ps figure to five digits at
+       ss. The tool row now says that signoff looks for {cscale} in the deck's own text, where the only
+       capacitors are wire loads, and cites crossing runs of a clean tree at that commit.
+     - startup bench at every corner (row startup_vctrl). Pending row crossings-startup-passives.
+   * - V6
+     - mismatch_spur came from the behavioural deck but was shown as schematic, and the datasheet's line
+       "bias, regulator, ring and splitter" held only the regulator and ring on their own supply.
+     - moderate (labels)
+     - The spurmc figure is labelled as the behavioural oscillator and dividers with the transistor PFD,
+       pump, filter, bias and regulator. The power line names the regulator and ring, and the bias and
+       splitter are in the rest, by difference.
+     - The datasheet and README results table, written by ``make datasheet``.
+   * - V7
+     - phase_bad pulsed to 0.62 to 0.68 of vdd for 3 to 9 ps in every cycle in lock, and the transistors
+       flagged cycles that the model did not.
+     - serious (false loss of lock, lock time)
+     - The last stage of the single-phase flop evaluated while its precharged node was still high. The flop
+       is a static master-slave, and phase_bad stayed below 2.7 mV over the settled cycles at every
+       corner at commit 053a939. The model flagged only above the window less the overlap (about 60 ps at
+       tt), while the transistors flag above about 40 ps, so the model's window is now the offset that sets
+       phase_bad on the transistors plus the overlap (71.9, 97.5 and 50.3 ps at tt, ss and ff). The model
+       bench's lock time stayed 1760, 1802.5 and 1760 ns with it (commit 7ba03b4).
+     - Loop bench row phase_bad_level at every corner, and flagged_cycles beside model_flagged_cycles.
+       Model bench pfd_bad_level_v. Unit tests of the model's flagging at the measured offset.
+   * - V8
+     - The CPU rows quoted older, loaded runs.
+     - minor
+     - Restated from the CI run of a clean clone.
+     - README CPU table, pending rows cpu-budget, div-cpu and flow-cpu.

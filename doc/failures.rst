@@ -269,22 +269,22 @@ Slow tail after the phase step
    vctrl ended 1.08 mV above the calibration's lock voltage at tt and 0.86 mV at ss (0.01 mV at ff), and
    the filter's integrator takes up that offset through C1. The calibration's free runs hold no divider
    on the splitter, while its free run with the dividers started 7.57 MHz off at tt and 0.79 MHz at ss, so
-   at ss most of the offset has another cause, which was not found. The free runs are to carry the
-   divider's load, and the settling's 120 cycles are to be sized again after that.
-
-phase_bad pulse in lock
-   In the same runs phase_bad rose to 0.44 V at tt, 0.45 V at ss and 0.46 V at ff in every locked cycle,
-   a pulse of about 9 ps above 0.1 V some 120 ps after the reference edge, and was at 0 V at the next
-   reference edge, where pll_ctrl samples it. The pulse comes about when the window edge clocks the
-   phase_bad flop with busy low. The flop's inner nodes were not probed. Row phase_bad_level (0.07 V)
-   fails at every corner until the PFD is mended.
+   at ss most of the offset has another cause, which was not found. Once every free run held the divider
+   and the lock search waited out the free run's settling (commit 053a939), the start error fell to 0.25,
+   0.07 and 6.41 MHz, the transistors overshot by 21.8, 29.0 and 10.4 ps, and the model from the same state
+   by 21.8, 23.7 and 12.2 ps. At ss the model still read 2.52 ps at cycle 120 against the transistors'
+   2.25 ps, so the tail is the loop's own zero, which the model carries, and vctrl stays above the lock
+   voltage while the integrator unwinds it. model_agreement read 3.0, 10.1 and 12.8%.
 
 Transistors flag more cycles than the model
    With the PFD's window from its block bench (92.3 ps at tt) less the reset overlap (32.2 ps), the model
    flags a cycle whose error exceeds about 60 ps, and in the same runs it flagged cycles 1 to 3 at every
    corner. The transistors flagged cycles 1 to 5 and 17 to 25 at tt, down to an error of 31 ps, 1 to 6 at
-   ss and 1 to 7 at ff. The cause has not been found, and until it is the model's lock time is optimistic
-   against the transistors.
+   ss and 1 to 7 at ff. The model's window was the block bench's duration of the later of up and dn after
+   the earlier edge at the offset that sets phase_bad, which holds the flop and reset delay, while the
+   model clears up and dn only one overlap after the later edge. The model's window is now that offset
+   plus the overlap (blocks.flag_window), 71.9 ps at tt with the static phase_bad flop, so the model flags
+   above the 39.8 ps at which the transistors do.
 
 Oscillator bench
 ----------------

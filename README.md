@@ -74,20 +74,18 @@ and the power by block, and the crossings of the specification's ranges are in d
 <!-- end of the results table -->
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification and every project row is met at each of its corners, and signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), the div bench's CPU time (div-cpu), the start error's cause (wire-start-error), and the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its place).
+prints that list. Every row of the specification and every project row is met at each of its corners, and signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), the div bench's CPU time (div-cpu), and the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its place).
 
 ![Phase error at the PFD after the 100 ps reference step, whole transistor core at tt, with the model](doc/lock_tt.png)
 
 The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
-bench at tt. The one here is from `signoff sim signoff/pll.toml loop --corner tt --out build/loop-tt-final`
-at commit e9d91f7, drawn by `benches/plot_lock.py` from that run's file, whose series is the same to the
-last digit as that of the run at commit 79b7166 in the table below. It is the whole transistor core
-(pll_core, every block in transistors) settling a 100 ps step of the reference from the preset state,
-against the model's response from the same state to the same first error of −99.2 ps. The transistors
-overshoot to +32.6 ps at cycle 20 and reach 0.96 ps at cycle 120. The model stays up to 10.2 ps below
-them (at cycle 18), which is the 10.2% of row model_agreement. The slow tail is the filter's integrator taking up a frequency offset, because
-at the calibration's lock voltage the core with its dividers runs slower than the free runs of the
-calibration, which hold no divider on the splitter (Design failures, Closed loop).
+bench at tt. The one here is from `signoff sim signoff/pll.toml loop --corner tt` at commit 053a939, drawn by
+`benches/plot_lock.py` from that run's file. It is the whole transistor core (pll_core, every block in
+transistors) settling a 100 ps step of the reference from the preset state, against the model's response
+from the same state to the same first error of −101.5 ps. Both overshoot to +21.8 ps near cycle 22 and
+fall to 0.66 ps (transistors) and 0.75 ps (model) at cycle 120. The largest difference, 3.0 ps at cycle 4,
+is the 3.0% of row model_agreement. The slow fall after the overshoot is the loop's own zero, which the
+model carries too.
 
 ![Output phase noise by source at ss, the corner with the most jitter (model)](doc/noise_ss.png)
 
@@ -137,7 +135,7 @@ flow_cpu_s for the flow).
 | band_search_no_final_count | logic | about 90 |
 | flow_die_too_small | flow, up to the floorplan | 37 |
 
-The startup bench is not run by `signoff run`, because no row reads it. The div bench runs its 16 trim
+The div bench runs its 16 trim
 codes in one run, with the tap source written without breakpoints, and stays above the 240 CPU-seconds that
 the plan gave it (pending row div-cpu). The other benches search the trim window from its centre in 3 runs
 where every code works. The flow takes far more than the 6 CPU-minutes of the plan, because this library's
@@ -244,7 +242,7 @@ above do not compare the bank.
 | divmc | tt | div's trim and edge search on eight fixed mismatch seeds, in four workers | div_mismatch_low, div_mismatch_high |
 | ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter, vdd_bounce |
 | drift | tt, ss, ff | band and trim_p chosen at 105 °C and the part at −40 °C, and the reverse (design review S2 and C5) | drift_vctrl_low, drift_vctrl_high, drift_divides, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin |
-| startup | tt, ss, ff | bias and filter from 0 V with preset on (design review R6) | none, printed |
+| startup | tt, ss, ff | bias and filter from 0 V with preset on, vctrl against vmid at 240 ns, 10 ps steps (design review R6 and V5) | startup_vctrl |
 | flow | none | the stock OpenROAD flow on pll_ctrl, then timing at the slow and the fast library alone | route_violations, setup_slow, hold_slow, setup_fast, hold_fast |
 
 The vco and div benches and the block benches of the model are described with their figures in
@@ -304,35 +302,34 @@ step is the error of the second pair, the first cycle of the series.
 | settled_cycle | every cycle | the cycle after which \|error\| stays under 2 ps (120 if it never does) |
 
 The 32 cycles of the spur, power and phase_bad run from the reference edge of cycle 88 to that of cycle 120.
-In the runs below the error there stayed under 6.5 ps at every corner and moved by at most 0.19 ps from one
-cycle to the next.
 
 | Loop bench, whole settling | tt | ss | ff |
 |---|---|---|---|
 | band, trim_p | 8, 8 | 10, 8 | 5, 8 |
-| start_error_mhz | 7.57 | 0.79 | 6.17 |
-| initial_error_ps | −99.19 | −122.42 | −103.50 |
-| overshoot_ps, overshoot_cycle (from the run's phase_error.csv) | 32.6, 20 | 28.9, 23 | 10.4, 19 |
-| settled_error_ps | 1.26 | 2.89 | 0.03 |
-| settled_cycle | 101 | 120 | 50 |
-| ten_count, ten_correction_pct | 10, 113.7 | 10, 98.0 | 10, 96.9 |
-| step_mismatch_pct | 10.2 | 24.6 | 9.2 |
-| spur_dbc | −66.5 | −70.9 | −79.7 |
+| start_error_mhz | 0.25 | 0.07 | 6.41 |
+| initial_error_ps | −101.54 | −121.98 | −103.29 |
+| overshoot_ps, overshoot_cycle | 21.8, 22 | 29.0, 23 | 10.4, 19 |
+| settled_error_ps | 0.91 | 2.89 | 0.03 |
+| settled_cycle | 93 | 120 | 50 |
+| ten_count, ten_correction_pct | 10, 100.9 | 10, 98.2 | 10, 97.0 |
+| step_mismatch_pct | 3.0 | 10.1 | 12.8 |
+| spur_dbc | −68.7 | −70.9 | −79.5 |
 | power_mw | 1.685 | 1.462 | 2.004 |
-| final_vctrl_v less lock_vctrl_v (mV) | +1.08 | +0.86 | +0.01 |
-| phase_bad_max_v | 0.444 | 0.454 | 0.464 |
-| flagged cycles, transistors | 1 to 5, 17 to 25 | 1 to 6 | 1 to 7 |
-| flagged cycles, model | 1 to 3 | 1 to 3 | 1 to 3 |
-| transistor_cpu_s, cpu_s_per_ref_cycle | 2116, 17.4 | 1955, 16.1 | 2077, 17.1 |
-| bench_cpu_s | 2489 | 2330 | 2444 |
+| final_vctrl_v less lock_vctrl_v (mV) | +0.63 | +0.87 | +0.02 |
+| phase_bad_max_v | 0.0020 | 0.0015 | 0.0027 |
+| flagged cycles, transistors | 1 to 5 | 1 to 5 | 1 to 6 |
+| flagged cycles, model (window before the flag offset) | 1 to 2 | 1 to 2 | 1 to 3 |
+| transistor_cpu_s, cpu_s_per_ref_cycle | 2377, 19.6 | 2386, 19.7 | 2530, 20.8 |
+| bench_cpu_s | 2934 | 2843 | 2983 |
 
-The figures are from `signoff sim signoff/pll.toml loop --corner tt --out build/loop-tt` (and ss, ff) at
-commit 79b7166, on the schematic, the three corners side by side on a machine that carried about seven
-such runs on its eight cores. Row model_agreement fails at ss, and row phase_bad_level fails at every
-corner (Design failures, Closed loop). The transistors flagged cycles with errors down to 31 ps at tt,
-49 ps at ss and 22 ps at ff, while the model flags only the first three, where the error exceeds its
-window less the reset overlap (60, 90 and 49 ps). The model therefore flags fewer cycles than the
-transistors, and its lock time is optimistic against them.
+The figures are from `signoff sim signoff/pll.toml loop --corner C` at commit 053a939, on the schematic,
+the three corners side by side with the spurmc bench on a machine that carried four to seven such runs on
+its eight cores. Every row that the bench holds was met at every corner. At ss the error still falls
+after cycle 120 (settled_cycle 120 means it never stayed under 2 ps), as the model's does from the same
+state, and vctrl stays above the lock voltage while the integrator unwinds the overshoot. The model's
+flags in this run come from its earlier window, the block bench's up and dn duration, which flagged only
+errors above about 60 ps at tt. The model now flags above the offset at which the transistors set
+phase_bad (Design failures, Closed loop), and the CI run below gives both series.
 
 `make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
@@ -342,9 +339,9 @@ reference cycles from the lock state. Its deck holds the behavioural oscillator 
 (`pll_oscdiv`) with the transistor PFD, pump, filter, bias and regulator, so the figure is not from the
 whole transistor core. The spur is taken from the 400 MHz tone on vring and the oscillator's measured
 gain, as narrow-band FM, because the deck's div_clk is sampled at the reference rate, where the spur would
-alias to DC. At tt at commit d061bb6 the worst seed (3) gave −55.1 dBc and the nominal deck −67.9 dBc, with
-its error within 0.71 ps over the ten cycles (`signoff sim signoff/pll.toml spurmc --corner tt --out
-build/spurmc-tt`, 642 CPU-seconds).
+alias to DC. At tt at commit 053a939 the worst seed (3) gave −55.2 dBc and the nominal deck −68.0 dBc, with
+its error within 0.70 ps over the ten cycles (`signoff sim signoff/pll.toml spurmc --corner tt`, 1082
+CPU-seconds beside the three loop benches).
 
 ## Loop model
 

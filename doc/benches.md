@@ -705,7 +705,7 @@ with the prefix `compare_`. signoff does not use it.
 No analog layout is drawn on this kit, so the doubled wire load stands in for it. Every cell writes {cwire}
 on each of its local nets, 0.15 fF at the specification's corners, and `make wires` runs every bench that
 has corners again with `--at cwire=0.3f`. The benches and the corners come from `signoff/pll.toml`: each bench
-runs at every corner that one of its rows needs, and a bench that no row reads (startup) runs at every corner
+runs at every corner that one of its rows needs, and the startup bench, which row startup_vctrl reads, runs at every corner
 at both loads. `STUDY_JOBS` runs go at once (3 by default), each one `signoff sim` on one thread into
 `build/wires/BENCH_CORNER`, with a record of the commit and dates beside it. A run is taken again when a
 circuit, a bench, the logic or the configuration changes.
@@ -742,6 +742,7 @@ crossings` runs each block's shortest bench once, outside CI, where the ranges c
 `CROSSING_BENCHES` names the benches (all four by default, the model bench taking about 8 CPU-minutes a
 run). Runs go into `build/crossings/BENCH-CROSSING`, and `benches/crossings.py` writes `doc/crossings.rst` with
 every figure that a row or the design review reads, its limit and margin, and the run. signoff refuses
-`--at cscale` for the startup deck, because the deck's own text writes no capacitor (they are all inside
-pll_bias and pll_filter), so the startup bench is not run at the two passive crossings. The figures are on
-the generated page "Crossings of the specification's ranges".
+`--at cscale` for the startup deck, because it looks for {cscale} in the deck's own text, where the only
+capacitors are wire loads on {cwire} (the scaled ones are inside pll_bias and pll_filter). At the two passive
+crossings the script therefore runs signoff's own deck of the crossing's corner again with both scales set.
+The figures are on the generated page "Crossings of the specification's ranges".
