@@ -129,70 +129,72 @@ prints.
 
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 
-Figures at 0.15 fF are from the sign-off run at commit 9364c49, which ended 2026-12-21T02:34:28Z with exit code 0.
+Figures at 0.15 fF are from the sign-off run at commit b85823c, which ended 2026-12-21T10:52:22Z with exit code 0.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=================  ============  =======  ======  ======  ============  ======  ===========  ========  ==============================================  ======
-Row                Limit         tt       ss      ff      Margin        Status  0.3 fF       Mismatch  Shown by                                        Bench
-=================  ============  =======  ======  ======  ============  ======  ===========  ========  ==============================================  ======
-out_low            ≤ 5.2 GHz     3.152    2.767   3.822   1.378 (ff)    met     3.816 (ff)   ...       schematic                                       vco
-out_high           ≥ 6.8 GHz     10.63    9.5     11.88   2.7 (ss)      met     9.411 (ss)   ...       schematic                                       vco
-band_overlap       ≥ 20 %        79.59    73.84   85.84   53.84 (ss)    met     74.52 (ss)   ...       schematic                                       vco
-div_low            ≤ 4.5 GHz     2.5      2.5     2.5     2 (tt)        met     2.5 (ff)     2.5       schematic                                       div
-div_high           ≥ 8 GHz       22.89    14.25   24      6.251 (ss)    met     13.09 (ss)   15.11     schematic                                       div
-div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...     2 (tt)        met     2.5 (tt)     ...       schematic                                       divmc
-div_mismatch_high  ≥ 8 GHz       15.11    ...     ...     7.112 (tt)    met     19.55 (tt)   ...       schematic                                       divmc
-jitter             ≤ 4 ps        1.818    2.548   1.525   1.452 (ss)    met     2.563 (ss)   ...       model                                           model
-jitter_stretch     ≤ 3 ps        1.818    2.548   1.525   0.4516 (ss)   met     2.563 (ss)   ...       model                                           model
-ref_spur           ≤ -35 dBc     -52.31   -53.98  -59.32  17.31 (tt)    met     -50.57 (tt)  -55.87    schematic                                       loop
-ripple_jitter      ≤ 3 ps        0.665    0.8084  0.4625  2.192 (ss)    met     0.877 (ss)   ...       schematic                                       ripple
-bandwidth          12 to 30 MHz  15.11    16.3    21.67   3.114 (tt)    met     16.07 (ss)   ...       model                                           model
-phase_margin       ≥ 55 deg      66.75    63.84   64.75   8.843 (ss)    met     63.96 (ss)   ...       model                                           model
-lock_time          ≤ 2000 ns     1760     1802    1760    197.5 (ss)    met     1760 (ff)    ...       RTL and model                                   model
-power              ≤ 20 mW       1.685    ...     ...     18.32 (tt)    met     1.584 (tt)   ...       schematic                                       loop
-lock_typical       ≤ 10 ps       0.2344   ...     ...     9.766 (tt)    met     1.038 (tt)   ...       schematic, behavioural oscillator and dividers  loop
-lock_corners       ≤ 10 ps       0.2344   0.9113  2.024   7.976 (ff)    met     1.259 (ff)   ...       schematic, behavioural oscillator and dividers  loop
-model_agreement    ≤ 20 %        9.336    13.01   8.889   6.99 (ss)     met     8.322 (ff)   ...       schematic and model                             loop
-logic_bench        ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       RTL and model                                   logic
-logic_reset        ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       RTL and model                                   logic
-route_violations   ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       routed layout of the RTL                        flow
-setup_slow         ≥ 0 ns        0.6823   ...     ...     0.6823 (tt)   met     ...          ...       routed layout of the RTL                        flow
-hold_slow          ≥ 0 ns        0.06333  ...     ...     0.06333 (tt)  met     ...          ...       routed layout of the RTL                        flow
-setup_fast         ≥ 0 ns        0.9496   ...     ...     0.9496 (tt)   met     ...          ...       routed layout of the RTL                        flow
-hold_fast          ≥ 0 ns        0.02371  ...     ...     0.02371 (tt)  met     ...          ...       routed layout of the RTL                        flow
-=================  ============  =======  ======  ======  ============  ======  ===========  ========  ==============================================  ======
+=================  ============  =======  ======  =======  ============  ======  ======  ========  ========================  ======
+Row                Limit         tt       ss      ff       Margin        Status  0.3 fF  Mismatch  Shown by                  Bench
+=================  ============  =======  ======  =======  ============  ======  ======  ========  ========================  ======
+out_low            ≤ 5.2 GHz     3.152    2.767   3.822    1.378 (ff)    met     ...     ...       schematic                 vco
+out_high           ≥ 6.8 GHz     10.63    9.5     11.88    2.7 (ss)      met     ...     ...       schematic                 vco
+band_overlap       ≥ 20 %        79.59    73.85   85.84    53.85 (ss)    met     ...     ...       schematic                 vco
+div_low            ≤ 4.5 GHz     2.5      2.5     2.5      2 (tt)        met     ...     2.5       schematic                 div
+div_high           ≥ 8 GHz       22.89    14.25   24       6.251 (ss)    met     ...     15.11     schematic                 div
+div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...      2 (tt)        met     ...     ...       schematic                 divmc
+div_mismatch_high  ≥ 8 GHz       15.11    ...     ...      7.112 (tt)    met     ...     ...       schematic                 divmc
+jitter             ≤ 4 ps        1.801    2.553   1.525    1.447 (ss)    met     ...     ...       model                     model
+jitter_stretch     ≤ 3 ps        1.801    2.553   1.525    0.4475 (ss)   met     ...     ...       model                     model
+ref_spur           ≤ -35 dBc     -68.7    -70.85  -79.53   33.7 (tt)     met     ...     -55.18    schematic                 loop
+ripple_jitter      ≤ 3 ps        0.6521   0.8014  0.4646   2.199 (ss)    met     ...     ...       schematic                 ripple
+bandwidth          12 to 30 MHz  14.59    16.14   21.65    2.587 (tt)    met     ...     ...       model                     model
+phase_margin       ≥ 55 deg      66.83    63.9    64.69    8.895 (ss)    met     ...     ...       model                     model
+lock_time          ≤ 2000 ns     1760     1802    1760     197.5 (ss)    met     ...     ...       RTL and model             model
+power              ≤ 20 mW       1.685    ...     ...      18.32 (tt)    met     ...     ...       schematic                 loop
+lock_typical       ≤ 10 ps       0.9084   ...     ...      9.092 (tt)    met     ...     ...       schematic                 loop
+lock_corners       ≤ 10 ps       0.9084   2.895   0.02889  7.105 (ss)    met     ...     ...       schematic                 loop
+model_agreement    ≤ 20 %        3.021    10.09   12.8     7.195 (ff)    met     ...     ...       schematic and model       loop
+logic_bench        ≤ 0           0        ...     ...      0 (tt)        met     ...     ...       RTL and model             logic
+logic_reset        ≤ 0           0        ...     ...      0 (tt)        met     ...     ...       RTL and model             logic
+route_violations   ≤ 0           0        ...     ...      0 (tt)        met     ...     ...       routed layout of the RTL  flow
+setup_slow         ≥ 0 ns        0.6823   ...     ...      0.6823 (tt)   met     ...     ...       routed layout of the RTL  flow
+hold_slow          ≥ 0 ns        0.06333  ...     ...      0.06333 (tt)  met     ...     ...       routed layout of the RTL  flow
+setup_fast         ≥ 0 ns        0.9496   ...     ...      0.9496 (tt)   met     ...     ...       routed layout of the RTL  flow
+hold_fast          ≥ 0 ns        0.02371  ...     ...      0.02371 (tt)  met     ...     ...       routed layout of the RTL  flow
+=================  ============  =======  ======  =======  ============  ======  ======  ========  ========================  ======
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
-====================  =============  ======  ======  ======  =============  ======  ===========  ========  ========================  ======
-Row                   Limit          tt      ss      ff      Margin         Status  0.3 fF       Mismatch  Shown by                  Bench
-====================  =============  ======  ======  ======  =============  ======  ===========  ========  ========================  ======
-loop_start_error      ≤ 10 MHz       7.569   0.787   6.172   2.431 (tt)     met     6.178 (tt)   ...       schematic                 loop
-loop_ten_count        10 edges       10      10      10      0 (tt)         met     10 (ff)      ...       schematic                 loop
-loop_ten_correction   ≥ 0 %          113.7   97.99   96.94   96.94 (ff)     met     94.78 (ss)   ...       schematic                 loop
-div_startup           ≤ 1200 cycles  42      81      38      1119 (ss)      met     84 (ss)      ...       schematic                 div
-div_trim_search       1              1       1       1       0 (tt)         met     1 (ff)       ...       schematic                 div
-vdd_bounce            ≤ 35 mV        1.971   1.535   2.298   32.7 (ff)      met     2.315 (ff)   ...       schematic                 ripple
-drift_vctrl_low       ≥ 0.35 V       0.3578  0.3624  0.3791  0.007784 (tt)  met     0.3598 (tt)  ...       schematic                 drift
-drift_vctrl_high      ≤ 0.5 V        0.4775  0.4669  0.4732  0.02255 (tt)   met     0.4796 (tt)  ...       schematic                 drift
-drift_divides         ≥ 1            1       1       1       0 (tt)         met     1 (ff)       ...       schematic                 drift
-drift_bandwidth_low   ≥ 12 MHz       14.47   17.92   13.86   1.859 (ff)     met     13.65 (ff)   ...       model                     drift
-drift_bandwidth_high  ≤ 30 MHz       16.6    18.71   14.3    11.29 (ss)     met     18.41 (ss)   ...       model                     drift
-drift_phase_margin    ≥ 55 deg       63.71   60.68   63.04   5.68 (ss)      met     60.89 (ss)   ...       model                     drift
-mismatch_spur         ≤ -35 dBc      -55.87  ...     ...     20.87 (tt)     met     -54.01 (tt)  ...       schematic                 loop
-out_low_fast_hot      ≤ 5.2 GHz      ...     ...     4.955   0.245 (ff)     met     4.947 (ff)   ...       schematic                 vco
-flow_utilization      ≤ 100 %        31      ...     ...     69 (tt)        met     ...          ...       routed layout of the RTL  flow
-====================  =============  ======  ======  ======  =============  ======  ===========  ========  ========================  ======
+====================  =============  ========  ========  ========  =============  ======  ======  ========  ==============================================  =======
+Row                   Limit          tt        ss        ff        Margin         Status  0.3 fF  Mismatch  Shown by                                        Bench
+====================  =============  ========  ========  ========  =============  ======  ======  ========  ==============================================  =======
+loop_start_error      ≤ 10 MHz       0.2451    0.06993   6.407     3.593 (ff)     met     ...     ...       schematic                                       loop
+startup_vctrl         ≤ 2 mV         0.1667    0.4242    0.2009    1.576 (ss)     met     ...     ...       schematic                                       startup
+loop_ten_count        10 edges       10        10        10        0 (tt)         met     ...     ...       schematic                                       loop
+loop_ten_correction   ≥ 0 %          100.9     98.17     96.96     96.96 (ff)     met     ...     ...       schematic                                       loop
+div_startup           ≤ 1200 cycles  42        81        38        1119 (ss)      met     ...     ...       schematic                                       div
+div_trim_search       1              1         1         1         0 (tt)         met     ...     ...       schematic                                       div
+vdd_bounce            ≤ 35 mV        1.97      1.536     2.299     32.7 (ff)      met     ...     ...       schematic                                       ripple
+drift_vctrl_low       ≥ 0.35 V       0.3578    0.3623    0.3791    0.007774 (tt)  met     ...     ...       schematic                                       drift
+drift_vctrl_high      ≤ 0.5 V        0.4774    0.4669    0.4732    0.02255 (tt)   met     ...     ...       schematic                                       drift
+drift_divides         ≥ 1            1         1         1         0 (tt)         met     ...     ...       schematic                                       drift
+drift_bandwidth_low   ≥ 12 MHz       14.49     17.95     13.87     1.87 (ff)      met     ...     ...       model                                           drift
+drift_bandwidth_high  ≤ 30 MHz       16.62     18.74     14.31     11.26 (ss)     met     ...     ...       model                                           drift
+drift_phase_margin    ≥ 55 deg       63.65     60.62     63.01     5.616 (ss)     met     ...     ...       model                                           drift
+mismatch_spur         ≤ -35 dBc      -55.18    ...       ...       20.18 (tt)     met     ...     ...       schematic, behavioural oscillator and dividers  spurmc
+phase_bad_level       ≤ 0.07 V       0.001985  0.001519  0.002719  0.06728 (ff)   met     ...     ...       schematic                                       loop
+out_low_fast_hot      ≤ 5.2 GHz      ...       ...       4.955     0.245 (ff)     met     ...     ...       schematic                                       vco
+flow_utilization      ≤ 100 %        31        ...       ...       69 (tt)        met     ...     ...       routed layout of the RTL                        flow
+====================  =============  ========  ========  ========  =============  ======  ======  ========  ==============================================  =======
 
 What each row holds
 ~~~~~~~~~~~~~~~~~~~
 
-====================  ==========================================================================================================================================================================================================
+====================  =====================================================================================================================================================================================================================
 Row                   Figure
-====================  ==========================================================================================================================================================================================================
+====================  =====================================================================================================================================================================================================================
 out_low               Lowest output frequency reached over bands and the control window
 out_high              Highest output frequency reached over bands and the control window
 band_overlap          Smallest overlap of adjacent bands within 5.2-6.8 GHz, as a share of the band's own span
@@ -219,8 +221,9 @@ hold_slow             Hold slack at the slow library with 5% derate
 setup_fast            Setup slack at the fast library with 5% derate
 hold_fast             Hold slack at the fast library with 5% derate
 loop_start_error      Output frequency error of the preset state that the closed-loop runs start from
-loop_ten_count        div_clk edges in ten reference cycles of the whole transistor core, started at the lock voltage
-loop_ten_correction   How far the phase error moves toward zero over ten reference cycles of the whole transistor core, as a share of its first error
+startup_vctrl         Distance of vctrl from vmid at the end of the start step (96 reference cycles, 240 ns), with bias and filter starting from 0 V and preset on
+loop_ten_count        div_clk edges in the first ten reference cycles of the whole settling on the transistor core
+loop_ten_correction   How far the phase error moves toward zero over the first ten reference cycles of the whole settling on the transistor core, as a share of its first error
 div_startup           Input cycles from the start of a supply ramp until div4 divides for good, with no initial condition
 div_trim_search       1 where the search of the trim window outward from the centre code, which the benches other than div use, picks the same trim_p as the logic's whole sweep, both applied to the div bench's sixteen counts
 vdd_bounce            Peak-to-peak of the die-side vdd from the core's own switching, behind the package's 0.1 ohm and 100 pH, in the ripple bench's run without ripple after its locked start
@@ -230,12 +233,11 @@ drift_divides         1 where the divider chain, driven by the drifted ring's ta
 drift_bandwidth_low   Lower closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
 drift_bandwidth_high  Higher closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
 drift_phase_margin    Lower phase margin of the two drifted lock points, with the blocks measured there (model)
-mismatch_spur         Reference spur at the output with threshold mismatch on every device of the PFD and the pump, worst of eight fixed seeds, each over ten reference cycles from the lock state of the settling deck
+mismatch_spur         Reference spur at the output with threshold mismatch on every device of the PFD and the pump, worst of eight fixed seeds, each over ten reference cycles from the calibration's lock state with the reference aligned
+phase_bad_level       Highest level of phase_bad over the last 32 reference cycles of the whole settling, when the loop is locked
 out_low_fast_hot      Lowest output frequency over bands and the control window, fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
 flow_utilization      Standard-cell utilization of the logic's floorplan (set to 30%)
-====================  ==========================================================================================================================================================================================================
-
-The 0.3 fF column is the worst corner of ``make wires``, from runs at commit 2589a79, 87d269c, 87d269c-dirty, e0ab5fe. Three dots mark a corner that a row does not name, or a row with no such run.
+====================  =====================================================================================================================================================================================================================
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -246,13 +248,13 @@ corner in the same run.
 =======================================  ====  ====  ====
 Source (ps rms)                          tt    ss    ff
 =======================================  ====  ====  ====
-ring                                     0.95  1.49  0.58
-filter resistor                          1.15  1.47  1.07
-charge pump                              0.45  0.63  0.40
-regulator                                0.92  1.29  0.81
-divider chain, PFD and reference buffer  0.16  0.23  0.14
-reference                                0.09  0.09  0.10
-total, root sum of squares               1.82  2.55  1.53
+ring                                     0.96  1.51  0.58
+filter resistor                          1.13  1.47  1.07
+charge pump                              0.45  0.62  0.40
+regulator                                0.90  1.28  0.81
+divider chain, PFD and reference buffer  0.16  0.22  0.14
+reference                                0.08  0.09  0.10
+total, root sum of squares               1.80  2.55  1.52
 =======================================  ====  ====  ====
 
 Power by block
@@ -261,29 +263,26 @@ Power by block
 Schematic figures of the vco and loop benches at tt in the same run, and the flow's power report
 of the routed layout of the RTL at OpenSTA's default switching activity.
 
-======================================================================  =====  =======================
-Block                                                                   mW     Bench
-======================================================================  =====  =======================
-bias, regulator, ring and splitter at the search band and vmid          0.92   vco
-the rest of the core (PFD, pump, filter, divider chain), by difference  0.77   loop less vco
-analog core in lock                                                     1.68   loop, transistor cycles
-pll_ctrl at 400 MHz (the flow's power report)                           0.530  flow
-total                                                                   2.21   ...
-======================================================================  =====  =======================
+======================================================================================  =====  ==========================================
+Block                                                                                   mW     Bench
+======================================================================================  =====  ==========================================
+regulator and ring on their own supply, at the search band and vmid                     0.92   vco
+the rest of the core (bias, splitter, divider chain, PFD, pump, filter), by difference  0.77   loop less vco
+analog core in lock                                                                     1.68   loop, settled cycles of the whole settling
+pll_ctrl at 400 MHz (the flow's power report)                                           0.530  flow
+total                                                                                   2.21   ...
+======================================================================================  =====  ==========================================
 
 Open items
 ~~~~~~~~~~
 
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  =============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                        Reason
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
-crossings-startup-passives  tool: signoff refuses --at cscale for the startup deck, whose capacitors are all inside pll_bias and pll_filter ("never uses"), so signoff does not run the start-up of bias and filter at the two passive crossings; `make crossings` stands in by running signoff's own deck of the crossing's corner again with both scales set, which gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff) against 2 mV
-wire-start-error            at 0.3 fF the loop bench's start error at ss was 6.14 MHz against 0.79 MHz at 0.15 fF (limit 10 MHz). Attempt 1 read the last run of the lock voltage search off its clk_out wave: it ended 0.7 MHz above 6.4 GHz at 0.3 fF, about 6 MHz above at ss and 3 MHz below at tt at 0.15 fF. Taking the bench's start errors as below 6.4 GHz, the free run with the divider chain, which the closed runs start from, runs about 5 to 7 MHz below the oscillator deck at the same vctrl at both loads, and that offset plus the search's residual (up to 0.5 mV times the gain, about 8 MHz) can reach the limit by the residual's sign; no bench or circuit was changed for it yet; attempt 2 (analysis): one more free run with the divider chain at the corrected control voltage would cost about 110 CPU-seconds a corner in the loop bench, which the CPU budget does not hold (row cpu-budget)
-div-cpu                     the div bench took 335, 327 and 285 CPU-seconds at tt, ss and ff in the CI run at commit 9364c49 (447, 541 and 352 at commit 7e5dfb5) against the 240 that the plan gave it. Attempt 1 ran the 16 trim codes in one run, wrote the tap source without breakpoints, let the step reach 4 ps at 2.5 GHz and started the upper edge search at its middle (293, 277 and 219 in signoff sim runs on a loaded machine); the rest is the sweep's 16 counted windows, up to seven edge runs and the start-up run, at 50 steps a cycle
-whole-deck-loop             the settling run on the whole transistor deck took 28 CPU-minutes at tt (1 ps steps), so with the calibration it passes the 30 minutes of a corner, and the loop bench runs the fallback pair at every corner as the specification allows. Attempt 1 was that run; attempt 2 made the PFD of hand-written transistors, which cut its share of each step from 64% to about 36% and still left 28 CPU-minutes; attempt 3 (analysis): three corners of it would add about 84 CPU-minutes to a sign-off that is already over its 200 (row cpu-budget), so no bench settles the whole deck. Best figure: settled to 3.99 ps at tt in 1679 CPU-seconds
-flow-cpu                    the flow bench took 1591 CPU-seconds in the CI run at commit 9364c49 (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
-cpu-budget                  the clean-clone CI run at commit 9364c49, with its four faults, took 14689 CPU-seconds (245 CPU-minutes) and 44 minutes 37 seconds on 8 cores, against the 200 CPU-minutes that keep CI inside 120 minutes on 2 cores; the flow took 1591 of them, the model fault 986 and the loop bench 3409, and the load of about 11 jobs on 8 cores added up to 30% to each bench. Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan (37 CPU-seconds instead of a second flow of about 1500) and aimed the second circuit fault at a row of one crossing (183 CPU-seconds instead of about 750 for three corners); attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds. A second run at commit 49ec3dd, which changed only documents, took 16240 CPU-seconds (271 CPU-minutes). Best figure: 245 CPU-minutes
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  =============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+crossings-startup-passives  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only. The deck's own capacitors (Cw_en, Cw_preset) are wire loads on {cwire}, and the capacitors that the passive spread moves are inside pll_bias and pll_filter, so signoff does not run the start-up of bias and filter at the two passive crossings. `python -m benches.crossings sim startup-passives-low` and `startup-passives-high` stand in by running signoff's own deck of the crossing's corner again with both scales set. From a clean tree at commit 2d92ef2 they gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff), against the 2 mV of the project row startup_vctrl
+flow-cpu                    the flow bench took 1484 CPU-seconds in the clean-clone CI run at commit b85823c (1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
+cpu-budget                  the clean-clone CI run at commit b85823c, with its four faults, took 19076 CPU-seconds (318 CPU-minutes) and 1 hour 9 minutes 40 seconds on 8 cores, against the 200 CPU-minutes that keep CI inside 120 minutes on 2 cores. The loop bench, which now settles the whole transistor core for 120 reference cycles at every corner, took 2468, 2319 and 2443 of them (about 20 CPU-seconds a reference cycle), the flow 1484, the spurmc bench 853 and the faults about 1400. Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds (245 CPU-minutes at commit 9364c49, before the whole settling); attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6), which held the load near six jobs. The whole settling alone costs about 7200 CPU-seconds, so the budget cannot hold it with the other benches unless the settling runs fewer cycles or fewer corners. Best figure since the whole settling: 318 CPU-minutes
+==========================  =============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end of the generated tables
 

@@ -356,10 +356,14 @@ the CI run is named.
        tt), while the transistors flag above about 40 ps, so the model's window is now the offset that sets
        phase_bad on the transistors plus the overlap (71.9, 97.5 and 50.3 ps at tt, ss and ff). The model
        bench's lock time stayed 1760, 1802.5 and 1760 ns with it (commit 7ba03b4).
-     - Loop bench row phase_bad_level at every corner, and flagged_cycles beside model_flagged_cycles.
+     - Loop bench row phase_bad_level at every corner, and flagged_cycles beside model_flagged_cycles: in
+       the CI run at commit b85823c the transistors flagged cycles 1 to 5, 1 to 5 and 1 to 6 at tt, ss and
+       ff, and the model cycles 1 to 5 at each.
        Model bench pfd_bad_level_v. Unit tests of the model's flagging at the measured offset.
    * - V8
      - The CPU rows quoted older, loaded runs.
      - minor
-     - Restated from the CI run of a clean clone.
-     - README CPU table, pending rows cpu-budget, div-cpu and flow-cpu.
+     - Restated from the CI run of a clean clone at commit b85823c: 318 CPU-minutes, of which the whole
+       settling holds about 7200 CPU-seconds. The div bench took 233, 223 and 202 CPU-seconds, inside its
+       240, so its pending row was removed.
+     - README CPU table, pending rows cpu-budget and flow-cpu.

@@ -18,37 +18,40 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 9364c49 (the CI run below).
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit b85823c (the CI run below).
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
 so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. Model
 figures come from the loop model with parameters that block benches measured at the same corner in the same
 run. The logic's figures come from its RTL in Icarus, and the flow's from the routed layout of that RTL. The
-0.3 fF column gives the worst corner from `make wires` (doc/wire_study.rst names each run and its commit).
+0.3 fF column would give the worst corner from `make wires`, which was not run again after the whole settling,
+the divider load on the free runs, the filter fit and the new phase_bad flop, so the column is empty. The
+study of commit 9364c49 stands in doc/wire_study.rst with its runs. At 0.3 fF only the loop bench at ss was
+run since (start error 5.14 MHz at commit 27edb7d).
 The datasheet (doc/datasheet.rst) gives every row with its margin and mismatch figure, the jitter by source
 and the power by block, and the crossings of the specification's ranges are in doc/crossings.rst.
 
 <!-- the results table is written by make datasheet, and edits to it are lost -->
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Status | Shown by | Bench |
 |---|---|---|---|---|---|---|---|---|
-| out_low | ≤ 5.2 GHz | 3.152 | 2.767 | 3.822 | 3.816 (ff) | met | schematic | vco |
-| out_high | ≥ 6.8 GHz | 10.63 | 9.5 | 11.88 | 9.411 (ss) | met | schematic | vco |
-| band_overlap | ≥ 20 % | 79.59 | 73.84 | 85.84 | 74.52 (ss) | met | schematic | vco |
-| div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 | 2.5 (ff) | met | schematic | div |
-| div_high | ≥ 8 GHz | 22.89 | 14.25 | 24 | 13.09 (ss) | met | schematic | div |
-| div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  | 2.5 (tt) | met | schematic | divmc |
-| div_mismatch_high | ≥ 8 GHz | 15.11 |  |  | 19.55 (tt) | met | schematic | divmc |
-| jitter | ≤ 4 ps | 1.818 | 2.548 | 1.525 | 2.563 (ss) | met | model | model |
-| jitter_stretch | ≤ 3 ps | 1.818 | 2.548 | 1.525 | 2.563 (ss) | met | model | model |
-| ref_spur | ≤ -35 dBc | -52.31 | -53.98 | -59.32 | -50.57 (tt) | met | schematic | loop |
-| ripple_jitter | ≤ 3 ps | 0.665 | 0.8084 | 0.4625 | 0.877 (ss) | met | schematic | ripple |
-| bandwidth | 12 to 30 MHz | 15.11 | 16.3 | 21.67 | 16.07 (ss) | met | model | model |
-| phase_margin | ≥ 55 deg | 66.75 | 63.84 | 64.75 | 63.96 (ss) | met | model | model |
-| lock_time | ≤ 2000 ns | 1760 | 1802 | 1760 | 1760 (ff) | met | RTL and model | model |
-| power | ≤ 20 mW | 1.685 |  |  | 1.584 (tt) | met | schematic | loop |
-| lock_typical | ≤ 10 ps | 0.2344 |  |  | 1.038 (tt) | met | schematic, behavioural oscillator and dividers | loop |
-| lock_corners | ≤ 10 ps | 0.2344 | 0.9113 | 2.024 | 1.259 (ff) | met | schematic, behavioural oscillator and dividers | loop |
-| model_agreement | ≤ 20 % | 9.336 | 13.01 | 8.889 | 8.322 (ff) | met | schematic and model | loop |
+| out_low | ≤ 5.2 GHz | 3.152 | 2.767 | 3.822 |  | met | schematic | vco |
+| out_high | ≥ 6.8 GHz | 10.63 | 9.5 | 11.88 |  | met | schematic | vco |
+| band_overlap | ≥ 20 % | 79.59 | 73.85 | 85.84 |  | met | schematic | vco |
+| div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 |  | met | schematic | div |
+| div_high | ≥ 8 GHz | 22.89 | 14.25 | 24 |  | met | schematic | div |
+| div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  |  | met | schematic | divmc |
+| div_mismatch_high | ≥ 8 GHz | 15.11 |  |  |  | met | schematic | divmc |
+| jitter | ≤ 4 ps | 1.801 | 2.553 | 1.525 |  | met | model | model |
+| jitter_stretch | ≤ 3 ps | 1.801 | 2.553 | 1.525 |  | met | model | model |
+| ref_spur | ≤ -35 dBc | -68.7 | -70.85 | -79.53 |  | met | schematic | loop |
+| ripple_jitter | ≤ 3 ps | 0.6521 | 0.8014 | 0.4646 |  | met | schematic | ripple |
+| bandwidth | 12 to 30 MHz | 14.59 | 16.14 | 21.65 |  | met | model | model |
+| phase_margin | ≥ 55 deg | 66.83 | 63.9 | 64.69 |  | met | model | model |
+| lock_time | ≤ 2000 ns | 1760 | 1802 | 1760 |  | met | RTL and model | model |
+| power | ≤ 20 mW | 1.685 |  |  |  | met | schematic | loop |
+| lock_typical | ≤ 10 ps | 0.9084 |  |  |  | met | schematic | loop |
+| lock_corners | ≤ 10 ps | 0.9084 | 2.895 | 0.02889 |  | met | schematic | loop |
+| model_agreement | ≤ 20 % | 3.021 | 10.09 | 12.8 |  | met | schematic and model | loop |
 | logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
@@ -56,25 +59,27 @@ and the power by block, and the crossings of the specification's ranges are in d
 | hold_slow | ≥ 0 ns | 0.06333 |  |  |  | met | routed layout of the RTL | flow |
 | setup_fast | ≥ 0 ns | 0.9496 |  |  |  | met | routed layout of the RTL | flow |
 | hold_fast | ≥ 0 ns | 0.02371 |  |  |  | met | routed layout of the RTL | flow |
-| loop_start_error (project) | ≤ 10 MHz | 7.569 | 0.787 | 6.172 | 6.178 (tt) | met | schematic | loop |
-| loop_ten_count (project) | 10 edges | 10 | 10 | 10 | 10 (ff) | met | schematic | loop |
-| loop_ten_correction (project) | ≥ 0 % | 113.7 | 97.99 | 96.94 | 94.78 (ss) | met | schematic | loop |
-| div_startup (project) | ≤ 1200 cycles | 42 | 81 | 38 | 84 (ss) | met | schematic | div |
-| div_trim_search (project) | 1 | 1 | 1 | 1 | 1 (ff) | met | schematic | div |
-| vdd_bounce (project) | ≤ 35 mV | 1.971 | 1.535 | 2.298 | 2.315 (ff) | met | schematic | ripple |
-| drift_vctrl_low (project) | ≥ 0.35 V | 0.3578 | 0.3624 | 0.3791 | 0.3598 (tt) | met | schematic | drift |
-| drift_vctrl_high (project) | ≤ 0.5 V | 0.4775 | 0.4669 | 0.4732 | 0.4796 (tt) | met | schematic | drift |
-| drift_divides (project) | ≥ 1 | 1 | 1 | 1 | 1 (ff) | met | schematic | drift |
-| drift_bandwidth_low (project) | ≥ 12 MHz | 14.47 | 17.92 | 13.86 | 13.65 (ff) | met | model | drift |
-| drift_bandwidth_high (project) | ≤ 30 MHz | 16.6 | 18.71 | 14.3 | 18.41 (ss) | met | model | drift |
-| drift_phase_margin (project) | ≥ 55 deg | 63.71 | 60.68 | 63.04 | 60.89 (ss) | met | model | drift |
-| mismatch_spur (project) | ≤ -35 dBc | -55.87 |  |  | -54.01 (tt) | met | schematic | loop |
-| out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.955 | 4.947 (ff) | met | schematic | vco |
+| loop_start_error (project) | ≤ 10 MHz | 0.2451 | 0.06993 | 6.407 |  | met | schematic | loop |
+| startup_vctrl (project) | ≤ 2 mV | 0.1667 | 0.4242 | 0.2009 |  | met | schematic | startup |
+| loop_ten_count (project) | 10 edges | 10 | 10 | 10 |  | met | schematic | loop |
+| loop_ten_correction (project) | ≥ 0 % | 100.9 | 98.17 | 96.96 |  | met | schematic | loop |
+| div_startup (project) | ≤ 1200 cycles | 42 | 81 | 38 |  | met | schematic | div |
+| div_trim_search (project) | 1 | 1 | 1 | 1 |  | met | schematic | div |
+| vdd_bounce (project) | ≤ 35 mV | 1.97 | 1.536 | 2.299 |  | met | schematic | ripple |
+| drift_vctrl_low (project) | ≥ 0.35 V | 0.3578 | 0.3623 | 0.3791 |  | met | schematic | drift |
+| drift_vctrl_high (project) | ≤ 0.5 V | 0.4774 | 0.4669 | 0.4732 |  | met | schematic | drift |
+| drift_divides (project) | ≥ 1 | 1 | 1 | 1 |  | met | schematic | drift |
+| drift_bandwidth_low (project) | ≥ 12 MHz | 14.49 | 17.95 | 13.87 |  | met | model | drift |
+| drift_bandwidth_high (project) | ≤ 30 MHz | 16.62 | 18.74 | 14.31 |  | met | model | drift |
+| drift_phase_margin (project) | ≥ 55 deg | 63.65 | 60.62 | 63.01 |  | met | model | drift |
+| mismatch_spur (project) | ≤ -35 dBc | -55.18 |  |  |  | met | schematic, behavioural oscillator and dividers | spurmc |
+| phase_bad_level (project) | ≤ 0.07 V | 0.001985 | 0.001519 | 0.002719 |  | met | schematic | loop |
+| out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.955 |  | met | schematic | vco |
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification and every project row is met at each of its corners, and signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), the div bench's CPU time (div-cpu), and the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its place).
+prints that list. Every row of the specification and every project row is met at each of its corners, and signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), and the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its place).
 
 ![Phase error at the PFD after the 100 ps reference step, whole transistor core at tt, with the model](doc/lock_tt.png)
 
@@ -103,43 +108,46 @@ every transient.
 
 ## CPU time
 
-The CI run at commit 9364c49 took 44 minutes 37 seconds of wall time on this machine's 8 cores and 14689
-CPU-seconds (245 CPU-minutes, with the set-up and the unit tests). That passes the 200 CPU-minutes that
-leave room for a machine with 2 cores, where CI stops at 120 minutes (pending row cpu-budget). `signoff run`
-runs the benches of every corner side by side, one core each, divmc adds three workers of its own and the
-flow runs on four threads, so the machine carried about 11 jobs on 8 cores, and every bench took up to 30%
-more CPU time than it did alone (the loop bench at ff took 971 CPU-seconds here against 788 in the quieter
-run at commit 7e5dfb5). The spec check took 1956 s of wall time and the faults 676 s. The run ended SIGNOFF
-PASS with exit 0. A second clean-clone run at commit 49ec3dd, which changed only documents, the pending list
-and the layout picture, also ended SIGNOFF PASS, in 51 minutes 30 seconds and 16240 CPU-seconds (271
-CPU-minutes), so the CPU time of the same run moves by about 10% on this machine. Each figure below is the bench's own CPU time in seconds from that run (bench_cpu_s, or
-flow_cpu_s for the flow).
+The CI run of a clean clone at commit b85823c (`bash .ci/run` with an empty HOME and CI=true) took 1 hour 9
+minutes 40 seconds of wall time on this machine's 8 cores and 19076 CPU-seconds (318 CPU-minutes, with the
+set-up and the 507 unit tests), and ended SIGNOFF PASS with exit 0. The spec check took 2999 s of wall time
+and the faults 1146 s. That passes the 200 CPU-minutes that leave room for a machine with 2 cores, where CI
+stops at 120 minutes (pending row cpu-budget). `make signoff` runs `signoff run -j 6` on 8 cores, because
+divmc adds three workers of its own and the flow runs on four threads, and the CPU time of a bench grows with
+the load of the machine (the vco bench at ss took 207 CPU-seconds beside one other job and 316 beside nine).
+Each figure below is the bench's own CPU time in seconds from that run (bench_cpu_s, flow_cpu_s for the
+flow, the analysis time for the startup deck), in the order of the plan's bench table.
 
-| Bench | tt | ss | ff |
+| Bench | tt | ss | ff | Total |
+|---|---|---|---|---|
+| vco (cml_div4 on the splitter) | 274 | 209 | 267 | 750 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 259 | 259 |
+| div | 233 | 223 | 202 | 658 |
+| divmc (four workers) | 779 | | | 779 |
+| model (with the lock run of pll_ctrl) | 447 | 372 | 395 | 1214 |
+| loop (calibration and 120 cycles of the whole core) | 2468 | 2319 | 2443 | 7230 |
+| spurmc | 853 | | | 853 |
+| startup | 24 | 23 | 23 | 70 |
+| ripple | 705 | 685 | 789 | 2179 |
+| drift | 599 | 632 | 562 | 1793 |
+| logic (no corners, Icarus) | about 90 | | | 90 |
+| flow (no corners, four threads) | 1484 | | | 1484 |
+
+| Fault | Bench and corners that signoff ran again | CPU (s) | Figure in the faulted copy |
 |---|---|---|---|
-| vco | 210 | 197 | 241 |
-| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 187 |
-| div | 335 | 327 | 285 |
-| divmc (four workers) | 1198 | | |
-| model (with the lock run of pll_ctrl) | 399 | 380 | 365 |
-| loop (with the mismatch seeds at tt, 299; before the whole settling) | 1452 | 986 | 971 |
-| ripple | 840 | 811 | 874 |
-| drift | 500 | 442 | 450 |
-| logic (no corners, Icarus; wall time from the times of its log files) | 92 | | |
-| flow (no corners, four threads) | 1591 | | |
+| pump_reference_doubled | model at tt, ss and ff | 361, 379, 368 | bandwidth 7.91, 8.06 and 11.70 MHz, against 12 |
+| band_capacitor_digit | vco at ff, 105 °C and 0.665 V | 251 | out_low_fast_hot 5.47 GHz, against 5.2 |
+| band_search_no_final_count | logic | about 90 | 29 failed checks |
+| flow_die_too_small | flow, up to the floorplan | 32 | 321% utilization |
 
-| Fault | Bench and corners that signoff ran again | CPU (s) |
-|---|---|---|
-| pump_reference_doubled | model at tt, ss and ff | 343, 337, 306 |
-| band_capacitor_digit | vco at ff, 105 °C and 0.665 V | 183 |
-| band_search_no_final_count | logic | about 90 |
-| flow_die_too_small | flow, up to the floorplan | 37 |
-
-The div bench runs its 16 trim
-codes in one run, with the tap source written without breakpoints, and stays above the 240 CPU-seconds that
-the plan gave it (pending row div-cpu). The other benches search the trim window from its centre in 3 runs
-where every code works. The flow takes far more than the 6 CPU-minutes of the plan, because this library's
-detailed router needs about 1000 CPU-seconds for pll_ctrl's 2404 nets (pending row flow-cpu).
+The whole settling costs about 20 CPU-seconds a reference cycle at this load (9 to 10 on a quiet machine),
+so the loop bench alone holds 38% of the run. The free runs with the divider cost 63 to 74% more than
+without it at the same length, which the lock search's longer steps partly return by giving the lock point
+with no run of its own (doc/benches.md, Calibration free runs). The work that the plan puts next adds a
+core mismatch bench of about 20 CPU-minutes and quadrature benches of about 8, which the present run has no
+room for under 200 CPU-minutes. The flow takes far more than the 6 CPU-minutes of the plan, because this
+library's detailed router needs about 1000 CPU-seconds for pll_ctrl's 2404 nets (pending row flow-cpu). The
+div bench now stays within the 240 CPU-seconds that the plan gave it.
 
 ## Blocks
 
