@@ -535,26 +535,20 @@ sources, and then settles a 100 ps phase step on the whole transistor core from 
 reference cycles (`SETTLING_CYCLES`), with fixed trap steps of 1.5 ps. `Bench.closed_run` keeps 1 ps unless
 a caller asks for another step, and the ripple bench calls it with its own.
 
-The count comes from the runs at commit 79b7166. There the error stayed under 10 ps after cycle 59 at tt,
-72 at ss and 22 at ff, and under 5 ps after cycles 77, 96 and 36, so 120 cycles leave the last 32 (spur,
-power and phase_bad) after the error has settled and the largest error over the last 8 at 1.26, 2.89 and
-0.03 ps. The slow tail at tt and ss is the frequency offset at the calibration's lock voltage (Design
-failures, Closed loop), and the count is to be sized again once the calibration's free runs carry the
-divider's load.
+The count comes from the runs at commit 053a939, after the free runs carried the divider and the lock
+search waited out their settling. There the error stayed under 2 ps after cycle 93 at tt and 50 at ff, and
+at ss it fell from 7.7 ps at cycle 90 to 2.9 ps at cycle 120, as the model's did from the same state (2.52
+ps at cycle 120). The slow fall after the overshoot is the loop's own zero, which the model carries.
 
-| Part of the bench | tt (s) | ss (s) | ff (s) |
+| Part of the bench, CI run at commit b85823c | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| calibration, block benches and the free run with the dividers | 373 | 375 | 367 |
-| whole settling, 120 reference cycles at 1.5 ps | 2116 | 1955 | 2077 |
-| whole bench (bench_cpu_s) | 2489 | 2330 | 2444 |
+| whole bench (bench_cpu_s) | 2468 | 2319 | 2443 |
 
-These are the runs of the README's loop bench table, three side by side on a machine that carried about
-seven such runs on its eight cores. They took 16 to 17 CPU-seconds a reference cycle, against 9 to 10 in
-the clean-clone run at commit 849f8ad, so the settling alone passed 30 minutes at every corner here. A
-second tt run at commit e9d91f7 (`--out build/loop-tt-final`), beside the 1 ps run below and other work,
-gave the same figures in 2738 CPU-seconds (2338 for the settling, 19.2 a cycle). The two tt runs took 41
-and 50 minutes of wall time, so the bench's time-out is 75 minutes, and the whole settling's own ngspice
-time-out is 90 minutes.
+The settling took about 20 CPU-seconds a reference cycle in that run and in the runs at commit 053a939
+(transistor_cpu_s 2377, 2386 and 2530), against 9 to 10 in the clean-clone run at commit 849f8ad, and each
+loop bench took 47 to 50 minutes of wall time. The bench's time-out is 90 minutes, and so is the whole
+settling's own ngspice time-out. The earlier runs at commit 79b7166, before the divider load, took 2489,
+2330 and 2444 CPU-seconds.
 
 The step was checked once at tt with `make lock-fine LOCK_RUN=build/loop-tt` at commit 2e6f8c0, which
 runs the same bench with `--step 1e-12` on the header and cells of the tt run above (`signoff sim` never
