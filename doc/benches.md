@@ -1,9 +1,124 @@
 # Benches
 
+| Bench | Corners | What it runs | Rows |
+|---|---|---|---|
+| vco | tt, ss, ff | every band at five control voltages, the splitter's duty and skew, the band search at vmid | out_low, out_high, band_overlap |
+| div | tt, ss, ff | the trim sweep and rule at band 8's vmid frequency, both edges at the chosen code, start-up from a supply ramp | div_low, div_high, div_startup |
+| model | tt, ss, ff | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time |
+| loop | tt, ss, ff | the calibration and block benches, then 120 reference cycles of the whole transistor core after a 100 ps phase step | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction, phase_bad_level |
+| spurmc | tt | the calibration and block benches, then eight fixed mismatch seeds on the PFD and pump, with the behavioural oscillator and dividers | mismatch_spur |
+| logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
+| divmc | tt | div's trim and edge search on eight fixed mismatch seeds, in four workers | div_mismatch_low, div_mismatch_high |
+| ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter, vdd_bounce |
+| drift | tt, ss, ff | band and trim_p chosen at 105 °C and the part at −40 °C, and the reverse (design review S2 and C5) | drift_vctrl_low, drift_vctrl_high, drift_divides, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin |
+| startup | tt, ss, ff | bias and filter from 0 V with preset on, vctrl against vmid at 240 ns, 10 ps steps (design review R6 and V5) | startup_vctrl |
+| flow | none | the stock OpenROAD flow on pll_ctrl, then timing at the slow and the fast library alone | route_violations, setup_slow, hold_slow, setup_fast, hold_fast |
+
+The vco and div benches and the block benches of the model are described with their figures in
+Bench notes below. The measurements that the benches write are in `pamring/` (measure, oscillator,
+divider, extract, start, calibrate), each with tests in `tests/`.
+
+The model and loop benches begin with the same calibration (`pamring/calibrate.py`, `benches/model.py`).
+An .op of the static blocks alone (bias, trim DACs, filter, regulator on a resistive load, pump idle,
+splitter on a held tap) gives the initial condition of every one of their nets, and every transient then
+starts with uic from those voltages, the supplies and code levels, the filter at its control voltage, the
+ring kicked on its inner nodes and the divider in one of its four states. An .op of the running core has
+no good solution, and it converged only by source stepping at tt and not at all at one point at ff.
+
+Every free run holds bias, trim DACs, filter, regulator, ring and splitter, and on the splitter's outputs
+the PHY's first stage and the feedback divider as pll_core places it (cml_div4 at the run's trim codes,
+cml2cmos, tspc_div4 and the kit buffer on div_clk), with the reference buffer. The steps follow the
+logic's order, so band 8 runs at the preset trim_p for the trim, and the band search and lock voltage at
+the chosen trim_p.
+
+| Step | Runs | Result |
+|---|---|---|
+| band 8 | one free run at vmid with the preset trim_p 8 | band 8's vmid frequency and the tap's swing and edges |
+| trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
+| band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output | the band, by `rules.band_search` on the counts that the measured frequencies give |
+| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, to 0.5 mV, each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
+| tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
+| block benches | pump, regulator with the ring's load, loop filter impedance at vctrl, divider delay, PFD overlap, window and phase_bad level, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
+
+The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
+lock sequence of `pll_ctrl` in Icarus against the model with that corner's parameters
+(`benches/lock_run.py`). It writes `parameters.json` and `phase_noise.csv` into its run folder.
+
+The model's R, C1 and C2 are fitted to the impedance at vctrl of an .ac run of `pll_filter` at the lock
+voltage, with the pump enabled and idle, the regulator on the ring's load and the wire load, so they
+follow the netlist (`blocks.loop_filter`, `extract.filter_network`). In the model bench runs at commit
+5b65161 the fitted C2 came out 4.5, 3.9 and 5.2 fF above the netlist's capacitor at tt, ss and ff, and the
+bandwidth, phase margin and jitter moved by at most 0.03 MHz, 0.07° and 0.001 ps against the CI run at
+9364c49. With R1 halved in a copy of the tree, the model bench at tt gave a bandwidth of 9.19 MHz and a
+phase margin of 53.7° from the model, against 15.13 MHz and 66.7°. The figures are in Bench notes below (Block benches of the loop model, Loop filter).
+
+The loop bench goes on from the same calibration. The lock point's own free run, which holds the dividers
+and lasts four div_clk periods after the first edge, gives the start error, the first div_clk edge and the
+reference buffer's delay. The whole transistor core (`pll_core`) then starts from the preset state, the
+calibration's band, trim_p and lock voltage, with the reference's first edge 100 ps after the free run's
+first div_clk edge (`first_reference`), and runs 120 reference cycles with fixed steps of 1.5 ps. en_cp stays
+low until half a reference cycle after the first reference edge. The uic start leaves the kit buffers and
+the PFD in no defined state, and the first pair of edges clears the PFD with the pump idle, so the phase
+step is the error of the second pair, the first cycle of the series.
+
+| Figure | Cycles | Measure |
+|---|---|---|
+| settled_error_ps (rows lock_typical, lock_corners) | last 8 | largest \|error\| |
+| ten_count, ten_correction_pct (rows loop_ten_count, loop_ten_correction) | first 10 | div_clk edges, and how far the error moved toward zero as a share of the first error |
+| step_mismatch_pct (row model_agreement) | every cycle | largest difference from `model.step_response` started at the lock voltage with the transistors' first error, over the 100 ps step |
+| spur_dbc (row ref_spur), power_mw (row power), phase_bad_max_v (row phase_bad_level) | last 32 | `measure.spur_dbc` on the clk_out edges, the mean supply power, the highest level of phase_bad |
+| flagged_cycles, model_flagged_cycles | every cycle | cycles with phase_bad high at the next reference edge, where pll_ctrl samples it, and the cycles that the edge model flags from the same state, each with its last flagged cycle |
+| settled_cycle | every cycle | the cycle after which \|error\| stays under 2 ps (120 if it never does) |
+
+The 32 cycles of the spur, power and phase_bad run from the reference edge of cycle 88 to that of cycle 120.
+
+| Loop bench, whole settling | tt | ss | ff |
+|---|---|---|---|
+| band, trim_p | 8, 8 | 10, 8 | 5, 8 |
+| start_error_mhz | 0.25 | 0.07 | 6.41 |
+| initial_error_ps | −101.54 | −121.98 | −103.29 |
+| overshoot_ps, overshoot_cycle | 21.8, 22 | 29.0, 23 | 10.4, 19 |
+| settled_error_ps | 0.91 | 2.89 | 0.03 |
+| settled_cycle | 93 | 120 | 50 |
+| ten_count, ten_correction_pct | 10, 100.9 | 10, 98.2 | 10, 97.0 |
+| step_mismatch_pct | 3.0 | 10.1 | 12.8 |
+| spur_dbc | −68.7 | −70.9 | −79.5 |
+| power_mw | 1.685 | 1.462 | 2.004 |
+| final_vctrl_v less lock_vctrl_v (mV) | +0.63 | +0.87 | +0.02 |
+| phase_bad_max_v | 0.0020 | 0.0015 | 0.0027 |
+| flagged cycles, transistors | 1 to 5 | 1 to 5 | 1 to 6 |
+| flagged cycles, model (window before the flag offset) | 1 to 2 | 1 to 2 | 1 to 3 |
+| transistor_cpu_s, cpu_s_per_ref_cycle | 2377, 19.6 | 2386, 19.7 | 2530, 20.8 |
+| bench_cpu_s | 2934 | 2843 | 2983 |
+
+The figures are from `signoff sim signoff/pll.toml loop --corner C` at commit 053a939, on the schematic,
+the three corners side by side with the spurmc bench on a machine that carried four to seven such runs on
+its eight cores. Every row that the bench holds was met at every corner. At ss the error still falls
+after cycle 120 (settled_cycle 120 means it never stayed under 2 ps), as the model's does from the same
+state, and vctrl stays above the lock voltage while the integrator unwinds the overshoot. The model's
+flags in this run come from its earlier window, the block bench's up and dn duration, which flagged only
+errors above about 60 ps at tt. The model now flags above the offset at which the transistors set
+phase_bad (Design failures, Closed loop), and the CI run below gives both series.
+
+`make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
+
+The spurmc bench (row mismatch_spur, tt) runs the same calibration and then the pump and PFD under
+mismatch: eight fixed seeds of delvtrand on every device of pll_pfd and pll_cp (12 mV/√nfin), each for ten
+reference cycles from the lock state. Its deck holds the behavioural oscillator and dividers
+(`pll_oscdiv`) with the transistor PFD, pump, filter, bias and regulator, so the figure is not from the
+whole transistor core. The spur is taken from the 400 MHz tone on vring and the oscillator's measured
+gain, as narrow-band FM, because the deck's div_clk is sampled at the reference rate, where the spur would
+alias to DC. At tt at commit 053a939 the worst seed (3) gave −55.2 dBc and the nominal deck −68.0 dBc, with
+its error within 0.70 ps over the ten cycles (`signoff sim signoff/pll.toml spurmc --corner tt`, 1082
+CPU-seconds beside the three loop benches).
+
+
+## Bench notes
+
 The benches of `signoff/pll.toml` run at tt, ss and ff unless they say otherwise. Every figure here
 is from the schematic, and names its bench and corner.
 
-## vco bench
+### vco bench
 
 The vco bench (`benches/vco.py`, a command bench of `signoff/pll.toml`) runs the bias, the regulator, the
 ring and the splitter open loop at every corner, with its free runs in `pamring/oscillator.py`. vctrl comes
@@ -65,9 +180,9 @@ with cml_div4. Skew moved by 0.010 to 0.013 ps and duty by up to 0.006 points, a
 more than one in the last digit printed. The bench's time-out is 15 minutes of wall time, to leave room
 for a loaded machine.
 
-![Tuning curves of every band at tt, ss and ff](tuning.png)
+![Tuning curves of every band at tt, ss and ff, from the vco bench of the CI run at commit b85823c](tuning.png)
 
-## div bench
+### div bench
 
 The div bench (`benches/div.py`, a command bench of `signoff/pll.toml`) runs at every corner. It takes
 vmid from an operating point of pll_bias, then runs bias, regulator, ring (band 8) and splitter with vctrl
@@ -108,7 +223,7 @@ holds at least 1228 input cycles. One div_clk period (16 cycles) is left for the
 project row holds startup_cycles to 1200. The start-up run holds only 160 input cycles after the ramp, so
 a divider that starts later than that fails the bench even where the row would allow it.
 
-### Trim sweep in one run
+#### Trim sweep in one run
 
 The logic steps trim_p while the divider runs, and waits 3 reference cycles after each step before it
 counts, so the bench steps the codes in one run as well. This saves fifteen operating points and the
@@ -119,7 +234,7 @@ that code's own window of two div_clk periods and nine CML periods. Note that a 
 hands a stopped divider to the next code, as it would in the logic. The runs for each code that the bench
 made before started every code from the same initial state.
 
-### Source and steps
+#### Source and steps
 
 Every printed figure was compared at each corner between the bench as it was (commit 64e7a4f: a run for
 each code, the repeated PWL source, steps of at most 3 ps) and the bench as it is (commit 8a3bbe4). vmid,
@@ -171,7 +286,7 @@ bench's last bracket, lay between 23.353 and 23.370 GHz with and without them, a
 bench's lower end of 2.5 GHz. Neither figure moved by 1%. The kit's model cards carry no junction
 parameters, so these areas meet BSIM-CMG's small default junction capacitance.
 
-## divmc bench
+### divmc bench
 
 The divmc bench (`benches/divmc.py`, a command bench of `signoff/pll.toml`) repeats the div bench's trim
 and edge search at tt on eight parts with threshold mismatch, for the rows div_mismatch_low and
@@ -224,7 +339,7 @@ artefact of the division check, which the failure notes describe. A design-time 
 the div bench's 6 runs of the upper edge took about 200 CPU-seconds a seed, which would put the bench near
 27 CPU-minutes.
 
-## Calibration free runs
+### Calibration free runs
 
 The free runs of the calibration (`pamring/calibrate.py`), which the model, loop, drift and ripple benches
 share, hold pll_bias, div_bias, the filter, the regulator, the ring and the splitter, and on the splitter's
@@ -292,7 +407,7 @@ a8536f4 found the lock at 0.4363 V as the loop bench did, and gave a bandwidth o
 margin of 66.9°, 1.800 ps of jitter and a lock time of 1760 ns, against 15.11 MHz, 66.75°, 1.818 ps and
 1760 ns in the clean-clone run at commit 9364c49, in 432 CPU-seconds.
 
-## Block benches of the loop model
+### Block benches of the loop model
 
 The functions of `pamring/blocks.py` measure the parameters of the loop model on the schematic at one
 corner. Each takes the corner (and the band, control voltage or codes it needs) and returns numbers in SI
@@ -385,7 +500,7 @@ regulator's output for vctrl 0.42 V with band 8, not at the corner's lock point,
 band and vring as arguments. The filter resistor's noise (4kTR at the corner's temperature and rscale) is
 printed for reference, and the model computes its own.
 
-### Loop filter
+#### Loop filter
 
 The model takes R, C1 and C2 from the impedance at vctrl rather than from the values typed in `pll_filter`,
 so a change to the filter or to anything on vctrl reaches the model. `loop_filter` runs .ac on the filter,
@@ -431,7 +546,7 @@ figures below, with the CI run at 9364c49 in parentheses. The control voltages d
 | drift_phase_margin (deg) | 63.65 (63.71) | 60.62 (60.68) | 63.01 (63.04) |
 | bench_cpu_s | 455 | 463 | 477 |
 
-## drift bench
+### drift bench
 
 The logic calibrates only at enable, so a part calibrated hot and then cooled keeps its band and trim
 codes, and so does a part calibrated cold and then heated. The drift bench (`benches/drift.py`, a command
@@ -463,7 +578,7 @@ and the `parameters.json` of the model at that temperature.
 | bandwidth_low_mhz, bandwidth_high_mhz, phase_margin_deg | the model's figures at the drifted points, held to the specification's 12 to 30 MHz and 55° (rows drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin) |
 | band8_shift_pct | band 8 at vmid at 105 °C against −40 °C |
 
-### Temperature
+#### Temperature
 
 The header that signoff hands a command bench sets the corner's temperature with a `.temp` line. The
 bench's corner (`pamring/temperature.py`) writes a second `.temp` line after the header and the netlists,
@@ -478,7 +593,7 @@ band searches chose the same band at both ends, the bench failed on band 8's shi
 CPU-seconds, and the log check, applied afterwards to the same folder, read 25 °C in the first free run at
 105 °C.
 
-### Free runs
+#### Free runs
 
 The bench's free runs hold the same blocks as the calibration's, the feedback divider included, and 14
 output periods of a 4 GHz clock after 1.5 ns of settling, with steps of 2 ps, where the calibration holds
@@ -495,7 +610,7 @@ With the divider in the free runs, `signoff sim signoff/pll.toml drift --corner 
 −40 °C, and gave drifted control voltages of 0.4774 V (105 °C codes at −40 °C) and 0.3578 V (−40 °C codes
 at 105 °C), and bandwidths of 14.5 and 16.6 MHz. Every drift row was met.
 
-### Results
+#### Results
 
 All figures are from the schematic, but for the bandwidth and phase margin, which come from the model with
 parameters measured by the bench at the drifted temperature. They are from one `signoff sim` run at each
@@ -528,7 +643,7 @@ searches and trims take 130 to 160 s, the two lock searches 60 to 75 s, the two 
 and the block benches 140 to 200 s, of which the divider delay and the PFD take about two thirds. The bench
 starts no workers of its own, so it runs one ngspice at a time.
 
-## Loop bench
+### Loop bench
 
 The loop bench starts from the calibration and block benches of the model bench, without the noise
 sources, and then settles a 100 ps phase step on the whole transistor core from the preset state for 120
@@ -579,7 +694,7 @@ The only results of the calibration that the loop bench computes and never uses 
 PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
 were kept, because the loop bench writes the window into its `parameters.json`.
 
-## spurmc bench
+### spurmc bench
 
 The spurmc bench (`benches/spurmc.py`) measures the reference spur of the pump and PFD under mismatch at
 tt, the only corner of its row mismatch_spur. It runs the same calibration as the loop bench and then ten
@@ -616,7 +731,7 @@ do not reach, and the pump current of that drift is likely to raise the tone abo
 part. This spur covers only the ripple of the control that the regulator passes to the ring. The loop
 bench's spur, taken from the output edges of the whole core, also holds every other path to the ring.
 
-## ripple bench
+### ripple bench
 
 The ripple bench (`benches/ripple.py`, a command bench of `signoff/pll.toml`) measures the output jitter
 that 5 mVpp of supply ripple at 100 MHz causes, at every corner. It takes the band from the logic's band
@@ -694,7 +809,7 @@ a pair and cancels in the jitter figure. With the bank the jitter at tt fell fro
 `--compare STEP` runs the start run and the pair once more at a second step and prints their figures
 with the prefix `compare_`. signoff does not use it.
 
-## Doubled wire load
+### Doubled wire load
 
 No analog layout is drawn on this kit, so the doubled wire load stands in for it. Every cell writes {cwire}
 on each of its local nets, 0.15 fF at the specification's corners, and `make wires` runs every bench that
@@ -714,7 +829,7 @@ generator fails on a missing or garbled file or figure and guesses none. Its par
 The figures are on the generated page "Doubled wire load", and what was found is under "Doubled wire load" in
 the design failures.
 
-## Crossings
+### Crossings
 
 The specification's corners pair slow devices with low supply, high temperature and passives at +20%. `make
 crossings` runs each block's shortest bench once, outside CI, where the ranges cross:

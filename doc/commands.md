@@ -1,0 +1,27 @@
+# Commands
+
+On a fresh machine of this kind, two commands do all the set-up and the checks:
+
+```
+bash .ci/run   # system packages, then make test
+make test      # .venv, the unit tests, then signoff run signoff/pll.toml
+```
+
+The last line of `signoff run` is the verdict. Other targets, each of which sets up `.venv` first:
+
+| Target | Runs |
+|---|---|
+| `make signoff` | signoff run signoff/pll.toml alone |
+| `make lock` | the loop bench at tt, and doc/lock_tt.png |
+| `make lock-fine` | the loop bench at tt with 1 ps steps, on the cells of the last `make lock`, in build/signoff/lock-fine |
+| `make noise` | the model bench at ss, and doc/noise_ss.png |
+| `make tuning` | the vco bench at tt, ss and ff, and doc/tuning.png |
+| `make startup` | the preset settling of bias and filter at ss |
+| `make flow` | the flow bench's run and figures, in build/flow/run |
+| `make layout` | the flow again in build/flow/layout, its GDS, and doc/pll_ctrl_layout.png |
+| `make wires` | every bench with corners again at 0.3 fF of wire load, and doc/wire_study.rst against the last `make signoff` |
+| `make crossings` | the vco, div, startup and model benches at the crossings of the specification's ranges, and doc/crossings.rst |
+| `make datasheet` | the tables of doc/datasheet.rst and the results table of the [README](../README.md), from the last `make signoff` and `make wires` |
+
+One bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt`. The RTL must synthesise with
+`yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"` and infer no latch.
