@@ -73,7 +73,7 @@ First review
      - The divmc bench runs its eight seeds in four workers, each with the trim window searched outward
        from the centre code and bisections of both edges. The model, loop, ripple, drift and divmc
        benches search the trim window from its centre, and the div bench holds that search to the
-       whole sweep (row div_trim_search). CPU time of every bench at every corner is in the README.
+       whole sweep (row div_trim_search). CPU time of every bench at every corner is in the CPU time document.
    * - R9
      - The filter resistor alone gives 1.1 to 1.8 ps rms against 0.6 ps budgeted for three sources.
      - moderate (jitter margin)
@@ -164,7 +164,7 @@ with numbers from those runs.
        36%. The loop bench settles the whole transistor core for 120 reference cycles at every corner, at 9
        to 10 CPU-seconds a cycle in the clean-clone run at commit 849f8ad and 16 to 17 on a loaded machine
        at commit 79b7166, so its time-out is 75 minutes. The mismatch seeds run in the spurmc bench.
-     - CPU time of every bench at every corner, and the wall time of the CI run, in the README.
+     - CPU time of every bench at every corner, and the wall time of the CI run, in the CPU time document.
    * - C4
      - The lock run and the loop bench need each visited band's frequency at vmid and the divider's trim
        window, but the model bench measured only the locking band, so the corner lock times rested on
@@ -197,7 +197,7 @@ These were found by running the loop bench again at each corner from a clean clo
    * - The met lock row was not reproducible, because its closed run passed 40 minutes.
      - The PFD is hand-written in transistors. The loop bench then ran the fallback pair, which took 23 to
        28 CPU-minutes at the three corners in the CI run, and now settles the whole transistor core.
-     - Loop bench CPU time at each corner, in the README.
+     - Loop bench CPU time at each corner, in the CPU time document.
    * - "No division at ss" was a run too short to hold the divided clock.
      - Every free run is sized from the slowest clock that it checks.
      - The lock search's steps, whose last gives the loop bench's lock point, hold four div_clk periods
@@ -215,7 +215,7 @@ These were found by running the loop bench again at each corner from a clean clo
      - The div bench's startup_cycles (project row div_startup).
    * - No device carried junction areas.
      - With this kit's cards the areas move a 10-fin drain only from 0.113 to 0.115 fF.
-     - Stated in the README.
+     - Stated in the Blocks document.
 
 Review of the finished plan
 ---------------------------
@@ -251,7 +251,7 @@ the trim's plausible range. They were read against the budgets with the numbers 
      - serious (CI time on 2 cores)
      - The layout fault stops at the floorplan, the flow runs on four threads for its wall time, and the
        logic was made smaller. The sign-off's CPU stays above 200 minutes (pending row cpu-budget).
-     - The CPU of every bench and fault, and the wall time of the CI run, in the README.
+     - The CPU of every bench and fault, and the wall time of the CI run, in the CPU time document.
    * - F4
      - The closed runs start from a free run with the divider chain, which runs 5 to 7 MHz below the
        oscillator deck that the lock voltage search uses, so the start error can reach its 10 MHz by
@@ -366,4 +366,4 @@ the CI run is named.
      - Restated from the CI run of a clean clone at commit b85823c: 318 CPU-minutes, of which the whole
        settling holds about 7200 CPU-seconds. The div bench took 233, 223 and 202 CPU-seconds, inside its
        240, so its pending row was removed.
-     - README CPU table, pending rows cpu-budget and flow-cpu.
+     - The bench table of the CPU time document, pending rows cpu-budget and flow-cpu.
