@@ -113,9 +113,6 @@ and the power by block, and the crossings of the specification's ranges are in d
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
-The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification and every project row is met at each of its corners, and signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), and the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its place).
-
 ## Documents
 
 - [Datasheet](doc/datasheet.rst) gives every row with its margin and mismatch figure, the jitter by source
@@ -151,3 +148,12 @@ The project needs:
   and Yosys with its built-in slang front end for the synthesis check.
 - OpenROAD (26Q2 here) and the OpenROAD flow scripts under `$FLOW_HOME` for the flow bench, and KLayout's
   Python module (in `$PYTHON_EXE` here) for `make layout`.
+
+## Open items
+
+The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
+prints that list. Every row of the specification and every project row is met at each of its corners, and
+signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are
+the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), and
+the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings
+script's own runs in its place).
