@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 from pathlib import Path
@@ -19,21 +20,30 @@ def main(argv):
 
     folder = work_folder() / "lock_run"
     folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "lock_time_ns.txt"
-    result.unlink(missing_ok=True)
+    figures_file = folder / "figures.jsonl"
+    figures_file.unlink(missing_ok=True)
     try:
-        failures, _, _ = cocotb_cases(folder, test_filter=r"\.lock/",
-                                      env={"PLL_MODEL_PARAMS": str(parameters.resolve()),
-                                           "PLL_LOCK_TIME_FILE": str(result)})
-    except (BenchError, OSError) as error:
+        failures, checks, tests = cocotb_cases(folder, test_module="lock_cases",
+                                               env={"PLL_MODEL_PARAMS": str(parameters.resolve()),
+                                                    "PLL_LOCK_FIGURES": str(figures_file)})
+        rows = [json.loads(line) for line in figures_file.read_text().splitlines()] if figures_file.exists() else []
+        figures = {row["name"]: row["value"] for row in rows}
+    except (BenchError, OSError, ValueError, KeyError) as error:
         print(f"lock run failed: {error}", file=sys.stderr)
         return 1
-    if not result.exists():
-        print("lock run: no lock, so no lock time", file=sys.stderr)
-        return 1
-    print(f"lock_time_ns = {float(result.read_text()):.1f}")
+
+    for name, value in figures.items():
+        print(f"{name} = {'none' if value is None else value}")
+    times = [value for name, value in figures.items() if name.startswith("lock_time_ns_")]
+    if len(times) < 2 or None in times:
+        failures += 1
+        print("lock run: a lock case gave no lock time", file=sys.stderr)
+    else:
+        print(f"lock_time_ns = {max(times):.1f}")
+    print(f"lock_cases = {tests}")
+    print(f"lock_checks = {checks}")
     print(f"lock_failures = {failures}")
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

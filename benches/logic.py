@@ -22,13 +22,13 @@ def sources():
 
 
 def work_folder():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
 
-def cocotb_cases(folder, test_filter=None, env=None):
-    """Runs the cocotb cases and returns (failed checks, checks, tests)."""
+def cocotb_cases(folder, test_module="test_pll_ctrl", test_filter=None, env=None):
+    """Runs the cocotb cases of a test module and returns (failed checks, checks, tests)."""
     from cocotb_tools.runner import get_results, get_runner
 
     build = folder / "sim_build"
@@ -44,7 +44,7 @@ def cocotb_cases(folder, test_filter=None, env=None):
     for folder_on_path in (str(TESTS), str(ROOT)):
         if folder_on_path not in sys.path:
             sys.path.insert(0, folder_on_path)
-    runner.test(test_module="test_pll_ctrl", hdl_toplevel="pll_ctrl", build_dir=build, test_dir=folder,
+    runner.test(test_module=test_module, hdl_toplevel="pll_ctrl", build_dir=build, test_dir=folder,
                 test_filter=test_filter, results_xml=str(results), log_file=folder / "test.log",
                 extra_env={"PLL_LOGIC_CHECKS": str(checks), **(env or {})})
 

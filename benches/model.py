@@ -74,10 +74,12 @@ def fit(corner, calibration=None, noise=True):
             temp_k=corner.temp + 273.15,
             ldo_white=regulator["noise_white"], ldo_corner_hz=regulator["noise_corner"],
             divider_jitter_s=edges["total"])
+    pump_codes = tuple((pump_at(pump["icp_up"][code], lock["vctrl"]), pump_at(pump["icp_dn"][code], lock["vctrl"]))
+                       for code in range(4))
     parameters = model.Parameters(
         tuning=tuning, vmid=vmid,
-        icp_up=pump_at(pump["icp_up"][ICP_CODE], lock["vctrl"]),
-        icp_dn=pump_at(pump["icp_dn"][ICP_CODE], lock["vctrl"]),
+        icp_up=pump_codes[ICP_CODE][0], icp_dn=pump_codes[ICP_CODE][1],
+        icp_code=ICP_CODE, pump_codes=pump_codes, trim_n=divider.TRIM_N,
         r=network["r"], c1=network["c1"], c2=network["c2"],
         ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
         divider_delay_s=delay["delay"], pfd_overlap_s=detector["overlap"], window_s=detector["flag_window"],
@@ -88,6 +90,8 @@ def fit(corner, calibration=None, noise=True):
         "vmid_v": vmid, "band8_vmid_ghz": band8["f"] / 1e9, "lock_vctrl_v": lock["vctrl"],
         "gain_ghz_per_v": tuning.gain(band, lock["vring"]) / 1e9,
         "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
+        **{f"icp{code}_{side}_ua": current * 1e6 for code, pair in enumerate(pump_codes)
+           for side, current in zip(("up", "dn"), pair)},
         "ldo_pole_mhz": regulator["pole"] / 1e6, "divider_delay_ps": delay["delay"] * 1e12,
         "pfd_overlap_ps": detector["overlap"] * 1e12, "pfd_window_ps": detector["window"] * 1e12,
         "pfd_flag_offset_ps": 0.5 * (detector["offset_late"] + detector["offset_early"]) * 1e12,
@@ -121,10 +125,13 @@ def loop_figures(result, folder):
     p.to_json(path)
     done = subprocess.run(LOCK_RUN + [str(path)], capture_output=True, text=True)
     (folder / "lock_run.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"(?m)^lock_time_ns = (\S+)$", done.stdout)
-    if done.returncode != 0 or not found:
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    # a failed check still prints its figures and exits 1, which the row on lock_failures judges
+    if done.returncode not in (0, 1) or "lock_failures" not in printed:
         raise SimulationError(f"the lock run of pll_ctrl failed (exit {done.returncode}); see {folder / 'lock_run.log'}")
-    figures["lock_time_ns"] = float(found.group(1))
+    for name, value in printed.items():
+        if value != "none":
+            figures[name] = float(value)
     return figures
 
 

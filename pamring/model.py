@@ -197,7 +197,11 @@ class NoiseSources:
 
 @dataclass(frozen=True, kw_only=True)
 class Parameters:
-    """The loop at one corner. Passives are already scaled to the corner, currents are at the chosen code."""
+    """The loop at one corner. Passives are already scaled to the corner, currents are at the chosen code.
+
+    icp_up and icp_dn are the pump currents at icp_code, and pump_codes holds (up, dn) at every code where
+    they were measured. The divider's trim window holds at trim_n only.
+    """
 
     f_ref: float = 400e6
     ratio: int = 16
@@ -215,6 +219,9 @@ class Parameters:
     pfd_overlap_s: float
     window_s: float
     trim_window: tuple
+    trim_n: int = 8
+    icp_code: int = 1
+    pump_codes: tuple = None
     noise: NoiseSources = None
     preset_r: float = 700.0
 
@@ -239,11 +246,35 @@ class Parameters:
         if low > high:
             raise ValueError(f"trim_window: lo {low} above hi {high}")
         object.__setattr__(self, "trim_window", (low, high))
+        object.__setattr__(self, "trim_n", _integer("trim_n", self.trim_n, 0, 15))
+        object.__setattr__(self, "icp_code", _integer("icp_code", self.icp_code, 0, 3))
+        if self.pump_codes is not None:
+            try:
+                pairs = [tuple(pair) for pair in self.pump_codes]
+            except TypeError:
+                raise ValueError(f"pump_codes: expected four (up, dn) pairs, got {self.pump_codes!r}") from None
+            if len(pairs) != 4 or any(len(pair) != 2 for pair in pairs):
+                raise ValueError(f"pump_codes: expected four (up, dn) pairs, got {self.pump_codes!r}")
+            pairs = tuple((_number(f"pump_codes[{code}] up", up, 0.0), _number(f"pump_codes[{code}] dn", dn, 0.0))
+                          for code, (up, dn) in enumerate(pairs))
+            if not all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(pairs[self.icp_code], (self.icp_up, self.icp_dn))):
+                raise ValueError(f"pump_codes[{self.icp_code}] {pairs[self.icp_code]} is not (icp_up, icp_dn)")
+            object.__setattr__(self, "pump_codes", pairs)
+
+    def pump_current(self, code):
+        """(up, dn) at an icp code."""
+        code = _integer("icp", code, 0, 3)
+        if code == self.icp_code:
+            return self.icp_up, self.icp_dn
+        if self.pump_codes is None:
+            raise ValueError(f"no pump current was measured at icp code {code}")
+        return self.pump_codes[code]
 
     def to_json(self, path):
         data = {item.name: getattr(self, item.name) for item in fields(self)}
         data["tuning"] = {"points": self.tuning.points()}
         data["trim_window"] = list(self.trim_window)
+        data["pump_codes"] = None if self.pump_codes is None else [list(pair) for pair in self.pump_codes]
         data["noise"] = None if self.noise is None else asdict(self.noise)
         with open(path, "w") as handle:
             json.dump(data, handle, indent=1, allow_nan=False)
@@ -286,6 +317,8 @@ class Parameters:
             values["noise"] = NoiseSources(**noise)
         if not isinstance(values["trim_window"], list):
             raise ValueError(f"{path}: trim_window must be a list [lo, hi]")
+        if values["pump_codes"] is not None and not isinstance(values["pump_codes"], list):
+            raise ValueError(f"{path}: pump_codes must be null or a list of [up, dn] pairs")
         return cls(**values)
 
 
@@ -452,18 +485,27 @@ class EdgeModel:
             self.reset_at = now + self.p.pfd_overlap_s
         setattr(self, own, True)
 
-    def reference_cycle(self, band, trim_p, en_cp, preset, reference_shift_s=0.0):
-        """Advance one reference period. reference_shift_s moves this reference edge and every later one."""
+    def reference_cycle(self, band, trim_p, en_cp, preset, reference_shift_s=0.0, en_bias=True, en_ldo=True,
+                        icp=None, trim_n=None):
+        """Advance one reference period. reference_shift_s moves this reference edge and every later one.
+
+        Without en_bias and en_ldo the oscillator and pump have no supply, so there are no edges and no pump
+        current. icp picks the pump current of its code (icp_code when None). A trim_n other than the one
+        that the trim window was measured at is taken as not dividing.
+        """
         p = self.p
         p.tuning.gain(band, p.vmid)  # an unknown band fails before the state moves
         trim_p = _integer("trim_p", trim_p, 0, 15)
+        trim_n = p.trim_n if trim_n is None else _integer("trim_n", trim_n, 0, 15)
+        icp_up, icp_dn = p.pump_current(p.icp_code if icp is None else icp)
         shift = _number("reference_shift_s", reference_shift_s)
         reference = self.last_reference + self.period + shift
         if reference <= self.time:
             raise ValueError(f"reference_shift_s {shift!r} moves the reference edge before the present time")
         end = reference + 0.5 * self.period
-        dividing = p.trim_window[0] <= trim_p <= p.trim_window[1]
-        pumping = bool(en_cp) and not preset
+        powered = bool(en_bias) and bool(en_ldo)
+        dividing = powered and trim_n == p.trim_n and p.trim_window[0] <= trim_p <= p.trim_window[1]
+        pumping = powered and bool(en_cp) and not preset
         self.band = band
         edges, bad, reference_done = [], False, False
 
@@ -474,7 +516,7 @@ class EdgeModel:
             if self.reset_at is not None:
                 events.append(self.reset_at)
             target = min(events)
-            current = (p.icp_up * self.up - p.icp_dn * self.dn) if pumping else 0.0
+            current = (icp_up * self.up - icp_dn * self.dn) if pumping else 0.0
             self._advance(target, current, bool(preset), dividing)
             if self.time < target:
                 continue

@@ -13,6 +13,8 @@ BAND_BITS = 4
 BAND_CYCLES = 32
 BAND_TARGET = 32
 BAND_TOLERANCE = 2
+# a band step (up to 3.2 counts near the target over the corners) and one count of phase
+BAND_RESIDUAL = 4
 
 # divider trim, at band 8 with vctrl held at vmid
 TRIM_BAND = 8
@@ -39,12 +41,13 @@ def count(f_out, cycles, f_ref=F_REF, ratio=RATIO):
     return math.floor(cycles * f_out / ratio / f_ref + 1e-9)
 
 
-def band_search(count_of, target=BAND_TARGET, tolerance=BAND_TOLERANCE, bits=BAND_BITS):
+def band_search(count_of, target=BAND_TARGET, tolerance=BAND_TOLERANCE, residual=BAND_RESIDUAL, bits=BAND_BITS):
     """Binary search of the band code on counts, then one more count at the final code.
 
     count_of(band) returns the count of the divided clock over BAND_CYCLES reference cycles at vmid. A higher
     code runs faster, so a bit is kept while its count does not exceed the target. The final count judges the
-    limit: an end band still more than `tolerance` counts off the target fails.
+    limits: more than `tolerance` counts above the target fails at every band, and below it the top band fails
+    beyond `tolerance` and every other band beyond `residual`, which allows a band step and a count of phase.
     Returns (band, final_count, failed, visited), visited being the (band, count) pairs in order.
     """
     band, visited = 0, []
@@ -57,7 +60,8 @@ def band_search(count_of, target=BAND_TARGET, tolerance=BAND_TOLERANCE, bits=BAN
     final = count_of(band)
     visited.append((band, final))
     top = (1 << bits) - 1
-    failed = (band == top and final < target - tolerance) or (band == 0 and final > target + tolerance)
+    low = target - (tolerance if band == top else residual)
+    failed = final > target + tolerance or final < low
     return band, final, failed, visited
 
 

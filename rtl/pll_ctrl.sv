@@ -24,21 +24,26 @@ module pll_ctrl (
 );
 
     // step lengths in reference cycles
-    localparam int START_CYCLES   = 96;
-    localparam int CLOSE_CYCLES   = 120;
-    localparam int TRIM_SETTLE    = 3;
-    localparam int TRIM_CYCLES    = 10;
-    localparam int BAND_SETTLE    = 4;
-    localparam int BAND_CYCLES    = 32;
-    localparam int BAND_TARGET    = 32;
-    localparam int BAND_TOLERANCE = 2;
+    localparam int START_CYCLES    = 96;
+    localparam int TRIM_SETTLE     = 3;
+    localparam int TRIM_CYCLES     = 10;
+    localparam int TRIM_PERIOD     = TRIM_SETTLE + TRIM_CYCLES;
+    localparam int BAND_SETTLE     = 2;
+    localparam int BAND_CYCLES     = 32;
+    localparam int BAND_TARGET     = 32;
+    localparam int BAND_TOLERANCE  = 2;
+    localparam int BAND_RESIDUAL   = 4;
+    localparam int CLOSE_BLANK     = 16;
+    localparam int WATCHDOG_CYCLES = 256;
     localparam logic [3:0] TRIM_BAND = 4'd8;
+
+    // a count sampled on one edge is in count_now a cycle later and acted on at the edge after
+    localparam int SEARCH_PERIOD = BAND_SETTLE + BAND_CYCLES + 2;
 
     typedef enum logic [3:0] {
         IDLE   = 4'd0,
         START  = 4'd1,
         TRIM   = 4'd2,
-        MODE   = 4'd3,
         WINDOW = 4'd4,
         SEARCH = 4'd5,
         CLOSE  = 4'd6,
@@ -143,7 +148,7 @@ module pll_ctrl (
 
     // sequencer state
     state_t     state, state_next;
-    logic [6:0] timer, timer_next;
+    logic [7:0] timer, timer_next;
     logic [4:0] scan, scan_next;
     logic [1:0] bit_index, bit_index_next;
     logic       final_count, final_count_next;
@@ -160,6 +165,7 @@ module pll_ctrl (
     logic [3:0] trim_choice, trim_choice_next;
     logic [7:0] clean_run, clean_run_next;
     logic [7:0] flagged_run, flagged_run_next;
+    logic       watching, watching_next;
     logic       locked_next, lost_next, cal_fail_next;
     logic [7:0] counts [16];
 
@@ -167,43 +173,61 @@ module pll_ctrl (
     logic       store_count;
     logic [3:0] trial_band;
 
-    logic trim_done;
+    logic trim_store;
     logic search_done;
 
     assign window_count = count_now - snapshot;
-    assign trim_done    = state == TRIM && timer == TRIM_SETTLE + TRIM_CYCLES - 1;
-    assign search_done  = state == SEARCH && timer == BAND_SETTLE + BAND_CYCLES - 1;
     assign trial_band   = search_band | (final_count ? 4'd0 : 4'd1 << bit_index);
 
-    // trim rule on the stored counts
+    // The trim changes its code on the edge that samples the last count of the code before, so every window
+    // has TRIM_SETTLE settled cycles. That count reaches window_count a cycle into the next code, and the
+    // last code's count a cycle after the sweep.
+    assign trim_store  = state == TRIM && timer == 8'd1 && scan != 5'd0;
+    assign search_done = state == SEARCH && timer == SEARCH_PERIOD - 1;
+
+    // trim rule
+    logic       count_plausible;
+    logic [4:0] count_matches;
+    logic       count_mode;
     logic [7:0] candidate;
-    logic [4:0] equal_codes;
     logic       candidate_plausible;
     logic       candidate_near;
     logic       scan_good;
     logic [4:0] run_length;
-
     logic [3:0] scan_code;
     logic [3:0] next_code;
+
+    // the most common plausible count, kept as the counts arrive: a count that reaches as many matches as the
+    // most common so far takes its place if it is lower, so the lower count wins a tie
+    always_comb begin
+        count_matches = 5'd1;
+        for (int j = 1; j < 16; j++)
+            if (j >= 17 - scan && counts[j] == window_count)
+                count_matches = count_matches + 5'd1;
+    end
+
+    assign count_plausible = window_count >= plausible_low && window_count <= plausible_high;
+    assign count_mode      = count_plausible && (count_matches > most_matches ||
+                                                 (count_matches == most_matches && window_count < most));
 
     assign scan_code = scan[3:0];
     assign next_code = scan_next[3:0];
     assign candidate = counts[0];
     assign candidate_plausible = candidate >= plausible_low && candidate <= plausible_high;
-
-    always_comb begin
-        equal_codes = '0;
-        for (int j = 0; j < 16; j++)
-            equal_codes = equal_codes + {4'd0, counts[j] == candidate};
-    end
-
     assign candidate_near = {1'b0, candidate} + 9'd1 >= {1'b0, most} && {1'b0, candidate} <= {1'b0, most} + 9'd1;
     assign scan_good      = !scan[4] && candidate_plausible && candidate_near;
-    assign run_length = scan - {1'b0, run_first};
+    assign run_length     = scan - {1'b0, run_first};
+
+    // final count limits: the end bands by the tolerance, every other band by a band step and a count of phase
+    logic final_low, final_high;
+
+    assign final_low  = search_band == 4'd15 ? window_count < BAND_TARGET - BAND_TOLERANCE
+                                             : window_count < BAND_TARGET - BAND_RESIDUAL;
+    assign final_high = window_count > BAND_TARGET + BAND_TOLERANCE;
 
     always_comb begin
         state_next        = state;
-        timer_next        = timer + 7'd1;
+        timer_next        = timer + 8'd1;
         scan_next         = scan;
         bit_index_next    = bit_index;
         final_count_next  = final_count;
@@ -220,6 +244,7 @@ module pll_ctrl (
         trim_choice_next  = trim_choice;
         clean_run_next    = clean_run;
         flagged_run_next  = flagged_run;
+        watching_next     = watching;
         locked_next       = locked;
         lost_next         = lost;
         cal_fail_next     = cal_fail;
@@ -243,44 +268,38 @@ module pll_ctrl (
                     timer_next = '0;
                     scan_next  = '0;
                     if (!trim_override) begin
-                        state_next = TRIM;
+                        state_next        = TRIM;
+                        most_next         = '0;
+                        most_matches_next = '0;
                     end else if (!band_override) begin
                         state_next       = SEARCH;
                         search_band_next = '0;
                         bit_index_next   = 2'd3;
                         final_count_next = 1'b0;
                     end else begin
-                        state_next = CLOSE;
+                        state_next    = CLOSE;
+                        watching_next = 1'b1;
                     end
                 end
 
             // one count of each trim_p code at band 8
             TRIM: begin
-                if (timer == TRIM_SETTLE - 1)
+                if (timer == TRIM_SETTLE + 1)
                     snapshot_next = count_now;
-                if (trim_done) begin
+                if (trim_store) begin
                     store_count     = 1'b1;
                     last_count_next = window_count;
-                    timer_next      = '0;
-                    scan_next       = scan + 5'd1;
-                    if (scan == 5'd15) begin
-                        state_next        = MODE;
-                        scan_next         = '0;
-                        most_next         = '0;
-                        most_matches_next = '0;
+                    if (count_mode) begin
+                        most_next         = window_count;
+                        most_matches_next = count_matches;
                     end
                 end
-            end
-
-            // most common plausible count, the lower on a tie
-            MODE: begin
-                if (candidate_plausible && (equal_codes > most_matches ||
-                                            (equal_codes == most_matches && candidate < most))) begin
-                    most_next         = candidate;
-                    most_matches_next = equal_codes;
+                if (timer == TRIM_PERIOD - 1) begin
+                    timer_next = '0;
+                    scan_next  = scan + 5'd1;
                 end
-                scan_next = scan + 5'd1;
-                if (scan == 5'd15) begin
+                if (trim_store && scan[4]) begin
+                    timer_next       = '0;
                     scan_next        = '0;
                     run_open_next    = 1'b0;
                     best_length_next = '0;
@@ -312,7 +331,8 @@ module pll_ctrl (
                     end else begin
                         trim_choice_next = 4'((5'(best_first_next) + 5'(best_last_next) + 5'd1) >> 1);
                         if (band_override) begin
-                            state_next = CLOSE;
+                            state_next    = CLOSE;
+                            watching_next = 1'b1;
                         end else begin
                             state_next       = SEARCH;
                             search_band_next = '0;
@@ -325,7 +345,7 @@ module pll_ctrl (
 
             // binary search on the band, then a count at the final code
             SEARCH: begin
-                if (timer == BAND_SETTLE - 1)
+                if (timer == BAND_SETTLE + 1)
                     snapshot_next = count_now;
                 if (search_done) begin
                     last_count_next = window_count;
@@ -337,25 +357,27 @@ module pll_ctrl (
                             final_count_next = 1'b1;
                         else
                             bit_index_next = bit_index - 2'd1;
-                    end else if ((search_band == 4'd15 && window_count < BAND_TARGET - BAND_TOLERANCE) ||
-                                 (search_band == 4'd0 && window_count > BAND_TARGET + BAND_TOLERANCE)) begin
+                    end else if (final_low || final_high) begin
                         state_next = FAIL;
                     end else begin
-                        state_next = CLOSE;
+                        state_next    = CLOSE;
+                        watching_next = 1'b1;
                     end
                 end
             end
 
+            // loop closed, phase flags ignored while the pump takes over from the preset
             CLOSE:
-                if (timer == CLOSE_CYCLES - 1) begin
+                if (timer == CLOSE_BLANK - 1) begin
                     state_next       = LOCK;
                     clean_run_next   = '0;
                     flagged_run_next = '0;
                 end
 
-            // lock on clean cycles, loss on a run of flagged ones
+            // lock on clean cycles, loss on a run of flagged ones, and a watchdog from close to the first lock
             LOCK: begin
-                timer_next = timer;
+                if (!watching)
+                    timer_next = timer;
                 if (flagged) begin
                     clean_run_next = '0;
                     if (flagged_run != 8'hff)
@@ -371,6 +393,10 @@ module pll_ctrl (
                     if (clean_run_next >= lock_cycles)
                         locked_next = 1'b1;
                 end
+                if (locked_next)
+                    watching_next = 1'b0;
+                else if (watching && timer == WATCHDOG_CYCLES - 1)
+                    state_next = FAIL;
             end
 
             FAIL:
@@ -386,6 +412,7 @@ module pll_ctrl (
         if (!running) begin
             state_next    = IDLE;
             timer_next    = '0;
+            watching_next = 1'b0;
             locked_next   = 1'b0;
             lost_next     = 1'b0;
             cal_fail_next = 1'b0;
@@ -402,6 +429,7 @@ module pll_ctrl (
             best_first   <= '0;
             best_last    <= '0;
             trim_choice  <= 4'd8;
+            watching     <= 1'b0;
             locked       <= 1'b0;
             lost         <= 1'b0;
             cal_fail     <= 1'b0;
@@ -414,6 +442,7 @@ module pll_ctrl (
             best_first   <= best_first_next;
             best_last    <= best_last_next;
             trim_choice  <= trim_choice_next;
+            watching     <= watching_next;
             locked       <= locked_next;
             lost         <= lost_next;
             cal_fail     <= cal_fail_next;
@@ -434,11 +463,12 @@ module pll_ctrl (
     end
 
     // trim counts, a ring with the scanned code at its head
-    // TRIM shifts each count in at the tail, and MODE and WINDOW turn the ring once each, so counts[0] holds
-    // the code under scan without a read mux. No reset, because TRIM fills all sixteen before MODE reads any.
+    // TRIM shifts each count in at the tail and WINDOW turns the ring once, so counts[0] holds the code under
+    // scan without a read mux. No reset, because the mode compares only counts already stored and TRIM fills
+    // all sixteen before WINDOW reads any.
     logic counts_shift;
 
-    assign counts_shift = store_count || ((state == MODE || state == WINDOW) && !scan[4]);
+    assign counts_shift = store_count || (state == WINDOW && !scan[4]);
 
     always_ff @(posedge ref_clk)
         if (counts_shift) begin
@@ -459,17 +489,16 @@ module pll_ctrl (
         preset_next = state_next != IDLE && state_next != CLOSE && state_next != LOCK;
         pump_next   = (state_next == CLOSE || state_next == LOCK) && pump_enable;
 
+        // the override leaves the trim and its rule pass at band 8
         case (state_next)
-            TRIM, MODE, WINDOW: band_next = TRIM_BAND;
-            SEARCH:             band_next = trial_next;
-            CLOSE, LOCK, FAIL:  band_next = search_band_next;
-            default:            band_next = band_reg;
+            TRIM, WINDOW:      band_next = TRIM_BAND;
+            SEARCH:            band_next = band_override ? band_reg : trial_next;
+            CLOSE, LOCK, FAIL: band_next = band_override ? band_reg : search_band_next;
+            default:           band_next = band_reg;
         endcase
-        if (band_override)
-            band_next = band_reg;
 
         case (state_next)
-            TRIM:    trim_p_next = next_code;
+            TRIM:    trim_p_next = scan_next[4] ? 4'd15 : next_code;
             IDLE:    trim_p_next = trim_p_reg;
             default: trim_p_next = trim_choice_next;
         endcase

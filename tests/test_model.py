@@ -550,3 +550,60 @@ def test_plot_noise_refuses_bad_input(tmp_path):
     with pytest.raises(ValueError):
         plot_noise.main(str(CASES / "model_params.json"), "12", "0.42", str(tmp_path / "noise.png"))
     assert not (tmp_path / "noise.png").exists()
+
+
+# enables, pump code and trim_n
+
+def pumped_charge(parameters, **codes):
+    """vctrl after four cycles of a feedback edge 200 ps late, so up alone pumps for 200 ps a cycle."""
+    edge = EdgeModel(parameters, 3, 0.4, phase_s=200e-12)
+    for _ in range(4):
+        record = edge.reference_cycle(3, 8, True, False, **codes)
+    return edge.vctrl, record
+
+
+def test_no_edges_or_pump_without_both_enables():
+    p = loop()
+    for enables in ({"en_bias": False}, {"en_ldo": False}, {"en_bias": False, "en_ldo": False}):
+        vctrl, record = pumped_charge(p, **enables)
+        assert record.div_edges == () and vctrl == pytest.approx(0.4, abs=1e-12)
+    vctrl, record = pumped_charge(p, en_bias=True, en_ldo=True)
+    assert record.div_edges and vctrl > 0.4 + 1e-4
+
+
+def test_pump_current_follows_its_code():
+    # a flat tuning holds the phase error, so the charge scales with the current alone
+    codes = ((10e-6, 10e-6), (25e-6, 25e-6), (50e-6, 50e-6), (75e-6, 75e-6))
+    p = loop(pump_codes=codes, tuning=straight_tuning(1.0))
+    base = pumped_charge(p)[0] - 0.4
+    assert pumped_charge(p, icp=1)[0] - 0.4 == pytest.approx(base, rel=1e-9)
+    assert pumped_charge(p, icp=2)[0] - 0.4 == pytest.approx(2 * base, rel=0.01)
+    assert pumped_charge(p, icp=0)[0] - 0.4 == pytest.approx(0.4 * base, rel=0.01)
+
+
+def test_pump_code_without_a_measurement_fails():
+    with pytest.raises(ValueError, match="icp code 2"):
+        pumped_charge(loop(), icp=2)
+    with pytest.raises(ValueError):
+        pumped_charge(loop(), icp=4)
+
+
+@pytest.mark.parametrize("codes", [((1e-6, 1e-6),) * 3, ((1e-6,),) * 4, ((25e-6, 25e-6), (25e-6, 26e-6), (1, 1), (1, 1)),
+                                   ((-1e-6, 1e-6), (25e-6, 25e-6), (1e-6, 1e-6), (1e-6, 1e-6)), "garbled"])
+def test_pump_codes_are_checked(codes):
+    with pytest.raises(ValueError):
+        loop(pump_codes=codes)
+
+
+def test_other_trim_n_does_not_divide():
+    p = loop(trim_n=8)
+    assert pumped_charge(p, trim_n=8)[1].div_edges
+    assert pumped_charge(p, trim_n=12)[1].div_edges == ()
+
+
+def test_pump_codes_round_trip(tmp_path):
+    codes = ((10e-6, 11e-6), (25e-6, 25e-6), (50e-6, 49e-6), (75e-6, 76e-6))
+    p = loop(pump_codes=codes, trim_n=6, icp_code=1)
+    p.to_json(tmp_path / "p.json")
+    back = Parameters.from_json(tmp_path / "p.json")
+    assert back.pump_codes == codes and back.trim_n == 6 and back.icp_code == 1

@@ -49,6 +49,51 @@ def test_band_search_counts_the_final_band_and_fails_out_of_reach():
     assert (band, failed) == (15, True) and final < 30
 
 
+def table(counts):
+    return lambda band: counts[band]
+
+
+@pytest.mark.parametrize("final, failed", [(29, True), (30, False)])
+def test_band_search_top_band_limit(final, failed):
+    counts = [20] * 15 + [final]
+    assert rules.band_search(table(counts))[:3] == (15, final, failed)
+
+
+@pytest.mark.parametrize("final, failed", [(34, False), (35, True)])
+def test_band_search_bottom_band_limit(final, failed):
+    counts = [final] + [40] * 15
+    assert rules.band_search(table(counts))[:3] == (0, final, failed)
+
+
+@pytest.mark.parametrize("final, failed", [(27, True), (28, False), (29, False)])
+def test_band_search_residual_at_an_inner_band(final, failed):
+    # band 7 kept, band 8 above the target
+    counts = [20] * 7 + [final] + [33] * 8
+    band, got, bad, visited = rules.band_search(table(counts))
+    assert (band, got, bad) == (7, final, failed)
+
+
+def test_band_search_fails_a_band_switch_defect():
+    # a good ss part: bands 10, 11 and 12 read 32, 34 and 37
+    good = [28] * 10 + [32, 34, 37, 40, 44, 48]
+    assert rules.band_search(table(good))[:3] == (10, 32, False)
+    defect = [20] * 7 + [24] + [40] * 8
+    assert rules.band_search(table(defect))[:3] == (7, 24, True)
+
+
+def test_band_search_fails_a_final_count_above_the_target_at_an_inner_band():
+    counts = {band: 40 for band in range(16)}
+    counts.update({4: 31, 6: 31, 7: 31})
+    calls = []
+
+    def count_of(band):
+        calls.append(band)
+        # band 7 reads 31 in the search and 35 in its final count
+        return 35 if calls.count(7) > 1 else counts[band]
+
+    assert rules.band_search(count_of)[:3] == (7, 35, True)
+
+
 # trim
 
 def test_trim_centre_of_the_working_window():

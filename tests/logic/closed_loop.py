@@ -16,7 +16,9 @@ ERROR_LIMIT = 10e-12
 # the loop starts at the bottom of the control window
 START_VCTRL = 0.35
 START_PHASE = 0.9e-9
-TRIM_STATE, SEARCH_STATE, CLOSE_STATE, LOCK_STATE, FAIL_STATE = 2, 5, 6, 7, 8
+IDLE_STATE, START_STATE, TRIM_STATE, WINDOW_STATE, SEARCH_STATE, CLOSE_STATE, LOCK_STATE, FAIL_STATE = 0, 1, 2, 4, 5, 6, 7, 8
+CLOSE_BLANK = 16
+WATCHDOG_CYCLES = 256
 
 CONTROL, BAND, TRIM, PUMP, LOCK_CYCLES, LOSS_CYCLES, LOW, HIGH = range(8)
 STATUS, CODES, TRIM_OUT, COUNT, WORKING, MOST = range(8, 14)
@@ -98,8 +100,8 @@ class ClosedLoop:
 
     def _watch_counts(self, out):
         dut = self.dut
-        if int(dut.trim_done.value):
-            self.trim_counts[out["trim_p"]] = int(dut.window_count.value)
+        if int(dut.trim_store.value):
+            self.trim_counts[int(dut.scan.value) - 1] = int(dut.window_count.value)
         if int(dut.search_done.value):
             self.visited.append((out["band"], int(dut.window_count.value)))
 
@@ -114,7 +116,9 @@ class ClosedLoop:
         await Timer(1, "ps")
         out = self.outputs()
         self._watch_counts(out)
-        record = self.model.reference_cycle(out["band"], out["trim_p"], bool(out["en_cp"]), bool(out["preset"]))
+        record = self.model.reference_cycle(out["band"], out["trim_p"], bool(out["en_cp"]), bool(out["preset"]),
+                                            en_bias=bool(out["en_bias"]), en_ldo=bool(out["en_ldo"]), icp=out["icp"],
+                                            trim_n=out["trim_n"])
         edges, error, bad = record.div_edges, record.phase_error_s, record.phase_bad
         error = None if error is None or math.isnan(error) else error
         self.history.append({"cycle": self.cycle, "state": int(dut.state.value), "error": error, "bad": bool(bad),
@@ -168,6 +172,16 @@ class ClosedLoop:
         self.dut.enable.value = 1
         self.enable_cycle = self.cycle
 
+    def close_cycle(self):
+        """The first cycle of the closed loop after enable, or None."""
+        return next((row["cycle"] for row in self.history[self.enable_cycle:] if row["state"] == CLOSE_STATE), None)
+
+    def check_enables(self, check):
+        """Both enables high in every cycle from START until the calibration ends in LOCK or FAIL."""
+        active = [row for row in self.history[self.enable_cycle:] if row["state"] != IDLE_STATE]
+        low = [row["cycle"] for row in active if not (row["en_bias"] and row["en_ldo"])]
+        check("enables high", active and not low, f"{len(low)} of {len(active)} cycles with an enable low")
+
     def lock_events_ns(self):
         """Enable to locked, and enable to the start of the phase error's last stay under 10 ps (None if never)."""
         after = [row for row in self.history if row["cycle"] > self.enable_cycle]
@@ -186,8 +200,11 @@ class ClosedLoop:
         locked, settled = self.lock_events_ns()
         return None if locked is None or settled is None else max(locked, settled)
 
-    def check_calibration(self, check, expect_fail=False):
-        """The RTL's counts against the rules' count of the model's frequency, and its choices against the rules."""
+    def check_calibration(self, check, expect_fail=False, search=True):
+        """The RTL's counts against the rules' count of the model's frequency, and its choices against the rules.
+
+        With search False the band search is not expected, as under the band override.
+        """
         low, high = self.p.trim_window
         live = getattr(self.model, "live_codes", range(low, high + 1))
         vring = self.vring_mid
@@ -206,6 +223,9 @@ class ClosedLoop:
         else:
             check("trim sweep complete", False, f"{len(self.trim_counts)} codes counted")
             return None, None
+        if not search:
+            check("no band search", not self.visited, f"visited {self.visited}")
+            return code, None
 
         if len(self.visited) < rules.BAND_BITS + 1:
             check("band search complete", False, f"visited {self.visited}")
@@ -216,7 +236,9 @@ class ClosedLoop:
         order = iter(self.visited)
         band, final, failed, visited = rules.band_search(lambda trial: next(order)[1])
         check("band visits as the rules", visited == self.visited, f"rtl {self.visited}, rules {visited}")
-        last = self.history[-1]
+        # the search's outcome, before a watchdog can act
+        last = next((row for row in self.history[self.enable_cycle:] if row["state"] in (CLOSE_STATE, FAIL_STATE)),
+                    self.history[-1])
         check("cal_fail as the rules", bool(last["cal_fail"]) == failed, f"rtl {last['cal_fail']}, rules {failed}")
         if not failed:
             check("band as the rules", last["band"] == band, f"rtl {last['band']}, rules {band}")
@@ -238,20 +260,24 @@ class NeverDivides:
     def __init__(self, parameters, vctrl=START_VCTRL, phase_s=START_PHASE):
         self.model = model.EdgeModel(dataclasses.replace(parameters, trim_window=(15, 15)), 8, vctrl, phase_s=phase_s)
 
-    def reference_cycle(self, band, trim_p, en_cp, preset):
-        return self.model.reference_cycle(band, 0, en_cp, preset)
+    def reference_cycle(self, band, trim_p, en_cp, preset, **codes):
+        return self.model.reference_cycle(band, 0, en_cp, preset, **codes)
 
 
 class CountingPlant:
     """Divided-clock edges spread evenly, so each count window of the trim and the search holds exactly the
-    count given for its code or band."""
+    count given for its code or band. The spread starts again with each code and each band count, so a window
+    of n cycles after its settling cycles holds exactly n times the rate."""
 
     def __init__(self, dut, trim_counts, band_counts):
         self.dut, self.trim_counts, self.band_counts = dut, trim_counts, band_counts
         self.total, self.emitted = 0.0, 0
 
-    def reference_cycle(self, band, trim_p, en_cp, preset):
-        if int(self.dut.state.value) == TRIM_STATE:
+    def reference_cycle(self, band, trim_p, en_cp, preset, **codes):
+        state = int(self.dut.state.value)
+        if state in (TRIM_STATE, SEARCH_STATE) and int(self.dut.timer.value) == 0:
+            self.total, self.emitted = 0.0, 0
+        if state == TRIM_STATE:
             rate = self.trim_counts[trim_p] / rules.TRIM_CYCLES
         else:
             rate = self.band_counts[band] / rules.BAND_CYCLES
@@ -263,6 +289,65 @@ class CountingPlant:
         return Record(tuple(period * (-0.45 + 0.4 * i / edges) for i in range(edges)))
 
 
-def parameter_files():
-    folder = Path(__file__).resolve().parents[1] / "cases"
-    return sorted(folder.glob("params_*.json"))
+class StuckFlag:
+    """The model with phase_bad held high while `stuck`, as a PFD whose flag never clears."""
+
+    def __init__(self, plant, stuck=True):
+        self.plant, self.stuck = plant, stuck
+
+    def reference_cycle(self, *arguments, **codes):
+        record = self.plant.reference_cycle(*arguments, **codes)
+        return dataclasses.replace(record, phase_bad=True) if self.stuck else record
+
+
+def logic_loop():
+    """The loop that the logic cases run on, typed for them and shifted by each case; it is no corner."""
+    return load(Path(__file__).resolve().parents[1] / "cases" / "logic_loop.json")
+
+
+SEQUENCE = 900
+SETTLED = 300
+
+
+def ended(row):
+    return row["locked"] or row["cal_fail"]
+
+
+async def calibrate_and_lock(dut, check, parameters, expect_fail=False, plant=None, settled=SETTLED):
+    """Reset, enable, and the calibration to LOCK or FAIL, checked against the rules; then the loop held or open."""
+    loop = ClosedLoop(dut, parameters, plant=plant)
+    await loop.start()
+    await loop.enable()
+    await loop.run(SEQUENCE, until=ended)
+    loop.check_calibration(check, expect_fail=expect_fail)
+    loop.check_enables(check)
+    if expect_fail:
+        await loop.run(settled)
+        check_open(loop, check)
+    else:
+        check("locked", loop.history[-1]["locked"], f"state {loop.history[-1]['state']} after {loop.cycle} cycles")
+        await loop.run(settled)
+        check_held(loop, check, settled)
+    return loop
+
+
+def check_open(loop, check):
+    after = loop.history[loop.enable_cycle + 1:]
+    last = loop.history[-1]
+    check("cal_fail set", last["cal_fail"] and last["state"] == FAIL_STATE, f"state {last['state']}")
+    check("pump off", not last["en_cp"])
+    check("never locked", not any(row["locked"] for row in after))
+    check("preset holds vctrl", last["preset"])
+
+
+def check_held(loop, check, settled=SETTLED):
+    """Locked through the tail, the phase error under 10 ps over its last third, and the lock time."""
+    tail = loop.history[-settled:]
+    check("stays locked", all(row["locked"] for row in tail))
+    check("no loss of lock", not any(row["lost"] for row in loop.history))
+    check("no cal_fail", not any(row["cal_fail"] for row in loop.history[loop.enable_cycle:]))
+    worst = max((abs(row["error"]) if row["error"] is not None else float("inf")) for row in tail[-settled // 3:])
+    check("phase error settled", worst < ERROR_LIMIT, f"{worst * 1e12:.2f} ps")
+    lock_time = loop.lock_time_ns()
+    check("lock time", lock_time is not None and lock_time <= 2000, f"{lock_time} ns")
+    return lock_time

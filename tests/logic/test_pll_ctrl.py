@@ -1,85 +1,16 @@
-import os
-from pathlib import Path
+import dataclasses
 
 import cocotb
 from cocotb.triggers import Timer
 
 from pamring import model, rules
 
-from closed_loop import (BAND, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOSS_CYCLES, LOW, MOST, PERIOD_PS,
-                         PUMP, START_PHASE, START_VCTRL, STATUS, TRIM, TRIM_OUT, WORKING, Checks, ClosedLoop,
-                         CountingPlant, NeverDivides, load, parameter_files, shifted)
+from closed_loop import (BAND, CLOSE_STATE, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOCK_STATE,
+                         LOSS_CYCLES, LOW, MOST, PERIOD_PS, PUMP, SEQUENCE, STATUS, TRIM, TRIM_OUT, TRIM_STATE,
+                         WATCHDOG_CYCLES, WINDOW_STATE, WORKING, Checks, ClosedLoop, CountingPlant, NeverDivides,
+                         StuckFlag, calibrate_and_lock, check_open, ended, logic_loop, shifted)
 
-SEQUENCE = 900
-SETTLED = 200
 STEP = 150e6
-
-# a second start phase makes band 7's count read 33, not the rules' 32, so the search takes band 6
-if os.environ.get("PLL_MODEL_PARAMS"):
-    CORNERS, PHASES = [Path(os.environ["PLL_MODEL_PARAMS"])], [START_PHASE]
-else:
-    CORNERS, PHASES = parameter_files(), [START_PHASE, -0.3e-9]
-TYPICAL = next((path for path in parameter_files() if "tt" in path.name), None)
-if not CORNERS or TYPICAL is None:
-    raise FileNotFoundError("no parameter file for the lock cases")
-
-
-def ended(row):
-    return row["locked"] or row["cal_fail"]
-
-
-async def calibrate_and_lock(dut, check, parameters, expect_fail=False, plant=None):
-    loop = ClosedLoop(dut, parameters, plant=plant)
-    await loop.start()
-    await loop.enable()
-    await loop.run(SEQUENCE, until=ended)
-    loop.check_calibration(check, expect_fail=expect_fail)
-    if expect_fail:
-        await loop.run(SETTLED)
-        check_open(loop, check)
-    else:
-        check("locked", loop.history[-1]["locked"], f"state {loop.history[-1]['state']} after {loop.cycle} cycles")
-        await loop.run(SETTLED)
-        check_held(loop, check)
-    return loop
-
-
-def check_open(loop, check):
-    after = loop.history[loop.enable_cycle + 1:]
-    last = loop.history[-1]
-    check("cal_fail set", last["cal_fail"] and last["state"] == FAIL_STATE, f"state {last['state']}")
-    check("pump never on", not any(row["en_cp"] for row in after))
-    check("never locked", not any(row["locked"] for row in after))
-    check("preset holds vctrl", last["preset"])
-
-
-def check_held(loop, check):
-    tail = loop.history[-SETTLED:]
-    check("stays locked", all(row["locked"] for row in tail))
-    check("no loss of lock", not any(row["lost"] for row in loop.history))
-    worst = max((abs(row["error"]) if row["error"] is not None else float("inf")) for row in tail)
-    check("phase error settled", worst < 10e-12, f"{worst * 1e12:.2f} ps")
-    lock_time = loop.lock_time_ns()
-    check("lock time", lock_time is not None and lock_time <= 2000, f"{lock_time} ns")
-    return lock_time
-
-
-# lock at every corner's parameters
-
-@cocotb.test()
-@cocotb.parametrize(path=CORNERS, phase_s=PHASES)
-async def lock(dut, path, phase_s):
-    check = Checks(dut, f"lock {Path(path).stem} from {phase_s * 1e12:.0f} ps")
-    parameters = load(path)
-    loop = await calibrate_and_lock(dut, check, parameters,
-                                    plant=model.EdgeModel(parameters, 8, START_VCTRL, phase_s=phase_s))
-    lock_time = loop.lock_time_ns()
-    locked, settled = loop.lock_events_ns()
-    dut._log.info("lock time %s ns (locked %s ns, phase error settled %s ns), band %d, trim_p %d", lock_time, locked,
-                  settled, loop.history[-1]["band"], loop.history[-1]["trim_p"])
-    if os.environ.get("PLL_LOCK_TIME_FILE") and lock_time is not None:
-        Path(os.environ["PLL_LOCK_TIME_FILE"]).write_text(f"{lock_time:.3f}\n")
-    check.finish()
 
 
 # band search at its ends and out of reach
@@ -90,7 +21,7 @@ async def lock(dut, path, phase_s):
                       ("fast out of reach", 7.0e9, True), ("slow out of reach", 5.8e9 - 15 * STEP, True)]))
 async def band_search(dut, case, band0_at_vmid, fails):
     check = Checks(dut, case)
-    parameters = shifted(load(TYPICAL), band8_at_vmid=band0_at_vmid + 8 * STEP, step=STEP)
+    parameters = shifted(logic_loop(), band8_at_vmid=band0_at_vmid + 8 * STEP, step=STEP)
     loop = await calibrate_and_lock(dut, check, parameters, expect_fail=fails)
     if not fails:
         check("end band", loop.history[-1]["band"] == (0 if case == "band 0" else 15), f"band {loop.history[-1]['band']}")
@@ -102,7 +33,7 @@ async def band_search(dut, case, band0_at_vmid, fails):
 @cocotb.test()
 async def dead_codes(dut):
     check = Checks(dut, "dead codes 0 to 9")
-    loop = await calibrate_and_lock(dut, check, shifted(load(TYPICAL), trim_window=(10, 15)))
+    loop = await calibrate_and_lock(dut, check, shifted(logic_loop(), trim_window=(10, 15)))
     check("window centre", loop.history[-1]["trim_p"] == 13, f"trim_p {loop.history[-1]['trim_p']}")
     check.finish()
 
@@ -110,7 +41,7 @@ async def dead_codes(dut):
 @cocotb.test()
 async def all_codes_dead(dut):
     check = Checks(dut, "all codes dead")
-    parameters = load(TYPICAL)
+    parameters = logic_loop()
     await calibrate_and_lock(dut, check, parameters, expect_fail=True, plant=NeverDivides(parameters))
     check.finish()
 
@@ -123,37 +54,96 @@ async def plausible_edges(dut, trim_count):
     band8 = trim_count * rules.RATIO * rules.F_REF / rules.TRIM_CYCLES
     # the band step puts an end band at 6.45 GHz, so the loop can lock after the trim
     step = (6.45e9 - band8) / 7 if band8 < 6.4e9 else (band8 - 6.45e9) / 8
-    parameters = shifted(load(TYPICAL), band8_at_vmid=band8, step=step)
+    parameters = shifted(logic_loop(), band8_at_vmid=band8, step=step)
     await calibrate_and_lock(dut, check, parameters, expect_fail=not low <= trim_count <= high)
+    check.finish()
+
+
+# watchdog from close to the first lock
+
+@cocotb.test()
+@cocotb.parametrize(case=["dead pump", "stuck phase_bad"])
+async def watchdog(dut, case):
+    check = Checks(dut, case)
+    parameters = logic_loop()
+    if case == "dead pump":
+        parameters = dataclasses.replace(parameters, icp_up=0.0, icp_dn=0.0, pump_codes=((0.0, 0.0),) * 4)
+        plant = None
+    else:
+        plant = StuckFlag(model.EdgeModel(parameters, 8, 0.35, phase_s=0.9e-9))
+    loop = ClosedLoop(dut, parameters, plant=plant)
+    await loop.start()
+    await loop.enable()
+    await loop.run(SEQUENCE, until=ended)
+    loop.check_calibration(check)
+    close = loop.close_cycle()
+    failed = next((row["cycle"] for row in loop.history if row["cal_fail"]), None)
+    check("closed", close is not None)
+    check("cal_fail at the watchdog", close is not None and failed == close + WATCHDOG_CYCLES,
+          f"closed at cycle {close}, cal_fail at {failed}")
+    await loop.run(50)
+    check_open(loop, check)
+    check.finish()
+
+
+@cocotb.test()
+async def lost_after_watchdog(dut):
+    check = Checks(dut, "lock lost after the watchdog's span")
+    parameters = logic_loop()
+    plant = StuckFlag(model.EdgeModel(parameters, 8, 0.35, phase_s=0.9e-9), stuck=False)
+    loop = await calibrate_and_lock(dut, check, parameters, plant=plant)
+    close = loop.close_cycle()
+    await loop.run(max(close + WATCHDOG_CYCLES + 20 - loop.cycle, 0))
+
+    # phase_bad held high for twice the watchdog's span, then released
+    plant.stuck = True
+    mark = loop.cycle
+    await loop.run(2 * WATCHDOG_CYCLES)
+    after = loop.history[mark:]
+    check("lost set", loop.history[-1]["lost"])
+    check("locked cleared", not loop.history[-1]["locked"])
+    check("no cal_fail", not any(row["cal_fail"] for row in after))
+    check("loop stays closed", all(row["en_cp"] and not row["preset"] and row["state"] == LOCK_STATE for row in after))
+    plant.stuck = False
+    await loop.run(100)
+    check("locked again", loop.history[-1]["locked"])
+    check.finish()
+
+
+# band override outside the trim
+
+@cocotb.test()
+@cocotb.parametrize(band=[0, 8, 14, 15])
+async def override_sweep(dut, band):
+    check = Checks(dut, f"band override {band} with the trim automatic")
+    # band 14 runs at 10.65 GHz, so a trim counted there would read 16 and fail
+    parameters = shifted(logic_loop(), band8_at_vmid=6.45e9, step=700e6)
+    loop = ClosedLoop(dut, parameters)
+    await loop.start()
+    await loop.write(BAND, band)
+    await loop.write(CONTROL, 0x17)
+    await loop.enable()
+    await loop.run(SEQUENCE, until=ended)
+    loop.check_calibration(check, search=False)
+    trim = [row for row in loop.history if row["state"] in (TRIM_STATE, WINDOW_STATE)]
+    closed = [row for row in loop.history if row["state"] >= CLOSE_STATE]
+    check("trim at band 8", trim and all(row["band"] == 8 for row in trim), f"bands {sorted({row['band'] for row in trim})}")
+    check("override after the trim", closed and all(row["band"] == band for row in closed))
+    close = loop.close_cycle()
+    failed = next((row["cycle"] for row in loop.history if row["cal_fail"]), None)
+    check("no cal_fail before the watchdog", failed is None or (close is not None and failed == close + WATCHDOG_CYCLES),
+          f"closed at cycle {close}, cal_fail at {failed}")
+    if band == 8:
+        check("locked", loop.history[-1]["locked"])
     check.finish()
 
 
 # lock detection by phase
 
 @cocotb.test()
-@cocotb.parametrize((("case", "band"), [("pump off, oscillator fast", 8), ("pump off, oscillator slow", 6)]))
-async def pump_off(dut, case, band):
-    check = Checks(dut, case)
-    loop = ClosedLoop(dut, load(TYPICAL))
-    await loop.start()
-    await loop.write(BAND, band)
-    await loop.write(CONTROL, 0x13)
-    await loop.enable()
-    await loop.run(SEQUENCE + SETTLED)
-    after = loop.history[loop.enable_cycle + 1:]
-    offset = loop.p.tuning.frequency(band, loop.vring_mid) / (rules.RATIO * rules.F_REF) - 1
-    dut._log.info("%s: %.2f%% off at vmid", case, 100 * offset)
-    check("reached lock detection", loop.history[-1]["state"] == 7, f"state {loop.history[-1]['state']}")
-    check("pump held off", not any(row["en_cp"] for row in after))
-    check("never locked", not any(row["locked"] for row in after))
-    check("flagged cycles", sum(row["bad"] for row in after[-SETTLED:]) > SETTLED // 2)
-    check.finish()
-
-
-@cocotb.test()
 async def override_while_locked(dut):
     check = Checks(dut, "band override while locked")
-    loop = await calibrate_and_lock(dut, check, load(TYPICAL))
+    loop = await calibrate_and_lock(dut, check, logic_loop())
     band = loop.history[-1]["band"]
     await loop.write(BAND, band + 2)
     await loop.write(CONTROL, 0x17)
@@ -171,7 +161,7 @@ async def override_while_locked(dut):
 @cocotb.test()
 async def registers(dut):
     check = Checks(dut, "registers")
-    loop = ClosedLoop(dut, load(TYPICAL))
+    loop = ClosedLoop(dut, logic_loop())
     await loop.start()
 
     defaults = {CONTROL: 0x07, BAND: 8, TRIM: 0x88, PUMP: 1, LOCK_CYCLES: 64, LOSS_CYCLES: 4, LOW: 4, HIGH: 15}
@@ -192,20 +182,21 @@ async def registers(dut):
     out = loop.outputs()
     check("codes idle", (out["trim_n"], out["icp"], out["en_bias"], out["preset"]) == (0xa, 2, 0, 0), str(out))
 
-    # both overrides skip the trim and the search
-    for address, value in {**defaults, BAND: 9, TRIM: 0x6c, PUMP: 3, CONTROL: 0x37}.items():
+    # both overrides skip the trim and the search; the trim window holds at trim_n 8
+    for address, value in {**defaults, BAND: 9, TRIM: 0x68, PUMP: 3, CONTROL: 0x37}.items():
         await loop.write(address, value)
     await loop.enable()
     await loop.run(SEQUENCE, until=lambda row: row["locked"])
     states = {row["state"] for row in loop.history[loop.enable_cycle:]}
     out = loop.outputs()
-    check("no trim or search", not states & {2, 3, 4, 5}, f"states {sorted(states)}")
-    check("override codes", (out["band"], out["trim_p"], out["trim_n"], out["icp"]) == (9, 6, 0xc, 3), str(out))
+    check("no trim or search", not states & {2, 4, 5}, f"states {sorted(states)}")
+    check("override codes", (out["band"], out["trim_p"], out["trim_n"], out["icp"]) == (9, 6, 8, 3), str(out))
     check("locked on overrides", out["locked"])
+    loop.check_enables(check)
     status = await loop.read(STATUS)
     check("status read-back", status == (1 << 4 | 7), f"{status:#x}")
     check("codes read-back", await loop.read(CODES) == (3 << 4 | 9))
-    check("trim read-back", await loop.read(TRIM_OUT) == 0x6c)
+    check("trim read-back", await loop.read(TRIM_OUT) == 0x68)
 
     # a full calibration leaves its last count and trim window readable
     await loop.write(CONTROL, 0x07)
@@ -219,8 +210,8 @@ async def registers(dut):
     code = loop.history[-1]["trim_p"]
     check("window read-back", (working & 15) + (working >> 4) + 1 >> 1 == code, f"window {working:#x}, code {code}")
     most = await loop.read(MOST)
-    check("most common count", most == rules.count(loop.p.tuning.frequency(8, loop.vring_mid), rules.TRIM_CYCLES)
-          or most == rules.count(loop.p.tuning.frequency(8, loop.vring_mid), rules.TRIM_CYCLES) + 1, f"{most}")
+    expected = rules.count(loop.p.tuning.frequency(8, loop.vring_mid), rules.TRIM_CYCLES)
+    check("most common count", most in (expected, expected + 1), f"{most}")
     check.finish()
 
 
@@ -229,12 +220,12 @@ async def registers(dut):
 @cocotb.test()
 async def reset_during_calibration(dut):
     check = Checks(dut, "reset during calibration")
-    loop = ClosedLoop(dut, load(TYPICAL))
+    loop = ClosedLoop(dut, logic_loop())
     await loop.start()
     await loop.write(LOCK_CYCLES, 80)
     await loop.enable()
     await loop.run(250)
-    check("in trim", loop.history[-1]["state"] == 2, f"state {loop.history[-1]['state']}")
+    check("in trim", loop.history[-1]["state"] == TRIM_STATE, f"state {loop.history[-1]['state']}")
 
     await Timer(PERIOD_PS // 5, "ps")
     dut.rst_n.value = 0
@@ -253,6 +244,7 @@ async def reset_during_calibration(dut):
     loop.enable_cycle = loop.cycle
     await loop.run(SEQUENCE, until=ended)
     loop.check_calibration(check)
+    loop.check_enables(check)
     check("locked after reset", loop.history[-1]["locked"])
     check.finish()
 
@@ -263,37 +255,46 @@ def tuning_counts(band8, step=150e6):
     return [rules.count(max(band8 + (band - 8) * step, 0.0), rules.BAND_CYCLES) for band in range(16)]
 
 
+TYPICAL_BANDS = tuning_counts(6.45e9)
+
 RULE_CASES = [
-    ("dead start", [0] * 3 + [10] * 13, 6.45e9),
-    ("dead run", [0] * 10 + [12, 13, 12, 12, 13, 12], 6.45e9),
-    ("phase split", [0, 0] + [12, 13] * 7, 6.45e9),
-    ("stray code late", [10] * 7 + [6] + [10] * 8, 6.45e9),
-    ("stray code early", [10] * 8 + [6] + [10] * 7, 6.45e9),
-    ("mode tie", [8] * 8 + [11] * 8, 6.45e9),
-    ("low edge", [rules.PLAUSIBLE[0]] * 16, 6.45e9),
-    ("high edge", [rules.PLAUSIBLE[1]] * 16, 6.45e9),
-    ("below range", [rules.PLAUSIBLE[0] - 1] * 16, 6.45e9),
-    ("band 0", [10] * 16, 7.9e9),
-    ("band 15", [10] * 16, 5.3e9),
-    ("fast out of reach", [10] * 16, 8.5e9),
-    ("slow out of reach", [10] * 16, 4.0e9),
+    ("dead start", [0] * 3 + [10] * 13, TYPICAL_BANDS),
+    ("dead run", [0] * 10 + [12, 13, 12, 12, 13, 12], TYPICAL_BANDS),
+    ("phase split", [0, 0] + [12, 13] * 7, TYPICAL_BANDS),
+    ("stray code late", [10] * 7 + [6] + [10] * 8, TYPICAL_BANDS),
+    ("stray code early", [10] * 8 + [6] + [10] * 7, TYPICAL_BANDS),
+    ("stray code two counts high", [10] * 7 + [12] + [10] * 8, TYPICAL_BANDS),
+    ("mode tie", [8] * 8 + [11] * 8, TYPICAL_BANDS),
+    ("low edge", [rules.PLAUSIBLE[0]] * 16, TYPICAL_BANDS),
+    ("high edge", [rules.PLAUSIBLE[1]] * 16, TYPICAL_BANDS),
+    ("below range", [rules.PLAUSIBLE[0] - 1] * 16, TYPICAL_BANDS),
+    ("band 0", [10] * 16, tuning_counts(7.9e9)),
+    ("band 15", [10] * 16, tuning_counts(5.3e9)),
+    ("fast out of reach", [10] * 16, tuning_counts(8.5e9)),
+    ("slow out of reach", [10] * 16, tuning_counts(4.0e9)),
+    ("band 15 ends on 29", [10] * 16, [20] * 15 + [29]),
+    ("band 15 ends on 30", [10] * 16, [20] * 15 + [30]),
+    ("band 0 ends on 34", [10] * 16, [34] + [40] * 15),
+    ("band 0 ends on 35", [10] * 16, [35] + [40] * 15),
+    ("band 7 ends on 27", [10] * 16, [20] * 7 + [27] + [33] * 8),
+    ("band 7 ends on 28", [10] * 16, [20] * 7 + [28] + [33] * 8),
+    ("slow part ends on 29", [10] * 16, [20] * 9 + [29] + [33, 34, 37, 40, 44, 48]),
+    ("band switch defect", [10] * 16, [20] * 7 + [24] + [40] * 8),
 ]
 
 
 @cocotb.test()
-@cocotb.parametrize((("case", "trim_counts", "band8"), RULE_CASES))
-async def rules_on_exact_counts(dut, case, trim_counts, band8):
+@cocotb.parametrize((("case", "trim_counts", "band_counts"), RULE_CASES))
+async def rules_on_exact_counts(dut, case, trim_counts, band_counts):
     check = Checks(dut, f"rules, {case}")
-    band_counts = tuning_counts(band8)
-    loop = ClosedLoop(dut, load(TYPICAL), plant=CountingPlant(dut, trim_counts, band_counts))
+    loop = ClosedLoop(dut, logic_loop(), plant=CountingPlant(dut, trim_counts, band_counts))
     await loop.start()
     await loop.enable()
-    await loop.run(SEQUENCE, until=lambda row: row["state"] >= 6)
+    await loop.run(SEQUENCE, until=lambda row: row["state"] >= CLOSE_STATE)
     last = loop.history[-1]
 
     got = [loop.trim_counts.get(code) for code in range(16)]
-    check("trim counts exact", got == trim_counts or last["cal_fail"] and got[:len(loop.trim_counts)] == trim_counts[:len(loop.trim_counts)],
-          f"rtl {got}")
+    check("trim counts exact", got == trim_counts, f"rtl {got}")
     code, window = rules.trim_code(trim_counts)
     if code is None:
         check("trim failure", last["cal_fail"] and not loop.visited, f"state {last['state']}")
@@ -305,4 +306,7 @@ async def rules_on_exact_counts(dut, case, trim_counts, band8):
     check("search visits", loop.visited == visited, f"rtl {loop.visited}, rules {visited}")
     check("search result", (last["band"], bool(last["cal_fail"])) == (band, failed),
           f"rtl band {last['band']} cal_fail {last['cal_fail']}, rules band {band} failed {failed}")
+    check("closes only on a pass", last["state"] == (FAIL_STATE if failed else CLOSE_STATE), f"state {last['state']}")
+    dut._log.info("%s: trim code %s, band %d, final count %d, %s", case, chosen, last["band"], final,
+                  "cal_fail" if failed else "closes")
     check.finish()
