@@ -339,6 +339,24 @@ Trim at the lowest plausible count
    range came from the three corners alone. It now spans band 8's counts over the corners and the
    crossings, 6 to 13, widened by two counts to 4 to 15.
 
+Lock failure at ss that nothing read
+   In the clean-clone CI run at commit b85823c the lock run at ss failed its check of the settled phase
+   error (10.38 ps in the 200 cycles after locked), and the model bench still wrote lock_time_ns, because
+   the lock run exited 0 whenever a lock time was written. The lock run now exits 1 on any failed check,
+   and the model bench writes the failures to the row lock_cases.
+
+One settling cycle in the trim
+   The count reaches the sequencer two edges after it is sampled, and trim_p changed on the edge that read
+   the window's last count, so each window began one cycle after the code changed and ended with two idle
+   cycles. trim_p now changes on the edge that samples the last count of the code before, and the window
+   starts three cycles later.
+
+A band step left the loop closed at a wrong count
+   With a band-switch defect (band 7 counting 24 and band 8 counting 40) the search closed the loop at
+   band 7, because only the end bands had a limit on the final count, and the lock state had no exit. The
+   final count now fails below 28 at every band but 15 (below 30 there) and above 34 at every band, and a
+   watchdog of 256 cycles from close to the first lock sets cal_fail and opens the loop.
+
 Behavioural stand-ins
 ---------------------
 

@@ -146,6 +146,10 @@ module pll_ctrl (
         .count    (count_now)
     );
 
+    function automatic logic [4:0] ones4(input logic [3:0] bits);
+        return 5'(bits[0]) + 5'(bits[1]) + 5'(bits[2]) + 5'(bits[3]);
+    endfunction
+
     // sequencer state
     state_t     state, state_next;
     logic [7:0] timer, timer_next;
@@ -174,41 +178,45 @@ module pll_ctrl (
     logic [3:0] trial_band;
 
     logic trim_store;
+    logic trim_rank;
     logic search_done;
 
     assign window_count = count_now - snapshot;
     assign trial_band   = search_band | (final_count ? 4'd0 : 4'd1 << bit_index);
 
     // The trim changes its code on the edge that samples the last count of the code before, so every window
-    // has TRIM_SETTLE settled cycles. That count reaches window_count a cycle into the next code, and the
-    // last code's count a cycle after the sweep.
+    // has TRIM_SETTLE settled cycles. That count reaches window_count a cycle into the next code and is
+    // stored, and the cycle after it is ranked from the register, which keeps the comparisons off the
+    // counter's path. The last code's count is stored and ranked after the sweep.
     assign trim_store  = state == TRIM && timer == 8'd1 && scan != 5'd0;
+    assign trim_rank   = state == TRIM && timer == 8'd2 && scan != 5'd0;
     assign search_done = state == SEARCH && timer == SEARCH_PERIOD - 1;
 
     // trim rule
-    logic       count_plausible;
-    logic [4:0] count_matches;
-    logic       count_mode;
-    logic [7:0] candidate;
-    logic       candidate_plausible;
-    logic       candidate_near;
-    logic       scan_good;
-    logic [4:0] run_length;
-    logic [3:0] scan_code;
-    logic [3:0] next_code;
+    logic [14:0] matched;
+    logic [4:0]  count_matches;
+    logic        count_plausible;
+    logic        count_mode;
+    logic [7:0]  candidate;
+    logic        candidate_plausible;
+    logic        candidate_near;
+    logic        scan_good;
+    logic [4:0]  run_length;
+    logic [3:0]  scan_code;
+    logic [3:0]  next_code;
 
     // the most common plausible count, kept as the counts arrive: a count that reaches as many matches as the
-    // most common so far takes its place if it is lower, so the lower count wins a tie
-    always_comb begin
-        count_matches = 5'd1;
-        for (int j = 1; j < 16; j++)
-            if (j >= 17 - scan && counts[j] == window_count)
-                count_matches = count_matches + 5'd1;
-    end
+    // most common so far takes its place if it is lower, so the lower count wins a tie. The new count sits
+    // in last_count and counts[15], and the codes before it in counts[16 - scan] to counts[14].
+    always_comb
+        for (int j = 0; j < 15; j++)
+            matched[j] = j >= 16 - scan && counts[j] == last_count;
 
-    assign count_plausible = window_count >= plausible_low && window_count <= plausible_high;
+    assign count_matches = 5'd1 + ones4(matched[3:0]) + ones4(matched[7:4]) + ones4(matched[11:8])
+                                + ones4({1'b0, matched[14:12]});
+    assign count_plausible = last_count >= plausible_low && last_count <= plausible_high;
     assign count_mode      = count_plausible && (count_matches > most_matches ||
-                                                 (count_matches == most_matches && window_count < most));
+                                                 (count_matches == most_matches && last_count < most));
 
     assign scan_code = scan[3:0];
     assign next_code = scan_next[3:0];
@@ -289,16 +297,16 @@ module pll_ctrl (
                 if (trim_store) begin
                     store_count     = 1'b1;
                     last_count_next = window_count;
-                    if (count_mode) begin
-                        most_next         = window_count;
-                        most_matches_next = count_matches;
-                    end
+                end
+                if (trim_rank && count_mode) begin
+                    most_next         = last_count;
+                    most_matches_next = count_matches;
                 end
                 if (timer == TRIM_PERIOD - 1) begin
                     timer_next = '0;
                     scan_next  = scan + 5'd1;
                 end
-                if (trim_store && scan[4]) begin
+                if (trim_rank && scan[4]) begin
                     timer_next       = '0;
                     scan_next        = '0;
                     run_open_next    = 1'b0;

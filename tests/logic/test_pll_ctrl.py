@@ -310,3 +310,26 @@ async def rules_on_exact_counts(dut, case, trim_counts, band_counts):
     dut._log.info("%s: trim code %s, band %d, final count %d, %s", case, chosen, last["band"], final,
                   "cal_fail" if failed else "closes")
     check.finish()
+
+
+@cocotb.test()
+async def stale_counts(dut):
+    check = Checks(dut, "rules, a second trim after a first with other counts")
+    plant = CountingPlant(dut, [13] * 16, TYPICAL_BANDS)
+    loop = ClosedLoop(dut, logic_loop(), plant=plant)
+    await loop.start()
+    await loop.enable()
+    await loop.run(SEQUENCE, until=lambda row: row["state"] >= CLOSE_STATE)
+
+    # the ring keeps the first trim's counts, which the second must not take as its own
+    dut.enable.value = 0
+    await loop.run(4)
+    plant.trim_counts = [13] * 7 + [10] * 9
+    loop.trim_counts, loop.visited = {}, []
+    await loop.enable()
+    await loop.run(SEQUENCE, until=lambda row: row["state"] >= CLOSE_STATE)
+    code, window = rules.trim_code(plant.trim_counts)
+    chosen = next((row["trim_p"] for row in loop.history[loop.enable_cycle:] if row["state"] >= 5), None)
+    check("trim counts exact", [loop.trim_counts.get(code) for code in range(16)] == plant.trim_counts)
+    check("trim code", chosen == code, f"rtl {chosen}, rules {code} of window {window}")
+    check.finish()
