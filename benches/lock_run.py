@@ -35,7 +35,7 @@ def main(argv):
     for name, value in figures.items():
         print(f"{name} = {'none' if value is None else value}")
     times = [value for name, value in figures.items() if name.startswith("lock_time_ns_")]
-    if len(times) < 2 or None in times:
+    if len(times) < 4 or None in times:
         failures += 1
         print("lock run: a lock case gave no lock time", file=sys.stderr)
     else:

@@ -24,7 +24,8 @@ def parameters(tmp_path, monkeypatch):
 
 
 def test_lock_run_passes_and_prints_the_later_lock_time(parameters, monkeypatch, capsys):
-    figures = {"lock_time_ns_900ps": 1500.0, "lock_time_ns_minus_300ps": 1577.5}
+    figures = {"lock_time_ns_900ps": 1500.0, "lock_time_ns_300ps": 1510.0, "lock_time_ns_minus_300ps": 1577.5,
+               "lock_time_ns_minus_900ps": 1520.0}
     monkeypatch.setattr(lock_run, "cocotb_cases", fake_cases(figures, 0))
     assert lock_run.main(["lock_run", str(parameters)]) == 0
     out = capsys.readouterr().out
@@ -32,15 +33,21 @@ def test_lock_run_passes_and_prints_the_later_lock_time(parameters, monkeypatch,
 
 
 def test_lock_run_fails_on_a_failed_check(parameters, monkeypatch, capsys):
-    figures = {"lock_time_ns_900ps": 1577.5, "lock_time_ns_minus_300ps": 1500.0}
+    figures = {"lock_time_ns_900ps": 1577.5, "lock_time_ns_300ps": 1500.0, "lock_time_ns_minus_300ps": 1500.0,
+               "lock_time_ns_minus_900ps": 1490.0}
     monkeypatch.setattr(lock_run, "cocotb_cases", fake_cases(figures, 1))
     assert lock_run.main(["lock_run", str(parameters)]) == 1
     out = capsys.readouterr().out
     assert "lock_time_ns = 1577.5" in out and "lock_failures = 1" in out
 
 
-@pytest.mark.parametrize("figures", [{}, {"lock_time_ns_900ps": 1500.0}, {"lock_time_ns_900ps": 1500.0,
-                                                                          "lock_time_ns_minus_300ps": None}])
+FOUR = {"lock_time_ns_900ps": 1500.0, "lock_time_ns_300ps": 1500.0, "lock_time_ns_minus_300ps": 1500.0,
+        "lock_time_ns_minus_900ps": 1500.0}
+
+
+@pytest.mark.parametrize("figures", [{}, {"lock_time_ns_900ps": 1500.0},
+                                     {name: value for name, value in FOUR.items() if "minus_900" not in name},
+                                     {**FOUR, "lock_time_ns_minus_300ps": None}])
 def test_lock_run_fails_without_both_lock_times(parameters, monkeypatch, capsys, figures):
     monkeypatch.setattr(lock_run, "cocotb_cases", fake_cases(figures, 0))
     assert lock_run.main(["lock_run", str(parameters)]) == 1

@@ -30,10 +30,10 @@ def searched_band(parameters):
     return rules.band_search(counts)[0]
 
 
-# lock at the corner's parameters from two start phases
+# lock at the corner's parameters from four start phases
 
 @cocotb.test()
-@cocotb.parametrize(phase_s=[START_PHASE, -0.3e-9])
+@cocotb.parametrize(phase_s=[START_PHASE, 0.3e-9, -0.3e-9, -0.9e-9])
 async def lock(dut, phase_s):
     label = f"{'minus_' if phase_s < 0 else ''}{abs(phase_s) * 1e12:.0f}ps"
     check = Checks(dut, f"lock from {label}")

@@ -30,23 +30,27 @@ default switching activity, and `power_mw` is the higher of the two libraries.
 
 | Figure | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) |
 |---|---|---|
-| setup slack, worst path group | 0.682 ns (div_clk) | 0.950 ns (div_clk) |
-| hold slack, worst path group | 0.063 ns (ref_clk) | 0.024 ns (ref_clk) |
-| total power | 0.325 mW | 0.530 mW |
+| setup slack, worst path group | 0.436 ns (ref_clk, scan to band) | 0.949 ns |
+| hold slack, worst path group | 0.055 ns (ref_clk) | 0.020 ns (ref_clk) |
+| total power | 0.333 mW | 0.543 mW |
 
-The routed block has 2069 cells after synthesis (290 µm²), 2404 nets, a core of 954 µm² in a 35.1 µm
-square die and no detailed-route violations. The router reached 0 violations in its sixth iteration
-(451, 51, 6, 4, 4, 0). These figures come from `signoff sim signoff/pll.toml flow` at commit 47869f9 on
-four threads.
+The routed block has 2122 cells after synthesis (297 µm²), 2458 nets, a core of 984 µm² in a die of
+1259 µm² and no detailed-route violations. The router reached 0 violations in its fourth iteration (419, 49,
+11, 0). These figures come from `signoff sim signoff/pll.toml flow` at commit f022001 on four threads, which
+took 1079 CPU-seconds. Before the watchdog and the residual limit, at commit 47869f9, the block had 2069 cells
+and 0.682 ns of setup slack at the slow library (div_clk). A first cut of the running mode count, with the
+comparisons on the count's own path, missed setup at the slow library by 0.404 ns at commit 729c3cc, so each
+count is now ranked from its register a cycle after it is stored.
 
 The trim counts are kept as a ring of 16 registers with the scanned code at its head, so the accept test
-and the read of the scanned count are built once. The counts and the sequencer's working registers
-(timer, snapshot, search bit, run and match counters) carry no reset, because every step writes them
-before it reads them and none is read back. That took synthesis from 3605 cells to 2069, and the logic
-bench still passes with no unknown output after reset.
+and the read of the scanned count are built once. Each new count is compared with the counts already in the
+ring, which gives the most common count without a pass of its own. The counts and the sequencer's working
+registers (timer, snapshot, search bit, run and match counters) carry no reset, because every step writes
+them before it reads them and none is read back, and the mode compares only the counts that the present
+trim has stored. The logic bench still passes with no unknown output after reset.
 
-The flow took 1524 CPU-seconds (25 CPU-minutes) and about 10 minutes of wall time, summed from its step
-logs. Detailed routing took 1081 of them and global routing 158. The 3605-cell netlist took about 2300
+At commit 47869f9 the flow took 1524 CPU-seconds (25 CPU-minutes) and about 10 minutes of wall time, summed
+from its step logs. Detailed routing took 1081 of them and global routing 158. The 3605-cell netlist took about 2300
 CPU-seconds on one thread, 1846 of them in detailed routing of 4232 nets. In the CI run at commit 9364c49
 the flow bench took 1591 CPU-seconds with the same figures. The plan's 6 CPU-minutes are not met (pending
 row flow-cpu).
@@ -54,8 +58,8 @@ row flow-cpu).
 ![Routed M2 to M7 of pll_ctrl from the flow's GDS](pll_ctrl_layout.png)
 
 The picture is drawn by `make layout` (`flow/layout.py`, KLayout in batch) from the GDS that the flow's
-own stream step writes. The one here was drawn by `flow/layout.py` from the flow bench's run in the CI run at
-commit 9364c49, after the flow's own `do-gds` step had streamed that run's routed block.
+own stream step writes. The one here was drawn by `flow/layout.py` from the flow bench's run at commit f022001, after the flow's own
+`do-gds` step had streamed that run's routed block.
 
 The layout fault `tests/faults/flow_die_too_small.patch` draws the floorplan for 300% utilization. In a
 copy of commit fd6cb27 with the patch, `signoff sim` of the flow bench printed core_utilization_pct = 322
