@@ -105,13 +105,16 @@ Start-up and calibration
 
 After ``enable`` the logic turns on the bias and the regulator with the filter preset to vmid (96
 reference cycles). It then holds band 8 at vmid and counts div_clk over 10 reference cycles at every trim_p
-code, and sets the centre of the longest run of codes whose count lies within one of the most common
-plausible count. A binary search of the band on 32-cycle counts follows, with one more count at the final
-band for the range check. The loop is then closed (preset off, pump on), and ``locked`` is set after 64
-reference cycles with phase_bad clear. A calibration that finds no working trim code, or an end band whose
-count is still out of reach, sets ``cal_fail`` and leaves the loop open. The whole sequence takes 1760 ns
-at tt and ff and 1802 ns at ss, against the specification's 2 µs, in the RTL run against the model in the
-CI run at commit 9364c49.
+code, each after 3 settled cycles, and sets the centre of the longest run of codes whose count lies within
+one of the most common plausible count. A binary search of the band on 32-cycle counts follows, with one
+more count at the final band for its limits. The loop is then closed (preset off, pump on), and after 16
+cycles of blanking ``locked`` is set by 64 reference cycles with phase_bad clear. A calibration that finds
+no working trim code, or a final count out of its limits, sets ``cal_fail`` and leaves the loop open, and so
+does a loop that does not lock within 256 reference cycles of closing. The loop closes 1267.5 ns after
+``enable``, and the lock time over four start phases of div_clk is at most 1607.5, 1770 and 1570 ns at tt,
+ss and ff, against the specification's 2 µs (model, the lock run of the RTL against the model bench's
+parameters at commit 0dd938b; the CI run's figures are in the table below). At ss the phase that leaves
+the search on band 9 gives the longest, and the margin there is open (pending row lock-time-margin).
 
 Electrical characteristics
 --------------------------

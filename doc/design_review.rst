@@ -367,3 +367,94 @@ the CI run is named.
        settling holds about 7200 CPU-seconds. The div bench took 233, 223 and 202 CPU-seconds, inside its
        240, so its pending row was removed.
      - The bench table of the CPU time document, pending rows cpu-budget and flow-cpu.
+
+Review of the control logic
+---------------------------
+
+The RTL, its cases, the lock run and the rules were read together, and mutants of the RTL were run in a copy
+outside the project. Each case below was repaired. The mutants named in the last column were run again by
+hand on the repaired logic at commit 0dd938b, each in a copy, and each failed the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - A loop that closes but never locks was never flagged: with band counts of 24 at band 7 and 40 at
+       band 8 the search closed at band 7, and a dead pump or a stuck phase_bad stayed in LOCK with every
+       flag low.
+     - serious (calibration)
+     - A final count above 34 fails at every band, and below 30 at band 15 and below 28 at every other band
+       (a band step and a count of phase), in the RTL and in ``rules.band_search``. A watchdog of 256
+       cycles from close to the first lock sets cal_fail and opens the loop, and a loss of lock after the
+       first lock does not arm it again.
+     - Logic bench cases: dead pump and stuck phase_bad (cal_fail exactly 256 cycles after close), the
+       band-switch defect, a slow part ending on 29, and a lock lost after the watchdog's span (no
+       cal_fail, the loop closed, locked again). Mutants without the watchdog, with it armed again by lost,
+       or with the residual limit at the end bands alone fail 8, 3 and 4 checks. Unit tests of the rules'
+       limits.
+   * - L2
+     - The model saw only band, trim_p, en_cp and preset, so both enables tied low passed every register
+       and reset check.
+     - serious (a check that cannot fail)
+     - The model gives no edges and no pump current unless en_bias and en_ldo are both high, takes the
+       pump current of the icp code (every code measured by the model bench's pump run at the corner), and
+       divides only at the trim_n of its trim window.
+     - Every calibrating case checks both enables from START to LOCK or FAIL; the registers case locks at
+       icp code 3. The mutant with both enables low fails 343 checks. Unit tests of the model's enables,
+       pump codes and trim_n.
+   * - L3
+     - Mutants that moved the end-band limits to 30 and 34 and widened the trim acceptance to two counts
+       passed every check.
+     - serious (untested decisions)
+     - Exact-count cases at each decision edge.
+     - Rules cases: final counts 29 and 30 at band 15, 34 and 35 at band 0, 27 and 28 at band 7, and seven
+       10s, a 12 and eight 10s giving code 12. The three mutants fail 2, 2 and 1 checks. A second trim over
+       the counts of a first covers the ring's unreset registers (the mutant that compares them fails).
+   * - L4
+     - The band override also acted in the trim and its rule pass, so the trim counted at the override band
+       against band 8's plausible range.
+     - serious (bring-up mode)
+     - The override acts only outside the trim and its rule pass.
+     - Case band override 0, 8, 14 and 15 with the trim automatic, on a band step of 700 MHz that puts band
+       14 at 10.65 GHz (count 16). The old behaviour fails 54 checks.
+   * - L5
+     - Lock time was set by the schedule: 1760 ns in every run, the trim window had one settled cycle and
+       two idle ones, and the trim took 241 cycles.
+     - moderate (lock_time margin)
+     - trim_p changes on the edge that samples the window's last count, so each window has three settled
+       cycles; the most common count is kept as the counts arrive (211 cycles for the trim); clean cycles
+       are counted after 16 cycles of blanking from close. Close moved from 1292 to 1267.5 ns. Over four
+       start phases the lock time is at most 1607.5, 1770 and 1570 ns at tt, ss and ff at commit 0dd938b,
+       the ss figure from the phase that leaves the search on band 9, 6% below 6.4 GHz at vmid.
+     - Model bench row lock_time at every corner over four start phases. The 20% margin is open at tt and
+       ss, with three attempts (pending row lock-time-margin). A mutant that snapshots the window two
+       cycles early fails 280 checks.
+   * - L6
+     - ``benches/lock_run.py`` exited 0 whenever a lock time was written; in the CI run at commit b85823c
+       its ss check of the settled phase error failed unread.
+     - serious (a check that cannot fail)
+     - The lock run exits 1 on any failed check or a missing lock time, and prints every figure.
+     - Project row lock_cases on the model bench's lock_failures at every corner. Unit tests of the lock
+       run's exit on a failed check and on missing lock times.
+   * - L7
+     - The logic bench's corner cases read parameter files written before the band capacitors, the band-gate
+       low-pass and the decoupling changed, so its no_corners reason was not true.
+     - moderate
+     - The lock and pump-off cases run in the model bench against that run's parameters. The logic bench
+       keeps the cases that no corner changes, on ``tests/cases/logic_loop.json``, a loop typed for them and
+       named as no corner, and the corner files are removed. The planted search fault is cut again on the
+       changed sequencer.
+     - Project row lock_cases (0) at every corner; row logic_bench. The planted fault
+       band_search_no_final_count failed 40 of 595 checks in a copy at commit f022001.
+   * - L8
+     - The README's pump-off offsets (3.2% and 1.4%) and bands at ss did not trace to a run.
+     - minor
+     - The lock run prints every figure it reports, and the control logic document quotes them from
+       there with the commit. The case files' notes name the run and commit.
+     - The lock run's printed figures in the model bench's log.

@@ -152,8 +152,8 @@ The project needs:
 ## Open items
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification and every project row is met at each of its corners, and
-signoff run ended SIGNOFF PASS, with all four planted faults caught. The project's own open items there are
-the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the flow's CPU time (flow-cpu), and
-the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings
-script's own runs in its place).
+prints that list. The project's own open items there are the sign-off's CPU time, which passes its 200
+minutes (row cpu-budget), the flow's CPU time (flow-cpu), the lock time's margin, which keeps less than 20%
+of the specification's 2 µs at ss and tt over four start phases (lock-time-margin), and the start-up at the
+two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its
+place).

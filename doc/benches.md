@@ -41,8 +41,11 @@ the chosen trim_p.
 | block benches | pump, regulator with the ring's load, loop filter impedance at vctrl, divider delay, PFD overlap, window and phase_bad level, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
 The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
-lock sequence of `pll_ctrl` in Icarus against the model with that corner's parameters
-(`benches/lock_run.py`). It writes `parameters.json` and `phase_noise.csv` into its run folder.
+cases of `pll_ctrl` that the corner changes in Icarus against the model with that corner's parameters
+(`benches/lock_run.py`): the calibration and lock from four start phases and the pump held off either side
+of the searched band. It prints the lock run's figures, with `lock_time_ns` the longest of the four, and
+`lock_failures` for the row lock_cases. The pump is measured at every icp code, and the model carries all
+four. It writes `parameters.json` and `phase_noise.csv` into its run folder.
 
 The model's R, C1 and C2 are fitted to the impedance at vctrl of an .ac run of `pll_filter` at the lock
 voltage, with the pump enabled and idle, the regulator on the ring's load and the wire load, so they

@@ -13,9 +13,9 @@ noise is the single-sided density of output phase S(f) in rad²/Hz, and L(f) = 1
 |---|---|
 | `Tuning(points)` | f_out(band, vring) from (band, vring, f_hz) points; `frequency(band, vring)`, `gain(band, vring)` in Hz/V |
 | `NoiseSources(...)` | ring_white, ring_flicker, cp_white, cp_corner_hz, temp_k, ldo_white, ldo_corner_hz, kvdd, divider_jitter_s, ref_floor_dbc |
-| `Parameters(...)` | the loop at one corner, keyword arguments; `to_json(path)` and `Parameters.from_json(path)` |
+| `Parameters(...)` | the loop at one corner, keyword arguments, with the pump current at every icp code (`pump_codes`) and the trim_n of the trim window; `to_json(path)` and `Parameters.from_json(path)` |
 | `EdgeModel(parameters, band, vctrl, vc1=None, phase_s=0.0)` | the loop's state, with the first div_clk edge phase_s after the first reference edge |
-| `EdgeModel.reference_cycle(band, trim_p, en_cp, preset, reference_shift_s=0.0)` | one reference period: div_clk edges, phase error, phase_bad, vctrl, vring, frequency |
+| `EdgeModel.reference_cycle(band, trim_p, en_cp, preset, reference_shift_s=0.0, en_bias=True, en_ldo=True, icp=None, trim_n=None)` | one reference period: div_clk edges, phase error, phase_bad, vctrl, vring, frequency; no edges or pump current without both enables, the pump current of the icp code, no division at another trim_n |
 | `bandwidth_hz(p, band, vctrl, step_s=1e-12, cycles=1024)` | −3 dB point of the edge model's own reference-to-output phase transfer |
 | `phase_margin_deg(p, band, vctrl)` | from the open-loop gain with the Tref/2 delay, the regulator pole and the divider delay |
 | `jitter_by_source(p, band, vctrl)` | output phase noise by source, and rms jitter over 10 kHz to 100 MHz |
