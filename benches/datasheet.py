@@ -13,6 +13,7 @@ MISMATCH = {"div_low": "div_mismatch_low", "div_high": "div_mismatch_high", "ref
 
 SOURCES = {
     "logic": "RTL and model",
+    "model.lock_failures": "RTL and model",
     "flow": "routed layout of the RTL",
     "drift.bandwidth_low_mhz": "model",
     "drift.bandwidth_high_mhz": "model",

@@ -30,8 +30,8 @@ make test   # the unit tests, then signoff run signoff/pll.toml
 calibrates the loop at tt and then settles the whole transistor core for 120 reference cycles after a
 100 ps step of the reference. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
 `command.log` with the printed figures, `parameters.json` and `phase_error.csv`, and the plot of that series
-is written to `doc/lock_tt.png`. The bench took 2468 CPU-seconds at tt in the CI run at commit
-b85823c ([CPU time](doc/cpu.md)).
+is written to `doc/lock_tt.png`. The bench took 2981 CPU-seconds at tt in the CI run at commit
+af30477 ([CPU time](doc/cpu.md)).
 
 `make test` runs the unit tests (`pytest -q tests`) and then `signoff run` on the whole configuration, which
 writes `report.json`, `spec/values.csv` and every bench's run folder into `build/signoff/pll/`, and the
@@ -52,7 +52,7 @@ model carries too.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit b85823c (the CI run in
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit af30477 (the CI run in
 [CPU time](doc/cpu.md)).
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
@@ -82,7 +82,7 @@ and the power by block, and the crossings of the specification's ranges are in d
 | ripple_jitter | ≤ 3 ps | 0.6521 | 0.8014 | 0.4646 |  | met | schematic | ripple |
 | bandwidth | 12 to 30 MHz | 14.59 | 16.14 | 21.65 |  | met | model | model |
 | phase_margin | ≥ 55 deg | 66.83 | 63.9 | 64.69 |  | met | model | model |
-| lock_time | ≤ 2000 ns | 1760 | 1802 | 1760 |  | met | RTL and model | model |
+| lock_time | ≤ 2000 ns | 1608 | 1770 | 1570 |  | met | RTL and model | model |
 | power | ≤ 20 mW | 1.685 |  |  |  | met | schematic | loop |
 | lock_typical | ≤ 10 ps | 0.9084 |  |  |  | met | schematic | loop |
 | lock_corners | ≤ 10 ps | 0.9084 | 2.895 | 0.02889 |  | met | schematic | loop |
@@ -90,11 +90,12 @@ and the power by block, and the crossings of the specification's ranges are in d
 | logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
-| setup_slow | ≥ 0 ns | 0.6823 |  |  |  | met | routed layout of the RTL | flow |
-| hold_slow | ≥ 0 ns | 0.06333 |  |  |  | met | routed layout of the RTL | flow |
-| setup_fast | ≥ 0 ns | 0.9496 |  |  |  | met | routed layout of the RTL | flow |
-| hold_fast | ≥ 0 ns | 0.02371 |  |  |  | met | routed layout of the RTL | flow |
+| setup_slow | ≥ 0 ns | 0.4364 |  |  |  | met | routed layout of the RTL | flow |
+| hold_slow | ≥ 0 ns | 0.05472 |  |  |  | met | routed layout of the RTL | flow |
+| setup_fast | ≥ 0 ns | 0.9486 |  |  |  | met | routed layout of the RTL | flow |
+| hold_fast | ≥ 0 ns | 0.02015 |  |  |  | met | routed layout of the RTL | flow |
 | loop_start_error (project) | ≤ 10 MHz | 0.2451 | 0.06993 | 6.407 |  | met | schematic | loop |
+| lock_cases (project) | ≤ 0 checks | 0 | 0 | 0 |  | met | RTL and model | model |
 | startup_vctrl (project) | ≤ 2 mV | 0.1667 | 0.4242 | 0.2009 |  | met | schematic | startup |
 | loop_ten_count (project) | 10 edges | 10 | 10 | 10 |  | met | schematic | loop |
 | loop_ten_correction (project) | ≥ 0 % | 100.9 | 98.17 | 96.96 |  | met | schematic | loop |
@@ -152,8 +153,10 @@ The project needs:
 ## Open items
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. The project's own open items there are the sign-off's CPU time, which passes its 200
-minutes (row cpu-budget), the flow's CPU time (flow-cpu), the lock time's margin, which keeps less than 20%
-of the specification's 2 µs at ss and tt over four start phases (lock-time-margin), and the start-up at the
-two passive crossings, which signoff refuses to run (a tool row, with the crossings script's own runs in its
-place).
+prints that list. Every row of the specification and every project row is met at each of its corners, and
+the CI run at commit af30477 ended SIGNOFF PASS with all four planted faults caught. The project's own open
+items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the CPU time of the
+flow and of the div bench against the plan (flow-cpu, div-cpu), the lock time's margin, which keeps less
+than 20% of the specification's 2 µs at ss and tt over four start phases (lock-time-margin), and the
+start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's
+own runs in its place).

@@ -37,7 +37,8 @@ default switching activity, and `power_mw` is the higher of the two libraries.
 The routed block has 2122 cells after synthesis (297 µm²), 2458 nets, a core of 984 µm² in a die of
 1259 µm² and no detailed-route violations. The router reached 0 violations in its fourth iteration (419, 49,
 11, 0). These figures come from `signoff sim signoff/pll.toml flow` at commit f022001 on four threads, which
-took 1079 CPU-seconds. Before the watchdog and the residual limit, at commit 47869f9, the block had 2069 cells
+took 1079 CPU-seconds, and the flow bench of the clean-clone CI run at commit af30477 gave the same figures
+in 1203 CPU-seconds. Before the watchdog and the residual limit, at commit 47869f9, the block had 2069 cells
 and 0.682 ns of setup slack at the slow library (div_clk). A first cut of the running mode count, with the
 comparisons on the count's own path, missed setup at the slow library by 0.404 ns at commit 729c3cc, so each
 count is now ranked from its register a cycle after it is stored.
