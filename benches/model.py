@@ -125,14 +125,19 @@ def loop_figures(result, folder):
     p.to_json(path)
     done = subprocess.run(LOCK_RUN + [str(path)], capture_output=True, text=True)
     (folder / "lock_run.log").write_text(done.stdout + done.stderr)
-    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    # a failed check still prints its figures and exits 1, which the row on lock_failures judges
-    if done.returncode not in (0, 1) or "lock_failures" not in printed:
-        raise SimulationError(f"the lock run of pll_ctrl failed (exit {done.returncode}); see {folder / 'lock_run.log'}")
-    for name, value in printed.items():
-        if value != "none":
-            figures[name] = float(value)
-    return figures
+    return figures | lock_run_figures(done.returncode, done.stdout, folder / "lock_run.log")
+
+
+def lock_run_figures(returncode, stdout, log):
+    """The lock run's printed figures. A failed check still prints them and exits 1, which the row on
+    lock_failures judges; any other exit, or no lock_failures line, fails the bench."""
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", stdout))
+    if returncode not in (0, 1) or "lock_failures" not in printed:
+        raise SimulationError(f"the lock run of pll_ctrl failed (exit {returncode}); see {log}")
+    try:
+        return {name: float(value) for name, value in printed.items() if value != "none"}
+    except ValueError as error:
+        raise SimulationError(f"the lock run of pll_ctrl printed a figure that is no number ({error}); see {log}") from None
 
 
 def main():

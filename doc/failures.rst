@@ -357,6 +357,14 @@ A band step left the loop closed at a wrong count
    final count now fails below 28 at every band but 15 (below 30 there) and above 34 at every band, and a
    watchdog of 256 cycles from close to the first lock sets cal_fail and opens the loop.
 
+Setup missed by the running mode count
+   The first cut of the running mode count compared the new count with the stored ones in the cycle that
+   formed it, and the flow at commit 729c3cc missed setup at the slow library by 0.404 ns. The timing
+   report's worst ref_clk path ran from the synchroniser through the Gray-to-binary gates, the window's
+   subtraction, the comparators and a chain of half adders that summed the matches, into the band register.
+   Each count is now ranked from its register a cycle after it is stored, with the matches summed in a tree,
+   and the slack is 0.436 ns.
+
 Behavioural stand-ins
 ---------------------
 

@@ -285,8 +285,7 @@ module pll_ctrl (
                         bit_index_next   = 2'd3;
                         final_count_next = 1'b0;
                     end else begin
-                        state_next    = CLOSE;
-                        watching_next = 1'b1;
+                        state_next = CLOSE;
                     end
                 end
 
@@ -339,8 +338,7 @@ module pll_ctrl (
                     end else begin
                         trim_choice_next = 4'((5'(best_first_next) + 5'(best_last_next) + 5'd1) >> 1);
                         if (band_override) begin
-                            state_next    = CLOSE;
-                            watching_next = 1'b1;
+                            state_next = CLOSE;
                         end else begin
                             state_next       = SEARCH;
                             search_band_next = '0;
@@ -368,8 +366,7 @@ module pll_ctrl (
                     end else if (final_low || final_high) begin
                         state_next = FAIL;
                     end else begin
-                        state_next    = CLOSE;
-                        watching_next = 1'b1;
+                        state_next = CLOSE;
                     end
                 end
             end
@@ -416,6 +413,10 @@ module pll_ctrl (
 
         if (state_next == FAIL)
             cal_fail_next = 1'b1;
+
+        // the watchdog starts as the loop closes
+        if (state_next == CLOSE && state != CLOSE)
+            watching_next = 1'b1;
 
         if (!running) begin
             state_next    = IDLE;

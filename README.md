@@ -114,6 +114,28 @@ and the power by block, and the crossings of the specification's ranges are in d
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
+## CPU time
+
+The clean-clone CI run at commit af30477 took 1 hour 36 minutes 11 seconds of wall time on 8 cores and 24113
+CPU-seconds (402 CPU-minutes), with the spec check 3858 s and the faults 1865 s of wall time. Each figure is
+the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's flow_cpu_s, the startup deck's
+analysis time). [CPU time](doc/cpu.md) gives the faults and the run before.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 383 | 309 | 387 |
+| vco at ff, 105 °C, 0.665 V | | | 328 |
+| div | 329 | 323 | 291 |
+| divmc | 1164 | | |
+| model | 685 | 600 | 604 |
+| loop | 2981 | 2924 | 2963 |
+| spurmc | 990 | | |
+| startup | 18 | 16 | 15 |
+| ripple | 1006 | 993 | 993 |
+| drift | 670 | 660 | 676 |
+| logic (no corners) | about 50 | | |
+| flow (no corners) | 1203 | | |
+
 ## Documents
 
 - [Datasheet](doc/datasheet.rst) gives every row with its margin and mismatch figure, the jitter by source
