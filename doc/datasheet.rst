@@ -132,7 +132,7 @@ prints.
 
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 
-Figures at 0.15 fF are from the sign-off run at commit af30477, which ended 2026-12-21T14:41:57Z with exit code 0.
+Figures at 0.15 fF are from the sign-off run at commit 4bbc28d, which ended 2026-12-21T16:24:13Z with exit code 0.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -161,10 +161,10 @@ model_agreement    ≤ 20 %        3.021    10.09   12.8     7.195 (ff)    met  
 logic_bench        ≤ 0           0        ...     ...      0 (tt)        met     ...     ...       RTL and model             logic
 logic_reset        ≤ 0           0        ...     ...      0 (tt)        met     ...     ...       RTL and model             logic
 route_violations   ≤ 0           0        ...     ...      0 (tt)        met     ...     ...       routed layout of the RTL  flow
-setup_slow         ≥ 0 ns        0.4364   ...     ...      0.4364 (tt)   met     ...     ...       routed layout of the RTL  flow
-hold_slow          ≥ 0 ns        0.05472  ...     ...      0.05472 (tt)  met     ...     ...       routed layout of the RTL  flow
-setup_fast         ≥ 0 ns        0.9486   ...     ...      0.9486 (tt)   met     ...     ...       routed layout of the RTL  flow
-hold_fast          ≥ 0 ns        0.02015  ...     ...      0.02015 (tt)  met     ...     ...       routed layout of the RTL  flow
+setup_slow         ≥ 0 ns        0.3905   ...     ...      0.3905 (tt)   met     ...     ...       routed layout of the RTL  flow
+hold_slow          ≥ 0 ns        0.05396  ...     ...      0.05396 (tt)  met     ...     ...       routed layout of the RTL  flow
+setup_fast         ≥ 0 ns        0.947    ...     ...      0.947 (tt)    met     ...     ...       routed layout of the RTL  flow
+hold_fast          ≥ 0 ns        0.01938  ...     ...      0.01938 (tt)  met     ...     ...       routed layout of the RTL  flow
 =================  ============  =======  ======  =======  ============  ======  ======  ========  ========================  ======
 
 Rows of the project
@@ -274,21 +274,22 @@ Block                                                                           
 regulator and ring on their own supply, at the search band and vmid                     0.92   vco
 the rest of the core (bias, splitter, divider chain, PFD, pump, filter), by difference  0.77   loop less vco
 analog core in lock                                                                     1.68   loop, settled cycles of the whole settling
-pll_ctrl at 400 MHz (the flow's power report)                                           0.543  flow
-total                                                                                   2.23   ...
+pll_ctrl at 400 MHz (the flow's power report)                                           0.537  flow
+total                                                                                   2.22   ...
 ======================================================================================  =====  ==========================================
 
 Open items
 ~~~~~~~~~~
 
-==========================  ===================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  =====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                        Reason
-==========================  ===================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  =====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 crossings-startup-passives  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only. The deck's own capacitors (Cw_en, Cw_preset) are wire loads on {cwire}, and the capacitors that the passive spread moves are inside pll_bias and pll_filter, so signoff does not run the start-up of bias and filter at the two passive crossings. `python -m benches.crossings sim startup-passives-low` and `startup-passives-high` stand in by running signoff's own deck of the crossing's corner again with both scales set. From a clean tree at commit 2d92ef2 they gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff), against the 2 mV of the project row startup_vctrl
-flow-cpu                    the flow bench took 1484 CPU-seconds in the clean-clone CI run at commit b85823c (1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
-cpu-budget                  the clean-clone CI run at commit b85823c, with its four faults, took 19076 CPU-seconds (318 CPU-minutes) and 1 hour 9 minutes 40 seconds on 8 cores, against the 200 CPU-minutes that keep CI inside 120 minutes on 2 cores. The loop bench, which now settles the whole transistor core for 120 reference cycles at every corner, took 2468, 2319 and 2443 of them (about 20 CPU-seconds a reference cycle), the flow 1484, the spurmc bench 853 and the faults about 1400. Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds (245 CPU-minutes at commit 9364c49, before the whole settling); attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6), which held the load near six jobs. The whole settling alone costs about 7200 CPU-seconds, so the budget cannot hold it with the other benches unless the settling runs fewer cycles or fewer corners. Best figure since the whole settling: 318 CPU-minutes
-lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1607.5, 1770 and 1570 ns at tt, ss and ff in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1770 ns at ss
-==========================  ===================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+flow-cpu                    the flow bench took 1215 CPU-seconds in the clean-clone CI run at commit 4bbc28d (1203 at commit af30477, 1484 at commit b85823c, 1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
+cpu-budget                  the clean-clone CI run at commit 4bbc28d, with its four faults, took 22793 CPU-seconds (380 CPU-minutes) and 1 hour 29 minutes 15 seconds on 8 cores, against the 200 CPU-minutes that keep CI inside 120 minutes on 2 cores (24113 CPU-seconds at commit af30477, 19076 at commit b85823c). No analog bench but the model bench changed since b85823c, and those benches took 12 to 49% more CPU time at af30477, so the machine ran slower. The loop bench, which settles the whole transistor core for 120 reference cycles at every corner, took 2833, 2766 and 2902 of them (about 24 CPU-seconds a reference cycle), the ripple bench 2508, the model bench 1786, the flow 1215, divmc 1132, spurmc 1067 and the faults about 2130. Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds (245 CPU-minutes at commit 9364c49, before the whole settling); attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6), which held the load near six jobs. The whole settling alone costs 7200 to 8900 CPU-seconds, so the budget cannot hold it with the other benches unless the settling runs fewer cycles or fewer corners. Best figure since the whole settling: 318 CPU-minutes at commit b85823c
+lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1607.5, 1770 and 1570 ns at tt, ss and ff in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1770 ns at ss
+div-cpu                     the div bench took 265, 300 and 268 CPU-seconds at tt, ss and ff in the clean-clone CI run at commit 4bbc28d (329, 323 and 291 at commit af30477), against the 240 that the plan gave it. The bench was unchanged since the run at commit b85823c, where it took 233, 223 and 202, and every unchanged bench took 12 to 49% more in the later run. Attempt 1 ran the 16 trim codes in one run, wrote the tap source without breakpoints, let the step reach 4 ps at 2.5 GHz and started the upper edge search at its middle (447, 541 and 352 at commit 7e5dfb5 to 335, 327 and 285 at commit 9364c49), and by commit b85823c it read 233, 223 and 202, inside 240 at every corner. The bench was not changed again, and its figures moved with the machine. The rest is the sweep's 16 counted windows, up to seven edge runs and the start-up run, at 50 steps a cycle. Best figure: 233 CPU-seconds at tt at commit b85823c
+==========================  =====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end of the generated tables
 

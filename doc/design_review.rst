@@ -431,7 +431,7 @@ hand on the repaired logic at commit 0dd938b, each in a copy, and each failed th
        cycles; the most common count is kept as the counts arrive (211 cycles for the trim); clean cycles
        are counted after 16 cycles of blanking from close. Close moved from 1292 to 1267.5 ns. Over four
        start phases the lock time is at most 1607.5, 1770 and 1570 ns at tt, ss and ff at commit 0dd938b and
-       in the CI run at commit af30477,
+       in the CI runs at commits af30477 and 4bbc28d,
        the ss figure from the phase that leaves the search on band 9, 6% below 6.4 GHz at vmid.
      - Model bench row lock_time at every corner over four start phases. The 20% margin is open at tt and
        ss, with three attempts (pending row lock-time-margin). A mutant that snapshots the window two
@@ -450,7 +450,7 @@ hand on the repaired logic at commit 0dd938b, each in a copy, and each failed th
      - The lock and pump-off cases run in the model bench against that run's parameters. The logic bench
        keeps the cases that no corner changes, on ``tests/cases/logic_loop.json``, a loop typed for them and
        named as no corner, and the corner files are removed. The planted search fault is cut again on the
-       changed sequencer, and in the CI run at commit af30477 it moved logic_bench to 40.
+       changed sequencer, and in the CI runs at commits af30477 and 4bbc28d it moved logic_bench to 40.
      - Project row lock_cases (0) at every corner; row logic_bench. The planted fault
        band_search_no_final_count failed 40 of 595 checks in a copy at commit f022001.
    * - L8

@@ -30,8 +30,8 @@ make test   # the unit tests, then signoff run signoff/pll.toml
 calibrates the loop at tt and then settles the whole transistor core for 120 reference cycles after a
 100 ps step of the reference. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
 `command.log` with the printed figures, `parameters.json` and `phase_error.csv`, and the plot of that series
-is written to `doc/lock_tt.png`. The bench took 2981 CPU-seconds at tt in the CI run at commit
-af30477 ([CPU time](doc/cpu.md)).
+is written to `doc/lock_tt.png`. The bench took 2833 CPU-seconds at tt in the CI run at commit
+4bbc28d ([CPU time](doc/cpu.md)).
 
 `make test` runs the unit tests (`pytest -q tests`) and then `signoff run` on the whole configuration, which
 writes `report.json`, `spec/values.csv` and every bench's run folder into `build/signoff/pll/`, and the
@@ -52,7 +52,7 @@ model carries too.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit af30477 (the CI run in
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 4bbc28d (the CI run in
 [CPU time](doc/cpu.md)).
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
@@ -90,10 +90,10 @@ and the power by block, and the crossings of the specification's ranges are in d
 | logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
-| setup_slow | ≥ 0 ns | 0.4364 |  |  |  | met | routed layout of the RTL | flow |
-| hold_slow | ≥ 0 ns | 0.05472 |  |  |  | met | routed layout of the RTL | flow |
-| setup_fast | ≥ 0 ns | 0.9486 |  |  |  | met | routed layout of the RTL | flow |
-| hold_fast | ≥ 0 ns | 0.02015 |  |  |  | met | routed layout of the RTL | flow |
+| setup_slow | ≥ 0 ns | 0.3905 |  |  |  | met | routed layout of the RTL | flow |
+| hold_slow | ≥ 0 ns | 0.05396 |  |  |  | met | routed layout of the RTL | flow |
+| setup_fast | ≥ 0 ns | 0.947 |  |  |  | met | routed layout of the RTL | flow |
+| hold_fast | ≥ 0 ns | 0.01938 |  |  |  | met | routed layout of the RTL | flow |
 | loop_start_error (project) | ≤ 10 MHz | 0.2451 | 0.06993 | 6.407 |  | met | schematic | loop |
 | lock_cases (project) | ≤ 0 checks | 0 | 0 | 0 |  | met | RTL and model | model |
 | startup_vctrl (project) | ≤ 2 mV | 0.1667 | 0.4242 | 0.2009 |  | met | schematic | startup |
@@ -116,25 +116,25 @@ and the power by block, and the crossings of the specification's ranges are in d
 
 ## CPU time
 
-The clean-clone CI run at commit af30477 took 1 hour 36 minutes 11 seconds of wall time on 8 cores and 24113
-CPU-seconds (402 CPU-minutes), with the spec check 3858 s and the faults 1865 s of wall time. Each figure is
+The clean-clone CI run at commit 4bbc28d took 1 hour 29 minutes 15 seconds of wall time on 8 cores and 22793
+CPU-seconds (380 CPU-minutes), with the spec check 3612 s and the faults 1699 s of wall time. Each figure is
 the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's flow_cpu_s, the startup deck's
-analysis time). [CPU time](doc/cpu.md) gives the faults and the run before.
+analysis time). [CPU time](doc/cpu.md) gives the faults and the runs before.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 383 | 309 | 387 |
-| vco at ff, 105 °C, 0.665 V | | | 328 |
-| div | 329 | 323 | 291 |
-| divmc | 1164 | | |
-| model | 685 | 600 | 604 |
-| loop | 2981 | 2924 | 2963 |
-| spurmc | 990 | | |
-| startup | 18 | 16 | 15 |
-| ripple | 1006 | 993 | 993 |
-| drift | 670 | 660 | 676 |
+| vco | 377 | 301 | 339 |
+| vco at ff, 105 °C, 0.665 V | | | 322 |
+| div | 265 | 300 | 268 |
+| divmc | 1132 | | |
+| model | 659 | 570 | 557 |
+| loop | 2833 | 2766 | 2902 |
+| spurmc | 1067 | | |
+| startup | 21 | 23 | 20 |
+| ripple | 916 | 752 | 840 |
+| drift | 622 | 629 | 616 |
 | logic (no corners) | about 50 | | |
-| flow (no corners) | 1203 | | |
+| flow (no corners) | 1215 | | |
 
 ## Documents
 
@@ -176,7 +176,7 @@ The project needs:
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
 prints that list. Every row of the specification and every project row is met at each of its corners, and
-the CI run at commit af30477 ended SIGNOFF PASS with all four planted faults caught. The project's own open
+the CI run at commit 4bbc28d ended SIGNOFF PASS with all four planted faults caught. The project's own open
 items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the CPU time of the
 flow and of the div bench against the plan (flow-cpu, div-cpu), the lock time's margin, which keeps less
 than 20% of the specification's 2 µs at ss and tt over four start phases (lock-time-margin), and the

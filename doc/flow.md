@@ -30,18 +30,19 @@ default switching activity, and `power_mw` is the higher of the two libraries.
 
 | Figure | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) |
 |---|---|---|
-| setup slack, worst path group | 0.436 ns (ref_clk, scan to band) | 0.949 ns |
-| hold slack, worst path group | 0.055 ns (ref_clk) | 0.020 ns (ref_clk) |
-| total power | 0.333 mW | 0.543 mW |
+| setup slack, worst path group | 0.391 ns | 0.947 ns |
+| hold slack, worst path group | 0.054 ns | 0.019 ns |
+| total power | 0.329 mW | 0.537 mW |
 
-The routed block has 2122 cells after synthesis (297 µm²), 2458 nets, a core of 984 µm² in a die of
-1259 µm² and no detailed-route violations. The router reached 0 violations in its fourth iteration (419, 49,
-11, 0). These figures come from `signoff sim signoff/pll.toml flow` at commit f022001 on four threads, which
-took 1079 CPU-seconds, and the flow bench of the clean-clone CI run at commit af30477 gave the same figures
-in 1203 CPU-seconds. Before the watchdog and the residual limit, at commit 47869f9, the block had 2069 cells
-and 0.682 ns of setup slack at the slow library (div_clk). A first cut of the running mode count, with the
-comparisons on the count's own path, missed setup at the slow library by 0.404 ns at commit 729c3cc, so each
-count is now ranked from its register a cycle after it is stored.
+These figures come from the flow bench of the clean-clone CI run at commit 4bbc28d (1215 CPU-seconds on four
+threads), where the block has 2151 cells after synthesis (298 µm²) and a core of 986 µm² with no
+detailed-route violations. At commit f022001 `signoff sim signoff/pll.toml flow` gave 0.436 ns of setup slack
+at the slow library (ref_clk, scan to band), 2122 cells, 2458 nets and a die of 1259 µm², with the router at
+0 violations in its fourth iteration (419, 49, 11, 0), in 1079 CPU-seconds. Before the watchdog and the
+residual limit, at commit 47869f9, the block had 2069 cells and 0.682 ns of setup slack at the slow library
+(div_clk). A first cut of the running mode count, with the comparisons on the count's own path, missed setup
+at the slow library by 0.404 ns at commit 729c3cc, so each count is now ranked from its register a cycle
+after it is stored.
 
 The trim counts are kept as a ring of 16 registers with the scanned code at its head, so the accept test
 and the read of the scanned count are built once. Each new count is compared with the counts already in the

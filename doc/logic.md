@@ -140,8 +140,8 @@ at vmid, so the loop pulls vctrl up through the tail of its filter zero for abou
 that phase gives the longest lock time. The lock time then keeps less than 20% of the specification's 2 µs
 at ss and tt (pending row lock-time-margin). The figures are the printed lines of `python -m
 benches.lock_run` at commit 0dd938b, on the parameters that `signoff sim signoff/pll.toml model --corner C`
-wrote at commit 729c3cc, whose analog blocks and benches are those of commit 0dd938b. The model bench of
-the clean-clone CI run at commit af30477 printed the same figures.
+wrote at commit 729c3cc, whose analog blocks and benches are those of commit 0dd938b. The model benches of
+the clean-clone CI runs at commits af30477 and 4bbc28d printed the same figures.
 
 `tests/cases/loop_tt_settling.csv` and `loop_tt_parameters.json` are the phase error series and the
 parameters of the loop bench's whole settling at tt at commit 79b7166, on which the unit tests check that
