@@ -583,6 +583,10 @@ vdd bounced by 91 mVpp behind the package
    lines at those frequencies fit the package's 100 pH against only about 0.13 pF of the core's own
    capacitance on vdd, so the pin was all but undecoupled. A 250 pF bank with 0.6 ohm in series
    (pll_decap) is now placed in the core, and the same bench gave 1.97 mVpp at tt.
+   The bank holds the 0.67 pC that the core draws above its mean in one reference cycle to 2.7 mV, and
+   puts the resonance with the package's 100 pH at 1.0 GHz (0.92 to 1.13 GHz over the passive spread),
+   between the second and third reference harmonics. As MOS decap it would take about 0.015 mm2 at
+   16.7 fF/um2, the density of the kit's DECAPx10 cell at tt (5.36 fF in 1.188 x 0.27 um).
 
 Edge jitter of the divider path and the PFD
 -------------------------------------------

@@ -1,7 +1,7 @@
 * cml_latch
 .subckt cml_latch vdd vss d db clkn clkp q qb
-N1 tail clkn vss vss nmos_lvt l=20n nfin=6
-N2a qb d tail vss nmos_lvt l=20n nfin=4
+N1 tail clkn vss vss nmos_lvt l=20n nfin=6 $ about 150 uA at vb_n near 0.33 V
+N2a qb d tail vss nmos_lvt l=20n nfin=4 $ smaller than the tail, so the previous latch's outputs carry little gate load
 N2b q db tail vss nmos_lvt l=20n nfin=4
 
 * clocked loads
