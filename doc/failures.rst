@@ -178,6 +178,27 @@ Lighter PFD not found
    open after the reset and close before the slow kit flip-flop clears, and a capacitor delay moves faster
    with the corner than that reset path. The 18-cell PFD was kept.
 
+Pump and bias sized for matching not found
+   With 12 mV of threshold sigma for one fin on every device of pll_bias and pll_cp, 16 seeds of the pump
+   block bench at tt give 21.7% sigma on the code 1 up current, 23.0% on dn, 12.4% on up less dn and 40 mV
+   on vmid. A resize with 4000 to 13200 fins on every mirror device at 100 nm brought these to 1.6%, 1.4%,
+   1.1% and 3.5 mV, but was not kept, because it failed elsewhere. At those fin counts the mirrors run deep
+   in weak inversion, and their diodes sit at 60 to 160 mV, where the current still climbs with the drain
+   voltage. Plain mirrors gave 1.4 to 2.1 times the present currents, the most when hot. Cascodes of 400 nm
+   that hold each output's drain at its diode's brought the codes within 1.1% of the present currents at ff
+   and 2.8% at tt, but left them 4.3 to 6.2% high at ss, where the bottom devices sit near 2 kT/q.
+
+   The wider up sources raise vbp close to vdd, so the 1-fin nmos pass gates of the code steps kept too
+   little gate drive, and their channel noise into the steps' gates raised the pump's output noise to 24
+   times its former white level. The steps were switched in their drains instead. With the cascoded
+   replica the replica node has a high resistance, and the replica loop then peaked the pump's noise near
+   100 MHz to 1.8 times its white level, which the pump bench's white and flicker fit rejects. Single operating points of the pump bench also failed to
+   converge (timestep too small in the transient start) at one code in several of the runs. A matched
+   pump needs the replica loop compensated for that node and bottom devices that stay above about 4 kT/q
+   of drain voltage when hot. All figures are from the schematic (the pump block bench and an operating
+   point of pll_bias, on commit 265ee7f with the resized netlists, which were not committed). The
+   start-up, model and loop benches were not run on the resize.
+
 Phase detector in transistors
 -----------------------------
 
