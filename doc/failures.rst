@@ -195,9 +195,9 @@ Pump and bias sized for matching not found
    100 MHz to 1.8 times its white level, which the pump bench's white and flicker fit rejects. Single
    operating points of the pump bench also failed to converge (timestep too small in the transient start)
    at one code in several of the runs. A matched pump needs the replica loop compensated for that node
-   and bottom devices that stay above about 4 kT/q of drain voltage when hot. All figures are from the schematic (the pump block bench and an operating
-   point of pll_bias, on commit 265ee7f with the resized netlists, which were not committed). The
-   start-up, model and loop benches were not run on the resize.
+   and bottom devices that stay above about 4 kT/q of drain voltage when hot. All figures are from the
+   schematic (the pump block bench and an operating point of pll_bias, on commit 265ee7f with the resized
+   netlists, which were not committed). The start-up, model and loop benches were not run on the resize.
 
 Phase detector in transistors
 -----------------------------
