@@ -92,7 +92,8 @@ def fit(corner, calibration=None, noise=True):
         "icp_up_ua": parameters.icp_up * 1e6, "icp_dn_ua": parameters.icp_dn * 1e6,
         **{f"icp{code}_{side}_ua": current * 1e6 for code, pair in enumerate(pump_codes)
            for side, current in zip(("up", "dn"), pair)},
-        "ldo_pole_mhz": regulator["pole"] / 1e6, "divider_delay_ps": delay["delay"] * 1e12,
+        "ldo_pole_mhz": regulator["pole"] / 1e6, "ldo_phase_margin_deg": regulator["phase_margin_deg"],
+        "divider_delay_ps": delay["delay"] * 1e12,
         "pfd_overlap_ps": detector["overlap"] * 1e12, "pfd_window_ps": detector["window"] * 1e12,
         "pfd_flag_offset_ps": 0.5 * (detector["offset_late"] + detector["offset_early"]) * 1e12,
         "model_window_ps": detector["flag_window"] * 1e12,

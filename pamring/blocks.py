@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import extract, jitter, measure, start
+from . import extract, jitter, measure, mismatch, start
 from .spice import Run, SimulationError
 
 WINDOW = (0.35, 0.42, 0.50)
@@ -264,6 +264,23 @@ def _ring_load(load):
     return f"bring vring 0 i = pwl(v(vring), {table})"
 
 
+def opened_regulator(header, lines):
+    """pll_ldo as pll_ldo_open, with the gate of its feedback input (the one device whose gate is vring) on
+    an added last port, feedback."""
+    body, found = [], 0
+    for line in lines:
+        tokens = mismatch.code(line).split()
+        if mismatch.is_device(line) and len(tokens) > 2 and tokens[2].lower() == "vring":
+            tokens[2] = "feedback"
+            line = " ".join(tokens)
+            found += 1
+        body.append(line)
+    if found != 1:
+        raise SimulationError(f"pll_ldo has {found} devices with their gate on vring, not one")
+    ports = mismatch.SUBCKT.sub(".subckt pll_ldo_open", header, count=1)
+    return "\n".join([f"{ports} feedback"] + body + [".ends pll_ldo_open"])
+
+
 LOAD_POINTS = (0.33, 0.42, 0.52)
 SWEEP = np.linspace(0.35, 0.50, 7)
 
@@ -275,8 +292,12 @@ def regulator(corner, band, vctrl=0.42):
     interpolated in vring, so the small-signal load is its measured conductance. Returns the gain
     vring/vctrl and the offset over the control window, the -3 dB frequency of vctrl to vring (Hz) and
     the peak of that transfer over its DC value (dB), the supply rejection at 100 MHz (dB, vring over
-    vdd) and the output noise at vring (V^2/Hz white level and flicker corner, fitted up to a quarter
-    of the -3 dB frequency), all at `vctrl`.
+    vdd), the output noise at vring (V^2/Hz white level and flicker corner, fitted up to a quarter
+    of the -3 dB frequency), and the unity-gain frequency (Hz) and phase margin (deg) of the regulator's
+    own loop, all at `vctrl`.
+
+    The loop is opened at the feedback input's gate in a deck of its own: the gate is held at vring's DC
+    level through an inductor and driven through a capacitor, so vring keeps its whole load.
     """
     free = [ring_current(corner, band, vring) for vring in LOAD_POINTS]
     load = [current for current, _, _ in free]
@@ -304,10 +325,25 @@ def regulator(corner, band, vctrl=0.42):
     # the fit stops well below the regulator's own roll-off, which reaches into the band at ss
     noise_frequency, density = _spectrum(run, "regulator_noise.txt", "density")
     white, corner_hz = extract.white_flicker(noise_frequency, density, NOISE_BAND[0], min(NOISE_BAND[1], pole / 4))
+
+    # loop opened at the feedback gate
+    header, lines = mismatch.read([corner.netlist])["pll_ldo"]
+    body = _supplies(corner) + _codes(corner, en_bias=1, en_ldo=1) + [opened_regulator(header, lines)]
+    body += [f"vctrl vctrl 0 {vctrl}", "xldo vdd 0 en_ldo nbias pbias vctrl vring feedback pll_ldo_open",
+             _ring_load(dict(zip(LOAD_POINTS, load))), "lhold vring feedback 1e9", "cdrive drive feedback 1",
+             "vdrive drive 0 dc 0 ac 1"]
+    steps = ["ac dec 40 1e5 1e10", "let returned = -v(vring) / v(feedback)",
+             "let real_part = real(returned)", "let imaginary_part = imag(returned)",
+             "wrdata regulator_loop.txt real_part imaginary_part"]
+    opened = _run(corner, "regulator_loop", "regulator loop opened at the feedback gate", body + _control(steps))
+    data = measure.read_wrdata(opened.folder / "regulator_loop.txt", ["real_part", "imaginary_part"], scale="frequency")
+    unity, margin = extract.loop_margin(data["frequency"], data["real_part"], data["imaginary_part"])
     return {"gain": gain, "offset": offset, "pole": pole, "peaking_db": peaking,
             "psrr_db": 20 * math.log10(values["supply_gain"]), "noise_white": white, "noise_corner": corner_hz,
+            "unity": unity, "phase_margin_deg": margin,
             "load": dict(zip(LOAD_POINTS, load)), "vring": [values[name] for name in names],
-            "cpu": run.cpu_seconds + sum(one.cpu_seconds for _, _, one in free), "run": run}
+            "cpu": run.cpu_seconds + opened.cpu_seconds + sum(one.cpu_seconds for _, _, one in free),
+            "run": run, "loop_run": opened}
 
 
 # loop filter

@@ -77,6 +77,42 @@ def corner_frequency(frequency, magnitude, drop=1 / math.sqrt(2)):
     return float(np.exp(x[0] + (math.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
 
 
+def loop_margin(frequency, real, imaginary):
+    """Unity-gain frequency (Hz) and phase margin (deg) of a negative-feedback loop gain T(f).
+
+    T is the returned signal over the injected one with its sign taken out, so it starts near 0 deg, and the
+    margin is 180 deg plus its phase where |T| first falls through 1, both interpolated in log frequency.
+    The phase is unwrapped from the lowest frequency. A loop whose gain there is below 1 or not near 0 deg
+    (positive feedback) is refused.
+    """
+    frequency = _increasing("frequency", _series("frequency", frequency, 2))
+    real = _series("real", real, 2)
+    imaginary = _series("imaginary", imaginary, 2)
+    if real.size != frequency.size or imaginary.size != frequency.size:
+        raise ValueError(f"real has {real.size} and imaginary {imaginary.size} points but frequency has {frequency.size}")
+    if frequency[0] <= 0:
+        raise ValueError("frequency must be positive")
+    loop = real + 1j * imaginary
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        raise ValueError("the loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 1:
+        raise ValueError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, not above 1")
+    if abs(phase[0]) > 45:
+        raise ValueError(f"the loop gain starts at {phase[0]:.1f} deg, which is no negative feedback")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise ValueError("the loop gain never falls to 1")
+    index = below[0]
+    x = np.log(frequency[index - 1:index + 1])
+    y = np.log(magnitude[index - 1:index + 1])
+    share = -y[0] / (y[1] - y[0])
+    unity = math.exp(x[0] + share * (x[1] - x[0]))
+    margin = 180.0 + phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(unity), float(margin)
+
+
 def chain_delay(output_edges, stages):
     """Delay of every output edge back to the edge that started it, through a chain of stages.
 

@@ -103,6 +103,50 @@ def test_corner_frequency_fails_without_a_roll_off():
         extract.corner_frequency(frequency, np.zeros(frequency.size))
 
 
+def two_pole(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def two_pole_margin(gain, first, second):
+    """Unity frequency and margin of gain / ((1 + s/p1)(1 + s/p2)), solved in closed form."""
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+def test_loop_margin_of_two_poles():
+    frequency = decades(1e5, 1e10, 40)
+    for gain, unity, margin in ((60.0, *two_pole_margin(60.0, 8e6, 600e6)), (120.0, *two_pole_margin(120.0, 8e6, 600e6))):
+        loop = two_pole(frequency, gain, 8e6, 600e6)
+        found = extract.loop_margin(frequency, loop.real, loop.imag)
+        assert found[0] == pytest.approx(unity, rel=0.005)
+        assert found[1] == pytest.approx(margin, abs=0.2)
+    # twice the gain costs about 10 deg here, so a factor of 2 cannot pass
+    assert two_pole_margin(60.0, 8e6, 600e6)[1] - two_pole_margin(120.0, 8e6, 600e6)[1] > 8
+
+
+def test_loop_margin_refuses_positive_feedback_and_bad_input():
+    frequency = decades(1e5, 1e10, 40)
+    loop = two_pole(frequency, 60.0, 8e6, 600e6)
+    with pytest.raises(ValueError, match="no negative feedback"):
+        extract.loop_margin(frequency, -loop.real, -loop.imag)
+    with pytest.raises(ValueError, match="never falls"):
+        extract.loop_margin(frequency[:40], loop.real[:40], loop.imag[:40])
+    with pytest.raises(ValueError, match="not above 1"):
+        extract.loop_margin(frequency, loop.real / 100, loop.imag / 100)
+    with pytest.raises(ValueError, match="points"):
+        extract.loop_margin(frequency, loop.real[:-1], loop.imag)
+    garbled = loop.real.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        extract.loop_margin(frequency, garbled, loop.imag)
+    with pytest.raises(ValueError):
+        extract.loop_margin([], [], [])
+    with pytest.raises(ValueError, match="increasing"):
+        extract.loop_margin(frequency[::-1], loop.real, loop.imag)
+
+
 # divider chain
 
 def test_chain_delay_walks_back_to_the_starting_edge():
