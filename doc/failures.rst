@@ -38,6 +38,28 @@ Offset at light load
    vring stood 6.2 mV above vctrl at 0.35 V because the mirror node did not match the pass gate voltage.
    The mirror loads went from 20 to 30 fins.
 
+Regulator rebuilt for its tail and offset, not kept
+   The tail is two 20 nm devices in series, 72 fins on nbias over 32 fins on en_ldo, under a 24-fin pair.
+   At vctrl 0.35 V the upper device has 69 to 80 mV across it against a saturation voltage of 85 to
+   116 mV, so the tail carries 141 to 207 uA where its 36 units of nbias would give about 360 uA, and its
+   current, with the amplifier's gain, follows vctrl. Over 16 mismatch seeds at tt vring less vctrl at
+   0.42 V has a sigma of 5.16 mV (-4.32 to 13.82 mV). A rebuild (branch match-ldo, commit e90d1cb) put one
+   168-fin tail under a gate switched between nbias and vss, as in pll_filter, with a 384-fin pair in weak
+   inversion, 448-fin loads at 30 nm, a 1400-fin pass device and 180 pF on vring. It kept the tail 43 to
+   47 mV into saturation at vctrl 0.35 V at every corner, raised the pole at ss from 145 to 232 MHz, gave
+   the regulator's own loop 69.7, 84.2 and 56.3 degrees at tt, ss and ff, and took the offset's sigma to
+   1.27 mV, for 0.42 mW more at tt. It was not kept, for two failures. Above the regulator's bandwidth the
+   pass gate moves against vctrl, so the pair's gate-drain capacitance loads vctrl with a conductance of
+   about 0.7 mS at tt and 1.0 mS at ff near 1 GHz, and the model bench's loop filter fit (within 5% of R,
+   C1 and C2 up to 10 GHz) was 11.6% off at tt and did not settle at ff. With 96, 112, 128 and 192 fins
+   the misfit at ff was 4.2, 5.2, 6.1 and 10.0%, so a pair of this topology holds the fit only up to about
+   100 fins, an offset sigma near 2 mV, and a 96-fin pair at 480 uA left the tail only 9 mV into
+   saturation at ss. The ripple bench's quiet run at ss also started with vring 8.7 mV below vctrl and
+   lost lock (phase error 314.5 ps), a cause that was not read. The model bench at ss passed every row
+   (bandwidth 14.25 MHz, phase margin 66.0 degrees, jitter 2.18 ps). A regulator that meets the offset
+   needs an input stage whose gate-drain capacitance does not see the pass gate's swing, for example a
+   cascoded or folded pair, and the tail in saturation.
+
 Splitter
 --------
 
