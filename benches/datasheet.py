@@ -8,8 +8,9 @@ from benches.wire_study import StudyError
 BEGIN = ".. the tables below are written by ``make datasheet``, and edits to them are lost"
 END = ".. end of the generated tables"
 
-# rows whose mismatch run at tt is a row of its own
-MISMATCH = {"div_low": "div_mismatch_low", "div_high": "div_mismatch_high", "ref_spur": "mismatch_spur"}
+# rows whose mismatch run at tt is a row of its own; the bandwidth's lower side is the nearer to its limit
+MISMATCH = {"div_low": "div_mismatch_low", "div_high": "div_mismatch_high", "ref_spur": "mismatch_spur",
+            "bandwidth": "mismatch_bandwidth_low", "phase_margin": "mismatch_phase_margin"}
 
 SOURCES = {
     "logic": "RTL and model",

@@ -13,7 +13,11 @@ BASE_LOAD = "0.15 fF"
 # figures whose source is not the bench's plain schematic
 BENCH_SOURCES = {"model": "model"}
 FIGURE_SOURCES = {
-    "spurmc.mismatch_spur_dbc": "schematic, behavioural oscillator and dividers",
+    "coremc.mismatch_spur_dbc": "schematic, behavioural oscillator and dividers",
+    "coremc.phase_bad_cycles": "schematic, behavioural oscillator and dividers",
+    "coremc.bandwidth_low_mhz": "model",
+    "coremc.bandwidth_high_mhz": "model",
+    "coremc.phase_margin_low_deg": "model",
     "loop.step_mismatch_pct": "schematic and model",
     "model.lock_time_ns": "RTL and model",
 }

@@ -529,10 +529,10 @@ def phase_detector(corner):
     of PFD_CLEAN, over which the highest level of phase_bad is taken, because a short pulse there can
     still meet the logic's sampling edge. Returns the overlap (s), the window for each sign and their
     mean (s), the offsets that set phase_bad (s), the width of the last brackets (s), the level of
-    phase_bad in the clean cycles (V), the runs and the first run's waves.
+    phase_bad in the clean cycles (V), the runs, and the first run's waves, cycle starts and offsets.
     """
     tested = {1: [], -1: []}
-    overlaps, runs, first = [], [], None
+    overlaps, runs, first, cycles = [], [], None, None
     probes = {sign: list(PFD_FIRST) for sign in (1, -1)}
     brackets, bad_level = {}, None
     for search in range(PFD_SEARCH_RUNS + 1):
@@ -542,6 +542,7 @@ def phase_detector(corner):
         runs.append(run)
         first = first or waves
         measured, durations, flags = _pfd_cycles(corner, waves, begins)
+        cycles = cycles or {"begins": begins, "offsets": measured}
         if flags[0]:
             raise SimulationError(f"{run.name}: phase_bad set with the edges together")
         if clean:
@@ -574,7 +575,7 @@ def phase_detector(corner):
             "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
             "flag_window": flag_window(overlap, thresholds[1], thresholds[-1]),
             "resolution": max(high - low for low, high in brackets.values()), "bad_level": bad_level, "runs": runs,
-            "waves": first}
+            "waves": first, "cycles": cycles}
 
 
 # edge jitter

@@ -384,3 +384,33 @@ def control_spur_dbc(time, wave, gain, f_ref, start, cycles):
     """Reference spur at the output from the f_ref tone of the oscillator's control wave (V) over `cycles`
     reference periods from start, with the oscillator's gain in Hz/V."""
     return fm_spur_dbc(tone_amplitude(time, wave, f_ref, start, cycles), gain, f_ref)
+
+
+def pulse_widths(time, wave, level, spans):
+    """Width of the first pulse above level that rises inside each (start, stop) span."""
+    rises = edge_times(time, wave, level)
+    falls = edge_times(time, wave, level, rising=False)
+    widths = []
+    for index, (start, stop) in enumerate(spans):
+        inside = rises[(rises > start) & (rises < stop)]
+        if inside.size == 0:
+            raise ValueError(f"no pulse rises in span {index}")
+        later = falls[falls > inside[0]]
+        if later.size == 0:
+            raise ValueError(f"the pulse of span {index} never falls")
+        widths.append(later[0] - inside[0])
+    return np.array(widths)
+
+
+def flagged_cycles(time, clock, flag, level, cycles):
+    """How many of the last `cycles` rising clock edges find the flag above level."""
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    flag = _series("flag", flag, 2)
+    edges = edge_times(time, clock, level)
+    if edges.size < cycles:
+        raise ValueError(f"{edges.size} clock edges, fewer than the {cycles} cycles asked")
+    if flag.size != np.asarray(time).size:
+        raise ValueError(f"flag has {flag.size} samples but time has {np.asarray(time).size}")
+    sampled = np.interp(edges[-cycles:], time, flag)
+    return int(np.count_nonzero(sampled > level))

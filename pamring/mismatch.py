@@ -201,3 +201,134 @@ class Corner:
     def deck(self, title, body):
         copies, lines, _ = expand(self.definitions, self.subcircuits, self.seed, body)
         return self.base.deck(f"{title}, mismatch seed {self.seed}", f"{copies}\n{lines}")
+
+
+# statistics over the seeds
+
+def normal_cdf(value):
+    return 0.5 * (1.0 + math.erf(value / math.sqrt(2.0)))
+
+
+def normal_quantile(probability):
+    """z with normal_cdf(z) = probability, by bisection."""
+    if not 0.0 < probability < 1.0:
+        raise ValueError(f"probability must lie inside (0, 1), got {probability!r}")
+    low, high = -40.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if normal_cdf(middle) < probability:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def noncentral_t_cdf(value, freedom, shift, points=4001):
+    """P(T <= value) for T = (Z + shift) / sqrt(V / freedom), Z normal and V chi-square of `freedom`.
+
+    The chi-square variable is integrated on a grid in log(V) that spans its whole mass.
+    """
+    log_v = np.linspace(math.log(freedom) - 14.0, math.log(freedom) + 5.0, points)
+    v = np.exp(log_v)
+    half = 0.5 * freedom
+    log_density = (half - 1.0) * log_v - 0.5 * v - half * math.log(2.0) - math.lgamma(half)
+    weight = np.exp(log_density) * v
+    inner = np.array([normal_cdf(value * math.sqrt(item / freedom) - shift) for item in v])
+    return float(np.trapezoid(inner * weight, log_v) / np.trapezoid(weight, log_v))
+
+
+def tolerance_factor(samples, proportion, confidence):
+    """One-sided normal tolerance factor k: mean + k*sigma of `samples` bounds `proportion` of the population
+    with `confidence`, k = t'(confidence; n - 1, z_p sqrt(n)) / sqrt(n) with t' the noncentral t quantile.
+
+    Meeker, Hahn and Escobar, "Statistical Intervals: A Guide for Practitioners and Researchers", the
+    one-sided tolerance bound of a normal distribution.
+    """
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise ValueError(f"a tolerance bound needs at least 2 samples, got {samples!r}")
+    for name, value in (("proportion", proportion), ("confidence", confidence)):
+        if not (isinstance(value, (int, float)) and 0.0 < value < 1.0):
+            raise ValueError(f"{name} must lie inside (0, 1), got {value!r}")
+    freedom = samples - 1
+    shift = normal_quantile(proportion) * math.sqrt(samples)
+    low, high = shift - 10.0, shift * 10.0 + 100.0
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if noncentral_t_cdf(middle, freedom, shift) < confidence:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) / math.sqrt(samples)
+
+
+# 3 sigma of the parts (one-sided) with 90% confidence
+PROPORTION = 0.99865
+CONFIDENCE = 0.90
+
+
+def spread(values):
+    """Mean and sample sigma of finite values, at least two of them."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"a spread needs at least two values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("a spread needs finite values")
+    return float(np.mean(array)), float(np.std(array, ddof=1))
+
+
+def bounds(values, proportion=PROPORTION, confidence=CONFIDENCE):
+    """mean, sigma, k, mean - k*sigma and mean + k*sigma of the values."""
+    mean, sigma = spread(values)
+    k = tolerance_factor(len(values), proportion, confidence)
+    return {"mean": mean, "sigma": sigma, "k": k, "low": mean - k * sigma, "high": mean + k * sigma}
+
+
+def worst_seed(values, highest):
+    """(seed, value) of the highest value, or the lowest, over {seed: value}; the first seed on a tie."""
+    if not values:
+        raise ValueError("no seed values to compare")
+    for seed, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"seed {seed}: {value!r} is no finite number")
+    pick = max if highest else min
+    seed = pick(values, key=lambda key: values[key])
+    return seed, float(values[seed])
+
+
+# static phase offset
+
+def balance_offset(offsets, up_widths, dn_widths, span=25e-12):
+    """Input offset (div late, s) at which the PFD's up and dn pulses are equally long.
+
+    Near coincidence the width difference up - dn rises one for one with the offset, so a line is fitted
+    to it over the cycles within span of zero, and its zero must lie inside them.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (offsets, up_widths, dn_widths)]
+    if any(array.ndim != 1 for array in arrays) or len({array.size for array in arrays}) != 1:
+        raise ValueError("offsets and widths must be series of one length")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("offsets and widths must be finite")
+    offsets, up, dn = arrays
+    near = np.abs(offsets) <= span
+    if np.unique(offsets[near]).size < 2:
+        raise ValueError(f"fewer than two offsets within {span * 1e12:g} ps")
+    slope, intercept = np.polyfit(offsets[near], (up - dn)[near], 1)
+    if not slope > 0:
+        raise ValueError("up - dn does not rise with the offset")
+    zero = -intercept / slope
+    if not offsets[near].min() <= zero <= offsets[near].max():
+        raise ValueError(f"the balance point {zero * 1e12:.3g} ps lies outside the tested offsets")
+    return float(zero)
+
+
+def charge_offset(icp_up, icp_dn, overlap):
+    """Offset (div late, s) at which up and dn currents carry equal charge, the later pulse lasting `overlap`.
+
+    With div late by e, up lasts e + overlap and dn overlap, so icp_up*(e + overlap) = icp_dn*overlap; with
+    div early dn lasts the longer, and icp_up*overlap = icp_dn*(overlap - e).
+    """
+    values = [float(value) for value in (icp_up, icp_dn, overlap)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"pump currents and overlap must be positive and finite, got {values}")
+    up, dn, overlap = values
+    return overlap * (dn / up - 1.0) if dn >= up else overlap * (1.0 - up / dn)

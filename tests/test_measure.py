@@ -539,3 +539,41 @@ def test_control_spur_rejects(change):
     arguments = {"time": time, "wave": wave, "gain": 17.6e9, "f_ref": F_REF, "start": T_REF, "cycles": 10} | change
     with pytest.raises(ValueError):
         measure.control_spur_dbc(**arguments)
+
+
+# pulse widths and sampled flags
+
+def test_pulse_widths_of_known_pulses():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    wave = np.zeros_like(time)
+    wave[(time >= 100e-12) & (time < 130e-12)] = 0.7
+    wave[(time >= 600e-12) & (time < 660e-12)] = 0.7
+    widths = measure.pulse_widths(time, wave, 0.35, [(50e-12, 500e-12), (500e-12, 950e-12)])
+    assert widths == pytest.approx([30e-12, 60e-12], abs=1e-13)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(time, wave, 0.35, [(200e-12, 500e-12)])
+
+
+def flag_case(flag_at):
+    time = np.arange(0.0, 40 * 2.5e-9, 1e-12)
+    clock = np.where((time % 2.5e-9) < 1.25e-9, 0.7, 0.0)
+    clock[time < 1e-9] = 0.0
+    flag = np.zeros_like(time)
+    for start, width in flag_at:
+        flag[(time >= start) & (time < start + width)] = 0.7
+    return time, clock, flag
+
+
+def test_flagged_cycles_count_pulses_on_the_sampling_edge():
+    # clock edges at 2.5 ns steps from 2.5 ns; one pulse spans the edge at 50 ns, one lies between edges
+    time, clock, flag = flag_case([(49.98e-9, 60e-12), (61.0e-9, 200e-12)])
+    assert measure.flagged_cycles(time, clock, flag, 0.35, 32) == 1
+    time, clock, flag = flag_case([(49.98e-9, 60e-12), (74.98e-9, 60e-12)])
+    assert measure.flagged_cycles(time, clock, flag, 0.35, 32) == 2
+    # an edge before the last 32 is not counted
+    time, clock, flag = flag_case([(4.98e-9, 60e-12)])
+    assert measure.flagged_cycles(time, clock, flag, 0.35, 32) == 0
+    with pytest.raises(ValueError):
+        measure.flagged_cycles(time, clock, flag, 0.35, 64)
+    with pytest.raises(ValueError):
+        measure.flagged_cycles(time, clock, flag[:-1], 0.35, 32)

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -113,3 +114,52 @@ def test_bad_netlists_fail(tmp_path):
     cells.write_text(".subckt leaf a y\nNn y a 0 0 nmos_lvt l=20n nfin=2\n")
     with pytest.raises(ValueError):
         mismatch.read([cells])
+
+
+# statistics
+
+def test_tolerance_factor_against_tables():
+    # NIST/SEMATECH one-sided normal tolerance factors
+    assert mismatch.tolerance_factor(10, 0.90, 0.95) == pytest.approx(2.355, abs=1e-3)
+    assert mismatch.tolerance_factor(5, 0.95, 0.95) == pytest.approx(4.203, abs=1e-3)
+    assert mismatch.tolerance_factor(8, 0.99865, 0.90) == pytest.approx(4.815, abs=1e-3)
+
+
+@pytest.mark.parametrize("samples, proportion, confidence", [(1, 0.9, 0.9), (0, 0.9, 0.9), (8.0, 0.9, 0.9),
+                                                             (8, 1.0, 0.9), (8, 0.0, 0.9), (8, 0.9, 1.0),
+                                                             (8, -0.1, 0.9), (8, 0.9, 0.0)])
+def test_tolerance_factor_refuses_bad_input(samples, proportion, confidence):
+    with pytest.raises(ValueError):
+        mismatch.tolerance_factor(samples, proportion, confidence)
+
+
+def test_normal_quantile():
+    assert mismatch.normal_quantile(0.99865) == pytest.approx(3.0, abs=2e-3)
+    assert mismatch.normal_quantile(0.5) == pytest.approx(0.0, abs=1e-12)
+    assert mismatch.normal_quantile(0.025) == pytest.approx(-1.95996, abs=1e-4)
+
+
+def test_bounds_of_known_samples():
+    values = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+    found = mismatch.bounds(values)
+    sigma = math.sqrt(42 / 7)
+    assert found["mean"] == pytest.approx(4.5) and found["sigma"] == pytest.approx(sigma)
+    assert found["k"] == pytest.approx(4.815, abs=1e-3)
+    assert found["low"] == pytest.approx(4.5 - found["k"] * sigma)
+    assert found["high"] == pytest.approx(4.5 + found["k"] * sigma)
+    with pytest.raises(ValueError):
+        mismatch.bounds([1.0])
+    with pytest.raises(ValueError):
+        mismatch.bounds([1.0, math.nan, 2.0])
+
+
+def test_worst_seed_in_both_orders():
+    values = {1: 0.42, 2: 0.47, 3: 0.38}
+    reverse = dict(reversed(list(values.items())))
+    for table in (values, reverse):
+        assert mismatch.worst_seed(table, highest=True) == (2, 0.47)
+        assert mismatch.worst_seed(table, highest=False) == (3, 0.38)
+    with pytest.raises(ValueError):
+        mismatch.worst_seed({1: 0.4, 2: math.nan}, highest=True)
+    with pytest.raises(ValueError):
+        mismatch.worst_seed({1: 0.4, 2: "0.5"}, highest=False)
