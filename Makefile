@@ -32,7 +32,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # the record of the run's commit and dates is read by the wire study.
-# divmc's workers and the flow's threads take cores that signoff does not count, so above four cores two are
+# the workers of divmc and coremc and the flow's threads take cores that signoff does not count, so above four cores two are
 # left to them, which keeps the benches' CPU time from growing with the load
 SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n > 4 ? n - 2 : n )))
 signoff: setup

@@ -160,14 +160,32 @@ def pfd_balance(corner, detector):
     return mismatch.balance_offset(cycles["offsets"], up, dn)
 
 
+def pump_zero(detector):
+    """The offset at which the pump of the PFD's window run delivers no net charge in a cycle."""
+    waves, cycles = detector["waves"], detector["cycles"]
+    time, current = waves["time"], waves["i(vhold)"]
+    charges = []
+    for start, stop in zip(cycles["begins"][:-1], cycles["begins"][1:]):
+        inside = (time >= start) & (time <= stop)
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return mismatch.zero_offset(cycles["offsets"], charges)
+
+
 def static_offset(corner, detector, icp_up, icp_dn):
-    """The settled div_clk-to-reference offset (s, div late) and its share of half the model's window (%)."""
+    """The settled div_clk-to-reference offset (s, div late) and its share of half the model's window (%).
+
+    The offset is the PFD's balance point plus the charge balance of the pump's DC currents over the overlap.
+    The pump of the PFD's own run gives a second figure, from its charge per cycle, which also holds the
+    switching of up and dn at the pump's switches, and the share takes the larger of the two.
+    """
     balance = pfd_balance(corner, detector)
     charge = mismatch.charge_offset(icp_up, icp_dn, detector["overlap"])
     offset = balance + charge
+    direct = pump_zero(detector)
     return {"pfd_balance_ps": balance * 1e12, "charge_offset_ps": charge * 1e12, "static_offset_ps": offset * 1e12,
-            "flag_window_ps": detector["flag_window"] * 1e12, "pfd_overlap_ps": detector["overlap"] * 1e12,
-            "offset_share_pct": 100 * abs(offset) / (0.5 * detector["flag_window"])}
+            "pump_zero_ps": direct * 1e12, "flag_window_ps": detector["flag_window"] * 1e12,
+            "pfd_overlap_ps": detector["overlap"] * 1e12,
+            "offset_share_pct": 100 * max(abs(offset), abs(direct)) / (0.5 * detector["flag_window"])}
 
 
 def seed_vctrl(deck_vctrl, nominal, gain, offset):
@@ -176,13 +194,35 @@ def seed_vctrl(deck_vctrl, nominal, gain, offset):
     return (vring - offset) / gain
 
 
+def seed_lock(oscillator, vmid, slope, runs=calibrate.SEARCH_RUNS):
+    """The seed's lock point by the secant method from its vmid run, the first step on the nominal slope
+    (Hz/V of vctrl), to calibrate.TOLERANCE. oscillator(vctrl) is a free run's point."""
+    last = oscillator(vmid)
+    vctrl = vmid - (last["f"] - F_OUT) / slope
+    for _ in range(runs):
+        point = oscillator(vctrl)
+        if abs(point["f"] - F_OUT) / slope < calibrate.TOLERANCE:
+            return point
+        if point["f"] == last["f"]:
+            raise SimulationError(f"the frequency does not move between {last['vctrl']:.4f} and {vctrl:.4f} V")
+        slope = (point["f"] - last["f"]) / (point["vctrl"] - last["vctrl"])
+        if not slope > 0:
+            raise SimulationError(f"the frequency falls from {last['vctrl']:.4f} to {vctrl:.4f} V")
+        last, vctrl = point, point["vctrl"] - (point["f"] - F_OUT) / slope
+    raise SimulationError(f"no lock voltage within {calibrate.TOLERANCE * 1e3:g} mV after {runs} runs")
+
+
 def seed_blocks(bench, fit):
     """The block benches that mismatch moves, at the seed's band and lock voltage, and the model's figures."""
     corner, trim_p, cpu = bench.corner, fit.trim_p, {}
     band, vmid, visited = bench.band_search(trim_p)
     cpu["band"] = runs_cpu(bench.runs)
     mark = len(bench.runs)
-    lock, _ = bench.lock_voltage(band, vmid, trim_p)
+    # the window's end, which the model bench's regula falsi starts from, costs a free run that the nominal
+    # slope saves
+    nominal = fit.parameters
+    slope = nominal.tuning.gain(band, fit.lock["vring"]) * nominal.ldo_gain
+    lock = seed_lock(lambda vctrl: bench.oscillator(band, vctrl, trim_p), vmid, slope)
     points = [(code, point["vring"], point["f"]) for (code, code_trim, _), point in bench.points.items()
               if code_trim == trim_p]
     at_vmid = bench.oscillator(band, vmid, trim_p)["vring"]
@@ -336,10 +376,10 @@ def spread_figures(name, values, unit, scale=1.0):
 
 SEED_FIGURES = ("band", "lock_vctrl_v", "gain_ghz_per_v", "icp_up_ua", "icp_dn_ua", "ldo_gain", "ldo_offset_mv",
                 "ldo_pole_mhz", "pfd_overlap_ps", "flag_window_ps", "pfd_balance_ps", "charge_offset_ps",
-                "static_offset_ps", "offset_share_pct", "bandwidth_mhz", "phase_margin_deg", "deck_vctrl_v",
-                "spur_dbc", "ripple_uv", "last_error_ps")
+                "static_offset_ps", "pump_zero_ps", "offset_share_pct", "bandwidth_mhz", "phase_margin_deg",
+                "deck_vctrl_v", "spur_dbc", "ripple_uv", "last_error_ps")
 OFFSET_FIGURES = ("icp_up_ua", "icp_dn_ua", "pfd_overlap_ps", "flag_window_ps", "pfd_balance_ps",
-                  "charge_offset_ps", "static_offset_ps", "offset_share_pct")
+                  "charge_offset_ps", "static_offset_ps", "pump_zero_ps", "offset_share_pct")
 SETTLED_FIGURES = ("settled_offset_ps", "settled_last_ps", "phase_bad_cycles")
 
 
@@ -374,8 +414,9 @@ def typical(corner, bench, result):
     long_table = collect(settled, ranked, SETTLED_FIGURES)
     values |= seed_lines(long_table, SETTLED_FIGURES) | cpu_parts(settled)
     for seed in ranked:
-        print(f"seed {seed}: settled offset {long_table['settled_offset_ps'][seed]:.3f} ps on the deck against "
-              f"{table['static_offset_ps'][seed]:.3f} ps from the blocks")
+        print(f"seed {seed}: offset {long_table['settled_offset_ps'][seed]:.3f} ps on the deck after "
+              f"{SETTLED_CYCLES} cycles against {table['static_offset_ps'][seed]:.3f} ps from the blocks and "
+              f"{table['pump_zero_ps'][seed]:.3f} ps from the pump's charge")
     values["phase_bad_cycles"] = max(long_table["phase_bad_cycles"].values())
 
     spur_seed, worst = mismatch.worst_seed(table["spur_dbc"], highest=True)

@@ -500,7 +500,7 @@ Locked run from the calibrated voltage drifted
    period of the settling run, and the nominal run then stays within 2.6 ps (-72.8 dBc).
 
 Mismatch seeds from the calibrated voltage drifted again
-   When the seeds moved to the spurmc bench (commit 2e6f8c0), which has no long settling run, they started at
+   When the seeds moved to the spurmc bench (commit 2e6f8c0, since folded into the coremc bench), which has no long settling run, they started at
    the calibration's lock voltage, and the nominal run went from -0.02 to +23.8 ps over its ten cycles, with
    a vring tone of -49.7 dBc and -47.0 dBc at the worst seed. With the pump held off the deck ran 14 MHz slow
    there. About 10 MHz of that is the deck's five-point table of the band's tuning, which is linear between

@@ -477,7 +477,8 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
     # the .op of this deck found no solution at ff, so it starts with uic from the static blocks' point
     # and the PFD at rest, which it reaches well before the first edge
     body.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items()) + " " + stored)
-    probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)", "v(xpfd.ref_y)", "v(xpfd.q_up)", "v(xpfd.up_n)"]
+    probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)", "v(xpfd.ref_y)", "v(xpfd.q_up)", "v(xpfd.up_n)",
+              "i(vhold)"]
     body += _control([f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {name}.txt {' '.join(probes)}"])
     run = _run(corner, name, "phase detector window", body, stop)
     return run, run.waves(f"{name}.txt", probes), np.array(begins)

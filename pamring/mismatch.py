@@ -297,28 +297,36 @@ def worst_seed(values, highest):
 
 # static phase offset
 
-def balance_offset(offsets, up_widths, dn_widths, span=25e-12):
-    """Input offset (div late, s) at which the PFD's up and dn pulses are equally long.
+def zero_offset(offsets, values, span=25e-12):
+    """Input offset (div late, s) at which a quantity that rises with the offset crosses zero.
 
-    Near coincidence the width difference up - dn rises one for one with the offset, so a line is fitted
-    to it over the cycles within span of zero, and its zero must lie inside them.
+    A line is fitted to the values over the cycles within span of coincidence, and its zero must lie inside them.
     """
-    arrays = [np.asarray(values, dtype=float) for values in (offsets, up_widths, dn_widths)]
-    if any(array.ndim != 1 for array in arrays) or len({array.size for array in arrays}) != 1:
-        raise ValueError("offsets and widths must be series of one length")
+    arrays = [np.asarray(series, dtype=float) for series in (offsets, values)]
+    if any(array.ndim != 1 for array in arrays) or arrays[0].size != arrays[1].size:
+        raise ValueError("offsets and values must be series of one length")
     if not all(np.all(np.isfinite(array)) for array in arrays):
-        raise ValueError("offsets and widths must be finite")
-    offsets, up, dn = arrays
+        raise ValueError("offsets and values must be finite")
+    offsets, values = arrays
     near = np.abs(offsets) <= span
     if np.unique(offsets[near]).size < 2:
         raise ValueError(f"fewer than two offsets within {span * 1e12:g} ps")
-    slope, intercept = np.polyfit(offsets[near], (up - dn)[near], 1)
+    slope, intercept = np.polyfit(offsets[near], values[near], 1)
     if not slope > 0:
-        raise ValueError("up - dn does not rise with the offset")
+        raise ValueError("the values do not rise with the offset")
     zero = -intercept / slope
     if not offsets[near].min() <= zero <= offsets[near].max():
-        raise ValueError(f"the balance point {zero * 1e12:.3g} ps lies outside the tested offsets")
+        raise ValueError(f"the zero at {zero * 1e12:.3g} ps lies outside the tested offsets")
     return float(zero)
+
+
+def balance_offset(offsets, up_widths, dn_widths, span=25e-12):
+    """Input offset (div late, s) at which the PFD's up and dn pulses are equally long. Near coincidence the
+    width difference up - dn rises one for one with the offset."""
+    up, dn = (np.asarray(widths, dtype=float) for widths in (up_widths, dn_widths))
+    if up.shape != dn.shape:
+        raise ValueError("up and dn widths must be series of one length")
+    return zero_offset(offsets, up - dn, span)
 
 
 def charge_offset(icp_up, icp_dn, overlap):

@@ -85,8 +85,10 @@ def test_seed_vctrl_gives_the_nominal_ring_supply():
 
 # static phase offset
 
-def pfd_waves(balance, overlap=30e-12, offsets=(0.0, 0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12)):
-    """Up and dn pulses of a PFD whose up path is `balance` slow to reset; div late by each offset."""
+def pfd_waves(balance, overlap=30e-12, offsets=(0.0, 0.0, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12),
+              icp_up=20e-6, icp_dn=21e-6):
+    """Up and dn pulses of a PFD whose up path resets `balance` early, div late by each offset, and the pump's
+    current out of vctrl."""
     step, gap, vdd = 0.1e-12, 450e-12, 0.7
     begins = np.arange(len(offsets) + 1) * gap + 50e-12
     time = np.arange(0.0, begins[-1] + gap, step)
@@ -96,7 +98,9 @@ def pfd_waves(balance, overlap=30e-12, offsets=(0.0, 0.0, 5e-12, -5e-12, 10e-12,
         reset = max(ref, div) + overlap
         up[(time >= ref) & (time < reset - balance)] = vdd
         dn[(time >= div) & (time < reset)] = vdd
-    detector = {"waves": {"time": time, "v(up)": up, "v(dn)": dn}, "overlap": overlap, "flag_window": 100e-12,
+    current = (icp_up * up - icp_dn * dn) / vdd
+    detector = {"waves": {"time": time, "v(up)": up, "v(dn)": dn, "i(vhold)": current}, "overlap": overlap,
+                "flag_window": 100e-12,
                 "cycles": {"begins": begins, "offsets": np.array(offsets)}}
     return SimpleNamespace(vdd=vdd), detector
 
@@ -149,10 +153,31 @@ def test_static_offset_adds_balance_and_charge():
     assert values["pfd_balance_ps"] == pytest.approx(3.0, abs=0.1)
     assert values["charge_offset_ps"] == pytest.approx(charge * 1e12, rel=1e-9)
     assert values["static_offset_ps"] == pytest.approx(3.0 + charge * 1e12, abs=0.1)
-    assert values["offset_share_pct"] == pytest.approx(100 * (3e-12 + charge) / 50e-12, abs=0.2)
-    # an early offset counts by its size
-    assert coremc.static_offset(corner, detector, 21e-6, 20e-6)["offset_share_pct"] == pytest.approx(
-        100 * abs(3e-12 + 30e-12 * (1 - 21 / 20)) / 50e-12, abs=0.2)
+    # the pump's charge per cycle is zero where 20 uA * (e + 27 ps) = 21 uA * 30 ps
+    assert values["pump_zero_ps"] == pytest.approx(21 * 30 / 20 - 27, abs=0.2)
+    assert values["offset_share_pct"] == pytest.approx(100 * 4.5e-12 / 50e-12, abs=0.5)
+
+
+def test_static_offset_share_takes_the_larger_size():
+    # up strong and resetting early: the DC figure is 3 - 1.43 ps, the pump's charge gives a lead of 1.3 ps
+    corner, detector = pfd_waves(3e-12, icp_up=21e-6, icp_dn=20e-6)
+    values = coremc.static_offset(corner, detector, 21e-6, 20e-6)
+    assert values["static_offset_ps"] == pytest.approx(3.0 + 30 * (1 - 21 / 20), abs=0.1)
+    assert values["pump_zero_ps"] == pytest.approx(20 * 30 / 21 - 27, abs=0.2)
+    share = 100 * max(abs(values["static_offset_ps"]), abs(values["pump_zero_ps"])) / 50
+    assert values["offset_share_pct"] == pytest.approx(share, rel=1e-9)
+    # up resetting late: both figures lead, the pump's charge (21 uA * 32 ps = 20 uA * (30 ps - e)) the more
+    late = coremc.static_offset(*pfd_waves(-2e-12, icp_up=21e-6, icp_dn=20e-6), 21e-6, 20e-6)
+    assert late["static_offset_ps"] == pytest.approx(-2 + 30 * (1 - 21 / 20), abs=0.1)
+    assert late["pump_zero_ps"] == pytest.approx(30 - 21 * 32 / 20, abs=0.2)
+    assert late["offset_share_pct"] == pytest.approx(100 * abs(late["pump_zero_ps"]) / 50, rel=1e-9)
+
+
+def test_pump_zero_refuses_a_pump_that_does_not_follow_the_offset():
+    corner, detector = pfd_waves(0.0)
+    detector["waves"]["i(vhold)"] = -detector["waves"]["i(vhold)"]
+    with pytest.raises(ValueError):
+        coremc.pump_zero(detector)
 
 
 # seed results
@@ -218,3 +243,31 @@ def test_spread_figures_take_the_worse_of_seed_and_bound():
 def test_cpu_parts_add_over_seeds():
     parts = coremc.cpu_parts([seed_result(1), seed_result(2), {"seed": 3, "cpu": {"pfd": 1.5, "pump": 2.0}}])
     assert parts == {"pfd_cpu_s": 21.5, "pump_cpu_s": 2.0}
+
+
+# lock search
+
+def fake_oscillator(lock, gain, curve=0.0):
+    runs = []
+
+    def oscillator(vctrl):
+        runs.append(vctrl)
+        return {"vctrl": vctrl, "f": coremc.F_OUT + gain * (vctrl - lock) + curve * (vctrl - lock) ** 2}
+    return oscillator, runs
+
+
+@pytest.mark.parametrize("lock, gain, curve", [(0.45, 15e9, 0.0), (0.39, 15e9, 40e9), (0.44, 11e9, -60e9)])
+def test_seed_lock_reaches_the_tolerance(lock, gain, curve):
+    oscillator, runs = fake_oscillator(lock, gain, curve)
+    point = coremc.seed_lock(oscillator, 0.42, 16e9)
+    assert point["vctrl"] == pytest.approx(lock, abs=coremc.calibrate.TOLERANCE)
+    assert runs[0] == 0.42 and len(runs) <= 4
+
+
+def test_seed_lock_fails_when_the_ring_does_not_tune():
+    oscillator, _ = fake_oscillator(0.45, 0.0)
+    with pytest.raises(SimulationError):
+        coremc.seed_lock(lambda vctrl: oscillator(vctrl) | {"f": coremc.F_OUT - 100e6}, 0.42, 16e9)
+    oscillator, _ = fake_oscillator(0.45, -15e9)
+    with pytest.raises(SimulationError):
+        coremc.seed_lock(oscillator, 0.42, 16e9)

@@ -108,7 +108,7 @@ and the power by block, and the crossings of the specification's ranges are in d
 | drift_bandwidth_low (project) | ≥ 12 MHz | 14.49 | 17.95 | 13.87 |  | met | model | drift |
 | drift_bandwidth_high (project) | ≤ 30 MHz | 16.62 | 18.74 | 14.31 |  | met | model | drift |
 | drift_phase_margin (project) | ≥ 55 deg | 63.65 | 60.62 | 63.01 |  | met | model | drift |
-| mismatch_spur (project) | ≤ -35 dBc | -55.18 |  |  |  | met | schematic, behavioural oscillator and dividers | spurmc |
+| mismatch_spur (project) | ≤ -35 dBc | -55.18 |  |  |  | met | schematic, behavioural oscillator and dividers | spurmc, now coremc |
 | phase_bad_level (project) | ≤ 0.07 V | 0.001985 | 0.001519 | 0.002719 |  | met | schematic | loop |
 | out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.955 |  | met | schematic | vco |
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
@@ -129,7 +129,7 @@ analysis time). [CPU time](doc/cpu.md) gives the faults and the runs before.
 | divmc | 1132 | | |
 | model | 659 | 570 | 557 |
 | loop | 2833 | 2766 | 2902 |
-| spurmc | 1067 | | |
+| spurmc (since replaced by coremc) | 1067 | | |
 | startup | 21 | 23 | 20 |
 | ripple | 916 | 752 | 840 |
 | drift | 622 | 629 | 616 |

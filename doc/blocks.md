@@ -19,7 +19,7 @@
 
 Leaf blocks are the sign-off cells. The parents (cml_div4, tspc_div4, pll_core) are included by the
 benches. `spice/behavioural/pll_oscdiv.sp` stands in for the ring, splitter and dividers of one band in the
-spurmc bench's mismatch runs, and the other files there are the behavioural stand-ins with the ports of the blocks
+coremc bench's spur runs, and the other files there are the behavioural stand-ins with the ports of the blocks
 that the first loop was closed with. No device carries junction areas: with this kit's model cards the
 areas (adeo, aseo, pdeo, pseo) move a 10-fin drain only from 0.113 to 0.115 fF, and in one div bench run
 at tt they moved neither edge of the divider by 1%.

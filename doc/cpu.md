@@ -19,7 +19,7 @@ the runs at commits af30477 and b85823c beside it.
 | divmc (four workers) | 1132 | | | 1132 | 1164 | 779 |
 | model (with the lock cases of pll_ctrl) | 659 | 570 | 557 | 1786 | 1889 | 1214 |
 | loop (calibration and 120 cycles of the whole core) | 2833 | 2766 | 2902 | 8501 | 8868 | 7230 |
-| spurmc | 1067 | | | 1067 | 990 | 853 |
+| spurmc (since replaced by coremc) | 1067 | | | 1067 | 990 | 853 |
 | startup | 21 | 23 | 20 | 64 | 49 | 70 |
 | ripple | 916 | 752 | 840 | 2508 | 2992 | 2179 |
 | drift | 622 | 629 | 616 | 1867 | 2006 | 1793 |
