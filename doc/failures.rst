@@ -508,6 +508,29 @@ Mismatch seeds from the calibrated voltage drifted again
    measured load. The bench now searches the deck's own lock voltage with the pump off (0.94 mV higher at
    tt, three runs), and the nominal run then stays within 0.71 ps (-67.9 dBc, worst seed -55.1 dBc).
 
+Core mismatch bench
+-------------------
+
+vmid and the pump currents follow the bias mirrors
+   In the coremc runs at tt (the second at commit e2f5d7b), vmid read 0.353 to 0.497 V over the eight seeds
+   against 0.4246 V without mismatch, so the band search picked bands 6 to 12 and the lock control voltage
+   spread from 0.356 to 0.494 V (mean 0.429 V, sigma 49.5 mV, k·sigma 238 mV). vmid is the current of
+   pll_bias's mirror chain (N4, N7 and N8 of two fins, N10 of four, all at 20 nm, 8.5 and 6 mV of threshold
+   sigma) through 22.4 kΩ, and the same chain biases the pump, whose up current at code 1 read 14.9 to
+   35.4 µA against 21.7 µA. The model's bandwidth then spread from 10.8 to 28.5 MHz and its phase margin from
+   60.1 to 67.1°, and mean ± k·sigma leaves 12 to 30 MHz, 55° and 0.35 to 0.50 V. Seed 3's pump gave 22.9 µA
+   up against 16.2 µA down, a static phase offset of −13.5 ps. The fix is larger bias and pump devices,
+   which this bench does not make, so the five rows stand on the pending list.
+
+Forty cycles do not settle the static phase offset
+   On the behavioural deck, seed 3's error passed the block benches' −13.5 ps after 11 cycles, peaked at
+   −22.5 ps near cycle 34 and was still returning at cycle 40 (−22.3 ps). Seed 8 behaved the same way
+   (−8.3 ps against −1.3 ps from the blocks and −5.1 ps from the pump's charge per cycle in the PFD run). The
+   offset steps in with the pump's first pulses, together with what is left of the start's frequency error,
+   and the loop's integrator takes both out through the filter's zero, whose R·C1 is some 35 reference
+   cycles (86 ns with the planned 3.3 kΩ and 26 pF), so the forty-cycle figure still holds the overshoot. The bench prints it beside the block
+   figures and judges the share on the larger of the two block figures.
+
 Ripple bench
 ------------
 

@@ -6,7 +6,7 @@
 | div | tt, ss, ff | the trim sweep and rule at band 8's vmid frequency, both edges at the chosen code, start-up from a supply ramp | div_low, div_high, div_startup |
 | model | tt, ss, ff | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time |
 | loop | tt, ss, ff | the calibration and block benches, then 120 reference cycles of the whole transistor core after a 100 ps phase step | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction, phase_bad_level |
-| spurmc | tt | the calibration and block benches, then eight fixed mismatch seeds on the PFD and pump, with the behavioural oscillator and dividers | mismatch_spur |
+| coremc | tt, ff | the calibration, then eight fixed mismatch seeds on bias, pump, PFD, filter, regulator, ring and splitter: their block benches, model figures and static phase offset, and their spur with the behavioural oscillator and dividers; at ff the pump and PFD alone | mismatch_spur, mismatch_bandwidth_low, mismatch_bandwidth_high, mismatch_phase_margin, mismatch_vctrl_low, mismatch_vctrl_high, mismatch_phase_offset, mismatch_phase_bad |
 | logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
 | divmc | tt | div's trim and edge search on eight fixed mismatch seeds, in four workers | div_mismatch_low, div_mismatch_high |
 | ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter, vdd_bounce |
@@ -105,15 +105,9 @@ phase_bad (Design failures, Closed loop), and the CI run below gives both series
 
 `make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
-The spurmc bench (row mismatch_spur, tt) runs the same calibration and then the pump and PFD under
-mismatch: eight fixed seeds of delvtrand on every device of pll_pfd and pll_cp (12 mV/√nfin), each for ten
-reference cycles from the lock state. Its deck holds the behavioural oscillator and dividers
-(`pll_oscdiv`) with the transistor PFD, pump, filter, bias and regulator, so the figure is not from the
-whole transistor core. The spur is taken from the 400 MHz tone on vring and the oscillator's measured
-gain, as narrow-band FM, because the deck's div_clk is sampled at the reference rate, where the spur would
-alias to DC. At tt at commit 053a939 the worst seed (3) gave −55.2 dBc and the nominal deck −68.0 dBc, with
-its error within 0.70 ps over the ten cycles (`signoff sim signoff/pll.toml spurmc --corner tt`, 1082
-CPU-seconds beside the three loop benches).
+The coremc bench (row mismatch_spur and the other mismatch rows of the core) runs the same calibration and
+then eight mismatch seeds, each with its own block benches and a spur run on a deck with the behavioural
+oscillator and dividers. Its section below gives its steps and figures.
 
 
 ## Bench notes
@@ -697,42 +691,153 @@ The only results of the calibration that the loop bench computes and never uses 
 PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
 were kept, because the loop bench writes the window into its `parameters.json`.
 
-### spurmc bench
+### coremc bench
 
-The spurmc bench (`benches/spurmc.py`) measures the reference spur of the pump and PFD under mismatch at
-tt, the only corner of its row mismatch_spur. It runs the same calibration as the loop bench and then ten
-reference cycles of a deck with the behavioural oscillator and dividers (`pll_oscdiv`, fitted at the
-corner) and the transistor PFD, pump, filter, bias and regulator, once without mismatch and once for each
-seed of `pamring/mismatch.py`, which puts a delvtrand of 12 mV/√nfin on every device of pll_pfd and pll_cp.
+The coremc bench (`benches/coremc.py`) puts threshold mismatch on every device of pll_bias, pll_cp,
+pll_pfd, pll_filter, pll_ldo, pll_ring and pll_splitter, 12 mV/√nfin from `pamring/mismatch.py`, for the
+eight fixed seeds 1 to 8, and measures on each seed's part the block benches that the loop model takes from
+those blocks. The divider path takes its mismatch in the divmc bench. A device's offset depends only on the
+seed and its instance path, and every deck of the bench names the blocks as pll_core does (xbias, xcp,
+xpfd, xfilter, xldo, xring, xsplitter), so the block benches and the spur run of one seed hold the same
+part. The seeds run in a pool of four worker processes (`WORKERS`, which the environment variable
+COREMC_WORKERS overrides on a shared machine), each running one ngspice at a time on one thread, in a
+folder of its own (seed_1 to seed_8).
 
-Every run starts at the deck's own lock voltage with the reference aligned to div_clk. At the
-calibration's lock voltage the deck ran 14 MHz slow at tt, because its oscillator follows a five-point
-table of the band's tuning and its regulator sees the ring's measured load rather than the ring. In the
-first version of the bench, which started there, the nominal run's error went from −0.02 to +23.8 ps over
-its ten cycles, which is no lock state. The bench therefore first runs the deck with the pump held off for
-eight reference cycles and moves vctrl by the secant method until the output is within 0.5 MHz of 6.4 GHz,
-in at most four runs. A run of two cycles then places the reference, because the first counted edge comes
-before any pump current and its error falls one for one as the reference is delayed.
+At tt the bench first runs the model bench's calibration once without mismatch
+(`benches.model.fit(corner, bench, noise=False)`), which gives the band, trim_p, lock state and the
+parameters that mismatch does not move (the filter's R, C1 and C2, the divider delay and the trim window).
+Then for each seed:
 
-The deck's div_clk is sampled at the reference rate, where a 400 MHz spur aliases to DC, so the spur is
-taken from the 400 MHz tone of vring over ten reference cycles from the pump's start (after a straight
-line is fitted and taken off) and the locking band's measured gain, as narrow-band FM:
-spur = 20 log10(Kvco·V1 / (2 f_ref)).
+| Step | Runs | What is measured |
+|---|---|---|
+| vmid | one .op of the static blocks | vmid of the seed's bias and filter |
+| band | one free run at vmid and the nominal trim_p for each band that the logic's search visits | the band, from `Calibration.band_search` and `pamring/rules.py` on the counts of those runs |
+| lock | the secant method from the run at vmid, its first step on the nominal slope, to 0.5 mV | the lock control voltage, and the band's tuning from the runs at the chosen trim_p |
+| pump | `blocks.pump` at the lock voltage | up and dn currents at every code |
+| regulator | `blocks.regulator` at the band and lock voltage | gain, offset and pole of vctrl to vring on the seed's ring load |
+| PFD | `blocks.phase_detector` | overlap, phase_bad window and flag offsets, the up and dn pulses of every cycle and the pump's current out of vctrl |
+| model | none | bandwidth and phase margin (`pamring/model.py`) with the seed's tuning, vmid, pump, regulator and PFD |
+| spur | ten reference cycles of the behavioural deck | the spur and the phase error after ten cycles, as below |
 
-| Deck at tt | V1 (µV) | Spur (dBc) | Phase error over the ten cycles (ps) |
-|---|---|---|---|
-| nominal | 20.5 | −67.9 | −0.02 to −0.71 |
-| seeds 1 to 8 | | −70.2, −73.1, −55.1, −73.2, −62.0, −70.8, −71.0, −61.3 | |
-| worst (seed 3) | 89.2 | −55.1 | |
+The lock search takes no run at the end of the control window, where the model bench's regula falsi
+starts, because the nominal slope puts its first step within a few mV of the lock. The free runs keep the
+calibration's length and 1 ps step. Free runs 2.5 ns shorter read band 8's vmid frequency 0.17% higher,
+and a 2 ps step read the band 10 run 0.06% lower, either of which moves a band count near its boundary.
 
-The figures are from `signoff sim signoff/pll.toml spurmc --corner tt --out build/spurmc-tt` at commit
-d061bb6, on the schematic. The deck's lock voltage was 0.43677 V, 0.94 mV above the calibration's, after
-three free runs (6.38614, 6.39933 and 6.39999 GHz). The seeds took 395 CPU-seconds and the whole bench 642.
+The static phase offset is the settled offset of div_clk against the reference in lock (positive when
+div_clk is late). It is the PFD's balance point, the input offset at which its up and dn pulses are equally
+long (a line through up − dn over the window run's cycles within 25 ps of coincidence), plus the offset at
+which the pump's DC currents carry equal charge over the overlap t. With div_clk late by e the up pulse
+lasts e + t, so Iup·(e + t) = Idn·t, and with div_clk early Iup·t = Idn·(t − e). The edge model settles at
+the same offset (`tests/test_coremc.py`). The pump of the PFD's own window run, biased by the seed's
+pll_bias, gives a second figure: the offset at which its charge per cycle is zero, which also holds the
+switching of up and dn at the pump's switches. The share is the larger of the two sizes against half the
+seed's phase_bad window (the model's window, flag_window), in percent.
 
-The seeds' figures include the drift of each seed toward its own static phase offset, which the ten cycles
-do not reach, and the pump current of that drift is likely to raise the tone above that of a settled
-part. This spur covers only the ripple of the control that the regulator passes to the ring. The loop
-bench's spur, taken from the output edges of the whole core, also holds every other path to the ring.
+The spur deck holds the behavioural oscillator and dividers (`pll_oscdiv`, fitted at the corner to the
+calibration's band) with the transistor PFD, pump, filter, bias and regulator, each with the seed's
+mismatch. At the calibration's lock voltage the deck ran 14 MHz slow at tt, because its oscillator follows
+a five-point table of the band's tuning and its regulator sees the ring's measured load rather than the
+ring, so the bench first moves the nominal deck's vctrl with the pump held off, by the secant method, until
+the output is within 0.5 MHz of 6.4 GHz in at most four runs of eight reference cycles. A run of two cycles
+then places the reference, because the first counted edge comes before any pump current and its error
+falls one for one as the reference is delayed. The deck's div_clk is sampled at the reference rate, where a
+400 MHz spur aliases to DC, so the spur is taken from the 400 MHz tone of vring over ten reference cycles
+from the pump's start (after a straight line is fitted and taken off) and the locking band's measured
+gain, as narrow-band FM: spur = 20 log10(Kvco·V1 / (2 f_ref)).
+
+Each seed starts at its own lock. The behavioural oscillator is the nominal ring, a function of vring, so
+the seed starts at the control voltage at which its regulator (gain and offset from its block bench) gives
+the vring of the nominal deck's lock, with the nominal deck's reference alignment. The two seeds whose error
+is largest after ten cycles then run forty cycles. They give the offset over the last eight cycles, and
+the number of the last 32 reference edges (v(ref) at the PFD, where the logic samples phase_bad on ref_clk)
+at which phase_bad stands above vdd/2.
+
+Over the seeds the bench prints each seed's figures, the worst seed of each figure, the mean, the sample
+sigma and mean ± k·sigma for the bandwidth, phase margin, lock control voltage and offset share. k is the
+one-sided normal tolerance factor for eight samples that bounds 99.865% of parts (3 sigma) with 90%
+confidence, k = t′(0.90; n − 1, z_p·√n)/√n with the noncentral t distribution (Meeker, Hahn and Escobar,
+"Statistical Intervals: A Guide for Practitioners and Researchers", one-sided tolerance bounds for a normal
+distribution). For n = 8 it is 4.815. `mismatch.tolerance_factor` integrates the noncentral t over the
+chi-square variable with numpy alone, and its tests hold it to the NIST/SEMATECH table (2.355 for n = 10,
+p = 0.90, confidence 0.95). Each row takes the worse of the worst seed and the bound. The lock control
+voltage's k·sigma is also printed in mV (lock_vctrl_ksigma_mv), to be set beside the drift bench's margin.
+
+At ff the bench runs only the pump at the nominal lock voltage and the PFD of each seed, and the offset
+share with its worst seed and bound, because the phase_bad window is shortest there. No row names ss, so
+the bench does not run there.
+
+A seed whose run fails, a worker that dies, a missing seed or a figure that is no finite number makes the
+bench exit non-zero. bench_cpu_s is the CPU time of the bench's process, its workers and every ngspice
+run, and each part's CPU is printed as well (band_cpu_s, lock_cpu_s, pump_cpu_s, regulator_cpu_s,
+pfd_cpu_s, spur_cpu_s, settled_cpu_s).
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| vmid (V) | 0.4972 | 0.3880 | 0.4422 | 0.3528 | 0.4801 | 0.4389 | 0.3741 | 0.4363 |
+| band | 6 | 10 | 8 | 12 | 6 | 8 | 10 | 8 |
+| lock vctrl (V) | 0.4941 | 0.3890 | 0.4344 | 0.3556 | 0.4900 | 0.4429 | 0.3856 | 0.4399 |
+| gain (GHz/V) | 10.91 | 20.02 | 15.24 | 25.05 | 11.11 | 15.68 | 20.12 | 15.74 |
+| Iup, Idn at code 1 (µA) | 35.43, 36.65 | 17.48, 19.36 | 22.95, 16.23 | 14.90, 17.25 | 29.71, 27.48 | 21.88, 22.48 | 29.00, 31.55 | 18.88, 17.07 |
+| regulator offset (mV), pole (MHz) | 8.3, 463 | 14.1, 362 | 13.1, 406 | 3.7, 282 | 11.2, 455 | 5.1, 408 | 16.3, 329 | 7.8, 409 |
+| overlap, flag_window (ps) | 32.1, 71.9 | 30.9, 70.6 | 32.8, 72.5 | 31.8, 64.9 | 31.9, 71.6 | 32.0, 71.8 | 31.8, 71.6 | 31.5, 71.3 |
+| balance point, charge offset (ps) | 0.10, 1.10 | 0.73, 3.32 | 0.04, −13.58 | −1.21, 4.99 | −0.01, −2.59 | 1.56, 0.87 | 1.90, 2.79 | 2.05, −3.34 |
+| static offset, pump's charge zero (ps) | 1.21, 3.79 | 4.05, 5.20 | −13.55, −13.99 | 3.78, 5.13 | −2.60, −2.73 | 2.43, 3.54 | 4.69, 7.16 | −1.29, −5.15 |
+| offset share (%) | 10.5 | 14.7 | 38.6 | 15.8 | 7.6 | 9.9 | 20.0 | 14.4 |
+| bandwidth (MHz) | 17.10 | 15.49 | 10.81 | 16.79 | 13.26 | 15.08 | 28.51 | 11.68 |
+| phase margin (°) | 66.21 | 66.20 | 67.07 | 65.06 | 67.12 | 66.68 | 60.09 | 67.12 |
+| spur (dBc) | −67.57 | −72.73 | −55.11 | −69.47 | −63.44 | −69.36 | −69.92 | −61.05 |
+| error after ten cycles (ps) | 1.52 | 3.81 | −15.12 | 4.49 | −5.14 | 1.88 | 4.70 | −5.94 |
+| CPU of the seed's runs (s) | 347 | 368 | 352 | 400 | 389 | 356 | 364 | 332 |
+
+| Figure at tt | Worst seeds | Mean | Sigma | Mean − k·sigma | Mean + k·sigma | Row figure | Limit |
+|---|---|---|---|---|---|---|---|
+| bandwidth (MHz) | 10.81 (3), 28.51 (7) | 16.09 | 5.51 | −10.44 | 42.63 | −10.44, 42.63 | 12 to 30 |
+| phase margin (°) | 60.09 (7) | 65.69 | 2.37 | 54.30 | 77.09 | 54.30 | ≥ 55 |
+| lock control voltage (V) | 0.3556 (4), 0.4941 (1) | 0.4289 | 0.0495 | 0.1905 | 0.6674 | 0.1905, 0.6674 | 0.35 to 0.50 |
+| offset share (%) | 38.6 (3) | 16.5 | 9.76 | −30.5 | 63.4 | 63.4 | ≤ 100 |
+
+The figures are from `signoff sim signoff/pll.toml coremc --corner tt --out build/coremc-tt2` at commit
+e2f5d7b with three workers (COREMC_WORKERS=3), on the schematic. Bandwidth and phase margin are the
+model's, with each seed's blocks measured on its part. The nominal calibration gave band 8, trim_p 8 and a
+lock at 0.4363 V, and the nominal deck locked at 0.43703 V after three free runs (6.38910, 6.39945 and
+6.39999 GHz), with a spur of −68.0 dBc and an error of −0.70 ps after ten cycles. The worst spur is seed 3's,
+−55.1 dBc. The lock control voltage's k·sigma is 238 mV (lock_vctrl_ksigma_mv), against the drift bench's
+smallest margin of 7.8 mV at tt. Seeds 3 and 8 ran forty cycles and ended at −22.44 and −8.26 ps (the
+mean of the last eight), against −13.55 and −1.29 ps from their blocks and −13.99 and −5.15 ps from the
+pump's charge per cycle. Their errors were still returning from an overshoot at cycle 40 (Design failures,
+Core mismatch bench). phase_bad was low at every one of the last 32 reference edges of both runs.
+
+The seeds' spread comes from pll_bias, whose mirror chain sets both vmid and the pump's reference (Design
+failures). Five rows miss at tt and stand on the pending list. The phase offset, phase_bad and spur rows are
+met.
+
+The tuning gain at a seed's lock is the slope of the segment between the lock search's nearest points,
+which lie within a few mV of each other. The first run at tt, with the model bench's regula falsi and its
+run at the window's end, mixed a chord from the window's end into the gain at a lock that fell on one of its
+points (13.26 against 10.91 GHz/V for seed 1 at 0.494 V, where the chord from 0.35 V is steeper than the
+local slope), and gave a
+bandwidth of 11.69 to 28.51 MHz and a phase margin of 60.09 to 67.12° with the same spurs and offsets and the lock
+voltages within the search's 0.5 mV.
+
+| Part at tt | CPU (s) |
+|---|---|
+| calibration (`benches.model.fit`, no noise) | 520 |
+| nominal deck: lock search, alignment and ten cycles | 183 |
+| band counts, eight seeds | 1370 |
+| lock search, eight seeds | 474 |
+| pump, eight seeds | 74 |
+| regulator, eight seeds | 189 |
+| PFD, eight seeds | 426 |
+| spur, eight seeds | 377 |
+| forty cycles, two seeds | 348 |
+| whole bench (bench_cpu_s) | 4051 |
+
+The bench took 4051 CPU-seconds (68 CPU-minutes) and 37 minutes of wall time with three workers, against
+the 20 CPU-minutes that the plan gives it. The first run, with the regula falsi, took 4078 (808 of them in
+the lock search). A seed costs about 360 CPU-seconds, of which the free runs of the band search take about
+170 and the lock search about 60, each free run 6.5 ns at 1 ps steps with the divider chain. The pending row
+coremc-cpu holds the excess.
 
 ### ripple bench
 

@@ -43,9 +43,10 @@ at commit f022001.
 The whole settling costs about 24 CPU-seconds a reference cycle in this run (20 at b85823c, 9 to 10 on a quiet machine),
 so the loop bench alone holds 37% of the run. The free runs with the divider cost 63 to 74% more than
 without it at the same length, which the lock search's longer steps partly return by giving the lock point
-with no run of its own (doc/benches.md, Calibration free runs). The work that the plan puts next adds a
-core mismatch bench of about 20 CPU-minutes and quadrature benches of about 8, which the present run has no
-room for under 200 CPU-minutes. The flow takes far more than the 6 CPU-minutes of the plan, because this
+with no run of its own (doc/benches.md, Calibration free runs). The core mismatch bench (coremc), which
+replaces spurmc, took 4051 CPU-seconds at tt in its design run at commit e2f5d7b with three workers, against
+the 20 CPU-minutes that the plan gives it (pending row coremc-cpu), and the quadrature benches that the plan
+puts next add about 8. The present run has no room for either under 200 CPU-minutes. The flow takes far more than the 6 CPU-minutes of the plan, because this
 library's detailed router needs about 1000 CPU-seconds for pll_ctrl's 2458 nets (pending row flow-cpu). The
 div bench took 233, 223 and 202 CPU-seconds at b85823c, within the 240 that the plan gave it, 291 to
 329 in the slower run at af30477 and 265 to 300 at 4bbc28d with the same bench (pending row div-cpu).
