@@ -271,3 +271,25 @@ def test_seed_lock_fails_when_the_ring_does_not_tune():
     oscillator, _ = fake_oscillator(0.45, -15e9)
     with pytest.raises(SimulationError):
         coremc.seed_lock(oscillator, 0.42, 16e9)
+
+
+def test_spread_figures_in_the_other_order():
+    values = {4: 21.0, 3: 18.0, 2: 22.0, 1: 20.0}
+    figures = coremc.spread_figures("bandwidth", values, "_mhz")
+    assert (figures["bandwidth_min_seed"], figures["bandwidth_max_seed"]) == (3, 2)
+    assert (figures["bandwidth_min_mhz"], figures["bandwidth_max_mhz"]) == (18.0, 22.0)
+
+
+@pytest.mark.parametrize("corner_name, part", [("tt", "typical"), ("ff", "fast")])
+def test_the_bench_fails_when_a_seed_fails(monkeypatch, capsys, corner_name, part):
+    def refuse(*args):
+        raise ValueError("the runs of seed 4 (worker failed) failed")
+
+    monkeypatch.setattr(coremc, "Corner", lambda: SimpleNamespace(name=corner_name))
+    monkeypatch.setattr(coremc, "Bench", lambda corner: None)
+    monkeypatch.setattr(coremc.model_bench, "fit", lambda corner, bench, noise: SimpleNamespace(figures={}))
+    monkeypatch.setattr(coremc, part, refuse)
+    assert coremc.main() == 1
+    captured = capsys.readouterr()
+    assert "coremc bench failed: the runs of seed 4" in captured.err
+    assert "offset_share_high_pct" not in captured.out and "mismatch_spur_dbc" not in captured.out
