@@ -820,6 +820,22 @@ local slope), and gave a
 bandwidth of 11.69 to 28.51 MHz and a phase margin of 60.09 to 67.12° with the same spurs and offsets and the lock
 voltages within the search's 0.5 mV.
 
+At ff the nominal calibration gave band 5, trim_p 8 and a lock at 0.4267 V, where each seed's pump and PFD
+were measured.
+
+| Seed at ff | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Iup, Idn at code 1 (µA) | 48.14, 50.06 | 21.73, 24.62 | 29.41, 19.25 | 18.40, 21.98 | 39.28, 35.75 | 27.58, 28.46 | 39.71, 43.81 | 23.42, 20.71 |
+| overlap, flag_window (ps) | 23.3, 49.8 | 23.1, 49.6 | 24.3, 50.8 | 23.2, 49.7 | 23.3, 49.8 | 23.7, 50.2 | 23.6, 50.1 | 23.3, 49.8 |
+| balance point, charge offset (ps) | −0.23, 0.93 | 0.46, 3.06 | −0.15, −12.81 | −1.22, 4.51 | −0.21, −2.30 | 1.17, 0.75 | 0.99, 2.44 | 1.41, −3.04 |
+| static offset, pump's charge zero (ps) | 0.70, 3.41 | 3.52, 4.76 | −12.96, −13.80 | 3.29, 4.71 | −2.51, −2.61 | 1.92, 2.90 | 3.43, 6.13 | −1.64, −5.43 |
+| offset share (%) | 13.7 | 19.2 | 54.4 | 19.0 | 10.5 | 11.6 | 24.5 | 21.8 |
+
+Over the seeds at ff the share's mean is 21.8% and its sigma 14.0%, so mean + k·sigma is 89.4% against
+100%, with seed 3 the worst at 54.4%. The figures are from `signoff sim signoff/pll.toml coremc --corner ff
+--out build/coremc-ff` at commit e2f5d7b with three workers, on the schematic.
+It took 914 CPU-seconds: 419 of calibration, 98 for the pumps and 384 for the PFDs.
+
 | Part at tt | CPU (s) |
 |---|---|
 | calibration (`benches.model.fit`, no noise) | 520 |

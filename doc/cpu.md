@@ -44,7 +44,7 @@ The whole settling costs about 24 CPU-seconds a reference cycle in this run (20 
 so the loop bench alone holds 37% of the run. The free runs with the divider cost 63 to 74% more than
 without it at the same length, which the lock search's longer steps partly return by giving the lock point
 with no run of its own (doc/benches.md, Calibration free runs). The core mismatch bench (coremc), which
-replaces spurmc, took 4051 CPU-seconds at tt in its design run at commit e2f5d7b with three workers, against
+replaces spurmc, took 4051 CPU-seconds at tt and 914 at ff in its design runs at commit e2f5d7b with three workers, against
 the 20 CPU-minutes that the plan gives it (pending row coremc-cpu), and the quadrature benches that the plan
 puts next add about 8. The present run has no room for either under 200 CPU-minutes. The flow takes far more than the 6 CPU-minutes of the plan, because this
 library's detailed router needs about 1000 CPU-seconds for pll_ctrl's 2458 nets (pending row flow-cpu). The
