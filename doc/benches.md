@@ -730,7 +730,7 @@ long (a line through up − dn over the window run's cycles within 25 ps of coin
 which the pump's DC currents carry equal charge over the overlap t. With div_clk late by e the up pulse
 lasts e + t, so Iup·(e + t) = Idn·t, and with div_clk early Iup·t = Idn·(t − e). The edge model settles at
 the same offset (`tests/test_coremc.py`). The pump of the PFD's own window run, biased by the seed's
-pll_bias, gives a second figure: the offset at which its charge per cycle is zero, which also holds the
+pll_bias with vctrl held at 0.42 V, gives a second figure: the offset at which its charge per cycle is zero, which also holds the
 switching of up and dn at the pump's switches. The share is the larger of the two sizes against half the
 seed's phase_bad window (the model's window, flag_window), in percent.
 
