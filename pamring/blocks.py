@@ -513,7 +513,8 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
     # the .op of this deck found no solution at ff, so it starts with uic from the static blocks' point
     # and the PFD at rest, which it reaches well before the first edge
     body.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items()) + " " + stored)
-    probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)", "v(xpfd.ref_y)", "v(xpfd.q_up)", "v(xpfd.up_n)"]
+    probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)", "v(xpfd.ref_y)", "v(xpfd.q_up)", "v(xpfd.up_n)",
+              "i(vhold)"]
     body += _control([f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {name}.txt {' '.join(probes)}"])
     run = _run(corner, name, "phase detector window", body, stop)
     return run, run.waves(f"{name}.txt", probes), np.array(begins)
@@ -565,10 +566,10 @@ def phase_detector(corner):
     of PFD_CLEAN, over which the highest level of phase_bad is taken, because a short pulse there can
     still meet the logic's sampling edge. Returns the overlap (s), the window for each sign and their
     mean (s), the offsets that set phase_bad (s), the width of the last brackets (s), the level of
-    phase_bad in the clean cycles (V), the runs and the first run's waves.
+    phase_bad in the clean cycles (V), the runs, and the first run's waves, cycle starts and offsets.
     """
     tested = {1: [], -1: []}
-    overlaps, runs, first = [], [], None
+    overlaps, runs, first, cycles = [], [], None, None
     probes = {sign: list(PFD_FIRST) for sign in (1, -1)}
     brackets, bad_level = {}, None
     for search in range(PFD_SEARCH_RUNS + 1):
@@ -578,6 +579,7 @@ def phase_detector(corner):
         runs.append(run)
         first = first or waves
         measured, durations, flags = _pfd_cycles(corner, waves, begins)
+        cycles = cycles or {"begins": begins, "offsets": measured}
         if flags[0]:
             raise SimulationError(f"{run.name}: phase_bad set with the edges together")
         if clean:
@@ -610,7 +612,7 @@ def phase_detector(corner):
             "window": 0.5 * (windows[1] + windows[-1]), "offset_late": thresholds[1], "offset_early": thresholds[-1],
             "flag_window": flag_window(overlap, thresholds[1], thresholds[-1]),
             "resolution": max(high - low for low, high in brackets.values()), "bad_level": bad_level, "runs": runs,
-            "waves": first}
+            "waves": first, "cycles": cycles}
 
 
 # edge jitter

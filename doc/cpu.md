@@ -19,7 +19,7 @@ the runs at commits af30477 and b85823c beside it.
 | divmc (four workers) | 1132 | | | 1132 | 1164 | 779 |
 | model (with the lock cases of pll_ctrl) | 659 | 570 | 557 | 1786 | 1889 | 1214 |
 | loop (calibration and 120 cycles of the whole core) | 2833 | 2766 | 2902 | 8501 | 8868 | 7230 |
-| spurmc | 1067 | | | 1067 | 990 | 853 |
+| spurmc (since replaced by coremc) | 1067 | | | 1067 | 990 | 853 |
 | startup | 21 | 23 | 20 | 64 | 49 | 70 |
 | ripple | 916 | 752 | 840 | 2508 | 2992 | 2179 |
 | drift | 622 | 629 | 616 | 1867 | 2006 | 1793 |
@@ -43,9 +43,10 @@ at commit f022001.
 The whole settling costs about 24 CPU-seconds a reference cycle in this run (20 at b85823c, 9 to 10 on a quiet machine),
 so the loop bench alone holds 37% of the run. The free runs with the divider cost 63 to 74% more than
 without it at the same length, which the lock search's longer steps partly return by giving the lock point
-with no run of its own (doc/benches.md, Calibration free runs). The work that the plan puts next adds a
-core mismatch bench of about 20 CPU-minutes and quadrature benches of about 8, which the present run has no
-room for under 200 CPU-minutes. The flow takes far more than the 6 CPU-minutes of the plan, because this
+with no run of its own (doc/benches.md, Calibration free runs). The core mismatch bench (coremc), which
+replaces spurmc, took 4051 CPU-seconds at tt and 914 at ff in its design runs at commit e2f5d7b with three workers, against
+the 20 CPU-minutes that the plan gives it (pending row coremc-cpu), and the quadrature benches that the plan
+puts next add about 8. The present run has no room for either under 200 CPU-minutes. The flow takes far more than the 6 CPU-minutes of the plan, because this
 library's detailed router needs about 1000 CPU-seconds for pll_ctrl's 2458 nets (pending row flow-cpu). The
 div bench took 233, 223 and 202 CPU-seconds at b85823c, within the 240 that the plan gave it, 291 to
 329 in the slower run at af30477 and 265 to 300 at 4bbc28d with the same bench (pending row div-cpu).
