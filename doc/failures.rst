@@ -221,6 +221,19 @@ Pump and bias sized for matching not found
    schematic (the pump block bench and an operating point of pll_bias, on commit 265ee7f with the resized
    netlists, which were not committed). The start-up, model and loop benches were not run on the resize.
 
+Pump and bias sized for matching, second resize not yet taken
+   A second resize (branch match-bias2, commit 4808973) put the mirrors at 1 um (250 nm for the up
+   sources) in weak inversion with 1000 to 4700 fins, a 10 uA input diode apart from nbias, nbias from a
+   4-fin, 20 nm diode at 20 uA, the up steps switched at their drains, a replica of two steps damped by
+   1.5 kOhm in series with 2 pF, and vmid from the mirror into 15.4 kOhm with 46.4 kOhm from vdd. Over 16
+   seeds at tt it gave sigma 2.26% on the code 1 up current, 2.36% on dn, 2.08% on up less dn and
+   2.16 mV on vmid, with every code within 3% of the present currents at tt, ss and ff and the pump's
+   noise fit passing at every corner. It is not taken yet, for three open failures. vmid in the core sits
+   2.1 mV lower at tt, so band 8 counts 30 at vmid, the search takes band 9 and the model's bandwidth at tt
+   moves from 14.59 to 19.21 MHz. At ss the bandwidth fell from 16.14 to 13.77 MHz, for a cause not traced.
+   A 1% change of the vmid resistors made one operating point of the pump's testbench fail with every node
+   at NaN. The drift, loop, ripple and coremc benches were not run on it.
+
 Phase detector in transistors
 -----------------------------
 
