@@ -163,7 +163,7 @@ with numbers from those runs.
      - The PFD is built from hand-written transistors, which cut its share of each step from 64% to about
        36%. The loop bench settles the whole transistor core for 120 reference cycles at every corner, at 9
        to 10 CPU-seconds a cycle in the clean-clone run at commit 849f8ad and 16 to 17 on a loaded machine
-       at commit 79b7166, so its time-out is 75 minutes. The mismatch seeds run in the spurmc bench.
+       at commit 79b7166, so its time-out is 75 minutes. The mismatch seeds ran in the spurmc bench, since folded into coremc.
      - CPU time of every bench at every corner, and the wall time of the CI run, in the CPU time document.
    * - C4
      - The lock run and the loop bench need each visited band's frequency at vmid and the divider's trim
@@ -459,3 +459,82 @@ hand on the repaired logic at commit 0dd938b, each in a copy, and each failed th
      - The lock run prints every figure it reports, and the control logic document quotes them from
        there with the commit. The case files' notes name the run and commit.
      - The lock run's printed figures in the model bench's log.
+
+Review of the analog core's matching
+------------------------------------
+
+The netlists of the bias, the pump, the regulator and the loop's other blocks were read against the
+specification's mismatch, a threshold offset of 12 mV sigma for one fin scaled by one over the square
+root of the fin count. The coremc bench now puts that mismatch on every device of pll_bias, pll_cp,
+pll_pfd, pll_filter, pll_ldo, pll_ring and pll_splitter for the eight fixed seeds at tt, and on the pump
+and the PFD at ff, where the phase_bad window is shortest. The resizes of the bias, the pump and the
+regulator that M1 to M3 call for are not built yet. Two resizes of the bias and pump and one of the
+regulator were made and not kept, and each is in the design failures. The rows that they leave unmet stand
+in the pending list with their figures from the CI run at commit 83f9cf8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The bias chain sets the pump current and vmid through 2-fin, 20 nm mirrors (pll_bias N4, N7, N8 and
+       N10, and the pump's feed), which gives sigma(Icp) near 20% and sigma(vmid) of tens of mV. The bandwidth
+       follows Icp, and vmid moves the band that the search picks.
+     - serious (bandwidth, control window)
+     - Not repaired. A first resize (4000 to 13200 fins at 100 nm with cascodes) met the matching but ran 4.3
+       to 6.2% high at ss and peaked the pump's noise, and a second (1 um devices in weak inversion, branch
+       match-bias2) met the matching and the nominal currents but moved the tt band search to band 9 and is
+       not yet run on the loop, drift and ripple benches.
+     - coremc rows mismatch_bandwidth_low, mismatch_bandwidth_high, mismatch_vctrl_low and mismatch_vctrl_high
+       at tt, all pending: in the CI run at commit 83f9cf8 the bandwidth ran 10.81 to 28.51 MHz over the seeds
+       (mean 16.09, sigma 5.51, mean - k*sigma -10.4 MHz) and the lock control voltage 0.356 to 0.494 V
+       (k*sigma 238 mV).
+   * - M2
+     - The pump's wide 20 nm sources in weak inversion and its 4-fin replica pair give sigma(up - dn) of 10 to
+       15%, so a part's static phase offset may reach the phase_bad window, most of all at ff.
+     - serious (lock detect)
+     - Not repaired, for the same resize as M1. The static phase offset is now measured on every seed as the
+       PFD's balance point plus the pump's charge balance, and from the pump's own charge per cycle in the
+       PFD's run, and the larger is held against half the model's phase_bad window.
+     - coremc row mismatch_phase_offset at tt and ff (met: worst seed 38.6% at tt and 54.4% at ff, mean +
+       k*sigma 63.4% and 89.4%, CI run at commit 83f9cf8), mismatch_phase_bad and mismatch_spur at tt (met:
+       phase_bad in 0 cycles, the worst spur -55.11 dBc).
+   * - M3
+     - The regulator's amplifier tail is two devices in series and in triode at vctrl 0.35 V, so its current
+       and the amplifier's gain follow vctrl, and the pole at ss is low. The input pair's offset moves vring
+       against vctrl in every part.
+     - moderate (phase margin, jitter, control window)
+     - Not repaired. A rebuild with one saturated tail switched at its gate and a 384-fin pair met the tail,
+       pole and offset, but its pair's gate-drain capacitance loads vctrl above the regulator's bandwidth, so
+       the model's loop filter fit stopped at tt and ff, and the ripple bench lost lock at ss. The regulator's
+       own loop is now measured, opened at the feedback gate.
+     - Model bench figures ldo_pole_mhz and ldo_phase_margin_deg at every corner, in the README beside the
+       loop's phase margin and jitter: the pole at 408.5, 144.9 and 766.8 MHz and the regulator's own phase
+       margin at 69.2, 85.2 and 55.6 degrees at tt, ss and ff in the CI run at commit 83f9cf8. coremc's seed
+       figures of the regulator's offset and pole.
+   * - M4
+     - Ten reference cycles of the mismatch spur run do not show where a mismatched part settles or whether
+       phase_bad stays clear.
+     - moderate
+     - Each seed's spur runs ten cycles from its own lock state, and the two seeds that end them farthest from
+       the reference run forty cycles on the same deck. Their error was still coming back from an overshoot at
+       cycle 40 in the design run, so the forty-cycle offset is printed beside the blocks' figure and is not
+       yet a settled value.
+     - coremc row mismatch_phase_bad (phase_bad at the reference's sampling edge in the last 32 of forty
+       cycles): 0 cycles for seeds 3 and 8, whose forty-cycle offsets of -22.4 and -8.3 ps stand beside -13.5
+       and -1.3 ps from the blocks, CI run at commit 83f9cf8.
+   * - M5
+     - Eight seeds sample about 1.5 sigma either side, so the worst of eight says little about yield.
+     - moderate
+     - coremc prints each seed's figures, the worst seed, the mean and sigma, and mean +- k*sigma, where k =
+       4.815 is the one-sided normal tolerance factor for eight samples that bounds 99.865% of parts with 90%
+       confidence, from the noncentral t distribution (Meeker, Hahn and Escobar, "Statistical Intervals: A
+       Guide for Practitioners and Researchers", the one-sided normal tolerance bound). Each row holds the
+       worse of the worst seed and that bound.
+     - Unit tests of the tolerance factor against table values, of the bounds and of the worst-seed picks in
+       both orders. Every coremc row.
