@@ -163,7 +163,8 @@ with numbers from those runs.
      - The PFD is built from hand-written transistors, which cut its share of each step from 64% to about
        36%. The loop bench settles the whole transistor core for 120 reference cycles at every corner, at 9
        to 10 CPU-seconds a cycle in the clean-clone run at commit 849f8ad and 16 to 17 on a loaded machine
-       at commit 79b7166, so its time-out is 75 minutes. The mismatch seeds ran in the spurmc bench, since folded into coremc.
+       at commit 79b7166, so its time-out is 75 minutes. The mismatch seeds ran in the spurmc bench, since
+       folded into coremc.
      - CPU time of every bench at every corner, and the wall time of the CI run, in the CPU time document.
    * - C4
      - The lock run and the loop bench need each visited band's frequency at vmid and the divider's trim

@@ -21,7 +21,8 @@ Band 0 above 5.2 GHz when fast and hot
    0.35 V, so the output range missed its low end. This close to threshold the ring runs faster hot at the low
    supply than cold at the high one (4.32 GHz at the ff corner), and the band capacitors of 8 to 64 fF could
    not slow it enough. They are now 10, 20,
-   40 and 80 fF, which gives 4.955 GHz at that crossing and leaves band 15, which has no capacitor in, as it was.
+   40 and 80 fF, which gives 4.955 GHz at that crossing and leaves band 15, which has no capacitor in, as it
+   was.
 
 Regulator
 ---------
@@ -471,11 +472,12 @@ Operating point of the free runs at ff
    At ff the fourth free run (vctrl 0.3646 V) stopped with "timestep too small, trouble with node iref", and
    at tt and ff the first runs reached their operating point only by source stepping after gmin stepping had
    failed on the divider's load devices. An operating point of the running core has to sit at the ring's
-   unstable equilibrium and the divider's symmetric state, which the stepping methods did not reach. Every run now starts with uic from stored
-   voltages: an .op of the static blocks alone (bias, trim DACs, filter, regulator on a resistive load, pump
-   idle, splitter on a held tap), which converges with dynamic gmin stepping at every corner, gives the
-   initial condition of every net of those blocks, and the ring, divider and phase detector start from
-   fixed states. The same run at ff then reached 6.40 GHz with no convergence failure.
+   unstable equilibrium and the divider's symmetric state, which the stepping methods did not reach. Every run
+   now starts with uic from stored voltages: an .op of the static blocks alone (bias, trim DACs, filter,
+   regulator on a resistive load, pump idle, splitter on a held tap), which converges with dynamic gmin
+   stepping at every corner, gives the initial condition of every net of those blocks, and the ring, divider
+   and phase detector start from fixed states. The same run at ff then reached 6.40 GHz with no convergence
+   failure.
 
 Bias nodes started above the supply
    In the first uic runs the pump barely corrected a 100 ps step, and pbias started at 0.98 V with vdd at
@@ -556,13 +558,14 @@ Locked run from the calibrated voltage drifted
    period of the settling run, and the nominal run then stays within 2.6 ps (-72.8 dBc).
 
 Mismatch seeds from the calibrated voltage drifted again
-   When the seeds moved to the spurmc bench (commit 2e6f8c0, since folded into the coremc bench), which has no long settling run, they started at
-   the calibration's lock voltage, and the nominal run went from -0.02 to +23.8 ps over its ten cycles, with
-   a vring tone of -49.7 dBc and -47.0 dBc at the worst seed. With the pump held off the deck ran 14 MHz slow
-   there. About 10 MHz of that is the deck's five-point table of the band's tuning, which is linear between
-   points 18 mV apart, and the rest is vring standing 0.3 mV below the free runs' value on the ring's
-   measured load. The bench now searches the deck's own lock voltage with the pump off (0.94 mV higher at
-   tt, three runs), and the nominal run then stays within 0.71 ps (-67.9 dBc, worst seed -55.1 dBc).
+   When the seeds moved to the spurmc bench (commit 2e6f8c0, since folded into the coremc bench), which has no
+   long settling run, they started at the calibration's lock voltage, and the nominal run went from -0.02 to
+   +23.8 ps over its ten cycles, with a vring tone of -49.7 dBc and -47.0 dBc at the worst seed. With the pump
+   held off the deck ran 14 MHz slow there. About 10 MHz of that is the deck's five-point table of the band's
+   tuning, which is linear between points 18 mV apart, and the rest is vring standing 0.3 mV below the free
+   runs' value on the ring's measured load. The bench now searches the deck's own lock voltage with the pump
+   off (0.94 mV higher at tt, three runs), and the nominal run then stays within 0.71 ps (-67.9 dBc, worst
+   seed -55.1 dBc).
 
 Core mismatch bench
 -------------------
@@ -584,8 +587,8 @@ Forty cycles do not settle the static phase offset
    (−8.3 ps against −1.3 ps from the blocks and −5.1 ps from the pump's charge per cycle in the PFD run). The
    offset steps in with the pump's first pulses, together with what is left of the start's frequency error,
    and the loop's integrator takes both out through the filter's zero, whose R·C1 is some 35 reference
-   cycles (86 ns with the planned 3.3 kΩ and 26 pF), so the forty-cycle figure still holds the overshoot. The bench prints it beside the block
-   figures and judges the share on the larger of the two block figures.
+   cycles (86 ns with the planned 3.3 kΩ and 26 pF), so the forty-cycle figure still holds the overshoot. The
+   bench prints it beside the block figures and judges the share on the larger of the two block figures.
 
 Ripple bench
 ------------
