@@ -293,6 +293,37 @@ div-cpu                     the div bench took 265, 300 and 268 CPU-seconds at t
 
 .. end of the generated tables
 
+Mismatch of the analog core
+---------------------------
+
+The coremc bench puts the specification's threshold mismatch (12 mV sigma for one fin, scaled by one over
+the square root of the fin count) on every device of the bias, pump, PFD, filter, regulator, ring and
+splitter, for eight fixed seeds at tt, and on the pump and PFD at ff. Each seed's band, tuning, pump,
+regulator and PFD are measured on its own part, and the model gives its loop figures. k = 4.815 is the
+one-sided normal tolerance factor for eight samples that bounds 99.865% of parts with 90% confidence. The
+figures are from the schematic and the model in the CI run at commit 29ed4a0.
+
+=============================  ============  ============  ============  ============  ================
+Figure at tt                   Worst seed    Mean          Sigma         Mean ± k·σ    Limit
+=============================  ============  ============  ============  ============  ================
+Bandwidth                      10.81 MHz     16.09 MHz     5.51 MHz      −10.4 MHz     12 to 30 MHz
+Phase margin                   60.09°        65.69°        2.37°         54.3°         ≥ 55°
+Lock control voltage           0.356 V       0.429 V       49.5 mV       0.190 V       0.35 to 0.50 V
+Static phase offset, share     38.6%         16.5%         9.8%          63.4%         ≤ 100% of half
+of half the phase_bad window                                                           the window
+=============================  ============  ============  ============  ============  ================
+
+At ff the static phase offset reaches 54.4% of half the window on its worst seed and 89.4% at mean + k·σ.
+The forty-cycle runs of the two seeds farthest from the reference after ten cycles set phase_bad in none of
+their last 32 reference cycles, and the worst seed's reference spur is −55.11 dBc.
+
+The lock control voltage's k·σ shift is 238 mV, against the 7.8 mV by which the drift bench's lowest lock
+voltage at tt (0.3578 V) clears the control window, so a part may lock outside the window. The shift comes
+from pll_bias, whose 2-fin mirrors set vmid (0.353 to 0.497 V over the seeds in the coremc design run at
+commit e2f5d7b) and so the band that the search picks, and from the regulator's offset. The bias, pump and
+regulator are not yet sized for matching. The bandwidth, phase margin and lock voltage rows of coremc are
+open, and their attempts are in the design failures.
+
 Control logic layout
 --------------------
 

@@ -114,6 +114,22 @@ and the power by block, and the crossings of the specification's ranges are in d
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
+The regulator's closed-loop pole (vctrl to vring) and the phase margin of its own loop, opened at the
+feedback gate, are measured by the model bench at each corner's lock band and voltage, beside the loop's
+phase margin and jitter from the model. Figures are from the CI run at commit 29ed4a0, on the schematic
+for the regulator and from the model for the loop.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| regulator pole (MHz) | 408.5 | 144.9 | 766.8 |
+| regulator's own phase margin (°) | 69.2 | 85.2 | 55.6 |
+| loop phase margin (°) | 66.8 | 63.9 | 64.7 |
+| integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.80 | 2.55 | 1.52 |
+| of it from the regulator (ps rms) | 0.90 | 1.28 | 0.81 |
+
+The core mismatch bench (coremc) misses its bandwidth, phase margin and lock voltage rows at tt, because
+the bias and pump are not yet sized for matching. The [Datasheet](doc/datasheet.rst) gives its figures.
+
 ## CPU time
 
 The clean-clone CI run at commit 4bbc28d took 1 hour 29 minutes 15 seconds of wall time on 8 cores and 22793
@@ -175,10 +191,11 @@ The project needs:
 ## Open items
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification and every project row is met at each of its corners, and
-the CI run at commit 4bbc28d ended SIGNOFF PASS with all four planted faults caught. The project's own open
-items there are the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the CPU time of the
-flow and of the div bench against the plan (flow-cpu, div-cpu), the lock time's margin, which keeps less
-than 20% of the specification's 2 µs at ss and tt over four start phases (lock-time-margin), and the
-start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings script's
-own runs in its place).
+prints that list. Every row of the specification is met at each of its corners. The core mismatch bench's
+bandwidth, phase margin and lock voltage rows at tt are not met, because the bias, pump and regulator are not
+yet sized for matching, so the CI run at commit 29ed4a0 ends SIGNOFF OPEN. The project's other open items are
+the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the CPU time of the flow, the div
+bench and the coremc bench against the plan (flow-cpu, div-cpu, coremc-cpu), the lock time's margin, which
+keeps less than 20% of the specification's 2 µs at ss and tt over four start phases (lock-time-margin), and
+the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings
+script's own runs in its place).
