@@ -30,8 +30,8 @@ make test   # the unit tests, then signoff run signoff/pll.toml
 calibrates the loop at tt and then settles the whole transistor core for 120 reference cycles after a
 100 ps step of the reference. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
 `command.log` with the printed figures, `parameters.json` and `phase_error.csv`, and the plot of that series
-is written to `doc/lock_tt.png`. The bench took 2833 CPU-seconds at tt in the CI run at commit
-4bbc28d ([CPU time](doc/cpu.md)).
+is written to `doc/lock_tt.png`. The bench took 2503 CPU-seconds at tt in the CI run at commit
+29ed4a0 ([CPU time](doc/cpu.md)).
 
 `make test` runs the unit tests (`pytest -q tests`) and then `signoff run` on the whole configuration, which
 writes `report.json`, `spec/values.csv` and every bench's run folder into `build/signoff/pll/`, and the
@@ -52,7 +52,7 @@ model carries too.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 4bbc28d (the CI run in
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 29ed4a0 (the CI run in
 [CPU time](doc/cpu.md)).
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
@@ -108,7 +108,14 @@ and the power by block, and the crossings of the specification's ranges are in d
 | drift_bandwidth_low (project) | ≥ 12 MHz | 14.49 | 17.95 | 13.87 |  | met | model | drift |
 | drift_bandwidth_high (project) | ≤ 30 MHz | 16.62 | 18.74 | 14.31 |  | met | model | drift |
 | drift_phase_margin (project) | ≥ 55 deg | 63.65 | 60.62 | 63.01 |  | met | model | drift |
-| mismatch_spur (project) | ≤ -35 dBc | -55.18 |  |  |  | met | schematic, behavioural oscillator and dividers | spurmc, now coremc |
+| mismatch_spur (project) | ≤ -35 dBc | -55.11 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
+| mismatch_bandwidth_low (project) | ≥ 12 MHz | -10.44 |  |  |  | not met | model | coremc |
+| mismatch_bandwidth_high (project) | ≤ 30 MHz | 42.63 |  |  |  | not met | model | coremc |
+| mismatch_phase_margin (project) | ≥ 55 deg | 54.3 |  |  |  | not met | model | coremc |
+| mismatch_vctrl_low (project) | ≥ 0.35 V | 0.1905 |  |  |  | not met | schematic | coremc |
+| mismatch_vctrl_high (project) | ≤ 0.5 V | 0.6674 |  |  |  | not met | schematic | coremc |
+| mismatch_phase_offset (project) | ≤ 100 % | 63.43 |  | 89.42 |  | met | schematic | coremc |
+| mismatch_phase_bad (project) | ≤ 0 cycles | 0 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
 | phase_bad_level (project) | ≤ 0.07 V | 0.001985 | 0.001519 | 0.002719 |  | met | schematic | loop |
 | out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.955 |  | met | schematic | vco |
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
@@ -132,25 +139,25 @@ the bias and pump are not yet sized for matching. The [Datasheet](doc/datasheet.
 
 ## CPU time
 
-The clean-clone CI run at commit 4bbc28d took 1 hour 29 minutes 15 seconds of wall time on 8 cores and 22793
-CPU-seconds (380 CPU-minutes), with the spec check 3612 s and the faults 1699 s of wall time. Each figure is
+The clean-clone CI run at commit 29ed4a0 took 1 hour 23 minutes 30 seconds of wall time on 8 cores and 23449
+CPU-seconds (391 CPU-minutes), with the spec check 3701 s and the faults 1262 s of wall time. Each figure is
 the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's flow_cpu_s, the startup deck's
 analysis time). [CPU time](doc/cpu.md) gives the faults and the runs before.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 377 | 301 | 339 |
-| vco at ff, 105 °C, 0.665 V | | | 322 |
-| div | 265 | 300 | 268 |
-| divmc | 1132 | | |
-| model | 659 | 570 | 557 |
-| loop | 2833 | 2766 | 2902 |
-| spurmc (since replaced by coremc) | 1067 | | |
-| startup | 21 | 23 | 20 |
-| ripple | 916 | 752 | 840 |
-| drift | 622 | 629 | 616 |
+| vco | 316 | 245 | 330 |
+| vco at ff, 105 °C, 0.665 V | | | 288 |
+| div | 283 | 272 | 228 |
+| divmc | 1019 |  |  |
+| model | 612 | 510 | 497 |
+| loop | 2503 | 2389 | 2609 |
+| coremc | 3274 |  | 857 |
+| startup | 15 | 21 | 18 |
+| ripple | 857 | 806 | 881 |
+| drift | 516 | 523 | 565 |
 | logic (no corners) | about 50 | | |
-| flow (no corners) | 1215 | | |
+| flow (no corners) | 1153 | | |
 
 ## Documents
 

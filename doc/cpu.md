@@ -1,32 +1,31 @@
 # CPU time
 
-The CI run of a clean clone at commit 4bbc28d (`bash .ci/run` with an empty HOME and CI=true) took 1 hour 29
-minutes 15 seconds of wall time on this machine's 8 cores and 22793 CPU-seconds (380 CPU-minutes, with the
-set-up and the 538 unit tests), and ended SIGNOFF PASS with exit 0. The spec check took 3612 s of wall time
-and the faults 1699 s. That passes the 200 CPU-minutes that leave room for a machine with 2 cores, where CI
-stops at 120 minutes (pending row cpu-budget). `make signoff` runs `signoff run -j 6` on 8 cores, because
-divmc adds three workers of its own and the flow runs on four threads, and the CPU time of a bench grows with
-the load of the machine (the vco bench at ss took 207 CPU-seconds beside one other job and 316 beside nine).
-Each figure below is the bench's own CPU time in seconds from that run (bench_cpu_s, flow_cpu_s for the
-flow, the analysis time for the startup deck), in the order of the plan's bench table, with the totals of
-the runs at commits af30477 and b85823c beside it.
+The CI run of a clean clone at commit 29ed4a0 (`bash .ci/run` with an empty HOME and CI=true) took 1 hour 23 minutes 30 seconds
+of wall time on this machine's 8 cores and 23449 CPU-seconds (391 CPU-minutes, with the set-up and the 587
+unit tests), and ended SIGNOFF OPEN. The spec check took 3701 s of wall time and the faults 1262 s. That
+passes the 200 CPU-minutes that leave room for a machine with 2 cores, where CI stops at 120 minutes (pending row
+cpu-budget). `make signoff` runs `signoff run -j 6` on 8 cores, because divmc and coremc add workers of their own
+and the flow runs on four threads, and the CPU time of a bench grows with the load of the machine (the vco bench
+at ss took 207 CPU-seconds beside one other job and 316 beside nine). Each figure below is the bench's own CPU time
+in seconds from that run (bench_cpu_s, flow_cpu_s for the flow, the analysis time for the startup deck), in the
+order of the plan's bench table, with the totals of the runs at commits 4bbc28d and af30477 beside it.
 
-| Bench | tt | ss | ff | Total | Total at af30477 | Total at b85823c |
+| Bench | tt | ss | ff | Total | Total at 4bbc28d | Total at af30477 |
 |---|---|---|---|---|---|---|
-| vco (cml_div4 on the splitter) | 377 | 301 | 339 | 1017 | 1079 | 750 |
-| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 322 | 322 | 328 | 259 |
-| div | 265 | 300 | 268 | 833 | 943 | 658 |
-| divmc (four workers) | 1132 | | | 1132 | 1164 | 779 |
-| model (with the lock cases of pll_ctrl) | 659 | 570 | 557 | 1786 | 1889 | 1214 |
-| loop (calibration and 120 cycles of the whole core) | 2833 | 2766 | 2902 | 8501 | 8868 | 7230 |
-| spurmc (since replaced by coremc) | 1067 | | | 1067 | 990 | 853 |
-| startup | 21 | 23 | 20 | 64 | 49 | 70 |
-| ripple | 916 | 752 | 840 | 2508 | 2992 | 2179 |
-| drift | 622 | 629 | 616 | 1867 | 2006 | 1793 |
-| logic (no corners, Icarus) | about 50 | | | 50 | 50 | 90 |
-| flow (no corners, four threads) | 1215 | | | 1215 | 1203 | 1484 |
+| vco (cml_div4 on the splitter) | 316 | 245 | 330 | 891 | 1017 | 1079 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 288 | 288 | 322 | 328 |
+| div | 283 | 272 | 228 | 783 | 833 | 943 |
+| divmc (four workers) | 1019 |  |  | 1019 | 1132 | 1164 |
+| model (with the lock cases of pll_ctrl) | 612 | 510 | 497 | 1619 | 1786 | 1889 |
+| loop (calibration and 120 cycles of the whole core) | 2503 | 2389 | 2609 | 7501 | 8501 | 8868 |
+| coremc (four workers; tt and ff) | 3274 |  | 857 | 4132 | 1067 (spurmc) | 990 (spurmc) |
+| startup | 15 | 21 | 18 | 54 | 64 | 49 |
+| ripple | 857 | 806 | 881 | 2544 | 2508 | 2992 |
+| drift | 516 | 523 | 565 | 1604 | 1867 | 2006 |
+| logic (no corners, Icarus) | about 50 | | | 50 | 50 | 50 |
+| flow (no corners, four threads) | 1153 | | | 1153 | 1215 | 1203 |
 
-| Fault | Bench and corners that signoff ran again | CPU (s) | Figure in the faulted copy |
+| Fault | Bench and corners that signoff ran again | CPU (s) in the run at 4bbc28d | Figure in the faulted copy at 4bbc28d |
 |---|---|---|---|
 | pump_reference_doubled | model at tt, ss and ff | 634, 501, 517 | bandwidth 7.91 MHz at tt (7.91 to 11.70 over the corners), against 12 |
 | band_capacitor_digit | vco at ff, 105 °C and 0.665 V | 386 | out_low_fast_hot 5.47 GHz, against 5.2 |
