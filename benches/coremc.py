@@ -141,8 +141,6 @@ def locked_spur(bench, result, point, delay, vctrl, corner=None, cycles=LOCKED_C
     return measure.fm_spur_dbc(amplitude, gain, F_REF), amplitude, errors, run, waves
 
 
-
-
 def cpu_seconds(usage):
     return usage.ru_utime + usage.ru_stime
 
