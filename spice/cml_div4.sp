@@ -7,20 +7,20 @@ X3 vdd vss mid2 mid2b tail_clk load_clkb q qb cml_latch
 X4 vdd vss q qb tail_clkb load_clk mid4 mid4b cml_latch
 
 * clock coupling, inverse phase on the load gates
-Cn_clk clk tail_clk {2f*cscale}
-Cn_clkb clkb tail_clkb {2f*cscale}
-Cp_clk clk load_clk {2f*cscale}
-Cp_clkb clkb load_clkb {2f*cscale}
+Cn_clk clk tail_clk {2f*cscale} $ 2 fF, 1 fF coupling left the loads on in hold
+Cn_clkb clkb tail_clkb {2f*cscale} $ as Cn_clk
+Cp_clk clk load_clk {2f*cscale} $ as Cn_clk
+Cp_clkb clkb load_clkb {2f*cscale} $ as Cn_clk
 
 * bias feed, high-pass corner far below the lowest clock
-Rn_clk tail_clk vb_n {200k*rscale}
-Rn_clkb tail_clkb vb_n {200k*rscale}
-Rp_clk load_clk vb_p {200k*rscale}
-Rp_clkb load_clkb vb_p {200k*rscale}
+Rn_clk tail_clk vb_n {200k*rscale} $ no dc current, so it can be large for a low corner
+Rn_clkb tail_clkb vb_n {200k*rscale} $ as Rn_clk
+Rp_clk load_clk vb_p {200k*rscale} $ as Rn_clk
+Rp_clkb load_clkb vb_p {200k*rscale} $ as Rn_clk
 
 * the all-equal power-up state is an equilibrium of the symmetric loop, so one output
 * carries extra load, and the common-mode clock kicks tip the loop out of it
-Cstart mid4b vss {0.2f*cscale}
+Cstart mid4b vss {0.2f*cscale} $ small against the 2 fF hold capacitors, enough to tip the start
 
 Cw_tail_clk tail_clk vss {cwire}
 Cw_tail_clkb tail_clkb vss {cwire}

@@ -3,7 +3,7 @@
 + trim_p0 trim_p1 trim_p2 trim_p3 icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl
 
 * reference and phase detection
-Xrefbuf vss vdd ref_in ref BUFx2_ASAP7_75t_R
+Xrefbuf vss vdd ref_in ref BUFx2_ASAP7_75t_R $ x2 drives the PFD's seven fins on ref
 Cw_ref ref vss {cwire}
 Xpfd vdd vss ref div_clk up upb dn dnb phase_bad pll_pfd
 Xcp vdd vss up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp
@@ -28,6 +28,6 @@ Xtspc vdd vss div4 div_tspc tspc_div4
 
 * the feedback clock reaches the PFD through the same kit buffer as the reference, so both flops see
 * like edges. A slow feedback edge would otherwise appear as a static phase offset.
-Xdivbuf vss vdd div_tspc div_clk BUFx2_ASAP7_75t_R
+Xdivbuf vss vdd div_tspc div_clk BUFx2_ASAP7_75t_R $ as the reference buffer
 Cw_div_clk div_clk vss {cwire}
 .ends pll_core
