@@ -1,6 +1,6 @@
 * cml_latch
 .subckt cml_latch vdd vss d db clkn clkp q qb
-N1 tail clkn vss vss nmos_lvt l=20n nfin=6 $ about 150 uA at vb_n near 0.33 V
+N1 tail clkn vss vss nmos_lvt l=20n nfin=6 $ tail current at vb_n near 0.33 V, which the 3-fin loads carry
 N2a qb d tail vss nmos_lvt l=20n nfin=4 $ smaller than the tail, so the previous latch's outputs carry little gate load
 N2b q db tail vss nmos_lvt l=20n nfin=4 $ as N2a
 

@@ -18,7 +18,7 @@ Nbit3_p nband3 band3 vband vband pmos_lvt l=20n nfin=2 $ as bit 0
 * each stage drives its node through a resistor, so part of the delay does not follow vring and the
 * nodes stop short of both rails (about 0.04 to 0.37 V at vring 0.42 V)
 Nstage1_n drive1 tap vss vss nmos_slvt l=40n nfin=512 $ 6.4 GHz near band 8 at 0.42 V against the band capacitors
-Nstage1_p drive1 tap vring vring pmos_slvt l=40n nfin=512 $ twice minimum length for lower flicker, equal fins as the splitter restores the duty
+Nstage1_p drive1 tap vring vring pmos_slvt l=40n nfin=512 $ equal to the nmos, because the splitter switches at the tap's mean
 Rstage1 drive1 ring2 {175*rscale} $ takes kvco from 26-29 down to about 16 GHz/V
 
 Nstage2_n drive2 ring2 vss vss nmos_slvt l=40n nfin=512 $ as stage 1

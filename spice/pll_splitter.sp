@@ -20,7 +20,7 @@ Ninv_n invert split vss vss nmos_slvt l=20n nfin=24 $ drives one output driver, 
 Ninv_p invert split vdd vdd pmos_slvt l=20n nfin=24 $ as the nmos
 
 * output drivers
-Ndrv_clk_n clk pass vss vss nmos_slvt l=20n nfin=80 $ clk_out's kit inverter, cml_div4's clocks and wiring, about 31 fF, within 25 ps
+Ndrv_clk_n clk pass vss vss nmos_slvt l=20n nfin=80 $ clk_out's kit inverter, cml_div4's clocks and wiring, about 31 fF
 Ndrv_clk_p clk pass vdd vdd pmos_slvt l=20n nfin=88 $ one pmos fin in ten more for equal rise and fall
 Ndrv_clkb_n clkb invert vss vss nmos_slvt l=20n nfin=80 $ as on clk
 Ndrv_clkb_p clkb invert vdd vdd pmos_slvt l=20n nfin=88 $ as on clk
