@@ -13,6 +13,7 @@ from .spice import Run, SimulationError
 
 WINDOW = (0.35, 0.42, 0.50)
 NOISE_BAND = (10e3, 100e6)
+PUMP_NOISE_TOP = 3e6
 
 RESULT = re.compile(r"^@result (\S+) (\S+)\s*$", re.M)
 
@@ -113,8 +114,10 @@ def pump(corner, vctrl_noise=0.42, noise_code=1):
     def table(state, sign):
         return {code: {vctrl: sign * values[f"{state}_{code}_{vctrl:.4f}"] for vctrl in points} for code in range(4)}
 
+    # the long mirrors' gates roll the pump's noise off from about 10 MHz, past the loop's bandwidth, so its
+    # level is fitted below PUMP_NOISE_TOP and must bound the density up to the top of the noise band
     frequency, density = _spectrum(run, "pump_noise.txt", "density")
-    white, corner_hz = extract.white_flicker(frequency, density, *NOISE_BAND)
+    white, corner_hz = extract.white_flicker(frequency, density, NOISE_BAND[0], PUMP_NOISE_TOP, bound_to=NOISE_BAND[1])
     return {"icp_up": table("up", 1), "icp_dn": table("dn", -1), "leak": table("off", 1), "vctrl": round(vctrl_noise, 4),
             "both": table("both", 1), "noise_white": white, "noise_corner": corner_hz, "run": run}
 
@@ -455,6 +458,9 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
 # phase detector
 
 PFD_GAP = 450e-12
+# a uic start leaves the long pump devices' internal nodes at 0 V, and the pump's mirrors take some 8 ns to
+# return, so the first edge waits for them
+PFD_LEAD = 8e-9
 PFD_HIGH = 200e-12
 PFD_FIRST = (20e-12, 60e-12, 180e-12)
 PFD_SEARCH_RUNS = 1
@@ -483,7 +489,7 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
     PFD_GAP. Returns the run, its waves and the time at which each cycle starts."""
     edge = 20e-12
     begins, ref, div = [], [], []
-    time = 0.2e-9
+    time = PFD_LEAD
     for offset in offsets:
         begins.append(time - 50e-12)
         ref.append(time + max(0.0, -offset))
@@ -511,7 +517,7 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
              f"vhold vctrl 0 {vctrl}"]
     # phase_bad carries only its own wire, as in the whole core, because a heavier load hides a short pulse
     # the .op of this deck found no solution at ff, so it starts with uic from the static blocks' point
-    # and the PFD at rest, which it reaches well before the first edge
+    # and the PFD at rest
     body.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items()) + " " + stored)
     probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)", "v(xpfd.ref_y)", "v(xpfd.q_up)", "v(xpfd.up_n)",
               "i(vhold)"]

@@ -9,13 +9,15 @@ from .measure import _increasing, _scalar, _series
 MISFIT = 0.25
 
 
-def white_flicker(frequency, density, low, high):
+def white_flicker(frequency, density, low, high, bound_to=None):
     """White level and flicker corner of a noise density S(f) = white * (1 + corner / f).
 
     The fit runs over [low, high] and weighs every point by its own level, so each decade counts
     alike. Returns (white, corner_hz) in the density's unit and Hz. A corner that the fit puts below
     the band is reported as 0. A density that strays from the fit by more than MISFIT anywhere in
-    the band, or needs a negative flicker part, is rejected.
+    the band, or needs a negative flicker part, is rejected. With bound_to, the density from high up to
+    bound_to may fall below the fit but must not rise above it by more than MISFIT, so the fit bounds
+    the density from above over the whole of [low, bound_to].
     """
     frequency = _increasing("frequency", _series("frequency", frequency, 2))
     density = _series("density", density, 2)
@@ -37,6 +39,17 @@ def white_flicker(frequency, density, low, high):
     misfit = np.max(np.abs((white + flicker / f) / s - 1))
     if misfit > MISFIT:
         raise ValueError(f"the density is no white floor with a 1/f part (a point is {misfit:.0%} off the fit)")
+    if bound_to is not None:
+        bound_to = _scalar("bound_to", bound_to)
+        if not bound_to > high:
+            raise ValueError(f"bound_to ({bound_to:g} Hz) must lie above the band's top ({high:g} Hz)")
+        above = (frequency > high * (1 + 1e-9)) & (frequency <= bound_to * (1 + 1e-9))
+        if not np.any(above):
+            raise ValueError(f"no point between {high:g} and {bound_to:g} Hz to bound")
+        f_above = frequency[above]
+        excess = np.max(density[above] / (white + flicker / f_above) - 1)
+        if excess > MISFIT:
+            raise ValueError(f"the density rises {excess:.0%} above the fit between {high:g} and {bound_to:g} Hz")
     if corner < 0:
         if -corner > low:
             raise ValueError(f"the density rises with frequency (fitted corner {corner:.3g} Hz)")

@@ -5,29 +5,38 @@
 N1 enb en_bias vdd vdd pmos_lvt l=20n nfin=2
 N2 enb en_bias vss vss nmos_lvt l=20n nfin=2
 
-* reference into the nmos unit
-N3 iref en_bias nbias vss nmos_lvt l=20n nfin=4
-N4 nbias nbias vss vss nmos_lvt l=20n nfin=2
-N5 iref enb vss vss nmos_lvt l=20n nfin=2 $ takes iref while disabled so the pin does not float up
-N6 nbias enb vss vss nmos_lvt l=20n nfin=2
+* reference diode
+* the mirrors that set the pump current run in strong inversion at long length, because the threshold
+* offset does not fall with length: sigma(I)/I is (gm/Id)(12 mV/sqrt(nfin)), 1.3% for this diode
+Nref iref iref vss vss nmos_lvt l=4u nfin=40 $ gm/Id near 7 at 10 uA
+Nref_off iref enb vss vss nmos_lvt l=20n nfin=2 $ takes iref and stops every mirror while disabled
 
-* mirror into the pmos unit
-N7 pbias nbias vss vss nmos_lvt l=20n nfin=2
-N8 pbias pbias vdd vdd pmos_lvt l=20n nfin=2
-N9 pbias en_bias vdd vdd pmos_lvt l=20n nfin=2
+* pmos unit
+Ncopy pbias iref vss vss nmos_lvt l=4u nfin=80 $ two units, 20 uA
+Npdiode pbias pbias vdd vdd pmos_lvt l=1u nfin=200 $ gm/Id near 14 at 20 uA, 0.85 mV sigma
+Npbias_off pbias en_bias vdd vdd pmos_lvt l=20n nfin=2
 
-* vmid
-N10 vmid pbias vdd vdd pmos_lvt l=20n nfin=4 $ two units, 19 uA at tt
-R1 vmid vss {22.4k*rscale} $ trimmed for the mirror's loss at 0.27 V drain-source
+* nbias for the tails and the divider bias
+Nnfeed nbias pbias vdd vdd pmos_lvt l=1u nfin=100 $ one unit, 10 uA as iref
+Nndiode nbias nbias vss vss nmos_lvt l=20n nfin=2 $ the unit that every tail mirrors
+Nnbias_off nbias enb vss vss nmos_lvt l=20n nfin=2
+
+* vmid as a ratio of vdd
+* with ideal resistors the ratio has no mismatch term. 0.6128 of vdd keeps the drift of the lock
+* voltage over temperature inside 0.35 to 0.50 V at 0.665 V and at 0.735 V
+* the idle preset buffer leaks up to 0.65 uA into vmid when hot, so the divider is kept stiff
+Nvmid_en vtop enb vdd vdd pmos_lvt l=20n nfin=256 $ about 50 ohm, 0.2% of the divider
+R1 vtop vmid {8.65k*rscale} $ with R2, 31 uA at 0.7 V and 5.3 kohm at vmid
+R2 vmid vss {13.78k*rscale}
 
 * decoupling
 * kept small because they set the start-up time, which comes out of the 96-cycle preset
 C1 nbias vss {0.25p*cscale}
-C2 pbias vdd {0.25p*cscale}
 C3 vmid vss {0.1p*cscale}
 
 Cw_enb enb vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_pbias pbias vss {cwire}
+Cw_vtop vtop vss {cwire}
 Cw_vmid vmid vss {cwire}
 .ends pll_bias

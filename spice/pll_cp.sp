@@ -2,26 +2,33 @@
 .subckt pll_cp vdd vss up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl
 
 * local reference
-* 22 fins rather than 20 take out the output conductance of the 21-fin steps at mid window
-Nfeed nref pbias vdd vdd pmos_lvt l=20n nfin=2
-Nref nref nref vss vss nmos_lvt l=20n nfin=22
+* sources and mirrors in strong inversion at long length, because the threshold offset does not fall
+* with length: sigma(I)/I is (gm/Id)(12 mV/sqrt(nfin)), and the long channel also flattens the currents
+* over the control window
+Nfeed nref pbias vdd vdd pmos_lvt l=1u nfin=200 $ two units of pll_bias, 20 uA
+Nref nref nref vss vss nmos_lvt l=4u nfin=80 $ gm/Id near 7 at 20 uA
 
 * dn sources, code switches on the drains
-Ndn0 ns0 nref vss vss nmos_lvt l=20n nfin=21
-Ndn1 ns1 nref vss vss nmos_lvt l=20n nfin=21
-Ndn2 ns2 nref vss vss nmos_lvt l=20n nfin=42
-Nsel0 n_src vdd ns0 vss nmos_lvt l=20n nfin=4
-Nsel1 n_src icp0 ns1 vss nmos_lvt l=20n nfin=4
-Nsel2 n_src icp1 ns2 vss nmos_lvt l=20n nfin=8
+Ndn0 ns0 nref vss vss nmos_lvt l=4u nfin=54 $ 13.5 uA a unit, 27 uA at code 1
+Ndn1 ns1 nref vss vss nmos_lvt l=4u nfin=54 $ as Ndn0
+Ndn2 ns2 nref vss vss nmos_lvt l=4u nfin=108 $ two units
+Nsel0 n_src vdd ns0 vss nmos_lvt l=20n nfin=4 $ matches the drop of Nsel1
+Nsel1 n_src icp0 ns1 vss nmos_lvt l=20n nfin=4 $ 10 mV at 12 uA
+Nsel2 n_src icp1 ns2 vss nmos_lvt l=20n nfin=8 $ twice Nsel1 for twice the current
 
-* up sources, gates set by the replica loop
-Nup0 p_src vbp vdd vdd pmos_lvt l=20n nfin=16
-Nup1 p_src pg1 vdd vdd pmos_lvt l=20n nfin=16
-Nup2 p_src pg2 vdd vdd pmos_lvt l=20n nfin=32
-Npass1 vbp icp0 pg1 vss nmos_slvt l=20n nfin=1
-Noff1 pg1 icp0 vdd vdd pmos_lvt l=20n nfin=1
-Npass2 vbp icp1 pg2 vss nmos_slvt l=20n nfin=1
-Noff2 pg2 icp1 vdd vdd pmos_lvt l=20n nfin=1
+* up mirror
+* two units, which halves the mirror's share of the up noise and puts the pole of vbp above 100 MHz
+Nmir vbp nref vss vss nmos_lvt l=4u nfin=108 $ two dn units into the up diode
+Nupdiode vbp vbp vdd vdd pmos_lvt l=1u nfin=480 $ gm/Id near 14 at 24 uA, 1u for headroom at ss
+
+* up sources, gates switched between vbp and vdd by the code
+Nup0 p_src vbp vdd vdd pmos_lvt l=1u nfin=240 $ one unit, half the diode
+Nup1 p_src pg1 vdd vdd pmos_lvt l=1u nfin=240 $ as Nup0
+Nup2 p_src pg2 vdd vdd pmos_lvt l=1u nfin=480 $ two units
+Npass1 vbp icp0 pg1 vss nmos_slvt l=20n nfin=1 $ carries gate charge only
+Noff1 pg1 icp0 vdd vdd pmos_lvt l=20n nfin=1 $ as Npass1
+Npass2 vbp icp1 pg2 vss nmos_slvt l=20n nfin=1 $ as Npass1
+Noff2 pg2 icp1 vdd vdd pmos_lvt l=20n nfin=1 $ as Npass1
 
 * steering
 * each path to vctrl has a switch and an enable in series, so the dump paths carry a
@@ -39,33 +46,14 @@ Nbyp_dn n_src en_n dump vss nmos_slvt l=20n nfin=4
 Nen_inv_p en_n en_cp vdd vdd pmos_lvt l=20n nfin=2
 Nen_inv_n en_n en_cp vss vss nmos_lvt l=20n nfin=2
 
-* replica of one step, held at vctrl by adjusting vbp
-* bare 20 nm sources drift apart by about 17 % over the vctrl window, so the up gate is
-* servoed until the replica node sits at vctrl. The replica switches have half the main
-* fins, which gives both the same drop at code 1.
-Nrep_up rp_src vbp vdd vdd pmos_lvt l=20n nfin=16
-Nrep_psw rp_src vss rp_mid vdd pmos_slvt l=20n nfin=8
-Nrep_pen rp_mid vss replica vdd pmos_slvt l=20n nfin=8
-Nrep_nen replica vdd rn_mid vss nmos_slvt l=20n nfin=8
-Nrep_nsw rn_mid vdd rn_src vss nmos_slvt l=20n nfin=8
-Nrep_sel rn_src vdd rns vss nmos_lvt l=20n nfin=4
-Nrep_dn rns nref vss vss nmos_lvt l=20n nfin=21
-
-* replica amplifier
-Nra_tail ra_tail nbias vss vss nmos_lvt l=20n nfin=2
-Nra_inp ra_d replica ra_tail vss nmos_slvt l=20n nfin=4
-Nra_inn vbp vctrl ra_tail vss nmos_slvt l=20n nfin=4
-Nra_ld ra_d ra_d vdd vdd pmos_lvt l=20n nfin=8
-Nra_lo vbp ra_d vdd vdd pmos_lvt l=20n nfin=8
-Cbp vbp vdd {0.5p*cscale} $ dominant pole of the replica loop
-
 * dump buffer
-Nda_tail da_tail nbias vss vss nmos_lvt l=20n nfin=4
-Nda_inp da_d vctrl da_tail vss nmos_slvt l=20n nfin=4
-Nda_inn dump dump da_tail vss nmos_slvt l=20n nfin=4
-Nda_ld da_d da_d vdd vdd pmos_lvt l=20n nfin=8
-Nda_lo dump da_d vdd vdd pmos_lvt l=20n nfin=8
-Cdump dump vss {0.1p*cscale}
+* the long sources' drains hold some 0.1 pF each, which the buffer charges after a start
+Nda_tail da_tail nbias vss vss nmos_lvt l=20n nfin=16 $ 80 uA, three times the code 1 current
+Nda_inp da_d vctrl da_tail vss nmos_slvt l=20n nfin=16 $ 4 mV offset sigma
+Nda_inn dump dump da_tail vss nmos_slvt l=20n nfin=16 $ as Nda_inp
+Nda_ld da_d da_d vdd vdd pmos_lvt l=20n nfin=32 $ as the tail, for 40 uA a side
+Nda_lo dump da_d vdd vdd pmos_lvt l=20n nfin=32 $ as Nda_ld
+Cdump dump vss {0.2p*cscale}
 
 Cw_nref nref vss {cwire}
 Cw_ns0 ns0 vss {cwire}
@@ -82,14 +70,6 @@ Cw_dn_mid dn_mid vss {cwire}
 Cw_dn_dmid dn_dmid vss {cwire}
 Cw_dump dump vss {cwire}
 Cw_en_n en_n vss {cwire}
-Cw_rp_src rp_src vss {cwire}
-Cw_rp_mid rp_mid vss {cwire}
-Cw_replica replica vss {cwire}
-Cw_rn_mid rn_mid vss {cwire}
-Cw_rn_src rn_src vss {cwire}
-Cw_rns rns vss {cwire}
-Cw_ra_tail ra_tail vss {cwire}
-Cw_ra_d ra_d vss {cwire}
 Cw_da_tail da_tail vss {cwire}
 Cw_da_d da_d vss {cwire}
 Cw_vctrl vctrl vss {cwire}

@@ -48,6 +48,34 @@ def test_white_flicker_rejects_a_rising_density():
         extract.white_flicker(frequency, 1e-20 * (1 + (1e6 / frequency) ** 2), 10e3, 100e6)
 
 
+def test_white_flicker_bound_takes_the_level_below_a_pole():
+    frequency = decades(1e3, 1e9)
+    density = 5e-23 * (1 + 2e5 / frequency) + 5e-23 / (1 + (frequency / 30e6) ** 2)
+    with pytest.raises(ValueError, match="no white floor"):
+        extract.white_flicker(frequency, density, 10e3, 100e6)
+    white, corner = extract.white_flicker(frequency, density, 10e3, 3e6, bound_to=100e6)
+    assert white == pytest.approx(1e-22, rel=0.02)
+    assert corner == pytest.approx(1e5, rel=0.05)
+
+
+def test_white_flicker_bound_rejects_a_density_that_rises_above_the_fit():
+    frequency = decades(1e3, 1e9)
+    density = 5e-23 * (1 + (frequency / 30e6) ** 2)
+    with pytest.raises(ValueError, match=r"rises 111% above the fit between 3e\+06"):
+        extract.white_flicker(frequency, density, 10e3, 3e6, bound_to=36e6)
+    white, _ = extract.white_flicker(frequency, density, 10e3, 3e6, bound_to=10e6)
+    assert white == pytest.approx(5e-23, rel=0.01)
+
+
+def test_white_flicker_bound_rejects_bad_limits():
+    frequency = decades(1e3, 1e9)
+    density = np.full(frequency.size, 1e-22)
+    with pytest.raises(ValueError, match="must lie above"):
+        extract.white_flicker(frequency, density, 10e3, 3e6, bound_to=1e6)
+    with pytest.raises(ValueError, match="no point between"):
+        extract.white_flicker(frequency, density, 10e3, 3e6, bound_to=3.1e6)
+
+
 def test_white_flicker_rejects_bad_input():
     frequency = decades(1e3, 1e9)
     density = np.full(frequency.size, 1e-22)
