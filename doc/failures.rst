@@ -222,7 +222,7 @@ Pump and bias sized for matching not found
    schematic (the pump block bench and an operating point of pll_bias, on commit 265ee7f with the resized
    netlists, which were not committed). The start-up, model and loop benches were not run on the resize.
 
-Pump and bias sized for matching, second resize not yet taken
+Pump and bias sized for matching, second resize not taken
    A second resize (branch match-bias2, commit 4808973) put the mirrors at 1 um (250 nm for the up
    sources) in weak inversion with 1000 to 4700 fins, a 10 uA input diode apart from nbias, nbias from a
    4-fin, 20 nm diode at 20 uA, the up steps switched at their drains, a replica of two steps damped by
@@ -234,6 +234,49 @@ Pump and bias sized for matching, second resize not yet taken
    moves from 14.59 to 19.21 MHz. At ss the bandwidth fell from 16.14 to 13.77 MHz, for a cause not traced.
    A 1% change of the vmid resistors made one operating point of the pump's testbench fail with every node
    at NaN. The drift, loop, ripple and coremc benches were not run on it.
+
+Pump and bias sized for matching, third resize
+   The mirrors that set the pump current now run in strong or moderate inversion at long length, because
+   the specification's threshold offset does not fall with length and sigma(I)/I is (gm/Id)(12 mV/sqrt(nfin)).
+   The reference diode sits on the iref pin (40 fins, 4 um, gm/Id near 7), pbias is a 200-fin, 1 um diode
+   at 20 uA, and the pump's reference, dn units and up mirror are 4 um devices at gm/Id near 7, with 1 um,
+   240-fin up units near gm/Id 14 for headroom at ss. The replica loop and its amplifier are gone: at these
+   lengths the currents move little over the control window, so the up sources are a plain mirror of two dn
+   units. vmid is 0.6128 of vdd from two resistors. Over 16 seeds of the pump testbench at tt with mismatch
+   on pll_bias and pll_cp, sigma of the code 1 current is 3.6% (up) and 3.8% (dn) and sigma of up less dn
+   2.3%, against 21.5%, 23% and 13.7% before, of which pll_bias gives 1.6%. The code 1 current was raised
+   from 21.6 to 25.2 uA at tt, which centres the bandwidth for the spread that mismatch leaves. The two
+   blocks hold about 4050 fin-micrometres of gate against 10 before. Up runs 8% below dn at ss at the top
+   of the control window (19.7 against 21.4 uA), where the up units have 0.15 V.
+
+Series enable switch starved the reference diode
+   At ss the first version kept an 8-fin, 20 nm enable switch between the iref pin and the long diode. With
+   the diode at 0.42 V the switch had too little gate drive for 8.3 uA, and the pin stood at 1.16 V. One
+   seed's operating point failed at node iref. The diode now sits on the pin, and a 2-fin device pulls it to
+   vss while the bias is disabled.
+
+Pump noise rolled off inside the noise band
+   The long mirrors' gates put a pole near 20 to 40 MHz into the pump's output noise, which then falls by
+   a factor of 2 to 3 between 10 and 100 MHz, and the white and flicker fit over 10 kHz to 100 MHz failed
+   (77% off at the worst point). A capacitor on the up diode only moved the pole to 15 MHz. The pump's
+   level is now fitted from 10 kHz to 3 MHz, and the fit must bound the density from above up to 100 MHz,
+   which overstates the pump's noise above the loop's bandwidth. The pump gives 0.28 ps of the 1.64 ps at tt
+   (model bench, commit 452db6f).
+
+vmid raised by the idle preset buffer
+   With the preset off, N9 of the filter's buffer leaks about 0.65 uA at ss through the park devices into
+   vmid, which lifted a 21 kohm divider by 17 mV. The divider is now 22.4 kohm in all (31 uA), which leaves
+   about 4 mV.
+
+Long devices moved by a start from stored voltages
+   A uic start sets the nets but not the devices' internal nodes, which start at 0 V, so every long device
+   takes its internal charge from its nets in the first step. In the PFD's window run nref moved by 40 mV
+   and took some 8 ns to return, and the pump's charge per cycle crossed zero 40 to 90 ps from coincidence,
+   outside the tested offsets. Decoupling of 2 to 6 pF on the mirrors' gates halved the step but doubled
+   the return. The charge goes with fins times length, so the NMOS mirrors moved from gm/Id 10 (110 fins)
+   to gm/Id 7 (54 fins) at 4 um and the PMOS ones from 2 to 1 um, which halved it, and the window run's
+   first edge now waits 8 ns. Its charge zero then reads 5.1, 5.7 and 4.9 ps at tt, ss and ff, and the
+   run costs 93 CPU-seconds at tt against 36.
 
 Phase detector in transistors
 -----------------------------

@@ -2,9 +2,9 @@
 
 | Block | File | Function |
 |---|---|---|
-| pll_bias | spice/pll_bias.sp | iref mirror into nbias and pbias, and vmid (a mirrored iref times a resistor) |
+| pll_bias | spice/pll_bias.sp | iref into a long diode, mirrored at long length into pbias and then nbias, and vmid as 0.6128 of vdd from two resistors |
 | pll_pfd | spice/pll_pfd.sp | two precharged flip-flops with a delayed NAND reset, masked outputs, and the phase_bad bit from a gate-chain window, sampled by a static master-slave flop |
-| pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, replica-servoed up sources, 2-bit current code |
+| pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, long mirrored up and dn sources (25 µA at code 1 at tt), 2-bit current code |
 | pll_filter | spice/pll_filter.sp | R 3.3 kΩ, C1 26 pF, C2 0.54 pF, and the preset buffer on vmid through a transmission gate |
 | pll_ldo | spice/pll_ldo.sp | PMOS pass device with a single-stage error amplifier, unity gain from vctrl to vring |
 | pll_ring | spice/pll_ring.sp | three inverters on vring with series resistors, 4-bit binary capacitor bands |
@@ -34,6 +34,28 @@ at tt they moved neither edge of the divider by 1%.
 | band[3:0], trim_n[3:0], trim_p[3:0], icp[1:0] | in | codes from the logic (a higher band code runs faster) |
 | en_bias, en_ldo, en_cp, preset | in | enables from the logic |
 | vctrl | out | control voltage, for observation |
+
+## Matching of the bias and the pump
+
+The specification's mismatch is a threshold offset of 12 mV σ for one fin, scaled by one over the square
+root of the fin count, and it does not fall with channel length. A mirror's current error is then
+(gm/Id)·12 mV/√nfin, so the devices that set the pump current run in strong or moderate inversion at long
+length rather than in weak inversion at 20 nm.
+
+| Device | Size | gm/Id at tt | Carries |
+|---|---|---|---|
+| pll_bias Nref (diode on iref) | 40 fins, 4 µm | about 7 | 10 µA |
+| pll_bias Ncopy, Npdiode (pbias) | 80 fins, 4 µm; 200 fins, 1 µm | about 7; about 14 | 20 µA |
+| pll_bias Nnfeed into the nbias unit | 100 fins, 1 µm | about 14 | 10 µA |
+| pll_cp Nfeed, Nref | 200 fins, 1 µm; 80 fins, 4 µm | about 14; about 7 | 20 µA |
+| pll_cp dn units Ndn0, Ndn1 (Ndn2 two units) | 54 fins, 4 µm | about 7 | 12.6 µA each |
+| pll_cp up mirror Nmir, Nupdiode | 108 fins, 4 µm; 480 fins, 1 µm | about 7; about 14 | 25 µA |
+| pll_cp up units Nup0, Nup1 (Nup2 two units) | 240 fins, 1 µm | about 14 | 12.6 µA each |
+
+The long devices' internal nodes start at 0 V in a run that starts with uic from stored voltages, so
+those runs give the pump's mirrors time to return before the pump acts (the design failures, "Long
+devices moved by a start from stored voltages"). vmid moves with vdd (0.408, 0.430 and 0.451 V at ss, tt
+and ff in the startup bench), and the band search and the drift benches are run at those values.
 
 ## Supply decoupling
 
