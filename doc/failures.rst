@@ -61,6 +61,69 @@ Regulator rebuilt for its tail and offset, not kept
    needs an input stage whose gate-drain capacitance does not see the pass gate's swing, for example a
    cascoded or folded pair, and the tail in saturation.
 
+Amplifier gain too high at ff
+   The first sizing of a second rebuild had one 36-fin tail on a switched gate, a 160-fin pair in weak
+   inversion and 150-fin loads at 60 nm. It gave a pole of 384 MHz at ss, but at ff the regulator's own
+   loop crossed at 748 MHz with 29.4 degrees of phase margin and 5.8 dB of peaking, and the loop filter fit
+   was 13.9% off. The pair's gm/Id near 28 and the longer loads raised the amplifier's gain, so the
+   crossing moved past the pass gate's pole, and the peaking swung the pass gate against vctrl through
+   the pair's gate-drain capacitance. The gain is now limited at the gate node.
+
+Resistor as gain limit
+   A resistor from the gate to the mirror node set the gain, but the pair's transconductance falls about
+   2.4 times from ff to ss with its current and temperature, and the resistor does not follow it. At
+   10 kohm the pole at ss fell to 117 MHz, and at 16 kohm the fit at ff was 4.6% off. With a 144-fin pair
+   and 150 nm loads, 15 kohm gave 158 MHz at ss and, at ff, 872 MHz, 61.7 degrees and a fit 4.3% off. A
+   28-fin diode of the load device on the gate now sets the gain, and its transconductance follows the
+   pair's. At the same pole at ss it gave 772 MHz, 64.1 degrees and 3.7% at ff.
+
+Model bandwidth 5.27 MHz at ss
+   With a symmetric pair, vring stood 0.65, -0.89 and 0.98 mV from vctrl at 0.425 V at tt, ss and ff,
+   against 3.86, 5.02 and 3.01 mV for the former regulator. At ss band 10's run at vmid then fell just
+   below 6.4 GHz, and the lock search put its next run 1.3 mV above it. The model took its tuning gain
+   from that segment, which joins a run without the divider load to one with it, and read 5.6 GHz/V
+   against 13 to 17 GHz/V over the band, so the bandwidth row missed. At tt the band search moved from
+   band 8 to band 9. Nin_fb now has 128 fins against 144 on Nin_ref, which puts vring about 4 mV above
+   vctrl at 0.42 V as before, and the model bench picks bands 8, 10 and 5 again.
+
+Regulator rebuilt a second time, ripple start not met
+   The second rebuild (branch ldo-tail) has one 36-fin 20 nm tail whose gate is switched between nbias
+   and vss, as in pll_filter, a pair of 128 and 144 fins of 20 nm slvt at about 0.6 uA a fin, loads of
+   300 and 328 fins at 150 nm, and the 28-fin diode on the gate. The pass device and the 150 pF are
+   unchanged. The weak-inversion pair lifts the tail node enough to keep the tail in saturation at
+   vctrl 0.35 V, with the saturation voltage taken as 2 Id/gm of a replica of the tail at its operating
+   voltages. Over seeds 1 to 16 at tt, with the project's threshold draw on every device of pll_ldo,
+   vring less vctrl at 0.42 V has a sigma of 1.90 mV and runs from 1.96 to 8.45 mV (mean 4.67 mV). A
+   one-sigma shift on each device alone gives 1.54 mV in quadrature, 1.40 mV of it from the pair. The
+   amplifier and tail grow from 4.4 to 104.8 fin-micrometres of fins times length, nearly all in the
+   loads. The model bench met every row at tt, ss and ff.
+
+   ==========================================  =========  =========  =========
+   Figure                                      tt         ss         ff
+   ==========================================  =========  =========  =========
+   tail node at vctrl 0.35 V (V)               0.177      0.200      0.158
+   tail above 2 Id/gm at vctrl 0.35 V (mV)     33.7       33.7       32.3
+   tail current, vctrl 0.35 and 0.50 V (uA)    165, 179   140, 150   202, 221
+   regulator current at vctrl 0.42 V (uA)      172.5      145.6      212.7
+   former regulator at vctrl 0.42 V (uA)       189.0      157.8      229.7
+   regulator pole (MHz)                        361.1      157.2      764.8
+   regulator's own phase margin (deg)          75.4       84.6       64.4
+   filter fit, largest error (%)               2.10       2.06       3.57
+   loop bandwidth (MHz)                        14.27      15.60      21.49
+   loop phase margin (deg)                     66.6       64.4       64.6
+   integrated jitter (ps rms)                  1.66       2.37       1.39
+   ==========================================  =========  =========  =========
+
+   Tail, current and fit figures come from the bench functions at the former regulator's lock voltage,
+   the rest from the model bench. The ripple bench's quiet run at ss lost lock (phase error up to
+   326.7 ps over the window). It starts from the static operating point of the loop bench, which loads
+   the regulator with 130 ohm (about 3.2 mA against the ring's 1.1 mA), so vring starts 13.6 mV below
+   its value on the ring's load, against 9.6 mV for the former regulator, whose gain is higher. The ring
+   runs at 6.35 GHz for the first nanosecond, div_clk then gives a short cycle (edges at 2.03 and
+   3.27 ns), and the pump pulls vctrl down by 24 mV. How the divider slips was not traced. A 20-fin diode
+   with 180 pF on vring cut the start error only to 11.3 mV and took the fit at ff to 4.6%, so it was not
+   run on the ripple bench. The rebuild is not merged.
+
 Splitter
 --------
 
@@ -456,6 +519,12 @@ PFD cycles too short
    With 0.5 ns cycles, up and dn were still high at the end of a cycle with 150 ps of offset, because the
    kit flip-flop takes about 90 ps from its clock to up and the reset another 30 ps. A cycle now lasts
    its offset and 450 ps.
+
+Ring ISF run stopped on a repeated time point
+   In one model bench run at ff (lock vctrl moved by the regulator's offset) the kicked ring run of the
+   ISF wrote the time 7.319279 ns three times, because a kick's PWL breakpoint fell on the 0.5 ps step
+   grid, and the wrdata reader refused the file, so the bench gave no figures. The runs were not changed,
+   and the next sizing did not meet it. Kick times kept off the step grid would avoid it.
 
 Loop bench at the corners
 -------------------------
