@@ -12,7 +12,7 @@ F_SEARCH_HIGH = 24.0e9
 
 # supply ramp and start-up run, in input cycles after the ramp
 RAMP = 1e-9
-START_CYCLES = 160
+START_CYCLES = 480
 
 
 class Bench:

@@ -34,12 +34,17 @@ CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n
 + icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
 PHASE_BAD = "v(phase_bad)"
 
+# a uic start leaves the long mirrors of the bias and the pump with their internal nodes at 0 V, and they
+# take some 5 ns to return. Switched on at the first reference edge, the pump drew vctrl down by 57 mV at
+# ss and the loop slipped a cycle, so the pump comes on PUMP_LEAD_CYCLES later
+PUMP_LEAD_CYCLES = 6
+
 
 class Bench(Calibration):
     def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40):
         name = "closed"
         ref_delay = first_reference(point)
-        pump_on = ref_delay + 0.5 / F_REF
+        pump_on = ref_delay + (0.5 + PUMP_LEAD_CYCLES) / F_REF
         body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
         held = driven(band, trim_p, 0, self.corner.vdd)
@@ -147,7 +152,7 @@ def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
     """The phase step on the whole transistor core from the preset state, and its figures."""
     p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
-    stop = first_reference(point) + (cycles + 0.5) * period
+    stop = first_reference(point) + (PUMP_LEAD_CYCLES + cycles + 0.5) * period
     run, waves, pump_on = bench.closed_run(band, result.trim_p, point, stop, step, [PHASE_BAD], SETTLING_MINUTES)
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)

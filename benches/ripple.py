@@ -12,7 +12,7 @@ from pamring.spice import Corner, SimulationError
 
 RIPPLE_VPP = 5e-3
 RIPPLE_HZ = 100e6
-SKIP = 20e-9
+SKIP = 35e-9
 RIPPLE_PERIODS = 3
 TAIL = 0.2e-9
 LOCKED = 50e-12

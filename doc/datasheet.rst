@@ -321,28 +321,31 @@ the square root of the fin count) on every device of the bias, pump, PFD, filter
 splitter, for eight fixed seeds at tt, and on the pump and PFD at ff. Each seed's band, tuning, pump,
 regulator and PFD are measured on its own part, and the model gives its loop figures. k = 4.815 is the
 one-sided normal tolerance factor for eight samples that bounds 99.865% of parts with 90% confidence. The
-figures are from the schematic and the model in the CI run at commit 29ed4a0.
+figures are from the schematic and the model in the coremc design run at tt on commit 2c16faa, with the
+bias and pump sized for matching.
 
 =============================  ============  ============  ============  ============  ================
 Figure at tt                   Worst seed    Mean          Sigma         Mean ± k·σ    Limit
 =============================  ============  ============  ============  ============  ================
-Bandwidth                      10.81 MHz     16.09 MHz     5.51 MHz      −10.4 MHz     12 to 30 MHz
-Phase margin                   60.09°        65.69°        2.37°         54.3°         ≥ 55°
-Lock control voltage           0.356 V       0.429 V       49.5 mV       0.190 V       0.35 to 0.50 V
-Static phase offset, share     38.6%         16.5%         9.8%          63.4%         ≤ 100% of half
+Bandwidth                      16.13 MHz     18.02 MHz     1.21 MHz      12.21 MHz     12 to 30 MHz
+                               20.09 MHz                                 23.83 MHz
+Phase margin                   64.48°        65.57°        0.53°         63.00°        ≥ 55°
+Lock control voltage           0.420 V       0.433 V       6.6 mV        0.401 V       0.35 to 0.50 V
+                               0.441 V                                   0.465 V
+Static phase offset, share     21.8%         15.5%         4.7%          38.0%         ≤ 100% of half
 of half the phase_bad window                                                           the window
 =============================  ============  ============  ============  ============  ================
 
-At ff the static phase offset reaches 54.4% of half the window on its worst seed and 89.4% at mean + k·σ.
 The forty-cycle runs of the two seeds farthest from the reference after ten cycles set phase_bad in none of
-their last 32 reference cycles, and the worst seed's reference spur is −55.11 dBc.
+their last 32 reference cycles, and the worst seed's reference spur is −57.93 dBc. Seven seeds take band 8
+and one band 9, whose higher gain gives the highest bandwidth.
 
-The lock control voltage's k·σ shift is 238 mV, against the 7.8 mV by which the drift bench's lowest lock
-voltage at tt (0.3578 V) clears the control window, so a part may lock outside the window. The shift comes
-from pll_bias, whose 2-fin mirrors set vmid (0.353 to 0.497 V over the seeds in the coremc design run at
-commit e2f5d7b) and so the band that the search picks, and from the regulator's offset. The bias, pump and
-regulator are not yet sized for matching. The bandwidth, phase margin and lock voltage rows of coremc are
-open, and their attempts are in the design failures.
+The lock control voltage's k·σ shift is 31.9 mV. The drift bench's lowest lock voltage at tt (0.3837 V in
+its design run on the same commit) clears the control window by 33.7 mV, so the two are about equal. vmid is
+now a resistor ratio of vdd, with no mismatch term, and the shift comes from the regulator's offset (its
+resize is open, pending row regulator-tail) and the ring's band at vmid. Of the rows, the lower bandwidth
+bound has the least margin (0.21 MHz), set by the spread of the pump current (24.1 to 27.1 µA up) and
+the one seed on band 9.
 
 Control logic layout
 --------------------

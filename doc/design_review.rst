@@ -466,12 +466,12 @@ Review of the analog core's matching
 
 The netlists of the bias, the pump, the regulator and the loop's other blocks were read against the
 specification's mismatch, a threshold offset of 12 mV sigma for one fin scaled by one over the square
-root of the fin count. The coremc bench now puts that mismatch on every device of pll_bias, pll_cp,
-pll_pfd, pll_filter, pll_ldo, pll_ring and pll_splitter for the eight fixed seeds at tt, and on the pump
-and the PFD at ff, where the phase_bad window is shortest. The resizes of the bias, the pump and the
-regulator that M1 to M3 call for are not built yet. Two resizes of the bias and pump and one of the
-regulator were made and not kept, and each is in the design failures. The rows that they leave unmet stand
-in the pending list with their figures from the CI run at commit 83f9cf8.
+root of the fin count. The coremc bench puts that mismatch on every device of pll_bias, pll_cp, pll_pfd,
+pll_filter, pll_ldo, pll_ring and pll_splitter for the eight fixed seeds at tt, and on the pump and the PFD
+at ff, where the phase_bad window is shortest. The bias and the pump were resized for M1, M2, M6 and M7
+(design failures, "Pump and bias sized for matching, third resize"). The regulator of M3 is not resized:
+four attempts are recorded in the design failures, and the row regulator-tail stays on the pending list.
+Figures below are from the coremc design run at tt on commit 2c16faa unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -487,24 +487,23 @@ in the pending list with their figures from the CI run at commit 83f9cf8.
        N10, and the pump's feed), which gives sigma(Icp) near 20% and sigma(vmid) of tens of mV. The bandwidth
        follows Icp, and vmid moves the band that the search picks.
      - serious (bandwidth, control window)
-     - Not repaired. A first resize (4000 to 13200 fins at 100 nm with cascodes) met the matching but ran 4.3
-       to 6.2% high at ss and peaked the pump's noise, and a second (1 um devices in weak inversion, branch
-       match-bias2) met the matching and the nominal currents but moved the tt band search to band 9 and is
-       not yet run on the loop, drift and ripple benches.
-     - coremc rows mismatch_bandwidth_low, mismatch_bandwidth_high, mismatch_vctrl_low and mismatch_vctrl_high
-       at tt, all pending: in the CI run at commit 83f9cf8 the bandwidth ran 10.81 to 28.51 MHz over the seeds
-       (mean 16.09, sigma 5.51, mean - k*sigma -10.4 MHz) and the lock control voltage 0.356 to 0.494 V
-       (k*sigma 238 mV).
+     - The reference diode, pbias and the pump's feed, reference and sources are long devices in strong or
+       moderate inversion (M7), and vmid is a resistor ratio of vdd (M6). Over 16 seeds of the pump testbench
+       at tt, sigma of the code 1 current is 3.6% up and 3.8% dn, against 21.5%. The first two resizes are in
+       the design failures.
+     - coremc rows mismatch_bandwidth_low and mismatch_bandwidth_high at tt: 16.13 to 20.09 MHz over the
+       seeds, mean 18.02, sigma 1.21, mean - k*sigma 12.21 MHz and mean + k*sigma 23.83 MHz. The bandwidth
+       row at every corner from the model bench.
    * - M2
      - The pump's wide 20 nm sources in weak inversion and its 4-fin replica pair give sigma(up - dn) of 10 to
        15%, so a part's static phase offset may reach the phase_bad window, most of all at ff.
      - serious (lock detect)
-     - Not repaired, for the same resize as M1. The static phase offset is now measured on every seed as the
-       PFD's balance point plus the pump's charge balance, and from the pump's own charge per cycle in the
-       PFD's run, and the larger is held against half the model's phase_bad window.
-     - coremc row mismatch_phase_offset at tt and ff (met: worst seed 38.6% at tt and 54.4% at ff, mean +
-       k*sigma 63.4% and 89.4%, CI run at commit 83f9cf8), mismatch_phase_bad and mismatch_spur at tt (met:
-       phase_bad in 0 cycles, the worst spur -55.11 dBc).
+     - The sources are long mirrors (M7) and the replica loop is gone, so up is a plain mirror of two dn
+       units: sigma(up - dn) is 2.3% over 16 seeds of the pump testbench at tt. The static phase offset is
+       measured on every seed as the PFD's balance point plus the pump's charge balance, and from the pump's
+       own charge per cycle in the PFD's run, and the larger is held against half the model's window.
+     - coremc row mismatch_phase_offset at tt and ff (at tt the worst seed 21.8% and mean + k*sigma 38.0%),
+       mismatch_phase_bad and mismatch_spur at tt (phase_bad in 0 cycles, the worst spur -57.93 dBc).
    * - M3
      - The regulator's amplifier tail is two devices in series and in triode at vctrl 0.35 V, so its current
        and the amplifier's gain follow vctrl, and the pole at ss is low. The input pair's offset moves vring
@@ -512,8 +511,10 @@ in the pending list with their figures from the CI run at commit 83f9cf8.
      - moderate (phase margin, jitter, control window)
      - Not repaired. A rebuild with one saturated tail switched at its gate and a 384-fin pair met the tail,
        pole and offset, but its pair's gate-drain capacitance loads vctrl above the regulator's bandwidth, so
-       the model's loop filter fit stopped at tt and ff, and the ripple bench lost lock at ss. The regulator's
-       own loop is now measured, opened at the feedback gate.
+       the model's loop filter fit stopped at tt and ff, and the ripple bench lost lock at ss. A second
+       rebuild (128- and 144-fin pair, 150 nm loads, a diode that sets the gain) met the tail, the pole, the
+       fit and an offset sigma of 1.90 mV, and its ripple bench's quiet run at ss lost lock too. The
+       regulator's own loop is measured, opened at the feedback gate. Pending row regulator-tail.
      - Model bench figures ldo_pole_mhz and ldo_phase_margin_deg at every corner, in the README beside the
        loop's phase margin and jitter: the pole at 408.5, 144.9 and 766.8 MHz and the regulator's own phase
        margin at 69.2, 85.2 and 55.6 degrees at tt, ss and ff in the CI run at commit 83f9cf8. coremc's seed
@@ -527,8 +528,10 @@ in the pending list with their figures from the CI run at commit 83f9cf8.
        cycle 40 in the design run, so the forty-cycle offset is printed beside the blocks' figure and is not
        yet a settled value.
      - coremc row mismatch_phase_bad (phase_bad at the reference's sampling edge in the last 32 of forty
-       cycles): 0 cycles for seeds 3 and 8, whose forty-cycle offsets of -22.4 and -8.3 ps stand beside -13.5
-       and -1.3 ps from the blocks, CI run at commit 83f9cf8.
+       cycles): 0 cycles for seeds 7 and 1, whose forty-cycle offsets of 20.6 and 19.7 ps stand beside 3.2
+       and 1.7 ps from the blocks and 7.8 and 6.7 ps from the pump's charge in the PFD's run. Every seed
+       ends its ten cycles 10 to 15 ps late on the behavioural deck, so that deck's offset is not yet
+       traced to the blocks.
    * - M5
      - Eight seeds sample about 1.5 sigma either side, so the worst of eight says little about yield.
      - moderate
@@ -539,3 +542,25 @@ in the pending list with their figures from the CI run at commit 83f9cf8.
        worse of the worst seed and that bound.
      - Unit tests of the tolerance factor against table values, of the bounds and of the worst-seed picks in
        both orders. Every coremc row.
+   * - M6
+     - vmid was pll_bias's mirror current through 22.4 kOhm, so over the eight seeds it read 0.353 to 0.497 V.
+       The band search counts at vmid, so each seed locked near its own vmid, and the oscillator gain follows
+       the lock point (10.9 GHz/V at 0.494 V, 25.0 at 0.356 V): most of the bandwidth's spread was vmid.
+     - serious (yield)
+     - vmid is 0.6128 of vdd from two resistors, which with the specification's ideal resistors has no
+       mismatch term. It moves with vdd (0.408, 0.430 and 0.451 V at ss, tt and ff). The divider is 22.4 kOhm
+       in all, because the idle preset buffer leaks up to 0.65 uA into vmid when hot.
+     - coremc rows mismatch_vctrl_low and mismatch_vctrl_high at tt: lock at 0.420 to 0.441 V over the
+       seeds, mean 0.4329 V, k*sigma 31.9 mV, bounds 0.401 and 0.465 V. The drift rows at every corner.
+   * - M7
+     - The two earlier resizes bought matching with area in weak inversion (4000 to 13200 fins at 100 nm, and
+       1000 to 4700 fins at 1 um). The mismatch does not fall with length, so a mirror near gm/Id 10 reaches
+       2 to 3% with tens of fins, where weak inversion needs several times the fins.
+     - moderate (area, noise)
+     - The NMOS mirrors run near gm/Id 7 at 4 um (40 to 108 fins) and the PMOS ones near gm/Id 14 at 1 um
+       (100 to 480 fins), sized from sigma(I)/I = (gm/Id)(12 mV/sqrt(nfin)). The two blocks hold about 4050
+       fin-micrometres of gate against 10 before. Their internal charge moves them in a uic start, so the
+       PFD's window run waits 8 ns before its first edge (design failures, "Long devices moved by a start
+       from stored voltages").
+     - The pump testbench's currents at every code and corner in the model bench, and coremc's seed figures
+       of the pump's up and dn currents.

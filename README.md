@@ -134,8 +134,10 @@ for the regulator and from the model for the loop.
 | integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.80 | 2.55 | 1.52 |
 | of it from the regulator (ps rms) | 0.90 | 1.28 | 0.81 |
 
-The core mismatch bench (coremc) misses its bandwidth, phase margin and lock voltage rows at tt, because
-the bias and pump are not yet sized for matching. The [Datasheet](doc/datasheet.rst) gives its figures.
+The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid as a
+resistor ratio of vdd), and the core mismatch bench (coremc) meets its rows at tt and ff. The regulator's
+resize is open (pending row regulator-tail). The [Datasheet](doc/datasheet.rst) gives the mismatch
+figures.
 
 ## CPU time
 

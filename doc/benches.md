@@ -199,7 +199,7 @@ sets no breakpoints. The divider starts from one of its four states set by initi
 | trim | 1 | trim_p steps from 0 to 15 at trim_n 8, at band 8's vmid frequency, with 20 ps edges. Each code has its own window of 36 input cycles, which starts 8 cycles after time zero for code 0 and 2 cycles after the step for the others, and ends where the next code is stepped in. The div_clk edges in the window give the count over 10 reference cycles (0 when div_clk stops), and the counts give the code and window that the logic's rule in `pamring/rules.py` picks. |
 | f_min | 1 to 6 at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz. The far end is run first. When it divides, the figure is that end and the bench says so. Otherwise the figure is the frequency nearest the edge that divided. |
 | f_max | 2 to 6 at the chosen code | bisection between band 8's vmid frequency and 24 GHz, as for f_min, except that the first middle is run ahead of the far end, and the far end only where the middle divides |
-| start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 160 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
+| start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 480 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
 
 A frequency or a code divides when every CML output period in its window is 4 input periods and every
 div_clk period 16, within 3% and 2%. The window must hold at least 8 CML periods and one div_clk period in
@@ -217,8 +217,9 @@ keep the repeated PWL source and steps of at most 3 ps.
 The start-up limit comes from the logic's start step. It holds preset for 96 reference cycles (240 ns)
 before the trim counts div_clk, and band 8 runs at 5.12 GHz or more at vmid at every corner, so the step
 holds at least 1228 input cycles. One div_clk period (16 cycles) is left for the TSPC stages, and the
-project row holds startup_cycles to 1200. The start-up run holds only 160 input cycles after the ramp, so
-a divider that starts later than that fails the bench even where the row would allow it.
+project row holds startup_cycles to 1200. The start-up run holds 480 input cycles after the ramp, so a
+divider that starts later than that fails the bench even where the row would allow it. The bias's long
+mirrors take about 25 ns to start at ss, and 160 cycles no longer held the start there.
 
 #### Trim sweep in one run
 
