@@ -59,10 +59,14 @@ The loop bench goes on from the same calibration. The lock point's own free run,
 and lasts four div_clk periods after the first edge, gives the start error, the first div_clk edge and the
 reference buffer's delay. The whole transistor core (`pll_core`) then starts from the preset state, the
 calibration's band, trim_p and lock voltage, with the reference's first edge 100 ps after the free run's
-first div_clk edge (`first_reference`), and runs 120 reference cycles with fixed steps of 1.5 ps. en_cp stays
-low until half a reference cycle after the first reference edge. The uic start leaves the kit buffers and
-the PFD in no defined state, and the first pair of edges clears the PFD with the pump idle, so the phase
-step is the error of the second pair, the first cycle of the series.
+first div_clk edge (`first_reference`), and runs 120 reference cycles with fixed steps of 1.5 ps after the
+pump comes on. en_cp stays low until six and a half reference cycles after the first reference edge
+(`PUMP_LEAD_CYCLES`), because the uic start leaves the internal nodes of the bias's and the pump's long
+mirrors at 0 V and they take some 5 ns to return. Switched on after half a cycle, the pump drew vctrl down by
+57 mV at ss and the loop slipped a cycle. The uic start also leaves the kit buffers and the PFD in no
+defined state, which the edges before the pump comes on clear, so the phase step is the error of the first
+pair after en_cp rises, the first cycle of the series. It is the 100 ps step plus the phase that the free
+run's start error adds over the lead.
 
 | Figure | Cycles | Measure |
 |---|---|---|
@@ -880,7 +884,8 @@ which the same run measures on its one reference edge). The divided free run of 
 used, because the divider chain on the package supply starts in another of its states (see the design
 failures).
 
-Each run of the pair lasts 50.2 ns. The rising edges of clk_out of the quiet run between 20 ns and 50 ns
+Each run of the pair lasts 65.2 ns, and the pump comes on as in the loop bench. The rising edges of clk_out
+of the quiet run between 35 ns and 65 ns
 (three ripple periods) are paired with the nearest edges of the rippled run by `measure.edge_difference`,
 which fails when an edge is missing or added in either run, and the figure is the peak-to-peak of the
 rippled edge times less the quiet ones. The loop's own settling from the start state and the core's
