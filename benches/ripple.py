@@ -103,7 +103,9 @@ def start_state(bench, band, trim_p, lock, step):
     if div.size == 0 or ref_in.size != 1 or ref.size != 1:
         raise SimulationError(f"start run: {div.size} div_clk edges before the reference, {ref_in.size} ref_in "
                               f"and {ref.size} ref edges after it")
-    point = lock | {"div_first": float(div[0]) - PHASE_STEP, "buffer_delay": float(ref[0] - ref_in[0])}
+    # the chain's first period after the uic start can be short, so the reference is aligned to the last
+    # div_clk edge before it, which the pair repeats while its pump is still off
+    point = lock | {"div_first": float(div[-1]) - PHASE_STEP, "buffer_delay": float(ref[0] - ref_in[0])}
     return point, run.cpu_seconds
 
 

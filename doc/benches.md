@@ -867,8 +867,8 @@ that 5 mVpp of supply ripple at 100 MHz causes, at every corner. It takes the ba
 search at vmid, trim_p from the trim search at band 8's vmid frequency and the lock voltage to 0.5 mV, as
 the loop bench does. Two runs of the whole transistor core (pll_core, as in the loop bench's whole
 settling) then start from one state: the lock voltage on the filter, the blocks at their operating point,
-the pump off until half a reference cycle after the reference's first edge, and that edge on a div_clk
-edge, with no phase step. The runs differ only in the ripple on the supply source, which starts at the
+the pump off until six and a half reference cycles after the reference's first edge, as in the loop
+bench, and that edge on a div_clk edge, with no phase step. The runs differ only in the ripple on the supply source, which starts at the
 reference's first edge, so both runs are the same run until then.
 
 vdd reaches the core from an ideal source through 0.1 Ω and 100 pH in series, which stand for the bumps
@@ -879,10 +879,11 @@ start, and the bench reads its 100 MHz amplitude back at the core's vdd pin. vph
 loads, carries no ripple.
 
 The reference phase comes from a start run of the same deck, 4.8 ns long, with the reference held low
-until 4.5 ns. Its first div_clk edge after 0.2 ns sets the reference's first edge (less the buffer delay,
-which the same run measures on its one reference edge). The divided free run of the loop bench is not
-used, because the divider chain on the package supply starts in another of its states (see the design
-failures).
+until 4.5 ns. Its last div_clk edge before 4.4 ns sets the reference's first edge (less the buffer delay,
+which the same run measures on its one reference edge). The chain's first period after the uic start can be
+short (2.11 ns at ss), so the last edge is taken, and the pair repeats the chain's start while its pump is
+off. The divided free run of the loop bench is not used, because the divider chain on the package supply
+starts in another of its states (see the design failures).
 
 Each run of the pair lasts 65.2 ns, and the pump comes on as in the loop bench. The rising edges of clk_out
 of the quiet run between 35 ns and 65 ns
