@@ -200,6 +200,11 @@ Dead state under the splitter's clocks
 Divider bench
 -------------
 
+Start-up past the run at ss
+   The bias's long mirrors take about 25 ns to start at ss, so at commit 2c16faa div4 did not divide for
+   good within the start-up run's 160 input cycles, although the row allows 1200. The run now holds 480
+   input cycles, and div4 divided for good after 147 at ss.
+
 Time step too small at a low input frequency
    The first run of the f_min search, at 3 GHz with 50 steps a cycle (6.7 ps), stopped at 2.9 ns with
    "timestep too small" on node iref. In the waves, div4 undershot below ground and the first TSPC stage's
@@ -629,6 +634,14 @@ Start error from the free run's settling
    periods after the first edge, and the lock point's own run gives the start error, so it is the
    search's own residual.
 
+Pump drew vctrl down after a uic start
+   With the bias and the pump on long mirrors, the whole-core run at ss (commit 2c16faa) had vctrl fall from
+   0.421 to 0.364 V in its first 5 ns, the error grew to 1.4 ns and the loop slipped a cycle, so the bench
+   found 119 reference cycles with a div_clk edge near them. The uic start leaves the long devices' internal
+   nodes at 0 V, and the pump came on half a reference cycle after the first reference edge, while its
+   mirrors were still returning. At tt the same run met every row with a 52 ps overshoot. The pump now
+   comes on six and a half reference cycles after the first reference edge, and the series starts there.
+
 Drift bench
 -----------
 
@@ -714,6 +727,13 @@ Runs parted at ss from the divider's start
    millivolt of ripple. The reference phase now comes from a short start run of the same deck, and the
    ripple starts at the first reference edge, so the pair is one run until then. The same corner then gave
    2.15 ps.
+
+Quiet run at ss started 378 ps off
+   With the pump's lead of the loop bench, the quiet run at ss showed its error flat at -378 ps until the
+   pump came on and then 87 ps over the window, against the bench's 50 ps. The chain's first period after
+   the uic start was 2.11 ns, and the reference was aligned to the first div_clk edge before it. The start
+   run's last div_clk edge before the reference now sets the reference's phase, and the same corner gave
+   0.78 ps.
 
 Band switches on the raw supply
    After the band capacitors grew from 8-64 fF to 10-80 fF, the clean-clone run at commit 2589a79 gave
