@@ -39,10 +39,12 @@ PHASE_BAD = "v(phase_bad)"
 # ss and the loop slipped a cycle, so the pump comes on PUMP_LEAD_CYCLES later
 PUMP_LEAD_CYCLES = 6
 
+# the whole core's start run, which ends before the pump comes on
+START_RUN = 10e-9
+
 
 class Bench(Calibration):
-    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40):
-        name = "closed"
+    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40, name="closed"):
         ref_delay = first_reference(point)
         pump_on = ref_delay + (0.5 + PUMP_LEAD_CYCLES) / F_REF
         body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
@@ -54,6 +56,24 @@ class Bench(Calibration):
                   minutes)
         self.runs.append(run)
         return run, run.waves(f"{name}.txt", probes("xcore.") + list(extra)), pump_on
+
+
+def own_phase(bench, band, trim_p, point, step=STEP):
+    """point with div_first moved to the whole core's own div_clk phase, from a start run of the same deck.
+
+    The bias's and the pump's long mirrors return slowly from the uic start, so the chain's first edges can
+    come later in the whole core than in the free run (about 400 ps at ss). The start run stops before the
+    pump comes on, so the settling repeats it until then, and its last div_clk edge, moved back by whole
+    reference periods, sets the reference's phase.
+    """
+    period = 1 / F_REF
+    run, waves, _ = bench.closed_run(band, trim_p, point, START_RUN, step, name="start")
+    div = measure.edge_times(waves["time"], waves["v(div_clk)"], bench.half)
+    div = div[div > EDGE_FROM]
+    if div.size < 2:
+        raise SimulationError(f"start run: {div.size} div_clk edges after {EDGE_FROM * 1e9:g} ns")
+    shift = round((div[-1] - point["div_first"]) / period)
+    return point | {"div_first": float(div[-1] - shift * period)}, run.cpu_seconds
 
 
 def first_reference(point):
@@ -152,6 +172,7 @@ def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
     """The phase step on the whole transistor core from the preset state, and its figures."""
     p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
+    point, start_cpu = own_phase(bench, band, result.trim_p, point, step)
     stop = first_reference(point) + (PUMP_LEAD_CYCLES + cycles + 0.5) * period
     run, waves, pump_on = bench.closed_run(band, result.trim_p, point, stop, step, [PHASE_BAD], SETTLING_MINUTES)
     time = waves["time"]
@@ -194,6 +215,7 @@ def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
         "model_flagged_cycles": len(model_flagged),
         "model_flagged_last_cycle": model_flagged[-1] if model_flagged else 0,
         "transistor_cpu_s": run.cpu_seconds,
+        "start_run_cpu_s": start_cpu,
         "cpu_s_per_ref_cycle": run.cpu_seconds / (stop * F_REF),
     }
     print("cycles flagged by the transistors: " + (", ".join(map(str, flagged)) or "none"))

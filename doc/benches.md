@@ -65,8 +65,11 @@ pump comes on. en_cp stays low until six and a half reference cycles after the f
 mirrors at 0 V and they take some 5 ns to return. Switched on after half a cycle, the pump drew vctrl down by
 57 mV at ss and the loop slipped a cycle. The uic start also leaves the kit buffers and the PFD in no
 defined state, which the edges before the pump comes on clear, so the phase step is the error of the first
-pair after en_cp rises, the first cycle of the series. It is the 100 ps step plus the phase that the free
-run's start error adds over the lead.
+pair after en_cp rises, the first cycle of the series. The long mirrors also delay the divider chain's first
+edges in the whole core against the free run (about 400 ps at ss), so a 10 ns start run of the same deck,
+which ends before the pump comes on, gives the chain's own phase, and its last div_clk edge, moved back by
+whole reference periods, sets the reference. The step is then 100 ps plus the phase that the start error
+adds over the lead.
 
 | Figure | Cycles | Measure |
 |---|---|---|
