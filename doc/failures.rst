@@ -641,6 +641,10 @@ Pump drew vctrl down after a uic start
    nodes at 0 V, and the pump came on half a reference cycle after the first reference edge, while its
    mirrors were still returning. At tt the same run met every row with a 52 ps overshoot. The pump now
    comes on six and a half reference cycles after the first reference edge, and the series starts there.
+   With that lead alone the run at ss still slipped. The chain's first div_clk edges came about 400 ps
+   later than in the free run, because nbias, which feeds the divider's bias, returns with pbias, so the
+   error at the pump's start was 400 ps rather than 100. A 10 ns start run of the same deck, which ends
+   before the pump comes on, now gives the reference its phase.
 
 Drift bench
 -----------
