@@ -25,7 +25,7 @@ Nnbias_off nbias enb vss vss nmos_lvt l=20n nfin=2
 * with ideal resistors the ratio has no mismatch term. 0.6128 of vdd keeps the drift of the lock
 * voltage over temperature inside 0.35 to 0.50 V at 0.665 V and at 0.735 V
 * the idle preset buffer leaks up to 0.65 uA into vmid when hot, so the divider is kept stiff
-Nvmid_en vtop enb vdd vdd pmos_lvt l=20n nfin=256 $ about 50 ohm, 0.2% of the divider
+Nvmid_en vtop enb vdd vdd pmos_lvt l=20n nfin=256 $ well under 1% of the divider
 R1 vtop vmid {8.65k*rscale} $ with R2, 31 uA at 0.7 V and 5.3 kohm at vmid
 R2 vmid vss {13.78k*rscale}
 

@@ -9,17 +9,17 @@ Nfeed nref pbias vdd vdd pmos_lvt l=1u nfin=200 $ two units of pll_bias, 20 uA
 Nref nref nref vss vss nmos_lvt l=4u nfin=80 $ gm/Id near 7 at 20 uA
 
 * dn sources, code switches on the drains
-Ndn0 ns0 nref vss vss nmos_lvt l=4u nfin=54 $ 13.5 uA a unit, 27 uA at code 1
+Ndn0 ns0 nref vss vss nmos_lvt l=4u nfin=54 $ 12.6 uA a unit, 25 uA at code 1 at tt
 Ndn1 ns1 nref vss vss nmos_lvt l=4u nfin=54 $ as Ndn0
 Ndn2 ns2 nref vss vss nmos_lvt l=4u nfin=108 $ two units
 Nsel0 n_src vdd ns0 vss nmos_lvt l=20n nfin=4 $ matches the drop of Nsel1
-Nsel1 n_src icp0 ns1 vss nmos_lvt l=20n nfin=4 $ 10 mV at 12 uA
+Nsel1 n_src icp0 ns1 vss nmos_lvt l=20n nfin=4 $ drain switch of one unit
 Nsel2 n_src icp1 ns2 vss nmos_lvt l=20n nfin=8 $ twice Nsel1 for twice the current
 
 * up mirror
-* two units, which halves the mirror's share of the up noise and puts the pole of vbp above 100 MHz
+* the diode carries two units, as the up pair at code 1
 Nmir vbp nref vss vss nmos_lvt l=4u nfin=108 $ two dn units into the up diode
-Nupdiode vbp vbp vdd vdd pmos_lvt l=1u nfin=480 $ gm/Id near 14 at 24 uA, 1u for headroom at ss
+Nupdiode vbp vbp vdd vdd pmos_lvt l=1u nfin=480 $ gm/Id near 14 at 25 uA, 1 um for headroom at ss
 
 * up sources, gates switched between vbp and vdd by the code
 Nup0 p_src vbp vdd vdd pmos_lvt l=1u nfin=240 $ one unit, half the diode
@@ -47,7 +47,7 @@ Nen_inv_p en_n en_cp vdd vdd pmos_lvt l=20n nfin=2
 Nen_inv_n en_n en_cp vss vss nmos_lvt l=20n nfin=2
 
 * dump buffer
-* the long sources' drains hold some 0.1 pF each, which the buffer charges after a start
+* sized for the long sources' drain charge after a start
 Nda_tail da_tail nbias vss vss nmos_lvt l=20n nfin=16 $ 80 uA, three times the code 1 current
 Nda_inp da_d vctrl da_tail vss nmos_slvt l=20n nfin=16 $ 4 mV offset sigma
 Nda_inn dump dump da_tail vss nmos_slvt l=20n nfin=16 $ as Nda_inp
