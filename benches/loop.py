@@ -44,9 +44,10 @@ START_RUN = 10e-9
 
 
 class Bench(Calibration):
-    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40, name="closed"):
+    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40, name="closed",
+                   lead=PUMP_LEAD_CYCLES):
         ref_delay = first_reference(point)
-        pump_on = ref_delay + (0.5 + PUMP_LEAD_CYCLES) / F_REF
+        pump_on = ref_delay + (0.5 + lead) / F_REF
         body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
         held = driven(band, trim_p, 0, self.corner.vdd)

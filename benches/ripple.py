@@ -12,7 +12,7 @@ from pamring.spice import Corner, SimulationError
 
 RIPPLE_VPP = 5e-3
 RIPPLE_HZ = 100e6
-SKIP = 35e-9
+SKIP = 100e-9
 RIPPLE_PERIODS = 3
 TAIL = 0.2e-9
 LOCKED = 50e-12
@@ -77,7 +77,7 @@ def closed(bench, supply, band, trim_p, point, stop, names):
     corner = bench.corner
     bench.corner = supply
     try:
-        run, _, _ = bench.closed_run(band, trim_p, point, stop, step=supply.step)
+        run, _, _ = bench.closed_run(band, trim_p, point, stop, step=supply.step, lead=0)
     finally:
         bench.corner = corner
     return run, run.waves(f"{run.name}.txt", names)

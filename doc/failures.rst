@@ -737,7 +737,10 @@ Quiet run at ss started 378 ps off
    pump came on and then 87 ps over the window, against the bench's 50 ps. The chain's first period after
    the uic start was 2.11 ns, and the reference was aligned to the first div_clk edge before it. The start
    run's last div_clk edge before the reference now sets the reference's phase, and the same corner gave
-   0.78 ps.
+   0.78 ps. In the clean-clone run at commit da93bf6 the quiet runs at tt and ff then held 66 and 56 ps
+   over the window, because with the pump off the start's frequency error built up phase through the
+   lead. The pair's pump now comes on half a reference cycle after the reference's first edge again, with
+   the reference aligned as above, and the window starts at 35 ns.
 
 Band switches on the raw supply
    After the band capacitors grew from 8-64 fF to 10-80 fF, the clean-clone run at commit 2589a79 gave

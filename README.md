@@ -30,8 +30,8 @@ make test   # the unit tests, then signoff run signoff/pll.toml
 calibrates the loop at tt and then settles the whole transistor core for 120 reference cycles after a
 100 ps step of the reference. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
 `command.log` with the printed figures, `parameters.json` and `phase_error.csv`, and the plot of that series
-is written to `doc/lock_tt.png`. The bench took 2503 CPU-seconds at tt in the CI run at commit
-29ed4a0 ([CPU time](doc/cpu.md)).
+is written to `doc/lock_tt.png`. The bench took 2477 CPU-seconds at tt in the CI run at commit
+da93bf6 ([CPU time](doc/cpu.md)).
 
 `make test` runs the unit tests (`pytest -q tests`) and then `signoff run` on the whole configuration, which
 writes `report.json`, `spec/values.csv` and every bench's run folder into `build/signoff/pll/`, and the
@@ -42,18 +42,21 @@ other targets are listed in [Commands](doc/commands.md).
 ![Phase error at the PFD after the 100 ps reference step, whole transistor core at tt, with the model](doc/lock_tt.png)
 
 The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
-bench at tt. The one here is from `signoff sim signoff/pll.toml loop --corner tt` at commit 053a939, drawn by
-`benches/plot_lock.py` from that run's file. It is the whole transistor core (pll_core, every block in
-transistors) settling a 100 ps step of the reference from the preset state, against the model's response
-from the same state to the same first error of −101.5 ps. Both overshoot to +21.8 ps near cycle 22 and
-fall to 0.66 ps (transistors) and 0.75 ps (model) at cycle 120. The largest difference, 3.0 ps at cycle 4,
-is the 3.0% of row model_agreement. The slow fall after the overshoot is the loop's own zero, which the
-model carries too.
+bench at tt. The one here is drawn from that file of the clean-clone CI run at commit da93bf6. It is the
+whole transistor core (pll_core, every block in transistors) settling a step of the reference from the
+preset state, against the model's response from the same state to the same first error of −78.0 ps. Both
+overshoot to about +51 ps near cycle 16, because the start's frequency error (5.4 MHz, inside the lock
+search's 0.5 mV) adds to the step, and fall to 4.3 ps (transistors) and 1.8 ps (model) at cycle 120. The
+largest difference, 12.7 ps at cycle 6, is the 12.7% of row model_agreement. The slow fall after the
+overshoot is the loop's own zero, which the model carries too.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 29ed4a0 (the CI run in
-[CPU time](doc/cpu.md)).
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit da93bf6 (the CI run in
+[CPU time](doc/cpu.md)), which ended SIGNOFF FAIL. Its ripple bench failed at tt and ff, where the quiet
+run's phase error stood at 66.0 and 55.9 ps over the window against the bench's 50 ps, so the ripple rows
+show no figure there. The pair's start and window were changed after that run (doc/failures.rst, "Quiet
+run at ss started 378 ps off"), and the ripple rows have not been through a whole CI run since.
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
 so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. Model
@@ -69,24 +72,24 @@ and the power by block, and the crossings of the specification's ranges are in d
 <!-- the results table is written by make datasheet, and edits to it are lost -->
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Status | Shown by | Bench |
 |---|---|---|---|---|---|---|---|---|
-| out_low | ≤ 5.2 GHz | 3.152 | 2.767 | 3.822 |  | met | schematic | vco |
+| out_low | ≤ 5.2 GHz | 3.152 | 2.766 | 3.822 |  | met | schematic | vco |
 | out_high | ≥ 6.8 GHz | 10.63 | 9.5 | 11.88 |  | met | schematic | vco |
 | band_overlap | ≥ 20 % | 79.59 | 73.85 | 85.84 |  | met | schematic | vco |
 | div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 |  | met | schematic | div |
-| div_high | ≥ 8 GHz | 22.89 | 14.25 | 24 |  | met | schematic | div |
+| div_high | ≥ 8 GHz | 22.9 | 14.15 | 24 |  | met | schematic | div |
 | div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  |  | met | schematic | divmc |
-| div_mismatch_high | ≥ 8 GHz | 15.11 |  |  |  | met | schematic | divmc |
-| jitter | ≤ 4 ps | 1.801 | 2.553 | 1.525 |  | met | model | model |
-| jitter_stretch | ≤ 3 ps | 1.801 | 2.553 | 1.525 |  | met | model | model |
-| ref_spur | ≤ -35 dBc | -68.7 | -70.85 | -79.53 |  | met | schematic | loop |
-| ripple_jitter | ≤ 3 ps | 0.6521 | 0.8014 | 0.4646 |  | met | schematic | ripple |
-| bandwidth | 12 to 30 MHz | 14.59 | 16.14 | 21.65 |  | met | model | model |
-| phase_margin | ≥ 55 deg | 66.83 | 63.9 | 64.69 |  | met | model | model |
-| lock_time | ≤ 2000 ns | 1608 | 1770 | 1570 |  | met | RTL and model | model |
-| power | ≤ 20 mW | 1.685 |  |  |  | met | schematic | loop |
-| lock_typical | ≤ 10 ps | 0.9084 |  |  |  | met | schematic | loop |
-| lock_corners | ≤ 10 ps | 0.9084 | 2.895 | 0.02889 |  | met | schematic | loop |
-| model_agreement | ≤ 20 % | 3.021 | 10.09 | 12.8 |  | met | schematic and model | loop |
+| div_mismatch_high | ≥ 8 GHz | 19.58 |  |  |  | met | schematic | divmc |
+| jitter | ≤ 4 ps | 1.644 | 2.348 | 1.219 |  | met | model | model |
+| jitter_stretch | ≤ 3 ps | 1.644 | 2.348 | 1.219 |  | met | model | model |
+| ref_spur | ≤ -35 dBc | -63.56 | -64.39 | -74.65 |  | met | schematic | loop |
+| ripple_jitter | ≤ 3 ps | none | none | none |  | no figure at tt, ss, ff | schematic | ripple |
+| bandwidth | 12 to 30 MHz | 16.2 | 15.49 | 16.93 |  | met | model | model |
+| phase_margin | ≥ 55 deg | 66.37 | 64.3 | 65.11 |  | met | model | model |
+| lock_time | ≤ 2000 ns | 1625 | 1682 | 1575 |  | met | RTL and model | model |
+| power | ≤ 20 mW | 1.757 |  |  |  | met | schematic | loop |
+| lock_typical | ≤ 10 ps | 4.719 |  |  |  | met | schematic | loop |
+| lock_corners | ≤ 10 ps | 4.719 | 7.88 | 2.865 |  | met | schematic | loop |
+| model_agreement | ≤ 20 % | 12.66 | 11.84 | 7.568 |  | met | schematic and model | loop |
 | logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
@@ -94,45 +97,45 @@ and the power by block, and the crossings of the specification's ranges are in d
 | hold_slow | ≥ 0 ns | 0.05396 |  |  |  | met | routed layout of the RTL | flow |
 | setup_fast | ≥ 0 ns | 0.947 |  |  |  | met | routed layout of the RTL | flow |
 | hold_fast | ≥ 0 ns | 0.01938 |  |  |  | met | routed layout of the RTL | flow |
-| loop_start_error (project) | ≤ 10 MHz | 0.2451 | 0.06993 | 6.407 |  | met | schematic | loop |
+| loop_start_error (project) | ≤ 10 MHz | 5.435 | 2.944 | 4.077 |  | met | schematic | loop |
 | lock_cases (project) | ≤ 0 checks | 0 | 0 | 0 |  | met | RTL and model | model |
-| startup_vctrl (project) | ≤ 2 mV | 0.1667 | 0.4242 | 0.2009 |  | met | schematic | startup |
+| startup_vctrl (project) | ≤ 2 mV | 0.4305 | 0.07576 | 0.5174 |  | met | schematic | startup |
 | loop_ten_count (project) | 10 edges | 10 | 10 | 10 |  | met | schematic | loop |
-| loop_ten_correction (project) | ≥ 0 % | 100.9 | 98.17 | 96.96 |  | met | schematic | loop |
-| div_startup (project) | ≤ 1200 cycles | 42 | 81 | 38 |  | met | schematic | div |
+| loop_ten_correction (project) | ≥ 0 % | 155.3 | 158.6 | 165.6 |  | met | schematic | loop |
+| div_startup (project) | ≤ 1200 cycles | 110 | 147 | 115 |  | met | schematic | div |
 | div_trim_search (project) | 1 | 1 | 1 | 1 |  | met | schematic | div |
-| vdd_bounce (project) | ≤ 35 mV | 1.97 | 1.536 | 2.299 |  | met | schematic | ripple |
-| drift_vctrl_low (project) | ≥ 0.35 V | 0.3578 | 0.3623 | 0.3791 |  | met | schematic | drift |
-| drift_vctrl_high (project) | ≤ 0.5 V | 0.4774 | 0.4669 | 0.4732 |  | met | schematic | drift |
+| vdd_bounce (project) | ≤ 35 mV | none | none | none |  | no figure at tt, ss, ff | schematic | ripple |
+| drift_vctrl_low (project) | ≥ 0.35 V | 0.3837 | 0.3625 | 0.3987 |  | met | schematic | drift |
+| drift_vctrl_high (project) | ≤ 0.5 V | 0.476 | 0.466 | 0.4711 |  | met | schematic | drift |
 | drift_divides (project) | ≥ 1 | 1 | 1 | 1 |  | met | schematic | drift |
-| drift_bandwidth_low (project) | ≥ 12 MHz | 14.49 | 17.95 | 13.87 |  | met | model | drift |
-| drift_bandwidth_high (project) | ≤ 30 MHz | 16.62 | 18.74 | 14.31 |  | met | model | drift |
-| drift_phase_margin (project) | ≥ 55 deg | 63.65 | 60.62 | 63.01 |  | met | model | drift |
-| mismatch_spur (project) | ≤ -35 dBc | -55.11 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
-| mismatch_bandwidth_low (project) | ≥ 12 MHz | -10.44 |  |  |  | not met | model | coremc |
-| mismatch_bandwidth_high (project) | ≤ 30 MHz | 42.63 |  |  |  | not met | model | coremc |
-| mismatch_phase_margin (project) | ≥ 55 deg | 54.3 |  |  |  | not met | model | coremc |
-| mismatch_vctrl_low (project) | ≥ 0.35 V | 0.1905 |  |  |  | not met | schematic | coremc |
-| mismatch_vctrl_high (project) | ≤ 0.5 V | 0.6674 |  |  |  | not met | schematic | coremc |
-| mismatch_phase_offset (project) | ≤ 100 % | 63.43 |  | 89.42 |  | met | schematic | coremc |
+| drift_bandwidth_low (project) | ≥ 12 MHz | 16.1 | 21.78 | 13.44 |  | met | model | drift |
+| drift_bandwidth_high (project) | ≤ 30 MHz | 17.31 | 22.9 | 16.44 |  | met | model | drift |
+| drift_phase_margin (project) | ≥ 55 deg | 64.45 | 58.34 | 63.14 |  | met | model | drift |
+| mismatch_spur (project) | ≤ -35 dBc | -57.93 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
+| mismatch_bandwidth_low (project) | ≥ 12 MHz | 12.21 |  |  |  | met | model | coremc |
+| mismatch_bandwidth_high (project) | ≤ 30 MHz | 23.83 |  |  |  | met | model | coremc |
+| mismatch_phase_margin (project) | ≥ 55 deg | 63 |  |  |  | met | model | coremc |
+| mismatch_vctrl_low (project) | ≥ 0.35 V | 0.401 |  |  |  | met | schematic | coremc |
+| mismatch_vctrl_high (project) | ≤ 0.5 V | 0.4648 |  |  |  | met | schematic | coremc |
+| mismatch_phase_offset (project) | ≤ 100 % | 37.97 |  | 51.45 |  | met | schematic | coremc |
 | mismatch_phase_bad (project) | ≤ 0 cycles | 0 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
-| phase_bad_level (project) | ≤ 0.07 V | 0.001985 | 0.001519 | 0.002719 |  | met | schematic | loop |
+| phase_bad_level (project) | ≤ 0.07 V | 0.002004 | 0.001519 | 0.002718 |  | met | schematic | loop |
 | out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.955 |  | met | schematic | vco |
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
 The regulator's closed-loop pole (vctrl to vring) and the phase margin of its own loop, opened at the
 feedback gate, are measured by the model bench at each corner's lock band and voltage, beside the loop's
-phase margin and jitter from the model. Figures are from the CI run at commit 29ed4a0, on the schematic
+phase margin and jitter from the model. Figures are from the CI run at commit da93bf6, on the schematic
 for the regulator and from the model for the loop.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| regulator pole (MHz) | 408.5 | 144.9 | 766.8 |
-| regulator's own phase margin (°) | 69.2 | 85.2 | 55.6 |
-| loop phase margin (°) | 66.8 | 63.9 | 64.7 |
-| integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.80 | 2.55 | 1.52 |
-| of it from the regulator (ps rms) | 0.90 | 1.28 | 0.81 |
+| regulator pole (MHz) | 407.2 | 144.3 | 820.6 |
+| regulator's own phase margin (°) | 69.2 | 85.2 | 53.6 |
+| loop phase margin (°) | 66.4 | 64.3 | 65.1 |
+| integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.64 | 2.35 | 1.22 |
+| of it from the regulator (ps rms) | 0.83 | 1.15 | 0.62 |
 
 The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid as a
 resistor ratio of vdd), and the core mismatch bench (coremc) meets its rows at tt and ff. The regulator's
@@ -141,25 +144,23 @@ figures.
 
 ## CPU time
 
-The clean-clone CI run at commit 29ed4a0 took 1 hour 23 minutes 30 seconds of wall time on 8 cores and 23449
-CPU-seconds (391 CPU-minutes), with the spec check 3701 s and the faults 1262 s of wall time. Each figure is
-the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's flow_cpu_s, the startup deck's
-analysis time). [CPU time](doc/cpu.md) gives the faults and the runs before.
+The clean-clone CI run at commit da93bf6 took 1 hour 27 minutes 25 seconds of wall time on 8 cores and 24654
+CPU-seconds (411 CPU-minutes), with the spec check 3919 s and the faults 1274 s of wall time. Each figure is
+the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's flow_cpu_s). The ripple bench
+failed at tt and ff and printed no figure there. [CPU time](doc/cpu.md) gives the runs before.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 316 | 245 | 330 |
-| vco at ff, 105 °C, 0.665 V | | | 288 |
-| div | 283 | 272 | 228 |
-| divmc | 1019 |  |  |
-| model | 612 | 510 | 497 |
-| loop | 2503 | 2389 | 2609 |
-| coremc | 3274 |  | 857 |
-| startup | 15 | 21 | 18 |
-| ripple | 857 | 806 | 881 |
-| drift | 516 | 523 | 565 |
-| logic (no corners) | about 50 | | |
-| flow (no corners) | 1153 | | |
+| vco | 317 | 285 | 361 |
+| vco at ff, 105 °C, 0.665 V | | | 243 |
+| div | 364 | 313 | 331 |
+| divmc | 980 |  |  |
+| model | 544 | 574 | 507 |
+| loop | 2477 | 2541 | 2584 |
+| coremc | 3155 |  | 1191 |
+| ripple | failed | 953 | failed |
+| drift | 620 | 609 | 630 |
+| flow (no corners) | 1144 | | |
 
 ## Documents
 

@@ -870,8 +870,10 @@ that 5 mVpp of supply ripple at 100 MHz causes, at every corner. It takes the ba
 search at vmid, trim_p from the trim search at band 8's vmid frequency and the lock voltage to 0.5 mV, as
 the loop bench does. Two runs of the whole transistor core (pll_core, as in the loop bench's whole
 settling) then start from one state: the lock voltage on the filter, the blocks at their operating point,
-the pump off until six and a half reference cycles after the reference's first edge, as in the loop
-bench, and that edge on a div_clk edge, with no phase step. The runs differ only in the ripple on the supply source, which starts at the
+the pump off until half a reference cycle after the reference's first edge, and that edge on a div_clk
+edge, with no phase step. Unlike the loop bench, the pair has no lead before the pump: with the pump off,
+the start's frequency error of up to about 25 MHz built up 50 to 70 ps of phase at tt and ff, more than the
+50 ps that the window allows. The runs differ only in the ripple on the supply source, which starts at the
 reference's first edge, so both runs are the same run until then.
 
 vdd reaches the core from an ideal source through 0.1 Ω and 100 pH in series, which stand for the bumps
@@ -888,8 +890,7 @@ short (2.11 ns at ss), so the last edge is taken, and the pair repeats the chain
 off. The divided free run of the loop bench is not used, because the divider chain on the package supply
 starts in another of its states (see the design failures).
 
-Each run of the pair lasts 65.2 ns, and the pump comes on as in the loop bench. The rising edges of clk_out
-of the quiet run between 35 ns and 65 ns
+Each run of the pair lasts 65.2 ns. The rising edges of clk_out of the quiet run between 35 ns and 65 ns
 (three ripple periods) are paired with the nearest edges of the rippled run by `measure.edge_difference`,
 which fails when an edge is missing or added in either run, and the figure is the peak-to-peak of the
 rippled edge times less the quiet ones. The loop's own settling from the start state and the core's

@@ -1,5 +1,17 @@
 # CPU time
 
+The CI run of a clean clone at commit da93bf6 (`bash .ci/run` with an empty HOME and CI=true, timed with
+`/usr/bin/time -v`) took 1 hour 27 minutes 25 seconds of wall time on this machine's 8 cores and 24654
+CPU-seconds (411 CPU-minutes, 24534 user and 120 system), and ended SIGNOFF FAIL, because the ripple bench's
+quiet run was not in lock at tt and ff. The spec check took 3919 s of wall time and the faults 1274 s. The
+bias and the pump were resized for matching between that run and the one below, the PFD's window run now
+waits 8 ns before its first edge, the loop bench adds a 10 ns start run and six reference cycles before the
+pump, and the div bench's start-up run holds 480 input cycles. Bench figures of that run: vco 317, 285 and
+361 (243 at ff, 105 °C and 0.665 V), div 364, 313 and 331, divmc 980, model 544, 574 and 507, loop 2477,
+2541 and 2584, coremc 3155 at tt and 1191 at ff, ripple 953 at ss (failed at tt and ff), drift 620, 609 and
+630, and the flow 1144, at tt, ss and ff. The run after it, with the ripple window moved to 100 ns, was not
+made.
+
 The CI run of a clean clone at commit 29ed4a0 (`bash .ci/run` with an empty HOME and CI=true) took 1 hour 23 minutes 30 seconds
 of wall time on this machine's 8 cores and 23449 CPU-seconds (391 CPU-minutes, with the set-up and the 587
 unit tests), and ended SIGNOFF OPEN. The spec check took 3701 s of wall time and the faults 1262 s. That
