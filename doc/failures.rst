@@ -740,7 +740,9 @@ Quiet run at ss started 378 ps off
    0.78 ps. In the clean-clone run at commit da93bf6 the quiet runs at tt and ff then held 66 and 56 ps
    over the window, because with the pump off the start's frequency error built up phase through the
    lead. The pair's pump now comes on half a reference cycle after the reference's first edge again, with
-   the reference aligned as above, and the window starts at 35 ns.
+   the reference aligned as above. Started that way, the quiet run at tt still held 62 ps at 63 ns, while
+   vctrl rose 2.7 mV over the run to the whole core's own lock voltage, 2 mV above the calibration's. The
+   error falls with the filter's zero (R·C1 of 86 ns), so the window now starts at 100 ns.
 
 Band switches on the raw supply
    After the band capacitors grew from 8-64 fF to 10-80 fF, the clean-clone run at commit 2589a79 gave

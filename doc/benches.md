@@ -890,7 +890,7 @@ short (2.11 ns at ss), so the last edge is taken, and the pair repeats the chain
 off. The divided free run of the loop bench is not used, because the divider chain on the package supply
 starts in another of its states (see the design failures).
 
-Each run of the pair lasts 65.2 ns. The rising edges of clk_out of the quiet run between 35 ns and 65 ns
+Each run of the pair lasts 130.2 ns. The rising edges of clk_out of the quiet run between 100 ns and 130 ns
 (three ripple periods) are paired with the nearest edges of the rippled run by `measure.edge_difference`,
 which fails when an edge is missing or added in either run, and the figure is the peak-to-peak of the
 rippled edge times less the quiet ones. The loop's own settling from the start state and the core's
