@@ -56,7 +56,10 @@ Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 
 [CPU time](doc/cpu.md)), which ended SIGNOFF FAIL. Its ripple bench failed at tt and ff, where the quiet
 run's phase error stood at 66.0 and 55.9 ps over the window against the bench's 50 ps, so the ripple rows
 show no figure there. The pair's start and window were changed after that run (doc/failures.rst, "Quiet
-run at ss started 378 ps off"), and the ripple rows have not been through a whole CI run since.
+run at ss started 378 ps off"), and the ripple rows have not been through a whole CI run since. Single
+runs of the ripple bench on the changed pair (`signoff sim signoff/pll.toml ripple`, one corner each, on the
+tree of commit b213dc8) gave 0.647, 0.702 and 0.428 ps of ripple jitter and 1.98, 1.55 and 2.43 mV of vdd
+bounce at tt, ss and ff (schematic).
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
 so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. Model
