@@ -36,8 +36,8 @@ PHASE_BAD = "v(phase_bad)"
 
 # a uic start leaves the long mirrors of the bias and the pump with their internal nodes at 0 V, and they
 # take some 5 ns to return. Switched on at the first reference edge, the pump drew vctrl down by 57 mV at
-# ss and the loop slipped a cycle, so the pump comes on PUMP_LEAD_CYCLES later
-PUMP_LEAD_CYCLES = 6
+# ss and the loop slipped a cycle, so the pump comes on PUMP_DELAY_CYCLES later
+PUMP_DELAY_CYCLES = 6
 
 # the whole core's start run, which ends before the pump comes on
 START_RUN = 10e-9
@@ -45,9 +45,9 @@ START_RUN = 10e-9
 
 class Bench(Calibration):
     def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40, name="closed",
-                   lead=PUMP_LEAD_CYCLES):
+                   delay=PUMP_DELAY_CYCLES):
         ref_delay = first_reference(point)
-        pump_on = ref_delay + (0.5 + lead) / F_REF
+        pump_on = ref_delay + (0.5 + delay) / F_REF
         body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
         held = driven(band, trim_p, 0, self.corner.vdd)
@@ -174,7 +174,7 @@ def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
     p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
     point, start_cpu = own_phase(bench, band, result.trim_p, point, step)
-    stop = first_reference(point) + (PUMP_LEAD_CYCLES + cycles + 0.5) * period
+    stop = first_reference(point) + (PUMP_DELAY_CYCLES + cycles + 0.5) * period
     run, waves, pump_on = bench.closed_run(band, result.trim_p, point, stop, step, [PHASE_BAD], SETTLING_MINUTES)
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)

@@ -77,7 +77,7 @@ def closed(bench, supply, band, trim_p, point, stop, names):
     corner = bench.corner
     bench.corner = supply
     try:
-        run, _, _ = bench.closed_run(band, trim_p, point, stop, step=supply.step, lead=0)
+        run, _, _ = bench.closed_run(band, trim_p, point, stop, step=supply.step, delay=0)
     finally:
         bench.corner = corner
     return run, run.waves(f"{run.name}.txt", names)

@@ -332,8 +332,9 @@ Pump noise rolled off inside the noise band
    (model bench, commit 452db6f).
 
 vmid raised by the idle preset buffer
-   With the preset off, N9 of the filter's buffer leaks about 0.65 uA at ss through the park devices into
-   vmid, which lifted a 21 kohm divider by 17 mV. The divider is now 22.4 kohm in all (31 uA), which leaves
+   With the preset off, about 0.65 uA more leaves vmid through R2 than enters through R1 at the static
+   point at ss (the static deck's node voltages), so the filter's idle preset buffer feeds vmid, and a
+   21 kohm divider stood 17 mV high. Which of the buffer's devices carries it was not read. The divider is now 22.4 kohm in all (31 uA), which leaves
    about 4 mV.
 
 Long devices moved by a start from stored voltages
@@ -641,9 +642,9 @@ Pump drew vctrl down after a uic start
    nodes at 0 V, and the pump came on half a reference cycle after the first reference edge, while its
    mirrors were still returning. At tt the same run met every row with a 52 ps overshoot. The pump now
    comes on six and a half reference cycles after the first reference edge, and the series starts there.
-   With that lead alone the run at ss still slipped. The chain's first div_clk edges came about 400 ps
-   later than in the free run, because nbias, which feeds the divider's bias, returns with pbias, so the
-   error at the pump's start was 400 ps rather than 100. A 10 ns start run of the same deck, which ends
+   With that delay alone the run at ss still slipped. The chain's first div_clk edges came about 400 ps
+   later than in the free run (read from the start run's div_clk edges), so the error at the pump's start
+   was 400 ps rather than 100. Why the chain starts later in the whole core was not read off the waves. A 10 ns start run of the same deck, which ends
    before the pump comes on, now gives the reference its phase.
 
 Drift bench
@@ -733,13 +734,13 @@ Runs parted at ss from the divider's start
    2.15 ps.
 
 Quiet run at ss started 378 ps off
-   With the pump's lead of the loop bench, the quiet run at ss showed its error flat at -378 ps until the
+   With the loop bench's delay before the pump, the quiet run at ss showed its error flat at -378 ps until the
    pump came on and then 87 ps over the window, against the bench's 50 ps. The chain's first period after
    the uic start was 2.11 ns, and the reference was aligned to the first div_clk edge before it. The start
    run's last div_clk edge before the reference now sets the reference's phase, and the same corner gave
    0.78 ps. In the clean-clone run at commit da93bf6 the quiet runs at tt and ff then held 66 and 56 ps
    over the window, because with the pump off the start's frequency error built up phase through the
-   lead. The pair's pump now comes on half a reference cycle after the reference's first edge again, with
+   delay. The pair's pump now comes on half a reference cycle after the reference's first edge again, with
    the reference aligned as above. Started that way, the quiet run at tt still held 62 ps at 63 ns, while
    vctrl rose 2.7 mV over the run to the whole core's own lock voltage, 2 mV above the calibration's. The
    error falls with the filter's zero (R·C1 of 86 ns), so the window now starts at 100 ns.

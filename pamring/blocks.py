@@ -460,7 +460,7 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
 PFD_GAP = 450e-12
 # a uic start leaves the long pump devices' internal nodes at 0 V, and the pump's mirrors take some 8 ns to
 # return, so the first edge waits for them
-PFD_LEAD = 8e-9
+PFD_SETTLE = 8e-9
 PFD_HIGH = 200e-12
 PFD_FIRST = (20e-12, 60e-12, 180e-12)
 PFD_SEARCH_RUNS = 1
@@ -489,7 +489,7 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
     PFD_GAP. Returns the run, its waves and the time at which each cycle starts."""
     edge = 20e-12
     begins, ref, div = [], [], []
-    time = PFD_LEAD
+    time = PFD_SETTLE
     for offset in offsets:
         begins.append(time - 50e-12)
         ref.append(time + max(0.0, -offset))

@@ -165,6 +165,13 @@ failed at tt and ff and printed no figure there. [CPU time](doc/cpu.md) gives th
 | drift | 620 | 609 | 630 |
 | flow (no corners) | 1144 | | |
 
+The startup deck and the logic bench print no CPU figure of their own in that run. The run is outside the
+170 CPU-minutes and 50 minutes of wall time that a 2-core machine needs: 411 CPU-minutes and 87 minutes on 8
+cores. On 2 cores, set-up (about 5 minutes) plus half the spec stage's CPU time (about 22,000 CPU-seconds,
+about 185 minutes) plus the fault stage (21 minutes) comes to about 211 minutes, over the 100 minutes that
+CI allows there. This arithmetic was not run on a 2-core machine. The ripple window moved to 100 ns after
+the run adds about 2,400 CPU-seconds.
+
 ## Documents
 
 - [Datasheet](doc/datasheet.rst) gives every row with its margin and mismatch figure, the jitter by source

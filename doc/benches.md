@@ -61,7 +61,7 @@ reference buffer's delay. The whole transistor core (`pll_core`) then starts fro
 calibration's band, trim_p and lock voltage, with the reference's first edge 100 ps after the free run's
 first div_clk edge (`first_reference`), and runs 120 reference cycles with fixed steps of 1.5 ps after the
 pump comes on. en_cp stays low until six and a half reference cycles after the first reference edge
-(`PUMP_LEAD_CYCLES`), because the uic start leaves the internal nodes of the bias's and the pump's long
+(`PUMP_DELAY_CYCLES`), because the uic start leaves the internal nodes of the bias's and the pump's long
 mirrors at 0 V and they take some 5 ns to return. Switched on after half a cycle, the pump drew vctrl down by
 57 mV at ss and the loop slipped a cycle. The uic start also leaves the kit buffers and the PFD in no
 defined state, which the edges before the pump comes on clear, so the phase step is the error of the first
@@ -69,7 +69,7 @@ pair after en_cp rises, the first cycle of the series. The long mirrors also del
 edges in the whole core against the free run (about 400 ps at ss), so a 10 ns start run of the same deck,
 which ends before the pump comes on, gives the chain's own phase, and its last div_clk edge, moved back by
 whole reference periods, sets the reference. The step is then 100 ps plus the phase that the start error
-adds over the lead.
+adds over that delay.
 
 | Figure | Cycles | Measure |
 |---|---|---|
@@ -871,7 +871,7 @@ search at vmid, trim_p from the trim search at band 8's vmid frequency and the l
 the loop bench does. Two runs of the whole transistor core (pll_core, as in the loop bench's whole
 settling) then start from one state: the lock voltage on the filter, the blocks at their operating point,
 the pump off until half a reference cycle after the reference's first edge, and that edge on a div_clk
-edge, with no phase step. Unlike the loop bench, the pair has no lead before the pump: with the pump off,
+edge, with no phase step. Unlike the loop bench, the pair has no delay before the pump: with the pump off,
 the start's frequency error of up to about 25 MHz built up 50 to 70 ps of phase at tt and ff, more than the
 50 ps that the window allows. The runs differ only in the ripple on the supply source, which starts at the
 reference's first edge, so both runs are the same run until then.
