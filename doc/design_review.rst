@@ -460,6 +460,24 @@ hand on the repaired logic at commit 0dd938b, each in a copy, and each failed th
      - The lock run prints every figure it reports, and the control logic document quotes them from
        there with the commit. The case files' notes name the run and commit.
      - The lock run's printed figures in the model bench's log.
+   * - L9
+     - The loss of lock raised from the fourth flagged cycle to the fifth (``flagged_run_next >=
+       loss_cycles`` to ``>``) passed every check of the logic bench: no case pinned the count of flagged
+       cycles that loses the lock.
+     - moderate (untested decision)
+     - An exact-count case at the edge.
+     - Case loss of lock on exactly the loss count: a run of three flagged cycles keeps the lock, and a run
+       of four sets lost in the cycle after the edge that acts on the fourth. In copies outside the project
+       the mutant with ``>`` fails 1 check and one with ``>= loss_cycles - 1`` fails 2.
+   * - L10
+     - The close blanking one cycle shorter (``CLOSE_BLANK`` 16 to 15) passed every check, and the cases
+       defined ``CLOSE_BLANK`` and never used it.
+     - moderate (untested decision)
+     - An exact-count case at both edges of the blanking.
+     - Case close blanking's last and first counted cycle: 16 cycles in close, a flag acted on in the last
+       blanked cycle leaves locked on the cycle of the run without a flag, and one acted on in the first
+       counted cycle delays it by one cycle. In copies outside the project the mutants with 15 and 17 fail
+       3 and 2 checks.
 
 Review of the analog core's matching
 ------------------------------------

@@ -19,6 +19,9 @@ START_PHASE = 0.9e-9
 IDLE_STATE, START_STATE, TRIM_STATE, WINDOW_STATE, SEARCH_STATE, CLOSE_STATE, LOCK_STATE, FAIL_STATE = 0, 1, 2, 4, 5, 6, 7, 8
 CLOSE_BLANK = 16
 WATCHDOG_CYCLES = 256
+# the flag of a cycle's reference edge is sampled on the next edge and passes a two-flop synchronizer,
+# so the state machine acts on it at the edge three cycles later
+FLAG_DELAY = 3
 
 CONTROL, BAND, TRIM, PUMP, LOCK_CYCLES, LOSS_CYCLES, LOW, HIGH = range(8)
 STATUS, CODES, TRIM_OUT, COUNT, WORKING, MOST = range(8, 14)
@@ -298,6 +301,18 @@ class StuckFlag:
     def reference_cycle(self, *arguments, **codes):
         record = self.plant.reference_cycle(*arguments, **codes)
         return dataclasses.replace(record, phase_bad=True) if self.stuck else record
+
+
+class FlagSchedule:
+    """The model with phase_bad set in the listed cycles only, and clear in every other cycle."""
+
+    def __init__(self, plant, flags=()):
+        self.plant, self.flags, self.calls = plant, set(flags), 0
+
+    def reference_cycle(self, *arguments, **codes):
+        cycle, self.calls = self.calls, self.calls + 1
+        record = self.plant.reference_cycle(*arguments, **codes)
+        return dataclasses.replace(record, phase_bad=cycle in self.flags)
 
 
 def logic_loop():

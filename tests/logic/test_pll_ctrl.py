@@ -5,9 +5,9 @@ from cocotb.triggers import Timer
 
 from pamring import model, rules
 
-from closed_loop import (BAND, CLOSE_STATE, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOCK_STATE,
+from closed_loop import (BAND, CLOSE_BLANK, CLOSE_STATE, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOCK_STATE,
                          LOSS_CYCLES, LOW, MOST, PERIOD_PS, PUMP, SEQUENCE, STATUS, TRIM, TRIM_OUT, TRIM_STATE,
-                         WATCHDOG_CYCLES, WINDOW_STATE, WORKING, Checks, ClosedLoop, CountingPlant, NeverDivides,
+                         WATCHDOG_CYCLES, WINDOW_STATE, WORKING, Checks, ClosedLoop, CountingPlant, FLAG_DELAY, FlagSchedule, NeverDivides,
                          StuckFlag, calibrate_and_lock, check_open, ended, logic_loop, shifted)
 
 STEP = 150e6
@@ -153,6 +153,75 @@ async def override_while_locked(dut):
     check("band follows the override", loop.history[-1]["band"] == band + 2)
     check("lost set", loop.history[-1]["lost"])
     check("locked cleared", any(not row["locked"] for row in after))
+    check.finish()
+
+
+# the exact counts of the loss of lock and of the close blanking
+
+@cocotb.test()
+async def loss_on_exact_count(dut):
+    """A run of one flagged cycle fewer than the loss count keeps the lock; a run of exactly the count loses it."""
+    check = Checks(dut, "loss of lock on exactly the loss count")
+    parameters = logic_loop()
+    plant = FlagSchedule(model.EdgeModel(parameters, 8, 0.35, phase_s=0.9e-9))
+    loop = ClosedLoop(dut, parameters, plant=plant)
+    await loop.start()
+    count = await loop.read(LOSS_CYCLES)
+    await loop.enable()
+    await loop.run(SEQUENCE, until=lambda row: row["locked"])
+    check("locked", loop.history[-1]["locked"], f"state {loop.history[-1]['state']}")
+
+    short = loop.cycle + 10
+    plant.flags = set(range(short, short + count - 1))
+    await loop.run(short + count - 1 + 20 - loop.cycle)
+    after = loop.history[short:]
+    check("kept after one flagged cycle fewer", all(row["locked"] and not row["lost"] for row in after),
+          f"{count - 1} flagged cycles from cycle {short}")
+
+    full = loop.cycle + 10
+    plant.flags = set(range(full, full + count))
+    await loop.run(full + count + 20 - loop.cycle)
+    lost = next((row["cycle"] for row in loop.history[full:] if row["lost"]), None)
+    last_flag = full + count - 1
+    # lost is set at the edge that acts on the last flagged cycle and read in the cycle after it
+    check("lost on the last of the count", lost == last_flag + FLAG_DELAY + 1,
+          f"{count} flagged cycles from cycle {full}, lost read at cycle {lost}, expected {last_flag + FLAG_DELAY + 1}")
+    check.finish()
+
+
+async def lock_after_close(dut, flag_offset):
+    """The cycle that locked is first read and the cycle of close, with one flagged cycle at close + flag_offset
+    (no flag with None) and every other cycle clean."""
+    parameters = logic_loop()
+    plant = FlagSchedule(model.EdgeModel(parameters, 8, 0.35, phase_s=0.9e-9))
+    loop = ClosedLoop(dut, parameters, plant=plant)
+    await loop.start()
+    await loop.enable()
+    await loop.run(SEQUENCE, until=lambda row: row["state"] == CLOSE_STATE)
+    close = loop.close_cycle()
+    if close is not None and flag_offset is not None:
+        plant.flags = {close + flag_offset}
+    await loop.run(SEQUENCE, until=lambda row: row["locked"])
+    locked = next((row["cycle"] for row in loop.history[loop.enable_cycle:] if row["locked"]), None)
+    blank = sum(row["state"] == CLOSE_STATE for row in loop.history[loop.enable_cycle:])
+    return close, locked, blank
+
+
+@cocotb.test()
+async def close_blank_edges(dut):
+    """A flag acted on in the last blanked cycle is ignored; one acted on in the first counted cycle restarts
+    the count of clean cycles, so locked comes one cycle later."""
+    check = Checks(dut, "close blanking's last and first counted cycle")
+    close, plain, blank = await lock_after_close(dut, None)
+    check("closed and locked", close is not None and plain is not None, f"close {close}, locked {plain}")
+    check("blanked cycles", blank == CLOSE_BLANK, f"{blank} cycles in close")
+    # a flag of cycle k is acted on at the edge of cycle k + FLAG_DELAY, whose state is that of its row
+    last_blanked = CLOSE_BLANK - 1 - FLAG_DELAY
+    _, ignored, _ = await lock_after_close(dut, last_blanked)
+    check("flag in the last blanked cycle ignored", ignored == plain, f"locked at {ignored}, without a flag {plain}")
+    _, counted, _ = await lock_after_close(dut, last_blanked + 1)
+    check("flag in the first counted cycle counted", plain is not None and counted == plain + 1,
+          f"locked at {counted}, without a flag {plain}")
     check.finish()
 
 
