@@ -582,3 +582,58 @@ Figures below are from the coremc design run at tt on commit 2c16faa unless a ru
        from stored voltages").
      - The pump testbench's currents at every code and corner in the model bench, and coremc's seed figures
        of the pump's up and dn currents.
+
+Review of the sign-off's cost
+-----------------------------
+
+Each case below quotes the figures of the clean-clone CI run at commit 1e4b750, read bench by bench from
+its own folders, and of single runs of its decks made at that review; they were not run again for this
+table. None of W1 to W5 is repaired yet, and the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - A reference cycle of the whole core costs 16 to 17 CPU-seconds at any load: 1682 time points at the
+       forced 1.5 ps step and 5295 Newton iterations a cycle, 88% of it in the evaluation of 317 BSIM-CMG
+       devices, of which the PFD holds 106. A 2 ps step saved 9% and moved the phase error by up to 3.8 ps,
+       and a 3 ps step moved it by up to 13.7 ps.
+     - serious (the run's cost)
+     - Not repaired: no device was removed and no solver option changed.
+     - Nothing yet. Pending row cpu-budget.
+   * - W2
+     - Most benches step finer than what they measure needs (coremc's free runs at 1 ps and its decks at
+       0.5 ps, the same in the model and loop benches' calibrations), against the 50 points a cycle of the
+       fastest signal for a frequency and 200 for jitter.
+     - moderate (the run's cost)
+     - Not repaired. Free runs 2.5 ns shorter read band 8's vmid frequency 0.17% high and a 2 ps step read
+       a band 10 run 0.06% low, which would move a band count near its boundary (pending row coremc-cpu).
+     - Nothing yet. Pending rows cpu-budget and coremc-cpu.
+   * - W3
+     - The settling runs 120 cycles at every corner, where a rule that keeps the whole 32-cycle window of
+       the spur, power and phase_bad rows under the 10 ps row and the last eight cycles under 5 ps would stop
+       near 83, 105 and 55 cycles at tt, ss and ff.
+     - moderate (the run's cost)
+     - Not repaired.
+     - Nothing yet. Pending row cpu-budget.
+   * - W4
+     - coremc takes about 4300 CPU-seconds over its two corners, where the plan gives it 20 CPU-minutes; its
+       floor is in its PFD, spur, forty-cycle, regulator, pump and nominal decks, its seeds' band searches
+       and its two calibrations.
+     - moderate (the run's cost)
+     - Not repaired.
+     - Nothing yet. Pending row coremc-cpu.
+   * - W5
+     - At tt with 0.735 V and 105 degrees C, inside the specification's ranges, the model, loop and div
+       benches stop at their first divider-chain deck: its transient operating point finds a singular matrix
+       at a latch's load, with or without the deck's initial conditions. Started with uic the same deck runs
+       through. A loop of four transparent dynamic latches has no well-posed operating point.
+     - serious (a start that fails inside the ranges)
+     - Not repaired: the decks that hold the divider do not yet start from a stated state with uic.
+     - Nothing yet. Pending row divider-deck-start.

@@ -30,8 +30,8 @@ make test   # the unit tests, then signoff run signoff/pll.toml
 calibrates the loop at tt and then settles the whole transistor core for 120 reference cycles after a
 100 ps step of the reference. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
 `command.log` with the printed figures, `parameters.json` and `phase_error.csv`, and the plot of that series
-is written to `doc/lock_tt.png`. The bench took 2477 CPU-seconds at tt in the CI run at commit
-da93bf6 ([CPU time](doc/cpu.md)).
+is written to `doc/lock_tt.png`. The bench took 1257 CPU-seconds at tt in the CI run at commit
+8ac9739 ([CPU time](doc/cpu.md)).
 
 `make test` runs the unit tests (`pytest -q tests`) and then `signoff run` on the whole configuration, which
 writes `report.json`, `spec/values.csv` and every bench's run folder into `build/signoff/pll/`, and the
@@ -52,14 +52,10 @@ overshoot is the loop's own zero, which the model carries too.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit da93bf6 (the CI run in
-[CPU time](doc/cpu.md)), which ended SIGNOFF FAIL. Its ripple bench failed at tt and ff, where the quiet
-run's phase error stood at 66.0 and 55.9 ps over the window against the bench's 50 ps, so the ripple rows
-show no figure there. The pair's start and window were changed after that run (doc/failures.rst, "Quiet
-run at ss started 378 ps off"), and the ripple rows have not been through a whole CI run since. Single
-runs of the ripple bench on the changed pair (`signoff sim signoff/pll.toml ripple`, one corner each, on the
-tree of commit b213dc8) gave 0.647, 0.702 and 0.428 ps of ripple jitter and 1.98, 1.55 and 2.43 mV of vdd
-bounce at tt, ss and ff (schematic).
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 8ac9739 (the CI run in
+[CPU time](doc/cpu.md)), which ended SIGNOFF PASS: 49 of 49 spec items and 4 of 4 faults. Every figure
+but the ripple bench's is the same as in the run at commit da93bf6, whose ripple bench failed at tt and ff
+before the pair's start and window were changed (doc/failures.rst, "Quiet run at ss started 378 ps off").
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
 so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. Model
@@ -85,7 +81,7 @@ and the power by block, and the crossings of the specification's ranges are in d
 | jitter | ≤ 4 ps | 1.644 | 2.348 | 1.219 |  | met | model | model |
 | jitter_stretch | ≤ 3 ps | 1.644 | 2.348 | 1.219 |  | met | model | model |
 | ref_spur | ≤ -35 dBc | -63.56 | -64.39 | -74.65 |  | met | schematic | loop |
-| ripple_jitter | ≤ 3 ps | none | none | none |  | no figure at tt, ss, ff | schematic | ripple |
+| ripple_jitter | ≤ 3 ps | 0.6473 | 0.7018 | 0.428 |  | met | schematic | ripple |
 | bandwidth | 12 to 30 MHz | 16.2 | 15.49 | 16.93 |  | met | model | model |
 | phase_margin | ≥ 55 deg | 66.37 | 64.3 | 65.11 |  | met | model | model |
 | lock_time | ≤ 2000 ns | 1625 | 1682 | 1575 |  | met | RTL and model | model |
@@ -107,7 +103,7 @@ and the power by block, and the crossings of the specification's ranges are in d
 | loop_ten_correction (project) | ≥ 0 % | 155.3 | 158.6 | 165.6 |  | met | schematic | loop |
 | div_startup (project) | ≤ 1200 cycles | 110 | 147 | 115 |  | met | schematic | div |
 | div_trim_search (project) | 1 | 1 | 1 | 1 |  | met | schematic | div |
-| vdd_bounce (project) | ≤ 35 mV | none | none | none |  | no figure at tt, ss, ff | schematic | ripple |
+| vdd_bounce (project) | ≤ 35 mV | 1.982 | 1.553 | 2.434 |  | met | schematic | ripple |
 | drift_vctrl_low (project) | ≥ 0.35 V | 0.3837 | 0.3625 | 0.3987 |  | met | schematic | drift |
 | drift_vctrl_high (project) | ≤ 0.5 V | 0.476 | 0.466 | 0.4711 |  | met | schematic | drift |
 | drift_divides (project) | ≥ 1 | 1 | 1 | 1 |  | met | schematic | drift |
@@ -129,7 +125,8 @@ and the power by block, and the crossings of the specification's ranges are in d
 
 The regulator's closed-loop pole (vctrl to vring) and the phase margin of its own loop, opened at the
 feedback gate, are measured by the model bench at each corner's lock band and voltage, beside the loop's
-phase margin and jitter from the model. Figures are from the CI run at commit da93bf6, on the schematic
+phase margin and jitter from the model. Figures are from the CI run at commit da93bf6 (the same in the run
+at commit 8ac9739), on the schematic
 for the regulator and from the model for the loop.
 
 | Figure | tt | ss | ff |
@@ -147,30 +144,32 @@ figures.
 
 ## CPU time
 
-The clean-clone CI run at commit da93bf6 took 1 hour 27 minutes 25 seconds of wall time on 8 cores and 24654
-CPU-seconds (411 CPU-minutes), with the spec check 3919 s and the faults 1274 s of wall time. Each figure is
-the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's flow_cpu_s). The ripple bench
-failed at tt and ff and printed no figure there. [CPU time](doc/cpu.md) gives the runs before.
+The clean-clone CI run at commit 8ac9739 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 48
+minutes 32 seconds of wall time on 8 cores and 13685 CPU-seconds (228 CPU-minutes), with the spec check
+2153 s and the faults 730 s of wall time. Each figure is the bench's own CPU time in seconds in that run
+(bench_cpu_s, the flow's flow_cpu_s). Every bench took about half the CPU time of the run at commit
+da93bf6 with the same decks, so this machine ran about twice as fast; [CPU time](doc/cpu.md) gives the runs
+before.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 317 | 285 | 361 |
-| vco at ff, 105 °C, 0.665 V | | | 243 |
-| div | 364 | 313 | 331 |
-| divmc | 980 |  |  |
-| model | 544 | 574 | 507 |
-| loop | 2477 | 2541 | 2584 |
-| coremc | 3155 |  | 1191 |
-| ripple | failed | 953 | failed |
-| drift | 620 | 609 | 630 |
-| flow (no corners) | 1144 | | |
+| vco | 171 | 152 | 194 |
+| vco at ff, 105 °C, 0.665 V | | | 131 |
+| div | 195 | 198 | 162 |
+| divmc | 530 |  |  |
+| model | 289 | 302 | 269 |
+| loop | 1257 | 1283 | 1333 |
+| coremc | 1561 |  | 565 |
+| ripple | 827 | 770 | 865 |
+| drift | 335 | 357 | 331 |
+| flow (no corners) | 541 | | |
 
-The startup deck and the logic bench print no CPU figure of their own in that run. The run is outside the
-170 CPU-minutes and 50 minutes of wall time that a 2-core machine needs: 411 CPU-minutes and 87 minutes on 8
-cores. On 2 cores, set-up (about 5 minutes) plus half the spec stage's CPU time (about 22,000 CPU-seconds,
-about 185 minutes) plus the fault stage (21 minutes) comes to about 211 minutes, over the 100 minutes that
-CI allows there. This arithmetic was not run on a 2-core machine. The ripple window moved to 100 ns after
-the run adds about 2,400 CPU-seconds.
+The startup deck and the logic bench print no CPU figure of their own in that run. The run meets the 50
+minutes of wall time on 8 cores, but not the 170 CPU-minutes that a 2-core machine needs (pending row
+cpu-budget). On 2 cores, set-up and the unit tests (29 s here) plus half the spec stage's CPU time (about
+12,770 CPU-seconds, the run's 13,685 less about 880 of the faults and about 40 of the set-up, so about 106
+minutes) plus the fault stage (730 s, 12 minutes) comes to about 119 minutes, over the 100 minutes that CI
+allows there. This arithmetic was not run on a 2-core machine.
 
 ## Documents
 
@@ -211,11 +210,12 @@ The project needs:
 ## Open items
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification is met at each of its corners. The core mismatch bench's
-bandwidth, phase margin and lock voltage rows at tt are not met, because the bias, pump and regulator are not
-yet sized for matching, so the CI run at commit 29ed4a0 ends SIGNOFF OPEN. The project's other open items are
-the sign-off's CPU time, which passes its 200 minutes (row cpu-budget), the CPU time of the flow, the div
-bench and the coremc bench against the plan (flow-cpu, div-cpu, coremc-cpu), the lock time's margin, which
+prints that list. Every row of the specification is met at each of its corners, and the CI run at commit
+8ac9739 ends SIGNOFF PASS. The project's open items are the regulator's resize for matching
+(regulator-tail), the sign-off's CPU time, which passes its 170 minutes (row cpu-budget), the CPU time of the
+flow and the coremc bench against the plan (flow-cpu, coremc-cpu), the start of the decks that hold the
+divider at tt with 0.735 V and 105 °C (divider-deck-start), the wire study on the present design
+(wire-study-column), the lock time's margin, which
 keeps less than 20% of the specification's 2 µs at ss and tt over four start phases (lock-time-margin), and
 the start-up at the two passive crossings, which signoff refuses to run (a tool row, with the crossings
 script's own runs in its place).

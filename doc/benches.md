@@ -274,7 +274,7 @@ cores at a load average of 5 to 9, and each pair ran under the same load: before
 before at tt and ss together, and after at tt and ss together. Times move by up to 40% with the load. On a
 lighter load, the bench took 387.7 s at tt before (212.7 s in the trim runs), and 251.6 s at commit 2d4d682,
 which still settled 4 input cycles after each step and ran the far end of the upper search first. The bench
-stays above its 4 CPU-minutes at tt and ss (pending row div-cpu). Nearly all that is left is BSIM-CMG device
+stayed above its 4 CPU-minutes at tt and ss in those runs; in the CI run at commit 8ac9739 it took 195, 198 and 162 CPU-seconds. Nearly all that is left is BSIM-CMG device
 loads at 50 steps a cycle: the sweep's 614 input cycles, of which 576 lie in the counted windows, up to
 seven edge runs of 64 input cycles, of which the one at 2.5 GHz takes 100 steps a cycle, and the start-up
 run's 160 cycles after the ramp.

@@ -1,5 +1,41 @@
 # CPU time
 
+The CI run of a clean clone at commit 8ac9739 (`bash .ci/run` with an empty HOME and CI=true, timed with
+`/usr/bin/time -v`) took 48 minutes 32 seconds of wall time on this machine's 8 cores and 13685 CPU-seconds
+(228 CPU-minutes, 13595 user and 90 system), and ended SIGNOFF PASS. Set-up and the 590 unit tests took 29 s
+of wall time, the spec check 2153 s and the faults 730 s. Against the run at commit da93bf6 below, only the
+ripple bench's window (100 ns from 20 ns) and two logic cases changed, and every bench took about half its
+CPU time, so this machine ran about twice as fast (the loop bench about 10.5 CPU-seconds a reference cycle
+against about 21). The run meets 50 minutes of wall time on 8 cores and misses the 170 CPU-minutes (pending
+row cpu-budget). On 2 cores: 29 s of set-up, plus half the spec stage's CPU time (13685 less about 880 of the
+faults and about 40 of the set-up, about 12,770 CPU-seconds, so about 6,380 s or 106 minutes), plus the
+fault stage's 730 s (12 minutes, the pump fault's model bench at tt, ss and ff in turn), is about 119
+minutes against 100. It was not run on a 2-core machine.
+
+| Bench | tt | ss | ff | Total |
+|---|---|---|---|---|
+| vco (cml_div4 on the splitter) | 171 | 152 | 194 | 517 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 131 | 131 |
+| div | 195 | 198 | 162 | 555 |
+| divmc (four workers) | 530 | | | 530 |
+| model (with the lock cases of pll_ctrl) | 289 | 302 | 269 | 860 |
+| loop (calibration and 120 cycles of the whole core) | 1257 | 1283 | 1333 | 3873 |
+| coremc (four workers; tt and ff) | 1561 | | 565 | 2126 |
+| ripple | 827 | 770 | 865 | 2462 |
+| drift | 335 | 357 | 331 | 1023 |
+| flow (no corners, four threads) | 541 | | | 541 |
+
+| Fault | Bench and corners that signoff ran again | CPU (s) at 8ac9739 |
+|---|---|---|
+| pump_reference_doubled | model at tt, ss and ff | 232, 233, 246 |
+| band_capacitor_digit | vco at ff, 105 °C and 0.665 V | 127 |
+| band_search_no_final_count | logic | no figure printed |
+| flow_die_too_small | flow, up to the floorplan | 18 |
+
+The div bench read 195, 198 and 162 CPU-seconds, inside the 240 that the plan gave it at every corner, so
+its pending row is removed; the bench is unchanged since commit b85823c (233, 223 and 202) and its figures
+moved with the machine.
+
 The CI run of a clean clone at commit da93bf6 (`bash .ci/run` with an empty HOME and CI=true, timed with
 `/usr/bin/time -v`) took 1 hour 27 minutes 25 seconds of wall time on this machine's 8 cores and 24654
 CPU-seconds (411 CPU-minutes, 24534 user and 120 system), and ended SIGNOFF FAIL, because the ripple bench's
@@ -60,4 +96,4 @@ the 20 CPU-minutes that the plan gives it (pending row coremc-cpu), and the quad
 puts next add about 8. The present run has no room for either under 200 CPU-minutes. The flow takes far more than the 6 CPU-minutes of the plan, because this
 library's detailed router needs about 1000 CPU-seconds for pll_ctrl's 2458 nets (pending row flow-cpu). The
 div bench took 233, 223 and 202 CPU-seconds at b85823c, within the 240 that the plan gave it, 291 to
-329 in the slower run at af30477 and 265 to 300 at 4bbc28d with the same bench (pending row div-cpu).
+329 in the slower run at af30477 and 265 to 300 at 4bbc28d with the same bench, and 162 to 198 at 8ac9739.
