@@ -5,10 +5,11 @@ from cocotb.triggers import Timer
 
 from pamring import model, rules
 
-from closed_loop import (BAND, CLOSE_BLANK, CLOSE_STATE, CODES, CONTROL, COUNT, FAIL_STATE, HIGH, LOCK_CYCLES, LOCK_STATE,
-                         LOSS_CYCLES, LOW, MOST, PERIOD_PS, PUMP, SEQUENCE, STATUS, TRIM, TRIM_OUT, TRIM_STATE,
-                         WATCHDOG_CYCLES, WINDOW_STATE, WORKING, Checks, ClosedLoop, CountingPlant, FLAG_DELAY, FlagSchedule, NeverDivides,
-                         StuckFlag, calibrate_and_lock, check_open, ended, logic_loop, shifted)
+from closed_loop import (BAND, CLOSE_BLANK, CLOSE_STATE, CODES, CONTROL, COUNT, FAIL_STATE, FLAG_DELAY, HIGH,
+                         LOCK_CYCLES, LOCK_STATE, LOSS_CYCLES, LOW, MOST, PERIOD_PS, PUMP, SEQUENCE, STATUS, TRIM,
+                         TRIM_OUT, TRIM_STATE, WATCHDOG_CYCLES, WINDOW_STATE, WORKING, Checks, ClosedLoop,
+                         CountingPlant, FlagSchedule, NeverDivides, StuckFlag, calibrate_and_lock, check_open, ended,
+                         logic_loop, shifted)
 
 STEP = 150e6
 
@@ -190,8 +191,8 @@ async def loss_on_exact_count(dut):
 
 
 async def lock_after_close(dut, flag_offset):
-    """The cycle that locked is first read and the cycle of close, with one flagged cycle at close + flag_offset
-    (no flag with None) and every other cycle clean."""
+    """The cycle of close, the first cycle that reads locked, and the number of cycles in close, with one
+    flagged cycle at close + flag_offset (none with None) and every other cycle clean."""
     parameters = logic_loop()
     plant = FlagSchedule(model.EdgeModel(parameters, 8, 0.35, phase_s=0.9e-9))
     loop = ClosedLoop(dut, parameters, plant=plant)
