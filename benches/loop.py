@@ -1,4 +1,5 @@
 import argparse
+import math
 import resource
 import sys
 
@@ -7,28 +8,29 @@ import numpy as np
 from benches import model as model_bench
 from pamring import measure, model
 from pamring.calibrate import EDGE_FROM, F_OUT, F_REF, Calibration, driven, probes, sources, transient
-from pamring.spice import Corner, Run, SimulationError
+from pamring.spice import Corner, PausedRun, Run, SimulationError
 
 PHASE_STEP = 100e-12
 LAST_CYCLES = 8
 TEN_CYCLES = 10
 
-# reference cycles of the whole settling, from the loop bench's runs at commit 053a939: the error stayed under
-# 2 ps after cycle 93 at tt and 50 at ff, and at ss it fell from 7.7 ps at cycle 90 to 2.9 ps at cycle 120
-SETTLING_CYCLES = 120
-
 # the spur, the power and the level of phase_bad are taken over the last cycles, well after the error settles
 SETTLED_CYCLES = 32
+
+# the whole settling runs on until every error of its last SETTLED_CYCLES is under the rows' 10 ps and the last
+# LAST_CYCLES are within LAST_BOUND, judged every CHECK_CYCLES from FIRST_CHECK; a part that has not settled
+# by SETTLING_CAP fails the bench
+WINDOW_BOUND = 10e-12
+LAST_BOUND = 5e-12
+FIRST_CHECK = 40
+CHECK_CYCLES = 4
+SETTLING_CAP = 200
 
 # an error that stays below SETTLED from some cycle on has settled there
 SETTLED = 2e-12
 
 # 1 ps moved the settled error by 0.09 ps and the spur by 0.3 dB at tt (make lock-fine at commit 2e6f8c0)
 STEP = 1.5e-12
-
-# the whole settling alone can pass the 40 minutes that a Run allows by default, so its own time-out is
-# the bench's 90 minutes
-SETTLING_MINUTES = 90
 
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
 + icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
@@ -44,19 +46,30 @@ START_RUN = 10e-9
 
 
 class Bench(Calibration):
-    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40, name="closed",
-                   delay=PUMP_DELAY_CYCLES):
+    def closed_body(self, band, trim_p, point, stop, step, extra, name, delay, paused=False):
         ref_delay = first_reference(point)
         pump_on = ref_delay + (0.5 + delay) / F_REF
         body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
         present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
         held = driven(band, trim_p, 0, self.corner.vdd)
         body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present, step,
-                          extra)
-        run = Run(self.corner.folder, name, self.corner.deck(f"loop closed, band {band}", "\n".join(body)), stop,
-                  minutes)
+                          extra, paused)
+        return self.corner.deck(f"loop closed, band {band}", "\n".join(body)), pump_on
+
+    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40, name="closed",
+                   delay=PUMP_DELAY_CYCLES):
+        deck, pump_on = self.closed_body(band, trim_p, point, stop, step, extra, name, delay)
+        run = Run(self.corner.folder, name, deck, stop, minutes)
         self.runs.append(run)
         return run, run.waves(f"{name}.txt", probes("xcore.") + list(extra)), pump_on
+
+    def paused_run(self, band, trim_p, point, cap, step, extra=(), name="closed", delay=PUMP_DELAY_CYCLES):
+        """The closed run of closed_run as a PausedRun, up to `cap` (s) at most."""
+        deck, pump_on = self.closed_body(band, trim_p, point, cap, step, extra, name, delay, paused=True)
+        tran = f"tran {step:.4g} {cap:.6e} 0 {step:.4g} uic"
+        run = PausedRun(self.corner.folder, name, deck, tran, probes("xcore.") + list(extra))
+        self.runs.append(run)
+        return run, pump_on
 
 
 def own_phase(bench, band, trim_p, point, step=STEP):
@@ -104,6 +117,19 @@ def settled_window(used, cycles=SETTLED_CYCLES):
     if used.size < cycles + 1:
         raise ValueError(f"{used.size} reference edges hold fewer than the {cycles} cycles asked")
     return float(used[-cycles - 1]), float(used[-1])
+
+
+def settled_enough(errors, window=SETTLED_CYCLES, bound=WINDOW_BOUND, last=LAST_CYCLES, last_bound=LAST_BOUND):
+    """Whether every |error| of the last `window` cycles is under bound and of the last `last` within last_bound.
+    A series shorter than the window has not settled."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite, non-empty series")
+    if not 0 < last <= window or not 0 < last_bound <= bound:
+        raise ValueError(f"the last {last} cycles within {last_bound!r} must lie inside the {window} under {bound!r}")
+    if errors.size < window:
+        return False
+    return bool(np.all(np.abs(errors[-window:]) < bound) and np.all(np.abs(errors[-last:]) <= last_bound))
 
 
 def settled_cycle(errors, bound=SETTLED):
@@ -169,13 +195,40 @@ def model_flags(parameters, band, vctrl, step_s, cycles):
     return flagged
 
 
-def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
+def settle(bench, band, trim_p, point, step, cap=SETTLING_CAP):
+    """The whole settling, paused every CHECK_CYCLES from FIRST_CHECK until settled_enough; its cycles, run
+    and waves. Reaching `cap` cycles unsettled fails."""
+    period = 1 / F_REF
+    end = first_reference(point) + (PUMP_DELAY_CYCLES + 0.5) * period
+    check = ["v(xcore.ref)", "v(div_clk)"]
+    run, pump_on = bench.paused_run(band, trim_p, point, end + cap * period, step, [PHASE_BAD])
+    try:
+        cycles = min(FIRST_CHECK, cap)
+        while True:
+            waves = run.run_to(end + cycles * period, "check.txt", check)
+            _, errors, _ = phase_series(waves["time"], waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half,
+                                        pump_on)
+            if settled_enough(errors):
+                break
+            if cycles >= cap:
+                worst = np.max(np.abs(errors[-LAST_CYCLES:])) * 1e12 if errors.size >= LAST_CYCLES else math.nan
+                raise SimulationError(f"the whole settling has not settled after {cap} cycles (last {LAST_CYCLES} up "
+                                      f"to {worst:.2f} ps)")
+            cycles = min(cycles + CHECK_CYCLES, cap)
+        (run.folder / "check.txt").unlink()
+        names = probes("xcore.") + [PHASE_BAD]
+        waves = run.write(f"{run.name}.txt", names)
+    finally:
+        run.close()
+    return cycles, run, waves, pump_on
+
+
+def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
     """The phase step on the whole transistor core from the preset state, and its figures."""
     p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
     point, start_cpu = own_phase(bench, band, result.trim_p, point, step)
-    stop = first_reference(point) + (PUMP_DELAY_CYCLES + cycles + 0.5) * period
-    run, waves, pump_on = bench.closed_run(band, result.trim_p, point, stop, step, [PHASE_BAD], SETTLING_MINUTES)
+    cycles, run, waves, pump_on = settle(bench, band, result.trim_p, point, step, cap)
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
     if errors.size < cycles:
@@ -217,7 +270,7 @@ def whole_settling(bench, result, point, cycles=SETTLING_CYCLES, step=STEP):
         "model_flagged_last_cycle": model_flagged[-1] if model_flagged else 0,
         "transistor_cpu_s": run.cpu_seconds,
         "start_run_cpu_s": start_cpu,
-        "cpu_s_per_ref_cycle": run.cpu_seconds / (stop * F_REF),
+        "cpu_s_per_ref_cycle": run.cpu_seconds / (run.stop * F_REF),
     }
     print("cycles flagged by the transistors: " + (", ".join(map(str, flagged)) or "none"))
     print("cycles flagged by the model: " + (", ".join(map(str, model_flagged)) or "none"))

@@ -126,6 +126,8 @@ def pump(corner, vctrl_noise=0.42, noise_code=1):
 
 RING_NODES = ("tap", "xring.ring2", "xring.ring3")
 RING_STEP = 0.5e-12
+# the ring's mean current needs only a frequency's 50 points a cycle: 2 ps moved it by 0.2% at tt
+LOAD_STEP = 2e-12
 
 
 def _ring(corner, band, vring):
@@ -139,7 +141,7 @@ def _ring(corner, band, vring):
     return ["vdd vdd 0 {vdd}"] + lines
 
 
-def ring_free_run(corner, band, vring, stop, name, kicks=None, kick_width=2e-12):
+def ring_free_run(corner, band, vring, stop, name, kicks=None, kick_width=2e-12, step=RING_STEP):
     """Free run of the ring and splitter on an ideal vring. Kicks are (time, charge) pairs injected
     into ring2 as triangles of kick_width. Returns the run and its waves."""
     body = _ring(corner, band, vring)
@@ -150,14 +152,14 @@ def ring_free_run(corner, band, vring, stop, name, kicks=None, kick_width=2e-12)
                        f"{time + kick_width:.6e} 0"]
         body.append(f"ikick 0 xring.ring2 pwl({' '.join(points)})")
     probes = ["v(tap)", "v(xring.ring2)", "v(xring.ring3)", "i(vring)"]
-    body += _control([f"tran {RING_STEP:.3e} {stop:.6e} 0 {RING_STEP:.3e}", f"wrdata {name}.txt {' '.join(probes)}"])
+    body += _control([f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {name}.txt {' '.join(probes)}"])
     run = _run(corner, name, f"ring free run, band {band}, vring {vring:.4f}", body, stop)
     return run, run.waves(f"{name}.txt", probes)
 
 
 def ring_current(corner, band, vring, stop=3e-9, settle=1e-9):
     """Mean current drawn from vring (A) and the frequency (Hz) of a short free run."""
-    run, waves = ring_free_run(corner, band, vring, stop, f"ring_{band}_{vring * 1e3:.0f}mv")
+    run, waves = ring_free_run(corner, band, vring, stop, f"ring_{band}_{vring * 1e3:.0f}mv", step=LOAD_STEP)
     time = waves["time"]
     edges = measure.edge_times(time, waves["v(xring.ring2)"], vring / 2)
     edges = edges[edges > settle]
@@ -462,6 +464,9 @@ PFD_GAP = 450e-12
 # return, so the first edge waits for them
 PFD_SETTLE = 8e-9
 PFD_HIGH = 200e-12
+# 2 ps moved the overlap and the windows by 0.3 ps and the flag offsets by 0.02 ps at tt, against the
+# search's 13 ps brackets, in half the CPU time of 1 ps
+PFD_STEP = 2e-12
 PFD_FIRST = (20e-12, 60e-12, 180e-12)
 PFD_SEARCH_RUNS = 1
 PFD_SPLIT = 3
@@ -521,7 +526,7 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
     body.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in held.items()) + " " + stored)
     probes = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_bad)", "v(xpfd.ref_y)", "v(xpfd.q_up)", "v(xpfd.up_n)",
               "i(vhold)"]
-    body += _control([f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {name}.txt {' '.join(probes)}"])
+    body += _control([f"tran {PFD_STEP:.3e} {stop:.6e} 0 {PFD_STEP:.3e} uic", f"wrdata {name}.txt {' '.join(probes)}"])
     run = _run(corner, name, "phase detector window", body, stop)
     return run, run.waves(f"{name}.txt", probes), np.array(begins)
 

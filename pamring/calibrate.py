@@ -10,6 +10,10 @@ RATIO = rules.RATIO
 F_OUT = F_REF * RATIO
 WINDOW = (0.35, 0.50)
 TOLERANCE = 0.5e-3
+# the lock search ends within this of F_OUT, which keeps the start error inside the row's 10 MHz at any gain,
+# or on a bracket this narrow
+FREQUENCY_TOLERANCE = 3e6
+BRACKET = 0.05e-3
 SETTLE = 1.5e-9
 EDGE_FROM = 0.2e-9
 OUTPUT_PERIODS = 20
@@ -79,7 +83,8 @@ def sources(band, trim_p, en_cp, ref_delay, loads=True, pump_on=None):
     return lines
 
 
-def transient(name, stop, inside, vctrl, static, held, present, step=1e-12, extra=()):
+def transient(name, stop, inside, vctrl, static, held, present, step=1e-12, extra=(), paused=False):
+    """The .ic and options of a free or closed run, and its control block unless paused (see spice.PausedRun)."""
     vdd = held["vdd"]
     low = vdd - 0.35
     # every run starts with uic from stored voltages: the static blocks at their operating point, the filter
@@ -97,6 +102,8 @@ def transient(name, stop, inside, vctrl, static, held, present, step=1e-12, extr
                    f"{inside}xdecap.bank": vdd}
     stored = start.initial_conditions(static, inside, present)
     initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored
+    if paused:
+        return [initial, ".options klu"]
     saved = " ".join(probes(inside, "xdiv" in present) + list(extra))
     return [initial, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             f"save {saved}", f"tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", f"wrdata {name}.txt {saved}", ".endc"]
@@ -147,7 +154,11 @@ def free_run_point(waves, half, periods=OUTPUT_PERIODS):
 
 class Calibration:
     output_periods = OUTPUT_PERIODS
-    step = 1e-12
+    # trap reads a ring's frequency low by about (2 pi f h)^2 / 12: 0.05 to 0.08% at 2 ps, a fortieth of a
+    # band count. A run that shows division gives the lock point, which the whole settling starts from at its
+    # own 1.5 ps, so it runs at that step.
+    step = 2e-12
+    divided_step = 1.5e-12
 
     def __init__(self, corner):
         self.corner = corner
@@ -189,7 +200,8 @@ class Calibration:
             stop = max(stop, EDGE_FROM + (DIVIDED_PERIODS + 1.2) * RATIO / SLOWEST_LOCK)
         body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS]
         held = driven(band, trim_p, 0, self.corner.vdd)
-        body += transient(name, stop, "", vctrl, self.static(vctrl), held, FREE_RUN, self.step)
+        step = self.divided_step if divided else self.step
+        body += transient(name, stop, "", vctrl, self.static(vctrl), held, FREE_RUN, step)
         title = f"oscillator and dividers, band {band}, trim_p {trim_p}, vctrl {vctrl:.4f}"
         run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
         self.runs.append(run)
@@ -197,7 +209,7 @@ class Calibration:
             point = free_run_point(run.waves(f"{name}.txt", probes("")), self.half, self.output_periods)
         except ValueError as error:
             raise SimulationError(f"{name}: {error}") from None
-        return point | {"vctrl": vctrl, "trim_p": trim_p, "run": name}
+        return point | {"vctrl": vctrl, "trim_p": trim_p, "run": name, "step": step}
 
     def divided(self, band, trim_p, point):
         """The lock point with its dividers: division, the first div_clk edge and the buffer delay.
@@ -223,7 +235,7 @@ class Calibration:
         return band, vmid, visited
 
     def lock_voltage(self, band, vmid, trim_p=PRESET["trim_p"], divided=False):
-        """Illinois regula falsi on the control voltage, inside the control window, to TOLERANCE.
+        """Illinois regula falsi on the control voltage, inside the control window, to FREQUENCY_TOLERANCE.
 
         With divided every step of the search shows division, so the lock point holds it.
         """
@@ -238,7 +250,7 @@ class Calibration:
             vctrl = low["vctrl"] - residual_low * (high["vctrl"] - low["vctrl"]) / (residual_high - residual_low)
             point = self.oscillator(band, vctrl, trim_p, divided)
             slope = (high["f"] - low["f"]) / (high["vctrl"] - low["vctrl"])
-            if abs(point["f"] - F_OUT) / slope < TOLERANCE or high["vctrl"] - low["vctrl"] < TOLERANCE:
+            if abs(point["f"] - F_OUT) < FREQUENCY_TOLERANCE or high["vctrl"] - low["vctrl"] < BRACKET:
                 return point, slope
             if point["f"] < F_OUT:
                 low, residual_low = point, point["f"] - F_OUT
@@ -248,7 +260,8 @@ class Calibration:
                 high, residual_high = point, point["f"] - F_OUT
                 residual_low /= 2 if kept == "high" else 1
                 kept = "high"
-        raise SimulationError(f"no lock voltage within {TOLERANCE * 1e3:g} mV after {SEARCH_RUNS} runs at band {band}")
+        raise SimulationError(f"no lock voltage within {FREQUENCY_TOLERANCE / 1e6:g} MHz after {SEARCH_RUNS} runs at "
+                              f"band {band}")
 
 
 def tuning_surface(points, band, vmid_vring, span=0.06):

@@ -79,3 +79,82 @@ class Run:
         if waves["time"][-1] < self.stop * (1 - 1e-6):
             raise SimulationError(f"{self.name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {self.stop * 1e9:.3f} ns")
         return waves
+
+
+class PausedRun:
+    """One ngspice transient in pipe mode, paused at times that the bench chooses as it reads the waves so far.
+
+    The deck holds no control block. The run starts with `tran` at the first pause and resumes at each later
+    one, so its waves are those of one uninterrupted run.
+    """
+
+    def __init__(self, folder, name, text, tran, saved):
+        self.folder, self.name, self.tran = Path(folder), name, tran
+        self.deck = self.folder / f"{name}.sp"
+        self.log = self.folder / f"{name}.log"
+        self.deck.write_text(text)
+        self.stop, self.pauses, self.output = 0.0, 0, []
+        self.cpu_seconds = None
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command(["set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {' '.join(saved)}"])
+
+    def command(self, lines):
+        """Send lines and wait for ngspice to finish them; a fatal line or an early end fails the run."""
+        marker = f"paused_run_mark_{len(self.output)}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice ended before {lines[0]!r}; see {self.log}") from None
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.output.append("".join(text))
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice ended before {lines[0]!r}; see {self.log}")
+            if line.strip() == marker:
+                break
+            text.append(line)
+        self.output.append("".join(text))
+        if bad := FATAL.search(self.output[-1]):
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice failed ({bad.group(0).strip()}); see {self.log}")
+
+    def run_to(self, stop, file, names):
+        """Run on to `stop` (s) and write the named waves so far to file."""
+        if stop <= self.stop:
+            raise ValueError(f"{self.name}: a pause at {stop!r} s is not after the last one at {self.stop!r} s")
+        lines = ["delete all"] if self.pauses else []
+        lines += [f"stop when time > {stop:.9e}", "resume" if self.pauses else self.tran]
+        self.command(lines)
+        self.stop, self.pauses = stop, self.pauses + 1
+        return self.write(file, names)
+
+    def write(self, file, names):
+        """The named waves up to the last pause, written to file and read back."""
+        path = self.folder / file
+        path.unlink(missing_ok=True)
+        self.command([f"wrdata {file} {' '.join(names)}"])
+        if not path.is_file():
+            raise SimulationError(f"{self.name} wrote no {file}; see {self.log}")
+        waves = measure.read_wrdata(path, names)
+        if waves["time"][-1] < self.stop * (1 - 1e-6):
+            raise SimulationError(f"{self.name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {self.stop * 1e9:.3f} ns")
+        return waves
+
+    def close(self):
+        """End ngspice, keep its log and count its CPU time."""
+        if self.cpu_seconds is not None:
+            return
+        try:
+            rest, _ = self.process.communicate("quit\n")
+        except (BrokenPipeError, ValueError):
+            rest, _ = self.process.communicate()
+        self.output.append(rest or "")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds = after.ru_utime - self.before.ru_utime + after.ru_stime - self.before.ru_stime
+        self.log.write_text("".join(self.output))

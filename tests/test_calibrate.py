@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pamring.calibrate import Calibration, division, driven, free_run_point, transient, tuning_surface
+from pamring.calibrate import (F_OUT, FREQUENCY_TOLERANCE, Calibration, division, driven, free_run_point, transient,
+                                tuning_surface)
 from pamring.spice import SimulationError
 
 
@@ -164,3 +165,37 @@ def test_divided_refuses_a_lock_run_too_short_to_judge(monkeypatch):
         "f": 6.402e9, "vctrl": vctrl, "div_first": 2.5e-9, "buffer_delay": 21e-12, "divides": None, "run": "osc_09"})
     with pytest.raises(SimulationError, match="fewer than"):
         bench.divided(9, 7, {"vctrl": 0.4125, "f": 6.401e9})
+
+
+@pytest.mark.parametrize("gain", [3e9, 18e9])
+@pytest.mark.parametrize("lock", [0.372, 0.47])
+def test_lock_search_ends_within_its_frequency_tolerance(monkeypatch, gain, lock):
+    bench = Calibration(Corner())
+    steps = []
+
+    def free_run(band, trim_p, vctrl, divided):
+        steps.append(divided)
+        # a tuning curve that bends, so the regula falsi needs more than one step
+        hertz = F_OUT + gain * (vctrl - lock) + 40e9 * (vctrl - lock) ** 2
+        return {"f": hertz, "vctrl": vctrl, "divides": True if divided else None}
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    point, slope = bench.lock_voltage(9, 0.42, 7, divided=True)
+    assert abs(point["f"] - F_OUT) < FREQUENCY_TOLERANCE
+    assert slope > 0 and steps[:2] == [False, False] and all(steps[2:])
+    # a tolerance in volts alone would have let the steep curve end up to 9 MHz off
+    assert FREQUENCY_TOLERANCE < 0.5e-3 * 18e9
+
+
+def test_lock_search_fails_outside_the_window(monkeypatch):
+    bench = Calibration(Corner())
+    monkeypatch.setattr(bench, "free_run", lambda band, trim_p, vctrl, divided: {
+        "f": F_OUT + 1e9 + 5e9 * (vctrl - 0.42), "vctrl": vctrl, "divides": None})
+    with pytest.raises(SimulationError, match="does not reach"):
+        bench.lock_voltage(9, 0.42, 7)
+
+
+def test_divided_runs_take_the_settling_step():
+    from benches import loop
+    assert Calibration.divided_step == loop.STEP
+    assert Calibration.step > Calibration.divided_step

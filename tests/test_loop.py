@@ -170,3 +170,39 @@ def test_model_flags_follow_the_pfd_window():
     assert loop.model_flags(p, 8, 0.4174, 10e-12, 40) == []
     with pytest.raises(ValueError):
         loop.model_flags(p, 8, 0.4174, math.nan, 40)
+
+
+def test_settled_enough_needs_the_window_and_the_last_cycles():
+    errors = np.full(40, 3e-12)
+    assert loop.settled_enough(errors)
+    assert not loop.settled_enough(errors[:31])
+    assert loop.settled_enough(-errors)
+
+    # one cycle of the window at the row's 10 ps, early or late in it
+    for index in (-32, -9):
+        late = errors.copy()
+        late[index] = 10e-12
+        assert not loop.settled_enough(late)
+        late[index] = -9.9e-12
+        assert loop.settled_enough(late)
+    assert loop.settled_enough(np.append(np.full(8, 50e-12), errors[:32]))
+
+    # the last eight within 5 ps
+    last = errors.copy()
+    last[-8] = 5e-12
+    assert loop.settled_enough(last)
+    last[-8] = -5.1e-12
+    assert not loop.settled_enough(last)
+
+
+@pytest.mark.parametrize("errors", [[], [np.nan] * 40, [[1e-12] * 40]])
+def test_settled_enough_refuses_bad_input(errors):
+    with pytest.raises(ValueError):
+        loop.settled_enough(np.array(errors, dtype=float))
+
+
+def test_settled_enough_refuses_crossed_bounds():
+    with pytest.raises(ValueError):
+        loop.settled_enough(np.zeros(40), last=40, window=32)
+    with pytest.raises(ValueError):
+        loop.settled_enough(np.zeros(40), bound=5e-12, last_bound=10e-12)
