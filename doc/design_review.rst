@@ -587,8 +587,9 @@ Review of the sign-off's cost
 -----------------------------
 
 Each case below quotes the figures of the clean-clone CI run at commit 1e4b750, read bench by bench from
-its own folders, and of single runs of its decks made at that review; they were not run again for this
-table. None of W1 to W5 is repaired yet, and the last column says so.
+its own folders, and of single runs of its decks made at that review. The runs that now cover each case
+are named in its last column, with their figures in Bench notes (Calibration free runs, Loop bench) and in
+CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -605,30 +606,47 @@ table. None of W1 to W5 is repaired yet, and the last column says so.
        devices, of which the PFD holds 106. A 2 ps step saved 9% and moved the phase error by up to 3.8 ps,
        and a 3 ps step moved it by up to 13.7 ps.
      - serious (the run's cost)
-     - Not repaired: no device was removed and no solver option changed.
-     - Nothing yet. Pending row cpu-budget.
+     - Not repaired. The whole core's 10 ns start run at tt, run twice as it is and once each with
+       bypass=1, gmin=1e-12, the default sparse solver and reltol=2e-3, side by side at a load near six,
+       reported the same 6719 time points and 21253 Newton iterations in every run but the last (20972), and
+       28.3, 28.3, 28.9, 29.6, 30.0 and 27.7 CPU-seconds, so no solver option is a lever. No two devices of
+       any block share all four terminals and their length, so none merge. The PFD's delay chains could lose
+       about 16 devices to longer channels, 5% of the core, which would change what the window and the
+       reset delay track over the corners. The 1.5 ps step is kept.
+     - The six start runs named here, made outside the sign-off and not kept. Pending row cpu-budget.
    * - W2
      - Most benches step finer than what they measure needs (coremc's free runs at 1 ps and its decks at
        0.5 ps, the same in the model and loop benches' calibrations), against the 50 points a cycle of the
        fastest signal for a frequency and 200 for jitter.
      - moderate (the run's cost)
-     - Not repaired. Free runs 2.5 ns shorter read band 8's vmid frequency 0.17% high and a 2 ps step read
-       a band 10 run 0.06% low, which would move a band count near its boundary (pending row coremc-cpu).
-     - Nothing yet. Pending rows cpu-budget and coremc-cpu.
+     - The calibration's free runs take the whole settling's 1.5 ps, the PFD's window runs 2 ps and the
+       ring's load runs 2 ps, each checked once against its earlier step at tt (Bench notes, Calibration
+       free runs, Steps). Free runs at 2 ps read 0.05 to 0.08% low, which at ff moved band 4's count at vmid
+       from 33 to 32 and the search from band 3 to band 4, and a search of mixed steps tilted the gain by
+       10% at tt (design failures, "Free runs at 2 ps moved the band at ff"), so 2 ps was not kept for them.
+       The lock search ends within 3 MHz of 6.4 GHz, where 0.5 mV allowed up to 10.4 MHz at ff.
+     - The model and loop benches at tt, ss and ff and coremc at tt and ff of Bench notes (Calibration
+       free runs, Steps). Pending rows cpu-budget and coremc-cpu.
    * - W3
      - The settling runs 120 cycles at every corner, where a rule that keeps the whole 32-cycle window of
        the spur, power and phase_bad rows under the 10 ps row and the last eight cycles under 5 ps would stop
        near 83, 105 and 55 cycles at tt, ss and ff.
      - moderate (the run's cost)
-     - Not repaired.
-     - Nothing yet. Pending row cpu-budget.
+     - The settling pauses every four cycles from cycle 40 and stops on that rule, with a cap of 200 cycles
+       that fails the bench. On the resized bias and pump the loop overshoots by 57 to 77 ps at tt and ss and
+       its tail falls through the filter's zero, as the model's does, so the rule stopped at 120 cycles at
+       tt, 144 at ss and 80 at ff in the loop bench's runs of Bench notes (Loop bench), where the review's
+       estimate came from the design before the resize.
+     - `tests/test_loop.py` (the rule's edges), `tests/test_spice.py` (pauses leave the waves of one run),
+       and the loop bench at every corner in CI.
    * - W4
      - coremc takes about 4300 CPU-seconds over its two corners, where the plan gives it 20 CPU-minutes; its
        floor is in its PFD, spur, forty-cycle, regulator, pump and nominal decks, its seeds' band searches
        and its two calibrations.
      - moderate (the run's cost)
-     - Not repaired.
-     - Nothing yet. Pending row coremc-cpu.
+     - Its free runs, PFD and regulator decks take the steps of W2. Its calibration is not shared with the
+       loop bench, which calibrates at the same two corners (CPU time gives what that would save).
+     - coremc in CI (CPU time). Pending row coremc-cpu while it stays above 2000 CPU-seconds.
    * - W5
      - At tt with 0.735 V and 105 degrees C, inside the specification's ranges, the model, loop and div
        benches stop at their first divider-chain deck: its transient operating point finds a singular matrix

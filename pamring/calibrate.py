@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import divider, measure, rules, start
+from . import divider, extract, measure, rules, start
 from .spice import Run, SimulationError
 
 F_REF = rules.F_REF
@@ -154,11 +154,10 @@ def free_run_point(waves, half, periods=OUTPUT_PERIODS):
 
 class Calibration:
     output_periods = OUTPUT_PERIODS
-    # trap reads a ring's frequency low by about (2 pi f h)^2 / 12: 0.05 to 0.08% at 2 ps, a fortieth of a
-    # band count. A run that shows division gives the lock point, which the whole settling starts from at its
-    # own 1.5 ps, so it runs at that step.
-    step = 2e-12
-    divided_step = 1.5e-12
+    # the whole settling's step, so that the band counts, the gain and the lock point see the oscillator as
+    # the settling does. trap reads a ring's frequency low by about (2 pi f h)^2 / 12, 0.05 to 0.08% at 2 ps
+    # against 1 ps, and one step of a mixed search would tilt the gain between runs a few mV apart
+    step = 1.5e-12
 
     def __init__(self, corner):
         self.corner = corner
@@ -200,7 +199,7 @@ class Calibration:
             stop = max(stop, EDGE_FROM + (DIVIDED_PERIODS + 1.2) * RATIO / SLOWEST_LOCK)
         body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS]
         held = driven(band, trim_p, 0, self.corner.vdd)
-        step = self.divided_step if divided else self.step
+        step = self.step
         body += transient(name, stop, "", vctrl, self.static(vctrl), held, FREE_RUN, step)
         title = f"oscillator and dividers, band {band}, trim_p {trim_p}, vctrl {vctrl:.4f}"
         run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
@@ -267,8 +266,9 @@ class Calibration:
 def tuning_surface(points, band, vmid_vring, span=0.06):
     """Tuning points (band, vring, f_hz) for every band, from free runs at vmid and around the lock.
 
-    points holds (band, vring, f_hz) from the free runs. The locking band's own points are kept as they
-    are. A stage delay grows with the switched capacitance, which rises by one unit for each code below 15,
+    points holds (band, vring, f_hz) from the free runs. The locking band follows the quadratic through its
+    own runs (extract.smooth_tuning), because the lock search leaves runs a fraction of a mV apart, where a
+    chord between two of them would set the gain. A stage delay grows with the switched capacitance, which rises by one unit for each code below 15,
     so the output period at vmid is fitted as a straight line in the band code over the bands that were
     run there. Each band then gets a line through its fitted vmid frequency, with the locking band's
     relative gain (gain over frequency), from vmid_vring - span to vmid_vring + span.
@@ -294,7 +294,8 @@ def tuning_surface(points, band, vmid_vring, span=0.06):
     centre = np.interp(vmid_vring, volts, hertz)
     relative = float(np.polyfit(volts, hertz, 1)[0] / centre)
 
-    surface = [(band, volts, hertz) for volts, hertz in own]
+    grid, fitted = extract.smooth_tuning(volts, hertz)
+    surface = [(band, float(v), float(f)) for v, f in zip(grid, fitted)]
     for code in range(16):
         if code == band:
             continue

@@ -37,10 +37,24 @@ def test_surface_predicts_bands_that_were_not_run():
 
 def test_surface_keeps_the_locking_band_and_scales_its_gain():
     surface = table(tuning_surface(runs([8, 4, 6, 7]), 8, 0.42))
-    assert sorted(surface[8]) == sorted((volts, ring(8, volts)) for volts in (0.35, 0.40, 0.42, 0.50))
+    volts, hertz = np.array(sorted(surface[8])).T
+    assert volts[0] == 0.35 and volts[-1] == 0.50
+    assert hertz == pytest.approx([ring(8, value) for value in volts], rel=1e-9)
     (low_v, low_f), (high_v, high_f) = sorted(surface[3])
     gain = (high_f - low_f) / (high_v - low_v)
     assert gain == pytest.approx(2.5 * ring(3, 0.42), rel=1e-6)
+
+
+def test_surface_takes_the_locking_band_gain_from_its_quadratic():
+    # two search runs 0.3 mV apart, one of them 2 MHz off the curve, would set a chord's gain near 50% off
+    curve = lambda volts: 6.4e9 + 14e9 * (volts - 0.435) - 20e9 * (volts - 0.435) ** 2
+    own = [(8, volts, curve(volts)) for volts in (0.42, 0.4348, 0.50)] + [(8, 0.4351, curve(0.4351) + 2e6)]
+    surface = [(code, volts, hertz) for code, volts, hertz in tuning_surface(own + runs([4, 6, 7])[:3], 8, 0.42)
+               if code == 8]
+    volts, hertz = np.array(sorted((volts, hertz) for _, volts, hertz in surface)).T
+    index = np.searchsorted(volts, 0.435)
+    chord = (hertz[index] - hertz[index - 1]) / (volts[index] - volts[index - 1])
+    assert chord == pytest.approx(14e9, rel=0.05)
 
 
 @pytest.mark.parametrize("points", [
@@ -195,7 +209,6 @@ def test_lock_search_fails_outside_the_window(monkeypatch):
         bench.lock_voltage(9, 0.42, 7)
 
 
-def test_divided_runs_take_the_settling_step():
+def test_free_runs_take_the_settling_step():
     from benches import loop
-    assert Calibration.divided_step == loop.STEP
-    assert Calibration.step > Calibration.divided_step
+    assert Calibration.step == loop.STEP

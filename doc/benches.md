@@ -5,7 +5,7 @@
 | vco | tt, ss, ff | every band at five control voltages, the splitter's duty and skew, the band search at vmid | out_low, out_high, band_overlap |
 | div | tt, ss, ff | the trim sweep and rule at band 8's vmid frequency, both edges at the chosen code, start-up from a supply ramp | div_low, div_high, div_startup |
 | model | tt, ss, ff | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time |
-| loop | tt, ss, ff | the calibration and block benches, then 120 reference cycles of the whole transistor core after a 100 ps phase step | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction, phase_bad_level |
+| loop | tt, ss, ff | the calibration and block benches, then the whole transistor core after a 100 ps phase step until it has settled | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction, phase_bad_level |
 | coremc | tt, ff | the calibration, then eight fixed mismatch seeds on bias, pump, PFD, filter, regulator, ring and splitter: their block benches, model figures and static phase offset, and their spur with the behavioural oscillator and dividers; at ff the pump and PFD alone | mismatch_spur, mismatch_bandwidth_low, mismatch_bandwidth_high, mismatch_phase_margin, mismatch_vctrl_low, mismatch_vctrl_high, mismatch_phase_offset, mismatch_phase_bad |
 | logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
 | divmc | tt | div's trim and edge search on eight fixed mismatch seeds, in four workers | div_mismatch_low, div_mismatch_high |
@@ -35,9 +35,9 @@ the chosen trim_p.
 |---|---|---|
 | band 8 | one free run at vmid with the preset trim_p 8 | band 8's vmid frequency and the tap's swing and edges |
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
-| band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output | the band, by `rules.band_search` on the counts that the measured frequencies give |
-| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, to 0.5 mV, each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
-| tuning surface | none | every band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
+| band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output, at the whole settling's 1.5 ps steps | the band, by `rules.band_search` on the counts that the measured frequencies give |
+| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, until a run lies within 3 MHz of 6.4 GHz (or its bracket within 0.05 mV), each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
+| tuning surface | none | the locking band as the quadratic through its own runs, and every other band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
 | block benches | pump, regulator with the ring's load, loop filter impedance at vctrl, divider delay, PFD overlap, window and phase_bad level, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
 The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
@@ -59,8 +59,13 @@ The loop bench goes on from the same calibration. The lock point's own free run,
 and lasts four div_clk periods after the first edge, gives the start error, the first div_clk edge and the
 reference buffer's delay. The whole transistor core (`pll_core`) then starts from the preset state, the
 calibration's band, trim_p and lock voltage, with the reference's first edge 100 ps after the free run's
-first div_clk edge (`first_reference`), and runs 120 reference cycles with fixed steps of 1.5 ps after the
-pump comes on. en_cp stays low until six and a half reference cycles after the first reference edge
+first div_clk edge (`first_reference`), and runs with fixed steps of 1.5 ps after the pump comes on until it
+has settled. ngspice runs in pipe mode (`spice.PausedRun`) and pauses every four reference cycles from
+cycle 40. At each pause the bench reads the phase errors so far and stops once every error of the last 32
+cycles is under the rows' 10 ps and each of the last eight is within 5 ps (`loop.settled_enough`), so the
+window of the spur, power and phase_bad rows holds a settled loop. A part that has not settled after 200
+cycles (`SETTLING_CAP`) fails the bench. A pause adds time points at the pause and leaves the waves of one
+run (`tests/test_spice.py`). en_cp stays low until six and a half reference cycles after the first reference edge
 (`PUMP_DELAY_CYCLES`), because the uic start leaves the internal nodes of the bias's and the pump's long
 mirrors at 0 V and they take some 5 ns to return. Switched on after half a cycle, the pump drew vctrl down by
 57 mV at ss and the loop slipped a cycle. The uic start also leaves the kit buffers and the PFD in no
@@ -78,9 +83,9 @@ adds over that delay.
 | step_mismatch_pct (row model_agreement) | every cycle | largest difference from `model.step_response` started at the lock voltage with the transistors' first error, over the 100 ps step |
 | spur_dbc (row ref_spur), power_mw (row power), phase_bad_max_v (row phase_bad_level) | last 32 | `measure.spur_dbc` on the clk_out edges, the mean supply power, the highest level of phase_bad |
 | flagged_cycles, model_flagged_cycles | every cycle | cycles with phase_bad high at the next reference edge, where pll_ctrl samples it, and the cycles that the edge model flags from the same state, each with its last flagged cycle |
-| settled_cycle | every cycle | the cycle after which \|error\| stays under 2 ps (120 if it never does) |
+| settled_cycle | every cycle | the cycle after which \|error\| stays under 2 ps (the last cycle if it never does) |
 
-The 32 cycles of the spur, power and phase_bad run from the reference edge of cycle 88 to that of cycle 120.
+The 32 cycles of the spur, power and phase_bad are the last 32 of the run, which the stopping rule holds under 10 ps.
 
 | Loop bench, whole settling | tt | ss | ff |
 |---|---|---|---|
@@ -729,8 +734,8 @@ Then for each seed:
 
 The lock search takes no run at the end of the control window, where the model bench's regula falsi
 starts, because the nominal slope puts its first step within a few mV of the lock. The free runs keep the
-calibration's length and 1 ps step. Free runs 2.5 ns shorter read band 8's vmid frequency 0.17% higher,
-and a 2 ps step read the band 10 run 0.06% lower, either of which moves a band count near its boundary.
+calibration's length and its 1.5 ps step. Free runs 2.5 ns shorter read band 8's vmid frequency 0.17%
+higher, which would move a band count near its boundary.
 
 The static phase offset is the settled offset of div_clk against the reference in lock (positive when
 div_clk is late). It is the PFD's balance point, the input offset at which its up and dn pulses are equally
