@@ -624,7 +624,7 @@ CPU time.
        free runs, Steps). Free runs at 2 ps read 0.05 to 0.08% low, which at ff moved band 4's count at vmid
        from 33 to 32 and the search from band 3 to band 4, and a search of mixed steps tilted the gain by
        10% at tt (design failures, "Free runs at 2 ps moved the band at ff"), so 2 ps was not kept for them.
-       The lock search ends within 3 MHz of 6.4 GHz, where 0.5 mV allowed up to 10.4 MHz at ff.
+       The lock search ends within 5 MHz of 6.4 GHz, where 0.5 mV allowed up to 10.4 MHz at ff.
      - The model and loop benches at tt, ss and ff and coremc at tt and ff of Bench notes (Calibration
        free runs, Steps). Pending rows cpu-budget and coremc-cpu.
    * - W3

@@ -680,6 +680,15 @@ Settling run stopped at longer steps
    control did not catch it. trtol=1 stopped the ff run sooner (10 ns). The settling run now takes at most
    3 ps, which ran the whole run at tt, ss and ff.
 
+Free runs at 2 ps moved the band at ff
+   With the calibration's free runs at 2 ps and only the lock search's runs at 1.5 ps, the model bench at ff
+   read band 4's count at vmid as 32 where the runs at 1 ps had read 33, so the search kept band 4 for band
+   3, and the bandwidth there went from 16.93 to 24.08 MHz. Trap reads a ring's frequency low by about
+   (2 pi f h)^2 / 12, and the 2 ps runs at tt read 0.051, 0.064, 0.077 and 0.054% below the same decks at
+   1 ps, so band 4 sits within 0.06% of the count's boundary at ff. At tt the gain moved from 13.85 to
+   15.23 GHz/V, because the two last runs of the lock search, 0.5 mV apart, set a chord. Every free run now
+   takes the whole settling's 1.5 ps, and the locking band's tuning is the quadratic through its runs.
+
 Locked run from the calibrated voltage drifted
    The first ten-cycle run of the settling deck from the calibration's lock voltage went from 0 to 17 ps of
    phase error, and its vring tone read -50.9 dBc, most of it from that correction. In the behavioural deck

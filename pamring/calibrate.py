@@ -10,9 +10,8 @@ RATIO = rules.RATIO
 F_OUT = F_REF * RATIO
 WINDOW = (0.35, 0.50)
 TOLERANCE = 0.5e-3
-# the lock search ends within this of F_OUT, which keeps the start error inside the row's 10 MHz at any gain,
-# or on a bracket this narrow
-FREQUENCY_TOLERANCE = 3e6
+# the lock search ends within half the start error row's 10 MHz at any gain, or on a bracket this narrow
+FREQUENCY_TOLERANCE = 5e6
 BRACKET = 0.05e-3
 SETTLE = 1.5e-9
 EDGE_FROM = 0.2e-9

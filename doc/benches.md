@@ -36,7 +36,7 @@ the chosen trim_p.
 | band 8 | one free run at vmid with the preset trim_p 8 | band 8's vmid frequency and the tap's swing and edges |
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
 | band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output, at the whole settling's 1.5 ps steps | the band, by `rules.band_search` on the counts that the measured frequencies give |
-| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, until a run lies within 3 MHz of 6.4 GHz (or its bracket within 0.05 mV), each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
+| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, until a run lies within 5 MHz of 6.4 GHz (or its bracket within 0.05 mV), each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
 | tuning surface | none | the locking band as the quadratic through its own runs, and every other band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
 | block benches | pump, regulator with the ring's load, loop filter impedance at vctrl, divider delay, PFD overlap, window and phase_bad level, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
@@ -408,14 +408,49 @@ with `--at cwire=0.3f` at commit 27edb7d, gave:
 | ff | 5, 8 | 1 | 0.4267 V | 20.83 GHz/V | 6.407 MHz | about 245 s | about 400 s | 897 CPU-s |
 | ss, 0.3 fF | 10, 8 | 1 | 0.4246 V | 19.76 GHz/V | 5.142 MHz | about 160 s | about 290 s | 965 CPU-s |
 
-The start error is the residual at which the search stops, below 0.5 mV times the gain. At ff the one
-step ended 0.31 mV from 6.4 GHz, and at that corner's gain the search's tolerance allows up to 10.4 MHz,
-just above the 10 MHz of row loop_start_error.
+The start error was then the residual at which the search stopped, below 0.5 mV times the gain. At ff the
+one step ended 0.31 mV from 6.4 GHz, and at that corner's gain the search's tolerance allowed up to
+10.4 MHz, just above the 10 MHz of row loop_start_error. The search now stops within 5 MHz (Steps below).
 
 The model bench takes the same calibration. `signoff sim signoff/pll.toml model --corner tt` at commit
 a8536f4 found the lock at 0.4363 V as the loop bench did, and gave a bandwidth of 14.57 MHz, a phase
 margin of 66.9°, 1.800 ps of jitter and a lock time of 1760 ns, against 15.11 MHz, 66.75°, 1.818 ps and
 1760 ns in the clean-clone run at commit 9364c49, in 432 CPU-seconds.
+
+#### Steps
+
+Every free run of the calibration takes the whole settling's 1.5 ps, so that the band counts, the gain
+and the lock point see the oscillator as the settling does, and the lock search ends within 5 MHz of
+6.4 GHz, half the start error row's 10 MHz, where 0.5 mV of vctrl allowed up to 10.4 MHz at ff. The PFD's
+window runs and the ring's load runs in the regulator bench take 2 ps. Each step was checked once at tt
+against the earlier one, on the decks of `signoff sim signoff/pll.toml loop --corner tt` at commit
+00d1211 run again outside the sign-off with only the step changed.
+
+| Deck at tt | Earlier step | New step | Largest move | Against |
+|---|---|---|---|---|
+| free runs (bands 8 and 10 at vmid, band 8 at 0.5 V, the lock point) | 1 ps | 2 ps | −0.051, −0.064, −0.077 and −0.054% | one band count, 3.1% |
+| PFD window runs | 1 ps | 2 ps | overlap +0.30 ps (31.90 ps), windows +0.36 ps, flag offsets 0.02 ps, phase_bad level 2.01 to 1.98 mV | the search's 13.3 ps brackets, the row's 70 mV |
+| ring load at 0.33, 0.42 and 0.52 V | 0.5 ps | 2 ps | current −0.2%, frequency −0.1% | the regulator's load table |
+
+Trap reads a ring's frequency low by about (2 pi f h)^2 / 12. At 2 ps band 4's count at vmid at ff fell
+from 33 to 32, and a search that mixed 2 ps with 1.5 ps tilted the gain at tt by 10% (design failures,
+"Free runs at 2 ps moved the band at ff"), so the free runs take 1.5 ps. The model bench at commit
+44aa0b8 with the 5 MHz tolerance of the next commit not yet in, against the clean-clone CI run at commit
+8ac9739 (1 ps, 0.5 mV, the chord's gain):
+
+| Model bench | tt | ss | ff |
+|---|---|---|---|
+| band | 8 (8) | 10 (10) | 4 (3) |
+| lock_vctrl_v | 0.4347 (0.4349) | 0.4206 (0.4205) | 0.4399 (0.4556) |
+| gain_ghz_per_v | 14.52 (13.85) | 14.14 (14.44) | 17.76 (14.31) |
+| bandwidth_mhz | 16.16 (16.20) | 15.43 (15.49) | 20.70 (16.93) |
+| phase_margin_deg | 66.38 (66.4) | 64.33 (64.3) | 64.88 (65.11) |
+| jitter_rms_ps | 1.643 (1.64) | 2.349 (2.35) | 1.301 (1.219) |
+
+At ff band 4 reads 6.6 GHz at vmid within about 0.02%, the boundary between counts 32 and 33, which the
+logic's own count reads either way by the phase of div_clk against its window (the lock cases hold the
+band one step either side). The runs at 1.5 ps take band 4, where the runs at 1 ps took band 3, and every
+row of the model, loop and ripple benches is met there.
 
 ### Block benches of the loop model
 
