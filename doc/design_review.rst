@@ -633,9 +633,9 @@ CPU time.
        near 83, 105 and 55 cycles at tt, ss and ff.
      - moderate (the run's cost)
      - The settling pauses every four cycles from cycle 40 and stops on that rule, with a cap of 200 cycles
-       that fails the bench. On the resized bias and pump the loop overshoots by 57 to 77 ps at tt and ss and
+       that fails the bench. On the resized bias and pump the loop overshoots by 57 and 67 ps at tt and ss and
        its tail falls through the filter's zero, as the model's does, so the rule stopped at 120 cycles at
-       tt, 144 at ss and 80 at ff in the loop bench's runs of Bench notes (Loop bench), where the review's
+       tt, 140 at ss and 80 at ff in the loop bench's runs of Bench notes (Loop bench), where the review's
        estimate came from the design before the resize.
      - `tests/test_loop.py` (the rule's edges), `tests/test_spice.py` (pauses leave the waves of one run),
        and the loop bench at every corner in CI.

@@ -89,31 +89,31 @@ The 32 cycles of the spur, power and phase_bad are the last 32 of the run, which
 
 | Loop bench, whole settling | tt | ss | ff |
 |---|---|---|---|
-| band, trim_p | 8, 8 | 10, 8 | 5, 8 |
-| start_error_mhz | 0.25 | 0.07 | 6.41 |
-| initial_error_ps | −101.54 | −121.98 | −103.29 |
-| overshoot_ps, overshoot_cycle | 21.8, 22 | 29.0, 23 | 10.4, 19 |
-| settled_error_ps | 0.91 | 2.89 | 0.03 |
-| settled_cycle | 93 | 120 | 50 |
-| ten_count, ten_correction_pct | 10, 100.9 | 10, 98.2 | 10, 97.0 |
-| step_mismatch_pct | 3.0 | 10.1 | 12.8 |
-| spur_dbc | −68.7 | −70.9 | −79.5 |
-| power_mw | 1.685 | 1.462 | 2.004 |
-| final_vctrl_v less lock_vctrl_v (mV) | +0.63 | +0.87 | +0.02 |
-| phase_bad_max_v | 0.0020 | 0.0015 | 0.0027 |
-| flagged cycles, transistors | 1 to 5 | 1 to 5 | 1 to 6 |
-| flagged cycles, model (window before the flag offset) | 1 to 2 | 1 to 2 | 1 to 3 |
-| transistor_cpu_s, cpu_s_per_ref_cycle | 2377, 19.6 | 2386, 19.7 | 2530, 20.8 |
-| bench_cpu_s | 2934 | 2843 | 2983 |
+| band, trim_p | 8, 8 | 10, 8 | 4, 8 |
+| start_error_mhz | 0.49 | 2.94 | 2.25 |
+| initial_error_ps | −69.2 | −91.7 | −70.0 |
+| overshoot_ps, overshoot_cycle | 57.1, 15 | 67.1, 18 | 40.7, 13 |
+| closed_cycles (where the rule stopped) | 120 | 140 | 80 |
+| settled_error_ps | 4.89 | 4.75 | 4.01 |
+| ten_count, ten_correction_pct | 10, 172.3 | 10, 154.6 | 10, 154.4 |
+| step_mismatch_pct | 10.0 | 10.8 | 2.4 |
+| spur_dbc | −62.8 | −68.8 | −54.2 |
+| power_mw | 1.757 | 1.516 | 2.186 |
+| final_vctrl_v less lock_vctrl_v (mV) | +2.28 | +2.50 | +1.65 |
+| phase_bad_max_v | 0.0020 | 0.0015 | 0.0028 |
+| flagged cycles, transistors | 1, 2, 8 to 34 | 1 to 3, 11 to 33 | 1, 2, 7 to 27 |
+| flagged cycles, model | 1, 2, 10 to 28 | 1 to 3, 14 to 24 | 1, 2, 7 to 25 |
+| transistor_cpu_s, cpu_s_per_ref_cycle | 1160, 9.1 | 1281, 8.7 | 824, 9.4 |
+| bench_cpu_s | 1445 | 1556 | 1182 |
 
-The figures are from `signoff sim signoff/pll.toml loop --corner C` at commit 053a939, on the schematic,
-the three corners side by side with the spurmc bench on a machine that carried four to seven such runs on
-its eight cores. Every row that the bench holds was met at every corner. At ss the error still falls
-after cycle 120 (settled_cycle 120 means it never stayed under 2 ps), as the model's does from the same
-state, and vctrl stays above the lock voltage while the integrator unwinds the overshoot. The model's
-flags in this run come from its earlier window, the block bench's up and dn duration, which flagged only
-errors above about 60 ps at tt. The model now flags above the offset at which the transistors set
-phase_bad (Design failures, Closed loop), and the CI run below gives both series.
+The figures are from `signoff sim signoff/pll.toml loop --corner C` at commit 44aa0b8 (its lock search
+still ended within 3 MHz), on the schematic, the three corners side by side with the model and coremc
+benches, about eight runs on the machine's eight cores. Every row that the bench holds was met at every
+corner. The loop overshoots past the PFD's flag offset after the step, so the cycles of the overshoot are
+flagged as well, by the transistors and by the model. The tail after the overshoot falls through the
+filter's zero (R C1 of 86 ns at tt and 124 ns at ss), as the model's does from the same state, and that
+tail sets where the rule stops. vctrl still stands 1.7 to 2.5 mV above the lock voltage over the last 32
+cycles while the integrator unwinds it.
 
 `make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
