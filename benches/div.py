@@ -1,6 +1,6 @@
 import sys
 
-from pamring import divider, measure, rules
+from pamring import divider, measure, rules, start
 from pamring.calibrate import Calibration
 from pamring.spice import Corner, Run, SimulationError
 
@@ -27,14 +27,20 @@ class Bench:
         return run
 
     def startup(self, frequency, tap, trim_p):
-        """A supply ramp with no initial condition, clocked at tap level from time zero."""
+        """A supply ramp from 0 V, clocked at tap level from time zero.
+
+        The run starts with uic with every net at 0 V but the tap, which starts at its source's level as
+        an operating point at zero supply would put it, so the divider finds its own state.
+        """
         name = "startup"
         stop = RAMP + START_CYCLES / frequency
         ramp = f"pwl(0 0 {RAMP:.3e} {{vdd}})"
         body = [f"vdd vdd 0 {ramp}", f"vphy vphy 0 {ramp}", f"ven en_bias 0 {ramp}",
                 f"iref vdd iref pwl(0 0 {RAMP:.3e} {{10u/rscale}})"]
         body += divider.codes(divider.TRIM_N, trim_p, ramp) + divider.tap_source(frequency, tap, breakpoints=False)
-        body += [divider.CHAIN] + divider.transient(name, stop, frequency, divider.SMOOTH_MAX_STEP)
+        middle = divider.tap_middle(tap)
+        body += [divider.CHAIN, start.ic_line({"tap": middle, "tapsource": middle})]
+        body += divider.transient(name, stop, frequency, divider.SMOOTH_MAX_STEP)
         run = self.simulate(name, f"div bench start-up, trim_p {trim_p}", body, stop)
         waves = run.waves(f"{name}.txt", divider.CHAIN_PROBES)
         time = waves["time"]

@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import extract, jitter, measure, mismatch, start
+from . import divider, extract, jitter, measure, mismatch, start
 from .spice import Run, SimulationError
 
 WINDOW = (0.35, 0.42, 0.50)
@@ -422,15 +422,16 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
              "vphy vphy 0 {vdd}",
              "xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R",
              "cloadp clk_out 0 20f", "cloadn clkb_out 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f"]
-    # the divider starts in one of its four states, because its symmetric state leaves the
-    # CML-to-CMOS stage at mid-rail
-    low = corner.vdd - 0.35
-    start = {"i": corner.vdd, "ib": low, "xdiv.mid2": corner.vdd, "xdiv.mid2b": low, "q": low, "qb": corner.vdd,
-             "xdiv.mid4": low, "xdiv.mid4b": corner.vdd}
-    body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
+    # uic from the static parts' operating point and the divider in one of its four states, because the
+    # divider's loop of latches has no well-posed operating point
+    middle = vring / 2
+    _, static = start.operating_point(corner, "divider_static", "divider delay, static point",
+                                      divider.static_body(trim_n, trim_p, middle, corner.vdd))
+    held = divider.driven(trim_n, trim_p, corner.vdd, middle) | {"drive": middle, "drive_a": middle}
+    body.append(start.ic_line(divider.initial_state(static, held, corner.vdd)))
     probes = ["v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(xtspc.half)", "v(div_tspc)", "v(div_clk)",
               "v(xtspc.xfirst.qb)", "v(xtspc.xsecond.qb)"]
-    body += _control(["tran 1p {:.6e} 0 1p".format(DIVIDER_STOP), f"wrdata divider.txt {' '.join(probes)}"])
+    body += _control([f"tran 1p {DIVIDER_STOP:.6e} 0 1p uic", f"wrdata divider.txt {' '.join(probes)}"])
     run = _run(corner, "divider", f"divider delay, trim {trim_n}/{trim_p}", body, DIVIDER_STOP)
     waves = run.waves("divider.txt", probes)
 

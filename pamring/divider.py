@@ -9,6 +9,7 @@ import numpy as np
 
 from . import measure, rules
 from .spice import Run
+from .start import divider_outputs, divider_state, ic_line, operating_point, stored_voltages
 
 TRIM_N = 8
 STEPS_PER_CYCLE = 50
@@ -46,6 +47,18 @@ xtspc vdd 0 div4 div_tspc tspc_div4
 xdivbuf 0 vdd div_tspc div_clk BUFx2_ASAP7_75t_R
 cdivload div_clk 0 1f"""
 CHAIN_PROBES = ["v(tap)", "v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(div_clk)"]
+
+# the chain's static parts, with the divider's outputs held in one of its four states for the converter
+STATIC = """xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
+xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
+xsplitter vdd 0 tap clk_out clkb_out pll_splitter
+xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R
+xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R
+cloadp clk_out 0 20f
+cloadn clkb_out 0 20f
+cnextp loadp 0 2f
+cnextn loadn 0 2f
+xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos"""
 
 
 class Tap:
@@ -105,7 +118,7 @@ def tap_source(frequency, tap, resistance="{175*rscale}", breakpoints=True):
     # 10-90% times to full ramps, each held inside half a period
     rise = min(tap.rise / 0.8, 0.45 * period)
     fall = min(tap.fall / 0.8, 0.45 * period)
-    middle = 0.5 * (tap.low + tap.high)
+    middle = tap_middle(tap)
     points = [(0, middle), (rise / 2, tap.high), (period / 2 - fall / 2, tap.high), (period / 2 + fall / 2, tap.low),
               (period - rise / 2, tap.low), (period, middle)]
     if breakpoints:
@@ -180,22 +193,53 @@ def run_length(frequency, periods):
     return cycles / frequency, SETTLE_PERIODS * rules.RATIO / frequency
 
 
-def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop, breakpoints=True, max_step=MAX_STEP):
-    """Deck body of one chain run, the divider started in one of its four states.
+def static_body(trim_n, trim_p, tap_level, vdd):
+    """Netlist lines of the chain's static parts at one code, with tap held at tap_level and the divider's
+    outputs held as divider_outputs sets them."""
+    lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "ven en_bias 0 {vdd}", "iref vdd iref {10u/rscale}"]
+    lines += codes(trim_n, trim_p) + [STATIC, f"vhold_tap tap 0 {tap_level:.6f}"]
+    outputs = divider_outputs(vdd)
+    return lines + [f"vhold_{node} {node} 0 {outputs[node]:.6f}" for node in ("i", "ib", "q", "qb")]
+
+
+def driven(trim_n, trim_p, vdd, tap_level):
+    """Voltages at time zero of the nets that sources hold in a chain run, which a uic start must state,
+    because a capacitor to such a net would otherwise start charged as if the net were at 0 V."""
+    levels = {"vdd": vdd, "vphy": vdd, "en_bias": vdd, "tap": tap_level}
+    for name, value in (("trim_n", trim_n), ("trim_p", trim_p)):
+        if not 0 <= value < rules.TRIM_CODES:
+            raise ValueError(f"{name} code {value} outside 0 to {rules.TRIM_CODES - 1}")
+        levels |= {f"{name}{bit}": vdd * (value >> bit & 1) for bit in range(4)}
+    return levels
+
+
+def initial_state(static, held, vdd):
+    """The chain's start: its static parts at their operating point, the held nets at their levels and the
+    divider in one of its four states."""
+    return stored_voltages(static) | held | divider_state(vdd, static)
+
+
+def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop, static, breakpoints=True, max_step=MAX_STEP):
+    """Deck body of one chain run, started with uic from the static point of its first code.
 
     trim_p is a code, or a list of (time, code) steps for a sweep in one run.
     """
-    low = vdd - 0.35
     lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "ven en_bias 0 {vdd}", "iref vdd iref {10u/rscale}"]
     if isinstance(trim_p, int):
+        first = trim_p
         lines += codes(trim_n, trim_p)
     else:
+        first = trim_p[0][1]
         lines += codes(trim_n, 0)[:4] + code_steps("trim_p", trim_p)
     lines += tap_source(frequency, tap, breakpoints=breakpoints) + [CHAIN]
-    initial = {"i": vdd, "ib": low, "xdiv.mid2": vdd, "xdiv.mid2b": low, "q": low, "qb": vdd, "xdiv.mid4": low,
-               "xdiv.mid4b": vdd}
-    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+    middle = tap_middle(tap)
+    held = driven(trim_n, first, vdd, middle) | {"tapsource": middle}
+    lines.append(ic_line(initial_state(static, held, vdd)))
     return lines + transient(name, stop, frequency, max_step)
+
+
+def tap_middle(tap):
+    return 0.5 * (tap.low + tap.high)
 
 
 def transient(name, stop, frequency, max_step=MAX_STEP):
@@ -204,7 +248,7 @@ def transient(name, stop, frequency, max_step=MAX_STEP):
     step = min(1.0 / frequency / STEPS_PER_CYCLE, max_step)
     saved = " ".join(CHAIN_PROBES)
     return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "set numdgt=12", f"save {saved}", f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+            "set numdgt=12", f"save {saved}", f"tran {step:.6e} {stop:.6e} 0 {step:.6e} uic",
             f"wrdata {name}.txt {saved}", ".endc"]
 
 
@@ -275,11 +319,24 @@ class Chain:
         self.max_step = MAX_STEP if breakpoints else SMOOTH_MAX_STEP
         self.half = corner.vdd / 2
         self.runs = []
+        self.static_runs = []
+        self.statics = {}
+
+    def static(self, trim_p):
+        """Net voltages of the static parts at trim_p, from an .op."""
+        if trim_p not in self.statics:
+            name = f"{self.prefix}_static_{trim_p:02d}"
+            body = static_body(self.trim_n, trim_p, tap_middle(self.tap), self.corner.vdd)
+            title = f"divider chain static point, trim_p {trim_p}"
+            run, self.statics[trim_p] = operating_point(self.corner, name, title, body)
+            self.static_runs.append(run)
+        return self.statics[trim_p]
 
     def simulate(self, frequency, trim_p, stop, title):
         name = f"{self.prefix}_{len(self.runs):02d}"
-        body = chain_body(name, frequency, self.tap, self.trim_n, trim_p, self.corner.vdd, stop, self.breakpoints,
-                          self.max_step)
+        first = trim_p if isinstance(trim_p, int) else trim_p[0][1]
+        body = chain_body(name, frequency, self.tap, self.trim_n, trim_p, self.corner.vdd, stop, self.static(first),
+                          self.breakpoints, self.max_step)
         run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
         self.runs.append(run)
         waves = run.waves(f"{name}.txt", CHAIN_PROBES)
@@ -324,7 +381,7 @@ class Chain:
         return results, code, window
 
     def cpu_seconds(self):
-        return sum(run.cpu_seconds for run in self.runs)
+        return sum(run.cpu_seconds for run in self.runs + self.static_runs)
 
 
 def edge_search(divides_at, inside, outside, runs, middle_first=False):

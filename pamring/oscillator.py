@@ -5,18 +5,20 @@ comes from a source through the filter's resistor, with the filter's shunt capac
 output drives the PHY's first stage (a kit inverter and 20 fF) and one clock input of cml_div4, which runs
 at the preset trim codes.
 
-Every run starts from an operating point solved with the ring's nodes, tap and vring held by .ic, and then
-released (no uic). The ring is already part way through a cycle when the transient starts, and the
-splitter's coupling capacitor starts charged to the tap's running mean. uic is not used, because the
-internal nodes of the kit's devices, which .ic cannot reach, would start at 0 V and the first step would
-move tap by about 0.1 V. Nothing is ramped, and no tolerance or shunt goes beyond the project's own.
+Every run starts with uic from a stated state, because the loop of CML latches has no well-posed operating
+point. An .op of the static blocks (bias, trim DACs, the regulator on a resistive load, and the splitter with
+tap held at its running mean) gives their nets, the sources' nets start at their levels, the ring is kicked
+on its inner nodes, and the divider starts in one of its four states. The internal nodes of the kit's
+devices, which .ic cannot reach, start at 0 V, and the first step moves tap by up to about 0.2 V, which the
+settling before the measured periods waits out. Nothing is ramped, and no tolerance or shunt goes beyond the
+project's own.
 """
 
 import math
 
 import numpy as np
 
-from . import measure
+from . import measure, start
 from .spice import Run, SimulationError
 
 POINTS = (0.35, 0.3875, 0.425, 0.4625, 0.50)
@@ -31,8 +33,9 @@ BAND_STEP = 1.15
 # tspc_div4 and the div_clk buffer) is left out: at tt it moved no point by more than 0.55 MHz and cost
 # 155 of the bench's 427 CPU-seconds.
 TRIM = {"trim_n": 8, "trim_p": 8}
-DIVIDER = """xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
-xdiv vdd 0 clk clkb vb_n vb_p i ib q qb cml_div4"""
+DIVIDER_BIAS = ("xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p "
+                "div_bias")
+DIVIDER = DIVIDER_BIAS + "\nxdiv vdd 0 clk clkb vb_n vb_p i ib q qb cml_div4"
 FILTER_R = "3.3k"
 FILTER_C2 = "0.54p"
 
@@ -169,6 +172,7 @@ class Oscillator:
         self.corner = corner
         self.half = corner.vdd / 2
         self.runs = []
+        self.statics = {}
 
     @property
     def cpu_seconds(self):
@@ -190,67 +194,83 @@ class Oscillator:
                 return value
         raise SimulationError(f"{name}: no vmid in {run.log}")
 
-    def deck(self, band, points, stop, step, tag=""):
-        codes = band_codes(band)
-        lines = [".param vstart=0.42", "vdd vdd 0 {vdd}", "vcore core 0 {vdd}", "vphy vphy 0 {vdd}",
-                 "iref vdd iref {10u/rscale}", "ven_bias en_bias 0 {vdd}", "ven_ldo en_ldo 0 {vdd}"]
-        lines += [f"vband{bit} band{bit} 0 {{vdd*{value}}}" for bit, value in enumerate(codes)]
-        lines += [f"v{name}{bit} {name}{bit} 0 {{vdd*{code >> bit & 1}}}"
-                  for name, code in TRIM.items() for bit in range(4)]
+    def supplies(self, band, vctrl):
+        """Sources of a free run and their levels at time zero, which the uic start states as well."""
+        vdd = self.corner.vdd
+        lines = ["vdd vdd 0 {vdd}", "vcore core 0 {vdd}", "vphy vphy 0 {vdd}", "iref vdd iref {10u/rscale}",
+                 "ven_bias en_bias 0 {vdd}", "ven_ldo en_ldo 0 {vdd}"]
+        levels = {"vdd": vdd, "core": vdd, "vphy": vdd, "en_bias": vdd, "en_ldo": vdd}
+        bits = {f"band{bit}": value for bit, value in enumerate(band_codes(band))}
+        bits |= {f"{name}{bit}": code >> bit & 1 for name, code in TRIM.items() for bit in range(4)}
+        lines += [f"v{net} {net} 0 {{vdd*{value}}}" for net, value in bits.items()]
+        levels |= {net: vdd * value for net, value in bits.items()}
 
         # control voltage through the filter's resistor
-        lines += ["vsource source 0 {vstart}", f"rsource source vctrl {{{FILTER_R}*rscale}}",
+        lines += [f"vsource source 0 {vctrl:.6f}", f"rsource source vctrl {{{FILTER_R}*rscale}}",
                   f"c2 vctrl 0 {{{FILTER_C2}*cscale}}", "cw_vctrl vctrl 0 {cwire}"]
+        levels |= {"source": vctrl, "vctrl": vctrl}
 
-        # regulator and ring on their own supply, so that their power can be read
+        # regulator on its own supply, so that its power and the ring's can be read, and the phy's first stage
         lines += ["xbias vdd 0 iref en_bias nbias pbias vmid pll_bias",
                   "xldo core 0 en_ldo nbias pbias vctrl vring pll_ldo",
-                  "xring core 0 vring band0 band1 band2 band3 tap pll_ring",
-                  "xsplitter vdd 0 tap clk clkb pll_splitter"]
+                  "xsplitter vdd 0 tap clk clkb pll_splitter",
+                  "xloadp 0 vphy clk loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb loadn INVx2_ASAP7_75t_R",
+                  "cloadp clk 0 20f", "cloadn clkb 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f"]
+        return lines, levels
 
-        # the phy's first stage on each output, and the divider
-        lines += ["xloadp 0 vphy clk loadp INVx2_ASAP7_75t_R", "xloadn 0 vphy clkb loadn INVx2_ASAP7_75t_R",
-                  "cloadp clk 0 20f", "cloadn clkb 0 20f", "cnextp loadp 0 2f", "cnextn loadn 0 2f", DIVIDER]
+    def static(self, vctrl):
+        """Net voltages of bias, trim DACs, regulator on a resistive load and splitter on a held tap at vctrl."""
+        key = round(vctrl, 6)
+        if key not in self.statics:
+            name = f"static_{len(self.statics):02d}"
+            lines, _ = self.supplies(0, vctrl)
+            lines += [DIVIDER_BIAS, f"rring vring 0 {start.RING_LOAD_OHM}", f"vhold_tap tap 0 {TAP_MEAN * vctrl:.6f}"]
+            title = f"vco bench, static point, vctrl {vctrl:.4f}"
+            run, self.statics[key] = start.operating_point(self.corner, name, title, lines)
+            self.runs.append(run)
+        return self.statics[key]
 
-        # the divider is held in one of its four states, because its symmetric state is an operating point too.
-        # The default sparse solver is kept: with klu the operating point at band 8 and vmid at ff stopped on a
-        # singular matrix inside a latch, and passed at 0.6 mV above it.
-        lines += [f".ic v(vctrl)={{vstart}} v(vring)={{vstart+{LDO_OFFSET}}} v(tap)={{{TAP_MEAN}*vstart}} "
-                  "v(xring.ring2)=0 v(xring.ring3)={vstart} v(xring.vband)={vdd} v(i)={vdd} v(ib)={vdd-0.35} "
-                  "v(xdiv.mid2)={vdd} v(xdiv.mid2b)={vdd-0.35} v(q)={vdd-0.35} v(qb)={vdd} v(xdiv.mid4)={vdd-0.35} "
-                  "v(xdiv.mid4b)={vdd}",
-                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    def deck(self, band, vctrl, static, stop, step, name):
+        """One free run, started with uic: the static blocks at their operating point, the sources at their
+        levels, the ring kicked on its inner nodes with tap at its running mean, and the divider in one of
+        its four states."""
+        vdd = self.corner.vdd
+        lines, levels = self.supplies(band, vctrl)
+        lines += ["xring core 0 vring band0 band1 band2 band3 tap pll_ring", DIVIDER]
+        ring = {"tap": TAP_MEAN * vctrl, "xring.ring2": 0.0, "xring.ring3": vctrl, "xring.vband": vdd}
+        ring |= {f"xring.nband{bit}": vdd * (1 - value) for bit, value in enumerate(band_codes(band))}
+        state = start.divider_state(vdd, static)
+        lines.append(start.ic_line(start.stored_voltages(static) | levels | ring | state))
         saved = " ".join(PROBES)
-        names = []
-        for index, vctrl in enumerate(points):
-            name = f"band{band:02d}{tag}_{index}"
-            names.append(name)
-            lines += [f"alterparam vstart={vctrl:.6f}", "reset", f"save {saved}",
-                      f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {name}.txt {saved}", "destroy all"]
-        lines.append(".endc")
-        return "\n".join(lines), names
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                  f"save {saved}", f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", f"wrdata {name}.txt {saved}",
+                  ".endc"]
+        return "\n".join(lines)
 
     def sweep(self, band, points=POINTS, expected=FIRST_RANGE, tag=""):
-        """One deck over `points` at `band`, sized from the expected range of its frequency.
+        """One free run at each of `points` at `band`, sized from the expected range of its frequency.
 
-        A deck whose frequencies fall outside the expected range runs once more, sized from what it
-        measured. Returns one record a point.
+        Where the frequencies fall outside the expected range, every point runs once more, sized from what
+        they measured. Returns one record a point.
         """
         slowest, fastest = expected
         for attempt in range(2):
             stop, step = stop_time(slowest), max_step(fastest)
-            text, names = self.deck(band, points, stop, step, tag)
-            title = f"vco bench, band {band}, vctrl {', '.join(f'{v:.4f}' for v in points)}"
-            name = f"band{band:02d}{tag}" + ("_again" if attempt else "")
-            run = Run(self.corner.folder, name, self.corner.deck(title, text), stop)
-            self.runs.append(run)
-            waves = [run.waves(f"{point}.txt", PROBES) for point in names]
+            names, waves = [], []
+            for index, vctrl in enumerate(points):
+                name = f"band{band:02d}{tag}_{index}" + ("_again" if attempt else "")
+                text = self.deck(band, vctrl, self.static(vctrl), stop, step, name)
+                title = f"vco bench, band {band}, vctrl {vctrl:.4f}"
+                run = Run(self.corner.folder, name, self.corner.deck(title, text), stop)
+                self.runs.append(run)
+                names.append(name)
+                waves.append(run.waves(f"{name}.txt", PROBES))
             rough = [self.rough_frequency(point, wave) for point, wave in zip(names, waves)]
             if min(rough) >= slowest and max(rough) <= fastest:
                 return [self.figures(point, band, vctrl, wave, step)
                         for point, vctrl, wave in zip(names, points, waves)]
             slowest, fastest = min(slowest, 0.95 * min(rough)), max(fastest, 1.05 * max(rough))
-        raise SimulationError(f"band {band}: the second deck still ran outside its expected frequencies")
+        raise SimulationError(f"band {band}: the runs again still ran outside their expected frequencies")
 
     def rough_frequency(self, name, waves):
         rise = measure.edge_times(waves["time"], waves["v(clk)"], self.half)

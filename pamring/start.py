@@ -9,6 +9,8 @@ run. The oscillator, the divider and the PFD start from fixed states.
 import math
 import re
 
+from .spice import Run, SimulationError
+
 # "name = value" lines of ngspice's "print all"
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
@@ -68,8 +70,8 @@ def read_print_all(text):
     return voltages
 
 
-def initial_conditions(static, inside="", present=None):
-    """.ic terms from static net voltages, each net but pll_core's ports prefixed by `inside` ("xcore.").
+def stored_voltages(static, inside="", present=None):
+    """Static net voltages to start from, each net but pll_core's ports prefixed by `inside` ("xcore.").
 
     present, if given, keeps only nets at the top of the static deck and nets inside the instances it names.
     """
@@ -81,4 +83,66 @@ def initial_conditions(static, inside="", present=None):
         if present is not None and "." in name and head not in present:
             continue
         chosen[name if name in PORTS else inside + name] = volts
+    return chosen
+
+
+def initial_conditions(static, inside="", present=None):
+    """.ic terms from static net voltages, as stored_voltages chooses them."""
+    chosen = stored_voltages(static, inside, present)
     return " ".join(f"v({name})={volts:.6f}" for name, volts in sorted(chosen.items()))
+
+
+def ic_line(values):
+    """One .ic line of node voltages, every one finite."""
+    if not values:
+        raise ValueError("no node voltages to start from")
+    for node, volts in values.items():
+        _finite(f"the initial voltage of {node}", volts)
+    return ".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in values.items())
+
+
+def _finite(name, volts):
+    if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+        raise ValueError(f"{name} is {volts!r}")
+
+
+def divider_outputs(vdd):
+    """The latch outputs of cml_div4 in one of its four states, each 0.35 V below vdd when low.
+
+    i, mid2 and qb start high, and their complements low.
+    """
+    _finite("vdd", vdd)
+    if not vdd > 0.35:
+        raise ValueError(f"a supply of {vdd!r} V leaves no latch swing")
+    low = vdd - 0.35
+    return {"i": vdd, "ib": low, "xdiv.mid2": vdd, "xdiv.mid2b": low, "q": low, "qb": vdd, "xdiv.mid4": low,
+            "xdiv.mid4b": vdd}
+
+
+def divider_state(vdd, static, inside=""):
+    """cml_div4 in one of its four states, with its clock feeds at vb_n and vb_p of the static point."""
+    for name in ("vb_n", "vb_p"):
+        if name not in static:
+            raise ValueError(f"the static point has no {name}")
+        _finite(name, static[name])
+    vb_n, vb_p = static["vb_n"], static["vb_p"]
+    outputs = divider_outputs(vdd)
+    if not 0 < vb_n < vdd or not 0 < vb_p < vdd:
+        raise ValueError(f"bias of {vb_n!r} and {vb_p!r} V must lie inside the supply of {vdd!r} V")
+    feeds = {"xdiv.tail_clk": vb_n, "xdiv.tail_clkb": vb_n, "xdiv.load_clk": vb_p, "xdiv.load_clkb": vb_p}
+    return {inside + node: volts for node, volts in (outputs | feeds).items()}
+
+
+def operating_point(corner, name, title, body):
+    """Net voltages of an .op of the netlist lines in body, from ngspice's "print all". Returns (run, voltages)."""
+    lines = list(body) + [".control", "op", f"print all > {name}.txt", ".endc"]
+    run = Run(corner.folder, name, corner.deck(title, "\n".join(lines)), 0)
+    path = run.folder / f"{name}.txt"
+    if not path.is_file():
+        raise SimulationError(f"{name} wrote no operating point; see {run.log}")
+    try:
+        voltages = read_print_all(path.read_text())
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    path.unlink()
+    return run, voltages

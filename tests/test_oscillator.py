@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -166,9 +168,17 @@ def test_max_step_gives_steps_a_cycle():
         oscillator.max_step(-1)
 
 
+def bench(vdd=0.7):
+    made = oscillator.Oscillator.__new__(oscillator.Oscillator)
+    made.corner = types.SimpleNamespace(vdd=vdd)
+    return made
+
+
+STATIC = {"vb_n": 0.33, "vb_p": 0.41, "vring": 0.43, "xldo.gate": 0.2, "core": 0.7, "band0": 0.7}
+
+
 def test_deck_loads_both_outputs_with_the_divider_at_the_preset_trim():
-    bench = oscillator.Oscillator.__new__(oscillator.Oscillator)
-    text, names = bench.deck(8, (0.35, 0.5), 5e-9, 1e-12)
+    text = bench().deck(8, 0.42, STATIC, 5e-9, 1e-12, "band08_0")
     lines = text.splitlines()
     assert "xdiv vdd 0 clk clkb vb_n vb_p i ib q qb cml_div4" in lines
     assert any(line.startswith("xdivbias ") and line.endswith(" vb_n vb_p div_bias") for line in lines)
@@ -176,6 +186,22 @@ def test_deck_loads_both_outputs_with_the_divider_at_the_preset_trim():
     assert levels == {"vtrim_n0": "{vdd*0}", "vtrim_n1": "{vdd*0}", "vtrim_n2": "{vdd*0}", "vtrim_n3": "{vdd*1}",
                       "vtrim_p0": "{vdd*0}", "vtrim_p1": "{vdd*0}", "vtrim_p2": "{vdd*0}", "vtrim_p3": "{vdd*1}"}
     assert not any(line.startswith(("cdivp", "cdivn")) for line in lines)
-    initial = next(line for line in lines if line.startswith(".ic "))
-    assert "v(i)={vdd}" in initial and "v(ib)={vdd-0.35}" in initial and "v(xdiv.mid4b)={vdd}" in initial
-    assert names == ["band08_0", "band08_1"]
+    assert "tran 1.000e-12 5.000000e-09 0 1.000e-12 uic" in lines
+    assert "wrdata band08_0.txt v(clk) v(clkb) v(vring) i(vcore)" in lines
+
+
+def test_deck_states_every_held_net_and_the_divider():
+    lines = bench().deck(9, 0.4, STATIC, 5e-9, 1e-12, "band09_0").splitlines()
+    terms = dict(term[2:].split(")=") for term in next(line for line in lines if line.startswith(".ic ")).split()[1:])
+    # the static point gives the regulator's nets, and the sources' levels override its band bits
+    assert terms["vring"] == "0.430000" and terms["xldo.gate"] == "0.200000"
+    assert terms["band0"] == "0.700000" and terms["band1"] == "0.000000" and terms["band3"] == "0.700000"
+    assert terms["core"] == "0.700000" and terms["source"] == "0.400000" and terms["vctrl"] == "0.400000"
+    assert terms["xring.nband0"] == "0.000000" and terms["xring.nband1"] == "0.700000"
+    assert terms["i"] == "0.700000" and terms["ib"] == "0.350000" and terms["xdiv.tail_clk"] == "0.330000"
+    assert terms["tap"] == f"{oscillator.TAP_MEAN * 0.4:.6f}"
+
+
+def test_deck_fails_without_the_divider_bias():
+    with pytest.raises(ValueError):
+        bench().deck(8, 0.42, {"vring": 0.43}, 5e-9, 1e-12, "band08_0")
