@@ -56,6 +56,54 @@ def test_tap_source_without_breakpoints_is_the_same_trapezoid():
     assert expression.split("), ", 1)[1].rstrip(")").split(", ") == points
 
 
+
+# uic start
+
+STATIC = {"vb_n": 0.33, "vb_p": 0.41, "nbias": 0.32, "xsplitter.in": 0.35, "xconvert.z": 0.01, "tap": 0.2,
+          "trim_p3": 0.0, "i": 0.7}
+
+
+def ic_terms(lines):
+    line = next(line for line in lines if line.startswith(".ic "))
+    return dict(term[2:].split(")=") for term in line.split()[1:])
+
+
+def test_static_body_holds_tap_and_the_divider_outputs():
+    lines = divider.static_body(8, 3, 0.21, 0.7)
+    assert "vhold_tap tap 0 0.210000" in lines
+    assert "vhold_ib ib 0 0.350000" in lines and "vhold_qb qb 0 0.700000" in lines
+    assert "vtrim_p0 trim_p0 0 {vdd}" in lines and "vtrim_p2 trim_p2 0 0" in lines
+    assert not any(line.startswith("xdiv ") for line in "\n".join(lines).splitlines())
+
+
+def test_driven_levels_follow_the_codes():
+    levels = divider.driven(8, 5, 0.7, 0.21)
+    assert levels["trim_n3"] == 0.7 and levels["trim_n0"] == 0.0
+    assert levels["trim_p0"] == 0.7 and levels["trim_p1"] == 0.0 and levels["trim_p2"] == 0.7
+    assert levels["tap"] == 0.21 and levels["vdd"] == levels["vphy"] == levels["en_bias"] == 0.7
+    with pytest.raises(ValueError):
+        divider.driven(8, 16, 0.7, 0.21)
+
+
+def test_chain_starts_with_uic_from_the_static_point_of_its_first_code():
+    tap = divider.Tap(0.04, 0.38, 40e-12, 40e-12)
+    steps = [(0, 0), (5e-9, 1)]
+    lines = divider.chain_body("chain_00", F_IN, tap, 8, steps, 0.7, 10e-9, STATIC)
+    terms = ic_terms(lines)
+    # static nets, source levels at time zero, and the divider's state with its feeds at the DAC's bias
+    assert terms["nbias"] == "0.320000" and terms["xsplitter.in"] == "0.350000"
+    assert terms["tap"] == "0.210000" and terms["tapsource"] == "0.210000" and terms["trim_p0"] == "0.000000"
+    assert terms["trim_n3"] == "0.700000"
+    assert terms["i"] == "0.700000" and terms["ib"] == "0.350000" and terms["xdiv.mid4b"] == "0.700000"
+    assert terms["xdiv.tail_clkb"] == "0.330000" and terms["xdiv.load_clk"] == "0.410000"
+    assert any(line.startswith("tran ") and line.endswith(" uic") for line in lines)
+
+
+def test_chain_needs_the_divider_bias_in_its_static_point():
+    tap = divider.Tap(0.04, 0.38, 40e-12, 40e-12)
+    with pytest.raises(ValueError):
+        divider.chain_body("chain_00", F_IN, tap, 8, 8, 0.7, 10e-9, {"nbias": 0.32})
+
 # trim codes
 
 def test_code_steps_move_each_bit_at_its_step():

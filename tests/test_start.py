@@ -39,3 +39,70 @@ def test_initial_conditions_inside_the_core():
 def test_initial_conditions_only_present_instances():
     line = start.initial_conditions(start.read_print_all(PRINTED), present={"xsplitter"})
     assert "v(xsplitter.in)=0.357000" in line.split()
+
+
+def test_divider_state_sets_one_of_the_four_states():
+    state = start.divider_state(0.7, {"vb_n": 0.33, "vb_p": 0.41}, "xcore.")
+    assert state["xcore.i"] == 0.7 and state["xcore.ib"] == pytest.approx(0.35)
+    assert state["xcore.xdiv.mid2"] == 0.7 and state["xcore.q"] == pytest.approx(0.35)
+    assert state["xcore.xdiv.tail_clk"] == 0.33 and state["xcore.xdiv.load_clkb"] == 0.41
+    assert len(state) == 12
+
+
+@pytest.mark.parametrize("static", [{}, {"vb_n": 0.33}, {"vb_n": 0.33, "vb_p": float("nan")},
+                                    {"vb_n": 0.8, "vb_p": 0.41}, {"vb_n": "0.33", "vb_p": 0.41}])
+def test_divider_state_rejects_a_missing_or_garbled_bias(static):
+    with pytest.raises(ValueError):
+        start.divider_state(0.7, static)
+
+
+def test_divider_outputs_need_a_supply_above_the_swing():
+    with pytest.raises(ValueError):
+        start.divider_outputs(0.3)
+
+
+def test_ic_line():
+    assert start.ic_line({"i": 0.7, "xdiv.mid2b": 0.35}) == ".ic v(i)=0.700000 v(xdiv.mid2b)=0.350000"
+    for bad in ({}, {"i": float("inf")}, {"i": None}):
+        with pytest.raises(ValueError):
+            start.ic_line(bad)
+
+
+def test_stored_voltages_leave_driven_nets_out():
+    stored = start.stored_voltages(start.read_print_all(PRINTED))
+    assert stored["nbias"] == pytest.approx(0.34187374938)
+    assert "en_cp" not in stored and "vctrl" not in stored
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck(self, title, body):
+        return f"* {title}\n{body}\n.end\n"
+
+
+def test_operating_point_reads_what_the_deck_printed(tmp_path, monkeypatch):
+    class Printed:
+        def __init__(self, folder, name, text, stop):
+            assert "op" in text.splitlines() and f"print all > {name}.txt" in text.splitlines()
+            self.folder, self.log = folder, folder / f"{name}.log"
+            (folder / f"{name}.txt").write_text(PRINTED)
+
+    monkeypatch.setattr(start, "Run", Printed)
+    _, voltages = start.operating_point(FakeCorner(tmp_path), "chain_static_08", "title", ["vdd vdd 0 0.7"])
+    assert voltages["xsplitter.in"] == pytest.approx(0.357)
+    assert not (tmp_path / "chain_static_08.txt").exists()
+
+
+@pytest.mark.parametrize("printed", [None, "nbias = abc\n"])
+def test_operating_point_fails_without_a_readable_point(tmp_path, monkeypatch, printed):
+    class Silent:
+        def __init__(self, folder, name, text, stop):
+            self.folder, self.log = folder, folder / f"{name}.log"
+            if printed is not None:
+                (folder / f"{name}.txt").write_text(printed)
+
+    monkeypatch.setattr(start, "Run", Silent)
+    with pytest.raises(start.SimulationError):
+        start.operating_point(FakeCorner(tmp_path), "chain_static_08", "title", ["vdd vdd 0 0.7"])
