@@ -425,10 +425,12 @@ def divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9):
     # uic from the static parts' operating point and the divider in one of its four states, because the
     # divider's loop of latches has no well-posed operating point
     middle = vring / 2
-    _, static = start.operating_point(corner, "divider_static", "divider delay, static point",
-                                      divider.static_body(trim_n, trim_p, middle, corner.vdd))
-    held = divider.driven(trim_n, trim_p, corner.vdd, middle) | {"drive": middle, "drive_a": middle}
-    body.append(start.ic_line(divider.initial_state(static, held, corner.vdd)))
+    lines = divider.static_body(trim_n, trim_p, middle, corner.vdd)
+    _, static = start.operating_point(corner, "divider_static", "divider delay, static point", lines)
+    held = divider.driven(trim_n, trim_p, corner.vdd, middle)
+    _, stored = start.kicked_start(corner, "divider_static", lines, static, held)
+    held |= {"drive": middle, "drive_a": middle}
+    body.append(start.ic_line(divider.initial_state(static, held, corner.vdd, stored)))
     probes = ["v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(xtspc.half)", "v(div_tspc)", "v(div_clk)",
               "v(xtspc.xfirst.qb)", "v(xtspc.xsecond.qb)"]
     body += _control([f"tran 1p {DIVIDER_STOP:.6e} 0 1p uic", f"wrdata divider.txt {' '.join(probes)}"])

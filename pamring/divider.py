@@ -9,21 +9,23 @@ import numpy as np
 
 from . import measure, rules
 from .spice import Run
-from .start import divider_outputs, divider_state, ic_line, operating_point, stored_voltages
+from .start import divider_outputs, divider_state, ic_line, kicked_start, operating_point, stored_voltages
 
 TRIM_N = 8
 STEPS_PER_CYCLE = 50
 MAX_STEP = 3e-12
 # the tap written as a function of time sets no breakpoints, and then steps up to 4 ps converge at 2.5 GHz
 SMOOTH_MAX_STEP = 4e-12
-SETTLE_PERIODS = 0.5
+# two div_clk periods (32 input cycles) before the first window, because the divider's latches slip up to
+# four times within 28 input cycles of the uic start near the upper edge (22.9 GHz at tt)
+SETTLE_PERIODS = 2
 # two CML periods past the periods judged, because the window would otherwise hold exactly the CML edges
 # that divides() asks for, and a phase drift while the divider settles pushes the last of them past the end
 SPARE_PERIODS = 0.5
 TRIM_PERIODS = 2
 # the sweep's window per code holds nine CML periods, so divides() always sees the nine edges it asks for
 SWEEP_WINDOW = TRIM_PERIODS + 0.25
-# two input cycles after each code step, against half a div_clk period from the initial conditions, because
+# two input cycles after each code step, against two div_clk periods from the start, because
 # vb_p settles to 1 mV within half an input cycle of a step
 SWEEP_SWITCH = 0.125
 CODE_EDGE = 20e-12
@@ -213,16 +215,19 @@ def driven(trim_n, trim_p, vdd, tap_level):
     return levels
 
 
-def initial_state(static, held, vdd):
-    """The chain's start: its static parts at their operating point, the held nets at their levels and the
-    divider in one of its four states."""
-    return stored_voltages(static) | held | divider_state(vdd, static)
+def initial_state(static, held, vdd, stored=None):
+    """The chain's start: its static parts at their operating point (or at stored, where the start's kick is
+    allowed for), the held nets at their levels and the divider in one of its four states."""
+    stored = stored_voltages(static) if stored is None else stored
+    return stored | held | divider_state(vdd, static)
 
 
-def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop, static, breakpoints=True, max_step=MAX_STEP):
+def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop, static, stored=None, breakpoints=True,
+               max_step=MAX_STEP):
     """Deck body of one chain run, started with uic from the static point of its first code.
 
-    trim_p is a code, or a list of (time, code) steps for a sweep in one run.
+    trim_p is a code, or a list of (time, code) steps for a sweep in one run. stored, if given, replaces the
+    static point's voltages in the start.
     """
     lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "ven en_bias 0 {vdd}", "iref vdd iref {10u/rscale}"]
     if isinstance(trim_p, int):
@@ -234,7 +239,7 @@ def chain_body(name, frequency, tap, trim_n, trim_p, vdd, stop, static, breakpoi
     lines += tap_source(frequency, tap, breakpoints=breakpoints) + [CHAIN]
     middle = tap_middle(tap)
     held = driven(trim_n, first, vdd, middle) | {"tapsource": middle}
-    lines.append(ic_line(initial_state(static, held, vdd)))
+    lines.append(ic_line(initial_state(static, held, vdd, stored)))
     return lines + transient(name, stop, frequency, max_step)
 
 
@@ -322,20 +327,24 @@ class Chain:
         self.static_runs = []
         self.statics = {}
 
-    def static(self, trim_p):
-        """Net voltages of the static parts at trim_p, from an .op."""
+    def start(self, trim_p):
+        """The static parts' operating point at trim_p, and the voltages that a uic start moves onto it."""
         if trim_p not in self.statics:
             name = f"{self.prefix}_static_{trim_p:02d}"
-            body = static_body(self.trim_n, trim_p, tap_middle(self.tap), self.corner.vdd)
-            title = f"divider chain static point, trim_p {trim_p}"
-            run, self.statics[trim_p] = operating_point(self.corner, name, title, body)
-            self.static_runs.append(run)
+            middle = tap_middle(self.tap)
+            body = static_body(self.trim_n, trim_p, middle, self.corner.vdd)
+            run, static = operating_point(self.corner, name, f"divider chain static point, trim_p {trim_p}", body)
+            held = driven(self.trim_n, trim_p, self.corner.vdd, middle)
+            kicks, stored = kicked_start(self.corner, name, body, static, held)
+            self.static_runs += [run] + kicks
+            self.statics[trim_p] = (static, stored)
         return self.statics[trim_p]
 
     def simulate(self, frequency, trim_p, stop, title):
         name = f"{self.prefix}_{len(self.runs):02d}"
         first = trim_p if isinstance(trim_p, int) else trim_p[0][1]
-        body = chain_body(name, frequency, self.tap, self.trim_n, trim_p, self.corner.vdd, stop, self.static(first),
+        static, stored = self.start(first)
+        body = chain_body(name, frequency, self.tap, self.trim_n, trim_p, self.corner.vdd, stop, static, stored,
                           self.breakpoints, self.max_step)
         run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
         self.runs.append(run)

@@ -219,18 +219,21 @@ class Oscillator:
         return lines, levels
 
     def static(self, vctrl):
-        """Net voltages of bias, trim DACs, regulator on a resistive load and splitter on a held tap at vctrl."""
+        """Net voltages of bias, trim DACs, regulator on a resistive load and splitter on a held tap at vctrl,
+        and the voltages that a uic start moves onto them."""
         key = round(vctrl, 6)
         if key not in self.statics:
             name = f"static_{len(self.statics):02d}"
-            lines, _ = self.supplies(0, vctrl)
+            lines, levels = self.supplies(0, vctrl)
             lines += [DIVIDER_BIAS, f"rring vring 0 {start.RING_LOAD_OHM}", f"vhold_tap tap 0 {TAP_MEAN * vctrl:.6f}"]
             title = f"vco bench, static point, vctrl {vctrl:.4f}"
-            run, self.statics[key] = start.operating_point(self.corner, name, title, lines)
-            self.runs.append(run)
+            run, static = start.operating_point(self.corner, name, title, lines)
+            kicks, stored = start.kicked_start(self.corner, name, lines, static, levels | {"tap": TAP_MEAN * vctrl})
+            self.runs += [run] + kicks
+            self.statics[key] = (static, stored)
         return self.statics[key]
 
-    def deck(self, band, vctrl, static, stop, step, name):
+    def deck(self, band, vctrl, static, stop, step, name, stored=None):
         """One free run, started with uic: the static blocks at their operating point, the sources at their
         levels, the ring kicked on its inner nodes with tap at its running mean, and the divider in one of
         its four states."""
@@ -240,7 +243,8 @@ class Oscillator:
         ring = {"tap": TAP_MEAN * vctrl, "xring.ring2": 0.0, "xring.ring3": vctrl, "xring.vband": vdd}
         ring |= {f"xring.nband{bit}": vdd * (1 - value) for bit, value in enumerate(band_codes(band))}
         state = start.divider_state(vdd, static)
-        lines.append(start.ic_line(start.stored_voltages(static) | levels | ring | state))
+        stored = start.stored_voltages(static) if stored is None else stored
+        lines.append(start.ic_line(stored | levels | ring | state))
         saved = " ".join(PROBES)
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                   f"save {saved}", f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", f"wrdata {name}.txt {saved}",
@@ -259,7 +263,8 @@ class Oscillator:
             names, waves = [], []
             for index, vctrl in enumerate(points):
                 name = f"band{band:02d}{tag}_{index}" + ("_again" if attempt else "")
-                text = self.deck(band, vctrl, self.static(vctrl), stop, step, name)
+                static, stored = self.static(vctrl)
+                text = self.deck(band, vctrl, static, stop, step, name, stored)
                 title = f"vco bench, band {band}, vctrl {vctrl:.4f}"
                 run = Run(self.corner.folder, name, self.corner.deck(title, text), stop)
                 self.runs.append(run)

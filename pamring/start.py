@@ -9,6 +9,7 @@ run. The oscillator, the divider and the PFD start from fixed states.
 import math
 import re
 
+from . import measure
 from .spice import Run, SimulationError
 
 # "name = value" lines of ngspice's "print all"
@@ -34,6 +35,13 @@ vdnb dnb 0 {vdd}"""
 
 # about what the ring draws from vring near 6.4 GHz
 RING_LOAD_OHM = 130
+
+# a uic start moves the static nets within its first steps, because the internal nodes of the kit's devices,
+# which .ic cannot reach, start at 0 V. The splitter's input and the bias's long mirrors then take several ns
+# to return, so the stored voltages are moved against that kick as a short uic run of the static parts shows it.
+KICK_SPAN = 0.5e-12
+KICK_STEP = 0.1e-12
+KICK_PASSES = 4
 
 
 def static_deck(vctrl, tap):
@@ -146,3 +154,47 @@ def operating_point(corner, name, title, body):
         raise SimulationError(f"{name}: {error}") from None
     path.unlink()
     return run, voltages
+
+
+def kick_corrected(target, seen, stated, vdd):
+    """Stated voltages moved by what a kick run added to each net, held within one supply of the rails.
+
+    target holds the operating point, seen the voltages KICK_SPAN into a uic run started from stated. A
+    stated voltage may lie outside the supply: the bias's enable node, which the large vmid switch kicks up
+    by about 0.65 V, lands at 0 V only from a negative start.
+    """
+    missing = sorted(set(target) - set(seen))
+    if missing:
+        raise ValueError(f"the kick run shows no {', '.join(missing[:3])}")
+    corrected = {}
+    for node, volts in target.items():
+        _finite(f"the kick run's {node}", seen[node])
+        corrected[node] = min(max(stated[node] - (seen[node] - volts), -vdd), 2 * vdd)
+    return corrected
+
+
+def kicked_start(corner, name, body, static, held, passes=KICK_PASSES):
+    """Stored voltages of the static deck body (netlist lines without analysis) that a uic start moves onto
+    the operating point static, with the nets that sources hold at their levels in held.
+
+    Each pass runs the static parts for KICK_SPAN from the stated voltages and moves them against the
+    difference from the operating point. Returns the runs and the voltages, keyed as stored_voltages.
+    """
+    target = stored_voltages(static)
+    nodes = sorted(target)
+    saved = " ".join(f"v({node})" for node in nodes)
+    stated, runs = dict(target), []
+    for index in range(passes):
+        run_name = f"{name}_kick_{index}"
+        lines = list(body) + [ic_line(stated | held), ".control", "set wr_singlescale", "set wr_vecnames",
+                              "set numdgt=12", f"save {saved}",
+                              f"tran {KICK_STEP:.3e} {KICK_SPAN:.3e} 0 {KICK_STEP:.3e} uic",
+                              f"wrdata {run_name}.txt {saved}", ".endc"]
+        run = Run(corner.folder, run_name, corner.deck(f"kick of a uic start, pass {index}", "\n".join(lines)),
+                  KICK_SPAN)
+        runs.append(run)
+        waves = run.waves(f"{run_name}.txt", [f"v({node})" for node in nodes])
+        seen = {node: float(waves[f"v({node})"][-1]) for node in nodes}
+        stated = kick_corrected(target, seen, stated, held["vdd"])
+        (run.folder / f"{run_name}.txt").unlink()
+    return runs, stated

@@ -99,6 +99,14 @@ def test_chain_starts_with_uic_from_the_static_point_of_its_first_code():
     assert any(line.startswith("tran ") and line.endswith(" uic") for line in lines)
 
 
+def test_chain_starts_from_the_kick_corrected_voltages_where_given():
+    tap = divider.Tap(0.04, 0.38, 40e-12, 40e-12)
+    lines = divider.chain_body("chain_00", F_IN, tap, 8, 8, 0.7, 10e-9, STATIC, {"nbias": 0.30, "iref": 0.45})
+    terms = ic_terms(lines)
+    assert terms["nbias"] == "0.300000" and terms["iref"] == "0.450000" and "xsplitter.in" not in terms
+    assert terms["xdiv.tail_clk"] == "0.330000" and terms["trim_p3"] == "0.700000"
+
+
 def test_chain_needs_the_divider_bias_in_its_static_point():
     tap = divider.Tap(0.04, 0.38, 40e-12, 40e-12)
     with pytest.raises(ValueError):
@@ -223,9 +231,9 @@ def test_sweep_windows_follow_each_other():
     schedule = divider.sweep_windows(F_IN, range(16))
     cycles = np.array([[moment, start, stop] for _, moment, start, stop in schedule]) * F_IN
     assert [code for code, *_ in schedule] == list(range(16))
-    assert cycles[0] == pytest.approx([0, 8, 44])
-    assert cycles[1] == pytest.approx([44, 46, 82])
-    assert cycles[-1][2] == pytest.approx(614)
+    assert cycles[0] == pytest.approx([0, 32, 68])
+    assert cycles[1] == pytest.approx([68, 70, 106])
+    assert cycles[-1][2] == pytest.approx(638)
     assert np.allclose(cycles[1:, 0], cycles[:-1, 2])
     with pytest.raises(ValueError):
         divider.sweep_windows(0.0, range(16))

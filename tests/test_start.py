@@ -106,3 +106,41 @@ def test_operating_point_fails_without_a_readable_point(tmp_path, monkeypatch, p
     monkeypatch.setattr(start, "Run", Silent)
     with pytest.raises(start.SimulationError):
         start.operating_point(FakeCorner(tmp_path), "chain_static_08", "title", ["vdd vdd 0 0.7"])
+
+
+def test_kick_corrected_moves_against_the_kick():
+    target = {"iref": 0.496, "xbias.enb": 0.0}
+    seen = {"iref": 0.596, "xbias.enb": 0.65}
+    corrected = start.kick_corrected(target, seen, dict(target), 0.7)
+    assert corrected["iref"] == pytest.approx(0.396)
+    # a node kicked past the rails may start outside the supply, but never beyond one supply
+    assert corrected["xbias.enb"] == pytest.approx(-0.65)
+    assert start.kick_corrected({"a": 0.0}, {"a": 2.0}, {"a": 0.0}, 0.7)["a"] == pytest.approx(-0.7)
+
+
+@pytest.mark.parametrize("seen", [{"iref": 0.5}, {"iref": 0.5, "xbias.enb": float("nan")}])
+def test_kick_corrected_fails_on_a_missing_or_garbled_net(seen):
+    with pytest.raises(ValueError):
+        start.kick_corrected({"iref": 0.496, "xbias.enb": 0.0}, seen, {"iref": 0.496, "xbias.enb": 0.0}, 0.7)
+
+
+def test_kicked_start_corrects_each_pass(tmp_path, monkeypatch):
+    # a kick that adds 0.1 V to iref whatever it starts from, as a fixed charge would
+    class Kicked:
+        def __init__(self, folder, name, text, stop):
+            self.folder, self.name, self.stop = folder, name, stop
+            line = next(line for line in text.splitlines() if line.startswith(".ic "))
+            self.stated = dict(term[2:].split(")=") for term in line.split()[1:])
+            assert f"tran 1.000e-13 {start.KICK_SPAN:.3e} 0 1.000e-13 uic" in text.splitlines()
+
+        def waves(self, file, names):
+            (self.folder / file).write_text("")
+            return {"time": [0.0, self.stop], "v(iref)": [0.0, float(self.stated["iref"]) + 0.1],
+                    "v(nbias)": [0.0, float(self.stated["nbias"])]}
+
+    monkeypatch.setattr(start, "Run", Kicked)
+    static = {"iref": 0.5, "nbias": 0.3, "vdd": 0.7}
+    runs, stored = start.kicked_start(FakeCorner(tmp_path), "chain_static_08", ["vdd vdd 0 0.7"], static,
+                                      {"vdd": 0.7}, passes=2)
+    assert len(runs) == 2
+    assert stored == {"iref": pytest.approx(0.4), "nbias": pytest.approx(0.3)}
