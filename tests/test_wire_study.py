@@ -263,3 +263,20 @@ def test_crossing_rerun_sets_both_scales():
 def test_crossing_rerun_needs_signoffs_deck(tmp_path):
     with pytest.raises(StudyError):
         crossings.rerun(tmp_path, "startup", "ss", {"cscale": "0.8"})
+
+
+def test_crossing_page_keeps_its_hand_written_section(tmp_path):
+    page = tmp_path / "crossings.rst"
+    crossings.write_document(page, [], "make crossings")
+    assert crossings.kept_section(page) == []
+    section = [crossings.KEPT_HEADING, "-" * len(crossings.KEPT_HEADING), "", "A run at tt, 0.735 V and 105 C."]
+    page.write_text(page.read_text() + "\n" + "\n".join(section) + "\n")
+    crossings.write_document(page, [], "make crossings")
+    text = page.read_text()
+    assert text.count(crossings.KEPT_HEADING) == 2 and text.endswith("A run at tt, 0.735 V and 105 C.\n")
+
+
+def test_crossing_page_without_a_heading_line_keeps_nothing(tmp_path):
+    page = tmp_path / "crossings.rst"
+    page.write_text(f"{crossings.KEPT_HEADING}\nno underline\n")
+    assert crossings.kept_section(page) == []
