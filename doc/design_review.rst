@@ -588,7 +588,7 @@ Review of the sign-off's cost
 
 Each case below quotes the figures of the clean-clone CI run at commit 1e4b750, read bench by bench from
 its own folders, and of single runs of its decks made at that review; they were not run again for this
-table. None of W1 to W5 is repaired yet, and the last column says so.
+table. None of W1 to W4 is repaired yet, and the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -635,5 +635,10 @@ table. None of W1 to W5 is repaired yet, and the last column says so.
        at a latch's load, with or without the deck's initial conditions. Started with uic the same deck runs
        through. A loop of four transparent dynamic latches has no well-posed operating point.
      - serious (a start that fails inside the ranges)
-     - Not repaired: the decks that hold the divider do not yet start from a stated state with uic.
-     - Nothing yet. Pending row divider-deck-start.
+     - Repaired at commit 951a35d. Every transient deck that holds the divider (the chain runs, the divider
+       delay deck, the vco bench's free runs and the div bench's start-up run) starts with uic from an .op
+       of its static parts, moved against the kick of the uic start, with the sources' nets at their levels
+       and the divider in one of its four states, and the chain is judged from 32 input cycles on.
+     - `signoff sim` of div, vco and model at tt, ss and ff before and after (bench notes, Start of the
+       divider decks), and of model, div and loop at tt, 0.735 V and 105 degrees C (crossings, Single
+       conditions inside the ranges).

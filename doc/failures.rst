@@ -226,6 +226,24 @@ Time step too small on iref at longer steps
    alternated from step to step. The div bench's chains now take at most 4 ps, and the 2.5 GHz run reaches
    its end at tt, ss and ff.
 
+Transient operating point singular at 0.735 V and 105 C
+   At tt with vdd 0.735 V and 105 C, inside the specification's ranges, the model, loop and div benches
+   stopped at their first divider chain deck (chain_00): its transient operating point found a singular
+   matrix at a latch's load and the divider's middle node ("timestep too small, trouble with node iref"),
+   with or without the deck's initial conditions and with gmin or source stepping. A loop of four
+   transparent dynamic CML latches has no well-posed operating point, so the start was fragile. Every deck
+   that holds the divider now starts with uic from a stated state: an .op of its static parts, the
+   sources' nets at their levels and the divider in one of its four states (bench notes, Start of the
+   divider decks). The same deck then runs through.
+
+Kick of the uic start
+   The first uic start moved div_high from 22.90 to 15.17 GHz at tt and from 24 to 17.95 GHz at ff, the
+   divider delay by up to 2.3 ps and the vco bench's duty by up to 7.5 points. The internal nodes of the
+   BSIM-CMG devices start at 0 V, and the first steps kicked the splitter's input by 70 mV and iref by
+   0.1 V, which took more than 7 ns to return. The stored voltages are now moved against the kick of
+   short uic runs of the static parts, and the chain runs are judged two div_clk periods after the start,
+   after which every div figure matched the operating-point start at tt, ss and ff.
+
 Divider mismatch bench
 ----------------------
 

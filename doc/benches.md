@@ -128,11 +128,11 @@ The vco bench (`benches/vco.py`, a command bench of `signoff/pll.toml`) runs the
 ring and the splitter open loop at every corner, with its free runs in `pamring/oscillator.py`. vctrl comes
 from a source through the filter's 3.3 kΩ, with C2 on vctrl. The splitter is driven by the ring's own tap,
 and each of its outputs drives a kit inverter, 20 fF and one clock input of cml_div4, biased by div_bias
-at the preset trim codes (trim_n 8, trim_p 8) as in pll_core. The divider starts from one of its four
-states, and its division is not judged here. Every band runs at vctrl 0.35, 0.3875, 0.425,
-0.4625 and 0.50 V. Each run starts from an operating point with the ring's nodes, tap and vring held by .ic
-and then released, so the ring is already running and the splitter's coupling capacitor is charged. It is
-measured over the four whole periods that follow 1 ns of settling. The step is at most a fiftieth of the
+at the preset trim codes (trim_n 8, trim_p 8) as in pll_core. Its division is not judged here. Every band
+runs at vctrl 0.35, 0.3875, 0.425, 0.4625 and 0.50 V, one deck a point. Each run starts with uic as Start of
+the divider decks below describes, with the static blocks at an .op of bias, trim DACs, the regulator on
+130 Ω and the splitter with tap held at 0.486 of vctrl, the ring kicked on its inner nodes and the divider
+in one of its four states. It is measured over the four whole periods that follow 1 ns of settling. The step is at most a fiftieth of the
 fastest period that the run expects, and a run whose clock falls outside the range it was sized for is run
 again once. The band search of the logic (`pamring/rules.py`) then runs at vmid, which comes from an .op
 of pll_bias, with one free run for each band that it visits.
@@ -198,19 +198,19 @@ loaded by a kit inverter and 20 fF each, cml_div4 with div_bias, cml2cmos, tspc_
 on div_clk, with pll_bias for their bias. The splitter's input is a trapezoid with the tap's levels and
 edges, through 175 Ω/rscale like a ring stage, and it starts at mid-swing so that the coupling capacitor
 starts at its running mean. The trapezoid is a B source of time, `pwl(time - T*floor(time/T), ...)`, which
-sets no breakpoints. The divider starts from one of its four states set by initial conditions. Steps are
+sets no breakpoints. Every run starts with uic from a stated state (Start of the divider decks). Steps are
 50 a cycle, and never longer than 4 ps.
 
 | Step | Runs | What is measured |
 |---|---|---|
-| trim | 1 | trim_p steps from 0 to 15 at trim_n 8, at band 8's vmid frequency, with 20 ps edges. Each code has its own window of 36 input cycles, which starts 8 cycles after time zero for code 0 and 2 cycles after the step for the others, and ends where the next code is stepped in. The div_clk edges in the window give the count over 10 reference cycles (0 when div_clk stops), and the counts give the code and window that the logic's rule in `pamring/rules.py` picks. |
+| trim | 1 | trim_p steps from 0 to 15 at trim_n 8, at band 8's vmid frequency, with 20 ps edges. Each code has its own window of 36 input cycles, which starts 32 cycles after time zero for code 0 and 2 cycles after the step for the others, and ends where the next code is stepped in. The div_clk edges in the window give the count over 10 reference cycles (0 when div_clk stops), and the counts give the code and window that the logic's rule in `pamring/rules.py` picks. |
 | f_min | 1 to 6 at the chosen code | bisection between band 8's vmid frequency and 2.5 GHz. The far end is run first. When it divides, the figure is that end and the bench says so. Otherwise the figure is the frequency nearest the edge that divided. |
 | f_max | 2 to 6 at the chosen code | bisection between band 8's vmid frequency and 24 GHz, as for f_min, except that the first middle is run ahead of the far end, and the far end only where the middle divides |
-| start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns with no initial condition, the tap-level input runs from time zero, and the run holds 480 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
+| start-up | 1 | the supply, iref and the trim codes ramp from 0 in 1 ns, the run starts with uic from 0 V on every net but the tap, which starts at its source's level, the tap-level input runs from time zero, and the run holds 480 input cycles after the ramp. startup_cycles counts input cycles from time zero to the div4 edge from which every period is 4 input cycles to the end (at least 12 periods). |
 
 A frequency or a code divides when every CML output period in its window is 4 input periods and every
 div_clk period 16, within 3% and 2%. The window must hold at least 8 CML periods and one div_clk period in
-the trim, and 12 and two in an edge run. An edge run holds 64 input cycles and is judged from cycle 8. Both bisections assume a single edge on each side, and no
+the trim, and 12 and two in an edge run. An edge run holds 88 input cycles and is judged from cycle 32. Both bisections assume a single edge on each side, and no
 frequency between the ends is run unless the bisection picks it. With a single edge, a first middle that
 fails means that the far end fails too, so f_max is the figure that the search from the far end would give.
 Where the far end divides while the middle fails, f_max is the lower of the two. The lower search runs its
@@ -275,8 +275,8 @@ before at tt and ss together, and after at tt and ss together. Times move by up 
 lighter load, the bench took 387.7 s at tt before (212.7 s in the trim runs), and 251.6 s at commit 2d4d682,
 which still settled 4 input cycles after each step and ran the far end of the upper search first. The bench
 stayed above its 4 CPU-minutes at tt and ss in those runs; in the CI run at commit 8ac9739 it took 195, 198 and 162 CPU-seconds. Nearly all that is left is BSIM-CMG device
-loads at 50 steps a cycle: the sweep's 614 input cycles, of which 576 lie in the counted windows, up to
-seven edge runs of 64 input cycles, of which the one at 2.5 GHz takes 100 steps a cycle, and the start-up
+loads at 50 steps a cycle: the sweep's 638 input cycles, of which 576 lie in the counted windows, up to
+seven edge runs of 88 input cycles, of which the one at 2.5 GHz takes 100 steps a cycle, and the start-up
 run's 160 cycles after the ramp.
 
 Single runs outside the bench at trim_p 8 divided at 1.5 GHz at tt and ss, so the lower edge lies well
@@ -343,6 +343,66 @@ of wall time on a shared machine with a load near 10. Its seed 1 read f_max 10.9
 artefact of the division check, which the failure notes describe. A design-time run of seeds 1 and 2 with
 the div bench's 6 runs of the upper edge took about 200 CPU-seconds a seed, which would put the bench near
 27 CPU-minutes.
+
+### Start of the divider decks
+
+A loop of four transparent dynamic CML latches has no well-posed operating point, so every transient deck
+that holds cml_div4 starts with uic from a stated state and not from a transient operating point. These are
+the divider chain runs of `pamring/divider.py` (the trim sweep, the trim search of the model, loop, ripple,
+drift and divmc benches, the edge runs and the drift bench's check at the held code), the divider delay deck
+(`blocks.divider_delay`), the vco bench's free runs (`pamring/oscillator.py`) and the div bench's start-up
+run. The calibration's free runs and the loop bench already started this way (`pamring/calibrate.py`).
+
+| Part | Start |
+|---|---|
+| static parts | an .op of the deck's static parts: pll_bias, div_bias at the run's first codes, the splitter with tap held at the middle of its swing (0.486 of vctrl in the vco bench) and its PHY loads, and cml2cmos with i, ib, q and qb held in the divider's state; the vco bench adds the regulator on 130 Ω |
+| nets that sources hold | the supplies, the enables, every code bit at its level at time zero, tap and its source at the middle of the swing, vctrl and its source |
+| divider | i, mid2 and qb at vdd, ib, mid2b and q at vdd less 0.35 V, mid4 low and mid4b high, the four clock feeds at vb_n and vb_p of the .op |
+| TSPC stages and kit buffer on div_clk, latch tails, ring | 0 V, with the ring kicked on its inner nodes as before |
+| start-up run of the div bench | 0 V on every net but the tap and its source, which start at the source's level, with the supply ramp |
+
+The internal nodes of the BSIM-CMG devices cannot be reached by .ic and start at 0 V, so the first steps
+of a uic run kick the static nets. At tt, 0.735 V and 105 °C the splitter's input moved 70 mV, iref 0.1 V
+and the bias's enable node 0.65 V, and the splitter's duty and the bias's long mirrors took more than 7 ns
+to return. Each stored voltage is therefore moved against that kick: four uic runs of the static deck alone,
+0.5 ps each at 0.1 ps steps, each move every stored voltage by the difference between the run's end and the
+operating point, within one supply of the rails (`start.kicked_start`). pbias, on the 200-fin diode, still
+starts about 70 mV high and returns within about 3 ns. The divider's latches also slip up to four times
+within 28 input cycles of the start near the upper edge, so every chain run is judged from two div_clk
+periods (32 input cycles) on, against half a period before.
+
+Each changed bench was run with `signoff sim signoff/pll.toml BENCH --corner C` at commit 00d1211 (before,
+transient operating point) and at commit 951a35d (after), one corner a run, three side by side, on the
+schematic.
+
+| Figure | Resolution | tt before, after | ss before, after | ff before, after | Largest move |
+|---|---|---|---|---|---|
+| div: count at every trim_p code | 1 count | 9, 9 | 8, 8 | 12, 12 | 0 |
+| div: trim_code, window, search code and runs, agrees | 1 code | 8, 0-15, 8, 3, 1 (both) | the same | the same | 0 |
+| div: f_min_ghz | the far end | 2.5, 2.5 | 2.5, 2.5 | 2.5, 2.5 | 0 |
+| div: f_max_ghz | last bracket 0.55, 0.58 GHz, far end at ff | 22.896, 22.896 | 14.153, 14.153 | 24, 24 | 0 |
+| div: edge_runs | 1 run | 7, 7 | 6, 6 | 3, 3 | 0 |
+| div: startup_cycles | 1 cycle | 110, 110 | 147, 147 | 115, 115 | 0 |
+| model: trim counts at the searched codes 0, 8, 15, trim_p, window | 1 count | 9, 9 | 8, 8 | 12, 12 | 0 |
+| model: divider_delay_ps | 1 ps step | 77.04, 77.27 | 105.75, 106.44 | 56.85, 56.89 | +0.69 ps |
+| model: edge_jitter_fs | none | 466.1, 472.3 | 663.5, 672.6 | 344.9, 345.4 | +9.1 fs (1.4%) |
+| model: bandwidth_mhz, phase_margin_deg, jitter_rms_ps, lock_time_ns | row limits | 16.203, 66.37, 1.644, 1625 (both) | 15.49, 64.30, 2.348, 1682.5 (both) | 16.93, 65.11, 1.219, 1575 (both) | under 0.001 |
+| vco: f_low_ghz | 5.2 GHz row | 3.1519, 3.1468 | 2.7660, 2.7564 | 3.8221, 3.8129 | −0.35% |
+| vco: f_high_ghz | 6.8 GHz row | 10.632, 10.632 | 9.4995, 9.4584 | 11.885, 11.878 | −0.43% |
+| vco: overlap_min_pct | 20% row | 79.59, 79.52 | 73.85, 73.37 | 85.84, 85.78 | −0.47 points |
+| vco: f_low_ghz at 105 °C and 0.665 V | 5.2 GHz row | 3.6993, 3.6867 | 2.7660, 2.7564 | 4.9547, 4.9336 | −0.021 GHz |
+| vco: search_band, search_count | 1 count | 8, 31 (both) | 10, 30 (both) | 4, 32 (both) | 0 |
+| vco: lock_vctrl_v | 0.5 mV, the lock search's tolerance | 0.43657, 0.43679 | 0.42175, 0.42307 | 0.44167, 0.44250 | +1.3 mV |
+| vco: gain_ghz_per_v | none | 15.084, 15.057 | 14.250, 14.070 | 17.102, 17.062 | −1.3% |
+| vco: duty_low_pct, duty_high_pct | none | 49.85, 50.00; 50.24, 50.41 | 49.24, 49.42; 50.66, 50.88 | 50.15, 50.32; 50.02, 50.29 | +0.27 points |
+| vco: core_power_mw | none | 0.944, 0.788 | 0.869, 0.913 | 1.241, 1.161 | −16.5% |
+
+Every row of the three benches holds at every corner before and after. The vco bench's lock voltage moves by
+more than the lock search's tolerance at ss, and its core power by up to 16.5%, because vring now starts from
+the regulator's operating point on 130 Ω instead of 4 mV above vctrl, and its 150 pF settle into the
+measured periods. Neither is a row. The div bench took 191, 188 and 148 CPU-seconds before and 226, 214 and
+190 after, mostly in the longer edge runs; the model bench took 241, 266 and 218 before and 275, 307 and
+279 after, and the vco bench 147, 129 and 147 before and 153, 124 and 180 after.
 
 ### Calibration free runs
 
