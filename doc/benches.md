@@ -132,9 +132,9 @@ at the preset trim codes (trim_n 8, trim_p 8) as in pll_core. Its division is no
 runs at vctrl 0.35, 0.3875, 0.425, 0.4625 and 0.50 V, one deck a point. Each run starts with uic as Start of
 the divider decks below describes, with the static blocks at an .op of bias, trim DACs, the regulator on
 130 Ω and the splitter with tap held at 0.486 of vctrl, the ring kicked on its inner nodes and the divider
-in one of its four states. It is measured over the four whole periods that follow 1 ns of settling. The step is at most a fiftieth of the
-fastest period that the run expects, and a run whose clock falls outside the range it was sized for is run
-again once. The band search of the logic (`pamring/rules.py`) then runs at vmid, which comes from an .op
+in one of its four states. It is measured over the four whole periods that follow 1 ns of settling. The
+step is at most a fiftieth of the fastest period that the run expects, and where a clock falls outside the
+range that its runs were sized for, every point of the band is run again once. The band search of the logic (`pamring/rules.py`) then runs at vmid, which comes from an .op
 of pll_bias, with one free run for each band that it visits.
 
 | Figure | Meaning |
