@@ -39,3 +39,108 @@ def test_initial_conditions_inside_the_core():
 def test_initial_conditions_only_present_instances():
     line = start.initial_conditions(start.read_print_all(PRINTED), present={"xsplitter"})
     assert "v(xsplitter.in)=0.357000" in line.split()
+
+
+def test_divider_state_sets_one_of_the_four_states():
+    state = start.divider_state(0.7, {"vb_n": 0.33, "vb_p": 0.41}, "xcore.")
+    assert state["xcore.i"] == 0.7 and state["xcore.ib"] == pytest.approx(0.35)
+    assert state["xcore.xdiv.mid2"] == 0.7 and state["xcore.q"] == pytest.approx(0.35)
+    assert state["xcore.xdiv.tail_clk"] == 0.33 and state["xcore.xdiv.load_clkb"] == 0.41
+    assert len(state) == 12
+
+
+@pytest.mark.parametrize("static", [{}, {"vb_n": 0.33}, {"vb_n": 0.33, "vb_p": float("nan")},
+                                    {"vb_n": 0.8, "vb_p": 0.41}, {"vb_n": "0.33", "vb_p": 0.41}])
+def test_divider_state_rejects_a_missing_or_garbled_bias(static):
+    with pytest.raises(ValueError):
+        start.divider_state(0.7, static)
+
+
+def test_divider_outputs_need_a_supply_above_the_swing():
+    with pytest.raises(ValueError):
+        start.divider_outputs(0.3)
+
+
+def test_ic_line():
+    assert start.ic_line({"i": 0.7, "xdiv.mid2b": 0.35}) == ".ic v(i)=0.700000 v(xdiv.mid2b)=0.350000"
+    for bad in ({}, {"i": float("inf")}, {"i": None}):
+        with pytest.raises(ValueError):
+            start.ic_line(bad)
+
+
+def test_stored_voltages_leave_driven_nets_out():
+    stored = start.stored_voltages(start.read_print_all(PRINTED))
+    assert stored["nbias"] == pytest.approx(0.34187374938)
+    assert "en_cp" not in stored and "vctrl" not in stored
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck(self, title, body):
+        return f"* {title}\n{body}\n.end\n"
+
+
+def test_operating_point_reads_what_the_deck_printed(tmp_path, monkeypatch):
+    class Printed:
+        def __init__(self, folder, name, text, stop):
+            assert "op" in text.splitlines() and f"print all > {name}.txt" in text.splitlines()
+            self.folder, self.log = folder, folder / f"{name}.log"
+            (folder / f"{name}.txt").write_text(PRINTED)
+
+    monkeypatch.setattr(start, "Run", Printed)
+    _, voltages = start.operating_point(FakeCorner(tmp_path), "chain_static_08", "title", ["vdd vdd 0 0.7"])
+    assert voltages["xsplitter.in"] == pytest.approx(0.357)
+    assert not (tmp_path / "chain_static_08.txt").exists()
+
+
+@pytest.mark.parametrize("printed", [None, "nbias = abc\n"])
+def test_operating_point_fails_without_a_readable_point(tmp_path, monkeypatch, printed):
+    class Silent:
+        def __init__(self, folder, name, text, stop):
+            self.folder, self.log = folder, folder / f"{name}.log"
+            if printed is not None:
+                (folder / f"{name}.txt").write_text(printed)
+
+    monkeypatch.setattr(start, "Run", Silent)
+    with pytest.raises(start.SimulationError):
+        start.operating_point(FakeCorner(tmp_path), "chain_static_08", "title", ["vdd vdd 0 0.7"])
+
+
+def test_kick_corrected_moves_against_the_kick():
+    target = {"iref": 0.496, "xbias.enb": 0.0}
+    seen = {"iref": 0.596, "xbias.enb": 0.65}
+    corrected = start.kick_corrected(target, seen, dict(target), 0.7)
+    assert corrected["iref"] == pytest.approx(0.396)
+    # a node kicked past the rails may start outside the supply, but never beyond one supply
+    assert corrected["xbias.enb"] == pytest.approx(-0.65)
+    assert start.kick_corrected({"a": 0.0}, {"a": 2.0}, {"a": 0.0}, 0.7)["a"] == pytest.approx(-0.7)
+
+
+@pytest.mark.parametrize("seen", [{"iref": 0.5}, {"iref": 0.5, "xbias.enb": float("nan")}])
+def test_kick_corrected_fails_on_a_missing_or_garbled_net(seen):
+    with pytest.raises(ValueError):
+        start.kick_corrected({"iref": 0.496, "xbias.enb": 0.0}, seen, {"iref": 0.496, "xbias.enb": 0.0}, 0.7)
+
+
+def test_kicked_start_corrects_each_pass(tmp_path, monkeypatch):
+    # a kick that adds 0.1 V to iref whatever it starts from, as a fixed charge would
+    class Kicked:
+        def __init__(self, folder, name, text, stop):
+            self.folder, self.name, self.stop = folder, name, stop
+            line = next(line for line in text.splitlines() if line.startswith(".ic "))
+            self.stated = dict(term[2:].split(")=") for term in line.split()[1:])
+            assert f"tran 1.000e-13 {start.KICK_SPAN:.3e} 0 1.000e-13 uic" in text.splitlines()
+
+        def waves(self, file, names):
+            (self.folder / file).write_text("")
+            return {"time": [0.0, self.stop], "v(iref)": [0.0, float(self.stated["iref"]) + 0.1],
+                    "v(nbias)": [0.0, float(self.stated["nbias"])]}
+
+    monkeypatch.setattr(start, "Run", Kicked)
+    static = {"iref": 0.5, "nbias": 0.3, "vdd": 0.7}
+    runs, stored = start.kicked_start(FakeCorner(tmp_path), "chain_static_08", ["vdd vdd 0 0.7"], static,
+                                      {"vdd": 0.7}, passes=2)
+    assert len(runs) == 2
+    assert stored == {"iref": pytest.approx(0.4), "nbias": pytest.approx(0.3)}
