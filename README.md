@@ -42,29 +42,29 @@ other targets are listed in [Commands](doc/commands.md).
 ![Phase error at the PFD after the 100 ps reference step, whole transistor core at tt, with the model](doc/lock_tt.png)
 
 The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
-bench at tt. The one here is drawn from that file of the clean-clone CI run at commit da93bf6. It is the
+bench at tt. The one here is drawn from that file of the clean-clone CI run at commit a521e8d. It is the
 whole transistor core (pll_core, every block in transistors) settling a step of the reference from the
-preset state, against the model's response from the same state to the same first error of −78.0 ps. Both
-overshoot to about +51 ps near cycle 16, because the start's frequency error (5.4 MHz, inside the lock
-search's 0.5 mV) adds to the step, and fall to 4.3 ps (transistors) and 1.8 ps (model) at cycle 120. The
-largest difference, 12.7 ps at cycle 6, is the 12.7% of row model_agreement. The slow fall after the
-overshoot is the loop's own zero, which the model carries too.
+preset state, against the model's response from the same state to the same first error of −69.2 ps. The
+transistors overshoot to 57.1 ps at cycle 15 and the model to 52.4 ps at cycle 16, and both fall through
+the filter's zero to 4.5 ps (transistors) and 2.0 ps (model) at cycle 120, where the bench's stopping rule
+ended the run (its last 32 cycles under 10 ps and its last eight within 5 ps). The largest difference,
+10.0 ps at cycle 5, is the 10.0% of row model_agreement.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 8ac9739 (the CI run in
-[CPU time](doc/cpu.md)), which ended SIGNOFF PASS: 49 of 49 spec items and 4 of 4 faults. Every figure
-but the ripple bench's is the same as in the run at commit da93bf6, whose ripple bench failed at tt and ff
-before the pair's start and window were changed (doc/failures.rst, "Quiet run at ss started 378 ps off").
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit a521e8d (the CI run in
+[CPU time](doc/cpu.md)), which ended SIGNOFF PASS: 50 of 50 spec items and 4 of 4 faults. Since the run at
+commit 8ac9739 the calibration's free runs take the settling's 1.5 ps and its locking band a quadratic
+gain, the lock search ends within 5 MHz, the whole settling stops by its rule, and every divider deck
+starts from a stated state, so the figures of the model, loop, ripple, coremc and vco benches moved, and at
+ff the band search takes band 4 where it took band 3 (Bench notes, Calibration free runs, Steps).
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
 so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. Model
 figures come from the loop model with parameters that block benches measured at the same corner in the same
 run. The logic's figures come from its RTL in Icarus, and the flow's from the routed layout of that RTL. The
-0.3 fF column would give the worst corner from `make wires`, which was not run again after the whole settling,
-the divider load on the free runs, the filter fit and the new phase_bad flop, so the column is empty. The
-study of commit 9364c49 stands in doc/wire_study.rst with its runs. At 0.3 fF only the loop bench at ss was
-run since (start error 5.14 MHz at commit 27edb7d).
+0.3 fF column gives the worst corner of `make wires` run on the clean clone of the same commit, against
+that CI run (doc/wire_study.rst).
 The datasheet (doc/datasheet.rst) gives every row with its margin and mismatch figure, the jitter by source
 and the power by block, and the crossings of the specification's ranges are in doc/crossings.rst.
 

@@ -1,5 +1,70 @@
 # CPU time
 
+The CI run of a clean clone at commit a521e8d (`bash .ci/run` with an empty HOME and CI=true, timed with
+`/usr/bin/time -v`) took 43 minutes 42 seconds of wall time on this machine's 8 cores and 13949
+CPU-seconds (232 CPU-minutes, 13852 user and 96 system), and ended SIGNOFF PASS with 50 of 50 spec items
+and 4 of 4 faults. Set-up, the 630 unit tests and the lock check took about 21 s of wall time, the spec
+check 2335 s and the faults 266 s. It meets 50 minutes of wall time on 8 cores and misses the 170
+CPU-minutes (pending row cpu-budget).
+
+On 2 cores the run would take the set-up's 21 s, plus half the spec stage's CPU time, plus the fault
+stage's wall time. The spec stage took about 13,435 CPU-seconds (13949 less about 494 of the faults, which
+are 256, 206, 27 and about 5 CPU-seconds, and about 20 of the set-up), half of it 6,717 s. With the fault
+stage's 266 s that is about 7,004 s, or 117 minutes, against 100. It was not run on a 2-core machine.
+
+| Bench | tt | ss | ff | Total | Total at 8ac9739 |
+|---|---|---|---|---|---|
+| vco (cml_div4 on the splitter) | 125 | 112 | 141 | 378 | 517 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 196 | 196 | 131 |
+| div | 169 | 156 | 140 | 465 | 555 |
+| divmc (four workers) | 785 | | | 785 | 530 |
+| model (with the lock cases of pll_ctrl) | 263 | 257 | 277 | 797 | 860 |
+| loop (calibration and the whole core until settled, 120, 140 and 76 cycles) | 1371 | 1489 | 1046 | 3906 | 3873 |
+| coremc (four workers; tt and ff) | 1872 | | 564 | 2436 | 2126 |
+| ripple | 883 | 886 | 927 | 2696 | 2462 |
+| drift | 330 | 355 | 341 | 1026 | 1023 |
+| flow (no corners, four threads) | 552 | | | 552 | 541 |
+
+| Fault | Bench and corners that signoff ran again | CPU (s) at a521e8d | Figure in the faulted copy |
+|---|---|---|---|
+| pump_reference_doubled | model at tt (row bandwidth_typical) | 255 | bandwidth 8.55 MHz against 12 |
+| band_capacitor_digit | vco at ff, 105 °C and 0.665 V | 206 | out_low_fast_hot 5.45 GHz against 5.2 |
+| band_search_no_final_count | logic | no figure printed | 40 failed checks |
+| flow_die_too_small | flow, up to the floorplan | 27 | 318% utilization |
+
+The whole settling took 8.7, 8.4 and 9.3 CPU-seconds a reference cycle at tt, ss and ff (transistor_cpu_s
+1109, 1235 and 778), and the stopping rule ended it at 120, 140 and 76 cycles, where the run at 8ac9739
+took 120 at every corner. The loop's tail after its overshoot falls through the filter's zero, so the rule
+stops later at ss than the 120 cycles before and saves only at ff. The fault stage fell from 730 to 266 s
+of wall time, because the pump's fault reruns one model bench at tt. The steps of the calibration (Bench
+notes, Calibration free runs, Steps) cut the model bench's CPU time in side-by-side runs by about a third,
+but in this run most benches took more CPU time than in the run at 8ac9739 with less work: the loop bench at
+tt spent 8.7 CPU-seconds a cycle against 8.2 in its design run at commit 44aa0b8, coremc at tt 1872 against
+1508 in its design run, and ripple at tt 883 against 756. The stated start of the divider decks added four
+short runs of the static parts to every divider deck and judges the chain from 32 input cycles, which took
+divmc from 530 to 785 CPU-seconds.
+
+Five attempts were made on the budget, recorded with their figures in the pending row cpu-budget. The
+levers that the run leaves are these.
+
+- A cheaper whole-core cycle: no solver option moved the time points or Newton iterations of a 10 ns run
+  of the whole core (design review, W1), and no two devices merge. Shorter delay chains in the PFD would
+  take about 16 of its 317 devices, about 5% of the 3906 + 2696 CPU-seconds of the loop and ripple benches,
+  and would change what the window and reset delay track over the corners.
+- One calibration for the model and loop benches: both run the same calibration at every corner, and the
+  loop bench's part outside its start and settling run is 217, 216 and 231 CPU-seconds at tt, ss and ff,
+  about 660 in all. Both hold locked rows, so one bench for both needs a change of the lock.
+- The ripple pair as the continuation of the loop bench's settled state, with the settled cycles as the
+  quiet reference: the ripple bench would keep only its rippled run, so it would lose 883 − 389, 886 − 391
+  and 927 − 386 CPU-seconds at tt, ss and ff, about 1530 in all, if the rippled run kept its length. The ripple rows are locked to the ripple bench, so this too needs a change of the
+  lock.
+- coremc inside the loop bench at tt and ff: coremc's own calibration repeats the loop bench's at those two
+  corners (its calibration_cpu_s, 244 and 241), about 485 CPU-seconds. Its rows are the project's, so
+  this needs no change of the lock. It was not done.
+
+Without the PFD's 5%, these come to about 2675 CPU-seconds, which would bring a run like this one to about
+188 CPU-minutes, still above 170.
+
 The CI run of a clean clone at commit 8ac9739 (`bash .ci/run` with an empty HOME and CI=true, timed with
 `/usr/bin/time -v`) took 48 minutes 32 seconds of wall time on this machine's 8 cores and 13685 CPU-seconds
 (228 CPU-minutes, 13595 user and 90 system), and ended SIGNOFF PASS. Set-up and the 590 unit tests took 29 s
