@@ -132,73 +132,74 @@ prints.
 
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 
-Figures at 0.15 fF are from the sign-off run at commit 8ac9739, which ended 2026-12-22T15:13:31Z with exit code 0.
+Figures at 0.15 fF are from the sign-off run at commit a521e8d, which ended 2026-12-22T21:07:17Z with exit code 0.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  ======
-Row                Limit         tt       ss      ff      Margin        Status  0.3 fF  Mismatch  Shown by                  Bench
-=================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  ======
-out_low            ≤ 5.2 GHz     3.152    2.766   3.822   1.378 (ff)    met     ...     ...       schematic                 vco
-out_high           ≥ 6.8 GHz     10.63    9.5     11.88   2.7 (ss)      met     ...     ...       schematic                 vco
-band_overlap       ≥ 20 %        79.59    73.85   85.84   53.85 (ss)    met     ...     ...       schematic                 vco
-div_low            ≤ 4.5 GHz     2.5      2.5     2.5     2 (tt)        met     ...     2.5       schematic                 div
-div_high           ≥ 8 GHz       22.9     14.15   24      6.153 (ss)    met     ...     19.58     schematic                 div
-div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...     2 (tt)        met     ...     ...       schematic                 divmc
-div_mismatch_high  ≥ 8 GHz       19.58    ...     ...     11.58 (tt)    met     ...     ...       schematic                 divmc
-jitter             ≤ 4 ps        1.644    2.348   1.219   1.652 (ss)    met     ...     ...       model                     model
-jitter_stretch     ≤ 3 ps        1.644    2.348   1.219   0.6519 (ss)   met     ...     ...       model                     model
-ref_spur           ≤ -35 dBc     -63.56   -64.39  -74.65  28.56 (tt)    met     ...     -57.93    schematic                 loop
-ripple_jitter      ≤ 3 ps        0.6473   0.7018  0.428   2.298 (ss)    met     ...     ...       schematic                 ripple
-bandwidth          12 to 30 MHz  16.2     15.49   16.93   3.489 (ss)    met     ...     12.21     model                     model
-phase_margin       ≥ 55 deg      66.37    64.3    65.11   9.3 (ss)      met     ...     63        model                     model
-lock_time          ≤ 2000 ns     1625     1682    1575    317.5 (ss)    met     ...     ...       RTL and model             model
-power              ≤ 20 mW       1.757    ...     ...     18.24 (tt)    met     ...     ...       schematic                 loop
-lock_typical       ≤ 10 ps       4.719    ...     ...     5.281 (tt)    met     ...     ...       schematic                 loop
-lock_corners       ≤ 10 ps       4.719    7.88    2.865   2.12 (ss)     met     ...     ...       schematic                 loop
-model_agreement    ≤ 20 %        12.66    11.84   7.568   7.342 (tt)    met     ...     ...       schematic and model       loop
-logic_bench        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
-logic_reset        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
-route_violations   ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       routed layout of the RTL  flow
-setup_slow         ≥ 0 ns        0.3905   ...     ...     0.3905 (tt)   met     ...     ...       routed layout of the RTL  flow
-hold_slow          ≥ 0 ns        0.05396  ...     ...     0.05396 (tt)  met     ...     ...       routed layout of the RTL  flow
-setup_fast         ≥ 0 ns        0.947    ...     ...     0.947 (tt)    met     ...     ...       routed layout of the RTL  flow
-hold_fast          ≥ 0 ns        0.01938  ...     ...     0.01938 (tt)  met     ...     ...       routed layout of the RTL  flow
-=================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  ======
+=================  ============  =======  ======  ======  ============  ======  ===========  ========  ========================  ======
+Row                Limit         tt       ss      ff      Margin        Status  0.3 fF       Mismatch  Shown by                  Bench
+=================  ============  =======  ======  ======  ============  ======  ===========  ========  ========================  ======
+out_low            ≤ 5.2 GHz     3.147    2.756   3.813   1.387 (ff)    met     3.807 (ff)   ...       schematic                 vco
+out_high           ≥ 6.8 GHz     10.63    9.458   11.88   2.658 (ss)    met     9.37 (ss)    ...       schematic                 vco
+band_overlap       ≥ 20 %        79.52    73.37   85.78   53.37 (ss)    met     74.07 (ss)   ...       schematic                 vco
+div_low            ≤ 4.5 GHz     2.5      2.5     2.5     2 (tt)        met     2.5 (ff)     2.5       schematic                 div
+div_high           ≥ 8 GHz       22.9     14.15   24      6.153 (ss)    met     12.98 (ss)   19.58     schematic                 div
+div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...     2 (tt)        met     2.5 (tt)     ...       schematic                 divmc
+div_mismatch_high  ≥ 8 GHz       19.58    ...     ...     11.58 (tt)    met     19.58 (tt)   ...       schematic                 divmc
+jitter             ≤ 4 ps        1.643    2.349   1.302   1.651 (ss)    met     2.351 (ss)   ...       model                     model
+jitter_stretch     ≤ 3 ps        1.643    2.349   1.302   0.651 (ss)    met     2.351 (ss)   ...       model                     model
+ref_spur           ≤ -35 dBc     -62.8    -68.83  -53.1   18.1 (ff)     met     -57.21 (ff)  -57.56    schematic                 loop
+ripple_jitter      ≤ 3 ps        0.6625   0.6945  0.5513  2.306 (ss)    met     0.7298 (ss)  ...       schematic                 ripple
+bandwidth          12 to 30 MHz  16.16    15.43   20.71   3.432 (ss)    met     15.25 (ss)   12.05     model                     model
+phase_margin       ≥ 55 deg      66.38    64.33   64.88   9.332 (ss)    met     64.4 (ss)    62.99     model                     model
+lock_time          ≤ 2000 ns     1615     1675    1525    325 (ss)      met     1662 (ss)    ...       RTL and model             model
+power              ≤ 20 mW       1.757    ...     ...     18.24 (tt)    met     1.769 (tt)   ...       schematic                 loop
+lock_typical       ≤ 10 ps       4.889    ...     ...     5.111 (tt)    met     4.903 (tt)   ...       schematic                 loop
+lock_corners       ≤ 10 ps       4.889    4.751   4.224   5.111 (tt)    met     4.95 (ss)    ...       schematic                 loop
+model_agreement    ≤ 20 %        10.04    10.85   2.136   9.155 (ss)    met     14.3 (ss)    ...       schematic and model       loop
+logic_bench        ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       RTL and model             logic
+logic_reset        ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       RTL and model             logic
+route_violations   ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       routed layout of the RTL  flow
+setup_slow         ≥ 0 ns        0.3905   ...     ...     0.3905 (tt)   met     ...          ...       routed layout of the RTL  flow
+hold_slow          ≥ 0 ns        0.05396  ...     ...     0.05396 (tt)  met     ...          ...       routed layout of the RTL  flow
+setup_fast         ≥ 0 ns        0.947    ...     ...     0.947 (tt)    met     ...          ...       routed layout of the RTL  flow
+hold_fast          ≥ 0 ns        0.01938  ...     ...     0.01938 (tt)  met     ...          ...       routed layout of the RTL  flow
+=================  ============  =======  ======  ======  ============  ======  ===========  ========  ========================  ======
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
-=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
-Row                      Limit          tt        ss        ff        Margin        Status  0.3 fF  Mismatch  Shown by                                        Bench
-=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
-loop_start_error         ≤ 10 MHz       5.435     2.944     4.077     4.565 (tt)    met     ...     ...       schematic                                       loop
-lock_cases               ≤ 0 checks     0         0         0         0 (tt)        met     ...     ...       RTL and model                                   model
-startup_vctrl            ≤ 2 mV         0.4305    0.07576   0.5174    1.483 (ff)    met     ...     ...       schematic                                       startup
-loop_ten_count           10 edges       10        10        10        0 (tt)        met     ...     ...       schematic                                       loop
-loop_ten_correction      ≥ 0 %          155.3     158.6     165.6     155.3 (tt)    met     ...     ...       schematic                                       loop
-div_startup              ≤ 1200 cycles  110       147       115       1053 (ss)     met     ...     ...       schematic                                       div
-div_trim_search          1              1         1         1         0 (tt)        met     ...     ...       schematic                                       div
-vdd_bounce               ≤ 35 mV        1.982     1.553     2.434     32.57 (ff)    met     ...     ...       schematic                                       ripple
-drift_vctrl_low          ≥ 0.35 V       0.3837    0.3625    0.3987    0.01246 (ss)  met     ...     ...       schematic                                       drift
-drift_vctrl_high         ≤ 0.5 V        0.476     0.466     0.4711    0.02405 (tt)  met     ...     ...       schematic                                       drift
-drift_divides            ≥ 1            1         1         1         0 (tt)        met     ...     ...       schematic                                       drift
-drift_bandwidth_low      ≥ 12 MHz       16.1      21.78     13.44     1.44 (ff)     met     ...     ...       model                                           drift
-drift_bandwidth_high     ≤ 30 MHz       17.31     22.9      16.44     7.099 (ss)    met     ...     ...       model                                           drift
-drift_phase_margin       ≥ 55 deg       64.45     58.34     63.14     3.345 (ss)    met     ...     ...       model                                           drift
-mismatch_spur            ≤ -35 dBc      -57.93    ...       ...       22.93 (tt)    met     ...     ...       schematic, behavioural oscillator and dividers  coremc
-mismatch_bandwidth_low   ≥ 12 MHz       12.21     ...       ...       0.2086 (tt)   met     ...     ...       model                                           coremc
-mismatch_bandwidth_high  ≤ 30 MHz       23.83     ...       ...       6.169 (tt)    met     ...     ...       model                                           coremc
-mismatch_phase_margin    ≥ 55 deg       63        ...       ...       8.001 (tt)    met     ...     ...       model                                           coremc
-mismatch_vctrl_low       ≥ 0.35 V       0.401     ...       ...       0.05096 (tt)  met     ...     ...       schematic                                       coremc
-mismatch_vctrl_high      ≤ 0.5 V        0.4648    ...       ...       0.03524 (tt)  met     ...     ...       schematic                                       coremc
-mismatch_phase_offset    ≤ 100 %        37.97     ...       51.45     48.55 (ff)    met     ...     ...       schematic                                       coremc
-mismatch_phase_bad       ≤ 0 cycles     0         ...       ...       0 (tt)        met     ...     ...       schematic, behavioural oscillator and dividers  coremc
-phase_bad_level          ≤ 0.07 V       0.002004  0.001519  0.002718  0.06728 (ff)  met     ...     ...       schematic                                       loop
-out_low_fast_hot         ≤ 5.2 GHz      ...       ...       4.955     0.2453 (ff)   met     ...     ...       schematic                                       vco
-flow_utilization         ≤ 100 %        31        ...       ...       69 (tt)       met     ...     ...       routed layout of the RTL                        flow
-=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
+=======================  =============  ========  ========  ========  ============  ======  ============  ========  ==============================================  =======
+Row                      Limit          tt        ss        ff        Margin        Status  0.3 fF        Mismatch  Shown by                                        Bench
+=======================  =============  ========  ========  ========  ============  ======  ============  ========  ==============================================  =======
+loop_start_error         ≤ 10 MHz       0.4939    2.942     3.232     6.768 (ff)    met     3.047 (ss)    ...       schematic                                       loop
+bandwidth_typical        12 to 30 MHz   16.16     ...       ...       4.16 (tt)     met     16.25 (tt)    ...       model                                           model
+lock_cases               ≤ 0 checks     0         0         0         0 (tt)        met     0 (ff)        ...       RTL and model                                   model
+startup_vctrl            ≤ 2 mV         0.4305    0.07576   0.5174    1.483 (ff)    met     0.5174 (ff)   ...       schematic                                       startup
+loop_ten_count           10 edges       10        10        10        0 (tt)        met     10 (ff)       ...       schematic                                       loop
+loop_ten_correction      ≥ 0 %          172.3     154.6     139.3     139.3 (ff)    met     142.2 (ff)    ...       schematic                                       loop
+div_startup              ≤ 1200 cycles  110       147       115       1053 (ss)     met     146 (ss)      ...       schematic                                       div
+div_trim_search          1              1         1         1         0 (tt)        met     1 (ff)        ...       schematic                                       div
+vdd_bounce               ≤ 35 mV        1.979     1.552     2.394     32.61 (ff)    met     2.402 (ff)    ...       schematic                                       ripple
+drift_vctrl_low          ≥ 0.35 V       0.3837    0.3625    0.3987    0.01246 (ss)  met     0.3648 (ss)   ...       schematic                                       drift
+drift_vctrl_high         ≤ 0.5 V        0.476     0.466     0.4711    0.02405 (tt)  met     0.4781 (tt)   ...       schematic                                       drift
+drift_divides            ≥ 1            1         1         1         0 (tt)        met     1 (ff)        ...       schematic                                       drift
+drift_bandwidth_low      ≥ 12 MHz       16.1      21.79     13.44     1.441 (ff)    met     13.25 (ff)    ...       model                                           drift
+drift_bandwidth_high     ≤ 30 MHz       17.3      22.9      16.44     7.099 (ss)    met     22.47 (ss)    ...       model                                           drift
+drift_phase_margin       ≥ 55 deg       64.44     58.33     63.14     3.326 (ss)    met     58.7 (ss)     ...       model                                           drift
+mismatch_spur            ≤ -35 dBc      -57.56    ...       ...       22.56 (tt)    met     -57.98 (tt)   ...       schematic, behavioural oscillator and dividers  coremc
+mismatch_bandwidth_low   ≥ 12 MHz       12.05     ...       ...       0.0527 (tt)   met     11.23 (tt)    ...       model                                           coremc
+mismatch_bandwidth_high  ≤ 30 MHz       23.74     ...       ...       6.258 (tt)    met     24.88 (tt)    ...       model                                           coremc
+mismatch_phase_margin    ≥ 55 deg       62.99     ...       ...       7.994 (tt)    met     62.19 (tt)    ...       model                                           coremc
+mismatch_vctrl_low       ≥ 0.35 V       0.401     ...       ...       0.051 (tt)    met     0.3955 (tt)   ...       schematic                                       coremc
+mismatch_vctrl_high      ≤ 0.5 V        0.465     ...       ...       0.03501 (tt)  met     0.4676 (tt)   ...       schematic                                       coremc
+mismatch_phase_offset    ≤ 100 %        37.71     ...       51.74     48.26 (ff)    met     45.98 (ff)    ...       schematic                                       coremc
+mismatch_phase_bad       ≤ 0 cycles     0         ...       ...       0 (tt)        met     0 (tt)        ...       schematic, behavioural oscillator and dividers  coremc
+phase_bad_level          ≤ 0.07 V       0.002004  0.001519  0.002751  0.06725 (ff)  met     0.00129 (ff)  ...       schematic                                       loop
+out_low_fast_hot         ≤ 5.2 GHz      ...       ...       4.934     0.2664 (ff)   met     4.926 (ff)    ...       schematic                                       vco
+flow_utilization         ≤ 100 %        31        ...       ...       69 (tt)       met     ...           ...       routed layout of the RTL                        flow
+=======================  =============  ========  ========  ========  ============  ======  ============  ========  ==============================================  =======
 
 What each row holds
 ~~~~~~~~~~~~~~~~~~~
@@ -232,6 +233,7 @@ hold_slow                Hold slack at the slow library with 5% derate
 setup_fast               Setup slack at the fast library with 5% derate
 hold_fast                Hold slack at the fast library with 5% derate
 loop_start_error         Output frequency error of the preset state that the closed-loop runs start from
+bandwidth_typical        The bandwidth row's limits at the typical corner alone, which the pump's planted fault reruns in one model bench where the row at every corner takes three in turn
 lock_cases               Failed checks of the cases of pll_ctrl that the corner changes, run in the model bench against that run's parameters: the calibration and lock from four start phases, and the pump held off with the band one step either side of the search's
 startup_vctrl            Distance of vctrl from vmid at the end of the start step (96 reference cycles, 240 ns), with bias and filter starting from 0 V and preset on
 loop_ten_count           div_clk edges in the first ten reference cycles of the whole settling on the transistor core
@@ -258,6 +260,8 @@ out_low_fast_hot         Lowest output frequency over bands and the control wind
 flow_utilization         Standard-cell utilization of the logic's floorplan (set to 30%)
 =======================  =============================================================================================================================================================================================================================================================================
 
+The 0.3 fF column is the worst corner of ``make wires``, from runs at commit a521e8d. Three dots mark a corner that a row does not name, or a row with no such run.
+
 Jitter by source
 ~~~~~~~~~~~~~~~~
 
@@ -267,13 +271,13 @@ corner in the same run.
 =======================================  ====  ====  ====
 Source (ps rms)                          tt    ss    ff
 =======================================  ====  ====  ====
-ring                                     0.93  1.53  0.62
-filter resistor                          1.02  1.29  0.80
-charge pump                              0.28  0.36  0.22
-regulator                                0.83  1.15  0.62
-divider chain, PFD and reference buffer  0.16  0.22  0.13
-reference                                0.09  0.08  0.09
-total, root sum of squares               1.64  2.35  1.22
+ring                                     0.93  1.53  0.58
+filter resistor                          1.02  1.28  0.90
+charge pump                              0.28  0.36  0.25
+regulator                                0.83  1.15  0.69
+divider chain, PFD and reference buffer  0.17  0.22  0.14
+reference                                0.09  0.08  0.10
+total, root sum of squares               1.64  2.35  1.30
 =======================================  ====  ====  ====
 
 Power by block
@@ -285,8 +289,8 @@ of the routed layout of the RTL at OpenSTA's default switching activity.
 ======================================================================================  =====  ==========================================
 Block                                                                                   mW     Bench
 ======================================================================================  =====  ==========================================
-regulator and ring on their own supply, at the search band and vmid                     0.94   vco
-the rest of the core (bias, splitter, divider chain, PFD, pump, filter), by difference  0.81   loop less vco
+regulator and ring on their own supply, at the search band and vmid                     0.79   vco
+the rest of the core (bias, splitter, divider chain, PFD, pump, filter), by difference  0.97   loop less vco
 analog core in lock                                                                     1.76   loop, settled cycles of the whole settling
 pll_ctrl at 400 MHz (the flow's power report)                                           0.537  flow
 total                                                                                   2.29   ...
@@ -295,18 +299,17 @@ total                                                                           
 Open items
 ~~~~~~~~~~
 
-==========================  ============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                        Reason
-==========================  ============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 crossings-startup-passives  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only. The deck's own capacitors (Cw_en, Cw_preset) are wire loads on {cwire}, and the capacitors that the passive spread moves are inside pll_bias and pll_filter, so signoff does not run the start-up of bias and filter at the two passive crossings. `python -m benches.crossings sim startup-passives-low` and `startup-passives-high` stand in by running signoff's own deck of the crossing's corner again with both scales set. From a clean tree at commit 2d92ef2 they gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff), against the 2 mV of the project row startup_vctrl
-flow-cpu                    the flow bench took 541 CPU-seconds in the clean-clone CI run at commit 8ac9739 (1153 at commit 29ed4a0, 1215 at commit 4bbc28d, 1203 at commit af30477, 1484 at commit b85823c, 1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
-cpu-budget                  the clean-clone CI run at commit 8ac9739, with its four faults, took 13685 CPU-seconds (228 CPU-minutes) and 48 minutes 32 seconds on 8 cores, against the 170 CPU-minutes that keep CI inside 100 minutes on 2 cores; every bench took about half its CPU time of the run at commit da93bf6 (24654 CPU-seconds, 411 CPU-minutes, 1 hour 27 minutes 25 seconds) with no change to its decks but the ripple window and two logic cases, so the machine ran about twice as fast, and the loop bench took 1257, 1283 and 1333 of them (about 10.5 CPU-seconds a reference cycle). Earlier runs: at commit 29ed4a0 23449 CPU-seconds and 1 hour 23 minutes 30 seconds), against the 200 CPU-minutes that keep CI inside 120 minutes on 2 cores (22793 CPU-seconds at commit 4bbc28d, 24113 at commit af30477, 19076 at commit b85823c). The coremc bench, which replaced spurmc (1067 CPU-seconds at 4bbc28d), took 4132 of them. No analog bench but the model bench changed since b85823c, and those benches took 12 to 49% more CPU time at af30477, so the machine ran slower. The loop bench, which settles the whole transistor core for 120 reference cycles at every corner, took 2503, 2389 and 2609 of them (about 21 CPU-seconds a reference cycle), coremc 4132, the ripple bench 2544, the model bench 1619, the flow 1153, divmc 1019 and the faults about 1546. Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds (245 CPU-minutes at commit 9364c49, before the whole settling); attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6), which held the load near six jobs. The whole settling alone costs 7200 to 8900 CPU-seconds, so the budget cannot hold it with the other benches unless the settling runs fewer cycles or fewer corners. Best figure since the whole settling: 228 CPU-minutes at commit 8ac9739, on a faster machine than the runs before it
-lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1607.5, 1770 and 1570 ns at tt, ss and ff in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1770 ns at ss
-coremc-cpu                  the coremc bench took 1561 CPU-seconds at tt and 565 at ff in the clean-clone CI run at commit 8ac9739 with four workers (3155 and 1191 at commit da93bf6 on a machine about half as fast), where the PFD's window run now waits 8 ns for the long pump mirrors (3274 and 857 at commit 29ed4a0, 3294 and 778 in the run at commit 83f9cf8, 4051 at tt in its design run at commit e2f5d7b with three workers), against the 20 CPU-minutes that the plan gives it. In the design run the calibration took 520, the nominal deck 183, and each of the eight seeds about 360: the free runs of the band search about 170 (four runs of 6.5 ns at 1 ps with the divider chain), the lock search about 60, the PFD 53, the spur 47, the regulator 24 and the pump 9, and the two forty-cycle runs 348. Attempt 1 searched each seed's lock by the secant method from its vmid run on the nominal slope, which left out the run at the window's end (808 to 474 CPU-seconds). Free runs 2.5 ns shorter read band 8's vmid frequency 0.17% high and a 2 ps step read a band 10 run 0.06% low, which would move a band count near its boundary, so neither was taken. Best figure: 1561 CPU-seconds at tt at commit 8ac9739
+flow-cpu                    the flow bench took 552 CPU-seconds in the clean-clone CI run at commit a521e8d (541 at commit 8ac9739, 1153 at commit 29ed4a0, 1215 at commit 4bbc28d, 1203 at commit af30477, 1484 at commit b85823c, 1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
+cpu-budget                  the clean-clone CI run at commit a521e8d, with its four faults, took 13949 CPU-seconds (232 CPU-minutes) and 43 minutes 42 seconds on 8 cores, against the 170 CPU-minutes that keep CI inside 100 minutes on 2 cores, where its arithmetic gives about 117 minutes (CPU time). Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds; attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6). Attempt 5 (commits 58d8c76 to a521e8d) stepped the calibration's free runs, the PFD's window runs and the ring's load runs for what they measure, ended the whole settling by a rule (120, 140 and 76 cycles at tt, ss and ff), and aimed the pump's fault at a bandwidth row of tt alone, which took the fault stage from 730 to 266 s of wall time, but the benches took more CPU time than in the run at commit 8ac9739 for less work, and the stated start of the divider decks took divmc from 530 to 785. No solver option is a lever for the whole core (design review W1). The levers left, one calibration for the model and loop benches and the ripple pair as the loop's continuation, need a change of the lock, and with coremc inside the loop bench they would save about 2675 CPU-seconds (CPU time). Earlier runs: 13685 CPU-seconds at commit 8ac9739 on a machine about twice as fast as the runs before it, 24654 at da93bf6, 23449 at 29ed4a0, 22793 at 4bbc28d, 24113 at af30477 and 19076 at b85823c. Best figure: 228 CPU-minutes at commit 8ac9739
+lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1615, 1675 and 1525 ns at tt, ss and ff in the clean-clone CI run at commit a521e8d, against the 1600 ns that would keep it, and 1607.5, 1770 and 1570 ns in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1675 ns at ss (CI run at commit a521e8d)
+coremc-cpu                  the coremc bench took 1872 CPU-seconds at tt and 564 at ff in the clean-clone CI run at commit a521e8d with four workers (1561 and 565 at commit 8ac9739, 3155 and 1191 at commit da93bf6 on a machine about half as fast), against the 20 CPU-minutes that the plan gives it and about 2000 over its two corners. Attempt 1 searched each seed's lock by the secant method from its vmid run on the nominal slope, which left out the run at the window's end (808 to 474 CPU-seconds in the lock search). Attempt 2 (commit 44aa0b8) took the free runs from 1 to 1.5 ps and the PFD's window runs and the regulator's ring-load runs to 2 ps: in design runs at tt side by side with the loop and model benches it took 1508 CPU-seconds against 2010 before (band searches 427 against 623, PFD 225 against 402, regulator 28 against 81), but 1872 in the CI run. Its calibration (about 240 at each corner) repeats the loop bench's. Best figure: 1508 CPU-seconds at tt in the design run at commit 44aa0b8, and 2126 over both corners in CI at commit 8ac9739
 regulator-tail              the regulator's tail is still two devices in series and in triode at vctrl 0.35 V (69 to 80 mV across the upper device against 85 to 116 mV of saturation voltage), and its input pair's offset has a sigma of 5.2 mV over 16 seeds at tt. Attempt 1 (design failures, "Regulator rebuilt for its tail and offset, not kept") met the tail, the ss pole and the offset, but its pair loaded vctrl above the regulator's bandwidth, so the model bench's loop filter fit stopped at tt and ff, and the ripple bench lost lock at ss. Attempts 2 and 3 (design failures, "Amplifier gain too high at ff" and "Model bandwidth 5.27 MHz at ss") were sizings of a second rebuild that missed the regulator's own phase margin at ff and the bandwidth row at ss. Attempt 4 (design failures, "Regulator rebuilt a second time, ripple start not met", branch ldo-tail) keeps one switched tail 32 to 34 mV into saturation at every corner, takes the offset to a sigma of 1.90 mV and meets every row of the model bench at tt, ss and ff, but the ripple bench's quiet run at ss loses lock (phase error up to 326.7 ps), because its static start leaves vring 13.6 mV below its locked value against 9.6 mV with the present regulator, so it is not merged
-divider-deck-start          at tt with 0.735 V and 105 °C the model, loop and div benches stop at their first divider-chain deck, whose transient operating point finds a singular matrix at a latch's load ("timestep too small, trouble with node iref"); the same deck started with uic runs through. The decks that hold the divider do not yet start from a stated state with uic, and the three benches have not been run at that condition
 wire-study-column           the README's 0.3 fF column and the wire study are from commit 9364c49, before the whole settling, the divider load on the free runs, the filter fit, the PFD's flag flop, the decoupling and the resized bias and pump; make wires and make crossings have not been run on the present design
-==========================  ============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end of the generated tables
 

@@ -18,7 +18,7 @@ import math
 
 import numpy as np
 
-from . import measure, start
+from . import divider, measure, start
 from .spice import Run, SimulationError
 
 POINTS = (0.35, 0.3875, 0.425, 0.4625, 0.50)
@@ -259,7 +259,9 @@ class Oscillator:
         """
         slowest, fastest = expected
         for attempt in range(2):
-            stop, step = stop_time(slowest), max_step(fastest)
+            # the divider on the splitter takes the divider decks' own 3 ps at most: at ff with the passives
+            # 20% high, band 1's free run stopped on iref at 4.48 and 4 ps and ran through at 3.5 ps
+            stop, step = stop_time(slowest), min(max_step(fastest), divider.MAX_STEP)
             names, waves = [], []
             for index, vctrl in enumerate(points):
                 name = f"band{band:02d}{tag}_{index}" + ("_again" if attempt else "")

@@ -64,31 +64,32 @@ so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) 
 figures come from the loop model with parameters that block benches measured at the same corner in the same
 run. The logic's figures come from its RTL in Icarus, and the flow's from the routed layout of that RTL. The
 0.3 fF column gives the worst corner of `make wires` run on the clean clone of the same commit, against
-that CI run (doc/wire_study.rst).
+that CI run (doc/wire_study.rst). At 0.3 fF one row of 102 misses: mismatch_bandwidth_low reads 11.23 MHz at
+tt against 12 MHz (pending row mismatch-bandwidth-wires).
 The datasheet (doc/datasheet.rst) gives every row with its margin and mismatch figure, the jitter by source
 and the power by block, and the crossings of the specification's ranges are in doc/crossings.rst.
 
 <!-- the results table is written by make datasheet, and edits to it are lost -->
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Status | Shown by | Bench |
 |---|---|---|---|---|---|---|---|---|
-| out_low | ≤ 5.2 GHz | 3.152 | 2.766 | 3.822 |  | met | schematic | vco |
-| out_high | ≥ 6.8 GHz | 10.63 | 9.5 | 11.88 |  | met | schematic | vco |
-| band_overlap | ≥ 20 % | 79.59 | 73.85 | 85.84 |  | met | schematic | vco |
-| div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 |  | met | schematic | div |
-| div_high | ≥ 8 GHz | 22.9 | 14.15 | 24 |  | met | schematic | div |
-| div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  |  | met | schematic | divmc |
-| div_mismatch_high | ≥ 8 GHz | 19.58 |  |  |  | met | schematic | divmc |
-| jitter | ≤ 4 ps | 1.644 | 2.348 | 1.219 |  | met | model | model |
-| jitter_stretch | ≤ 3 ps | 1.644 | 2.348 | 1.219 |  | met | model | model |
-| ref_spur | ≤ -35 dBc | -63.56 | -64.39 | -74.65 |  | met | schematic | loop |
-| ripple_jitter | ≤ 3 ps | 0.6473 | 0.7018 | 0.428 |  | met | schematic | ripple |
-| bandwidth | 12 to 30 MHz | 16.2 | 15.49 | 16.93 |  | met | model | model |
-| phase_margin | ≥ 55 deg | 66.37 | 64.3 | 65.11 |  | met | model | model |
-| lock_time | ≤ 2000 ns | 1625 | 1682 | 1575 |  | met | RTL and model | model |
-| power | ≤ 20 mW | 1.757 |  |  |  | met | schematic | loop |
-| lock_typical | ≤ 10 ps | 4.719 |  |  |  | met | schematic | loop |
-| lock_corners | ≤ 10 ps | 4.719 | 7.88 | 2.865 |  | met | schematic | loop |
-| model_agreement | ≤ 20 % | 12.66 | 11.84 | 7.568 |  | met | schematic and model | loop |
+| out_low | ≤ 5.2 GHz | 3.147 | 2.756 | 3.813 | 3.807 (ff) | met | schematic | vco |
+| out_high | ≥ 6.8 GHz | 10.63 | 9.458 | 11.88 | 9.37 (ss) | met | schematic | vco |
+| band_overlap | ≥ 20 % | 79.52 | 73.37 | 85.78 | 74.07 (ss) | met | schematic | vco |
+| div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 | 2.5 (ff) | met | schematic | div |
+| div_high | ≥ 8 GHz | 22.9 | 14.15 | 24 | 12.98 (ss) | met | schematic | div |
+| div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  | 2.5 (tt) | met | schematic | divmc |
+| div_mismatch_high | ≥ 8 GHz | 19.58 |  |  | 19.58 (tt) | met | schematic | divmc |
+| jitter | ≤ 4 ps | 1.643 | 2.349 | 1.302 | 2.351 (ss) | met | model | model |
+| jitter_stretch | ≤ 3 ps | 1.643 | 2.349 | 1.302 | 2.351 (ss) | met | model | model |
+| ref_spur | ≤ -35 dBc | -62.8 | -68.83 | -53.1 | -57.21 (ff) | met | schematic | loop |
+| ripple_jitter | ≤ 3 ps | 0.6625 | 0.6945 | 0.5513 | 0.7298 (ss) | met | schematic | ripple |
+| bandwidth | 12 to 30 MHz | 16.16 | 15.43 | 20.71 | 15.25 (ss) | met | model | model |
+| phase_margin | ≥ 55 deg | 66.38 | 64.33 | 64.88 | 64.4 (ss) | met | model | model |
+| lock_time | ≤ 2000 ns | 1615 | 1675 | 1525 | 1662 (ss) | met | RTL and model | model |
+| power | ≤ 20 mW | 1.757 |  |  | 1.769 (tt) | met | schematic | loop |
+| lock_typical | ≤ 10 ps | 4.889 |  |  | 4.903 (tt) | met | schematic | loop |
+| lock_corners | ≤ 10 ps | 4.889 | 4.751 | 4.224 | 4.95 (ss) | met | schematic | loop |
+| model_agreement | ≤ 20 % | 10.04 | 10.85 | 2.136 | 14.3 (ss) | met | schematic and model | loop |
 | logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
@@ -96,30 +97,31 @@ and the power by block, and the crossings of the specification's ranges are in d
 | hold_slow | ≥ 0 ns | 0.05396 |  |  |  | met | routed layout of the RTL | flow |
 | setup_fast | ≥ 0 ns | 0.947 |  |  |  | met | routed layout of the RTL | flow |
 | hold_fast | ≥ 0 ns | 0.01938 |  |  |  | met | routed layout of the RTL | flow |
-| loop_start_error (project) | ≤ 10 MHz | 5.435 | 2.944 | 4.077 |  | met | schematic | loop |
-| lock_cases (project) | ≤ 0 checks | 0 | 0 | 0 |  | met | RTL and model | model |
-| startup_vctrl (project) | ≤ 2 mV | 0.4305 | 0.07576 | 0.5174 |  | met | schematic | startup |
-| loop_ten_count (project) | 10 edges | 10 | 10 | 10 |  | met | schematic | loop |
-| loop_ten_correction (project) | ≥ 0 % | 155.3 | 158.6 | 165.6 |  | met | schematic | loop |
-| div_startup (project) | ≤ 1200 cycles | 110 | 147 | 115 |  | met | schematic | div |
-| div_trim_search (project) | 1 | 1 | 1 | 1 |  | met | schematic | div |
-| vdd_bounce (project) | ≤ 35 mV | 1.982 | 1.553 | 2.434 |  | met | schematic | ripple |
-| drift_vctrl_low (project) | ≥ 0.35 V | 0.3837 | 0.3625 | 0.3987 |  | met | schematic | drift |
-| drift_vctrl_high (project) | ≤ 0.5 V | 0.476 | 0.466 | 0.4711 |  | met | schematic | drift |
-| drift_divides (project) | ≥ 1 | 1 | 1 | 1 |  | met | schematic | drift |
-| drift_bandwidth_low (project) | ≥ 12 MHz | 16.1 | 21.78 | 13.44 |  | met | model | drift |
-| drift_bandwidth_high (project) | ≤ 30 MHz | 17.31 | 22.9 | 16.44 |  | met | model | drift |
-| drift_phase_margin (project) | ≥ 55 deg | 64.45 | 58.34 | 63.14 |  | met | model | drift |
-| mismatch_spur (project) | ≤ -35 dBc | -57.93 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
-| mismatch_bandwidth_low (project) | ≥ 12 MHz | 12.21 |  |  |  | met | model | coremc |
-| mismatch_bandwidth_high (project) | ≤ 30 MHz | 23.83 |  |  |  | met | model | coremc |
-| mismatch_phase_margin (project) | ≥ 55 deg | 63 |  |  |  | met | model | coremc |
-| mismatch_vctrl_low (project) | ≥ 0.35 V | 0.401 |  |  |  | met | schematic | coremc |
-| mismatch_vctrl_high (project) | ≤ 0.5 V | 0.4648 |  |  |  | met | schematic | coremc |
-| mismatch_phase_offset (project) | ≤ 100 % | 37.97 |  | 51.45 |  | met | schematic | coremc |
-| mismatch_phase_bad (project) | ≤ 0 cycles | 0 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
-| phase_bad_level (project) | ≤ 0.07 V | 0.002004 | 0.001519 | 0.002718 |  | met | schematic | loop |
-| out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.955 |  | met | schematic | vco |
+| loop_start_error (project) | ≤ 10 MHz | 0.4939 | 2.942 | 3.232 | 3.047 (ss) | met | schematic | loop |
+| bandwidth_typical (project) | 12 to 30 MHz | 16.16 |  |  | 16.25 (tt) | met | model | model |
+| lock_cases (project) | ≤ 0 checks | 0 | 0 | 0 | 0 (ff) | met | RTL and model | model |
+| startup_vctrl (project) | ≤ 2 mV | 0.4305 | 0.07576 | 0.5174 | 0.5174 (ff) | met | schematic | startup |
+| loop_ten_count (project) | 10 edges | 10 | 10 | 10 | 10 (ff) | met | schematic | loop |
+| loop_ten_correction (project) | ≥ 0 % | 172.3 | 154.6 | 139.3 | 142.2 (ff) | met | schematic | loop |
+| div_startup (project) | ≤ 1200 cycles | 110 | 147 | 115 | 146 (ss) | met | schematic | div |
+| div_trim_search (project) | 1 | 1 | 1 | 1 | 1 (ff) | met | schematic | div |
+| vdd_bounce (project) | ≤ 35 mV | 1.979 | 1.552 | 2.394 | 2.402 (ff) | met | schematic | ripple |
+| drift_vctrl_low (project) | ≥ 0.35 V | 0.3837 | 0.3625 | 0.3987 | 0.3648 (ss) | met | schematic | drift |
+| drift_vctrl_high (project) | ≤ 0.5 V | 0.476 | 0.466 | 0.4711 | 0.4781 (tt) | met | schematic | drift |
+| drift_divides (project) | ≥ 1 | 1 | 1 | 1 | 1 (ff) | met | schematic | drift |
+| drift_bandwidth_low (project) | ≥ 12 MHz | 16.1 | 21.79 | 13.44 | 13.25 (ff) | met | model | drift |
+| drift_bandwidth_high (project) | ≤ 30 MHz | 17.3 | 22.9 | 16.44 | 22.47 (ss) | met | model | drift |
+| drift_phase_margin (project) | ≥ 55 deg | 64.44 | 58.33 | 63.14 | 58.7 (ss) | met | model | drift |
+| mismatch_spur (project) | ≤ -35 dBc | -57.56 |  |  | -57.98 (tt) | met | schematic, behavioural oscillator and dividers | coremc |
+| mismatch_bandwidth_low (project) | ≥ 12 MHz | 12.05 |  |  | 11.23 (tt) | met | model | coremc |
+| mismatch_bandwidth_high (project) | ≤ 30 MHz | 23.74 |  |  | 24.88 (tt) | met | model | coremc |
+| mismatch_phase_margin (project) | ≥ 55 deg | 62.99 |  |  | 62.19 (tt) | met | model | coremc |
+| mismatch_vctrl_low (project) | ≥ 0.35 V | 0.401 |  |  | 0.3955 (tt) | met | schematic | coremc |
+| mismatch_vctrl_high (project) | ≤ 0.5 V | 0.465 |  |  | 0.4676 (tt) | met | schematic | coremc |
+| mismatch_phase_offset (project) | ≤ 100 % | 37.71 |  | 51.74 | 45.98 (ff) | met | schematic | coremc |
+| mismatch_phase_bad (project) | ≤ 0 cycles | 0 |  |  | 0 (tt) | met | schematic, behavioural oscillator and dividers | coremc |
+| phase_bad_level (project) | ≤ 0.07 V | 0.002004 | 0.001519 | 0.002751 | 0.00129 (ff) | met | schematic | loop |
+| out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.934 | 4.926 (ff) | met | schematic | vco |
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
