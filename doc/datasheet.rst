@@ -308,7 +308,7 @@ cpu-budget                  the clean-clone CI run at commit a521e8d, with its f
 lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1615, 1675 and 1525 ns at tt, ss and ff in the clean-clone CI run at commit a521e8d, against the 1600 ns that would keep it, and 1607.5, 1770 and 1570 ns in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1675 ns at ss (CI run at commit a521e8d)
 coremc-cpu                  the coremc bench took 1872 CPU-seconds at tt and 564 at ff in the clean-clone CI run at commit a521e8d with four workers (1561 and 565 at commit 8ac9739, 3155 and 1191 at commit da93bf6 on a machine about half as fast), against the 20 CPU-minutes that the plan gives it and about 2000 over its two corners. Attempt 1 searched each seed's lock by the secant method from its vmid run on the nominal slope, which left out the run at the window's end (808 to 474 CPU-seconds in the lock search). Attempt 2 (commit 44aa0b8) took the free runs from 1 to 1.5 ps and the PFD's window runs and the regulator's ring-load runs to 2 ps: in design runs at tt side by side with the loop and model benches it took 1508 CPU-seconds against 2010 before (band searches 427 against 623, PFD 225 against 402, regulator 28 against 81), but 1872 in the CI run. Its calibration (about 240 at each corner) repeats the loop bench's. Best figure: 1508 CPU-seconds at tt in the design run at commit 44aa0b8, and 2126 over both corners in CI at commit 8ac9739
 regulator-tail              the regulator's tail is still two devices in series and in triode at vctrl 0.35 V (69 to 80 mV across the upper device against 85 to 116 mV of saturation voltage), and its input pair's offset has a sigma of 5.2 mV over 16 seeds at tt. Attempt 1 (design failures, "Regulator rebuilt for its tail and offset, not kept") met the tail, the ss pole and the offset, but its pair loaded vctrl above the regulator's bandwidth, so the model bench's loop filter fit stopped at tt and ff, and the ripple bench lost lock at ss. Attempts 2 and 3 (design failures, "Amplifier gain too high at ff" and "Model bandwidth 5.27 MHz at ss") were sizings of a second rebuild that missed the regulator's own phase margin at ff and the bandwidth row at ss. Attempt 4 (design failures, "Regulator rebuilt a second time, ripple start not met", branch ldo-tail) keeps one switched tail 32 to 34 mV into saturation at every corner, takes the offset to a sigma of 1.90 mV and meets every row of the model bench at tt, ss and ff, but the ripple bench's quiet run at ss loses lock (phase error up to 326.7 ps), because its static start leaves vring 13.6 mV below its locked value against 9.6 mV with the present regulator, so it is not merged
-wire-study-column           the README's 0.3 fF column and the wire study are from commit 9364c49, before the whole settling, the divider load on the free runs, the filter fit, the PFD's flag flop, the decoupling and the resized bias and pump; make wires and make crossings have not been run on the present design
+mismatch-bandwidth-wires    at the doubled wire load (make wires on the clean clone of commit a521e8d, doc/wire_study.rst) the project row mismatch_bandwidth_low reads 11.23 MHz at tt against its 12 MHz, where it keeps 0.05 MHz at 0.15 fF (12.05 MHz in the CI run at a521e8d), the only one of 102 rows that misses at 0.3 fF. The low bound is the mean less k sigma of eight seeds' bandwidth, and the wire load lowers the oscillator's gain; neither the pump nor the filter has been resized for it
 ==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end of the generated tables
