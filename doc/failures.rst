@@ -499,6 +499,13 @@ Splitter duty at 34% after a uic start
    an operating point with the ring's nodes, tap and vring held by .ic. At band 8 and tt that start gives
    49.7% on the first cycle and 50.5% after 10 ns.
 
+Time step too small at a crossing after the stated start
+   After every divider deck took a stated uic start, `make crossings` at ff with the passives 20% high
+   stopped in the vco bench: band 1's free run at its second control voltage ended at 1.9 ns with
+   "timestep too small, trouble with node iref". Its step, a fiftieth of the fastest period, was 4.48 ps.
+   The same deck stopped at 4 ps and ran through at 3.5 and 2 ps, the same limit on the divider's iref that
+   the div bench's chains met. The vco bench's free runs now take at most the divider decks' 3 ps.
+
 Operating point with the divider at ff
    Once cml_div4 loaded the splitter in the vco bench, the run of band 8 at vmid (0.4304 V) at ff stopped
    before its transient, on a singular matrix at an internal node of the first latch and "timestep too
@@ -802,6 +809,14 @@ Ten cycles at tt started one output period late
    At tt and 0.3 fF the first phase error of the ten transistor cycles was −256.8 ps, against −101.5 ps at
    0.15 fF and a 100 ps step, so div_clk came about one output period (156 ps) later than the free run had
    placed it. The loop corrected 96.6% of it in ten cycles. The divider's start in that run was not probed.
+
+Mismatch bandwidth below its row at 0.3 fF
+   With 0.3 fF on every local net, coremc's low bound of the bandwidth over its eight seeds at tt (mean less
+   k sigma) read 11.23 MHz against 12, where it reads 12.05 MHz at 0.15 fF (make wires on the clean clone of
+   commit a521e8d, against the CI run of that commit). The margin at 0.15 fF had fallen from 0.21 to 0.05 MHz
+   when the locking band's gain moved from a chord to the quadratic through its runs. The doubled wire load
+   slows the ring and lowers its gain, and the seeds' pump currents spread the bandwidth. Neither the pump
+   current nor the filter has been changed for it (pending row mismatch-bandwidth-wires).
 
 Planted faults
 --------------
