@@ -304,7 +304,7 @@ Item                        Reason
 ==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 crossings-startup-passives  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only. The deck's own capacitors (Cw_en, Cw_preset) are wire loads on {cwire}, and the capacitors that the passive spread moves are inside pll_bias and pll_filter, so signoff does not run the start-up of bias and filter at the two passive crossings. `python -m benches.crossings sim startup-passives-low` and `startup-passives-high` stand in by running signoff's own deck of the crossing's corner again with both scales set. From a clean tree at commit 2d92ef2 they gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff), against the 2 mV of the project row startup_vctrl
 flow-cpu                    the flow bench took 552 CPU-seconds in the clean-clone CI run at commit a521e8d (541 at commit 8ac9739, 1153 at commit 29ed4a0, 1215 at commit 4bbc28d, 1203 at commit af30477, 1484 at commit b85823c, 1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
-cpu-budget                  the clean-clone CI run at commit a521e8d, with its four faults, took 13949 CPU-seconds (232 CPU-minutes) and 43 minutes 42 seconds on 8 cores, against the 170 CPU-minutes that keep CI inside 100 minutes on 2 cores, where its arithmetic gives about 117 minutes (CPU time). Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds; attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6). Attempt 5 (commits 58d8c76 to a521e8d) stepped the calibration's free runs, the PFD's window runs and the ring's load runs for what they measure, ended the whole settling by a rule (120, 140 and 76 cycles at tt, ss and ff), and aimed the pump's fault at a bandwidth row of tt alone, which took the fault stage from 730 to 266 s of wall time, but the benches took more CPU time than in the run at commit 8ac9739 for less work, and the stated start of the divider decks took divmc from 530 to 785. No solver option is a lever for the whole core (design review W1). The levers left, one calibration for the model and loop benches and the ripple pair as the loop's continuation, need a change of the lock, and with coremc inside the loop bench they would save about 2675 CPU-seconds (CPU time). Earlier runs: 13685 CPU-seconds at commit 8ac9739 on a machine about twice as fast as the runs before it, 24654 at da93bf6, 23449 at 29ed4a0, 22793 at 4bbc28d, 24113 at af30477 and 19076 at b85823c. Best figure: 228 CPU-minutes at commit 8ac9739
+cpu-budget                  the clean-clone CI run at commit a521e8d, with its four faults, took 13949 CPU-seconds (232 CPU-minutes) and 43 minutes 42 seconds on 8 cores, against the 170 CPU-minutes that keep CI inside 100 minutes on 2 cores, where its arithmetic gives about 117 minutes (CPU time). Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds; attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6). Attempt 5 (commits 58d8c76 to a521e8d) stepped the calibration's free runs, the PFD's window runs and the ring's load runs for what they measure, ended the whole settling by a rule (120, 140 and 76 cycles at tt, ss and ff), and aimed the pump's fault at a bandwidth row of tt alone, which took the fault stage from 730 to 266 s of wall time, but the benches took more CPU time than in the run at commit 8ac9739 for less work, and the stated start of the divider decks took divmc from 530 to 785. No solver option is a lever for the whole core (design review W1). The levers left, one calibration for the model and loop benches and the ripple pair as the loop's continuation, need a change of the lock, and with coremc inside the loop bench they would save about 2675 CPU-seconds (CPU time). Earlier runs: 13685 CPU-seconds at commit 8ac9739 on a machine about twice as fast as the runs before it, 24654 at da93bf6, 23449 at 29ed4a0, 22793 at 4bbc28d, 24113 at af30477 and 19076 at b85823c. A second CI run at commit e4ab101 took 13068 CPU-seconds (218 CPU-minutes) and 41 minutes 51 seconds, about 110 minutes on 2 cores by the same arithmetic. Best figure: 218 CPU-minutes at commit e4ab101
 lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1615, 1675 and 1525 ns at tt, ss and ff in the clean-clone CI run at commit a521e8d, against the 1600 ns that would keep it, and 1607.5, 1770 and 1570 ns in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1675 ns at ss (CI run at commit a521e8d)
 coremc-cpu                  the coremc bench took 1872 CPU-seconds at tt and 564 at ff in the clean-clone CI run at commit a521e8d with four workers (1561 and 565 at commit 8ac9739, 3155 and 1191 at commit da93bf6 on a machine about half as fast), against the 20 CPU-minutes that the plan gives it and about 2000 over its two corners. Attempt 1 searched each seed's lock by the secant method from its vmid run on the nominal slope, which left out the run at the window's end (808 to 474 CPU-seconds in the lock search). Attempt 2 (commit 44aa0b8) took the free runs from 1 to 1.5 ps and the PFD's window runs and the regulator's ring-load runs to 2 ps: in design runs at tt side by side with the loop and model benches it took 1508 CPU-seconds against 2010 before (band searches 427 against 623, PFD 225 against 402, regulator 28 against 81), but 1872 in the CI run. Its calibration (about 240 at each corner) repeats the loop bench's. Best figure: 1508 CPU-seconds at tt in the design run at commit 44aa0b8, and 2126 over both corners in CI at commit 8ac9739
 regulator-tail              the regulator's tail is still two devices in series and in triode at vctrl 0.35 V (69 to 80 mV across the upper device against 85 to 116 mV of saturation voltage), and its input pair's offset has a sigma of 5.2 mV over 16 seeds at tt. Attempt 1 (design failures, "Regulator rebuilt for its tail and offset, not kept") met the tail, the ss pole and the offset, but its pair loaded vctrl above the regulator's bandwidth, so the model bench's loop filter fit stopped at tt and ff, and the ripple bench lost lock at ss. Attempts 2 and 3 (design failures, "Amplifier gain too high at ff" and "Model bandwidth 5.27 MHz at ss") were sizings of a second rebuild that missed the regulator's own phase margin at ff and the bandwidth row at ss. Attempt 4 (design failures, "Regulator rebuilt a second time, ripple start not met", branch ldo-tail) keeps one switched tail 32 to 34 mV into saturation at every corner, takes the offset to a sigma of 1.90 mV and meets every row of the model bench at tt, ss and ff, but the ripple bench's quiet run at ss loses lock (phase error up to 326.7 ps), because its static start leaves vring 13.6 mV below its locked value against 9.6 mV with the present regulator, so it is not merged

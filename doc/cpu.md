@@ -7,7 +7,14 @@ and 4 of 4 faults. Set-up, the 630 unit tests and the lock check took about 21 s
 check 2335 s and the faults 266 s. It meets 50 minutes of wall time on 8 cores and misses the 170
 CPU-minutes (pending row cpu-budget).
 
-On 2 cores the run would take the set-up's 21 s, plus half the spec stage's CPU time, plus the fault
+A second clean-clone CI run at commit e4ab101, which adds the vco bench's 3 ps limit to that commit, ended
+SIGNOFF PASS with 50 of 50 spec items and 4 of 4 faults in 41 minutes 51 seconds and 13068 CPU-seconds
+(218 CPU-minutes, 12983 user and 85 system), with a spec check of 2274 s and faults of 210 s. `make
+crossings` ran on two more cores beside it. Its benches printed 12508 CPU-seconds in all, and its 2-core
+arithmetic comes to about 21 s plus half of about 12,700 spec CPU-seconds plus 210 s, about 110 minutes. The
+tables below are from the run at commit a521e8d.
+
+On 2 cores the run at commit a521e8d would take the set-up's 21 s, plus half the spec stage's CPU time, plus the fault
 stage's wall time. The spec stage took about 13,435 CPU-seconds (13949 less about 494 of the faults, which
 are 256, 206, 27 and about 5 CPU-seconds, and about 20 of the set-up), half of it 6,717 s. With the fault
 stage's 266 s that is about 7,004 s, or 117 minutes, against 100. It was not run on a 2-core machine.
