@@ -814,9 +814,9 @@ Mismatch bandwidth below its row at 0.3 fF
    With 0.3 fF on every local net, coremc's low bound of the bandwidth over its eight seeds at tt (mean less
    k sigma) read 11.23 MHz against 12, where it reads 12.05 MHz at 0.15 fF (make wires on the clean clone of
    commit a521e8d, against the CI run of that commit). The margin at 0.15 fF had fallen from 0.21 to 0.05 MHz
-   when the locking band's gain moved from a chord to the quadratic through its runs. The doubled wire load
-   slows the ring and lowers its gain, and the seeds' pump currents spread the bandwidth. Neither the pump
-   current nor the filter has been changed for it (pending row mismatch-bandwidth-wires).
+   when the locking band's gain moved from a chord to the quadratic through its runs. The seeds' gains and
+   pump currents at 0.3 fF were not compared with those at 0.15 fF, so the cause is not separated. Neither
+   the pump current nor the filter has been changed for it (pending row mismatch-bandwidth-wires).
 
 Planted faults
 --------------

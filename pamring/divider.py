@@ -51,16 +51,8 @@ cdivload div_clk 0 1f"""
 CHAIN_PROBES = ["v(tap)", "v(clk_out)", "v(i)", "v(ib)", "v(div4)", "v(div_clk)"]
 
 # the chain's static parts, with the divider's outputs held in one of its four states for the converter
-STATIC = """xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
-xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
-xsplitter vdd 0 tap clk_out clkb_out pll_splitter
-xloadp 0 vphy clk_out loadp INVx2_ASAP7_75t_R
-xloadn 0 vphy clkb_out loadn INVx2_ASAP7_75t_R
-cloadp clk_out 0 20f
-cloadn clkb_out 0 20f
-cnextp loadp 0 2f
-cnextn loadn 0 2f
-xconvert vdd 0 i ib q qb nbias pbias div4 cml2cmos"""
+STATIC = "\n".join(line for line in CHAIN.splitlines()
+                   if not line.startswith(("xdiv ", "xtspc ", "xdivbuf ", "cdivload ")))
 
 
 class Tap:

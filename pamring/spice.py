@@ -71,14 +71,19 @@ class Run:
             raise SimulationError(f"{name}: ngspice failed ({reason}); see {self.log}")
 
     def waves(self, file, names):
-        path = self.folder / file
-        if not path.is_file():
-            raise SimulationError(f"{self.name} wrote no {file}; see {self.log}")
-        waves = measure.read_wrdata(path, names)
-        # ngspice can stop early and still exit 0
-        if waves["time"][-1] < self.stop * (1 - 1e-6):
-            raise SimulationError(f"{self.name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {self.stop * 1e9:.3f} ns")
-        return waves
+        return read_waves(self, file, names)
+
+
+def read_waves(run, file, names):
+    """A run's wrdata file, which must exist and reach the run's stop time."""
+    path = run.folder / file
+    if not path.is_file():
+        raise SimulationError(f"{run.name} wrote no {file}; see {run.log}")
+    waves = measure.read_wrdata(path, names)
+    # ngspice can stop early and still exit 0
+    if waves["time"][-1] < run.stop * (1 - 1e-6):
+        raise SimulationError(f"{run.name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {run.stop * 1e9:.3f} ns")
+    return waves
 
 
 class PausedRun:
@@ -139,12 +144,7 @@ class PausedRun:
         path = self.folder / file
         path.unlink(missing_ok=True)
         self.command([f"wrdata {file} {' '.join(names)}"])
-        if not path.is_file():
-            raise SimulationError(f"{self.name} wrote no {file}; see {self.log}")
-        waves = measure.read_wrdata(path, names)
-        if waves["time"][-1] < self.stop * (1 - 1e-6):
-            raise SimulationError(f"{self.name} stopped at {waves['time'][-1] * 1e9:.3f} ns of {self.stop * 1e9:.3f} ns")
-        return waves
+        return read_waves(self, file, names)
 
     def close(self):
         """End ngspice, keep its log and count its CPU time."""

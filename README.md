@@ -27,11 +27,11 @@ make test   # the unit tests, then signoff run signoff/pll.toml
 ```
 
 `make lock` runs `signoff sim signoff/pll.toml loop --corner tt --out build/signoff/lock`. The bench
-calibrates the loop at tt and then settles the whole transistor core for 120 reference cycles after a
-100 ps step of the reference. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
+calibrates the loop at tt and then settles the whole transistor core after a 100 ps step of the reference
+until its stopping rule holds. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
 `command.log` with the printed figures, `parameters.json` and `phase_error.csv`, and the plot of that series
-is written to `doc/lock_tt.png`. The bench took 1257 CPU-seconds at tt in the CI run at commit
-8ac9739 ([CPU time](doc/cpu.md)).
+is written to `doc/lock_tt.png`. The bench took 1371 CPU-seconds at tt in the CI run at commit
+a521e8d ([CPU time](doc/cpu.md)).
 
 `make test` runs the unit tests (`pytest -q tests`) and then `signoff run` on the whole configuration, which
 writes `report.json`, `spec/values.csv` and every bench's run folder into `build/signoff/pll/`, and the
@@ -146,32 +146,31 @@ figures.
 
 ## CPU time
 
-The clean-clone CI run at commit 8ac9739 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 48
-minutes 32 seconds of wall time on 8 cores and 13685 CPU-seconds (228 CPU-minutes), with the spec check
-2153 s and the faults 730 s of wall time. Each figure is the bench's own CPU time in seconds in that run
-(bench_cpu_s, the flow's flow_cpu_s). Every bench took about half the CPU time of the run at commit
-da93bf6 with the same decks, so this machine ran about twice as fast; [CPU time](doc/cpu.md) gives the runs
-before.
+The clean-clone CI run at commit a521e8d (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 43
+minutes 42 seconds of wall time on 8 cores and 13949 CPU-seconds (232 CPU-minutes), with the spec check
+2335 s and the faults 266 s of wall time. Each figure is the bench's own CPU time in seconds in that run
+(bench_cpu_s, the flow's flow_cpu_s).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 171 | 152 | 194 |
-| vco at ff, 105 °C, 0.665 V | | | 131 |
-| div | 195 | 198 | 162 |
-| divmc | 530 |  |  |
-| model | 289 | 302 | 269 |
-| loop | 1257 | 1283 | 1333 |
-| coremc | 1561 |  | 565 |
-| ripple | 827 | 770 | 865 |
-| drift | 335 | 357 | 331 |
-| flow (no corners) | 541 | | |
+| vco | 125 | 112 | 141 |
+| vco at ff, 105 °C, 0.665 V | | | 196 |
+| div | 169 | 156 | 140 |
+| divmc | 785 |  |  |
+| model | 263 | 257 | 277 |
+| loop | 1371 | 1489 | 1046 |
+| coremc | 1872 |  | 564 |
+| ripple | 883 | 886 | 927 |
+| drift | 330 | 355 | 341 |
+| flow (no corners) | 552 | | |
 
-The startup deck and the logic bench print no CPU figure of their own in that run. The run meets the 50
-minutes of wall time on 8 cores, but not the 170 CPU-minutes that a 2-core machine needs (pending row
-cpu-budget). On 2 cores, set-up and the unit tests (29 s here) plus half the spec stage's CPU time (about
-12,770 CPU-seconds, the run's 13,685 less about 880 of the faults and about 40 of the set-up, so about 106
-minutes) plus the fault stage (730 s, 12 minutes) comes to about 119 minutes, over the 100 minutes that CI
-allows there. This arithmetic was not run on a 2-core machine.
+The startup deck and the logic bench print no CPU figure of their own. The run meets the 50 minutes of
+wall time on 8 cores and misses the 170 CPU-minutes (pending row cpu-budget). On 2 cores, set-up and the
+unit tests (about 21 s) plus half the spec stage's CPU time (about 13,435 CPU-seconds, so about 112
+minutes) plus the fault stage (266 s) comes to about 117 minutes, over the 100 minutes that CI allows
+there. A second clean-clone CI run at commit e4ab101, with `make crossings` beside it, passed in 41 minutes
+51 seconds and 13068 CPU-seconds (218 CPU-minutes), about 110 minutes by the same arithmetic. Neither was
+run on a 2-core machine.
 
 ## Documents
 
