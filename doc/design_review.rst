@@ -478,6 +478,26 @@ hand on the repaired logic at commit 0dd938b, each in a copy, and each failed th
        blanked cycle leaves locked on the cycle of the run without a flag, and one acted on in the first
        counted cycle delays it by one cycle. In copies outside the project the mutants with 15 and 17 fail
        3 and 2 checks.
+   * - L11
+     - Locked set one clean cycle early (``clean_run_next >= lock_cycles`` to ``>= lock_cycles - 8'd1``)
+       passed every check of the logic bench: no case pinned the cycle on which locked rises.
+     - moderate (untested decision)
+     - An exact-count case at the edge, at the reset lock count and at a written one.
+     - Case lock on exactly the lock count, at the reset value of 64 and at a written 100: with every cycle
+       clean, locked is read exactly the lock count of cycles after the 16 blanked cycles and not in the
+       cycle before. The relock in case lost held through a relock until enable drops takes the same count.
+       In copies outside the project, on the RTL of commit a9a361e, the mutant fails 3 checks, and one with
+       ``>= lock_cycles + 8'd1`` fails 3.
+   * - L12
+     - Clearing lost on the first clean cycle after it was set passed every check of the logic bench,
+       although the port table of the control logic gives lost as a loss of lock since enable.
+     - moderate (untested decision)
+     - A case that holds lost through a relock and a disable. The RTL already kept lost until enable
+       dropped, as the register map gives it, and is unchanged.
+     - Case lost held through a relock until enable drops: four flagged cycles set lost, which stays set while
+       locked rises again the lock count later and until the drop of enable passes its synchronizer, and is
+       clear after it. The status register reads 0x27 after the loss, 0x37 after the relock and 0 after the
+       drop. In a copy outside the project, on the RTL of commit a9a361e, the mutant fails 4 checks.
 
 Review of the analog core's matching
 ------------------------------------

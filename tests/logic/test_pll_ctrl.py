@@ -226,6 +226,95 @@ async def close_blank_edges(dut):
     check.finish()
 
 
+# the exact counts of the lock and of lost's hold
+
+def clean_loop(dut):
+    parameters = logic_loop()
+    plant = FlagSchedule(model.EdgeModel(parameters, 8, 0.35, phase_s=0.9e-9))
+    return ClosedLoop(dut, parameters, plant=plant), plant
+
+
+@cocotb.test()
+@cocotb.parametrize(written=[None, 100])
+async def lock_on_exact_count(dut, written):
+    """With every cycle clean, locked is read exactly the lock count of cycles after the close blanking and
+    not in the cycle before, at the reset lock count and at a written one."""
+    check = Checks(dut, f"lock on exactly the lock count, {'reset' if written is None else 'written'} value")
+    loop, _ = clean_loop(dut)
+    await loop.start()
+    if written is not None:
+        await loop.write(LOCK_CYCLES, written)
+    count = await loop.read(LOCK_CYCLES)
+    check("lock count", count == (64 if written is None else written), f"{count}")
+    await loop.enable()
+    await loop.run(SEQUENCE, until=lambda row: row["locked"])
+    await loop.run(4)
+
+    close = loop.close_cycle()
+    if not check("closed", close is not None):
+        check.finish()
+    # the edge of the first counted cycle counts one clean cycle, and each row shows the outputs of the edge before
+    expected = close + CLOSE_BLANK + count
+    rows = {row["cycle"]: row for row in loop.history[loop.enable_cycle:]}
+    locked = next((row["cycle"] for row in rows.values() if row["locked"]), None)
+    before = rows.get(expected - 1)
+    check("not locked one cycle before the count", before is not None and not before["locked"],
+          f"closed at cycle {close}, locked read at {locked}, expected {expected}")
+    on_count = rows.get(expected)
+    check("locked on the count", on_count is not None and on_count["locked"],
+          f"closed at cycle {close}, locked read at {locked}, expected {expected}")
+    check.finish()
+
+
+@cocotb.test()
+async def lost_through_relock(dut):
+    """lost stays set from a loss of lock through the relock until enable drops, in the output and in the
+    status register."""
+    check = Checks(dut, "lost held through a relock until enable drops")
+    loop, plant = clean_loop(dut)
+    await loop.start()
+    loss = await loop.read(LOSS_CYCLES)
+    count = await loop.read(LOCK_CYCLES)
+    await loop.enable()
+    await loop.run(SEQUENCE, until=lambda row: row["locked"])
+    check("locked", loop.history[-1]["locked"], f"state {loop.history[-1]['state']}")
+
+    # one run of the loss count, then every cycle clean
+    first = loop.cycle + 10
+    last_flag = first + loss - 1
+    plant.flags = set(range(first, first + loss))
+    lost_at = last_flag + FLAG_DELAY + 1
+    relock_at = last_flag + FLAG_DELAY + count + 1
+    await loop.run(lost_at + 10 - loop.cycle)
+    status = await loop.read(STATUS)
+    check("status lost and unlocked", status == (1 << 5 | LOCK_STATE), f"{status:#x}")
+    await loop.run(relock_at + 20 - loop.cycle)
+
+    lost = next((row["cycle"] for row in loop.history[first:] if row["lost"]), None)
+    check("lost on the last of the count", lost == lost_at, f"lost read at cycle {lost}, expected {lost_at}")
+    relocked = next((row["cycle"] for row in loop.history[lost_at:] if row["locked"]), None)
+    check("locked again on the lock count", relocked == relock_at,
+          f"locked again at cycle {relocked}, expected {relock_at}")
+    held = [row["cycle"] for row in loop.history[lost_at:] if not row["lost"]]
+    check("lost held through the relock", not held, f"lost clear in cycles {held[:8]}")
+    status = await loop.read(STATUS)
+    check("status locked and lost", status == (1 << 5 | 1 << 4 | LOCK_STATE), f"{status:#x}")
+
+    # enable passes a two-flop synchronizer, so the sequencer acts on its drop at the third edge
+    drop = loop.cycle
+    dut.enable.value = 0
+    await loop.run(10)
+    held = loop.history[drop:drop + 3]
+    check("lost held until enable is synchronized", all(row["lost"] for row in held),
+          f"lost {[row['lost'] for row in held]}")
+    after = loop.history[drop + 3:]
+    check("lost clear after enable drops", not any(row["lost"] or row["locked"] for row in after),
+          f"lost {[row['lost'] for row in after]}")
+    status = await loop.read(STATUS)
+    check("status clear", status == 0, f"{status:#x}")
+    check.finish()
+
+
 # registers
 
 @cocotb.test()

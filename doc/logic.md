@@ -110,6 +110,8 @@ missing, a compile fails or no case runs.
 | band override two bands faster while locked | lost set, locked cleared |
 | loss of lock on exactly the loss count | three flagged cycles in a row keep the lock; four set lost, read in the cycle after the edge that acts on the fourth (design review L9) |
 | close blanking's last and first counted cycle | 16 cycles in close; one flag acted on in the last blanked cycle leaves the lock cycle as without it, one in the first counted cycle delays it by one (design review L10) |
+| lock on exactly the lock count, reset and written value | with every cycle clean, locked read exactly the lock count (64, and a written 100) of cycles after the close blanking, and not in the cycle before (design review L11) |
+| lost held through a relock until enable drops | four flagged cycles set lost, which stays set while locked rises again the lock count later, and clears only once the drop of enable has passed its synchronizer, with status read as 0x27, 0x37 and 0 (design review L12) |
 | registers | reset values, write masks, read-only addresses, overrides skip the trim and the search, icp code 3, read-back |
 | reset in the trim | outputs at reset values at once, registers reset, a full calibration and lock after release |
 | rules on exact counts | 22 count patterns on which the RTL must choose exactly the rules' code, band and cal_fail, and close only on a pass: among them final counts of 29 and 30 at band 15, 34 and 35 at band 0, 27 and 28 at band 7, a slow part ending on 29, the band-switch defect, and seven 10s, a 12 and eight 10s, which must give code 12 |
