@@ -214,8 +214,6 @@ def seed_blocks(bench, fit):
     """The block benches that mismatch moves, at the seed's band and lock voltage, and the model's figures."""
     corner, trim_p, cpu = bench.corner, fit.trim_p, {}
     band, vmid, visited = bench.band_search(trim_p)
-    cpu["band"] = runs_cpu(bench.runs)
-    mark = len(bench.runs)
     # the window's end, which the model bench's regula falsi starts from, costs a free run that the nominal
     # slope saves
     nominal = fit.parameters
@@ -225,7 +223,8 @@ def seed_blocks(bench, fit):
               if code_trim == trim_p]
     at_vmid = bench.oscillator(band, vmid, trim_p)["vring"]
     tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid))
-    cpu["lock"] = runs_cpu(bench.runs[mark:])
+    bench.close()
+    cpu["free"] = runs_cpu(bench.runs)
 
     vctrl = lock["vctrl"]
     pump = blocks.pump(corner, vctrl_noise=round(vctrl, 3), noise_code=model_bench.ICP_CODE)

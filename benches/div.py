@@ -56,6 +56,7 @@ def main():
         calibration = Calibration(corner)
         vmid = calibration.static(0.42)["vmid"]
         band8 = calibration.oscillator(rules.TRIM_BAND, vmid)
+        calibration.close()
         frequency, tap, vring = band8["f"], band8["tap"], band8["vring"]
         values |= {"vmid_v": vmid, "band8_ghz": frequency / 1e9, "vring_v": vring, "tap_low_v": tap.low,
                    "tap_high_v": tap.high, "tap_rise_ps": tap.rise * 1e12, "tap_fall_ps": tap.fall * 1e12}

@@ -45,6 +45,7 @@ class Drift(calibrate.Calibration):
         vmid = self.static(0.42)["vmid"]
         begin = cpu()
         lock, _ = self.lock_voltage(band, vmid, trim_p)
+        self.close()
         searched = cpu()
 
         chain = divider.Chain(self.corner, lock["tap"], trim_n=divider.TRIM_N, prefix="held")

@@ -6,8 +6,9 @@ import sys
 import numpy as np
 
 from benches import model as model_bench
-from pamring import measure, model
-from pamring.calibrate import EDGE_FROM, F_OUT, F_REF, Calibration, driven, probes, sources, transient
+from pamring import measure, model, start
+from pamring.calibrate import (EDGE_FROM, F_OUT, F_REF, RATIO, Calibration, driven, inside_core, probes, sources,
+                               transient)
 from pamring.spice import Corner, PausedRun, Run, SimulationError
 
 PHASE_STEP = 100e-12
@@ -35,67 +36,113 @@ STEP = 1.5e-12
 CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
 + icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
 PHASE_BAD = "v(phase_bad)"
+VDD = "v(vdd)"
+PFD = "xpfd vdd 0 ref div_clk up upb dn dnb phase_bad pll_pfd"
+PFD_RUN = 0.4e-9
 
-# a uic start leaves the long mirrors of the bias and the pump with their internal nodes at 0 V, and they
-# take some 5 ns to return. Switched on at the first reference edge, the pump drew vctrl down by 57 mV at
-# ss and the loop slipped a cycle, so the pump comes on PUMP_DELAY_CYCLES later
-PUMP_DELAY_CYCLES = 6
+# vdd reaches the core through the series resistance and inductance of its bumps and package path, from an
+# ideal source that stands for the board and its decoupling. On the die side vdd holds the core with its own
+# decoupling bank (pll_decap) and nothing else.
+PACKAGE_R = 0.1
+PACKAGE_L = 100e-12
 
-# the whole core's start run, which ends before the pump comes on
-START_RUN = 10e-9
+# the pump stays off, and the reference low, until the div_clk period moves less than DRIFT a cycle over the
+# last DRIFT_PERIODS, judged every OFF_CHECK cycles from OFF_FIRST; the start error is read from those periods
+DRIFT = 0.2e-12
+DRIFT_PERIODS = 4
+OFF_FIRST = 4
+OFF_CHECK = 2
+OFF_CAP = 40
+
+# the reference starts REFERENCE_LEAD cycles before the pump, so the PFD runs its own pulses when the loop
+# closes, with its edges PHASE_STEP after div_clk's; the pump comes on half a cycle after a reference edge
+REFERENCE_LEAD = 2
+FAR = 1.0
+
+# 5 mVpp at 100 MHz on the board side of the package once settled, judged from RIPPLE_SKIP after it starts over
+# RIPPLE_PERIODS, with a quadratic trend and RIPPLE_HARMONICS harmonics fitted to clk_out's edges
+RIPPLE_VPP = 5e-3
+RIPPLE_HZ = 100e6
+RIPPLE_SKIP = 100e-9
+RIPPLE_PERIODS = 3
+RIPPLE_HARMONICS = 3
+TAIL = 0.2e-9
 
 
 class Bench(Calibration):
-    def closed_body(self, band, trim_p, point, stop, step, extra, name, delay, paused=False):
-        ref_delay = first_reference(point)
-        pump_on = ref_delay + (0.5 + delay) / F_REF
-        body = sources(band, trim_p, 1, ref_delay, pump_on=pump_on) + [CORE, "cdivload div_clk 0 1f"]
-        present = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv", "xcp"}
-        held = driven(band, trim_p, 0, self.corner.vdd)
-        body += transient(name, stop, "xcore.", point["vctrl"], self.static(point["vctrl"]), held, present, step,
-                          extra, paused)
-        return self.corner.deck(f"loop closed, band {band}", "\n".join(body)), pump_on
-
-    def closed_run(self, band, trim_p, point, stop, step=1e-12, extra=(), minutes=40, name="closed",
-                   delay=PUMP_DELAY_CYCLES):
-        deck, pump_on = self.closed_body(band, trim_p, point, stop, step, extra, name, delay)
-        run = Run(self.corner.folder, name, deck, stop, minutes)
+    def closed_run(self, band, trim_p, vctrl, cap, step, extra=(), name="closed"):
+        """The whole core as a paused run up to `cap` (s), started from the running state of one long free run
+        at band, trim_p and vctrl, with vdd through the package, the reference low and the pump off."""
+        vdd = self.corner.vdd
+        state = self.snapshot(band, trim_p, vctrl)
+        body = sources(band, trim_p, 1, FAR, pump_on=FAR) + [CORE, "cdivload div_clk 0 1f"]
+        body[0] = "\n".join([f"vdd supply 0 dc {{vdd}} sin({{vdd}} 0 {RIPPLE_HZ:.6e} 0 0 0)",
+                             f"rpackage supply package {PACKAGE_R}",
+                             f"lpackage package vdd {PACKAGE_L:.6e} ic={state['current']:.6e}"])
+        static = self.static(vctrl)
+        nets = {node: volts for node, volts in state["nets"].items() if node != "ref" and not node.startswith("xrefbuf.")}
+        nets |= {node: volts for node, volts in static.items() if node.startswith("xcp.")}
+        nets |= self.pfd_state(state["nets"]["div_clk"] > vdd / 2)
+        held = driven(band, trim_p, 0, vdd) | {"supply": vdd, "package": vdd}
+        body += transient(name, cap, "xcore.", vctrl, inside_core(nets, "xcore."), held, paused=True)
+        deck = self.corner.deck(f"loop closed, band {band}", "\n".join(body))
+        tran = f"tran {step:.4g} {cap:.6e} 0 {step:.4g}"
+        run = PausedRun(self.corner.folder, name, deck, tran, probes("xcore.") + [PHASE_BAD, VDD] + list(extra))
         self.runs.append(run)
-        return run, run.waves(f"{name}.txt", probes("xcore.") + list(extra)), pump_on
+        return run, state
 
-    def paused_run(self, band, trim_p, point, cap, step, extra=(), name="closed", delay=PUMP_DELAY_CYCLES):
-        """The closed run of closed_run as a PausedRun, up to `cap` (s) at most."""
-        deck, pump_on = self.closed_body(band, trim_p, point, cap, step, extra, name, delay, paused=True)
-        tran = f"tran {step:.4g} {cap:.6e} 0 {step:.4g} uic"
-        run = PausedRun(self.corner.folder, name, deck, tran, probes("xcore.") + list(extra))
+    def pfd_state(self, divider_high):
+        """Every net of the PFD with the reference low after a div_clk edge, dn set and up clear, as the closed
+        deck holds it while the pump is off: the last time point of a short uic run of the PFD alone. Its
+        precharged and stacked nodes float in an operating point, so the closed deck states them."""
+        vdd = self.corner.vdd
+        fall = "" if divider_high else f" 150p {vdd:.6g} 170p 0"
+        body = ["vdd vdd 0 {vdd}", "vref ref 0 0", f"vdiv div_clk 0 pwl(0 0 50p 0 70p {vdd:.6g}{fall})", PFD,
+                ".control", "save all", f"tran 1e-12 {PFD_RUN:.3e} {PFD_RUN - 10e-12:.3e} 1e-12 uic",
+                "set filetype=ascii", "write pfd_state.raw", ".endc"]
+        run = Run(self.corner.folder, "pfd_state", self.corner.deck("PFD held with dn set", "\n".join(body)), PFD_RUN)
         self.runs.append(run)
-        return run, pump_on
+        path = self.corner.folder / "pfd_state.raw"
+        try:
+            last = start.read_raw_ascii(path.read_text())[-1]
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"pfd_state: {error}; see {run.log}") from None
+        path.unlink()
+        if last["time"] < PFD_RUN * (1 - 1e-6) or not (last["dn"] > vdd / 2 > last["up"]):
+            raise SimulationError(f"pfd_state did not end with dn set and up clear; see {run.log}")
+        return {node: volts for node, volts in last.items()
+                if node not in ("time", "vdd", "div_clk") and not node.startswith("i(")}
 
 
-def own_phase(bench, band, trim_p, point, step=STEP):
-    """point with div_first moved to the whole core's own div_clk phase, from a start run of the same deck.
+def pump_off(bench, run, period):
+    """Run with the pump off until the div_clk period settles; the last DRIFT_PERIODS periods and their drift
+    (s a cycle)."""
+    cycles = OFF_FIRST
+    while True:
+        waves = run.run_to(cycles * period, "check.txt", ["v(div_clk)"])
+        div = measure.edge_times(waves["time"], waves["v(div_clk)"], bench.half)
+        div = div[div > EDGE_FROM]
+        periods = np.diff(div)
+        if periods.size > DRIFT_PERIODS and np.all(np.abs(np.diff(periods[-DRIFT_PERIODS - 1:])) < DRIFT):
+            return div, periods[-DRIFT_PERIODS:], float(np.mean(np.diff(periods[-DRIFT_PERIODS - 1:])))
+        if cycles >= OFF_CAP:
+            raise SimulationError(f"the div_clk period still moves by more than {DRIFT * 1e12:g} ps a cycle after "
+                                  f"{OFF_CAP} cycles with the pump off ({div.size} edges)")
+        cycles += OFF_CHECK
 
-    The bias's and the pump's long mirrors return slowly from the uic start, so the chain's first edges can
-    come later in the whole core than in the free run (about 400 ps at ss). The start run stops before the
-    pump comes on, so the settling repeats it until then, and its last div_clk edge, moved back by whole
-    reference periods, sets the reference's phase.
-    """
-    period = 1 / F_REF
-    run, waves, _ = bench.closed_run(band, trim_p, point, START_RUN, step, name="start")
-    div = measure.edge_times(waves["time"], waves["v(div_clk)"], bench.half)
-    div = div[div > EDGE_FROM]
-    if div.size < 2:
-        raise SimulationError(f"start run: {div.size} div_clk edges after {EDGE_FROM * 1e9:g} ns")
-    shift = round((div[-1] - point["div_first"]) / period)
-    return point | {"div_first": float(div[-1] - shift * period)}, run.cpu_seconds
 
-
-def first_reference(point):
-    """Time of the reference source's first edge: 100 ps after the first div_clk edge of the free run."""
-    ref_delay = point["div_first"] + PHASE_STEP - point["buffer_delay"] - 10e-12
-    while ref_delay < 0:
-        ref_delay += 1 / F_REF
-    return ref_delay
+def closing_times(div, periods, now, buffer_delay, vdd):
+    """The reference's first edge (the pulse's delay), PHASE_STEP after a coming div_clk edge at the PFD, and
+    the time at which the pump comes on, with the alter commands that set them."""
+    period = float(np.mean(periods))
+    edge = div[-1] + period
+    while edge + PHASE_STEP - buffer_delay - 10e-12 < now + 0.1 / F_REF:
+        edge += period
+    delay = edge + PHASE_STEP - buffer_delay - 10e-12
+    pump_on = delay + (REFERENCE_LEAD + 0.5) / F_REF
+    commands = [f"alter @vref[pulse] = [ 0 {vdd:.6g} {delay:.6e} 20p 20p 1.23n 2.5n ]",
+                f"alter @ven_cp[pwl] = [ 0 0 {pump_on:.6e} 0 {pump_on + 20e-12:.6e} {vdd:.6g} ]"]
+    return delay, pump_on, commands
 
 
 def phase_series(time, ref_wave, div_wave, half, after):
@@ -195,42 +242,54 @@ def model_flags(parameters, band, vctrl, step_s, cycles):
     return flagged
 
 
-def settle(bench, band, trim_p, point, step, cap=SETTLING_CAP):
-    """The whole settling, paused every CHECK_CYCLES from FIRST_CHECK until settled_enough; its cycles, run
-    and waves. Reaching `cap` cycles unsettled fails."""
+def settle(bench, run, pump_on, cap=SETTLING_CAP):
+    """Run on from the pump's start, pausing every CHECK_CYCLES from FIRST_CHECK, until settled_enough; the
+    cycles run. Reaching `cap` cycles unsettled fails."""
     period = 1 / F_REF
-    end = first_reference(point) + (PUMP_DELAY_CYCLES + 0.5) * period
+    end = pump_on
     check = ["v(xcore.ref)", "v(div_clk)"]
-    run, pump_on = bench.paused_run(band, trim_p, point, end + cap * period, step, [PHASE_BAD])
-    try:
-        cycles = min(FIRST_CHECK, cap)
-        while True:
-            waves = run.run_to(end + cycles * period, "check.txt", check)
-            _, errors, _ = phase_series(waves["time"], waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half,
-                                        pump_on)
-            if settled_enough(errors):
-                break
-            if cycles >= cap:
-                worst = np.max(np.abs(errors[-LAST_CYCLES:])) * 1e12 if errors.size >= LAST_CYCLES else math.nan
-                raise SimulationError(f"the whole settling has not settled after {cap} cycles (last {LAST_CYCLES} up "
-                                      f"to {worst:.2f} ps)")
-            cycles = min(cycles + CHECK_CYCLES, cap)
-        (run.folder / "check.txt").unlink()
-        names = probes("xcore.") + [PHASE_BAD]
-        waves = run.write(f"{run.name}.txt", names)
-    finally:
-        run.close()
-    return cycles, run, waves, pump_on
+    cycles = min(FIRST_CHECK, cap)
+    while True:
+        waves = run.run_to(end + cycles * period, "check.txt", check)
+        _, errors, _ = phase_series(waves["time"], waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
+        if settled_enough(errors):
+            return cycles
+        if cycles >= cap:
+            worst = np.max(np.abs(errors[-LAST_CYCLES:])) * 1e12 if errors.size >= LAST_CYCLES else math.nan
+            raise SimulationError(f"the whole settling has not settled after {cap} cycles (last {LAST_CYCLES} up "
+                                  f"to {worst:.2f} ps)")
+        cycles = min(cycles + CHECK_CYCLES, cap)
 
 
 def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
-    """The phase step on the whole transistor core from the preset state, and its figures."""
+    """The phase step on the whole transistor core from its own lock, then the supply ripple, and their figures."""
     p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
-    point, start_cpu = own_phase(bench, band, result.trim_p, point, step)
-    cycles, run, waves, pump_on = settle(bench, band, result.trim_p, point, step, cap)
+    vdd = bench.corner.vdd
+    limit = (OFF_CAP + REFERENCE_LEAD + 2 + cap) * period + RIPPLE_SKIP + RIPPLE_PERIODS / RIPPLE_HZ + TAIL
+    run, state = bench.closed_run(band, result.trim_p, lock["vctrl"], limit, step)
+    try:
+        # pump off, then the reference and the pump
+        div, periods, drift = pump_off(bench, run, period)
+        start_hz = RATIO / float(np.mean(periods))
+        delay, pump_on, commands = closing_times(div, periods, run.stop, point["buffer_delay"], vdd)
+        run.command(commands)
+        cycles = settle(bench, run, pump_on, cap)
+
+        # ripple on the settled core
+        ripple_on = run.stop
+        run.command([f"alter @vdd[sin] = [ {vdd:.6g} {RIPPLE_VPP / 2:.6e} {RIPPLE_HZ:.6e} {ripple_on:.6e} 0 0 ]"])
+        end = ripple_on + RIPPLE_SKIP + RIPPLE_PERIODS / RIPPLE_HZ
+        run.run_to(end + TAIL, "check.txt", ["v(div_clk)"])
+        (run.folder / "check.txt").unlink()
+        waves = run.write(f"{run.name}.txt", probes("xcore.") + [PHASE_BAD, VDD])
+    finally:
+        run.close()
+
     time = waves["time"]
     used, errors, div = phase_series(time, waves["v(xcore.ref)"], waves["v(div_clk)"], bench.half, pump_on)
+    kept = used < ripple_on
+    used, errors = used[kept], errors[kept]
     if errors.size < cycles:
         raise ValueError(f"{errors.size} reference cycles with a div_clk edge near them, {cycles} run")
 
@@ -238,16 +297,24 @@ def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
     inside = (div > used[0] - period / 2) & (div < used[0] + (TEN_CYCLES - 0.5) * period)
     ten = errors[:TEN_CYCLES]
 
-    # spur, power and phase_bad once settled
-    start, end = settled_window(used)
+    # spur, power, phase_bad and the supply's bounce once settled
+    start, stop = settled_window(used)
     clk = measure.edge_times(time, waves["v(clk_out)"], bench.half)
     ref = measure.edge_times(time, waves["v(xcore.ref)"], bench.half)
     flagged = flagged_cycles(time, waves[PHASE_BAD], ref, used, bench.half)
-    model_flagged = model_flags(p, band, lock["vctrl"], -errors[0], errors.size)
-    predicted = model.step_response(p, band, lock["vctrl"], -errors[0], errors.size)
+
+    # the model from the same state: its oscillator at the transistors' pump-off frequency, and their first error
+    model_vctrl = model.lock_vctrl(p, band, start_hz)
+    model_flagged = model_flags(p, band, model_vctrl, -errors[0], errors.size)
+    predicted = model.step_response(p, band, model_vctrl, -errors[0], errors.size)
     settled = settled_cycle(errors)
     beyond, beyond_cycle = overshoot(errors)
+    rippled = (clk >= ripple_on + RIPPLE_SKIP) & (clk <= end)
     values = {
+        "start_error_mhz": abs(start_hz - F_OUT) / 1e6,
+        "start_frequency_ghz": start_hz / 1e9,
+        "start_drift_ps_per_cycle": drift * 1e12,
+        "pump_off_cycles": int(np.count_nonzero(div < pump_on)),
         "settled_error_ps": measure.settled_error(errors, LAST_CYCLES) * 1e12,
         "lock_error_pp_ps": float(np.ptp(errors[-LAST_CYCLES:])) * 1e12,
         "initial_error_ps": errors[0] * 1e12,
@@ -260,16 +327,26 @@ def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
         "ten_last_error_ps": ten[-1] * 1e12,
         "ten_correction_pct": 100 * (ten[0] - ten[-1]) / ten[0],
         "step_mismatch_pct": model.step_mismatch_pct(predicted, errors, PHASE_STEP),
-        "spur_dbc": measure.spur_dbc(clk[(clk > start) & (clk <= end)], F_REF),
-        "power_mw": measure.average_power(time, -waves["i(vdd)"], bench.corner.vdd, start, end) * 1e3,
-        "final_vctrl_v": float(np.mean(waves["v(vctrl)"][time > start])),
-        "phase_bad_max_v": level_max(time, waves[PHASE_BAD], start, end),
+        "model_start_vctrl_v": model_vctrl,
+        "model_lock_vctrl_v": model.lock_vctrl(p, band),
+        "spur_dbc": measure.spur_dbc(clk[(clk > start) & (clk <= stop)], F_REF),
+        "power_mw": measure.average_power(time, -waves["i(vdd)"], vdd, start, stop) * 1e3,
+        "final_vctrl_v": float(np.mean(waves["v(vctrl)"][(time > start) & (time <= stop)])),
+        "phase_bad_max_v": level_max(time, waves[PHASE_BAD], start, stop),
+        "vdd_bounce_mvpp": measure.peak_to_peak(time, waves[VDD], start, stop) * 1e3,
         "flagged_cycles": len(flagged),
         "flagged_last_cycle": flagged[-1] if flagged else 0,
         "model_flagged_cycles": len(model_flagged),
         "model_flagged_last_cycle": model_flagged[-1] if model_flagged else 0,
+        "ripple_jitter_pp_ps": measure.tone_jitter_pp(clk[rippled], RIPPLE_HZ, ripple_on + RIPPLE_SKIP, end,
+                                                      RIPPLE_HARMONICS) * 1e12,
+        "ripple_edges": int(np.count_nonzero(rippled)),
+        "vdd_ripple_mvpp": measure.tone_amplitude(time, waves[VDD], RIPPLE_HZ, ripple_on + RIPPLE_SKIP,
+                                                  RIPPLE_PERIODS) * 2e3,
+        "vring_ripple_mvpp": measure.tone_amplitude(time, waves["v(xcore.vring)"], RIPPLE_HZ,
+                                                    ripple_on + RIPPLE_SKIP, RIPPLE_PERIODS) * 2e3,
+        "snapshot_cpu_s": state["run"].cpu_seconds,
         "transistor_cpu_s": run.cpu_seconds,
-        "start_run_cpu_s": start_cpu,
         "cpu_s_per_ref_cycle": run.cpu_seconds / (run.stop * F_REF),
     }
     print("cycles flagged by the transistors: " + (", ".join(map(str, flagged)) or "none"))
@@ -287,10 +364,11 @@ def main(arguments=None):
         result = model_bench.fit(corner, bench, noise=False)
         result.parameters.to_json(corner.folder / "parameters.json")
         point = bench.divided(result.band, result.trim_p, result.lock)
+        bench.close()
         values, series = whole_settling(bench, result, point, step=step)
         np.savetxt(corner.folder / "phase_error.csv", series, delimiter=",",
                    header="ref_edge_s,phase_error_s,model_error_s", comments="")
-        values |= {"start_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6, "step_ps": step * 1e12}
+        values |= {"search_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6, "step_ps": step * 1e12}
     except (SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

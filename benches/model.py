@@ -103,6 +103,7 @@ def fit(corner, calibration=None, noise=True):
         figures["edge_jitter_fs"] = edges["total"] * 1e15
         figures["edge_cpu_s"] = sum(run.cpu_seconds for run in edges["runs"])
         figures |= {f"edge_{name}_fs": value * 1e15 for name, value in edges["stages"].items()}
+    calibration.close()
     print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
     print("trim counts at the codes searched: " + " ".join(counts))
     return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import divider, extract, measure, rules, start
-from .spice import Run, SimulationError
+from .spice import PausedRun, Run, SimulationError
 
 F_REF = rules.F_REF
 RATIO = rules.RATIO
@@ -41,7 +41,32 @@ cw_ref ref 0 {cwire}
 cw_div_clk div_clk 0 {cwire}
 cdivload div_clk 0 1f"""
 FREE_RUN = {"xbias", "xdivbias", "xfilter", "xldo", "xsplitter", "xdiv"}
+CLOSED = FREE_RUN | {"xcp"}
 
+# every free run and closed deck starts from the running state: every net at the last time point of one
+# long free run at band 8, trim_p 8 and vmid, which alone starts with uic. Its RUNNING_STOP lets iref return
+# from the uic kick to within about 1 mV. The free runs are then one ngspice run, paused between them, each
+# after the codes and the held vctrl are moved and RESETTLE has passed. After a 30 mV step of vctrl, vring
+# settles within 0.05 mV in 3 ns. A closed deck starts from a SNAPSHOT_STOP free run at its own band, trim_p
+# and vctrl, itself started from the running state. RUNNING_KEPT of stored points hold the last time point.
+RUNNING_STOP = 40e-9
+SNAPSHOT_STOP = 12e-9
+FREE_CAP = 10e-6
+RUNNING_KEPT = 0.16e-9
+
+# after a move the free run waits RESETTLE, then a nanosecond at a time until vring's mean over a nanosecond
+# moves by less than SETTLED_VRING. vring rises within 3 ns of a 70 mV step of vctrl, but falls only as
+# fast as the ring draws its output capacitor down (about 17 mV/ns at tt), so a step of 62 mV down took
+# some 6 ns. The first run after the start waits FIRST_SETTLE, because the output still fell by about
+# 2 MHz from 3 to 10 ns after the start at tt.
+RESETTLE = 3e-9
+FIRST_SETTLE = 10e-9
+SETTLE_STEP = 1e-9
+SETTLED_VRING = 0.05e-3
+SETTLE_CAP = 30e-9
+# nets that the sources of a free run hold, and bench nets outside pll_core in a closed deck
+SOURCE_NETS = set(start.DRIVEN) - {"tap"}
+OUTSIDE = {"loadp", "loadn", "div_clk", "ref_in", "phase_bad"}
 
 def probes(inside, dividers=True):
     names = ["v(clk_out)", "v(vctrl)", f"v({inside}vring)", f"v({inside}tap)", "i(vdd)"]
@@ -63,6 +88,11 @@ def driven(band, trim_p, en_cp, vdd):
     return {"vdd": vdd, "vphy": vdd} | {name: vdd * level for name, level in codes(band, trim_p, en_cp).items()}
 
 
+def static_sources():
+    """The sources of the static point: band 8, trim_p 8 and the pump enabled, idle."""
+    return sources(8, PRESET["trim_p"], 1, 1e-9)
+
+
 def sources(band, trim_p, en_cp, ref_delay, loads=True, pump_on=None):
     """Supplies, codes, the reference and the output loads. With pump_on, en_cp rises at that time."""
     lines = ["vdd vdd 0 {vdd}", "vphy vphy 0 {vdd}", "iref vdd iref {10u/rscale}"]
@@ -82,33 +112,56 @@ def sources(band, trim_p, en_cp, ref_delay, loads=True, pump_on=None):
     return lines
 
 
-def transient(name, stop, inside, vctrl, static, held, present, step=1e-12, extra=(), paused=False):
-    """The .ic and options of a free or closed run, and its control block unless paused (see spice.PausedRun)."""
-    vdd = held["vdd"]
+def inside_core(values, inside):
+    """values keyed as inside a closed deck, where the core's ports and the bench's own nets keep their names."""
+    if not inside:
+        return dict(values)
+    return {node if node in start.PORTS | OUTSIDE or node.startswith(("xloadp.", "xloadn.")) else inside + node: volts
+            for node, volts in values.items()}
+
+
+def fixed_state(inside, vring, vdd, divider=True):
+    """The ring kicked on its inner nodes with tap near its running mean, and the divider in one of its four
+    states."""
     low = vdd - 0.35
-    # every run starts with uic from stored voltages: the static blocks at their operating point, the filter
-    # at vctrl, the ring kicked on its inner nodes with tap near its running mean, and the divider in one of
-    # its four states. An operating point of the whole running core converged only by source stepping, or
-    # not at all at ff.
-    vring = static["vring"]
-    values = held | {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl, f"{inside}tap": 0.48 * vring,
-              f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring, f"{inside}xring.vband": vdd}
-    if "xdiv" in present:
+    values = {f"{inside}tap": 0.48 * vring, f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring,
+              f"{inside}xring.vband": vdd}
+    if divider:
         values |= {f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
                    f"{inside}q": low, f"{inside}qb": vdd, f"{inside}xdiv.mid4": low, f"{inside}xdiv.mid4b": vdd}
+    return values
+
+
+def transient(name, stop, inside, vctrl, stored, held, step=1e-12, extra=(), paused=False, kept=None, raw=None,
+              uic=False):
+    """The .ic and options of a free or closed run, and its control block unless paused (see spice.PausedRun).
+
+    stored holds the start voltages of every other net, keyed as inside the deck. With kept, only the last
+    `kept` seconds of the run are stored, and with raw every net of them is written to that ASCII raw file.
+
+    Unless uic, the run starts from an operating point with every stated net held at its voltage, so the
+    devices' inner nodes, which .ic cannot reach, start where their terminals put them. Under uic they
+    start at 0 V and kick iref up by 60 to 90 mV, and the reference diode's 4 um mirror takes some 8 ns to
+    bring it back, which moved the output by up to 40 MHz over the first 20 ns of a free run.
+    """
+    vdd = held["vdd"]
+    idle = {}
     if inside:
-        values |= {f"{inside}up": 0, f"{inside}dn": 0, f"{inside}upb": vdd, f"{inside}dnb": vdd,
-                   f"{inside}xdecap.bank": vdd}
-    stored = start.initial_conditions(static, inside, present)
-    initial = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + " " + stored
+        idle = {f"{inside}up": 0, f"{inside}dn": 0, f"{inside}upb": vdd, f"{inside}dnb": vdd, f"{inside}xdecap.bank": vdd}
+    initial = start.ic_line(idle | stored | held | {"vctrl": vctrl, f"{inside}xfilter.vc1": vctrl})
     if paused:
         return [initial, ".options klu"]
-    saved = " ".join(probes(inside, "xdiv" in present) + list(extra))
+    begin = 0 if kept is None else stop - kept
+    analysis = f"tran {step:.4g} {stop:.6e} {begin:.6e} {step:.4g}" + (" uic" if uic else "")
+    if raw:
+        return [initial, ".options klu", ".control", "save all", analysis, "set filetype=ascii", f"write {raw}",
+                ".endc"]
+    saved = " ".join(probes(inside, True) + list(extra))
     return [initial, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"save {saved}", f"tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", f"wrdata {name}.txt {saved}", ".endc"]
+            f"save {saved}", analysis, f"wrdata {name}.txt {saved}", ".endc"]
 
 
-def division(time, waves, half, f_out, periods=DIVIDED_PERIODS):
+def division(time, waves, half, f_out, periods=DIVIDED_PERIODS, after=EDGE_FROM):
     """The first div_clk edge, the reference buffer's delay, and whether div_clk runs at f_out over RATIO.
 
     The first div_clk edge after EDGE_FROM may come from the divider's start, so division is judged on the
@@ -127,7 +180,7 @@ def division(time, waves, half, f_out, periods=DIVIDED_PERIODS):
 
     # logic outputs that start at 0 V under uic make one edge in the first ps
     div = measure.edge_times(time, waves["v(div_clk)"], half)
-    div = div[div > EDGE_FROM]
+    div = div[div > after]
     if div.size == 0:
         return {"div_first": None, "buffer_delay": delay, "divides": False}
     late = div[1:]
@@ -137,18 +190,18 @@ def division(time, waves, half, f_out, periods=DIVIDED_PERIODS):
     return {"div_first": float(div[0]), "buffer_delay": delay, "divides": divides}
 
 
-def free_run_point(waves, half, periods=OUTPUT_PERIODS):
-    """Output frequency from clk_out after SETTLE, vring, the tap's shape, and division (see division)."""
+def free_run_point(waves, half, periods=OUTPUT_PERIODS, settle=SETTLE):
+    """Output frequency from clk_out after settle, vring, the tap's shape, and division (see division)."""
     time = waves["time"]
     clk = measure.edge_times(time, waves["v(clk_out)"], half)
-    clk = clk[clk > SETTLE]
+    clk = clk[clk > settle]
     if len(clk) < periods // 2:
-        raise ValueError(f"the output toggled {len(clk)} times after {SETTLE * 1e9:g} ns")
+        raise ValueError(f"the output toggled {len(clk)} times after {settle * 1e9:g} ns")
     f_out = measure.frequency(clk)
-    window = time > SETTLE
+    window = time > settle
     point = {"f": f_out, "vring": float(np.mean(waves["v(vring)"][window])),
-             "tap": divider.tap_shape(time, waves["v(tap)"], SETTLE)}
-    return point | division(time, waves, half, f_out)
+             "tap": divider.tap_shape(time, waves["v(tap)"], settle)}
+    return point | division(time, waves, half, f_out, after=settle)
 
 
 class Calibration:
@@ -164,13 +217,16 @@ class Calibration:
         self.runs = []
         self.points = {}
         self.statics = {}
+        self.free = None
+        self.held = None
+        self.start = None
 
     def static(self, vctrl):
         """Net voltages of the static blocks with vctrl held, from an .op."""
         key = round(vctrl, 6)
         if key not in self.statics:
             name = f"static_{len(self.runs):02d}"
-            body = sources(8, PRESET["trim_p"], 1, 1e-9) + start.static_deck(vctrl, 0.48 * vctrl)
+            body = static_sources() + start.static_deck(vctrl, 0.48 * vctrl)
             run = Run(self.corner.folder, name, self.corner.deck(f"static point, vctrl {vctrl:.4f}", "\n".join(body)), 0)
             self.runs.append(run)
             path = self.corner.folder / "static.txt"
@@ -179,6 +235,82 @@ class Calibration:
             self.statics[key] = start.read_print_all(path.read_text())
             path.unlink()
         return self.statics[key]
+
+    def running(self):
+        """Every net of one long free run at band 8, trim_p 8 and vmid, started with uic from the static parts'
+        operating point, the ring kicked and the divider in one of its states."""
+        if self.start is None:
+            vmid = self.static(0.42)["vmid"]
+            static = self.static(vmid)
+            vdd = self.corner.vdd
+            stored = start.stored_voltages(static, "", FREE_RUN) | fixed_state("", static["vring"], vdd)
+            stored |= start.divider_state(vdd, static)
+            self.start = self.snapshot(rules.TRIM_BAND, PRESET["trim_p"], vmid, stored, RUNNING_STOP, uic=True)
+            self.start["vctrl"], self.start["static"] = vmid, static
+        return self.start
+
+    def free_process(self, band, trim_p, vctrl):
+        """The paused free run, started at band, trim_p and vctrl from the running state moved there."""
+        if self.free is None:
+            vdd = self.corner.vdd
+            body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS, f"vhold vctrl 0 dc {vctrl:.6f}"]
+            body += transient("free", FREE_CAP, "", vctrl, self.start_voltages(band, vctrl),
+                              driven(band, trim_p, 0, vdd), paused=True)
+            name = f"free_{len(self.runs):02d}"
+            self.free = PausedRun(self.corner.folder, name, self.corner.deck(
+                f"oscillator and dividers, free runs from band {band}, trim_p {trim_p}, vctrl {vctrl:.4f}",
+                "\n".join(body)), f"tran {self.step:.4g} {FREE_CAP:.6e} 0 {self.step:.4g}", probes(""))
+            self.runs.append(self.free)
+            self.held = {"band": band, "trim_p": trim_p, "vctrl": vctrl}
+        return self.free
+
+    def close(self):
+        """End the paused free run, which counts its CPU time."""
+        if self.free is not None:
+            self.free.close()
+            self.free = None
+
+    def start_voltages(self, band, vctrl):
+        """Every net of the running state moved to band and vctrl: the static nets by their operating points'
+        difference from vmid, the ring's nets in proportion to vring, and the band gates to the band's bits."""
+        state = self.running()
+        static, base = self.static(vctrl), state["static"]
+        nets = state["nets"]
+        scale = (nets["vring"] + static["vring"] - base["vring"]) / nets["vring"]
+        values = {}
+        for node, volts in nets.items():
+            if node == "tap" or node.startswith("xring.") and not node.startswith(("xring.vband", "xring.nband")):
+                volts *= scale
+            elif node in static:
+                volts += static[node] - base[node]
+            values[node] = volts
+        for bit in range(4):
+            values[f"xring.nband{bit}"] = 0.0 if band >> bit & 1 else nets["xring.vband"]
+        return values
+
+    def snapshot(self, band, trim_p, vctrl, stored=None, stop=SNAPSHOT_STOP, uic=False):
+        """Every net of a free run at band, trim_p and vctrl at its last time point, and the mean supply current
+        over its last RUNNING_KEPT. The run starts from stored, by default the running state moved there."""
+        stored = self.start_voltages(band, vctrl) if stored is None else stored
+        vdd = self.corner.vdd
+        name = f"running_{len(self.runs):02d}"
+        body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS]
+        body += transient(name, stop, "", vctrl, stored, driven(band, trim_p, 0, vdd), self.step,
+                          kept=RUNNING_KEPT, raw=f"{name}.raw", uic=uic)
+        title = f"running state, band {band}, trim_p {trim_p}, vctrl {vctrl:.4f}"
+        run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
+        self.runs.append(run)
+        path = self.corner.folder / f"{name}.raw"
+        try:
+            points = start.read_raw_ascii(path.read_text())
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"{name}: {error}; see {run.log}") from None
+        if points[-1]["time"] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name} stopped at {points[-1]['time'] * 1e9:.3f} ns; see {run.log}")
+        path.unlink()
+        nets = {node: volts for node, volts in points[-1].items()
+                if node != "time" and not node.startswith("i(") and "%" not in node and node not in SOURCE_NETS}
+        return {"nets": nets, "current": -float(np.mean([point["i(vdd)"] for point in points])), "run": run}
 
     def oscillator(self, band, vctrl, trim_p=PRESET["trim_p"], divided=False):
         """Output frequency, regulated supply and tap of the oscillator with its dividers at one band, trim_p and
@@ -191,23 +323,49 @@ class Calibration:
         return point
 
     def free_run(self, band, trim_p, vctrl, divided):
-        name = f"osc_{len(self.runs):02d}"
-        stop = SETTLE + self.output_periods / SLOWEST_OUTPUT
+        run = self.free_process(band, trim_p, vctrl)
+        vdd = self.corner.vdd
+        moves = []
+        for name, value, old in (("band", band, self.held["band"]), ("trim_p", trim_p, self.held["trim_p"])):
+            moves += [f"alter v{name}{bit} dc = {vdd * (value >> bit & 1):.6g}" for bit in range(4)
+                      if (value ^ old) >> bit & 1]
+        if vctrl != self.held["vctrl"]:
+            moves.append(f"alter vhold dc = {vctrl:.6f}")
+        if moves:
+            run.command(moves)
+            self.held = {"band": band, "trim_p": trim_p, "vctrl": vctrl}
+
+        begin = run.stop
+        settled = self.settle(run, begin + (FIRST_SETTLE if run.pauses == 0 else RESETTLE))
+        stop = settled + self.output_periods / SLOWEST_OUTPUT
         if divided:
-            # the first edge is dropped and may come up to one period after EDGE_FROM
-            stop = max(stop, EDGE_FROM + (DIVIDED_PERIODS + 1.2) * RATIO / SLOWEST_LOCK)
-        body = sources(band, trim_p, 0, 1e-9) + [OSCILLATOR, DIVIDERS]
-        held = driven(band, trim_p, 0, self.corner.vdd)
-        step = self.step
-        body += transient(name, stop, "", vctrl, self.static(vctrl), held, FREE_RUN, step)
-        title = f"oscillator and dividers, band {band}, trim_p {trim_p}, vctrl {vctrl:.4f}"
-        run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
-        self.runs.append(run)
+            # the first edge is dropped and may come up to one period after the settling
+            stop = max(stop, settled + (DIVIDED_PERIODS + 1.2) * RATIO / SLOWEST_LOCK)
+        waves = run.run_to(stop, f"{run.name}.txt", probes(""))
+        kept = waves["time"] >= begin
+        waves = {name: wave[kept] for name, wave in waves.items()}
         try:
-            point = free_run_point(run.waves(f"{name}.txt", probes("")), self.half, self.output_periods)
+            point = free_run_point(waves, self.half, self.output_periods, settled)
         except ValueError as error:
-            raise SimulationError(f"{name}: {error}") from None
-        return point | {"vctrl": vctrl, "trim_p": trim_p, "run": name, "step": step}
+            raise SimulationError(f"{run.name} from {begin * 1e9:.2f} ns: {error}") from None
+        return point | {"vctrl": vctrl, "trim_p": trim_p, "run": f"{run.name} from {settled * 1e9:.2f} ns",
+                        "step": self.step}
+
+    def settle(self, run, at):
+        """Run on from `at`, a nanosecond at a time, until vring's mean over the last one moves by less than
+        SETTLED_VRING from the one before; the time then. Still moving SETTLE_CAP after `at` fails."""
+        begin = at
+        while True:
+            waves = run.run_to(at + SETTLE_STEP, f"{run.name}_vring.txt", ["v(vring)"])
+            time, vring = waves["time"], waves["v(vring)"]
+            before = (time >= at - SETTLE_STEP) & (time < at)
+            after = (time >= at) & (time <= at + SETTLE_STEP)
+            at += SETTLE_STEP
+            if np.any(before) and abs(np.mean(vring[after]) - np.mean(vring[before])) < SETTLED_VRING:
+                return at
+            if at - begin > SETTLE_CAP:
+                raise SimulationError(f"{run.name}: vring still moves by {SETTLED_VRING * 1e3:g} mV a ns "
+                                      f"{SETTLE_CAP * 1e9:g} ns after {begin * 1e9:.2f} ns")
 
     def divided(self, band, trim_p, point):
         """The lock point with its dividers: division, the first div_clk edge and the buffer delay.

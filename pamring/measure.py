@@ -296,44 +296,6 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def edge_difference(quiet, rippled, start, stop):
-    """Edge times of a disturbed run less those of a quiet run from the same state, edge by edge.
-
-    Each quiet edge within [start, stop] is paired with the nearest rippled edge, which must lie within a
-    quarter of the quiet train's mean period, and the rippled train must hold exactly as many edges as are
-    paired, from half a period before the first to half a period after the last. A dropped, added or
-    swapped edge therefore fails rather than shifting the pairs. Returns (quiet times, rippled - quiet).
-    """
-    quiet = _increasing("quiet", _series("quiet", quiet, 2))
-    rippled = _increasing("rippled", _series("rippled", rippled, 2))
-    start = _scalar("start", start)
-    stop = _scalar("stop", stop)
-    if not stop > start:
-        raise ValueError(f"empty window: start {start!r}, stop {stop!r}")
-    period = _line_fit(quiet)
-
-    times = quiet[(quiet >= start) & (quiet <= stop)]
-    if times.size < 2:
-        raise ValueError(f"quiet: {times.size} edges within [{start!r}, {stop!r}], at least 2 needed")
-    if times[0] - period / 2 < rippled[0] or times[-1] + period / 2 > rippled[-1]:
-        raise ValueError("rippled: the train does not cover the window by half a period on each side")
-
-    # nearest rippled edge
-    after = np.clip(np.searchsorted(rippled, times), 0, rippled.size - 1)
-    before = np.clip(after - 1, 0, rippled.size - 1)
-    nearest = np.where(np.abs(rippled[before] - times) < np.abs(rippled[after] - times), before, after)
-    difference = rippled[nearest] - times
-
-    far = np.flatnonzero(np.abs(difference) >= period / 4)
-    if far.size:
-        index = int(far[0])
-        raise ValueError(f"rippled: no edge within a quarter period of the quiet edge at {times[index]!r}")
-    inside = np.count_nonzero((rippled > times[0] - period / 2) & (rippled < times[-1] + period / 2))
-    if inside != times.size or np.any(np.diff(nearest) != 1):
-        raise ValueError(f"rippled: {inside} edges against {times.size} quiet edges in the window")
-    return times, difference
-
-
 def tone_amplitude(time, wave, frequency, start, cycles, points=256):
     """Amplitude of the component of wave at frequency over `cycles` whole periods from start.
 
@@ -414,3 +376,38 @@ def flagged_cycles(time, clock, flag, level, cycles):
         raise ValueError(f"flag has {flag.size} samples but time has {np.asarray(time).size}")
     sampled = np.interp(edges[-cycles:], time, flag)
     return int(np.count_nonzero(sampled > level))
+
+
+def tone_jitter_pp(edges, frequency, start, stop, harmonics=3, points=512):
+    """Peak-to-peak of the part of an edge series that repeats at frequency, over [start, stop].
+
+    Each edge's time less its place on a uniform grid at the series' own mean period is fitted with a
+    quadratic trend and the tone with its harmonics up to `harmonics`, by least squares, so a slow drift of
+    the phase is left out. The figure is the peak-to-peak of the fitted tones over one period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be a finite, increasing series")
+    if not frequency > 0 or not stop > start:
+        raise ValueError(f"a tone at {frequency!r} Hz over [{start!r}, {stop!r}] cannot be fitted")
+    if isinstance(harmonics, bool) or not isinstance(harmonics, int) or harmonics < 1:
+        raise ValueError(f"harmonics must be a positive integer, got {harmonics!r}")
+    if (stop - start) * frequency < 1:
+        raise ValueError(f"[{start!r}, {stop!r}] holds less than one period of {frequency!r} Hz")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2 * (3 + 2 * harmonics):
+        raise ValueError(f"{inside.size} edges within [{start!r}, {stop!r}], too few for the fit")
+    count = np.arange(inside.size)
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    deviation = inside - inside[0] - count * period
+    time = inside - start
+    span = stop - start
+    columns = [np.ones(inside.size), time / span, (time / span) ** 2]
+    for order in range(1, harmonics + 1):
+        angle = 2 * math.pi * order * frequency * time
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), deviation, rcond=None)
+    phase = 2 * math.pi * np.arange(points) / points
+    tones = sum(coefficients[1 + 2 * order] * np.cos(order * phase) + coefficients[2 + 2 * order] * np.sin(order * phase)
+                for order in range(1, harmonics + 1))
+    return float(np.ptp(tones))

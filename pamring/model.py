@@ -662,6 +662,31 @@ def bandwidth_hz(p, band, vctrl, step_s=1e-12, cycles=1024):
     return math.sqrt(low * high)
 
 
+def lock_vctrl(p, band, frequency_hz=None):
+    """The control voltage at which the model's oscillator runs at frequency_hz (by default ratio * f_ref) in
+    band, by bisection over the band's tuning points. A band whose points do not span it fails."""
+    if not isinstance(p, Parameters):
+        raise ValueError(f"expected Parameters, got {type(p).__name__}")
+    target = p.ratio * p.f_ref if frequency_hz is None else _number("frequency_hz", frequency_hz, 0.0, strict=True)
+    volts = [vring for code, vring, _ in p.tuning.points() if code == band]
+    if len(volts) < 2:
+        raise ValueError(f"tuning: no points for band {band!r}")
+    low, high = ((vring - p.ldo_offset) / p.ldo_gain for vring in (min(volts), max(volts)))
+
+    def error(vctrl):
+        return p.tuning.frequency(band, p.ldo_gain * vctrl + p.ldo_offset) - target
+
+    if error(low) > 0 or error(high) < 0:
+        raise ValueError(f"band {band} does not reach {target / 1e9:g} GHz over its tuning points")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if error(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def step_response(p, band, vctrl, step_s, cycles):
     """Phase error per reference cycle when the reference moves step_s later at the first edge.
 

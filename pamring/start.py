@@ -140,6 +140,42 @@ def divider_state(vdd, static, inside=""):
     return {inside + node: volts for node, volts in (outputs | feeds).items()}
 
 
+def read_raw_ascii(text):
+    """Every node voltage and branch current at each point of an ngspice ASCII raw file, as a list of dicts
+    keyed by lowercase name ("vring", "i(vdd)") with "time". Device-internal nodes (names with '#') are left
+    out; anything garbled fails."""
+    head, found, values = text.partition("Values:")
+    if not found:
+        raise ValueError("no Values: section in the raw file")
+    names = re.findall(r"(?m)^\t(\d+)\t(\S+)\t(\S+)$", head)
+    if not names or names[0][1].lower() != "time" or [int(index) for index, _, _ in names] != list(range(len(names))):
+        raise ValueError("the raw file's variables are not time and numbered vectors")
+    numbers = values.split()
+    width = len(names) + 1
+    if not numbers or len(numbers) % width:
+        raise ValueError(f"{len(numbers)} numbers do not fill points of {len(names)} vectors")
+    points = []
+    for first in range(0, len(numbers), width):
+        row = numbers[first:first + width]
+        try:
+            if int(row[0]) != len(points):
+                raise ValueError(f"point {len(points)} is numbered {row[0]}")
+            data = [float(value) for value in row[1:]]
+        except ValueError as error:
+            raise ValueError(f"point {len(points)}: {error}") from None
+        if not all(math.isfinite(value) for value in data):
+            raise ValueError(f"point {len(points)} holds a value that is not finite")
+        point = {"time": data[0]}
+        for (_, name, kind), value in zip(names[1:], data[1:]):
+            name = name.lower()
+            if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:
+                point[name[2:-1]] = value
+            elif kind == "current" and name.startswith("i("):
+                point[name] = value
+        points.append(point)
+    return points
+
+
 def operating_point(corner, name, title, body):
     """Net voltages of an .op of the netlist lines in body, from ngspice's "print all". Returns (run, voltages)."""
     lines = list(body) + [".control", "op", f"print all > {name}.txt", ".endc"]

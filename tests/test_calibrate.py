@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from pamring.calibrate import (F_OUT, FREQUENCY_TOLERANCE, Calibration, division, driven, free_run_point, transient,
-                                tuning_surface)
+from pamring.calibrate import (F_OUT, FREQUENCY_TOLERANCE, Calibration, division, driven, free_run_point, inside_core,
+                               transient, tuning_surface)
 from pamring.spice import SimulationError
 
 
@@ -70,9 +70,22 @@ def test_surface_refuses_what_it_cannot_fit(points):
 # uic start of the whole core
 
 def initial(inside, vdd=0.665):
-    static = {"vring": 0.41, "nbias": 0.3, "xldo.gate": 0.2}
-    lines = transient("closed", 10e-9, inside, 0.42, static, driven(8, 8, 0, vdd), {"xbias", "xldo"})
+    nets = {"vring": 0.41, "nbias": 0.3, "xldo.gate": 0.2, "clk_out": 0.6}
+    lines = transient("closed", 10e-9, inside, 0.42, inside_core(nets, inside), driven(8, 8, 0, vdd))
     return next(line for line in lines if line.startswith(".ic ")).split()
+
+
+def test_core_start_keeps_the_ports_outside():
+    terms = initial("xcore.")
+    assert "v(xcore.vring)=0.410000" in terms and "v(xcore.xldo.gate)=0.200000" in terms
+    assert "v(clk_out)=0.600000" in terms and "v(vctrl)=0.420000" in terms and "v(xcore.xfilter.vc1)=0.420000" in terms
+
+
+def test_only_the_last_points_of_a_kept_run_are_stored():
+    lines = transient("running", 20e-9, "", 0.42, {"vring": 0.41}, driven(8, 8, 0, 0.7), 1.5e-12, kept=0.16e-9,
+                      raw="running.raw")
+    assert "save all" in lines and "write running.raw" in lines
+    assert "tran 1.5e-12 2.000000e-08 1.984000e-08 1.5e-12" in lines
 
 
 def test_core_start_charges_the_decoupling_bank_to_the_supply():
@@ -212,3 +225,32 @@ def test_lock_search_fails_outside_the_window(monkeypatch):
 def test_free_runs_take_the_settling_step():
     from benches import loop
     assert Calibration.step == loop.STEP
+
+
+class Vring:
+    """A paused run whose vring relaxes toward its level with a time constant, or ramps for ever."""
+
+    name = "free_02"
+
+    def __init__(self, tau=2e-9, ramp=0.0):
+        self.tau, self.ramp, self.stop = tau, ramp, 0.0
+
+    def run_to(self, stop, file, names):
+        self.stop = stop
+        time = np.arange(0.0, stop, 1e-12)
+        return {"time": time, "v(vring)": 0.44 - 5e-3 * np.exp(-time / self.tau) + self.ramp * time}
+
+
+def test_free_run_waits_until_vring_settles():
+    run = Vring(tau=2e-9)
+    settled = Calibration(Corner()).settle(run, 3e-9)
+    # 5 mV * exp(-t / 2 ns) moves by less than 0.05 mV a ns from about 8.5 ns on
+    assert settled == pytest.approx(9e-9, abs=1.01e-9)
+    assert run.stop == pytest.approx(settled)
+    slow = Calibration(Corner()).settle(Vring(tau=4e-9), 3e-9)
+    assert slow > settled + 3e-9
+
+
+def test_free_run_fails_on_a_vring_that_keeps_moving():
+    with pytest.raises(SimulationError, match="still moves"):
+        Calibration(Corner()).settle(Vring(ramp=0.1e-3 / 1e-9), 3e-9)

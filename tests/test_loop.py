@@ -37,11 +37,57 @@ def test_phase_series_refuses_a_missing_clock():
         loop.phase_series(time, ref_wave, np.zeros_like(time), 0.35, 0.0)
 
 
-def test_first_reference_is_the_step_after_the_first_divided_edge():
-    point = {"div_first": 2.45e-9, "buffer_delay": 16e-12}
-    assert loop.first_reference(point) == pytest.approx(2.45e-9 + 100e-12 - 16e-12 - 10e-12)
-    early = {"div_first": 0.05e-9, "buffer_delay": 200e-12}
-    assert loop.first_reference(early) == pytest.approx(0.05e-9 + 100e-12 - 200e-12 - 10e-12 + T_REF)
+def test_closing_puts_the_reference_a_step_after_a_coming_div_clk_edge():
+    div = 3e-9 + T_REF * np.arange(6)
+    delay, pump_on, commands = loop.closing_times(div, np.full(4, T_REF), div[-1] + 0.2e-9, 16e-12, 0.7)
+    # the reference's 50% point at the PFD lies PHASE_STEP after the next edge, 10 ps into its 20 ps rise
+    assert delay + 10e-12 + 16e-12 == pytest.approx(div[-1] + T_REF + 100e-12)
+    assert pump_on == pytest.approx(delay + 2.5 * T_REF)
+    assert f"{delay:.6e}" in commands[0] and "@vref[pulse]" in commands[0]
+    assert f"{pump_on:.6e} 0 {pump_on + 20e-12:.6e} 0.7" in commands[1] and "@ven_cp[pwl]" in commands[1]
+
+
+def test_closing_skips_an_edge_too_close_to_the_pause():
+    div = 3e-9 + T_REF * np.arange(6)
+    delay, _, _ = loop.closing_times(div, np.full(4, T_REF), div[-1] + T_REF - 0.05e-9, 16e-12, 0.7)
+    assert delay + 26e-12 == pytest.approx(div[-1] + 2 * T_REF + 100e-12)
+
+
+class Paused:
+    """A paused run whose div_clk edges come at given times."""
+
+    def __init__(self, edges):
+        self.edges, self.stops = np.asarray(edges), []
+
+    def run_to(self, stop, file, names):
+        self.stops.append(stop)
+        time, wave = clock(self.edges[self.edges < stop - 1.3e-9], stop=stop)
+        return {"time": time, "v(div_clk)": wave}
+
+
+class Half:
+    half = 0.35
+
+
+def drifting(first=5e-12, shrink=0.5, count=30):
+    """div_clk edges whose period falls from T_REF + first by `shrink` each cycle."""
+    periods = T_REF + first * shrink ** np.arange(count)
+    return 0.5e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_pump_stays_off_until_the_period_settles():
+    run = Paused(drifting())
+    div, periods, drift = loop.pump_off(Half(), run, T_REF)
+    steps = np.abs(np.diff(np.diff(div)))
+    assert np.all(steps[-4:] < 0.2e-12) and steps[-5] >= 0.2e-12
+    assert periods == pytest.approx(np.diff(div)[-4:]) and -0.2e-12 < drift < 0
+    assert run.stops[0] == pytest.approx(4 * T_REF) and np.allclose(np.diff(run.stops), 2 * T_REF)
+
+
+def test_pump_off_fails_on_a_period_that_keeps_moving():
+    with pytest.raises(loop.SimulationError, match="still moves"):
+        growing = 0.5e-9 + np.concatenate(([0.0], np.cumsum(T_REF + 0.5e-12 * np.arange(60))))
+        loop.pump_off(Half(), Paused(growing), T_REF)
 
 
 def window_clock(stop=30e-9, step=1e-12):

@@ -418,82 +418,6 @@ def test_worst_rejects(values):
         measure.worst(values)
 
 
-# supply ripple jitter
-
-F_RIPPLE = 100e6
-
-
-def ripple_trains(amplitude, count=400):
-    index = np.arange(count)
-    quiet = 1e-9 + index * T_OUT
-    rippled = quiet + 0.4e-12 + amplitude * np.sin(2 * np.pi * F_RIPPLE * quiet)
-    return quiet, rippled
-
-
-def test_edge_difference_sinusoid():
-    amplitude = 1.5e-12
-    quiet, rippled = ripple_trains(amplitude)
-    times, difference = measure.edge_difference(quiet, rippled, 20e-9, 50e-9)
-    expected = 0.4e-12 + amplitude * np.sin(2 * np.pi * F_RIPPLE * times)
-    assert times[0] >= 20e-9 and times[-1] <= 50e-9
-    assert times.size == np.count_nonzero((quiet >= 20e-9) & (quiet <= 50e-9))
-    assert np.allclose(difference, expected, rtol=0, atol=1e-18)
-    assert np.ptp(difference) == pytest.approx(2 * amplitude, rel=0.01)
-
-
-def test_edge_difference_order():
-    quiet, rippled = ripple_trains(1.5e-12)
-    _, forward = measure.edge_difference(quiet, rippled, 20e-9, 50e-9)
-    _, backward = measure.edge_difference(rippled, quiet, 20e-9, 50e-9)
-    assert np.mean(forward) == pytest.approx(0.4e-12, abs=0.05e-12)
-    assert np.mean(backward) == pytest.approx(-0.4e-12, abs=0.05e-12)
-
-
-def test_edge_difference_equal_runs():
-    quiet, _ = ripple_trains(0.0)
-    _, difference = measure.edge_difference(quiet, quiet.copy(), 20e-9, 50e-9)
-    assert np.ptp(difference) == 0.0
-
-
-def test_edge_difference_dropped_edge():
-    quiet, rippled = ripple_trains(1.5e-12)
-    with pytest.raises(ValueError):
-        measure.edge_difference(quiet, np.delete(rippled, 250), 20e-9, 50e-9)
-    with pytest.raises(ValueError):
-        measure.edge_difference(np.delete(quiet, 250), rippled, 20e-9, 50e-9)
-
-
-def test_edge_difference_unequal_counts():
-    quiet, rippled = ripple_trains(1.5e-12)
-    with pytest.raises(ValueError):
-        measure.edge_difference(quiet, rippled[:300], 20e-9, 50e-9)
-    extra = np.sort(np.append(rippled, rippled[250] + T_OUT / 2))
-    with pytest.raises(ValueError):
-        measure.edge_difference(quiet, extra, 20e-9, 50e-9)
-
-
-def test_edge_difference_slipped_train():
-    quiet, rippled = ripple_trains(1.5e-12)
-    with pytest.raises(ValueError):
-        measure.edge_difference(quiet, rippled + T_OUT / 2, 20e-9, 50e-9)
-
-
-@pytest.mark.parametrize(
-    "quiet, rippled, start, stop",
-    [
-        (np.arange(400) * T_OUT, np.arange(400) * T_OUT, 50e-9, 20e-9),
-        (np.arange(400) * T_OUT, np.arange(400) * T_OUT, 80e-9, 90e-9),
-        ([1e-9], [1e-9], 0.0, 1.0),
-        ([0.0, math.nan], [0.0, T_OUT], 0.0, 1.0),
-        ([T_OUT, 0.0], [0.0, T_OUT], 0.0, 1.0),
-        (np.arange(400) * T_OUT, np.arange(400) * T_OUT, math.nan, 50e-9),
-    ],
-)
-def test_edge_difference_rejects(quiet, rippled, start, stop):
-    with pytest.raises(ValueError):
-        measure.edge_difference(quiet, rippled, start, stop)
-
-
 # spur from the control's ripple
 
 def ripple(amplitude, phase=0.3, step=3e-12, cycles=12, drift=2e-3):
@@ -577,3 +501,48 @@ def test_flagged_cycles_count_pulses_on_the_sampling_edge():
         measure.flagged_cycles(time, clock, flag, 0.35, 64)
     with pytest.raises(ValueError):
         measure.flagged_cycles(time, clock, flag[:-1], 0.35, 32)
+
+
+# the ripple's tone in an edge series
+
+def ripple_edges(amplitude, frequency=100e6, tail=0.0, tau=40e-9, harmonic=0.0, stop=300e-9, f_out=6.4e9):
+    grid = np.arange(0.0, stop, 1 / f_out)
+    angle = 2 * math.pi * frequency * grid
+    return grid + amplitude / 2 * np.sin(angle) + harmonic / 2 * np.sin(2 * angle + 0.3) + tail * np.exp(-grid / tau)
+
+
+def test_tone_jitter_reads_a_known_tone():
+    edges = ripple_edges(0.6e-12)
+    assert measure.tone_jitter_pp(edges, 100e6, 100e-9, 130e-9) == pytest.approx(0.6e-12, rel=0.01)
+    assert measure.tone_jitter_pp(ripple_edges(1.2e-12), 100e6, 100e-9, 130e-9) == pytest.approx(1.2e-12, rel=0.01)
+
+
+def test_tone_jitter_leaves_out_an_exponential_tail():
+    edges = ripple_edges(0.6e-12, tail=-3e-12)
+    assert measure.tone_jitter_pp(edges, 100e6, 100e-9, 130e-9) == pytest.approx(0.6e-12, rel=0.05)
+    # the tail alone moves the edges by more than the tone over the window
+    inside = (edges > 100e-9) & (edges < 130e-9)
+    assert np.ptp(edges[inside] - np.arange(inside.sum()) / 6.4e9 - edges[inside][0]) > 0.6e-12
+
+
+def test_tone_jitter_keeps_the_harmonics():
+    edges = ripple_edges(0.0, harmonic=0.4e-12)
+    assert measure.tone_jitter_pp(edges, 100e6, 100e-9, 130e-9) == pytest.approx(0.4e-12, rel=0.02)
+    assert measure.tone_jitter_pp(edges, 100e6, 100e-9, 130e-9, harmonics=1) < 0.05e-12
+
+
+def test_tone_jitter_ignores_a_tone_at_another_frequency():
+    edges = ripple_edges(0.6e-12, frequency=137e6)
+    assert measure.tone_jitter_pp(edges, 100e6, 100e-9, 130e-9) < 0.15e-12
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    (np.array([1e-9, 2e-9]), 0.0, 30e-9),
+    (ripple_edges(0.6e-12)[::-1], 100e-9, 130e-9),
+    (np.append(ripple_edges(0.6e-12), np.nan), 100e-9, 130e-9),
+    (ripple_edges(0.6e-12), 100e-9, 105e-9),
+    (ripple_edges(0.6e-12), 130e-9, 100e-9),
+])
+def test_tone_jitter_refuses(edges, start, stop):
+    with pytest.raises(ValueError):
+        measure.tone_jitter_pp(edges, 100e6, start, stop)

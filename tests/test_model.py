@@ -607,3 +607,22 @@ def test_pump_codes_round_trip(tmp_path):
     p.to_json(tmp_path / "p.json")
     back = Parameters.from_json(tmp_path / "p.json")
     assert back.pump_codes == codes and back.trim_n == 6 and back.icp_code == 1
+
+
+def test_lock_vctrl_is_where_the_tuning_reaches_the_output():
+    p = design(ldo_gain=0.98, ldo_offset=2e-3)
+    vctrl = model.lock_vctrl(p, 8)
+    assert 0.98 * vctrl + 2e-3 == pytest.approx(0.42, abs=1e-9)
+    steep = design(gain=32e9)
+    assert model.lock_vctrl(steep, 8) == pytest.approx(0.42, abs=1e-9)
+    # 4 MHz slow at 16 GHz/V is 0.25 mV below the lock
+    assert model.lock_vctrl(design(), 8, F_OUT - 4e6) == pytest.approx(0.42 - 0.25e-3, abs=1e-9)
+    assert model.lock_vctrl(design(), 8, F_OUT + 4e6) == pytest.approx(0.42 + 0.25e-3, abs=1e-9)
+
+
+def test_lock_vctrl_refuses_a_band_that_misses_the_output():
+    low = replace(design(), tuning=Tuning([(8, 0.30, 5.0e9), (8, 0.55, 6.0e9)]))
+    with pytest.raises(ValueError, match="does not reach"):
+        model.lock_vctrl(low, 8)
+    with pytest.raises(ValueError):
+        model.lock_vctrl(design(), 9)

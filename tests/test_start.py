@@ -144,3 +144,49 @@ def test_kicked_start_corrects_each_pass(tmp_path, monkeypatch):
                                       {"vdd": 0.7}, passes=2)
     assert len(runs) == 2
     assert stored == {"iref": pytest.approx(0.4), "nbias": pytest.approx(0.3)}
+
+
+RAW = """Title: * running state
+Date: Wed Dec 23 00:34:20  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vring)\tvoltage
+\t2\tv(n.xldo.npass#di)\tvoltage
+\t3\tv(xdiv.tail_clk)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t1.999e-08
+\t4.330e-01
+\t6.99e-01
+\t3.41e-01
+\t-2.3e-03
+
+ 1\t2.000e-08
+\t4.331e-01
+\t6.98e-01
+\t3.42e-01
+\t-2.4e-03
+"""
+
+
+def test_raw_file_gives_every_point_without_inner_nodes():
+    points = start.read_raw_ascii(RAW)
+    assert [point["time"] for point in points] == [1.999e-08, 2.000e-08]
+    assert points[-1] == {"time": 2.000e-08, "vring": 0.4331, "xdiv.tail_clk": 0.342, "i(vdd)": -2.4e-03}
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("Values:", "Value:"),
+    RAW.replace("\t-2.4e-03\n", ""),
+    RAW.replace("4.331e-01", "nan"),
+    RAW.replace("4.331e-01", "volts"),
+    RAW.replace(" 1\t2.000e-08", " 3\t2.000e-08"),
+    RAW.replace("\t0\ttime\ttime\n", ""),
+])
+def test_raw_file_refuses_garbage(text):
+    with pytest.raises(ValueError):
+        start.read_raw_ascii(text)
