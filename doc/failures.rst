@@ -672,6 +672,56 @@ Pump drew vctrl down after a uic start
    was 400 ps rather than 100. Why the chain starts later in the whole core was not read off the waves. A 10 ns start run of the same deck, which ends
    before the pump comes on, now gives the reference its phase.
 
+Start of the free runs and the whole settling
+---------------------------------------------
+
+Free runs read fast after a uic start
+   A 40 ns free run at tt (band 8, vmid) read 6.333 GHz from 3.5 to 6 ns and 6.293 GHz at 38 ns, still
+   falling. Under uic the inner nodes of every device, which .ic cannot reach, start at 0 V, and they
+   kicked iref from 0.490 to 0.551 V. The reference diode's 4 µm mirror then brought it back with a time
+   constant near 8 ns, and nbias, pbias and the regulator's tail followed. This is the drift of about
+   10 MHz that the entries on bias nodes above the supply and on the start error from the free run's
+   settling left open. The kick could not be stated away: moving pbias against it in four passes of 0.5 ps
+   did not converge, because a lower start turned the pmos diode on harder. Every free run and closed deck
+   now starts from an operating point with every stated net held at its running voltage, so the inner
+   nodes start where their terminals put them, and only the first long free run of a bench starts with uic.
+   Started that way at the lock point, the closed deck's div_clk period moved from 2499.1 to 2500.2 ps over
+   its first three cycles and then by 0.02 ps a cycle, where the uic start had moved it from 2485 to
+   2499.8 ps over 17 cycles.
+
+Held start failed at tt, 0.735 V and 105 C
+   Started from the static parts' operating point and the ring's and divider's fixed states with the nets
+   held instead of uic, the first free run of the model bench stopped at tt, 0.735 V and 105 C with
+   "timestep too small, trouble with node iref", as the divider decks had under an .op (design review W5).
+   The divider's inner latch nodes and its clock feeds were not stated, and the loop of four transparent
+   latches has no well-posed point. The long free run that gives the running state now starts with uic,
+   with the divider's clock feeds at vb_n and vb_p, and every later run states every net from it. The same
+   condition then ran through.
+
+Lock search read a point while vring fell
+   With 3 ns of wait after each move of the held vctrl, the band's tuning at ss gave 12.91 GHz/V at the lock
+   point, and the model's step response differed from the transistors' by 12.8% of the step at ss and
+   10.4% at tt, with the transistors faster. vring rises within 3 ns of a 70 mV step, but falls only as fast
+   as the ring draws the regulator's 150 pF down (about 17 mV/ns at tt), so after the lock search's step
+   from 0.50 to 0.438 V at tt the output read 6.528 GHz 5 ns after the step against 6.420 GHz settled, and
+   that run averaged 6.469 GHz. The quadratic through the band's runs took the low point. Each free run now
+   waits until vring's mean over a nanosecond moves by less than 0.05 mV, which took the gain at ss to
+   14.46 GHz/V and the difference to 4.3%.
+
+Closed deck's operating point failed at the fast-hot-low crossing
+   At ff, 0.665 V and 105 C the held start of the closed deck failed after gmin and source stepping on
+   singular inner nodes of the PFD. With the reference held low its precharged nodes and the nodes between
+   two off devices float, and only the PFD's outputs were stated. The PFD's nets now come from a 0.4 ns uic
+   run of the PFD alone with the reference low after one div_clk edge, which leaves dn set and up clear, as
+   the closed deck holds it while the pump is off. The same deck then reached its operating point without
+   stepping.
+
+Start 4.4 MHz fast at ff
+   The lock search stops within 5 MHz of 6.4 GHz, and at ff the closed deck's pump-off cycles ran 4.4 MHz
+   fast, 1.7 ps of phase a reference cycle. Started at its own lock, the model led the transistors by up to
+   6.8 ps (cycle 5) of the 100 ps step. The model now starts at the transistors' pump-off frequency, which
+   gave 3.5% on the same run.
+
 Drift bench
 -----------
 
@@ -744,6 +794,16 @@ vmid and the pump currents follow the bias mirrors
    60.1 to 67.1°, and mean ± k·sigma leaves 12 to 30 MHz, 55° and 0.35 to 0.50 V. Seed 3's pump gave 22.9 µA
    up against 16.2 µA down, a static phase offset of −13.5 ps. The fix is larger bias and pump devices,
    which this bench does not make, so the five rows stand on the pending list.
+
+Forty-cycle offset is the deck's start
+   The behavioural deck of the coremc bench starts with uic from the static parts' operating point. In the
+   nominal deck at tt (commit 9d5cff6) vring rose from 0.4349 to 0.4412 V over its first 5 ns, and the
+   deck's own lock search, whose pump-off runs are read from 5 ns on, measured the oscillator during that
+   rise. Over the ten spur cycles the error then went from -7.4 ps through 0 to +12.2 ps, and div_clk's
+   period ended at 2502.9 ps, 4.6 MHz slow, so the loop starts the forty cycles with a frequency error and
+   the 19 to 20 ps that the forty-cycle runs report is its tail, not a static offset. A held start of the
+   same deck failed in its operating point (the behavioural oscillator's and the PFD's nets are not all
+   stated), so the deck keeps uic and the offset stays a start figure (pending row coremc-deck-start).
 
 Forty cycles do not settle the static phase offset
    On the behavioural deck, seed 3's error passed the block benches' −13.5 ps after 11 cycles, peaked at

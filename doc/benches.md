@@ -5,11 +5,10 @@
 | vco | tt, ss, ff | every band at five control voltages, the splitter's duty and skew, the band search at vmid | out_low, out_high, band_overlap |
 | div | tt, ss, ff | the trim sweep and rule at band 8's vmid frequency, both edges at the chosen code, start-up from a supply ramp | div_low, div_high, div_startup |
 | model | tt, ss, ff | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time |
-| loop | tt, ss, ff | the calibration and block benches, then the whole transistor core after a 100 ps phase step until it has settled | lock_typical, lock_corners, power, ref_spur, model_agreement, loop_start_error, loop_ten_count, loop_ten_correction, phase_bad_level |
+| loop | tt, ss, ff | the calibration and block benches, then the whole transistor core from its own lock after a 100 ps phase step until it has settled, on vdd behind the package, and then with 5 mVpp at 100 MHz on that supply | lock_typical, lock_corners, power, ref_spur, model_agreement, ripple_jitter, loop_start_error, loop_ten_count, loop_ten_correction, phase_bad_level, vdd_bounce |
 | coremc | tt, ff | the calibration, then eight fixed mismatch seeds on bias, pump, PFD, filter, regulator, ring and splitter: their block benches, model figures and static phase offset, and their spur with the behavioural oscillator and dividers; at ff the pump and PFD alone | mismatch_spur, mismatch_bandwidth_low, mismatch_bandwidth_high, mismatch_phase_margin, mismatch_vctrl_low, mismatch_vctrl_high, mismatch_phase_offset, mismatch_phase_bad |
 | logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
 | divmc | tt | div's trim and edge search on eight fixed mismatch seeds, in four workers | div_mismatch_low, div_mismatch_high |
-| ripple | tt, ss, ff | two runs of the whole transistor core from one locked state, with and without 5 mVpp at 100 MHz on vdd behind the package (design review R3) | ripple_jitter, vdd_bounce |
 | drift | tt, ss, ff | band and trim_p chosen at 105 °C and the part at −40 °C, and the reverse (design review S2 and C5) | drift_vctrl_low, drift_vctrl_high, drift_divides, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin |
 | startup | tt, ss, ff | bias and filter from 0 V with preset on, vctrl against vmid at 240 ns, 10 ps steps (design review R6 and V5) | startup_vctrl |
 | flow | none | the stock OpenROAD flow on pll_ctrl, then timing at the slow and the fast library alone | route_violations, setup_slow, hold_slow, setup_fast, hold_fast |
@@ -20,22 +19,32 @@ divider, extract, start, calibrate), each with tests in `tests/`.
 
 The model and loop benches begin with the same calibration (`pamring/calibrate.py`, `benches/model.py`).
 An .op of the static blocks alone (bias, trim DACs, filter, regulator on a resistive load, pump idle,
-splitter on a held tap) gives the initial condition of every one of their nets, and every transient then
-starts with uic from those voltages, the supplies and code levels, the filter at its control voltage, the
-ring kicked on its inner nodes and the divider in one of its four states. An .op of the running core has
-no good solution, and it converged only by source stepping at tt and not at all at one point at ff.
+splitter on a held tap) gives the start of one long free run at band 8, trim_p 8 and vmid, which starts
+with uic with the ring kicked on its inner nodes and the divider in one of its four states, and runs
+40 ns. Every net at its last time point is the running state (`Calibration.running`). Every later free run
+and the whole settling start from it with each net held at its voltage in the operating point, not with
+uic, so the devices' inner nodes, which .ic cannot reach, start where their terminals put them. Under uic
+they start at 0 V and kicked iref up by 60 to 90 mV, and the reference diode's long mirror took some 8 ns
+to bring it back, which moved a free run's output by up to 40 MHz (design failures, "Free runs read fast
+after a uic start"). An .op of the running core with its nets free has no good solution, and it converged
+only by source stepping at tt and not at all at one point at ff.
 
 Every free run holds bias, trim DACs, filter, regulator, ring and splitter, and on the splitter's outputs
 the PHY's first stage and the feedback divider as pll_core places it (cml_div4 at the run's trim codes,
-cml2cmos, tspc_div4 and the kit buffer on div_clk), with the reference buffer. The steps follow the
-logic's order, so band 8 runs at the preset trim_p for the trim, and the band search and lock voltage at
-the chosen trim_p.
+cml2cmos, tspc_div4 and the kit buffer on div_clk), with the reference buffer. The free runs of a bench
+are one ngspice run in pipe mode (`spice.PausedRun`) with vctrl held by a source. It starts from the
+running state moved to its first band and control voltage, and between runs the bench moves the band and
+trim codes and the held vctrl with `alter`. Each run then waits 3 ns (10 ns after the start), and a
+nanosecond at a time until vring's mean over a nanosecond moves by less than 0.05 mV, before it is read.
+vring rises within 3 ns of a 70 mV step, but falls only as fast as the ring draws the regulator's 150 pF
+down, about 17 mV/ns at tt. The steps follow the logic's order, so band 8 runs at the preset trim_p for
+the trim, and the band search and lock voltage at the chosen trim_p.
 
 | Step | Runs | Result |
 |---|---|---|
 | band 8 | one free run at vmid with the preset trim_p 8 | band 8's vmid frequency and the tap's swing and edges |
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
-| band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, 1.5 ns of settling and 20 periods of a 4 GHz output, at the whole settling's 1.5 ps steps | the band, by `rules.band_search` on the counts that the measured frequencies give |
+| band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, read over 20 periods of a 4 GHz output once vring has settled, at the whole settling's 1.5 ps steps | the band, by `rules.band_search` on the counts that the measured frequencies give |
 | lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, until a run lies within 5 MHz of 6.4 GHz (or its bracket within 0.05 mV), each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
 | tuning surface | none | the locking band as the quadratic through its own runs, and every other band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
 | block benches | pump, regulator with the ring's load, loop filter impedance at vctrl, divider delay, PFD overlap, window and phase_bad level, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
@@ -55,37 +64,46 @@ bandwidth, phase margin and jitter moved by at most 0.03 MHz, 0.07° and 0.001 p
 9364c49. With R1 halved in a copy of the tree, the model bench at tt gave a bandwidth of 9.19 MHz and a
 phase margin of 53.7° from the model, against 15.13 MHz and 66.7°. The figures are in Bench notes below (Block benches of the loop model, Loop filter).
 
-The loop bench goes on from the same calibration. The lock point's own free run, which holds the dividers
-and lasts four div_clk periods after the first edge, gives the start error, the first div_clk edge and the
-reference buffer's delay. The whole transistor core (`pll_core`) then starts from the preset state, the
-calibration's band, trim_p and lock voltage, with the reference's first edge 100 ps after the free run's
-first div_clk edge (`first_reference`), and runs with fixed steps of 1.5 ps after the pump comes on until it
-has settled. ngspice runs in pipe mode (`spice.PausedRun`) and pauses every four reference cycles from
-cycle 40. At each pause the bench reads the phase errors so far and stops once every error of the last 32
-cycles is under the rows' 10 ps and each of the last eight is within 5 ps (`loop.settled_enough`), so the
-window of the spur, power and phase_bad rows holds a settled loop. A part that has not settled after 200
-cycles (`SETTLING_CAP`) fails the bench. A pause adds time points at the pause and leaves the waves of one
-run (`tests/test_spice.py`). en_cp stays low until six and a half reference cycles after the first reference edge
-(`PUMP_DELAY_CYCLES`), because the uic start leaves the internal nodes of the bias's and the pump's long
-mirrors at 0 V and they take some 5 ns to return. Switched on after half a cycle, the pump drew vctrl down by
-57 mV at ss and the loop slipped a cycle. The uic start also leaves the kit buffers and the PFD in no
-defined state, which the edges before the pump comes on clear, so the phase step is the error of the first
-pair after en_cp rises, the first cycle of the series. The long mirrors also delay the divider chain's first
-edges in the whole core against the free run (about 400 ps at ss), so a 10 ns start run of the same deck,
-which ends before the pump comes on, gives the chain's own phase, and its last div_clk edge, moved back by
-whole reference periods, sets the reference. The step is then 100 ps plus the phase that the start error
-adds over that delay.
+The loop bench goes on from the same calibration, and settles a phase step on the whole transistor core
+(`pll_core`) from the loop's own lock. A 12 ns free run at the calibration's band, trim_p and lock voltage,
+started from the running state, gives every net of the oscillator, regulator, splitter and divider chain
+(with the divider's bias nets and clock feeds at their clocked levels), the pump's nets come from its
+operating point, and the PFD's from a 0.4 ns run of the PFD alone that leaves dn set with the reference
+low. The whole core starts from those nets held in its operating point, on vdd behind the package path
+(0.1 Ω and 100 pH from an ideal source, with pll_decap on the die side), with the reference held low and
+the pump off. ngspice runs in pipe mode and pauses every two reference cycles from cycle 4, and the pump
+stays off until the div_clk period has moved by less than 0.2 ps a cycle over four periods
+(`loop.pump_off`). start_error_mhz is read from those four periods and start_drift_ps_per_cycle is their
+drift. The bench then starts the reference with its edges 100 ps after the coming div_clk edges at the
+PFD, extrapolated from the settled period, and the pump two and a half cycles after the first reference edge
+(`loop.closing_times`, through `alter` of the paused sources), so the first error of the series is the
+100 ps step. The run goes on with fixed steps of 1.5 ps, pausing every four reference cycles from cycle
+40, and stops once every error of the last 32 cycles is under the rows' 10 ps and each of the last eight
+is within 5 ps (`loop.settled_enough`). A part that has not settled after 200 cycles (`SETTLING_CAP`) fails
+the bench. A pause adds time points at the pause and leaves the waves of one run (`tests/test_spice.py`).
+
+The same run then goes on with 5 mVpp at 100 MHz on the ideal source, which starts with phase 0 at the
+pause where the rule held. The bench skips 100 ns and reads clk_out's rising edges over the next three
+ripple periods. Each edge less its place on a grid at the edges' own mean period is fitted with a
+quadratic trend and the 100 MHz tone with its second and third harmonics, and ripple_jitter_pp_ps is the
+peak-to-peak of the fitted tones over one period (`measure.tone_jitter_pp`). From its own lock the loop
+still moves by about 3 ps over the 52 cycles after the rule holds, and the trend takes that out. The
+model (`model.step_response`) starts at the control voltage where its tuning gives the transistors'
+pump-off frequency, with the transistors' first error, and is compared over every cycle of the settling.
 
 | Figure | Cycles | Measure |
 |---|---|---|
 | settled_error_ps (rows lock_typical, lock_corners) | last 8 | largest \|error\| |
 | ten_count, ten_correction_pct (rows loop_ten_count, loop_ten_correction) | first 10 | div_clk edges, and how far the error moved toward zero as a share of the first error |
 | step_mismatch_pct (row model_agreement) | every cycle | largest difference from `model.step_response` started at the lock voltage with the transistors' first error, over the 100 ps step |
-| spur_dbc (row ref_spur), power_mw (row power), phase_bad_max_v (row phase_bad_level) | last 32 | `measure.spur_dbc` on the clk_out edges, the mean supply power, the highest level of phase_bad |
+| spur_dbc (row ref_spur), power_mw (row power), phase_bad_max_v (row phase_bad_level), vdd_bounce_mvpp (row vdd_bounce) | last 32 | `measure.spur_dbc` on the clk_out edges, the mean supply power, the highest level of phase_bad, the peak-to-peak of the die-side vdd |
+| ripple_jitter_pp_ps (row ripple_jitter) | 100 ns after the ripple starts, for 30 ns | peak-to-peak of the fitted 100 MHz tone and its harmonics in clk_out's edges |
+| start_error_mhz (row loop_start_error), start_drift_ps_per_cycle | last four pump-off periods | output frequency less 6.4 GHz, and the periods' drift |
 | flagged_cycles, model_flagged_cycles | every cycle | cycles with phase_bad high at the next reference edge, where pll_ctrl samples it, and the cycles that the edge model flags from the same state, each with its last flagged cycle |
 | settled_cycle | every cycle | the cycle after which \|error\| stays under 2 ps (the last cycle if it never does) |
 
-The 32 cycles of the spur, power and phase_bad are the last 32 of the run, which the stopping rule holds under 10 ps.
+The 32 cycles of the spur, power, phase_bad and supply bounce are the last 32 of the settling, which the
+stopping rule holds under 10 ps, and they end where the ripple starts.
 
 | Loop bench, whole settling | tt | ss | ff |
 |---|---|---|---|
