@@ -680,3 +680,80 @@ CPU time.
      - `signoff sim` of div, vco and model at tt, ss and ff before and after (bench notes, Start of the
        divider decks), and of model, div and loop at tt, 0.735 V and 105 degrees C (crossings, Single
        conditions inside the ranges).
+
+Review of the whole settling's start
+------------------------------------
+
+A clean clone of 8c07f5d was read cycle by cycle. Each case below quotes that run, and the runs that now
+cover it are `signoff sim signoff/pll.toml loop --corner C` at commit 238287b at tt, ss and ff, and at ff
+with 0.665 V and 105 degrees C, with their figures in Bench notes (Loop bench) and in the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V9
+     - The lock search's 6.5 ns free runs ended while vring still settled from the static operating point,
+       so the settling started 1.2 to 2.2 mV of vctrl below the loop's own lock and about 25 MHz slow. The
+       first error was -69.2 ps for the 100 ps step at tt, the transistors overshot by 57.1 ps (82%) and
+       67.1 ps at tt and ss, and the stopping rule ended at 120, 140 and 76 cycles. The model, started at
+       the same vctrl, followed them within 10%, so the agreement compared two start errors.
+     - serious (the step comparison, loop_start_error and the settling's cost)
+     - Every free run and the closed deck start from a running state with every net held in the operating
+       point, so the devices' inner nodes start where their terminals put them (the uic kick on iref was
+       the slow settling). The free runs wait until vring settles, the pump stays off until the period
+       settles, and the model starts at the transistors' pump-off frequency. The first error is now
+       -100.9, -101.3 and -105.5 ps, the overshoot 13.6, 10.1 and 11.8 ps, and the rule ends at 80, 64 and
+       60 cycles at tt, ss and ff.
+     - Loop bench at every corner in CI: initial_error_ps, overshoot_ps, closed_cycles and
+       step_mismatch_pct (4.3, 4.7 and 3.5%). `tests/test_loop.py` (the pump-off rule, the reference's
+       alignment), `tests/test_calibrate.py` (the wait on vring), `tests/test_model.py` (the model's
+       start).
+   * - V10
+     - The regulator rebuilt with one switched tail in saturation was set aside because the ripple bench's
+       quiet run at ss, started from a static state 13.6 mV of vring below lock, lost lock. The ripple
+       bench also repeated the loop bench's calibration and start at every corner.
+     - moderate (a regulator held back, and cost)
+     - The ripple row reads the loop bench: 5 mVpp at 100 MHz on vdd behind the package starts where the
+       settling's rule holds, on the same run, and the ripple bench is gone. The regulator's rebuild waits
+       for the bandwidth work over the specification's ranges (pending row regulator-tail).
+     - Loop bench at every corner in CI: ripple_jitter_pp_ps (0.63, 0.71 and 0.44 ps) and vdd_bounce_mvpp.
+   * - V11
+     - At ff with 0.665 V and 105 degrees C the loop bench stopped before its settling: the lock search's
+       divided free run at band 4 collapsed for 2 to 6 ns after its stated start while vb_n and vb_p moved
+       toward their clocked levels, and held fewer than four div_clk edges.
+     - serious (the main bench cannot run at a legal condition)
+     - The free runs are one paused run that starts from the running state with the divider's bias nets
+       and clock feeds at their clocked levels. The closed deck's operating point at that crossing failed on
+       the PFD's floating nodes until the PFD's nets were stated from a short run of the PFD alone.
+     - Loop bench at that crossing, once (crossings, Loop bench at the fast-hot-low crossing): every row met.
+   * - P12
+     - The closed deck's pump-off cycles sat inside the regulator's start transient, and its div_clk period
+       still grew 1.5 ps a cycle when the pump started, so a start error read there was 0 to 25.6 MHz by
+       cycle. Longer free runs would have cost 3.5 to 6 times in every calibrating bench.
+     - serious (the step still not pure)
+     - The pump stays off, and the reference low, until the period moves less than 0.2 ps a cycle over four
+       periods, and loop_start_error is read from those four with their drift printed. The closed deck's
+       periods now settle within three cycles (0.04, 0.10 and 0.01 ps a cycle at tt, ss and ff after 11
+       cycles), and the free runs cost about what the separate 6.5 ns runs did.
+     - Loop bench: start_error_mhz (0.12, 0.20 and 4.40 MHz) and start_drift_ps_per_cycle.
+   * - P13
+     - The ripple row's figure is named in the locked file, so dropping the ripple bench would have left a
+       binding row that cannot run.
+     - serious (a locked row)
+     - The lock changed with the work: ripple_jitter reads loop.ripple_jitter_pp_ps, and the project row
+       vdd_bounce reads loop.vdd_bounce_mvpp over the settling's last 32 cycles.
+     - signoff lock, and the two rows at every corner in CI.
+   * - P15
+     - From its own lock the loop still moves by about 3 ps over the 52 cycles after the stopping rule holds,
+       0.8 to 1.1 ps peak-to-peak over three ripple periods, against 0.55 to 0.69 ps of ripple jitter.
+     - moderate (a figure inflated by the tail)
+     - The figure skips 100 ns after the ripple starts and is the peak-to-peak of the 100 MHz tone and its
+       second and third harmonics, fitted together with a quadratic trend over three ripple periods.
+     - `tests/test_measure.py`: a known tone alone and on an exponential tail, a factor of 2, harmonics, a
+       tone at 137 MHz, and garbled or short series.

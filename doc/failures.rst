@@ -839,6 +839,14 @@ Quiet run at ss started 378 ps off
    vctrl rose 2.7 mV over the run to the whole core's own lock voltage, 2 mV above the calibration's. The
    error falls with the filter's zero (R·C1 of 86 ns), so the window now starts at 100 ns.
 
+Quiet run not in lock over its window
+   In the ripple bench at commit 8c07f5d, run again at tt on this machine, the quiet run's phase error over
+   the window averaged 32.0 ps with a spread of 11.2 ps, so the difference of the two runs' edges held the
+   tail of a static start as well as the ripple (0.662 ps against 0.573 ps in its 100 MHz part). The ripple
+   row now reads the loop bench, whose settled whole core goes on with the ripple from the pause at which
+   its stopping rule held, and the tone is fitted with a quadratic trend (design review P15). The bench is
+   gone.
+
 Band switches on the raw supply
    After the band capacitors grew from 8-64 fF to 10-80 fF, the clean-clone run at commit 2589a79 gave
    3.27 ps at ss against the 3 ps row (1.65 ps at tt, 0.66 ps at ff), and 3.11 ps of it was the 100 MHz

@@ -105,33 +105,45 @@ pump-off frequency, with the transistors' first error, and is compared over ever
 The 32 cycles of the spur, power, phase_bad and supply bounce are the last 32 of the settling, which the
 stopping rule holds under 10 ps, and they end where the ripple starts.
 
-| Loop bench, whole settling | tt | ss | ff |
-|---|---|---|---|
-| band, trim_p | 8, 8 | 10, 8 | 4, 8 |
-| start_error_mhz | 0.49 | 2.94 | 2.25 |
-| initial_error_ps | −69.2 | −91.7 | −70.0 |
-| overshoot_ps, overshoot_cycle | 57.1, 15 | 67.1, 18 | 40.7, 13 |
-| closed_cycles (where the rule stopped) | 120 | 140 | 80 |
-| settled_error_ps | 4.89 | 4.75 | 4.01 |
-| ten_count, ten_correction_pct | 10, 172.3 | 10, 154.6 | 10, 154.4 |
-| step_mismatch_pct | 10.0 | 10.8 | 2.4 |
-| spur_dbc | −62.8 | −68.8 | −54.2 |
-| power_mw | 1.757 | 1.516 | 2.186 |
-| final_vctrl_v less lock_vctrl_v (mV) | +2.28 | +2.50 | +1.65 |
-| phase_bad_max_v | 0.0020 | 0.0015 | 0.0028 |
-| flagged cycles, transistors | 1, 2, 8 to 34 | 1 to 3, 11 to 33 | 1, 2, 7 to 27 |
-| flagged cycles, model | 1, 2, 10 to 28 | 1 to 3, 14 to 24 | 1, 2, 7 to 25 |
-| transistor_cpu_s, cpu_s_per_ref_cycle | 1160, 9.1 | 1281, 8.7 | 824, 9.4 |
-| bench_cpu_s | 1445 | 1556 | 1182 |
+The whole settling before and after the start from the loop's own lock, each from one `signoff sim
+signoff/pll.toml loop --corner C` on the schematic: before at commit 8c07f5d, after at commit 238287b, the
+corners side by side on this machine's eight cores.
 
-The figures are from `signoff sim signoff/pll.toml loop --corner C` at commit 44aa0b8 (its lock search
-still ended within 3 MHz), on the schematic, the three corners side by side with the model and coremc
-benches, about eight runs on the machine's eight cores. Every row that the bench holds was met at every
-corner. The loop overshoots past the PFD's flag offset after the step, so the cycles of the overshoot are
-flagged as well, by the transistors and by the model. The tail after the overshoot falls through the
-filter's zero (R C1 of 86 ns at tt and 124 ns at ss), as the model's does from the same state, and that
-tail sets where the rule stops. vctrl still stands 1.7 to 2.5 mV above the lock voltage over the last 32
-cycles while the integrator unwinds it.
+| Loop bench, whole settling | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| band, trim_p | 8, 8 | 8, 8 | 10, 8 | 10, 8 | 4, 8 | 4, 8 |
+| lock vctrl from the search (V) | 0.4347 | 0.4369 | 0.4206 | 0.4229 | 0.4402 | 0.4418 |
+| gain at the lock point (GHz/V) | 14.52 | 15.41 | 14.14 | 14.46 | 17.77 | 17.46 |
+| start_error_mhz | 0.49 | 0.12 | 2.94 | 0.20 | 3.23 | 4.40 |
+| start_drift_ps_per_cycle | | 0.04 | | 0.10 | | 0.01 |
+| initial_error_ps | −69.2 | −100.9 | −91.7 | −101.3 | −80.7 | −105.5 |
+| overshoot_ps, overshoot_cycle | 57.1, 15 | 13.6, 20 | 67.1, 18 | 10.1, 20 | 35.5, 14 | 11.8, 18 |
+| flagged cycles, transistors | 29 (last 34) | 1 to 5 | 26 (last 33) | 1 to 4 | 20 (last 25) | 1 to 6 |
+| flagged cycles, model | 21 (last 28) | 1 to 5 | 14 (last 24) | 1 to 5 | 18 (last 23) | 1 to 5 |
+| closed_cycles (where the rule stopped) | 120 | 80 | 140 | 64 | 76 | 60 |
+| settled_error_ps | 4.89 | 4.82 | 4.75 | 4.73 | 4.22 | 3.90 |
+| step_mismatch_pct | 10.0 | 4.3 | 10.8 | 4.7 | 2.1 | 3.5 |
+| spur_dbc | −62.8 | −63.1 | −68.8 | −69.2 | −53.1 | −53.9 |
+| phase_bad_max_v | 0.0020 | 0.0020 | 0.0015 | 0.0015 | 0.0028 | 0.0027 |
+| power_mw | 1.757 | 1.757 | 1.516 | 1.516 | 2.186 | 2.185 |
+| ripple_jitter_pp_ps | | 0.625 | | 0.710 | | 0.437 |
+| vdd_bounce_mvpp | | 1.94 | | 1.52 | | 2.28 |
+| transistor_cpu_s | 817 | 859 | 915 | 752 | 556 | 785 |
+| bench_cpu_s | 974 | 1112 | 1073 | 1021 | 722 | 1059 |
+
+Before, the settling was a phase step and a frequency step together: the free runs that found the lock
+voltage read about 25 MHz fast while the bias returned from the uic kick, so the closed deck started slow
+and its tail fell through the filter's zero (R C1 of 86 ns at tt). After, the overshoot of 10 to 14% is
+the loop's own (the linear loop of the same parameters gives 11.7%), only the cycles of the step are
+flagged, and the rule stops 16 to 76 cycles earlier. The after-column's CPU holds the ripple's 52 cycles
+as well, so the loop bench with the supply ripple costs about what the loop bench alone did, and the ripple
+bench's 655, 626 and 699 CPU-seconds are gone. The model now differs from the transistors by 3.5 to 4.7%.
+On the way there two parameters were found to differ, both in the calibration and not in the model. With
+3 ns of wait after each move of the held vctrl, the lock search read one point while vring still fell, and
+the band's quadratic gave 13.3 GHz/V at tt and 12.9 at ss, with the model 10.4 and 12.8% slower than the
+transistors. The free runs now wait for vring. At ff the start ran 4.4 MHz fast inside the search's 5 MHz,
+and the model started at its own lock led by 6.8 ps. It now starts at the transistors' pump-off frequency
+(design failures, "Lock search read a point while vring fell" and "Start 4.4 MHz fast at ff").
 
 `make lock` runs the loop bench at tt and draws `doc/lock_tt.png` from its `phase_error.csv`.
 
@@ -428,6 +440,12 @@ measured periods. Neither is a row. The div bench took 191, 188 and 148 CPU-seco
 279 after, and the vco bench 147, 129 and 147 before and 153, 124 and 180 after.
 
 ### Calibration free runs
+
+The paragraphs and tables of this section before Steps describe the free runs as separate decks started
+with uic, from commits before 9d5cff6, and are kept for their figures. The free runs are now one paused
+run from the running state, as the bench table at the top describes. In the loop bench at commit 238287b
+band 8 read 6.2910, 5.4400 and 7.8184 GHz at vmid at tt, ss and ff, against 6.3318, 5.4639 and 7.8587 GHz
+at commit 8c07f5d, where the kick of the uic start made each run read fast.
 
 The free runs of the calibration (`pamring/calibrate.py`), which the model, loop, drift and ripple benches
 share, hold pll_bias, div_bias, the filter, the regulator, the ring and the splitter, and on the splitter's
@@ -769,9 +787,9 @@ starts no workers of its own, so it runs one ngspice at a time.
 ### Loop bench
 
 The loop bench starts from the calibration and block benches of the model bench, without the noise
-sources, and then settles a 100 ps phase step on the whole transistor core from the preset state for 120
-reference cycles (`SETTLING_CYCLES`), with fixed trap steps of 1.5 ps. `Bench.closed_run` keeps 1 ps unless
-a caller asks for another step, and the ripple bench calls it with its own.
+sources, and then settles a 100 ps phase step on the whole transistor core from its own lock, with fixed
+trap steps of 1.5 ps, as described at the top. The paragraphs below, up to the step check, are from the
+earlier bench that started from the preset state and ran 120 reference cycles.
 
 The count comes from the runs at commit 053a939, after the free runs carried the divider and the lock
 search waited out their settling. There the error stayed under 2 ps after cycle 93 at tt and 50 at ff, and
@@ -981,86 +999,31 @@ the lock search). A seed costs about 360 CPU-seconds, of which the free runs of 
 170 and the lock search about 60, each free run 6.5 ns at 1 ps steps with the divider chain. The pending row
 coremc-cpu holds the excess.
 
-### ripple bench
+### Supply ripple
 
-The ripple bench (`benches/ripple.py`, a command bench of `signoff/pll.toml`) measures the output jitter
-that 5 mVpp of supply ripple at 100 MHz causes, at every corner. It takes the band from the logic's band
-search at vmid, trim_p from the trim search at band 8's vmid frequency and the lock voltage to 0.5 mV, as
-the loop bench does. Two runs of the whole transistor core (pll_core, as in the loop bench's whole
-settling) then start from one state: the lock voltage on the filter, the blocks at their operating point,
-the pump off until half a reference cycle after the reference's first edge, and that edge on a div_clk
-edge, with no phase step. Unlike the loop bench, the pair has no delay before the pump: with the pump off,
-the start's frequency error of up to about 25 MHz built up 50 to 70 ps of phase at tt and ff, more than the
-50 ps that the window allows. The runs differ only in the ripple on the supply source, which starts at the
-reference's first edge, so both runs are the same run until then.
+The ripple row reads the loop bench (`loop.ripple_jitter_pp_ps`). The settled whole core, already on vdd
+behind the package path, goes on with a sine of 2.5 mV amplitude at 100 MHz on the ideal source from the
+pause at which the stopping rule held, phase 0 at its start. vphy, the supply of the PHY's loads, carries no
+ripple. Its figures are in the loop bench's table above, with the 100 MHz amplitude that reaches the die's
+vdd and vring.
 
-vdd reaches the core from an ideal source through 0.1 Ω and 100 pH in series, which stand for the bumps
-and the package path of the supply. The board's decoupling is taken as part of the ideal source, and on
-the die side vdd holds the core with its own decoupling bank (pll_decap, 250 pF with 0.6 Ω in series),
-which starts charged to vdd. The inductor starts at 2 mA, near the core's mean current. The ripple is a sine of 2.5 mV amplitude with phase 0 at its
-start, and the bench reads its 100 MHz amplitude back at the core's vdd pin. vphy, the supply of the PHY's
-loads, carries no ripple.
+The ripple bench that it replaces ran two whole-core decks from one static state, with and without the
+ripple, and took the difference of their clk_out edges. Both were run once at tt on the same circuits, the
+pair as `signoff sim signoff/pll.toml ripple --corner tt` at commit 8c07f5d (the last commit with that
+bench), the continuation in the loop bench at commit 238287b:
 
-The reference phase comes from a start run of the same deck, 4.8 ns long, with the reference held low
-until 4.5 ns. Its last div_clk edge before 4.4 ns sets the reference's first edge (less the buffer delay,
-which the same run measures on its one reference edge). The chain's first period after the uic start can be
-short (2.11 ns at ss), so the last edge is taken, and the pair repeats the chain's start while its pump is
-off. The divided free run of the loop bench is not used, because the divider chain on the package supply
-starts in another of its states (see the design failures).
+| At tt, schematic | Ripple pair (8c07f5d) | Continuation (238287b) |
+|---|---|---|
+| jitter figure | 0.662 ps (difference of edges, peak-to-peak) | 0.625 ps (fitted tone and harmonics) |
+| 100 MHz part | 0.573 ps | 0.625 ps |
+| ripple at the die's vdd, at vring | 5.04, 0.028 mVpp | 4.71, 0.037 mVpp |
+| vdd_bounce_mvpp | 1.98 (quiet run) | 1.94 (last 32 settled cycles) |
+| phase error of the quiet reference over the window | mean 32.0 ps, spread 11.2 ps | the settled loop, 4.8 ps at most over the last 8 cycles before the ripple |
+| CPU | 655 s (start 10, quiet 281, rippled 273) | about 310 s of the loop bench's run (52 cycles at 6.0 CPU-seconds a cycle) |
 
-Each run of the pair lasts 130.2 ns. The rising edges of clk_out of the quiet run between 100 ns and 130 ns
-(three ripple periods) are paired with the nearest edges of the rippled run by `measure.edge_difference`,
-which fails when an edge is missing or added in either run, and the figure is the peak-to-peak of the
-rippled edge times less the quiet ones. The loop's own settling from the start state and the core's
-supply bounce appear in both runs and cancel. The bench fails when div_clk of the quiet run does not run
-at a sixteenth of clk_out over the window, or when its phase error at the PFD exceeds 50 ps there.
-
-| Figure | Meaning |
-|---|---|
-| jitter_pp_ps | peak-to-peak of the edge time differences over 20-50 ns (row ripple_jitter) |
-| jitter_tone_pp_ps | peak-to-peak of their 100 MHz component, from a least-squares fit |
-| mean_difference_ps, edges | mean of the differences and the number of paired edges |
-| ref_delay_ns, buffer_delay_ps | first edge of the reference source, and the delay of the reference buffer in the start run |
-| vdd_ripple_mvpp, vring_ripple_mvpp, vctrl_ripple_mvpp | 100 MHz component of the difference between the runs at the vdd pin, vring and vctrl |
-| vdd_bounce_mvpp | peak-to-peak of vdd at the pin in the quiet run over 20-50 ns, by `measure.peak_to_peak` (row vdd_bounce) |
-| quiet_phase_error_ps, quiet_phase_error_pp_ps | mean and spread of the quiet run's phase error at the PFD over 20-50 ns |
-| start_cpu_s, quiet_cpu_s, rippled_cpu_s, bench_cpu_s | ngspice CPU time of each run and of the whole bench |
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, trim_p, lock vctrl | 8, 8, 0.4358 V | 10, 8, 0.4221 V | 5, 8, 0.4267 V |
-| jitter_pp_ps | 0.665 | 0.808 | 0.463 |
-| jitter_tone_pp_ps | 0.628 | 0.752 | 0.414 |
-| mean_difference_ps | 0.099 | 0.206 | 0.025 |
-| vdd_ripple_mvpp | 5.04 | 5.04 | 5.03 |
-| vring_ripple_mvpp | 0.039 | 0.042 | 0.021 |
-| vctrl_ripple_mvpp | 0.016 | 0.020 | 0.006 |
-| vdd_bounce_mvpp | 1.97 | 1.54 | 2.30 |
-| quiet_phase_error_ps (mean, spread) | 25.3, 3.5 | 18.8, 12.6 | −1.3, 2.0 |
-| CPU of the start run, quiet run, rippled run (s) | 26, 272, 297 | 25, 268, 294 | 33, 345, 350 |
-| bench_cpu_s | 772 | 756 | 900 |
-
-Every figure is from the schematic, from one `signoff sim` of the bench at each corner at commit 7d18a9a
-with steps of 2 ps, while other simulations shared the machine. An earlier version of the bench, before
-the band lines' filter and the decoupling bank, also ran the pair at tt at 1 ps (`--compare 1e-12`), which
-gave 1.105 ps against 1.091 ps, with a 100 MHz part of 1.069 against 1.059 ps. The 2 ps step is kept,
-because the figure moved by 0.014 ps, far less than the 0.2 ps allowed. At 1 ps the start run, the quiet
-run and the rippled run took 36, 382 and 340 CPU-seconds.
-
-Most of the jitter is the 100 MHz tone, and little of the ripple reaches the ring. The regulator passes
-0.02 to 0.04 mVpp to vring (−42 to −48 dB), which at the ring's gain of 13 to 18 GHz/V would move the
-edges by less than 0.2 ps peak-to-peak, an estimate from the figures above. The rest must come from the
-blocks that run on vdd itself (the splitter, the dividers and the reference buffer), which the bench does
-not separate.
-
-The quiet run also gives the core's own supply bounce. Without the decoupling bank it reached 51 to
-133 mVpp over the corners, at 12.8 GHz and its harmonics, and 90.6 mVpp in a run at tt at commit 64e7a4f
-(see the design failures). The bank holds it to 1.5 to 2.3 mVpp. The bounce is the same in both runs of
-a pair and cancels in the jitter figure. With the bank the jitter at tt fell from 0.73 to 0.66 ps, and the
-100 MHz ripple at the pin rose from 5.00 to 5.04 mVpp, as expected below a resonance at 1 GHz.
-
-`--compare STEP` runs the start run and the pair once more at a second step and prints their figures
-with the prefix `compare_`. signoff does not use it.
+The pair's quiet run was not in lock over its window, because it started from a static state, and the
+difference of two unsettled runs held the tail of their start. The continuation reads the tone on the
+settled loop, and its quadratic trend takes out the 3 ps that the loop still moves over the window.
 
 ### Doubled wire load
 
