@@ -132,74 +132,74 @@ prints.
 
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 
-Figures at 0.15 fF are from the sign-off run at commit a521e8d, which ended 2026-12-22T21:07:17Z with exit code 0.
+Figures at 0.15 fF are from the sign-off run at commit 238287b, which ended 2026-12-23T03:41:19Z with exit code 0.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=================  ============  =======  ======  ======  ============  ======  ===========  ========  ========================  ======
-Row                Limit         tt       ss      ff      Margin        Status  0.3 fF       Mismatch  Shown by                  Bench
-=================  ============  =======  ======  ======  ============  ======  ===========  ========  ========================  ======
-out_low            ≤ 5.2 GHz     3.147    2.756   3.813   1.387 (ff)    met     3.807 (ff)   ...       schematic                 vco
-out_high           ≥ 6.8 GHz     10.63    9.458   11.88   2.658 (ss)    met     9.37 (ss)    ...       schematic                 vco
-band_overlap       ≥ 20 %        79.52    73.37   85.78   53.37 (ss)    met     74.07 (ss)   ...       schematic                 vco
-div_low            ≤ 4.5 GHz     2.5      2.5     2.5     2 (tt)        met     2.5 (ff)     2.5       schematic                 div
-div_high           ≥ 8 GHz       22.9     14.15   24      6.153 (ss)    met     12.98 (ss)   19.58     schematic                 div
-div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...     2 (tt)        met     2.5 (tt)     ...       schematic                 divmc
-div_mismatch_high  ≥ 8 GHz       19.58    ...     ...     11.58 (tt)    met     19.58 (tt)   ...       schematic                 divmc
-jitter             ≤ 4 ps        1.643    2.349   1.302   1.651 (ss)    met     2.351 (ss)   ...       model                     model
-jitter_stretch     ≤ 3 ps        1.643    2.349   1.302   0.651 (ss)    met     2.351 (ss)   ...       model                     model
-ref_spur           ≤ -35 dBc     -62.8    -68.83  -53.1   18.1 (ff)     met     -57.21 (ff)  -57.56    schematic                 loop
-ripple_jitter      ≤ 3 ps        0.6625   0.6945  0.5513  2.306 (ss)    met     0.7298 (ss)  ...       schematic                 ripple
-bandwidth          12 to 30 MHz  16.16    15.43   20.71   3.432 (ss)    met     15.25 (ss)   12.05     model                     model
-phase_margin       ≥ 55 deg      66.38    64.33   64.88   9.332 (ss)    met     64.4 (ss)    62.99     model                     model
-lock_time          ≤ 2000 ns     1615     1675    1525    325 (ss)      met     1662 (ss)    ...       RTL and model             model
-power              ≤ 20 mW       1.757    ...     ...     18.24 (tt)    met     1.769 (tt)   ...       schematic                 loop
-lock_typical       ≤ 10 ps       4.889    ...     ...     5.111 (tt)    met     4.903 (tt)   ...       schematic                 loop
-lock_corners       ≤ 10 ps       4.889    4.751   4.224   5.111 (tt)    met     4.95 (ss)    ...       schematic                 loop
-model_agreement    ≤ 20 %        10.04    10.85   2.136   9.155 (ss)    met     14.3 (ss)    ...       schematic and model       loop
-logic_bench        ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       RTL and model             logic
-logic_reset        ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       RTL and model             logic
-route_violations   ≤ 0           0        ...     ...     0 (tt)        met     ...          ...       routed layout of the RTL  flow
-setup_slow         ≥ 0 ns        0.3905   ...     ...     0.3905 (tt)   met     ...          ...       routed layout of the RTL  flow
-hold_slow          ≥ 0 ns        0.05396  ...     ...     0.05396 (tt)  met     ...          ...       routed layout of the RTL  flow
-setup_fast         ≥ 0 ns        0.947    ...     ...     0.947 (tt)    met     ...          ...       routed layout of the RTL  flow
-hold_fast          ≥ 0 ns        0.01938  ...     ...     0.01938 (tt)  met     ...          ...       routed layout of the RTL  flow
-=================  ============  =======  ======  ======  ============  ======  ===========  ========  ========================  ======
+=================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  =====
+Row                Limit         tt       ss      ff      Margin        Status  0.3 fF  Mismatch  Shown by                  Bench
+=================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  =====
+out_low            ≤ 5.2 GHz     3.147    2.756   3.813   1.387 (ff)    met     ...     ...       schematic                 vco
+out_high           ≥ 6.8 GHz     10.63    9.458   11.88   2.658 (ss)    met     ...     ...       schematic                 vco
+band_overlap       ≥ 20 %        79.52    73.37   85.78   53.37 (ss)    met     ...     ...       schematic                 vco
+div_low            ≤ 4.5 GHz     2.5      2.5     2.5     2 (tt)        met     ...     2.5       schematic                 div
+div_high           ≥ 8 GHz       22.89    14.14   24      6.14 (ss)     met     ...     19.57     schematic                 div
+div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...     2 (tt)        met     ...     ...       schematic                 divmc
+div_mismatch_high  ≥ 8 GHz       19.57    ...     ...     11.57 (tt)    met     ...     ...       schematic                 divmc
+jitter             ≤ 4 ps        1.672    2.348   1.29    1.652 (ss)    met     ...     ...       model                     model
+jitter_stretch     ≤ 3 ps        1.672    2.348   1.29    0.6517 (ss)   met     ...     ...       model                     model
+ref_spur           ≤ -35 dBc     -63.11   -69.25  -53.91  18.91 (ff)    met     ...     -57.08    schematic                 loop
+ripple_jitter      ≤ 3 ps        0.6253   0.7101  0.4374  2.29 (ss)     met     ...     ...       schematic                 loop
+bandwidth          12 to 30 MHz  17.28    15.69   20.14   3.692 (ss)    met     ...     12.23     model                     model
+phase_margin       ≥ 55 deg      66.01    64.22   64.96   9.22 (ss)     met     ...     62.45     model                     model
+lock_time          ≤ 2000 ns     1608     1680    1558    320 (ss)      met     ...     ...       RTL and model             model
+power              ≤ 20 mW       1.757    ...     ...     18.24 (tt)    met     ...     ...       schematic                 loop
+lock_typical       ≤ 10 ps       4.817    ...     ...     5.183 (tt)    met     ...     ...       schematic                 loop
+lock_corners       ≤ 10 ps       4.817    4.735   3.905   5.183 (tt)    met     ...     ...       schematic                 loop
+model_agreement    ≤ 20 %        4.326    4.694   3.491   15.31 (ss)    met     ...     ...       schematic and model       loop
+logic_bench        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
+logic_reset        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
+route_violations   ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       routed layout of the RTL  flow
+setup_slow         ≥ 0 ns        0.3905   ...     ...     0.3905 (tt)   met     ...     ...       routed layout of the RTL  flow
+hold_slow          ≥ 0 ns        0.05396  ...     ...     0.05396 (tt)  met     ...     ...       routed layout of the RTL  flow
+setup_fast         ≥ 0 ns        0.947    ...     ...     0.947 (tt)    met     ...     ...       routed layout of the RTL  flow
+hold_fast          ≥ 0 ns        0.01938  ...     ...     0.01938 (tt)  met     ...     ...       routed layout of the RTL  flow
+=================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  =====
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
-=======================  =============  ========  ========  ========  ============  ======  ============  ========  ==============================================  =======
-Row                      Limit          tt        ss        ff        Margin        Status  0.3 fF        Mismatch  Shown by                                        Bench
-=======================  =============  ========  ========  ========  ============  ======  ============  ========  ==============================================  =======
-loop_start_error         ≤ 10 MHz       0.4939    2.942     3.232     6.768 (ff)    met     3.047 (ss)    ...       schematic                                       loop
-bandwidth_typical        12 to 30 MHz   16.16     ...       ...       4.16 (tt)     met     16.25 (tt)    ...       model                                           model
-lock_cases               ≤ 0 checks     0         0         0         0 (tt)        met     0 (ff)        ...       RTL and model                                   model
-startup_vctrl            ≤ 2 mV         0.4305    0.07576   0.5174    1.483 (ff)    met     0.5174 (ff)   ...       schematic                                       startup
-loop_ten_count           10 edges       10        10        10        0 (tt)        met     10 (ff)       ...       schematic                                       loop
-loop_ten_correction      ≥ 0 %          172.3     154.6     139.3     139.3 (ff)    met     142.2 (ff)    ...       schematic                                       loop
-div_startup              ≤ 1200 cycles  110       147       115       1053 (ss)     met     146 (ss)      ...       schematic                                       div
-div_trim_search          1              1         1         1         0 (tt)        met     1 (ff)        ...       schematic                                       div
-vdd_bounce               ≤ 35 mV        1.979     1.552     2.394     32.61 (ff)    met     2.402 (ff)    ...       schematic                                       ripple
-drift_vctrl_low          ≥ 0.35 V       0.3837    0.3625    0.3987    0.01246 (ss)  met     0.3648 (ss)   ...       schematic                                       drift
-drift_vctrl_high         ≤ 0.5 V        0.476     0.466     0.4711    0.02405 (tt)  met     0.4781 (tt)   ...       schematic                                       drift
-drift_divides            ≥ 1            1         1         1         0 (tt)        met     1 (ff)        ...       schematic                                       drift
-drift_bandwidth_low      ≥ 12 MHz       16.1      21.79     13.44     1.441 (ff)    met     13.25 (ff)    ...       model                                           drift
-drift_bandwidth_high     ≤ 30 MHz       17.3      22.9      16.44     7.099 (ss)    met     22.47 (ss)    ...       model                                           drift
-drift_phase_margin       ≥ 55 deg       64.44     58.33     63.14     3.326 (ss)    met     58.7 (ss)     ...       model                                           drift
-mismatch_spur            ≤ -35 dBc      -57.56    ...       ...       22.56 (tt)    met     -57.98 (tt)   ...       schematic, behavioural oscillator and dividers  coremc
-mismatch_bandwidth_low   ≥ 12 MHz       12.05     ...       ...       0.0527 (tt)   met     11.23 (tt)    ...       model                                           coremc
-mismatch_bandwidth_high  ≤ 30 MHz       23.74     ...       ...       6.258 (tt)    met     24.88 (tt)    ...       model                                           coremc
-mismatch_phase_margin    ≥ 55 deg       62.99     ...       ...       7.994 (tt)    met     62.19 (tt)    ...       model                                           coremc
-mismatch_vctrl_low       ≥ 0.35 V       0.401     ...       ...       0.051 (tt)    met     0.3955 (tt)   ...       schematic                                       coremc
-mismatch_vctrl_high      ≤ 0.5 V        0.465     ...       ...       0.03501 (tt)  met     0.4676 (tt)   ...       schematic                                       coremc
-mismatch_phase_offset    ≤ 100 %        37.71     ...       51.74     48.26 (ff)    met     45.98 (ff)    ...       schematic                                       coremc
-mismatch_phase_bad       ≤ 0 cycles     0         ...       ...       0 (tt)        met     0 (tt)        ...       schematic, behavioural oscillator and dividers  coremc
-phase_bad_level          ≤ 0.07 V       0.002004  0.001519  0.002751  0.06725 (ff)  met     0.00129 (ff)  ...       schematic                                       loop
-out_low_fast_hot         ≤ 5.2 GHz      ...       ...       4.934     0.2664 (ff)   met     4.926 (ff)    ...       schematic                                       vco
-flow_utilization         ≤ 100 %        31        ...       ...       69 (tt)       met     ...           ...       routed layout of the RTL                        flow
-=======================  =============  ========  ========  ========  ============  ======  ============  ========  ==============================================  =======
+=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
+Row                      Limit          tt        ss        ff        Margin        Status  0.3 fF  Mismatch  Shown by                                        Bench
+=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
+loop_start_error         ≤ 10 MHz       0.1164    0.1979    4.402     5.598 (ff)    met     ...     ...       schematic                                       loop
+bandwidth_typical        12 to 30 MHz   17.28     ...       ...       5.275 (tt)    met     ...     ...       model                                           model
+lock_cases               ≤ 0 checks     0         0         0         0 (tt)        met     ...     ...       RTL and model                                   model
+startup_vctrl            ≤ 2 mV         0.4305    0.07576   0.5174    1.483 (ff)    met     ...     ...       schematic                                       startup
+loop_ten_count           10 edges       10        10        10        0 (tt)        met     ...     ...       schematic                                       loop
+loop_ten_correction      ≥ 0 %          100.6     94.47     101       94.47 (ss)    met     ...     ...       schematic                                       loop
+div_startup              ≤ 1200 cycles  110       146       114       1054 (ss)     met     ...     ...       schematic                                       div
+div_trim_search          1              1         1         1         0 (tt)        met     ...     ...       schematic                                       div
+vdd_bounce               ≤ 35 mV        1.937     1.517     2.282     32.72 (ff)    met     ...     ...       schematic                                       loop
+drift_vctrl_low          ≥ 0.35 V       0.3855    0.3629    0.4019    0.01285 (ss)  met     ...     ...       schematic                                       drift
+drift_vctrl_high         ≤ 0.5 V        0.4783    0.468     0.4738    0.02168 (tt)  met     ...     ...       schematic                                       drift
+drift_divides            ≥ 1            1         1         1         0 (tt)        met     ...     ...       schematic                                       drift
+drift_bandwidth_low      ≥ 12 MHz       16        21.55     13.21     1.211 (ff)    met     ...     ...       model                                           drift
+drift_bandwidth_high     ≤ 30 MHz       17.13     22.61     16.1      7.389 (ss)    met     ...     ...       model                                           drift
+drift_phase_margin       ≥ 55 deg       64.52     58.51     63.07     3.514 (ss)    met     ...     ...       model                                           drift
+mismatch_spur            ≤ -35 dBc      -57.08    ...       ...       22.08 (tt)    met     ...     ...       schematic, behavioural oscillator and dividers  coremc
+mismatch_bandwidth_low   ≥ 12 MHz       12.23     ...       ...       0.2257 (tt)   met     ...     ...       model                                           coremc
+mismatch_bandwidth_high  ≤ 30 MHz       24.69     ...       ...       5.309 (tt)    met     ...     ...       model                                           coremc
+mismatch_phase_margin    ≥ 55 deg       62.45     ...       ...       7.453 (tt)    met     ...     ...       model                                           coremc
+mismatch_vctrl_low       ≥ 0.35 V       0.3949    ...       ...       0.04494 (tt)  met     ...     ...       schematic                                       coremc
+mismatch_vctrl_high      ≤ 0.5 V        0.4705    ...       ...       0.0295 (tt)   met     ...     ...       schematic                                       coremc
+mismatch_phase_offset    ≤ 100 %        37.71     ...       51.74     48.26 (ff)    met     ...     ...       schematic                                       coremc
+mismatch_phase_bad       ≤ 0 cycles     0         ...       ...       0 (tt)        met     ...     ...       schematic, behavioural oscillator and dividers  coremc
+phase_bad_level          ≤ 0.07 V       0.002005  0.001518  0.002742  0.06726 (ff)  met     ...     ...       schematic                                       loop
+out_low_fast_hot         ≤ 5.2 GHz      ...       ...       4.934     0.2664 (ff)   met     ...     ...       schematic                                       vco
+flow_utilization         ≤ 100 %        31        ...       ...       69 (tt)       met     ...     ...       routed layout of the RTL                        flow
+=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
 
 What each row holds
 ~~~~~~~~~~~~~~~~~~~
@@ -217,7 +217,7 @@ div_mismatch_high        Highest divided input frequency, worst of the mismatch 
 jitter                   Integrated jitter 10 kHz-100 MHz, estimated from .noise and the impulse sensitivity function (model)
 jitter_stretch           Stretch: integrated jitter within the same power
 ref_spur                 Reference spur at the output in lock (transistors)
-ripple_jitter            Peak-to-peak output jitter for 5 mVpp, 100 MHz supply ripple, deterministic (transistors)
+ripple_jitter            Peak-to-peak output jitter for 5 mVpp, 100 MHz supply ripple, deterministic, on the settled whole core (transistors)
 bandwidth                Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model)
 phase_margin             Phase margin of the open-loop gain, with sampling delay and regulator pole (model)
 lock_time                Enable to lock, with band search and divider bias trim, RTL against the model
@@ -240,7 +240,7 @@ loop_ten_count           div_clk edges in the first ten reference cycles of the 
 loop_ten_correction      How far the phase error moves toward zero over the first ten reference cycles of the whole settling on the transistor core, as a share of its first error
 div_startup              Input cycles from the start of a supply ramp until div4 divides for good, with no initial condition
 div_trim_search          1 where the search of the trim window outward from the centre code, which the benches other than div use, picks the same trim_p as the logic's whole sweep, both applied to the div bench's sixteen counts
-vdd_bounce               Peak-to-peak of the die-side vdd from the core's own switching, behind the package's 0.1 ohm and 100 pH, in the ripple bench's run without ripple after its locked start
+vdd_bounce               Peak-to-peak of the die-side vdd from the core's own switching, behind the package's 0.1 ohm and 100 pH, over the last 32 settled cycles of the whole settling, before the ripple starts
 drift_vctrl_low          Lowest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
 drift_vctrl_high         Highest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
 drift_divides            1 where the divider chain, driven by the drifted ring's tap, divides 6.4 GHz by 16 at the held trim_p, both ways
@@ -260,8 +260,6 @@ out_low_fast_hot         Lowest output frequency over bands and the control wind
 flow_utilization         Standard-cell utilization of the logic's floorplan (set to 30%)
 =======================  =============================================================================================================================================================================================================================================================================
 
-The 0.3 fF column is the worst corner of ``make wires``, from runs at commit a521e8d. Three dots mark a corner that a row does not name, or a row with no such run.
-
 Jitter by source
 ~~~~~~~~~~~~~~~~
 
@@ -271,13 +269,13 @@ corner in the same run.
 =======================================  ====  ====  ====
 Source (ps rms)                          tt    ss    ff
 =======================================  ====  ====  ====
-ring                                     0.93  1.53  0.58
-filter resistor                          1.02  1.28  0.90
-charge pump                              0.28  0.36  0.25
-regulator                                0.83  1.15  0.69
-divider chain, PFD and reference buffer  0.17  0.22  0.14
+ring                                     0.90  1.51  0.58
+filter resistor                          1.06  1.30  0.88
+charge pump                              0.29  0.37  0.24
+regulator                                0.86  1.16  0.68
+divider chain, PFD and reference buffer  0.17  0.23  0.13
 reference                                0.09  0.08  0.10
-total, root sum of squares               1.64  2.35  1.30
+total, root sum of squares               1.67  2.35  1.29
 =======================================  ====  ====  ====
 
 Power by block
@@ -299,17 +297,19 @@ total                                                                           
 Open items
 ~~~~~~~~~~
 
-==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Item                        Reason
-==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 crossings-startup-passives  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only. The deck's own capacitors (Cw_en, Cw_preset) are wire loads on {cwire}, and the capacitors that the passive spread moves are inside pll_bias and pll_filter, so signoff does not run the start-up of bias and filter at the two passive crossings. `python -m benches.crossings sim startup-passives-low` and `startup-passives-high` stand in by running signoff's own deck of the crossing's corner again with both scales set. From a clean tree at commit 2d92ef2 they gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff), against the 2 mV of the project row startup_vctrl
-flow-cpu                    the flow bench took 552 CPU-seconds in the clean-clone CI run at commit a521e8d (541 at commit 8ac9739, 1153 at commit 29ed4a0, 1215 at commit 4bbc28d, 1203 at commit af30477, 1484 at commit b85823c, 1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
-cpu-budget                  the clean-clone CI run at commit a521e8d, with its four faults, took 13949 CPU-seconds (232 CPU-minutes) and 43 minutes 42 seconds on 8 cores, against the 170 CPU-minutes that keep CI inside 100 minutes on 2 cores, where its arithmetic gives about 117 minutes (CPU time). Attempt 1 cut the div bench from 1340 to about 950 CPU-seconds; attempt 2 made the layout fault stop at the floorplan and aimed the second circuit fault at a row of one crossing; attempt 3 took pll_ctrl from 3605 to 2069 cells, which cut the flow from about 2300 to about 1550 CPU-seconds; attempt 4 left two of the eight cores to divmc's workers and the flow's threads (signoff run -j 6). Attempt 5 (commits 58d8c76 to a521e8d) stepped the calibration's free runs, the PFD's window runs and the ring's load runs for what they measure, ended the whole settling by a rule (120, 140 and 76 cycles at tt, ss and ff), and aimed the pump's fault at a bandwidth row of tt alone, which took the fault stage from 730 to 266 s of wall time, but the benches took more CPU time than in the run at commit 8ac9739 for less work, and the stated start of the divider decks took divmc from 530 to 785. No solver option is a lever for the whole core (design review W1). The levers left, one calibration for the model and loop benches and the ripple pair as the loop's continuation, need a change of the lock, and with coremc inside the loop bench they would save about 2675 CPU-seconds (CPU time). Earlier runs: 13685 CPU-seconds at commit 8ac9739 on a machine about twice as fast as the runs before it, 24654 at da93bf6, 23449 at 29ed4a0, 22793 at 4bbc28d, 24113 at af30477 and 19076 at b85823c. A second CI run at commit e4ab101 took 13068 CPU-seconds (218 CPU-minutes) and 41 minutes 51 seconds, about 110 minutes on 2 cores by the same arithmetic. Best figure: 218 CPU-minutes at commit e4ab101
-lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1615, 1675 and 1525 ns at tt, ss and ff in the clean-clone CI run at commit a521e8d, against the 1600 ns that would keep it, and 1607.5, 1770 and 1570 ns in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1675 ns at ss (CI run at commit a521e8d)
-coremc-cpu                  the coremc bench took 1872 CPU-seconds at tt and 564 at ff in the clean-clone CI run at commit a521e8d with four workers (1561 and 565 at commit 8ac9739, 3155 and 1191 at commit da93bf6 on a machine about half as fast), against the 20 CPU-minutes that the plan gives it and about 2000 over its two corners. Attempt 1 searched each seed's lock by the secant method from its vmid run on the nominal slope, which left out the run at the window's end (808 to 474 CPU-seconds in the lock search). Attempt 2 (commit 44aa0b8) took the free runs from 1 to 1.5 ps and the PFD's window runs and the regulator's ring-load runs to 2 ps: in design runs at tt side by side with the loop and model benches it took 1508 CPU-seconds against 2010 before (band searches 427 against 623, PFD 225 against 402, regulator 28 against 81), but 1872 in the CI run. Its calibration (about 240 at each corner) repeats the loop bench's. Best figure: 1508 CPU-seconds at tt in the design run at commit 44aa0b8, and 2126 over both corners in CI at commit 8ac9739
-regulator-tail              the regulator's tail is still two devices in series and in triode at vctrl 0.35 V (69 to 80 mV across the upper device against 85 to 116 mV of saturation voltage), and its input pair's offset has a sigma of 5.2 mV over 16 seeds at tt. Attempt 1 (design failures, "Regulator rebuilt for its tail and offset, not kept") met the tail, the ss pole and the offset, but its pair loaded vctrl above the regulator's bandwidth, so the model bench's loop filter fit stopped at tt and ff, and the ripple bench lost lock at ss. Attempts 2 and 3 (design failures, "Amplifier gain too high at ff" and "Model bandwidth 5.27 MHz at ss") were sizings of a second rebuild that missed the regulator's own phase margin at ff and the bandwidth row at ss. Attempt 4 (design failures, "Regulator rebuilt a second time, ripple start not met", branch ldo-tail) keeps one switched tail 32 to 34 mV into saturation at every corner, takes the offset to a sigma of 1.90 mV and meets every row of the model bench at tt, ss and ff, but the ripple bench's quiet run at ss loses lock (phase error up to 326.7 ps), because its static start leaves vring 13.6 mV below its locked value against 9.6 mV with the present regulator, so it is not merged
-mismatch-bandwidth-wires    at the doubled wire load (make wires on the clean clone of commit a521e8d, doc/wire_study.rst) the project row mismatch_bandwidth_low reads 11.23 MHz at tt against its 12 MHz, where it keeps 0.05 MHz at 0.15 fF (12.05 MHz in the CI run at a521e8d), the only one of 102 rows that misses at 0.3 fF. The low bound is the mean less k sigma of eight seeds' bandwidth, and the wire load lowers the oscillator's gain; neither the pump nor the filter has been resized for it
-==========================  ================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+flow-cpu                    the flow bench took 431 CPU-seconds in the clean-clone CI run at commit 238287b (552 at commit a521e8d, 541 at commit 8ac9739, 1153 at commit 29ed4a0, 1215 at commit 4bbc28d, 1203 at commit af30477, 1484 at commit b85823c, 1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
+lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1607.5, 1680 and 1557.5 ns at tt, ss and ff in the clean-clone CI run at commit 238287b (1615, 1675 and 1525 ns at commit a521e8d), against the 1600 ns that would keep it, and 1607.5, 1770 and 1570 ns in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1680 ns at ss (CI run at commit 238287b)
+coremc-cpu                  the coremc bench took 1710 CPU-seconds at tt and 433 at ff in the clean-clone CI run at commit 238287b with four workers (1872 and 564 at commit a521e8d, 1561 and 565 at commit 8ac9739), 2143 over its two corners against the 20 CPU-minutes that the plan gives it and about 2000 over both. Attempt 1 searched each seed's lock by the secant method from its vmid run on the nominal slope, which left out the run at the window's end (808 to 474 CPU-seconds in the lock search). Attempt 2 (commit 44aa0b8) took the free runs from 1 to 1.5 ps and the PFD's window runs and the regulator's ring-load runs to 2 ps (1508 CPU-seconds at tt in a design run against 2010). Attempt 3 (commit 238287b) made each seed's free runs one paused run from a running state, which took tt from 1872 to 1710 and ff from 564 to 433 in CI. Its calibration (237 at tt and 259 at ff in that run) repeats the loop bench's. Best figure: 2143 CPU-seconds over both corners in CI at commit 238287b
+regulator-tail              the regulator's tail is still two devices in series and in triode at vctrl 0.35 V (69 to 80 mV across the upper device against 85 to 116 mV of saturation voltage), and its input pair's offset has a sigma of 5.2 mV over 16 seeds at tt. Attempt 1 (design failures, "Regulator rebuilt for its tail and offset, not kept") met the tail, the ss pole and the offset, but its pair loaded vctrl above the regulator's bandwidth, so the model bench's loop filter fit stopped at tt and ff. Attempts 2 and 3 (design failures, "Amplifier gain too high at ff" and "Model bandwidth 5.27 MHz at ss") missed the regulator's own phase margin at ff and the bandwidth row at ss. Attempt 4 (design failures, "Regulator rebuilt a second time, ripple start not met", branch ldo-tail) keeps one switched tail in saturation at every corner and takes the offset to a sigma of 1.90 mV, and was held back only because the ripple bench's quiet run at ss started from a static state 13.6 mV of vring below lock. The ripple row is now read on the loop bench's settled whole core, which starts from its own lock, so that reason is gone; the rebuild waits for the bandwidth work over the specification's ranges, where its pole at the bottom of the control window is one of the levers
+mismatch-bandwidth-wires    at the doubled wire load (make wires on the clean clone of commit a521e8d, doc/wire_study.rst) the project row mismatch_bandwidth_low reads 11.23 MHz at tt against its 12 MHz, where it keeps 0.05 MHz at 0.15 fF (12.05 MHz in the CI run at a521e8d), the only one of 102 rows that misses at 0.3 fF. The low bound is the mean less k sigma of eight seeds' bandwidth; which seed figures moved at 0.3 fF was not read, and neither the pump nor the filter has been resized for it
+coremc-deck-start           coremc's behavioural deck still starts with uic from the static parts' operating point, so its vring rose from 0.4349 to 0.4412 V over the first 5 ns at tt and its own lock search measured the oscillator during that rise; the 19 to 20 ps of the forty-cycle runs is the tail of that start, not a static offset (design failures, "Forty-cycle offset is the deck's start"). A held start of the same deck failed in its operating point, because the behavioural oscillator's and the PFD's nets are not all stated. The row mismatch_phase_bad and the forty-cycle figures are judged on that start until the deck starts from a running state as the whole settling does
+bandwidth-hot-high-supply   at tt with 0.735 V and 105 C the model bench gives 11.46 MHz against the specification's 12 to 30 MHz (phase margin 66.5 deg), from `signoff sim signoff/pll.toml model div loop --corner tt --at vdd=0.735 --at temp=105` at commit 9d5cff6 with the free runs read on a settled vring (doc/crossings.rst); band 7 locks at 0.45 V where its gain is 10 GHz/V. Before the running start the kicked free runs read the gain about 10% high there (13.99 MHz at commit e8141a1). Every other row of the model, div and loop benches is met there. The bandwidth's window over the specification's ranges is the next work (pump reference, regulator pole and centring); no attempt has been made yet
+wire-study-current          the 0.3 fF column of the results and doc/wire_study.rst are from `make wires` on the clean clone of commit a521e8d, before the calibration's free runs and the whole settling started from a running state and before the ripple row moved to the loop bench, so they show how each margin moved at that commit, not at this one; `make wires` has not been run again since
+==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 
 .. end of the generated tables
 

@@ -1,5 +1,47 @@
 # CPU time
 
+The CI run of a clean clone at commit 238287b (`bash .ci/run` with an empty HOME and CI=true, with the
+shared folder beside the clone, timed with `/usr/bin/time -v`) took 30 minutes 18 seconds of wall time on
+this machine's 8 cores and 9879 CPU-seconds (165 CPU-minutes, 9836 user and 43 system), and ended SIGNOFF
+PASS with 50 of 50 spec items and 4 of 4 faults. Set-up, the 643 unit tests and the lock check took about
+21 s of wall time, the spec check 1529 s and the faults 272 s. It meets the 170 CPU-minutes and the 50
+minutes of wall time on 8 cores.
+
+On 2 cores the run would take the set-up's 21 s, plus half the spec stage's CPU time, plus the fault
+stage's wall time. The spec stage took about 9,466 CPU-seconds (9879 less about 393 of the faults, which
+are 267, 106, 15 and about 5 CPU-seconds, and about 20 of the set-up), half of it 4,733 s. With the fault
+stage's 272 s that is about 5,026 s, or 84 minutes, against 100. It was not run on a 2-core machine.
+
+| Bench | tt | ss | ff | Total | Total at a521e8d |
+|---|---|---|---|---|---|
+| vco (cml_div4 on the splitter) | 103 | 96 | 115 | 314 | 378 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 99 | 99 | 196 |
+| div | 206 | 197 | 190 | 593 | 465 |
+| divmc (four workers) | 555 | | | 555 | 785 |
+| model (with the lock cases of pll_ctrl) | 269 | 281 | 280 | 830 | 797 |
+| loop (calibration, the whole core from its own lock until settled, 80, 64 and 60 cycles, and 52 cycles of supply ripple) | 1145 | 1025 | 1051 | 3221 | 3906 |
+| coremc (four workers; tt and ff) | 1710 | | 433 | 2143 | 2436 |
+| ripple (gone, its row now read by the loop bench) | | | | | 2696 |
+| drift | 385 | 394 | 392 | 1171 | 1026 |
+| flow (no corners, four threads) | 431 | | | 431 | 552 |
+
+| Fault | Bench and corners that signoff ran again | CPU (s) at 238287b | Figure in the faulted copy |
+|---|---|---|---|
+| pump_reference_doubled | model at tt (row bandwidth_typical) | 267 | bandwidth 9.04 MHz against 12 |
+| band_capacitor_digit | vco at ff, 105 °C and 0.665 V | 106 | out_low_fast_hot 5.45 GHz against 5.2 |
+| band_search_no_final_count | logic | no figure printed | 40 failed checks |
+| flow_die_too_small | flow, up to the floorplan | 15 | 318% utilization |
+
+Most of the saving is the ripple bench's 2696 CPU-seconds. Its row now reads the loop bench, whose
+settled whole core goes on with the ripple for 52 reference cycles, and whose settling from the loop's own
+lock stops at 80, 64 and 60 cycles where it stopped at 120, 140 and 76. The whole core took 6.0, 5.9 and
+6.4 CPU-seconds a reference cycle over the run (transistor_cpu_s 859, 752 and 785 in the design runs of
+the same commit). The calibration's free runs are now one paused run from a running state, which took
+divmc and the vco's free runs down and div, drift and the model bench slightly up, because each free run
+now waits until vring settles. The figures of a521e8d in the last column are from the run described below.
+
+## Run at commit a521e8d
+
 The CI run of a clean clone at commit a521e8d (`bash .ci/run` with an empty HOME and CI=true, timed with
 `/usr/bin/time -v`) took 43 minutes 42 seconds of wall time on this machine's 8 cores and 13949
 CPU-seconds (232 CPU-minutes, 13852 user and 96 system), and ended SIGNOFF PASS with 50 of 50 spec items

@@ -20,7 +20,8 @@ noise is the single-sided density of output phase S(f) in rad²/Hz, and L(f) = 1
 | `phase_margin_deg(p, band, vctrl)` | from the open-loop gain with the Tref/2 delay, the regulator pole and the divider delay |
 | `jitter_by_source(p, band, vctrl)` | output phase noise by source, and rms jitter over 10 kHz to 100 MHz |
 | `step_response(p, band, vctrl, step_s, cycles)` | phase error per reference cycle after the reference moves step_s later |
-| `step_mismatch_pct(model_errors, transistor_errors)` | largest difference per cycle over the transistors' first error, in percent |
+| `step_mismatch_pct(model_errors, transistor_errors, step_s)` | largest difference per cycle as a share of the step, in percent |
+| `lock_vctrl(p, band, frequency_hz=None)` | the control voltage at which the band's tuning gives frequency_hz (6.4 GHz by default), where the loop bench starts the model |
 
 The bandwidth is measured on the sampled loop, and it lies below the continuous loop gain's estimate
 with a Tref/2 delay. At the planned values of the filter, 21 µA, a 200 MHz regulator pole and 200 ps of
