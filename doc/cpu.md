@@ -34,11 +34,10 @@ stage's 272 s that is about 5,026 s, or 84 minutes, against 100. It was not run 
 
 Most of the saving is the ripple bench's 2696 CPU-seconds. Its row now reads the loop bench, whose
 settled whole core goes on with the ripple for 52 reference cycles, and whose settling from the loop's own
-lock stops at 80, 64 and 60 cycles where it stopped at 120, 140 and 76. The whole core took 6.0, 5.9 and
-6.4 CPU-seconds a reference cycle over the run (transistor_cpu_s 859, 752 and 785 in the design runs of
-the same commit). The calibration's free runs are now one paused run from a running state, which took
-divmc and the vco's free runs down and div, drift and the model bench slightly up, because each free run
-now waits until vring settles. The figures of a521e8d in the last column are from the run described below.
+lock stops at 80, 64 and 60 cycles where it stopped at 120, 140 and 76. The whole core took 6.3, 6.0 and
+6.3 CPU-seconds a reference cycle over its run (transistor_cpu_s 894, 759 and 777). The calibration's free
+runs are now one paused run from a running state, which took divmc down and div, drift and the model bench
+slightly up, because each free run now waits until vring settles. The vco bench's decks did not change. The figures of a521e8d in the last column are from the run described below.
 
 ## Run at commit a521e8d
 
