@@ -6,9 +6,9 @@ import sys
 import numpy as np
 
 from benches import model as model_bench
-from pamring import measure, model, start
-from pamring.calibrate import (EDGE_FROM, F_OUT, F_REF, RATIO, Calibration, driven, inside_core, probes, sources,
-                               transient)
+from pamring import measure, model
+from pamring.calibrate import (EDGE_FROM, F_OUT, F_REF, RATIO, Calibration, driven, inside_core, probes, raw_points,
+                               sources, transient)
 from pamring.spice import Corner, PausedRun, Run, SimulationError
 
 PHASE_STEP = 100e-12
@@ -102,13 +102,8 @@ class Bench(Calibration):
                 "set filetype=ascii", "write pfd_state.raw", ".endc"]
         run = Run(self.corner.folder, "pfd_state", self.corner.deck("PFD held with dn set", "\n".join(body)), PFD_RUN)
         self.runs.append(run)
-        path = self.corner.folder / "pfd_state.raw"
-        try:
-            last = start.read_raw_ascii(path.read_text())[-1]
-        except (OSError, ValueError) as error:
-            raise SimulationError(f"pfd_state: {error}; see {run.log}") from None
-        path.unlink()
-        if last["time"] < PFD_RUN * (1 - 1e-6) or not (last["dn"] > vdd / 2 > last["up"]):
+        last = raw_points(run, self.corner.folder / "pfd_state.raw")[-1]
+        if not last["dn"] > vdd / 2 > last["up"]:
             raise SimulationError(f"pfd_state did not end with dn set and up clear; see {run.log}")
         return {node: volts for node, volts in last.items()
                 if node not in ("time", "vdd", "div_clk") and not node.startswith("i(")}

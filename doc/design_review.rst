@@ -730,7 +730,7 @@ with 0.665 V and 105 degrees C, with their figures in Bench notes (Loop bench) a
      - serious (the main bench cannot run at a legal condition)
      - The free runs are one paused run that starts from the running state with the divider's bias nets
        and clock feeds at their clocked levels. The closed deck's operating point at that crossing failed on
-       the PFD's floating nodes until the PFD's nets were stated from a short run of the PFD alone.
+       singular inner nodes of the PFD until the PFD's nets were stated from a short run of the PFD alone.
      - Loop bench at that crossing, once (crossings, Loop bench at the fast-hot-low crossing): every row met.
    * - P12
      - The closed deck's pump-off cycles sat inside the regulator's start transient, and its div_clk period

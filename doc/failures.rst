@@ -679,9 +679,9 @@ Free runs read fast after a uic start
    A 40 ns free run at tt (band 8, vmid) read 6.333 GHz from 3.5 to 6 ns and 6.293 GHz at 38 ns, still
    falling. Under uic the inner nodes of every device, which .ic cannot reach, start at 0 V, and they
    kicked iref from 0.490 to 0.551 V. The reference diode's 4 µm mirror then brought it back with a time
-   constant near 8 ns, and nbias, pbias and the regulator's tail followed. This is the drift of about
-   10 MHz that the entries on bias nodes above the supply and on the start error from the free run's
-   settling left open. The kick could not be stated away: moving pbias against it in four passes of 0.5 ps
+   constant near 8 ns, and nbias, pbias and the regulator's tail followed. It is probably the drift of
+   about 10 MHz that the entries on bias nodes above the supply and on the start error from the free run's
+   settling left open, which was not read again on those designs. The kick could not be stated away: moving pbias against it in four passes of 0.5 ps
    did not converge, because a lower start turned the pmos diode on harder. Every free run and closed deck
    now starts from an operating point with every stated net held at its running voltage, so the inner
    nodes start where their terminals put them, and only the first long free run of a bench starts with uic.
@@ -709,9 +709,9 @@ Lock search read a point while vring fell
    14.46 GHz/V and the difference to 4.3%.
 
 Closed deck's operating point failed at the fast-hot-low crossing
-   At ff, 0.665 V and 105 C the held start of the closed deck failed after gmin and source stepping on
-   singular inner nodes of the PFD. With the reference held low its precharged nodes and the nodes between
-   two off devices float, and only the PFD's outputs were stated. The PFD's nets now come from a 0.4 ns uic
+   At ff, 0.665 V and 105 C the held start of the closed deck failed after gmin and source stepping, and the
+   log named singular inner nodes of the PFD's output and mask devices (N38, N42, N50). Only the PFD's
+   outputs were stated, and which of its nets left the matrix singular was not found. The PFD's nets now come from a 0.4 ns uic
    run of the PFD alone with the reference low after one div_clk edge, which leaves dn set and up clear, as
    the closed deck holds it while the pump is off. The same deck then reached its operating point without
    stepping.
@@ -800,8 +800,9 @@ Forty-cycle offset is the deck's start
    nominal deck at tt (commit 9d5cff6) vring rose from 0.4349 to 0.4412 V over its first 5 ns, and the
    deck's own lock search, whose pump-off runs are read from 5 ns on, measured the oscillator during that
    rise. Over the ten spur cycles the error then went from -7.4 ps through 0 to +12.2 ps, and div_clk's
-   period ended at 2502.9 ps, 4.6 MHz slow, so the loop starts the forty cycles with a frequency error and
-   the 19 to 20 ps that the forty-cycle runs report is its tail, not a static offset. A held start of the
+   period ended at 2502.9 ps, 4.6 MHz slow, so the loop starts the forty cycles with a frequency error. The
+   19 to 20 ps that the forty-cycle runs report is most likely its tail rather than a static offset, but
+   the forty-cycle runs' own waves were not read. A held start of the
    same deck failed in its operating point (the behavioural oscillator's and the PFD's nets are not all
    stated), so the deck keeps uic and the offset stays a start figure (pending row coremc-deck-start).
 

@@ -120,16 +120,22 @@ def inside_core(values, inside):
             for node, volts in values.items()}
 
 
-def fixed_state(inside, vring, vdd, divider=True):
-    """The ring kicked on its inner nodes with tap near its running mean, and the divider in one of its four
-    states."""
-    low = vdd - 0.35
-    values = {f"{inside}tap": 0.48 * vring, f"{inside}xring.ring2": 0, f"{inside}xring.ring3": vring,
-              f"{inside}xring.vband": vdd}
-    if divider:
-        values |= {f"{inside}i": vdd, f"{inside}ib": low, f"{inside}xdiv.mid2": vdd, f"{inside}xdiv.mid2b": low,
-                   f"{inside}q": low, f"{inside}qb": vdd, f"{inside}xdiv.mid4": low, f"{inside}xdiv.mid4b": vdd}
-    return values
+def ring_kick(vring, vdd):
+    """The ring kicked on its inner nodes with tap near its running mean."""
+    return {"tap": 0.48 * vring, "xring.ring2": 0, "xring.ring3": vring, "xring.vband": vdd}
+
+
+def raw_points(run, path):
+    """The time points of the ASCII raw file that run wrote to path, whose last must reach the run's stop.
+    The file is removed once read."""
+    try:
+        points = start.read_raw_ascii(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{run.name}: {error}; see {run.log}") from None
+    if points[-1]["time"] < run.stop * (1 - 1e-6):
+        raise SimulationError(f"{run.name} stopped at {points[-1]['time'] * 1e9:.3f} ns; see {run.log}")
+    path.unlink()
+    return points
 
 
 def transient(name, stop, inside, vctrl, stored, held, step=1e-12, extra=(), paused=False, kept=None, raw=None,
@@ -243,7 +249,7 @@ class Calibration:
             vmid = self.static(0.42)["vmid"]
             static = self.static(vmid)
             vdd = self.corner.vdd
-            stored = start.stored_voltages(static, "", FREE_RUN) | fixed_state("", static["vring"], vdd)
+            stored = start.stored_voltages(static, "", FREE_RUN) | ring_kick(static["vring"], vdd)
             stored |= start.divider_state(vdd, static)
             self.start = self.snapshot(rules.TRIM_BAND, PRESET["trim_p"], vmid, stored, RUNNING_STOP, uic=True)
             self.start["vctrl"], self.start["static"] = vmid, static
@@ -300,15 +306,9 @@ class Calibration:
         title = f"running state, band {band}, trim_p {trim_p}, vctrl {vctrl:.4f}"
         run = Run(self.corner.folder, name, self.corner.deck(title, "\n".join(body)), stop)
         self.runs.append(run)
-        path = self.corner.folder / f"{name}.raw"
-        try:
-            points = start.read_raw_ascii(path.read_text())
-        except (OSError, ValueError) as error:
-            raise SimulationError(f"{name}: {error}; see {run.log}") from None
-        if points[-1]["time"] < stop * (1 - 1e-6):
-            raise SimulationError(f"{name} stopped at {points[-1]['time'] * 1e9:.3f} ns; see {run.log}")
-        path.unlink()
-        nets = {node: volts for node, volts in points[-1].items()
+        points = raw_points(run, self.corner.folder / f"{name}.raw")
+        last = points[-1]
+        nets = {node: volts for node, volts in last.items()
                 if node != "time" and not node.startswith("i(") and "%" not in node and node not in SOURCE_NETS}
         return {"nets": nets, "current": -float(np.mean([point["i(vdd)"] for point in points])), "run": run}
 

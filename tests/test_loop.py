@@ -252,3 +252,45 @@ def test_settled_enough_refuses_crossed_bounds():
         loop.settled_enough(np.zeros(40), last=40, window=32)
     with pytest.raises(ValueError):
         loop.settled_enough(np.zeros(40), bound=5e-12, last_bound=10e-12)
+
+
+# the PFD's held state
+
+def raw(up, dn, stop=0.4e-9):
+    names = ["time", "v(up)", "v(dn)", "v(xpfd.ref_x)"]
+    head = ["Title: * PFD held with dn set", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            "No. Points: 1", "Variables:"]
+    head += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    return "\n".join(head + ["Values:", f" 0\t{stop:.6e}", f"\t{up}", f"\t{dn}", "\t0.7", ""])
+
+
+class PfdCorner:
+    vdd = 0.7
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck(self, title, body):
+        return body
+
+
+def pfd_bench(tmp_path, monkeypatch, text):
+    class Written:
+        def __init__(self, folder, name, deck, stop):
+            self.folder, self.name, self.stop, self.log = folder, name, stop, folder / f"{name}.log"
+            (folder / f"{name}.raw").write_text(text)
+
+    monkeypatch.setattr(loop, "Run", Written)
+    return loop.Bench(PfdCorner(tmp_path))
+
+
+def test_pfd_state_keeps_dn_set_and_up_clear(tmp_path, monkeypatch):
+    state = pfd_bench(tmp_path, monkeypatch, raw(0.0, 0.7)).pfd_state(True)
+    assert state == {"up": 0.0, "dn": 0.7, "xpfd.ref_x": 0.7}
+    assert not (tmp_path / "pfd_state.raw").exists()
+
+
+@pytest.mark.parametrize("text", [raw(0.7, 0.0), raw(0.0, 0.0), raw(0.0, 0.7, stop=0.2e-9), raw(0.0, 0.7)[:-20]])
+def test_pfd_state_fails_on_a_wrong_or_short_run(tmp_path, monkeypatch, text):
+    with pytest.raises(loop.SimulationError):
+        pfd_bench(tmp_path, monkeypatch, text).pfd_state(True)

@@ -131,6 +131,13 @@ corners side by side on this machine's eight cores.
 | transistor_cpu_s | 817 | 859 | 915 | 752 | 556 | 785 |
 | bench_cpu_s | 974 | 1112 | 1073 | 1021 | 722 | 1059 |
 
+In the clean-clone CI run at commit 238287b the div_clk periods before the pump started were, from the
+first, 2498.5, 2499.6, 2499.8 and then 2499.9 to 2500.0 ps at tt, 2498.6 to 2500.0 ps at ss and 2497.6 to
+2498.3 ps at ff (the 4.4 MHz of the search's residual), each last pump-off period moving by less than
+0.02 ps. The period in which the reference starts lengthened by 0.3, 0.1 and 0.6 ps as the PFD began to
+switch, and the first reference edges reached the PFD 101.3, 101.5 and 101.2 ps after their div_clk
+edges, so each series starts on the 100 ps step from the lock.
+
 Before, the settling was a phase step and a frequency step together: the free runs that found the lock
 voltage read about 25 MHz fast while the bias returned from the uic kick, so the closed deck started slow
 and its tail fell through the filter's zero (R C1 of 86 ns at tt). After, the overshoot of 10 to 14% is
