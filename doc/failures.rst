@@ -724,10 +724,10 @@ Start 4.4 MHz fast at ff
 
 Bandwidth under 12 MHz at tt, 0.735 V and 105 C
    With the free runs read on a settled vring, the model bench at tt with 0.735 V and 105 C (commit 238287b)
-   chose band 7, which locks at 0.4499 V, where its tuning gives 10.0 GHz/V, and the model's bandwidth
-   read 11.46 MHz against 12 MHz, with 66.5 degrees of phase margin. Hot and at the high supply the ring
-   runs fastest at vmid, so the search lands on a low band near the top of the window, where the gain is
-   lowest, while Icp times R holds its value. No fix is made here. The bandwidth's window over the
+   chose band 7 (band 8 ran 6.806 GHz at vmid, 0.455 V), which locks at 0.4499 V, where its tuning gives
+   10.0 GHz/V against 15.4 GHz/V at the tt corner, and the model's bandwidth read 11.46 MHz against
+   12 MHz, with 66.5 degrees of phase margin. The gain falls with temperature while Icp times R holds its
+   value (design review of the matching, cost and wire-load work, B1). No fix is made here. The bandwidth's window over the
    specification's ranges is the next work (pending row bandwidth-hot-high-supply).
 
 Drift bench
