@@ -727,7 +727,7 @@ Bandwidth under 12 MHz at tt, 0.735 V and 105 C
    chose band 7 (band 8 ran 6.806 GHz at vmid, 0.455 V), which locks at 0.4499 V, where its tuning gives
    10.0 GHz/V against 15.4 GHz/V at the tt corner, and the model's bandwidth read 11.46 MHz against
    12 MHz, with 66.5 degrees of phase margin. The gain falls with temperature while Icp times R holds its
-   value (design review of the matching, cost and wire-load work, B1). No fix is made here. The bandwidth's window over the
+   value. No fix is made here. The bandwidth's window over the
    specification's ranges is the next work (pending row bandwidth-hot-high-supply).
 
 Drift bench
