@@ -169,6 +169,10 @@ The startup deck and the logic bench print no CPU figure of their own. The run m
 and the 50 minutes of wall time on 8 cores. On 2 cores, set-up and the unit tests (about 21 s) plus half
 the spec stage's CPU time (about 9,466 CPU-seconds, so about 79 minutes) plus the fault stage (272 s)
 comes to about 84 minutes, inside the 100 minutes that CI allows there. It was not run on a 2-core machine.
+A second clean-clone CI run at commit 276d9a4, whose code changes share one reader of a run's last
+raw point and state the ring's start from the existing helper, printed every figure of that run again
+unchanged (the two `values.csv` files are the same) and ended SIGNOFF PASS in 30 minutes 9 seconds and
+9813 CPU-seconds (164 CPU-minutes), about 83 minutes by the same 2-core arithmetic.
 
 ## Documents
 

@@ -12,6 +12,13 @@ stage's wall time. The spec stage took about 9,466 CPU-seconds (9879 less about 
 are 267, 106, 15 and about 5 CPU-seconds, and about 20 of the set-up), half of it 4,733 s. With the fault
 stage's 272 s that is about 5,026 s, or 84 minutes, against 100. It was not run on a 2-core machine.
 
+A second clean-clone CI run at commit 276d9a4 (the same way, in a clone beside the shared folder), after
+a change that shares one reader of a run's last raw point and takes the ring's start from the existing
+helper, gave a `values.csv` equal to the first and ended SIGNOFF PASS in 30 minutes 9 seconds and 9813
+CPU-seconds (164 CPU-minutes, 9773 user and 40 system), with a spec check of 1515 s and faults of 277 s.
+Its faults took 271, 112, 15 and about 5 CPU-seconds, so its 2-core arithmetic gives about 21 s plus half
+of 9,390 spec CPU-seconds plus 277 s, about 83 minutes. The tables below are from the run at 238287b.
+
 | Bench | tt | ss | ff | Total | Total at a521e8d |
 |---|---|---|---|---|---|
 | vco (cml_div4 on the splitter) | 103 | 96 | 115 | 314 | 378 |
