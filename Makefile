@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock lock-fine noise startup tuning flow layout wires crossings datasheet clean
+.PHONY: help setup test unit signoff lock lock-fine noise startup tuning flow layout wires crossings bandwidth datasheet clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -18,6 +18,7 @@ help:
 	@echo "make wires       every bench with corners at cwire = $(WIRE_LOAD), and doc/wire_study.rst"
 	@echo "                 (against WIRE_BASE = $(WIRE_BASE), $(STUDY_JOBS) runs at once)"
 	@echo "make crossings   the shortest benches at the crossings of the ranges, and doc/crossings.rst"
+	@echo "make bandwidth   the model bench at the corners and three crossings, drift and coremc, for doc/model.md"
 	@echo "make datasheet   the tables of doc/datasheet.rst from the last make signoff and make wires"
 	@echo "make clean       remove build and .venv"
 
@@ -116,6 +117,22 @@ crossings: setup
 
 $(CROSSING_FOLDER)/%.stamp: $(STUDY_SOURCES)
 	$(PYTHON) -m benches.crossings --config $(CONFIG) sim $* --folder $(CROSSING_FOLDER)
+
+# the model bench at the corners and at three conditions inside the ranges, the drift bench and the core
+# mismatch bench, as one run set of the bandwidth table by pump reference in doc/model.md. A table over
+# two run sets (two netlists) is written with benches.bandwidth_table by hand, naming each set.
+BANDWIDTH_RUN := build/bandwidth
+bandwidth: setup
+	rm -rf $(BANDWIDTH_RUN) && mkdir -p $(BANDWIDTH_RUN)
+	git describe --always --dirty > $(BANDWIDTH_RUN)/commit
+	signoff sim $(CONFIG) model drift --corner tt,ss,ff -j 4 --out $(BANDWIDTH_RUN)/corners > $(BANDWIDTH_RUN)/corners.log
+	signoff sim $(CONFIG) model --corner ss --at temp=-40 --out $(BANDWIDTH_RUN)/slow-cold > $(BANDWIDTH_RUN)/slow-cold.log
+	signoff sim $(CONFIG) model --corner ff --at temp=105 --at vdd=0.665 --out $(BANDWIDTH_RUN)/fast-hot-low \
+	    > $(BANDWIDTH_RUN)/fast-hot-low.log
+	signoff sim $(CONFIG) model --corner tt --at temp=105 --at vdd=0.735 --out $(BANDWIDTH_RUN)/hot-high-supply \
+	    > $(BANDWIDTH_RUN)/hot-high-supply.log
+	signoff sim $(CONFIG) coremc --corner tt --out $(BANDWIDTH_RUN)/coremc > $(BANDWIDTH_RUN)/coremc.log
+	$(PYTHON) -m benches.bandwidth_table --workers 4 present=$(BANDWIDTH_RUN)
 
 clean:
 	rm -rf build .venv
