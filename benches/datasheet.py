@@ -1,8 +1,10 @@
 import argparse
+import csv
 import sys
 from pathlib import Path
 
 from benches import wire_study
+from benches.model import ICP_CODE
 from benches.wire_study import StudyError
 
 BEGIN = ".. the tables below are written by ``make datasheet``, and edits to them are lost"
@@ -106,7 +108,44 @@ def pending_rows(path):
     return rows
 
 
-def tables(config, values, record, wires, locked, run=None, pending=None):
+def sentences(text):
+    """A reason split at every period that is followed by a space or ends it, outside parentheses, quotes
+    and code."""
+    found, depth, quoted, start = [], 0, None, 0
+    for index, character in enumerate(text):
+        if quoted:
+            quoted = None if character == quoted else quoted
+        elif character in "\"`":
+            quoted = character
+        elif character == "(":
+            depth += 1
+        elif character == ")":
+            depth = max(depth - 1, 0)
+        elif character == "." and depth == 0 and (index + 1 == len(text) or text[index + 1].isspace()):
+            found.append(text[start:index + 1].strip())
+            start = index + 1
+    if text[start:].strip():
+        found.append(text[start:].strip())
+    return found
+
+
+def open_items(path):
+    """(key, best figure, reason) of every open item. The reason is the item's first sentence, and the best
+    figure is the sentence that starts 'Best figure', after its colon."""
+    items = []
+    for key, reason in pending_rows(path):
+        parts = sentences(reason)
+        best = [part for part in parts[1:] if part.startswith("Best figure") and ":" in part]
+        if not best:
+            raise StudyError(f"{path}: {key} gives no 'Best figure:' sentence after its reason")
+        figure = best[-1].partition(":")[2].strip().rstrip(".")
+        if not figure:
+            raise StudyError(f"{path}: {key} gives an empty best figure")
+        items.append((key, figure, parts[0]))
+    return items
+
+
+def tables(config, values, record, wires, locked, run=None, pending=None, crossings=None):
     lines = row_lines(config, values, wires)
     every = wire_study.corners_of(config)
     header = ["Row", "Limit"] + every + ["Margin", "Status", "0.3 fF", "Mismatch", "Shown by", "Bench"]
@@ -138,20 +177,55 @@ def tables(config, values, record, wires, locked, run=None, pending=None):
                  f"{', '.join(commits)}. Three dots mark a corner that a row does not name, or a row with no such run.", ""]
     if run:
         corners = wire_study.corners_of(config)
+        if crossings is None:
+            raise StudyError("the crossings' rows of values.csv were not read")
         text += ["Jitter by source", "~~~~~~~~~~~~~~~~", "",
                  "Integrated over 10 kHz to 100 MHz by the model, from .noise and slew estimates of each block at the",
                  "corner in the same run.", ""] + jitter_table(run, corners) + [""]
+        text += ["Output phase noise", "~~~~~~~~~~~~~~~~~~", "",
+                 "Every source together through the closed loop, from the model at the corner's lock point in the",
+                 "same run. The kit's model cards carry no noise parameters, so the devices' flicker noise, which sets",
+                 "the ring's close-in noise, rests on the BSIM-CMG defaults.", ""]
+        text += corner_table(run, "model", corners, PHASE_NOISE, "Offset (dBc/Hz)", "{:.1f}") + [""]
+        text += ["Jitter transfer", "~~~~~~~~~~~~~~~", "",
+                 "The reference-to-output phase transfer of the edge model at the corner's lock point in the same",
+                 "run. Peaking is its largest gain, and 0 dB where the gain never rises above one.", ""]
+        text += corner_table(run, "model", corners, TRANSFER, "Figure (model)", "{:.2f}") + [""]
+        text += ["Loop over temperature drift and crossings", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+                 "The drift bench chooses band and trim_p at one end of −40 to 105 °C and measures the blocks and the",
+                 "model's loop with the part at the other end, at each corner's devices and supply in the same run.", ""]
+        text += corner_table(run, "drift", corners, DRIFT, "Figure (model)", "{:.2f}") + [""]
+        text += ["The crossings that the corners do not pair are rows of their own. A crossing whose row the run",
+                 "did not hold reads not run.", ""] + crossing_table(crossings) + [""]
+        text += ["Pump matching over the control window", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+                 f"Up less dn current at icp code {ICP_CODE}, as a percent of their mean, from the model bench's pump",
+                 "testbench (schematic) at each corner in the same run. A positive figure is a stronger up current.",
+                 ""] + corner_table(run, "model", corners, PUMP, "vctrl (%)", "{:+.2f}") + [""]
         text += ["Power by block", "~~~~~~~~~~~~~~", "",
                  "Schematic figures of the vco and loop benches at tt in the same run, and the flow's power report",
                  "of the routed layout of the RTL at OpenSTA's default switching activity.", ""] + power_table(run) + [""]
     if pending:
-        items = pending_rows(pending)
+        items = open_items(pending)
         text += ["Open items", "~~~~~~~~~~", ""]
-        text += (wire_study.table(["Item", "Reason"], [list(item) for item in items]) if items
+        text += (wire_study.table(["Item", "Best figure", "Reason"], [list(item) for item in items]) if items
                  else ["No item is open."]) + [""]
     text += [END]
     return text
 
+
+PHASE_NOISE = [(f"phase_noise_{name}_dbc_hz", label) for name, label in
+               (("10khz", "10 kHz"), ("100khz", "100 kHz"), ("1mhz", "1 MHz"), ("10mhz", "10 MHz"))]
+TRANSFER = [("bandwidth_mhz", "-3 dB bandwidth (MHz)"), ("peaking_db", "peaking (dB)")]
+DRIFT = [("hot_to_cold_bandwidth_mhz", "bandwidth, codes at 105 °C, part at −40 °C (MHz)"),
+         ("cold_to_hot_bandwidth_mhz", "bandwidth, codes at −40 °C, part at 105 °C (MHz)"),
+         ("hot_to_cold_phase_margin_deg", "phase margin, codes at 105 °C, part at −40 °C (deg)"),
+         ("cold_to_hot_phase_margin_deg", "phase margin, codes at −40 °C, part at 105 °C (deg)")]
+PUMP = [("pump_mismatch_low_pct", "0.35 V, low end of the window"), ("pump_mismatch_lock_pct", "lock voltage"),
+        ("pump_mismatch_high_pct", "0.50 V, high end of the window")]
+
+# rows bandwidth_SUFFIX and phase_margin_SUFFIX of the model bench at each crossing
+CROSSINGS = [("slow_cold", "ss", {"temp": -40.0, "vdd": 0.735}, "slow devices, −40 °C, 0.735 V"),
+             ("fast_hot_low", "ff", {"temp": 105.0, "vdd": 0.665}, "fast devices, 105 °C, 0.665 V")]
 
 JITTER = [("jitter_ring_ps", "ring"), ("jitter_resistor_ps", "filter resistor"), ("jitter_charge_pump_ps", "charge pump"),
           ("jitter_regulator_ps", "regulator"), ("jitter_divider_ps", "divider chain, PFD and reference buffer"),
@@ -173,15 +247,70 @@ def printed(run, bench, corner):
     return found
 
 
-def jitter_table(run, corners):
-    figures = {corner: printed(run, "model", corner) for corner in corners}
+def corner_table(run, bench, corners, rows, title, form):
+    """One line for each (figure, name) of rows, with the figure that the bench printed at each corner."""
+    figures = {corner: printed(run, bench, corner) for corner in corners}
     lines = []
-    for key, name in JITTER:
+    for key, name in rows:
         missing = [corner for corner in corners if key not in figures[corner]]
         if missing:
-            raise StudyError(f"the model bench printed no {key} at {', '.join(missing)}")
-        lines.append([name] + [f"{figures[corner][key]:.2f}" for corner in corners])
-    return wire_study.table(["Source (ps rms)"] + corners, lines)
+            raise StudyError(f"the {bench} bench printed no {key} at {', '.join(missing)}")
+        lines.append([name] + [form.format(figures[corner][key]) for corner in corners])
+    return wire_study.table([title] + corners, lines)
+
+
+def jitter_table(run, corners):
+    return corner_table(run, "model", corners, JITTER, "Source (ps rms)", "{:.2f}")
+
+
+def crossing_values(path):
+    """{row: (corner, conditions, value, unit)} of the rows of a values.csv whose 'where' adds conditions to
+    the corner, as in 'ss temp=-40 vdd=0.735'."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise StudyError(f"{path} does not start with signoff's header")
+    found = {}
+    for index, line in enumerate(lines[1:], 2):
+        if len(line) != 5 or not line[0] or not line[1].strip():
+            raise StudyError(f"{path}:{index}: garbled line {line}")
+        corner, *settings = line[1].split()
+        if not settings:
+            continue
+        conditions = {}
+        for setting in settings:
+            key, equals, value = setting.partition("=")
+            if not equals or not key:
+                raise StudyError(f"{path}:{index}: garbled condition {setting!r}")
+            conditions[key] = wire_study.number(value, f"{path}:{index}: {key}")
+        if line[0] in found:
+            raise StudyError(f"{path}:{index}: {line[0]} appears at two crossings")
+        found[line[0]] = (corner, conditions, wire_study.number(line[2], f"{path}:{index}"), line[3])
+    return found
+
+
+def crossing_table(found):
+    """Bandwidth and phase margin at each crossing of CROSSINGS, or 'not run' where values.csv holds no row."""
+    lines = []
+    for suffix, corner, conditions, name in CROSSINGS:
+        line = [name]
+        for figure, unit in (("bandwidth", "MHz"), ("phase_margin", "deg")):
+            row = f"{figure}_{suffix}"
+            if row not in found:
+                line.append("not run")
+                continue
+            where, settings, value, printed_unit = found[row]
+            if where != corner or settings != conditions:
+                raise StudyError(f"row {row} is at {where} {settings}, not at {corner} {conditions}")
+            if printed_unit != unit:
+                raise StudyError(f"row {row} is in {printed_unit!r}, not {unit!r}")
+            line.append(f"{value:.2f}" if unit == "MHz" else f"{value:.1f}")
+        lines.append(line)
+    return wire_study.table(["Crossing (model)", "Bandwidth (MHz)", "Phase margin (deg)"], lines)
 
 
 def power_table(run, corner="tt"):
@@ -253,7 +382,7 @@ def main(argv=None):
         values = wire_study.read_values(args.values)
         wires = args.wires if Path(args.wires).is_dir() else None
         generated = tables(config, values, wire_study.read_record(args.record), wires, locked, args.run,
-                           args.pending)
+                           args.pending, crossing_values(args.values))
         replace_tables(args.out, generated)
         results = [README_BEGIN] + results_table(config, values, wires, locked) + [README_END]
         replace_tables(args.readme, results, README_BEGIN, README_END)

@@ -1,3 +1,4 @@
+import math
 import re
 import resource
 import subprocess
@@ -10,6 +11,7 @@ from pamring import blocks, calibrate, divider, model, rules
 from pamring.spice import Corner, SimulationError
 
 ICP_CODE = 1
+NOISE_OFFSETS = {"10khz": 10e3, "100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6}
 LOCK_RUN = [sys.executable, "-m", "benches.lock_run"]
 
 
@@ -23,12 +25,34 @@ class Fit:
     lock: dict
     ring_load: dict
     figures: dict
+    pump: dict
 
 
 def pump_at(table, vctrl):
     """A pump current, interpolated in vctrl between the block bench's points."""
     volts = sorted(table)
     return float(np.interp(vctrl, volts, [table[point] for point in volts]))
+
+
+def pump_mismatch_pct(up, dn, vctrl):
+    """Up less dn current as a percent of their mean, at a vctrl within the block bench's points."""
+    vctrl = float(vctrl)
+    currents = []
+    for name, table in (("up", up), ("dn", dn)):
+        try:
+            points = sorted((float(volts), float(current)) for volts, current in table.items())
+        except (AttributeError, TypeError, ValueError):
+            raise ValueError(f"pump {name}: expected a table of current against vctrl, got {table!r}") from None
+        if len(points) < 2 or not all(math.isfinite(value) for pair in points for value in pair):
+            raise ValueError(f"pump {name}: needs two or more finite points, got {points}")
+        if not points[0][0] <= vctrl <= points[-1][0]:
+            raise ValueError(f"vctrl {vctrl} V lies outside the pump's {name} points, "
+                             f"{points[0][0]} to {points[-1][0]} V")
+        currents.append(pump_at(dict(points), vctrl))
+    mean = 0.5 * sum(currents)
+    if not mean > 0:
+        raise ValueError(f"the pump's mean current is {mean!r} at vctrl {vctrl} V")
+    return 100.0 * (currents[0] - currents[1]) / mean
 
 
 def fit(corner, calibration=None, noise=True):
@@ -106,7 +130,7 @@ def fit(corner, calibration=None, noise=True):
     calibration.close()
     print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
     print("trim counts at the codes searched: " + " ".join(counts))
-    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures)
+    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures, pump)
 
 
 def loop_figures(result, folder):
@@ -119,6 +143,15 @@ def loop_figures(result, folder):
         "jitter_rms_ps": jitter.total_s * 1e12,
     }
     figures |= {f"jitter_{source}_ps": value * 1e12 for source, value in jitter.rms_s.items()}
+    figures |= {f"phase_noise_{name}_dbc_hz": jitter.total_dbc_per_hz(offset) for name, offset in NOISE_OFFSETS.items()}
+    transfer = model.closed_loop_response(p, band, vctrl)
+    figures["peaking_db"] = model.peaking_db(transfer, p.f_ref / 1024, 0.5 * p.f_ref)
+
+    # up less dn at the loop's code, at both ends of the control window and at the lock
+    up, dn = result.pump["icp_up"][ICP_CODE], result.pump["icp_dn"][ICP_CODE]
+    for name, volts in (("low", calibrate.WINDOW[0]), ("high", calibrate.WINDOW[1]), ("lock", vctrl)):
+        figures[f"pump_mismatch_{name}_pct"] = pump_mismatch_pct(up, dn, volts)
+
     columns = [jitter.offsets_hz] + [jitter.dbc_per_hz(source) for source in model.SOURCES]
     np.savetxt(folder / "phase_noise.csv", np.column_stack(columns), delimiter=",",
                header="offset_hz," + ",".join(f"{source}_dbc_hz" for source in model.SOURCES), comments="")

@@ -662,6 +662,41 @@ def bandwidth_hz(p, band, vctrl, step_s=1e-12, cycles=1024):
     return math.sqrt(low * high)
 
 
+def peaking_db(transfer, low_hz, high_hz, points=600):
+    """Jitter peaking of a phase transfer H(f) over low_hz to high_hz: 20*log10(max |H|), and 0 dB where |H| never
+    rises above 1. The largest sample of a log grid is refined by golden-section search between its neighbours."""
+    if not callable(transfer):
+        raise ValueError(f"transfer: expected a function of frequency, got {type(transfer).__name__}")
+    low = _number("low_hz", low_hz, 0.0, strict=True)
+    high = _number("high_hz", high_hz, 0.0, strict=True)
+    if high <= low:
+        raise ValueError(f"high_hz {high!r} is not above low_hz {low!r}")
+    points = _integer("points", points, 3)
+
+    def magnitude(frequency_hz):
+        values = np.abs(np.atleast_1d(np.asarray(transfer(frequency_hz), dtype=complex)))
+        if values.shape != np.shape(np.atleast_1d(frequency_hz)):
+            raise ValueError(f"transfer: {values.size} values for {np.size(frequency_hz)} frequencies")
+        if not np.all(np.isfinite(values)):
+            raise ValueError("transfer: non-finite magnitude")
+        return values
+
+    grid = np.geomspace(low, high, points)
+    samples = magnitude(grid)
+    index = int(np.argmax(samples))
+    left, right = math.log(grid[max(index - 1, 0)]), math.log(grid[min(index + 1, points - 1)])
+    golden = 0.5 * (math.sqrt(5.0) - 1.0)
+    for _ in range(60):
+        inner = right - golden * (right - left), left + golden * (right - left)
+        first, second = magnitude(np.exp(inner))
+        if first < second:
+            left = inner[0]
+        else:
+            right = inner[1]
+    peak = max(float(samples[index]), float(magnitude(math.exp(0.5 * (left + right)))[0]))
+    return 20.0 * math.log10(max(peak, 1.0))
+
+
 def lock_vctrl(p, band, frequency_hz=None):
     """The control voltage at which the model's oscillator runs at frequency_hz (by default ratio * f_ref) in
     band, by bisection over the band's tuning points. A band whose points do not span it fails."""
@@ -739,6 +774,24 @@ class Jitter:
     def dbc_per_hz(self, source):
         with np.errstate(divide="ignore"):
             return 10.0 * np.log10(self.spectra[source] / 2.0)
+
+    def total_dbc_per_hz(self, offset_hz):
+        """L(f) of every source together at one offset. The sources are independent, so their densities add.
+        An offset that is not a point of the grid is interpolated in dB against log frequency."""
+        offset = _number("offset_hz", offset_hz, 0.0, strict=True)
+        grid = np.asarray(self.offsets_hz, dtype=float)
+        total = sum(np.asarray(spectrum, dtype=float) for spectrum in self.spectra.values())
+        if not offset >= grid[0] * (1 - 1e-9) or not offset <= grid[-1] * (1 + 1e-9):
+            raise ValueError(f"offset {offset:g} Hz lies outside the grid's {grid[0]:g} to {grid[-1]:g} Hz")
+        nearest = int(np.argmin(np.abs(np.log(grid / offset))))
+        if math.isclose(grid[nearest], offset, rel_tol=1e-9):
+            density = total[nearest]
+            if not density > 0:
+                raise ValueError(f"no phase noise at {offset:g} Hz")
+            return float(10.0 * math.log10(density / 2.0))
+        if not np.all(total > 0):
+            raise ValueError("the total phase noise is not positive over the grid")
+        return float(np.interp(math.log(offset), np.log(grid), 10.0 * np.log10(total / 2.0)))
 
 
 def jitter_by_source(p, band, vctrl, points_per_decade=200):

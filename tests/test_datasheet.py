@@ -117,3 +117,126 @@ def test_pending_rows_keep_every_reason(tmp_path):
     path.write_text("flow-cpu\n")
     with pytest.raises(StudyError):
         datasheet.pending_rows(path)
+
+
+# model, drift and crossing tables of a sign-off run
+
+MODEL = {"bandwidth_mhz": 17.2754, "peaking_db": 0.9398, "phase_noise_10khz_dbc_hz": -114.1,
+         "phase_noise_100khz_dbc_hz": -113.46, "phase_noise_1mhz_dbc_hz": -105.38, "phase_noise_10mhz_dbc_hz": -100.46,
+         "pump_mismatch_low_pct": 1.403, "pump_mismatch_high_pct": -4.243, "pump_mismatch_lock_pct": -1.594}
+DRIFT = {"hot_to_cold_bandwidth_mhz": 17.13, "cold_to_hot_bandwidth_mhz": 16.0,
+         "hot_to_cold_phase_margin_deg": 66.51, "cold_to_hot_phase_margin_deg": 64.52}
+
+
+def printed_lines(figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def test_corner_tables_put_each_figure_under_its_corner(tmp_path):
+    logs(tmp_path, "model", "tt", printed_lines(MODEL))
+    logs(tmp_path, "model", "ss", printed_lines(MODEL | {"phase_noise_1mhz_dbc_hz": -100.08}))
+    text = datasheet.corner_table(tmp_path, "model", ["tt", "ss"], datasheet.PHASE_NOISE, "Offset (dBc/Hz)", "{:.1f}")
+    assert [line.split() for line in text if line.startswith("1 MHz")] == [["1", "MHz", "-105.4", "-100.1"]]
+    pump = datasheet.corner_table(tmp_path, "model", ["ss", "tt"], datasheet.PUMP, "vctrl (%)", "{:+.2f}")
+    assert [line.split()[-2:] for line in pump if line.startswith(("0.35", "0.50"))] == [["+1.40", "+1.40"],
+                                                                                        ["-4.24", "-4.24"]]
+
+
+def test_corner_tables_need_every_figure_at_every_corner(tmp_path):
+    logs(tmp_path, "model", "tt", printed_lines(MODEL))
+    logs(tmp_path, "model", "ss", printed_lines({key: value for key, value in MODEL.items() if key != "peaking_db"}))
+    with pytest.raises(StudyError, match="peaking_db at ss"):
+        datasheet.corner_table(tmp_path, "model", ["tt", "ss"], datasheet.TRANSFER, "Figure", "{:.2f}")
+    with pytest.raises(StudyError):
+        datasheet.corner_table(tmp_path, "drift", ["tt"], datasheet.DRIFT, "Figure", "{:.2f}")
+
+
+def values_file(path, *lines):
+    path.write_text("row,where,value,unit,netlist\nbandwidth,tt,17.28,MHz,schematic\n" + "".join(lines))
+    return path
+
+
+def test_crossings_show_their_rows_and_say_not_run_for_the_rest(tmp_path):
+    path = values_file(tmp_path / "values.csv", "out_low_fast_hot,ff temp=105 vdd=0.665,4.934,GHz,schematic\n",
+                       "bandwidth_slow_cold,ss temp=-40 vdd=0.735,14.5,MHz,schematic\n",
+                       "phase_margin_slow_cold,ss temp=-40 vdd=0.735,61.25,deg,schematic\n")
+    found = datasheet.crossing_values(path)
+    assert found["bandwidth_slow_cold"] == ("ss", {"temp": -40.0, "vdd": 0.735}, 14.5, "MHz")
+    assert "bandwidth" not in found
+    text = datasheet.crossing_table(found)
+    assert [line.split("  ")[-1].strip() for line in text if line.startswith(("slow", "fast"))] == ["61.2", "not run"]
+    assert any(line.startswith("slow devices") and "14.50" in line for line in text)
+    assert not any(line.startswith("fast devices") and "4.93" in line for line in text)
+
+
+@pytest.mark.parametrize("line", ["bandwidth_slow_cold,ss temp=-40 vdd=0.665,14.5,MHz,schematic\n",
+                                  "bandwidth_slow_cold,ff temp=-40 vdd=0.735,14.5,MHz,schematic\n",
+                                  "bandwidth_slow_cold,ss temp=-40 vdd=0.735,14.5,GHz,schematic\n"])
+def test_a_crossing_row_at_another_condition_or_unit_fails(tmp_path, line):
+    found = datasheet.crossing_values(values_file(tmp_path / "values.csv", line))
+    with pytest.raises(StudyError):
+        datasheet.crossing_table(found)
+
+
+@pytest.mark.parametrize("line", ["bandwidth_slow_cold,ss temp,14.5,MHz,schematic\n",
+                                  "bandwidth_slow_cold,ss temp=cold,14.5,MHz,schematic\n",
+                                  "bandwidth_slow_cold,ss temp=-40,fast,MHz,schematic\n",
+                                  "bandwidth_slow_cold,ss temp=-40,14.5\n"])
+def test_garbled_crossing_values_fail(tmp_path, line):
+    with pytest.raises(StudyError):
+        datasheet.crossing_values(values_file(tmp_path / "values.csv", line))
+    with pytest.raises(StudyError):
+        datasheet.crossing_values(tmp_path / "missing.csv")
+
+
+def run_folder(root):
+    for corner in ("tt", "ss", "ff"):
+        jitter = "".join(f"{key} = 0.5\n" for key, _ in datasheet.JITTER)
+        logs(root, "model", corner, printed_lines(MODEL) + jitter)
+        logs(root, "drift", corner, printed_lines(DRIFT))
+    (root / "spec" / "loop" / "tt" / "command.log").parent.mkdir(parents=True)
+    (root / "spec" / "loop" / "tt" / "command.log").write_text("power_mw = 1.7\n")
+    logs(root, "vco", "tt", "core_power_mw = 0.9\n")
+
+
+def test_tables_of_a_run_hold_noise_transfer_drift_crossings_and_pump(tmp_path):
+    run_folder(tmp_path)
+    record = {"commit": "abc1234", "end": "2026-01-01T00:00:00Z", "rc": "0"}
+    text = "\n".join(datasheet.tables(CONFIG, values(10.6, 9.5, 11.9), record, None, {"out_high"}, tmp_path,
+                                      crossings={}))
+    for title in ("Output phase noise", "Jitter transfer", "Loop over temperature drift and crossings",
+                  "Pump matching over the control window"):
+        assert f"\n{title}\n" in text
+    assert "BSIM-CMG defaults" in text and "-114.1" in text and "0.94" in text and "66.51" in text
+    crossings = [line for line in text.splitlines() if line.startswith(("slow devices", "fast devices"))]
+    assert len(crossings) == 2 and all(line.count("not run") == 2 for line in crossings)
+    with pytest.raises(StudyError):
+        datasheet.tables(CONFIG, values(10.6, 9.5, 11.9), record, None, {"out_high"}, tmp_path)
+
+
+# open items
+
+def test_sentences_split_outside_parentheses_quotes_and_code():
+    text = 'the bench took 431 s (1.5 ps. steps). It read "a. b" and `x. y`. Best figure: 0.35 V at ss'
+    assert datasheet.sentences(text) == ["the bench took 431 s (1.5 ps. steps).", 'It read "a. b" and `x. y`.',
+                                         "Best figure: 0.35 V at ss"]
+
+
+def test_open_items_give_the_first_sentence_and_the_best_figure(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n\nflow-cpu    the flow needs more than 6 CPU-minutes. It took 431 (at commit "
+                    "238287b). Best figure: 431 CPU-seconds (commit 238287b).\n"
+                    "pll:spec:route_violations   not routed yet (tool: none). Best figure over the runs: 3 violations\n")
+    assert datasheet.open_items(path) == [
+        ("flow-cpu", "431 CPU-seconds (commit 238287b)", "the flow needs more than 6 CPU-minutes."),
+        ("pll:spec:route_violations", "3 violations", "not routed yet (tool: none).")]
+
+
+@pytest.mark.parametrize("row", ["flow-cpu    the flow needs more than 6 CPU-minutes. It took 431\n",
+                                 "flow-cpu    Best figure: 431 CPU-seconds\n",
+                                 "flow-cpu    the flow is slow. Best figure:\n", "flow-cpu\n"])
+def test_open_items_without_a_reason_or_a_best_figure_fail(tmp_path, row):
+    path = tmp_path / "pending"
+    path.write_text(row)
+    with pytest.raises(StudyError):
+        datasheet.open_items(path)

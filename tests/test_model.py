@@ -112,8 +112,8 @@ def test_tuning_band_without_points():
 
 # loop figures against closed forms
 
-def sampled_bandwidth(p, band=3, vctrl=0.4):
-    """-3 dB point of the sampled loop, from the filter, pole and delay in closed form.
+def sampled_magnitude(p, band=3, vctrl=0.4):
+    """|H| of the sampled loop, from the filter, pole and delay in closed form.
 
     A charge Icp*e at one reference edge moves the n-th later feedback edge by a*T*F(n*T - td), where
     a = Icp*K/(N*C) and F is the inverse transform of (1 + s*tz)/(s^2*(1 + s*tp)*(1 + s*tl)):
@@ -133,7 +133,12 @@ def sampled_bandwidth(p, band=3, vctrl=0.4):
         ratio = math.exp(-T_REF / tau)
         weight = (tau - zero) * tau / (tau - other) * math.exp(delay / tau)
         gain += a * T_REF * weight * ratio * inverse / (1 - ratio * inverse)
-    magnitude = np.abs(gain / (1 + gain))
+    return frequency, np.abs(gain / (1 + gain))
+
+
+def sampled_bandwidth(p, band=3, vctrl=0.4):
+    """-3 dB point of the sampled loop."""
+    frequency, magnitude = sampled_magnitude(p, band, vctrl)
     return frequency[np.flatnonzero(magnitude < 2 ** -0.5)[0]]
 
 
@@ -179,6 +184,43 @@ def closed_phase_margin(p):
     lag = math.atan(crossover * pole) + math.atan(crossover / (2 * math.pi * p.ldo_pole_hz))
     lag += crossover * (T_REF / 2 + p.divider_delay_s)
     return math.degrees(math.atan(crossover * zero) - lag)
+
+
+def second_order(damping, natural_hz=5e6, scale=1.0):
+    def transfer(frequency_hz):
+        s = 2j * math.pi * np.asarray(frequency_hz, dtype=float) / natural_hz
+        return scale / (s ** 2 + 2 * damping * s + 1)
+    return transfer
+
+
+def test_peaking_of_a_known_second_order_transfer():
+    # the resonant peak 1/(2*zeta*sqrt(1 - zeta^2)) is 4.85 dB at zeta 0.3, and none from zeta 1/sqrt(2)
+    expected = -20 * math.log10(2 * 0.3 * math.sqrt(1 - 0.3 ** 2))
+    assert model.peaking_db(second_order(0.3), 1e5, 2e8) == pytest.approx(expected, abs=1e-4)
+    assert expected == pytest.approx(4.847, abs=1e-3)
+    assert model.peaking_db(second_order(0.3, scale=2.0), 1e5, 2e8) == pytest.approx(expected + 6.0206, abs=1e-4)
+    assert model.peaking_db(second_order(0.2), 1e5, 2e8) > expected + 3
+    assert model.peaking_db(second_order(1.0), 1e5, 2e8) == 0.0
+    # a transfer that stays below 1 has no peaking, never a negative one
+    assert model.peaking_db(second_order(0.3, scale=0.5), 1e5, 2e8) == 0.0
+
+
+def test_peaking_of_the_planned_loop():
+    p = design()
+    transfer = model.closed_loop_response(p, 8, 0.42, cycles=512)
+    measured = model.peaking_db(transfer, F_REF / 512, 0.5 * F_REF)
+    _, magnitude = sampled_magnitude(p, 8, 0.42)
+    assert measured == pytest.approx(20 * math.log10(magnitude.max()), abs=0.01)
+    assert 0.3 < measured < 3.0
+
+
+@pytest.mark.parametrize("transfer, low, high", [
+    ("not a function", 1e5, 2e8), (second_order(0.3), 2e8, 1e5), (second_order(0.3), 0.0, 2e8),
+    (second_order(0.3), float("nan"), 2e8), (lambda f: np.full(np.size(f), np.nan), 1e5, 2e8),
+    (lambda f: np.ones(3), 1e5, 2e8)])
+def test_peaking_refuses_bad_input(transfer, low, high):
+    with pytest.raises(ValueError):
+        model.peaking_db(transfer, low, high)
 
 
 def test_phase_margin_of_known_loop():
@@ -465,6 +507,49 @@ def test_edge_jitter_known_floor():
     result = model.jitter_by_source(design(noise=NoiseSources(divider_jitter_s=1e-12)), 8, 0.42)
     assert result.dbc_per_hz("divider")[0] == pytest.approx(-138.0 + 24.08, abs=0.05)
     assert 0.1e-12 < result.rms_s["divider"] < 1e-12
+
+
+def test_total_phase_noise_at_an_offset_of_the_grid():
+    # open loop the ring and the filter resistor's noise reach the output unshaped, and their densities add
+    white, flicker = 600.0, 4e8
+    p = open_loop_noise(ring_white=white, ring_flicker=flicker)
+    result = model.jitter_by_source(p, 3, 0.4)
+    share = p.c1 / (p.c1 + p.c2)
+    resistor = 4 * BOLTZMANN * p.noise.temp_k * p.r * share ** 2 * 10e9 ** 2
+    for offset in (10e3, 100e3, 1e6, 10e6):
+        density = white / offset ** 2 + flicker / offset ** 3 + resistor / offset ** 2
+        assert result.total_dbc_per_hz(offset) == pytest.approx(10 * math.log10(density / 2), abs=0.01)
+    # at 1 MHz the resistor is 2.5 times the ring, so the ring alone would read 5.4 dB low
+    ring_alone = 10 * math.log10((white / 1e12 + flicker / 1e18) / 2)
+    assert result.total_dbc_per_hz(1e6) == pytest.approx(ring_alone + 5.4, abs=0.1)
+
+
+def jitter_on(offsets, **spectra):
+    offsets = np.asarray(offsets, dtype=float)
+    return model.Jitter(offsets, {name: value(offsets) for name, value in spectra.items()}, {}, 0.0)
+
+
+def test_total_phase_noise_between_grid_points_is_interpolated():
+    result = jitter_on([1e4, 1e5, 1e6], ring=lambda f: 1e-2 / f ** 2, resistor=lambda f: 1e-2 / f ** 2)
+    # a 1/f^2 density is a straight line in dB against log frequency, and two equal sources add 3 dB
+    assert result.total_dbc_per_hz(3e4) == pytest.approx(10 * math.log10(1e-2 / 3e4 ** 2), abs=1e-9)
+    assert result.total_dbc_per_hz(1e5 * (1 + 1e-12)) == pytest.approx(-120.0, abs=1e-9)
+    kinked = jitter_on([1e4, 1e5, 1e6], ring=lambda f: np.array([1e-8, 1e-11, 1e-14]))
+    assert kinked.total_dbc_per_hz(1e5) == pytest.approx(10 * math.log10(0.5e-11), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [5e3, 2e6, -1e5, float("nan"), "1 MHz", None])
+def test_total_phase_noise_refuses_an_offset_off_the_grid(offset):
+    result = jitter_on([1e4, 1e5, 1e6], ring=lambda f: 1e-2 / f ** 2)
+    with pytest.raises(ValueError):
+        result.total_dbc_per_hz(offset)
+
+
+def test_total_phase_noise_refuses_a_silent_loop():
+    with pytest.raises(ValueError):
+        jitter_on([1e4, 1e5, 1e6], ring=lambda f: 0 * f).total_dbc_per_hz(1e5)
+    with pytest.raises(ValueError):
+        jitter_on([1e4, 1e5, 1e6], ring=lambda f: 0 * f).total_dbc_per_hz(3e5)
 
 
 def test_jitter_needs_noise_sources():

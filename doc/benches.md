@@ -56,6 +56,13 @@ of the searched band. It prints the lock run's figures, with `lock_time_ns` the 
 `lock_failures` for the row lock_cases. The pump is measured at every icp code, and the model carries all
 four. It writes `parameters.json` and `phase_noise.csv` into its run folder.
 
+Beside the rows' figures the model bench prints the total output phase noise at 10 kHz, 100 kHz, 1 MHz and
+10 MHz (`phase_noise_10khz_dbc_hz` and so on, on the 200 points a decade of `jitter_by_source`, which hold
+these offsets), the peaking of the edge model's jitter transfer (`peaking_db`), and the pump's up less dn
+current at icp code 1 as a percent of their mean at 0.35 V, 0.50 V and the lock voltage
+(`pump_mismatch_low_pct`, `pump_mismatch_high_pct`, `pump_mismatch_lock_pct`). The pump testbench measures
+both ends of the control window, so no point is extrapolated. The datasheet's tables read these figures.
+
 The model's R, C1 and C2 are fitted to the impedance at vctrl of an .ac run of `pll_filter` at the lock
 voltage, with the pump enabled and idle, the regulator on the ring's load and the wire load, so they
 follow the netlist (`blocks.loop_filter`, `extract.filter_network`). In the model bench runs at commit

@@ -17,8 +17,10 @@ noise is the single-sided density of output phase S(f) in rad²/Hz, and L(f) = 1
 | `EdgeModel(parameters, band, vctrl, vc1=None, phase_s=0.0)` | the loop's state, with the first div_clk edge phase_s after the first reference edge |
 | `EdgeModel.reference_cycle(band, trim_p, en_cp, preset, reference_shift_s=0.0, en_bias=True, en_ldo=True, icp=None, trim_n=None)` | one reference period: div_clk edges, phase error, phase_bad, vctrl, vring, frequency; no edges or pump current without both enables, the pump current of the icp code, no division at another trim_n |
 | `bandwidth_hz(p, band, vctrl, step_s=1e-12, cycles=1024)` | −3 dB point of the edge model's own reference-to-output phase transfer |
+| `peaking_db(transfer, low_hz, high_hz, points=600)` | largest gain of a phase transfer over the band in dB, found on a log grid and refined by golden-section search, and 0 dB where it never rises above one |
 | `phase_margin_deg(p, band, vctrl)` | from the open-loop gain with the Tref/2 delay, the regulator pole and the divider delay |
 | `jitter_by_source(p, band, vctrl)` | output phase noise by source, and rms jitter over 10 kHz to 100 MHz |
+| `Jitter.total_dbc_per_hz(offset_hz)` | L(f) of all sources together (their densities add), at a point of the grid or interpolated in dB against log frequency between two |
 | `step_response(p, band, vctrl, step_s, cycles)` | phase error per reference cycle after the reference moves step_s later |
 | `step_mismatch_pct(model_errors, transistor_errors, step_s)` | largest difference per cycle as a share of the step, in percent |
 | `lock_vctrl(p, band, frequency_hz=None)` | the control voltage at which the band's tuning gives frequency_hz (6.4 GHz by default), where the loop bench starts the model |
