@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock lock-fine noise startup tuning flow layout wires crossings datasheet clean
+.PHONY: help setup test unit signoff lock lock-fine zero-seed noise startup tuning flow layout wires crossings datasheet clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -10,6 +10,7 @@ help:
 	@echo "make test        unit, then signoff"
 	@echo "make lock        the loop bench at tt, and doc/lock_tt.png"
 	@echo "make lock-fine   the loop bench at tt with 1 ps steps, on the cells of the last make lock"
+	@echo "make zero-seed   coremc's seed path at tt with no mismatch draw, against the model's own figures"
 	@echo "make noise       the model bench at ss, and doc/noise_ss.png"
 	@echo "make tuning      the vco bench at tt, ss and ff, and doc/tuning.png"
 	@echo "make startup     the preset settling of bias and filter at ss"
@@ -58,6 +59,18 @@ lock-fine: setup
 	SIGNOFF_CWIRE=0.15f SIGNOFF_HEADER=$(CURDIR)/$(LOCK_RUN)/spec/loop/tt/header.spice \
 	SIGNOFF_NETLIST=$(CURDIR)/$(LOCK_RUN)/spec/loop/tt/cells.spice SIGNOFF_DIR=$(CURDIR)/$(FINE_RUN) \
 	SPICE_USERINIT_DIR=$(CURDIR)/$(LOCK_RUN)/spice $(PYTHON) -m benches.loop --step 1e-12 > $(FINE_RUN)/command.log
+
+# coremc's seed path on the nominal part, with no mismatch draw, against the model's calibration, on the
+# header and cells of a model bench run at tt. It is no part of signoff run.
+ZERO_MODEL := build/signoff/zero-seed/model
+ZERO_RUN := build/signoff/zero-seed/seed
+zero-seed: setup
+	test -f $(ZERO_MODEL)/spec/model/tt/header.spice || signoff sim $(CONFIG) model --corner tt --out $(ZERO_MODEL)
+	rm -rf $(ZERO_RUN) && mkdir -p $(ZERO_RUN)
+	SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=0.7 SIGNOFF_TEMP=25 SIGNOFF_RSCALE=1.0 SIGNOFF_CSCALE=1.0 \
+	SIGNOFF_CWIRE=0.15f SIGNOFF_HEADER=$(abspath $(ZERO_MODEL))/spec/model/tt/header.spice \
+	SIGNOFF_NETLIST=$(abspath $(ZERO_MODEL))/spec/model/tt/cells.spice SIGNOFF_DIR=$(abspath $(ZERO_RUN)) \
+	SPICE_USERINIT_DIR=$(abspath $(ZERO_MODEL))/spice $(PYTHON) -m benches.zero_seed > $(ZERO_RUN)/command.log
 
 # every band over the control window at the three corners, and its plot
 tuning: setup

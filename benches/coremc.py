@@ -219,10 +219,11 @@ def seed_blocks(bench, fit):
     nominal = fit.parameters
     slope = nominal.tuning.gain(band, fit.lock["vring"]) * nominal.ldo_gain
     lock = seed_lock(lambda vctrl: bench.oscillator(band, vctrl, trim_p), vmid, slope)
+    curve = bench.lock_tuning(band, trim_p, lock)
     points = [(code, point["vring"], point["f"]) for (code, code_trim, _), point in bench.points.items()
               if code_trim == trim_p]
     at_vmid = bench.oscillator(band, vmid, trim_p)["vring"]
-    tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid))
+    tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid, curve))
     bench.close()
     cpu["free"] = runs_cpu(bench.runs)
 

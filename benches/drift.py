@@ -2,7 +2,7 @@ import resource
 import sys
 
 from benches.model import ICP_CODE, pump_at
-from pamring import blocks, calibrate, divider, extract, model, rules
+from pamring import blocks, calibrate, divider, model, rules
 from pamring.spice import Corner, SimulationError
 from pamring.temperature import Held, check_logs, worst
 
@@ -45,6 +45,7 @@ class Drift(calibrate.Calibration):
         vmid = self.static(0.42)["vmid"]
         begin = cpu()
         lock, _ = self.lock_voltage(band, vmid, trim_p)
+        curve = self.lock_tuning(band, trim_p, lock)
         self.close()
         searched = cpu()
 
@@ -52,13 +53,9 @@ class Drift(calibrate.Calibration):
         check = chain.run(calibrate.F_OUT, trim_p)
         divided = cpu()
 
-        # model parameters at this temperature as the model bench measures them, except that the band's
-        # tuning is a quadratic through its runs, so the gain at the lock point is not that of a chord
+        # model parameters at this temperature as the model bench measures them, with the held band alone
         corner = self.corner
-        own = sorted((point["vring"], point["f"]) for (code, code_trim, _), point in self.points.items()
-                     if code == band and code_trim == trim_p)
-        grid, fitted = extract.smooth_tuning([vring for vring, _ in own], [hertz for _, hertz in own])
-        tuning = model.Tuning([(band, vring, hertz) for vring, hertz in zip(grid, fitted)])
+        tuning = model.Tuning([(band, vring, hertz) for vring, hertz in curve])
         pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)
         regulator = blocks.regulator(corner, band, vctrl=lock["vctrl"])
         network = blocks.loop_filter(corner, lock["vctrl"], regulator["load"], code=ICP_CODE)

@@ -50,10 +50,11 @@ def fit(corner, calibration=None, noise=True):
     # band search and lock voltage at the trimmed code, the lock point showing division
     band, vmid, visited = calibration.band_search(trim_p)
     lock, _ = calibration.lock_voltage(band, vmid, trim_p, divided=True)
+    curve = calibration.lock_tuning(band, trim_p, lock)
     points = [(code, point["vring"], point["f"]) for (code, code_trim, _), point in calibration.points.items()
               if code_trim == trim_p]
     at_vmid = calibration.oscillator(band, vmid, trim_p)["vring"]
-    tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid))
+    tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid, curve))
 
     pump = blocks.pump(corner, vctrl_noise=round(lock["vctrl"], 3), noise_code=ICP_CODE)
     regulator = blocks.regulator(corner, band, vctrl=lock["vctrl"])

@@ -18,10 +18,16 @@ EDGE_FROM = 0.2e-9
 OUTPUT_PERIODS = 20
 DIVIDED_PERIODS = 4
 SLOWEST_OUTPUT = 4.0e9
-# a run that shows division is sized for an output this far below 6.4 GHz, which every lock step reaches
+# runs at and beside the lock are sized for an output this far below 6.4 GHz, which every lock step reaches
 SLOWEST_LOCK = 0.95 * F_OUT
 DIVIDED_TOLERANCE = 0.01
+# the first edge is dropped and may come up to one period after the settling
+DIVIDED_SPAN = (DIVIDED_PERIODS + 1.2) * RATIO / SLOWEST_LOCK
 SEARCH_RUNS = 10
+# the locking band's gain comes from free runs this far either side of the lock in vctrl (75 MHz at tt).
+# At tt, steps of 2, 5 and 10 mV gave the same gain within 0.03%, while a point run again after other
+# moves came back up to 0.3 MHz off, which is 0.2% of the span at this step.
+GAIN_STEP = 5e-3
 
 PRESET = {"trim_n": 8, "trim_p": 8, "icp": 1}
 
@@ -225,6 +231,7 @@ class Calibration:
         self.statics = {}
         self.free = None
         self.held = None
+        self.last = None
         self.start = None
 
     def static(self, vctrl):
@@ -275,6 +282,7 @@ class Calibration:
         if self.free is not None:
             self.free.close()
             self.free = None
+            self.last = None
 
     def start_voltages(self, band, vctrl):
         """Every net of the running state moved to band and vctrl: the static nets by their operating points'
@@ -312,17 +320,21 @@ class Calibration:
                 if node != "time" and not node.startswith("i(") and "%" not in node and node not in SOURCE_NETS}
         return {"nets": nets, "current": -float(np.mean([point["i(vdd)"] for point in points])), "run": run}
 
-    def oscillator(self, band, vctrl, trim_p=PRESET["trim_p"], divided=False):
+    def oscillator(self, band, vctrl, trim_p=PRESET["trim_p"], divided=False, slowest=SLOWEST_OUTPUT):
         """Output frequency, regulated supply and tap of the oscillator with its dividers at one band, trim_p and
-        control voltage. With divided the run is long enough to show division near 6.4 GHz."""
+        control voltage, from a run that holds output_periods of an output as slow as `slowest`. With divided
+        the run is long enough to show division near 6.4 GHz, and a point that was the last run is continued."""
         key = (band, trim_p, round(vctrl, 6))
         point = self.points.get(key)
         if point is None or (divided and point["divides"] is None):
-            point = self.free_run(band, trim_p, vctrl, divided)
+            if point is not None and self.last and self.last["key"] == key:
+                point = self.lengthen()
+            else:
+                point = self.free_run(band, trim_p, vctrl, divided, slowest)
             self.points[key] = point
         return point
 
-    def free_run(self, band, trim_p, vctrl, divided):
+    def free_run(self, band, trim_p, vctrl, divided, slowest=SLOWEST_OUTPUT):
         run = self.free_process(band, trim_p, vctrl)
         vdd = self.corner.vdd
         moves = []
@@ -337,10 +349,21 @@ class Calibration:
 
         begin = run.stop
         settled = self.settle(run, begin + (FIRST_SETTLE if run.pauses == 0 else RESETTLE))
-        stop = settled + self.output_periods / SLOWEST_OUTPUT
+        stop = settled + self.output_periods / slowest
         if divided:
-            # the first edge is dropped and may come up to one period after the settling
-            stop = max(stop, settled + (DIVIDED_PERIODS + 1.2) * RATIO / SLOWEST_LOCK)
+            stop = max(stop, settled + DIVIDED_SPAN)
+        self.last = {"key": (band, trim_p, round(vctrl, 6)), "vctrl": vctrl, "run": run, "begin": begin,
+                     "settled": settled}
+        return self.measured(stop)
+
+    def lengthen(self):
+        """The last free run, still held at its point, run on until it can show division."""
+        return self.measured(max(self.last["settled"] + DIVIDED_SPAN, self.last["run"].stop + SETTLE_STEP))
+
+    def measured(self, stop):
+        """The last free run's point, from its waves after it settled, with the run taken on to stop."""
+        run, begin, settled = self.last["run"], self.last["begin"], self.last["settled"]
+        vctrl, trim_p = self.last["vctrl"], self.last["key"][1]
         waves = run.run_to(stop, f"{run.name}.txt", probes(""))
         kept = waves["time"] >= begin
         waves = {name: wave[kept] for name, wave in waves.items()}
@@ -370,7 +393,7 @@ class Calibration:
     def divided(self, band, trim_p, point):
         """The lock point with its dividers: division, the first div_clk edge and the buffer delay.
 
-        A lock search whose steps showed division gives the point from its own run, with no new run.
+        A lock search run with divided gives the point from its own run, with no new run.
         """
         own = self.oscillator(band, point["vctrl"], trim_p, divided=True)
         if own["div_first"] is None:
@@ -390,10 +413,30 @@ class Calibration:
             raise SimulationError(f"band search fails at vmid {vmid:.4f} V: visited {visited}")
         return band, vmid, visited
 
+    def lock_tuning(self, band, trim_p, lock):
+        """The locking band's tuning about its lock point as (vring, f_hz) pairs: free runs GAIN_STEP either
+        side of the lock in vctrl, then extract.lock_curve through them, the lock run and the band's other
+        runs, so the gain at the lock is the slope of the parabola through the three, whatever search found it.
+        """
+        missing = [name for name in ("vctrl", "vring", "f") if name not in lock]
+        if missing:
+            raise SimulationError(f"band {band}: the lock point has no {', '.join(missing)}")
+        below, above = (self.oscillator(band, lock["vctrl"] + offset, trim_p, slowest=SLOWEST_LOCK)
+                        for offset in (-GAIN_STEP, GAIN_STEP))
+        others = [(point["vring"], point["f"]) for (code, code_trim, _), point in self.points.items()
+                  if code == band and code_trim == trim_p]
+        try:
+            volts, hertz = extract.lock_curve((lock["vring"], lock["f"]),
+                                              [(below["vring"], below["f"]), (above["vring"], above["f"])], others)
+        except ValueError as error:
+            runs = ", ".join(f"{point['vctrl']:.5f} V {point['f'] / 1e9:.5f} GHz" for point in (below, lock, above))
+            raise SimulationError(f"band {band} at its lock ({runs}): {error}") from None
+        return [(float(vring), float(frequency)) for vring, frequency in zip(volts, hertz)]
+
     def lock_voltage(self, band, vmid, trim_p=PRESET["trim_p"], divided=False):
         """Illinois regula falsi on the control voltage, inside the control window, to FREQUENCY_TOLERANCE.
 
-        With divided every step of the search shows division, so the lock point holds it.
+        With divided the step that ends the search is run on until it shows division, so the lock point holds it.
         """
         middle = self.oscillator(band, vmid, trim_p)
         end = self.oscillator(band, WINDOW[1] if middle["f"] < F_OUT else WINDOW[0], trim_p)
@@ -404,9 +447,11 @@ class Calibration:
         residual_low, residual_high, kept = low["f"] - F_OUT, high["f"] - F_OUT, None
         for _ in range(SEARCH_RUNS):
             vctrl = low["vctrl"] - residual_low * (high["vctrl"] - low["vctrl"]) / (residual_high - residual_low)
-            point = self.oscillator(band, vctrl, trim_p, divided)
+            point = self.oscillator(band, vctrl, trim_p)
             slope = (high["f"] - low["f"]) / (high["vctrl"] - low["vctrl"])
             if abs(point["f"] - F_OUT) < FREQUENCY_TOLERANCE or high["vctrl"] - low["vctrl"] < BRACKET:
+                if divided:
+                    point = self.oscillator(band, vctrl, trim_p, divided=True)
                 return point, slope
             if point["f"] < F_OUT:
                 low, residual_low = point, point["f"] - F_OUT
@@ -420,20 +465,23 @@ class Calibration:
                               f"band {band}")
 
 
-def tuning_surface(points, band, vmid_vring, span=0.06):
-    """Tuning points (band, vring, f_hz) for every band, from free runs at vmid and around the lock.
+def tuning_surface(points, band, vmid_vring, curve, span=0.06):
+    """Tuning points (band, vring, f_hz) for every band, from free runs at vmid and the locking band's curve.
 
-    points holds (band, vring, f_hz) from the free runs. The locking band follows the quadratic through its
-    own runs (extract.smooth_tuning), because the lock search leaves runs a fraction of a mV apart, where a
-    chord between two of them would set the gain. A stage delay grows with the switched capacitance, which rises by one unit for each code below 15,
-    so the output period at vmid is fitted as a straight line in the band code over the bands that were
-    run there. Each band then gets a line through its fitted vmid frequency, with the locking band's
-    relative gain (gain over frequency), from vmid_vring - span to vmid_vring + span.
+    points holds (band, vring, f_hz) from the free runs, and curve the locking band's (vring, f_hz) from
+    Calibration.lock_tuning, which the surface keeps as it is. A stage delay grows with the switched
+    capacitance, which rises by one unit for each code below 15, so the output period at vmid is fitted as a
+    straight line in the band code over the bands that were run there. Each other band then gets a line
+    through its fitted vmid frequency, with the locking band's relative gain (the slope of a line through its
+    runs over the frequency there), from vmid_vring - span to vmid_vring + span.
     """
     rows = [(int(code), float(volts), float(hertz)) for code, volts, hertz in points]
     own = sorted((volts, hertz) for code, volts, hertz in rows if code == band)
     if len(own) < 2:
         raise ValueError(f"band {band}: {len(own)} free runs, at least 2 needed for its gain")
+    curve = sorted((float(volts), float(hertz)) for volts, hertz in curve)
+    if len(curve) < 2:
+        raise ValueError(f"band {band}: {len(curve)} points on its curve, at least 2 needed")
     at_vmid = {}
     for code, volts, hertz in rows:
         if abs(volts - vmid_vring) < 0.01:
@@ -451,8 +499,7 @@ def tuning_surface(points, band, vmid_vring, span=0.06):
     centre = np.interp(vmid_vring, volts, hertz)
     relative = float(np.polyfit(volts, hertz, 1)[0] / centre)
 
-    grid, fitted = extract.smooth_tuning(volts, hertz)
-    surface = [(band, float(v), float(f)) for v, f in zip(grid, fitted)]
+    surface = [(band, volts, hertz) for volts, hertz in curve]
     for code in range(16):
         if code == band:
             continue

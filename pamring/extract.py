@@ -8,6 +8,9 @@ from .measure import _increasing, _scalar, _series
 
 MISFIT = 0.25
 
+# nodes of the lock curve between the lock and its nearer side run
+LOCK_NODES = 10
+
 
 def white_flicker(frequency, density, low, high, bound_to=None):
     """White level and flicker corner of a noise density S(f) = white * (1 + corner / f).
@@ -317,27 +320,82 @@ def ring_phase_noise(isf_phases, per_charge, noise_phases, white, flicker, nodes
     return float(scale * white_rms ** 2), float(scale * flicker_dc ** 2)
 
 
-def smooth_tuning(vring, frequency, samples=41):
-    """One band's tuning as the least-squares quadratic through its free runs (a line through two), sampled
-    at `samples` evenly spaced points over their span.
+def lock_gain(lock, sides):
+    """Slope (Hz/V) at the lock run of the parabola through it and one run either side of it, and the
+    parabola's second derivative (Hz/V^2).
 
-    The regula falsi of the lock search leaves runs a few mV apart around the lock point, so a curve through
-    the runs themselves takes its local gain from a chord to the next run. Returns (vring, frequency) arrays.
+    lock is a (vring, frequency) pair and sides holds two more, in either order. The frequency must rise
+    through the three.
     """
-    vring = _increasing("vring", _series("vring", vring, 2))
-    frequency = _series("frequency", frequency, 2)
-    if frequency.size != vring.size:
-        raise ValueError(f"frequency has {frequency.size} points but vring has {vring.size}")
-    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
-        raise ValueError(f"samples must be an integer of at least 2, got {samples!r}")
-    order = 2 if vring.size > 2 else 1
-    scale = vring[-1] - vring[0]
-    coefficients = np.polyfit((vring - vring[0]) / scale, frequency, order)
-    grid = np.linspace(vring[0], vring[-1], samples)
-    fitted = np.polyval(coefficients, (grid - vring[0]) / scale)
-    if np.any(np.diff(fitted) <= 0):
-        raise ValueError("the fitted frequency does not rise with vring over the runs")
-    return grid, fitted
+    lock = _pair("lock", lock)
+    sides = [_pair(f"side {index}", side) for index, side in enumerate(_runs("sides", sides, 2))]
+    below, above = sorted(sides, key=lambda side: side[0])
+    if not below[0] < lock[0] < above[0]:
+        raise ValueError(f"the side runs at {below[0]:.5f} and {above[0]:.5f} V do not lie either side of the lock "
+                         f"at {lock[0]:.5f} V")
+    if not below[1] < lock[1] < above[1]:
+        raise ValueError("the frequency does not rise through the lock and its side runs")
+    left, right = lock[0] - below[0], above[0] - lock[0]
+    lower = (lock[1] - below[1]) / left
+    upper = (above[1] - lock[1]) / right
+    return float((left * upper + right * lower) / (left + right)), float(2 * (upper - lower) / (left + right))
+
+
+def lock_curve(lock, sides, others=(), nodes=LOCK_NODES):
+    """One band's tuning about its lock point as (vring, frequency) arrays: the parabola of lock_gain sampled
+    from one side run to the other, and the band's other runs that lie farther from the lock than twice the
+    farther side run.
+
+    The lock is a node, and the nodes either side of it are `nodes` to the nearer side run, evenly spaced
+    in both directions, so a piecewise-linear curve through them has the parabola's slope at the lock.
+    Runs closer to the lock are left out because a chord a few mV long would carry their frequency error.
+    """
+    if isinstance(nodes, bool) or not isinstance(nodes, int) or nodes < 1:
+        raise ValueError(f"nodes must be a positive integer, got {nodes!r}")
+    sides = _runs("sides", sides, 2)
+    gain, curvature = lock_gain(lock, sides)
+    centre, hertz = _pair("lock", lock)
+    below, above = sorted(tuple(_pair(f"side {index}", side)) for index, side in enumerate(sides))
+    left, right = centre - below[0], above[0] - centre
+    if min(gain - curvature * left, gain + curvature * right) <= 0:
+        raise ValueError("the parabola through the lock and its side runs does not rise between them")
+
+    # even steps out from the lock, the last one to each side run a little shorter or longer
+    step = min(left, right) / nodes
+    lower = np.arange(1, round(left / step)) * step
+    upper = np.arange(1, round(right / step)) * step
+    offsets = np.concatenate(([-left], -lower[::-1], [0.0], upper, [right]))
+    frequency = hertz + gain * offsets + 0.5 * curvature * offsets ** 2
+    frequency[0], frequency[-1] = below[1], above[1]
+    curve = list(zip(centre + offsets, frequency))
+
+    clear = 2 * max(left, right)
+    for index, run in enumerate(_runs("others", others)):
+        volts, run_hertz = _pair(f"run {index}", run)
+        if abs(volts - centre) > clear:
+            curve.append((volts, run_hertz))
+    curve.sort()
+    volts, frequency = (np.array(column) for column in zip(*curve))
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the band's frequency does not rise with vring over its runs")
+    return volts, frequency
+
+
+def _pair(name, values):
+    pair = _series(name, values, 2)
+    if pair.size != 2:
+        raise ValueError(f"{name}: expected a (vring, frequency) pair, got {pair.size} values")
+    return pair
+
+
+def _runs(name, runs, count=None):
+    try:
+        runs = list(runs)
+    except TypeError:
+        raise ValueError(f"{name}: not a list of runs ({runs!r})") from None
+    if count is not None and len(runs) != count:
+        raise ValueError(f"{name}: {len(runs)} runs, {count} needed")
+    return runs
 
 
 FILTER_POINTS = 8

@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from pamring.calibrate import (F_OUT, FREQUENCY_TOLERANCE, Calibration, division, driven, free_run_point, inside_core,
-                               transient, tuning_surface)
+from pamring.calibrate import (DIVIDED_SPAN, F_OUT, FIRST_SETTLE, FREQUENCY_TOLERANCE, GAIN_STEP, OUTPUT_PERIODS,
+                               RESETTLE, SLOWEST_LOCK, SLOWEST_OUTPUT, Calibration, division, driven, free_run_point,
+                               inside_core, transient, tuning_surface)
+from pamring.model import Tuning
 from pamring.spice import SimulationError
 
 
@@ -25,8 +27,13 @@ def table(surface):
     return result
 
 
+def own_curve(points, band=8):
+    return [(volts, hertz) for code, volts, hertz in points if code == band]
+
+
 def test_surface_predicts_bands_that_were_not_run():
-    surface = table(tuning_surface(runs([8, 12, 10, 9]), 8, 0.42))
+    points = runs([8, 12, 10, 9])
+    surface = table(tuning_surface(points, 8, 0.42, own_curve(points)))
     assert sorted(surface) == list(range(16))
     for code in (0, 3, 15):
         (low_v, low_f), (high_v, high_f) = sorted(surface[code])
@@ -36,7 +43,8 @@ def test_surface_predicts_bands_that_were_not_run():
 
 
 def test_surface_keeps_the_locking_band_and_scales_its_gain():
-    surface = table(tuning_surface(runs([8, 4, 6, 7]), 8, 0.42))
+    points = runs([8, 4, 6, 7])
+    surface = table(tuning_surface(points, 8, 0.42, own_curve(points)))
     volts, hertz = np.array(sorted(surface[8])).T
     assert volts[0] == 0.35 and volts[-1] == 0.50
     assert hertz == pytest.approx([ring(8, value) for value in volts], rel=1e-9)
@@ -45,26 +53,82 @@ def test_surface_keeps_the_locking_band_and_scales_its_gain():
     assert gain == pytest.approx(2.5 * ring(3, 0.42), rel=1e-6)
 
 
-def test_surface_takes_the_locking_band_gain_from_its_quadratic():
-    # two search runs 0.3 mV apart, one of them 2 MHz off the curve, would set a chord's gain near 50% off
-    curve = lambda volts: 6.4e9 + 14e9 * (volts - 0.435) - 20e9 * (volts - 0.435) ** 2
-    own = [(8, volts, curve(volts)) for volts in (0.42, 0.4348, 0.50)] + [(8, 0.4351, curve(0.4351) + 2e6)]
-    surface = [(code, volts, hertz) for code, volts, hertz in tuning_surface(own + runs([4, 6, 7])[:3], 8, 0.42)
-               if code == 8]
-    volts, hertz = np.array(sorted((volts, hertz) for _, volts, hertz in surface)).T
-    index = np.searchsorted(volts, 0.435)
-    chord = (hertz[index] - hertz[index - 1]) / (volts[index] - volts[index - 1])
-    assert chord == pytest.approx(14e9, rel=0.05)
+def test_surface_takes_the_locking_band_from_its_curve():
+    points = runs([8, 4, 6, 7])
+    curve = [(0.43, 6.30e9), (0.44, 6.45e9), (0.45, 6.58e9)]
+    surface = table(tuning_surface(points, 8, 0.42, curve[::-1]))
+    assert sorted(surface[8]) == curve
 
 
-@pytest.mark.parametrize("points", [
-    [(8, 0.42, 6.4e9), (4, 0.42, 5.0e9)],                        # one run of the locking band
-    [(8, 0.42, 6.4e9), (8, 0.50, 7.6e9)],                        # one band at vmid
-    [(8, 0.42, 6.4e9), (8, 0.50, 7.6e9), (12, 0.42, 5.0e9)],     # faster at a lower code
+@pytest.mark.parametrize("points, curve", [
+    ([(8, 0.42, 6.4e9), (4, 0.42, 5.0e9)], [(0.42, 6.4e9), (0.50, 7.6e9)]),     # one run of the locking band
+    ([(8, 0.42, 6.4e9), (8, 0.50, 7.6e9)], [(0.42, 6.4e9), (0.50, 7.6e9)]),     # one band at vmid
+    ([(8, 0.42, 6.4e9), (8, 0.50, 7.6e9), (12, 0.42, 5.0e9)], [(0.42, 6.4e9), (0.50, 7.6e9)]),  # slower above
+    ([(8, 0.42, 6.4e9), (8, 0.50, 7.6e9), (4, 0.42, 5.0e9)], [(0.42, 6.4e9)]),  # one point on the curve
 ])
-def test_surface_refuses_what_it_cannot_fit(points):
+def test_surface_refuses_what_it_cannot_fit(points, curve):
     with pytest.raises(ValueError):
-        tuning_surface(points, 8, 0.42)
+        tuning_surface(points, 8, 0.42, curve)
+
+
+# the locking band's gain at its lock point
+
+def vring_of(vctrl):
+    return 0.98 * vctrl + 0.012
+
+
+def quadratic(vring):
+    return F_OUT + 15.4e9 * (vring - 0.44) - 33e9 * (vring - 0.44) ** 2
+
+
+def oscillator_bench(monkeypatch, tuning=quadratic, calls=None):
+    bench = Calibration(Corner())
+
+    def free_run(band, trim_p, vctrl, divided, slowest=None):
+        if calls is not None:
+            calls.append(vctrl)
+        return {"f": tuning(vring_of(vctrl)), "vctrl": vctrl, "vring": vring_of(vctrl),
+                "divides": True if divided else None}
+
+    monkeypatch.setattr(bench, "free_run", free_run)
+    return bench
+
+
+def test_lock_tuning_reads_the_gain_of_a_known_quadratic(monkeypatch):
+    calls = []
+    bench = oscillator_bench(monkeypatch, calls=calls)
+    lock, _ = bench.lock_voltage(8, 0.42, 8, divided=True)
+    before = len(calls)
+    tuning = Tuning([(8, vring, hertz) for vring, hertz in bench.lock_tuning(8, 8, lock)])
+    assert calls[before:] == pytest.approx([lock["vctrl"] - GAIN_STEP, lock["vctrl"] + GAIN_STEP], abs=1e-12)
+    # dF/dvring of the quadratic at the lock, not half or twice it, nor a falling slope
+    exact = 15.4e9 - 66e9 * (lock["vring"] - 0.44)
+    assert tuning.gain(8, lock["vring"]) == pytest.approx(exact, rel=1e-6)
+    # the runs at vmid and the window's end stay on the curve, and the search's steps beside the lock do not
+    volts = [vring for _, vring, _ in tuning.points()]
+    steps = [point["vring"] for point in bench.points.values() if point["vctrl"] not in (0.42, 0.50)]
+    assert vring_of(0.42) in volts and vring_of(0.50) in volts and lock["vring"] in volts
+    assert len(steps) > 3 and set(steps) & set(volts) == {lock["vring"]} | {vring_of(lock["vctrl"] + offset)
+                                                                           for offset in (-GAIN_STEP, GAIN_STEP)}
+
+
+def test_lock_tuning_fails_on_a_garbled_run(monkeypatch):
+    bench = oscillator_bench(monkeypatch, tuning=lambda vring: quadratic(vring) if vring < 0.444 else float("nan"))
+    lock = bench.oscillator(8, 0.4367, 8)
+    with pytest.raises(SimulationError, match="band 8 at its lock"):
+        bench.lock_tuning(8, 8, lock)
+
+
+def test_lock_tuning_fails_where_the_ring_does_not_tune(monkeypatch):
+    bench = oscillator_bench(monkeypatch, tuning=lambda vring: quadratic(0.44) + 1e6 * (vring > 0.446))
+    with pytest.raises(SimulationError, match="does not rise"):
+        bench.lock_tuning(8, 8, bench.oscillator(8, 0.4367, 8))
+
+
+def test_lock_tuning_fails_without_a_lock_frequency(monkeypatch):
+    bench = oscillator_bench(monkeypatch)
+    with pytest.raises(SimulationError, match="no f"):
+        bench.lock_tuning(8, 8, {"vctrl": 0.4367, "vring": vring_of(0.4367)})
 
 
 # uic start of the whole core
@@ -169,7 +233,7 @@ def test_divided_runs_again_where_the_lock_run_was_too_short(monkeypatch):
     bench = calibration({"divides": None})
     calls = []
 
-    def free_run(band, trim_p, vctrl, divided):
+    def free_run(band, trim_p, vctrl, divided, slowest=None):
         calls.append((band, trim_p, vctrl, divided))
         return {"f": 6.402e9, "vctrl": vctrl, "div_first": 2.5e-9, "buffer_delay": 21e-12, "divides": True,
                 "run": "osc_09"}
@@ -188,7 +252,7 @@ def test_divided_refuses_a_lock_run_that_does_not_divide(cached):
 
 def test_divided_refuses_a_lock_run_too_short_to_judge(monkeypatch):
     bench = calibration({"divides": None})
-    monkeypatch.setattr(bench, "free_run", lambda band, trim_p, vctrl, divided: {
+    monkeypatch.setattr(bench, "free_run", lambda band, trim_p, vctrl, divided, slowest=None: {
         "f": 6.402e9, "vctrl": vctrl, "div_first": 2.5e-9, "buffer_delay": 21e-12, "divides": None, "run": "osc_09"})
     with pytest.raises(SimulationError, match="fewer than"):
         bench.divided(9, 7, {"vctrl": 0.4125, "f": 6.401e9})
@@ -200,8 +264,8 @@ def test_lock_search_ends_within_its_frequency_tolerance(monkeypatch, gain, lock
     bench = Calibration(Corner())
     steps = []
 
-    def free_run(band, trim_p, vctrl, divided):
-        steps.append(divided)
+    def free_run(band, trim_p, vctrl, divided, slowest=None):
+        steps.append((vctrl, divided))
         # a tuning curve that bends, so the regula falsi needs more than one step
         hertz = F_OUT + gain * (vctrl - lock) + 40e9 * (vctrl - lock) ** 2
         return {"f": hertz, "vctrl": vctrl, "divides": True if divided else None}
@@ -209,17 +273,78 @@ def test_lock_search_ends_within_its_frequency_tolerance(monkeypatch, gain, lock
     monkeypatch.setattr(bench, "free_run", free_run)
     point, slope = bench.lock_voltage(9, 0.42, 7, divided=True)
     assert abs(point["f"] - F_OUT) < FREQUENCY_TOLERANCE
-    assert slope > 0 and steps[:2] == [False, False] and all(steps[2:])
+    # only the step that ends the search is asked to show division
+    assert slope > 0 and len(steps) > 3 and not any(divided for _, divided in steps[:-1])
+    assert steps[-1] == (steps[-2][0], True) and point["vctrl"] == steps[-1][0]
     # a tolerance in volts alone would have let the steep curve end up to 9 MHz off
     assert FREQUENCY_TOLERANCE < 0.5e-3 * 18e9
 
 
 def test_lock_search_fails_outside_the_window(monkeypatch):
     bench = Calibration(Corner())
-    monkeypatch.setattr(bench, "free_run", lambda band, trim_p, vctrl, divided: {
+    monkeypatch.setattr(bench, "free_run", lambda band, trim_p, vctrl, divided, slowest=None: {
         "f": F_OUT + 1e9 + 5e9 * (vctrl - 0.42), "vctrl": vctrl, "divides": None})
     with pytest.raises(SimulationError, match="does not reach"):
         bench.lock_voltage(9, 0.42, 7)
+
+
+class Held:
+    """A paused free run whose output follows the held vctrl, with its dividers and reference."""
+
+    name = "free_03"
+
+    def __init__(self, bench):
+        self.bench, self.stop, self.pauses, self.moves = bench, 0.0, 0, []
+
+    def command(self, lines):
+        self.moves.append((self.stop, lines))
+
+    def run_to(self, stop, file, names):
+        self.stop, self.pauses = stop, self.pauses + 1
+        return waves(f_out=F_OUT + 15e9 * (self.bench.held["vctrl"] - 0.437), stop=stop)
+
+
+def held_bench(monkeypatch):
+    bench = Calibration(Corner())
+    run = Held(bench)
+
+    def free_process(band, trim_p, vctrl):
+        if bench.free is None:
+            bench.free, bench.held = run, {"band": band, "trim_p": trim_p, "vctrl": vctrl}
+        return bench.free
+
+    monkeypatch.setattr(bench, "free_process", free_process)
+    monkeypatch.setattr(bench, "settle", lambda run, at: at)
+    return bench, run
+
+
+def test_the_lock_run_is_continued_until_it_divides(monkeypatch):
+    bench, run = held_bench(monkeypatch)
+    short = bench.oscillator(8, 0.437, 8)
+    assert short["divides"] is None and run.stop == pytest.approx(FIRST_SETTLE + OUTPUT_PERIODS / SLOWEST_OUTPUT)
+    moves = len(run.moves)
+    point = bench.oscillator(8, 0.437, 8, divided=True)
+    # no move and no new settling: the same run goes on from where it paused
+    assert len(run.moves) == moves and run.stop == pytest.approx(FIRST_SETTLE + DIVIDED_SPAN)
+    assert point["divides"] is True and point["f"] == pytest.approx(F_OUT, rel=1e-4)
+    assert point["run"] == short["run"]
+
+
+def test_a_moved_run_is_not_continued(monkeypatch):
+    bench, run = held_bench(monkeypatch)
+    bench.oscillator(8, 0.437, 8)
+    bench.oscillator(8, 0.442, 8, slowest=SLOWEST_LOCK)
+    moves = len(run.moves)
+    point = bench.oscillator(8, 0.437, 8, divided=True)
+    assert len(run.moves) == moves + 1 and point["divides"] is True
+
+
+def test_runs_beside_the_lock_hold_twenty_periods_of_it(monkeypatch):
+    bench, run = held_bench(monkeypatch)
+    bench.oscillator(8, 0.437, 8)
+    begin = run.stop
+    bench.oscillator(8, 0.442, 8, slowest=SLOWEST_LOCK)
+    assert run.stop - begin - RESETTLE == pytest.approx(OUTPUT_PERIODS / SLOWEST_LOCK)
 
 
 def test_free_runs_take_the_settling_step():

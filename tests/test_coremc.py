@@ -293,3 +293,34 @@ def test_the_bench_fails_when_a_seed_fails(monkeypatch, capsys, corner_name, par
     captured = capsys.readouterr()
     assert "coremc bench failed: the runs of seed 4" in captured.err
     assert "offset_share_high_pct" not in captured.out and "mismatch_spur_dbc" not in captured.out
+
+
+def test_seed_and_nominal_searches_read_the_same_gain(monkeypatch):
+    # a tuning with a cubic part, on which a quadratic through the regula falsi's runs over the window reads
+    # the gain at the lock 5% low, and one through a seed's runs a few mV apart reads it almost exactly
+    def tuning(vring):
+        offset = vring - 0.44
+        return coremc.F_OUT + 15.4e9 * offset - 33e9 * offset ** 2 - 900e9 * offset ** 3
+
+    def slope(vring):
+        offset = vring - 0.44
+        return 15.4e9 - 66e9 * offset - 2700e9 * offset ** 2
+
+    def bench():
+        calibration = coremc.Calibration(SimpleNamespace(vdd=0.7))
+        monkeypatch.setattr(calibration, "free_run", lambda band, trim_p, vctrl, divided, slowest=None: {
+            "f": tuning(0.98 * vctrl + 0.012), "vctrl": vctrl, "vring": 0.98 * vctrl + 0.012, "divides": True})
+        return calibration
+
+    gains = []
+    for search in ("nominal", "seed"):
+        calibration = bench()
+        if search == "nominal":
+            lock, _ = calibration.lock_voltage(8, 0.42, 8, divided=True)
+        else:
+            lock = coremc.seed_lock(lambda vctrl: calibration.oscillator(8, vctrl, 8), 0.42, 16e9)
+        curve = calibration.lock_tuning(8, 8, lock)
+        gain = model.Tuning([(8, vring, hertz) for vring, hertz in curve]).gain(8, lock["vring"])
+        assert gain == pytest.approx(slope(lock["vring"]), rel=2e-3)
+        gains.append(gain)
+    assert gains[0] == pytest.approx(gains[1], rel=2e-3)

@@ -353,33 +353,79 @@ def test_ring_phase_noise_refuses_bad_input():
         extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, 1.0], [1.0, 1.0], nodes=0)
 
 
-def test_smooth_tuning_follows_a_quadratic_and_its_slope():
-    def ring(volts):
-        return 6.4e9 + 15e9 * (volts - 0.45) - 40e9 * (volts - 0.45) ** 2
-
-    runs = np.array([0.35, 0.4231, 0.4262, 0.50])
-    grid, fitted = extract.smooth_tuning(runs, ring(runs), samples=31)
-    assert grid[0] == pytest.approx(0.35) and grid[-1] == pytest.approx(0.50) and grid.size == 31
-    assert fitted == pytest.approx(ring(grid), rel=1e-9)
-    # the slope near 0.425 is the curve's, 17 GHz/V, not a chord's
-    slope = np.gradient(fitted, grid)[np.argmin(abs(grid - 0.425))]
-    assert slope == pytest.approx(17e9, rel=0.01)
+def ring(volts):
+    return 6.4e9 + 15e9 * (volts - 0.44) - 40e9 * (volts - 0.44) ** 2
 
 
-def test_smooth_tuning_of_two_runs_is_a_line():
-    grid, fitted = extract.smooth_tuning([0.40, 0.48], [6.0e9, 7.2e9], samples=5)
-    assert fitted == pytest.approx([6.0e9, 6.3e9, 6.6e9, 6.9e9, 7.2e9])
+def test_lock_gain_is_the_slope_of_a_known_parabola():
+    sides = [(0.4349, ring(0.4349)), (0.4452, ring(0.4452))]
+    gain, curvature = extract.lock_gain((0.44, ring(0.44)), sides)
+    assert gain == pytest.approx(15e9, rel=1e-9)
+    assert curvature == pytest.approx(-80e9, rel=1e-9)
+    # off the lock the same parabola gives its own slope there, not the lock's
+    gain, _ = extract.lock_gain((0.4452, ring(0.4452)), [(0.44, ring(0.44)), (0.4503, ring(0.4503))])
+    assert gain == pytest.approx(15e9 - 80e9 * 0.0052, rel=1e-9)
 
 
-@pytest.mark.parametrize("vring, frequency, samples", [
-    ([0.42], [6.4e9], 41),
-    ([0.40, 0.40, 0.45], [6.0e9, 6.1e9, 6.5e9], 41),
-    ([0.45, 0.40, 0.50], [6.5e9, 6.0e9, 7.0e9], 41),
-    ([0.40, 0.45, 0.50], [6.0e9, float("nan"), 7.0e9], 41),
-    ([0.40, 0.45, 0.50], [6.0e9, 6.5e9], 41),
-    ([0.40, 0.45, 0.50], [7.0e9, 6.5e9, 6.0e9], 41),
-    ([0.40, 0.45, 0.50], [6.0e9, 6.5e9, 7.0e9], 1),
+def test_lock_gain_takes_the_side_runs_in_either_order():
+    lock, below, above = (0.44, ring(0.44)), (0.4351, ring(0.4351) + 0.4e6), (0.4448, ring(0.4448) - 0.3e6)
+    assert extract.lock_gain(lock, [below, above]) == extract.lock_gain(lock, [above, below])
+    assert extract.lock_gain(lock, (above, below))[0] == pytest.approx(15e9, rel=0.01)
+
+
+@pytest.mark.parametrize("lock, sides", [
+    ((0.44, 6.4e9), [(0.435, 6.33e9)]),                                  # one side run
+    ((0.44, 6.4e9), [(0.435, 6.33e9), (0.445, 6.47e9), (0.45, 6.5e9)]),  # three
+    ((0.44,), [(0.435, 6.33e9), (0.445, 6.47e9)]),                       # no lock frequency
+    ((0.44, 6.4e9), [(0.435, float("nan")), (0.445, 6.47e9)]),
+    ((0.44, 6.4e9), [(0.435, "fast"), (0.445, 6.47e9)]),
+    ((0.44, 6.4e9), None),
+    ((0.44, 6.4e9), [(0.435, 6.33e9), (0.438, 6.37e9)]),                 # both below
+    ((0.44, 6.4e9), [(0.44, 6.33e9), (0.445, 6.47e9)]),                  # a side on the lock
+    ((0.44, 6.4e9), [(0.435, 6.47e9), (0.445, 6.33e9)]),                 # falling
 ])
-def test_smooth_tuning_refuses_bad_runs(vring, frequency, samples):
+def test_lock_gain_refuses_bad_runs(lock, sides):
     with pytest.raises(ValueError):
-        extract.smooth_tuning(vring, frequency, samples)
+        extract.lock_gain(lock, sides)
+
+
+def test_lock_curve_keeps_the_parabola_slope_at_the_lock():
+    from pamring.model import Tuning
+    lock, sides = (0.44, ring(0.44)), [(0.4452, ring(0.4452)), (0.4349, ring(0.4349))]
+    # runs near the lock carry 2 MHz of error, which a chord 0.3 mV long would turn into 7 GHz/V
+    others = [(0.428, ring(0.428)), (0.4403, ring(0.4403) + 2e6), (0.4398, ring(0.4398)), (0.50, ring(0.50))]
+    volts, hertz = extract.lock_curve(lock, sides, others)
+    assert volts[0] == 0.428 and volts[-1] == 0.50 and 0.4349 in volts
+    assert 0.4403 not in volts and 0.4398 not in volts
+    assert hertz == pytest.approx(ring(volts), rel=1e-12)
+    tuning = Tuning([(8, vring, frequency) for vring, frequency in zip(volts, hertz)])
+    assert tuning.gain(8, 0.44) == pytest.approx(15e9, rel=1e-9)
+    # a little off the lock, the slope is the parabola's to within half a node
+    assert tuning.gain(8, 0.4403) == pytest.approx(15e9 - 80e9 * 0.0003, abs=80e9 * 0.25e-3)
+    again = extract.lock_curve(lock, sides[::-1], others[::-1])
+    assert np.array_equal(again[0], volts) and np.array_equal(again[1], hertz)
+
+
+def test_lock_curve_without_other_runs_spans_the_side_runs():
+    volts, hertz = extract.lock_curve((0.44, ring(0.44)), [(0.435, ring(0.435)), (0.446, ring(0.446))], nodes=5)
+    assert volts[0] == 0.435 and volts[-1] == 0.446 and 0.44 in volts
+    index = int(np.flatnonzero(volts == 0.44)[0])
+    assert volts[index + 1] - 0.44 == pytest.approx(0.44 - volts[index - 1], rel=1e-9)
+    assert np.all(np.diff(volts) <= 0.0015) and hertz[0] == ring(0.435) and hertz[-1] == ring(0.446)
+
+
+@pytest.mark.parametrize("others, nodes", [
+    ([(0.50, 6.0e9)], 10),               # a far run below the lock's frequency
+    ([(0.50, float("nan"))], 10),
+    ([(0.50,)], 10),
+    ([], 0),
+])
+def test_lock_curve_refuses_bad_runs(others, nodes):
+    with pytest.raises(ValueError):
+        extract.lock_curve((0.44, ring(0.44)), [(0.435, ring(0.435)), (0.445, ring(0.445))], others, nodes)
+
+
+def test_lock_curve_refuses_a_parabola_that_turns_over():
+    # through 6.33, 6.40 and 6.401 GHz the parabola falls again before the upper run
+    with pytest.raises(ValueError, match="does not rise"):
+        extract.lock_curve((0.44, 6.40e9), [(0.435, 6.33e9), (0.445, 6.401e9)])
