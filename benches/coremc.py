@@ -218,7 +218,7 @@ def seed_blocks(bench, fit):
     # slope saves
     nominal = fit.parameters
     slope = nominal.tuning.gain(band, fit.lock["vring"]) * nominal.ldo_gain
-    lock = seed_lock(lambda vctrl: bench.oscillator(band, vctrl, trim_p), vmid, slope)
+    lock = seed_lock(lambda vctrl: bench.oscillator(band, vctrl, trim_p, slowest=calibrate.SLOWEST_LOCK), vmid, slope)
     curve = bench.lock_tuning(band, trim_p, lock)
     points = [(code, point["vring"], point["f"]) for (code, code_trim, _), point in bench.points.items()
               if code_trim == trim_p]

@@ -447,11 +447,11 @@ class Calibration:
         residual_low, residual_high, kept = low["f"] - F_OUT, high["f"] - F_OUT, None
         for _ in range(SEARCH_RUNS):
             vctrl = low["vctrl"] - residual_low * (high["vctrl"] - low["vctrl"]) / (residual_high - residual_low)
-            point = self.oscillator(band, vctrl, trim_p)
+            point = self.oscillator(band, vctrl, trim_p, slowest=SLOWEST_LOCK)
             slope = (high["f"] - low["f"]) / (high["vctrl"] - low["vctrl"])
             if abs(point["f"] - F_OUT) < FREQUENCY_TOLERANCE or high["vctrl"] - low["vctrl"] < BRACKET:
                 if divided:
-                    point = self.oscillator(band, vctrl, trim_p, divided=True)
+                    point = self.oscillator(band, vctrl, trim_p, divided=True, slowest=SLOWEST_LOCK)
                 return point, slope
             if point["f"] < F_OUT:
                 low, residual_low = point, point["f"] - F_OUT

@@ -262,10 +262,11 @@ def test_divided_refuses_a_lock_run_too_short_to_judge(monkeypatch):
 @pytest.mark.parametrize("lock", [0.372, 0.47])
 def test_lock_search_ends_within_its_frequency_tolerance(monkeypatch, gain, lock):
     bench = Calibration(Corner())
-    steps = []
+    steps, sizes = [], []
 
     def free_run(band, trim_p, vctrl, divided, slowest=None):
         steps.append((vctrl, divided))
+        sizes.append(slowest)
         # a tuning curve that bends, so the regula falsi needs more than one step
         hertz = F_OUT + gain * (vctrl - lock) + 40e9 * (vctrl - lock) ** 2
         return {"f": hertz, "vctrl": vctrl, "divides": True if divided else None}
@@ -276,6 +277,8 @@ def test_lock_search_ends_within_its_frequency_tolerance(monkeypatch, gain, lock
     # only the step that ends the search is asked to show division
     assert slope > 0 and len(steps) > 3 and not any(divided for _, divided in steps[:-1])
     assert steps[-1] == (steps[-2][0], True) and point["vctrl"] == steps[-1][0]
+    # vmid and the window's end may lie far from 6.4 GHz, the steps toward the lock not
+    assert sizes[:2] == [SLOWEST_OUTPUT] * 2 and set(sizes[2:]) == {SLOWEST_LOCK}
     # a tolerance in volts alone would have let the steep curve end up to 9 MHz off
     assert FREQUENCY_TOLERANCE < 0.5e-3 * 18e9
 
