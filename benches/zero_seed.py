@@ -3,10 +3,15 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 from benches import coremc
 from benches import model as model_bench
 from pamring import calibrate, model
 from pamring.spice import Corner, SimulationError
+
+# points over the lock voltage's resolution at which the nominal model is evaluated
+SPREAD_POINTS = 9
 
 # printed figures, their scale and unit
 FIGURES = (("band", 1, ""), ("lock_vctrl_v", 1e3, "mV"), ("gain_ghz_per_v", 1, "GHz/V"),
@@ -45,10 +50,19 @@ def resolution(result):
     return calibrate.FREQUENCY_TOLERANCE / slope + calibrate.TOLERANCE
 
 
-def judge(nominal, seed, moved, allowed):
+def spread(result, allowed, points=SPREAD_POINTS):
+    """The largest change of each of the nominal model's figures while its lock voltage moves by up to
+    `allowed` either way, which is what the searches' resolution alone can make of them."""
+    nominal = nominal_figures(result)
+    moved = [nominal_figures(result, vctrl) for vctrl in
+             np.linspace(nominal["lock_vctrl_v"] - allowed, nominal["lock_vctrl_v"] + allowed, points)]
+    return {name: max(abs(figures[name] - nominal[name]) for figures in moved) for name in nominal}
+
+
+def judge(nominal, seed, moves, allowed):
     """Failures of the seed path against the nominal: another band, a lock voltage farther than allowed, or a
-    bandwidth, phase margin or gain that differs by more than the nominal model itself moves between the two
-    lock voltages, with a floor of a tenth of a percent."""
+    gain, bandwidth or phase margin that differs by more than the nominal model's own figure moves over the
+    searches' resolution (moves), or a tenth of a percent where that is less."""
     failures = []
     if seed["band"] != nominal["band"]:
         failures.append(f"band {seed['band']:g} against {nominal['band']:g}")
@@ -56,7 +70,7 @@ def judge(nominal, seed, moved, allowed):
         failures.append(f"lock voltage {1e3 * (seed['lock_vctrl_v'] - nominal['lock_vctrl_v']):+.3f} mV off, "
                         f"{1e3 * allowed:.3f} mV allowed")
     for name in ("gain_ghz_per_v", "bandwidth_mhz", "phase_margin_deg"):
-        limit = max(abs(moved[name] - nominal[name]), 1e-3 * abs(nominal[name]))
+        limit = max(moves[name], 1e-3 * abs(nominal[name]))
         if abs(seed[name] - nominal[name]) > limit:
             failures.append(f"{name} {seed[name] - nominal[name]:+.4g} off, {limit:.4g} allowed")
     return failures
@@ -68,26 +82,26 @@ def main():
         result = model_bench.fit(corner, coremc.Bench(corner), noise=False)
         nominal = nominal_figures(result)
         seed, _, visited, cpu = coremc.seed_blocks(coremc.Bench(Unmatched(corner)), replace(result, calibration=None))
-        moved = nominal_figures(result, seed["lock_vctrl_v"])
         allowed = resolution(result)
+        moves = spread(result, allowed)
     except (SimulationError, ValueError) as error:
         print(f"zero seed check failed: {error}", file=sys.stderr)
         return 1
 
     print("unmatched seed: band counts " + ", ".join(f"{code}:{count}" for code, count in visited)
           + ", CPU-s " + ", ".join(f"{part} {seconds:.0f}" for part, seconds in cpu.items()))
-    print(f"{'figure':<18}{'model':>12}{'seed':>12}{'difference':>12}{'model moved':>13}")
+    print(f"{'figure':<18}{'model':>12}{'seed':>12}{'difference':>12}{'resolution':>12}")
     for name, scale, unit in FIGURES:
+        limit = allowed if name == "lock_vctrl_v" else moves[name]
         print(f"{name:<18}{nominal[name] * scale:>12.4f}{seed[name] * scale:>12.4f}"
-              f"{(seed[name] - nominal[name]) * scale:>12.4f}{(moved[name] - nominal[name]) * scale:>13.4f} {unit}")
-    print(f"lock voltage resolution = {allowed * 1e3:.3f} mV")
+              f"{(seed[name] - nominal[name]) * scale:>12.4f}{limit * scale:>12.4f} {unit}")
     for name, _, _ in FIGURES:
         print(f"model_{name} = {nominal[name]:.6g}")
         print(f"seed_{name} = {seed[name]:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"check_cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
 
-    failures = judge(nominal, seed, moved, allowed)
+    failures = judge(nominal, seed, moves, allowed)
     for failure in failures:
         print(f"zero seed check: {failure}", file=sys.stderr)
     print(f"zero_seed_failures = {len(failures)}")
