@@ -241,6 +241,7 @@ def seed_blocks(bench, fit):
     p = replace(fit.parameters, tuning=tuning, vmid=vmid, icp_up=icp_up, icp_dn=icp_dn, pump_codes=codes,
                 ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
                 pfd_overlap_s=detector["overlap"], window_s=detector["flag_window"])
+    p.to_json(corner.folder / "parameters.json")
     figures = {"band": band, "vmid_v": vmid, "lock_vctrl_v": vctrl,
                "gain_ghz_per_v": tuning.gain(band, lock["vring"]) / 1e9,
                "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6, "ldo_gain": regulator["gain"],
