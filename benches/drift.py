@@ -12,8 +12,8 @@ COLD = -40.0
 # band 8 at vmid must move by more than this between the two temperatures, or the override did not take
 LEAST_SHIFT = 0.005
 
-# free runs of 14 output periods at the slowest 4 GHz with steps of 2 ps, where the calibration takes 20
-# periods with steps of 1 ps. Three runs at tt moved by 0.02% or less, in 40 to 50% of the CPU time.
+# free runs of 14 output periods with steps of 2 ps, where the calibration takes 20 periods with steps of
+# 1 ps. Three runs at tt moved by 0.02% or less, in 40 to 50% of the CPU time.
 PERIODS = 14
 STEP = 2e-12
 
