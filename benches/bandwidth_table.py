@@ -25,6 +25,10 @@ K_TOLERANCE = 4.815
 BLENDS = (0.0, 0.25, 0.5, 0.75, 1.0)
 SCALES = np.round(np.arange(0.60, 1.60001, 0.01), 2)
 
+# the model bench's run folder at each condition inside the ranges, as `make bandwidth` names them
+CROSSINGS = {"slow-cold": "ss_temp_-40.0", "fast-hot-low": "ff_temp_105.0_vdd_0.665",
+             "hot-high-supply": "tt_temp_105.0_vdd_0.735"}
+
 BEGIN = ".. bandwidth table begin"
 END = ".. bandwidth table end"
 
@@ -185,8 +189,8 @@ def run_set(folder):
     conditions = []
     for corner in ("tt", "ss", "ff"):
         conditions += model_conditions(folder / "corners", corner, corner)
-    for crossing in ("slow-cold", "fast-hot-low", "hot-high-supply"):
-        conditions += model_conditions(folder / crossing, crossing)
+    for crossing, run in CROSSINGS.items():
+        conditions += model_conditions(folder / crossing, crossing, run)
     return conditions + drift_conditions(folder / "corners") + seed_conditions(folder / "coremc")
 
 

@@ -122,7 +122,19 @@ Regulator rebuilt a second time, ripple start not met
    runs at 6.35 GHz for the first nanosecond, div_clk then gives a short cycle (edges at 2.03 and
    3.27 ns), and the pump pulls vctrl down by 24 mV. How the divider slips was not traced. A 20-fin diode
    with 180 pF on vring cut the start error only to 11.3 mV and took the fit at ff to 4.6%, so it was not
-   run on the ripple bench. The rebuild is not merged.
+   run on the ripple bench. The rebuild was held back then.
+
+Second rebuild taken with the whole settling
+   The ripple row is now read on the loop bench's settled whole core, which starts from its own lock,
+   so the quiet run's static start is gone. The second rebuild was run unchanged, except for comments, on
+   the model, loop, drift, vco and div benches at tt, ss and ff at commit e4a5601. Every row was met, and
+   ripple_jitter_pp_ps went from 0.625, 0.710 and 0.437 ps to 0.521, 0.560 and 0.386 ps. At vctrl 0.35 V
+   the tail node stands 34.1, 34.9 and 32.2 mV above 2 Id/gm of the tail at tt, ss and ff. The pole at ss
+   and vctrl 0.36 V rose from 98.5 to 141.9 MHz, and the drift bench's cold codes at 105 C read 61.0
+   degrees against 58.5. The pole falls at the top of the window, to 89.0 MHz at ss and 0.50 V against
+   147.4 MHz, because the raised tail node leaves Nin_ref at its saturation voltage there and the diode on
+   the gate node takes more current. No lock point reaches 0.50 V at ss (drift_vctrl_high 0.467 V there
+   comes from -40 C, where the pole is 262.7 MHz). The rebuild is merged.
 
 Splitter
 --------
@@ -802,6 +814,25 @@ vmid and the pump currents follow the bias mirrors
    60.1 to 67.1°, and mean ± k·sigma leaves 12 to 30 MHz, 55° and 0.35 to 0.50 V. Seed 3's pump gave 22.9 µA
    up against 16.2 µA down, a static phase offset of −13.5 ps. The fix is larger bias and pump devices,
    which this bench does not make, so the five rows stand on the pending list.
+
+Seeds' gain by another method
+   The seeds locked by the secant method from vmid, and the quadratic through their runs, a few mV apart
+   near the lock, set their gain, while the nominal's quadratic ran from vmid to the window's end. Seeds on
+   band 8 at tt read 15.88 to 16.17 GHz/V against the nominal's 15.41 at commit 276d9a4. The locking band's
+   gain now comes from two free runs 5 mV of vctrl either side of the lock, whatever search found it, and
+   the seeds on band 8 read 15.42 to 15.44 GHz/V against 15.45 (`make zero-seed` at commit 39bce31 runs
+   a seed's path with no mismatch draw and reproduces the nominal within the searches' resolution). With
+   the former regulator the seeds' bandwidth then read mean 18.02 and sigma 1.46 MHz, and
+   mismatch_bandwidth_low missed at 11.00 MHz.
+
+Regulator offset moved the seeds' band
+   With the former regulator seeds 4 and 6 picked band 9 and locked at 0.422 and 0.420 V, where the gain
+   is 17.6 GHz/V against 15.4 on band 8 near 0.437 V. The band search counts with vctrl at vmid, and the
+   pair's offset (sigma 5.2 mV) moves vring, and so the count, against vmid. With the rebuilt regulator
+   (offset sigma 1.90 mV) every seed picked band 8 and locked at 0.433 to 0.440 V, and the coremc run of
+   the bandwidth table at commit 21d491f gave mismatch_bandwidth_low 13.08 and mismatch_bandwidth_high
+   21.32 MHz, where the former regulator gave 11.00 and 25.03 MHz on the same commit. That the offset
+   alone moved the two seeds' counts was not separated from the other devices' mismatch.
 
 Forty-cycle offset is the deck's start
    The behavioural deck of the coremc bench starts with uic from the static parts' operating point. In the

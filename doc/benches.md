@@ -45,8 +45,9 @@ the trim, and the band search and lock voltage at the chosen trim_p.
 | band 8 | one free run at vmid with the preset trim_p 8 | band 8's vmid frequency and the tap's swing and edges |
 | trim | 3 to 9 runs of the divider chain at band 8's vmid frequency, driven by the tap's own swing and edges, searching the working window outward from trim_p 8 (the div bench runs all 16 codes and holds the search to them, row div_trim_search) | trim_p and its working window, by `rules.trim_code` |
 | band search | one free run at vmid and the chosen trim_p for each band that the logic's search visits, read over 20 periods of a 4 GHz output once vring has settled, at the whole settling's 1.5 ps steps | the band, by `rules.band_search` on the counts that the measured frequencies give |
-| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, until a run lies within 5 MHz of 6.4 GHz (or its bracket within 0.05 mV), each step long enough for four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
-| tuning surface | none | the locking band as the quadratic through its own runs, and every other band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
+| lock voltage | regula falsi at the chosen band and trim_p, from vmid and one end of the control window, until a run lies within 5 MHz of 6.4 GHz (or its bracket within 0.05 mV), each step 20 periods of a 6.08 GHz output long, and the last step run on in the same paused run until it holds four div_clk periods after the first edge | lock vctrl, the points of the band's tuning, and the lock point's division, first div_clk edge and reference buffer delay |
+| gain at the lock | two free runs at the lock's vctrl less and plus 5 mV (`Calibration.lock_tuning`) | the locking band's tuning about the lock as the parabola through the three runs (`extract.lock_curve`), with the band's other runs more than 10 mV away, so the gain at the lock is the parabola's slope whatever search found the lock |
+| tuning surface | none | the locking band's curve, and every other band's frequency at vmid from a period fitted linearly in the band code over the runs at the chosen trim_p, with the locking band's relative gain |
 | block benches | pump, regulator with the ring's load, loop filter impedance at vctrl, divider delay, PFD overlap, window and phase_bad level, and (model bench only) the noise sources, the ring's impulse sensitivity and the edge jitter of the divider path and the PFD | the model's parameters |
 
 The model bench then prints the loop model's figures at the chosen band and lock voltage and runs the
@@ -717,10 +718,8 @@ the other, in both directions. It runs at every corner's process, supply and pas
 | division | the other end, held trim_p | one chain run at 6.4 GHz, driven with the tap's levels and edges from the drifted lock run, judged by the div bench's rule |
 | model | the other end | pump, regulator with the ring's load, divider delay at the held trim_p and PFD (`pamring/blocks.py`) at the drifted lock point, then the model's bandwidth and phase margin at pump code 1 |
 
-The band's tuning in the model is a least-squares quadratic through its free runs at the drifted
-temperature (`extract.smooth_tuning`), because the lock search leaves runs a few mV apart around the lock
-point and a curve through the runs themselves takes its local gain from a chord (see the failure notes).
-The model bench keeps the runs as they are. Every run folder holds `hot/` and `cold/`, each with its decks
+The band's tuning in the model comes from two more free runs 5 mV either side of the drifted lock, as in
+the model bench (`Calibration.lock_tuning`). Every run folder holds `hot/` and `cold/`, each with its decks
 and the `parameters.json` of the model at that temperature.
 
 | Figure | Meaning |
@@ -870,7 +869,7 @@ Then for each seed:
 |---|---|---|
 | vmid | one .op of the static blocks | vmid of the seed's bias and filter |
 | band | one free run at vmid and the nominal trim_p for each band that the logic's search visits | the band, from `Calibration.band_search` and `pamring/rules.py` on the counts of those runs |
-| lock | the secant method from the run at vmid, its first step on the nominal slope, to 0.5 mV | the lock control voltage, and the band's tuning from the runs at the chosen trim_p |
+| lock | the secant method from the run at vmid, its first step on the nominal slope, to 0.5 mV, then two free runs 5 mV either side as in the model bench | the lock control voltage, and the band's tuning about the lock by the model bench's method (`Calibration.lock_tuning`) |
 | pump | `blocks.pump` at the lock voltage | up and dn currents at every code |
 | regulator | `blocks.regulator` at the band and lock voltage | gain, offset and pole of vctrl to vring on the seed's ring load |
 | PFD | `blocks.phase_detector` | overlap, phase_bad window and flag offsets, the up and dn pulses of every cycle and the pump's current out of vctrl |
@@ -881,6 +880,12 @@ The lock search takes no run at the end of the control window, where the model b
 starts, because the nominal slope puts its first step within a few mV of the lock. The free runs keep the
 calibration's length and its 1.5 ps step. Free runs 2.5 ns shorter read band 8's vmid frequency 0.17%
 higher, which would move a band count near its boundary.
+
+`make zero-seed` runs one seed's path (`seed_blocks`) on the nominal corner with no mismatch draw and holds
+it to the model bench's own figures at tt, within what the nominal figures move over the two searches'
+resolution. At commit 39bce31 the seed path read band 8, 436.968 mV, 15.428 GHz/V, 17.172 MHz and 66.05°
+against the model bench's 436.854 mV, 15.451 GHz/V, 17.196 MHz and 66.04° (allowed 0.830 mV, 0.080 GHz/V,
+0.131 MHz and 0.046°), in 405 CPU-seconds. It is not part of the sign-off run.
 
 The static phase offset is the settled offset of div_clk against the reference in lock (positive when
 div_clk is late). It is the PFD's balance point, the input offset at which its up and dn pulses are equally
