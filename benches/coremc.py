@@ -12,7 +12,7 @@ from benches import model as model_bench
 from benches.loop import phase_series
 from pamring import blocks, calibrate, measure, mismatch, model, start
 from pamring.calibrate import F_OUT, F_REF, RATIO, Calibration, driven, sources
-from pamring.spice import Corner, Run, SimulationError
+from pamring.spice import IPTAT, Corner, Run, SimulationError
 
 # seeds run side by side, one ngspice thread each; CI runs four, a shared machine fewer
 WORKERS = int(os.environ.get("COREMC_WORKERS", "4"))
@@ -48,13 +48,14 @@ BEHAVIOURAL = Path(__file__).resolve().parent.parent / "spice/behavioural/pll_os
 
 DECK = """xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R
 xpfd vdd 0 ref div_clk up upb dn dnb phase_bad pll_pfd
-xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp
+xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias iptat vctrl pll_cp
 xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
 xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
 xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo
 xosc vdd 0 vring div_clk pll_oscdiv
 cref ref 0 {cwire}
-cdivload div_clk 0 1f"""
+cdivload div_clk 0 1f
+""" + IPTAT
 PROBES = ["v(div_clk)", "v(ref)", "v(vring)", "v(phase_bad)"]
 
 

@@ -9,7 +9,7 @@ from benches import model as model_bench
 from pamring import measure, model
 from pamring.calibrate import (EDGE_FROM, F_OUT, F_REF, RATIO, Calibration, driven, inside_core, probes, raw_points,
                                sources, transient)
-from pamring.spice import Corner, PausedRun, Run, SimulationError
+from pamring.spice import IPTAT, Corner, PausedRun, Run, SimulationError
 
 PHASE_STEP = 100e-12
 LAST_CYCLES = 8
@@ -33,8 +33,9 @@ SETTLED = 2e-12
 # 1 ps moved the settled error by 0.09 ps and the spur by 0.3 dB at tt (make lock-fine at commit 2e6f8c0)
 STEP = 1.5e-12
 
-CORE = """xcore vdd 0 iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
-+ icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core"""
+CORE = """xcore vdd 0 iref iptat ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3
++ icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl pll_core
+""" + IPTAT
 PHASE_BAD = "v(phase_bad)"
 VDD = "v(vdd)"
 PFD = "xpfd vdd 0 ref div_clk up upb dn dnb phase_bad pll_pfd"

@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from . import divider, extract, jitter, measure, mismatch, start
-from .spice import Run, SimulationError
+from .spice import IPTAT, Run, SimulationError
 
 WINDOW = (0.35, 0.42, 0.50)
 NOISE_BAND = (10e3, 100e6)
@@ -84,7 +84,7 @@ def pump(corner, vctrl_noise=0.42, noise_code=1):
     points = sorted(set(WINDOW) | {round(vctrl_noise, 4)})
     body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, icp=noise_code)
     body += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", f"vhold vctrl 0 dc {vctrl_noise} ac 1",
-             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
+             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias iptat vctrl pll_cp", IPTAT,
              "hsense sense 0 vhold 1"]
 
     # operating points
@@ -369,7 +369,7 @@ def loop_filter(corner, vctrl, load, code=1):
     body = _supplies(corner) + _codes(corner, en_bias=1, en_cp=1, en_ldo=1, preset=0, icp=code)
     body += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
              "xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter",
-             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
+             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias iptat vctrl pll_cp", IPTAT,
              "xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo", _ring_load(load),
              f"vhold held 0 {vctrl:.6f}", f"lhold held vctrl {HOLD_HENRY:g}", "iprobe 0 vctrl dc 0 ac 1"]
     steps = ["op"] + _echo("vctrl", "v(vctrl)") + _echo("vring", "v(vring)")
@@ -521,7 +521,7 @@ def _pfd_run(corner, name, offsets, vctrl=0.42):
              f"vdiv divsource 0 pwl({pulses(div)})", "rdiv divsource div_in 100",
              "xrefbuf 0 vdd ref_in ref BUFx2_ASAP7_75t_R", "xdivbuf 0 vdd div_in div BUFx2_ASAP7_75t_R",
              "xpfd vdd 0 ref div up upb dn dnb phase_bad pll_pfd",
-             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp",
+             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias iptat vctrl pll_cp", IPTAT,
              f"vhold vctrl 0 {vctrl}"]
     # phase_bad carries only its own wire, as in the whole core, because a heavier load hides a short pulse
     # the .op of this deck found no solution at ff, so it starts with uic from the static blocks' point

@@ -12,6 +12,10 @@ from . import measure
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["spice/cml_div4.sp", "spice/tspc_div4.sp", "spice/pll_core.sp"]
 
+# the pump's second reference, 10 uA at 25 C in proportion to absolute temperature over the filter's resistor
+# kind, as the integrator supplies it. ngspice's temper follows every deck's own .temp line.
+IPTAT = "biptat vdd iptat i={10u/rscale}*(temper+273.15)/298.15"
+
 # lines of an ngspice log that make a run worthless
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|unable to open|could not find")

@@ -9,7 +9,7 @@ run. The oscillator, the divider and the PFD start from fixed states.
 import math
 import re
 
-from .spice import Run, SimulationError
+from .spice import IPTAT, Run, SimulationError
 
 # "name = value" lines of ngspice's "print all"
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
@@ -19,18 +19,19 @@ DRIVEN = {"vdd", "vphy", "vctrl", "tap", "refsource", "ref_in", "up", "upb", "dn
           "en_cp", "preset", "icp0", "icp1"} | {f"{code}{bit}" for code in ("band", "trim_n", "trim_p") for bit in range(4)}
 
 # pll_core's ports keep the outer name inside a closed deck
-PORTS = {"iref", "clk_out", "clkb_out", "vctrl"}
+PORTS = {"iref", "iptat", "clk_out", "clkb_out", "vctrl"}
 
 STATIC = """xbias vdd 0 iref en_bias nbias pbias vmid pll_bias
 xdivbias vdd 0 en_bias nbias pbias trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vb_n vb_p div_bias
 xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter
 xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo
-xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp
+xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias iptat vctrl pll_cp
 xsplitter vdd 0 tap clk_out clkb_out pll_splitter
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
-vdnb dnb 0 {vdd}"""
+vdnb dnb 0 {vdd}
+""" + IPTAT
 
 # about what the ring draws from vring near 6.4 GHz
 RING_LOAD_OHM = 130

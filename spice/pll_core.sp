@@ -1,12 +1,12 @@
 * pll_core
-.subckt pll_core vdd vss iref ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3
+.subckt pll_core vdd vss iref iptat ref_in band0 band1 band2 band3 trim_n0 trim_n1 trim_n2 trim_n3
 + trim_p0 trim_p1 trim_p2 trim_p3 icp0 icp1 en_bias en_ldo en_cp preset clk_out clkb_out div_clk phase_bad vctrl
 
 * reference and phase detection
 Xrefbuf vss vdd ref_in ref BUFx2_ASAP7_75t_R $ x2 drives the PFD's seven fins on ref
 Cw_ref ref vss {cwire}
 Xpfd vdd vss ref div_clk up upb dn dnb phase_bad pll_pfd
-Xcp vdd vss up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl pll_cp
+Xcp vdd vss up upb dn dnb icp0 icp1 en_cp nbias pbias iptat vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset nbias pbias pll_filter
 
 * supply decoupling

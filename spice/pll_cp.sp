@@ -1,12 +1,14 @@
 * pll_cp
-.subckt pll_cp vdd vss up upb dn dnb icp0 icp1 en_cp nbias pbias vctrl
+.subckt pll_cp vdd vss up upb dn dnb icp0 icp1 en_cp nbias pbias nref vctrl
 
 * local reference
+* the reference diode is also the iptat pin, whose 10 uA at 25 C is three quarters of the reference, so
+* the pump current rises with absolute temperature about as the oscillator's gain falls
 * sources and mirrors in strong inversion at long length, because the threshold offset does not fall
 * with length: sigma(I)/I is (gm/Id)(12 mV/sqrt(nfin)), and the long channel also flattens the currents
 * over the control window
-Nfeed nref pbias vdd vdd pmos_lvt l=1u nfin=200 $ two units of pll_bias, 20 uA
-Nref nref nref vss vss nmos_lvt l=4u nfin=80 $ gm/Id near 7 at 20 uA
+Nfeed nref pbias vdd vdd pmos_lvt l=1u nfin=33 $ a third of a pll_bias unit, 3.3 uA
+Nref nref nref vss vss nmos_lvt l=4u nfin=51 $ 13.3 uA, ratio to the sources centres the bandwidth
 
 * dn sources, code switches on the drains
 Ndn0 ns0 nref vss vss nmos_lvt l=4u nfin=54 $ 12.6 uA a unit, 25 uA at code 1 at tt
