@@ -219,11 +219,12 @@ def seed_blocks(bench, fit):
     # slope saves
     nominal = fit.parameters
     slope = nominal.tuning.gain(band, fit.lock["vring"]) * nominal.ldo_gain
-    lock = seed_lock(lambda vctrl: bench.oscillator(band, vctrl, trim_p), vmid, slope)
+    lock = seed_lock(lambda vctrl: bench.oscillator(band, vctrl, trim_p, slowest=calibrate.SLOWEST_LOCK), vmid, slope)
+    curve = bench.lock_tuning(band, trim_p, lock)
     points = [(code, point["vring"], point["f"]) for (code, code_trim, _), point in bench.points.items()
               if code_trim == trim_p]
     at_vmid = bench.oscillator(band, vmid, trim_p)["vring"]
-    tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid))
+    tuning = model.Tuning(calibrate.tuning_surface(points, band, at_vmid, curve))
     bench.close()
     cpu["free"] = runs_cpu(bench.runs)
 
@@ -241,6 +242,7 @@ def seed_blocks(bench, fit):
     p = replace(fit.parameters, tuning=tuning, vmid=vmid, icp_up=icp_up, icp_dn=icp_dn, pump_codes=codes,
                 ldo_gain=regulator["gain"], ldo_offset=regulator["offset"], ldo_pole_hz=regulator["pole"],
                 pfd_overlap_s=detector["overlap"], window_s=detector["flag_window"])
+    p.to_json(corner.folder / "parameters.json")
     figures = {"band": band, "vmid_v": vmid, "lock_vctrl_v": vctrl,
                "gain_ghz_per_v": tuning.gain(band, lock["vring"]) / 1e9,
                "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6, "ldo_gain": regulator["gain"],
