@@ -8,10 +8,10 @@
 * with length: sigma(I)/I is (gm/Id)(12 mV/sqrt(nfin)), and the long channel also flattens the currents
 * over the control window
 Nfeed nref pbias vdd vdd pmos_lvt l=1u nfin=33 $ a third of a pll_bias unit, 3.3 uA
-Nref nref nref vss vss nmos_lvt l=4u nfin=51 $ 13.3 uA, ratio to the sources centres the bandwidth
+Nref nref nref vss vss nmos_lvt l=4u nfin=53 $ 13.3 uA, its ratio to the sources centres the bandwidth
 
 * dn sources, code switches on the drains
-Ndn0 ns0 nref vss vss nmos_lvt l=4u nfin=54 $ 12.6 uA a unit, 25 uA at code 1 at tt
+Ndn0 ns0 nref vss vss nmos_lvt l=4u nfin=54 $ 13 uA a unit, 26 uA at code 1 at tt
 Ndn1 ns1 nref vss vss nmos_lvt l=4u nfin=54 $ as Ndn0
 Ndn2 ns2 nref vss vss nmos_lvt l=4u nfin=108 $ two units
 Nsel0 n_src vdd ns0 vss nmos_lvt l=20n nfin=4 $ matches the drop of Nsel1
