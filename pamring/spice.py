@@ -13,8 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["spice/cml_div4.sp", "spice/tspc_div4.sp", "spice/pll_core.sp"]
 
 # the pump's second reference, 10 uA at 25 C in proportion to absolute temperature over the filter's resistor
-# kind, as the integrator supplies it. ngspice's temper follows every deck's own .temp line.
-IPTAT = "biptat vdd iptat i={10u/rscale}*(temper+273.15)/298.15"
+# kind, as the integrator supplies it. Every deck states ptat for its own temperature. A B source on temper
+# stopped the operating points of two mismatch seeds, because source stepping does not ramp it.
+IPTAT = "iiptat vdd iptat {10u/rscale*ptat}"
+T_NOMINAL = 298.15
 
 # lines of an ngspice log that make a run worthless
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -45,7 +47,8 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
     def deck(self, title, body):
-        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                 f".param ptat={(self.temp + 273.15) / T_NOMINAL:.8f}"]
         lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
         return "\n".join(lines + [body, ".end", ""])
 

@@ -70,6 +70,9 @@ def test_held_corner_overrides_the_header(tmp_path):
     # the override follows every include, so no later line of the corner can restore its own
     assert lines.index(".temp -40") > max(index for index, line in enumerate(lines) if line.startswith(".include"))
     assert lines.index(".temp -40") < lines.index("vdd vdd 0 0.7")
+    # the pump's iptat source follows the held temperature, not the header's
+    assert ".param ptat=0.78198893" in lines
+    assert ".param ptat=1.00000000" in corner.deck("title", "").splitlines()
 
 
 HOT_TO_COLD = {"vctrl_v": 0.47, "divides": 1, "gain_ghz_per_v": 16.2, "bandwidth_mhz": 15.8, "phase_margin_deg": 67.0}
