@@ -297,7 +297,7 @@ def offset_run(seed, nominal):
     result = {"seed": seed, "crash": False, "miss": None, "figures": {}, "cpu": {}}
     try:
         corner = mismatch.Corner(Corner(), MISMATCHED, seed)
-        vctrl = nominal["fit"].lock["vctrl"]
+        vctrl = nominal["vctrl"]
         pump = blocks.pump(corner, vctrl_noise=round(vctrl, 3), noise_code=model_bench.ICP_CODE)
         detector = blocks.phase_detector(corner)
         result["cpu"] = {"pump": pump["run"].cpu_seconds, "pfd": runs_cpu(detector["runs"])}
@@ -430,9 +430,9 @@ def typical(corner, bench, result):
     return values
 
 
-def fast(corner, bench, result):
+def fast(corner, vctrl):
     """Every seed's pump at the nominal lock voltage and PFD, and its static phase offset."""
-    nominal = {"fit": replace(result, calibration=None)}
+    nominal = {"vctrl": vctrl}
     results = pooled(offset_run, mismatch.SEEDS, nominal)
     for result_seed in results:
         print(describe(result_seed))
@@ -448,13 +448,19 @@ def main():
     try:
         corner = Corner()
         bench = Bench(corner)
-        result = model_bench.fit(corner, bench, noise=False)
-        values |= {f"nominal_{name}": value for name, value in result.figures.items()}
+        # at ff only the pump and PFD carry mismatch, and they need the nominal lock voltage alone
+        if corner.name == "ff":
+            _, trim_p, _, _, band, _, _, lock = model_bench.lock_point(corner, bench)
+            bench.close()
+            values |= {"nominal_band": band, "nominal_trim_p": trim_p, "nominal_lock_vctrl_v": lock["vctrl"]}
+        else:
+            result = model_bench.fit(corner, bench, noise=False)
+            values |= {f"nominal_{name}": value for name, value in result.figures.items()}
         values["calibration_cpu_s"] = cpu_seconds(resource.getrusage(resource.RUSAGE_CHILDREN)) - children
         values["tolerance_k"] = mismatch.tolerance_factor(len(mismatch.SEEDS), mismatch.PROPORTION,
                                                           mismatch.CONFIDENCE)
         values["workers"] = WORKERS
-        values |= fast(corner, bench, result) if corner.name == "ff" else typical(corner, bench, result)
+        values |= fast(corner, lock["vctrl"]) if corner.name == "ff" else typical(corner, bench, result)
     except (SimulationError, ValueError) as error:
         failed = str(error)
 

@@ -55,12 +55,9 @@ def pump_mismatch_pct(up, dn, vctrl):
     return 100.0 * (currents[0] - currents[1]) / mean
 
 
-def fit(corner, calibration=None, noise=True):
-    """Measure the loop model's parameters at the corner, and choose the band and trim code.
-
-    With noise False the noise sources are left out, which the loop's step response does not need.
-    """
-    calibration = calibration or calibrate.Calibration(corner)
+def lock_point(corner, calibration):
+    """The codes and lock point that the logic reaches: band 8's vmid run, trim_p, its window and counts, the
+    band, vmid, the band search's visits and the lock point, which shows division."""
     vmid = calibration.static(0.42)["vmid"]
 
     # trim at band 8's vmid frequency with the preset trim_p, by the logic's rule, searched from the centre code
@@ -71,9 +68,19 @@ def fit(corner, calibration=None, noise=True):
     if trim_p is None:
         raise SimulationError(f"no trim_p code accepted at {band8['f'] / 1e9:.4f} GHz, counts {counts}")
 
-    # band search and lock voltage at the trimmed code, the lock point showing division
+    # band search and lock voltage at the trimmed code
     band, vmid, visited = calibration.band_search(trim_p)
     lock, _ = calibration.lock_voltage(band, vmid, trim_p, divided=True)
+    return band8, trim_p, window, counts, band, vmid, visited, lock
+
+
+def fit(corner, calibration=None, noise=True):
+    """Measure the loop model's parameters at the corner, and choose the band and trim code.
+
+    With noise False the noise sources are left out, which the loop's step response does not need.
+    """
+    calibration = calibration or calibrate.Calibration(corner)
+    band8, trim_p, window, counts, band, vmid, visited, lock = lock_point(corner, calibration)
     curve = calibration.lock_tuning(band, trim_p, lock)
     points = [(code, point["vring"], point["f"]) for (code, code_trim, _), point in calibration.points.items()
               if code_trim == trim_p]

@@ -286,8 +286,10 @@ def test_the_bench_fails_when_a_seed_fails(monkeypatch, capsys, corner_name, par
         raise ValueError("the runs of seed 4 (worker failed) failed")
 
     monkeypatch.setattr(coremc, "Corner", lambda: SimpleNamespace(name=corner_name))
-    monkeypatch.setattr(coremc, "Bench", lambda corner: None)
+    monkeypatch.setattr(coremc, "Bench", lambda corner: SimpleNamespace(close=lambda: None))
     monkeypatch.setattr(coremc.model_bench, "fit", lambda corner, bench, noise: SimpleNamespace(figures={}))
+    monkeypatch.setattr(coremc.model_bench, "lock_point",
+                        lambda corner, bench: (None, 8, (0, 15), [], 4, 0.43, [], {"vctrl": 0.44}))
     monkeypatch.setattr(coremc, part, refuse)
     assert coremc.main() == 1
     captured = capsys.readouterr()
