@@ -29,8 +29,8 @@ SCALES = np.round(np.arange(0.60, 1.60001, 0.01), 2)
 CROSSINGS = {"slow-cold": "ss_temp_-40.0", "fast-hot-low": "ff_temp_105.0_vdd_0.665",
              "hot-high-supply": "tt_temp_105.0_vdd_0.735"}
 
-BEGIN = ".. bandwidth table begin"
-END = ".. bandwidth table end"
+BEGIN = "<!-- the bandwidth table is written by benches/bandwidth_table.py, and edits to it are lost -->"
+END = "<!-- end of the bandwidth table -->"
 
 
 @dataclass(frozen=True)

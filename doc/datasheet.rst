@@ -40,6 +40,7 @@ Junction temperature          −40 to 105 °C
 Reference                     400 MHz CMOS, into ``ref_in`` through a kit buffer
 Output                        6.4 GHz, complementary, with a tuning range of 5.2 to 6.8 GHz or wider
 Bias current                  10 µA into ``iref``
+Pump reference current        10 µA·T/298.15 K into ``iptat`` (8.0 µA at −40 °C, 12.7 µA at 105 °C)
 Corner tt                     typical devices, 0.70 V, 25 °C, nominal passives
 Corner ss                     slow devices, 0.665 V, 105 °C, passives +20%
 Corner ff                     fast devices, 0.735 V, −40 °C, passives −20%
@@ -57,6 +58,7 @@ pll_core port                                     Direction  Meaning
 ================================================  =========  ===============================================
 vdd, vss                                          supply     0.7 V ± 5%
 iref                                              in         10 µA bias current
+iptat                                             in         10 µA·T/298.15 K, three quarters of the pump's reference
 ref_in                                            in         400 MHz reference
 clk_out, clkb_out                                 out        6.4 GHz complementary clocks
 div_clk, phase_bad                                out        feedback clock, and the PFD's phase window bit

@@ -14,7 +14,23 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
           tspc_div4 ◄─ cml2cmos ◄─ cml_div4 (4 dynamic latches, vb_n, vb_p) ◄── clk, clkb ── pll_splitter ─► clk_out, clkb_out
                │ div_clk 400 MHz
  pll_bias: iref mirror ─► nbias, pbias, vmid     div_bias: trim_n, trim_p ─► vb_n, vb_p
+ iptat ─► pll_cp's reference diode, beside pbias's feed
 ```
+
+The pump's reference is three quarters a current proportional to absolute temperature (iptat) and one
+quarter iref, because the oscillator's gain at the locking band falls with temperature about as absolute
+temperature rises. The loop's bandwidth then stays inside 12 to 30 MHz over the specification's ranges
+([Loop model](doc/model.md), Bandwidth over the specification's ranges).
+
+| pll_core input | Requirement of the integrator |
+|---|---|
+| vdd, vss | 0.7 V ± 5% |
+| iref | 10 µA into the pin, a bandgap voltage over a resistor of the loop filter's kind (10 µA/rscale) |
+| iptat | 10 µA·T/298.15 K into the pin, a voltage proportional to absolute temperature over a resistor of the loop filter's kind (8.0 µA at −40 °C and 12.7 µA at 105 °C with nominal resistors) |
+| ref_in | 400 MHz CMOS reference |
+
+The other ports are in the [Datasheet](doc/datasheet.rst). Every bench drives iptat from a behavioural
+source whose value follows the deck's own temperature (`pamring.spice.IPTAT`).
 
 ## Getting started
 

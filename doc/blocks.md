@@ -4,7 +4,7 @@
 |---|---|---|
 | pll_bias | spice/pll_bias.sp | iref into a long diode, mirrored at long length into pbias and then nbias, and vmid as 0.6128 of vdd from two resistors |
 | pll_pfd | spice/pll_pfd.sp | two precharged flip-flops with a delayed NAND reset, masked outputs, and the phase_bad bit from a gate-chain window, sampled by a static master-slave flop |
-| pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, long mirrored up and dn sources (25 µA at code 1 at tt), 2-bit current code |
+| pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, long mirrored up and dn sources (26 µA at code 1 at tt), 2-bit current code, three quarters of its reference from iptat |
 | pll_filter | spice/pll_filter.sp | R 3.3 kΩ, C1 26 pF, C2 0.54 pF, and the preset buffer on vmid through a transmission gate |
 | pll_ldo | spice/pll_ldo.sp | PMOS pass device with a single-stage error amplifier, unity gain from vctrl to vring |
 | pll_ring | spice/pll_ring.sp | three inverters on vring with series resistors, 4-bit binary capacitor bands |
@@ -28,6 +28,7 @@ at tt they moved neither edge of the divider by 1%.
 |---|---|---|
 | vdd, vss | supply | 0.7 V ± 5% |
 | iref | in | 10 µA/rscale into the pin |
+| iptat | in | 10 µA·T/298.15 K over rscale into the pin, the pump's reference diode |
 | ref_in | in | 400 MHz CMOS reference |
 | clk_out, clkb_out | out | 6.4 GHz complementary clocks |
 | div_clk, phase_bad | out | feedback clock, and the PFD's phase window bit |
@@ -47,10 +48,10 @@ length rather than in weak inversion at 20 nm.
 | pll_bias Nref (diode on iref) | 40 fins, 4 µm | about 7 | 10 µA |
 | pll_bias Ncopy, Npdiode (pbias) | 80 fins, 4 µm; 200 fins, 1 µm | about 7; about 14 | 20 µA |
 | pll_bias Nnfeed into the nbias unit | 100 fins, 1 µm | about 14 | 10 µA |
-| pll_cp Nfeed, Nref | 200 fins, 1 µm; 80 fins, 4 µm | about 14; about 7 | 20 µA |
-| pll_cp dn units Ndn0, Ndn1 (Ndn2 two units) | 54 fins, 4 µm | about 7 | 12.6 µA each |
-| pll_cp up mirror Nmir, Nupdiode | 108 fins, 4 µm; 480 fins, 1 µm | about 7; about 14 | 25 µA |
-| pll_cp up units Nup0, Nup1 (Nup2 two units) | 240 fins, 1 µm | about 14 | 12.6 µA each |
+| pll_cp Nfeed, Nref (diode, also the iptat pin) | 33 fins, 1 µm; 53 fins, 4 µm | about 14; about 7 | 3.3 µA; 13.3 µA with iptat's 10 µA at 25 °C |
+| pll_cp dn units Ndn0, Ndn1 (Ndn2 two units) | 54 fins, 4 µm | about 7 | 13.2 µA each |
+| pll_cp up mirror Nmir, Nupdiode | 108 fins, 4 µm; 480 fins, 1 µm | about 7; about 14 | 26 µA |
+| pll_cp up units Nup0, Nup1 (Nup2 two units) | 240 fins, 1 µm | about 14 | 13 µA each |
 
 The long devices' internal nodes start at 0 V in a run that starts with uic from stored voltages, so
 those runs give the pump's mirrors time to return before the pump acts (the design failures, "Long

@@ -46,6 +46,88 @@ impulse sensitivity and the slews of the divider and PFD runs at that corner, no
 The ring's impulse sensitivity comes from 20 charge kicks in one transient, and the devices are silent in
 every transient.
 
+## Bandwidth over the specification's ranges
+
+The oscillator's gain at the locking band falls with temperature about as absolute temperature rises, while
+a pump on iref alone holds Icp·R. The pump's reference is therefore a blend of iref and a second input,
+iptat (10 µA·T/298.15 K over the filter's resistor kind), and the pump's scale centres the result in
+the 12 to 30 MHz window. The table below is written by `benches/bandwidth_table.py` with the model's own
+functions (`bandwidth_hz`, `phase_margin_deg`) on each condition's measured parameters, with every pump
+current multiplied by (1 − blend) + blend·T/298.15 K and by the scale. The conditions are tt, ss and ff,
+the slow-cold (ss at −40 °C), fast-hot-low (ff at 105 °C and 0.665 V) and hot-high-supply (tt at 105 °C
+and 0.735 V) conditions, both drift directions at every corner (codes chosen at one end of −40 to 105 °C,
+the part at the other), and the eight mismatch seeds at tt with their mean ± k·σ (k = 4.815). For each
+blend the scale is the one of 0.60 to 1.60 in steps of 0.01 that gives the widest smallest margin, in
+log distance inside the window over the conditions and the seeds' bounds, with every phase margin at
+55° or more, found on the linear loop held to the edge model's figure at scale 1.
+
+The run sets are `make bandwidth` on two netlists: "rebuilt" is commit 21d491f (the regulator with one
+switched tail in saturation), "former" is the same commit with the regulator of commit b3458ef (tail of
+two devices in series). Both take the locking band's gain by one method (free runs 5 mV either side of
+the lock). The seeds' Icp spread is that of a pump on iref alone, so the table does not show the share
+of the bias chain's mismatch that the iptat feed removes. Every figure is the model's, on parameters
+measured on the schematic.
+
+<!-- the bandwidth table is written by benches/bandwidth_table.py, and edits to it are lost -->
+
+| Regulator | Blend | Scale | Lowest bandwidth (MHz) | Highest bandwidth (MHz) | Seeds' mean ± kσ (MHz) | Lowest phase margin (°) | Smallest margin |
+|---|---|---|---|---|---|---|---|
+| rebuilt (21d491f) | 0.00 | 1.00 | 10.85 (hot-high-supply) | 29.55 (slow-cold) | 13.08 to 21.32 | 57.2 (slow-cold) | -9.6% |
+| rebuilt (21d491f) | 0.00 | 1.05 | 11.37 (hot-high-supply) | 31.28 (slow-cold) | 13.73 to 22.57 | 56.1 (slow-cold) | -5.2% |
+| rebuilt (21d491f) | 0.50 | 1.00 | 12.27 (hot-high-supply) | 25.76 (slow-cold) | 13.08 to 21.32 | 58.7 (ss cold codes at hot) | 2.2% |
+| rebuilt (21d491f) | 0.50 | 1.06 | 13.01 (hot-high-supply) | 27.62 (slow-cold) | 13.86 to 22.82 | 57.6 (ss cold codes at hot) | 8.4% |
+| rebuilt (21d491f) | 0.75 | 1.00 | 13.00 (hot-high-supply) | 25.23 (ss cold codes at hot) | 13.08 to 21.32 | 57.6 (ss cold codes at hot) | 8.3% |
+| rebuilt (21d491f) | 0.75 | 1.04 | 13.53 (hot-high-supply) | 26.44 (ss cold codes at hot) | 13.60 to 22.31 | 56.8 (ss cold codes at hot) | 12.7% |
+| rebuilt (21d491f) | 1.00 | 1.00 | 12.81 (ff hot codes at cold) | 26.92 (ss cold codes at hot) | 13.08 to 21.32 | 56.4 (ss cold codes at hot) | 6.7% |
+| rebuilt (21d491f) | 1.00 | 1.02 | 13.04 (ff hot codes at cold) | 27.55 (ss cold codes at hot) | 13.34 to 21.81 | 56.0 (ss cold codes at hot) | 8.6% |
+| former (21d491f, regulator of b3458ef) | 0.00 | 1.00 | 10.90 (hot-high-supply) | 29.54 (slow-cold) | 11.00 to 25.03 | 57.9 (slow-cold) | -9.1% |
+| former (21d491f, regulator of b3458ef) | 0.00 | 1.05 | 11.43 (hot-high-supply) | 31.27 (slow-cold) | 11.50 to 26.55 | 56.8 (slow-cold) | -4.7% |
+| former (21d491f, regulator of b3458ef) | 0.50 | 1.00 | 12.33 (hot-high-supply) | 25.74 (slow-cold) | 11.00 to 25.03 | 55.9 (ss cold codes at hot) | -8.3% |
+| former (21d491f, regulator of b3458ef) | 0.50 | 1.03 | 12.70 (hot-high-supply) | 26.67 (slow-cold) | 11.30 to 25.94 | 55.2 (ss cold codes at hot) | -5.8% |
+| former (21d491f, regulator of b3458ef) | 0.75 | 1.00 | 13.07 (hot-high-supply) | 26.95 (ss cold codes at hot) | 11.00 to 25.03 | 54.6 (ss cold codes at hot) | -8.3% |
+| former (21d491f, regulator of b3458ef) | 0.75 | 0.98 | 12.80 (hot-high-supply) | 26.33 (ss cold codes at hot) | 10.81 to 24.44 | 55.0 (ss cold codes at hot) | -9.9% |
+| former (21d491f, regulator of b3458ef) | 1.00 | 1.00 | 12.86 (ff hot codes at cold) | 28.68 (ss cold codes at hot) | 11.00 to 25.03 | 53.3 (ss cold codes at hot) | -8.3% |
+| former (21d491f, regulator of b3458ef) | 1.00 | 0.92 | 11.95 (ff hot codes at cold) | 26.06 (ss cold codes at hot) | 10.22 to 22.68 | 55.2 (ss cold codes at hot) | -14.8% |
+
+| Condition | former (21d491f, regulator of b3458ef), blend 0.00, scale 1.00 | rebuilt (21d491f), blend 0.00, scale 1.00 | rebuilt (21d491f), blend 0.75, scale 1.04 |
+|---|---|---|---|
+| tt | 17.20 MHz, 66.0° | 17.09 MHz, 65.8° | 17.85 MHz, 65.5° |
+| ss | 15.94 MHz, 64.1° | 15.51 MHz, 64.5° | 20.25 MHz, 61.5° |
+| ff | 20.10 MHz, 65.0° | 20.02 MHz, 64.9° | 17.40 MHz, 65.0° |
+| slow-cold | 29.54 MHz, 57.9° | 29.55 MHz, 57.2° | 25.03 MHz, 60.0° |
+| fast-hot-low | 12.93 MHz, 62.8° | 12.65 MHz, 63.0° | 15.52 MHz, 64.0° |
+| hot-high-supply | 10.90 MHz, 66.4° | 10.85 MHz, 66.4° | 13.53 MHz, 66.4° |
+| ff hot codes at cold | 16.14 MHz, 65.1° | 16.08 MHz, 64.9° | 14.11 MHz, 64.4° |
+| ff cold codes at hot | 13.09 MHz, 63.0° | 12.99 MHz, 63.4° | 15.97 MHz, 64.2° |
+| ss hot codes at cold | 23.01 MHz, 61.9° | 23.22 MHz, 60.8° | 19.63 MHz, 63.1° |
+| ss cold codes at hot | 21.67 MHz, 58.4° | 20.20 MHz, 61.0° | 26.44 MHz, 56.8° |
+| tt hot codes at cold | 17.15 MHz, 66.5° | 17.15 MHz, 66.0° | 14.78 MHz, 66.8° |
+| tt cold codes at hot | 15.88 MHz, 64.6° | 15.42 MHz, 65.6° | 19.73 MHz, 63.8° |
+| seed 1 | 18.27 MHz, 65.6° | 18.17 MHz, 65.3° | 18.99 MHz, 64.9° |
+| seed 2 | 17.00 MHz, 66.0° | 16.87 MHz, 65.9° | 17.61 MHz, 65.7° |
+| seed 3 | 15.96 MHz, 66.2° | 15.77 MHz, 66.3° | 16.44 MHz, 66.1° |
+| seed 4 | 19.85 MHz, 64.6° | 16.89 MHz, 65.8° | 17.63 MHz, 65.5° |
+| seed 5 | 17.24 MHz, 66.1° | 17.16 MHz, 65.6° | 17.92 MHz, 65.3° |
+| seed 6 | 20.06 MHz, 64.5° | 17.18 MHz, 65.8° | 17.93 MHz, 65.5° |
+| seed 7 | 18.71 MHz, 65.3° | 18.57 MHz, 65.3° | 19.40 MHz, 65.0° |
+| seed 8 | 17.05 MHz, 66.1° | 16.99 MHz, 65.8° | 17.73 MHz, 65.6° |
+
+<!-- end of the bandwidth table -->
+
+The widest smallest margin is the rebuilt regulator with three quarters of the pump's reference from
+iptat at a scale of 1.04: 12.7% inside the window at its nearest condition (hot-high-supply at 13.53 MHz
+and the seeds' lower bound at 13.60 MHz), with the lowest phase margin 56.8° in the drift bench's ss case
+with the codes of −40 °C at 105 °C. A blend of 0.5 leaves slow-cold near the top, and a whole blend moves
+the drift bench's fast case with the codes of 105 °C at −40 °C to the bottom. The former regulator misses
+at every blend, because its offset took two seeds to band 9 (seeds' lower bound 11.00 MHz at scale 1).
+
+The pump is built on that choice (iptat into the pump's reference diode of 53 fins beside a 33-fin feed
+from pbias). The model bench on the built netlist (`signoff sim signoff/pll.toml model --corner C` at
+commit 7f0e8e3) read 17.80, 20.48 and 17.26 MHz at tt, ss and ff, 25.55 MHz and 59.7° at ss and −40 °C,
+15.42 MHz and 64.0° at ff, 105 °C and 0.665 V, and 13.21 MHz and 66.4° at tt, 105 °C and 0.735 V. The
+drift bench's ss case read 26.34 MHz and 56.6°. The table's figures for the same conditions, at a scale of
+1.04, are within 0.6 MHz of these.
+
 ## Edge jitter of the divider path and the PFD
 
 The PFD compares a reference edge, which has passed the kit buffer on ref_in and the PFD's up path, with
