@@ -684,6 +684,18 @@ Pump drew vctrl down after a uic start
    was 400 ps rather than 100. Why the chain starts later in the whole core was not read off the waves. A 10 ns start run of the same deck, which ends
    before the pump comes on, now gives the reference its phase.
 
+Spur window holds the return of the overshoot at ss
+   With the pump three quarters on iptat the loop at ss is faster (20.5 MHz against 15.2), and the loop
+   bench's stopping rule held at cycle 40 where it held at 64. Its last 32 cycles then start during the
+   overshoot's return (-2.4 ps at cycle 9 to 7.4 ps at cycle 13), and ref_spur read -54.1 dBc against
+   -69.0 dBc with the rebuilt regulator alone (commit e4a5601). Read over the last 16 cycles of the same
+   run (commit 7f0e8e3) the spur is -66.6 dBc at ss, -67.0 at tt and -60.3 at ff, where the 32 cycles give
+   -54.1, -64.3 and -55.0. A quadratic or cubic trend fitted with the tone moves the 32-cycle figure at ss to
+   -64.3 dBc, so most of the difference is the error's movement, and at ff the figure moves with the window
+   but not with the trend, so the spur itself falls as the error settles toward its static offset. The
+   measurement is not changed, because a shorter window needs a rule for when the spur is steady (pending
+   row spur-window). The pump's up and dn currents are within 0.9% at the lock at ss.
+
 Start of the free runs and the whole settling
 ---------------------------------------------
 

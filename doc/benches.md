@@ -4,7 +4,7 @@
 |---|---|---|---|
 | vco | tt, ss, ff | every band at five control voltages, the splitter's duty and skew, the band search at vmid | out_low, out_high, band_overlap |
 | div | tt, ss, ff | the trim sweep and rule at band 8's vmid frequency, both edges at the chosen code, start-up from a supply ramp | div_low, div_high, div_startup |
-| model | tt, ss, ff | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time |
+| model | tt, ss, ff, and ss at −40 °C and ff at 105 °C and 0.665 V | the calibration and block benches, the model's figures, the lock run of pll_ctrl against the model | jitter, jitter_stretch, bandwidth, phase_margin, lock_time, and at the two crossings bandwidth_slow_cold, phase_margin_slow_cold, bandwidth_fast_hot_low, phase_margin_fast_hot_low |
 | loop | tt, ss, ff | the calibration and block benches, then the whole transistor core from its own lock after a 100 ps phase step until it has settled, on vdd behind the package, and then with 5 mVpp at 100 MHz on that supply | lock_typical, lock_corners, power, ref_spur, model_agreement, ripple_jitter, loop_start_error, loop_ten_count, loop_ten_correction, phase_bad_level, vdd_bounce |
 | coremc | tt, ff | the calibration, then eight fixed mismatch seeds on bias, pump, PFD, filter, regulator, ring and splitter: their block benches, model figures and static phase offset, and their spur with the behavioural oscillator and dividers; at ff the pump and PFD alone | mismatch_spur, mismatch_bandwidth_low, mismatch_bandwidth_high, mismatch_phase_margin, mismatch_vctrl_low, mismatch_vctrl_high, mismatch_phase_offset, mismatch_phase_bad |
 | logic | none | the cocotb cases and the reset test of pll_ctrl | logic_bench, logic_reset |
@@ -927,7 +927,9 @@ p = 0.90, confidence 0.95). Each row takes the worse of the worst seed and the b
 voltage's k·sigma is also printed in mV (lock_vctrl_ksigma_mv), to be set beside the drift bench's margin.
 
 At ff the bench runs only the pump at the nominal lock voltage and the PFD of each seed, and the offset
-share with its worst seed and bound, because the phase_bad window is shortest there. No row names ss, so
+share with its worst seed and bound, because the phase_bad window is shortest there. Its nominal lock
+point comes from the model bench's trim, band search and lock search (`benches.model.lock_point`) without
+the gain runs and block benches, which the pump and PFD seeds do not use. No row names ss, so
 the bench does not run there.
 
 A seed whose run fails, a worker that dies, a missing seed or a figure that is no finite number makes the
