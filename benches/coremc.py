@@ -253,12 +253,20 @@ def seed_blocks(bench, fit):
     return figures, regulator, visited, cpu
 
 
+def running_state(bench):
+    """The nominal part's running state, which every seed moves to its own static operating point
+    (Calibration.start_voltages) in place of its own 40 ns start with uic."""
+    state = bench.running()
+    return {"nets": dict(state["nets"]), "static": dict(state["static"]), "vctrl": state["vctrl"]}
+
+
 def seed_run(seed, nominal):
     """Block benches, model figures and the ten-cycle spur of one seed's part at tt."""
     result = {"seed": seed, "crash": False, "miss": None, "figures": {}, "cpu": {}}
     try:
         corner = mismatch.Corner(Corner(), MISMATCHED, seed)
         bench = Bench(corner)
+        bench.start = dict(nominal["running"])
         figures, regulator, visited, result["cpu"] = seed_blocks(bench, nominal["fit"])
         result["visited"] = visited
         fit = nominal["fit"]
@@ -398,7 +406,8 @@ def typical(corner, bench, result):
     values = {"locked_spur_dbc": spur, "locked_ripple_uv": amplitude * 1e6, "locked_last_error_ps": errors[-1] * 1e12,
               "deck_lock_vctrl_v": vctrl, "deck_free_runs": len(tried),
               "deck_cpu_s": searched + first.cpu_seconds + run.cpu_seconds}
-    nominal = {"fit": replace(result, calibration=None), "point": point, "delay": delay, "deck_vctrl": vctrl}
+    nominal = {"fit": replace(result, calibration=None), "point": point, "delay": delay, "deck_vctrl": vctrl,
+               "running": running_state(bench)}
 
     results = pooled(seed_run, mismatch.SEEDS, nominal)
     for result_seed in results:

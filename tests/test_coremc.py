@@ -326,3 +326,21 @@ def test_seed_and_nominal_searches_read_the_same_gain(monkeypatch):
         assert gain == pytest.approx(slope(lock["vring"]), rel=2e-3)
         gains.append(gain)
     assert gains[0] == pytest.approx(gains[1], rel=2e-3)
+
+
+def test_seeds_start_from_the_nominal_running_state(monkeypatch):
+    state = {"nets": {"vring": 0.44, "tap": 0.2}, "static": {"vring": 0.43}, "vctrl": 0.43, "run": object()}
+    kept = coremc.running_state(SimpleNamespace(running=lambda: state))
+    assert kept == {"nets": {"vring": 0.44, "tap": 0.2}, "static": {"vring": 0.43}, "vctrl": 0.43}
+    seen = {}
+
+    def blocks(bench, fit):
+        seen["start"] = bench.start
+        raise SimulationError("stop after the start")
+
+    monkeypatch.setattr(coremc, "Corner", lambda: None)
+    monkeypatch.setattr(coremc.mismatch, "Corner", lambda corner, cells, seed: SimpleNamespace(seed=seed))
+    monkeypatch.setattr(coremc, "Bench", lambda corner: SimpleNamespace(start=None))
+    monkeypatch.setattr(coremc, "seed_blocks", blocks)
+    result = coremc.seed_run(3, {"running": kept, "fit": None})
+    assert result["crash"] and seen["start"] == kept and seen["start"] is not kept
