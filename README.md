@@ -234,10 +234,12 @@ prints that list. Every row of the specification is met at each of its corners, 
 
 | Item | Reason |
 |---|---|
-| bandwidth-hot-high-supply | 11.46 MHz at tt with 0.735 V and 105 °C, a condition inside the ranges that no corner runs |
-| regulator-tail | the regulator's tail is still in triode at the bottom of the control window, and its rebuild waits for the bandwidth work |
-| lock-time-margin | lock_time keeps less than 20% of its 2 µs at ss (1680 ns) |
-| coremc-cpu, flow-cpu | coremc takes 2143 CPU-seconds over its corners and the flow 431, against the plan's 1200 and 360 |
+| bandwidth-passives-high | 11.26 MHz at ff with passives +20%, a crossing of the ranges that no corner runs, where the search picks band 11 |
+| filter-fit-passives-low | the model bench stops at ss with passives −20%, where the loop filter's fit with the rebuilt regulator's load is 7.0% off |
+| div-passives-high | the div bench's first chain run stops on node iref at ff with passives +20% |
+| spur-window | ref_spur's 32-cycle window holds the overshoot's return at ss (−54.1 dBc, −66.6 over the last 16 cycles) |
+| lock-time-margin | lock_time keeps less than 20% of its 2 µs at ss (1655 ns) |
+| coremc-cpu, flow-cpu | coremc takes about 1794 CPU-seconds over its corners and the flow 431, against the plan's 1200 and 360 |
 | coremc-deck-start | coremc's behavioural deck still starts with uic, so its forty-cycle figures hold the start |
-| mismatch-bandwidth-wires, wire-study-current | the doubled wire load was last run at commit a521e8d, where mismatch_bandwidth_low read 11.23 MHz |
+| wire-study-current | the doubled wire load study was last run whole at commit a521e8d; coremc alone met every row at 0.3 fF on this design |
 | crossings-startup-passives | signoff refuses the start-up deck at the two passive crossings (a tool row), and the crossings script's own runs stand in |

@@ -863,6 +863,11 @@ folder of its own (seed_1 to seed_8).
 At tt the bench first runs the model bench's calibration once without mismatch
 (`benches.model.fit(corner, bench, noise=False)`), which gives the band, trim_p, lock state and the
 parameters that mismatch does not move (the filter's R, C1 and C2, the divider delay and the trim window).
+Every seed's free runs start from the nominal part's running state (its 40 ns free run at band 8 and vmid),
+moved to the seed's own static operating point as the free runs move it to each band and vctrl
+(`Calibration.start_voltages`), and then wait until vring settles. At commit fba8b5e this took each seed's
+free runs from about 145 to 88 CPU-seconds, and every seed's lock voltage moved by 3 uV or less and its
+bandwidth by 0.004 MHz or less against seeds with a 40 ns start of their own.
 Then for each seed:
 
 | Step | Runs | What is measured |
