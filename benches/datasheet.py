@@ -224,7 +224,7 @@ PUMP = [("pump_mismatch_low_pct", "0.35 V, low end of the window"), ("pump_misma
         ("pump_mismatch_high_pct", "0.50 V, high end of the window")]
 
 # rows bandwidth_SUFFIX and phase_margin_SUFFIX of the model bench at each crossing
-CROSSINGS = [("slow_cold", "ss", {"temp": -40.0, "vdd": 0.735}, "slow devices, −40 °C, 0.735 V"),
+CROSSINGS = [("slow_cold", "ss", {"temp": -40.0}, "slow devices, −40 °C, 0.665 V"),
              ("fast_hot_low", "ff", {"temp": 105.0, "vdd": 0.665}, "fast devices, 105 °C, 0.665 V")]
 
 JITTER = [("jitter_ring_ps", "ring"), ("jitter_resistor_ps", "filter resistor"), ("jitter_charge_pump_ps", "charge pump"),
@@ -265,7 +265,7 @@ def jitter_table(run, corners):
 
 def crossing_values(path):
     """{row: (corner, conditions, value, unit)} of the rows of a values.csv whose 'where' adds conditions to
-    the corner, as in 'ss temp=-40 vdd=0.735'."""
+    the corner, as in 'ss temp=-40'."""
     path = Path(path)
     try:
         with open(path, newline="") as handle:

@@ -134,7 +134,7 @@ prints.
 
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 
-Figures at 0.15 fF are from the sign-off run at commit 238287b, which ended 2026-12-23T03:41:19Z with exit code 0.
+Figures at 0.15 fF are from the sign-off run at commit 753ec32, which ended 2026-12-23T09:11:41Z with exit code 0.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -142,24 +142,24 @@ Rows of the specification
 =================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  =====
 Row                Limit         tt       ss      ff      Margin        Status  0.3 fF  Mismatch  Shown by                  Bench
 =================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  =====
-out_low            ≤ 5.2 GHz     3.147    2.756   3.813   1.387 (ff)    met     ...     ...       schematic                 vco
-out_high           ≥ 6.8 GHz     10.63    9.458   11.88   2.658 (ss)    met     ...     ...       schematic                 vco
-band_overlap       ≥ 20 %        79.52    73.37   85.78   53.37 (ss)    met     ...     ...       schematic                 vco
+out_low            ≤ 5.2 GHz     3.182    2.754   3.87    1.33 (ff)     met     ...     ...       schematic                 vco
+out_high           ≥ 6.8 GHz     10.63    9.349   11.9    2.549 (ss)    met     ...     ...       schematic                 vco
+band_overlap       ≥ 20 %        79.08    71.46   85.55   51.46 (ss)    met     ...     ...       schematic                 vco
 div_low            ≤ 4.5 GHz     2.5      2.5     2.5     2 (tt)        met     ...     2.5       schematic                 div
-div_high           ≥ 8 GHz       22.89    14.14   24      6.14 (ss)     met     ...     19.57     schematic                 div
+div_high           ≥ 8 GHz       22.89    14.13   24      6.13 (ss)     met     ...     19.58     schematic                 div
 div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...     2 (tt)        met     ...     ...       schematic                 divmc
-div_mismatch_high  ≥ 8 GHz       19.57    ...     ...     11.57 (tt)    met     ...     ...       schematic                 divmc
-jitter             ≤ 4 ps        1.672    2.348   1.29    1.652 (ss)    met     ...     ...       model                     model
-jitter_stretch     ≤ 3 ps        1.672    2.348   1.29    0.6517 (ss)   met     ...     ...       model                     model
-ref_spur           ≤ -35 dBc     -63.11   -69.25  -53.91  18.91 (ff)    met     ...     -57.08    schematic                 loop
-ripple_jitter      ≤ 3 ps        0.6253   0.7101  0.4374  2.29 (ss)     met     ...     ...       schematic                 loop
-bandwidth          12 to 30 MHz  17.28    15.69   20.14   3.692 (ss)    met     ...     12.23     model                     model
-phase_margin       ≥ 55 deg      66.01    64.22   64.96   9.22 (ss)     met     ...     62.45     model                     model
-lock_time          ≤ 2000 ns     1608     1680    1558    320 (ss)      met     ...     ...       RTL and model             model
-power              ≤ 20 mW       1.757    ...     ...     18.24 (tt)    met     ...     ...       schematic                 loop
-lock_typical       ≤ 10 ps       4.817    ...     ...     5.183 (tt)    met     ...     ...       schematic                 loop
-lock_corners       ≤ 10 ps       4.817    4.735   3.905   5.183 (tt)    met     ...     ...       schematic                 loop
-model_agreement    ≤ 20 %        4.326    4.694   3.491   15.31 (ss)    met     ...     ...       schematic and model       loop
+div_mismatch_high  ≥ 8 GHz       19.58    ...     ...     11.58 (tt)    met     ...     ...       schematic                 divmc
+jitter             ≤ 4 ps        1.526    2.03    1.251   1.97 (ss)     met     ...     ...       model                     model
+jitter_stretch     ≤ 3 ps        1.526    2.03    1.251   0.9701 (ss)   met     ...     ...       model                     model
+ref_spur           ≤ -35 dBc     -64.3    -54.09  -55.02  19.09 (ss)    met     ...     -59.14    schematic                 loop
+ripple_jitter      ≤ 3 ps        0.5286   0.5884  0.3892  2.412 (ss)    met     ...     ...       schematic                 loop
+bandwidth          12 to 30 MHz  17.8     20.48   17.26   5.257 (ff)    met     ...     14.58     model                     model
+phase_margin       ≥ 55 deg      65.52    61.38   64.99   6.38 (ss)     met     ...     64.17     model                     model
+lock_time          ≤ 2000 ns     1605     1655    1578    345 (ss)      met     ...     ...       RTL and model             model
+power              ≤ 20 mW       1.742    ...     ...     18.26 (tt)    met     ...     ...       schematic                 loop
+lock_typical       ≤ 10 ps       4.783    ...     ...     5.217 (tt)    met     ...     ...       schematic                 loop
+lock_corners       ≤ 10 ps       4.783    4.281   3.628   5.217 (tt)    met     ...     ...       schematic                 loop
+model_agreement    ≤ 20 %        4.614    3.161   3.152   15.39 (tt)    met     ...     ...       schematic and model       loop
 logic_bench        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
 logic_reset        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
 route_violations   ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       routed layout of the RTL  flow
@@ -172,95 +172,103 @@ hold_fast          ≥ 0 ns        0.01938  ...     ...     0.01938 (tt)  met   
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
-=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
-Row                      Limit          tt        ss        ff        Margin        Status  0.3 fF  Mismatch  Shown by                                        Bench
-=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
-loop_start_error         ≤ 10 MHz       0.1164    0.1979    4.402     5.598 (ff)    met     ...     ...       schematic                                       loop
-bandwidth_typical        12 to 30 MHz   17.28     ...       ...       5.275 (tt)    met     ...     ...       model                                           model
-lock_cases               ≤ 0 checks     0         0         0         0 (tt)        met     ...     ...       RTL and model                                   model
-startup_vctrl            ≤ 2 mV         0.4305    0.07576   0.5174    1.483 (ff)    met     ...     ...       schematic                                       startup
-loop_ten_count           10 edges       10        10        10        0 (tt)        met     ...     ...       schematic                                       loop
-loop_ten_correction      ≥ 0 %          100.6     94.47     101       94.47 (ss)    met     ...     ...       schematic                                       loop
-div_startup              ≤ 1200 cycles  110       146       114       1054 (ss)     met     ...     ...       schematic                                       div
-div_trim_search          1              1         1         1         0 (tt)        met     ...     ...       schematic                                       div
-vdd_bounce               ≤ 35 mV        1.937     1.517     2.282     32.72 (ff)    met     ...     ...       schematic                                       loop
-drift_vctrl_low          ≥ 0.35 V       0.3855    0.3629    0.4019    0.01285 (ss)  met     ...     ...       schematic                                       drift
-drift_vctrl_high         ≤ 0.5 V        0.4783    0.468     0.4738    0.02168 (tt)  met     ...     ...       schematic                                       drift
-drift_divides            ≥ 1            1         1         1         0 (tt)        met     ...     ...       schematic                                       drift
-drift_bandwidth_low      ≥ 12 MHz       16        21.55     13.21     1.211 (ff)    met     ...     ...       model                                           drift
-drift_bandwidth_high     ≤ 30 MHz       17.13     22.61     16.1      7.389 (ss)    met     ...     ...       model                                           drift
-drift_phase_margin       ≥ 55 deg       64.52     58.51     63.07     3.514 (ss)    met     ...     ...       model                                           drift
-mismatch_spur            ≤ -35 dBc      -57.08    ...       ...       22.08 (tt)    met     ...     ...       schematic, behavioural oscillator and dividers  coremc
-mismatch_bandwidth_low   ≥ 12 MHz       12.23     ...       ...       0.2257 (tt)   met     ...     ...       model                                           coremc
-mismatch_bandwidth_high  ≤ 30 MHz       24.69     ...       ...       5.309 (tt)    met     ...     ...       model                                           coremc
-mismatch_phase_margin    ≥ 55 deg       62.45     ...       ...       7.453 (tt)    met     ...     ...       model                                           coremc
-mismatch_vctrl_low       ≥ 0.35 V       0.3949    ...       ...       0.04494 (tt)  met     ...     ...       schematic                                       coremc
-mismatch_vctrl_high      ≤ 0.5 V        0.4705    ...       ...       0.0295 (tt)   met     ...     ...       schematic                                       coremc
-mismatch_phase_offset    ≤ 100 %        37.71     ...       51.74     48.26 (ff)    met     ...     ...       schematic                                       coremc
-mismatch_phase_bad       ≤ 0 cycles     0         ...       ...       0 (tt)        met     ...     ...       schematic, behavioural oscillator and dividers  coremc
-phase_bad_level          ≤ 0.07 V       0.002005  0.001518  0.002742  0.06726 (ff)  met     ...     ...       schematic                                       loop
-out_low_fast_hot         ≤ 5.2 GHz      ...       ...       4.934     0.2664 (ff)   met     ...     ...       schematic                                       vco
-flow_utilization         ≤ 100 %        31        ...       ...       69 (tt)       met     ...     ...       routed layout of the RTL                        flow
-=======================  =============  ========  ========  ========  ============  ======  ======  ========  ==============================================  =======
+=========================  =============  ========  ========  =======  ============  ======  ======  ========  ==============================================  =======
+Row                        Limit          tt        ss        ff       Margin        Status  0.3 fF  Mismatch  Shown by                                        Bench
+=========================  =============  ========  ========  =======  ============  ======  ======  ========  ==============================================  =======
+loop_start_error           ≤ 10 MHz       0.09665   0.4434    4.409    5.591 (ff)    met     ...     ...       schematic                                       loop
+bandwidth_typical          12 to 30 MHz   17.8      ...       ...      5.8 (tt)      met     ...     ...       model                                           model
+lock_cases                 ≤ 0 checks     0         0         0        0 (tt)        met     ...     ...       RTL and model                                   model
+startup_vctrl              ≤ 2 mV         0.4305    0.07576   0.5174   1.483 (ff)    met     ...     ...       schematic                                       startup
+loop_ten_count             10 edges       10        10        10       0 (tt)        met     ...     ...       schematic                                       loop
+loop_ten_correction        ≥ 0 %          102.1     101.9     95.23    95.23 (ff)    met     ...     ...       schematic                                       loop
+div_startup                ≤ 1200 cycles  110       146       112      1054 (ss)     met     ...     ...       schematic                                       div
+div_trim_search            1              1         1         1        0 (tt)        met     ...     ...       schematic                                       div
+vdd_bounce                 ≤ 35 mV        1.94      1.531     2.301    32.7 (ff)     met     ...     ...       schematic                                       loop
+drift_vctrl_low            ≥ 0.35 V       0.3866    0.3636    0.403    0.01365 (ss)  met     ...     ...       schematic                                       drift
+drift_vctrl_high           ≤ 0.5 V        0.4776    0.4674    0.4729   0.02235 (tt)  met     ...     ...       schematic                                       drift
+drift_divides              ≥ 1            1         1         1        0 (tt)        met     ...     ...       schematic                                       drift
+drift_bandwidth_low        ≥ 12 MHz       14.83     20.06     14       2.002 (ff)    met     ...     ...       model                                           drift
+drift_bandwidth_high       ≤ 30 MHz       19.3      26.34     15.51    3.656 (ss)    met     ...     ...       model                                           drift
+drift_phase_margin         ≥ 55 deg       63.97     56.63     64.19    1.628 (ss)    met     ...     ...       model                                           drift
+mismatch_spur              ≤ -35 dBc      -59.14    ...       ...      24.14 (tt)    met     ...     ...       schematic, behavioural oscillator and dividers  coremc
+mismatch_bandwidth_low     ≥ 12 MHz       14.58     ...       ...      2.579 (tt)    met     ...     ...       model                                           coremc
+mismatch_bandwidth_high    ≤ 30 MHz       21.18     ...       ...      8.822 (tt)    met     ...     ...       model                                           coremc
+mismatch_phase_margin      ≥ 55 deg       64.17     ...       ...      9.17 (tt)     met     ...     ...       model                                           coremc
+mismatch_vctrl_low         ≥ 0.35 V       0.4255    ...       ...      0.07548 (tt)  met     ...     ...       schematic                                       coremc
+mismatch_vctrl_high        ≤ 0.5 V        0.4482    ...       ...      0.05178 (tt)  met     ...     ...       schematic                                       coremc
+mismatch_phase_offset      ≤ 100 %        35.53     ...       53.51    46.49 (ff)    met     ...     ...       schematic                                       coremc
+mismatch_phase_bad         ≤ 0 cycles     0         ...       ...      0 (tt)        met     ...     ...       schematic, behavioural oscillator and dividers  coremc
+phase_bad_level            ≤ 0.07 V       0.002005  0.001518  0.00274  0.06726 (ff)  met     ...     ...       schematic                                       loop
+out_low_fast_hot           ≤ 5.2 GHz      ...       ...       4.946    0.2538 (ff)   met     ...     ...       schematic                                       vco
+bandwidth_slow_cold        12 to 30 MHz   ...       25.55     ...      4.445 (ss)    met     ...     ...       model                                           model
+phase_margin_slow_cold     ≥ 55 deg       ...       59.7      ...      4.699 (ss)    met     ...     ...       model                                           model
+bandwidth_fast_hot_low     12 to 30 MHz   ...       ...       15.42    3.424 (ff)    met     ...     ...       model                                           model
+phase_margin_fast_hot_low  ≥ 55 deg       ...       ...       63.96    8.961 (ff)    met     ...     ...       model                                           model
+flow_utilization           ≤ 100 %        31        ...       ...      69 (tt)       met     ...     ...       routed layout of the RTL                        flow
+=========================  =============  ========  ========  =======  ============  ======  ======  ========  ==============================================  =======
 
 What each row holds
 ~~~~~~~~~~~~~~~~~~~
 
-=======================  =============================================================================================================================================================================================================================================================================
-Row                      Figure
-=======================  =============================================================================================================================================================================================================================================================================
-out_low                  Lowest output frequency reached over bands and the control window
-out_high                 Highest output frequency reached over bands and the control window
-band_overlap             Smallest overlap of adjacent bands within 5.2-6.8 GHz, as a share of the band's own span
-div_low                  Lowest input frequency that the trimmed divide-by-4 divides correctly
-div_high                 Highest input frequency that the trimmed divide-by-4 divides correctly
-div_mismatch_low         Lowest divided input frequency, worst of the mismatch seeds after trim
-div_mismatch_high        Highest divided input frequency, worst of the mismatch seeds after trim
-jitter                   Integrated jitter 10 kHz-100 MHz, estimated from .noise and the impulse sensitivity function (model)
-jitter_stretch           Stretch: integrated jitter within the same power
-ref_spur                 Reference spur at the output in lock (transistors)
-ripple_jitter            Peak-to-peak output jitter for 5 mVpp, 100 MHz supply ripple, deterministic, on the settled whole core (transistors)
-bandwidth                Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model)
-phase_margin             Phase margin of the open-loop gain, with sampling delay and regulator pole (model)
-lock_time                Enable to lock, with band search and divider bias trim, RTL against the model
-power                    Supply power of every analog block in lock (transistors)
-lock_typical             Largest phase error over the last 8 reference cycles of the transistor loop, typical corner
-lock_corners             Largest phase error over the last 8 reference cycles of the transistor loop
-model_agreement          Largest difference of model and transistor phase error after the phase step, as a share of the step
-logic_bench              Failed checks of the self-checking logic bench, closed around the model
-logic_reset              Outputs unknown after reset in the Icarus reset test
-route_violations         Detailed-route violations of the logic's layout
-setup_slow               Setup slack at the slow library with 5% derate
-hold_slow                Hold slack at the slow library with 5% derate
-setup_fast               Setup slack at the fast library with 5% derate
-hold_fast                Hold slack at the fast library with 5% derate
-loop_start_error         Output frequency error of the preset state that the closed-loop runs start from
-bandwidth_typical        The bandwidth row's limits at the typical corner alone, which the pump's planted fault reruns in one model bench where the row at every corner takes three in turn
-lock_cases               Failed checks of the cases of pll_ctrl that the corner changes, run in the model bench against that run's parameters: the calibration and lock from four start phases, and the pump held off with the band one step either side of the search's
-startup_vctrl            Distance of vctrl from vmid at the end of the start step (96 reference cycles, 240 ns), with bias and filter starting from 0 V and preset on
-loop_ten_count           div_clk edges in the first ten reference cycles of the whole settling on the transistor core
-loop_ten_correction      How far the phase error moves toward zero over the first ten reference cycles of the whole settling on the transistor core, as a share of its first error
-div_startup              Input cycles from the start of a supply ramp until div4 divides for good, with no initial condition
-div_trim_search          1 where the search of the trim window outward from the centre code, which the benches other than div use, picks the same trim_p as the logic's whole sweep, both applied to the div bench's sixteen counts
-vdd_bounce               Peak-to-peak of the die-side vdd from the core's own switching, behind the package's 0.1 ohm and 100 pH, over the last 32 settled cycles of the whole settling, before the ripple starts
-drift_vctrl_low          Lowest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
-drift_vctrl_high         Highest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
-drift_divides            1 where the divider chain, driven by the drifted ring's tap, divides 6.4 GHz by 16 at the held trim_p, both ways
-drift_bandwidth_low      Lower closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
-drift_bandwidth_high     Higher closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
-drift_phase_margin       Lower phase margin of the two drifted lock points, with the blocks measured there (model)
-mismatch_spur            Reference spur at the output with threshold mismatch on every device of the bias, pump, PFD, filter and regulator, worst of eight fixed seeds, each over ten reference cycles from the seed's own lock state with the reference aligned
-mismatch_bandwidth_low   Lower of the lowest seed's closed-loop bandwidth and its mean - k*sigma over the seeds, from the model with each seed's band, tuning, pump, regulator and PFD measured on its own part
-mismatch_bandwidth_high  Higher of the highest seed's closed-loop bandwidth and its mean + k*sigma over the seeds, from the model with each seed's blocks measured on its own part
-mismatch_phase_margin    Lower of the lowest seed's phase margin and its mean - k*sigma over the seeds, from the model with each seed's blocks measured on its own part
-mismatch_vctrl_low       Lower of the lowest seed's 6.4 GHz control voltage and its mean - k*sigma, each seed at the band that the logic's search picks on its own part, from free runs of bias, filter, regulator, ring, splitter and dividers
-mismatch_vctrl_high      Higher of the highest seed's 6.4 GHz control voltage and its mean + k*sigma, each seed at the band that the logic's search picks on its own part
-mismatch_phase_offset    Static phase offset in lock as a share of half the seed's phase_bad window (the model's window), the higher of the worst seed and mean + k*sigma of its size
-mismatch_phase_bad       Reference cycles of the last 32 of forty in which phase_bad is above vdd/2 at the reference's rising edge, where the logic samples it, for the two seeds that end their ten spur cycles farthest from the reference, on the deck with the behavioural oscillator and dividers
-phase_bad_level          Highest level of phase_bad over the last 32 reference cycles of the whole settling, when the loop is locked
-out_low_fast_hot         Lowest output frequency over bands and the control window, fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
-flow_utilization         Standard-cell utilization of the logic's floorplan (set to 30%)
-=======================  =============================================================================================================================================================================================================================================================================
+=========================  =============================================================================================================================================================================================================================================================================
+Row                        Figure
+=========================  =============================================================================================================================================================================================================================================================================
+out_low                    Lowest output frequency reached over bands and the control window
+out_high                   Highest output frequency reached over bands and the control window
+band_overlap               Smallest overlap of adjacent bands within 5.2-6.8 GHz, as a share of the band's own span
+div_low                    Lowest input frequency that the trimmed divide-by-4 divides correctly
+div_high                   Highest input frequency that the trimmed divide-by-4 divides correctly
+div_mismatch_low           Lowest divided input frequency, worst of the mismatch seeds after trim
+div_mismatch_high          Highest divided input frequency, worst of the mismatch seeds after trim
+jitter                     Integrated jitter 10 kHz-100 MHz, estimated from .noise and the impulse sensitivity function (model)
+jitter_stretch             Stretch: integrated jitter within the same power
+ref_spur                   Reference spur at the output in lock (transistors)
+ripple_jitter              Peak-to-peak output jitter for 5 mVpp, 100 MHz supply ripple, deterministic, on the settled whole core (transistors)
+bandwidth                  Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model)
+phase_margin               Phase margin of the open-loop gain, with sampling delay and regulator pole (model)
+lock_time                  Enable to lock, with band search and divider bias trim, RTL against the model
+power                      Supply power of every analog block in lock (transistors)
+lock_typical               Largest phase error over the last 8 reference cycles of the transistor loop, typical corner
+lock_corners               Largest phase error over the last 8 reference cycles of the transistor loop
+model_agreement            Largest difference of model and transistor phase error after the phase step, as a share of the step
+logic_bench                Failed checks of the self-checking logic bench, closed around the model
+logic_reset                Outputs unknown after reset in the Icarus reset test
+route_violations           Detailed-route violations of the logic's layout
+setup_slow                 Setup slack at the slow library with 5% derate
+hold_slow                  Hold slack at the slow library with 5% derate
+setup_fast                 Setup slack at the fast library with 5% derate
+hold_fast                  Hold slack at the fast library with 5% derate
+loop_start_error           Output frequency error of the preset state that the closed-loop runs start from
+bandwidth_typical          The bandwidth row's limits at the typical corner alone, which the pump's planted fault reruns in one model bench where the row at every corner takes three in turn
+lock_cases                 Failed checks of the cases of pll_ctrl that the corner changes, run in the model bench against that run's parameters: the calibration and lock from four start phases, and the pump held off with the band one step either side of the search's
+startup_vctrl              Distance of vctrl from vmid at the end of the start step (96 reference cycles, 240 ns), with bias and filter starting from 0 V and preset on
+loop_ten_count             div_clk edges in the first ten reference cycles of the whole settling on the transistor core
+loop_ten_correction        How far the phase error moves toward zero over the first ten reference cycles of the whole settling on the transistor core, as a share of its first error
+div_startup                Input cycles from the start of a supply ramp until div4 divides for good, with no initial condition
+div_trim_search            1 where the search of the trim window outward from the centre code, which the benches other than div use, picks the same trim_p as the logic's whole sweep, both applied to the div bench's sixteen counts
+vdd_bounce                 Peak-to-peak of the die-side vdd from the core's own switching, behind the package's 0.1 ohm and 100 pH, over the last 32 settled cycles of the whole settling, before the ripple starts
+drift_vctrl_low            Lowest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
+drift_vctrl_high           Highest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
+drift_divides              1 where the divider chain, driven by the drifted ring's tap, divides 6.4 GHz by 16 at the held trim_p, both ways
+drift_bandwidth_low        Lower closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
+drift_bandwidth_high       Higher closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
+drift_phase_margin         Lower phase margin of the two drifted lock points, with the blocks measured there (model)
+mismatch_spur              Reference spur at the output with threshold mismatch on every device of the bias, pump, PFD, filter and regulator, worst of eight fixed seeds, each over ten reference cycles from the seed's own lock state with the reference aligned
+mismatch_bandwidth_low     Lower of the lowest seed's closed-loop bandwidth and its mean - k*sigma over the seeds, from the model with each seed's band, tuning, pump, regulator and PFD measured on its own part
+mismatch_bandwidth_high    Higher of the highest seed's closed-loop bandwidth and its mean + k*sigma over the seeds, from the model with each seed's blocks measured on its own part
+mismatch_phase_margin      Lower of the lowest seed's phase margin and its mean - k*sigma over the seeds, from the model with each seed's blocks measured on its own part
+mismatch_vctrl_low         Lower of the lowest seed's 6.4 GHz control voltage and its mean - k*sigma, each seed at the band that the logic's search picks on its own part, from free runs of bias, filter, regulator, ring, splitter and dividers
+mismatch_vctrl_high        Higher of the highest seed's 6.4 GHz control voltage and its mean + k*sigma, each seed at the band that the logic's search picks on its own part
+mismatch_phase_offset      Static phase offset in lock as a share of half the seed's phase_bad window (the model's window), the higher of the worst seed and mean + k*sigma of its size
+mismatch_phase_bad         Reference cycles of the last 32 of forty in which phase_bad is above vdd/2 at the reference's rising edge, where the logic samples it, for the two seeds that end their ten spur cycles farthest from the reference, on the deck with the behavioural oscillator and dividers
+phase_bad_level            Highest level of phase_bad over the last 32 reference cycles of the whole settling, when the loop is locked
+out_low_fast_hot           Lowest output frequency over bands and the control window, fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
+bandwidth_slow_cold        Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model), slow devices at -40 C (temp -40)
+phase_margin_slow_cold     Phase margin of the loop (model), slow devices at -40 C (temp -40)
+bandwidth_fast_hot_low     Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model), fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
+phase_margin_fast_hot_low  Phase margin of the loop (model), fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
+flow_utilization           Standard-cell utilization of the logic's floorplan (set to 30%)
+=========================  =============================================================================================================================================================================================================================================================================
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -271,14 +279,82 @@ corner in the same run.
 =======================================  ====  ====  ====
 Source (ps rms)                          tt    ss    ff
 =======================================  ====  ====  ====
-ring                                     0.90  1.51  0.58
-filter resistor                          1.06  1.30  0.88
-charge pump                              0.29  0.37  0.24
-regulator                                0.86  1.16  0.68
-divider chain, PFD and reference buffer  0.17  0.23  0.13
-reference                                0.09  0.08  0.10
-total, root sum of squares               1.67  2.35  1.29
+ring                                     0.90  1.40  0.62
+filter resistor                          1.04  1.17  0.94
+charge pump                              0.29  0.35  0.25
+regulator                                0.57  0.78  0.46
+divider chain, PFD and reference buffer  0.17  0.25  0.13
+reference                                0.09  0.09  0.09
+total, root sum of squares               1.53  2.03  1.25
 =======================================  ====  ====  ====
+
+Output phase noise
+~~~~~~~~~~~~~~~~~~
+
+Every source together through the closed loop, from the model at the corner's lock point in the
+same run. The kit's model cards carry no noise parameters, so the devices' flicker noise, which sets
+the ring's close-in noise, rests on the BSIM-CMG defaults.
+
+===============  ======  ======  ======
+Offset (dBc/Hz)  tt      ss      ff
+===============  ======  ======  ======
+10 kHz           -114.3  -112.4  -115.9
+100 kHz          -114.1  -112.0  -115.8
+1 MHz            -106.7  -102.9  -110.6
+10 MHz           -101.3  -99.1   -102.6
+===============  ======  ======  ======
+
+Jitter transfer
+~~~~~~~~~~~~~~~
+
+The reference-to-output phase transfer of the edge model at the corner's lock point in the same
+run. Peaking is its largest gain, and 0 dB where the gain never rises above one.
+
+=====================  =====  =====  =====
+Figure (model)         tt     ss     ff
+=====================  =====  =====  =====
+-3 dB bandwidth (MHz)  17.80  20.48  17.26
+peaking (dB)           0.93   0.69   1.33
+=====================  =====  =====  =====
+
+Loop over temperature drift and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench chooses band and trim_p at one end of −40 to 105 °C and measures the blocks and the
+model's loop with the part at the other end, at each corner's devices and supply in the same run.
+
+===================================================  =====  =====  =====
+Figure (model)                                       tt     ss     ff
+===================================================  =====  =====  =====
+bandwidth, codes at 105 °C, part at −40 °C (MHz)     14.83  20.06  14.00
+bandwidth, codes at −40 °C, part at 105 °C (MHz)     19.30  26.34  15.51
+phase margin, codes at 105 °C, part at −40 °C (deg)  66.78  62.85  64.39
+phase margin, codes at −40 °C, part at 105 °C (deg)  63.97  56.63  64.19
+===================================================  =====  =====  =====
+
+The crossings that the corners do not pair are rows of their own. A crossing whose row the run
+did not hold reads not run.
+
+=============================  ===============  ==================
+Crossing (model)               Bandwidth (MHz)  Phase margin (deg)
+=============================  ===============  ==================
+slow devices, −40 °C, 0.665 V  25.55            59.7
+fast devices, 105 °C, 0.665 V  15.42            64.0
+=============================  ===============  ==================
+
+Pump matching over the control window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up less dn current at icp code 1, as a percent of their mean, from the model bench's pump
+testbench (schematic) at each corner in the same run. A positive figure is a stronger up current.
+
+==============================  =====  =====  =====
+vctrl (%)                       tt     ss     ff
+==============================  =====  =====  =====
+0.35 V, low end of the window   +1.39  +4.99  +2.03
+lock voltage                    -1.66  -0.87  -1.08
+0.50 V, high end of the window  -4.36  -9.51  -3.26
+==============================  =====  =====  =====
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -289,29 +365,30 @@ of the routed layout of the RTL at OpenSTA's default switching activity.
 ======================================================================================  =====  ==========================================
 Block                                                                                   mW     Bench
 ======================================================================================  =====  ==========================================
-regulator and ring on their own supply, at the search band and vmid                     0.79   vco
-the rest of the core (bias, splitter, divider chain, PFD, pump, filter), by difference  0.97   loop less vco
-analog core in lock                                                                     1.76   loop, settled cycles of the whole settling
+regulator and ring on their own supply, at the search band and vmid                     0.92   vco
+the rest of the core (bias, splitter, divider chain, PFD, pump, filter), by difference  0.82   loop less vco
+analog core in lock                                                                     1.74   loop, settled cycles of the whole settling
 pll_ctrl at 400 MHz (the flow's power report)                                           0.537  flow
-total                                                                                   2.29   ...
+total                                                                                   2.28   ...
 ======================================================================================  =====  ==========================================
 
 Open items
 ~~~~~~~~~~
 
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
-Item                        Reason
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
-crossings-startup-passives  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only. The deck's own capacitors (Cw_en, Cw_preset) are wire loads on {cwire}, and the capacitors that the passive spread moves are inside pll_bias and pll_filter, so signoff does not run the start-up of bias and filter at the two passive crossings. `python -m benches.crossings sim startup-passives-low` and `startup-passives-high` stand in by running signoff's own deck of the crossing's corner again with both scales set. From a clean tree at commit 2d92ef2 they gave vctrl less vmid of -0.95 mV (passives -20%, ss) and 0.39 mV (passives +20%, ff), against the 2 mV of the project row startup_vctrl
-flow-cpu                    the flow bench took 431 CPU-seconds in the clean-clone CI run at commit 238287b (552 at commit a521e8d, 541 at commit 8ac9739, 1153 at commit 29ed4a0, 1215 at commit 4bbc28d, 1203 at commit af30477, 1484 at commit b85823c, 1591 at commit 9364c49) (about 1081 of them in detailed routing of 2404 nets in an earlier run) against the 6 that the plan gave it. Attempt 1 took pin access from global routing and placement without timing or routability drive (about 2300 CPU-seconds for 3605 cells on one thread); attempt 2 made the layout fault stop at the floorplan (about one CPU-minute instead of a second whole flow) and the flow run on four threads for its wall time; attempt 3 took pll_ctrl from 3605 cells to 2069 with no change at any port or register. The router's time grows with the net count (a 441-net design took 110 CPU-seconds), so this library's router cannot route this logic in 6 CPU-minutes
-lock-time-margin            lock_time keeps less than 20% of its 2 us over the four start phases of the lock cases: 1607.5, 1680 and 1557.5 ns at tt, ss and ff in the clean-clone CI run at commit 238287b (1615, 1675 and 1525 ns at commit a521e8d), against the 1600 ns that would keep it, and 1607.5, 1770 and 1570 ns in the lock run of commit 0dd938b with four phases on the model bench's parameters of commit 729c3cc and in the CI runs at commits af30477 and 4bbc28d, against the 1600 ns that would keep it. At ss the search lands on band 9 from the start phase of -900 ps (band 10 from the other three), and band 9 runs 6% below 6.4 GHz at vmid, so the loop pulls vctrl up through the tail of its filter zero (R C1 of 124 ns at ss) for about 500 ns after close. At tt the locked flag sets the time, 136 cycles after close from -900 ps. Attempt 1, the sequencer of this design: every trim window has three settled cycles, the most common count is kept as the counts arrive (16 cycles fewer), and clean cycles are counted after 16 cycles of blanking from close, which moved close from 1292 to 1267.5 ns and the lock time at ss from the start phase of 900 ps from 1802.5 ns (CI run at commit b85823c) to 1562.5 ns. Attempt 2, in the model alone: the pump at twice or three times its current for the first 40 to 100 cycles after close lengthened the settling at ss from 517 to between 525 and 542 ns, because the tail is the filter's zero and not the pump's slew. Attempt 3, in a copy of the logic outside the project: keeping a search bit up to a count of 33 took band 10 at ss and band 9 at tt from the start phases of 900 and -300 ps, with 1595, 1592.5 and 1530 ns at tt, ss and ff (commit 729c3cc), but it moves the lock voltage at tt about 13 mV down toward the lower edge of the control window (drift_vctrl_low read 0.358 V at tt in the CI run at commit b85823c, against 0.35), so it needs the drift, loop and ripple benches at every corner before it can be taken. Best figure over the four phases: 1680 ns at ss (CI run at commit 238287b)
-coremc-cpu                  the coremc bench took 1710 CPU-seconds at tt and 433 at ff in the clean-clone CI run at commit 238287b with four workers (1872 and 564 at commit a521e8d, 1561 and 565 at commit 8ac9739), 2143 over its two corners against the 20 CPU-minutes that the plan gives it and about 2000 over both. Attempt 1 searched each seed's lock by the secant method from its vmid run on the nominal slope, which left out the run at the window's end (808 to 474 CPU-seconds in the lock search). Attempt 2 (commit 44aa0b8) took the free runs from 1 to 1.5 ps and the PFD's window runs and the regulator's ring-load runs to 2 ps (1508 CPU-seconds at tt in a design run against 2010). Attempt 3 (commit 238287b) made each seed's free runs one paused run from a running state, which took tt from 1872 to 1710 and ff from 564 to 433 in CI. Its calibration (237 at tt and 259 at ff in that run) repeats the loop bench's. Best figure: 2143 CPU-seconds over both corners in CI at commit 238287b
-regulator-tail              the regulator's tail is still two devices in series and in triode at vctrl 0.35 V (69 to 80 mV across the upper device against 85 to 116 mV of saturation voltage), and its input pair's offset has a sigma of 5.2 mV over 16 seeds at tt. Attempt 1 (design failures, "Regulator rebuilt for its tail and offset, not kept") met the tail, the ss pole and the offset, but its pair loaded vctrl above the regulator's bandwidth, so the model bench's loop filter fit stopped at tt and ff. Attempts 2 and 3 (design failures, "Amplifier gain too high at ff" and "Model bandwidth 5.27 MHz at ss") missed the regulator's own phase margin at ff and the bandwidth row at ss. Attempt 4 (design failures, "Regulator rebuilt a second time, ripple start not met", branch ldo-tail) keeps one switched tail in saturation at every corner and takes the offset to a sigma of 1.90 mV, and was held back only because the ripple bench's quiet run at ss started from a static state 13.6 mV of vring below lock. The ripple row is now read on the loop bench's settled whole core, which starts from its own lock, so that reason is gone; the rebuild waits for the bandwidth work over the specification's ranges, where its pole at the bottom of the control window is one of the levers
-mismatch-bandwidth-wires    at the doubled wire load (make wires on the clean clone of commit a521e8d, doc/wire_study.rst) the project row mismatch_bandwidth_low reads 11.23 MHz at tt against its 12 MHz, where it keeps 0.05 MHz at 0.15 fF (12.05 MHz in the CI run at a521e8d), the only one of 102 rows that misses at 0.3 fF. The low bound is the mean less k sigma of eight seeds' bandwidth; which seed figures moved at 0.3 fF was not read, and neither the pump nor the filter has been resized for it
-coremc-deck-start           coremc's behavioural deck still starts with uic from the static parts' operating point, so its vring rose from 0.4349 to 0.4412 V over the first 5 ns at tt and its own lock search measured the oscillator during that rise; the 19 to 20 ps of the forty-cycle runs is the tail of that start, not a static offset (design failures, "Forty-cycle offset is the deck's start"). A held start of the same deck failed in its operating point, because the behavioural oscillator's and the PFD's nets are not all stated. The row mismatch_phase_bad and the forty-cycle figures are judged on that start until the deck starts from a running state as the whole settling does
-bandwidth-hot-high-supply   at tt with 0.735 V and 105 C the model bench gives 11.46 MHz against the specification's 12 to 30 MHz (phase margin 66.5 deg), from `signoff sim signoff/pll.toml model div loop --corner tt --at vdd=0.735 --at temp=105` at commit 9d5cff6 with the free runs read on a settled vring (doc/crossings.rst); band 7 locks at 0.45 V where its gain is 10 GHz/V. Before the running start the kicked free runs read the gain about 10% high there (13.99 MHz at commit e8141a1). Every other row of the model, div and loop benches is met there. The bandwidth's window over the specification's ranges is the next work (pump reference, regulator pole and centring); no attempt has been made yet
-wire-study-current          the 0.3 fF column of the results and doc/wire_study.rst are from `make wires` on the clean clone of commit a521e8d, before the calibration's free runs and the whole settling started from a running state and before the ripple row moved to the loop bench, so they show how each margin moved at that commit, not at this one; `make wires` has not been run again since
-==========================  ===============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+==========================  ===============================================================================================================================  ==============================================================================================================================================================================================
+Item                        Best figure                                                                                                                      Reason
+==========================  ===============================================================================================================================  ==============================================================================================================================================================================================
+crossings-startup-passives  vctrl less vmid of -0.95 and 0.39 mV at the two passive crossings against the 2 mV of startup_vctrl (schematic, commit 2d92ef2)  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only.
+flow-cpu                    431 CPU-seconds in the clean-clone CI run at commit 238287b                                                                      the flow bench needs more than the 6 CPU-minutes that the plan gave it, because the library's router cannot route this logic in that time.
+lock-time-margin            1655 ns at ss (model bench at commit 7f0e8e3)                                                                                    lock_time keeps less than 20% of its 2 us at tt and ss.
+coremc-cpu                  1794 CPU-seconds over both corners (signoff sim at commits fba8b5e and c3da78c)                                                  the coremc bench needs more than the 20 CPU-minutes that the plan gives it.
+coremc-deck-start           mismatch_phase_bad reads 0 cycles at tt on the present start (CI run at commit 238287b)                                          coremc's behavioural deck starts from an operating point, not from a running state, so its forty-cycle figures may carry the tail of the start.
+wire-study-current          101 of 102 rows met at 0.3 fF (make wires at commit a521e8d), and all eight coremc rows met at 0.3 fF at commit 898ac78          the doubled wire load study is from commit a521e8d and has not been run on the present design.
+spur-window                 -54.1 dBc at ss on the 32-cycle window, against the specification's -35 dBc (signoff sim at commit 7f0e8e3)                      the loop bench reads ref_spur over the last 32 cycles of the settling, which at ss now hold the overshoot's return, so the figure is not a steady-state spur.
+bandwidth-passives-high     11.26 MHz at ff with passives +20% (make crossings at commit 898ac78)                                                            the model's bandwidth misses the specification's 12 MHz at fast devices with passives +20%, a crossing that no corner runs.
+filter-fit-passives-low     none, the bench stops (make crossings at commit 898ac78)                                                                         the model bench stops at slow devices with passives -20%, because the loop filter's impedance with the regulator's load is 7.0% off R in series with C1 shunted by C2, against the bench's 5%.
+div-passives-high           none, the bench stops (make crossings at commit 898ac78)                                                                         the div bench stops at fast devices with passives +20%, its first chain run ending with "timestep too small, trouble with node iref" at 1.16 ns.
+==========================  ===============================================================================================================================  ==============================================================================================================================================================================================
 
 .. end of the generated tables
 

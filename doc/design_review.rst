@@ -554,9 +554,9 @@ settling"). Figures below are from the coremc design run at tt on commit 2c16faa
        above the regulator's bandwidth, and the second waited until the ripple row no longer started from a
        static state. The regulator's own loop is measured, opened at the feedback gate.
      - Model bench figures ldo_pole_mhz and ldo_phase_margin_deg at every corner, in the README beside the
-       loop's phase margin and jitter: the pole at 408.5, 144.9 and 766.8 MHz and the regulator's own phase
-       margin at 69.2, 85.2 and 55.6 degrees at tt, ss and ff in the CI run at commit 83f9cf8. coremc's seed
-       figures of the regulator's offset and pole.
+       loop's phase margin and jitter: the pole at 360.2, 156.5 and 768.1 MHz and the regulator's own phase
+       margin at 75.4, 84.6 and 65.3 degrees at tt, ss and ff in the CI run at commit 753ec32. coremc's seed
+       figures of the regulator's offset and pole, and its rows (mismatch_bandwidth_low 14.58 MHz in that run).
    * - M4
      - Ten reference cycles of the mismatch spur run do not show where a mismatched part settles or whether
        phase_bad stays clear.
@@ -792,8 +792,10 @@ coremc, div and vco benches at commit 7f0e8e3, the design as built.
        1.050 and 1.031 times the rebuilt table set's current times the blend's factor at tt, ss and ff.
      - Project rows bandwidth_slow_cold, phase_margin_slow_cold, bandwidth_fast_hot_low and
        phase_margin_fast_hot_low of the model bench, the drift rows at every corner and the coremc rows
-       at tt in CI. At commit 7f0e8e3 the model bench read 25.55 MHz and 59.7 degrees at ss and -40 degrees
-       C, and 15.42 MHz and 64.0 degrees at ff, 105 degrees C and 0.665 V.
+       at tt in CI. The CI run at commit 753ec32 read 25.55 MHz and 59.7 degrees at ss and -40 degrees C,
+       15.42 MHz and 64.0 degrees at ff, 105 degrees C and 0.665 V, the drift bench's 14.00 to 26.34 MHz and
+       56.6 degrees, and coremc's bounds 14.58 and 21.18 MHz. At ff with passives +20% the bandwidth reads
+       11.26 MHz (pending row bandwidth-passives-high).
    * - B2
      - coremc took each seed's gain from a quadratic through its secant search's runs a few mV apart near the
        lock, and the nominal from a quadratic from vmid to the window's end: seeds on band 8 read 15.88 to

@@ -684,6 +684,15 @@ Pump drew vctrl down after a uic start
    was 400 ps rather than 100. Why the chain starts later in the whole core was not read off the waves. A 10 ns start run of the same deck, which ends
    before the pump comes on, now gives the reference its phase.
 
+Bandwidth low at fast devices with passives +20%
+   `make crossings` at commit 898ac78 read 11.26 MHz at ff with rscale and cscale 1.2, against 18.21 MHz at
+   commit e4ab101. The band capacitors are 20% larger there, so the search picks band 11 (band 4 at ff),
+   and the lock sits at 0.450 V, where the locking band's gain is 11.6 GHz/V. At -40 C the pump's current is
+   0.84 of its 25 C value with iptat. The bandwidth table held the corners, two crossings, the drift
+   directions and the seeds, not the passive crossings. Not mended yet (pending row
+   bandwidth-passives-high), and at the same commit the model bench stopped at ss with passives -20% on a
+   loop filter fit 7.0% off, and the div bench at ff with passives +20% on a chain run's time step.
+
 Spur window holds the return of the overshoot at ss
    With the pump three quarters on iptat the loop at ss is faster (20.5 MHz against 15.2), and the loop
    bench's stopping rule held at cycle 40 where it held at 64. Its last 32 cycles then start during the

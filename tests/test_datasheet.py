@@ -158,10 +158,10 @@ def values_file(path, *lines):
 
 def test_crossings_show_their_rows_and_say_not_run_for_the_rest(tmp_path):
     path = values_file(tmp_path / "values.csv", "out_low_fast_hot,ff temp=105 vdd=0.665,4.934,GHz,schematic\n",
-                       "bandwidth_slow_cold,ss temp=-40 vdd=0.735,14.5,MHz,schematic\n",
-                       "phase_margin_slow_cold,ss temp=-40 vdd=0.735,61.25,deg,schematic\n")
+                       "bandwidth_slow_cold,ss temp=-40,14.5,MHz,schematic\n",
+                       "phase_margin_slow_cold,ss temp=-40,61.25,deg,schematic\n")
     found = datasheet.crossing_values(path)
-    assert found["bandwidth_slow_cold"] == ("ss", {"temp": -40.0, "vdd": 0.735}, 14.5, "MHz")
+    assert found["bandwidth_slow_cold"] == ("ss", {"temp": -40.0}, 14.5, "MHz")
     assert "bandwidth" not in found
     text = datasheet.crossing_table(found)
     assert [line.split("  ")[-1].strip() for line in text if line.startswith(("slow", "fast"))] == ["61.2", "not run"]
@@ -170,8 +170,8 @@ def test_crossings_show_their_rows_and_say_not_run_for_the_rest(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["bandwidth_slow_cold,ss temp=-40 vdd=0.665,14.5,MHz,schematic\n",
-                                  "bandwidth_slow_cold,ff temp=-40 vdd=0.735,14.5,MHz,schematic\n",
-                                  "bandwidth_slow_cold,ss temp=-40 vdd=0.735,14.5,GHz,schematic\n"])
+                                  "bandwidth_slow_cold,ff temp=-40,14.5,MHz,schematic\n",
+                                  "bandwidth_slow_cold,ss temp=-40,14.5,GHz,schematic\n"])
 def test_a_crossing_row_at_another_condition_or_unit_fails(tmp_path, line):
     found = datasheet.crossing_values(values_file(tmp_path / "values.csv", line))
     with pytest.raises(StudyError):

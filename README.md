@@ -47,8 +47,8 @@ calibrates the loop at tt, settles the whole transistor core from its own lock a
 reference until its stopping rule holds, and then runs the settled core on with 5 mVpp of 100 MHz ripple
 on its supply. Its run folder `build/signoff/lock/spec/loop/tt/` holds the decks and logs,
 `command.log` with the printed figures, `parameters.json` and `phase_error.csv`, and the plot of that series
-is written to `doc/lock_tt.png`. The bench took 1145 CPU-seconds at tt in the CI run at commit
-238287b ([CPU time](doc/cpu.md)).
+is written to `doc/lock_tt.png`. The bench took 1143 CPU-seconds at tt in the CI run at commit
+753ec32 ([CPU time](doc/cpu.md)).
 
 `make test` runs the unit tests (`pytest -q tests`) and then `signoff run` on the whole configuration, which
 writes `report.json`, `spec/values.csv` and every bench's run folder into `build/signoff/pll/`, and the
@@ -59,56 +59,57 @@ other targets are listed in [Commands](doc/commands.md).
 ![Phase error at the PFD after the 100 ps reference step, whole transistor core at tt, with the model](doc/lock_tt.png)
 
 The lock plot is drawn by `make lock` (`benches/plot_lock.py`) from the `phase_error.csv` of the loop
-bench at tt. The one here is drawn from that file of the clean-clone CI run at commit 238287b. It is the
+bench at tt. The one here is drawn from that file of the clean-clone CI run at commit 753ec32. It is the
 whole transistor core (pll_core, every block in transistors) settling a 100 ps step of the reference from
-its own lock, where the pump-off cycles ran 0.12 MHz from 6.4 GHz, against the model started at the same
-frequency with the same first error of −100.9 ps. The transistors overshoot to 13.6 ps at cycle 20 and the
-model to 12.3 ps near cycle 25, and the bench's stopping rule ended the settling at cycle 80 (its last 32
-cycles under 10 ps and its last eight within 5 ps, here 4.8 ps). The largest difference, 4.3 ps of the
-step at cycle 9, is the 4.3% of row model_agreement.
+its own lock, where the pump-off cycles ran 0.10 MHz from 6.4 GHz, against the model started at the same
+frequency with the same first error of −100.9 ps. The transistors overshoot to 13.4 ps at cycle 19 and the
+model to 11.0 ps at cycle 21, and the bench's stopping rule ended the settling at cycle 80 (its last 32
+cycles under 10 ps and its last eight within 5 ps, here 4.8 ps). The largest difference, 4.6 ps of the
+step at cycle 11, is the 4.6% of row model_agreement.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 238287b (the CI run in
-[CPU time](doc/cpu.md)), which ended SIGNOFF PASS: 50 of 50 spec items and 4 of 4 faults. Since the run at
-commit a521e8d the calibration's free runs are one paused run from a running state, the whole settling
-starts from the loop's own lock, and the ripple row is read on the settled core, so the figures of the
-model, loop, coremc, drift, div and divmc benches moved (Bench notes, Loop bench). The free runs now read
-the band's gain at the lock point 6% higher at tt (15.41 against 14.52 GHz/V), so the model's bandwidth
-rose from 16.16 to 17.28 MHz there.
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 753ec32 (the CI run in
+[CPU time](doc/cpu.md)), which ended SIGNOFF PASS: 54 of 54 spec items and 4 of 4 faults. Since the run at
+commit 276d9a4 the regulator's amplifier has one switched tail in saturation, three quarters of the pump's
+reference come from iptat, the pump is centred on the bandwidth window, and the locking band's gain comes
+from free runs 5 mV either side of the lock in every bench. The model's bandwidth at the slow-cold and
+fast-hot-low crossings is now a pair of project rows.
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
 so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. The
-0.3 fF column is empty, because `make wires` was last run on commit a521e8d, before these changes
-(doc/wire_study.rst, pending row wire-study-current). Model figures come from the loop model with
-parameters that block benches measured at the same corner in the same run. The logic's figures come from
-its RTL in Icarus, and the flow's from the routed layout of that RTL. Inside the specification's ranges
-but at no corner, the bandwidth reads 11.46 MHz at tt with 0.735 V and 105 °C (doc/crossings.rst, pending
-row bandwidth-hot-high-supply). The datasheet (doc/datasheet.rst) gives every row with its margin and
-mismatch figure, the jitter by source and the power by block, and the crossings of the specification's
-ranges are in doc/crossings.rst.
+0.3 fF column is empty, because `make wires` was last run on commit a521e8d (doc/wire_study.rst, pending
+row wire-study-current). The coremc bench alone ran at 0.3 fF at commit 898ac78 and met all eight of its
+rows (mismatch_bandwidth_low 14.44 MHz). Model figures come from the loop model with parameters that block
+benches measured at the same corner in the same run. The logic's figures come from its RTL in Icarus, and
+the flow's from the routed layout of that RTL. At tt with 0.735 V and 105 °C, inside the ranges but at no
+corner, the model bench read 13.21 MHz and 66.4° at commit 7f0e8e3. At fast devices with passives +20% the
+bandwidth reads 11.26 MHz (pending row bandwidth-passives-high), and two more passive crossings stop their
+benches (doc/crossings.rst). The datasheet (doc/datasheet.rst) gives every row with its margin and
+mismatch figure, the phase noise, jitter transfer and pump matching by corner, the jitter by source and the
+power by block.
 
 <!-- the results table is written by make datasheet, and edits to it are lost -->
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Status | Shown by | Bench |
 |---|---|---|---|---|---|---|---|---|
-| out_low | ≤ 5.2 GHz | 3.147 | 2.756 | 3.813 |  | met | schematic | vco |
-| out_high | ≥ 6.8 GHz | 10.63 | 9.458 | 11.88 |  | met | schematic | vco |
-| band_overlap | ≥ 20 % | 79.52 | 73.37 | 85.78 |  | met | schematic | vco |
+| out_low | ≤ 5.2 GHz | 3.182 | 2.754 | 3.87 |  | met | schematic | vco |
+| out_high | ≥ 6.8 GHz | 10.63 | 9.349 | 11.9 |  | met | schematic | vco |
+| band_overlap | ≥ 20 % | 79.08 | 71.46 | 85.55 |  | met | schematic | vco |
 | div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 |  | met | schematic | div |
-| div_high | ≥ 8 GHz | 22.89 | 14.14 | 24 |  | met | schematic | div |
+| div_high | ≥ 8 GHz | 22.89 | 14.13 | 24 |  | met | schematic | div |
 | div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  |  | met | schematic | divmc |
-| div_mismatch_high | ≥ 8 GHz | 19.57 |  |  |  | met | schematic | divmc |
-| jitter | ≤ 4 ps | 1.672 | 2.348 | 1.29 |  | met | model | model |
-| jitter_stretch | ≤ 3 ps | 1.672 | 2.348 | 1.29 |  | met | model | model |
-| ref_spur | ≤ -35 dBc | -63.11 | -69.25 | -53.91 |  | met | schematic | loop |
-| ripple_jitter | ≤ 3 ps | 0.6253 | 0.7101 | 0.4374 |  | met | schematic | loop |
-| bandwidth | 12 to 30 MHz | 17.28 | 15.69 | 20.14 |  | met | model | model |
-| phase_margin | ≥ 55 deg | 66.01 | 64.22 | 64.96 |  | met | model | model |
-| lock_time | ≤ 2000 ns | 1608 | 1680 | 1558 |  | met | RTL and model | model |
-| power | ≤ 20 mW | 1.757 |  |  |  | met | schematic | loop |
-| lock_typical | ≤ 10 ps | 4.817 |  |  |  | met | schematic | loop |
-| lock_corners | ≤ 10 ps | 4.817 | 4.735 | 3.905 |  | met | schematic | loop |
-| model_agreement | ≤ 20 % | 4.326 | 4.694 | 3.491 |  | met | schematic and model | loop |
+| div_mismatch_high | ≥ 8 GHz | 19.58 |  |  |  | met | schematic | divmc |
+| jitter | ≤ 4 ps | 1.526 | 2.03 | 1.251 |  | met | model | model |
+| jitter_stretch | ≤ 3 ps | 1.526 | 2.03 | 1.251 |  | met | model | model |
+| ref_spur | ≤ -35 dBc | -64.3 | -54.09 | -55.02 |  | met | schematic | loop |
+| ripple_jitter | ≤ 3 ps | 0.5286 | 0.5884 | 0.3892 |  | met | schematic | loop |
+| bandwidth | 12 to 30 MHz | 17.8 | 20.48 | 17.26 |  | met | model | model |
+| phase_margin | ≥ 55 deg | 65.52 | 61.38 | 64.99 |  | met | model | model |
+| lock_time | ≤ 2000 ns | 1605 | 1655 | 1578 |  | met | RTL and model | model |
+| power | ≤ 20 mW | 1.742 |  |  |  | met | schematic | loop |
+| lock_typical | ≤ 10 ps | 4.783 |  |  |  | met | schematic | loop |
+| lock_corners | ≤ 10 ps | 4.783 | 4.281 | 3.628 |  | met | schematic | loop |
+| model_agreement | ≤ 20 % | 4.614 | 3.161 | 3.152 |  | met | schematic and model | loop |
 | logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
@@ -116,79 +117,79 @@ ranges are in doc/crossings.rst.
 | hold_slow | ≥ 0 ns | 0.05396 |  |  |  | met | routed layout of the RTL | flow |
 | setup_fast | ≥ 0 ns | 0.947 |  |  |  | met | routed layout of the RTL | flow |
 | hold_fast | ≥ 0 ns | 0.01938 |  |  |  | met | routed layout of the RTL | flow |
-| loop_start_error (project) | ≤ 10 MHz | 0.1164 | 0.1979 | 4.402 |  | met | schematic | loop |
-| bandwidth_typical (project) | 12 to 30 MHz | 17.28 |  |  |  | met | model | model |
+| loop_start_error (project) | ≤ 10 MHz | 0.09665 | 0.4434 | 4.409 |  | met | schematic | loop |
+| bandwidth_typical (project) | 12 to 30 MHz | 17.8 |  |  |  | met | model | model |
 | lock_cases (project) | ≤ 0 checks | 0 | 0 | 0 |  | met | RTL and model | model |
 | startup_vctrl (project) | ≤ 2 mV | 0.4305 | 0.07576 | 0.5174 |  | met | schematic | startup |
 | loop_ten_count (project) | 10 edges | 10 | 10 | 10 |  | met | schematic | loop |
-| loop_ten_correction (project) | ≥ 0 % | 100.6 | 94.47 | 101 |  | met | schematic | loop |
-| div_startup (project) | ≤ 1200 cycles | 110 | 146 | 114 |  | met | schematic | div |
+| loop_ten_correction (project) | ≥ 0 % | 102.1 | 101.9 | 95.23 |  | met | schematic | loop |
+| div_startup (project) | ≤ 1200 cycles | 110 | 146 | 112 |  | met | schematic | div |
 | div_trim_search (project) | 1 | 1 | 1 | 1 |  | met | schematic | div |
-| vdd_bounce (project) | ≤ 35 mV | 1.937 | 1.517 | 2.282 |  | met | schematic | loop |
-| drift_vctrl_low (project) | ≥ 0.35 V | 0.3855 | 0.3629 | 0.4019 |  | met | schematic | drift |
-| drift_vctrl_high (project) | ≤ 0.5 V | 0.4783 | 0.468 | 0.4738 |  | met | schematic | drift |
+| vdd_bounce (project) | ≤ 35 mV | 1.94 | 1.531 | 2.301 |  | met | schematic | loop |
+| drift_vctrl_low (project) | ≥ 0.35 V | 0.3866 | 0.3636 | 0.403 |  | met | schematic | drift |
+| drift_vctrl_high (project) | ≤ 0.5 V | 0.4776 | 0.4674 | 0.4729 |  | met | schematic | drift |
 | drift_divides (project) | ≥ 1 | 1 | 1 | 1 |  | met | schematic | drift |
-| drift_bandwidth_low (project) | ≥ 12 MHz | 16 | 21.55 | 13.21 |  | met | model | drift |
-| drift_bandwidth_high (project) | ≤ 30 MHz | 17.13 | 22.61 | 16.1 |  | met | model | drift |
-| drift_phase_margin (project) | ≥ 55 deg | 64.52 | 58.51 | 63.07 |  | met | model | drift |
-| mismatch_spur (project) | ≤ -35 dBc | -57.08 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
-| mismatch_bandwidth_low (project) | ≥ 12 MHz | 12.23 |  |  |  | met | model | coremc |
-| mismatch_bandwidth_high (project) | ≤ 30 MHz | 24.69 |  |  |  | met | model | coremc |
-| mismatch_phase_margin (project) | ≥ 55 deg | 62.45 |  |  |  | met | model | coremc |
-| mismatch_vctrl_low (project) | ≥ 0.35 V | 0.3949 |  |  |  | met | schematic | coremc |
-| mismatch_vctrl_high (project) | ≤ 0.5 V | 0.4705 |  |  |  | met | schematic | coremc |
-| mismatch_phase_offset (project) | ≤ 100 % | 37.71 |  | 51.74 |  | met | schematic | coremc |
+| drift_bandwidth_low (project) | ≥ 12 MHz | 14.83 | 20.06 | 14 |  | met | model | drift |
+| drift_bandwidth_high (project) | ≤ 30 MHz | 19.3 | 26.34 | 15.51 |  | met | model | drift |
+| drift_phase_margin (project) | ≥ 55 deg | 63.97 | 56.63 | 64.19 |  | met | model | drift |
+| mismatch_spur (project) | ≤ -35 dBc | -59.14 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
+| mismatch_bandwidth_low (project) | ≥ 12 MHz | 14.58 |  |  |  | met | model | coremc |
+| mismatch_bandwidth_high (project) | ≤ 30 MHz | 21.18 |  |  |  | met | model | coremc |
+| mismatch_phase_margin (project) | ≥ 55 deg | 64.17 |  |  |  | met | model | coremc |
+| mismatch_vctrl_low (project) | ≥ 0.35 V | 0.4255 |  |  |  | met | schematic | coremc |
+| mismatch_vctrl_high (project) | ≤ 0.5 V | 0.4482 |  |  |  | met | schematic | coremc |
+| mismatch_phase_offset (project) | ≤ 100 % | 35.53 |  | 53.51 |  | met | schematic | coremc |
 | mismatch_phase_bad (project) | ≤ 0 cycles | 0 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
-| phase_bad_level (project) | ≤ 0.07 V | 0.002005 | 0.001518 | 0.002742 |  | met | schematic | loop |
-| out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.934 |  | met | schematic | vco |
+| phase_bad_level (project) | ≤ 0.07 V | 0.002005 | 0.001518 | 0.00274 |  | met | schematic | loop |
+| out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.946 |  | met | schematic | vco |
+| bandwidth_slow_cold (project) | 12 to 30 MHz |  | 25.55 |  |  | met | model | model |
+| phase_margin_slow_cold (project) | ≥ 55 deg |  | 59.7 |  |  | met | model | model |
+| bandwidth_fast_hot_low (project) | 12 to 30 MHz |  |  | 15.42 |  | met | model | model |
+| phase_margin_fast_hot_low (project) | ≥ 55 deg |  |  | 63.96 |  | met | model | model |
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
 The regulator's closed-loop pole (vctrl to vring) and the phase margin of its own loop, opened at the
 feedback gate, are measured by the model bench at each corner's lock band and voltage, beside the loop's
-phase margin and jitter from the model. Figures are from the CI run at commit 238287b, on the schematic for
+phase margin and jitter from the model. Figures are from the CI run at commit 753ec32, on the schematic for
 the regulator and from the model for the loop.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| regulator pole (MHz) | 409.7 | 146.4 | 797.9 |
-| regulator's own phase margin (°) | 69.1 | 85.0 | 54.5 |
-| loop phase margin (°) | 66.0 | 64.2 | 65.0 |
-| integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.67 | 2.35 | 1.29 |
-| of it from the regulator (ps rms) | 0.86 | 1.16 | 0.68 |
+| regulator pole (MHz) | 360.2 | 156.5 | 768.1 |
+| regulator's own phase margin (°) | 75.4 | 84.6 | 65.3 |
+| loop phase margin (°) | 65.5 | 61.4 | 65.0 |
+| integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.53 | 2.03 | 1.25 |
+| of it from the regulator (ps rms) | 0.57 | 0.78 | 0.46 |
 
 The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid as a
-resistor ratio of vdd), and the core mismatch bench (coremc) meets its rows at tt and ff. The regulator's
-resize is open (pending row regulator-tail). The [Datasheet](doc/datasheet.rst) gives the mismatch
-figures.
+resistor ratio of vdd), the regulator's input pair is wide and its tail saturated, and the core mismatch
+bench (coremc) meets its rows at tt and ff. The [Datasheet](doc/datasheet.rst) gives the mismatch figures.
 
 ## CPU time
 
-The clean-clone CI run at commit 238287b (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 30
-minutes 18 seconds of wall time on 8 cores and 9879 CPU-seconds (165 CPU-minutes), with the spec check
-1529 s and the faults 272 s of wall time. Each figure is the bench's own CPU time in seconds in that run
+The clean-clone CI run at commit 753ec32 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 29
+minutes 43 seconds of wall time on 8 cores and 10086 CPU-seconds (168 CPU-minutes), with the spec check
+1484 s and the faults 280 s of wall time. Each figure is the bench's own CPU time in seconds in that run
 (bench_cpu_s, the flow's flow_cpu_s).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 103 | 96 | 115 |
-| vco at ff, 105 °C, 0.665 V | | | 99 |
-| div | 206 | 197 | 190 |
-| divmc | 555 |  |  |
-| model | 269 | 281 | 280 |
-| loop (with the supply ripple) | 1145 | 1025 | 1051 |
-| coremc | 1710 |  | 433 |
-| drift | 385 | 394 | 392 |
-| flow (no corners) | 431 | | |
+| vco | 104 | 96 | 117 |
+| vco at ff, 105 °C, 0.665 V | | | 101 |
+| div | 206 | 198 | 190 |
+| divmc | 557 |  |  |
+| model | 273 | 296 | 286 |
+| model at ss, −40 °C, and at ff, 105 °C, 0.665 V (crossing rows) | | 305 | 268 |
+| loop (with the supply ripple) | 1143 | 893 | 1069 |
+| coremc | 1413 |  | 374 |
+| drift | 404 | 416 | 404 |
+| flow (no corners) | 415 | | |
 
 The startup deck and the logic bench print no CPU figure of their own. The run meets the 170 CPU-minutes
 and the 50 minutes of wall time on 8 cores. On 2 cores, set-up and the unit tests (about 21 s) plus half
-the spec stage's CPU time (about 9,466 CPU-seconds, so about 79 minutes) plus the fault stage (272 s)
-comes to about 84 minutes, inside the 100 minutes that CI allows there. It was not run on a 2-core machine.
-A second clean-clone CI run at commit 276d9a4, whose code changes share one reader of a run's last
-raw point and state the ring's start from the existing helper, printed every figure of that run again
-unchanged (the two `values.csv` files are the same) and ended SIGNOFF PASS in 30 minutes 9 seconds and
-9813 CPU-seconds (164 CPU-minutes), about 83 minutes by the same 2-core arithmetic.
+the spec stage's CPU time (about 9,670 CPU-seconds, so about 81 minutes) plus the fault stage (280 s)
+comes to about 86 minutes, inside the 100 minutes that CI allows there. It was not run on a 2-core machine.
 
 ## Documents
 
@@ -230,7 +231,7 @@ The project needs:
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
 prints that list. Every row of the specification is met at each of its corners, and the CI run at commit
-238287b ends SIGNOFF PASS. The project's open items are these.
+753ec32 ends SIGNOFF PASS. The project's open items are these.
 
 | Item | Reason |
 |---|---|

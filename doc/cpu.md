@@ -1,5 +1,37 @@
 # CPU time
 
+The CI run of a clean clone at commit 753ec32 (`bash .ci/run` with an empty HOME and CI=true, with the
+shared folder beside the clone, timed with `/usr/bin/time -v`) took 29 minutes 43 seconds of wall time on
+this machine's 8 cores and 10086 CPU-seconds (168 CPU-minutes, 10044 user and 42 system), and ended
+SIGNOFF PASS with 54 of 54 spec items and 4 of 4 faults. The spec check took 1484 s and the faults 280 s of
+wall time. It meets the 170 CPU-minutes and the 50 minutes of wall time on 8 cores. The benches printed
+9528 CPU-seconds in all, and the faults took 271, 106, 14 and about 5 CPU-seconds.
+
+On 2 cores the run would take the set-up's 21 s, plus half the spec stage's CPU time (about 9,670
+CPU-seconds, so 4,835 s), plus the fault stage's 280 s, about 5,136 s or 86 minutes, against 100. It was
+not run on a 2-core machine.
+
+| Bench | tt | ss | ff | Total | Total at 238287b |
+|---|---|---|---|---|---|
+| vco (cml_div4 on the splitter) | 104 | 96 | 117 | 317 | 314 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 101 | 101 | 99 |
+| div | 206 | 198 | 190 | 594 | 593 |
+| divmc (four workers) | 557 | | | 557 | 555 |
+| model (with the lock cases of pll_ctrl) | 273 | 296 | 286 | 855 | 830 |
+| model at ss and −40 °C, and at ff, 105 °C and 0.665 V (the crossing rows) | | 305 | 268 | 573 | |
+| loop (calibration, the whole core from its own lock until settled, 80, 40 and 60 cycles, and 52 cycles of supply ripple) | 1143 | 893 | 1069 | 3105 | 3221 |
+| coremc (four workers; tt and ff) | 1413 | | 374 | 1787 | 2143 |
+| drift | 404 | 416 | 404 | 1224 | 1171 |
+| flow (no corners, four threads) | 415 | | | 415 | 431 |
+
+The crossing rows cost 573 CPU-seconds, and the free runs 5 mV either side of the lock add about 10 to
+20 CPU-seconds to every calibration. The coremc bench paid for both: every seed now starts from the nominal
+part's running state instead of a 40 ns start with uic of its own (about 57 CPU-seconds a seed), and at ff
+the nominal runs only its trim, band search and lock search. The loop at ss settles in 40 cycles where it
+took 64, because the pump's share from iptat raises its bandwidth from 15.2 to 20.5 MHz.
+
+## Run at commit 238287b
+
 The CI run of a clean clone at commit 238287b (`bash .ci/run` with an empty HOME and CI=true, with the
 shared folder beside the clone, timed with `/usr/bin/time -v`) took 30 minutes 18 seconds of wall time on
 this machine's 8 cores and 9879 CPU-seconds (165 CPU-minutes, 9836 user and 43 system), and ended SIGNOFF
