@@ -400,31 +400,31 @@ the square root of the fin count) on every device of the bias, pump, PFD, filter
 splitter, for eight fixed seeds at tt, and on the pump and PFD at ff. Each seed's band, tuning, pump,
 regulator and PFD are measured on its own part, and the model gives its loop figures. k = 4.815 is the
 one-sided normal tolerance factor for eight samples that bounds 99.865% of parts with 90% confidence. The
-figures are from the schematic and the model in the coremc design run at tt on commit 2c16faa, with the
-bias and pump sized for matching.
+figures are from the schematic and the model in the clean-clone CI run at commit 753ec32, with the bias
+and pump sized for matching, the regulator's pair wide and its tail saturated, and the pump three
+quarters on iptat.
 
 =============================  ============  ============  ============  ============  ================
 Figure at tt                   Worst seed    Mean          Sigma         Mean ± k·σ    Limit
 =============================  ============  ============  ============  ============  ================
-Bandwidth                      16.13 MHz     18.02 MHz     1.21 MHz      12.21 MHz     12 to 30 MHz
-                               20.09 MHz                                 23.83 MHz
-Phase margin                   64.48°        65.57°        0.53°         63.00°        ≥ 55°
-Lock control voltage           0.420 V       0.433 V       6.6 mV        0.401 V       0.35 to 0.50 V
-                               0.441 V                                   0.465 V
-Static phase offset, share     21.8%         15.5%         4.7%          38.0%         ≤ 100% of half
+Bandwidth                      17.05 MHz     17.88 MHz     0.69 MHz      14.58 MHz     12 to 30 MHz
+                               19.02 MHz                                 21.18 MHz
+Phase margin                   65.06°        65.48°        0.27°         64.17°        ≥ 55°
+Lock control voltage           0.433 V       0.437 V       2.4 mV        0.425 V       0.35 to 0.50 V
+                               0.440 V                                   0.448 V
+Static phase offset, share     19.8%         13.2%         4.6%          35.5%         ≤ 100% of half
 of half the phase_bad window                                                           the window
 =============================  ============  ============  ============  ============  ================
 
 The forty-cycle runs of the two seeds farthest from the reference after ten cycles set phase_bad in none of
-their last 32 reference cycles, and the worst seed's reference spur is −57.93 dBc. Seven seeds take band 8
-and one band 9, whose higher gain gives the highest bandwidth.
+their last 32 reference cycles, and the worst seed's reference spur is −59.14 dBc. Every seed takes band 8.
+At ff the static phase offset's share reads 53.5% at mean + k·σ.
 
-The lock control voltage's k·σ shift is 31.9 mV. The drift bench's lowest lock voltage at tt (0.3837 V in
-its design run on the same commit) clears the control window by 33.7 mV, so the two are about equal. vmid is
-now a resistor ratio of vdd, with no mismatch term, and the shift comes from the regulator's offset (its
-resize is open, pending row regulator-tail) and the ring's band at vmid. Of the rows, the lower bandwidth
-bound has the least margin (0.21 MHz), set by the spread of the pump current (24.1 to 27.1 µA up) and
-the one seed on band 9.
+The lock control voltage's k·σ shift is 11.4 mV. The drift bench's lowest lock voltage at tt (0.3866 V in
+the same run) clears the control window by 36.6 mV. vmid is a resistor ratio of vdd, with no mismatch
+term, and the rebuilt regulator's offset (sigma 1.90 mV over 16 seeds at tt in its design run) leaves the
+spread to the pump and the ring. The lower bandwidth bound keeps 2.58 MHz, set mostly by the spread of the
+pump current (25.3 to 27.6 µA up at code 1).
 
 Control logic layout
 --------------------

@@ -721,7 +721,7 @@ with 0.665 V and 105 degrees C, with their figures in Bench notes (Loop bench) a
      - moderate (a regulator held back, and cost)
      - The ripple row reads the loop bench: 5 mVpp at 100 MHz on vdd behind the package starts where the
        settling's rule holds, on the same run, and the ripple bench is gone. The regulator's rebuild waits
-       for the bandwidth work over the specification's ranges (pending row regulator-tail).
+       for the bandwidth work over the specification's ranges, with which it was taken (B1).
      - Loop bench at every corner in CI: ripple_jitter_pp_ps (0.63, 0.71 and 0.44 ps) and vdd_bounce_mvpp.
    * - V11
      - At ff with 0.665 V and 105 degrees C the loop bench stopped before its settling: the lock search's

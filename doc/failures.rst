@@ -761,7 +761,9 @@ Bandwidth under 12 MHz at tt, 0.735 V and 105 C
    10.0 GHz/V against 15.4 GHz/V at the tt corner, and the model's bandwidth read 11.46 MHz against
    12 MHz, with 66.5 degrees of phase margin. The gain falls with temperature while Icp times R holds its
    value. No fix is made here. The bandwidth's window over the
-   specification's ranges is the next work (pending row bandwidth-hot-high-supply).
+   specification's ranges is the next work. With three quarters of the pump's reference from iptat the
+   model bench read 13.21 MHz and 66.4 degrees there at commit 7f0e8e3 (Loop model, Bandwidth over the
+   specification's ranges).
 
 Drift bench
 -----------
@@ -945,7 +947,8 @@ Mismatch bandwidth below its row at 0.3 fF
    commit a521e8d, against the CI run of that commit). The margin at 0.15 fF had fallen from 0.21 to 0.05 MHz
    when the locking band's gain moved from a chord to the quadratic through its runs. The seeds' gains and
    pump currents at 0.3 fF were not compared with those at 0.15 fF, so the cause is not separated. Neither
-   the pump current nor the filter has been changed for it (pending row mismatch-bandwidth-wires).
+   the pump current nor the filter has been changed for it. With the rebuilt regulator, whose smaller
+   offset keeps every seed on band 8, coremc alone at 0.3 fF read 14.44 MHz at commit 898ac78.
 
 Planted faults
 --------------
