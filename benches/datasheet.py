@@ -1,5 +1,4 @@
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -266,18 +265,8 @@ def jitter_table(run, corners):
 def crossing_values(path):
     """{row: (corner, conditions, value, unit)} of the rows of a values.csv whose 'where' adds conditions to
     the corner, as in 'ss temp=-40'."""
-    path = Path(path)
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error}") from error
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise StudyError(f"{path} does not start with signoff's header")
     found = {}
-    for index, line in enumerate(lines[1:], 2):
-        if len(line) != 5 or not line[0] or not line[1].strip():
-            raise StudyError(f"{path}:{index}: garbled line {line}")
+    for index, line in wire_study.value_lines(path):
         corner, *settings = line[1].split()
         if not settings:
             continue

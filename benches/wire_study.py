@@ -117,8 +117,9 @@ def number(text, what):
     return value
 
 
-def read_values(path):
-    """signoff's values.csv as {(row, corner): (value, unit)}; the corner is the first word of 'where'."""
+def value_lines(path):
+    """(line number, fields) of every row of signoff's values.csv after its header, each with five fields,
+    a row name and a place."""
     path = Path(path)
     try:
         with open(path, newline="") as handle:
@@ -127,10 +128,16 @@ def read_values(path):
         raise StudyError(f"cannot read {path}: {error}") from error
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise StudyError(f"{path} does not start with signoff's header")
-    values = {}
     for index, line in enumerate(lines[1:], 2):
         if len(line) != 5 or not line[0] or not line[1].strip():
             raise StudyError(f"{path}:{index}: garbled line {line}")
+    return list(enumerate(lines[1:], 2))
+
+
+def read_values(path):
+    """signoff's values.csv as {(row, corner): (value, unit)}; the corner is the first word of 'where'."""
+    values = {}
+    for index, line in value_lines(path):
         key = (line[0], line[1].split()[0])
         if key in values:
             raise StudyError(f"{path}:{index}: {key[0]} at {key[1]} appears twice")
