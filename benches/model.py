@@ -145,14 +145,14 @@ def loop_figures(result, folder):
     """The model's rows at the chosen band and lock voltage, and the lock run of pll_ctrl against it."""
     p, band, vctrl = result.parameters, result.band, result.lock["vctrl"]
     jitter = model.jitter_by_source(p, band, vctrl)
+    transfer = model.closed_loop_response(p, band, vctrl)
     figures = {
-        "bandwidth_mhz": model.bandwidth_hz(p, band, vctrl) / 1e6,
+        "bandwidth_mhz": model.bandwidth_hz(p, band, vctrl, transfer=transfer) / 1e6,
         "phase_margin_deg": model.phase_margin_deg(p, band, vctrl),
         "jitter_rms_ps": jitter.total_s * 1e12,
     }
     figures |= {f"jitter_{source}_ps": value * 1e12 for source, value in jitter.rms_s.items()}
     figures |= {f"phase_noise_{name}_dbc_hz": jitter.total_dbc_per_hz(offset) for name, offset in NOISE_OFFSETS.items()}
-    transfer = model.closed_loop_response(p, band, vctrl)
     figures["peaking_db"] = model.peaking_db(transfer, p.f_ref / 1024, 0.5 * p.f_ref)
 
     # up less dn at the loop's code, at both ends of the control window and at the lock

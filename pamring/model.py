@@ -643,9 +643,10 @@ def closed_loop_response(p, band, vctrl, step_s=1e-12, cycles=1024):
     return transfer
 
 
-def bandwidth_hz(p, band, vctrl, step_s=1e-12, cycles=1024):
-    """-3 dB frequency of the edge model's reference-to-output phase transfer, above any peaking."""
-    transfer = closed_loop_response(p, band, vctrl, step_s, cycles)
+def bandwidth_hz(p, band, vctrl, step_s=1e-12, cycles=1024, transfer=None):
+    """-3 dB frequency of the edge model's reference-to-output phase transfer, above any peaking. A transfer
+    that closed_loop_response already gave for the same loop and cycles may be passed in."""
+    transfer = transfer or closed_loop_response(p, band, vctrl, step_s, cycles)
     level = 1.0 / math.sqrt(2.0)
     grid = np.geomspace(p.f_ref / cycles, 0.5 * p.f_ref, 600)
     magnitude = np.abs(transfer(grid))

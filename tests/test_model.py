@@ -711,3 +711,12 @@ def test_lock_vctrl_refuses_a_band_that_misses_the_output():
         model.lock_vctrl(low, 8)
     with pytest.raises(ValueError):
         model.lock_vctrl(design(), 9)
+
+
+def test_bandwidth_of_a_given_transfer_is_the_same():
+    p = design()
+    transfer = model.closed_loop_response(p, 8, 0.42, cycles=256)
+    assert model.bandwidth_hz(p, 8, 0.42, cycles=256, transfer=transfer) == model.bandwidth_hz(p, 8, 0.42, cycles=256)
+    # a transfer of another loop gives that loop's bandwidth, so the one passed in is the one used
+    other = model.closed_loop_response(design(gain=8e9), 8, 0.42, cycles=256)
+    assert model.bandwidth_hz(p, 8, 0.42, cycles=256, transfer=other) < 0.8 * model.bandwidth_hz(p, 8, 0.42, cycles=256)
