@@ -690,8 +690,16 @@ Bandwidth low at fast devices with passives +20%
    and the lock sits at 0.450 V, where the locking band's gain is 11.6 GHz/V. At -40 C the pump's current is
    0.84 of its 25 C value with iptat. The bandwidth table held the corners, two crossings, the drift
    directions and the seeds, not the passive crossings. Not mended yet (pending row
-   bandwidth-passives-high), and at the same commit the model bench stopped at ss with passives -20% on a
+   bandwidth-passives-high). Which of the changes since commit e4ab101 moved the figure was not read. At
+   the same commit the model bench stopped at ss with passives -20% on a
    loop filter fit 7.0% off, and the div bench at ff with passives +20% on a chain run's time step.
+
+B source for iptat stopped two seeds' operating points
+   With iptat driven by a B source on ngspice's temper, the coremc run at commit 7f0e8e3 stopped at seeds 5
+   and 7, whose static operating points failed gmin and source stepping ("trouble with node iref"). The same
+   deck of seed 7 with a plain current source of the same value converged. Every deck now states its own
+   temperature's ratio as a parameter (ptat) and drives iptat from a plain current source, and the coremc
+   run at commit 898ac78 passed every seed. Why the B source failed was not traced.
 
 Spur window holds the return of the overshoot at ss
    With the pump three quarters on iptat the loop at ss is faster (20.5 MHz against 15.2), and the loop

@@ -14,7 +14,7 @@ PARENTS = ["spice/cml_div4.sp", "spice/tspc_div4.sp", "spice/pll_core.sp"]
 
 # the pump's second reference, 10 uA at 25 C in proportion to absolute temperature over the filter's resistor
 # kind, as the integrator supplies it. Every deck states ptat for its own temperature. A B source on temper
-# stopped the operating points of two mismatch seeds, because source stepping does not ramp it.
+# failed gmin and source stepping in the operating points of two mismatch seeds, where this source converged.
 IPTAT = "iiptat vdd iptat {10u/rscale*ptat}"
 T_NOMINAL = 298.15
 

@@ -848,6 +848,11 @@ The only results of the calibration that the loop bench computes and never uses 
 PFD's window search and the noise analyses in the pump and regulator decks, about 10 s together at tt. They
 were kept, because the loop bench writes the window into its `parameters.json`.
 
+In the CI run at commit 753ec32 the last four pump-off div_clk periods read 2499.97 to 2500.00 ps at tt,
+2499.90 to 2499.94 ps at ss and 2498.26 to 2498.31 ps at ff (the 4.4 MHz of the lock search's residual there),
+and the first errors were -100.9, -101.6 and -105.6 ps, so each settling starts from its own lock with the
+step alone.
+
 ### coremc bench
 
 The coremc bench (`benches/coremc.py`) puts threshold mismatch on every device of pll_bias, pll_cp,

@@ -28,7 +28,8 @@ The crossing rows cost 573 CPU-seconds, and the free runs 5 mV either side of th
 20 CPU-seconds to every calibration. The coremc bench paid for both: every seed now starts from the nominal
 part's running state instead of a 40 ns start with uic of its own (about 57 CPU-seconds a seed), and at ff
 the nominal runs only its trim, band search and lock search. The loop at ss settles in 40 cycles where it
-took 64, because the pump's share from iptat raises its bandwidth from 15.2 to 20.5 MHz.
+took 64, with the model's bandwidth there raised from 15.2 to 20.5 MHz by the pump's share from iptat; the
+waves of the two runs were not compared beyond their phase errors.
 
 ## Run at commit 238287b
 
