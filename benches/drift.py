@@ -1,3 +1,4 @@
+import math
 import resource
 import sys
 
@@ -82,6 +83,21 @@ class Drift(calibrate.Calibration):
         }
 
 
+def shared_start(first, second):
+    """Start second's free runs from first's running state, which Calibration.start_voltages moves to
+    second's own operating point, in place of a 40 ns start with uic of its own."""
+    state = first.running()
+    nets, static, vctrl = state.get("nets"), state.get("static"), state.get("vctrl")
+    if not nets or not static or "vring" not in nets or "vring" not in static:
+        raise SimulationError("the running state holds no vring or no static operating point")
+    volts = [vctrl, *nets.values(), *static.values()]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in volts):
+        raise SimulationError("the running state holds a voltage that is not a finite number")
+    second.start = {"nets": dict(nets), "static": dict(static), "vctrl": float(vctrl)}
+    return second.start
+
+
 def cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -94,9 +110,11 @@ def main():
         cold = Drift(Held(corner, COLD, corner.folder / "cold"))
         values, steps, chosen, directions = {}, [], {}, []
 
-        # band and trim_p chosen at each end
+        # band and trim_p chosen at each end, the cold end's runs started from the hot end's running state
         for name, side in (("hot", hot), ("cold", cold)):
             before = cpu()
+            if side is cold:
+                shared_start(hot, cold)
             chosen[name] = side.codes()
             steps.append((f"codes at {name}", cpu() - before))
         shift = chosen["hot"]["band8_hz"] / chosen["cold"]["band8_hz"] - 1
