@@ -764,6 +764,51 @@ With the divider in the free runs, `signoff sim signoff/pll.toml drift --corner 
 −40 °C, and gave drifted control voltages of 0.4774 V (105 °C codes at −40 °C) and 0.3578 V (−40 °C codes
 at 105 °C), and bandwidths of 14.5 and 16.6 MHz. Every drift row was met.
 
+#### Starts
+
+The free runs at 105 °C start from that end's own running state (`Calibration.running`, the 40 ns start
+with uic at band 8, trim_p 8 and vmid). The free runs at −40 °C start from the same state moved to the cold
+end's static operating point (`Calibration.start_voltages`, handed over by `shared_start` in the bench), as
+the core mismatch bench starts its seeds, so the cold end runs no start with uic of its own. The bench
+fails if the state holds no vring, no static operating point or a voltage that is not finite.
+
+The move leaves vring up to 3.7 mV above where it runs at −40 °C. The regulator takes it there within 1 ns
+at tt and ff and 3 ns at ss, well inside the 10 ns that the first run waits, and what remains is a fall
+of 1 to 2 µV/ns against the settling rule's 50 µV. Both starts settle at 11 ns. The first free run at
+−40 °C (band 8, trim_p 8, vmid) with each start, read from its wave files (v(vring), and clk_out's edges
+over the span that the bench reads), on the schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vring at the start, own and moved (mV) | 433.72, 435.39 | 412.48, 416.13 | 455.01, 455.11 |
+| vring over 0 to 1 ns, own and moved (mV) | 433.65, 434.50 | 412.44, 414.88 | 454.85, 455.00 |
+| vring over 10 to 11 ns, own and moved (mV) | 433.576, 433.579 | 412.373, 412.376 | 454.769, 454.773 |
+| vring over 11 to 14.5 ns, moved less own (µV) | +2.1 | +2.1 | +2.8 |
+| output over 11 to 14.5 ns, own (GHz) | 5.941220 | 4.365469 | 7.833019 |
+| output, moved less own (MHz) | −0.032 | −0.076 | +0.040 |
+
+The moved starts are from `signoff sim signoff/pll.toml drift --corner CORNER` at commit 23f34c1, one
+corner at a time. The own starts are from the same command at commit e323b2a at tt, and from the CI run
+at commit 753ec32 at ss and ff, whose printed figures the tt run matched to every digit. Over the three
+corners the drifted control voltages moved by 10 µV or less, the gains by 0.1% or less and the bandwidths
+by 0.013 MHz or less, all in the direction of the 105 °C codes at −40 °C. The −40 °C codes at 105 °C gave
+the same figures to every printed digit, because no run at 105 °C changed. Every drift row stayed met.
+
+The CPU time of every ngspice run of the tt bench, read from /proc while it ran, in CPU-seconds on one
+machine:
+
+| Runs | 105 °C | −40 °C, own start | −40 °C, moved start |
+|---|---|---|---|
+| running state | 41.0 | 42.5 | |
+| trim chain (3 runs) | 19.0 | 20.9 | 20.9 |
+| free runs (band search, lock search, gain) | 94.9 | 85.6 | 84.0 |
+| chain at the held trim_p | 7.9 | 8.3 | 8.3 |
+| block benches | 31.6 | 34.5 | 33.1 |
+
+The bench took 394 CPU-seconds at tt with its own start at −40 °C and 348 with the moved start on the
+same machine, and 370 and 352 at ss and ff with the moved start, against 404, 416 and 404 in the CI run
+at commit 753ec32.
+
 #### Results
 
 All figures are from the schematic, but for the bandwidth and phase margin, which come from the model with

@@ -31,6 +31,12 @@ the nominal runs only its trim, band search and lock search. The loop at ss sett
 took 64, with the model's bandwidth there raised from 15.2 to 20.5 MHz by the pump's share from iptat; the
 waves of the two runs were not compared beyond their phase errors.
 
+Since that run the drift bench's free runs at −40 °C start from the 105 °C running state moved to the
+cold operating point, in place of a 40 ns start with uic of their own (Benches, drift bench, Starts).
+`signoff sim signoff/pll.toml drift --corner CORNER` at commit 23f34c1, one corner at a time, took 348,
+370 and 352 CPU-seconds at tt, ss and ff (1070 in all), where the same command at commit e323b2a took 394
+at tt on the same machine. The table keeps the CI run's figures until the next CI run.
+
 ## Run at commit 238287b
 
 The CI run of a clean clone at commit 238287b (`bash .ci/run` with an empty HOME and CI=true, with the
