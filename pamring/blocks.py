@@ -215,13 +215,41 @@ def ring_isf(corner, band, vring, kicks=20, spacing=3, charge_share=0.01, settle
             "period": period, "waves": waves, "runs": [short, reference, kicked]}
 
 
+# harmonics of f0 at which the node noise is read, and a sweep that reaches past them
+RING_HARMONICS = 8
+RING_NOISE_SWEEP = (1e3, 1e11)
+
+
+def ring_sources(corner):
+    """Names of pll_ring's noisy elements (devices and resistors) in the netlist that the corner uses."""
+    try:
+        _, lines = mismatch.read([corner.netlist])["pll_ring"]
+    except KeyError:
+        raise SimulationError(f"{corner.netlist} holds no pll_ring") from None
+    names = [mismatch.code(line).split()[0].lower() for line in lines if mismatch.code(line).strip()]
+    sources = [name for name in names if name[0] in "nr"]
+    if not any(name[0] == "n" for name in sources):
+        raise SimulationError(f"pll_ring in {corner.netlist} has no device")
+    return sources
+
+
 def ring_node_noise(corner, band, vring, waves, first, period, points=12):
-    """Current noise into ring2 at `points` bias points of one cycle of a free run.
+    """Current noise into ring2 at `points` bias points of one cycle of a free run, source by source.
 
     Each point holds tap, ring2 and ring3 at the voltages that the free run shows at that phase, and
-    .noise gives the short-circuit current into ring2 (stage one and ring2's band switches). Returns
-    the phases and, per phase, the white level (A^2/Hz) and the flicker corner (Hz).
+    .noise gives the short-circuit current into ring2 (stage one, stage two through its gate, ring2's
+    band switches and the resistors), with every device's and resistor's own part and its 1/f part.
+    Returns a dict with the phases, the node's white level (A^2/Hz) and flicker corner (Hz), and each
+    source's white and flicker levels and its density at the first RING_HARMONICS harmonics of
+    1 / period (see extract.split_node_noise).
     """
+    harmonics = np.arange(1, RING_HARMONICS + 1) / period
+    if harmonics[-1] > RING_NOISE_SWEEP[1]:
+        raise SimulationError(f"harmonic {RING_HARMONICS} of {1e-9 / period:.3f} GHz lies above the noise sweep")
+    sources = ring_sources(corner)
+    vectors = [f"onoise_{name[0]}.xring.{name}" for name in sources]
+    flicker_vectors = [f"{vector}_1overf" for vector in vectors]
+
     phases = np.arange(points) / points
     instants = first + phases * period
     held = {node: np.interp(instants, waves["time"], waves[f"v({node})"]) for node in RING_NODES}
@@ -231,34 +259,55 @@ def ring_node_noise(corner, band, vring, waves, first, period, points=12):
              f"vhold_ring3 xring.ring3 0 {held['xring.ring3'][0]:.6f}", "hsense sense 0 vhold_ring2 1"]
     steps = []
     for index in range(points):
+        # the last argument keeps every source's own spectrum in the noise plot
         steps += [f"alter vhold_tap dc = {held['tap'][index]:.6f}",
                   f"alter vhold_ring2 dc = {held['xring.ring2'][index]:.6f}", "alter vhold_ring2 ac = 1",
                   f"alter vhold_ring3 dc = {held['xring.ring3'][index]:.6f}",
-                  "noise v(sense) vhold_ring2 dec 10 1e3 1e9", "setplot previous",
-                  "let density = onoise_spectrum^2", f"wrdata ring_noise_{index:02d}.txt density"]
+                  "noise v(sense) vhold_ring2 dec 10 {:g} {:g} 1".format(*RING_NOISE_SWEEP), "setplot previous",
+                  f"wrdata ring_noise_{index:02d}.txt onoise_spectrum {' '.join(vectors + flicker_vectors)}"]
     run = _run(corner, f"ring_noise_{band}", "ring node noise at bias points of one cycle", body + _control(steps))
-    white, corners = [], []
+
+    found = {key: [] for key in ("white", "corner", "source_white", "source_flicker", "source_harmonics")}
     for index in range(points):
-        frequency, density = _spectrum(run, f"ring_noise_{index:02d}.txt", "density")
-        level, corner_hz = extract.white_flicker(frequency, density, *NOISE_BAND)
-        white.append(level)
-        corners.append(corner_hz)
-    return phases, np.array(white), np.array(corners), run
+        file = f"ring_noise_{index:02d}.txt"
+        try:
+            data = measure.read_wrdata(run.folder / file, ["onoise_spectrum"] + vectors + flicker_vectors,
+                                       scale="frequency")
+            split = extract.split_node_noise(data["frequency"], data["onoise_spectrum"] ** 2,
+                                             [data[vector] ** 2 for vector in vectors],
+                                             [data[vector] ** 2 for vector in flicker_vectors],
+                                             *NOISE_BAND, harmonics=harmonics)
+        except ValueError as error:
+            raise SimulationError(f"{run.name}, {file}: {error}") from None
+        for key, value in zip(found, split):
+            found[key].append(value)
+    result = {key: np.array(value) for key, value in found.items()}
+
+    # sources as rows, phases as columns
+    result["source_white"] = result["source_white"].T
+    result["source_flicker"] = result["source_flicker"].T
+    result["source_harmonics"] = result["source_harmonics"].transpose(1, 0, 2)
+    return result | {"phases": phases, "sources": sources, "harmonics": harmonics, "run": run}
 
 
 def ring_phase_noise(corner, band, vring):
     """Ring phase noise coefficients from the impulse sensitivity and the node noise at its bias points.
 
     This is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise
-    analysis and its devices are silent in transient. See extract.ring_phase_noise for the relations
-    and the convention.
+    analysis and its devices are silent in transient. Every device's flicker is weighted by its own
+    sensitivity, and the white noise is read at the harmonics that the sensitivity samples. See
+    extract.ring_phase_noise for the relations and the convention. The flicker rests on BSIM-CMG's
+    default noise parameters, because the kit's model cards carry none.
     """
     isf = ring_isf(corner, band, vring)
-    phases, white, corners, run = ring_node_noise(corner, band, vring, isf["waves"], isf["first"], isf["period"])
-    ring_white, ring_flicker = extract.ring_phase_noise(isf["phases"], isf["per_charge"], phases, white,
-                                                         white * corners, nodes=3)
-    return {"ring_white": ring_white, "ring_flicker": ring_flicker, "isf": isf, "noise_phases": phases,
-            "node_white": white, "node_corner": corners, "vring": vring, "runs": isf["runs"] + [run]}
+    noise = ring_node_noise(corner, band, vring, isf["waves"], isf["first"], isf["period"])
+    arguments = (isf["phases"], isf["per_charge"], noise["phases"])
+    ring_white, ring_flicker = extract.ring_phase_noise(*arguments, noise["source_white"], noise["source_flicker"],
+                                                         nodes=3, harmonics=noise["source_harmonics"])
+    source_flicker = {name: extract.ring_phase_noise(*arguments, white, flicker, nodes=3)[1]
+                      for name, white, flicker in zip(noise["sources"], noise["source_white"], noise["source_flicker"])}
+    return {"ring_white": ring_white, "ring_flicker": ring_flicker, "source_flicker": source_flicker, "isf": isf,
+            "noise": noise, "vring": vring, "runs": isf["runs"] + [noise["run"]]}
 
 
 # regulator

@@ -284,40 +284,178 @@ def periodic_rms_dc(phases, values, largest_gap=0.2):
     return float(math.sqrt(square)), float(mean)
 
 
-def ring_phase_noise(isf_phases, per_charge, noise_phases, white, flicker, nodes=3):
+# the node's spectrum and the sum of its sources' own may differ by this much
+SOURCE_SUM = 0.01
+
+
+def split_node_noise(frequency, total, sources, flicker_parts, low, high, harmonics=()):
+    """One bias point's node noise, shared out among its independent sources.
+
+    total is the node's density (A^2/Hz) and sources holds each source's own density on the same
+    frequencies, one row a source; flicker_parts is the 1/f generator's part of each row. The node's
+    white level and flicker corner come from white_flicker over [low, high]. The flicker is shared in
+    proportion to the sources' 1/f parts at low and the white level in proportion to their other parts
+    at high, so the shares add up to the node's fit. Each source's density at the frequencies in
+    harmonics is taken from its own spectrum, scaled as its white share. Returns (white, corner,
+    source_white, source_flicker, source_harmonics), the last of shape (sources, len(harmonics)).
+    The sources must add up to the node's density within SOURCE_SUM at every frequency.
+    """
+    frequency = _increasing("frequency", _series("frequency", frequency, 4))
+    total = _series("total", total, 4)
+    try:
+        sources = np.asarray(sources, dtype=float)
+        flicker_parts = np.asarray(flicker_parts, dtype=float)
+        harmonics = np.asarray(harmonics, dtype=float).reshape(-1)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"sources: not a numeric array ({error})") from error
+    shape = (sources.shape[0] if sources.ndim == 2 else 0, frequency.size)
+    if total.size != frequency.size or sources.ndim != 2 or sources.shape != shape or shape[0] < 1:
+        raise ValueError(f"total and every source need {frequency.size} points, got {total.size} and {sources.shape}")
+    if flicker_parts.shape != sources.shape:
+        raise ValueError(f"flicker_parts has shape {flicker_parts.shape}, sources {sources.shape}")
+    for name, array in (("sources", sources), ("flicker_parts", flicker_parts), ("harmonics", harmonics)):
+        if not np.all(np.isfinite(array)) or np.any(array < 0):
+            raise ValueError(f"{name}: values must be finite and not negative")
+    if np.any(flicker_parts > sources * (1 + 1e-9)):
+        raise ValueError("a source's 1/f part exceeds its own density")
+    mismatch = np.max(np.abs(sources.sum(axis=0) / total - 1))
+    if mismatch > SOURCE_SUM:
+        raise ValueError(f"the sources add up to the node's density only within {mismatch:.1%}, so one is missing")
+    if np.any(harmonics <= high) or np.any(harmonics > frequency[-1] * (1 + 1e-9)):
+        raise ValueError(f"harmonics must lie above {high:g} Hz and within the spectrum, got {harmonics}")
+
+    white, corner = white_flicker(frequency, total, low, high)
+    log_frequency = np.log(frequency)
+
+    def at(rows, hertz):
+        return np.array([np.interp(math.log(hertz), log_frequency, row) for row in rows])
+
+    flicker_low = at(flicker_parts, low) * low
+    if white * corner > 0 and not np.sum(flicker_low) > 0:
+        raise ValueError("the node has a flicker corner but no source has a 1/f part")
+    share = flicker_low / np.sum(flicker_low) if np.sum(flicker_low) > 0 else np.zeros(len(sources))
+    source_flicker = white * corner * share
+
+    # a source's 1/f part is left out of its white and its harmonics
+    thermal = sources - flicker_parts
+    thermal_high = at(thermal, high)
+    if not np.sum(thermal_high) > 0:
+        raise ValueError(f"no source has white noise at {high:g} Hz")
+    scale = white / np.sum(thermal_high)
+    source_white = thermal_high * scale
+    source_harmonics = np.column_stack([at(thermal, hertz) * scale for hertz in harmonics]) if harmonics.size \
+        else np.zeros((len(sources), 0))
+    return white, corner, source_white, source_flicker, source_harmonics
+
+
+def harmonic_power(phases, values, count, largest_gap=0.2):
+    """Power of the Fourier components 0 to count of a periodic function of phase (cycles), single-sided.
+
+    Entry 0 is the mean squared and entry n is 2 |c_n|^2, so for a function that holds no higher
+    harmonic the entries add up to its mean square. The integrals are trapezoids around the circle, as
+    in periodic_rms_dc, over samples that must leave no gap wider than largest_gap cycles.
+    """
+    phases = _series("phases", phases, 3)
+    values = _series("values", values, 3)
+    if phases.size != values.size:
+        raise ValueError(f"values has {values.size} points but phases has {phases.size}")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise ValueError("phases must lie in [0, 1)")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+        raise ValueError(f"count must be a non-negative integer, got {count!r}")
+    order = np.argsort(phases)
+    x = np.concatenate((phases[order], [phases[order][0] + 1]))
+    y = np.concatenate((values[order], [values[order][0]]))
+    if np.max(np.diff(x)) > largest_gap:
+        raise ValueError(f"the samples leave a gap of {np.max(np.diff(x)):.3g} cycles")
+    power = np.zeros(count + 1)
+    for harmonic in range(count + 1):
+        product = y * np.exp(-2j * math.pi * harmonic * x)
+        component = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(x))
+        power[harmonic] = abs(component) ** 2 * (2 if harmonic else 1)
+    return power
+
+
+def _sources(name, values, phases):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not a numeric array ({error})") from error
+    if array.ndim == 1:
+        array = array[None, :]
+    if array.ndim != 2 or array.shape[1] != phases:
+        raise ValueError(f"{name}: expected {phases} values a source, got shape {np.shape(values)}")
+    if array.shape[0] < 1 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: no sources or a non-finite value")
+    if np.any(array < 0):
+        raise ValueError(f"{name}: noise levels must not be negative")
+    return array
+
+
+def ring_phase_noise(isf_phases, per_charge, noise_phases, white, flicker, nodes=3, harmonics=None):
     """Phase noise coefficients of a ring from its impulse sensitivity and cyclostationary node noise.
 
     per_charge is the phase shift per unit charge injected into one node, Gamma(phase) / qmax in the
     terms of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), in rad/C.
-    The node's short-circuit current noise is white(phase) + flicker(phase) / f (A^2/Hz and A^2),
-    single-sided. Noise modulated by the cycle is carried as the paper's effective sensitivity
-    Gamma * alpha. With every node alike and independent, the phase's own noise density is
+    The node's short-circuit current noise comes from independent sources (the devices), each given
+    at noise_phases as a white level (A^2/Hz) and a flicker level (A^2, the density times f), single-
+    sided. white and flicker take one row a source, or one row for the node as a whole. A source
+    modulated by the cycle is carried as its own effective sensitivity g = per_charge * sqrt(level),
+    the paper's Gamma * alpha. With every node alike and independent, the phase's own density is
 
         S_phi(f) = ring_white / f^2 + ring_flicker / f^3    (rad^2/Hz, single-sided)
 
-        ring_white   = nodes * mean(per_charge^2 * white) / (2 pi)^2
-        ring_flicker = nodes * mean(per_charge * sqrt(flicker))^2 / (2 pi)^2
+        ring_flicker = nodes * sum over sources of mean(g_flicker)^2 / (2 pi)^2
+        ring_white   = nodes * sum over sources and n of P_n(g_n) / (2 pi)^2
 
-    and the single-sideband phase noise is L(f) = S_phi(f) / 2, 10 log10 of that in dBc/Hz. This
-    matches the paper's L = Gamma_rms^2 / qmax^2 * (i_n^2/df) / (2 dw^2) and, for flicker, its c0 term.
+    where P_n is the power of the n-th Fourier component (harmonic_power) and g_n the source's
+    effective sensitivity at the density that it has near n f0. harmonics holds each source's density
+    at f0, 2 f0 and so on (shape white + (count,)), and the harmonics above those given are taken at
+    the white level. Without harmonics, or with a flat density, ring_white is
+    nodes * mean(per_charge^2 * total white) / (2 pi)^2, the paper's
+    L = Gamma_rms^2 / qmax^2 * (i_n^2/df) / (2 dw^2). Flicker reaches the phase only through the mean of
+    g (the paper's c0 term), so each source must keep its own: a stage's nmos and pmos act on opposite
+    edges, where per_charge has opposite signs, and one source for both would cancel. The single-sideband
+    phase noise is L(f) = S_phi(f) / 2.
     """
     isf_phases = _series("isf_phases", isf_phases, 3)
     per_charge = _series("per_charge", per_charge, 3)
     noise_phases = _series("noise_phases", noise_phases, 2)
-    white = _series("white", white, 2)
-    flicker = _series("flicker", flicker, 2)
-    if not white.size == flicker.size == noise_phases.size:
-        raise ValueError("noise_phases, white and flicker must have the same length")
-    if np.any(white < 0) or np.any(flicker < 0):
-        raise ValueError("noise levels must not be negative")
+    if per_charge.size != isf_phases.size:
+        raise ValueError(f"per_charge has {per_charge.size} points but isf_phases has {isf_phases.size}")
+    white = _sources("white", white, noise_phases.size)
+    flicker = _sources("flicker", flicker, noise_phases.size)
+    if white.shape != flicker.shape:
+        raise ValueError(f"white has {white.shape[0]} sources but flicker has {flicker.shape[0]}")
     if isinstance(nodes, bool) or not isinstance(nodes, (int, np.integer)) or nodes < 1:
         raise ValueError(f"nodes must be a positive integer, got {nodes!r}")
-    white_here = np.interp(isf_phases, noise_phases, white, period=1.0)
-    flicker_here = np.interp(isf_phases, noise_phases, flicker, period=1.0)
-    white_rms, _ = periodic_rms_dc(isf_phases, per_charge * np.sqrt(white_here))
-    _, flicker_dc = periodic_rms_dc(isf_phases, per_charge * np.sqrt(flicker_here))
+
+    def here(levels):
+        return np.interp(isf_phases, noise_phases, levels, period=1.0)
+
+    # white at the offset itself, then what each harmonic's own density adds
+    total_rms, _ = periodic_rms_dc(isf_phases, per_charge * np.sqrt(here(white.sum(axis=0))))
+    white_sum = total_rms ** 2
+    if harmonics is not None:
+        harmonics = np.asarray(harmonics, dtype=float)
+        if harmonics.ndim != 3 or harmonics.shape[:2] != white.shape or harmonics.shape[2] < 1:
+            raise ValueError(f"harmonics: expected shape {white.shape} plus a count, got {harmonics.shape}")
+        if not np.all(np.isfinite(harmonics)) or np.any(harmonics < 0):
+            raise ValueError("harmonics: noise levels must be finite and not negative")
+        count = harmonics.shape[2]
+        for source in range(white.shape[0]):
+            flat = harmonic_power(isf_phases, per_charge * np.sqrt(here(white[source])), count)
+            for harmonic in range(1, count + 1):
+                level = here(harmonics[source, :, harmonic - 1])
+                sampled = harmonic_power(isf_phases, per_charge * np.sqrt(level), count)
+                white_sum += sampled[harmonic] - flat[harmonic]
+
+    flicker_sum = 0.0
+    for levels in flicker:
+        _, dc = periodic_rms_dc(isf_phases, per_charge * np.sqrt(here(levels)))
+        flicker_sum += dc ** 2
     scale = nodes / (2 * math.pi) ** 2
-    return float(scale * white_rms ** 2), float(scale * flicker_dc ** 2)
+    return float(scale * white_sum), float(scale * flicker_sum)
 
 
 def lock_gain(lock, sides):

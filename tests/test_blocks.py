@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from pamring import blocks, mismatch
@@ -42,3 +44,21 @@ def test_opened_regulator_of_the_block():
     opened = blocks.opened_regulator(header, lines)
     assert opened.count("feedback") == 2
     assert " vring " not in next(line for line in opened.splitlines() if "feedback" in line and line.startswith("N"))
+
+
+def test_ring_sources_of_the_block():
+    sources = blocks.ring_sources(SimpleNamespace(netlist=ROOT / "spice/pll_ring.sp"))
+    assert len(sources) == 30
+    assert {"nstage1_n", "nstage1_p", "rstage1", "nring2_b3", "ntap_b0", "rband"} <= set(sources)
+    assert not any(name.startswith("c") for name in sources)
+
+
+def test_ring_sources_needs_the_ring(tmp_path):
+    other = tmp_path / "ldo.sp"
+    other.write_text(REGULATOR)
+    with pytest.raises(SimulationError, match="no pll_ring"):
+        blocks.ring_sources(SimpleNamespace(netlist=other))
+    empty = tmp_path / "ring.sp"
+    empty.write_text(".subckt pll_ring vdd vss\nR1 vdd vss 1k\nC1 vdd vss 1f\n.ends pll_ring\n")
+    with pytest.raises(SimulationError, match="no device"):
+        blocks.ring_sources(SimpleNamespace(netlist=empty))

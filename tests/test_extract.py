@@ -345,12 +345,156 @@ def test_ring_phase_noise_weighs_the_noise_by_phase():
 
 def test_ring_phase_noise_refuses_bad_input():
     phases = (np.arange(24) + 0.5) / 24
-    with pytest.raises(ValueError, match="same length"):
+    with pytest.raises(ValueError, match="2 values a source"):
         extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, 1.0], [1.0, 1.0, 1.0], nodes=3)
     with pytest.raises(ValueError, match="negative"):
         extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, -1.0], [1.0, 1.0], nodes=3)
     with pytest.raises(ValueError, match="nodes"):
         extract.ring_phase_noise(phases, np.ones(24), [0.0, 0.5], [1.0, 1.0], [1.0, 1.0], nodes=0)
+
+
+def opposite_edges(points):
+    """A sign-changing sensitivity, and two devices that each carry noise on one half of the cycle only."""
+    phases = np.arange(points) / points
+    nmos = (0.5 * (1 + np.cos(2 * np.pi * phases))) ** 2
+    pmos = (0.5 * (1 - np.cos(2 * np.pi * phases))) ** 2
+    return phases, 1e14 * np.cos(2 * np.pi * phases), np.vstack([nmos, pmos])
+
+
+def test_ring_phase_noise_keeps_each_devices_flicker():
+    isf_phases, sensitivity, _ = opposite_edges(48)
+    noise_phases, _, devices = opposite_edges(24)
+    flicker_level = 1e-16
+    white, flicker = extract.ring_phase_noise(isf_phases, sensitivity, noise_phases, 1e-22 * devices,
+                                              flicker_level * devices, nodes=3)
+    # mean(G cos * a (1 + cos) / 2) = G a / 4 for each device, with opposite signs
+    expected = 3 * 2 * (1e14 * math.sqrt(flicker_level) / 4) ** 2 / (2 * math.pi) ** 2
+    assert flicker == pytest.approx(expected, rel=0.02)
+    _, swapped = extract.ring_phase_noise(isf_phases, sensitivity, noise_phases, 1e-22 * devices[::-1],
+                                          flicker_level * devices[::-1], nodes=3)
+    assert swapped == pytest.approx(flicker, rel=1e-12)
+
+    # lumped into one source, the two edges cancel
+    lumped_white, lumped = extract.ring_phase_noise(isf_phases, sensitivity, noise_phases,
+                                                    1e-22 * devices.sum(axis=0), flicker_level * devices.sum(axis=0),
+                                                    nodes=3)
+    assert lumped < 1e-3 * expected
+    assert white == pytest.approx(lumped_white, rel=1e-12)
+
+
+def test_ring_phase_noise_with_a_flat_density_at_the_harmonics():
+    generator = np.random.default_rng(3)
+    isf_phases = np.sort(np.mod((np.arange(20) + 0.5) / 20 + generator.normal(0, 0.005, 20), 1))
+    sensitivity = 1e14 * (0.1 + np.cos(2 * np.pi * isf_phases) + 0.3 * np.sin(6 * np.pi * isf_phases))
+    noise_phases = np.arange(12) / 12
+    levels = 1e-22 * (1 + generator.uniform(0, 3, (3, 12)))
+    flat = np.repeat(levels[:, :, None], 8, axis=2)
+    plain = extract.ring_phase_noise(isf_phases, sensitivity, noise_phases, levels, 1e6 * levels, nodes=3)
+    sampled = extract.ring_phase_noise(isf_phases, sensitivity, noise_phases, levels, 1e6 * levels, nodes=3,
+                                       harmonics=flat)
+    assert sampled == pytest.approx(plain, rel=1e-12)
+    rms, _ = extract.periodic_rms_dc(isf_phases, sensitivity * np.sqrt(np.interp(isf_phases, noise_phases,
+                                                                                 levels.sum(axis=0), period=1.0)))
+    assert plain[0] == pytest.approx(3 * rms ** 2 / (2 * math.pi) ** 2, rel=1e-12)
+
+
+def test_ring_phase_noise_reads_the_density_at_each_harmonic():
+    phases = np.arange(24) / 24
+    sensitivity = 1e14 * np.cos(2 * np.pi * phases)
+    level = np.full((1, 24), 1e-22)
+    harmonics = np.repeat(level[:, :, None], 4, axis=2)
+    base, _ = extract.ring_phase_noise(phases, sensitivity, phases, level, level, nodes=1)
+    assert base == pytest.approx(0.5e28 * 1e-22 / (2 * math.pi) ** 2, rel=1e-9)
+
+    # the sensitivity holds only the first harmonic, so only the density at f0 counts
+    harmonics[:, :, 0] *= 2
+    doubled, _ = extract.ring_phase_noise(phases, sensitivity, phases, level, level, nodes=1, harmonics=harmonics)
+    assert doubled == pytest.approx(2 * base, rel=1e-9)
+    harmonics[:, :, 0] /= 2
+    harmonics[:, :, 2] *= 5
+    third, _ = extract.ring_phase_noise(phases, sensitivity, phases, level, level, nodes=1, harmonics=harmonics)
+    assert third == pytest.approx(base, rel=1e-9)
+
+
+def test_ring_phase_noise_refuses_bad_sources():
+    phases = (np.arange(24) + 0.5) / 24
+    levels = np.ones((2, 4))
+    with pytest.raises(ValueError, match="sources"):
+        extract.ring_phase_noise(phases, np.ones(24), np.arange(4) / 4, levels, np.ones((3, 4)))
+    with pytest.raises(ValueError, match="white"):
+        extract.ring_phase_noise(phases, np.ones(24), np.arange(4) / 4, np.ones((2, 5)), np.ones((2, 5)))
+    with pytest.raises(ValueError, match="numeric"):
+        extract.ring_phase_noise(phases, np.ones(24), np.arange(4) / 4, [["a"] * 4], levels)
+    with pytest.raises(ValueError, match="per_charge"):
+        extract.ring_phase_noise(phases, np.ones(23), np.arange(4) / 4, levels, levels)
+    with pytest.raises(ValueError, match="harmonics"):
+        extract.ring_phase_noise(phases, np.ones(24), np.arange(4) / 4, levels, levels, harmonics=np.ones((2, 4)))
+    with pytest.raises(ValueError, match="harmonics"):
+        extract.ring_phase_noise(phases, np.ones(24), np.arange(4) / 4, levels, levels,
+                                 harmonics=-np.ones((2, 4, 3)))
+    with pytest.raises(ValueError, match="harmonics"):
+        extract.ring_phase_noise(phases, np.ones(24), np.arange(4) / 4, levels, levels,
+                                 harmonics=np.full((2, 4, 3), np.nan))
+
+
+def test_harmonic_power_of_a_known_function():
+    phases = np.arange(24) / 24
+    values = 1 + 2 * np.cos(2 * np.pi * phases) + 0.5 * np.sin(6 * np.pi * phases)
+    power = extract.harmonic_power(phases[::-1], values[::-1], 4)
+    assert power == pytest.approx([1.0, 2.0, 0.0, 0.125, 0.0], abs=1e-12)
+    assert power.sum() == pytest.approx(np.mean(values ** 2), rel=1e-12)
+    with pytest.raises(ValueError, match="gap"):
+        extract.harmonic_power([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], 2)
+    with pytest.raises(ValueError, match="count"):
+        extract.harmonic_power(phases, values, -1)
+    with pytest.raises(ValueError, match="points"):
+        extract.harmonic_power(phases, values[:-1], 2)
+
+
+def node_spectrum():
+    frequency = decades(1e3, 1e11)
+    nmos = 2e-23 * (1 + 1e5 / frequency)
+    switch = 5e-24 * (1 + (frequency / 1e10) ** 2)
+    resistor = np.full(frequency.size, 3e-23)
+    flicker = np.vstack([2e-23 * 1e5 / frequency, np.zeros(frequency.size), np.zeros(frequency.size)])
+    return frequency, np.vstack([nmos, switch, resistor]), flicker
+
+
+def test_split_node_noise_shares_out_a_known_spectrum():
+    frequency, sources, flicker = node_spectrum()
+    white, corner, source_white, source_flicker, harmonics = extract.split_node_noise(
+        frequency, sources.sum(axis=0), sources, flicker, 10e3, 100e6, harmonics=[1e10, 1e11])
+    assert white == pytest.approx(5.5e-23, rel=1e-3)
+    assert corner == pytest.approx(1e5 * 2 / 5.5, rel=1e-3)
+    assert source_white == pytest.approx([2e-23, 5e-24, 3e-23], rel=1e-3)
+    assert source_flicker == pytest.approx([2e-18, 0.0, 0.0], rel=1e-3)
+    assert source_white.sum() == pytest.approx(white, rel=1e-12)
+    assert source_flicker.sum() == pytest.approx(white * corner, rel=1e-12)
+    assert harmonics == pytest.approx(np.array([[2e-23, 2e-23], [1e-23, 5.05e-22], [3e-23, 3e-23]]), rel=1e-3)
+
+    # the sources' order carries through
+    _, _, reversed_white, reversed_flicker, reversed_harmonics = extract.split_node_noise(
+        frequency, sources.sum(axis=0), sources[::-1], flicker[::-1], 10e3, 100e6, harmonics=[1e10, 1e11])
+    assert reversed_white == pytest.approx(source_white[::-1], rel=1e-12)
+    assert reversed_flicker == pytest.approx(source_flicker[::-1], rel=1e-12)
+    assert reversed_harmonics == pytest.approx(harmonics[::-1], rel=1e-12)
+
+
+def test_split_node_noise_refuses_a_missing_or_garbled_source():
+    frequency, sources, flicker = node_spectrum()
+    total = sources.sum(axis=0)
+    with pytest.raises(ValueError, match="missing"):
+        extract.split_node_noise(frequency, total, sources[:2], flicker[:2], 10e3, 100e6)
+    with pytest.raises(ValueError, match="exceeds"):
+        extract.split_node_noise(frequency, total, sources, flicker * 1e3, 10e3, 100e6)
+    with pytest.raises(ValueError, match="numeric"):
+        extract.split_node_noise(frequency, total, [["x"] * frequency.size] * 3, flicker, 10e3, 100e6)
+    with pytest.raises(ValueError, match="points"):
+        extract.split_node_noise(frequency, total, sources[:, :-1], flicker[:, :-1], 10e3, 100e6)
+    with pytest.raises(ValueError, match="harmonics"):
+        extract.split_node_noise(frequency, total, sources, flicker, 10e3, 100e6, harmonics=[3e11])
+    with pytest.raises(ValueError, match="1/f part"):
+        extract.split_node_noise(frequency, total, sources, np.zeros_like(flicker), 10e3, 100e6)
 
 
 def ring(volts):
