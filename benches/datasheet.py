@@ -183,8 +183,10 @@ def tables(config, values, record, wires, locked, run=None, pending=None, crossi
                  "corner in the same run.", ""] + jitter_table(run, corners) + [""]
         text += ["Output phase noise", "~~~~~~~~~~~~~~~~~~", "",
                  "Every source together through the closed loop, from the model at the corner's lock point in the",
-                 "same run. The kit's model cards carry no noise parameters, so the devices' flicker noise, which sets",
-                 "the ring's close-in noise, rests on the BSIM-CMG defaults.", ""]
+                 "same run. The kit's model cards carry no noise parameters, so every device's flicker noise rests on",
+                 "the BSIM-CMG defaults, and with it the flicker parts of the figures at 10 and 100 kHz (the pump's,",
+                 "the regulator's and, through the loop, the ring's). The ring's flicker is taken device by device,",
+                 "each device weighted by its own impulse sensitivity.", ""]
         text += corner_table(run, "model", corners, PHASE_NOISE, "Offset (dBc/Hz)", "{:.1f}") + [""]
         text += ["Jitter transfer", "~~~~~~~~~~~~~~~", "",
                  "The reference-to-output phase transfer of the edge model at the corner's lock point in the same",

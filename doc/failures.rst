@@ -24,6 +24,34 @@ Band 0 above 5.2 GHz when fast and hot
    40 and 80 fF, which gives 4.955 GHz at that crossing and leaves band 15, which has no capacitor in, as it
    was.
 
+Ring flicker lumped so that it cancels
+   The ring's flicker was taken as one source a node, the 1/f noise of a stage's nmos and pmos together,
+   weighted by the impulse sensitivity at each phase. The sensitivity changes sign between the rising edge,
+   which the pmos sets, and the falling edge, which the nmos sets, so its weighted mean nearly cancelled
+   (Γdc 0.039 at tt), although the two devices are independent and each acts on its own edge. ring_flicker
+   came out at 1.06e6 rad²·Hz at tt, a 1/f³ corner of 129 Hz. ngspice's .noise with a summary argument
+   gives every device's own spectrum and its 1/f generator, also for the OSDI BSIM-CMG, so the 12 bias points
+   now give each device's flicker at each phase. Each device is weighted by its own sensitivity, and the
+   squares of the weighted means are summed. ring_flicker is now 7.46e7, 1.22e8 and 4.59e7 rad²·Hz at tt,
+   ss and ff (1/f³ corners of 7.8, 5.4 and 10.1 kHz), 71, 2300 and 15 times the lumped figure. Stage one's
+   pmos gives 59%, 51% and 68% of it and its nmos the rest. The free-running ring's L(10 kHz) moves from
+   −43.8 to −40.7 dBc/Hz at tt. The loop suppresses the ring this close in, so the output's phase noise at
+   10 and 100 kHz moves by less than 0.1 dB. These are schematic figures of the ring functions alone at each
+   corner's lock point in the CI run at commit 753ec32 (band 8 at vring 0.44052 V, band 10 at 0.428095 V and
+   band 4 at 0.444576 V), with the code of commit 8e8bab0. The flicker rests on BSIM-CMG's default noise
+   parameters, because the kit's model cards carry none.
+
+Node noise taken at its low-frequency level
+   The node's white level was fitted from 10 kHz to 100 MHz and used for every harmonic of the oscillation
+   that the sensitivity samples. The band switches' channel noise reaches ring2 through the band capacitors
+   and rises with frequency, so over the cycle the node's density at tt is 1.14 times its white level at
+   f0 and 1.48 to 2.50 times at 2 to 5 f0. The noise sweep now reaches 100 GHz, each device's density is
+   read at f0 to 8 f0, and each harmonic adds its excess over the white level, weighted by the power of
+   that Fourier component of the device's effective sensitivity. ring_white rises by 17%, 24% and 12% at
+   tt, ss and ff, and the free-running ring's L(1 MHz) at tt from −83.9 to −83.2 dBc/Hz (same runs).
+   The model bench at commit 8e8bab0 gives the ring 0.97 and 1.56 ps of jitter at tt and ss, against
+   0.90 and 1.40 ps in the CI run at commit 753ec32.
+
 Regulator
 ---------
 

@@ -578,7 +578,7 @@ arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py` and
 | `loop_filter(corner, vctrl, load, code=1)` | impedance at vctrl from 1 kHz to 10 GHz (Ω), and R, C1 and C2 of the model's filter fitted to it, with the fit's largest relative error |
 | `divider_delay(corner, trim_n=8, trim_p=8, vring=0.42, f_out=6.4e9)` | clk_out rising edge to div_clk at the PFD (s), with the delay of each stage |
 | `phase_detector(corner)` | overlap of up and dn in lock, phase_bad window for each sign and their mean, the offsets that set phase_bad (s), the highest level of phase_bad in the cycles of near-coincident edges (V) |
-| `ring_phase_noise(corner, band, vring)` | ring_white, ring_flicker, the ISF (phases, shift per charge, Γ, Γrms, Γdc, qmax) and the node noise at each bias point |
+| `ring_phase_noise(corner, band, vring)` | ring_white, ring_flicker, each device's part of ring_flicker, the ISF (phases, shift per charge, Γ, Γrms, Γdc, qmax) and the node noise at each bias point, device by device |
 | `ring_current(corner, band, vring)` | mean current from vring (A) and frequency (Hz) of a 3 ns free run |
 | `edge_jitter(corner, delay, detector, trim_n=8, trim_p=8)` | rms jitter of each switching node on the paths of the reference and div_clk edges, and their total at the PFD (s) |
 
@@ -591,7 +591,7 @@ arithmetic is in `pamring/extract.py`, with tests in `tests/test_extract.py` and
 | divider chain | splitter driven at tap level (6.4 GHz, 0.09 to 0.91 of vring) through 175 Ω, CML divide-by-4, CML-to-CMOS, TSPC divide-by-4 and the kit buffer into 1 fF; the delay is walked back stage by stage from each div_clk edge to a clk_out rising edge |
 | pll_pfd | both inputs through kit buffers, the pump as load and phase_bad unloaded as in pll_core, one offset between the edges per cycle; the overlap from coincident edges, phase_bad's highest level over five cycles of 0, ±5 and ±10 ps that each follow a clean cycle, and the phase_bad threshold from a coarse run and a run that splits its bracket in three |
 | edge jitter | three decks of .noise of the current into each switching node of the splitter's clk driver, a CML latch, the CML-to-CMOS output, the TSPC stage's output and precharged node, the kit buffer and the PFD's up path, each node held at its threshold with the inputs that drive it there; the slews come from the divider and PFD runs |
-| pll_ring | 20 charge kicks of 1% of qmax on ring2, one every third cycle, compared with an unkicked run edge by edge; .noise of the short-circuit current into ring2 with tap, ring2 and ring3 held at 12 bias points of one cycle |
+| pll_ring | 20 charge kicks of 1% of qmax on ring2, one every third cycle, compared with an unkicked run edge by edge; .noise from 1 kHz to 100 GHz of the short-circuit current into ring2 with tap, ring2 and ring3 held at 12 bias points of one cycle, with every device's and resistor's own spectrum and 1/f part |
 
 Only the PFD's ports are used, so the bench serves any pll_pfd with the same ports. The window is the time
 after the earlier input edge at which a still-high up or dn sets phase_bad, as the model uses it. The
@@ -606,15 +606,34 @@ cyclostationary node noise as an effective Γ·α give
 
 S_φ(f) = ring_white / f² + ring_flicker / f³ (rad²/Hz, single-sided), L(f) = S_φ(f) / 2 (10 log10 in dBc/Hz).
 
-The three nodes are taken as alike and independent. At tt a run at 0.25 ps changed ring_white by 0.35%,
-Γrms by 0.2%, Γdc by 4% and ring_flicker by 8% against the 0.5 ps of the bench, and kicks of 2% of qmax
-rather than 1% changed ring_white by 0.1% and ring_flicker by 12%. The flicker part rests on the small
-mean of an ISF whose halves nearly cancel, so it is known only to about 20%. It stays far below the white
-part (a phase noise corner of 5 to 480 Hz).
+The three nodes are taken as alike and independent, and so are the devices. ngspice's .noise, given a
+summary argument, keeps every device's own spectrum and its 1/f generator, also for the OSDI BSIM-CMG, so
+the 12 bias points give each device's flicker and white level at each phase at no extra run. The node's
+white level and flicker corner are fitted over 10 kHz to 100 MHz as before and shared among the devices in
+proportion to their own parts, and the devices must add up to the node's density within 1%. Each device's
+flicker is weighted by its own effective sensitivity (the shift per charge times the square root of that
+device's flicker level at each phase), and the squares of the means are summed. A stage's nmos and pmos
+act on opposite edges, where Γ has opposite signs, so one source for both cancels: at tt that gave a 1/f³
+corner of 129 Hz where the devices give 7.8 kHz. Only stage one's nmos and pmos carry flicker into ring2
+(41% and 59% of ring_flicker at tt). The white part is read at the harmonics that the sensitivity
+samples. Each device's density at f0 to 8 f0 comes from its own spectrum, and each harmonic adds its
+excess over the white level, weighted by the power of that Fourier component of the device's effective
+sensitivity, so a flat density gives exactly the former white figure. The band switches' noise,
+which reaches ring2 through the band capacitors, raises the node's density to 1.14 times its white level
+at f0 at tt, and ring_white by 17%. These figures come from the ring functions alone at tt's lock point
+in the CI run at commit 753ec32 (band 8, vring 0.44052 V), run with the code of commit 8e8bab0 on the
+schematic, and the same runs at ss and ff are given in the design failures ("Ring oscillator").
+
+At tt a run at 0.25 ps changed ring_white by 0.35%, Γrms by 0.2% and Γdc by 4% against the 0.5 ps of the
+bench, and kicks of 2% of qmax rather than 1% changed ring_white by 0.1% (both with the flicker lumped).
+In the same runs 24 bias points rather than 12 lowered ring_flicker by 4%, 6% and 8% and ring_white by
+1.5%, 1.8% and 0.5% at tt, ss and ff. The flicker rests on BSIM-CMG's default noise parameters, because
+the kit's model cards carry none.
 
 The table below comes from a design-time bench that ran these functions at band 8, vctrl 0.42 V, Icp code
 1 and trim 8/8, with the PFD of kit cells that the transistor PFD has since replaced. That bench is not
-kept. The figures at each corner's own band and lock voltage are printed by the model bench.
+kept, and its ring figures take the flicker as one source a node and the white noise at its
+low-frequency level. The figures at each corner's own band and lock voltage are printed by the model bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

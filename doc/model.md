@@ -37,14 +37,26 @@ the edge model to 0.01%. These figures come from planned values, not from block 
 ![Output phase noise by source at ss, the corner with the most jitter (model)](noise_ss.png)
 
 The phase noise plot is made by `make noise` from the model bench at ss, the corner with the most
-jitter. The one here was drawn by `benches/plot_noise.py` from the `parameters.json` of the model bench
-run at ss at commit 2e44df0 (band 10, vctrl 0.422 V) rather than by `make noise`, which would run the same
-bench again. Its 2.55 ps rms over 10 kHz to 100 MHz come from the ring (1.49 ps), the filter resistor
-(1.47 ps), the regulator (1.29 ps), the pump (0.63 ps), the divider path, PFD and buffers (0.23 ps) and
-the reference floor of −150 dBc/Hz (0.09 ps). Each is an estimate of the model from .noise, the ring's
-impulse sensitivity and the slews of the divider and PFD runs at that corner, not a transient jitter.
-The ring's impulse sensitivity comes from 20 charge kicks in one transient, and the devices are silent in
-every transient.
+jitter. The one here was drawn by `benches/plot_noise.py` from the `parameters.json` of
+`signoff sim signoff/pll.toml model --corner ss` at commit 8e8bab0 (band 10, vctrl 0.424 V) rather than by
+`make noise`, which would run the same bench again. Its 2.14 ps rms over 10 kHz to 100 MHz come from the
+ring (1.56 ps), the filter resistor (1.17 ps), the regulator (0.78 ps), the pump (0.35 ps), the divider
+path, PFD and buffers (0.25 ps) and the reference floor of −150 dBc/Hz (0.09 ps). Each is an estimate of
+the model from .noise, the ring's impulse sensitivity and the slews of the divider and PFD runs at that
+corner, not a transient jitter. The ring's impulse sensitivity comes from 20 charge kicks in one
+transient, and the devices are silent in every transient.
+
+The ring's noise enters as S(f) = ring_white/f² + ring_flicker/f³ of the free-running ring, from the
+impulse sensitivity and .noise at 12 bias points of one cycle. Each device's flicker is weighted by its
+own effective sensitivity, which uses that device's own .noise density at each phase as ngspice reports
+it device by device. The frequency shift under a static drain current is not used. A stage's nmos and
+pmos act on opposite edges, so their flicker weighted as one source would cancel. The white part is read
+at the harmonics of the oscillation that the sensitivity samples, where the band switches' noise through
+the band capacitors raises the node's density. The kit's model cards carry no noise parameters, so every
+flicker figure rests on the BSIM-CMG defaults. With these changes the ring's jitter at tt went from
+0.90 to 0.97 ps and the total from 1.53 to 1.57 ps (model bench at commit 8e8bab0 against the CI run at
+commit 753ec32). The loop suppresses the ring's 1/f³ region, so L(10 kHz) and L(100 kHz) at the output
+moved by less than 0.1 dB.
 
 ## Bandwidth over the specification's ranges
 
