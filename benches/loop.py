@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from benches import model as model_bench
-from pamring import measure, model
+from pamring import blocks, measure, model
 from pamring.calibrate import (EDGE_FROM, F_OUT, F_REF, RATIO, Calibration, driven, inside_core, probes, raw_points,
                                sources, transient)
 from pamring.spice import IPTAT, Corner, PausedRun, Run, SimulationError
@@ -44,8 +44,8 @@ PFD_RUN = 0.4e-9
 # vdd reaches the core through the series resistance and inductance of its bumps and package path, from an
 # ideal source that stands for the board and its decoupling. On the die side vdd holds the core with its own
 # decoupling bank (pll_decap) and nothing else.
-PACKAGE_R = 0.1
-PACKAGE_L = 100e-12
+PACKAGE_R = blocks.PACKAGE_R
+PACKAGE_L = blocks.PACKAGE_L
 
 # the pump stays off, and the reference low, until the div_clk period moves less than DRIFT a cycle over the
 # last DRIFT_PERIODS, judged every OFF_CHECK cycles from OFF_FIRST; the start error is read from those periods
@@ -62,7 +62,7 @@ FAR = 1.0
 
 # 5 mVpp at 100 MHz on the board side of the package once settled, judged from RIPPLE_SKIP after it starts over
 # RIPPLE_PERIODS, with a quadratic trend and RIPPLE_HARMONICS harmonics fitted to clk_out's edges
-RIPPLE_VPP = 5e-3
+RIPPLE_VPP = model_bench.RIPPLE_VPP
 RIPPLE_HZ = 100e6
 RIPPLE_SKIP = 100e-9
 RIPPLE_PERIODS = 3
@@ -257,12 +257,12 @@ def settle(bench, run, pump_on, cap=SETTLING_CAP):
         cycles = min(cycles + CHECK_CYCLES, cap)
 
 
-def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
+def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP, ripple_hz=RIPPLE_HZ, ripple_skip=RIPPLE_SKIP):
     """The phase step on the whole transistor core from its own lock, then the supply ripple, and their figures."""
     p, band, lock = result.parameters, result.band, result.lock
     period = 1 / F_REF
     vdd = bench.corner.vdd
-    limit = (OFF_CAP + REFERENCE_LEAD + 2 + cap) * period + RIPPLE_SKIP + RIPPLE_PERIODS / RIPPLE_HZ + TAIL
+    limit = (OFF_CAP + REFERENCE_LEAD + 2 + cap) * period + ripple_skip + RIPPLE_PERIODS / ripple_hz + TAIL
     run, state = bench.closed_run(band, result.trim_p, lock["vctrl"], limit, step)
     try:
         # pump off, then the reference and the pump
@@ -274,8 +274,8 @@ def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
 
         # ripple on the settled core
         ripple_on = run.stop
-        run.command([f"alter @vdd[sin] = [ {vdd:.6g} {RIPPLE_VPP / 2:.6e} {RIPPLE_HZ:.6e} {ripple_on:.6e} 0 0 ]"])
-        end = ripple_on + RIPPLE_SKIP + RIPPLE_PERIODS / RIPPLE_HZ
+        run.command([f"alter @vdd[sin] = [ {vdd:.6g} {RIPPLE_VPP / 2:.6e} {ripple_hz:.6e} {ripple_on:.6e} 0 0 ]"])
+        end = ripple_on + ripple_skip + RIPPLE_PERIODS / ripple_hz
         run.run_to(end + TAIL, "check.txt", ["v(div_clk)"])
         (run.folder / "check.txt").unlink()
         waves = run.write(f"{run.name}.txt", probes("xcore.") + [PHASE_BAD, VDD])
@@ -305,7 +305,7 @@ def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
     predicted = model.step_response(p, band, model_vctrl, -errors[0], errors.size)
     settled = settled_cycle(errors)
     beyond, beyond_cycle = overshoot(errors)
-    rippled = (clk >= ripple_on + RIPPLE_SKIP) & (clk <= end)
+    rippled = (clk >= ripple_on + ripple_skip) & (clk <= end)
     values = {
         "start_error_mhz": abs(start_hz - F_OUT) / 1e6,
         "start_frequency_ghz": start_hz / 1e9,
@@ -334,13 +334,13 @@ def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
         "flagged_last_cycle": flagged[-1] if flagged else 0,
         "model_flagged_cycles": len(model_flagged),
         "model_flagged_last_cycle": model_flagged[-1] if model_flagged else 0,
-        "ripple_jitter_pp_ps": measure.tone_jitter_pp(clk[rippled], RIPPLE_HZ, ripple_on + RIPPLE_SKIP, end,
+        "ripple_jitter_pp_ps": measure.tone_jitter_pp(clk[rippled], ripple_hz, ripple_on + ripple_skip, end,
                                                       RIPPLE_HARMONICS) * 1e12,
         "ripple_edges": int(np.count_nonzero(rippled)),
-        "vdd_ripple_mvpp": measure.tone_amplitude(time, waves[VDD], RIPPLE_HZ, ripple_on + RIPPLE_SKIP,
+        "vdd_ripple_mvpp": measure.tone_amplitude(time, waves[VDD], ripple_hz, ripple_on + ripple_skip,
                                                   RIPPLE_PERIODS) * 2e3,
-        "vring_ripple_mvpp": measure.tone_amplitude(time, waves["v(xcore.vring)"], RIPPLE_HZ,
-                                                    ripple_on + RIPPLE_SKIP, RIPPLE_PERIODS) * 2e3,
+        "vring_ripple_mvpp": measure.tone_amplitude(time, waves["v(xcore.vring)"], ripple_hz,
+                                                    ripple_on + ripple_skip, RIPPLE_PERIODS) * 2e3,
         "snapshot_cpu_s": state["run"].cpu_seconds,
         "transistor_cpu_s": run.cpu_seconds,
         "cpu_s_per_ref_cycle": run.cpu_seconds / (run.stop * F_REF),
@@ -353,15 +353,27 @@ def whole_settling(bench, result, point, step=STEP, cap=SETTLING_CAP):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="benches.loop")
     parser.add_argument("--step", type=float, default=STEP, help="time step of the whole settling (s)")
-    step = parser.parse_args(arguments).step
+    parser.add_argument("--ripple-hz", type=float, default=RIPPLE_HZ, help="frequency of the supply ripple (Hz)")
+    parser.add_argument("--ripple-skip", type=float, default=RIPPLE_SKIP,
+                        help="time from the ripple's start to the first edge judged (s)")
+    options = parser.parse_args(arguments)
+    step = options.step
     try:
         corner = Corner()
         bench = Bench(corner)
-        result = model_bench.fit(corner, bench, noise=False)
+        result = model_bench.fit(corner, bench, noise=False, supply=True)
         result.parameters.to_json(corner.folder / "parameters.json")
         point = bench.divided(result.band, result.trim_p, result.lock)
         bench.close()
-        values, series = whole_settling(bench, result, point, step=step)
+        values, series = whole_settling(bench, result, point, step=step, ripple_hz=options.ripple_hz,
+                                        ripple_skip=options.ripple_skip)
+
+        # the model's figure at the same frequency, from the same fit
+        transfer = model.closed_loop_response(result.parameters, result.band, result.lock["vctrl"])
+        values |= model_bench.ripple_figures(result, transfer, options.ripple_hz)
+        values["ripple_model_diff_pct"] = model_bench.ripple_agreement_pct(values["ripple_model_pp_ps"],
+                                                                           values["ripple_jitter_pp_ps"])
+        values["ripple_hz"] = options.ripple_hz
         np.savetxt(corner.folder / "phase_error.csv", series, delimiter=",",
                    header="ref_edge_s,phase_error_s,model_error_s", comments="")
         values |= {"search_error_mhz": abs(point["f_divided"] - F_OUT) / 1e6, "step_ps": step * 1e12}

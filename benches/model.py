@@ -11,6 +11,8 @@ from pamring import blocks, calibrate, divider, model, rules
 from pamring.spice import Corner, SimulationError
 
 ICP_CODE = 1
+# the loop bench's ripple, 5 mVpp on the board's side of the package
+RIPPLE_VPP = 5e-3
 NOISE_OFFSETS = {"10khz": 10e3, "100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6}
 LOCK_RUN = [sys.executable, "-m", "benches.lock_run"]
 
@@ -26,6 +28,7 @@ class Fit:
     ring_load: dict
     figures: dict
     pump: dict
+    supply: dict
 
 
 def pump_at(table, vctrl):
@@ -74,10 +77,11 @@ def lock_point(corner, calibration):
     return band8, trim_p, window, counts, band, vmid, visited, lock
 
 
-def fit(corner, calibration=None, noise=True):
+def fit(corner, calibration=None, noise=True, supply=False):
     """Measure the loop model's parameters at the corner, and choose the band and trim code.
 
-    With noise False the noise sources are left out, which the loop's step response does not need.
+    With noise False the noise sources are left out, which the loop's step response does not need. With supply the
+    supply paths and the oscillator's sensitivities to them are measured too, which needs pll_decap in the cells.
     """
     calibration = calibration or calibrate.Calibration(corner)
     band8, trim_p, window, counts, band, vmid, visited, lock = lock_point(corner, calibration)
@@ -131,6 +135,20 @@ def fit(corner, calibration=None, noise=True):
         "model_window_ps": detector["flag_window"] * 1e12,
         "pfd_bad_level_v": detector["bad_level"],
     }
+    supply = None
+    if supply:
+        paths = blocks.supply_paths(corner, band, lock["vctrl"], lock["vring"], regulator["load"], code=ICP_CODE)
+        sensitivity = blocks.supply_sensitivity(corner, band, lock["vring"])
+        supply = {"paths": model.SupplyPaths(frequency_hz=paths["frequency"], die=paths["die"], vring=paths["vring"],
+                                             vband=paths["vband"]),
+                  "sensitivity": model.SupplySensitivity(ring_hz_per_v=tuning.gain(band, lock["vring"]),
+                                                         band_hz_per_v=sensitivity["band_hz_per_v"],
+                                                         splitter_hz_per_v=sensitivity["splitter_hz_per_v"],
+                                                         splitter_s_per_v=sensitivity["splitter_s_per_v"])}
+        figures |= {"band_supply_mhz_per_v": sensitivity["band_hz_per_v"] / 1e6,
+                    "splitter_supply_mhz_per_v": sensitivity["splitter_hz_per_v"] / 1e6,
+                    "splitter_delay_ps_per_v": sensitivity["splitter_s_per_v"] * 1e12,
+                    "supply_cpu_s": paths["run"].cpu_seconds + sensitivity["run"].cpu_seconds}
     if edges:
         figures["edge_jitter_fs"] = edges["total"] * 1e15
         figures["edge_cpu_s"] = sum(run.cpu_seconds for run in edges["runs"])
@@ -138,7 +156,36 @@ def fit(corner, calibration=None, noise=True):
     calibration.close()
     print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
     print("trim counts at the codes searched: " + " ".join(counts))
-    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures, pump)
+    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures, pump, supply)
+
+
+def ripple_figures(result, transfer, frequency_hz=None):
+    """The model's peak-to-peak jitter (ps) for RIPPLE_VPP on the board's side of the package, at frequency_hz,
+    or its worst over the supply sweep and the frequency there (MHz) when frequency_hz is None."""
+    if not result.supply:
+        raise ValueError("the fit holds no supply paths")
+    paths, sensitivity = result.supply["paths"], result.supply["sensitivity"]
+    f_out = result.parameters.ratio * result.parameters.f_ref
+    if frequency_hz is None:
+        jitter = model.ripple_jitter_pp(transfer, f_out, paths, sensitivity, RIPPLE_VPP)
+        worst_hz, worst = model.worst_ripple(paths.frequency_hz, jitter)
+        return {"ripple_worst_pp_ps": worst * 1e12, "ripple_worst_mhz": worst_hz / 1e6,
+                "ripple_model_100mhz_pp_ps": float(np.interp(100e6, paths.frequency_hz, jitter)) * 1e12}
+    matched = np.flatnonzero(np.isclose(paths.frequency_hz, frequency_hz, rtol=1e-6))
+    if matched.size != 1:
+        raise ValueError(f"the supply sweep holds no point at {frequency_hz / 1e6:g} MHz")
+    index = int(matched[0])
+    single = model.SupplyPaths(frequency_hz=paths.frequency_hz[index:index + 1], die=paths.die[index:index + 1],
+                               vring=paths.vring[index:index + 1], vband=paths.vband[index:index + 1])
+    return {"ripple_model_pp_ps": float(model.ripple_jitter_pp(transfer, f_out, single, sensitivity, RIPPLE_VPP)[0]) * 1e12}
+
+
+def ripple_agreement_pct(model_ps, transistor_ps):
+    """The model's ripple jitter less the transistors', as a percent of the transistors'."""
+    model_ps, transistor_ps = model._number("model_ps", model_ps), model._number("transistor_ps", transistor_ps)
+    if not transistor_ps > 0 or model_ps < 0:
+        raise ValueError(f"ripple jitter of {model_ps!r} ps against {transistor_ps!r} ps cannot be compared")
+    return 100.0 * (model_ps - transistor_ps) / transistor_ps
 
 
 def loop_figures(result, folder):
@@ -154,6 +201,7 @@ def loop_figures(result, folder):
     figures |= {f"jitter_{source}_ps": value * 1e12 for source, value in jitter.rms_s.items()}
     figures |= {f"phase_noise_{name}_dbc_hz": jitter.total_dbc_per_hz(offset) for name, offset in NOISE_OFFSETS.items()}
     figures["peaking_db"] = model.peaking_db(transfer, p.f_ref / 1024, 0.5 * p.f_ref)
+    figures |= ripple_figures(result, transfer)
 
     # up less dn at the loop's code, at both ends of the control window and at the lock
     up, dn = result.pump["icp_up"][ICP_CODE], result.pump["icp_dn"][ICP_CODE]
@@ -186,7 +234,7 @@ def lock_run_figures(returncode, stdout, log):
 def main():
     try:
         corner = Corner()
-        result = fit(corner)
+        result = fit(corner, supply=True)
         p = result.parameters
         values = result.figures | {"filter_r_kohm": p.r / 1e3, "filter_c1_pf": p.c1 * 1e12, "filter_c2_pf": p.c2 * 1e12}
         values |= loop_figures(result, corner.folder)

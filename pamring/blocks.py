@@ -767,3 +767,114 @@ def edge_jitter(corner, delay, detector, trim_n=8, trim_p=8):
     total = jitter.path_jitter({name: (stages[name], count) for name, count in EDGE_COUNTS.items()})
     return {"stages": stages, "slews": {name: value[1] for name, value in edges.items()}, "total": total,
             "common_mode": common_mode, "runs": noise["runs"]}
+
+
+# supply paths
+
+# the loop bench's package path, from the board's ideal source to the die's vdd
+PACKAGE_R = 0.1
+PACKAGE_L = 100e-12
+SUPPLY_SWEEP = (1e6, 100e6, 20)
+SUPPLY_NODES = {"die": "vdd", "vring": "vring", "vband": "xring.vband"}
+
+
+def supply_paths(corner, band, vctrl, vring, load, code=1):
+    """Small-signal transfer from the board's side of the package to the die's vdd, to vring and to the band
+    gates' supply vband, over SUPPLY_SWEEP (start, stop in Hz and points a decade).
+
+    The die holds the decoupling bank, bias, pump, filter and regulator with the ring's load as
+    blocks.regulator draws it, so vctrl floats on the filter as in lock and what the supply couples into it
+    reaches vring. The ring itself runs on an ideal supply at `vring` and serves only vband's path. Returns the
+    frequency (Hz), the complex transfers by name of SUPPLY_NODES, and the run.
+    """
+    start, stop, points = SUPPLY_SWEEP
+    body = [f"vboard board 0 dc {{vdd}} ac 1", f"rpackage board package {PACKAGE_R}",
+            f"lpackage package vdd {PACKAGE_L:.6e}", "xdecap vdd 0 pll_decap",
+            "iref vdd iref {10u/rscale}", "xbias vdd 0 iref en_bias nbias pbias vmid pll_bias"]
+    body += _codes(corner, en_bias=1, en_cp=1, en_ldo=1, preset=0, icp=code, band=band)
+    body += ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "xfilter vdd 0 vctrl vmid preset nbias pbias pll_filter",
+             "xcp vdd 0 up upb dn dnb icp0 icp1 en_cp nbias pbias iptat vctrl pll_cp", IPTAT,
+             "xldo vdd 0 en_ldo nbias pbias vctrl vring pll_ldo", _ring_load(load),
+             f"vhold held 0 {vctrl:.6f}", f"lhold held vctrl {HOLD_HENRY:g}",
+             f"vring_own ring_supply 0 {vring:.6g}", "xring vdd 0 ring_supply band0 band1 band2 band3 tap pll_ring"]
+    steps = ["op"] + _echo("vctrl", "v(vctrl)") + [f"ac dec {points} {start:g} {stop:g}"]
+    names = []
+    for name, node in SUPPLY_NODES.items():
+        steps += [f"let {name}_real = real(v({node}))", f"let {name}_imaginary = imag(v({node}))"]
+        names += [f"{name}_real", f"{name}_imaginary"]
+    steps.append(f"wrdata supply_ac.txt {' '.join(names)}")
+    run = _run(corner, "supply", f"supply paths from the board, band {band}", body + _control(steps))
+    values = _results(run, ["vctrl"])
+    if abs(values["vctrl"] - vctrl) > 1e-3:
+        raise SimulationError(f"{run.name}: vctrl sat at {values['vctrl']:.4f} V, not {vctrl:.4f} V")
+    data = measure.read_wrdata(run.folder / "supply_ac.txt", names, scale="frequency")
+    frequency = data["frequency"]
+    if frequency[0] > start * 1.001 or frequency[-1] < stop * 0.999:
+        raise SimulationError(f"{run.name}: the sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz")
+    paths = {name: data[f"{name}_real"] + 1j * data[f"{name}_imaginary"] for name in SUPPLY_NODES}
+    return {"frequency": frequency, **paths, "run": run}
+
+
+SUPPLY_OFFSET = 10e-3
+SUPPLY_STOP = 3e-9
+SUPPLY_FROM = 1e-9
+SUPPLY_STEP = 1e-12
+# which of vband and the splitter's supply sit `offset` above vdd in each run
+SUPPLY_STATES = {"nominal": (0, 0), "band": (1, 0), "splitter": (0, 1)}
+
+
+def supply_run_figures(waves, vring, supply, settle):
+    """Frequency of ring2's rising edges after settle, and the mean delay from each rising tap edge at vring/2
+    to the next falling clk_out edge at supply/2."""
+    time = waves["time"]
+    ring = measure.edge_times(time, waves["v(xring.ring2)"], vring / 2)
+    ring = ring[ring > settle]
+    tap = measure.edge_times(time, waves["v(tap)"], vring / 2)
+    tap = tap[tap > settle]
+    clock = measure.edge_times(time, waves["v(clk_out)"], supply / 2, rising=False)
+    if ring.size < 5 or tap.size < 5:
+        raise SimulationError(f"the ring crossed vring/2 {min(ring.size, tap.size)} times after {settle * 1e9:g} ns")
+    period = float(np.mean(np.diff(ring)))
+    later = np.searchsorted(clock, tap)
+    paired = later < clock.size
+    if np.count_nonzero(paired) < 4:
+        raise SimulationError(f"clk_out fell after {np.count_nonzero(paired)} of {tap.size} tap edges")
+    delays = clock[later[paired]] - tap[paired]
+    if np.any(delays > period):
+        raise SimulationError(f"clk_out fell {np.max(delays) * 1e12:.1f} ps after a tap edge, beyond a period")
+    return {"f": float(measure.frequency(ring)), "delay": float(np.mean(delays)), "edges": int(delays.size)}
+
+
+def supply_sensitivity(corner, band, vring, offset=SUPPLY_OFFSET, stop=SUPPLY_STOP, settle=SUPPLY_FROM):
+    """Static sensitivity of the ring's frequency to the band gates' supply, and of its frequency and the
+    splitter's delay to the splitter's supply, from free runs on an ideal vring.
+
+    One deck runs three times: as built, with xring.vband forced `offset` above vdd, and with the splitter's
+    supply `offset` above vdd. The frequency is that of ring2's rising edges after `settle`, which is the output
+    frequency, and the delay is the mean from each rising tap edge at vring/2 to the next falling clk_out edge
+    at the splitter's own mid-supply. Returns the frequency's sensitivity to vband and to the splitter's supply
+    (Hz/V), the delay's sensitivity to the splitter's supply (s/V), the figures of each run and the run.
+    """
+    vdd = corner.vdd
+    body = ["vdd vdd 0 {vdd}", f"vforce xring.vband 0 {vdd:.6g}", f"vsplit split_supply 0 {vdd:.6g}",
+            f"vring vring 0 {vring:.6g}"] + _codes(corner, band=band)
+    body += ["xring vdd 0 vring band0 band1 band2 band3 tap pll_ring",
+             "xsplitter split_supply 0 tap clk_out clkb_out pll_splitter",
+             "cload_clk clk_out 0 20f", "cload_clkb clkb_out 0 20f",
+             f".ic v(tap)={0.48 * vring:.6f} v(xring.ring2)=0 v(xring.ring3)={vring:.6f}"]
+    probes = ["v(tap)", "v(xring.ring2)", "v(clk_out)"]
+    steps = []
+    for name, (band_moved, splitter_moved) in SUPPLY_STATES.items():
+        steps += [f"alter vforce dc = {vdd + band_moved * offset:.6g}",
+                  f"alter vsplit dc = {vdd + splitter_moved * offset:.6g}",
+                  f"tran {SUPPLY_STEP:.3e} {stop:.6e} 0 {SUPPLY_STEP:.3e}", f"wrdata supply_{name}.txt {' '.join(probes)}"]
+    run = _run(corner, f"supply_{band}", f"ring and splitter off their supplies, band {band}", body + _control(steps),
+               stop)
+    figures = {name: supply_run_figures(run.waves(f"supply_{name}.txt", probes), vring, vdd + moved * offset, settle)
+               for name, (_, moved) in SUPPLY_STATES.items()}
+    nominal = figures["nominal"]
+    return {"band_hz_per_v": (figures["band"]["f"] - nominal["f"]) / offset,
+            "splitter_hz_per_v": (figures["splitter"]["f"] - nominal["f"]) / offset,
+            "splitter_s_per_v": (figures["splitter"]["delay"] - nominal["delay"]) / offset,
+            "states": figures, "run": run}

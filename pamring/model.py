@@ -841,3 +841,93 @@ def jitter_by_source(p, band, vctrl, points_per_decade=200):
         rms[source] = math.sqrt(variance) / (2.0 * math.pi * f_out)
     total = math.sqrt(sum(value ** 2 for value in rms.values()))
     return Jitter(offsets, spectra, rms, total)
+
+
+# supply ripple
+
+@dataclass(frozen=True, kw_only=True)
+class SupplyPaths:
+    """Complex transfers from the board's side of the package to the die's vdd, to vring and to the band gates'
+    supply vband, at each frequency (Hz)."""
+
+    frequency_hz: np.ndarray
+    die: np.ndarray
+    vring: np.ndarray
+    vband: np.ndarray
+
+    def __post_init__(self):
+        try:
+            frequency = np.asarray(self.frequency_hz, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"supply paths: frequencies are not numbers ({self.frequency_hz!r})") from None
+        if frequency.ndim != 1 or frequency.size == 0 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+            raise ValueError("supply paths: frequencies must be a finite, positive, non-empty series")
+        object.__setattr__(self, "frequency_hz", frequency)
+        for name in ("die", "vring", "vband"):
+            try:
+                values = np.asarray(getattr(self, name), dtype=complex)
+            except (TypeError, ValueError):
+                raise ValueError(f"supply paths: {name} is not a complex series") from None
+            if values.shape != frequency.shape:
+                raise ValueError(f"supply paths: {name} holds {values.size} values for {frequency.size} frequencies")
+            if not np.all(np.isfinite(values)):
+                raise ValueError(f"supply paths: {name} is not finite")
+            object.__setattr__(self, name, values)
+
+
+@dataclass(frozen=True, kw_only=True)
+class SupplySensitivity:
+    """Static sensitivities of the output: its frequency to vring, to vband and to the splitter's supply (Hz/V),
+    and the splitter's delay to its supply (s/V)."""
+
+    ring_hz_per_v: float
+    band_hz_per_v: float = 0.0
+    splitter_hz_per_v: float = 0.0
+    splitter_s_per_v: float = 0.0
+
+    def __post_init__(self):
+        for item in fields(self):
+            object.__setattr__(self, item.name, _number(item.name, getattr(self, item.name)))
+
+
+def ripple_jitter_pp(transfer, f_out, paths, sensitivity, ripple_vpp):
+    """Peak-to-peak output jitter (s) for a sine of ripple_vpp on the board's side of the package at each
+    frequency of paths, deterministic.
+
+    The supply moves the oscillator's frequency through vring, vband and the splitter, and the splitter's delay
+    directly. An output edge moves by the integral of -df/f_out plus that delay, and the loop leaves 1 - H of
+    it, with H the reference-to-output transfer.
+    """
+    if not callable(transfer):
+        raise ValueError(f"transfer: expected a function of frequency, got {type(transfer).__name__}")
+    if not isinstance(paths, SupplyPaths):
+        raise ValueError(f"paths: expected SupplyPaths, got {type(paths).__name__}")
+    if not isinstance(sensitivity, SupplySensitivity):
+        raise ValueError(f"sensitivity: expected SupplySensitivity, got {type(sensitivity).__name__}")
+    f_out = _number("f_out", f_out, 0.0, strict=True)
+    ripple_vpp = _number("ripple_vpp", ripple_vpp, 0.0, strict=True)
+    frequency = paths.frequency_hz
+    closed = np.asarray(transfer(frequency), dtype=complex).reshape(-1)
+    if closed.shape != frequency.shape or not np.all(np.isfinite(closed)):
+        raise ValueError(f"transfer: {closed.size} finite values expected for {frequency.size} frequencies")
+
+    s = 2j * math.pi * frequency
+    hertz = (sensitivity.ring_hz_per_v * paths.vring + sensitivity.band_hz_per_v * paths.vband
+             + sensitivity.splitter_hz_per_v * paths.die)
+    seconds = -hertz / (f_out * s) + sensitivity.splitter_s_per_v * paths.die
+    return ripple_vpp * np.abs((1.0 - closed) * seconds)
+
+
+def worst_ripple(frequency_hz, jitter_s):
+    """The frequency (Hz) and jitter (s) of the largest jitter, the lower frequency where two are equal."""
+    try:
+        frequency = np.asarray(frequency_hz, dtype=float)
+        jitter = np.asarray(jitter_s, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("worst_ripple: frequencies and jitter must be numbers") from None
+    if frequency.ndim != 1 or frequency.size == 0 or jitter.shape != frequency.shape:
+        raise ValueError(f"worst_ripple: {jitter.size} jitter values for {frequency.size} frequencies")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(jitter)) or np.any(jitter < 0):
+        raise ValueError("worst_ripple: values must be finite, and jitter not negative")
+    index = int(np.argmax(jitter))
+    return float(frequency[index]), float(jitter[index])
