@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock lock-fine zero-seed noise startup tuning flow layout wires crossings bandwidth datasheet clean
+.PHONY: help setup test unit signoff lock lock-fine zero-seed ripple-sweep noise startup tuning flow layout wires crossings bandwidth datasheet clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -11,6 +11,7 @@ help:
 	@echo "make lock        the loop bench at tt, and doc/lock_tt.png"
 	@echo "make lock-fine   the loop bench at tt with 1 ps steps, on the cells of the last make lock"
 	@echo "make zero-seed   coremc's seed path at tt with no mismatch draw, against the model's own figures"
+	@echo "make ripple-sweep  the loop bench with RIPPLE_HZ = $(RIPPLE_HZ) of supply ripple at RIPPLE_CORNER = $(RIPPLE_CORNER)"
 	@echo "make noise       the model bench at ss, and doc/noise_ss.png"
 	@echo "make tuning      the vco bench at tt, ss and ff, and doc/tuning.png"
 	@echo "make startup     the preset settling of bias and filter at ss"
@@ -72,6 +73,29 @@ zero-seed: setup
 	SIGNOFF_CWIRE=0.15f SIGNOFF_HEADER=$(abspath $(ZERO_MODEL))/spec/model/tt/header.spice \
 	SIGNOFF_NETLIST=$(abspath $(ZERO_MODEL))/spec/model/tt/cells.spice SIGNOFF_DIR=$(abspath $(ZERO_RUN)) \
 	SPICE_USERINIT_DIR=$(abspath $(ZERO_MODEL))/spice $(PYTHON) -m benches.zero_seed > $(ZERO_RUN)/command.log
+
+# the loop bench with its supply ripple at another frequency, by default the model's worst at ss, on the header and
+# cells of a loop bench run at that corner. It is no part of signoff run.
+RIPPLE_CORNER := ss
+RIPPLE_HZ := 2e6
+RIPPLE_SKIP := 100e-9
+RIPPLE_BASE := build/signoff/ripple/loop
+RIPPLE_RUN := build/signoff/ripple/sweep
+CORNER_tt := SIGNOFF_PROCESS=tt SIGNOFF_VDD=0.7 SIGNOFF_TEMP=25 SIGNOFF_RSCALE=1.0 SIGNOFF_CSCALE=1.0
+CORNER_ss := SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=105 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2
+CORNER_ff := SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.735 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8
+ripple-sweep: setup
+	test -n "$(CORNER_$(RIPPLE_CORNER))"
+	test -f $(RIPPLE_BASE)/spec/loop/$(RIPPLE_CORNER)/header.spice || \
+	    signoff sim $(CONFIG) loop --corner $(RIPPLE_CORNER) --out $(RIPPLE_BASE)
+	rm -rf $(RIPPLE_RUN) && mkdir -p $(RIPPLE_RUN)
+	git describe --always --dirty > $(RIPPLE_RUN)/commit
+	SIGNOFF_CORNER=$(RIPPLE_CORNER) $(CORNER_$(RIPPLE_CORNER)) SIGNOFF_CWIRE=0.15f \
+	SIGNOFF_HEADER=$(abspath $(RIPPLE_BASE))/spec/loop/$(RIPPLE_CORNER)/header.spice \
+	SIGNOFF_NETLIST=$(abspath $(RIPPLE_BASE))/spec/loop/$(RIPPLE_CORNER)/cells.spice SIGNOFF_DIR=$(abspath $(RIPPLE_RUN)) \
+	SPICE_USERINIT_DIR=$(abspath $(RIPPLE_BASE))/spice $(PYTHON) -m benches.loop --ripple-hz $(RIPPLE_HZ) \
+	    --ripple-skip $(RIPPLE_SKIP) > $(RIPPLE_RUN)/command.log
+	grep -E "^(ripple_|vdd_ripple|vring_ripple)" $(RIPPLE_RUN)/command.log
 
 # every band over the control window at the three corners, and its plot
 tuning: setup

@@ -171,12 +171,19 @@ def ripple_figures(result, transfer, frequency_hz=None):
         worst_hz, worst = model.worst_ripple(paths.frequency_hz, jitter)
         return {"ripple_worst_pp_ps": worst * 1e12, "ripple_worst_mhz": worst_hz / 1e6,
                 "ripple_model_100mhz_pp_ps": float(np.interp(100e6, paths.frequency_hz, jitter)) * 1e12}
-    matched = np.flatnonzero(np.isclose(paths.frequency_hz, frequency_hz, rtol=1e-6))
-    if matched.size != 1:
-        raise ValueError(f"the supply sweep holds no point at {frequency_hz / 1e6:g} MHz")
-    index = int(matched[0])
-    single = model.SupplyPaths(frequency_hz=paths.frequency_hz[index:index + 1], die=paths.die[index:index + 1],
-                               vring=paths.vring[index:index + 1], vband=paths.vband[index:index + 1])
+    frequency_hz = model._number("frequency_hz", frequency_hz, 0.0, strict=True)
+    sweep = paths.frequency_hz
+    if not sweep[0] * (1 - 1e-9) <= frequency_hz <= sweep[-1] * (1 + 1e-9):
+        raise ValueError(f"{frequency_hz / 1e6:g} MHz lies outside the supply sweep, "
+                         f"{sweep[0] / 1e6:g} to {sweep[-1] / 1e6:g} MHz")
+
+    # between the sweep's points each path is interpolated in log frequency
+    def at(values):
+        where = math.log(frequency_hz)
+        return np.array([np.interp(where, np.log(sweep), values.real) + 1j * np.interp(where, np.log(sweep), values.imag)])
+
+    single = model.SupplyPaths(frequency_hz=[frequency_hz], die=at(paths.die), vring=at(paths.vring),
+                               vband=at(paths.vband))
     return {"ripple_model_pp_ps": float(model.ripple_jitter_pp(transfer, f_out, single, sensitivity, RIPPLE_VPP)[0]) * 1e12}
 
 

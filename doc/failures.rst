@@ -52,6 +52,17 @@ Node noise taken at its low-frequency level
    The model bench at commit 8e8bab0 gives the ring 0.97 and 1.56 ps of jitter at tt and ss, against
    0.90 and 1.40 ps in the CI run at commit 753ec32.
 
+Band gates' supply inside the loop's reach
+   The model bench's supply sweep (5 mVpp on the board's side of the package, 1 to 100 MHz) gave 5.75 ps
+   peak to peak at 2.8 MHz at tt and 14.1 ps at 2.0 MHz at ss, against 3 ps, by the supply functions run on
+   the cells of the clean-clone CI run at commit 753ec32 in a script outside the project. The band
+   switches' gates follow vdd below the 4 MHz corner of Rband and Cband, their supply moves the
+   frequency by -0.84 GHz/V at tt and -2.09 GHz/V at ss, and at 2 to 5 MHz the loop leaves most of that
+   disturbance in the output. A Cband of 40 pF (200 kHz) gave 1.72 ps at ss on the same functions scaled
+   by hand, but its 0.8 to 1.15 us time constant reaches into the band search, which starts 0.77 to
+   1.27 us after enable. It was not run on any bench and is not taken, so the row stays open (pending row
+   ripple_sweep_jitter).
+
 Regulator
 ---------
 

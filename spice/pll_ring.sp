@@ -4,7 +4,7 @@
 * band bit inverters
 * they run from vdd through a low-pass, because ripple on the switches' gates moves the bands' load
 Rband vdd vband {20k*rscale} $ the inverters draw only leakage, so it drops nothing
-Cband vband vss {40p*cscale} $ 200 kHz corner with Rband, below the loop's reach: at 4 MHz the ripple jitter reached 14 ps at ss
+Cband vband vss {2p*cscale} $ 4 MHz corner with Rband
 Nbit0_n nband0 band0 vss vss nmos_lvt l=20n nfin=2 $ drive only the switches' gates, which change once per search step
 Nbit0_p nband0 band0 vband vband pmos_lvt l=20n nfin=2 $ as the nmos, the gate load is small
 Nbit1_n nband1 band1 vss vss nmos_lvt l=20n nfin=2 $ as bit 0

@@ -140,6 +140,29 @@ commit 7f0e8e3) read 17.80, 20.48 and 17.26 MHz at tt, ss and ff, 25.55 MHz and 
 drift bench's ss case read 26.34 MHz and 56.6°. The table's figures for the same conditions, at a scale of
 1.04, are within 0.6 MHz of these.
 
+## Supply ripple over frequency
+
+Supply ripple reaches the output through three paths. The regulator passes part of vdd to vring, the band
+switches' gates follow vdd below the 4 MHz corner of Rband and Cband, and the splitter runs on vdd directly,
+so its delay and its load on tap move with it. The model bench takes the small-signal transfer from the
+board's side of the package to the die's vdd, to vring and to vband from one `.ac` of the die's static blocks
+with the ring's load and the decoupling bank (`blocks.supply_paths`, 1 to 100 MHz, 20 points a decade), and
+the static sensitivities from three short free runs of the ring and splitter on an ideal vring at the lock,
+as built, with vband 10 mV high and with the splitter's supply 10 mV high (`blocks.supply_sensitivity`).
+The sensitivity to vring is the locking band's gain.
+
+A sine of amplitude A on the board moves the output frequency by A times the sum of each path's transfer and
+sensitivity, and an edge by the integral of that over the output frequency, plus the splitter's delay
+change. The loop leaves 1 - H of it, where H is the closed-loop transfer of the phase runs, and the
+peak-to-peak jitter is twice the magnitude. The bench prints the worst over the sweep (row
+ripple_sweep_jitter) and, in the loop bench, the figure at the ripple bench's 100 MHz beside the
+transistors' (row ripple_model_agreement).
+
+Run on the cells of the clean-clone CI run at commit 753ec32 in a script outside the project, the functions
+gave a worst of 5.75 ps at 2.8 MHz (tt), 14.1 ps at 2.0 MHz (ss) and 1.73 ps at 4.5 MHz (ff), almost all of
+it through the band gates, and 0.23, 0.14 and 0.20 ps at 100 MHz against the transistors' 0.53, 0.59 and
+0.39 ps. Both rows are open (signoff/pending), with the band-gate mend that was tried in the design failures.
+
 ## Edge jitter of the divider path and the PFD
 
 The PFD compares a reference edge, which has passed the kit buffer on ref_in and the PFD's up path, with
