@@ -135,16 +135,16 @@ def fit(corner, calibration=None, noise=True, supply=False):
         "model_window_ps": detector["flag_window"] * 1e12,
         "pfd_bad_level_v": detector["bad_level"],
     }
-    supply = None
+    measured = None
     if supply:
         paths = blocks.supply_paths(corner, band, lock["vctrl"], lock["vring"], regulator["load"], code=ICP_CODE)
         sensitivity = blocks.supply_sensitivity(corner, band, lock["vring"])
-        supply = {"paths": model.SupplyPaths(frequency_hz=paths["frequency"], die=paths["die"], vring=paths["vring"],
-                                             vband=paths["vband"]),
-                  "sensitivity": model.SupplySensitivity(ring_hz_per_v=tuning.gain(band, lock["vring"]),
-                                                         band_hz_per_v=sensitivity["band_hz_per_v"],
-                                                         splitter_hz_per_v=sensitivity["splitter_hz_per_v"],
-                                                         splitter_s_per_v=sensitivity["splitter_s_per_v"])}
+        measured = {"paths": model.SupplyPaths(frequency_hz=paths["frequency"], die=paths["die"], vring=paths["vring"],
+                                               vband=paths["vband"]),
+                    "sensitivity": model.SupplySensitivity(ring_hz_per_v=tuning.gain(band, lock["vring"]),
+                                                           band_hz_per_v=sensitivity["band_hz_per_v"],
+                                                           splitter_hz_per_v=sensitivity["splitter_hz_per_v"],
+                                                           splitter_s_per_v=sensitivity["splitter_s_per_v"])}
         figures |= {"band_supply_mhz_per_v": sensitivity["band_hz_per_v"] / 1e6,
                     "splitter_supply_mhz_per_v": sensitivity["splitter_hz_per_v"] / 1e6,
                     "splitter_delay_ps_per_v": sensitivity["splitter_s_per_v"] * 1e12,
@@ -156,7 +156,7 @@ def fit(corner, calibration=None, noise=True, supply=False):
     calibration.close()
     print("band search at vmid: " + ", ".join(f"band {code} count {count}" for code, count in visited))
     print("trim counts at the codes searched: " + " ".join(counts))
-    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures, pump, supply)
+    return Fit(calibration, parameters, band, trim_p, tuple(window), lock, regulator["load"], figures, pump, measured)
 
 
 def ripple_figures(result, transfer, frequency_hz=None):
