@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock lock-fine zero-seed noise startup tuning flow layout wires crossings bandwidth datasheet clean
+.PHONY: help setup test unit signoff lock lock-fine zero-seed ringnoise noise startup tuning flow layout wires crossings bandwidth datasheet clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -11,6 +11,8 @@ help:
 	@echo "make lock        the loop bench at tt, and doc/lock_tt.png"
 	@echo "make lock-fine   the loop bench at tt with 1 ps steps, on the cells of the last make lock"
 	@echo "make zero-seed   coremc's seed path at tt with no mismatch draw, against the model's own figures"
+	@echo "make ringnoise   the ring's white phase noise from transient runs with device noise, against the model's,"
+	@echo "                 at CORNERS = $(CORNERS)"
 	@echo "make noise       the model bench at ss, and doc/noise_ss.png"
 	@echo "make tuning      the vco bench at tt, ss and ff, and doc/tuning.png"
 	@echo "make startup     the preset settling of bias and filter at ss"
@@ -72,6 +74,24 @@ zero-seed: setup
 	SIGNOFF_CWIRE=0.15f SIGNOFF_HEADER=$(abspath $(ZERO_MODEL))/spec/model/tt/header.spice \
 	SIGNOFF_NETLIST=$(abspath $(ZERO_MODEL))/spec/model/tt/cells.spice SIGNOFF_DIR=$(abspath $(ZERO_RUN)) \
 	SPICE_USERINIT_DIR=$(abspath $(ZERO_MODEL))/spice $(PYTHON) -m benches.zero_seed > $(ZERO_RUN)/command.log
+
+# the ring's white phase noise from seeded transient runs with each device's noise, against the model's, on the
+# cells and lock point of a model bench run at each corner. It is no part of signoff run. RINGNOISE_MODEL may
+# name a finished sign-off run, whose spec/model/<corner> folders are then used as they stand.
+RINGNOISE_MODEL := build/signoff/ringnoise/model
+RINGNOISE_RUN := build/signoff/ringnoise/check
+CORNERS := tt
+ringnoise: setup
+	@mkdir -p $(RINGNOISE_RUN) && git describe --always --dirty > $(RINGNOISE_RUN)/commit
+	@for corner in $(CORNERS); do \
+	    test -f $(RINGNOISE_MODEL)/spec/model/$$corner/header.spice || \
+	        signoff sim $(CONFIG) model --corner $$corner --out $(RINGNOISE_MODEL) || exit 1; \
+	    rm -rf $(RINGNOISE_RUN)/$$corner && mkdir -p $(RINGNOISE_RUN)/$$corner; \
+	    SPICE_USERINIT_DIR=$(abspath $(RINGNOISE_MODEL))/spice $(PYTHON) -m benches.ringnoise \
+	        --model $(abspath $(RINGNOISE_MODEL))/spec/model/$$corner --folder $(abspath $(RINGNOISE_RUN))/$$corner \
+	        > $(RINGNOISE_RUN)/$$corner/command.log || exit 1; \
+	done
+	@for corner in $(CORNERS); do sed -n 1,6p $(RINGNOISE_RUN)/$$corner/command.log; done
 
 # every band over the control window at the three corners, and its plot
 tuning: setup

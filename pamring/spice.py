@@ -57,6 +57,7 @@ class Run:
     """One ngspice batch run in the corner's folder. Its waves are read back from wrdata files."""
 
     def __init__(self, folder, name, text, stop, minutes=40):
+        # minutes None runs to the end, for a bench whose length is set by its cycle count alone
         self.folder, self.name, self.stop = Path(folder), name, stop
         self.deck = self.folder / f"{name}.sp"
         self.log = self.folder / f"{name}.log"
@@ -65,7 +66,7 @@ class Run:
         start = time.monotonic()
         try:
             done = subprocess.run(["ngspice", "-b", self.deck.name], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=minutes * 60)
+                                  timeout=None if minutes is None else minutes * 60)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{name} ran past {minutes} minutes") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
