@@ -77,7 +77,9 @@ zero-seed: setup
 
 # the ring's white phase noise from seeded transient runs with each device's noise, against the model's, on the
 # cells and lock point of a model bench run at each corner. It is no part of signoff run. RINGNOISE_MODEL may
-# name a finished sign-off run, whose spec/model/<corner> folders are then used as they stand.
+# name a finished sign-off run, whose spec/model/<corner> folders are then used as they stand, and
+# RINGNOISE_FLAGS passes options to the bench (--runs, --cycles, --without-switches).
+RINGNOISE_FLAGS :=
 RINGNOISE_MODEL := build/signoff/ringnoise/model
 RINGNOISE_RUN := build/signoff/ringnoise/check
 CORNERS := tt
@@ -87,7 +89,7 @@ ringnoise: setup
 	    test -f $(RINGNOISE_MODEL)/spec/model/$$corner/header.spice || \
 	        signoff sim $(CONFIG) model --corner $$corner --out $(RINGNOISE_MODEL) || exit 1; \
 	    rm -rf $(RINGNOISE_RUN)/$$corner && mkdir -p $(RINGNOISE_RUN)/$$corner; \
-	    SPICE_USERINIT_DIR=$(abspath $(RINGNOISE_MODEL))/spice $(PYTHON) -m benches.ringnoise \
+	    SPICE_USERINIT_DIR=$(abspath $(RINGNOISE_MODEL))/spice $(PYTHON) -m benches.ringnoise $(RINGNOISE_FLAGS) \
 	        --model $(abspath $(RINGNOISE_MODEL))/spec/model/$$corner --folder $(abspath $(RINGNOISE_RUN))/$$corner \
 	        > $(RINGNOISE_RUN)/$$corner/command.log || exit 1; \
 	done

@@ -179,11 +179,11 @@ def _grid_levels(run):
     return levels
 
 
-def source_lines(stages, constants, grids, vring, seeds_scale="{noise_scale}"):
+def source_lines(stages, constants, grids):
     """Seeded unit Gaussian draws and the B sources that size them by each device's density at its
     instantaneous bias. A held draw of variance 1 at interval SAMPLE has the single-sided density
     2 * SAMPLE at low frequency, hence the division."""
-    lines = [f".param noise_scale=1"]
+    lines = []
     per_hertz = 1 / (2 * SAMPLE)
     for name, stage in stages.items():
         if stage["kind"] == "n":
@@ -193,13 +193,13 @@ def source_lines(stages, constants, grids, vring, seeds_scale="{noise_scale}"):
         table = grids["tables"][stage["card"] + " " + stage["kind"]]
         expression = ringnoise.density_expression(grids["gates"], grids["drains"], table, gate, drain)
         lines += [f"vdraw_{name} draw_{name} 0 dc 0 trrandom(2 {SAMPLE:.3e} 0 1 0)",
-                  f"bnoise_{name} {stage['drain']} {source} i = {seeds_scale}*v(draw_{name})*"
+                  f"bnoise_{name} {stage['drain']} {source} i = {{noise_scale}}*v(draw_{name})*"
                   f"sqrt({per_hertz:.6e}*({expression}))"]
     for name, source in constants.items():
         # a current source's own trrandom took its sigma from a parameter expression wrongly, so every
         # source is a B source on a unit draw
         lines += [f"vdraw_{name} draw_{name} 0 dc 0 trrandom(2 {SAMPLE:.3e} 0 1 0)",
-                  f"bnoise_{name} {source['plus']} {source['minus']} i = {seeds_scale}*v(draw_{name})*"
+                  f"bnoise_{name} {source['plus']} {source['minus']} i = {{noise_scale}}*v(draw_{name})*"
                   f"{math.sqrt(grids['constants'][name] * per_hertz):.6e}"]
     return lines
 
@@ -235,8 +235,7 @@ def noisy_run(corner, band, vring, lines, seed, scale, cycles):
     after SETTLE."""
     stop = SETTLE + (cycles + 3) / (0.97 * F_OUT)
     name = {0: "ringnoise_floor", 1: f"ringnoise_{seed:02d}"}.get(scale, "ringnoise_small")
-    body = blocks._ring(corner, band, vring) + [line.replace(".param noise_scale=1", f".param noise_scale={scale}")
-                                                for line in lines]
+    body = blocks._ring(corner, band, vring) + [f".param noise_scale={scale:g}"] + lines
     body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
              f"setseed {seed}", "option method=trap", f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
              f"wrdata {name}.txt v(xring.ring2)", ".endc"]
@@ -264,6 +263,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=int, default=RUNS)
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--without-switches", action="store_true", help="no source on the band switches")
     args = parser.parse_args(argv)
     if args.runs < 2 or args.cycles < 10 * ringnoise.LONGEST or args.workers < 1:
         parser.error(f"needs 2 or more runs, {10 * ringnoise.LONGEST} or more cycles and a worker")
@@ -272,9 +272,11 @@ def main(argv=None):
         corner = corner_from_run(args.model, args.folder)
         band, vring = lock_point(args.model)
         stages, constants = noise_sources(ring_instances(corner.netlist), band)
+        if args.without_switches:
+            constants = {name: source for name, source in constants.items() if "resistor" in source}
         grids = density_grids(corner, vring, stages, constants)
         check_lookup(corner, grids)
-        lines = source_lines(stages, constants, grids, vring)
+        lines = source_lines(stages, constants, grids)
 
         # the floor runs with every source at zero, so its steps and breakpoints are those of the noisy runs
         draws = [(FIRST_SEED, 0), (FIRST_SEED, SMALL)] + [(FIRST_SEED + index, 1) for index in range(args.runs)]
@@ -298,6 +300,7 @@ def main(argv=None):
 
     values = {"corner": corner.name, "band": band, "vring_v": vring, "frequency_ghz": frequency / 1e9,
               "runs": args.runs, "cycles": args.cycles, "first_seed": FIRST_SEED,
+              "switch_sources": sum("switch" in source for source in constants.values()),
               "transient_1mhz_dbc_hz": transient, "run_deviation_db": deviation, "mean_error_db": error,
               "model_white_1mhz_dbc_hz": model_dbc, "difference_db": transient - model_dbc,
               "run_slopes_s": list(slopes), "floor_slope_s": floor_slope,
