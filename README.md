@@ -162,6 +162,21 @@ the regulator and from the model for the loop.
 | integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.53 | 2.03 | 1.25 |
 | of it from the regulator (ps rms) | 0.57 | 0.78 | 0.46 |
 
+The ring's white phase noise in the model is an estimate from an impulse sensitivity and `.noise` at bias
+points of one cycle. `make ringnoise` measures it from the edges of seeded transient runs in which every
+stage device, stage resistor and switched-in band switch carries a noise current sized from its own `.noise`
+density ([Benches](doc/benches.md), Ring phase noise in transient). Eight runs of 1200 cycles at each
+corner's lock band and vring from the CI run at commit 753ec32 gave these figures at commit e86d890, the
+transient on the schematic and the other from the model (`blocks.ring_phase_noise`, white part).
+
+| L(1 MHz) of the ring (dBc/Hz) | tt | ss | ff |
+|---|---|---|---|
+| transient, mean of eight runs (± spread of the mean) | −83.53 ± 0.29 | −79.49 ± 0.21 | −86.77 ± 0.20 |
+| model, white part | −83.90 | −80.39 | −86.94 |
+
+The runs were `make ringnoise RINGNOISE_MODEL=/work/ciclean/main/build/signoff/pll` with CORNERS=tt and then
+CORNERS="ss ff", which took 2125, 2064 and 2285 CPU-seconds at tt, ss and ff, two ngspice runs at a time.
+
 The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid as a
 resistor ratio of vdd), the regulator's input pair is wide and its tail saturated, and the core mismatch
 bench (coremc) meets its rows at tt and ff. The [Datasheet](doc/datasheet.rst) gives the mismatch figures.

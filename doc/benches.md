@@ -1102,3 +1102,69 @@ every figure that a row or the design review reads, its limit and margin, and th
 capacitors are wire loads on {cwire} (the scaled ones are inside pll_bias and pll_filter). At the two passive
 crossings the script therefore runs signoff's own deck of the crossing's corner again with both scales set.
 The figures are on the generated page "Crossings of the specification's ranges".
+
+### Ring phase noise in transient
+
+The model's ring phase noise rests on an impulse sensitivity and on `.noise` at bias points of one cycle,
+because the devices are silent in transient. `make ringnoise` checks its white part in the time domain. It
+runs the ring and splitter as `blocks.ring_free_run` sets them up (ideal vring, the splitter loaded by 20 fF
+on each output) with a noise current across each noisy element, sized from that element's own `.noise`
+density, and measures the random walk of ring2's rising mid-supply edges. The band and lock vring of each
+corner are read from a model bench run (the band it prints and the vring of its `isf_reference` deck), and
+the model's figure is `blocks.ring_phase_noise` run again at that band and vring in the same folder, so the
+check follows whatever that function gives.
+
+| Element | Source |
+|---|---|
+| stage devices (3 NMOS, 3 PMOS) | drain to source, density at the device's instantaneous gate and drain voltages |
+| stage resistors | across the resistor, constant |
+| band switches that are on | drain to vss, constant, at 0 V drain and vdd on the gate |
+
+The splitter, the band bit inverters and their filter, the band switches that are off, gate noise and
+flicker are left out, and vring is an ideal source, so neither the regulator's noise nor its output
+impedance enters. Each stage device's density is the white level of its drain current with every terminal
+held, fitted from 100 MHz to 10 GHz (`extract.white_flicker`) on a grid of 23 gate by 13 drain voltages
+from 0 to vring, with the device's card as the netlist gives it. A B source reads the grid as a sum over the
+drain points of a hat function of the drain voltage times a `pwl()` of the gate voltage, which is bilinear
+between points and held at the grid's edges (`pamring/ringnoise.py`). ngspice's `pwl()` extrapolates its end
+segments, so each one is padded with a flat point 10 V out. Before the runs, a short deck evaluates every
+table's expression at five points, and the check fails where ngspice and `grid_density` differ by more than
+0.01%.
+
+Each source is a seeded unit Gaussian (`trrandom`, redrawn every 2 ps) times the square root of 1/(2·2 ps)
+of the density, because a held draw of unit variance has the single-sided density 2·Ts at low frequency. A
+current source's own `trrandom` took a sigma written as a parameter expression wrongly (its variance came
+out 766 times too large in an RC test), so every source is a B source on its own draw. Every run is trap at
+2 ps, one ngspice thread, `setseed` from 1 for the first of eight runs, and 1200 cycles after 12 ns of start,
+during which the splitter's self-bias settles. Two runs go at once (`--workers`), and a count of runs and
+cycles sets the length, with no time limit.
+
+The same deck with every source at zero gives the reference. Each noisy edge is paired with the nearest
+reference edge, and the k-cycle jitter is the change of that displacement over k cycles, so the slow drift
+of the free-running period (156.30 to 156.33 ps over the record at tt) cancels. The slope c of its mean
+square against k·T0 over k = 1 to 20, fitted with an intercept, gives L(f) = f0²·c/f². The model's white
+figure is ring_white/(2·f²). The runs' mean slope gives the transient figure, and the spread is the runs'
+standard deviation in dB and that over the square root of the run count for the mean. The measure is
+tested on synthetic edge sequences in `tests/test_ringnoise.py`.
+
+The noiseless run itself gives the numerical floor. Measured against its own mean period, its 1-cycle
+jitter and its slope as a share of the noisy runs' are in the table below, nearly all of the slope being
+the period's drift, which the pairing removes. A further run of seed 1 with every source at a tenth of its
+amplitude shows what the step control adds to the paired measure: its slope should be exactly 1% of the
+full run of the same seed.
+
+| Corner | tt | ss | ff |
+|---|---|---|---|
+| band, lock vring (V) | 8, 0.44052 | 10, 0.42810 | 4, 0.44458 |
+| transient L(1 MHz) (dBc/Hz) | −83.53 | −79.49 | −86.77 |
+| spread of the eight runs, of their mean (dB) | 0.83, 0.29 | 0.61, 0.21 | 0.57, 0.20 |
+| model, white part (dBc/Hz) | −83.90 | −80.39 | −86.94 |
+| transient less model (dB) | +0.37 | +0.90 | +0.17 |
+| noiseless run: 1-cycle jitter (fs rms), slope share | 5.9, 2.8% | 12.9, 2.8% | 2.1, 0.3% |
+| sources at a tenth: slope against the full run | 0.97% | 1.17% | 1.00% |
+| CPU-seconds of the check (model's ring functions) | 2125 (17) | 2064 (17) | 2285 (20) |
+
+The figures are from `make ringnoise RINGNOISE_MODEL=/work/ciclean/main/build/signoff/pll` with CORNERS=tt
+and then CORNERS="ss ff" at commit e86d890, on the schematic (transient) and from the model, with the cells
+and lock points of the CI run at commit 753ec32. Each corner took 18 to 19 minutes of wall time on two
+cores. The check is not part of the sign-off run.
