@@ -173,13 +173,13 @@ transient on the schematic and the other from the model (`blocks.ring_phase_nois
 |---|---|---|---|
 | transient, mean of eight runs (± spread of the mean) | −83.53 ± 0.29 | −79.49 ± 0.21 | −86.77 ± 0.20 |
 | model, white part | −83.90 | −80.39 | −86.94 |
-| transient without the band switches' sources | −84.37 ± 0.28 | −80.29 ± 0.21 | |
+| transient without the band switches' sources | −84.37 ± 0.28 | −80.29 ± 0.21 | −87.71 ± 0.23 |
 
 The runs were `make ringnoise RINGNOISE_MODEL=/work/ciclean/main/build/signoff/pll` with CORNERS=tt and then
 CORNERS="ss ff", which took 2125, 2064 and 2285 CPU-seconds at tt, ss and ff, two ngspice runs at a time.
-The last row adds RINGNOISE_FLAGS=--without-switches (commits 18d5c08 at ss and bf99fde at tt, 2158 and
-2252 CPU-seconds). The band switches reach the nodes through the band capacitors, above the band in which the
-model fits its node noise, and add 0.8 dB at both corners.
+The last row adds RINGNOISE_FLAGS=--without-switches (commits 18d5c08 at ss and bf99fde at tt and ff, 2158,
+2252 and 2443 CPU-seconds). The band switches reach the nodes through the band capacitors, above the band in which the
+model fits its node noise, and add 0.8 to 0.9 dB at every corner.
 
 The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid as a
 resistor ratio of vdd), the regulator's input pair is wide and its tail saturated, and the core mismatch

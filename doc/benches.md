@@ -1160,7 +1160,7 @@ full run of the same seed.
 | spread of the eight runs, of their mean (dB) | 0.83, 0.29 | 0.61, 0.21 | 0.57, 0.20 |
 | model, white part (dBc/Hz) | −83.90 | −80.39 | −86.94 |
 | transient less model (dB) | +0.37 | +0.90 | +0.17 |
-| transient without the band switches' sources (dBc/Hz) | −84.37 ± 0.28 | −80.29 ± 0.21 | |
+| transient without the band switches' sources (dBc/Hz) | −84.37 ± 0.28 | −80.29 ± 0.21 | −87.71 ± 0.23 |
 | noiseless run: 1-cycle jitter (fs rms), slope share | 5.9, 2.8% | 12.9, 2.8% | 2.1, 0.3% |
 | sources at a tenth: slope against the full run | 0.97% | 1.17% | 1.00% |
 | CPU-seconds of the check (model's ring functions) | 2125 (17) | 2064 (17) | 2285 (20) |
@@ -1171,8 +1171,8 @@ and lock points of the CI run at commit 753ec32. Each corner took 18 to 19 minut
 cores. The check is not part of the sign-off run.
 
 The row without the band switches' sources is from `make ringnoise RINGNOISE_FLAGS=--without-switches` on
-the same model run and seeds, at commit 18d5c08 with only documents changed for ss (2158 CPU-seconds) and bf99fde for tt (2252). The
-switches add 0.8 dB at both corners. They reach the ring's nodes only through the band capacitors, which
+the same model run and seeds, at commit 18d5c08 with only documents changed for ss (2158 CPU-seconds) and bf99fde for tt and ff (2252 and
+2443). The switches add 0.8 to 0.9 dB at every corner. They reach the ring's nodes only through the band capacitors, which
 pass little of their noise in the 10 kHz to 100 MHz band where the model fits its node noise, so the model
-is expected to miss most of it (its own share was not measured). Without them the transient lies 0.47 dB below the model at tt and 0.10 dB below it
-at ss.
+is expected to miss most of it (its own share was not measured). Without them the transient lies 0.47, 0.10 and 0.77 dB below the model at tt, ss
+and ff.

@@ -23,7 +23,7 @@ The last line of `signoff run` is the verdict. Other targets, each of which sets
 | `make crossings` | the vco, div, startup and model benches at the crossings of the specification's ranges, and doc/crossings.rst |
 | `make bandwidth` | one run set of the bandwidth table: the model bench at the corners and three conditions inside the ranges, the drift bench and the core mismatch bench; `python -m benches.bandwidth_table LABEL=FOLDER ... --write doc/model.md` writes the table over one or more sets |
 | `make zero-seed` | coremc's seed path at tt with no mismatch draw, held to the model bench's own figures |
-| `make ringnoise` | the ring's white phase noise at 1 MHz from eight seeded transient runs with device noise at each of `CORNERS` (tt by default), beside the model's, on the cells and lock point of a model bench run (`RINGNOISE_MODEL`, run first where it is missing), in build/signoff/ringnoise/check/CORNER/command.log |
+| `make ringnoise` | the ring's white phase noise at 1 MHz from eight seeded transient runs with device noise at each of `CORNERS` (tt by default), beside the model's, on the cells and lock point of a model bench run (`RINGNOISE_MODEL`, run first where it is missing), in build/signoff/ringnoise/check/CORNER/command.log; RINGNOISE_FLAGS passes `--runs`, `--cycles` or `--without-switches` |
 | `make datasheet` | the tables of doc/datasheet.rst and the results table of the [README](../README.md), from the last `make signoff` and `make wires` |
 
 One bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt`. The RTL must synthesise with
