@@ -175,14 +175,14 @@ taken at the harmonics of the oscillation (commit 8e8bab0, Loop model).
 |---|---|---|---|
 | transient, mean of eight runs (± spread of the mean) | −83.53 ± 0.29 | −79.49 ± 0.21 | −86.77 ± 0.20 |
 | model, node noise from 10 kHz to 100 MHz (commit 753ec32) | −83.90 | −80.39 | −86.94 |
-| model, node noise at the harmonics (commit 8e8bab0) | −83.17 | −79.43 | −86.40 |
+| model, node noise at the harmonics (commit 8e8bab0) | −83.20 | −79.45 | −86.44 |
 | transient without the band switches' sources | −84.37 ± 0.28 | −80.29 ± 0.21 | −87.71 ± 0.23 |
 
 The transient runs took 2125, 2064 and 2285 CPU-seconds at tt, ss and ff, two ngspice runs at a time. The
 last row adds RINGNOISE_FLAGS=--without-switches (commits 18d5c08 at ss and bf99fde at tt and ff, 2158,
 2252 and 2443 CPU-seconds). The band switches reach the nodes through the band capacitors, mostly above the
 band in which the model first fitted its node noise, and add 0.8 to 0.9 dB at every corner. With the node
-noise at the harmonics the model lies within 0.4 dB of the transient at every corner.
+noise at the harmonics the model lies within 0.35 dB of the transient at every corner.
 
 The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid as a
 resistor ratio of vdd), the regulator's input pair is wide and its tail saturated, and the core mismatch

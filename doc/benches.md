@@ -1223,8 +1223,8 @@ full run of the same seed.
 | transient L(1 MHz) (dBc/Hz) | −83.53 | −79.49 | −86.77 |
 | spread of the eight runs, of their mean (dB) | 0.83, 0.29 | 0.61, 0.21 | 0.57, 0.20 |
 | model, white part, node noise from 10 kHz to 100 MHz (dBc/Hz) | −83.90 | −80.39 | −86.94 |
-| model, white part, node noise at the harmonics (dBc/Hz) | −83.17 | −79.43 | −86.40 |
-| transient less model at the harmonics (dB) | −0.36 | −0.06 | −0.37 |
+| model, white part, node noise at the harmonics (dBc/Hz) | −83.20 | −79.45 | −86.44 |
+| transient less model at the harmonics (dB) | −0.33 | −0.04 | −0.33 |
 | transient without the band switches' sources (dBc/Hz) | −84.37 ± 0.28 | −80.29 ± 0.21 | −87.71 ± 0.23 |
 | noiseless run: 1-cycle jitter (fs rms), slope share | 5.9, 2.8% | 12.9, 2.8% | 2.1, 0.3% |
 | sources at a tenth: slope against the full run | 0.97% | 1.17% | 1.00% |
@@ -1242,4 +1242,4 @@ the same model run and seeds, at commit 18d5c08 with only documents changed for 
 pass little of their noise in the 10 kHz to 100 MHz band where the model first fitted its node noise. Without
 them the transient lies 0.47, 0.10 and 0.77 dB below the model of commit 753ec32 at tt, ss and ff. The model
 now reads each device's noise at the harmonics of the oscillation (Loop model), which takes up the
-switches' share, and lies within 0.4 dB of the transient with every source.
+switches' share, and lies within 0.35 dB of the transient with every source.
