@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/pll.toml
 
-.PHONY: help setup test unit signoff lock lock-fine zero-seed noise startup tuning flow layout wires crossings bandwidth datasheet clean
+.PHONY: help setup test unit signoff lock lock-fine zero-seed noise startup tuning flow layout wires crossings bandwidth divider-study datasheet clean
 
 help:
 	@echo "make setup       the virtual environment"
@@ -20,6 +20,8 @@ help:
 	@echo "                 (against WIRE_BASE = $(WIRE_BASE), $(STUDY_JOBS) runs at once)"
 	@echo "make crossings   the shortest benches at the crossings of the ranges, and doc/crossings.rst"
 	@echo "make bandwidth   the model bench at the corners and three crossings, drift and coremc, for doc/model.md"
+	@echo "make divider-study  the div bench with cdivclk = $(DIVIDER_LOAD) and the divider with a held tap and tied loads,"
+	@echo "                 at $(DIVIDER_CORNERS), and $(DIVIDER_FOLDER)/table.rst"
 	@echo "make datasheet   the tables of doc/datasheet.rst from the last make signoff and make wires"
 	@echo "make clean       remove build and .venv"
 
@@ -146,6 +148,37 @@ bandwidth: setup
 	    > $(BANDWIDTH_RUN)/hot-high-supply.log
 	signoff sim $(CONFIG) coremc --corner tt --out $(BANDWIDTH_RUN)/coremc > $(BANDWIDTH_RUN)/coremc.log
 	$(PYTHON) -m benches.bandwidth_table --workers 4 present=$(BANDWIDTH_RUN)
+
+# the div bench with the added load on the divider's coupled clock nets and at the product's, and the
+# divider's own oscillation and division ranges with its loads tied to vb_p, on the cells of the product run.
+# A div run whose rows miss still leaves its figures for the table, so its exit code is kept in its log.
+DIVIDER_FOLDER := build/divider
+DIVIDER_CORNERS := tt ss ff
+DIVIDER_LOAD := 2f
+DIVIDER_JOBS := 2
+divider-study: setup
+	mkdir -p $(DIVIDER_FOLDER)
+	$(MAKE) -j$(DIVIDER_JOBS) $(foreach corner,$(DIVIDER_CORNERS),$(DIVIDER_FOLDER)/technique-$(corner).stamp \
+	    $(DIVIDER_FOLDER)/coupling-$(corner).stamp)
+	$(PYTHON) -m benches.divider_study table --folder $(DIVIDER_FOLDER) --out $(DIVIDER_FOLDER)/table.rst \
+	    $(DIVIDER_CORNERS)
+
+$(DIVIDER_FOLDER)/product-%.stamp: $(STUDY_SOURCES)
+	rm -rf $(DIVIDER_FOLDER)/product-$*
+	signoff sim $(CONFIG) div --corner $* --out $(DIVIDER_FOLDER)/product-$* > $(DIVIDER_FOLDER)/product-$*.log 2>&1; \
+	    echo "rc=$$?" >> $(DIVIDER_FOLDER)/product-$*.log
+	touch $@
+
+$(DIVIDER_FOLDER)/coupling-%.stamp: $(STUDY_SOURCES)
+	rm -rf $(DIVIDER_FOLDER)/coupling-$*
+	signoff sim $(CONFIG) div --corner $* --at cdivclk=$(DIVIDER_LOAD) --out $(DIVIDER_FOLDER)/coupling-$* \
+	    > $(DIVIDER_FOLDER)/coupling-$*.log 2>&1; echo "rc=$$?" >> $(DIVIDER_FOLDER)/coupling-$*.log
+	touch $@
+
+$(DIVIDER_FOLDER)/technique-%.stamp: $(DIVIDER_FOLDER)/product-%.stamp
+	$(PYTHON) -m benches.divider_study technique --run $(DIVIDER_FOLDER)/product-$*/spec/div/$* \
+	    --out $(DIVIDER_FOLDER)/technique/$* > $(DIVIDER_FOLDER)/technique-$*.log
+	touch $@
 
 clean:
 	rm -rf build .venv

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from . import measure, rules
+from . import measure, mismatch, rules
 from .spice import Run
 from .start import divider_outputs, divider_state, ic_line, kicked_start, operating_point, stored_voltages
 
@@ -418,3 +418,111 @@ def edge_search(divides_at, inside, outside, runs, middle_first=False):
         else:
             outside = middle
     return inside, used
+
+
+# the technique study: loads tied to vb_p, and the divider with its tap held static
+
+TIED = "cml_div4_tied"
+
+
+def tied_loads(header, lines):
+    """cml_div4 as cml_div4_tied, with the PMOS load gates tied to vb_p: the capacitors that couple the clock
+    onto load_clk and load_clkb are left out and the bias feeds of those nets become 1 ohm."""
+    body, dropped, tied = [], 0, 0
+    for line in lines:
+        tokens = mismatch.code(line).split()
+        kind = tokens[0][0].lower() if tokens else ""
+        nodes = {token.lower() for token in tokens[1:3]}
+        gates = nodes & {"load_clk", "load_clkb"}
+        if kind == "c" and len(gates) == 1 and nodes - gates <= {"clk", "clkb"} and len(nodes) == 2:
+            dropped += 1
+            continue
+        if kind == "r" and len(gates) == 1 and nodes - gates == {"vb_p"}:
+            line = " ".join(tokens[:3] + ["1"])
+            tied += 1
+        body.append(line)
+    if dropped != 2 or tied != 2:
+        raise ValueError(f"cml_div4 has {dropped} load coupling capacitors and {tied} load bias feeds, not 2 and 2")
+    ports = mismatch.SUBCKT.sub(f".subckt {TIED}", header, count=1)
+    return "\n".join([ports] + body + [f".ends {TIED}"])
+
+
+def with_divider(body, definition, name):
+    """Deck body lines with the chain's divider instance on the subcircuit `name`, defined first."""
+    lines, found = [], 0
+    for line in body:
+        if line.startswith("xdiv ") or "\nxdiv " in line:
+            text = []
+            for part in line.split("\n"):
+                tokens = part.split()
+                if tokens and tokens[0] == "xdiv":
+                    if tokens[-1] != "cml_div4":
+                        raise ValueError(f"the divider instance calls {tokens[-1]}, not cml_div4")
+                    part = " ".join(tokens[:-1] + [name])
+                    found += 1
+                text.append(part)
+            line = "\n".join(text)
+        lines.append(line)
+    if found != 1:
+        raise ValueError(f"the deck body holds {found} divider instances, not one")
+    return [definition] + lines
+
+
+def steady_rate(edges, start, stop, least=8, tolerance=0.05):
+    """Mean frequency (Hz) of edges between start and stop, and the largest period's departure from the median.
+
+    At least `least` periods must lie in the window and the last edge must lie within two median periods of
+    stop, or the output counts as stopped and None is returned for the frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and increasing")
+    start, stop = float(start), float(stop)
+    if not stop > start:
+        raise ValueError(f"empty window: start {start!r}, stop {stop!r}")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < least + 1:
+        return None, None
+    periods = np.diff(inside)
+    median = float(np.median(periods))
+    if stop - inside[-1] > 2 * median:
+        return None, None
+    spread = float(np.max(np.abs(periods / median - 1)))
+    return (len(inside) - 1) / (inside[-1] - inside[0]), spread
+
+
+def division_ranges(points):
+    """Runs of neighbouring grid frequencies that divide, as (low, high, below, above) in Hz.
+
+    points are (frequency, divides) pairs in any order. below and above are the grid's next frequencies
+    outside the run, which fail, or None at the grid's ends.
+    """
+    points = sorted((float(frequency), bool(good)) for frequency, good in points)
+    frequencies = [frequency for frequency, _ in points]
+    if not points or len(set(frequencies)) != len(frequencies) or not all(math.isfinite(f) and f > 0
+                                                                              for f in frequencies):
+        raise ValueError("the grid needs distinct positive frequencies")
+    ranges, first = [], None
+    for index, (frequency, good) in enumerate(points + [(None, False)]):
+        if good and first is None:
+            first = index
+        elif not good and first is not None:
+            below = frequencies[first - 1] if first > 0 else None
+            above = frequency
+            ranges.append((frequencies[first], frequencies[index - 1], below, above))
+            first = None
+    return ranges
+
+
+def bisect_edge(divides_at, inside, outside, runs):
+    """The frequency nearest the edge seen to divide, in `runs` halvings between `inside` (divides) and
+    `outside` (fails)."""
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 0:
+        raise ValueError(f"runs must be a non-negative integer, got {runs!r}")
+    for _ in range(runs):
+        middle = 0.5 * (inside + outside)
+        if divides_at(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside

@@ -27,6 +27,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A value written as SPICE writes it (2f, 0.3e-15, 1.5meg); anything else is refused."""
+    match = NUMBER.fullmatch(str(text).strip())
+    if match is None:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
 class Corner:
     """The conditions that the sign-off tool hands to a command bench."""
 
@@ -40,15 +52,18 @@ class Corner:
             self.header = Path(environ["SIGNOFF_HEADER"])
             self.netlist = Path(environ["SIGNOFF_NETLIST"])
             self.folder = Path(environ["SIGNOFF_DIR"])
+            self.divider_load = spice_number(environ.get("SIGNOFF_CDIVCLK", "0"))
         except (KeyError, ValueError) as error:
             raise SimulationError(f"the bench needs the sign-off tool's conditions ({error})") from None
+        if self.divider_load < 0:
+            raise SimulationError(f"cdivclk must not be negative, got {self.divider_load:g} F")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
 
     def deck(self, title, body):
         lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                 f".param ptat={(self.temp + 273.15) / T_NOMINAL:.8f}"]
+                 f".param ptat={(self.temp + 273.15) / T_NOMINAL:.8f}", f".param cdivclk={self.divider_load:.6e}"]
         lines += [f'.include "{ROOT / parent}"' for parent in PARENTS]
         return "\n".join(lines + [body, ".end", ""])
 

@@ -22,10 +22,11 @@ Rp_clkb load_clkb vb_p {200k*rscale} $ as Rn_clk
 * carries extra load, and the common-mode clock kicks tip the loop out of it
 Cstart mid4b vss {0.2f*cscale} $ small against the 2 fF hold capacitors, enough to tip the start
 
-Cw_tail_clk tail_clk vss {cwire}
-Cw_tail_clkb tail_clkb vss {cwire}
-Cw_load_clk load_clk vss {cwire}
-Cw_load_clkb load_clkb vss {cwire}
+* cdivclk is added wiring on the coupled nets for the coupling study, 0 in the product
+Cw_tail_clk tail_clk vss {cwire+cdivclk}
+Cw_tail_clkb tail_clkb vss {cwire+cdivclk}
+Cw_load_clk load_clk vss {cwire+cdivclk}
+Cw_load_clkb load_clkb vss {cwire+cdivclk}
 Cw_mid2 mid2 vss {cwire}
 Cw_mid2b mid2b vss {cwire}
 Cw_mid4 mid4 vss {cwire}

@@ -334,3 +334,99 @@ def test_edge_search_from_the_middle_stops_at_a_dividing_far_end():
 def test_edge_search_rejects_a_bad_run_count():
     with pytest.raises(ValueError):
         divider.edge_search(lambda f: True, 6.4e9, 3.0e9, 0)
+
+
+# loads tied to vb_p
+
+def netlist_definition():
+    from pamring import mismatch
+    from pamring.spice import ROOT
+    return mismatch.read([ROOT / "spice" / "cml_div4.sp"])["cml_div4"]
+
+
+def test_tied_loads_drop_only_the_load_coupling():
+    header, lines = netlist_definition()
+    tied = divider.tied_loads(header, lines).splitlines()
+    assert tied[0].split()[:2] == [".subckt", divider.TIED]
+    assert tied[0].split()[2:] == header.split()[2:]
+    assert tied[-1] == f".ends {divider.TIED}"
+    devices = {line.split()[0].lower(): line.split() for line in tied if line and line[0].isalpha()}
+    assert "cp_clk" not in devices and "cp_clkb" not in devices
+    assert devices["cn_clk"][1:3] == ["clk", "tail_clk"] and devices["cn_clkb"][1:3] == ["clkb", "tail_clkb"]
+    assert devices["rp_clk"][1:] == ["load_clk", "vb_p", "1"]
+    assert devices["rp_clkb"][1:] == ["load_clkb", "vb_p", "1"]
+    assert devices["rn_clk"][3].startswith("{200k")
+    assert len(devices) == len([line for line in lines if line and line[0].isalpha()]) - 2
+
+
+def test_tied_loads_need_both_load_feeds():
+    header, lines = netlist_definition()
+    with pytest.raises(ValueError):
+        divider.tied_loads(header, [line for line in lines if not line.lower().startswith("cp_clkb")])
+    with pytest.raises(ValueError):
+        divider.tied_loads(header, [line for line in lines if not line.lower().startswith("rp_clk ")])
+    with pytest.raises(ValueError):
+        divider.tied_loads(header, lines + ["Cp_extra clk load_clk 1f"])
+
+
+def test_with_divider_points_the_chain_at_the_variant():
+    body = ["vdd vdd 0 {vdd}", divider.CHAIN, ".end"]
+    changed = divider.with_divider(body, ".subckt other\n.ends other", "other")
+    assert changed[0] == ".subckt other\n.ends other"
+    instances = [line for line in changed[2].split("\n") if line.startswith("xdiv ")]
+    assert len(instances) == 1 and instances[0].split()[-1] == "other"
+    assert instances[0].split()[1:-1] == "vdd 0 clk_out clkb_out vb_n vb_p i ib q qb".split()
+    with pytest.raises(ValueError):
+        divider.with_divider(["vdd vdd 0 {vdd}"], "", "other")
+    with pytest.raises(ValueError):
+        divider.with_divider([divider.CHAIN, divider.CHAIN], "", "other")
+
+
+# held tap
+
+def test_steady_rate_reads_the_rate_and_spread():
+    rate, spread = divider.steady_rate(edges(1, 200, frequency=5.83e9), 10e-9, 30e-9)
+    assert rate == pytest.approx(5.83e9, rel=1e-9)
+    assert spread == pytest.approx(0, abs=1e-9)
+    slow, _ = divider.steady_rate(edges(2, 200, frequency=5.83e9), 10e-9, 60e-9)
+    assert slow == pytest.approx(5.83e9 / 2, rel=1e-9)
+    uneven = np.cumsum(np.tile([100e-12, 120e-12], 100))
+    rate, spread = divider.steady_rate(uneven, 1e-9, uneven[-1])
+    assert rate == pytest.approx(1 / 110e-12, rel=1e-3)
+    assert spread == pytest.approx(1 / 11, rel=1e-3)
+
+
+def test_steady_rate_calls_a_stopped_output_stopped():
+    assert divider.steady_rate(edges(1, 200, frequency=5.83e9), 10e-9, 60e-9) == (None, None)
+    assert divider.steady_rate(edges(1, 5, frequency=1e9), 0, 5e-9) == (None, None)
+
+
+def test_steady_rate_refuses_garbled_edges():
+    with pytest.raises(ValueError):
+        divider.steady_rate([1e-9, 0.5e-9, 2e-9], 0, 3e-9)
+    with pytest.raises(ValueError):
+        divider.steady_rate([1e-9, float("nan")], 0, 3e-9)
+    with pytest.raises(ValueError):
+        divider.steady_rate(edges(1, 20), 2e-9, 1e-9)
+
+
+# division ranges
+
+def test_division_ranges_finds_each_run_with_its_failing_neighbours():
+    points = [(3e9, False), (1e9, True), (2e9, True), (4e9, True), (5e9, False), (6e9, True)]
+    assert divider.division_ranges(points) == [(1e9, 2e9, None, 3e9), (4e9, 4e9, 3e9, 5e9), (6e9, 6e9, 5e9, None)]
+    assert divider.division_ranges([(1e9, False), (2e9, False)]) == []
+    with pytest.raises(ValueError):
+        divider.division_ranges([(1e9, True), (1e9, False)])
+    with pytest.raises(ValueError):
+        divider.division_ranges([])
+    with pytest.raises(ValueError):
+        divider.division_ranges([(float("nan"), True)])
+
+
+def test_bisect_edge_closes_on_the_edge_from_either_side():
+    assert divider.bisect_edge(lambda f: f <= 17.3e9, 15e9, 20e9, 8) == pytest.approx(17.3e9, abs=20e6)
+    assert divider.bisect_edge(lambda f: f >= 1.13e9, 2e9, 1e9, 8) == pytest.approx(1.13e9, abs=5e6)
+    assert divider.bisect_edge(lambda f: f <= 17.3e9, 15e9, 20e9, 0) == 15e9
+    with pytest.raises(ValueError):
+        divider.bisect_edge(lambda f: True, 1, 2, -1)

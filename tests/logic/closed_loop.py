@@ -292,6 +292,33 @@ class CountingPlant:
         return Record(tuple(period * (-0.45 + 0.4 * i / edges) for i in range(edges)))
 
 
+class HeldTap:
+    """A stopped ring: the divider chain runs on its own oscillation, so div_clk keeps one rate (Hz) whatever
+    the band and trim codes, while the bias is on. phase_bad stays clear, which is the flag most in favour of
+    a false lock. With `ring` the ring runs as that plant until the trim ends, and stops from the band search
+    on."""
+
+    def __init__(self, dut, rate_hz, ring=None):
+        self.dut, self.rate, self.ring = dut, rate_hz, ring
+        self.period = 1 / rules.F_REF
+        self.next_edge, self.calls = 0.0, 0
+
+    def reference_cycle(self, band, trim_p, en_cp, preset, **codes):
+        centre, self.calls = self.calls * self.period, self.calls + 1
+        if self.ring is not None and int(self.dut.state.value) < SEARCH_STATE:
+            self.next_edge = centre + self.period / 2
+            return self.ring.reference_cycle(band, trim_p, en_cp, preset, **codes)
+        if not codes.get("en_bias", True) or self.rate <= 0:
+            self.next_edge = centre + self.period / 2
+            return Record(())
+        edges = []
+        self.next_edge = max(self.next_edge, centre - self.period / 2)
+        while self.next_edge < centre + self.period / 2:
+            edges.append(self.next_edge - centre)
+            self.next_edge += 1 / self.rate
+        return Record(tuple(edges))
+
+
 class StuckFlag:
     """The model with phase_bad held high while `stuck`, as a PFD whose flag never clears."""
 

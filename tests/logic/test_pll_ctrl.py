@@ -6,10 +6,11 @@ from cocotb.triggers import Timer
 from pamring import model, rules
 
 from closed_loop import (BAND, CLOSE_BLANK, CLOSE_STATE, CODES, CONTROL, COUNT, FAIL_STATE, FLAG_DELAY, HIGH,
-                         LOCK_CYCLES, LOCK_STATE, LOSS_CYCLES, LOW, MOST, PERIOD_PS, PUMP, SEQUENCE, STATUS, TRIM,
+                         LOCK_CYCLES, LOCK_STATE, LOSS_CYCLES, LOW, MOST, PERIOD_PS, PUMP, SEQUENCE, SETTLED, START_PHASE,
+                         START_VCTRL, STATUS, TRIM,
                          TRIM_OUT, TRIM_STATE, WATCHDOG_CYCLES, WINDOW_STATE, WORKING, Checks, ClosedLoop,
-                         CountingPlant, FlagSchedule, NeverDivides, StuckFlag, calibrate_and_lock, check_open, ended,
-                         logic_loop, shifted)
+                         CountingPlant, FlagSchedule, HeldTap, NeverDivides, StuckFlag, calibrate_and_lock, check_open,
+                         ended, logic_loop, shifted)
 
 STEP = 150e6
 
@@ -26,6 +27,38 @@ async def band_search(dut, case, band0_at_vmid, fails):
     loop = await calibrate_and_lock(dut, check, parameters, expect_fail=fails)
     if not fails:
         check("end band", loop.history[-1]["band"] == (0 if case == "band 0" else 15), f"band {loop.history[-1]['band']}")
+    check.finish()
+
+
+# stopped ring, with div_clk from the divider's own oscillation through the TSPC divide-by-4
+
+HELD_TAP_RATES = {"tt": 5.83e9 / 4, "ss": 4.13e9 / 4}
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(HELD_TAP_RATES), stopped=["from the start", "after the trim"])
+async def stopped_ring(dut, corner, stopped):
+    rate = HELD_TAP_RATES[corner]
+    check = Checks(dut, f"ring stopped {stopped}, div_clk at {rate / 1e9:.4g} GHz ({corner})")
+    parameters = logic_loop()
+    ring = model.EdgeModel(parameters, 8, START_VCTRL, phase_s=START_PHASE) if stopped == "after the trim" else None
+    loop = ClosedLoop(dut, parameters, plant=HeldTap(dut, rate, ring))
+    await loop.start()
+    await loop.enable()
+    await loop.run(SEQUENCE, until=ended)
+
+    held = lambda cycles: (int(rate * cycles / rules.F_REF), int(rate * cycles / rules.F_REF) + 1)
+    if ring is None:
+        counts = [loop.trim_counts.get(code) for code in range(rules.TRIM_CODES)]
+        check("trim counts at the held rate", all(count in held(rules.TRIM_CYCLES) for count in counts),
+              f"counts {counts}, expected {held(rules.TRIM_CYCLES)}")
+        check("no band search", not loop.visited, f"visited {loop.visited}")
+    else:
+        check("band search complete", len(loop.visited) == rules.BAND_BITS + 1, f"visited {loop.visited}")
+        check("band counts at the held rate", all(count in held(rules.BAND_CYCLES) for _, count in loop.visited),
+              f"visited {loop.visited}, expected {held(rules.BAND_CYCLES)}")
+    await loop.run(SETTLED)
+    check_open(loop, check)
     check.finish()
 
 
