@@ -158,26 +158,33 @@ DIVIDER_LOAD := 2f
 DIVIDER_JOBS := 2
 divider-study: setup
 	mkdir -p $(DIVIDER_FOLDER)
-	$(MAKE) -j$(DIVIDER_JOBS) $(foreach corner,$(DIVIDER_CORNERS),$(DIVIDER_FOLDER)/technique-$(corner).stamp \
-	    $(DIVIDER_FOLDER)/coupling-$(corner).stamp)
+	$(MAKE) -j$(DIVIDER_JOBS) $(foreach corner,$(DIVIDER_CORNERS),$(DIVIDER_FOLDER)/held-$(corner).stamp \
+	    $(DIVIDER_FOLDER)/ranges-$(corner).stamp $(DIVIDER_FOLDER)/coupling-$(corner).stamp)
 	$(PYTHON) -m benches.divider_study table --folder $(DIVIDER_FOLDER) --out $(DIVIDER_FOLDER)/table.rst \
 	    $(DIVIDER_CORNERS)
 
-$(DIVIDER_FOLDER)/product-%.stamp: $(STUDY_SOURCES)
+DIVIDER_SOURCES := $(filter-out benches/divider_study.py, $(STUDY_SOURCES))
+.PRECIOUS: $(DIVIDER_FOLDER)/product-%.stamp
+$(DIVIDER_FOLDER)/product-%.stamp: $(DIVIDER_SOURCES)
 	rm -rf $(DIVIDER_FOLDER)/product-$*
 	signoff sim $(CONFIG) div --corner $* --out $(DIVIDER_FOLDER)/product-$* > $(DIVIDER_FOLDER)/product-$*.log 2>&1; \
 	    echo "rc=$$?" >> $(DIVIDER_FOLDER)/product-$*.log
 	touch $@
 
-$(DIVIDER_FOLDER)/coupling-%.stamp: $(STUDY_SOURCES)
+$(DIVIDER_FOLDER)/coupling-%.stamp: $(DIVIDER_SOURCES)
 	rm -rf $(DIVIDER_FOLDER)/coupling-$*
 	signoff sim $(CONFIG) div --corner $* --at cdivclk=$(DIVIDER_LOAD) --out $(DIVIDER_FOLDER)/coupling-$* \
 	    > $(DIVIDER_FOLDER)/coupling-$*.log 2>&1; echo "rc=$$?" >> $(DIVIDER_FOLDER)/coupling-$*.log
 	touch $@
 
-$(DIVIDER_FOLDER)/technique-%.stamp: $(DIVIDER_FOLDER)/product-%.stamp
-	$(PYTHON) -m benches.divider_study technique --run $(DIVIDER_FOLDER)/product-$*/spec/div/$* \
-	    --out $(DIVIDER_FOLDER)/technique/$* > $(DIVIDER_FOLDER)/technique-$*.log
+$(DIVIDER_FOLDER)/held-%.stamp: $(DIVIDER_FOLDER)/product-%.stamp benches/divider_study.py
+	$(PYTHON) -m benches.divider_study held --run $(DIVIDER_FOLDER)/product-$*/spec/div/$* \
+	    --out $(DIVIDER_FOLDER)/technique/$* > $(DIVIDER_FOLDER)/held-$*.log
+	touch $@
+
+$(DIVIDER_FOLDER)/ranges-%.stamp: $(DIVIDER_FOLDER)/product-%.stamp benches/divider_study.py
+	$(PYTHON) -m benches.divider_study ranges --run $(DIVIDER_FOLDER)/product-$*/spec/div/$* \
+	    --out $(DIVIDER_FOLDER)/technique/$* > $(DIVIDER_FOLDER)/ranges-$*.log
 	touch $@
 
 clean:

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pamring import divider, measure, mismatch
+from pamring import divider, measure, mismatch, rules
 from pamring.divider import Chain, Tap
 from pamring.spice import ROOT, Corner, Run, SimulationError
 from pamring.start import ic_line
@@ -19,10 +19,11 @@ VARIANTS = (("modulated", False, TRIM_CODE), ("tied", True, TRIM_CODE), ("tied_s
 GRID_GHZ = (0.5, 1.0, 1.5, 2.0, 2.5) + tuple(float(f) for f in range(3, 31))
 EDGE_RUNS = 3
 
-# the held tap's run, with the trim codes it visits and the part of it that is judged
-SELF_CODES = (0, TRIM_CODE, STRONGEST_CODE)
+# the held tap's runs, one for each trim code, judged after SELF_SETTLE; a div_clk of 160 MHz still shows
+# the SELF_LEAST periods that steady_rate asks for
 SELF_STOP = 40e-9
-SELF_SETTLE = 10e-9
+SELF_SETTLE = 8e-9
+SELF_LEAST = 5
 SELF_MAX_STEP = 2e-12
 SELF_PROBES = ["v(i)", "v(ib)", "v(div4)", "v(div_clk)"]
 
@@ -123,9 +124,14 @@ def self_oscillation(chain, code):
                "div_clk": measure.edge_times(time, waves["v(div_clk)"], chain.half)}
     result = {"trim_p": code}
     for output, edges in outputs.items():
-        rate, spread = divider.steady_rate(edges, SELF_SETTLE, SELF_STOP)
-        result |= {f"{output}_ghz": None if rate is None else rate / 1e9, f"{output}_spread": spread,
+        rate, spread = divider.steady_rate(edges, SELF_SETTLE, SELF_STOP, SELF_LEAST)
+        result |= {f"{output}_ghz": None if rate is None else float(rate) / 1e9, f"{output}_spread": spread,
                    f"{output}_edges": int(len(edges))}
+
+    # the counts that the logic reads of this div_clk
+    rate = result["div_clk_ghz"]
+    for name, cycles in (("trim_count", rules.TRIM_CYCLES), ("band_count", rules.BAND_CYCLES)):
+        result[name] = 0 if rate is None else rules.count(rate * 1e9 * rules.RATIO, cycles)
     return result
 
 
@@ -144,28 +150,38 @@ def division_range(chain, code, grid=GRID_GHZ, runs=EDGE_RUNS):
     return {"points": [[frequency / 1e9, good] for frequency, good in points], "ranges": ranges}
 
 
-def technique(run, out):
+def study_setup(run, out):
     folder = Path(out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = study_corner(run, folder)
     tap = bench_tap(printed(Path(run) / "command.log"))
+    return folder, corner, tap
+
+
+def held(run, out):
+    folder, corner, tap = study_setup(run, out)
+    chain = Variant(corner, tap, "held")
+    result = {"corner": corner.name, "commit": commit(), "codes": []}
+    for code in range(rules.TRIM_CODES):
+        result["codes"].append(self_oscillation(chain, code))
+        print(json.dumps(result["codes"][-1]), flush=True)
+    result["cpu_s"] = chain.cpu_seconds()
+    (folder / "held.json").write_text(json.dumps(result, indent=1) + "\n")
+    return 0
+
+
+def ranges(run, out):
+    folder, corner, tap = study_setup(run, out)
     header, lines = mismatch.read([ROOT / "spice" / "cml_div4.sp"])["cml_div4"]
     tied = divider.tied_loads(header, lines)
-
-    result = {"corner": corner.name, "commit": commit(), "self_oscillation": [], "variants": {}}
-    held = Variant(corner, tap, "held")
-    for code in SELF_CODES:
-        result["self_oscillation"].append(self_oscillation(held, code))
-        print(json.dumps(result["self_oscillation"][-1]), flush=True)
-    cpu = held.cpu_seconds()
+    result = {"corner": corner.name, "commit": commit(), "variants": {}, "cpu_s": 0.0}
     for label, is_tied, code in VARIANTS:
         chain = Variant(corner, tap, label, tied if is_tied else None, divider.TIED if is_tied else None)
         result["variants"][label] = {"trim_p": code, "tied": is_tied} | division_range(chain, code)
         result["variants"][label]["cpu_s"] = chain.cpu_seconds()
-        cpu += chain.cpu_seconds()
+        result["cpu_s"] += chain.cpu_seconds()
         print(label, json.dumps(result["variants"][label]["ranges"]), flush=True)
-    result["cpu_s"] = cpu
-    (folder / "technique.json").write_text(json.dumps(result, indent=1) + "\n")
+    (folder / "ranges.json").write_text(json.dumps(result, indent=1) + "\n")
     return 0
 
 
@@ -206,37 +222,44 @@ def div_runs(folder, corner):
     return found
 
 
+def study_file(folder, corner, name):
+    path = Path(folder) / "technique" / corner / name
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
 def table(folder, corners):
     folder = Path(folder)
     rows, commits = [], set()
     for corner in corners:
-        path = folder / "technique" / corner / "technique.json"
-        study = json.loads(path.read_text()) if path.is_file() else None
-        runs = div_runs(folder, corner)
-        if study is not None:
-            commits.add(study["commit"])
-        rows.append((corner, study, runs))
+        held_codes, ranges_found = study_file(folder, corner, "held.json"), study_file(folder, corner, "ranges.json")
+        commits |= {item["commit"] for item in (held_codes, ranges_found) if item is not None}
+        rows.append((corner, held_codes, ranges_found, div_runs(folder, corner)))
 
     lines = ["Divider technique and coupling load (schematic)", "",
              f"commit {', '.join(sorted(commits)) or 'none'}, corners {' '.join(corners)}", ""]
-    head = ("Corner", "trim_p", "CML GHz", "div_clk GHz", "Loads tied, code 8", "Loads tied, code 15",
-            "Load modulation, code 8")
+    head = ("Corner", "Load modulation, code 8", "Loads tied, code 8", "Loads tied, code 15")
     body = []
-    for corner, study, _ in rows:
-        if study is None:
-            body.append((corner, "...", "not run", "", "", "", ""))
+    for corner, _, found, _ in rows:
+        if found is None:
+            body.append((corner, "not run", "", ""))
             continue
-        variants = study["variants"]
-        for index, item in enumerate(study["self_oscillation"]):
-            ranges = ([ranges_text(variants[label]["ranges"]) for label, _, _ in VARIANTS] if index == 0
-                      else ["", "", ""])
+        body.append((corner, *[ranges_text(found["variants"][label]["ranges"]) for label, _, _ in VARIANTS]))
+    lines += ["Division ranges (GHz)", ""] + rst_table(head, body) + [""]
+
+    head = ("Corner", "trim_p", "CML GHz", "div_clk GHz", "trim count", "band count")
+    body = []
+    for corner, found, _, _ in rows:
+        if found is None:
+            body.append((corner, "...", "not run", "", "", ""))
+            continue
+        for index, item in enumerate(found["codes"]):
             body.append((corner if index == 0 else "", str(item["trim_p"]), rate_text(item["cml_ghz"]),
-                         rate_text(item["div_clk_ghz"]), *ranges))
-    lines += rst_table(head, body) + [""]
+                         rate_text(item["div_clk_ghz"]), str(item["trim_count"]), str(item["band_count"])))
+    lines += ["Tap held at its mean", ""] + rst_table(head, body) + [""]
 
     head = ("Corner", "cdivclk", "trim_code", "f_min GHz", "f_max GHz", "startup cycles", "CPU s")
     body = []
-    for corner, _, runs in rows:
+    for corner, _, _, runs in rows:
         for kind in ("product", "coupling"):
             item = runs[kind]
             load = item["run"].partition("_cdivclk_")[2] or "0"
@@ -245,7 +268,7 @@ def table(folder, corners):
                 continue
             body.append((corner, load, f"{item['trim_code']:.0f}", f"{item['f_min_ghz']:.4g}",
                          f"{item['f_max_ghz']:.4g}", f"{item['startup_cycles']:.0f}", f"{item['bench_cpu_s']:.0f}"))
-    lines += rst_table(head, body)
+    lines += ["div bench", ""] + rst_table(head, body)
     return "\n".join(lines) + "\n"
 
 
@@ -259,9 +282,11 @@ def rst_table(head, body):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="benches.divider_study")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("technique", help="held tap and division ranges on a div bench run's cells")
-    run.add_argument("--run", required=True, help="a div bench run folder (spec/div/<corner>)")
-    run.add_argument("--out", required=True)
+    for name, text in (("held", "the chain with its tap held, at every trim code"),
+                       ("ranges", "division ranges with the loads modulated and tied")):
+        run = commands.add_parser(name, help=f"{text}, on a div bench run's cells")
+        run.add_argument("--run", required=True, help="a div bench run folder (spec/div/<corner>)")
+        run.add_argument("--out", required=True)
     summary = commands.add_parser("table", help="the study's table from its folder")
     summary.add_argument("--folder", required=True)
     summary.add_argument("--out", required=True)
@@ -269,9 +294,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        if options.command == "technique":
+        if options.command in ("held", "ranges"):
             os.environ["SPICE_USERINIT_DIR"] = str(Path(options.run).resolve().parents[2] / "spice")
-            return technique(options.run, options.out)
+            return (held if options.command == "held" else ranges)(options.run, options.out)
         text = table(options.folder, options.corners)
         Path(options.out).write_text(text)
         print(text, end="")

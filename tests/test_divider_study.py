@@ -103,14 +103,16 @@ def test_bench_tap_from_the_log(tmp_path):
 
 # the table
 
-def study(corner):
-    variants = {"modulated": [{"low_ghz": 1.1, "high_ghz": 23.9, "low_open": False, "high_open": False}],
-                "tied": [], "tied_strongest": [{"low_ghz": 15.2, "high_ghz": 30.0, "low_open": False,
-                                                "high_open": True}]}
-    return {"corner": corner, "commit": "abc1234",
-            "self_oscillation": [{"trim_p": 0, "cml_ghz": 5.5, "div_clk_ghz": 1.375},
-                                 {"trim_p": 8, "cml_ghz": 5.83, "div_clk_ghz": None}],
-            "variants": {label: {"ranges": ranges} for label, ranges in variants.items()}}
+def write_study(folder, corner):
+    ranges = {"modulated": [{"low_ghz": 1.1, "high_ghz": 23.9, "low_open": False, "high_open": False}],
+              "tied": [], "tied_strongest": [{"low_ghz": 15.2, "high_ghz": 30.0, "low_open": False,
+                                              "high_open": True}]}
+    codes = [{"trim_p": 0, "cml_ghz": 5.5, "div_clk_ghz": 1.375, "trim_count": 34, "band_count": 110},
+             {"trim_p": 1, "cml_ghz": 5.83, "div_clk_ghz": None, "trim_count": 0, "band_count": 0}]
+    (folder / "technique" / corner).mkdir(parents=True)
+    (folder / "technique" / corner / "held.json").write_text(json.dumps({"commit": "abc1234", "codes": codes}))
+    (folder / "technique" / corner / "ranges.json").write_text(json.dumps(
+        {"commit": "abc1234", "variants": {label: {"ranges": found} for label, found in ranges.items()}}))
 
 
 def test_table_of_a_study(tmp_path):
@@ -118,16 +120,17 @@ def test_table_of_a_study(tmp_path):
     coupling = tmp_path / "coupling-ss" / "spec" / "div" / "ss_cdivclk_2f"
     coupling.mkdir(parents=True)
     (coupling / "command.log").write_text(LOG.replace("14.1304", "12.5"))
-    (tmp_path / "technique" / "ss").mkdir(parents=True)
-    (tmp_path / "technique" / "ss" / "technique.json").write_text(json.dumps(study("ss")))
+    write_study(tmp_path, "ss")
     text = divider_study.table(tmp_path, ["ss"])
     assert "commit abc1234" in text
     rows = text.splitlines()
-    first = next(line for line in rows if line.startswith("ss  "))
-    assert first.split()[:4] == ["ss", "0", "5.5", "1.38"]
-    assert "1.1 to 23.9" in first and "none" in first and "15.2 to ≥ 30" in first
-    assert any(line.split() == ["8", "5.83", "stopped"] for line in rows)
-    assert [line.split()[1:5] for line in rows if line.startswith("ss ") and line != first] == [
+    ranges = next(line for line in rows if line.startswith("ss  "))
+    assert "none" in ranges and "1.1 to 23.9" in ranges and "15.2 to ≥ 30" in ranges
+    assert ranges.index("1.1 to") < ranges.index("none") < ranges.index("15.2")
+    assert rows[rows.index(ranges) - 2].split()[1:3] == ["Load", "modulation,"]
+    assert any(line.split() == ["ss", "0", "5.5", "1.38", "34", "110"] for line in rows)
+    assert any(line.split() == ["1", "5.83", "stopped", "0", "0"] for line in rows)
+    assert [line.split()[1:5] for line in rows if line.startswith("ss ") and len(line.split()) == 7] == [
         ["0", "8", "2.5", "14.13"], ["2f", "8", "2.5", "12.5"]]
 
 
