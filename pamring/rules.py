@@ -15,6 +15,9 @@ BAND_TARGET = 32
 BAND_TOLERANCE = 2
 # a band step (up to 3.2 counts near the target over the corners) and one count of phase
 BAND_RESIDUAL = 4
+# least difference of the first two trials' counts, four bands apart, below which div_clk does not follow
+# the band (a stopped ring under the divider's own oscillation)
+BAND_SPREAD = 2
 
 # divider trim, at band 8 with vctrl held at vmid
 TRIM_BAND = 8
@@ -48,6 +51,7 @@ def band_search(count_of, target=BAND_TARGET, tolerance=BAND_TOLERANCE, residual
     code runs faster, so a bit is kept while its count does not exceed the target. The final count judges the
     limits: more than `tolerance` counts above the target fails at every band, and below it the top band fails
     beyond `tolerance` and every other band beyond `residual`, which allows a band step and a count of phase.
+    The search also fails when the first two trials, four bands apart, count within BAND_SPREAD of each other.
     Returns (band, final_count, failed, visited), visited being the (band, count) pairs in order.
     """
     band, visited = 0, []
@@ -61,7 +65,8 @@ def band_search(count_of, target=BAND_TARGET, tolerance=BAND_TOLERANCE, residual
     visited.append((band, final))
     top = (1 << bits) - 1
     low = target - (tolerance if band == top else residual)
-    failed = final > target + tolerance or final < low
+    flat = abs(visited[1][1] - visited[0][1]) < BAND_SPREAD
+    failed = final > target + tolerance or final < low or flat
     return band, final, failed, visited
 
 

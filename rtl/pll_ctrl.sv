@@ -33,6 +33,7 @@ module pll_ctrl (
     localparam int BAND_TARGET     = 32;
     localparam int BAND_TOLERANCE  = 2;
     localparam int BAND_RESIDUAL   = 4;
+    localparam int BAND_SPREAD     = 2;
     localparam int CLOSE_BLANK     = 16;
     localparam int WATCHDOG_CYCLES = 256;
     localparam logic [3:0] TRIM_BAND = 4'd8;
@@ -180,6 +181,10 @@ module pll_ctrl (
     logic trim_store;
     logic trim_rank;
     logic search_done;
+
+    logic [7:0] first_trial;
+    logic [7:0] trial_spread;
+    logic       band_flat;
 
     assign window_count = count_now - snapshot;
     assign trial_band   = search_band | (final_count ? 4'd0 : 4'd1 << bit_index);
@@ -411,6 +416,10 @@ module pll_ctrl (
                 state_next = IDLE;
         endcase
 
+        // a stopped ring leaves div_clk to the divider's own oscillation, whose count does not follow the band
+        if (state == SEARCH && search_done && final_count && band_flat)
+            state_next = FAIL;
+
         if (state_next == FAIL)
             cal_fail_next = 1'b1;
 
@@ -455,6 +464,20 @@ module pll_ctrl (
             locked       <= locked_next;
             lost         <= lost_next;
             cal_fail     <= cal_fail_next;
+        end
+
+    // the first two trials of the band search lie four bands apart
+    assign trial_spread = window_count > first_trial ? window_count - first_trial : first_trial - window_count;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            first_trial <= '0;
+            band_flat   <= 1'b0;
+        end else if (state == SEARCH && search_done && !final_count) begin
+            if (bit_index == 2'd3)
+                first_trial <= window_count;
+            if (bit_index == 2'd2)
+                band_flat <= trial_spread < BAND_SPREAD;
         end
 
     // working registers that every step sets before it reads them, so they need no reset

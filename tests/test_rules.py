@@ -55,13 +55,13 @@ def table(counts):
 
 @pytest.mark.parametrize("final, failed", [(29, True), (30, False)])
 def test_band_search_top_band_limit(final, failed):
-    counts = [20] * 15 + [final]
+    counts = [20] * 12 + [25] * 3 + [final]
     assert rules.band_search(table(counts))[:3] == (15, final, failed)
 
 
 @pytest.mark.parametrize("final, failed", [(34, False), (35, True)])
 def test_band_search_bottom_band_limit(final, failed):
-    counts = [final] + [40] * 15
+    counts = [final] + [37] * 7 + [40] * 8
     assert rules.band_search(table(counts))[:3] == (0, final, failed)
 
 
@@ -71,6 +71,22 @@ def test_band_search_residual_at_an_inner_band(final, failed):
     counts = [20] * 7 + [final] + [33] * 8
     band, got, bad, visited = rules.band_search(table(counts))
     assert (band, got, bad) == (7, final, failed)
+
+
+@pytest.mark.parametrize("count", [20, 32, 33, 40])
+def test_band_search_fails_counts_that_ignore_the_band(count):
+    band, final, failed, visited = rules.band_search(table([count] * 16))
+    assert failed and final == count
+    assert rules.band_search(table([count] * 8 + [count + 1] * 8))[2]
+    assert rules.band_search(table([count + 1] * 8 + [count] * 8))[2]
+
+
+@pytest.mark.parametrize("spread, failed", [(1, True), (2, False)])
+def test_band_search_spread_of_the_first_trials(spread, failed):
+    # band 8 reads 30, band 12 30 + spread, and the search ends on band 8 or 9 inside the limits
+    counts = [20] * 8 + [30] + [31] * 3 + [30 + spread + 2] * 4
+    counts[12] = 30 + spread
+    assert rules.band_search(table(counts))[2] == failed
 
 
 def test_band_search_fails_a_band_switch_defect():

@@ -134,7 +134,8 @@ class ClosedLoop:
         rises = sorted(min(max(HALF_PS + round(edge * 1e12), 2), PERIOD_PS - 1) for edge in edges)
         for rise, following in zip(rises, rises[1:] + [None]):
             events.append((rise, "div_clk", 1))
-            fall = rise + (DIV_HIGH_PS if following is None else min(DIV_HIGH_PS, (following - rise) // 2))
+            high = getattr(record, "high_ps", DIV_HIGH_PS)
+            fall = rise + (high if following is None else min(high, (following - rise) // 2))
             if fall < PERIOD_PS:
                 events.append((fall, "div_clk", 0))
             else:
@@ -250,8 +251,9 @@ class ClosedLoop:
 
 
 class Record:
-    def __init__(self, div_edges):
+    def __init__(self, div_edges, high_ps=DIV_HIGH_PS):
         self.div_edges, self.phase_error_s, self.phase_bad = div_edges, 0.0, False
+        self.high_ps = high_ps
 
 
 class NeverDivides:
@@ -293,13 +295,13 @@ class CountingPlant:
 
 
 class HeldTap:
-    """A stopped ring: the divider chain runs on its own oscillation, so div_clk keeps one rate (Hz) whatever
-    the band and trim codes, while the bias is on. phase_bad stays clear, which is the flag most in favour of
-    a false lock. With `ring` the ring runs as that plant until the trim ends, and stops from the band search
-    on."""
+    """A stopped ring: the divider chain runs on its own oscillation, so div_clk keeps the rate (Hz) of the
+    trim code in `rates` whatever the band, while the bias is on. phase_bad stays clear, which is the flag
+    most in favour of a false lock. With `ring` the ring runs as that plant until the trim ends, and stops
+    from the band search on."""
 
-    def __init__(self, dut, rate_hz, ring=None):
-        self.dut, self.rate, self.ring = dut, rate_hz, ring
+    def __init__(self, dut, rates, ring=None):
+        self.dut, self.rates, self.ring = dut, rates, ring
         self.period = 1 / rules.F_REF
         self.next_edge, self.calls = 0.0, 0
 
@@ -308,15 +310,16 @@ class HeldTap:
         if self.ring is not None and int(self.dut.state.value) < SEARCH_STATE:
             self.next_edge = centre + self.period / 2
             return self.ring.reference_cycle(band, trim_p, en_cp, preset, **codes)
-        if not codes.get("en_bias", True) or self.rate <= 0:
+        rate = self.rates[trim_p]
+        if not codes.get("en_bias", True) or rate <= 0:
             self.next_edge = centre + self.period / 2
             return Record(())
         edges = []
         self.next_edge = max(self.next_edge, centre - self.period / 2)
         while self.next_edge < centre + self.period / 2:
             edges.append(self.next_edge - centre)
-            self.next_edge += 1 / self.rate
-        return Record(tuple(edges))
+            self.next_edge += 1 / rate
+        return Record(tuple(edges), high_ps=min(DIV_HIGH_PS, round(0.5e12 / rate)))
 
 
 class StuckFlag:

@@ -7,7 +7,7 @@ from pamring import model, rules
 
 from closed_loop import (BAND, CLOSE_BLANK, CLOSE_STATE, CODES, CONTROL, COUNT, FAIL_STATE, FLAG_DELAY, HIGH,
                          LOCK_CYCLES, LOCK_STATE, LOSS_CYCLES, LOW, MOST, PERIOD_PS, PUMP, SEQUENCE, SETTLED, START_PHASE,
-                         START_VCTRL, STATUS, TRIM,
+                         SEARCH_STATE, START_VCTRL, STATUS, TRIM,
                          TRIM_OUT, TRIM_STATE, WATCHDOG_CYCLES, WINDOW_STATE, WORKING, Checks, ClosedLoop,
                          CountingPlant, FlagSchedule, HeldTap, NeverDivides, StuckFlag, calibrate_and_lock, check_open,
                          ended, logic_loop, shifted)
@@ -32,31 +32,41 @@ async def band_search(dut, case, band0_at_vmid, fails):
 
 # stopped ring, with div_clk from the divider's own oscillation through the TSPC divide-by-4
 
-HELD_TAP_RATES = {"tt": 5.83e9 / 4, "ss": 4.13e9 / 4}
+# div_clk by trim_p with the tap held at its mean, 0 where it stops (make divider-study at commit b811b2e)
+HELD_TAP_RATES = {
+    "tt": [0.5173, 0.5659, 0.6143, 0.6685, 0.7417, 0.8585, 1.0396, 1.2515, 1.4547, 1.6456, 1.8271, 2.0098, 2.2075,
+           0, 0, 0],
+    "ss": [0.3892, 0.4269, 0.4653, 0.5094, 0.5714, 0.6643, 0.7826, 0.9057, 1.0247, 1.1396, 1.2555, 1.3767,
+           0, 0, 0, 0],
+    "ff": [0.7382, 0.8051, 0.8735, 0.9487, 1.0458, 1.1947, 1.4396, 1.7813, 2.1369, 2.4638, 2.7624, 3.0460, 3.3338,
+           3.6483, 0, 0],
+}
 
 
 @cocotb.test()
 @cocotb.parametrize(corner=list(HELD_TAP_RATES), stopped=["from the start", "after the trim"])
 async def stopped_ring(dut, corner, stopped):
-    rate = HELD_TAP_RATES[corner]
-    check = Checks(dut, f"ring stopped {stopped}, div_clk at {rate / 1e9:.4g} GHz ({corner})")
+    rates = [rate * 1e9 for rate in HELD_TAP_RATES[corner]]
+    check = Checks(dut, f"ring stopped {stopped}, held-tap rates of {corner}")
     parameters = logic_loop()
     ring = model.EdgeModel(parameters, 8, START_VCTRL, phase_s=START_PHASE) if stopped == "after the trim" else None
-    loop = ClosedLoop(dut, parameters, plant=HeldTap(dut, rate, ring))
+    loop = ClosedLoop(dut, parameters, plant=HeldTap(dut, rates, ring))
     await loop.start()
     await loop.enable()
     await loop.run(SEQUENCE, until=ended)
 
-    held = lambda cycles: (int(rate * cycles / rules.F_REF), int(rate * cycles / rules.F_REF) + 1)
+    held = lambda code, cycles: (int(rates[code] * cycles / rules.F_REF), int(rates[code] * cycles / rules.F_REF) + 1)
     if ring is None:
         counts = [loop.trim_counts.get(code) for code in range(rules.TRIM_CODES)]
-        check("trim counts at the held rate", all(count in held(rules.TRIM_CYCLES) for count in counts),
-              f"counts {counts}, expected {held(rules.TRIM_CYCLES)}")
-        check("no band search", not loop.visited, f"visited {loop.visited}")
-    else:
+        expected = [held(code, rules.TRIM_CYCLES) for code in range(rules.TRIM_CODES)]
+        check("trim counts at the held rates", all(count in pair for count, pair in zip(counts, expected)),
+              f"counts {counts}, expected {expected}")
+    if loop.visited:
+        code = next(row["trim_p"] for row in loop.history if row["state"] >= SEARCH_STATE)
         check("band search complete", len(loop.visited) == rules.BAND_BITS + 1, f"visited {loop.visited}")
-        check("band counts at the held rate", all(count in held(rules.BAND_CYCLES) for _, count in loop.visited),
-              f"visited {loop.visited}, expected {held(rules.BAND_CYCLES)}")
+        check("band counts at the held rate", all(count in held(code, rules.BAND_CYCLES) for _, count in loop.visited),
+              f"visited {loop.visited} at trim_p {code}, expected {held(code, rules.BAND_CYCLES)}")
+    dut._log.info("%s: visited %s, state %d", check.case, loop.visited, loop.history[-1]["state"])
     await loop.run(SETTLED)
     check_open(loop, check)
     check.finish()
@@ -464,14 +474,17 @@ RULE_CASES = [
     ("band 15", [10] * 16, tuning_counts(5.3e9)),
     ("fast out of reach", [10] * 16, tuning_counts(8.5e9)),
     ("slow out of reach", [10] * 16, tuning_counts(4.0e9)),
-    ("band 15 ends on 29", [10] * 16, [20] * 15 + [29]),
-    ("band 15 ends on 30", [10] * 16, [20] * 15 + [30]),
-    ("band 0 ends on 34", [10] * 16, [34] + [40] * 15),
-    ("band 0 ends on 35", [10] * 16, [35] + [40] * 15),
+    ("band 15 ends on 29", [10] * 16, [20] * 12 + [25] * 3 + [29]),
+    ("band 15 ends on 30", [10] * 16, [20] * 12 + [25] * 3 + [30]),
+    ("band 0 ends on 34", [10] * 16, [34] + [37] * 7 + [40] * 8),
+    ("band 0 ends on 35", [10] * 16, [35] + [37] * 7 + [40] * 8),
     ("band 7 ends on 27", [10] * 16, [20] * 7 + [27] + [33] * 8),
     ("band 7 ends on 28", [10] * 16, [20] * 7 + [28] + [33] * 8),
     ("slow part ends on 29", [10] * 16, [20] * 9 + [29] + [33, 34, 37, 40, 44, 48]),
     ("band switch defect", [10] * 16, [20] * 7 + [24] + [40] * 8),
+    ("flat counts", [10] * 16, [33] * 16),
+    ("first trials one count apart", [10] * 16, [20] * 8 + [31] * 4 + [32] * 4),
+    ("first trials two counts apart", [10] * 16, [20] * 8 + [30] * 4 + [32] * 4),
 ]
 
 
