@@ -111,8 +111,9 @@ code, each after 3 settled cycles, and sets the centre of the longest run of cod
 one of the most common plausible count. A binary search of the band on 32-cycle counts follows, with one
 more count at the final band for its limits. The loop is then closed (preset off, pump on), and after 16
 cycles of blanking ``locked`` is set by 64 reference cycles with phase_bad clear. A calibration that finds
-no working trim code, or a final count out of its limits, sets ``cal_fail`` and leaves the loop open, and so
-does a loop that does not lock within 256 reference cycles of closing. The loop closes 1267.5 ns after
+no working trim code, a final count out of its limits, or first two search counts within one of each other
+sets ``cal_fail`` and leaves the loop open, and so does a loop that does not lock within 256 reference
+cycles of closing. The loop closes 1267.5 ns after
 ``enable``, and the lock time over four start phases of div_clk is at most 1607.5, 1770 and 1570 ns at tt,
 ss and ff, against the specification's 2 µs (model, the lock run of the RTL against the model bench's
 parameters at commit 0dd938b; the CI run's figures are in the table below). At ss the phase that leaves
@@ -425,6 +426,83 @@ the same run) clears the control window by 36.6 mV. vmid is a resistor ratio of 
 term, and the rebuilt regulator's offset (sigma 1.90 mV over 16 seeds at tt in its design run) leaves the
 spread to the pump and the ring. The lower bandwidth bound keeps 2.58 MHz, set mostly by the spread of the
 pump current (25.3 to 27.6 µA up at code 1).
+
+Divider technique
+-----------------
+
+The first divider follows "A Tunable 30–124 GHz Frequency Divider-by-4 in 22 nm FDSOI CMOS" (Section II).
+Its four dynamic CML latches form a ring that oscillates on its own, and the clock on the tails and, in
+inverse phase, on the PMOS load gates pulls that oscillation into division by 4. The load modulation is what
+makes it divide. With the load gates tied to vb_p the same latches divide nowhere on the grid below, and
+with the ring's tap held at its mean they run freely at a rate set by trim_p. Every figure in this section
+is from the schematic, made by ``make divider-study`` at commit b811b2e on the cells and tap shape of the
+div bench runs at the product's coupling load.
+
+Division ranges at trim_n 8, from a grid of 0.5 to 2.5 GHz in 0.5 GHz steps and 3 to 30 GHz in 1 GHz
+steps, each edge bisected three times towards its failing neighbour. A point divides when every CML period
+is 4 input periods and every div_clk period 16, within 3% and 2%, over three div_clk periods after two of
+settling.
+
+======  ===============================  ================================  =================================
+Corner  Load modulation, trim_p 8 (GHz)  Loads tied to vb_p, trim_p 8      Loads tied to vb_p, trim_p 15
+======  ===============================  ================================  =================================
+tt      1.0 to 22.9                      none                              none
+ss      1.0 to 14.4                      none                              none
+ff      1.375 to 30 or above             not run, see below                not run, see below
+======  ===============================  ================================  =================================
+
+The lower edges lie between 0.94 and 1.0 GHz at tt and ss. At ff the first run with tied loads (1.5 GHz)
+stopped with "timestep too small" on iref at 4 ps, so the tied ranges at ff are missing (Design failures,
+Divider study).
+
+With the tap held at its mean the latches toggle at the rates below. div_clk follows the CML output up to
+trim_p 12 at tt, 11 at ss and 13 at ff, and at the stronger codes it stops. The counts are those that the
+logic reads of such a div_clk in its 10-cycle trim window and 32-cycle band window, before the wrap of its
+8-bit counter above 255.
+
+======  ========  ================  =============  ==========  ==========
+Corner  trim_p    CML output (GHz)  div_clk (GHz)  Trim count  Band count
+======  ========  ================  =============  ==========  ==========
+tt      0         2.07              0.517          12          41
+tt      8         5.82              1.45           36          116
+tt      12        8.83              2.21           55          176
+tt      13 to 15  10.2 to 13.6      stopped        0           0
+ss      0         1.56              0.389          9           31
+ss      1         1.71              0.427          10          34
+ss      8         4.10              1.02           25          81
+ss      11        5.51              1.38           34          110
+ss      12 to 15  stopped           stopped        0           0
+ff      0         2.95              0.738          18          59
+ff      8         8.55              2.14           53          170
+ff      13        14.6              3.65           91          291
+ff      14, 15    15.8, 18.2        stopped        0           0
+======  ========  ================  =============  ==========  ==========
+
+Every code is in ``build/divider/table.rst`` of the same run. A stopped ring therefore still gives a
+div_clk. At ss its trim reads plausible counts (9 to 14) at trim_p 0 to 4 and picks trim_p 1, whose band
+count of 34 passes the final band's limits at band 0. The band search now also fails when its first two
+trials, four bands apart, count within one of each other, and the logic bench's stopped-ring case holds
+cal_fail with the loop open at every corner (logic bench, ``signoff sim signoff/pll.toml logic`` at commit
+09e7b3e, 57 cases and no failure).
+
+Each coupled net (tail_clk, tail_clkb, load_clk, load_clkb) carries 0.15 fF of wire behind its 2 fF
+coupling capacitor. The div bench with 2 fF more on each of the four (``signoff sim signoff/pll.toml div --at cdivclk=2f``, the
+product's cdivclk being 0) keeps the specification's 4.5 to 8 GHz after trim at every corner, so the
+coupling was not changed.
+
+======  =======  =======  ==============  ==============  ==============
+Corner  cdivclk  trim_p   f_min (GHz)     f_max (GHz)     Start-up cycles
+======  =======  =======  ==============  ==============  ==============
+tt      0        8        2.5             22.89           110
+tt      2 fF     8        2.5             19.58           135
+ss      0        8        2.5             14.13           146
+ss      2 fF     7        2.5             12.39           147
+ff      0        8        2.5             24              112
+ff      2 fF     8        2.667           24              118
+======  =======  =======  ==============  ==============  ==============
+
+The bench's search stops at 2.5 and 24 GHz, so those figures mean the edge lies beyond them. At 0 the tt
+run prints the same figures as the CI run at commit 753ec32, apart from CPU time.
 
 Control logic layout
 --------------------

@@ -256,6 +256,31 @@ Kick of the uic start
    short uic runs of the static parts, and the chain runs are judged two div_clk periods after the start,
    after which every div figure matched the operating-point start at tt, ss and ff.
 
+Divider study
+-------------
+
+Tied-load runs stopped at ff
+   In ``make divider-study`` at commit b811b2e the first run of the divider with its loads tied to vb_p at
+   ff (1.5 GHz, trim_p 8) stopped at 4.0 ns with "timestep too small" on iref at the 4 ps step, as the div
+   bench's chains once did at longer steps. The study at ff ended there, so its tied-load ranges are
+   missing. Its held-tap runs and the modulated range (1.375 GHz to 30 GHz or above) finished. Shorter
+   steps for that run were not tried.
+
+Loads tied at the strongest code
+   With the load gates tied to vb_p at trim_p 15 the divider divided nowhere from 0.5 to 30 GHz at tt and
+   ss in the same run, not only at trim_p 8. How far the latches' own oscillation at that code (10 to
+   14 GHz at the CML output, irregular) would pull in with a stronger clock was not read.
+
+Control logic
+-------------
+
+Stopped ring passed the band search at ss
+   With the tap held the divider oscillates on its own, and at ss div_clk ran at 0.389 to 0.509 GHz over
+   trim_p 0 to 3. The trim then reads plausible counts (9 to 14) at trim_p 0 to 4, takes trim_p 1, and the
+   band search reads 34 at every band, which ends on band 0 inside its limits, so with phase_bad clear the
+   loop would close and lock. The search now fails when its first two trials, four bands apart, count
+   within one of each other, where a running ring reads about three counts a band apart.
+
 Divider mismatch bench
 ----------------------
 

@@ -23,6 +23,7 @@ The last line of `signoff run` is the verdict. Other targets, each of which sets
 | `make crossings` | the vco, div, startup and model benches at the crossings of the specification's ranges, and doc/crossings.rst |
 | `make bandwidth` | one run set of the bandwidth table: the model bench at the corners and three conditions inside the ranges, the drift bench and the core mismatch bench; `python -m benches.bandwidth_table LABEL=FOLDER ... --write doc/model.md` writes the table over one or more sets |
 | `make zero-seed` | coremc's seed path at tt with no mismatch draw, held to the model bench's own figures |
+| `make divider-study` | the div bench at tt, ss and ff with 2 fF more on each of the first divider's coupled clock nets (`--at cdivclk=2f`) and at the product's 0, and on the cells of the latter the divider with its tap held at every trim_p and its division ranges with the loads modulated and tied to vb_p, in build/divider with build/divider/table.rst (2 runs at once) |
 | `make datasheet` | the tables of doc/datasheet.rst and the results table of the [README](../README.md), from the last `make signoff` and `make wires` |
 
 One bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt`. The RTL must synthesise with

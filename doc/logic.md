@@ -32,7 +32,10 @@ the register range (4 to 15 by default). A final band count above 34 at any band
 below 28 at any other band sets cal_fail and stops with preset on and the pump off. The limit of 28 allows
 a band step (up to 3.2 counts near the target over the corners) and a count of phase, so a good part at ss,
 whose bands 10, 11 and 12 read 32, 34 and 37, can end on 29, while a band-switch defect that leaves band 7
-on 24 fails. No plausible count fails in the same way. A loop that closes and does not lock within 256
+on 24 fails. The first two trials of the search lie four bands apart, and where their counts differ by
+less than 2 the search also ends in cal_fail. A stopped ring leaves div_clk to the first divider's own
+oscillation, whose count follows trim_p but not the band, and at ss its count at the trim's choice (34 at
+trim_p 1) would otherwise pass the final band's limits. No plausible count fails in the same way. A loop that closes and does not lock within 256
 cycles of close sets cal_fail and opens the loop. The watchdog runs only until the first lock, so a later
 loss of lock (a band override, a temperature excursion) sets lost and leaves the loop closed to lock again.
 Every code and enable is a flip-flop output and moves on the same ref_clk edge as the sequence. Note that
@@ -114,7 +117,8 @@ missing, a compile fails or no case runs.
 | lost held through a relock until enable drops | four flagged cycles set lost, which stays set while locked rises again the lock count later, and clears only once the drop of enable has passed its synchronizer, with status read as 0x27, 0x37 and 0 (design review L12) |
 | registers | reset values, write masks, read-only addresses, overrides skip the trim and the search, icp code 3, read-back |
 | reset in the trim | outputs at reset values at once, registers reset, a full calibration and lock after release |
-| rules on exact counts | 22 count patterns on which the RTL must choose exactly the rules' code, band and cal_fail, and close only on a pass: among them final counts of 29 and 30 at band 15, 34 and 35 at band 0, 27 and 28 at band 7, a slow part ending on 29, the band-switch defect, and seven 10s, a 12 and eight 10s, which must give code 12 |
+| ring stopped from the start, and after the trim | div_clk at the held-tap rate of each trim_p at tt, ss and ff (doc/datasheet.rst, Divider technique), with phase_bad clear: trim counts and band counts at those rates, cal_fail, the pump off, never locked |
+| rules on exact counts | 25 count patterns on which the RTL must choose exactly the rules' code, band and cal_fail, and close only on a pass: among them final counts of 29 and 30 at band 15, 34 and 35 at band 0, 27 and 28 at band 7, a slow part ending on 29, the band-switch defect, counts that do not follow the band, first trials one and two counts apart, and seven 10s, a 12 and eight 10s, which must give code 12 |
 | a second trim after a first with other counts | the counts left in the ring by the first trim do not enter the second's most common count |
 
 Every case that calibrates also checks both enables high from START until LOCK or FAIL. The bench log
