@@ -25,6 +25,7 @@ The last line of `signoff run` is the verdict. Other targets, each of which sets
 | `make zero-seed` | coremc's seed path at tt with no mismatch draw, held to the model bench's own figures |
 | `make ripple-sweep` | the loop bench with RIPPLE_HZ of 5 mVpp supply ripple (default 2 MHz, the model's worst) at RIPPLE_CORNER (default ss), on the cells of a loop bench run there, in build/signoff/ripple |
 | `make ringnoise` | the ring's white phase noise at 1 MHz from eight seeded transient runs with device noise at each of `CORNERS` (tt by default), beside the model's, on the cells and lock point of a model bench run (`RINGNOISE_MODEL`, run first where it is missing), in build/signoff/ringnoise/check/CORNER/command.log; RINGNOISE_FLAGS passes `--runs`, `--cycles` or `--without-switches` |
+| `make divider-study` | the div bench at tt, ss and ff with 2 fF more on each of the first divider's coupled clock nets (`--at cdivclk=2f`) and at the product's 0, and on the cells of the latter the divider with its tap held at every trim_p and its division ranges with the loads modulated and tied to vb_p, in build/divider with build/divider/table.rst (2 runs at once) |
 | `make datasheet` | the tables of doc/datasheet.rst and the results table of the [README](../README.md), from the last `make signoff` and `make wires` |
 
 One bench runs alone with `signoff sim signoff/pll.toml BENCH --corner tt`. The RTL must synthesise with
