@@ -823,3 +823,83 @@ coremc, div and vco benches at commit 7f0e8e3, the design as built.
      - serious (a fallback that cannot meet the lock time)
      - Not built. The levers are the pump's reference, the regulator's pole and the pump's scale.
      - None needed, because nothing was built.
+
+Review of the ring's noise, its supply paths and the divider
+------------------------------------------------------------
+
+Three checks outside the project tested the jitter estimate, the divider's technique and its robustness on
+the design of commit 753ec32. The white part of the ring's noise held, and its flicker term, the supply
+path around the regulator and the divider's coupling did not. The runs that now cover each case are named
+beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - The ring's flicker was lumped into one source a stage and weighted by the sensitivity function,
+       whose DC part changes sign between the edge that the PMOS sets and the edge that the NMOS sets, so
+       the two independent devices cancelled. A check that froze each device's 1/f current gave a 1/f³
+       coefficient about 60 times the model's at tt.
+     - moderate (close-in phase noise in the datasheet)
+     - Each device's flicker is weighted by its own effective sensitivity, from ngspice's per-device noise
+       of the same 12-point deck, and the squares of the DC parts are summed. ring_flicker rose 71, 2300
+       and 15 times at tt, ss and ff, and the 1/f³ corner at tt moved from 129 Hz to 7.8 kHz (ring
+       functions at commit 8e8bab0). The flicker rests on BSIM-CMG's defaults, which the datasheet says
+       beside the close-in figures.
+     - `tests/test_extract.py` (two devices on opposite half cycles give the non-cancelling sum), the
+       model bench's phase noise and jitter rows at every corner in CI, and doc/noise_ss.png.
+   * - N2
+     - The node noise was fitted from 10 kHz to 100 MHz, but the band switches' channel noise reaches the
+       nodes through the band capacitors and rises with frequency (1.13 times at f0, 1.4 to 2.4 times at 2
+       to 5 f0 at tt).
+     - minor (0.6 to 1 dB of white phase noise)
+     - The sweep reaches 100 GHz, and each device's density is read at f0 to 8 f0, weighted by the power of
+       that harmonic of its effective sensitivity. L(1 MHz) of the ring at tt moved from -83.9 to -83.2
+       dBc/Hz.
+     - `tests/test_extract.py` (a flat density gives the former figure) and `make ringnoise` (N3).
+   * - N3
+     - The project had no transient check of its white phase noise.
+     - moderate (the estimate stood unchecked)
+     - `make ringnoise`: seeded B sources on every stage device, sized from a `.noise` grid over vgs and vds
+       at the instantaneous bias, and constant sources on the stage resistors and the switched-in band
+       switches, eight runs of 1200 cycles a corner. It read -83.53, -79.49 and -86.77 dBc/Hz at tt, ss
+       and ff against the model's -83.20, -79.45 and -86.44 (README, Phase noise).
+     - `make ringnoise` at commit e86d890 (not in CI), and `tests/test_ringnoise.py`.
+   * - N4
+     - The band switches' gates follow vdd below 4 MHz, and only 100 MHz ripple was benched, where the loop
+       no longer matters.
+     - serious (ripple jitter at 2 to 5 MHz)
+     - The model bench measures the supply paths (one `.ac`) and the static sensitivities (three short free
+       runs) and gives the ripple jitter over 1 to 100 MHz. It reads 5.58 ps at 2.8 MHz at tt (model
+       bench at commit 9280bd4) against 3 ps, through the band gates, and the model's 100 MHz figure reads
+       48 to 76% below the transistors'. A Cband of 40 pF was tried on the model's functions alone and not
+       taken, because its settling reaches into the band search. `make ripple-sweep` has not run.
+     - Rows ripple_sweep_jitter and ripple_model_agreement at every corner in CI, both open in
+       signoff/pending, and the pending row ripple-sweep-run.
+   * - N5
+     - The divider's 2 fF coupling capacitors pass 0.71 to 0.74 of the swing, and 1.5 to 3 fF of wiring on
+       those nets would cut it below the version that failed.
+     - moderate (division range after layout)
+     - With 2 fF more on each of the four coupled nets the div bench keeps 4.5 to 8 GHz after trim at every
+       corner (f_max 19.58, 12.39 and 24 GHz or above at tt, ss and ff), so the coupling is unchanged. The
+       splitter's coupled input was not loaded in this study.
+     - `make divider-study` at commit b811b2e (datasheet, Divider technique), with `--at cdivclk=2f` on the
+       div bench. Pending row splitter-coupling-load.
+   * - N6
+     - The divider oscillates on its own with the ring stopped, so a stopped ring still gives a div_clk, and
+       the load modulation is what makes it divide.
+     - serious (a stopped ring passed the band search at ss)
+     - With the tap held, div_clk ran at 0.389 to 0.509 GHz over trim_p 0 to 3 at ss, the trim took trim_p
+       1 and the band search read 34 at every band and ended inside its limits. The search now fails when
+       its first two trials, four bands apart, count within one of each other. With the load gates tied to
+       vb_p the divider divides nowhere from 0.5 to 30 GHz at tt and ss, and with modulation from 1.0 to
+       22.9 GHz at tt.
+     - The logic bench's stopped-ring case at every trim code's held-tap rate (`signoff sim ... logic` at
+       commit 09e7b3e, 57 cases), `tests/test_rules.py`, and `make divider-study` (datasheet, Divider
+       technique).
