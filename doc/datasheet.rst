@@ -133,23 +133,19 @@ from a transient, because the kit's devices are silent in transient.
 The open items at the end of the tables are those of ``signoff/pending`` at the same commit, which CI
 prints.
 
-The CI run at commit 753ec32 still took each ring stage's flicker as one source, weighted so that it
-nearly cancels between the two edges, and the ring's white noise at its low-frequency level (design
-failures, "Ring oscillator"). The model bench at commit 8e8bab0, with each device weighted by its own
-sensitivity and the white noise read at the harmonics of the oscillation, gives the following at tt and
-ss (model).
+The ring's white phase noise in the model is an estimate from its impulse sensitivity and .noise at bias
+points of one cycle, read at the harmonics of the oscillation. ``make ringnoise`` checks it from seeded
+transient runs in which every stage device carries a noise current sized from its own .noise density at
+its instantaneous bias, and the stage resistors and switched-in band switches constant ones (eight runs of
+1200 cycles a corner, transient on the schematic at commit e86d890, model from ``blocks.ring_phase_noise`` at
+commit 8e8bab0, both at the lock points of the CI run at commit 753ec32).
 
-==========================  =======  =======  =======  =======
-Figure                      tt       ss       tt       ss
-                            753ec32  753ec32  8e8bab0  8e8bab0
-==========================  =======  =======  =======  =======
-ring jitter (ps rms)        0.90     1.40     0.97     1.56
-total jitter (ps rms)       1.53     2.03     1.57     2.14
-L at 10 kHz (dBc/Hz)        -114.3   -112.4   -114.3   -112.4
-L at 100 kHz (dBc/Hz)       -114.1   -112.0   -114.0   -111.9
-L at 1 MHz (dBc/Hz)         -106.7   -102.9   -106.4   -102.5
-L at 10 MHz (dBc/Hz)        -101.3   -99.1    -101.0   -98.6
-==========================  =======  =======  =======  =======
+==========================================  ==============  ==============  ==============
+Ring L(1 MHz), free running (dBc/Hz)        tt              ss              ff
+==========================================  ==============  ==============  ==============
+transient, mean of eight runs               -83.53 ± 0.29   -79.49 ± 0.21   -86.77 ± 0.20
+model, white part                           -83.20          -79.45          -86.44
+==========================================  ==============  ==============  ==============
 
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 
