@@ -265,15 +265,21 @@ def kick_phases(rising_edges, kick_times, period):
     return np.mod((kick_times - rising_edges[index]) / period, 1.0)
 
 
-def periodic_rms_dc(phases, values, largest_gap=0.2):
-    """rms and mean of a periodic function of phase (cycles) sampled at uneven points, by trapezoids
-    around the circle. The samples must leave no gap wider than largest_gap cycles."""
+def _periodic_samples(phases, values):
+    """Phases (cycles, in [0, 1)) and the values of a periodic function there, three or more of each."""
     phases = _series("phases", phases, 3)
     values = _series("values", values, 3)
     if phases.size != values.size:
         raise ValueError(f"values has {values.size} points but phases has {phases.size}")
     if np.any((phases < 0) | (phases >= 1)):
         raise ValueError("phases must lie in [0, 1)")
+    return phases, values
+
+
+def periodic_rms_dc(phases, values, largest_gap=0.2):
+    """rms and mean of a periodic function of phase (cycles) sampled at uneven points, by trapezoids
+    around the circle. The samples must leave no gap wider than largest_gap cycles."""
+    phases, values = _periodic_samples(phases, values)
     order = np.argsort(phases)
     x = np.concatenate((phases[order], [phases[order][0] + 1]))
     y = np.concatenate((values[order], [values[order][0]]))
@@ -355,12 +361,7 @@ def harmonic_power(phases, values, count, largest_gap=0.2):
     harmonic the entries add up to its mean square. The integrals are trapezoids around the circle, as
     in periodic_rms_dc, over samples that must leave no gap wider than largest_gap cycles.
     """
-    phases = _series("phases", phases, 3)
-    values = _series("values", values, 3)
-    if phases.size != values.size:
-        raise ValueError(f"values has {values.size} points but phases has {phases.size}")
-    if np.any((phases < 0) | (phases >= 1)):
-        raise ValueError("phases must lie in [0, 1)")
+    phases, values = _periodic_samples(phases, values)
     if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
         raise ValueError(f"count must be a non-negative integer, got {count!r}")
     order = np.argsort(phases)
