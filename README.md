@@ -195,23 +195,28 @@ bench (coremc) meets its rows at tt and ff. The [Datasheet](doc/datasheet.rst) g
 
 ## CPU time
 
-The clean-clone CI run at commit 753ec32 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 29
-minutes 43 seconds of wall time on 8 cores and 10086 CPU-seconds (168 CPU-minutes), with the spec check
-1484 s and the faults 280 s of wall time. Each figure is the bench's own CPU time in seconds in that run
-(bench_cpu_s, the flow's flow_cpu_s).
+The clean-clone CI run at commit d67fec6 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 30
+minutes 5 seconds of wall time on 8 cores and 10363 CPU-seconds (172.7 CPU-minutes), with the spec check
+1494 s and the faults 291 s of wall time. That is over the plan's 170 CPU-minutes (pending row cpu-budget).
+Its verdict was SIGNOFF OPEN, with the rows ripple_sweep_jitter and ripple_model_agreement missed and
+pending. Each figure is the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's
+flow_cpu_s).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 104 | 96 | 117 |
+| vco | 114 | 105 | 128 |
 | vco at ff, 105 °C, 0.665 V | | | 101 |
-| div | 206 | 198 | 190 |
-| divmc | 557 |  |  |
-| model | 273 | 296 | 286 |
-| model at ss, −40 °C, and at ff, 105 °C, 0.665 V (crossing rows) | | 305 | 268 |
-| loop (with the supply ripple) | 1143 | 893 | 1069 |
-| coremc | 1413 |  | 374 |
-| drift | 404 | 416 | 404 |
-| flow (no corners) | 415 | | |
+| div | 218 | 215 | 206 |
+| divmc | 607 |  |  |
+| model | 299 | 323 | 310 |
+| model at ss, −40 °C, and at ff, 105 °C, 0.665 V (crossing rows) | | 313 | 275 |
+| loop (with the supply ripple) | 1181 | 935 | 1102 |
+| coremc | 1441 |  | 384 |
+| drift | 362 | 377 | 361 |
+| flow (no corners) | 424 | | |
+
+On 2 cores the arithmetic (set-up and unit tests, half of the CPU time, and the fault stage) gives about
+92 minutes, inside 100; it was not run on 2 cores. The paragraph below is from the run at commit 753ec32.
 
 The startup deck and the logic bench print no CPU figure of their own. The run meets the 170 CPU-minutes
 and the 50 minutes of wall time on 8 cores. On 2 cores, set-up and the unit tests (about 21 s) plus half
