@@ -226,7 +226,8 @@ PUMP = [("pump_mismatch_low_pct", "0.35 V, low end of the window"), ("pump_misma
 
 # rows bandwidth_SUFFIX and phase_margin_SUFFIX of the model bench at each crossing
 CROSSINGS = [("slow_cold", "ss", {"temp": -40.0}, "slow devices, −40 °C, 0.665 V"),
-             ("fast_hot_low", "ff", {"temp": 105.0, "vdd": 0.665}, "fast devices, 105 °C, 0.665 V")]
+             ("fast_hot_low", "ff", {"temp": 105.0, "vdd": 0.665}, "fast devices, 105 °C, 0.665 V"),
+             ("fast_hot_high", "ff", {"temp": 105.0, "vdd": 0.735}, "fast devices, 105 °C, 0.735 V")]
 
 JITTER = [("jitter_ring_ps", "ring"), ("jitter_resistor_ps", "filter resistor"), ("jitter_charge_pump_ps", "charge pump"),
           ("jitter_regulator_ps", "regulator"), ("jitter_divider_ps", "divider chain, PFD and reference buffer"),

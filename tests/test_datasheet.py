@@ -164,7 +164,7 @@ def test_crossings_show_their_rows_and_say_not_run_for_the_rest(tmp_path):
     assert found["bandwidth_slow_cold"] == ("ss", {"temp": -40.0}, 14.5, "MHz")
     assert "bandwidth" not in found
     text = datasheet.crossing_table(found)
-    assert [line.split("  ")[-1].strip() for line in text if line.startswith(("slow", "fast"))] == ["61.2", "not run"]
+    assert [line.split("  ")[-1].strip() for line in text if line.startswith(("slow", "fast"))] == ["61.2", "not run", "not run"]
     assert any(line.startswith("slow devices") and "14.50" in line for line in text)
     assert not any(line.startswith("fast devices") and "4.93" in line for line in text)
 
@@ -209,7 +209,7 @@ def test_tables_of_a_run_hold_noise_transfer_drift_crossings_and_pump(tmp_path):
         assert f"\n{title}\n" in text
     assert "BSIM-CMG defaults" in text and "-114.1" in text and "0.94" in text and "66.51" in text
     crossings = [line for line in text.splitlines() if line.startswith(("slow devices", "fast devices"))]
-    assert len(crossings) == 2 and all(line.count("not run") == 2 for line in crossings)
+    assert len(crossings) == 3 and all(line.count("not run") == 2 for line in crossings)
     with pytest.raises(StudyError):
         datasheet.tables(CONFIG, values(10.6, 9.5, 11.9), record, None, {"out_high"}, tmp_path)
 
