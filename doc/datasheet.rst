@@ -438,8 +438,9 @@ their last 32 reference cycles, and the worst seed's reference spur is −59.14 
 At ff the static phase offset's share reads 53.5% at mean + k·σ.
 
 The lock control voltage's k·σ shift is 11.4 mV. The drift bench's lowest lock voltage at tt (0.3866 V in
-the same run) clears the control window by 36.6 mV. vmid is a resistor ratio of vdd, with no mismatch
-term, and the rebuilt regulator's offset (sigma 1.90 mV over 16 seeds at tt in its design run) leaves the
+the same run) clears the control window by 36.6 mV. vmid comes from resistors onto a 64-fin diode, whose
+threshold mismatch reaches vmid at about 0.9 mV sigma, and a seed's lock voltage follows vmid only where its
+band changes. The rebuilt regulator's offset (sigma 1.90 mV over 16 seeds at tt in its design run) leaves the
 spread to the pump and the ring. The lower bandwidth bound keeps 2.58 MHz, set mostly by the spread of the
 pump current (25.3 to 27.6 µA up at code 1).
 

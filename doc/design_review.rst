@@ -823,6 +823,12 @@ coremc, div and vco benches at commit 7f0e8e3, the design as built.
      - serious (a fallback that cannot meet the lock time)
      - Not built. The levers are the pump's reference, the regulator's pole and the pump's scale.
      - None needed, because nothing was built.
+   * - B3
+     - Fast devices at 105 degrees C and 0.735 V: vmid, a share of vdd, put the lock on band 2 at
+       8.09 GHz/V, 11.58 MHz.
+     - moderate (bandwidth row)
+     - vmid divided onto a diode, 13.47 MHz.
+     - Rows bandwidth_fast_hot_high, phase_margin_fast_hot_high.
 
 Review of the ring's noise, its supply paths and the divider
 ------------------------------------------------------------

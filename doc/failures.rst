@@ -209,6 +209,37 @@ Slow bias start at ss
    vmid took 90 ns to settle to 1 mV with 0.5 pF of decoupling, slewed by 10 uA. The decoupling is now
    0.25 pF on nbias and pbias and 0.1 pF on vmid.
 
+Bandwidth 11.58 MHz at fast devices, 105 C and 0.735 V
+   The model bench read 11.58 MHz and 62.4 degrees at ff with 105 C and the corner's 0.735 V (``signoff sim
+   signoff/pll.toml model --corner ff --at temp=105`` at commit 6c3be04), a condition that no corner or row
+   ran. vmid was 0.6128 of vdd, so the band search ran the ring at 0.455 V and took band 2, whose lock at
+   0.454 V lies where the fast, hot ring's curve has flattened (8.09 GHz/V). At 0.665 V the same devices
+   locked on band 4 at 0.400 V with 11.7 GHz/V. The regulator holds vring, so the ring's frequency at a
+   given vctrl barely moves with vdd (band 2 at 0.425 V: 6.16 GHz at 0.735 V, 6.19 GHz at 0.665 V), and the
+   supply reached the gain only through vmid. The pump's iptat share lifts its current at 105 C alike at
+   both supplies.
+
+   Two pump references that follow the ring were tried first on the model's functions, in a script outside
+   the project, with the pump's code 1 current from operating points of the changed pump and the model
+   bench's parameters at 16 conditions (corners, crossings, tt at 105 C with either supply, tt at -40 C and
+   both drift directions): a resistor from vdd into the pump's reference diode in place of the pbias feed,
+   and an NMOS with its gate on vmid mirrored into that diode beside iptat. Against 2.27 to 1 as built, the
+   highest bandwidth over those conditions stayed 2.16 times the lowest or more with the resistor, whose
+   current falls with temperature as the diode's drop rises, and 2.05 times with the NMOS, because the two
+   ends, fast devices hot at 0.735 V and slow devices cold at 0.665 V, differ in gain by 3 to 1 at their
+   lock points and the pump followed only part of it. Neither was built.
+
+   vmid now comes from a divider of 12.69 and 9.74 kOhm onto a 64-fin diode at 0.22 V. vdd moves it by 0.47
+   of its change, and it falls 0.23 mV/K and about 7 mV from slow to fast devices, so a strong ring is
+   searched and locked lower on its curve. At tt and 25 C vmid stays at 0.429 V. ``signoff sim`` of the
+   model and drift benches on this netlist (commit 6c3be04 with the new pll_bias) read 13.47 MHz and
+   63.7 degrees on band 3 at 0.427 V at the new crossing, and the lowest and highest bandwidth over the
+   corners, the three crossings, tt at 105 C with either supply, tt at -40 C and both drift directions are
+   13.45 MHz (ff, codes of -40 C at 105 C) and 23.35 MHz (ss), with every phase margin 59.2 degrees or more,
+   against 11.58 to 26.34 MHz and 56.6 degrees before. The band search now takes the same band at both ends
+   of the temperature range at every corner, and the drift bench's lock voltages lie between 0.394 and
+   0.457 V (0.364 to 0.477 V before). The pump's blend and scale were left as they were.
+
 Divider back end
 ----------------
 

@@ -21,13 +21,15 @@ Nnfeed nbias pbias vdd vdd pmos_lvt l=1u nfin=100 $ one unit, 10 uA as iref
 Nndiode nbias nbias vss vss nmos_lvt l=20n nfin=2 $ the unit that every tail mirrors
 Nnbias_off nbias enb vss vss nmos_lvt l=20n nfin=2
 
-* vmid as a ratio of vdd
-* with ideal resistors the ratio has no mismatch term. 0.6128 of vdd keeps the drift of the lock
-* voltage over temperature inside 0.35 to 0.50 V at 0.665 V and at 0.735 V
+* vmid from a divider onto a diode
+* the band search runs the ring at vmid, so vmid sets where the lock sits on the ring's curve. The diode's
+* drop falls as the devices get faster or hotter and vdd moves vmid by 0.47 of its own change, so a strong
+* ring locks lower, where its gain has not yet flattened (0.444, 0.429 and 0.410 V at -40, 25 and 105 C at tt)
 * the idle preset buffer leaks up to 0.65 uA into vmid when hot, so the divider is kept stiff
 Nvmid_en vtop enb vdd vdd pmos_lvt l=20n nfin=256 $ well under 1% of the divider
-R1 vtop vmid {8.65k*rscale} $ with R2, 31 uA at 0.7 V and 5.3 kohm at vmid
-R2 vmid vss {13.78k*rscale}
+R1 vtop vmid {12.69k*rscale} $ 21 uA at 0.7 V, about 6 kohm at vmid
+R2 vmid vdio {9.74k*rscale}
+Ndio vdio vdio vss vss nmos_lvt l=20n nfin=64 $ 0.22 V in weak inversion, -0.4 mV/K, 1.5 mV sigma of which 0.9 reaches vmid
 
 * decoupling
 * kept small because they set the start-up time, which comes out of the 96-cycle preset
@@ -39,4 +41,5 @@ Cw_nbias nbias vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_vtop vtop vss {cwire}
 Cw_vmid vmid vss {cwire}
+Cw_vdio vdio vss {cwire}
 .ends pll_bias

@@ -24,8 +24,11 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
 
 The pump's reference is three quarters a current proportional to absolute temperature (iptat) and one
 quarter iref, because the oscillator's gain at the locking band falls with temperature about as absolute
-temperature rises. The loop's bandwidth then stays inside 12 to 30 MHz over the specification's ranges
-([Loop model](doc/model.md), Bandwidth over the specification's ranges).
+temperature rises. vmid, at which the logic searches the band, comes from resistors onto a diode, so it
+falls as the devices get faster or hotter and follows only 0.47 of a change of vdd. A strong ring therefore
+locks lower on its curve, where its gain has not flattened. The loop's bandwidth then stays inside 12 to
+30 MHz over the specification's ranges ([Loop model](doc/model.md), Bandwidth over the specification's
+ranges).
 
 | pll_core input | Requirement of the integrator |
 |---|---|
@@ -189,8 +192,8 @@ last row adds RINGNOISE_FLAGS=--without-switches (commits 18d5c08 at ss and bf99
 band in which the model first fitted its node noise, and add 0.8 to 0.9 dB at every corner. With the node
 noise at the harmonics the model lies within 0.35 dB of the transient at every corner.
 
-The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid as a
-resistor ratio of vdd), the regulator's input pair is wide and its tail saturated, and the core mismatch
+The bias and the pump are sized for matching (long mirrors in strong or moderate inversion, and vmid from
+resistors onto a 64-fin diode), the regulator's input pair is wide and its tail saturated, and the core mismatch
 bench (coremc) meets its rows at tt and ff. The [Datasheet](doc/datasheet.rst) gives the mismatch figures.
 
 ## CPU time
