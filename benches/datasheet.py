@@ -1,5 +1,6 @@
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 from benches import wire_study
@@ -12,6 +13,13 @@ END = ".. end of the generated tables"
 # rows whose mismatch run at tt is a row of its own; the bandwidth's lower side is the nearer to its limit
 MISMATCH = {"div_low": "div_mismatch_low", "div_high": "div_mismatch_high", "ref_spur": "mismatch_spur",
             "bandwidth": "mismatch_bandwidth_low", "phase_margin": "mismatch_phase_margin"}
+
+# what a row's own description leaves out. The divider's edge runs start it in one of its dividing states.
+ROW_NOTES = {
+    "div_low": (", once it is dividing. From rest it is started at the start step's frequency (div_startup), and "
+                "at fast devices, 105 °C and 0.665 V it was seen failing to start from rest at 4.5 GHz"),
+    "div_high": ", once it is dividing, as for div_low",
+}
 
 SOURCES = {
     "logic": "RTL and model",
@@ -165,7 +173,7 @@ def tables(config, values, record, wires, locked, run=None, pending=None, crossi
     text += block("Rows of the project", [line for line in lines if line["row"] not in locked])
     meaning = []
     for line in lines:
-        about = line["about"].split(". ")[0].rstrip(".") or "no description"
+        about = (line["about"].split(". ")[0].rstrip(".") or "no description") + ROW_NOTES.get(line["row"], "")
         if line["at"]:
             about += " (" + ", ".join(f"{key} {value}" for key, value in line["at"].items()) + ")"
         meaning.append([line["row"], about])
@@ -196,8 +204,8 @@ def tables(config, values, record, wires, locked, run=None, pending=None, crossi
                  "The drift bench chooses band and trim_p at one end of −40 to 105 °C and measures the blocks and the",
                  "model's loop with the part at the other end, at each corner's devices and supply in the same run.", ""]
         text += corner_table(run, "drift", corners, DRIFT, "Figure (model)", "{:.2f}") + [""]
-        text += ["The crossings that the corners do not pair are rows of their own. A crossing whose row the run",
-                 "did not hold reads not run.", ""] + crossing_table(crossings) + [""]
+        text += crossing_lines([(line["row"], line["at"]) for line in lines]) + [""]
+        text += crossing_table(crossings) + [""]
         text += ["Pump matching over the control window", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
                  f"Up less dn current at icp code {ICP_CODE}, as a percent of their mean, from the model bench's pump",
                  "testbench (schematic) at each corner in the same run. A positive figure is a stronger up current.",
@@ -263,6 +271,19 @@ def corner_table(run, bench, corners, rows, title, form):
 
 def jitter_table(run, corners):
     return corner_table(run, "model", corners, JITTER, "Source (ps rms)", "{:.2f}")
+
+
+def crossing_lines(rows):
+    """The sentences above the crossing table, which name the crossings that are rows and no others. rows holds
+    (name, conditions) of every row, conditions being empty where the row runs at its corners alone."""
+    loop = {f"{figure}_{suffix}" for suffix, *_ in CROSSINGS for figure in ("bandwidth", "phase_margin")}
+    others = sorted(name for name, conditions in rows if conditions and name not in loop)
+    count = {1: "one", 2: "two", 3: "three", 4: "four"}.get(len(CROSSINGS), str(len(CROSSINGS)))
+    text = f"The model bench's bandwidth and phase margin are rows of their own at the {count} crossings below."
+    if others:
+        text += f" The other rows at a crossing are {', '.join(others)}."
+    text += " A crossing whose row the run did not hold reads not run."
+    return textwrap.wrap(text, 110)
 
 
 def crossing_values(path):

@@ -472,6 +472,14 @@ The lower edges lie between 0.94 and 1.0 GHz at tt and ss. At ff the first run w
 stopped with "timestep too small" on iref at 4 ps, so the tied ranges at ff are missing (Design failures,
 Divider study).
 
+These ranges, the rows div_low and div_high and the f_min and f_max of the coupling table below are those of
+a divider that is already dividing, because each edge run starts it in one of its four dividing states.
+From rest the divider is started at the start step's frequency, band 8 at vmid, which row div_startup
+covers. From rest it was seen failing to start at fast devices, 105 °C and 0.665 V, trim_p 8, driven at
+4.5 GHz by the ring on band 0 and the splitter. From its all-equal state, and from a 1 ns supply ramp with
+no initial condition, it stayed in the all-equal state and never divided, while started at a band's vmid
+frequency and then slowed to 4.5 GHz it divided correctly. No bench of the project runs that case.
+
 With the tap held at its mean the latches toggle at the rates below. div_clk follows the CML output up to
 trim_p 12 at tt, 11 at ss and 13 at ff, and at the stronger codes it stops. The counts are those that the
 logic reads of such a div_clk in its 10-cycle trim window and 32-cycle band window, before the wrap of its

@@ -169,6 +169,34 @@ def test_crossings_show_their_rows_and_say_not_run_for_the_rest(tmp_path):
     assert not any(line.startswith("fast devices") and "4.93" in line for line in text)
 
 
+def test_crossing_sentences_name_the_rows_at_crossings_and_no_others():
+    rows = [("bandwidth", None), ("bandwidth_slow_cold", {"temp": -40}), ("phase_margin_fast_hot_high", {"temp": 105}),
+            ("out_low_fast_hot", {"temp": 105, "vdd": 0.665}), ("power", None)]
+    text = " ".join(datasheet.crossing_lines(rows))
+    assert "at the three crossings below" in text and len(datasheet.CROSSINGS) == 3
+    assert "The other rows at a crossing are out_low_fast_hot." in text
+    assert "power" not in text and "slow_cold" not in text
+    assert "other rows" not in " ".join(datasheet.crossing_lines(rows[:3]))
+
+
+def test_the_divider_rows_say_that_their_range_is_of_a_dividing_divider(tmp_path):
+    config = {"corner": CONFIG["corner"], "spec": [
+        {"name": "div_low", "figure": "div.f_min_ghz", "max": 4.5, "unit": "GHz",
+         "about": "Lowest input frequency that the trimmed divide-by-4 divides correctly"},
+        {"name": "div_high", "figure": "div.f_max_ghz", "min": 8.0, "unit": "GHz",
+         "about": "Highest input frequency that the trimmed divide-by-4 divides correctly"},
+        {"name": "div_mismatch_low", "figure": "divmc.f_min_ghz", "max": 4.5, "unit": "GHz", "corners": ["tt"]},
+        {"name": "div_mismatch_high", "figure": "divmc.f_max_ghz", "min": 8.0, "unit": "GHz", "corners": ["tt"]}]}
+    figures = {(row, corner): (value, "GHz") for corner in ("tt", "ss", "ff")
+               for row, value in (("div_low", 2.5), ("div_high", 20.0))}
+    figures |= {("div_mismatch_low", "tt"): (2.5, "GHz"), ("div_mismatch_high", "tt"): (19.0, "GHz")}
+    record = {"commit": "abc1234", "end": "2026-01-01T00:00:00Z", "rc": "0"}
+    text = " ".join(datasheet.tables(config, figures, record, None, {"div_low", "div_high"}))
+    assert "divides correctly, once it is dividing. From rest it is started at the start step's frequency" in text
+    assert "failing to start from rest at 4.5 GHz" in text
+    assert "Highest input frequency that the trimmed divide-by-4 divides correctly, once it is dividing" in text
+
+
 @pytest.mark.parametrize("line", ["bandwidth_slow_cold,ss temp=-40 vdd=0.665,14.5,MHz,schematic\n",
                                   "bandwidth_slow_cold,ff temp=-40,14.5,MHz,schematic\n",
                                   "bandwidth_slow_cold,ss temp=-40,14.5,GHz,schematic\n"])

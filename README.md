@@ -6,11 +6,13 @@ three-stage inverter ring on its own regulated supply, with binary capacitor ban
 feedback divider is a direct divide-by-4 of four dynamic CML latches whose PMOS loads carry the clock, as in
 "A Tunable 30–124 GHz Frequency Divider-by-4 in 22 nm FDSOI CMOS" (Section II), without its inductive
 peaking. It is a pre-layout design on the kit's predictive models, and every circuit is hand-written SPICE.
-The load modulation is what makes the divider divide: on the schematic it divides from 1.0 to 22.9 GHz at tt
-with the clock on its load gates and nowhere from 0.5 to 30 GHz with those gates tied to vb_p, and with the
-ring's tap held it oscillates on its own (5.82 GHz at its output at tt and trim_p 8), so a stopped ring
-still gives a div_clk, which the band search refuses (`make divider-study` at commit b811b2e, datasheet
-section Divider technique).
+The load modulation is what makes the divider divide. On the schematic, started in one of its dividing
+states, it keeps dividing from 1.0 to 22.9 GHz at tt with the clock on its load gates and nowhere from 0.5 to
+30 GHz with those gates tied to vb_p, and with the ring's tap held it oscillates on its own (5.82 GHz at its
+output at tt and trim_p 8), so a stopped ring still gives a div_clk, which the band search refuses (`make
+divider-study` at commit b811b2e, datasheet section Divider technique). From rest it is started at the start
+step's frequency (row div_startup), and from rest at fast devices, 105 °C and 0.665 V it was seen failing to
+start at 4.5 GHz.
 
 ```
 ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, C1 ║ C2) ─vctrl─► pll_ldo ─vring─► pll_ring (3 stages, 4-bit bands)
