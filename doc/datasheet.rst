@@ -116,8 +116,8 @@ sets ``cal_fail`` and leaves the loop open, and so does a loop that does not loc
 cycles of closing. The loop closes 1267.5 ns after
 ``enable``, and the lock time over four start phases of div_clk is at most 1607.5, 1770 and 1570 ns at tt,
 ss and ff, against the specification's 2 µs (model, the lock run of the RTL against the model bench's
-parameters at commit 0dd938b; the CI run's figures are in the table below). At ss the phase that leaves
-the search on band 9 gives the longest, and the margin there is open (pending row lock-time-margin).
+parameters at commit 0dd938b; the CI run's figures are in the table below). The lock time is longest at
+ss, and the margin there is open (pending row lock-time-margin).
 
 Electrical characteristics
 --------------------------
@@ -149,7 +149,7 @@ model, white part                           -83.20          -79.45          -86.
 
 .. the tables below are written by ``make datasheet``, and edits to them are lost
 
-Figures at 0.15 fF are from the sign-off run at commit 753ec32, which ended 2026-12-23T09:11:41Z with exit code 0.
+Figures at 0.15 fF are from the sign-off run at commit b967fa4, which ended 2026-12-24T05:39:04Z with exit code 0.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -161,129 +161,137 @@ out_low            ≤ 5.2 GHz     3.182    2.754   3.87    1.33 (ff)     met   
 out_high           ≥ 6.8 GHz     10.63    9.349   11.9    2.549 (ss)    met     ...     ...       schematic                 vco
 band_overlap       ≥ 20 %        79.08    71.46   85.55   51.46 (ss)    met     ...     ...       schematic                 vco
 div_low            ≤ 4.5 GHz     2.5      2.5     2.5     2 (tt)        met     ...     2.5       schematic                 div
-div_high           ≥ 8 GHz       22.89    14.13   24      6.13 (ss)     met     ...     19.58     schematic                 div
+div_high           ≥ 8 GHz       22.89    14.06   24      6.063 (ss)    met     ...     19.57     schematic                 div
 div_mismatch_low   ≤ 4.5 GHz     2.5      ...     ...     2 (tt)        met     ...     ...       schematic                 divmc
-div_mismatch_high  ≥ 8 GHz       19.58    ...     ...     11.58 (tt)    met     ...     ...       schematic                 divmc
-jitter             ≤ 4 ps        1.526    2.03    1.251   1.97 (ss)     met     ...     ...       model                     model
-jitter_stretch     ≤ 3 ps        1.526    2.03    1.251   0.9701 (ss)   met     ...     ...       model                     model
-ref_spur           ≤ -35 dBc     -64.3    -54.09  -55.02  19.09 (ss)    met     ...     -59.14    schematic                 loop
-ripple_jitter      ≤ 3 ps        0.5286   0.5884  0.3892  2.412 (ss)    met     ...     ...       schematic                 loop
-bandwidth          12 to 30 MHz  17.8     20.48   17.26   5.257 (ff)    met     ...     14.58     model                     model
-phase_margin       ≥ 55 deg      65.52    61.38   64.99   6.38 (ss)     met     ...     64.17     model                     model
-lock_time          ≤ 2000 ns     1605     1655    1578    345 (ss)      met     ...     ...       RTL and model             model
-power              ≤ 20 mW       1.742    ...     ...     18.26 (tt)    met     ...     ...       schematic                 loop
-lock_typical       ≤ 10 ps       4.783    ...     ...     5.217 (tt)    met     ...     ...       schematic                 loop
-lock_corners       ≤ 10 ps       4.783    4.281   3.628   5.217 (tt)    met     ...     ...       schematic                 loop
-model_agreement    ≤ 20 %        4.614    3.161   3.152   15.39 (tt)    met     ...     ...       schematic and model       loop
+div_mismatch_high  ≥ 8 GHz       19.57    ...     ...     11.57 (tt)    met     ...     ...       schematic                 divmc
+jitter             ≤ 4 ps        1.571    2.151   1.236   1.849 (ss)    met     ...     ...       model                     model
+jitter_stretch     ≤ 3 ps        1.571    2.151   1.236   0.8492 (ss)   met     ...     ...       model                     model
+ref_spur           ≤ -35 dBc     -64.32   -56.98  -58.62  21.98 (ss)    met     ...     -59.14    schematic                 loop
+ripple_jitter      ≤ 3 ps        0.5289   0.627   0.3795  2.373 (ss)    met     ...     ...       schematic                 loop
+bandwidth          12 to 30 MHz  17.8     23.35   15.61   3.607 (ff)    met     ...     14.58     model                     model
+phase_margin       ≥ 55 deg      65.52    59.19   64.82   4.191 (ss)    met     ...     64.17     model                     model
+lock_time          ≤ 2000 ns     1618     1715    1590    285 (ss)      met     ...     ...       RTL and model             model
+power              ≤ 20 mW       1.735    ...     ...     18.27 (tt)    met     ...     ...       schematic                 loop
+lock_typical       ≤ 10 ps       4.777    ...     ...     5.223 (tt)    met     ...     ...       schematic                 loop
+lock_corners       ≤ 10 ps       4.777    1.334   3.101   5.223 (tt)    met     ...     ...       schematic                 loop
+model_agreement    ≤ 20 %        4.615    2.964   2.816   15.38 (tt)    met     ...     ...       schematic and model       loop
 logic_bench        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
 logic_reset        ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       RTL and model             logic
 route_violations   ≤ 0           0        ...     ...     0 (tt)        met     ...     ...       routed layout of the RTL  flow
-setup_slow         ≥ 0 ns        0.3905   ...     ...     0.3905 (tt)   met     ...     ...       routed layout of the RTL  flow
-hold_slow          ≥ 0 ns        0.05396  ...     ...     0.05396 (tt)  met     ...     ...       routed layout of the RTL  flow
-setup_fast         ≥ 0 ns        0.947    ...     ...     0.947 (tt)    met     ...     ...       routed layout of the RTL  flow
-hold_fast          ≥ 0 ns        0.01938  ...     ...     0.01938 (tt)  met     ...     ...       routed layout of the RTL  flow
+setup_slow         ≥ 0 ns        0.2884   ...     ...     0.2884 (tt)   met     ...     ...       routed layout of the RTL  flow
+hold_slow          ≥ 0 ns        0.06277  ...     ...     0.06277 (tt)  met     ...     ...       routed layout of the RTL  flow
+setup_fast         ≥ 0 ns        0.9504   ...     ...     0.9504 (tt)   met     ...     ...       routed layout of the RTL  flow
+hold_fast          ≥ 0 ns        0.02437  ...     ...     0.02437 (tt)  met     ...     ...       routed layout of the RTL  flow
 =================  ============  =======  ======  ======  ============  ======  ======  ========  ========================  =====
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
-=========================  =============  ========  ========  =======  ============  ======  ======  ========  ==============================================  =======
-Row                        Limit          tt        ss        ff       Margin        Status  0.3 fF  Mismatch  Shown by                                        Bench
-=========================  =============  ========  ========  =======  ============  ======  ======  ========  ==============================================  =======
-loop_start_error           ≤ 10 MHz       0.09665   0.4434    4.409    5.591 (ff)    met     ...     ...       schematic                                       loop
-bandwidth_typical          12 to 30 MHz   17.8      ...       ...      5.8 (tt)      met     ...     ...       model                                           model
-lock_cases                 ≤ 0 checks     0         0         0        0 (tt)        met     ...     ...       RTL and model                                   model
-startup_vctrl              ≤ 2 mV         0.4305    0.07576   0.5174   1.483 (ff)    met     ...     ...       schematic                                       startup
-loop_ten_count             10 edges       10        10        10       0 (tt)        met     ...     ...       schematic                                       loop
-loop_ten_correction        ≥ 0 %          102.1     101.9     95.23    95.23 (ff)    met     ...     ...       schematic                                       loop
-div_startup                ≤ 1200 cycles  110       146       112      1054 (ss)     met     ...     ...       schematic                                       div
-div_trim_search            1              1         1         1        0 (tt)        met     ...     ...       schematic                                       div
-vdd_bounce                 ≤ 35 mV        1.94      1.531     2.301    32.7 (ff)     met     ...     ...       schematic                                       loop
-drift_vctrl_low            ≥ 0.35 V       0.3866    0.3636    0.403    0.01365 (ss)  met     ...     ...       schematic                                       drift
-drift_vctrl_high           ≤ 0.5 V        0.4776    0.4674    0.4729   0.02235 (tt)  met     ...     ...       schematic                                       drift
-drift_divides              ≥ 1            1         1         1        0 (tt)        met     ...     ...       schematic                                       drift
-drift_bandwidth_low        ≥ 12 MHz       14.83     20.06     14       2.002 (ff)    met     ...     ...       model                                           drift
-drift_bandwidth_high       ≤ 30 MHz       19.3      26.34     15.51    3.656 (ss)    met     ...     ...       model                                           drift
-drift_phase_margin         ≥ 55 deg       63.97     56.63     64.19    1.628 (ss)    met     ...     ...       model                                           drift
-mismatch_spur              ≤ -35 dBc      -59.14    ...       ...      24.14 (tt)    met     ...     ...       schematic, behavioural oscillator and dividers  coremc
-mismatch_bandwidth_low     ≥ 12 MHz       14.58     ...       ...      2.579 (tt)    met     ...     ...       model                                           coremc
-mismatch_bandwidth_high    ≤ 30 MHz       21.18     ...       ...      8.822 (tt)    met     ...     ...       model                                           coremc
-mismatch_phase_margin      ≥ 55 deg       64.17     ...       ...      9.17 (tt)     met     ...     ...       model                                           coremc
-mismatch_vctrl_low         ≥ 0.35 V       0.4255    ...       ...      0.07548 (tt)  met     ...     ...       schematic                                       coremc
-mismatch_vctrl_high        ≤ 0.5 V        0.4482    ...       ...      0.05178 (tt)  met     ...     ...       schematic                                       coremc
-mismatch_phase_offset      ≤ 100 %        35.53     ...       53.51    46.49 (ff)    met     ...     ...       schematic                                       coremc
-mismatch_phase_bad         ≤ 0 cycles     0         ...       ...      0 (tt)        met     ...     ...       schematic, behavioural oscillator and dividers  coremc
-phase_bad_level            ≤ 0.07 V       0.002005  0.001518  0.00274  0.06726 (ff)  met     ...     ...       schematic                                       loop
-out_low_fast_hot           ≤ 5.2 GHz      ...       ...       4.946    0.2538 (ff)   met     ...     ...       schematic                                       vco
-bandwidth_slow_cold        12 to 30 MHz   ...       25.55     ...      4.445 (ss)    met     ...     ...       model                                           model
-phase_margin_slow_cold     ≥ 55 deg       ...       59.7      ...      4.699 (ss)    met     ...     ...       model                                           model
-bandwidth_fast_hot_low     12 to 30 MHz   ...       ...       15.42    3.424 (ff)    met     ...     ...       model                                           model
-phase_margin_fast_hot_low  ≥ 55 deg       ...       ...       63.96    8.961 (ff)    met     ...     ...       model                                           model
-flow_utilization           ≤ 100 %        31        ...       ...      69 (tt)       met     ...     ...       routed layout of the RTL                        flow
-=========================  =============  ========  ========  =======  ============  ======  ======  ========  ==============================================  =======
+==========================  =============  ========  ========  ========  ============  =======  ======  ========  ==============================================  =======
+Row                         Limit          tt        ss        ff        Margin        Status   0.3 fF  Mismatch  Shown by                                        Bench
+==========================  =============  ========  ========  ========  ============  =======  ======  ========  ==============================================  =======
+loop_start_error            ≤ 10 MHz       0.1224    1.046     0.4833    8.954 (ss)    met      ...     ...       schematic                                       loop
+bandwidth_typical           12 to 30 MHz   17.8      ...       ...       5.8 (tt)      met      ...     ...       model                                           model
+lock_cases                  ≤ 0 checks     0         0         0         0 (tt)        met      ...     ...       RTL and model                                   model
+startup_vctrl               ≤ 2 mV         0.4092    0.7468    0.7329    1.253 (ss)    met      ...     ...       schematic                                       startup
+loop_ten_count              10 edges       10        10        10        0 (tt)        met      ...     ...       schematic                                       loop
+loop_ten_correction         ≥ 0 %          102.1     102.7     97.73     97.73 (ff)    met      ...     ...       schematic                                       loop
+div_startup                 ≤ 1200 cycles  110       143       116       1057 (ss)     met      ...     ...       schematic                                       div
+div_trim_search             1              1         1         1         0 (tt)        met      ...     ...       schematic                                       div
+vdd_bounce                  ≤ 35 mV        1.94      1.526     2.296     32.7 (ff)     met      ...     ...       schematic                                       loop
+ripple_sweep_jitter         ≤ 3 ps         5.577     9.634     2.147     -6.634 (ss)   not met  ...     ...       model                                           model
+ripple_model_agreement      -30 to 30 %    -55.68    -62.86    -48.72    -32.86 (ss)   not met  ...     ...       schematic                                       loop
+drift_vctrl_low             ≥ 0.35 V       0.4146    0.3942    0.4276    0.04422 (ss)  met      ...     ...       schematic                                       drift
+drift_vctrl_high            ≤ 0.5 V        0.4542    0.4423    0.4566    0.04339 (ff)  met      ...     ...       schematic                                       drift
+drift_divides               ≥ 1            1         1         1         0 (tt)        met      ...     ...       schematic                                       drift
+drift_bandwidth_low         ≥ 12 MHz       16.53     22.66     13.45     1.446 (ff)    met      ...     ...       model                                           drift
+drift_bandwidth_high        ≤ 30 MHz       17.35     23.3      15.59     6.696 (ss)    met      ...     ...       model                                           drift
+drift_phase_margin          ≥ 55 deg       65.28     59.22     63.65     4.224 (ss)    met      ...     ...       model                                           drift
+mismatch_spur               ≤ -35 dBc      -59.14    ...       ...       24.14 (tt)    met      ...     ...       schematic, behavioural oscillator and dividers  coremc
+mismatch_bandwidth_low      ≥ 12 MHz       14.58     ...       ...       2.578 (tt)    met      ...     ...       model                                           coremc
+mismatch_bandwidth_high     ≤ 30 MHz       21.18     ...       ...       8.823 (tt)    met      ...     ...       model                                           coremc
+mismatch_phase_margin       ≥ 55 deg       64.17     ...       ...       9.175 (tt)    met      ...     ...       model                                           coremc
+mismatch_vctrl_low          ≥ 0.35 V       0.4255    ...       ...       0.07548 (tt)  met      ...     ...       schematic                                       coremc
+mismatch_vctrl_high         ≤ 0.5 V        0.4482    ...       ...       0.05177 (tt)  met      ...     ...       schematic                                       coremc
+mismatch_phase_offset       ≤ 100 %        35.53     ...       53.51     46.49 (ff)    met      ...     ...       schematic                                       coremc
+mismatch_phase_bad          ≤ 0 cycles     0         ...       ...       0 (tt)        met      ...     ...       schematic, behavioural oscillator and dividers  coremc
+phase_bad_level             ≤ 0.07 V       0.002005  0.001518  0.002747  0.06725 (ff)  met      ...     ...       schematic                                       loop
+out_low_fast_hot            ≤ 5.2 GHz      ...       ...       4.946     0.2538 (ff)   met      ...     ...       schematic                                       vco
+bandwidth_slow_cold         12 to 30 MHz   ...       22.69     ...       7.31 (ss)     met      ...     ...       model                                           model
+phase_margin_slow_cold      ≥ 55 deg       ...       61.39     ...       6.387 (ss)    met      ...     ...       model                                           model
+bandwidth_fast_hot_low      12 to 30 MHz   ...       ...       15.44     3.443 (ff)    met      ...     ...       model                                           model
+phase_margin_fast_hot_low   ≥ 55 deg       ...       ...       63.96     8.964 (ff)    met      ...     ...       model                                           model
+bandwidth_fast_hot_high     12 to 30 MHz   ...       ...       13.47     1.472 (ff)    met      ...     ...       model                                           model
+phase_margin_fast_hot_high  ≥ 55 deg       ...       ...       63.66     8.66 (ff)     met      ...     ...       model                                           model
+flow_utilization            ≤ 100 %        31        ...       ...       69 (tt)       met      ...     ...       routed layout of the RTL                        flow
+==========================  =============  ========  ========  ========  ============  =======  ======  ========  ==============================================  =======
 
 What each row holds
 ~~~~~~~~~~~~~~~~~~~
 
-=========================  =============================================================================================================================================================================================================================================================================
-Row                        Figure
-=========================  =============================================================================================================================================================================================================================================================================
-out_low                    Lowest output frequency reached over bands and the control window
-out_high                   Highest output frequency reached over bands and the control window
-band_overlap               Smallest overlap of adjacent bands within 5.2-6.8 GHz, as a share of the band's own span
-div_low                    Lowest input frequency that the trimmed divide-by-4 divides correctly
-div_high                   Highest input frequency that the trimmed divide-by-4 divides correctly
-div_mismatch_low           Lowest divided input frequency, worst of the mismatch seeds after trim
-div_mismatch_high          Highest divided input frequency, worst of the mismatch seeds after trim
-jitter                     Integrated jitter 10 kHz-100 MHz, estimated from .noise and the impulse sensitivity function (model)
-jitter_stretch             Stretch: integrated jitter within the same power
-ref_spur                   Reference spur at the output in lock (transistors)
-ripple_jitter              Peak-to-peak output jitter for 5 mVpp, 100 MHz supply ripple, deterministic, on the settled whole core (transistors)
-bandwidth                  Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model)
-phase_margin               Phase margin of the open-loop gain, with sampling delay and regulator pole (model)
-lock_time                  Enable to lock, with band search and divider bias trim, RTL against the model
-power                      Supply power of every analog block in lock (transistors)
-lock_typical               Largest phase error over the last 8 reference cycles of the transistor loop, typical corner
-lock_corners               Largest phase error over the last 8 reference cycles of the transistor loop
-model_agreement            Largest difference of model and transistor phase error after the phase step, as a share of the step
-logic_bench                Failed checks of the self-checking logic bench, closed around the model
-logic_reset                Outputs unknown after reset in the Icarus reset test
-route_violations           Detailed-route violations of the logic's layout
-setup_slow                 Setup slack at the slow library with 5% derate
-hold_slow                  Hold slack at the slow library with 5% derate
-setup_fast                 Setup slack at the fast library with 5% derate
-hold_fast                  Hold slack at the fast library with 5% derate
-loop_start_error           Output frequency error of the preset state that the closed-loop runs start from
-bandwidth_typical          The bandwidth row's limits at the typical corner alone, which the pump's planted fault reruns in one model bench where the row at every corner takes three in turn
-lock_cases                 Failed checks of the cases of pll_ctrl that the corner changes, run in the model bench against that run's parameters: the calibration and lock from four start phases, and the pump held off with the band one step either side of the search's
-startup_vctrl              Distance of vctrl from vmid at the end of the start step (96 reference cycles, 240 ns), with bias and filter starting from 0 V and preset on
-loop_ten_count             div_clk edges in the first ten reference cycles of the whole settling on the transistor core
-loop_ten_correction        How far the phase error moves toward zero over the first ten reference cycles of the whole settling on the transistor core, as a share of its first error
-div_startup                Input cycles from the start of a supply ramp until div4 divides for good, with no initial condition
-div_trim_search            1 where the search of the trim window outward from the centre code, which the benches other than div use, picks the same trim_p as the logic's whole sweep, both applied to the div bench's sixteen counts
-vdd_bounce                 Peak-to-peak of the die-side vdd from the core's own switching, behind the package's 0.1 ohm and 100 pH, over the last 32 settled cycles of the whole settling, before the ripple starts
-drift_vctrl_low            Lowest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
-drift_vctrl_high           Highest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
-drift_divides              1 where the divider chain, driven by the drifted ring's tap, divides 6.4 GHz by 16 at the held trim_p, both ways
-drift_bandwidth_low        Lower closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
-drift_bandwidth_high       Higher closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
-drift_phase_margin         Lower phase margin of the two drifted lock points, with the blocks measured there (model)
-mismatch_spur              Reference spur at the output with threshold mismatch on every device of the bias, pump, PFD, filter and regulator, worst of eight fixed seeds, each over ten reference cycles from the seed's own lock state with the reference aligned
-mismatch_bandwidth_low     Lower of the lowest seed's closed-loop bandwidth and its mean - k*sigma over the seeds, from the model with each seed's band, tuning, pump, regulator and PFD measured on its own part
-mismatch_bandwidth_high    Higher of the highest seed's closed-loop bandwidth and its mean + k*sigma over the seeds, from the model with each seed's blocks measured on its own part
-mismatch_phase_margin      Lower of the lowest seed's phase margin and its mean - k*sigma over the seeds, from the model with each seed's blocks measured on its own part
-mismatch_vctrl_low         Lower of the lowest seed's 6.4 GHz control voltage and its mean - k*sigma, each seed at the band that the logic's search picks on its own part, from free runs of bias, filter, regulator, ring, splitter and dividers
-mismatch_vctrl_high        Higher of the highest seed's 6.4 GHz control voltage and its mean + k*sigma, each seed at the band that the logic's search picks on its own part
-mismatch_phase_offset      Static phase offset in lock as a share of half the seed's phase_bad window (the model's window), the higher of the worst seed and mean + k*sigma of its size
-mismatch_phase_bad         Reference cycles of the last 32 of forty in which phase_bad is above vdd/2 at the reference's rising edge, where the logic samples it, for the two seeds that end their ten spur cycles farthest from the reference, on the deck with the behavioural oscillator and dividers
-phase_bad_level            Highest level of phase_bad over the last 32 reference cycles of the whole settling, when the loop is locked
-out_low_fast_hot           Lowest output frequency over bands and the control window, fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
-bandwidth_slow_cold        Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model), slow devices at -40 C (temp -40)
-phase_margin_slow_cold     Phase margin of the loop (model), slow devices at -40 C (temp -40)
-bandwidth_fast_hot_low     Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model), fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
-phase_margin_fast_hot_low  Phase margin of the loop (model), fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
-flow_utilization           Standard-cell utilization of the logic's floorplan (set to 30%)
-=========================  =============================================================================================================================================================================================================================================================================
+==========================  =============================================================================================================================================================================================================================================================================
+Row                         Figure
+==========================  =============================================================================================================================================================================================================================================================================
+out_low                     Lowest output frequency reached over bands and the control window
+out_high                    Highest output frequency reached over bands and the control window
+band_overlap                Smallest overlap of adjacent bands within 5.2-6.8 GHz, as a share of the band's own span
+div_low                     Lowest input frequency that the trimmed divide-by-4 divides correctly, once it is dividing. From rest it is started at the start step's frequency (div_startup), and at fast devices, 105 °C and 0.665 V it was seen failing to start from rest at 4.5 GHz
+div_high                    Highest input frequency that the trimmed divide-by-4 divides correctly, once it is dividing, as for div_low
+div_mismatch_low            Lowest divided input frequency, worst of the mismatch seeds after trim
+div_mismatch_high           Highest divided input frequency, worst of the mismatch seeds after trim
+jitter                      Integrated jitter 10 kHz-100 MHz, estimated from .noise and the impulse sensitivity function (model)
+jitter_stretch              Stretch: integrated jitter within the same power
+ref_spur                    Reference spur at the output in lock (transistors)
+ripple_jitter               Peak-to-peak output jitter for 5 mVpp, 100 MHz supply ripple, deterministic, on the settled whole core (transistors)
+bandwidth                   Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model)
+phase_margin                Phase margin of the open-loop gain, with sampling delay and regulator pole (model)
+lock_time                   Enable to lock, with band search and divider bias trim, RTL against the model
+power                       Supply power of every analog block in lock (transistors)
+lock_typical                Largest phase error over the last 8 reference cycles of the transistor loop, typical corner
+lock_corners                Largest phase error over the last 8 reference cycles of the transistor loop
+model_agreement             Largest difference of model and transistor phase error after the phase step, as a share of the step
+logic_bench                 Failed checks of the self-checking logic bench, closed around the model
+logic_reset                 Outputs unknown after reset in the Icarus reset test
+route_violations            Detailed-route violations of the logic's layout
+setup_slow                  Setup slack at the slow library with 5% derate
+hold_slow                   Hold slack at the slow library with 5% derate
+setup_fast                  Setup slack at the fast library with 5% derate
+hold_fast                   Hold slack at the fast library with 5% derate
+loop_start_error            Output frequency error of the preset state that the closed-loop runs start from
+bandwidth_typical           The bandwidth row's limits at the typical corner alone, which the pump's planted fault reruns in one model bench where the row at every corner takes three in turn
+lock_cases                  Failed checks of the cases of pll_ctrl that the corner changes, run in the model bench against that run's parameters: the calibration and lock from four start phases, and the pump held off with the band one step either side of the search's
+startup_vctrl               Distance of vctrl from vmid at the end of the start step (96 reference cycles, 240 ns), with bias and filter starting from 0 V and preset on
+loop_ten_count              div_clk edges in the first ten reference cycles of the whole settling on the transistor core
+loop_ten_correction         How far the phase error moves toward zero over the first ten reference cycles of the whole settling on the transistor core, as a share of its first error
+div_startup                 Input cycles from the start of a supply ramp until div4 divides for good, with no initial condition
+div_trim_search             1 where the search of the trim window outward from the centre code, which the benches other than div use, picks the same trim_p as the logic's whole sweep, both applied to the div bench's sixteen counts
+vdd_bounce                  Peak-to-peak of the die-side vdd from the core's own switching, behind the package's 0.1 ohm and 100 pH, over the last 32 settled cycles of the whole settling, before the ripple starts
+ripple_sweep_jitter         Largest peak-to-peak output jitter for 5 mVpp of supply ripple on the board's side of the package, over 1 to 100 MHz (model)
+ripple_model_agreement      The model's ripple jitter at 100 MHz less that of the settled whole transistor core, as a share of the transistors' figure, both from the loop bench's own fit and run
+drift_vctrl_low             Lowest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
+drift_vctrl_high            Highest 6.4 GHz control voltage with band and trim_p chosen at one end of -40 to 105 C and the part at the other, both ways
+drift_divides               1 where the divider chain, driven by the drifted ring's tap, divides 6.4 GHz by 16 at the held trim_p, both ways
+drift_bandwidth_low         Lower closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
+drift_bandwidth_high        Higher closed-loop bandwidth of the two drifted lock points, with the blocks measured there (model)
+drift_phase_margin          Lower phase margin of the two drifted lock points, with the blocks measured there (model)
+mismatch_spur               Reference spur at the output with threshold mismatch on every device of the bias, pump, PFD, filter and regulator, worst of eight fixed seeds, each over ten reference cycles from the seed's own lock state with the reference aligned
+mismatch_bandwidth_low      Lower of the lowest seed's closed-loop bandwidth and its mean - k*sigma over the seeds, from the model with each seed's band, tuning, pump, regulator and PFD measured on its own part
+mismatch_bandwidth_high     Higher of the highest seed's closed-loop bandwidth and its mean + k*sigma over the seeds, from the model with each seed's blocks measured on its own part
+mismatch_phase_margin       Lower of the lowest seed's phase margin and its mean - k*sigma over the seeds, from the model with each seed's blocks measured on its own part
+mismatch_vctrl_low          Lower of the lowest seed's 6.4 GHz control voltage and its mean - k*sigma, each seed at the band that the logic's search picks on its own part, from free runs of bias, filter, regulator, ring, splitter and dividers
+mismatch_vctrl_high         Higher of the highest seed's 6.4 GHz control voltage and its mean + k*sigma, each seed at the band that the logic's search picks on its own part
+mismatch_phase_offset       Static phase offset in lock as a share of half the seed's phase_bad window (the model's window), the higher of the worst seed and mean + k*sigma of its size
+mismatch_phase_bad          Reference cycles of the last 32 of forty in which phase_bad is above vdd/2 at the reference's rising edge, where the logic samples it, for the two seeds that end their ten spur cycles farthest from the reference, on the deck with the behavioural oscillator and dividers
+phase_bad_level             Highest level of phase_bad over the last 32 reference cycles of the whole settling, when the loop is locked
+out_low_fast_hot            Lowest output frequency over bands and the control window, fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
+bandwidth_slow_cold         Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model), slow devices at -40 C (temp -40)
+phase_margin_slow_cold      Phase margin of the loop (model), slow devices at -40 C (temp -40)
+bandwidth_fast_hot_low      Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model), fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
+phase_margin_fast_hot_low   Phase margin of the loop (model), fast devices at 105 C and 0.665 V (temp 105, vdd 0.665)
+bandwidth_fast_hot_high     Closed-loop -3 dB bandwidth of the reference-to-output phase transfer (model), fast devices at 105 C and 0.735 V (temp 105, vdd 0.735)
+phase_margin_fast_hot_high  Phase margin of the loop (model), fast devices at 105 C and 0.735 V (temp 105, vdd 0.735)
+flow_utilization            Standard-cell utilization of the logic's floorplan (set to 30%)
+==========================  =============================================================================================================================================================================================================================================================================
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -294,13 +302,13 @@ corner in the same run.
 =======================================  ====  ====  ====
 Source (ps rms)                          tt    ss    ff
 =======================================  ====  ====  ====
-ring                                     0.90  1.40  0.62
-filter resistor                          1.04  1.17  0.94
-charge pump                              0.29  0.35  0.25
-regulator                                0.57  0.78  0.46
-divider chain, PFD and reference buffer  0.17  0.25  0.13
-reference                                0.09  0.09  0.09
-total, root sum of squares               1.53  2.03  1.25
+ring                                     0.97  1.45  0.68
+filter resistor                          1.04  1.26  0.89
+charge pump                              0.29  0.38  0.24
+regulator                                0.57  0.84  0.44
+divider chain, PFD and reference buffer  0.17  0.27  0.12
+reference                                0.09  0.10  0.09
+total, root sum of squares               1.57  2.15  1.24
 =======================================  ====  ====  ====
 
 Output phase noise
@@ -315,10 +323,10 @@ each device weighted by its own impulse sensitivity.
 ===============  ======  ======  ======
 Offset (dBc/Hz)  tt      ss      ff
 ===============  ======  ======  ======
-10 kHz           -114.3  -112.4  -115.9
-100 kHz          -114.1  -112.0  -115.8
-1 MHz            -106.7  -102.9  -110.6
-10 MHz           -101.3  -99.1   -102.6
+10 kHz           -114.3  -112.3  -115.9
+100 kHz          -114.0  -111.9  -115.8
+1 MHz            -106.4  -103.1  -110.3
+10 MHz           -101.0  -99.0   -102.5
 ===============  ======  ======  ======
 
 Jitter transfer
@@ -330,8 +338,8 @@ run. Peaking is its largest gain, and 0 dB where the gain never rises above one.
 =====================  =====  =====  =====
 Figure (model)         tt     ss     ff
 =====================  =====  =====  =====
--3 dB bandwidth (MHz)  17.80  20.48  17.26
-peaking (dB)           0.93   0.69   1.33
+-3 dB bandwidth (MHz)  17.80  23.35  15.61
+peaking (dB)           0.93   0.64   1.43
 =====================  =====  =====  =====
 
 Loop over temperature drift and crossings
@@ -343,20 +351,22 @@ model's loop with the part at the other end, at each corner's devices and supply
 ===================================================  =====  =====  =====
 Figure (model)                                       tt     ss     ff
 ===================================================  =====  =====  =====
-bandwidth, codes at 105 °C, part at −40 °C (MHz)     14.83  20.06  14.00
-bandwidth, codes at −40 °C, part at 105 °C (MHz)     19.30  26.34  15.51
-phase margin, codes at 105 °C, part at −40 °C (deg)  66.78  62.85  64.39
-phase margin, codes at −40 °C, part at 105 °C (deg)  63.97  56.63  64.19
+bandwidth, codes at 105 °C, part at −40 °C (MHz)     17.35  22.66  15.59
+bandwidth, codes at −40 °C, part at 105 °C (MHz)     16.53  23.30  13.45
+phase margin, codes at 105 °C, part at −40 °C (deg)  66.06  61.41  64.82
+phase margin, codes at −40 °C, part at 105 °C (deg)  65.28  59.22  63.65
 ===================================================  =====  =====  =====
 
-The crossings that the corners do not pair are rows of their own. A crossing whose row the run
-did not hold reads not run.
+The model bench's bandwidth and phase margin are rows of their own at the three crossings below. The other row
+at a crossing is out_low_fast_hot (temp 105, vdd 0.665). A crossing whose row the run did not hold reads not
+run.
 
 =============================  ===============  ==================
 Crossing (model)               Bandwidth (MHz)  Phase margin (deg)
 =============================  ===============  ==================
-slow devices, −40 °C, 0.665 V  25.55            59.7
-fast devices, 105 °C, 0.665 V  15.42            64.0
+slow devices, −40 °C, 0.665 V  22.69            61.4
+fast devices, 105 °C, 0.665 V  15.44            64.0
+fast devices, 105 °C, 0.735 V  13.47            63.7
 =============================  ===============  ==================
 
 Pump matching over the control window
@@ -369,7 +379,7 @@ testbench (schematic) at each corner in the same run. A positive figure is a str
 vctrl (%)                       tt     ss     ff
 ==============================  =====  =====  =====
 0.35 V, low end of the window   +1.39  +4.99  +2.03
-lock voltage                    -1.66  -0.87  -1.08
+lock voltage                    -1.66  +1.39  -1.65
 0.50 V, high end of the window  -4.36  -9.51  -3.26
 ==============================  =====  =====  =====
 
@@ -384,28 +394,33 @@ Block                                                                           
 ======================================================================================  =====  ==========================================
 regulator and ring on their own supply, at the search band and vmid                     0.92   vco
 the rest of the core (bias, splitter, divider chain, PFD, pump, filter), by difference  0.82   loop less vco
-analog core in lock                                                                     1.74   loop, settled cycles of the whole settling
-pll_ctrl at 400 MHz (the flow's power report)                                           0.537  flow
-total                                                                                   2.28   ...
+analog core in lock                                                                     1.73   loop, settled cycles of the whole settling
+pll_ctrl at 400 MHz (the flow's power report)                                           0.556  flow
+total                                                                                   2.29   ...
 ======================================================================================  =====  ==========================================
 
 Open items
 ~~~~~~~~~~
 
-==========================  ===============================================================================================================================  ==============================================================================================================================================================================================
-Item                        Best figure                                                                                                                      Reason
-==========================  ===============================================================================================================================  ==============================================================================================================================================================================================
-crossings-startup-passives  vctrl less vmid of -0.95 and 0.39 mV at the two passive crossings against the 2 mV of startup_vctrl (schematic, commit 2d92ef2)  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only.
-flow-cpu                    431 CPU-seconds in the clean-clone CI run at commit 238287b                                                                      the flow bench needs more than the 6 CPU-minutes that the plan gave it, because the library's router cannot route this logic in that time.
-lock-time-margin            1655 ns at ss (model bench at commit 7f0e8e3)                                                                                    lock_time keeps less than 20% of its 2 us at tt and ss.
-coremc-cpu                  1794 CPU-seconds over both corners (signoff sim at commits fba8b5e and c3da78c)                                                  the coremc bench needs more than the 20 CPU-minutes that the plan gives it.
-coremc-deck-start           mismatch_phase_bad reads 0 cycles at tt on the present start (CI run at commit 238287b)                                          coremc's behavioural deck starts from an operating point, not from a running state, so its forty-cycle figures may carry the tail of the start.
-wire-study-current          101 of 102 rows met at 0.3 fF (make wires at commit a521e8d), and all eight coremc rows met at 0.3 fF at commit 898ac78          the doubled wire load study is from commit a521e8d and has not been run on the present design.
-spur-window                 -54.1 dBc at ss on the 32-cycle window, against the specification's -35 dBc (signoff sim at commit 7f0e8e3)                      the loop bench reads ref_spur over the last 32 cycles of the settling, which at ss now hold the overshoot's return, so the figure is not a steady-state spur.
-bandwidth-passives-high     11.26 MHz at ff with passives +20% (make crossings at commit 898ac78)                                                            the model's bandwidth misses the specification's 12 MHz at fast devices with passives +20%, a crossing that no corner runs.
-filter-fit-passives-low     none, the bench stops (make crossings at commit 898ac78)                                                                         the model bench stops at slow devices with passives -20%, because the loop filter's impedance with the regulator's load is 7.0% off R in series with C1 shunted by C2, against the bench's 5%.
-div-passives-high           none, the bench stops (make crossings at commit 898ac78)                                                                         the div bench stops at fast devices with passives +20%, its first chain run ending with "timestep too small, trouble with node iref" at 1.16 ns.
-==========================  ===============================================================================================================================  ==============================================================================================================================================================================================
+===============================  ===============================================================================================================================  =============================================================================================================================================================================================================================================================
+Item                             Best figure                                                                                                                      Reason
+===============================  ===============================================================================================================================  =============================================================================================================================================================================================================================================================
+crossings-startup-passives       vctrl less vmid of -0.95 and 0.39 mV at the two passive crossings against the 2 mV of startup_vctrl (schematic, commit 2d92ef2)  tool: `signoff sim --at cscale=0.8` of the startup deck stops with "the deck of bench startup never uses {cscale}", because signoff looks for {cscale} in the deck's own text only.
+flow-cpu                         431 CPU-seconds in the clean-clone CI run at commit 238287b                                                                      the flow bench needs more than the 6 CPU-minutes that the plan gave it, because the library's router cannot route this logic in that time.
+lock-time-margin                 1655 ns at ss (model bench at commit 7f0e8e3)                                                                                    lock_time keeps less than 20% of its 2 us at tt and ss.
+coremc-cpu                       1794 CPU-seconds over both corners (signoff sim at commits fba8b5e and c3da78c)                                                  the coremc bench needs more than the 20 CPU-minutes that the plan gives it.
+coremc-deck-start                mismatch_phase_bad reads 0 cycles at tt on the present start (CI run at commit 238287b)                                          coremc's behavioural deck starts from an operating point, not from a running state, so its forty-cycle figures may carry the tail of the start.
+wire-study-current               101 of 102 rows met at 0.3 fF (make wires at commit a521e8d), and all eight coremc rows met at 0.3 fF at commit 898ac78          the doubled wire load study is from commit a521e8d and has not been run on the present design.
+spur-window                      -57.0 dBc at ss on the 32-cycle window, against the specification's -35 dBc (CI run at commit b967fa4)                           the loop bench reads ref_spur over the last 32 cycles of the settling, which at ss now hold the overshoot's return, so the figure is not a steady-state spur.
+bandwidth-passives-high          11.26 MHz at ff with passives +20% (make crossings at commit 898ac78)                                                            the model's bandwidth misses the specification's 12 MHz at fast devices with passives +20%, a crossing that no corner runs.
+filter-fit-passives-low          none, the bench stops (make crossings at commit 898ac78)                                                                         the model bench stops at slow devices with passives -20%, because the loop filter's impedance with the regulator's load is 7.0% off R in series with C1 shunted by C2, against the bench's 5%.
+div-passives-high                none, the bench stops (make crossings at commit 898ac78)                                                                         the div bench stops at fast devices with passives +20%, its first chain run ending with "timestep too small, trouble with node iref" at 1.16 ns.
+pll:spec:ripple_sweep_jitter     1.72 ps at ff, and 9.63 ps at ss (model, CI runs at commits d67fec6 and b967fa4)                                                 the band gates' supply follows vdd below the 4 MHz corner of Rband and Cband, and the loop leaves most of a 1 to 5 MHz frequency disturbance in the output, so the model's ripple jitter for 5 mVpp peaks near 2 to 5 MHz.
+pll:spec:ripple_model_agreement  -47.6% at ff (loop bench, CI run at commit d67fec6)                                                                              the model's ripple jitter at 100 MHz reads 48 to 76% below the transistors', because a path that the model leaves out carries most of the 100 MHz jitter.
+ripple-sweep-run                 none, not run                                                                                                                    `make ripple-sweep` has not run.
+splitter-coupling-load           none, not run                                                                                                                    the splitter's 3 fF and 1 MOhm coupling onto its first stage's input is of the same kind as the divider's coupled clock nets, but `make divider-study` loads only the divider's four nets (cdivclk), so the splitter's input has not been run with 2 fF more.
+cpu-budget                       10086 CPU-seconds (CI run at commit 753ec32)                                                                                     the whole `signoff run` took more than the 170 CPU-minutes that the plan gives it.
+===============================  ===============================================================================================================================  =============================================================================================================================================================================================================================================================
 
 .. end of the generated tables
 
@@ -417,7 +432,7 @@ the square root of the fin count) on every device of the bias, pump, PFD, filter
 splitter, for eight fixed seeds at tt, and on the pump and PFD at ff. Each seed's band, tuning, pump,
 regulator and PFD are measured on its own part, and the model gives its loop figures. k = 4.815 is the
 one-sided normal tolerance factor for eight samples that bounds 99.865% of parts with 90% confidence. The
-figures are from the schematic and the model in the clean-clone CI run at commit 753ec32, with the bias
+figures are from the schematic and the model in the clean-clone CI run at commit b967fa4, with the bias
 and pump sized for matching, the regulator's pair wide and its tail saturated, and the pump three
 quarters on iptat.
 
@@ -437,8 +452,8 @@ The forty-cycle runs of the two seeds farthest from the reference after ten cycl
 their last 32 reference cycles, and the worst seed's reference spur is −59.14 dBc. Every seed takes band 8.
 At ff the static phase offset's share reads 53.5% at mean + k·σ.
 
-The lock control voltage's k·σ shift is 11.4 mV. The drift bench's lowest lock voltage at tt (0.3866 V in
-the same run) clears the control window by 36.6 mV. vmid comes from resistors onto a 64-fin diode, whose
+The lock control voltage's k·σ shift is 11.4 mV. The drift bench's lowest lock voltage at tt (0.4146 V in
+the same run) clears the control window by 64.6 mV. vmid comes from resistors onto a 64-fin diode, whose
 threshold mismatch reaches vmid at about 0.9 mV sigma, and a seed's lock voltage follows vmid only where its
 band changes. The rebuilt regulator's offset (sigma 1.90 mV over 16 seeds at tt in its design run) leaves the
 spread to the pump and the ring. The lower bandwidth bound keeps 2.58 MHz, set mostly by the spread of the

@@ -231,14 +231,22 @@ Bandwidth 11.58 MHz at fast devices, 105 C and 0.735 V
 
    vmid now comes from a divider of 12.69 and 9.74 kOhm onto a 64-fin diode at 0.22 V. vdd moves it by 0.47
    of its change, and it falls 0.23 mV/K and about 7 mV from slow to fast devices, so a strong ring is
-   searched and locked lower on its curve. At tt and 25 C vmid stays at 0.429 V. ``signoff sim`` of the
-   model and drift benches on this netlist (commit 6c3be04 with the new pll_bias) read 13.47 MHz and
-   63.7 degrees on band 3 at 0.427 V at the new crossing, and the lowest and highest bandwidth over the
-   corners, the three crossings, tt at 105 C with either supply, tt at -40 C and both drift directions are
-   13.45 MHz (ff, codes of -40 C at 105 C) and 23.35 MHz (ss), with every phase margin 59.2 degrees or more,
-   against 11.58 to 26.34 MHz and 56.6 degrees before. The band search now takes the same band at both ends
-   of the temperature range at every corner, and the drift bench's lock voltages lie between 0.394 and
-   0.457 V (0.364 to 0.477 V before). The pump's blend and scale were left as they were.
+   searched and locked lower on its curve. At tt and 25 C vmid stays at 0.429 V. The clean-clone CI run at
+   commit b967fa4 read 13.47 MHz and 63.7 degrees at the new crossing, on band 3 at 0.427 V with
+   9.64 GHz/V. Over the corners, the three crossing rows and both drift directions its bandwidth runs from
+   13.45 MHz (ff, codes of -40 C at 105 C) to 23.35 MHz (ss), with every phase margin at 59.2 degrees or
+   more, against 11.58 to 26.34 MHz and 56.6 degrees before, and tt at 105 C and 0.735 V reads 16.24 MHz
+   (``signoff sim`` at commit b967fa4, 13.21 MHz before). The band search now takes the same band at both
+   ends of the temperature range at every corner, and the drift bench's lock voltages lie between 0.394 and
+   0.457 V (0.364 to 0.477 V before). The pump's blend and scale were left as they were, so the spread sits
+   about 7% below the window's centre.
+
+   Of the open items, lock_time at ss rose from 1655 to 1715 ns and the ripple model's shortfall at ss from
+   59.8 to 62.9%, while ref_spur at ss improved from -54.1 to -57.0 dBc and the worst ripple jitter at ss
+   from 12.85 to 9.63 ps (2.15 ps at ff, within its limit, against 1.72). At fast devices with passives +20%
+   the bandwidth reads 11.25 MHz at -40 C and 0.735 V as before, and 7.67 MHz at 105 C and 0.665 V (7.68
+   before) and 7.12 MHz at 105 C and 0.735 V, both on band 11 at 5.8 and 5.2 GHz/V (``signoff sim`` at
+   commit b967fa4, pending row bandwidth-passives-high).
 
 Divider back end
 ----------------

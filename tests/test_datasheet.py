@@ -174,9 +174,11 @@ def test_crossing_sentences_name_the_rows_at_crossings_and_no_others():
             ("out_low_fast_hot", {"temp": 105, "vdd": 0.665}), ("power", None)]
     text = " ".join(datasheet.crossing_lines(rows))
     assert "at the three crossings below" in text and len(datasheet.CROSSINGS) == 3
-    assert "The other rows at a crossing are out_low_fast_hot." in text
+    assert "The other row at a crossing is out_low_fast_hot (temp 105, vdd 0.665)." in text
     assert "power" not in text and "slow_cold" not in text
-    assert "other rows" not in " ".join(datasheet.crossing_lines(rows[:3]))
+    assert "other row" not in " ".join(datasheet.crossing_lines(rows[:3]))
+    two = " ".join(datasheet.crossing_lines(rows + [("ripple_low", {"vdd": 0.665})]))
+    assert "The other rows at a crossing are out_low_fast_hot (temp 105, vdd 0.665), ripple_low (vdd 0.665)." in two
 
 
 def test_the_divider_rows_say_that_their_range_is_of_a_dividing_divider(tmp_path):

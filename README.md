@@ -79,25 +79,25 @@ step at cycle 11, is the 4.6% of row model_agreement.
 
 ## Results
 
-Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit 753ec32 (the CI run in
-[CPU time](doc/cpu.md)), which ended SIGNOFF PASS: 54 of 54 spec items and 4 of 4 faults. Since the run at
-commit 276d9a4 the regulator's amplifier has one switched tail in saturation, three quarters of the pump's
-reference come from iptat, the pump is centred on the bandwidth window, and the locking band's gain comes
-from free runs 5 mV either side of the lock in every bench. The model's bandwidth at the slow-cold and
-fast-hot-low crossings is now a pair of project rows.
+Every figure at 0.15 fF is from the clean-clone run of `bash .ci/run` at commit b967fa4 (the CI run in [CPU
+time](doc/cpu.md)), which ended SIGNOFF OPEN: 56 of 58 spec items and 4 of 4 faults. The two missed items are
+the supply ripple rows ripple_sweep_jitter and ripple_model_agreement, both in signoff/pending. Since the run
+at commit 753ec32 the ring's flicker is taken device by device, the model bench reports the supply ripple over
+frequency, vmid comes from resistors onto a diode, and the model's bandwidth and phase margin at fast devices,
+105 °C and 0.735 V are a third pair of crossing rows beside slow-cold and fast-hot-low.
 Transistor figures are from the schematic: the blocks' transistor netlists with the kit's models, estimated
 wire loads (0.15 fF on every net) and ideal resistors and capacitors. No analog layout is drawn on this kit,
-so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. The
-0.3 fF column is empty, because `make wires` was last run on commit a521e8d (doc/wire_study.rst, pending
-row wire-study-current). The coremc bench alone ran at 0.3 fF at commit 898ac78 and met all eight of its
-rows (mismatch_bandwidth_low 14.44 MHz). Model figures come from the loop model with parameters that block
-benches measured at the same corner in the same run. The logic's figures come from its RTL in Icarus, and
-the flow's from the routed layout of that RTL. At tt with 0.735 V and 105 °C, inside the ranges but at no
-corner, the model bench read 13.21 MHz and 66.4° at commit 7f0e8e3. At fast devices with passives +20% the
-bandwidth reads 11.26 MHz (pending row bandwidth-passives-high), and two more passive crossings stop their
-benches (doc/crossings.rst). The datasheet (doc/datasheet.rst) gives every row with its margin and
-mismatch figure, the phase noise, jitter transfer and pump matching by corner, the jitter by source and the
-power by block.
+so nothing analog is extracted, and the doubled wire load (0.3 fF on every net) stands in for it. The 0.3 fF
+column is empty, because `make wires` was last run on commit a521e8d (doc/wire_study.rst, pending row
+wire-study-current). The coremc bench alone ran at 0.3 fF at commit 898ac78 and met all eight of its rows
+(mismatch_bandwidth_low 14.44 MHz). Model figures come from the loop model with parameters that block benches
+measured at the same corner in the same run. The logic's figures come from its RTL in Icarus, and the flow's
+from the routed layout of that RTL. At tt with 0.735 V and 105 °C, inside the ranges but at no corner, the
+model bench read 16.24 MHz and 65.5° at commit b967fa4 (`signoff sim`). At fast devices with passives +20% the
+bandwidth reads 11.25 MHz, and 7.12 to 7.67 MHz at 105 °C (pending row bandwidth-passives-high), and two more
+passive crossings stop their benches (doc/crossings.rst). The datasheet (doc/datasheet.rst) gives every row
+with its margin and mismatch figure, the phase noise, jitter transfer and pump matching by corner, the jitter
+by source and the power by block.
 
 <!-- the results table is written by make datasheet, and edits to it are lost -->
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Status | Shown by | Bench |
@@ -106,42 +106,44 @@ power by block.
 | out_high | ≥ 6.8 GHz | 10.63 | 9.349 | 11.9 |  | met | schematic | vco |
 | band_overlap | ≥ 20 % | 79.08 | 71.46 | 85.55 |  | met | schematic | vco |
 | div_low | ≤ 4.5 GHz | 2.5 | 2.5 | 2.5 |  | met | schematic | div |
-| div_high | ≥ 8 GHz | 22.89 | 14.13 | 24 |  | met | schematic | div |
+| div_high | ≥ 8 GHz | 22.89 | 14.06 | 24 |  | met | schematic | div |
 | div_mismatch_low | ≤ 4.5 GHz | 2.5 |  |  |  | met | schematic | divmc |
-| div_mismatch_high | ≥ 8 GHz | 19.58 |  |  |  | met | schematic | divmc |
-| jitter | ≤ 4 ps | 1.526 | 2.03 | 1.251 |  | met | model | model |
-| jitter_stretch | ≤ 3 ps | 1.526 | 2.03 | 1.251 |  | met | model | model |
-| ref_spur | ≤ -35 dBc | -64.3 | -54.09 | -55.02 |  | met | schematic | loop |
-| ripple_jitter | ≤ 3 ps | 0.5286 | 0.5884 | 0.3892 |  | met | schematic | loop |
-| bandwidth | 12 to 30 MHz | 17.8 | 20.48 | 17.26 |  | met | model | model |
-| phase_margin | ≥ 55 deg | 65.52 | 61.38 | 64.99 |  | met | model | model |
-| lock_time | ≤ 2000 ns | 1605 | 1655 | 1578 |  | met | RTL and model | model |
-| power | ≤ 20 mW | 1.742 |  |  |  | met | schematic | loop |
-| lock_typical | ≤ 10 ps | 4.783 |  |  |  | met | schematic | loop |
-| lock_corners | ≤ 10 ps | 4.783 | 4.281 | 3.628 |  | met | schematic | loop |
-| model_agreement | ≤ 20 % | 4.614 | 3.161 | 3.152 |  | met | schematic and model | loop |
+| div_mismatch_high | ≥ 8 GHz | 19.57 |  |  |  | met | schematic | divmc |
+| jitter | ≤ 4 ps | 1.571 | 2.151 | 1.236 |  | met | model | model |
+| jitter_stretch | ≤ 3 ps | 1.571 | 2.151 | 1.236 |  | met | model | model |
+| ref_spur | ≤ -35 dBc | -64.32 | -56.98 | -58.62 |  | met | schematic | loop |
+| ripple_jitter | ≤ 3 ps | 0.5289 | 0.627 | 0.3795 |  | met | schematic | loop |
+| bandwidth | 12 to 30 MHz | 17.8 | 23.35 | 15.61 |  | met | model | model |
+| phase_margin | ≥ 55 deg | 65.52 | 59.19 | 64.82 |  | met | model | model |
+| lock_time | ≤ 2000 ns | 1618 | 1715 | 1590 |  | met | RTL and model | model |
+| power | ≤ 20 mW | 1.735 |  |  |  | met | schematic | loop |
+| lock_typical | ≤ 10 ps | 4.777 |  |  |  | met | schematic | loop |
+| lock_corners | ≤ 10 ps | 4.777 | 1.334 | 3.101 |  | met | schematic | loop |
+| model_agreement | ≤ 20 % | 4.615 | 2.964 | 2.816 |  | met | schematic and model | loop |
 | logic_bench | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 |  |  |  | met | RTL and model | logic |
 | route_violations | ≤ 0 | 0 |  |  |  | met | routed layout of the RTL | flow |
-| setup_slow | ≥ 0 ns | 0.3905 |  |  |  | met | routed layout of the RTL | flow |
-| hold_slow | ≥ 0 ns | 0.05396 |  |  |  | met | routed layout of the RTL | flow |
-| setup_fast | ≥ 0 ns | 0.947 |  |  |  | met | routed layout of the RTL | flow |
-| hold_fast | ≥ 0 ns | 0.01938 |  |  |  | met | routed layout of the RTL | flow |
-| loop_start_error (project) | ≤ 10 MHz | 0.09665 | 0.4434 | 4.409 |  | met | schematic | loop |
+| setup_slow | ≥ 0 ns | 0.2884 |  |  |  | met | routed layout of the RTL | flow |
+| hold_slow | ≥ 0 ns | 0.06277 |  |  |  | met | routed layout of the RTL | flow |
+| setup_fast | ≥ 0 ns | 0.9504 |  |  |  | met | routed layout of the RTL | flow |
+| hold_fast | ≥ 0 ns | 0.02437 |  |  |  | met | routed layout of the RTL | flow |
+| loop_start_error (project) | ≤ 10 MHz | 0.1224 | 1.046 | 0.4833 |  | met | schematic | loop |
 | bandwidth_typical (project) | 12 to 30 MHz | 17.8 |  |  |  | met | model | model |
 | lock_cases (project) | ≤ 0 checks | 0 | 0 | 0 |  | met | RTL and model | model |
-| startup_vctrl (project) | ≤ 2 mV | 0.4305 | 0.07576 | 0.5174 |  | met | schematic | startup |
+| startup_vctrl (project) | ≤ 2 mV | 0.4092 | 0.7468 | 0.7329 |  | met | schematic | startup |
 | loop_ten_count (project) | 10 edges | 10 | 10 | 10 |  | met | schematic | loop |
-| loop_ten_correction (project) | ≥ 0 % | 102.1 | 101.9 | 95.23 |  | met | schematic | loop |
-| div_startup (project) | ≤ 1200 cycles | 110 | 146 | 112 |  | met | schematic | div |
+| loop_ten_correction (project) | ≥ 0 % | 102.1 | 102.7 | 97.73 |  | met | schematic | loop |
+| div_startup (project) | ≤ 1200 cycles | 110 | 143 | 116 |  | met | schematic | div |
 | div_trim_search (project) | 1 | 1 | 1 | 1 |  | met | schematic | div |
-| vdd_bounce (project) | ≤ 35 mV | 1.94 | 1.531 | 2.301 |  | met | schematic | loop |
-| drift_vctrl_low (project) | ≥ 0.35 V | 0.3866 | 0.3636 | 0.403 |  | met | schematic | drift |
-| drift_vctrl_high (project) | ≤ 0.5 V | 0.4776 | 0.4674 | 0.4729 |  | met | schematic | drift |
+| vdd_bounce (project) | ≤ 35 mV | 1.94 | 1.526 | 2.296 |  | met | schematic | loop |
+| ripple_sweep_jitter (project) | ≤ 3 ps | 5.577 | 9.634 | 2.147 |  | not met | model | model |
+| ripple_model_agreement (project) | -30 to 30 % | -55.68 | -62.86 | -48.72 |  | not met | schematic | loop |
+| drift_vctrl_low (project) | ≥ 0.35 V | 0.4146 | 0.3942 | 0.4276 |  | met | schematic | drift |
+| drift_vctrl_high (project) | ≤ 0.5 V | 0.4542 | 0.4423 | 0.4566 |  | met | schematic | drift |
 | drift_divides (project) | ≥ 1 | 1 | 1 | 1 |  | met | schematic | drift |
-| drift_bandwidth_low (project) | ≥ 12 MHz | 14.83 | 20.06 | 14 |  | met | model | drift |
-| drift_bandwidth_high (project) | ≤ 30 MHz | 19.3 | 26.34 | 15.51 |  | met | model | drift |
-| drift_phase_margin (project) | ≥ 55 deg | 63.97 | 56.63 | 64.19 |  | met | model | drift |
+| drift_bandwidth_low (project) | ≥ 12 MHz | 16.53 | 22.66 | 13.45 |  | met | model | drift |
+| drift_bandwidth_high (project) | ≤ 30 MHz | 17.35 | 23.3 | 15.59 |  | met | model | drift |
+| drift_phase_margin (project) | ≥ 55 deg | 65.28 | 59.22 | 63.65 |  | met | model | drift |
 | mismatch_spur (project) | ≤ -35 dBc | -59.14 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
 | mismatch_bandwidth_low (project) | ≥ 12 MHz | 14.58 |  |  |  | met | model | coremc |
 | mismatch_bandwidth_high (project) | ≤ 30 MHz | 21.18 |  |  |  | met | model | coremc |
@@ -150,27 +152,29 @@ power by block.
 | mismatch_vctrl_high (project) | ≤ 0.5 V | 0.4482 |  |  |  | met | schematic | coremc |
 | mismatch_phase_offset (project) | ≤ 100 % | 35.53 |  | 53.51 |  | met | schematic | coremc |
 | mismatch_phase_bad (project) | ≤ 0 cycles | 0 |  |  |  | met | schematic, behavioural oscillator and dividers | coremc |
-| phase_bad_level (project) | ≤ 0.07 V | 0.002005 | 0.001518 | 0.00274 |  | met | schematic | loop |
+| phase_bad_level (project) | ≤ 0.07 V | 0.002005 | 0.001518 | 0.002747 |  | met | schematic | loop |
 | out_low_fast_hot (project) | ≤ 5.2 GHz |  |  | 4.946 |  | met | schematic | vco |
-| bandwidth_slow_cold (project) | 12 to 30 MHz |  | 25.55 |  |  | met | model | model |
-| phase_margin_slow_cold (project) | ≥ 55 deg |  | 59.7 |  |  | met | model | model |
-| bandwidth_fast_hot_low (project) | 12 to 30 MHz |  |  | 15.42 |  | met | model | model |
+| bandwidth_slow_cold (project) | 12 to 30 MHz |  | 22.69 |  |  | met | model | model |
+| phase_margin_slow_cold (project) | ≥ 55 deg |  | 61.39 |  |  | met | model | model |
+| bandwidth_fast_hot_low (project) | 12 to 30 MHz |  |  | 15.44 |  | met | model | model |
 | phase_margin_fast_hot_low (project) | ≥ 55 deg |  |  | 63.96 |  | met | model | model |
+| bandwidth_fast_hot_high (project) | 12 to 30 MHz |  |  | 13.47 |  | met | model | model |
+| phase_margin_fast_hot_high (project) | ≥ 55 deg |  |  | 63.66 |  | met | model | model |
 | flow_utilization (project) | ≤ 100 % | 31 |  |  |  | met | routed layout of the RTL | flow |
 <!-- end of the results table -->
 
 The regulator's closed-loop pole (vctrl to vring) and the phase margin of its own loop, opened at the
 feedback gate, are measured by the model bench at each corner's lock band and voltage, beside the loop's
-phase margin and jitter from the model. Figures are from the CI run at commit 753ec32, on the schematic for
+phase margin and jitter from the model. Figures are from the CI run at commit b967fa4, on the schematic for
 the regulator and from the model for the loop.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| regulator pole (MHz) | 360.2 | 156.5 | 768.1 |
-| regulator's own phase margin (°) | 75.4 | 84.6 | 65.3 |
-| loop phase margin (°) | 65.5 | 61.4 | 65.0 |
-| integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.53 | 2.03 | 1.25 |
-| of it from the regulator (ps rms) | 0.57 | 0.78 | 0.46 |
+| regulator pole (MHz) | 360.2 | 152.4 | 766.4 |
+| regulator's own phase margin (°) | 75.4 | 82.7 | 66.3 |
+| loop phase margin (°) | 65.5 | 59.2 | 64.8 |
+| integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.57 | 2.15 | 1.24 |
+| of it from the regulator (ps rms) | 0.57 | 0.84 | 0.44 |
 
 The ring's white phase noise in the model is an estimate from an impulse sensitivity and `.noise` at bias
 points of one cycle. `make ringnoise` measures it from the edges of seeded transient runs in which every
@@ -200,33 +204,15 @@ bench (coremc) meets its rows at tt and ff. The [Datasheet](doc/datasheet.rst) g
 
 ## CPU time
 
-The clean-clone CI run at commit d67fec6 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 30
-minutes 5 seconds of wall time on 8 cores and 10363 CPU-seconds (172.7 CPU-minutes), with the spec check
-1494 s and the faults 291 s of wall time. That is over the plan's 170 CPU-minutes (pending row cpu-budget).
-Its verdict was SIGNOFF OPEN, with the rows ripple_sweep_jitter and ripple_model_agreement missed and
-pending. Each figure is the bench's own CPU time in seconds in that run (bench_cpu_s, the flow's
-flow_cpu_s).
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| vco | 114 | 105 | 128 |
-| vco at ff, 105 °C, 0.665 V | | | 101 |
-| div | 218 | 215 | 206 |
-| divmc | 607 |  |  |
-| model | 299 | 323 | 310 |
-| model at ss, −40 °C, and at ff, 105 °C, 0.665 V (crossing rows) | | 313 | 275 |
-| loop (with the supply ripple) | 1181 | 935 | 1102 |
-| coremc | 1441 |  | 384 |
-| drift | 362 | 377 | 361 |
-| flow (no corners) | 424 | | |
-
-On 2 cores the arithmetic (set-up and unit tests, half of the CPU time, and the fault stage) gives about
-92 minutes, inside 100; it was not run on 2 cores. The paragraph below is from the run at commit 753ec32.
-
-The startup deck and the logic bench print no CPU figure of their own. The run meets the 170 CPU-minutes
-and the 50 minutes of wall time on 8 cores. On 2 cores, set-up and the unit tests (about 21 s) plus half
-the spec stage's CPU time (about 9,670 CPU-seconds, so about 81 minutes) plus the fault stage (280 s)
-comes to about 86 minutes, inside the 100 minutes that CI allows there. It was not run on a 2-core machine.
+The clean-clone CI run at commit b967fa4 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 46 minutes
+58 seconds of wall time on this machine's 8 cores and 16398 CPU-seconds (273 CPU-minutes), with the spec check
+2356 s and the faults 437 s of wall time. A clean clone of commit 6c3be04, before the diode under vmid and the
+new crossing rows, took 43 minutes 6 seconds and 14659 CPU-seconds on the same machine, where the run at
+commit d67fec6 took 10363 CPU-seconds on an earlier one. Both runs here are over the plan's 170 CPU-minutes
+(pending row cpu-budget). The crossing rows at fast devices, 105 °C and 0.735 V add one model run (447
+CPU-seconds), and benches whose decks did not change moved by up to 15% between the two runs. [CPU
+time](doc/cpu.md) gives every bench at both commits and the 2-core arithmetic (about 141 minutes, not run on 2
+cores).
 
 ## Documents
 
@@ -267,17 +253,22 @@ The project needs:
 ## Open items
 
 The rows that are not met or not built yet are listed in `signoff/pending`, each with its reason, and CI
-prints that list. Every row of the specification is met at each of its corners, and the CI run at commit
-753ec32 ends SIGNOFF PASS. The project's open items are these.
+prints that list. Every row of the specification is met at each of its corners. The CI run at commit
+b967fa4 ends SIGNOFF OPEN, because the two project rows on supply ripple over frequency are missed and
+pending. The project's open items are these.
 
 | Item | Reason |
 |---|---|
-| bandwidth-passives-high | 11.26 MHz at ff with passives +20%, a crossing of the ranges that no corner runs, where the search picks band 11 |
+| bandwidth-passives-high | 11.25 MHz at ff with passives +20%, a crossing of the ranges that no corner runs, where the search picks band 11, and 7.12 to 7.67 MHz with the same passives at 105 °C |
 | filter-fit-passives-low | the model bench stops at ss with passives −20%, where the loop filter's fit with the rebuilt regulator's load is 7.0% off |
 | div-passives-high | the div bench's first chain run stops on node iref at ff with passives +20% |
-| spur-window | ref_spur's 32-cycle window holds the overshoot's return at ss (−54.1 dBc, −66.6 over the last 16 cycles) |
-| lock-time-margin | lock_time keeps less than 20% of its 2 µs at ss (1655 ns) |
+| spur-window | ref_spur's 32-cycle window holds the overshoot's return at ss (−57.0 dBc in the CI run at commit b967fa4, and −54.1 dBc with −66.6 over the last 16 cycles at commit 7f0e8e3) |
+| lock-time-margin | lock_time keeps less than 20% of its 2 µs at ss (1715 ns in the CI run at commit b967fa4) |
 | coremc-cpu, flow-cpu | coremc takes about 1794 CPU-seconds over its corners and the flow 431, against the plan's 1200 and 360 |
 | coremc-deck-start | coremc's behavioural deck still starts with uic, so its forty-cycle figures hold the start |
 | wire-study-current | the doubled wire load study was last run whole at commit a521e8d; coremc alone met every row at 0.3 fF on this design |
 | crossings-startup-passives | signoff refuses the start-up deck at the two passive crossings (a tool row), and the crossings script's own runs stand in |
+| ripple_sweep_jitter, ripple_model_agreement | the model's ripple jitter for 5 mVpp peaks at 2 to 5 MHz through the band gates (9.63 ps at ss), and at 100 MHz it reads 49 to 63% below the transistors' |
+| ripple-sweep-run | `make ripple-sweep` has not run |
+| splitter-coupling-load | the splitter's coupled input has not been run with 2 fF more |
+| cpu-budget | the whole `signoff run` takes more than the plan's 170 CPU-minutes |

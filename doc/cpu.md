@@ -1,5 +1,42 @@
 # CPU time
 
+The CI run of a clean clone at commit b967fa4 (`bash .ci/run` with an empty HOME and CI=true, with the
+shared folder beside the clone, timed with `/usr/bin/time -v`) took 46 minutes 58 seconds of wall time on
+this machine's 8 cores and 16398 CPU-seconds (273 CPU-minutes, 16287 user and 111 system), and ended
+SIGNOFF OPEN with 56 of 58 spec items and 4 of 4 faults, the two ripple rows missed and pending. The spec
+check took 2356 s and the faults 437 s of wall time. A clean clone of commit 6c3be04, before the crossing
+rows at fast devices, 105 °C and 0.735 V and the diode under vmid, run the same way on the same machine
+right after it, took 43 minutes 6 seconds and 14659 CPU-seconds (244 CPU-minutes), with a spec check of
+2151 s and faults of 407 s, and ended SIGNOFF OPEN with 54 of 56 spec items. Both are far over the 170
+CPU-minutes and the 30 minutes that CI aims at (pending row cpu-budget).
+
+This machine runs every bench longer than the one of the runs below, the unchanged ones too (vco at tt 196
+and 155 CPU-seconds against 104 at commit 753ec32, div at tt 319 and 314 against 206, the flow 525 and 571
+against 415). Between the two runs here the benches whose decks did not change moved by up to 15% (coremc
+at tt 2057 and 2366, loop at tt 1617 and 1816), so a difference between them below about 15% of a bench
+is not a change of the design. The new rows add one model run, 447 CPU-seconds here.
+
+On 2 cores the run at b967fa4 would take about 35 s of set-up and unit tests, plus half of the spec stage's
+CPU time (about 15,926 CPU-seconds, so 7,963 s), plus the fault stage's 437 s, about 8,435 s or 141
+minutes, against the 100 minutes that CI allows there, and the run at 6c3be04 about 126 minutes. Neither
+was run on a 2-core machine.
+
+| Bench | b967fa4 tt | ss | ff | 6c3be04 tt | ss | ff |
+|---|---|---|---|---|---|---|
+| vco | 155 | 138 | 185 | 196 | 178 | 211 |
+| vco at ff, 105 °C and 0.665 V (row out_low_fast_hot) | | | 181 | | | 169 |
+| div | 314 | 313 | 295 | 319 | 311 | 299 |
+| divmc (four workers) | 897 | | | 837 | | |
+| model | 456 | 455 | 429 | 416 | 464 | 465 |
+| model at ss and −40 °C, and at ff, 105 °C and 0.665 V | | 489 | 453 | | 461 | 395 |
+| model at ff, 105 °C and 0.735 V (new rows) | | | 447 | | | |
+| loop | 1816 | 1435 | 1768 | 1617 | 1296 | 1493 |
+| coremc (four workers; tt and ff) | 2366 | | 588 | 2057 | | 534 |
+| drift | 543 | 622 | 548 | 510 | 529 | 522 |
+| flow (no corners, four threads) | 571 | | | 525 | | |
+
+## Run at commit 753ec32
+
 The CI run of a clean clone at commit 753ec32 (`bash .ci/run` with an empty HOME and CI=true, with the
 shared folder beside the clone, timed with `/usr/bin/time -v`) took 29 minutes 43 seconds of wall time on
 this machine's 8 cores and 10086 CPU-seconds (168 CPU-minutes, 10044 user and 42 system), and ended

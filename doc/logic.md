@@ -151,6 +151,11 @@ benches.lock_run` at commit 0dd938b, on the parameters that `signoff sim signoff
 wrote at commit 729c3cc, whose analog blocks and benches are those of commit 0dd938b. The model benches of
 the clean-clone CI runs at commits af30477 and 4bbc28d printed the same figures.
 
+With vmid on a diode the model bench of the clean-clone CI run at commit b967fa4 printed lock times of
+1517.5, 1570, 1597.5 and 1617.5 ns at tt (band 8 from every phase), 1705, 1715, 1572.5 and 1530 ns at ss
+(bands 10, 10, 11 and 11) and 1590, 1577.5, 1552.5 and 1467.5 ns at ff (band 3), so at ss the phases that
+leave the search one band below the model bench's band 11 give the longest.
+
 `tests/cases/loop_tt_settling.csv` and `loop_tt_parameters.json` are the phase error series and the
 parameters of the loop bench's whole settling at tt at commit 79b7166, on which the unit tests check that
 the fitted model gives that run's step_mismatch_pct and that a pump current or an oscillator gain off by a

@@ -140,6 +140,19 @@ commit 7f0e8e3) read 17.80, 20.48 and 17.26 MHz at tt, ss and ff, 25.55 MHz and 
 drift bench's ss case read 26.34 MHz and 56.6°. The table's figures for the same conditions, at a scale of
 1.04, are within 0.6 MHz of these.
 
+The table and those figures come from the netlist in which vmid was 0.6128 of vdd. At fast devices, 105 °C
+and 0.735 V, a condition that the table did not hold, that netlist read 11.58 MHz, because the band search
+ran the ring at 0.455 V and locked it on band 2, where the fast, hot ring's curve has flattened
+(8.09 GHz/V). The regulator holds vring, so the supply reaches the gain only through vmid. vmid now comes
+from resistors onto a diode ([Blocks](blocks.md)). It follows 0.47 of a change of vdd and falls with
+temperature and with faster devices, so a strong ring is searched and locked lower on its curve, and the
+band search takes the same band at both ends of the temperature range at every corner. The pump's blend and
+scale were kept. The clean-clone CI run at commit b967fa4 read 17.80, 23.35 and 15.61 MHz at tt, ss and ff,
+22.69, 15.44 and 13.47 MHz at the slow-cold, fast-hot-low and fast-hot-high crossings, and 13.45 to
+23.30 MHz in the drift bench, with every phase margin at 59.2° or more, and tt at 105 °C and 0.735 V read
+16.24 MHz and 65.5° (`signoff sim` at the same commit). The spread over these conditions is 1.74 to 1,
+against 2.27 to 1 before, and its geometric centre lies about 7% below the window's.
+
 ## Supply ripple over frequency
 
 Supply ripple reaches the output through three paths. The regulator passes part of vdd to vring, the band
