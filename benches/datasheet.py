@@ -277,9 +277,9 @@ def crossing_lines(rows):
     """The sentences above the crossing table, which name the crossings that are rows and no others. rows holds
     (name, conditions) of every row, conditions being empty where the row runs at its corners alone."""
     loop = {f"{figure}_{suffix}" for suffix, *_ in CROSSINGS for figure in ("bandwidth", "phase_margin")}
-    others = sorted((name, conditions) for name, conditions in rows if conditions and name not in loop)
-    count = {1: "one", 2: "two", 3: "three", 4: "four"}.get(len(CROSSINGS), str(len(CROSSINGS)))
-    text = f"The model bench's bandwidth and phase margin are rows of their own at the {count} crossings below."
+    others = sorted(((name, conditions) for name, conditions in rows if conditions and name not in loop),
+                    key=lambda item: item[0])
+    text = "The model bench's bandwidth and phase margin are rows of their own at the crossings below."
     if others:
         named = [f"{name} ({', '.join(f'{key} {value}' for key, value in conditions.items())})"
                  for name, conditions in others]

@@ -357,9 +357,8 @@ phase margin, codes at 105 °C, part at −40 °C (deg)  66.06  61.41  64.82
 phase margin, codes at −40 °C, part at 105 °C (deg)  65.28  59.22  63.65
 ===================================================  =====  =====  =====
 
-The model bench's bandwidth and phase margin are rows of their own at the three crossings below. The other row
-at a crossing is out_low_fast_hot (temp 105, vdd 0.665). A crossing whose row the run did not hold reads not
-run.
+The model bench's bandwidth and phase margin are rows of their own at the crossings below. The other row at a
+crossing is out_low_fast_hot (temp 105, vdd 0.665). A crossing whose row the run did not hold reads not run.
 
 =============================  ===============  ==================
 Crossing (model)               Bandwidth (MHz)  Phase margin (deg)
@@ -454,8 +453,8 @@ At ff the static phase offset's share reads 53.5% at mean + k·σ.
 
 The lock control voltage's k·σ shift is 11.4 mV. The drift bench's lowest lock voltage at tt (0.4146 V in
 the same run) clears the control window by 64.6 mV. vmid comes from resistors onto a 64-fin diode, whose
-threshold mismatch reaches vmid at about 0.9 mV sigma, and a seed's lock voltage follows vmid only where its
-band changes. The rebuilt regulator's offset (sigma 1.90 mV over 16 seeds at tt in its design run) leaves the
+threshold mismatch (12 mV/√64, 1.5 mV sigma) reaches vmid at the divider's share of about 0.6, and a seed's
+lock voltage follows vmid only where its band changes. The rebuilt regulator's offset (sigma 1.90 mV over 16 seeds at tt in its design run) leaves the
 spread to the pump and the ring. The lower bandwidth bound keeps 2.58 MHz, set mostly by the spread of the
 pump current (25.3 to 27.6 µA up at code 1).
 

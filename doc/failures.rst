@@ -215,8 +215,9 @@ Bandwidth 11.58 MHz at fast devices, 105 C and 0.735 V
    ran. vmid was 0.6128 of vdd, so the band search ran the ring at 0.455 V and took band 2, whose lock at
    0.454 V lies where the fast, hot ring's curve has flattened (8.09 GHz/V). At 0.665 V the same devices
    locked on band 4 at 0.400 V with 11.7 GHz/V. The regulator holds vring, so the ring's frequency at a
-   given vctrl barely moves with vdd (band 2 at 0.425 V: 6.16 GHz at 0.735 V, 6.19 GHz at 0.665 V), and the
-   supply reached the gain only through vmid. The pump's iptat share lifts its current at 105 C alike at
+   given vctrl barely moves with vdd: the vco bench's free runs of band 2 at vctrl 0.425 V held vring at
+   0.4299 and 0.4288 V and ran 6.16 and 6.19 GHz at 0.735 and 0.665 V (``signoff sim signoff/pll.toml vco
+   --corner ff --at temp=105`` at commit 6c3be04). The supply reached the gain only through vmid. The pump's iptat share lifts its current at 105 C alike at
    both supplies.
 
    Two pump references that follow the ring were tried first on the model's functions, in a script outside
@@ -229,9 +230,10 @@ Bandwidth 11.58 MHz at fast devices, 105 C and 0.735 V
    ends, fast devices hot at 0.735 V and slow devices cold at 0.665 V, differ in gain by 3 to 1 at their
    lock points and the pump followed only part of it. Neither was built.
 
-   vmid now comes from a divider of 12.69 and 9.74 kOhm onto a 64-fin diode at 0.22 V. vdd moves it by 0.47
-   of its change, and it falls 0.23 mV/K and about 7 mV from slow to fast devices, so a strong ring is
-   searched and locked lower on its curve. At tt and 25 C vmid stays at 0.429 V. The clean-clone CI run at
+   vmid now comes from a divider of 12.69 and 9.74 kOhm onto a 64-fin diode. It falls about 0.2 mV/K
+   (0.432 to 0.403 V at ss and 0.457 to 0.429 V at ff from -40 to 105 C), and vdd moves it by 0.47 of its
+   change (0.396 and 0.429 V at ff and 105 C with 0.665 and 0.735 V), so a strong ring is searched and
+   locked lower on its curve (model bench's vmid_v in the CI run at commit b967fa4, schematic). At tt and 25 C vmid stays at 0.429 V. The clean-clone CI run at
    commit b967fa4 read 13.47 MHz and 63.7 degrees at the new crossing, on band 3 at 0.427 V with
    9.64 GHz/V. Over the corners, the three crossing rows and both drift directions its bandwidth runs from
    13.45 MHz (ff, codes of -40 C at 105 C) to 23.35 MHz (ss), with every phase margin at 59.2 degrees or

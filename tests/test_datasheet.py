@@ -173,7 +173,7 @@ def test_crossing_sentences_name_the_rows_at_crossings_and_no_others():
     rows = [("bandwidth", None), ("bandwidth_slow_cold", {"temp": -40}), ("phase_margin_fast_hot_high", {"temp": 105}),
             ("out_low_fast_hot", {"temp": 105, "vdd": 0.665}), ("power", None)]
     text = " ".join(datasheet.crossing_lines(rows))
-    assert "at the three crossings below" in text and len(datasheet.CROSSINGS) == 3
+    assert "are rows of their own at the crossings below." in text
     assert "The other row at a crossing is out_low_fast_hot (temp 105, vdd 0.665)." in text
     assert "power" not in text and "slow_cold" not in text
     assert "other row" not in " ".join(datasheet.crossing_lines(rows[:3]))

@@ -24,13 +24,14 @@ ref_in ─► refbuf ─► pll_pfd ─up/dn─► pll_cp ─► pll_filter (R, 
  iptat ─► pll_cp's reference diode, beside pbias's feed
 ```
 
-The pump's reference is three quarters a current proportional to absolute temperature (iptat) and one
-quarter iref, because the oscillator's gain at the locking band falls with temperature about as absolute
-temperature rises. vmid, at which the logic searches the band, comes from resistors onto a diode, so it
-falls as the devices get faster or hotter and follows only 0.47 of a change of vdd. A strong ring therefore
-locks lower on its curve, where its gain has not flattened. The loop's bandwidth then stays inside 12 to
-30 MHz over the specification's ranges ([Loop model](doc/model.md), Bandwidth over the specification's
-ranges).
+The pump's reference is three quarters a current proportional to absolute temperature (iptat) and one quarter
+iref, because the oscillator's gain at the locking band falls with temperature about as absolute temperature
+rises. vmid, at which the logic searches the band, comes from resistors onto a diode, so it falls with
+temperature and follows only part of a change of vdd (0.457 V at ff and −40 °C, 0.429 V at ff and 105 °C,
+0.396 V at ff, 105 °C and 0.665 V, in the model bench of the CI run at commit b967fa4, schematic). A strong
+ring therefore locks lower on its curve, where its gain has not flattened. The loop's bandwidth then stays
+inside 12 to 30 MHz over the specification's ranges ([Loop model](doc/model.md), Bandwidth over the
+specification's ranges).
 
 | pll_core input | Requirement of the integrator |
 |---|---|
@@ -93,11 +94,11 @@ wire-study-current). The coremc bench alone ran at 0.3 fF at commit 898ac78 and 
 (mismatch_bandwidth_low 14.44 MHz). Model figures come from the loop model with parameters that block benches
 measured at the same corner in the same run. The logic's figures come from its RTL in Icarus, and the flow's
 from the routed layout of that RTL. At tt with 0.735 V and 105 °C, inside the ranges but at no corner, the
-model bench read 16.24 MHz and 65.5° at commit b967fa4 (`signoff sim`). At fast devices with passives +20% the
-bandwidth reads 11.25 MHz, and 7.12 to 7.67 MHz at 105 °C (pending row bandwidth-passives-high), and two more
-passive crossings stop their benches (doc/crossings.rst). The datasheet (doc/datasheet.rst) gives every row
-with its margin and mismatch figure, the phase noise, jitter transfer and pump matching by corner, the jitter
-by source and the power by block.
+model bench read 16.24 MHz and 65.5° (model, `signoff sim` at commit b967fa4). At fast devices with passives
++20% the bandwidth reads 11.25 MHz, and 7.12 to 7.67 MHz at 105 °C (model, `signoff sim` at commit b967fa4,
+pending row bandwidth-passives-high), and two more passive crossings stop their benches (doc/crossings.rst).
+The datasheet (doc/datasheet.rst) gives every row with its margin and mismatch figure, the phase noise, jitter
+transfer and pump matching by corner, the jitter by source and the power by block.
 
 <!-- the results table is written by make datasheet, and edits to it are lost -->
 | Row | Limit | tt | ss | ff | 0.3 fF, worst corner | Status | Shown by | Bench |
@@ -206,13 +207,32 @@ bench (coremc) meets its rows at tt and ff. The [Datasheet](doc/datasheet.rst) g
 
 The clean-clone CI run at commit b967fa4 (empty HOME, CI=true, timed with `/usr/bin/time -v`) took 46 minutes
 58 seconds of wall time on this machine's 8 cores and 16398 CPU-seconds (273 CPU-minutes), with the spec check
-2356 s and the faults 437 s of wall time. A clean clone of commit 6c3be04, before the diode under vmid and the
-new crossing rows, took 43 minutes 6 seconds and 14659 CPU-seconds on the same machine, where the run at
-commit d67fec6 took 10363 CPU-seconds on an earlier one. Both runs here are over the plan's 170 CPU-minutes
-(pending row cpu-budget). The crossing rows at fast devices, 105 °C and 0.735 V add one model run (447
-CPU-seconds), and benches whose decks did not change moved by up to 15% between the two runs. [CPU
-time](doc/cpu.md) gives every bench at both commits and the 2-core arithmetic (about 141 minutes, not run on 2
-cores).
+2356 s and the faults 437 s of wall time. It keeps the 50 minutes of wall time on 8 cores, but it does not
+keep the plan's 170 CPU-minutes, and its 2-core arithmetic (about 35 s of set-up and unit tests, half of
+about 15,926 spec CPU-seconds and the fault stage's 437 s, about 141 minutes) does not keep the 100 minutes
+that CI allows on 2 cores (pending row cpu-budget). It was not run on 2 cores. A clean clone of commit
+6c3be04, before the diode under vmid and the new crossing rows, took 43 minutes 6 seconds and 14659
+CPU-seconds (244 CPU-minutes) on the same machine, where the run at commit d67fec6 took 10363 CPU-seconds on
+an earlier one. The crossing rows at fast devices, 105 °C and 0.735 V add one model run, and benches whose
+decks did not change moved by up to 15% between the two runs here. Each figure below is the bench's own CPU
+time in seconds in the run at commit b967fa4 (bench_cpu_s, the flow's flow_cpu_s). [CPU time](doc/cpu.md)
+gives the run at commit 6c3be04 beside it.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 155 | 138 | 185 |
+| vco at ff, 105 °C, 0.665 V (row out_low_fast_hot) | | | 181 |
+| div | 314 | 313 | 295 |
+| divmc (four workers) | 897 | | |
+| model | 456 | 455 | 429 |
+| model at ss, −40 °C, and at ff, 105 °C, 0.665 V (crossing rows) | | 489 | 453 |
+| model at ff, 105 °C, 0.735 V (crossing rows) | | | 447 |
+| loop (with the supply ripple) | 1816 | 1435 | 1768 |
+| coremc (four workers) | 2366 | | 588 |
+| drift | 543 | 622 | 548 |
+| flow (no corners, four threads) | 571 | | |
+
+The startup deck and the logic bench print no CPU figure of their own.
 
 ## Documents
 

@@ -758,8 +758,9 @@ bench's corner (`pamring/temperature.py`) writes a second `.temp` line after the
 and ngspice takes the later line. `.options temp=` does not override it. One free run of band 8 at ff,
 vctrl 0.4566 V, with the header at −40 °C, gave 8.381 GHz with a later `.temp 105`, and its log reported
 105 °C. With `.options temp=105`, and with neither line, it gave 8.350 GHz and its log reported −40 °C. The ring runs
-faster hot at this supply, while vmid falls with temperature (0.444 V at −40 °C and 0.410 V at 105 °C at
-tt), so the bench's band searches took the same band at both ends at every corner on this netlist. The bench reads the analysis temperature that every ngspice log reports and fails if a run
+faster hot at this supply, while vmid falls with temperature (0.432 V at −40 °C and 0.403 V at 105 °C at
+ss in the model bench of the CI run at commit b967fa4), and in that run's drift bench the band searches took
+the same band at both ends at every corner. The bench reads the analysis temperature that every ngspice log reports and fails if a run
 reports none or another temperature. It also fails if band 8 at vmid moves by less than 0.5% from one end
 to the other. In one run at tt with the override written as `.options temp=` in place of `.temp`, the two
 band searches chose the same band at both ends, the bench failed on band 8's shift of 0.000% after 97

@@ -2,7 +2,7 @@
 
 | Block | File | Function |
 |---|---|---|
-| pll_bias | spice/pll_bias.sp | iref into a long diode, mirrored at long length into pbias and then nbias, and vmid from two resistors onto a diode (0.429 V at tt, 0.47 of a change of vdd, −0.23 mV/K) |
+| pll_bias | spice/pll_bias.sp | iref into a long diode, mirrored at long length into pbias and then nbias, and vmid from two resistors onto a diode, so it falls with temperature and follows part of vdd |
 | pll_pfd | spice/pll_pfd.sp | two precharged flip-flops with a delayed NAND reset, masked outputs, and the phase_bad bit from a gate-chain window, sampled by a static master-slave flop |
 | pll_cp | spice/pll_cp.sp | current steering into vctrl, dump node held at vctrl, long mirrored up and dn sources (26 µA at code 1 at tt), 2-bit current code, three quarters of its reference from iptat |
 | pll_filter | spice/pll_filter.sp | R 3.3 kΩ, C1 26 pF, C2 0.54 pF, and the preset buffer on vmid through a transmission gate |
