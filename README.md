@@ -216,7 +216,9 @@ CPU-seconds (244 CPU-minutes) on the same machine, where the run at commit d67fe
 an earlier one. The crossing rows at fast devices, 105 °C and 0.735 V add one model run, and benches whose
 decks did not change moved by up to 15% between the two runs here. Each figure below is the bench's own CPU
 time in seconds in the run at commit b967fa4 (bench_cpu_s, the flow's flow_cpu_s). [CPU time](doc/cpu.md)
-gives the run at commit 6c3be04 beside it.
+gives the run at commit 6c3be04 beside it. A second clean-clone CI run, at commit 575b07c after changes to
+documents and to the datasheet's sentences alone, printed the same figures for every row and took 38 minutes
+47 seconds and 13623 CPU-seconds (227 CPU-minutes), also over the 170.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|

@@ -14,7 +14,10 @@ This machine runs every bench longer than the one of the runs below, the unchang
 and 155 CPU-seconds against 104 at commit 753ec32, div at tt 319 and 314 against 206, the flow 525 and 571
 against 415). Between the two runs here the benches whose decks did not change moved by up to 15% (coremc
 at tt 2057 and 2366, loop at tt 1617 and 1816), so a difference between them below about 15% of a bench
-is not a change of the design. The new rows add one model run, 447 CPU-seconds here.
+is not a change of the design. The new rows add one model run, 447 CPU-seconds here. A third run, a clean
+clone of commit 575b07c (documents and the datasheet's sentences changed, every row's figure the same as at
+b967fa4), took 38 minutes 47 seconds and 13623 CPU-seconds (227 CPU-minutes), with a spec check of 1957 s
+and faults of 342 s, and its new model run 345 CPU-seconds.
 
 On 2 cores the run at b967fa4 would take about 35 s of set-up and unit tests, plus half of the spec stage's
 CPU time (about 15,926 CPU-seconds, so 7,963 s), plus the fault stage's 437 s, about 8,435 s or 141
